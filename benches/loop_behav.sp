@@ -1,0 +1,180 @@
+IGLA behavioural loop around the control RTL
+
+* LOOP PARAMETERS
+.param f_ref=100e6 ndiv=10
+.param f0=1e9 fine0=1024.3 kdco=120e3
+.param tau=25p alpha=0.125
+.param kp={alpha*tau*f0*f_ref/kdco}
+.param fine_preset=1030 band_preset=8 start_wait=4
+.param t_ref0=5n t_reset=22n n_step=90 n_stop=155 settle_band=0.75
+.param t_step={t_ref0+(n_step+0.75)/f_ref} t_stop={t_ref0+n_stop/f_ref}
+
+* REFERENCE
+* The edges are 1 ps long so that every bridge crossing falls on the source's own
+* breakpoint, which keeps the time step out of the reference phase.
+vref_early ref_early 0 pulse(0 {vdd} {t_ref0} 1p 1p {0.5/f_ref-1p} {1/f_ref})
+vref_late ref_late 0 pulse(0 {vdd} {t_ref0+2*tau} 1p 1p {0.5/f_ref-1p} {1/f_ref})
+* Phase step of 2 tau, switched while both sources are low.
+bref ref_a 0 v = time < {t_step} ? v(ref_early) : v(ref_late)
+vrst rst_a 0 pwl(0 0 {t_reset} 0 {t_reset+1p} {vdd})
+aref_in [ref_a rst_a] [ref rst_n] to_logic
+
+* CONTROL RTL
+acosim [ref rst_n q7 q6 q5 q4 q3 q2 q1 q0]
++ [fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++  band3 band2 band1 band0 div_n3 div_n2 div_n1 div_n0
++  div_rst dco_start_req dco_en tdc_en bias_en cal_en out_en lock lock_lost
++  err_search err_cal] igla_ctrl
+.model igla_ctrl d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/cosim/igla_cosim.vvp"]
+* The constant inputs reach the RTL through igla_settings.txt, which the .control
+* block writes before the run.
+.csparam kp_code={kp*64} fine_code={fine_preset} band_code={band_preset}
+.csparam div_code={ndiv} wait_code={start_wait}
+.csparam f_ref={f_ref} ndiv={ndiv} t_ref0={t_ref0} t_step={t_step} t_stop={t_stop}
+.csparam tau={tau} settle_band={settle_band}
+
+* START RETIMER
+astart dco_start_req ref null null dco_start null flop
+
+* DCO
+afine [fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dco_start]
++ [fa10 fa9 fa8 fa7 fa6 fa5 fa4 fa3 fa2 fa1 fa0 start_a] to_unit
+bfine fine_a 0 v = 1024*v(fa10) + 512*v(fa9) + 256*v(fa8) + 128*v(fa7) + 64*v(fa6)
++ + 32*v(fa5) + 16*v(fa4) + 8*v(fa3) + 4*v(fa2) + 2*v(fa1) + v(fa0)
+* The oscillator idles at 1 Hz until dco_start. With init_phase=0 it then starts on
+* a rising edge, and other phases can leave its output stuck high.
+bcontrol control 0 v = v(start_a) > 0.5 ? v(fine_a) : -1
+adco control dco_clk dco
+.model dco d_osc cntl_array=[-1 0 2047]
++ freq_array=[1 {f0-kdco*fine0} {f0+kdco*(2047-fine0)}]
++ duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
+
+* DIVIDER
+adiv dco_clk div_clk divider
+.model divider d_fdiv div_factor={ndiv} high_cycles={ndiv/2} i_count=0
++ rise_delay=10p fall_delay=10p
+
+* TDC
+* Tap k carries div_clk delayed by (k + 1/2) tau and the flops see the reference
+* four stages late, so the code is 4 at zero phase error.
+ahalf div_clk tap0 half_stage
+atap1 tap0 tap1 stage
+atap2 tap1 tap2 stage
+atap3 tap2 tap3 stage
+atap4 tap3 tap4 stage
+atap5 tap4 tap5 stage
+atap6 tap5 tap6 stage
+atap7 tap6 tap7 stage
+areplica1 ref replica1 stage
+areplica2 replica1 replica2 stage
+areplica3 replica2 replica3 stage
+areplica4 replica3 ref_tdc stage
+asample0 tap0 ref_tdc null null q0 null flop
+asample1 tap1 ref_tdc null null q1 null flop
+asample2 tap2 ref_tdc null null q2 null flop
+asample3 tap3 ref_tdc null null q3 null flop
+asample4 tap4 ref_tdc null null q4 null flop
+asample5 tap5 ref_tdc null null q5 null flop
+asample6 tap6 ref_tdc null null q6 null flop
+asample7 tap7 ref_tdc null null q7 null flop
+.model stage d_buffer rise_delay={tau} fall_delay={tau}
+.model half_stage d_buffer rise_delay={tau/2} fall_delay={tau/2}
+
+* PROBES
+aprobe [ref div_clk lock lock_lost] [ref_m div_m lock_a lost_a] to_unit
+
+* BRIDGES AND FLOPS
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_unit dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p
+.model flop d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
+
+.option method=trap
+.tran 20p {t_stop} 0 20p
+
+.control
+set num_threads=1
+echo kp $&kp_code > igla_settings.txt
+echo fine $&fine_code >> igla_settings.txt
+echo div_n $&div_code >> igla_settings.txt
+echo band $&band_code >> igla_settings.txt
+echo start_wait $&wait_code >> igla_settings.txt
+run
+
+* PHASE ERROR PER REFERENCE CYCLE
+* Positive when the feedback edge lags the reference edge, the opposite sign of the
+* TDC error. The error is measured as a difference because an absolute time keeps
+* only 7 digits. Measures are sent to /dev/null so that the log carries figures only.
+meas tran t_div1 when v(div_m)=0.5 rise=1 > /dev/null
+let first = floor((t_div1 - t_ref0)*f_ref + 0.5)
+let cycles = floor((t_stop - t_div1)*f_ref) - 1
+let pe = vector(cycles)
+let t_ref = vector(cycles)
+let j = 0
+while j < cycles
+  let ref_rise = first + j + 1
+  let div_rise = j + 1
+  meas tran t_r when v(ref_m)=0.5 rise=$&ref_rise > /dev/null
+  meas tran t_e trig v(ref_m) val=0.5 rise=$&ref_rise targ v(div_m) val=0.5 rise=$&div_rise > /dev/null
+  let pe[j] = t_e
+  let t_ref[j] = t_r
+  let j = j + 1
+end
+
+* LOCK
+meas tran t_start when v(start_a)=0.5 rise=1 > /dev/null
+meas tran lock_high max v(lock_a) > /dev/null
+meas tran lost_high max v(lost_a) > /dev/null
+let locked = 0
+if lock_high > 0.5
+  meas tran t_lock when v(lock_a)=0.5 rise=1 > /dev/null
+  let lock_cycle = floor((t_lock - t_start)*f_ref + 0.5)
+  let t_after = t_lock + 1n
+  meas tran lock_low min v(lock_a) from=$&t_after to=$&t_stop > /dev/null
+  if lock_low > 0.5 & lost_high < 0.5
+    let locked = 1
+  end
+  print lock_cycle
+end
+echo lock = $&locked
+
+* STEP RESPONSE
+* Settled once the error stays inside the dead zone of the TDC with some room for
+* the limit cycle.
+let settle_limit = settle_band*tau
+let step_edge = -1
+let last_out = -1
+let j = 0
+while j < cycles
+  if t_ref[j] > t_step
+    if step_edge < 0
+      let step_edge = j
+    end
+    if abs(pe[j]) > settle_limit
+      let last_out = j
+    end
+  end
+  let j = j + 1
+end
+if last_out < cycles - 1
+  let settle_ns = 0
+  if last_out >= 0
+    let settle_ns = (t_ref[last_out + 1] - t_ref[step_edge])*1e9
+  end
+  print settle_ns
+else
+  echo the phase error did not settle after the step
+end
+
+* END OF RUN
+let phase_error_ps = mean(pe[cycles - 10, cycles - 1])*1e12
+let last_rise = cycles
+let span_rise = cycles - 10
+meas tran t_span trig v(div_m) val=0.5 rise=$&span_rise targ v(div_m) val=0.5 rise=$&last_rise > /dev/null
+let f_out_mhz = 10*ndiv/t_span/1e6
+meas tran fine_final find v(fine_a) at=$&t_stop > /dev/null
+print phase_error_ps
+print fine_final
+print f_out_mhz
+.endc
+.end

@@ -1,0 +1,148 @@
+// Proportional-integral loop filter driving the fine DCO code.
+module igla_pi_filter (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        track,
+    input  logic        acquire,
+    input  logic [8:0]  code_hot,
+    input  logic        zero_positive,
+    input  logic        eight_positive,
+    input  logic [9:0]  kp,             // tracking LSB per TDC step, 4.6 fixed point
+    input  logic [10:0] preset,
+    output logic [10:0] fine
+);
+
+    // The integrator carries 11 fractional bits, so ki = kp / 32 is exact in its own LSB
+    // and the 6 bits of kp apply unchanged. The proportional term is in units of 2^-6.
+    // The register holds the integrator plus half a fine LSB, so that truncating it
+    // rounds fine to nearest without another adder. Its top clamp sits half an LSB
+    // below full scale as a result.
+    localparam int FRACTION   = 11;
+    localparam int INTEG_BITS = 11 + FRACTION;
+    localparam logic [INTEG_BITS-1:0] INTEG_MIN = INTEG_BITS'(1) << (FRACTION - 1);
+    localparam logic [INTEG_BITS-1:0] INTEG_MAX = '1;
+
+    logic [INTEG_BITS-1:0] integrator;
+
+    // GAIN MULTIPLES
+
+    logic [9:0]  kp_q;
+    logic [11:0] kp3_q;
+    logic [12:0] multiple [4];      // kp times 1, 2, 3 and 8
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            kp_q  <= '0;
+            kp3_q <= '0;
+        end else begin
+            kp_q  <= kp;
+            kp3_q <= 12'(kp) + {1'b0, kp, 1'b0};
+        end
+    end
+
+    assign multiple[0] = 13'(kp_q);
+    assign multiple[1] = 13'(kp_q) << 1;
+    assign multiple[2] = 13'(kp3_q);
+    assign multiple[3] = 13'(kp_q) << 3;
+
+    // PROPORTIONAL CANDIDATES
+
+    // The code arrives half a cycle before the update, which leaves time for a select
+    // but not for an adder. fine is therefore computed here for every possible error
+    // (e = +m lowers it, e = -m raises it) and the code only picks one.
+    function automatic logic [10:0] clamp_fine(input logic signed [19:0] sum);
+        if (sum < 0)
+            return 11'd0;
+        else if (sum[19:6] > 14'd2047)
+            return 11'd2047;
+        else
+            return sum[16:6];
+    endfunction
+
+    logic [16:0] level;             // integrator in units of 2^-6
+    logic [10:0] lower_fine [4];
+    logic [10:0] raise_fine [4];
+    logic [10:0] candidate [9];
+
+    assign level = integrator[INTEG_BITS-1:FRACTION-6];
+
+    for (genvar m = 0; m < 4; m++) begin : gain
+        logic [14:0] proportional;
+
+        assign proportional  = acquire ? 15'(multiple[m]) << 2 : 15'(multiple[m]);
+        assign lower_fine[m] = clamp_fine($signed({3'b0, level}) - $signed({5'b0, proportional}));
+        assign raise_fine[m] = clamp_fine($signed({3'b0, level}) + $signed({5'b0, proportional}));
+    end
+
+    assign candidate[0] = zero_positive  ? lower_fine[3] : raise_fine[3];
+    assign candidate[1] = raise_fine[2];
+    assign candidate[2] = raise_fine[1];
+    assign candidate[3] = raise_fine[0];
+    assign candidate[4] = integrator[INTEG_BITS-1:FRACTION];
+    assign candidate[5] = lower_fine[0];
+    assign candidate[6] = lower_fine[1];
+    assign candidate[7] = lower_fine[2];
+    assign candidate[8] = eight_positive ? lower_fine[3] : raise_fine[3];
+
+    logic [10:0] fine_next;
+
+    always_comb begin
+        fine_next = '0;
+        for (int code = 0; code < 9; code++)
+            fine_next = fine_next | ({11{code_hot[code]}} & candidate[code]);
+    end
+
+    // INTEGRATOR STEP
+
+    // The step of each sample is registered and reaches the integrator one edge later,
+    // so the integrator adder has a full cycle.
+    logic [12:0] chosen;
+    logic [16:0] step;
+    logic        step_lower;
+    logic [16:0] step_q;
+    logic        step_lower_q;
+
+    assign chosen = ({13{code_hot[3] | code_hot[5]}} & multiple[0])
+                  | ({13{code_hot[2] | code_hot[6]}} & multiple[1])
+                  | ({13{code_hot[1] | code_hot[7]}} & multiple[2])
+                  | ({13{code_hot[0] | code_hot[8]}} & multiple[3]);
+
+    assign step = acquire ? 17'(chosen) << 4 : 17'(chosen);
+
+    assign step_lower = code_hot[5] | code_hot[6] | code_hot[7]
+                      | (code_hot[0] & zero_positive) | (code_hot[8] & eight_positive);
+
+    logic signed [23:0] integ_sum;
+
+    assign integ_sum = step_lower_q
+                     ? $signed({2'b0, integrator}) - $signed({7'b0, step_q})
+                     : $signed({2'b0, integrator}) + $signed({7'b0, step_q});
+
+    // REGISTERS
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integrator   <= (INTEG_BITS'(11'd1024) << FRACTION) + INTEG_MIN;
+            fine         <= 11'd1024;
+            step_q       <= '0;
+            step_lower_q <= 1'b0;
+        end else if (!track) begin
+            integrator   <= (INTEG_BITS'(preset) << FRACTION) + INTEG_MIN;
+            fine         <= preset;
+            step_q       <= '0;
+            step_lower_q <= 1'b0;
+        end else begin
+            fine         <= fine_next;
+            step_q       <= step;
+            step_lower_q <= step_lower;
+
+            if (integ_sum < $signed({2'b0, INTEG_MIN}))
+                integrator <= INTEG_MIN;
+            else if (integ_sum > $signed({2'b0, INTEG_MAX}))
+                integrator <= INTEG_MAX;
+            else
+                integrator <= integ_sum[INTEG_BITS-1:0];
+        end
+    end
+
+endmodule

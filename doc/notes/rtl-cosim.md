@@ -1,0 +1,77 @@
+# Co-simulation of the control logic in ngspice
+
+The RTL runs inside ngspice through the XSPICE `d_cosim` model and Icarus (`simulation="ivlng"`). The bench-side wrapper `igla_cosim` (`rtl/igla_cosim.sv`, timescale 1 ps) gives the simulator one input vector and one output vector. The ports use ascending ranges, so node k of a vector in the deck is bit k of the vector in the wrapper.
+
+## Build
+
+`make rtl` (also part of `make all`) compiles the image:
+
+    iverilog -g2012 -s igla_cosim -o build/cosim/igla_cosim.vvp rtl/igla_cosim.sv rtl/igla_ctrl.sv ...
+
+The wrapper is compiled first, so its timescale covers every module. The image needs `ivlng.so`, `ivlng.vpi` and `libvvp.so` from the ngspice library folder.
+
+## Vectors
+
+| `din` bit | signal |
+|---|---|
+| 0 | `ref_clk` |
+| 1 | `rst_n` |
+| 2 to 9 | `tdc_q[7]` to `tdc_q[0]` |
+
+| `dout` bit | signal |
+|---|---|
+| 0 to 10 | `fine[10]` to `fine[0]` |
+| 11 to 14 | `band[3]` to `band[0]` |
+| 15 to 18 | `div_n[3]` to `div_n[0]` |
+| 19 | `div_rst` |
+| 20 | `dco_start_req` |
+| 21 | `dco_en` |
+| 22 | `tdc_en` |
+| 23 | `bias_en` |
+| 24 | `cal_en` |
+| 25 | `out_en` |
+| 26 | `lock` |
+| 27 | `lock_lost` |
+| 28 | `err_search` |
+| 29 | `err_cal` |
+
+## Settings
+
+The constant inputs (`div_n_cfg`, `band_preset`, `fine_preset`, `kp`, `start_wait`) are read once at time 0 from a settings file in the run folder, `igla_settings.txt`, or from the file named by the plusarg `+settings=FILE`. Each line holds a name and a number:
+
+| name | port | example |
+|---|---|---|
+| `div_n` | `div_n_cfg` | 10 |
+| `band` | `band_preset` | 8 |
+| `fine` | `fine_preset` | 1030 |
+| `kp` | `kp`, in units of 1/64 | 166.667 |
+| `start_wait` | `start_wait` | 4 |
+
+Numbers are read as reals and rounded to the nearest integer, because ngspice writes them in its own format. A missing file, a missing name or an unknown name stops the simulation with `$fatal`, so no run goes ahead on default values.
+
+The deck writes the file from its `.control` block before `run`, with the values taken from `.param` lines through `.csparam`:
+
+    .csparam kp_code={kp*64} fine_code={fine_preset} band_code={band_preset}
+    .csparam div_code={ndiv} wait_code={start_wait}
+    ...
+    echo kp $&kp_code > igla_settings.txt
+    echo fine $&fine_code >> igla_settings.txt
+
+This works because `d_cosim` starts the Icarus engine at the start of the analysis and not while the netlist is read.
+
+## Instance in a deck
+
+The lines below come from `benches/loop_behav.sp`. The clock and reset reach the wrapper through an `adc_bridge`, the TDC code comes straight from XSPICE flops, and every bridge has 10 ps delays and edges.
+
+    aref_in [ref_a rst_a] [ref rst_n] to_logic
+    acosim [ref rst_n q7 q6 q5 q4 q3 q2 q1 q0]
+    + [fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
+    +  band3 band2 band1 band0 div_n3 div_n2 div_n1 div_n0
+    +  div_rst dco_start_req dco_en tdc_en bias_en cal_en out_en lock lock_lost
+    +  err_search err_cal] igla_ctrl
+    .model igla_ctrl d_cosim simulation="ivlng" delay=10p
+    + sim_args=["$ROOT/build/cosim/igla_cosim.vvp"]
+    .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+    .model to_unit dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p
+
+A transistor deck drives the outputs through a `dac_bridge` with `out_high={vdd}` and 10 ps edges instead of the unit levels used for the behavioural models. Note that `adc_bridge` decides only at accepted time points, so a `tdc_q` bit taken from transistors can move by one time step. The falling-edge capture keeps that half a cycle away from the sample.
