@@ -1,0 +1,2 @@
+class MeasureError(ValueError):
+    pass
