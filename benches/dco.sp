@@ -1,0 +1,215 @@
+IGLA DCO bench: 16 bands at fine 0 and 2047, loaded by the divider and the output buffer
+.param vdd=1.8
+.param vdda=1.8
+
+.include ../spice/dco.sp
+.include ../spice/div.sp
+
+* SUPPLIES
+* The DCO takes both supplies through zero-volt sources so that its own current is measured.
+vvdd VDD 0 {vdd}
+vvdda VDDA 0 {vdda}
+vdrive VDRV 0 {vdd}
+vvss VSS 0 0
+vsense_a VDDA vdda_dco 0
+vsense_d VDD vdd_dco 0
+
+* BIAS
+vbias_en bias_en 0 {vdd}
+xbias bias_en ibias VDDA VSS bias
+cw_ibias ibias VSS 5f  $ wire estimate
+
+* START
+vstart start_src 0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
+xstart1 start_src VSS VSS VDRV VDRV start_mid sky130_fd_sc_hd__inv_1
+xstart2 start_mid VSS VSS VDRV VDRV dco_start sky130_fd_sc_hd__inv_2
+cw_start dco_start VSS 5f  $ wire estimate
+
+* CODES
+vdco_en dco_en 0 {vdd}
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+vband3 band3 0 0
+vfine0 fine0 0 0
+vfine1 fine1 0 0
+vfine2 fine2 0 0
+vfine3 fine3 0 0
+vfine4 fine4 0 0
+vfine5 fine5 0 0
+vfine6 fine6 0 0
+vfine7 fine7 0 0
+vfine8 fine8 0 0
+vfine9 fine9 0 0
+vfine10 fine10 0 0
+
+* DEVICE UNDER TEST
+xdco ibias dco_en dco_start band0 band1 band2 band3
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10
++ dco_clk vdda_dco vdd_dco VSS dco
+cw_clk dco_clk VSS 10f  $ wire estimate
+
+* DIVIDER AT N = 10
+vdiv_n0 div_n0 0 0
+vdiv_n1 div_n1 0 {vdd}
+vdiv_n2 div_n2 0 0
+vdiv_n3 div_n3 0 {vdd}
+vdiv_rst div_rst 0 0
+xdiv dco_clk div_n0 div_n1 div_n2 div_n3 div_rst div_clk VDD VSS div
+xline div_clk VSS VSS VDD VDD line_in sky130_fd_sc_hd__inv_2
+cw_div div_clk VSS 8f  $ wire estimate
+
+* OUTPUT BUFFER
+vout_en out_en 0 {vdd}
+xout dco_clk out_en CLK_OUT VDD VSS outbuf
+cload CLK_OUT VSS 200f
+
+.option method=trap
+.control
+set num_threads=1
+shell rm -f dco_freqs.txt
+
+op
+let supply = v(VDD)
+let supply_a = v(VDDA)
+let half = supply / 2
+set vsup = "$&supply"
+set vsup_a = "$&supply_a"
+set vhalf = "$&half"
+destroy all
+
+set start_max = 0
+set best_distance = 1e9
+set best_band = -1
+set best_code = 0
+set f_zero = 0
+
+let b = 0
+while b < 16
+  foreach code 0 2047
+    let bits = b
+    alter vband0 dc = (bits % 2) * $vsup
+    alter vband1 dc = (floor(bits / 2) % 2) * $vsup
+    alter vband2 dc = (floor(bits / 4) % 2) * $vsup
+    alter vband3 dc = (floor(bits / 8) % 2) * $vsup
+    let bits = $code
+    alter vfine0 dc = (bits % 2) * $vsup
+    alter vfine1 dc = (floor(bits / 2) % 2) * $vsup
+    alter vfine2 dc = (floor(bits / 4) % 2) * $vsup
+    alter vfine3 dc = (floor(bits / 8) % 2) * $vsup
+    alter vfine4 dc = (floor(bits / 16) % 2) * $vsup
+    alter vfine5 dc = (floor(bits / 32) % 2) * $vsup
+    alter vfine6 dc = (floor(bits / 64) % 2) * $vsup
+    alter vfine7 dc = (floor(bits / 128) % 2) * $vsup
+    alter vfine8 dc = (floor(bits / 256) % 2) * $vsup
+    alter vfine9 dc = (floor(bits / 512) % 2) * $vsup
+    alter vfine10 dc = (floor(bits / 1024) % 2) * $vsup
+
+    * Run long enough for 13 rising edges at 1.25 times the expected period, at 120 steps a period.
+    let period = 1.1e-9 + 0.14e-9 * b
+    let stop = 2e-9 + 16 * period
+    let step = period / 120
+    tran $&step $&stop 0 $&step
+
+    meas tran start_delay trig v(dco_start) val=$vhalf rise=1 targ v(dco_clk) val=$vhalf rise=1
+    meas tran t_first when v(dco_clk)=$vhalf rise=3
+    meas tran t_last when v(dco_clk)=$vhalf rise=13
+    meas tran i_dco avg i(vsense_a) from=t_first to=t_last
+    let f = 10 / (t_last - t_first)
+    let f_mhz = f / 1e6
+    let i_ua = i_dco * 1e6
+    let band = b
+    let fine = $code
+    echo "$&band $&fine $&f" >> dco_freqs.txt
+    set band_text = "$&band"
+    echo "f_b{$band_text}_c{$code}_mhz = $&f_mhz"
+    if start_delay > $start_max
+      set start_max = "$&start_delay"
+    end
+    if b = 0
+      if $code = 2047
+        echo "ivdda_b0_c2047_ua = $&i_ua"
+      end
+    end
+
+    * Keep the band whose interpolated code for 1.0 GHz lies nearest mid-scale.
+    if $code = 0
+      set f_zero = "$&f"
+    else
+      let f_low = $f_zero
+      let target = 2047 * (1e9 - f_low) / (f - f_low)
+      let distance = abs(target - 1023.5)
+      if target >= 0
+        if target <= 2047
+          if distance < $best_distance
+            set best_distance = "$&distance"
+            set best_band = "$&band"
+            let code_near = floor(target + 0.5)
+            set best_code = "$&code_near"
+          end
+        end
+      end
+    end
+    destroy all
+  end
+  let b = b + 1
+end
+let start_delay_ps = $start_max * 1e12
+echo "start_delay_ps = $&start_delay_ps"
+
+* GAIN AT 1.0 GHZ
+* Two runs 64 tracking steps apart, starting from the interpolated code in the chosen band.
+* A corner where no band reaches 1.0 GHz must not pass quietly, so it prints an error.
+if $best_band < 0
+  echo "Error: no band covers 1.0 GHz"
+  quit 1
+end
+let bits = $best_band
+alter vband0 dc = (bits % 2) * $vsup
+alter vband1 dc = (floor(bits / 2) % 2) * $vsup
+alter vband2 dc = (floor(bits / 4) % 2) * $vsup
+alter vband3 dc = (floor(bits / 8) % 2) * $vsup
+let band_near = $best_band
+echo "band_1ghz = $&band_near"
+let step_count = 64
+let run_index = 0
+while run_index < 2
+  let bits = $best_code + run_index * step_count
+  alter vfine0 dc = (bits % 2) * $vsup
+  alter vfine1 dc = (floor(bits / 2) % 2) * $vsup
+  alter vfine2 dc = (floor(bits / 4) % 2) * $vsup
+  alter vfine3 dc = (floor(bits / 8) % 2) * $vsup
+  alter vfine4 dc = (floor(bits / 16) % 2) * $vsup
+  alter vfine5 dc = (floor(bits / 32) % 2) * $vsup
+  alter vfine6 dc = (floor(bits / 64) % 2) * $vsup
+  alter vfine7 dc = (floor(bits / 128) % 2) * $vsup
+  alter vfine8 dc = (floor(bits / 256) % 2) * $vsup
+  alter vfine9 dc = (floor(bits / 512) % 2) * $vsup
+  alter vfine10 dc = (floor(bits / 1024) % 2) * $vsup
+  tran 10p 18n 0 10p
+  meas tran t_first when v(dco_clk)=$vhalf rise=3
+  meas tran t_last when v(dco_clk)=$vhalf rise=13
+  meas tran i_dco avg i(vsense_a) from=t_first to=t_last
+  meas tran i_dco_d avg i(vsense_d) from=t_first to=t_last
+  let f = 10 / (t_last - t_first)
+  if run_index = 0
+    let code_1ghz = bits
+    let f_1ghz_mhz = f / 1e6
+    let ivdda_1ghz_ua = i_dco * 1e6
+    let power_1ghz_mw = (i_dco * $vsup_a + i_dco_d * $vsup) * 1e3
+    echo "code_1ghz = $&code_1ghz"
+    echo "f_1ghz_mhz = $&f_1ghz_mhz"
+    echo "ivdda_1ghz_ua = $&ivdda_1ghz_ua"
+    echo "dco_power_1ghz_mw = $&power_1ghz_mw"
+    set f_base = "$&f"
+  else
+    let kdco_khz_per_lsb = (f - $f_base) / step_count / 1e3
+    let kdco_ppm_per_lsb = 1e6 * (f - $f_base) / step_count / $f_base
+    echo "kdco_khz_per_lsb = $&kdco_khz_per_lsb"
+    echo "kdco_ppm_per_lsb = $&kdco_ppm_per_lsb"
+  end
+  destroy all
+  let run_index = run_index + 1
+end
+.endc
+.end
