@@ -4,6 +4,7 @@ IGLA behavioural loop around the control RTL
 .param f_ref=100e6 ndiv=10
 .param f0=1e9 fine0=1024.3 kdco=120e3
 .param tau=25p alpha=0.125
+.param div_first=1 t_dco_start=10p t_div=10p
 .param kp={alpha*tau*f0*f_ref/kdco}
 .param fine_preset=1030 band_preset=8 start_wait=4
 .param t_ref0=5n t_reset=22n n_step=90 n_stop=155 settle_band=0.75
@@ -35,7 +36,8 @@ acosim [ref rst_n q7 q6 q5 q4 q3 q2 q1 q0]
 .csparam tau={tau} settle_band={settle_band}
 
 * START RETIMER
-astart dco_start_req ref null null dco_start null flop
+astart dco_start_req ref null null dco_start null start_flop
+.model start_flop d_dff clk_delay={t_dco_start} set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
 
 * DCO
 afine [fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dco_start]
@@ -52,8 +54,9 @@ adco control dco_clk dco
 
 * DIVIDER
 adiv dco_clk div_clk divider
-.model divider d_fdiv div_factor={ndiv} high_cycles={ndiv/2} i_count=0
-+ rise_delay=10p fall_delay=10p
+* The first output edge comes on input edge div_first, as the transistor divider's does.
+.model divider d_fdiv div_factor={ndiv} high_cycles={ndiv/2} i_count={ndiv-div_first+1}
++ rise_delay={t_div} fall_delay={t_div}
 
 * TDC
 * Tap k carries div_clk delayed by (k + 1/2) tau and the flops see the reference

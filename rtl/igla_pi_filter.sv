@@ -102,10 +102,12 @@ module igla_pi_filter (
     logic [16:0] step_q;
     logic        step_lower_q;
 
+    // A saturated code moves the proportional path only. Integrating it winds the
+    // integrator up while the phase is out of range, and the phase then crosses the
+    // whole line in one cycle, which the slip memory takes for a slip.
     assign chosen = ({13{code_hot[3] | code_hot[5]}} & multiple[0])
                   | ({13{code_hot[2] | code_hot[6]}} & multiple[1])
-                  | ({13{code_hot[1] | code_hot[7]}} & multiple[2])
-                  | ({13{code_hot[0] | code_hot[8]}} & multiple[3]);
+                  | ({13{code_hot[1] | code_hot[7]}} & multiple[2]);
 
     assign step = acquire ? 17'(chosen) << 4 : 17'(chosen);
 

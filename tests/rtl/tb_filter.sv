@@ -87,7 +87,7 @@ module tb_filter;
             model_integrator = 0;
         if (model_integrator > 4193279)
             model_integrator = 4193279;
-        model_step = model_kp * e * (gear ? 16 : 1);
+        model_step = (e == 8 || e == -8) ? 0 : model_kp * e * (gear ? 16 : 1);
         return int'(result);
     endfunction
 
@@ -113,18 +113,18 @@ module tb_filter;
         update( 2, 1'b1,  979, 2048166, "acquisition, e = +2 after -3");
         update(-2, 1'b1, 1021, 2042854, "acquisition, e = -2 after +2");
 
-        // saturated codes weigh 8
+        // saturated codes weigh 8 in the proportional path and hold the integrator
         update( 8, 1'b1,  914, 2048166, "acquisition, e = +8 after -2");
-        update(-8, 1'b0, 1021, 2026918, "tracking, e = -8 after +8");
-        update( 0, 1'b0,  990, 2028246, "tracking, e = 0 after -8");
+        update(-8, 1'b0, 1021, 2048166, "tracking, e = -8 after +8");
+        update( 0, 1'b0, 1000, 2048166, "tracking, e = 0 after -8");
 
         // clamps at both ends
         load(3);
-        update( 8, 1'b1,    0,    6144, "clamp at 0");
+        update( 3, 1'b1,    0,    6144, "clamp at 0");
         update( 0, 1'b0,    3,       0, "integrator clamped at 0");
         update( 0, 1'b0,    0,       0, "held at 0");
         load(2045);
-        update(-8, 1'b1, 2047, 4188160, "clamp at 2047");
+        update(-3, 1'b1, 2047, 4188160, "clamp at 2047");
         update( 0, 1'b0, 2045, 4193279, "integrator clamped half an LSB below the top");
         update( 0, 1'b0, 2047, 4193279, "held at 2047");
 

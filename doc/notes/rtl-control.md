@@ -61,7 +61,7 @@ The count is decoded to one-hot ahead of the capture flops, which take it on the
 The integrator I is kept in 11.11 fixed point, so ki = kp / 32 is exact and needs no rounding. With g_p = 4 and g_i = 16 in the acquisition gear (1 and 1 in the tracking gear), the sample of edge k gives
 
 - `fine` = clamp(round(I - g_p * kp * e / 64), 0, 2047) on edge k + 1;
-- I = clamp(I - g_i * kp * e / 2048) on edge k + 2.
+- I = clamp(I - g_i * kp * e / 2048) on edge k + 2, for codes 1 to 7. A saturated code leaves I unchanged, to avoid wind-up while the phase is out of range (`loop-integrator-windup.md`).
 
 Rounding is to nearest, with halves rounded up. I is clamped to 0 at the bottom and to 2047.5 minus one integrator LSB at the top.
 
