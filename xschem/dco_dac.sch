@@ -398,3 +398,126 @@ C {lab_pin.sym} 2980 300 0 0 {name=l171 lab=vb}
 C {lab_pin.sym} 3020 330 0 1 {name=l172 lab=VSS}
 C {lab_pin.sym} 3020 300 0 1 {name=l173 lab=VSS}
 T {128 parallel units} 3040 250 0 0 0.2 0.2 {}
+T {DUMP SWITCHES} -2100 100 0 0 0.4 0.4 {}
+T {an off unit sinks from VDDA, so its stack stays biased and settles at once when steered back to vp} -2100 140 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} -2000 200 0 0 {name=xinvd0 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -2040 200 0 0 {name=ldi0 lab=fine0}
+C {lab_pin.sym} -1960 200 0 1 {name=ldo0 lab=fine0_b}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 200 0 0 {name=MDUMP0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1580 170 0 1 {name=ldd0 lab=VDDA}
+C {lab_pin.sym} -1620 200 0 0 {name=ldg0 lab=fine0_b}
+C {lab_pin.sym} -1580 230 0 1 {name=lds0 lab=d0}
+C {lab_pin.sym} -1580 200 0 1 {name=ldb0 lab=VSS}
+C {sky130_stdcells/inv_1.sym} -2000 400 0 0 {name=xinvd1 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -2040 400 0 0 {name=ldi1 lab=fine1}
+C {lab_pin.sym} -1960 400 0 1 {name=ldo1 lab=fine1_b}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 400 0 0 {name=MDUMP1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1580 370 0 1 {name=ldd1 lab=VDDA}
+C {lab_pin.sym} -1620 400 0 0 {name=ldg1 lab=fine1_b}
+C {lab_pin.sym} -1580 430 0 1 {name=lds1 lab=d1}
+C {lab_pin.sym} -1580 400 0 1 {name=ldb1 lab=VSS}
+C {sky130_stdcells/inv_1.sym} -2000 600 0 0 {name=xinvd2 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -2040 600 0 0 {name=ldi2 lab=fine2}
+C {lab_pin.sym} -1960 600 0 1 {name=ldo2 lab=fine2_b}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 600 0 0 {name=MDUMP2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1580 570 0 1 {name=ldd2 lab=VDDA}
+C {lab_pin.sym} -1620 600 0 0 {name=ldg2 lab=fine2_b}
+C {lab_pin.sym} -1580 630 0 1 {name=lds2 lab=d2}
+C {lab_pin.sym} -1580 600 0 1 {name=ldb2 lab=VSS}
+C {sky130_stdcells/inv_1.sym} -2000 800 0 0 {name=xinvd3 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -2040 800 0 0 {name=ldi3 lab=fine3}
+C {lab_pin.sym} -1960 800 0 1 {name=ldo3 lab=fine3_b}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 800 0 0 {name=MDUMP3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1580 770 0 1 {name=ldd3 lab=VDDA}
+C {lab_pin.sym} -1620 800 0 0 {name=ldg3 lab=fine3_b}
+C {lab_pin.sym} -1580 830 0 1 {name=lds3 lab=d3}
+C {lab_pin.sym} -1580 800 0 1 {name=ldb3 lab=VSS}
+C {sky130_stdcells/inv_1.sym} -2000 1000 0 0 {name=xinvd4 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -2040 1000 0 0 {name=ldi4 lab=fine4}
+C {lab_pin.sym} -1960 1000 0 1 {name=ldo4 lab=fine4_b}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 1000 0 0 {name=MDUMP4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1580 970 0 1 {name=ldd4 lab=VDDA}
+C {lab_pin.sym} -1620 1000 0 0 {name=ldg4 lab=fine4_b}
+C {lab_pin.sym} -1580 1030 0 1 {name=lds4 lab=d4}
+C {lab_pin.sym} -1580 1000 0 1 {name=ldb4 lab=VSS}
+C {sky130_stdcells/inv_1.sym} -2000 1200 0 0 {name=xinvd5 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -2040 1200 0 0 {name=ldi5 lab=fine5}
+C {lab_pin.sym} -1960 1200 0 1 {name=ldo5 lab=fine5_b}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 1200 0 0 {name=MDUMP5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1580 1170 0 1 {name=ldd5 lab=VDDA}
+C {lab_pin.sym} -1620 1200 0 0 {name=ldg5 lab=fine5_b}
+C {lab_pin.sym} -1580 1230 0 1 {name=lds5 lab=d5}
+C {lab_pin.sym} -1580 1200 0 1 {name=ldb5 lab=VSS}
+C {sky130_stdcells/inv_1.sym} -2000 1400 0 0 {name=xinvd6 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -2040 1400 0 0 {name=ldi6 lab=fine6}
+C {lab_pin.sym} -1960 1400 0 1 {name=ldo6 lab=fine6_b}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 1400 0 0 {name=MDUMP6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1580 1370 0 1 {name=ldd6 lab=VDDA}
+C {lab_pin.sym} -1620 1400 0 0 {name=ldg6 lab=fine6_b}
+C {lab_pin.sym} -1580 1430 0 1 {name=lds6 lab=d6}
+C {lab_pin.sym} -1580 1400 0 1 {name=ldb6 lab=VSS}
+C {sky130_stdcells/inv_1.sym} -2000 1600 0 0 {name=xinvd7 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -2040 1600 0 0 {name=ldi7 lab=fine7}
+C {lab_pin.sym} -1960 1600 0 1 {name=ldo7 lab=fine7_b}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 1600 0 0 {name=MDUMP7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1580 1570 0 1 {name=ldd7 lab=VDDA}
+C {lab_pin.sym} -1620 1600 0 0 {name=ldg7 lab=fine7_b}
+C {lab_pin.sym} -1580 1630 0 1 {name=lds7 lab=d7}
+C {lab_pin.sym} -1580 1600 0 1 {name=ldb7 lab=VSS}
+C {sky130_stdcells/inv_1.sym} -2000 1800 0 0 {name=xinvd8 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -2040 1800 0 0 {name=ldi8 lab=fine8}
+C {lab_pin.sym} -1960 1800 0 1 {name=ldo8 lab=fine8_b}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 1800 0 0 {name=MDUMP8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1580 1770 0 1 {name=ldd8 lab=VDDA}
+C {lab_pin.sym} -1620 1800 0 0 {name=ldg8 lab=fine8_b}
+C {lab_pin.sym} -1580 1830 0 1 {name=lds8 lab=d8}
+C {lab_pin.sym} -1580 1800 0 1 {name=ldb8 lab=VSS}
+C {sky130_stdcells/inv_1.sym} -2000 2000 0 0 {name=xinvd9 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -2040 2000 0 0 {name=ldi9 lab=fine9}
+C {lab_pin.sym} -1960 2000 0 1 {name=ldo9 lab=fine9_b}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 2000 0 0 {name=MDUMP9 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1580 1970 0 1 {name=ldd9 lab=VDDA}
+C {lab_pin.sym} -1620 2000 0 0 {name=ldg9 lab=fine9_b}
+C {lab_pin.sym} -1580 2030 0 1 {name=lds9 lab=d9}
+C {lab_pin.sym} -1580 2000 0 1 {name=ldb9 lab=VSS}
+C {sky130_stdcells/inv_1.sym} -2000 2200 0 0 {name=xinvd10 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -2040 2200 0 0 {name=ldi10 lab=fine10}
+C {lab_pin.sym} -1960 2200 0 1 {name=ldo10 lab=fine10_b}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 2200 0 0 {name=MDUMP10 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1580 2170 0 1 {name=ldd10 lab=VDDA}
+C {lab_pin.sym} -1620 2200 0 0 {name=ldg10 lab=fine10_b}
+C {lab_pin.sym} -1580 2230 0 1 {name=lds10 lab=d10}
+C {lab_pin.sym} -1580 2200 0 1 {name=ldb10 lab=VSS}
