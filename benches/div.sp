@@ -42,6 +42,7 @@ xline2 line_in VSS VSS VLOAD VLOAD line_out sky130_fd_sc_hd__inv_2
 set num_threads=1
 let duty_min = 100
 let duty_max = 0
+let early_max = 0
 let first_time = vector(6)
 let period = vector(6)
 
@@ -79,6 +80,14 @@ foreach freq 1000 1500
     meas tran t_first when v(div_clk)=$&mid rise=1
     meas tran t_in1 when v(dco_clk)=$&mid rise=1
     let release_ns = (t_first - t_release)*1e9
+
+    * The chain starts with a pulse at release, which only the output gate keeps off div_clk.
+    let t_early = t_first - tclk/4
+    meas tran v_early max v(div_clk) from=0.1n to=$&t_early
+    if v_early > early_max
+      let early_max = v_early
+    end
+
     let idx = ($n - 6)/2
     if $freq = 1500
       let idx = idx + 3
@@ -124,6 +133,7 @@ end
 
 let div_duty_min_pct = duty_min
 let div_duty_max_pct = duty_max
-print div_duty_min_pct div_duty_max_pct
+let div_clk_early_max_mv = early_max*1e3
+print div_duty_min_pct div_duty_max_pct div_clk_early_max_mv
 .endc
 .end

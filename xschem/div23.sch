@@ -30,7 +30,10 @@ T {fast discharge to keep the stage 3 dip small} 780 1080 0 0 0.2 0.2 {}
 T {output stage, equal edges} 60 1300 0 0 0.2 0.2 {}
 T {weaker than stage 2 to limit the dip} 420 1300 0 0 0.2 0.2 {}
 T {weaker than stage 2 to limit the dip} 780 1300 0 0 0.2 0.2 {}
-T {reset keeper, clock is held low} 1140 1300 0 0 0.2 0.2 {}
+T {reset to fo_init, clock is held low} 1140 1300 0 0 0.2 0.2 {}
+T {static fo_init, minimum} 1500 1300 0 0 0.2 0.2 {}
+T {reset to fo_init, minimum} 1860 1300 0 0 0.2 0.2 {}
+T {static fo_init, minimum} 2220 1300 0 0 0.2 0.2 {}
 T {drives the next cell clock} 60 1520 0 0 0.2 0.2 {}
 T {drives the next cell clock} 420 1520 0 0 0.2 0.2 {}
 T {stage 1 pull-down, two high} 60 1740 0 0 0.2 0.2 {}
@@ -47,8 +50,9 @@ T {weaker than stage 2 to limit the dip} 780 2180 0 0 0.2 0.2 {}
 T {reset keeper, clock is held low} 1140 2180 0 0 0.2 0.2 {}
 T {light load, previous cell only} 60 2400 0 0 0.2 0.2 {}
 T {light load, previous cell only} 420 2400 0 0 0.2 0.2 {}
-C {ipin.sym} -600 -200 0 0 {name=p1 lab=clk}
-C {ipin.sym} -600 -160 0 0 {name=p2 lab=rst}
+C {ipin.sym} -600 -240 0 0 {name=p1 lab=clk}
+C {ipin.sym} -600 -200 0 0 {name=p2 lab=rst}
+C {ipin.sym} -600 -160 0 0 {name=p9 lab=fo_init}
 C {ipin.sym} -600 -120 0 0 {name=p3 lab=mod_in}
 C {ipin.sym} -600 -80 0 0 {name=p4 lab=p}
 C {opin.sym} -400 -40 0 0 {name=p5 lab=fo}
@@ -243,10 +247,34 @@ C {sky130_fd_pr/pfet_01v8.sym} 1080 1320 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1100 1290 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 1100 1290 0 1 {name=l93 lab=init_up}
 C {lab_pin.sym} 1060 1320 0 0 {name=l94 lab=rstb}
 C {lab_pin.sym} 1100 1350 0 1 {name=l95 lab=q1b}
 C {lab_pin.sym} 1100 1320 0 1 {name=l96 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1320 0 0 {name=M41 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1460 1290 0 1 {name=l161 lab=VDD}
+C {lab_pin.sym} 1420 1320 0 0 {name=l162 lab=fo_init}
+C {lab_pin.sym} 1460 1350 0 1 {name=l163 lab=init_up}
+C {lab_pin.sym} 1460 1320 0 1 {name=l164 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=M42 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 1290 0 1 {name=l165 lab=q1b}
+C {lab_pin.sym} 1780 1320 0 0 {name=l166 lab=rst}
+C {lab_pin.sym} 1820 1350 0 1 {name=l167 lab=init_down}
+C {lab_pin.sym} 1820 1320 0 1 {name=l168 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1320 0 0 {name=M43 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 1290 0 1 {name=l169 lab=init_down}
+C {lab_pin.sym} 2140 1320 0 0 {name=l170 lab=fo_init}
+C {lab_pin.sym} 2180 1350 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 2180 1320 0 1 {name=l172 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=M25 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
