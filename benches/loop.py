@@ -1,0 +1,511 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, clock, power, waveform  # noqa: E402
+from measure import loop as loop_measure  # noqa: E402
+
+# LOOP SETTINGS
+REF_HZ = 100e6
+DIVIDE = 10
+TARGET_HZ = DIVIDE * REF_HZ
+CYCLES = 100
+STEP_CYCLE = 55
+# The DCO bias takes about 0.1 us to charge the DAC's gates after bias_en rises
+START_WAIT = 8
+STEPS_PER_DCO_CYCLE = 50
+FINE_FULL = 2047
+
+# Filter gain in tracking LSBs per TDC step, six fractional bits, from the typical
+# corner's benches: step 27.2 ps (tdc) and K_DCO 162.5 kHz per LSB at 1 GHz (dco).
+KP_CODE = 134
+
+# The ring period is 21.9 TDC steps at every corner (tdc bench), not 18, because
+# the mux and the sampling stages do not load the line alike.
+RING_PERIOD_STEPS = 21.9
+
+# Transistor check after the settling run
+CHECK_CYCLES = 10
+
+# Measured phase errors within this many TDC steps count as settled
+SETTLE_STEPS = 1.0
+LOCK_ERROR_STEPS = 2.0
+FREQUENCY_TOLERANCE = 1e-3
+
+SOURCES = ["dco.sp", "div.sp", "tdc.sp", "presc.sp", "igla_analog.sp"]
+SAVED = ["v(ref_clk)", "v(ref_in)", "v(div_clk)", "v(clk_out)", "v(xa.dco_clk)", "v(lock_a)", "v(xa.ref_tdc)",
+         "v(fine_code)", "i(vdd)", "i(vdda)"]
+CODE_PINS = ["div_n0", "div_n1", "div_n2", "div_n3", "band0", "band1", "band2", "band3"] + [f"fine{bit}" for bit in range(11)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vdda": float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"])),
+            "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+        }
+    except KeyError as missing:
+        raise BenchError(f"signoff did not set {missing}") from None
+
+
+def link_image(setup):
+    # ngspice lowers the case of sim_args, so the image is linked into the run folder
+    image = ROOT / "build" / "cosim" / "igla_cosim.vvp"
+    if not image.is_file():
+        raise BenchError(f"{image} is missing: run make first")
+    place = setup["folder"] / "igla_cosim.vvp"
+    place.unlink(missing_ok=True)
+    place.symlink_to(image)
+
+
+def run_spice(setup, name, body):
+    includes = "\n".join(f".include {ROOT / 'spice' / source}" for source in SOURCES)
+    deck = setup["folder"] / f"{name}.sp"
+    deck.write_text(f"* IGLA loop bench, {name}\n.include {setup['header']}\n.include {setup['netlist']}\n{includes}\n{body}\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup["folder"], capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log = done.stdout + done.stderr
+    (setup["folder"] / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
+    if done.returncode != 0 or problems:
+        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {'; '.join(problems[:3])}")
+    return log, cpu
+
+
+def code_sources(values, vdd):
+    lines = []
+    for pin in CODE_PINS:
+        lines.append(f"v_{pin} {pin} 0 {vdd if values.get(pin) else 0}")
+    return "\n".join(lines)
+
+
+def code_bits(band, fine, divide):
+    bits = {f"div_n{bit}": (divide >> bit) & 1 for bit in range(4)}
+    bits |= {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    bits |= {f"fine{bit}": (fine >> bit) & 1 for bit in range(11)}
+    return bits
+
+
+# DCO PRESET
+# A band search and a gain measurement on the DCO, with the real bias, divider and
+# output buffer around it as in the loop. They stand in for the sequencer's own.
+
+def dco_deck(vdd, control):
+    lines = [
+        "vdd VDD 0 {vdd}",
+        "vdda VDDA 0 {vdda}",
+        f"vbias_en bias_en 0 {vdd}",
+        f"vdco_en dco_en 0 {vdd}",
+        "vstart start_src 0 pwl(0 0 1n 0 1.05n {vdd})",
+        "rstart start_src dco_start 1k",
+        f"vout_en out_en 0 {vdd}",
+        "vdiv_rst div_rst 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0)",
+        "xbias bias_en ibias VDDA 0 bias",
+        "xdco ibias dco_en dco_start band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 dco_clk VDDA VDD 0 dco",
+        "xdiv dco_clk div_n0 div_n1 div_n2 div_n3 div_rst div_clk VDD 0 div",
+        "xload div_clk 0 0 VDD VDD div_load sky130_fd_sc_hd__inv_2",
+        "cload_div div_load 0 2f",
+        "xoutbuf dco_clk out_en CLK_OUT VDD 0 outbuf",
+        "cout CLK_OUT 0 200f",
+        code_sources(code_bits(0, 0, DIVIDE), vdd),
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+    ]
+    return "\n".join(lines + control + [".endc"])
+
+
+def set_code(prefix, bits, value_name, vdd):
+    # ngspice's control language has no bit operators, so each bit is peeled off in turn
+    lines = [f"let rest = {value_name}"]
+    for bit in range(bits - 1, -1, -1):
+        lines += [
+            f"let level = floor(rest / {2 ** bit})",
+            f"let rest = rest - level * {2 ** bit}",
+            f"let volts = level * {vdd}",
+            f"alter v_{prefix}{bit} dc = $&volts",
+        ]
+    return lines
+
+
+def measure_frequency(name, vdd):
+    return [
+        "tran 10p 18n",
+        f"meas tran t_first when v(dco_clk)={0.5 * vdd:g} rise=2",
+        f"meas tran t_last when v(dco_clk)={0.5 * vdd:g} rise=6",
+        f"let {name} = 4 / (t_last - t_first)",
+    ]
+
+
+def choose_preset(setup):
+    vdd = setup["vdd"]
+    # ngspice reloads the circuit on reset, which undoes every alter, so the whole
+    # code is set again after each reset
+    control = [f"let target = {TARGET_HZ:g}", "let band = 0", "let fine_code = 1024"]
+
+    # Successive approximation: keep a band bit while the band still runs fast
+    for bit in (8, 4, 2, 1):
+        control += ["reset", f"let trial = band + {bit}"]
+        control += set_code("fine", 11, "fine_code", vdd) + set_code("band", 4, "trial", vdd)
+        control += measure_frequency("f_trial", vdd)
+        control += ["echo \"dco_search $&trial $&f_trial\"", "if f_trial >= target", "let band = trial", "end"]
+
+    # The band found and the next slower one are both candidates
+    for offset in (0, 1):
+        control += ["reset", f"let trial = band + {offset}", "if trial > 15", "let trial = 15", "end"]
+        control += set_code("fine", 11, "fine_code", vdd) + set_code("band", 4, "trial", vdd)
+        control += measure_frequency(f"f_middle{offset}", vdd)
+        control += [f"echo \"dco_candidate $&trial $&f_middle{offset}\""]
+
+    log, _ = run_spice(setup, "dco_search", dco_deck(vdd, control))
+    candidates = {int(band): float(hertz) for band, hertz in re.findall(r"^dco_candidate (\d+) (\S+)", log, re.M)}
+    if not candidates:
+        raise BenchError("the band search gave no frequency")
+    band = min(candidates, key=lambda one: abs(candidates[one] - TARGET_HZ))
+
+    # Gain at 1/8 and 7/8 of the fine scale, then the preset by interpolation
+    low, high = 256, 1792
+    control = [f"let band_code = {band}"]
+    for code in (low, high):
+        control += ["reset", f"let fine_code = {code}"]
+        control += set_code("band", 4, "band_code", vdd) + set_code("fine", 11, "fine_code", vdd)
+        control += measure_frequency("f_gain", vdd)
+        control += [f"echo \"dco_gain {code} $&f_gain\""]
+        if code == low:
+            control += ["set wr_singlescale", "set wr_vecnames", "wrdata start_waves.txt v(dco_start) v(dco_clk) v(div_clk)"]
+    log, _ = run_spice(setup, "dco_gain", dco_deck(vdd, control))
+    ends = {int(code): float(hertz) for code, hertz in re.findall(r"^dco_gain (\d+) (\S+)", log, re.M)}
+    if set(ends) != {low, high}:
+        raise BenchError("the gain measurement gave no frequency")
+    gain = (ends[high] - ends[low]) / (high - low)
+    if gain <= 0:
+        raise BenchError(f"band {band}: the DCO slows as the fine code rises")
+    fine = round(low + (TARGET_HZ - ends[low]) / gain)
+    if not 0 <= fine <= FINE_FULL:
+        raise BenchError(f"band {band}: {TARGET_HZ / 1e6:.0f} MHz needs fine code {fine}")
+    return band, fine, gain, low + (TARGET_HZ - ends[low]) / gain
+
+
+def start_delays(setup):
+    # The first divider edge follows a whole number of DCO edges after the start.
+    # That number and the divider's latency are taken from the edges themselves, the
+    # latency being what is left after the last DCO edge before the divider edge.
+    vdd = setup["vdd"]
+    waves = waveform.read_wrdata(setup["folder"] / "start_waves.txt")
+    start = edges_of(waves, "v(dco_start)", vdd)
+    dco = edges_of(waves, "v(dco_clk)", vdd)
+    divider = edges_of(waves, "v(div_clk)", vdd)
+    if not len(start) or not len(divider) or not len(dco) or dco[0] > divider[0]:
+        raise BenchError("the start of the DCO and divider was not seen")
+    first_edge = int((dco < divider[0]).sum())
+    return dco[0] - start[0], first_edge, divider[0] - dco[first_edge - 1]
+
+
+# TDC STEP
+def tdc_step(setup):
+    vdd = setup["vdd"]
+    body = "\n".join([
+        "vdd VDD 0 {vdd}",
+        f"vtdc_en tdc_en 0 {vdd}",
+        f"vcal_en cal_en 0 {vdd}",
+        f"vreq req 0 {vdd}",
+        "vdiv div_src 0 0",
+        "rdiv div_src div_clk 1k",
+        "vref ref_src 0 pwl(0 0 3n 0 3.2n {vdd})",
+        "rref ref_src ref_tdc 1k",
+        "xtdc div_clk ref_tdc tdc_en cal_en req q0 q1 q2 q3 q4 q5 q6 q7 ring_clk dco_start VDD 0 tdc",
+        "xpresc ring_clk cal_en presc_clk VDD 0 presc",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        "tran 5p 12n",
+        f"meas tran t_first when v(ring_clk)={0.5 * vdd:g} rise=5",
+        f"meas tran t_last when v(ring_clk)={0.5 * vdd:g} rise=15",
+        f"meas tran t_retime trig v(ref_tdc) val={0.5 * vdd:g} rise=1 targ v(dco_start) val={0.5 * vdd:g} rise=1",
+        "let ring_hz = 10 / (t_last - t_first)",
+        "echo \"ring_hz $&ring_hz\"",
+        "echo \"retime_s $&t_retime\"",
+        ".endc",
+    ])
+    log, _ = run_spice(setup, "tdc_ring", body)
+    ring = re.search(r"^ring_hz (\S+)", log, re.M)
+    retime = re.search(r"^retime_s (\S+)", log, re.M)
+    if not ring or not retime:
+        raise BenchError("the TDC ring did not oscillate, or the start retimer did not fire")
+    return 1 / (RING_PERIOD_STEPS * float(ring[1])), float(retime[1])
+
+
+# CLOSED LOOP
+def reference_wave(vdd, cycles, shift):
+    # 200 ps edges; shift(cycle) delays the edges of that cycle
+    edge = 200e-12
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles + 1):
+        start = 5e-9 + cycle / REF_HZ + shift(cycle)
+        middle = start + 0.5 / REF_HZ
+        points += [(start, 0.0), (start + edge, vdd), (middle, vdd), (middle + edge, 0.0)]
+    return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
+
+
+def transistor_deck(setup, band, fine, cycles, shift):
+    vdd = setup["vdd"]
+    stop = 5e-9 + cycles / REF_HZ
+    step = 1 / (TARGET_HZ * STEPS_PER_DCO_CYCLE)
+    outputs = [f"fine{bit}" for bit in range(10, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)]
+    outputs += [f"div_n{bit}" for bit in range(3, -1, -1)]
+    outputs += ["div_rst", "dco_start_req", "dco_en", "tdc_en", "bias_en", "cal_en", "out_en", "lock", "lock_lost", "err_search", "err_cal"]
+    driven = [name for name in outputs if name not in ("lock", "lock_lost", "err_search", "err_cal")]
+    (setup["folder"] / "igla_settings.txt").write_text(
+        f"div_n {DIVIDE}\nband {band}\nfine {fine}\nkp {KP_CODE}\nstart_wait {START_WAIT}\n")
+
+    lines = [
+        "* SUPPLIES",
+        "* The logic's pin drivers and loads sit on VDDL, so VDD and VDDA carry the analog blocks alone.",
+        "vdd VDD 0 {vdd}",
+        "vdda VDDA 0 {vdda}",
+        "vddl VDDL 0 {vdd}",
+        "",
+        "* REFERENCE",
+        f"vref ref_src 0 pwl({reference_wave(vdd, cycles, shift)})",
+        "rref ref_src REF_IN 100",
+        "",
+        "* ANALOG",
+        "xa REF_IN CLK_OUT ref_clk div_clk presc_clk tdc_q0 tdc_q1 tdc_q2 tdc_q3 tdc_q4 tdc_q5 tdc_q6 tdc_q7",
+        "+ bias_en dco_en tdc_en cal_en dco_start_req div_rst out_en div_n0 div_n1 div_n2 div_n3 band0 band1 band2 band3",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 VDDA VDD 0 igla_analog",
+        "cout CLK_OUT 0 200f",
+        "",
+        "* LOGIC PINS",
+        "* Inputs of the logic load the analog outputs as a flop or a clock buffer would.",
+        "xref_pin ref_clk 0 0 VDDL VDDL ref_clk_tree sky130_fd_sc_hd__clkbuf_4",
+        "cref_tree ref_clk_tree 0 20f",
+    ]
+    for bit in range(8):
+        lines.append(f"xq_pin{bit} tdc_q{bit} 0 0 VDDL VDDL q_load{bit} sky130_fd_sc_hd__inv_1")
+    lines.append("xdiv_pin div_clk 0 0 VDDL VDDL div_load sky130_fd_sc_hd__inv_1")
+    lines.append("xpresc_pin presc_clk 0 0 VDDL VDDL presc_load sky130_fd_sc_hd__inv_1")
+    lines.append("* Outputs of the logic reach the analog inputs through the output resistance of a small kit buffer.")
+    for name in driven:
+        lines.append(f"r{name}_pin {name}_logic {name} 2k")
+    lines += [
+        "",
+        "* RESET",
+        "vrst rst_src 0 pwl(0 0 2n 0 2.2n {vdd})",
+        "",
+        "* CONTROL RTL",
+        "aref_in [ref_clk rst_src tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0]",
+        "+ [ref_d rst_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] to_logic",
+        "acosim [ref_d rst_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]",
+        "+ [" + " ".join(f"{name}_d" for name in outputs) + "] igla_ctrl",
+        f"aout [{' '.join(f'{name}_d' for name in outputs)}]",
+        f"+ [{' '.join(f'{name}_logic' if name in driven else f'{name}_a' for name in outputs)}] to_analog",
+        f".model to_logic adc_bridge in_low={0.5 * vdd:g} in_high={0.5 * vdd:g} rise_delay=10p fall_delay=10p",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd:g} out_undef={0.5 * vdd:g} t_rise=20p t_fall=20p",
+        "* The logic's outputs change 0.5 ns after ref_clk, its clock tree and clock-to-q, so the",
+        "* start retimer sees dco_start_req one reference edge after the logic raised it.",
+        ".model igla_ctrl d_cosim simulation=\"ivlng\" delay=500p",
+        "+ sim_args=[\"./igla_cosim.vvp\"]",
+        "",
+        "* FINE CODE",
+        "* A probe for the plots, in tracking LSBs",
+        "bfine_code fine_code 0 v = (" + " + ".join(f"{2 ** bit}*v(fine{bit})" for bit in range(11)) + f") / {vdd:g}",
+        "",
+        "* START",
+        "* The bias is on from reset and its start-up is not part of this run.",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(SAVED)}",
+        f"tran {step:.3e} {stop:.6e}",
+        f"wrdata loop_waves.txt {' '.join(SAVED)}",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def edges_of(waves, name, vdd):
+    return clock.rising_edges(waves["time"], waveform.column(waves, name), 0.5 * vdd)
+
+
+def full_loop(setup, band, fine, tau):
+    vdd = setup["vdd"]
+    step = lambda cycle: 2 * tau if cycle >= STEP_CYCLE else 0.0
+    _, cpu = run_spice(setup, "loop", transistor_deck(setup, band, fine, CYCLES, step))
+    waves = waveform.read_wrdata(setup["folder"] / "loop_waves.txt")
+    time = waves["time"]
+    reference = edges_of(waves, "v(xa.ref_tdc)", vdd)
+    feedback = edges_of(waves, "v(div_clk)", vdd)
+    output = edges_of(waves, "v(clk_out)", vdd)
+    if len(feedback) < 20 or len(output) < 200:
+        raise BenchError(f"the loop gave {len(feedback)} divider and {len(output)} output edges")
+
+    # The path delays put a fixed offset between the two edges, so the phase error
+    # is taken against its mean over the cycles before the step.
+    error_times, errors = loop_measure.phase_errors(reference, feedback)
+    step_time = 5e-9 + STEP_CYCLE / REF_HZ
+    before_step = (error_times > step_time - 15 / REF_HZ) & (error_times < step_time)
+    after_step = error_times > step_time
+    offset = float(errors[before_step].mean())
+    relative = errors - offset
+    last_window = 5e-9 + (CYCLES - 20) / REF_HZ
+    output_hz = clock.frequency(output, start=last_window)
+    verdict = loop_measure.judge_lock(
+        time, waveform.column(waves, "v(lock_a)"), 0.5 * vdd, error_times, relative, LOCK_ERROR_STEPS * tau,
+        output_hz, TARGET_HZ, FREQUENCY_TOLERANCE, settled_from=error_times[-10])
+    settle = loop_measure.settle_time(error_times[after_step], relative[after_step], SETTLE_STEPS * tau, step_time)
+    analog_mw = power.supply_power_mw(
+        time, [(vdd, waveform.column(waves, "i(vdd)")), (setup["vdda"], waveform.column(waves, "i(vdda)"))], start=last_window)
+
+    print(f"lock = {verdict.locked}")
+    print(f"lock_reason: {verdict.reason}")
+    if verdict.lock_time is not None:
+        print(f"lock_ns = {verdict.lock_time * 1e9:.1f}")
+    print(f"settle_ns = {(settle - step_time) * 1e9:.1f}" if settle is not None else "settle_ns = failed")
+    print(f"phase_error_ps = {relative[-10:].mean() * 1e12:.2f}")
+    print(f"phase_offset_ps = {offset * 1e12:.1f}")
+    print(f"first_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"f_out_mhz = {output_hz / 1e6:.4f}")
+    print(f"analog_power_mw = {analog_mw:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+# SETTLING RUN
+# The behavioural loop around the RTL, with the DCO gain, the preset and the TDC step
+# measured above at this corner. The filter gain stays the typical one.
+def settling_run(setup, band, fine, fine_exact, gain, tau, dco_delay, first_edge, div_delay):
+    text = (ROOT / "benches" / "loop_behav.sp").read_text().replace("$ROOT/build/cosim/igla_cosim.vvp", "./igla_cosim.vvp")
+    lines = text.splitlines()[1:]
+    lines = [line for line in lines if line.strip().lower() != ".end"]
+    overrides = [
+        "* FITTED AT THIS CORNER",
+        f".param f0={TARGET_HZ:.6e} fine0={fine_exact:.4f} kdco={gain:.6e} tau={tau:.4e}",
+        f".param kp={KP_CODE / 64:.6f} fine_preset={fine} band_preset={band}",
+        f".param div_first={first_edge} t_dco_start={dco_delay:.4e} t_div={div_delay:.4e}",
+    ]
+    deck = setup["folder"] / "settle.sp"
+    deck.write_text("* IGLA loop bench, settling run\n" + f".include {setup['header']}\n" + "\n".join(lines + overrides) + "\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup["folder"], capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log = done.stdout + done.stderr
+    (setup["folder"] / "settle.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small", log, re.M):
+        raise BenchError("ngspice failed in the settling run")
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.M)
+               if re.fullmatch(r"[-+0-9.eE]+", value)}
+    for name in ("lock", "settle_ns", "phase_error_ps", "f_out_mhz", "fine_final"):
+        if name not in figures:
+            raise BenchError(f"the settling run printed no {name}")
+    return figures, cpu
+
+
+# TRANSISTOR CHECK
+# Ten reference cycles with every block as transistors, at the code of the settled
+# loop. The reference edges after the start are moved by the start offset that the
+# fitted delays predict, so the loop starts in lock, and by a further 2 tau, so the
+# feedback leads and the filter must lower the code and pull the phase back.
+def transistor_check(setup, band, fine, tau, start_offset):
+    vdd = setup["vdd"]
+    start_cycle = START_WAIT + 5
+    cycles = start_cycle + CHECK_CYCLES + 1
+    shift = lambda cycle: start_offset + 2 * tau if cycle > start_cycle else 0.0
+    _, cpu = run_spice(setup, "check", transistor_deck(setup, band, fine, cycles, shift))
+    waves = waveform.read_wrdata(setup["folder"] / "loop_waves.txt")
+    time = waves["time"]
+    reference = edges_of(waves, "v(xa.ref_tdc)", vdd)
+    feedback = edges_of(waves, "v(div_clk)", vdd)
+    dco = edges_of(waves, "v(xa.dco_clk)", vdd)
+    if len(feedback) < CHECK_CYCLES:
+        raise BenchError(f"the transistor check gave {len(feedback)} divider edges")
+
+    # DCO edges in each divider period
+    counts = [int(((dco > first) & (dco <= second)).sum()) for first, second in zip(feedback[:-1], feedback[1:])]
+    count_ok = int(all(count == DIVIDE for count in counts))
+
+    # Feedback lead must shrink, and the code must fall
+    _, errors = loop_measure.phase_errors(reference[reference > feedback[0] - 0.5 / REF_HZ], feedback)
+    code = waveform.column(waves, "v(fine_code)")
+    code_end = float(code[-1])
+    correction_ok = int(errors[0] < 0 and abs(errors[-1]) < abs(errors[0]) and code_end < fine - 0.5)
+    window = feedback[-1] - 3 / REF_HZ
+    analog_mw = power.supply_power_mw(
+        time, [(vdd, waveform.column(waves, "i(vdd)")), (setup["vdda"], waveform.column(waves, "i(vdda)"))], start=window)
+
+    print(f"check_count_min = {min(counts)}")
+    print(f"check_count_max = {max(counts)}")
+    print(f"check_count_ok = {count_ok}")
+    print(f"check_fine_start = {fine}")
+    print(f"check_fine_end = {code_end:.1f}")
+    print(f"check_error_first_ps = {errors[0] * 1e12:.1f}")
+    print(f"check_error_last_ps = {errors[-1] * 1e12:.1f}")
+    print(f"check_correction_ok = {correction_ok}")
+    print(f"analog_power_mw = {analog_mw:.3f}")
+    return count_ok and correction_ok, cpu
+
+
+def main():
+    setup = environment()
+    link_image(setup)
+    full = "--full" in sys.argv[1:]
+
+    band, fine, gain, fine_exact = choose_preset(setup)
+    tau, retime_delay = tdc_step(setup)
+    dco_delay, first_edge, div_delay = start_delays(setup)
+
+    # Where the first feedback edge lands against the next reference edge
+    dco_period = 1 / (gain * (fine - fine_exact) + TARGET_HZ)
+    start_offset = retime_delay + dco_delay + (first_edge - 1) * dco_period + div_delay - 1 / REF_HZ
+    start_offset -= round(start_offset * REF_HZ) / REF_HZ
+    print(f"retime_delay_ps = {retime_delay * 1e12:.1f}")
+    print(f"start_offset_ps = {start_offset * 1e12:.1f}")
+    print(f"dco_start_delay_ps = {dco_delay * 1e12:.1f}")
+    print(f"div_first_edge = {first_edge}")
+    print(f"div_delay_ps = {div_delay * 1e12:.1f}")
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {fine}")
+    print(f"kdco_khz_per_lsb = {gain / 1e3:.4g}")
+    print(f"tau_ps = {tau * 1e12:.4g}")
+    print(f"kp_code = {KP_CODE}")
+
+    if full:
+        full_loop(setup, band, fine, tau)
+        return
+
+    figures, settle_cpu = settling_run(setup, band, fine, fine_exact, gain, tau, retime_delay + dco_delay, first_edge, div_delay)
+    checked, check_cpu = transistor_check(setup, band, round(figures["fine_final"]), tau, start_offset)
+    print(f"settle_lock = {figures['lock']:g}")
+    print(f"lock = {int(figures['lock'] == 1 and checked)}")
+    print(f"settle_ns = {figures['settle_ns']:g}")
+    print(f"phase_error_ps = {figures['phase_error_ps']:g}")
+    print(f"f_out_mhz = {figures['f_out_mhz']:g}")
+    print(f"settle_fine_final = {figures['fine_final']:g}")
+    print(f"settle_cpu_s = {settle_cpu:.1f}")
+    print(f"check_cpu_s = {check_cpu:.1f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
