@@ -1,0 +1,106 @@
+Design review of the plan
+=========================
+
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand and with small cycle models of the loop equations. No circuit was simulated for the review. A second reading of the plan added four cases (R15 to R18). Each finding below holds for the plan as first written, the plan now carries the fix, and no limit of the specification was eased.
+
+The last column names the test or run that covers the case in this tree, or says "not covered yet" and names the part that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At N = 10, alpha = 0.2 with beta = alpha²/4 puts the closed-loop -3 dB point at 6.05 MHz once the loop is sampled with one cycle of latency, so the bandwidth row fails at every corner before any error is counted.
+     - serious
+     - alpha = 0.125 from the exact sampled loop (3.12 MHz), error budget redone about it
+     - ``tests/test_sampled_loop.py`` (3.12 MHz for 0.125 and 6.05 MHz for 0.2); model ``bandwidth`` row not covered yet (model)
+   * - R2
+     - Kp was 0.4 to 1.5 DAC steps a TDC step, so at an error of one step the proportional term rounds to 0 or 1 step and the effective alpha swings from 0 to 0.5.
+     - serious
+     - 11-bit fine DAC with three tracking bits of 1/8 weight, six fractional bits in the filter
+     - ``dco`` bench prints ``tracking_lsb_ppm_max`` at every corner; RTL test of the PI arithmetic in ``tests/rtl``
+   * - R3
+     - On a cold start the divider runs free through the search, so tracking starts at any phase. Past the high time of ``div_clk`` the saturated code flips sign, and about a third of start phases run the integrator to the end of the DAC with no error raised.
+     - serious
+     - synchronous restart of DCO and divider at TRACK entry, slip memory, saturated code weighted ±8, return to search after 500 cycles without lock
+     - synchronous start and slip memory: RTL tests in ``tests/rtl`` and the ``loop`` bench (``start_offset_ps``); entry-phase sweep not covered yet (model)
+   * - R4
+     - ``dco_start`` left the logic 0.4 to 1.1 ns after the reference edge, so the first feedback edge was 11 to 14 steps late and relock took 3.4 µs at the fast corner. The first DCO edge also raced the ``div_rst`` release.
+     - serious
+     - ``start_retimer`` raises ``dco_start`` on a ``ref_tdc`` edge, ``div_rst`` released a cycle earlier, step range restated as 15 to 35 ps
+     - ``loop`` bench prints ``start_offset_ps`` at every corner; wake bench not covered yet (standby)
+   * - R5
+     - The acquisition windows of the first plan left a gap at 875 to 892 MHz (N = 9) at the slow corner, and at the fast corner N = 6 needed fine code 39 in the lowest band.
+     - serious
+     - fine span of at least 25 %, range sized to the acquisition windows, keep the band whose code lies nearer mid-scale after one retry
+     - ``dco`` bench prints every band's acquisition window and ``acq_overlap_min_pct`` at every corner; cold start at N = 6 to 10 not covered yet (model)
+   * - R6
+     - Gain counts over 128 cycles at a random divider phase gave K_DCO to ±8 to ±10 %, and the slow ring gave only 35 prescaler counts, so the bandwidth fell to 2.34 MHz.
+     - serious
+     - divider restarted for each window, 256-cycle windows at fine 1/8 and 7/8, ring counted over 256 cycles
+     - not covered yet (sequencer and model)
+   * - R7
+     - At the slow corner the TDC error is a limit cycle across the ±tau/2 dead zone, not white noise, and a cycle model gave 20 to 22 ps rms against 15 ps.
+     - serious
+     - tau of 35 ps or less at the slow corner, tracking LSB of 1.5·10⁻⁴ f or less, dead zone booked at tau/√12
+     - ``tdc`` bench prints ``tau_ps`` at every corner; jitter row not covered yet (model)
+   * - R8
+     - In standby the reference keeps clocking the logic, and the first refbuf alone drew 167 µA against the 10 µA row.
+     - serious
+     - ``ref_tdc`` gated by ``tdc_en`` inside ``refbuf``, always-on path below 30 fF
+     - ``refbuf`` bench prints the supply current with ``tdc_en`` low; standby row not covered yet (standby bench)
+   * - R9
+     - ``out_en`` from the logic lands anywhere in the DCO cycle, so a runt pulse reaches the SoC clock at standby entry, wake and reset.
+     - serious
+     - ``out_en`` retimed by two ``dco_clk`` flops into a latch open while ``dco_clk`` is low, ``out_en`` raised only after lock
+     - ``outbuf`` bench prints the shortest ``CLK_OUT`` pulse against 40 % of a period; wake bench not covered yet (standby)
+   * - R10
+     - The logic's 8 pC a cycle on the DCO supply rings 0.5 Ω, 1 nH and 100 pF by 18 to 78 mV, which neither the budget nor the period deck had.
+     - serious
+     - separate ``VDDA`` for DCO and bias, shared-ground model and the logic's charge in the period deck
+     - ``VDDA`` is a pin of its own in ``spice/igla_analog.sp``; period row not covered yet (period bench)
+   * - R11
+     - The TDC code changes 0.25 to 0.65 ns after the reference edge while the logic's clock tree reaches its flops 0.2 to 0.7 ns after it, a race that neither co-simulation nor the flow sees.
+     - moderate
+     - ``tdc_q`` captured on the falling edge of ``ref_clk``, one cycle of latency in the loop design, input delays in the SDC
+     - RTL test of the falling-edge capture in ``tests/rtl``; flow rows not covered yet (flow)
+   * - R12
+     - A reference 20 % high locks at 1.2 GHz at the typical and fast corners with no error, since nothing on chip knows an absolute frequency.
+     - moderate
+     - the error case is a reference whose N·f_ref lies outside every corner's span (45 MHz at N = 6, 200 MHz at N = 10)
+     - not covered yet (model ``search_error``)
+   * - R13
+     - At the fast corner the ring and mux imply tau of 19 ps, and with tau now 15 ps the ring reaches 3.5 GHz.
+     - moderate
+     - prescaler first stage good to 4 GHz at the fast corner
+     - ``presc`` bench at the fast corner
+   * - R14
+     - 50 steps a DCO cycle is 20 ps, as large as the fast TDC step, and a 200-step loop run would take 40 to 80 minutes a corner.
+     - moderate
+     - loop run of 100 reference cycles from a 2 tau phase step at 50 steps a cycle; 200 steps only in the 20-cycle period bench
+     - ``loop`` bench prints ``cpu_s`` at every corner
+   * - R15
+     - Lock at -40 °C and warm to 105 °C without a restart. The band is held in lock, the constant-gm current rises with temperature, and the ring speeds up by tens of percent, so the fine code reaches its end and the loop drops out under a running SoC. Every row calibrates at its own temperature, so none shows it.
+     - serious
+     - a bias whose current is flat in temperature, and a fine range sized so that the drift at a held band over temperature and supply fits beside the acquisition window
+     - held codes at tt and 1.8 V (DCO, outside CI): 1000 MHz at -40 °C became 1197 MHz at 27 °C and 1356 MHz at 105 °C, 92 % of the fine span, so the case holds and is open in ``signoff/pending`` (``temperature_drift``)
+   * - R16
+     - The period bench ran from preset codes with no RTL at N = 10 only, so neither a fine code crossing mid-scale with skewed bits nor the 1.67 times larger disturbance at N = 6 was seen.
+     - serious
+     - retime the fine bits at the DAC, run the period bench at N = 6 and N = 10 with proportional steps forced across mid-scale and the remaining bit skew
+     - not covered yet (period bench); the rule stands in the pending row of ``period_jitter``
+   * - R17
+     - The DAC need only be monotonic to 8 bits, so a carry step of several tracking LSBs is allowed. At the slow corner it drives a limit cycle of about ±27 ps and the jitter budget to about 17.5 ps.
+     - serious
+     - a carry step error of about one tracking LSB at most (segmentation or a separate tracking DAC), with the worst carry step under mismatch in the jitter model
+     - DAC carries in a scratch run (DCO, outside CI): 1.33 to 1.39 LSB at the nominal carries, and -6.4 LSB at 1023 to 1024 in one of six mismatch draws, so the case holds and is open in ``signoff/pending`` (``dac_carry``)
+   * - R18
+     - A 200 MHz reference at N = 10 clocks the logic at 5 ns, while the flow closes timing at 10 ns, so a search path between 5 and 10 ns fails at the slow corner with positive reported slack and the error bit may never rise.
+     - serious
+     - time the sequencer, search counters, comparison and error register at a 5 ns reference period at the slow corner
+     - not covered yet (flow); the rule stands in the pending row of ``flow_setup_slow``
