@@ -225,7 +225,8 @@ def tdc_step(setup):
         "vdd VDD 0 {vdd}",
         f"vtdc_en tdc_en 0 {vdd}",
         f"vcal_en cal_en 0 {vdd}",
-        f"vreq req 0 {vdd}",
+        "* The request rises after the operating point, which clears the retimer",
+        "vreq req 0 pwl(0 0 1n 0 1.1n {vdd})",
         "vdiv div_src 0 0",
         "rdiv div_src div_clk 1k",
         "vref ref_src 0 pwl(0 0 3n 0 3.2n {vdd})",
@@ -412,23 +413,23 @@ def settling_run(setup, band, fine, fine_exact, gain, tau, dco_delay, first_edge
         raise BenchError("ngspice failed in the settling run")
     figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.M)
                if re.fullmatch(r"[-+0-9.eE]+", value)}
-    for name in ("lock", "settle_ns", "phase_error_ps", "f_out_mhz", "fine_final"):
+    for name in ("lock", "phase_error_ps", "f_out_mhz", "fine_final"):
         if name not in figures:
             raise BenchError(f"the settling run printed no {name}")
+
+    # The deck prints no settle_ns when the phase never settled after the step
+    figures["settled"] = int("settle_ns" in figures)
     return figures, cpu
 
 
 # TRANSISTOR CHECK
-# Ten reference cycles with every block as transistors, at the code of the settled
-# loop. The reference edges after the start are moved by the start offset that the
-# fitted delays predict, so the loop starts in lock, and by a further 2 tau, so the
-# feedback leads and the filter must lower the code and pull the phase back.
-def transistor_check(setup, band, fine, tau, start_offset):
+# Ten reference cycles with every block as transistors, from the synchronous start at
+# the code of the settled loop. The first feedback edge lands where the start delays
+# put it, and the filter must move the code the way that pulls it back.
+def transistor_check(setup, band, fine):
     vdd = setup["vdd"]
-    start_cycle = START_WAIT + 5
-    cycles = start_cycle + CHECK_CYCLES + 1
-    shift = lambda cycle: start_offset + 2 * tau if cycle > start_cycle else 0.0
-    _, cpu = run_spice(setup, "check", transistor_deck(setup, band, fine, cycles, shift))
+    cycles = START_WAIT + 5 + CHECK_CYCLES + 1
+    _, cpu = run_spice(setup, "check", transistor_deck(setup, band, fine, cycles, lambda cycle: 0.0))
     waves = waveform.read_wrdata(setup["folder"] / "loop_waves.txt")
     time = waves["time"]
     reference = edges_of(waves, "v(xa.ref_tdc)", vdd)
@@ -441,11 +442,13 @@ def transistor_check(setup, band, fine, tau, start_offset):
     counts = [int(((dco > first) & (dco <= second)).sum()) for first, second in zip(feedback[:-1], feedback[1:])]
     count_ok = int(all(count == DIVIDE for count in counts))
 
-    # Feedback lead must shrink, and the code must fall
+    # A lagging feedback edge must raise the code and a leading one lower it, and the
+    # error must shrink
     _, errors = loop_measure.phase_errors(reference[reference > feedback[0] - 0.5 / REF_HZ], feedback)
     code = waveform.column(waves, "v(fine_code)")
     code_end = float(code[-1])
-    correction_ok = int(errors[0] < 0 and abs(errors[-1]) < abs(errors[0]) and code_end < fine - 0.5)
+    moved = code_end - fine
+    correction_ok = int(abs(moved) >= 1 and (moved > 0) == (errors[0] > 0) and abs(errors[-1]) < abs(errors[0]))
     window = feedback[-1] - 3 / REF_HZ
     analog_mw = power.supply_power_mw(
         time, [(vdd, waveform.column(waves, "i(vdd)")), (setup["vdda"], waveform.column(waves, "i(vdda)"))], start=window)
@@ -476,7 +479,7 @@ def main():
     start_offset = retime_delay + dco_delay + (first_edge - 1) * dco_period + div_delay - 1 / REF_HZ
     start_offset -= round(start_offset * REF_HZ) / REF_HZ
     print(f"retime_delay_ps = {retime_delay * 1e12:.1f}")
-    print(f"start_offset_ps = {start_offset * 1e12:.1f}")
+    print(f"start_offset_fit_ps = {start_offset * 1e12:.1f}")
     print(f"dco_start_delay_ps = {dco_delay * 1e12:.1f}")
     print(f"div_first_edge = {first_edge}")
     print(f"div_delay_ps = {div_delay * 1e12:.1f}")
@@ -491,10 +494,12 @@ def main():
         return
 
     figures, settle_cpu = settling_run(setup, band, fine, fine_exact, gain, tau, retime_delay + dco_delay, first_edge, div_delay)
-    checked, check_cpu = transistor_check(setup, band, round(figures["fine_final"]), tau, start_offset)
+    checked, check_cpu = transistor_check(setup, band, round(figures["fine_final"]))
     print(f"settle_lock = {figures['lock']:g}")
-    print(f"lock = {int(figures['lock'] == 1 and checked)}")
-    print(f"settle_ns = {figures['settle_ns']:g}")
+    print(f"settle_settled = {figures['settled']}")
+    print(f"lock = {int(figures['lock'] == 1 and figures['settled'] == 1 and checked)}")
+    if figures["settled"]:
+        print(f"settle_ns = {figures['settle_ns']:g}")
     print(f"phase_error_ps = {figures['phase_error_ps']:g}")
     print(f"f_out_mhz = {figures['f_out_mhz']:g}")
     print(f"settle_fine_final = {figures['fine_final']:g}")
