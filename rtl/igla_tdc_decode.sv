@@ -41,34 +41,27 @@ module igla_tdc_decode (
 
     // SLIP MEMORY
 
-    // A jump between codes 0 and 8 is a slipped cycle, so a saturated code keeps the
-    // sign of the last in-range error. Until one is seen, the first saturated code
-    // sets the sign.
-    logic slip_valid;
-    logic slip_positive;
-    logic in_range_positive;
-    logic in_range_negative;
-
-    assign in_range_positive = code_hot[5] | code_hot[6] | code_hot[7];
-    assign in_range_negative = code_hot[1] | code_hot[2] | code_hot[3];
+    // A jump straight between codes 0 and 8 is a slipped cycle, so a saturated code
+    // that follows a saturated one keeps the sign used for that one. A saturated code
+    // that follows an in-range code takes its own sign, because in acquisition the
+    // phase can cross the whole line in one cycle.
+    logic held;                     // the previous sample was saturated
+    logic held_positive;            // and was taken as positive
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            slip_valid    <= 1'b0;
-            slip_positive <= 1'b0;
+            held          <= 1'b0;
+            held_positive <= 1'b0;
         end else if (!track) begin
-            slip_valid    <= 1'b0;
-            slip_positive <= 1'b0;
-        end else if (in_range_positive || in_range_negative) begin
-            slip_valid    <= 1'b1;
-            slip_positive <= in_range_positive;
-        end else if (saturated && !slip_valid) begin
-            slip_valid    <= 1'b1;
-            slip_positive <= code_hot[8];
+            held          <= 1'b0;
+            held_positive <= 1'b0;
+        end else begin
+            held          <= saturated;
+            held_positive <= code_hot[8] ? eight_positive : zero_positive;
         end
     end
 
-    assign zero_positive  = slip_valid & slip_positive;
-    assign eight_positive = !slip_valid | slip_positive;
+    assign zero_positive  = held & held_positive;
+    assign eight_positive = !held | held_positive;
 
 endmodule

@@ -83,17 +83,19 @@ module tb_decode;
         sample(8'b0110_1111,  2, "bubble at tap 4");
         sample(8'b0000_0101, -2, "bubble at tap 1");
 
-        // saturation keeps the last in-range sign across a slip
-        sample(8'b1111_1111, -8, "code 8 after a negative error");
-        sample(8'b0000_0000, -8, "code 0 after a slip to 8");
+        // a saturated code reached from an in-range code takes its own sign, and a
+        // jump straight to the other end is a slip that keeps the sign
+        sample(8'b1111_1111,  8, "code 8 after a negative error");
+        sample(8'b0000_0000,  8, "code 0 after a slip to 8");
+        sample(8'b0000_0000,  8, "code 0 held after the slip");
         sample(8'b0111_1111,  3, "back in range");
-        sample(8'b0000_0000,  8, "code 0 after a positive error");
-        sample(8'b1111_1111,  8, "code 8 after a slip to 0");
+        sample(8'b0000_0000, -8, "code 0 after a positive error");
+        sample(8'b1111_1111, -8, "code 8 after a slip to 0");
         sample(8'b0011_1111,  2, "positive error");
         sample(8'b0000_1111,  0, "zero error");
-        sample(8'b0000_0000,  8, "code 0 after a zero error keeps the sign");
+        sample(8'b0000_0000, -8, "code 0 after a zero error");
 
-        // before any in-range code the first saturated code sets the sign
+        // the first saturated codes after a restart take their own sign
         restart();
         sample(8'b1111_1111,  8, "first code 8");
         sample(8'b0000_0000,  8, "code 0 after a first code 8");
@@ -101,7 +103,7 @@ module tb_decode;
         sample(8'b0000_0000, -8, "first code 0");
         sample(8'b1111_1111, -8, "code 8 after a first code 0");
         sample(8'b0000_1111,  0, "zero error after saturation");
-        sample(8'b1111_1111, -8, "code 8 still remembers the first sign");
+        sample(8'b1111_1111,  8, "code 8 after an in-range code");
 
         // a code that changes after the falling edge waits for the next one
         sample(8'b0000_1111,  0, "zero error before the capture test");
