@@ -52,7 +52,7 @@ The wait of two cycles between the request and TRACK covers the retimer and the 
 
 ## Decode
 
-The code is the count of ones in `tdc_q`, so a bubble costs at most one step, and the error is e = code - 4. A positive error means the feedback clock leads, and the filter lowers `fine`. Codes 0 and 8 are saturated. They enter the filter as 8 with the sign of the last in-range nonzero error, since a jump between 0 and 8 is a slipped cycle and not a change of sign. Until an in-range nonzero error has been seen in this TRACK, the first saturated code sets the sign from its own value (8 is positive). The memory is cleared outside TRACK.
+The code is the count of ones in `tdc_q`, so a bubble costs at most one step, and the error is e = code - 4. A positive error means the feedback clock leads, and the filter lowers `fine`. Codes 0 and 8 are saturated and enter the filter with magnitude 8. A saturated code that follows an in-range code takes its own sign (8 is positive). One that follows a saturated code keeps the sign used for that one, since a jump straight between 0 and 8 is a slipped cycle and not a change of sign (`loop-slip-memory.md`). The memory is cleared outside TRACK.
 
 The count is decoded to one-hot ahead of the capture flops, which take it on the falling edge of `ref_clk`, 4 ns after the TDC latches settle. The sample taken at reference edge k therefore changes `fine` on edge k + 1. The slip memory gives two signs, one for code 0 and one for code 8, which are ready from the rising edge on.
 
