@@ -20,7 +20,43 @@ div_clk ─[ring mux]─[ inverter line, 8 taps ]─────────┘ 
 
 ## Results
 
-The table is filled from the last `signoff run` when it has finished.
+Every figure below comes from the schematic (nothing is drawn yet). The DCO and TDC figures come from the `dco` and `tdc` benches of `signoff run signoff/igla.toml`, and the loop figures from its `loop` bench, at the corners of the specification: tt (1.80 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C).
+
+### Loop at N = 10 (bench `loop`, two-run form)
+
+Figures from `signoff sim signoff/igla.toml loop --corner CORNER` on the code of this tree. The settling run is behavioural around the real RTL, fitted to the transistor blocks at the corner. The check is every block as transistors with the RTL co-simulated.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| preset band and fine code (from the bench's band search) | 3, 888 | 1, 1608 | 8, 1037 |
+| K_DCO at 1 GHz (kHz per tracking LSB) | 162.8 | 102.6 | 220.2 |
+| TDC step from the ring period (ps) | 26.1 | 33.8 | 19.9 |
+| settling run: lock after the start (reference cycles) | 43 | 50 | 62 |
+| settling run: 2 tau step settled within 0.75 tau (ns) | 80 | 130 | 60 |
+| settling run: mean phase error at the end (ps) | 12.1 | 15.6 | 5.8 |
+| check: DCO edges in every divider period | 10 | 10 | 10 |
+| check: first and last feedback error, lag positive (ps) | 654, 557 | 1240, 1990 | 248, 831 |
+| check: fine code at the start and the end | 887, 954 | 1607, 1673 | 1037, 968 |
+| check: correction of the right sign | yes | no | no |
+| `lock` (settling run locked and settled, and the check passed) | 1 | 0 | 0 |
+| analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 1.75 | 1.58 | 1.99 |
+| CPU time of the bench (s) | 725 | 635 | 854 |
+
+At slow the DCO runs slow for its first cycles after the held start, so the lag still grew while the code rose the right way. At fast the typical gain is too high for the 20 ps step, and the acquisition gear swung the phase across the whole TDC range in one cycle. Both stand in `signoff/pending` under `lock_corners`.
+
+### Blocks
+
+DCO_TABLE
+
+| figure | tt | source and run |
+|---|---|---|
+| TDC step from its thresholds (ps) | 27.1 to 27.5 | `tdc` bench, 10 mismatch samples, the last `signoff run` |
+| TDC differential nonlinearity, worst of 10 samples (LSB) | 0.27 | same run, row `tdc_dnl` (limit 0.5) |
+| calibration ring, prescaler ratio | 1675 MHz, 32 | `tdc` bench, nominal, design run |
+
+The whole transistor loop (every block as transistors and the RTL co-simulated, 100 reference cycles) ran for more than 60 minutes of CPU at tt without finishing, so the loop rows use the specification's two-run form. The settling run closes the loop around the real RTL with a behavioural DCO and divider whose gain, preset code, TDC step, start delays and first divider edge are measured on the transistor blocks at the same corner. The transistor check then runs every block as transistors for ten reference cycles from the synchronous start and must show N DCO edges in every divider period and a correction of the right sign. `make loop-full` runs the whole transistor loop outside CI.
+
+Rows that are not met or not built yet stand in `signoff/pending` with their reason, and the design failures met on the way are in `doc/notes/`.
 
 ## Sign-off
 
