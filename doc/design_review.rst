@@ -28,12 +28,12 @@ The last column names the test or run that covers the case in this tree, or says
      - On a cold start the divider runs free through the search, so tracking starts at any phase. Past the high time of ``div_clk`` the saturated code flips sign, and about a third of start phases run the integrator to the end of the DAC with no error raised.
      - serious
      - synchronous restart of DCO and divider at TRACK entry, slip memory, saturated code weighted ±8, return to search after 500 cycles without lock
-     - synchronous start and slip memory: RTL tests in ``tests/rtl`` and the ``loop`` bench (``start_offset_ps``); entry-phase sweep not covered yet (model)
+     - synchronous start and slip memory: RTL tests in ``tests/rtl``; the ``loop`` bench's settling run at every corner, which found that a fast crossing was taken for a slip and that a saturated code wound up the integrator (both mended); entry-phase sweep not covered yet (model)
    * - R4
      - ``dco_start`` left the logic 0.4 to 1.1 ns after the reference edge, so the first feedback edge was 11 to 14 steps late and relock took 3.4 µs at the fast corner. The first DCO edge also raced the ``div_rst`` release.
      - serious
      - ``start_retimer`` raises ``dco_start`` on a ``ref_tdc`` edge, ``div_rst`` released a cycle earlier, step range restated as 15 to 35 ps
-     - ``loop`` bench prints ``start_offset_ps`` at every corner; wake bench not covered yet (standby)
+     - ``loop`` bench prints the first feedback error of its transistor check at every corner (0.25 to 1.24 ns, open in ``signoff/pending`` as ``start_offset``); the divider's first edge now comes from the N-th DCO edge (``div`` bench); wake bench not covered yet (standby)
    * - R5
      - The acquisition windows of the first plan left a gap at 875 to 892 MHz (N = 9) at the slow corner, and at the fast corner N = 6 needed fine code 39 in the lowest band.
      - serious

@@ -20,7 +20,7 @@ div_clk ─[ring mux]─[ inverter line, 8 taps ]─────────┘ 
 
 ## Results
 
-Every figure below comes from the schematic (nothing is drawn yet). The DCO and TDC figures come from the `dco` and `tdc` benches of `signoff run signoff/igla.toml`, and the loop figures from its `loop` bench, at the corners of the specification: tt (1.80 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C).
+Every figure below comes from the schematic (nothing is drawn yet), at the corners of the specification: tt (1.80 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). Each table names its run.
 
 ### Loop at N = 10 (bench `loop`, two-run form)
 
@@ -46,7 +46,16 @@ At slow the DCO runs slow for its first cycles after the held start, so the lag 
 
 ### Blocks
 
-DCO_TABLE
+DCO loaded by the divider at N = 10 and the output buffer into 200 fF, all 16 bands at fine 0 and 2047 (bench `dco`). Runs: `signoff sim signoff/igla.toml dco --corner tt` and `--corner fast` on the code of this tree, and the slow corner from the last whole `signoff run` (whose tt and fast runs were stopped by the then 30-minute limit).
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| lowest frequency, band 15 fine 0 (MHz) | 396.9 | 315.7 | 514.3 | at most 600 |
+| highest frequency, band 0 fine 2047 (MHz) | 1508.6 | 1135.8 | 2063.8 | at least 1000 |
+| smallest overlap of adjacent bands (%) | 65.3 | 54.5 | 59.7 | at least 10 |
+| smallest overlap of adjacent acquisition windows (%) | 41.5 | 23.0 | 29.1 | |
+| largest tracking LSB (ppm of f) | 203 | 152 | 252 | plan 150 |
+| smallest fine span (% of band centre) | 27.6 | 21.9 | 22.1 | plan 25 |
 
 | figure | tt | source and run |
 |---|---|---|
