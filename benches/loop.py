@@ -214,8 +214,8 @@ def start_delays(setup):
     divider = edges_of(waves, "v(div_clk)", vdd)
     if not len(start) or not len(divider) or not len(dco) or dco[0] > divider[0]:
         raise BenchError("the start of the DCO and divider was not seen")
-    first_edge = int((dco < divider[0]).sum())
-    return dco[0] - start[0], first_edge, divider[0] - dco[first_edge - 1]
+    index, latency = loop_measure.first_edge(start[0], dco, divider[0])
+    return dco[0] - start[0], index, latency
 
 
 # TDC STEP
@@ -439,7 +439,7 @@ def transistor_check(setup, band, fine):
         raise BenchError(f"the transistor check gave {len(feedback)} divider edges")
 
     # DCO edges in each divider period
-    counts = [int(((dco > first) & (dco <= second)).sum()) for first, second in zip(feedback[:-1], feedback[1:])]
+    counts = loop_measure.edges_per_period(dco, feedback)
     count_ok = int(all(count == DIVIDE for count in counts))
 
     # A lagging feedback edge must raise the code and a leading one lower it, and the
@@ -447,8 +447,7 @@ def transistor_check(setup, band, fine):
     _, errors = loop_measure.phase_errors(reference[reference > feedback[0] - 0.5 / REF_HZ], feedback)
     code = waveform.column(waves, "v(fine_code)")
     code_end = float(code[-1])
-    moved = code_end - fine
-    correction_ok = int(abs(moved) >= 1 and (moved > 0) == (errors[0] > 0) and abs(errors[-1]) < abs(errors[0]))
+    correction_ok = int(loop_measure.correction_right(fine, code_end, errors[0], errors[-1]))
     window = feedback[-1] - 3 / REF_HZ
     analog_mw = power.supply_power_mw(
         time, [(vdd, waveform.column(waves, "i(vdd)")), (setup["vdda"], waveform.column(waves, "i(vdda)"))], start=window)

@@ -85,3 +85,29 @@ def judge_lock(time, lock, lock_level, error_times, errors, error_bound,
     if reasons:
         return LockVerdict(0, "; ".join(reasons), lock_time, settled_error)
     return LockVerdict(1, "locked", lock_time, settled_error)
+
+
+def edges_per_period(fast_edges, slow_edges):
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    if len(slow_edges) < 2:
+        raise MeasureError("fewer than two divider edges")
+    return [int(((fast_edges > first) & (fast_edges <= second)).sum())
+            for first, second in zip(slow_edges[:-1], slow_edges[1:])]
+
+
+def first_edge(start_time, fast_edges, slow_edge):
+    # index of the fast edge that gives the first slow edge, counted from 1, and
+    # what is left of the slow edge's delay after it
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    fast_edges = fast_edges[fast_edges > start_time]
+    index = int((fast_edges < slow_edge).sum())
+    if index == 0:
+        raise MeasureError("the divider edge came before any DCO edge after the start")
+    return index, slow_edge - fast_edges[index - 1]
+
+
+def correction_right(start_code, end_code, first_error, last_error):
+    # errors are t_fb - t_ref, so a lagging feedback edge must raise the code
+    moved = end_code - start_code
+    return abs(moved) >= 1 and (moved > 0) == (first_error > 0) and abs(last_error) < abs(first_error)

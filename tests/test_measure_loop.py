@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.loop import judge_lock, lock_rise, phase_errors, settle_time
+from measure.loop import (correction_right, edges_per_period, first_edge, judge_lock, lock_rise, phase_errors,
+                          settle_time)
 
 PERIOD = 10e-9
 
@@ -161,3 +162,46 @@ def test_every_failure_is_reported():
     result = verdict(time, lock, errors=np.full(100, 80e-12), output=0.9e9, settled_from=0.5e-6)
     assert result.locked == 0
     assert result.reason.count(";") == 2
+
+
+# TRANSISTOR CHECK
+
+def test_edges_per_period_counts_each_divider_period():
+    dco = 0.5e-9 + 1e-9 * np.arange(40)
+    divider = dco[[4, 14, 24, 32]] + 0.3e-9
+    assert edges_per_period(dco, divider) == [10, 10, 8]
+
+
+def test_edges_per_period_needs_two_divider_edges():
+    with pytest.raises(MeasureError):
+        edges_per_period([1e-9, 2e-9], [1.5e-9])
+
+
+def test_first_edge_counts_from_the_start():
+    dco = 2e-9 + 1e-9 * np.arange(20)
+    index, latency = first_edge(1.5e-9, dco, dco[9] + 0.8e-9)
+    assert index == 10
+    assert latency == pytest.approx(0.8e-9)
+
+
+def test_first_edge_ignores_edges_before_the_start():
+    dco = 1e-9 * np.arange(20)
+    index, _ = first_edge(4.5e-9, dco, 12.2e-9)
+    assert index == 8
+
+
+def test_first_edge_without_dco_edge_fails():
+    with pytest.raises(MeasureError):
+        first_edge(5e-9, [1e-9, 2e-9], 6e-9)
+
+
+@pytest.mark.parametrize("start, end, first, last, right", [
+    (900, 950, 400e-12, 100e-12, True),      # lag, code raised, error shrinks
+    (900, 850, -400e-12, -100e-12, True),    # lead, code lowered
+    (900, 850, 400e-12, 100e-12, False),     # lag but code lowered
+    (900, 950, -400e-12, -100e-12, False),   # lead but code raised
+    (900, 950, 400e-12, 500e-12, False),     # right way, error grew
+    (900, 900.4, 400e-12, 100e-12, False),   # code did not move
+])
+def test_correction_sign(start, end, first, last, right):
+    assert correction_right(start, end, first, last) == right

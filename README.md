@@ -61,7 +61,7 @@ DCO loaded by the divider at N = 10 and the output buffer into 200 fF, all 16 ba
 |---|---|---|
 | TDC step from its thresholds (ps) | 27.1 to 27.5 | `tdc` bench, 10 mismatch samples, the last `signoff run` |
 | TDC differential nonlinearity, worst of 10 samples (LSB) | 0.27 | same run, row `tdc_dnl` (limit 0.5) |
-| calibration ring, prescaler ratio | 1675 MHz, 32 | `tdc` bench, nominal, design run |
+| calibration ring, prescaler ratio | 1675 MHz, 32 | `signoff sim signoff/igla.toml tdc --corner tt`, nominal devices, run while the TDC was designed |
 
 The whole transistor loop (every block as transistors and the RTL co-simulated, 100 reference cycles) ran for more than 60 minutes of CPU at tt without finishing, so the loop rows use the specification's two-run form. The settling run closes the loop around the real RTL with a behavioural DCO and divider whose gain, preset code, TDC step, start delays and first divider edge are measured on the transistor blocks at the same corner. The transistor check then runs every block as transistors for ten reference cycles from the synchronous start and must show N DCO edges in every divider period and a correction of the right sign. `make loop-full` runs the whole transistor loop outside CI.
 
