@@ -1,8 +1,11 @@
 // Proportional-integral loop filter driving the fine DCO code.
-module igla_pi_filter (
+module igla_pi_filter #(
+    parameter int SAT_WEIGHT = 4    // integrator weight of a saturated code, TDC steps
+) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        track,
+    input  logic        load,           // integrator and fine from preset
+    input  logic        run,            // update from the code
     input  logic        acquire,
     input  logic [8:0]  code_hot,
     input  logic        zero_positive,
@@ -24,19 +27,26 @@ module igla_pi_filter (
 
     logic [INTEG_BITS-1:0] integrator;
 
+    if (SAT_WEIGHT < 0 || SAT_WEIGHT > 8) begin : check_weight
+        $error("igla_pi_filter: SAT_WEIGHT must lie between 0 and 8");
+    end
+
     // GAIN MULTIPLES
 
     logic [9:0]  kp_q;
     logic [11:0] kp3_q;
+    logic [12:0] kp_saturated_q;    // kp times SAT_WEIGHT
     logic [12:0] multiple [4];      // kp times 1, 2, 3 and 8
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            kp_q  <= '0;
-            kp3_q <= '0;
+            kp_q           <= '0;
+            kp3_q          <= '0;
+            kp_saturated_q <= '0;
         end else begin
-            kp_q  <= kp;
-            kp3_q <= 12'(kp) + {1'b0, kp, 1'b0};
+            kp_q           <= kp;
+            kp3_q          <= 12'(kp) + {1'b0, kp, 1'b0};
+            kp_saturated_q <= 13'(kp) * 13'(SAT_WEIGHT);
         end
     end
 
@@ -102,12 +112,13 @@ module igla_pi_filter (
     logic [16:0] step_q;
     logic        step_lower_q;
 
-    // A saturated code moves the proportional path only. Integrating it winds the
-    // integrator up while the phase is out of range, and the phase then crosses the
-    // whole line in one cycle, which the slip memory takes for a slip.
+    // A saturated code moves the integrator at SAT_WEIGHT steps, not at 8. With no
+    // integral action the proportional path alone cannot pull in a 1 % drift, and at
+    // the full weight the integrator winds up while the phase is out of range.
     assign chosen = ({13{code_hot[3] | code_hot[5]}} & multiple[0])
                   | ({13{code_hot[2] | code_hot[6]}} & multiple[1])
-                  | ({13{code_hot[1] | code_hot[7]}} & multiple[2]);
+                  | ({13{code_hot[1] | code_hot[7]}} & multiple[2])
+                  | ({13{code_hot[0] | code_hot[8]}} & kp_saturated_q);
 
     assign step = acquire ? 17'(chosen) << 4 : 17'(chosen);
 
@@ -128,12 +139,12 @@ module igla_pi_filter (
             fine         <= 11'd1024;
             step_q       <= '0;
             step_lower_q <= 1'b0;
-        end else if (!track) begin
+        end else if (load) begin
             integrator   <= (INTEG_BITS'(preset) << FRACTION) + INTEG_MIN;
             fine         <= preset;
             step_q       <= '0;
             step_lower_q <= 1'b0;
-        end else begin
+        end else if (run) begin
             fine         <= fine_next;
             step_q       <= step;
             step_lower_q <= step_lower;

@@ -1,9 +1,10 @@
-// TDC code capture, thermometer decode and slip memory.
+// TDC code capture, thermometer decode and sign of saturated codes.
 module igla_tdc_decode (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       track,
     input  logic [7:0] tdc_q,
+    input  logic       div_clk,
     output logic [8:0] code_hot,        // one-hot count of ones
     output logic       zero_positive,   // sign given to code 0
     output logic       eight_positive,  // sign given to code 8
@@ -39,29 +40,59 @@ module igla_tdc_decode (
     assign saturated = code_hot[0] | code_hot[8];
     assign near_zero = code_hot[3] | code_hot[4] | code_hot[5];
 
-    // SLIP MEMORY
+    // SLIP COUNT
 
-    // A jump straight between codes 0 and 8 is a slipped cycle, so a saturated code
-    // that follows a saturated one keeps the sign used for that one. A saturated code
-    // that follows an in-range code takes its own sign, because in acquisition the
-    // phase can cross the whole line in one cycle.
-    logic held;                     // the previous sample was saturated
-    logic held_positive;            // and was taken as positive
+    // The sign of a saturated code is right only while the error stays inside the
+    // high time of div_clk (lead) or its low time (lag). A slip is decided from the
+    // divider instead, as a window between falling reference edges with no div_clk
+    // edge or with two, and a jump between codes 0 and 8 is left to take its own sign.
+    logic gained;
+    logic lost;
+
+    igla_slip slip (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .div_clk (div_clk),
+        .gained  (gained),
+        .lost    (lost)
+    );
+
+    // The count of a window arrives one falling edge after the code of that window,
+    // so it is paired with the previous code (held) on the rising edge that follows.
+    // The code of the slipped period and the one after it therefore go out with the
+    // sign from before the slip. That is safe because a slip leaves the phase half a
+    // reference period from the nearest in-range code, far more than two cycles of
+    // frequency error or correction can cover, and in-range codes never use the count.
+    logic              held;        // the previous code was saturated
+    logic signed [2:0] slips;       // net slips since the last in-range code, +-3
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            held          <= 1'b0;
-            held_positive <= 1'b0;
+            held  <= 1'b0;
+            slips <= '0;
         end else if (!track) begin
-            held          <= 1'b0;
-            held_positive <= 1'b0;
+            held  <= 1'b0;
+            slips <= '0;
         end else begin
-            held          <= saturated;
-            held_positive <= code_hot[8] ? eight_positive : zero_positive;
+            held <= saturated;
+
+            if (!held)
+                slips <= '0;
+            else if (gained && slips != 3'sd3)
+                slips <= slips + 3'sd1;
+            else if (lost && slips != -3'sd3)
+                slips <= slips - 3'sd1;
         end
     end
 
-    assign zero_positive  = held & held_positive;
-    assign eight_positive = !held | held_positive;
+    // SIGN OF A SATURATED CODE
+
+    // A saturated code right after an in-range one, or with no net slip, takes its own
+    // sign (8 is positive). Otherwise it takes the side the feedback clock slipped to.
+    logic use_slips;
+
+    assign use_slips      = held && slips != 3'sd0;
+    assign zero_positive  = use_slips && !slips[2];
+    assign eight_positive = !use_slips || !slips[2];
 
 endmodule
