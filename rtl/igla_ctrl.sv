@@ -3,11 +3,15 @@ module igla_ctrl (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic [7:0]  tdc_q,
-    input  logic [3:0]  div_n_cfg,
-    input  logic [3:0]  band_preset,
-    input  logic [10:0] fine_preset,
-    input  logic [9:0]  kp,
-    input  logic [5:0]  start_wait,
+    input  logic        div_clk,
+    input  logic        presc_clk,
+
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [3:0]  paddr,
+    input  logic [15:0] pwdata,
+    output logic [15:0] prdata,
 
     output logic [3:0]  band,
     output logic [10:0] fine,
@@ -39,19 +43,141 @@ module igla_ctrl (
 
     assign reset_n = reset_sync[1];
 
-    // START
+    // REGISTERS
 
-    logic track;
-    logic acquire;
+    logic        enable;
+    logic        standby;
+    logic        band_override;
+    logic        fine_override;
+    logic        cal_override;
+    logic [3:0]  div_n_set;
+    logic [3:0]  band_set;
+    logic [10:0] fine_set;
+    logic [11:0] ring_count_set;
+    logic [11:0] low_count_set;
+    logic [11:0] high_count_set;
+    logic [5:0]  bias_wait;
+    logic        err_ratio;
 
-    igla_start start (
-        .clk           (ref_clk),
-        .rst_n         (reset_n),
-        .start_wait    (start_wait),
-        .div_rst       (div_rst),
-        .dco_start_req (dco_start_req),
-        .track         (track),
-        .acquire       (acquire)
+    logic [3:0]  state;
+    logic        lock_lost_event;
+    logic [11:0] ring_count;
+    logic [11:0] low_count;
+    logic [11:0] high_count;
+    logic [9:0]  kp;
+
+    igla_regs regs (
+        .clk             (ref_clk),
+        .rst_n           (reset_n),
+        .psel            (psel),
+        .penable         (penable),
+        .pwrite          (pwrite),
+        .paddr           (paddr),
+        .pwdata          (pwdata),
+        .prdata          (prdata),
+        .state           (state),
+        .lock            (lock),
+        .lock_lost_event (lock_lost_event),
+        .err_search      (err_search),
+        .err_cal         (err_cal),
+        .band            (band),
+        .fine            (fine),
+        .ring_count      (ring_count),
+        .low_count       (low_count),
+        .high_count      (high_count),
+        .kp              (kp),
+        .enable          (enable),
+        .standby         (standby),
+        .band_override   (band_override),
+        .fine_override   (fine_override),
+        .cal_override    (cal_override),
+        .div_n           (div_n_set),
+        .band_set        (band_set),
+        .fine_set        (fine_set),
+        .ring_count_set  (ring_count_set),
+        .low_count_set   (low_count_set),
+        .high_count_set  (high_count_set),
+        .bias_wait       (bias_wait),
+        .lock_lost       (lock_lost),
+        .err_ratio       (err_ratio)
+    );
+
+    // COUNTERS
+
+    logic        div_window;
+    logic        div_done;
+    logic [11:0] div_count;
+    logic        ring_window;
+    logic        ring_done;
+    logic [11:0] ring_measured;
+
+    igla_counter div_counter (
+        .clk       (ref_clk),
+        .rst_n     (reset_n),
+        .count_clk (div_clk),
+        .window    (div_window),
+        .done      (div_done),
+        .count     (div_count)
+    );
+
+    igla_counter ring_counter (
+        .clk       (ref_clk),
+        .rst_n     (reset_n),
+        .count_clk (presc_clk),
+        .window    (ring_window),
+        .done      (ring_done),
+        .count     (ring_measured)
+    );
+
+    // SEQUENCER
+
+    logic        load;
+    logic        run;
+    logic        gear_start;
+    logic [10:0] preset;
+
+    igla_sequencer sequencer (
+        .clk            (ref_clk),
+        .rst_n          (reset_n),
+        .enable         (enable),
+        .standby        (standby),
+        .band_override  (band_override),
+        .fine_override  (fine_override),
+        .cal_override   (cal_override),
+        .div_n_set      (div_n_set),
+        .band_set       (band_set),
+        .fine_set       (fine_set),
+        .ring_count_set (ring_count_set),
+        .low_count_set  (low_count_set),
+        .high_count_set (high_count_set),
+        .bias_wait      (bias_wait),
+        .lock           (lock),
+        .div_window     (div_window),
+        .div_done       (div_done),
+        .div_count      (div_count),
+        .ring_window    (ring_window),
+        .ring_done      (ring_done),
+        .ring_measured  (ring_measured),
+        .state          (state),
+        .band           (band),
+        .div_n          (div_n),
+        .div_rst        (div_rst),
+        .dco_en         (dco_en),
+        .dco_start_req  (dco_start_req),
+        .tdc_en         (tdc_en),
+        .cal_en         (cal_en),
+        .bias_en        (bias_en),
+        .out_en         (out_en),
+        .err_search     (err_search),
+        .err_cal        (err_cal),
+        .load           (load),
+        .run            (run),
+        .gear_start     (gear_start),
+        .preset         (preset),
+        .kp             (kp),
+        .ring_count     (ring_count),
+        .low_count      (low_count),
+        .high_count     (high_count)
     );
 
     // TDC DECODE
@@ -65,8 +191,9 @@ module igla_ctrl (
     igla_tdc_decode decode (
         .clk            (ref_clk),
         .rst_n          (reset_n),
-        .track          (track),
+        .track          (run),
         .tdc_q          (tdc_q),
+        .div_clk        (div_clk),
         .code_hot       (code_hot),
         .zero_positive  (zero_positive),
         .eight_positive (eight_positive),
@@ -74,51 +201,64 @@ module igla_ctrl (
         .near_zero      (near_zero)
     );
 
+    // GEAR
+
+    logic acquire;
+
+    igla_gear gear (
+        .clk       (ref_clk),
+        .rst_n     (reset_n),
+        .start     (gear_start),
+        .run       (run),
+        .saturated (saturated),
+        .acquire   (acquire)
+    );
+
     // LOOP FILTER
 
     igla_pi_filter filter (
         .clk            (ref_clk),
         .rst_n          (reset_n),
-        .track          (track),
+        .load           (load),
+        .run            (run),
         .acquire        (acquire),
         .code_hot       (code_hot),
         .zero_positive  (zero_positive),
         .eight_positive (eight_positive),
         .kp             (kp),
-        .preset         (fine_preset),
+        .preset         (preset),
         .fine           (fine)
     );
 
     // LOCK
 
+    logic lock_dropped;             // sticky in the detector until reset
+
     igla_lock_detect lock_detect (
         .clk       (ref_clk),
         .rst_n     (reset_n),
-        .track     (track),
+        .track     (run),
         .near_zero (near_zero),
         .saturated (saturated),
         .lock      (lock),
-        .lock_lost (lock_lost)
+        .lock_lost (lock_dropped)
     );
 
+    // A loss is a fall of lock while the loop was running. Leaving TRACK also clears
+    // lock, one cycle after run falls, and is not counted.
+    logic lock_q;
+    logic run_q;
+
     always_ff @(posedge ref_clk or negedge reset_n) begin
-        if (!reset_n)
-            out_en <= 1'b0;
-        else if (lock)
-            out_en <= 1'b1;
+        if (!reset_n) begin
+            lock_q <= 1'b0;
+            run_q  <= 1'b0;
+        end else begin
+            lock_q <= lock;
+            run_q  <= run;
+        end
     end
 
-    // FIXED UNTIL THE SEQUENCER
-
-    // The sequencer will own the band, the enables and the error bits. Until then the
-    // band and divider ratio pass straight through and the rest hold reset values.
-    assign band       = band_preset;
-    assign div_n      = div_n_cfg;
-    assign bias_en    = 1'b1;
-    assign dco_en     = 1'b1;
-    assign tdc_en     = 1'b1;
-    assign cal_en     = 1'b0;
-    assign err_search = 1'b0;
-    assign err_cal    = 1'b0;
+    assign lock_lost_event = lock_q & !lock & run_q;
 
 endmodule

@@ -1,0 +1,728 @@
+// Start-up, band search, calibration, standby and relock sequence.
+module igla_sequencer #(
+    parameter int RING_STEPS     = 1402,  // ring period in TDC steps, 6 fractional bits (21.9)
+    // The ring count is about 244 at a 15 ps step and 104 at 35 ps. The window reaches
+    // 20 % past both ends, so every corner passes and a dead or misrouted ring does not.
+    parameter int RING_COUNT_MIN = 87,
+    parameter int RING_COUNT_MAX = 293
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        enable,
+    input  logic        standby,
+    input  logic        band_override,
+    input  logic        fine_override,
+    input  logic        cal_override,
+    input  logic [3:0]  div_n_set,
+    input  logic [3:0]  band_set,
+    input  logic [10:0] fine_set,
+    input  logic [11:0] ring_count_set,
+    input  logic [11:0] low_count_set,
+    input  logic [11:0] high_count_set,
+    input  logic [5:0]  bias_wait,
+    input  logic        lock,
+
+    output logic        div_window,
+    input  logic        div_done,
+    input  logic [11:0] div_count,
+    output logic        ring_window,
+    input  logic        ring_done,
+    input  logic [11:0] ring_measured,
+
+    output logic [3:0]  state,
+    output logic [3:0]  band,
+    output logic [3:0]  div_n,
+    output logic        div_rst,
+    output logic        dco_en,
+    output logic        dco_start_req,
+    output logic        tdc_en,
+    output logic        cal_en,
+    output logic        bias_en,
+    output logic        out_en,
+    output logic        err_search,
+    output logic        err_cal,
+
+    output logic        load,       // filter takes preset
+    output logic        run,        // filter and lock detector run
+    output logic        gear_start,
+    output logic [10:0] preset,
+    output logic [9:0]  kp,
+    output logic [11:0] ring_count, // counts in use
+    output logic [11:0] low_count,
+    output logic [11:0] high_count
+);
+
+    // CONSTANTS
+
+    localparam logic [3:0] IDLE    = 4'd0;
+    localparam logic [3:0] BIAS    = 4'd1;
+    localparam logic [3:0] SEARCH  = 4'd2;
+    localparam logic [3:0] GAIN    = 4'd3;
+    localparam logic [3:0] KP      = 4'd4;
+    localparam logic [3:0] START   = 4'd5;
+    localparam logic [3:0] TRACK   = 4'd6;
+    localparam logic [3:0] STANDBY = 4'd7;
+    localparam logic [3:0] WAKE    = 4'd8;
+    localparam logic [3:0] HALT    = 4'd9;
+
+    // steps inside SEARCH, GAIN and KP
+    localparam logic [3:0] STOP     = 4'd0;
+    localparam logic [3:0] RELEASE  = 4'd1;
+    localparam logic [3:0] REQUEST  = 4'd2;
+    localparam logic [3:0] COUNT    = 4'd3;
+    localparam logic [3:0] READ     = 4'd4;
+    localparam logic [3:0] SPAN     = 4'd5;
+    localparam logic [3:0] SCALE    = 4'd6;
+    localparam logic [3:0] DIVIDE   = 4'd7;
+    localparam logic [3:0] PLACE    = 4'd8;
+    localparam logic [3:0] CENTRE   = 4'd9;
+    localparam logic [3:0] DECIDE   = 4'd10;
+    localparam logic [3:0] CHECK    = 4'd11;
+    localparam logic [3:0] MULTIPLY = 4'd12;
+    localparam logic [3:0] QUOTIENT = 4'd13;
+
+    localparam int SEARCH_WINDOW = 32;
+    localparam int GAIN_WINDOW   = 256;
+    localparam int RING_WINDOW   = 256;
+    localparam int CAL_SETTLE    = 4;    // prescaler start before the ring window
+    localparam int ARM_CYCLES    = 2;
+    localparam int TRACK_TIMEOUT = 500;
+
+    localparam logic [10:0] FINE_MID  = 11'd1024;
+    localparam logic [10:0] FINE_LOW  = 11'd256;
+    localparam logic [10:0] FINE_HIGH = 11'd1792;
+    localparam logic [11:0] TARGET    = 12'd256;     // div_clk edges in 256 cycles at N f_ref
+
+    // Interpolated codes inside 10 % of the span from either end
+    localparam int MARGIN_LOW  = 410;
+    localparam int MARGIN_HIGH = 1638;
+
+    // kp = 25165824 / (R C_ring (C_hi - C_lo)) with R in 1/64 steps
+    localparam longint KP_SCALED    = 64'd25165824 * 64;
+    localparam int     KP_NUMERATOR = int'((2 * KP_SCALED / RING_STEPS + 1) / 2);
+
+    // STATE
+
+    logic [3:0]  phase;
+    logic [8:0]  timer;
+    logic [3:0]  trial;             // band bit under test in SEARCH
+    logic        attempt;           // second GAIN band
+    logic        high_side;         // GAIN is counting at fine 1792
+    logic        resume;            // STANDBY left the codes of a running loop
+
+    logic [10:0] fine_code;
+    logic [3:0]  band_kept;
+    logic [11:0] low_measured;
+    logic [11:0] high_measured;
+    logic [3:0]  band_first;
+    logic [11:0] low_first;
+    logic [11:0] high_first;
+    logic signed [13:0] place_first;
+    logic [12:0] centre_first;
+    logic        empty_first;
+
+    logic [11:0] ring_latched;
+    logic        ring_valid;
+    logic [1:0]  cal_step;
+    logic [8:0]  cal_timer;
+
+    // ARITHMETIC
+
+    logic               span_empty;
+    logic               below;          // C_lo above the target
+    logic [11:0]        distance;       // |256 - C_lo|
+    logic [11:0]        span;
+    logic [23:0]        numerator;
+    logic signed [13:0] place;          // interpolated code before the clamp
+    logic [12:0]        centre;         // |place - 1024|
+
+    logic        divide_start;
+    logic        divide_done;
+    logic [23:0] divide_numerator;
+    logic [23:0] divide_denominator;
+    logic [11:0] quotient;
+    logic        multiply_start;
+    logic        multiply_done;
+    logic [23:0] product;
+
+    logic        computing_kp;
+
+    assign divide_numerator   = computing_kp ? 24'(KP_NUMERATOR) : numerator;
+    assign divide_denominator = computing_kp ? product : 24'(span);
+
+    igla_divide #(
+        .NUMERATOR_WIDTH   (24),
+        .DENOMINATOR_WIDTH (24),
+        .QUOTIENT_WIDTH    (12)
+    ) divider (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .start       (divide_start),
+        .numerator   (divide_numerator),
+        .denominator (divide_denominator),
+        .done        (divide_done),
+        .quotient    (quotient)
+    );
+
+    igla_multiply #(
+        .WIDTH_A (12),
+        .WIDTH_B (12)
+    ) multiplier (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .start   (multiply_start),
+        .a       (ring_count),
+        .b       (span),
+        .done    (multiply_done),
+        .product (product)
+    );
+
+    assign ring_count = cal_override ? ring_count_set : ring_latched;
+    assign low_count  = cal_override ? low_count_set  : low_measured;
+    assign high_count = cal_override ? high_count_set : high_measured;
+
+    // EXIT REQUESTS
+
+    logic leave;
+    logic timeout;
+
+    assign timeout = state == TRACK && timer == 9'(TRACK_TIMEOUT);
+    assign leave   = !enable || standby || timeout;
+
+    // SEQUENCE
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            phase         <= STOP;
+            timer         <= '0;
+            trial         <= '0;
+            attempt       <= 1'b0;
+            high_side     <= 1'b0;
+            resume        <= 1'b0;
+            band          <= '0;
+            div_n         <= 4'd10;
+            div_rst       <= 1'b1;
+            dco_en        <= 1'b0;
+            dco_start_req <= 1'b0;
+            tdc_en        <= 1'b0;
+            bias_en       <= 1'b0;
+            out_en        <= 1'b0;
+            err_search    <= 1'b0;
+            div_window    <= 1'b0;
+            load          <= 1'b1;
+            run           <= 1'b0;
+            gear_start    <= 1'b0;
+            preset        <= FINE_MID;
+            fine_code     <= FINE_MID;
+            kp            <= '0;
+            band_kept     <= '0;
+            low_measured  <= '0;
+            high_measured <= '0;
+            band_first    <= '0;
+            low_first     <= '0;
+            high_first    <= '0;
+            place_first   <= '0;
+            centre_first  <= '0;
+            empty_first   <= 1'b0;
+            span_empty    <= 1'b0;
+            below         <= 1'b0;
+            distance      <= '0;
+            span          <= '0;
+            numerator     <= '0;
+            place         <= '0;
+            centre        <= '0;
+            divide_start  <= 1'b0;
+            multiply_start <= 1'b0;
+            computing_kp  <= 1'b0;
+        end else begin
+            divide_start   <= 1'b0;
+            multiply_start <= 1'b0;
+            gear_start     <= 1'b0;
+
+            case (state)
+                IDLE: begin
+                    if (enable && standby)
+                        go_standby();
+                    else if (enable)
+                        go_bias();
+                end
+
+                HALT: begin
+                    if (!enable)
+                        state <= IDLE;
+                end
+
+                BIAS, WAKE: begin
+                    if (!enable) begin
+                        go_idle();
+                    end else if (standby) begin
+                        go_standby();
+                    end else if (timer >= 9'(bias_wait)) begin
+                        if (state == WAKE && resume)
+                            go_start();
+                        else
+                            go_search();
+                    end else begin
+                        timer <= timer + 9'd1;
+                    end
+                end
+
+                SEARCH, GAIN: begin
+                    if (!enable)
+                        go_idle();
+                    else if (standby)
+                        go_standby();
+                    else if (err_cal)
+                        go_halt();
+                    else
+                        measure_step();
+                end
+
+                KP: begin
+                    if (!enable)
+                        go_idle();
+                    else if (standby)
+                        go_standby();
+                    else if (err_cal)
+                        go_halt();
+                    else
+                        kp_step();
+                end
+
+                START: begin
+                    if (!enable) begin
+                        go_idle();
+                    end else if (standby) begin
+                        go_standby();
+                    end else begin
+                        timer <= timer + 9'd1;
+                        case (timer)
+                            9'd0: div_rst <= 1'b0;
+                            9'd1: dco_start_req <= 1'b1;
+                            default: ;
+                        endcase
+                        if (timer == 9'(ARM_CYCLES + 1)) begin
+                            state      <= TRACK;
+                            timer      <= '0;
+                            load       <= 1'b0;
+                            run        <= 1'b1;
+                        end else begin
+                            gear_start <= 1'b1;
+                        end
+                    end
+                end
+
+                TRACK: begin
+                    if (leave && out_en) begin
+                        // CLK_OUT is gated one cycle before the DCO or the divider stops
+                        out_en <= 1'b0;
+                    end else if (leave) begin
+                        run <= 1'b0;
+                        if (!enable)
+                            go_idle();
+                        else if (standby)
+                            go_standby();
+                        else
+                            go_search();
+                    end else begin
+                        if (lock) begin
+                            out_en <= 1'b1;
+                            timer  <= '0;
+                        end else if (timer != 9'(TRACK_TIMEOUT)) begin
+                            timer <= timer + 9'd1;
+                        end
+                    end
+                end
+
+                STANDBY: begin
+                    if (!enable) begin
+                        go_idle();
+                    end else if (!standby) begin
+                        state   <= WAKE;
+                        timer   <= '0;
+                        bias_en <= 1'b1;
+                        dco_en  <= 1'b1;
+                        tdc_en  <= 1'b1;
+                    end
+                end
+
+                default: go_idle();
+            endcase
+        end
+    end
+
+    // TRANSITIONS
+
+    task automatic go_idle();
+        state         <= IDLE;
+        timer         <= '0;
+        run           <= 1'b0;
+        load          <= 1'b1;
+        out_en        <= 1'b0;
+        bias_en       <= 1'b0;
+        dco_en        <= 1'b0;
+        tdc_en        <= 1'b0;
+        div_rst       <= 1'b1;
+        dco_start_req <= 1'b0;
+        div_window    <= 1'b0;
+    endtask
+
+    task automatic go_halt();
+        go_idle();
+        state <= HALT;
+    endtask
+
+    task automatic go_bias();
+        state         <= BIAS;
+        timer         <= '0;
+        resume        <= 1'b0;
+        err_search    <= 1'b0;
+        bias_en       <= 1'b1;
+        dco_en        <= 1'b1;
+        tdc_en        <= 1'b1;
+        div_rst       <= 1'b1;
+        dco_start_req <= 1'b0;
+    endtask
+
+    task automatic go_standby();
+        state         <= STANDBY;
+        resume        <= state == TRACK || ((state == WAKE || state == START) && resume);
+        timer         <= '0;
+        run           <= 1'b0;
+        load          <= 1'b0;
+        out_en        <= 1'b0;
+        bias_en       <= 1'b0;
+        dco_en        <= 1'b0;
+        tdc_en        <= 1'b0;
+        div_rst       <= 1'b1;
+        dco_start_req <= 1'b0;
+        div_window    <= 1'b0;
+    endtask
+
+    // SEARCH, or KP straight away when the counts come from the registers
+    task automatic go_search();
+        timer      <= '0;
+        resume     <= 1'b0;
+        err_search <= 1'b0;
+        load       <= 1'b1;
+        if (cal_override) begin
+            state <= KP;
+            phase <= fine_override ? CHECK : SPAN;
+        end else begin
+            state         <= band_override ? GAIN : SEARCH;
+            phase         <= STOP;
+            trial         <= 4'b1000;
+            band          <= band_override ? band_set : 4'b1000;
+            fine_code     <= band_override ? FINE_LOW : FINE_MID;
+            preset        <= band_override ? FINE_LOW : FINE_MID;
+            attempt       <= 1'b0;
+            high_side     <= 1'b0;
+            div_n         <= div_n_set;
+            div_rst       <= 1'b1;
+            dco_start_req <= 1'b0;
+        end
+    endtask
+
+    // Synchronous restart into TRACK
+    task automatic go_start();
+        state         <= START;
+        timer         <= '0;
+        div_rst       <= 1'b1;
+        dco_start_req <= 1'b0;
+        gear_start    <= 1'b1;
+        if (!resume) begin
+            load <= 1'b1;
+            if (cal_override) begin
+                band  <= band_set;
+                div_n <= div_n_set;
+            end
+            preset <= fine_override ? fine_set : fine_code;
+        end
+    endtask
+
+    // MEASUREMENT STEPS
+
+    // Every window starts with the DCO stopped and the divider in reset, so the count
+    // begins at a known phase: release the divider, request the start, then count.
+    task automatic measure_step();
+        case (phase)
+            STOP: begin
+                div_rst <= 1'b0;
+                phase   <= RELEASE;
+            end
+
+            RELEASE: begin
+                dco_start_req <= 1'b1;
+                phase         <= REQUEST;
+            end
+
+            REQUEST: begin
+                div_window <= 1'b1;
+                timer      <= '0;
+                phase      <= COUNT;
+            end
+
+            COUNT: begin
+                timer <= timer + 9'd1;
+                if (timer == 9'((state == SEARCH ? SEARCH_WINDOW : GAIN_WINDOW) - 1)) begin
+                    div_window <= 1'b0;
+                    phase      <= READ;
+                end
+            end
+
+            READ: begin
+                if (div_done) begin
+                    if (state == SEARCH)
+                        search_result();
+                    else if (!high_side)
+                        low_result();
+                    else
+                        high_result();
+                end
+            end
+
+            SPAN, SCALE, DIVIDE, PLACE, CENTRE: preset_step();
+
+            DECIDE: gain_decision();
+
+            default: go_idle();
+        endcase
+    endtask
+
+    task automatic restart_window();
+        div_rst       <= 1'b1;
+        dco_start_req <= 1'b0;
+        phase         <= STOP;
+    endtask
+
+    // Keep the trial bit while the band still runs at or above the target
+    task automatic search_result();
+        logic [3:0] kept;
+
+        kept = div_count >= 12'(SEARCH_WINDOW) ? band : band & ~trial;
+        restart_window();
+        if (trial == 4'b0001) begin
+            state     <= GAIN;
+            band      <= kept;
+            fine_code <= FINE_LOW;
+            preset    <= FINE_LOW;
+        end else begin
+            trial     <= trial >> 1;
+            band      <= kept | (trial >> 1);
+        end
+    endtask
+
+    task automatic low_result();
+        low_measured <= div_count;
+        high_side    <= 1'b1;
+        fine_code    <= FINE_HIGH;
+        preset       <= FINE_HIGH;
+        restart_window();
+    endtask
+
+    task automatic high_result();
+        high_measured <= div_count;
+        high_side     <= 1'b0;
+        phase         <= SPAN;
+    endtask
+
+    // INTERPOLATION
+
+    // place = 256 + (256 - C_lo) 1536 / (C_hi - C_lo), one operation a cycle
+    task automatic preset_step();
+        case (phase)
+            SPAN: begin
+                span_empty <= high_count <= low_count;
+                below      <= low_count > TARGET;
+                distance   <= low_count > TARGET ? low_count - TARGET : TARGET - low_count;
+                span       <= high_count - low_count;
+                phase      <= SCALE;
+            end
+
+            SCALE: begin
+                numerator    <= (24'(distance) << 10) + (24'(distance) << 9);
+                computing_kp <= 1'b0;
+                divide_start <= 1'b1;
+                phase        <= DIVIDE;
+            end
+
+            DIVIDE: begin
+                if (divide_done)
+                    phase <= PLACE;
+            end
+
+            PLACE: begin
+                place <= below ? 14'sd256 - $signed({2'b0, quotient})
+                               : 14'sd256 + $signed({2'b0, quotient});
+                phase <= CENTRE;
+            end
+
+            CENTRE: begin
+                centre <= place >= 14'sd1024 ? 13'(place - 14'sd1024) : 13'(14'sd1024 - place);
+                phase  <= state == KP ? CHECK : DECIDE;
+            end
+
+            default: go_idle();
+        endcase
+    endtask
+
+    // BAND CHOICE
+
+    task automatic gain_decision();
+        logic fits;
+        logic slower;
+        logic faster;
+        logic take_first;
+
+        fits   = !span_empty && place >= 14'(MARGIN_LOW) && place <= 14'(MARGIN_HIGH);
+        slower = !span_empty && place < 14'(MARGIN_LOW) && band != 4'd15;
+        faster = !span_empty && place > 14'(MARGIN_HIGH) && band != 4'd0;
+
+        if (!attempt && !fits && !band_override && (slower || faster)) begin
+            attempt      <= 1'b1;
+            band_first   <= band;
+            low_first    <= low_measured;
+            high_first   <= high_measured;
+            place_first  <= place;
+            centre_first <= centre;
+            empty_first  <= span_empty;
+            band         <= slower ? band + 4'd1 : band - 4'd1;
+            fine_code    <= FINE_LOW;
+            preset       <= FINE_LOW;
+            restart_window();
+        end else begin
+            take_first = attempt && (span_empty || (!empty_first && centre_first <= centre));
+            if (take_first) begin
+                band          <= band_first;
+                low_measured  <= low_first;
+                high_measured <= high_first;
+                place         <= place_first;
+                span_empty    <= empty_first;
+            end
+            state <= KP;
+            phase <= CHECK;
+        end
+    endtask
+
+    // GAIN FACTOR
+
+    task automatic kp_step();
+        case (phase)
+            SPAN, SCALE, DIVIDE, PLACE, CENTRE: preset_step();
+
+            // The target must lie inside the measured span of the band kept
+            CHECK: begin
+                if (high_count <= low_count || low_count > TARGET || high_count < TARGET) begin
+                    err_search <= 1'b1;
+                    go_halt();
+                end else if (ring_valid) begin
+                    span  <= high_count - low_count;
+                    if (!fine_override) begin
+                        if (place > 14'sd2047)
+                            fine_code <= 11'd2047;
+                        else if (place < 14'sd0)
+                            fine_code <= 11'd0;
+                        else
+                            fine_code <= 11'(place);
+                    end
+                    multiply_start <= 1'b1;
+                    phase          <= MULTIPLY;
+                end
+            end
+
+            MULTIPLY: begin
+                if (multiply_done) begin
+                    computing_kp <= 1'b1;
+                    divide_start <= 1'b1;
+                    phase        <= QUOTIENT;
+                end
+            end
+
+            QUOTIENT: begin
+                if (divide_done) begin
+                    kp           <= quotient > 12'd1023 ? 10'd1023 : 10'(quotient);
+                    computing_kp <= 1'b0;
+                    go_start();
+                end
+            end
+
+            default: go_idle();
+        endcase
+    endtask
+
+    // CALIBRATION
+
+    // The ring is counted alongside SEARCH and GAIN. Its count is checked as soon as
+    // it arrives, and the written count is checked the same way under cal_override.
+    localparam logic [1:0] CAL_OFF   = 2'd0;
+    localparam logic [1:0] CAL_WAIT  = 2'd1;
+    localparam logic [1:0] CAL_COUNT = 2'd2;
+    localparam logic [1:0] CAL_READ  = 2'd3;
+
+    logic ring_plausible;
+
+    assign ring_plausible = ring_count >= 12'(RING_COUNT_MIN) && ring_count <= 12'(RING_COUNT_MAX);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cal_step     <= CAL_OFF;
+            cal_timer    <= '0;
+            cal_en       <= 1'b0;
+            ring_window  <= 1'b0;
+            ring_latched <= '0;
+            ring_valid   <= 1'b0;
+            err_cal      <= 1'b0;
+        end else if (state != SEARCH && state != GAIN && state != KP) begin
+            if (state == BIAS)
+                err_cal <= 1'b0;
+            ring_valid  <= 1'b0;
+            cal_step    <= CAL_OFF;
+            cal_en      <= 1'b0;
+            ring_window <= 1'b0;
+        end else if (cal_override) begin
+            ring_valid <= 1'b1;
+            err_cal    <= !ring_plausible;
+        end else begin
+            case (cal_step)
+                CAL_OFF: begin
+                    if (!ring_valid) begin
+                        cal_en    <= 1'b1;
+                        cal_timer <= '0;
+                        cal_step  <= CAL_WAIT;
+                    end
+                end
+
+                CAL_WAIT: begin
+                    cal_timer <= cal_timer + 9'd1;
+                    if (cal_timer == 9'(CAL_SETTLE - 1)) begin
+                        ring_window <= 1'b1;
+                        cal_timer   <= '0;
+                        cal_step    <= CAL_COUNT;
+                    end
+                end
+
+                CAL_COUNT: begin
+                    cal_timer <= cal_timer + 9'd1;
+                    if (cal_timer == 9'(RING_WINDOW - 1)) begin
+                        ring_window <= 1'b0;
+                        cal_step    <= CAL_READ;
+                    end
+                end
+
+                CAL_READ: begin
+                    if (ring_done) begin
+                        ring_latched <= ring_measured;
+                        ring_valid   <= 1'b1;
+                        err_cal      <= ring_measured < 12'(RING_COUNT_MIN)
+                                     || ring_measured > 12'(RING_COUNT_MAX);
+                        cal_en       <= 1'b0;
+                        cal_step     <= CAL_OFF;
+                    end
+                end
+            endcase
+        end
+    end
+
+endmodule
