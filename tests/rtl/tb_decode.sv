@@ -1,12 +1,13 @@
-// Directed test of the TDC decode: thermometer codes, bubbles, saturation and slip memory.
+// Directed test of the TDC decode: thermometer codes, bubbles, saturation and slips.
 `timescale 1ns/1ps
 
 module tb_decode;
 
     logic              clk = 1'b0;
-    logic              rst_n = 1'b0;
+    logic              rst_n;
     logic              track = 1'b0;
     logic [7:0]        tdc_q = 8'b0000_1111;
+    logic              div_clk = 1'b0;
     logic [8:0]        code_hot;
     logic              zero_positive;
     logic              eight_positive;
@@ -35,15 +36,23 @@ module tb_decode;
         return 99;
     endfunction
 
-    // The code is captured on the falling edge and the slip memory moves on the
-    // rising edge that follows.
-    task automatic sample(input logic [7:0] q, input int want, input string what);
+    // Each sample starts 1 ns after a rising edge, which stands for the TDC's reference
+    // edge, and puts its div_clk edges (one unless given) between that edge and the
+    // falling edge on which the code is captured, so they fall in the code's own window.
+    task automatic sample(input logic [7:0] q, input int want, input string what,
+                          input int edges = 1);
         logic want_saturated;
         logic want_near;
 
         want_saturated = (want == 8) || (want == -8);
         want_near      = (want >= -1) && (want <= 1);
         tdc_q = q;
+        for (int pulse = 0; pulse < edges; pulse++) begin
+            div_clk = 1'b1;
+            #0.5;
+            div_clk = 1'b0;
+            #0.5;
+        end
         @(negedge clk);
         #1;
         checks++;
@@ -64,6 +73,7 @@ module tb_decode;
     endtask
 
     initial begin
+        rst_n = 1'b0;
         repeat (2) @(posedge clk);
         #1;
         rst_n = 1'b1;
@@ -83,27 +93,79 @@ module tb_decode;
         sample(8'b0110_1111,  2, "bubble at tap 4");
         sample(8'b0000_0101, -2, "bubble at tap 1");
 
-        // a saturated code reached from an in-range code takes its own sign, and a
-        // jump straight to the other end is a slip that keeps the sign
-        sample(8'b1111_1111,  8, "code 8 after a negative error");
-        sample(8'b0000_0000,  8, "code 0 after a slip to 8");
-        sample(8'b0000_0000,  8, "code 0 held after the slip");
-        sample(8'b0111_1111,  3, "back in range");
-        sample(8'b0000_0000, -8, "code 0 after a positive error");
-        sample(8'b1111_1111, -8, "code 8 after a slip to 0");
-        sample(8'b0011_1111,  2, "positive error");
-        sample(8'b0000_1111,  0, "zero error");
-        sample(8'b0000_0000, -8, "code 0 after a zero error");
-
-        // the first saturated codes after a restart take their own sign
-        restart();
-        sample(8'b1111_1111,  8, "first code 8");
-        sample(8'b0000_0000,  8, "code 0 after a first code 8");
-        restart();
-        sample(8'b0000_0000, -8, "first code 0");
-        sample(8'b1111_1111, -8, "code 8 after a first code 0");
-        sample(8'b0000_1111,  0, "zero error after saturation");
+        // a jump between 0 and 8 with one div_clk edge a period is a fast crossing, so
+        // every saturated code keeps its own sign
         sample(8'b1111_1111,  8, "code 8 after an in-range code");
+        sample(8'b0000_0000, -8, "code 0 straight after code 8");
+        sample(8'b1111_1111,  8, "code 8 straight after code 0");
+        sample(8'b1111_1111,  8, "code 8 held");
+        sample(8'b0000_0000, -8, "code 0 after code 8 held");
+        sample(8'b0000_1111,  0, "zero error after the crossings");
+
+        // a period with no div_clk edge is a lag slip; the code of that period and the
+        // next one keep their own sign, and later saturated codes are negative
+        sample(8'b0000_0000, -8, "code 0 before the lag slip");
+        sample(8'b1111_1111,  8, "code 8 in the period with no edge", 0);
+        sample(8'b1111_1111,  8, "code 8 one period after the lag slip");
+        sample(8'b1111_1111, -8, "code 8 two periods after the lag slip");
+        sample(8'b0000_0000, -8, "code 0 after the lag slip");
+        sample(8'b1111_1111, -8, "code 8 still after the lag slip");
+        sample(8'b0000_0111, -1, "in range after the lag slip");
+        sample(8'b1111_1111,  8, "code 8 after the lag slip was cleared");
+        sample(8'b0000_0000, -8, "code 0 after the lag slip was cleared");
+        sample(8'b0000_1111,  0, "zero error after the lag slip");
+
+        // a period with two edges is a lead slip, and a second one in the same
+        // direction needs two periods with no edge to undo
+        sample(8'b1111_1111,  8, "code 8 before the lead slip");
+        sample(8'b0000_0000, -8, "code 0 in the period with two edges", 2);
+        sample(8'b0000_0000, -8, "code 0 one period after the lead slip");
+        sample(8'b0000_0000,  8, "code 0 two periods after the lead slip");
+        sample(8'b1111_1111,  8, "code 8 after the lead slip");
+        sample(8'b0000_0000,  8, "code 0 in a second period with two edges", 2);
+        sample(8'b0000_0000,  8, "code 0 in a period with no edge", 0);
+        sample(8'b0000_0000,  8, "code 0 in another period with no edge", 0);
+        sample(8'b0000_0000,  8, "code 0, one slip left");
+        sample(8'b0000_0000, -8, "code 0 with the slips undone");
+        sample(8'b1111_1111,  8, "code 8 with the slips undone");
+        sample(8'b0011_1111,  2, "positive error after the lead slips");
+
+        // a slip while in range does not count, and three slips is the limit
+        sample(8'b0000_1111,  0, "zero error with two edges", 2);
+        sample(8'b0000_0000, -8, "code 0 after an in-range slip");
+        sample(8'b0000_0000, -8, "code 0 still after an in-range slip");
+        sample(8'b1111_1111,  8, "first of four lead slips", 2);
+        sample(8'b1111_1111,  8, "second of four lead slips", 2);
+        sample(8'b0000_0000,  8, "third of four lead slips", 2);
+        sample(8'b0000_0000,  8, "fourth of four lead slips", 2);
+        sample(8'b0000_0000,  8, "first of three lag slips", 0);
+        sample(8'b0000_0000,  8, "second of three lag slips", 0);
+        sample(8'b0000_0000,  8, "third of three lag slips", 0);
+        sample(8'b0000_0000,  8, "one period after the lag slips");
+        sample(8'b0000_0000, -8, "count held at three lead slips");
+        sample(8'b0000_1111,  0, "zero error after the limit");
+
+        // a restart clears the count, and the first code after it counts its own window
+        sample(8'b0000_0000, -8, "code 0 before a lag slip and a restart");
+        sample(8'b1111_1111,  8, "code 8 in a period with no edge", 0);
+        sample(8'b1111_1111,  8, "code 8 one period later");
+        restart();
+        sample(8'b1111_1111,  8, "first code 8 after the restart");
+        sample(8'b1111_1111,  8, "second code 8 after the restart");
+        sample(8'b1111_1111,  8, "third code 8 after the restart");
+        restart();
+        sample(8'b0000_0000, -8, "first code 0, no edge in its window", 0);
+        sample(8'b1111_1111,  8, "code 8 one period after the first window");
+        sample(8'b1111_1111, -8, "code 8 two periods after the first window");
+        sample(8'b0000_1111,  0, "zero error after the first window");
+
+        // outside track the count is held at zero whatever the windows hold
+        track = 1'b0;
+        sample(8'b0000_0000, -8, "code 0 outside track", 0);
+        sample(8'b0000_0000, -8, "code 0 outside track, no edge", 0);
+        sample(8'b1111_1111,  8, "code 8 outside track, two edges", 2);
+        sample(8'b1111_1111,  8, "code 8 outside track", 2);
+        track = 1'b1;
 
         // a code that changes after the falling edge waits for the next one
         sample(8'b0000_1111,  0, "zero error before the capture test");

@@ -1,0 +1,109 @@
+// Directed test of the acquisition gear: 8 in-range codes, restarts and hold.
+`timescale 1ns/1ps
+
+module tb_gear;
+
+    logic clk = 1'b0;
+    logic rst_n;
+    logic start = 1'b0;
+    logic run = 1'b0;
+    logic saturated = 1'b1;
+    logic acquire;
+
+    int checks = 0;
+    int failures = 0;
+
+    igla_gear dut (.*);
+
+    always #5 clk = ~clk;
+
+    task automatic expect_gear(input logic want, input string what);
+        checks++;
+        if (acquire !== want) begin
+            failures++;
+            $display("FAIL %s: acquire %b, expected %b", what, acquire, want);
+        end
+    endtask
+
+    task automatic samples(input int count, input logic sat, input logic running = 1'b1);
+        run       = running;
+        saturated = sat;
+        repeat (count) @(posedge clk);
+        #1;
+    endtask
+
+    task automatic restart();
+        start = 1'b1;
+        @(posedge clk);
+        #1;
+        start = 1'b0;
+    endtask
+
+    initial begin
+        rst_n = 1'b0;
+        #1;
+        expect_gear(1'b0, "in reset");
+        repeat (2) @(posedge clk);
+        #1;
+        rst_n = 1'b1;
+        samples(3, 1'b0);
+        expect_gear(1'b0, "no start after reset");
+
+        // 8 in-range codes in a row end the gear
+        restart();
+        expect_gear(1'b1, "start");
+        samples(20, 1'b1);
+        expect_gear(1'b1, "saturated codes hold the gear");
+        samples(7, 1'b0);
+        expect_gear(1'b1, "7 in-range codes");
+        samples(1, 1'b1);
+        samples(7, 1'b0);
+        expect_gear(1'b1, "a saturated code restarts the count");
+        samples(1, 1'b0);
+        expect_gear(1'b0, "8 in-range codes");
+
+        // tracking holds through saturation until the next start
+        samples(10, 1'b1);
+        expect_gear(1'b0, "saturation after the gear ended");
+
+        // a start in the middle of a count begins it again
+        restart();
+        samples(5, 1'b0);
+        restart();
+        expect_gear(1'b1, "second start");
+        samples(7, 1'b0);
+        expect_gear(1'b1, "7 in-range codes after the second start");
+        samples(1, 1'b0);
+        expect_gear(1'b0, "8 in-range codes after the second start");
+
+        // a start takes the edge on which it comes, and that code is not counted
+        run       = 1'b1;
+        saturated = 1'b0;
+        restart();
+        samples(7, 1'b0);
+        expect_gear(1'b1, "start with run, 7 codes after it");
+        samples(1, 1'b0);
+        expect_gear(1'b0, "start with run, 8 codes after it");
+
+        // standby holds the count and the gear
+        restart();
+        samples(5, 1'b0);
+        samples(30, 1'b0, 1'b0);
+        expect_gear(1'b1, "held in standby after 5 codes");
+        samples(30, 1'b1, 1'b0);
+        samples(2, 1'b0);
+        expect_gear(1'b1, "7 codes across standby");
+        samples(1, 1'b0);
+        expect_gear(1'b0, "8 codes across standby");
+
+        // reset ends the gear
+        restart();
+        rst_n = 1'b0;
+        #1;
+        expect_gear(1'b0, "reset during the gear");
+
+        $display("tb_gear: %0d checks, %0d failures", checks, failures);
+        $finish;
+    end
+
+endmodule
