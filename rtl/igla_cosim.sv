@@ -5,52 +5,91 @@
 `ifndef SYNTHESIS
 
 module igla_cosim (
-    input  logic [0:9]  din,
+    input  logic [0:11] din,
     output logic [0:29] dout
 );
 
-    // SETTINGS
+    // REGISTER WRITES
 
     // d_cosim ports carry at most 32 bits, and ngspice mangles parameters and file
-    // names inside sim_args. The constant inputs are therefore read from a file of
-    // "name value" lines that the deck writes into its run folder before the run
-    // (igla_settings.txt, or the file given by +settings=FILE).
-    logic [3:0]  div_n_cfg;
-    logic [3:0]  band_preset;
-    logic [10:0] fine_preset;
-    logic [9:0]  kp;
-    logic [5:0]  start_wait;
+    // names inside sim_args. The configuration is therefore a file of register writes
+    // ("write ADDR VALUE", decimal or 0x hex) that the deck puts in its run folder
+    // (igla_settings.txt, or the file given by +settings=FILE). The wrapper performs
+    // them on the bus in order.
+    localparam int MAX_WRITES = 64;
+
+    logic [3:0]  write_address [MAX_WRITES];
+    logic [15:0] write_value [MAX_WRITES];
+    int          write_count;
+
+    // Icarus aborts under ngspice on string variables, so words are read into packed
+    // vectors and the numbers are parsed by hand.
+    function automatic longint parse_number(input logic [8*16-1:0] text, input string what);
+        longint value;
+        int     first;
+        int     base;
+        logic [7:0] character;
+
+        first = 15;
+        while (first > 0 && text[8*first +: 8] == 8'h00)
+            first--;
+        base = 10;
+        if (first >= 2 && text[8*first +: 8] == "0"
+            && (text[8*(first-1) +: 8] == "x" || text[8*(first-1) +: 8] == "X")) begin
+            base = 16;
+            first -= 2;
+        end
+        if (text[8*first +: 8] == 8'h00)
+            $fatal(1, "igla_cosim: empty %s", what);
+
+        value = 0;
+        for (int index = first; index >= 0; index--) begin
+            character = text[8*index +: 8];
+            if (character >= "0" && character <= "9")
+                value = value * base + (character - "0");
+            else if (base == 16 && character >= "a" && character <= "f")
+                value = value * base + (character - "a" + 10);
+            else if (base == 16 && character >= "A" && character <= "F")
+                value = value * base + (character - "A" + 10);
+            else
+                $fatal(1, "igla_cosim: %s is not a number: %0s", what, text);
+        end
+        return value;
+    endfunction
 
     string           path;
-    logic [8*16-1:0] name;
-    real             value;
+    logic [8*16-1:0] word;
+    logic [8*16-1:0] address_text;
+    logic [8*16-1:0] value_text;
+    longint          address;
+    longint          value;
     integer          file;
-    logic [4:0]      seen;
 
     initial begin
-        seen = '0;
+        write_count = 0;
         if (!$value$plusargs("settings=%s", path))
             path = "igla_settings.txt";
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "igla_cosim: cannot open %s", path);
 
-        while ($fscanf(file, "%s %f", name, value) == 2) begin
-            case (name)
-                "div_n":      begin div_n_cfg   = 4'($rtoi(value + 0.5));  seen[0] = 1'b1; end
-                "band":       begin band_preset = 4'($rtoi(value + 0.5));  seen[1] = 1'b1; end
-                "fine":       begin fine_preset = 11'($rtoi(value + 0.5)); seen[2] = 1'b1; end
-                "kp":         begin kp          = 10'($rtoi(value + 0.5)); seen[3] = 1'b1; end
-                "start_wait": begin start_wait  = 6'($rtoi(value + 0.5));  seen[4] = 1'b1; end
-                default:      $fatal(1, "igla_cosim: unknown setting %s", name);
-            endcase
+        while ($fscanf(file, "%s", word) == 1) begin
+            if (word != "write")
+                $fatal(1, "igla_cosim: unknown line starting %0s in %s", word, path);
+            if ($fscanf(file, "%s %s", address_text, value_text) != 2)
+                $fatal(1, "igla_cosim: write without an address and a value in %s", path);
+            address = parse_number(address_text, "address");
+            value   = parse_number(value_text, "value");
+            if (address > 15 || value > 16'hFFFF)
+                $fatal(1, "igla_cosim: write %0d %0d out of range", address, value);
+            if (write_count == MAX_WRITES)
+                $fatal(1, "igla_cosim: more than %0d writes in %s", MAX_WRITES, path);
+            write_address[write_count] = 4'(address);
+            write_value[write_count]   = 16'(value);
+            $display("igla_cosim: write 0x%h 0x%h", write_address[write_count], write_value[write_count]);
+            write_count++;
         end
         $fclose(file);
-
-        if (seen != '1)
-            $fatal(1, "igla_cosim: %s lacks one of div_n, band, fine, kp, start_wait", path);
-        $display("igla_cosim: div_n %0d band %0d fine %0d kp %0d start_wait %0d",
-                 div_n_cfg, band_preset, fine_preset, kp, start_wait);
     end
 
     // INPUT VECTOR
@@ -58,10 +97,57 @@ module igla_cosim (
     logic       ref_clk;
     logic       rst_n;
     logic [7:0] tdc_q;
+    logic       div_clk;
+    logic       presc_clk;
 
-    assign ref_clk = din[0];
-    assign rst_n   = din[1];
-    assign tdc_q   = din[2:9];      // din[2] is tdc_q[7]
+    assign ref_clk   = din[0];
+    assign rst_n     = din[1];
+    assign tdc_q     = din[2:9];    // din[2] is tdc_q[7]
+    assign div_clk   = din[10];
+    assign presc_clk = din[11];
+
+    // BUS MASTER
+
+    // The first setup cycle starts on the third rising edge after rst_n rises. Each
+    // write takes a setup and an access cycle.
+    logic        psel;
+    logic        penable;
+    logic        pwrite;
+    logic [3:0]  paddr;
+    logic [15:0] pwdata;
+    logic [15:0] prdata;
+    int          edges;
+    int          next_write;
+
+    always @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            edges      <= 0;
+            next_write <= 0;
+            psel       <= 1'b0;
+            penable    <= 1'b0;
+            pwrite     <= 1'b0;
+            paddr      <= '0;
+            pwdata     <= '0;
+        end else begin
+            if (edges < 3)
+                edges <= edges + 1;
+
+            if (psel && !penable) begin
+                penable <= 1'b1;
+            end else if ((edges >= 2 || psel) && next_write < write_count) begin
+                psel       <= 1'b1;
+                penable    <= 1'b0;
+                pwrite     <= 1'b1;
+                paddr      <= write_address[next_write];
+                pwdata     <= write_value[next_write];
+                next_write <= next_write + 1;
+            end else begin
+                psel    <= 1'b0;
+                penable <= 1'b0;
+                pwrite  <= 1'b0;
+            end
+        end
+    end
 
     // DUT
 
@@ -84,11 +170,14 @@ module igla_cosim (
         .ref_clk       (ref_clk),
         .rst_n         (rst_n),
         .tdc_q         (tdc_q),
-        .div_n_cfg     (div_n_cfg),
-        .band_preset   (band_preset),
-        .fine_preset   (fine_preset),
-        .kp            (kp),
-        .start_wait    (start_wait),
+        .div_clk       (div_clk),
+        .presc_clk     (presc_clk),
+        .psel          (psel),
+        .penable       (penable),
+        .pwrite        (pwrite),
+        .paddr         (paddr),
+        .pwdata        (pwdata),
+        .prdata        (prdata),
         .band          (band),
         .fine          (fine),
         .div_n         (div_n),

@@ -14,9 +14,11 @@ module igla_counter #(
     // REFERENCE SIDE
 
     // active releases the counting domain from reset one cycle before gate opens, so
-    // the synchroniser sees a steady 0 at the release. A clock too slow or dead to
+    // the synchroniser sees a steady 0 at the release. gate follows window one cycle
+    // late and is as long as window. A clock too slow or dead to
     // return the done flag within TIMEOUT cycles reads as a count of 0.
     logic       active;
+    logic       window_q;
     logic       gate;
     logic       waiting;
     logic [5:0] timer;
@@ -34,20 +36,22 @@ module igla_counter #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            active  <= 1'b0;
-            gate    <= 1'b0;
+            active   <= 1'b0;
+            window_q <= 1'b0;
+            gate     <= 1'b0;
             waiting <= 1'b0;
             timer   <= '0;
             done    <= 1'b0;
             count   <= '0;
         end else begin
-            done <= 1'b0;
-            gate <= window & active;
+            done     <= 1'b0;
+            window_q <= window;
+            gate     <= window_q & active;
 
             if (window && !active && !waiting)
                 active <= 1'b1;
 
-            if (gate && !window) begin
+            if (gate && !window_q) begin
                 waiting <= 1'b1;
                 timer   <= '0;
             end else if (waiting) begin

@@ -6,39 +6,40 @@ module igla_multiply #(
     input  logic                       clk,
     input  logic                       rst_n,
     input  logic                       start,
-    input  logic [WIDTH_A-1:0]         a,
+    input  logic [WIDTH_A-1:0]         a,       // held until done
     input  logic [WIDTH_B-1:0]         b,
     output logic                       done,    // one cycle, product valid
     output logic [WIDTH_A+WIDTH_B-1:0] product
 );
 
-    logic                       busy;
-    logic [WIDTH_A+WIDTH_B-1:0] addend;
-    logic [WIDTH_B-1:0]         rest;
+    localparam int STEP_WIDTH = $clog2(WIDTH_B + 1);
+
+    // The multiplier sits in the low half of product and leaves it one bit a cycle as
+    // the partial sum moves in from the top.
+    logic                  busy;
+    logic [STEP_WIDTH-1:0] step;
+    logic [WIDTH_A:0]      sum;
+
+    assign sum = {1'b0, product[WIDTH_A+WIDTH_B-1:WIDTH_B]} + (product[0] ? {1'b0, a} : '0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             busy    <= 1'b0;
-            addend  <= '0;
-            rest    <= '0;
+            step    <= '0;
             product <= '0;
             done    <= 1'b0;
         end else begin
             done <= 1'b0;
             if (start) begin
                 busy    <= 1'b1;
-                addend  <= (WIDTH_A+WIDTH_B)'(a);
-                rest    <= b;
-                product <= '0;
+                step    <= '0;
+                product <= (WIDTH_A+WIDTH_B)'(b);
             end else if (busy) begin
-                if (rest == '0) begin
+                product <= {sum, product[WIDTH_B-1:1]};
+                step    <= step + 1'b1;
+                if (step == STEP_WIDTH'(WIDTH_B - 1)) begin
                     busy <= 1'b0;
                     done <= 1'b1;
-                end else begin
-                    if (rest[0])
-                        product <= product + addend;
-                    addend <= addend << 1;
-                    rest   <= rest >> 1;
                 end
             end
         end

@@ -111,7 +111,6 @@ module igla_sequencer #(
     logic        high_side;         // GAIN is counting at fine 1792
     logic        resume;            // STANDBY left the codes of a running loop
 
-    logic [10:0] fine_code;
     logic [3:0]  band_kept;
     logic [11:0] low_measured;
     logic [11:0] high_measured;
@@ -120,7 +119,6 @@ module igla_sequencer #(
     logic [11:0] high_first;
     logic signed [13:0] place_first;
     logic [12:0] centre_first;
-    logic        empty_first;
 
     logic [11:0] ring_latched;
     logic        ring_valid;
@@ -131,9 +129,9 @@ module igla_sequencer #(
 
     logic               span_empty;
     logic               below;          // C_lo above the target
+    logic               above;          // C_hi below the target
     logic [11:0]        distance;       // |256 - C_lo|
     logic [11:0]        span;
-    logic [23:0]        numerator;
     logic signed [13:0] place;          // interpolated code before the clamp
     logic [12:0]        centre;         // |place - 1024|
 
@@ -148,7 +146,8 @@ module igla_sequencer #(
 
     logic        computing_kp;
 
-    assign divide_numerator   = computing_kp ? 24'(KP_NUMERATOR) : numerator;
+    // (256 - C_lo) 1536 for the interpolation
+    assign divide_numerator   = computing_kp ? 24'(KP_NUMERATOR) : 24'(14'(distance) * 14'd3) << 9;
     assign divide_denominator = computing_kp ? product : 24'(span);
 
     igla_divide #(
@@ -215,7 +214,6 @@ module igla_sequencer #(
             run           <= 1'b0;
             gear_start    <= 1'b0;
             preset        <= FINE_MID;
-            fine_code     <= FINE_MID;
             kp            <= '0;
             band_kept     <= '0;
             low_measured  <= '0;
@@ -225,12 +223,11 @@ module igla_sequencer #(
             high_first    <= '0;
             place_first   <= '0;
             centre_first  <= '0;
-            empty_first   <= 1'b0;
             span_empty    <= 1'b0;
             below         <= 1'b0;
+            above         <= 1'b0;
             distance      <= '0;
             span          <= '0;
-            numerator     <= '0;
             place         <= '0;
             centre        <= '0;
             divide_start  <= 1'b0;
@@ -250,8 +247,10 @@ module igla_sequencer #(
                 end
 
                 HALT: begin
-                    if (!enable)
-                        state <= IDLE;
+                    if (!enable) begin
+                        state      <= IDLE;
+                        err_search <= 1'b0;
+                    end
                 end
 
                 BIAS, WAKE: begin
@@ -341,7 +340,7 @@ module igla_sequencer #(
                         go_idle();
                     end else if (!standby) begin
                         state   <= WAKE;
-                        timer   <= '0;
+                        timer   <= 9'd1;
                         bias_en <= 1'b1;
                         dco_en  <= 1'b1;
                         tdc_en  <= 1'b1;
@@ -376,7 +375,7 @@ module igla_sequencer #(
 
     task automatic go_bias();
         state         <= BIAS;
-        timer         <= '0;
+        timer         <= 9'd1;
         resume        <= 1'b0;
         err_search    <= 1'b0;
         bias_en       <= 1'b1;
@@ -409,13 +408,12 @@ module igla_sequencer #(
         load       <= 1'b1;
         if (cal_override) begin
             state <= KP;
-            phase <= fine_override ? CHECK : SPAN;
+            phase <= SPAN;
         end else begin
             state         <= band_override ? GAIN : SEARCH;
             phase         <= STOP;
             trial         <= 4'b1000;
             band          <= band_override ? band_set : 4'b1000;
-            fine_code     <= band_override ? FINE_LOW : FINE_MID;
             preset        <= band_override ? FINE_LOW : FINE_MID;
             attempt       <= 1'b0;
             high_side     <= 1'b0;
@@ -438,7 +436,6 @@ module igla_sequencer #(
                 band  <= band_set;
                 div_n <= div_n_set;
             end
-            preset <= fine_override ? fine_set : fine_code;
         end
     endtask
 
@@ -506,7 +503,6 @@ module igla_sequencer #(
         if (trial == 4'b0001) begin
             state     <= GAIN;
             band      <= kept;
-            fine_code <= FINE_LOW;
             preset    <= FINE_LOW;
         end else begin
             trial     <= trial >> 1;
@@ -517,7 +513,6 @@ module igla_sequencer #(
     task automatic low_result();
         low_measured <= div_count;
         high_side    <= 1'b1;
-        fine_code    <= FINE_HIGH;
         preset       <= FINE_HIGH;
         restart_window();
     endtask
@@ -536,13 +531,16 @@ module igla_sequencer #(
             SPAN: begin
                 span_empty <= high_count <= low_count;
                 below      <= low_count > TARGET;
+                above      <= high_count < TARGET;
                 distance   <= low_count > TARGET ? low_count - TARGET : TARGET - low_count;
                 span       <= high_count - low_count;
-                phase      <= SCALE;
+                if (state == KP && (fine_override || !cal_override))
+                    phase <= CHECK;
+                else
+                    phase <= SCALE;
             end
 
             SCALE: begin
-                numerator    <= (24'(distance) << 10) + (24'(distance) << 9);
                 computing_kp <= 1'b0;
                 divide_start <= 1'b1;
                 phase        <= DIVIDE;
@@ -587,22 +585,19 @@ module igla_sequencer #(
             high_first   <= high_measured;
             place_first  <= place;
             centre_first <= centre;
-            empty_first  <= span_empty;
             band         <= slower ? band + 4'd1 : band - 4'd1;
-            fine_code    <= FINE_LOW;
             preset       <= FINE_LOW;
             restart_window();
         end else begin
-            take_first = attempt && (span_empty || (!empty_first && centre_first <= centre));
+            take_first = attempt && (span_empty || centre_first <= centre);
             if (take_first) begin
                 band          <= band_first;
                 low_measured  <= low_first;
                 high_measured <= high_first;
                 place         <= place_first;
-                span_empty    <= empty_first;
             end
             state <= KP;
-            phase <= CHECK;
+            phase <= SPAN;
         end
     endtask
 
@@ -614,19 +609,13 @@ module igla_sequencer #(
 
             // The target must lie inside the measured span of the band kept
             CHECK: begin
-                if (high_count <= low_count || low_count > TARGET || high_count < TARGET) begin
+                if (span_empty || below || above) begin
                     err_search <= 1'b1;
                     go_halt();
                 end else if (ring_valid) begin
-                    span  <= high_count - low_count;
-                    if (!fine_override) begin
-                        if (place > 14'sd2047)
-                            fine_code <= 11'd2047;
-                        else if (place < 14'sd0)
-                            fine_code <= 11'd0;
-                        else
-                            fine_code <= 11'(place);
-                    end
+                    // With the target inside the span, place lies within 256 to 1792
+                    // and needs no clamp.
+                    preset         <= fine_override ? fine_set : 11'(place);
                     multiply_start <= 1'b1;
                     phase          <= MULTIPLY;
                 end
@@ -675,7 +664,7 @@ module igla_sequencer #(
             ring_valid   <= 1'b0;
             err_cal      <= 1'b0;
         end else if (state != SEARCH && state != GAIN && state != KP) begin
-            if (state == BIAS)
+            if (state == IDLE || state == BIAS)
                 err_cal <= 1'b0;
             ring_valid  <= 1'b0;
             cal_step    <= CAL_OFF;

@@ -1,9 +1,9 @@
-// Bit mapping of the d_cosim wrapper, with settings from the file given by +settings=FILE.
+// Bit mapping of the d_cosim wrapper, with register writes from the file given by +settings=FILE.
 `timescale 1ps/1ps
 
 module tb_cosim;
 
-    logic [0:9]  din;
+    logic [0:11] din;
     logic [0:29] dout;
 
     int checks = 0;
@@ -19,39 +19,63 @@ module tb_cosim;
         end
     endtask
 
-    // din[0] is ref_clk, din[1] rst_n and din[2:9] tdc_q[7:0]
+    // din[0] is ref_clk, din[1] rst_n, din[2:9] tdc_q[7:0], din[10] div_clk and
+    // din[11] presc_clk
     logic ref_clk = 1'b0;
+    logic div_clk = 1'b0;
     always #5000 ref_clk = ~ref_clk;
-    assign din[0] = ref_clk;
+    always #4500 div_clk = ~div_clk;
+    assign din[0]  = ref_clk;
+    assign din[10] = div_clk;
+    assign din[11] = 1'b0;
+
+    int write_edge;
+    int edge_count;
 
     initial begin
         din[1]   = 1'b0;
-        din[2:9] = 8'b0011_1111;                 // e = +2
+        din[2:9] = 8'b0000_1111;                 // e = 0
         repeat (2) @(posedge ref_clk);
         #2000;
 
-        // settings written by test_rtl.py, in reset
+        // in reset
+        expect_value(dout[0:10], 1024, "fine in reset");
+        expect_value(dout[15:18], 10, "div_n in reset");
+        expect_value(dout[19], 1, "div_rst in reset");
+        expect_value(dout[20:29], 0, "other outputs in reset");
+
+        // The first write (DIV_N) takes effect on the fifth edge after the release.
+        din[1] = 1'b1;
+        write_edge = -1;
+        for (edge_count = 1; edge_count < 12; edge_count++) begin
+            @(posedge ref_clk);
+            #1000;
+            if (write_edge < 0 && cosim.dut.div_n_set == 4'd9)
+                write_edge = edge_count;
+        end
+        expect_value(write_edge, 5, "edge of the first write");
+        expect_value(dout[23], 1, "bias_en in BIAS");
+
+        // settings written by test_rtl.py, with the counts under cal_override
+        wait (cosim.dut.state == 4'd6);
+        @(posedge ref_clk);
+        #1000;
+        expect_value(dout[0:10], 1300, "fine at the preset");
         expect_value(dout[11:14], 7, "band");
         expect_value(dout[15:18], 9, "div_n");
-        expect_value(dout[19], 1, "div_rst in reset");
-        expect_value(dout[20], 0, "dco_start_req in reset");
+        expect_value(dout[19], 0, "div_rst in TRACK");
+        expect_value(dout[20], 1, "dco_start_req in TRACK");
         expect_value(dout[21], 1, "dco_en");
         expect_value(dout[22], 1, "tdc_en");
         expect_value(dout[23], 1, "bias_en");
-        expect_value(dout[24:29], 0, "cal_en, out_en, lock, lock_lost, err_search, err_cal");
+        expect_value(dout[24], 0, "cal_en");
+        expect_value(cosim.dut.kp, 133, "kp from the written counts");
 
-        din[1] = 1'b1;
+        // e = +2 lowers fine
+        din[2:9] = 8'b0011_1111;
         repeat (3) @(posedge ref_clk);
         #1000;
-        expect_value(dout[0:10], 1300, "fine at the preset");
-        expect_value(cosim.kp, 150, "kp rounded from 150.4");
-        expect_value(cosim.start_wait, 3, "start_wait");
-
-        // start, then one acquisition update of 4 x 150 x 2 / 64 = 18.75 steps down
-        wait (dout[20] === 1'b1);
-        repeat (3) @(posedge ref_clk);
-        #1000;
-        expect_value(dout[0:10], 1281, "fine after the first update");
+        expect_value(dout[0:10] < 1300, 1, "fine lowered by a leading feedback edge");
 
         $display("tb_cosim: %0d checks, %0d failures", checks, failures);
         $finish;

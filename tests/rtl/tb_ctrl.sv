@@ -1,20 +1,33 @@
-// Directed test of igla_ctrl: reset values, start sequence, gear change, lock and out_en.
+// Directed test of the igla_ctrl sequence around behavioural DCO, divider and ring.
 `timescale 1ns/1ps
 
 module tb_ctrl;
 
-    localparam int START_WAIT = 5;
-    localparam int PRESET     = 1100;
-    localparam int KP         = 166;
+    localparam int IDLE    = 0;
+    localparam int BIAS    = 1;
+    localparam int SEARCH  = 2;
+    localparam int GAIN    = 3;
+    localparam int KP      = 4;
+    localparam int START   = 5;
+    localparam int TRACK   = 6;
+    localparam int STANDBY = 7;
+    localparam int WAKE    = 8;
+    localparam int HALT    = 9;
+
+    localparam logic [7:0] CODE_ZERO = 8'b0000_1111;
+    localparam logic [7:0] CODE_HIGH = 8'b1111_1111;
 
     logic        ref_clk = 1'b0;
     logic        rst_n;
-    logic [7:0]  tdc_q = 8'b0000_1111;
-    logic [3:0]  div_n_cfg = 4'd9;
-    logic [3:0]  band_preset = 4'd6;
-    logic [10:0] fine_preset = 11'(PRESET);
-    logic [9:0]  kp = 10'(KP);
-    logic [5:0]  start_wait = 6'(START_WAIT);
+    logic [7:0]  tdc_q = CODE_ZERO;
+    logic        div_clk = 1'b0;
+    logic        presc_clk = 1'b0;
+    logic        psel = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite = 1'b0;
+    logic [3:0]  paddr = '0;
+    logic [15:0] pwdata = '0;
+    logic [15:0] prdata;
 
     logic [3:0]  band;
     logic [10:0] fine;
@@ -31,136 +44,390 @@ module tb_ctrl;
     logic        err_search;
     logic        err_cal;
 
-    int checks = 0;
-    int failures = 0;
-
     igla_ctrl dut (.*);
+
+    `include "igla_bus.svh"
 
     always #5 ref_clk = ~ref_clk;
 
-    task automatic expect_bit(input logic value, input logic want, input string what);
-        checks++;
-        if (value !== want) begin
-            failures++;
-            $display("FAIL %s: %b, expected %b", what, value, want);
+    // BEHAVIOURAL DCO, DIVIDER AND RING
+
+    // Band 0 is the fastest. At N = 10 the target lies near fine 631 of band 4, and the
+    // mid-scale counts of bands 4 and 5 sit two counts clear of 32. The ring count is 135.
+    real dco_top    = 1.6173e9;
+    real band_ratio = 0.9;
+    real fine_span  = 0.3;
+    real ring_hz    = 135.0 / 256.0 * 32.0 * 100e6;
+    bit  ring_alive = 1'b1;
+
+    function automatic real dco_hz(input int band_code, input int fine_code);
+        return dco_top * band_ratio ** band_code * (1.0 + fine_span * (fine_code - 1024) / 2048.0);
+    endfunction
+
+    function automatic real count_of(input int band_code, input int fine_code, input int ratio);
+        return 256.0 * dco_hz(band_code, fine_code) / (ratio * 100e6);
+    endfunction
+
+    always begin
+        if (dco_en && dco_start_req && !div_rst) begin
+            div_clk = 1'b1;
+            #(0.5e9 * div_n / dco_hz(band, fine));
+            div_clk = 1'b0;
+            #(0.5e9 * div_n / dco_hz(band, fine));
+        end else begin
+            div_clk = 1'b0;
+            @(dco_en or dco_start_req or div_rst);
         end
+    end
+
+    always begin
+        if (cal_en && ring_alive) begin
+            presc_clk = 1'b1;
+            #(16e9 / ring_hz);
+            presc_clk = 1'b0;
+            #(16e9 / ring_hz);
+        end else begin
+            presc_clk = 1'b0;
+            @(cal_en or ring_alive);
+        end
+    end
+
+    // MONITORS
+
+    int  edge_count = 0;
+    int  state_entry[16];
+    int  visits[16];
+    int  windows[$];               // band at each count window
+    logic [3:0] last_state = '0;
+    bit  early_out_en = 1'b0;      // out_en without lock since TRACK entry
+    bit  seen_lock = 1'b0;
+
+    always @(posedge ref_clk) begin
+        #2;
+        edge_count++;
+        if (dut.state != last_state) begin
+            state_entry[dut.state] = edge_count;
+            visits[dut.state]++;
+            last_state = dut.state;
+            seen_lock = 1'b0;
+        end
+        if (lock)
+            seen_lock = 1'b1;
+        if (out_en && !seen_lock && dut.state == TRACK && !lock)
+            early_out_en = 1'b1;
+    end
+
+    always @(posedge dut.div_window)
+        windows.push_back(band);
+
+    task automatic clear_visits();
+        for (int index = 0; index < 16; index++)
+            visits[index] = 0;
+        windows.delete();
     endtask
 
-    task automatic expect_value(input int value, input int want, input string what);
-        checks++;
-        if (value != want) begin
-            failures++;
-            $display("FAIL %s: %0d, expected %0d", what, value, want);
+    task automatic wait_state(input int want, input int limit, input string what);
+        int cycles;
+
+        cycles = 0;
+        while (dut.state != want && cycles < limit) begin
+            @(posedge ref_clk);
+            #2;
+            cycles++;
         end
+        expect_value(dut.state, want, what);
     endtask
 
-    // OUTPUT CHECK AFTER RESET
-
-    task automatic expect_known(input string what);
-        logic [39:0] outputs;
-
-        outputs = {band, fine, div_n, div_rst, dco_en, dco_start_req, tdc_en, cal_en,
-                   bias_en, out_en, lock, lock_lost, err_search, err_cal};
-        checks++;
-        if ($isunknown(outputs)) begin
-            failures++;
-            $display("FAIL %s: unknown output in %b", what, outputs);
-        end
+    task automatic restart(input logic [15:0] control);
+        bus_write(4'h0, 16'h0000);
+        repeat (3) @(posedge ref_clk);
+        clear_visits();
+        bus_write(4'h0, control);
     endtask
 
-    int edge_count;
-    int div_rst_edge;
-    int request_edge;
-    int first_move_edge;
-    int first_step_edge;
-    int steps[$];
-    logic [21:0] previous;
+    // REFERENCE ARITHMETIC
+
+    function automatic real kp_exact(input int ring, input int low, input int high);
+        return 25165824.0 / (1402.0 / 64.0 * ring * (high - low));
+    endfunction
+
+    function automatic real place_exact(input int low, input int high);
+        return 256.0 + (256.0 - low) * 1536.0 / (high - low);
+    endfunction
+
+    function automatic bit near(input real value, input real want, input real tolerance);
+        return value >= want - tolerance && value <= want + tolerance;
+    endfunction
+
+    logic [15:0] data;
+    int   ring_read;
+    int   low_read;
+    int   high_read;
+    int   kp_read;
+    int   fine_entry;
+    int   band_entry;
+    int   fine_held;
+    int   band_held;
+    int   kp_held;
+    logic [21:0] integrator_held;
+    int   request_edge;
+    int   release_edge;
+    int   run_edge;
+    int   out_fall;
+    int   stop_edge;
 
     initial begin
         rst_n = 1'b0;
-        #1;
-        expect_known("asynchronous reset");
-        expect_bit(div_rst, 1'b1, "div_rst in reset");
-        expect_bit(dco_start_req, 1'b0, "dco_start_req in reset");
-        expect_bit(bias_en & dco_en & tdc_en, 1'b1, "enables in reset");
-        expect_bit(cal_en | out_en | lock | lock_lost | err_search | err_cal, 1'b0,
-                   "other controls in reset");
-        expect_value(band, 6, "band passes band_preset");
-        expect_value(div_n, 9, "div_n passes div_n_cfg");
-
-        // START SEQUENCE
-
-        // Release between edges. Two edges go to the reset synchroniser, and the first
-        // edge after it is edge 0 of the start count.
         repeat (3) @(posedge ref_clk);
         #2;
         rst_n = 1'b1;
-        expect_known("after reset");
 
-        edge_count = 0;
-        div_rst_edge = -1;
-        request_edge = -1;
-        first_move_edge = -1;
-        first_step_edge = -1;
-        tdc_q = 8'b0011_1111;                        // e = +2 from the first sample
-        previous = dut.filter.integrator;
-        while (edge_count < 60) begin
-            @(posedge ref_clk);
-            #1;
-            edge_count++;
-            if (div_rst_edge < 0 && !div_rst)
-                div_rst_edge = edge_count;
-            if (request_edge < 0 && dco_start_req)
-                request_edge = edge_count;
-            if (request_edge > 0 && first_move_edge < 0 && fine != 11'(PRESET))
-                first_move_edge = edge_count;
-            if (first_move_edge > 0 && first_step_edge < 0 && dut.filter.integrator != previous)
-                first_step_edge = edge_count;
-            if (first_step_edge > 0)
-                steps.push_back(int'(previous) - int'(dut.filter.integrator));
-            previous = dut.filter.integrator;
+        // COLD START
+
+        repeat (3) @(posedge ref_clk);
+        #2;
+        expect_value(dut.state, BIAS, "state after reset");
+        expect_true(bias_en && dco_en && tdc_en && div_rst && !dco_start_req && !cal_en && !out_en,
+                    "enables in BIAS");
+
+        wait_state(SEARCH, 100, "SEARCH after BIAS");
+        expect_value(state_entry[SEARCH] - state_entry[BIAS], 32, "BIAS length at BIAS_WAIT 32");
+        @(posedge ref_clk);
+        #2;
+        expect_true(cal_en, "ring on in SEARCH");
+        expect_value(div_n, 10, "div_n taken at SEARCH");
+
+        wait_state(GAIN, 400, "GAIN after SEARCH");
+        expect_value(windows.size(), 4, "count windows in SEARCH");
+        if (windows.size() == 4) begin
+            expect_value(windows[0], 8, "first search band");
+            expect_value(windows[1], 4, "second search band");
+            expect_value(windows[2], 6, "third search band");
+            expect_value(windows[3], 5, "fourth search band");
         end
+        expect_value(band, 4, "band found by the search");
 
-        expect_value(div_rst_edge, 2 + START_WAIT + 1, "edge on which div_rst falls");
-        expect_value(request_edge, div_rst_edge + 1, "edge on which dco_start_req rises");
-        expect_value(first_move_edge, request_edge + 3, "first filter update");
-        expect_value(first_step_edge, first_move_edge + 1, "first integrator step");
+        wait_state(KP, 1000, "KP after GAIN");
+        expect_true(!cal_en, "ring off once counted");
+        expect_value(visits[HALT], 0, "no error on the way");
 
-        // 24 updates at 16 kp/32, then kp/32
-        for (int update = 0; update < 30; update++)
-            expect_value(steps[update], (update < 24 ? 16 : 1) * KP * 2,
-                         $sformatf("integrator step of update %0d", update + 1));
+        // restart into TRACK
+        wait_state(START, 100, "START after KP");
+        release_edge = -1;
+        request_edge = -1;
+        run_edge = -1;
+        for (int cycle = 1; cycle < 10; cycle++) begin
+            @(posedge ref_clk);
+            #2;
+            if (release_edge < 0 && !div_rst)
+                release_edge = cycle;
+            if (request_edge < 0 && dco_start_req)
+                request_edge = cycle;
+            if (run_edge < 0 && dut.run)
+                run_edge = cycle;
+        end
+        expect_value(request_edge - release_edge, 1, "dco_start_req one cycle after div_rst falls");
+        expect_value(run_edge - request_edge, 2, "TRACK two cycles after the request");
+        expect_value(dut.state, TRACK, "TRACK after START");
+        expect_true(dut.acquire, "acquisition gear at TRACK entry");
 
-        // LOCK AND OUT_EN
+        bus_read(4'h7, data);
+        ring_read = data;
+        bus_read(4'h8, data);
+        low_read = data;
+        bus_read(4'h9, data);
+        high_read = data;
+        bus_read(4'hA, data);
+        kp_read = data;
+        expect_true(near(ring_read, 135.0, 1.0), $sformatf("ring count %0d near 135", ring_read));
+        expect_true(near(low_read, count_of(4, 256, 10), 1.0),
+                    $sformatf("low count %0d near %.1f", low_read, count_of(4, 256, 10)));
+        expect_true(near(high_read, count_of(4, 1792, 10), 1.0),
+                    $sformatf("high count %0d near %.1f", high_read, count_of(4, 1792, 10)));
+        expect_true(near(kp_read, kp_exact(ring_read, low_read, high_read), 0.5),
+                    $sformatf("kp %0d against %.2f", kp_read, kp_exact(ring_read, low_read, high_read)));
+        expect_true(near(dut.preset, place_exact(low_read, high_read), 0.5),
+                    $sformatf("preset %0d against %.2f", dut.preset, place_exact(low_read, high_read)));
 
-        tdc_q = 8'b0000_1111;
-        repeat (31) @(posedge ref_clk);
-        #1;
-        expect_bit(lock, 1'b0, "lock after 31 zero codes");
-        @(posedge ref_clk);
-        #1;
-        expect_bit(lock, 1'b1, "lock after 32 zero codes");
-        expect_bit(out_en, 1'b0, "out_en waits one cycle");
-        @(posedge ref_clk);
-        #1;
-        expect_bit(out_en, 1'b1, "out_en after lock");
+        // LOCK
 
-        tdc_q = 8'b1111_1111;
-        repeat (4) @(posedge ref_clk);
-        #1;
-        expect_bit(lock, 1'b0, "lock after 4 saturated codes");
-        expect_bit(lock_lost, 1'b1, "lock_lost after 4 saturated codes");
-        expect_bit(out_en, 1'b1, "out_en stays up");
+        wait_state(TRACK, 10, "TRACK held");
+        repeat (40) @(posedge ref_clk);
+        #2;
+        expect_true(lock, "lock after 40 zero codes");
+        expect_true(out_en, "out_en after lock");
+        expect_true(!early_out_en, "out_en never ahead of lock");
+        expect_register(4'h4, 16'h0016, "STATUS in lock");
 
-        // RESET IN OPERATION
+        // LOSS OF LOCK AND RECOVERY
 
-        #3;
-        rst_n = 1'b0;
-        #1;
-        expect_known("reset during tracking");
-        expect_bit(lock_lost | out_en | dco_start_req, 1'b0, "reset clears the sticky bits");
-        expect_bit(div_rst, 1'b1, "reset holds the divider");
-        expect_value(fine, 1024, "fine in reset");
+        tdc_q = CODE_HIGH;
+        repeat (6) @(posedge ref_clk);
+        #2;
+        expect_true(!lock && lock_lost, "loss of lock after saturated codes");
+        expect_true(out_en, "out_en kept through a loss");
+        tdc_q = CODE_ZERO;
+        repeat (40) @(posedge ref_clk);
+        #2;
+        expect_true(lock, "lock recovered");
+        expect_value(dut.state, TRACK, "no search after a recovered loss");
+        bus_write(4'h4, 16'h0020);
+        #2;
+        expect_true(!lock_lost, "lock_lost cleared by writing 1");
+
+        // STANDBY
+
+        fine_held = fine;
+        band_held = band;
+        kp_held = dut.kp;
+        bus_write(4'h0, 16'h0003);
+        out_fall = -1;
+        stop_edge = -1;
+        for (int cycle = 0; cycle < 6; cycle++) begin
+            if (out_fall < 0 && !out_en)
+                out_fall = cycle;
+            if (stop_edge < 0 && !bias_en)
+                stop_edge = cycle;
+            @(posedge ref_clk);
+            #2;
+        end
+        expect_value(stop_edge - out_fall, 1, "enables fall one cycle after out_en");
+        expect_value(dut.state, STANDBY, "STANDBY");
+        expect_true(!bias_en && !dco_en && !tdc_en && !cal_en && div_rst && !dco_start_req,
+                    "everything off in STANDBY");
+        fine_held = fine;
+        integrator_held = dut.filter.integrator;
+        tdc_q = 8'b0000_0011;
+        repeat (50) @(posedge ref_clk);
+        #2;
+        expect_value(fine, fine_held, "fine held in STANDBY");
+        expect_value(band, band_held, "band held in STANDBY");
+        expect_value(dut.kp, kp_held, "kp held in STANDBY");
+        expect_value(dut.filter.integrator, integrator_held, "integrator held in STANDBY");
+        expect_true(!out_en && !lock, "no output in STANDBY");
+
+        // WAKE
+
+        tdc_q = CODE_ZERO;
+        clear_visits();
+        bus_write(4'h0, 16'h0001);
+        wait_state(WAKE, 5, "WAKE");
+        expect_true(bias_en && dco_en && tdc_en && div_rst && !dco_start_req, "bias on in WAKE");
+        wait_state(START, 100, "START after WAKE");
+        expect_value(state_entry[START] - state_entry[WAKE], 32, "WAKE length at BIAS_WAIT 32");
+        wait_state(TRACK, 10, "TRACK after WAKE");
+        expect_value(fine, fine_held, "TRACK resumes from the held fine code");
+        expect_true(dut.acquire, "acquisition gear after WAKE");
+        expect_value(visits[SEARCH] + visits[GAIN] + visits[KP], 0, "no search on WAKE");
+        repeat (40) @(posedge ref_clk);
+        #2;
+        expect_true(lock && out_en, "lock and out_en after WAKE");
+
+        // RETURN TO SEARCH
+
+        clear_visits();
+        tdc_q = CODE_HIGH;
+        out_fall = -1;
+        stop_edge = -1;
+        for (int cycle = 0; cycle < 520; cycle++) begin
+            @(posedge ref_clk);
+            #2;
+            if (out_fall < 0 && !out_en)
+                out_fall = cycle;
+            if (out_fall >= 0 && stop_edge < 0 && div_rst)
+                stop_edge = cycle;
+        end
+        expect_value(dut.state, SEARCH, "SEARCH after a loss not recovered");
+        expect_true(out_fall > 500 && out_fall < 510, $sformatf("out_en held until the time-out (%0d)", out_fall));
+        expect_value(stop_edge - out_fall, 1, "DCO stops one cycle after out_en falls");
+        tdc_q = CODE_ZERO;
+
+        // BAND MOVED ONCE
+
+        fine_span = 0.16;
+        restart(16'h0001);
+        wait_state(KP, 2000, "KP with a narrow fine span");
+        expect_value(windows.size(), 8, "four search windows and two gain pairs");
+        if (windows.size() == 8) begin
+            expect_value(windows[4], 4, "first gain band");
+            expect_value(windows[6], 5, "second gain band, one slower");
+        end
+        wait_state(TRACK, 100, "TRACK after a band move");
+        expect_value(band, 5, "band nearer mid-scale kept");
+
+        // Here band 4 needs about fine 367 and band 5 lies past its top, so band 4 is kept.
+        dco_top = 1.5851e9;
+        fine_span = 0.12;
+        restart(16'h0001);
+        wait_state(KP, 2000, "KP with the first band nearer");
+        expect_value(windows.size(), 8, "second band measured");
+        if (windows.size() == 8)
+            expect_value(windows[6], 5, "second gain band");
+        wait_state(TRACK, 100, "TRACK on the first band");
+        expect_value(band, 4, "first band kept");
+        bus_read(4'h8, data);
+        low_read = data;
+        bus_read(4'h9, data);
+        high_read = data;
+        expect_true(near(low_read, count_of(4, 256, 10), 1.0), "GAIN_LOW of the band kept");
+        expect_true(near(high_read, count_of(4, 1792, 10), 1.0), "GAIN_HIGH of the band kept");
+        expect_true(near(dut.preset, place_exact(low_read, high_read), 0.5),
+                    $sformatf("preset %0d of the band kept", dut.preset));
+        dco_top = 1.6173e9;
+        fine_span = 0.3;
+
+        // DEAD RING
+
+        ring_alive = 1'b0;
+        restart(16'h0001);
+        wait_state(HALT, 2000, "HALT on a dead ring");
+        expect_true(err_cal && !err_search, "err_cal on a dead ring");
+        expect_register(4'h7, 0, "dead ring counts 0");
+        expect_value(visits[START] + visits[TRACK], 0, "no TRACK with err_cal");
+        expect_true(!bias_en && !dco_en && !cal_en && !out_en && div_rst, "everything off in HALT");
+        ring_alive = 1'b1;
+
+        // RING TOO FAST
+
+        ring_hz = 300.0 / 256.0 * 32.0 * 100e6;
+        restart(16'h0001);
+        wait_state(HALT, 2000, "HALT on a fast ring");
+        expect_true(err_cal, "err_cal above the window");
+        ring_hz = 135.0 / 256.0 * 32.0 * 100e6;
+
+        // REFERENCE ABOVE THE TOP
+
+        dco_top = 0.6e9;
+        restart(16'h0001);
+        wait_state(HALT, 2000, "HALT above the top band");
+        expect_true(err_search && !err_cal, "err_search above the top band");
+        expect_value(band, 0, "search ends in band 0");
+        expect_value(visits[START] + visits[TRACK], 0, "no TRACK with err_search");
+
+        // REFERENCE BELOW THE BOTTOM
+
+        dco_top = 6e9;
+        restart(16'h0001);
+        wait_state(HALT, 2000, "HALT below the bottom band");
+        expect_true(err_search, "err_search below the bottom band");
+        expect_value(band, 15, "search ends in band 15");
+        dco_top = 1.6173e9;
+
+        // ERRORS CLEARED BY A NEW START
+
+        restart(16'h0001);
+        repeat (5) @(posedge ref_clk);
+        #2;
+        expect_true(!err_search && !err_cal, "errors cleared on a new start");
+        wait_state(TRACK, 2000, "TRACK again after the errors");
+
+        // DISABLE
+
+        bus_write(4'h0, 16'h0000);
+        repeat (3) @(posedge ref_clk);
+        #2;
+        expect_value(dut.state, IDLE, "IDLE when disabled");
+        expect_true(!bias_en && !dco_en && !tdc_en && !out_en && div_rst, "everything off in IDLE");
 
         $display("tb_ctrl: %0d checks, %0d failures", checks, failures);
         $finish;
