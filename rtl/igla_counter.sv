@@ -7,6 +7,7 @@ module igla_counter #(
     input  logic             rst_n,
     input  logic             count_clk,
     input  logic             window,    // held high for the counting window
+    output logic             busy,      // a window is open or not yet read
     output logic             done,      // one cycle, count valid
     output logic [WIDTH-1:0] count
 );
@@ -66,6 +67,8 @@ module igla_counter #(
             end
         end
     end
+
+    assign busy = active;
 
     // COUNTING SIDE
 

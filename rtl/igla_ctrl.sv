@@ -105,9 +105,11 @@ module igla_ctrl (
     // COUNTERS
 
     logic        div_window;
+    logic        div_busy;
     logic        div_done;
     logic [11:0] div_count;
     logic        ring_window;
+    logic        ring_busy;
     logic        ring_done;
     logic [11:0] ring_measured;
 
@@ -116,6 +118,7 @@ module igla_ctrl (
         .rst_n     (reset_n),
         .count_clk (div_clk),
         .window    (div_window),
+        .busy      (div_busy),
         .done      (div_done),
         .count     (div_count)
     );
@@ -125,6 +128,7 @@ module igla_ctrl (
         .rst_n     (reset_n),
         .count_clk (presc_clk),
         .window    (ring_window),
+        .busy      (ring_busy),
         .done      (ring_done),
         .count     (ring_measured)
     );
@@ -153,9 +157,11 @@ module igla_ctrl (
         .bias_wait      (bias_wait),
         .lock           (lock),
         .div_window     (div_window),
+        .div_busy       (div_busy),
         .div_done       (div_done),
         .div_count      (div_count),
         .ring_window    (ring_window),
+        .ring_busy      (ring_busy),
         .ring_done      (ring_done),
         .ring_measured  (ring_measured),
         .state          (state),

@@ -24,9 +24,11 @@ module igla_sequencer #(
     input  logic        lock,
 
     output logic        div_window,
+    input  logic        div_busy,
     input  logic        div_done,
     input  logic [11:0] div_count,
     output logic        ring_window,
+    input  logic        ring_busy,
     input  logic        ring_done,
     input  logic [11:0] ring_measured,
 
@@ -442,12 +444,16 @@ module igla_sequencer #(
     // MEASUREMENT STEPS
 
     // Every window starts with the DCO stopped and the divider in reset, so the count
-    // begins at a known phase: release the divider, request the start, then count.
+    // begins at a known phase: release the divider, request the start, then count. A
+    // window cut short by IDLE or STANDBY keeps the counter busy until its time-out,
+    // and the next one must wait for it.
     task automatic measure_step();
         case (phase)
             STOP: begin
-                div_rst <= 1'b0;
-                phase   <= RELEASE;
+                if (!div_busy) begin
+                    div_rst <= 1'b0;
+                    phase   <= RELEASE;
+                end
             end
 
             RELEASE: begin
@@ -676,7 +682,7 @@ module igla_sequencer #(
         end else begin
             case (cal_step)
                 CAL_OFF: begin
-                    if (!ring_valid) begin
+                    if (!ring_valid && !ring_busy) begin
                         cal_en    <= 1'b1;
                         cal_timer <= '0;
                         cal_step  <= CAL_WAIT;

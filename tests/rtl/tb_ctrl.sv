@@ -376,6 +376,30 @@ module tb_ctrl;
         dco_top = 1.6173e9;
         fine_span = 0.3;
 
+        // WINDOW CUT SHORT
+
+        // The search is stopped halfway through its first window and started again at
+        // once with a one-cycle BIAS, while the counter still waits for its time-out. The
+        // DCO is raised four bands, so that the first trial band must be kept.
+        dco_top = 1.6173e9 / 0.6561;
+        bus_write(4'hB, 16'd1);
+        restart(16'h0001);
+        wait (dut.div_window === 1'b1);
+        repeat (16) @(posedge ref_clk);
+        bus_write(4'h0, 16'h0000);
+        clear_visits();
+        bus_write(4'h0, 16'h0001);
+        wait_state(GAIN, 400, "GAIN after a cut window");
+        expect_value(windows.size(), 4, "four full windows after a cut one");
+        expect_value(band, 8, "band found after a cut window");
+        wait_state(START, 1000, "START after a cut window");
+        bus_read(4'h7, data);
+        expect_true(near(data, 135.0, 1.0), $sformatf("ring count %0d after a cut window", data));
+        bus_read(4'h8, data);
+        expect_true(near(data, count_of(8, 256, 10), 1.0), $sformatf("low count %0d after a cut window", data));
+        bus_write(4'hB, 16'd32);
+        dco_top = 1.6173e9;
+
         // DEAD RING
 
         ring_alive = 1'b0;

@@ -1,14 +1,18 @@
-# Control logic, first cut
+# Control logic
 
-`igla_ctrl` is clocked by `ref_clk` at 100 MHz and is written for sky130_fd_sc_hd. In this cut it starts the DCO and divider on a reference edge, decodes the TDC code, runs the PI filter on the fine code and detects lock. The sequencer, band search, calibration and register block are not written yet, so the band, the fine preset, the gain and the divider ratio come in as ports, and the outputs that the sequencer will own hold their reset values.
+`igla_ctrl` is clocked by `ref_clk` at 100 MHz and is written for sky130_fd_sc_hd. The sequencer brings up the bias, searches the band, counts the calibration ring and the DCO gain, computes Kp and restarts the DCO and divider on a reference edge. It then hands over to the TDC decode, the PI filter on the fine code and the lock detector. A register block on an APB-like bus holds the settings. The sequencer, counters, Kp arithmetic and registers are described in the note on the sequencer.
 
 | module | file | contents |
 |---|---|---|
-| `igla_ctrl` | `rtl/igla_ctrl.sv` | top, reset synchroniser, `out_en` |
-| `igla_start` | `rtl/igla_start.sv` | start count, `div_rst`, `dco_start_req`, track and gear enables |
+| `igla_ctrl` | `rtl/igla_ctrl.sv` | top, reset synchroniser, loss-of-lock event |
+| `igla_regs` | `rtl/igla_regs.sv` | register block |
+| `igla_sequencer` | `rtl/igla_sequencer.sv` | states, band choice, calibration, Kp and preset, restarts, `out_en` |
+| `igla_counter` | `rtl/igla_counter.sv` | `div_clk` and `presc_clk` counters in their own domains |
+| `igla_multiply`, `igla_divide` | `rtl/igla_multiply.sv`, `rtl/igla_divide.sv` | sequential arithmetic for Kp and the preset |
 | `igla_tdc_decode` | `rtl/igla_tdc_decode.sv` | falling-edge capture, count of ones, saturation, slip memory |
 | `igla_pi_filter` | `rtl/igla_pi_filter.sv` | integrator and proportional path, clamps |
-| `igla_lock_detect` | `rtl/igla_lock_detect.sv` | lock and sticky `lock_lost` |
+| `igla_gear` | `rtl/igla_gear.sv` | acquisition gear |
+| `igla_lock_detect` | `rtl/igla_lock_detect.sv` | lock and loss of lock |
 
 ## Ports
 
@@ -17,38 +21,38 @@
 | `ref_clk` | in | 1 | logic clock, rising edge |
 | `rst_n` | in | 1 | asynchronous assert, released through two flops |
 | `tdc_q` | in | 8 | TDC latches, captured on the falling edge of `ref_clk` |
-| `div_n_cfg` | in | 4 | divider ratio, passed to `div_n` |
-| `band_preset` | in | 4 | DCO band, passed to `band` |
-| `fine_preset` | in | 11 | fine code and integrator value at TRACK entry |
-| `kp` | in | 10 | proportional gain in tracking LSB per TDC step, six fractional bits (2.6 is 166) |
-| `start_wait` | in | 6 | reference cycles from reset release to the divider release |
-| `band` | out | 4 | `band_preset` |
+| `div_clk` | in | 1 | divider output, counted in SEARCH and GAIN and used for the slip decision |
+| `presc_clk` | in | 1 | prescaler output, counted in CAL |
+| `psel`, `penable`, `pwrite` | in | 1 | bus control: a setup cycle, then an access cycle, no wait states |
+| `paddr` | in | 4 | register address |
+| `pwdata` | in | 16 | write data, taken on the rising edge that ends the access cycle |
+| `prdata` | out | 16 | read data, valid in the access cycle, 0 otherwise |
+| `band` | out | 4 | DCO band, 0 is the fastest |
 | `fine` | out | 11 | DCO fine code, registered |
-| `div_n` | out | 4 | `div_n_cfg` |
-| `div_rst` | out | 1 | 1 in reset, falls after `start_wait` cycles |
-| `dco_start_req` | out | 1 | rises one cycle after `div_rst` falls |
-| `dco_en`, `tdc_en`, `bias_en` | out | 1 | 1 |
-| `cal_en`, `err_search`, `err_cal` | out | 1 | 0 |
-| `out_en` | out | 1 | rises one cycle after `lock`, then stays high until reset |
+| `div_n` | out | 4 | divider ratio, taken from DIV_N on entry to SEARCH |
+| `div_rst` | out | 1 | divider reset, released one cycle before `dco_start_req` rises |
+| `dco_en`, `tdc_en`, `bias_en` | out | 1 | block enables, off in IDLE, STANDBY and HALT |
+| `dco_start_req` | out | 1 | start request to the TDC's start retimer |
+| `cal_en` | out | 1 | ring and prescaler on, during CAL |
+| `out_en` | out | 1 | `CLK_OUT` gate, rises one cycle after `lock` and falls one cycle before the DCO stops |
 | `lock` | out | 1 | lock detect |
-| `lock_lost` | out | 1 | sticky loss of lock |
+| `lock_lost` | out | 1 | sticky loss of lock, cleared by writing 1 to STATUS bit 5 |
+| `err_search`, `err_cal` | out | 1 | search and calibration errors, held in HALT |
 
-## Start sequence
+## Start of TRACK
 
-Edges are the rising edges of `ref_clk` counted from the release of `rst_n` (edge 1 is the first one after it), with S = `start_wait`.
+Edges are the rising edges of `ref_clk` counted from the entry into START (edge 0).
 
 | edge | event |
 |---|---|
-| 1, 2 | reset synchroniser |
-| 3 | `fine` and the integrator take `fine_preset` |
-| S + 3 | `div_rst` falls |
-| S + 4 | `dco_start_req` rises |
-| S + 5 | the TDC's start retimer raises `dco_start`, and the DCO starts |
-| S + 6 | TRACK begins, and the TDC sample taken at this edge is the first one used |
-| S + 7 | first update of `fine`, in the acquisition gear |
-| S + 30 | last of the 24 acquisition updates |
+| 0 | `div_rst` high and `dco_start_req` low, the filter loads the preset (or holds its codes after WAKE) |
+| 1 | `div_rst` falls |
+| 2 | `dco_start_req` rises |
+| 3 | the TDC's start retimer raises `dco_start`, and the DCO starts |
+| 4 | TRACK begins, and the TDC sample taken at this edge is the first one used |
+| 5 | first update of `fine`, in the acquisition gear |
 
-The wait of two cycles between the request and TRACK covers the retimer and the first feedback edge. A divider whose first edge follows the start by anything from one to N DCO cycles puts a feedback edge near edge S + 6, so the filter never sees the empty samples taken before the divider runs.
+The wait of two cycles between the request and TRACK covers the retimer and the first feedback edge. A divider whose first edge follows the start by anything from one to N DCO cycles puts a feedback edge near edge 4, so the filter never sees the empty samples taken before the divider runs.
 
 ## Decode
 
@@ -81,9 +85,9 @@ The integrator register holds I plus half a fine LSB, so that the rounding needs
 
 ## Synthesis and timing
 
-`yosys -p "read_slang rtl/*.sv; synth -top igla_ctrl"` reads every file without a warning and gives 1,473 generic cells with no latch. Mapped onto the typical sky130_fd_sc_hd Liberty (`dfflibmap` and `abc`, no dont-use list), the logic is 1,094 cells and 8,813 um2, of which 110 are flops. The nine candidate adders account for most of the growth over a design with one adder. The co-simulation wrapper sits in `rtl/` too and is hidden from synthesis by `ifndef SYNTHESIS`.
+The synthesis test in `tests/test_rtl.py` reads every file with `read_slang -DSYNTHESIS` and maps the logic onto the typical sky130_fd_sc_hd Liberty (`dfflibmap` and `abc`, no dont-use list). It gives about 3,800 cells and 34,000 um2, of which about 600 are flops, and no latch. The sequencer with its arithmetic is about 2,100 cells and the PI filter about 950. The co-simulation wrapper sits in `rtl/` too and is hidden from synthesis by `ifndef SYNTHESIS`.
 
-A quick OpenSTA check of that netlist against the ss_100C_1v60 Liberty (ideal clocks, no wire load, no sizing, `tdc_q` valid 1 ns after the rising edge) gives:
+A quick OpenSTA check of the first cut (1,094 cells, before the sequencer and the register block) against the ss_100C_1v60 Liberty (ideal clocks, no wire load, no sizing, `tdc_q` valid 1 ns after the rising edge) gives:
 
 | path | slack (ns) |
 |---|---|
@@ -103,5 +107,5 @@ The two paths at or below zero both start at a flop with a large fanout and a 2 
 | `tb_decode` | every thermometer code, bubbles, saturation with and without slip memory, falling-edge capture, reset value |
 | `tb_filter` | known steps of both signs in both gears, saturated codes, clamps at 0 and 2047, the one-cycle lag of the integrator, 400 random updates against an integer model |
 | `tb_lock` | 31 and 32 good samples, a bad sample restarting the count, 3 and 4 saturated samples, relock with `lock_lost` held |
-| `tb_ctrl` | no unknown output in or after reset, start sequence edges, 24 acquisition steps of the integrator, `lock` and `out_en`, loss of lock |
-| `tb_cosim` | wrapper bit mapping and settings file, and a missing, short or unknown settings file |
+| `tb_regs`, `tb_arith`, `tb_kp`, `tb_ctrl`, `tb_reset` | registers, arithmetic, sequence and reset, listed in the note on the sequencer |
+| `tb_cosim` | wrapper bit mapping, the register writes from the settings file, and a missing file, an unknown line or a bad number |

@@ -17,6 +17,8 @@ The wrapper is compiled first, so its timescale covers every module. The image n
 | 0 | `ref_clk` |
 | 1 | `rst_n` |
 | 2 to 9 | `tdc_q[7]` to `tdc_q[0]` |
+| 10 | `div_clk` |
+| 11 | `presc_clk` |
 
 | `dout` bit | signal |
 |---|---|
@@ -37,34 +39,25 @@ The wrapper is compiled first, so its timescale covers every module. The image n
 
 ## Settings
 
-The constant inputs (`div_n_cfg`, `band_preset`, `fine_preset`, `kp`, `start_wait`) are read once at time 0 from a settings file in the run folder, `igla_settings.txt`, or from the file named by the plusarg `+settings=FILE`. Each line holds a name and a number:
+The configuration reaches the logic through its own register bus. At time 0 the wrapper reads a list of register writes from `igla_settings.txt` in the run folder, or from the file named by the plusarg `+settings=FILE`. Each line is `write ADDR VALUE`, with the address and the value in decimal or in hex with a leading `0x`. The wrapper drives the bus as a master whose outputs change on the rising edge of `ref_clk`. The first setup cycle starts on the third rising edge after `rst_n` rises, the writes follow back to back in the order of the file, and each takes two cycles. The first one therefore takes effect on the fifth edge after the release.
 
-| name | port | example |
-|---|---|---|
-| `div_n` | `div_n_cfg` | 10 |
-| `band` | `band_preset` | 8 |
-| `fine` | `fine_preset` | 1030 |
-| `kp` | `kp`, in units of 1/64 | 166.667 |
-| `start_wait` | `start_wait` | 4 |
+A missing file, a line that does not start with `write`, a missing or malformed number, an address above 15 or a value above 0xFFFF stops the simulation with `$fatal`, so no run goes ahead on a half-read file.
 
-Numbers are read as reals and rounded to the nearest integer, because ngspice writes them in its own format. A missing file, a missing name or an unknown name stops the simulation with `$fatal`, so no run goes ahead on default values.
+The loop benches write DIV_N, BAND_OVR, FINE_OVR, the three counts, CTRL with every override (0x1D) and BIAS_WAIT 8, in that order. The IP starts by itself after reset, so CTRL must come before BIAS_WAIT, and BIAS then ends on the last write with the overrides in place. The deck writes the file from its `.control` block before `run`, with values from `.csparam`:
 
-The deck writes the file from its `.control` block before `run`, with the values taken from `.param` lines through `.csparam`:
-
-    .csparam kp_code={kp*64} fine_code={fine_preset} band_code={band_preset}
-    .csparam div_code={ndiv} wait_code={start_wait}
+    .csparam ring_code={c_ring} low_code={c_low} high_code={c_high}
     ...
-    echo kp $&kp_code > igla_settings.txt
-    echo fine $&fine_code >> igla_settings.txt
+    echo write 7 $&ring_code >> igla_settings.txt
+    echo write 0 0x1d >> igla_settings.txt
 
-This works because `d_cosim` starts the Icarus engine at the start of the analysis and not while the netlist is read.
+This works because `d_cosim` starts the Icarus engine at the start of the analysis and not while the netlist is read. When TRACK begins, the wrapper prints the band, the fine code and the Kp that the logic computed (`igla_cosim: TRACK at ... ps with band B fine F kp K`), which the loop bench reports.
 
 ## Instance in a deck
 
-The lines below come from `benches/loop_behav.sp`. The clock and reset reach the wrapper through an `adc_bridge`, the TDC code comes straight from XSPICE flops, and every bridge has 10 ps delays and edges.
+The lines below come from `benches/loop_behav.sp`. The clock, the reset and an idle `presc_clk` reach the wrapper through an `adc_bridge`, the TDC code and `div_clk` come straight from XSPICE gates, and every bridge has 10 ps delays and edges.
 
-    aref_in [ref_a rst_a] [ref rst_n] to_logic
-    acosim [ref rst_n q7 q6 q5 q4 q3 q2 q1 q0]
+    aref_in [ref_a rst_a presc_a] [ref rst_n presc_clk] to_logic
+    acosim [ref rst_n q7 q6 q5 q4 q3 q2 q1 q0 div_clk presc_clk]
     + [fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
     +  band3 band2 band1 band0 div_n3 div_n2 div_n1 div_n0
     +  div_rst dco_start_req dco_en tdc_en bias_en cal_en out_en lock lock_lost

@@ -1,0 +1,90 @@
+# Control logic: sequencer, counters and Kp
+
+`igla_sequencer` brings the PLL from reset or standby into TRACK. It searches the band, counts the calibration ring and the DCO gain, computes Kp and the fine preset, and restarts the DCO and divider on a reference edge before it hands over to the PI filter. Everything runs on `ref_clk`. The register block (`igla_regs`) holds the settings, and `enable` resets to 1, so the PLL starts by itself after reset.
+
+| module | file | contents |
+|---|---|---|
+| `igla_sequencer` | `rtl/igla_sequencer.sv` | state machine, band choice, calibration, error bits |
+| `igla_counter` | `rtl/igla_counter.sv` | edge counter for `div_clk` or `presc_clk`, window and done flag across domains |
+| `igla_multiply` | `rtl/igla_multiply.sv` | shift-and-add multiplier, one bit a cycle |
+| `igla_divide` | `rtl/igla_divide.sv` | restoring divider with a rounded, saturating quotient |
+| `igla_regs` | `rtl/igla_regs.sv` | register block on the APB-like bus |
+
+## States
+
+The cycle counts below are as built, from `tb_ctrl` with its behavioural DCO at N = 10 (`div_clk` near 100 MHz). The state number is the one read in STATUS.
+
+| state | number | outputs | reference cycles |
+|---|---|---|---|
+| IDLE | 0 | everything off, `div_rst` high | until `enable` |
+| BIAS | 1 | `bias_en`, `dco_en`, `tdc_en`, DCO held | BIAS_WAIT (at least 1) |
+| SEARCH | 2 | four trials at fine 1024, `cal_en` from the second cycle | 174 (43 or 44 a trial) |
+| GAIN | 3 | counts at fine 256 and 1792, then the interpolation | 555, or 1112 with a band move |
+| KP | 4 | checks, Kp and preset, DCO still running | 33 |
+| START | 5 | synchronous restart, filter loads the preset | 4 |
+| TRACK | 6 | filter and lock detector run, `out_en` after `lock` | until the time-out |
+| STANDBY | 7 | everything off, codes and integrator held | until `standby` clears |
+| WAKE | 8 | as BIAS, codes held | BIAS_WAIT |
+| HALT | 9 | everything off, error bit set | until `enable` clears |
+
+A cold start at the reset value of BIAS_WAIT reaches TRACK after 798 cycles (7.98 us), or after 1355 cycles (13.55 us) when GAIN moves the band. Acquisition and the 32 cycles of the lock detector come on top.
+
+Every count window starts with the same restart as START: the DCO is stopped (`dco_start_req` low) with the divider in reset, `div_rst` falls on the next edge, `dco_start_req` rises one edge later, and the window opens on the edge after that. In START the filter runs (`run` high) from the second edge after the request, which is when the first feedback edge has reached the TDC. `gear_start` is held through START, so TRACK always begins in the acquisition gear.
+
+## Search and band choice
+
+SEARCH keeps a trial bit of `band` while the 32-cycle count reaches 32, starting from band 8. Band 0 is the fastest, so the result is the slowest band that still reaches N f_ref at mid-scale. GAIN counts 256 cycles at fine 256 and 1792 and interpolates the code of the target count 256:
+
+    place = 256 + (256 - C_lo) * 1536 / (C_hi - C_lo)
+
+A place below 410 or above 1638 lies within 10 % of the span from an end. GAIN then moves one band slower (below 410) or faster (above 1638) and measures once more. Of the two, the band whose place lies nearer 1024 is kept, the first one on a tie. A band is not moved past 0 or 15, and never under `band_override`.
+
+`err_search` is set when the band kept has an empty span or a target outside its measured span (C_lo above 256 or C_hi below 256). With the move above, that happens only at an end band, unless the DCO gain is far from monotonic. The sequencer then goes to HALT and never reaches TRACK.
+
+## Calibration
+
+CAL runs beside SEARCH and GAIN. `cal_en` rises in the second cycle of SEARCH, the ring window opens four cycles later for 256 cycles, and `cal_en` falls when the count has been read, about 270 cycles after it rose. The count must lie within 87 to 293. At the plan's TDC steps of 15 and 35 ps the count is about 244 and 104, and the window reaches 20 % past both, so a dead ring (count 0) or a wrong ring ratio sets `err_cal`. Under `cal_override` the written CAL_COUNT is checked the same way. `err_cal` sends the sequencer to HALT from SEARCH, GAIN or KP.
+
+## Counters
+
+Each counter runs in the clock it counts. The reference side raises `active`, which releases the counting flops from reset, and one cycle later the gate, which crosses a two-flop synchroniser. Every edge that sees the synchronised gate high is counted, so a window of W reference cycles gives W f / f_ref counts within one. When the gate has fallen through the synchroniser, the counting side sets a finished flag, which returns through two reference flops, and only then is the count taken. A clock that does not return the flag within 32 reference cycles (dead, or below f_ref / 10) reads as 0. The counter stays busy until it is read, and the sequencer starts no window while it is busy, as described in the note on a counter window cut short by a restart.
+
+## Kp and the preset
+
+KP computes
+
+    kp = round(25165824 * 64 / (R64 * C_ring * (C_hi - C_lo)))
+
+with R64 = 1402, the ring period of 21.9 TDC steps in 1/64 steps (parameter `RING_STEPS`). The constant part is folded at elaboration into 1148797, so only C_ring (C_hi - C_lo) is formed at run time, by `igla_multiply` in 12 cycles. `igla_divide` then takes 16 cycles. It finds the quotient with one extra bit and rounds halves up, and it saturates when the top of the numerator already reaches the denominator. Kp is limited to 1023. The typical counts (C_ring 135, C_hi - C_lo 64) give 133.
+
+The interpolation above uses the same divider, with (256 - C_lo) 1536 formed from the count in the cycle that starts the division. After the span checks, the place lies between 256 and 1792 and needs no clamp. Under `fine_override` the preset is FINE_OVR and the interpolation is skipped, which leaves 33 cycles in KP.
+
+Every step that acts before TRACK is one operation a cycle (a 25-bit subtract in the divider, a 13-bit add in the multiplier, registered comparisons), for the 4 ns period at which these paths are timed.
+
+## Overrides
+
+| bit | effect |
+|---|---|
+| `band_override` | SEARCH is skipped, GAIN runs once at BAND_OVR |
+| `fine_override` | the preset is FINE_OVR |
+| `cal_override` | SEARCH, CAL and GAIN are skipped, KP uses CAL_COUNT, GAIN_LOW and GAIN_HIGH, and the band is BAND_OVR |
+
+DIV_N is taken into `div_n` on entry to SEARCH, or in START under `cal_override`.
+
+## TRACK, standby and errors
+
+In TRACK a timer counts cycles without `lock` and is cleared by `lock`. At 500 the sequencer returns to SEARCH (to KP under `cal_override`). This covers both a TRACK entry that never locks and a loss of lock that does not recover. `out_en` rises on the cycle after `lock` and stays high through a loss of lock until TRACK is left.
+
+Leaving TRACK for any reason (standby, time-out, `enable` cleared) first drops `out_en` and holds everything else for one cycle. On the next edge the DCO stops, the divider goes into reset and, for STANDBY, bias, DCO and TDC are switched off. In STANDBY and WAKE the filter neither loads nor runs, so the fine code and integrator are held, as are `band` and Kp. WAKE waits BIAS_WAIT cycles and then restarts into TRACK from the held codes. Standby requested before TRACK was reached leaves no codes to resume, so WAKE then runs the whole sequence from SEARCH.
+
+`lock_lost` in STATUS is set when `lock` falls while the filter runs and is cleared by writing 1. Leaving TRACK also clears `lock`, one cycle after `run`, and does not count as a loss. `err_search` and `err_cal` stay set in HALT and are cleared when `enable` is cleared.
+
+## Tests
+
+| testbench | covers |
+|---|---|
+| `tb_regs` | reset values, widths, read-only registers, every DIV_N value from 0 to 15 with err_ratio and its clear, bus timing |
+| `tb_arith` | divider rounding, saturation and zero denominator, 300 random divisions, multiplier in both operand orders |
+| `tb_kp` | Kp and preset on written counts, ring and span swapped, targets on both ends of the span, the window edges, every error |
+| `tb_ctrl` | cold start order and cycle counts, search trials, restart order, lock and `out_en`, loss and recovery, STANDBY and WAKE holding the codes, time-out to SEARCH, band moves kept and undone, a window cut short, dead and fast rings, references above and below the DCO range |
+| `tb_reset` | no unknown output (`prdata` included) four cycles after reset, with the bus idle and its address and data undriven |
