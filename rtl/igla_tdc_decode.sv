@@ -42,10 +42,10 @@ module igla_tdc_decode (
 
     // SLIP COUNT
 
-    // The sign of a saturated code is right only while the error stays inside the
-    // high time of div_clk (lead) or its low time (lag). A slip is decided from the
-    // divider instead, as a window between falling reference edges with no div_clk
-    // edge or with two, and a jump between codes 0 and 8 is left to take its own sign.
+    // A slip is decided from the divider, as a window between falling reference edges
+    // with no div_clk edge (the feedback clock fell behind) or with two (it ran ahead).
+    // A jump between codes 0 and 8 with one edge a window is a fast crossing and keeps
+    // the codes' own signs.
     logic gained;
     logic lost;
 
@@ -57,42 +57,76 @@ module igla_tdc_decode (
         .lost    (lost)
     );
 
+    // SIGN MEMORY
+
     // The count of a window arrives one falling edge after the code of that window,
     // so it is paired with the previous code (held) on the rising edge that follows.
     // The code of the slipped period and the one after it therefore go out with the
     // sign from before the slip. That is safe because a slip leaves the phase half a
     // reference period from the nearest in-range code, far more than two cycles of
     // frequency error or correction can cover, and in-range codes never use the count.
-    logic              held;        // the previous code was saturated
-    logic signed [2:0] slips;       // net slips since the last in-range code, +-3
+    //
+    // The window reaches half a period on both sides, but a lagging code reads 8 as
+    // soon as the lag exceeds the low time of div_clk (32 to 48 % of the period). After
+    // a slip back towards the window the side is therefore kept until a saturated code
+    // agrees with it or an in-range code arrives. Taking the code's own sign there
+    // holds the phase at the window edge, with the count moving between 0 and -1.
+    logic              held;            // the previous code was saturated
+    logic              held_high;       // and was code 8
+    logic signed [2:0] slips;           // net slips since the last in-range code, +-3
+    logic              remember;        // saturated codes take the remembered side
+    logic              behind;          // remembered side is a lagging feedback clock
+
+    logic signed [2:0] slips_next;
+
+    always_comb begin
+        slips_next = slips;
+        if (gained && slips != 3'sd3)
+            slips_next = slips + 3'sd1;
+        else if (lost && slips != -3'sd3)
+            slips_next = slips - 3'sd1;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            held  <= 1'b0;
-            slips <= '0;
+            held      <= 1'b0;
+            held_high <= 1'b0;
+            slips     <= '0;
+            remember  <= 1'b0;
+            behind    <= 1'b0;
         end else if (!track) begin
-            held  <= 1'b0;
-            slips <= '0;
+            held      <= 1'b0;
+            held_high <= 1'b0;
+            slips     <= '0;
+            remember  <= 1'b0;
+            behind    <= 1'b0;
         end else begin
-            held <= saturated;
+            held      <= saturated;
+            held_high <= code_hot[8];
 
-            if (!held)
-                slips <= '0;
-            else if (gained && slips != 3'sd3)
-                slips <= slips + 3'sd1;
-            else if (lost && slips != -3'sd3)
-                slips <= slips - 3'sd1;
+            if (!held) begin
+                slips    <= '0;
+                remember <= 1'b0;
+            end else begin
+                slips <= slips_next;
+                if (slips_next != 3'sd0) begin
+                    remember <= 1'b1;
+                    behind   <= slips_next[2];
+                end else if (held_high != behind) begin
+                    remember <= 1'b0;
+                end
+            end
         end
     end
 
     // SIGN OF A SATURATED CODE
 
-    // A saturated code right after an in-range one, or with no net slip, takes its own
-    // sign (8 is positive). Otherwise it takes the side the feedback clock slipped to.
-    logic use_slips;
+    // A saturated code takes its own sign (8 is positive) unless the sign memory holds
+    // a side, and always right after an in-range code.
+    logic use_memory;
 
-    assign use_slips      = held && slips != 3'sd0;
-    assign zero_positive  = use_slips && !slips[2];
-    assign eight_positive = !use_slips || !slips[2];
+    assign use_memory     = held && remember;
+    assign zero_positive  = use_memory && !behind;
+    assign eight_positive = !use_memory || !behind;
 
 endmodule

@@ -115,8 +115,8 @@ module tb_decode;
         sample(8'b0000_0000, -8, "code 0 after the lag slip was cleared");
         sample(8'b0000_1111,  0, "zero error after the lag slip");
 
-        // a period with two edges is a lead slip, and a second one in the same
-        // direction needs two periods with no edge to undo
+        // a period with two edges is a lead slip; after two of them and two periods with
+        // no edge the count is back at zero, but the side is kept until a code 8 agrees
         sample(8'b1111_1111,  8, "code 8 before the lead slip");
         sample(8'b0000_0000, -8, "code 0 in the period with two edges", 2);
         sample(8'b0000_0000, -8, "code 0 one period after the lead slip");
@@ -126,9 +126,28 @@ module tb_decode;
         sample(8'b0000_0000,  8, "code 0 in a period with no edge", 0);
         sample(8'b0000_0000,  8, "code 0 in another period with no edge", 0);
         sample(8'b0000_0000,  8, "code 0, one slip left");
-        sample(8'b0000_0000, -8, "code 0 with the slips undone");
-        sample(8'b1111_1111,  8, "code 8 with the slips undone");
+        sample(8'b0000_0000,  8, "code 0 keeps the side with the slips undone");
+        sample(8'b1111_1111,  8, "code 8 that agrees with the side");
+        sample(8'b0000_0000,  8, "code 0 before the agreement arrives");
+        sample(8'b0000_0000, -8, "code 0 after the agreement");
         sample(8'b0011_1111,  2, "positive error after the lead slips");
+
+        // a lag beyond the low time of div_clk reads code 8; after the lag slip and
+        // the slip back, code 8 keeps the lagging side until a code 0 agrees
+        sample(8'b0000_1111,  0, "zero error before the lag beyond the low time");
+        sample(8'b0000_0000, -8, "code 0 inside the low time");
+        sample(8'b1111_1111,  8, "code 8 beyond the low time");
+        sample(8'b1111_1111,  8, "code 8 in the period with no edge", 0);
+        sample(8'b1111_1111,  8, "code 8 one period after the lag slip");
+        sample(8'b1111_1111, -8, "code 8 two periods after the lag slip");
+        sample(8'b1111_1111, -8, "code 8 in the period with two edges", 2);
+        sample(8'b1111_1111, -8, "code 8 one period after the slip back");
+        sample(8'b1111_1111, -8, "code 8 keeps the side after the slip back");
+        sample(8'b1111_1111, -8, "code 8 still on the lagging side");
+        sample(8'b0000_0000, -8, "code 0 that agrees with the side");
+        sample(8'b1111_1111, -8, "code 8 before the agreement arrives");
+        sample(8'b1111_1111,  8, "code 8 after the agreement");
+        sample(8'b0000_1111,  0, "zero error after the lagging side");
 
         // a slip while in range does not count, and three slips is the limit
         sample(8'b0000_1111,  0, "zero error with two edges", 2);
@@ -138,9 +157,10 @@ module tb_decode;
         sample(8'b1111_1111,  8, "second of four lead slips", 2);
         sample(8'b0000_0000,  8, "third of four lead slips", 2);
         sample(8'b0000_0000,  8, "fourth of four lead slips", 2);
-        sample(8'b0000_0000,  8, "first of three lag slips", 0);
-        sample(8'b0000_0000,  8, "second of three lag slips", 0);
-        sample(8'b0000_0000,  8, "third of three lag slips", 0);
+        sample(8'b0000_0000,  8, "first of four lag slips", 0);
+        sample(8'b0000_0000,  8, "second of four lag slips", 0);
+        sample(8'b0000_0000,  8, "third of four lag slips", 0);
+        sample(8'b0000_0000,  8, "fourth of four lag slips", 0);
         sample(8'b0000_0000,  8, "one period after the lag slips");
         sample(8'b0000_0000, -8, "count held at three lead slips");
         sample(8'b0000_1111,  0, "zero error after the limit");
