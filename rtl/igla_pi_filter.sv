@@ -112,9 +112,8 @@ module igla_pi_filter #(
     logic [16:0] step_q;
     logic        step_lower_q;
 
-    // A saturated code moves the integrator at SAT_WEIGHT steps, not at 8. With no
-    // integral action the proportional path alone cannot pull in a 1 % drift, and at
-    // the full weight the integrator winds up while the phase is out of range.
+    // A saturated code moves the integrator at SAT_WEIGHT steps rather than 8, a weight
+    // set from the model's sweep. The proportional path alone cannot pull in a 1 % drift.
     assign chosen = ({13{code_hot[3] | code_hot[5]}} & multiple[0])
                   | ({13{code_hot[2] | code_hot[6]}} & multiple[1])
                   | ({13{code_hot[1] | code_hot[7]}} & multiple[2])

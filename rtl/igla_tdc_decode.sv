@@ -69,8 +69,8 @@ module igla_tdc_decode (
     // The window reaches half a period on both sides, but a lagging code reads 8 as
     // soon as the lag exceeds the low time of div_clk (32 to 48 % of the period). After
     // a slip back towards the window the side is therefore kept until a saturated code
-    // agrees with it or an in-range code arrives. Taking the code's own sign there
-    // holds the phase at the window edge, with the count moving between 0 and -1.
+    // agrees with it or an in-range code arrives. Giving code 8 its own sign there
+    // would hold the phase at the window edge, with the count moving between 0 and -1.
     logic              held;            // the previous code was saturated
     logic              held_high;       // and was code 8
     logic signed [2:0] slips;           // net slips since the last in-range code, +-3
