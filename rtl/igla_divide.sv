@@ -7,8 +7,8 @@ module igla_divide #(
     input  logic                         clk,
     input  logic                         rst_n,
     input  logic                         start,
-    input  logic [NUMERATOR_WIDTH-1:0]   numerator,     // held until done
-    input  logic [DENOMINATOR_WIDTH-1:0] denominator,   // held until done
+    input  logic [NUMERATOR_WIDTH-1:0]   numerator,
+    input  logic [DENOMINATOR_WIDTH-1:0] denominator,
     output logic                         done,          // one cycle, quotient valid
     output logic [QUOTIENT_WIDTH-1:0]    quotient       // saturates at all ones
 );
@@ -28,19 +28,44 @@ module igla_divide #(
     } state_t;
 
     state_t                       state;
+    logic [DENOMINATOR_WIDTH-1:0] divisor;
     logic [DENOMINATOR_WIDTH-1:0] remainder;
     logic [STEPS-1:0]             shifter;      // dividend bits out, quotient bits in
     logic [STEP_WIDTH-1:0]        step;
 
-    logic [DENOMINATOR_WIDTH:0]   shifted;
-    logic [DENOMINATOR_WIDTH+1:0] difference;
+    // TRIAL SUBTRACTION
+
+    // The subtraction is split in two halves, and the upper one is formed for both
+    // borrows, so that a step costs half a carry chain. Pre-TRACK paths are timed at
+    // the period of the fastest reference that the search must reject.
+    localparam int LOW_WIDTH  = (DENOMINATOR_WIDTH + 1) / 2;
+    localparam int HIGH_WIDTH = DENOMINATOR_WIDTH + 1 - LOW_WIDTH;
+
+    logic [DENOMINATOR_WIDTH:0] shifted;
+    logic [DENOMINATOR_WIDTH:0] subtrahend;
+    logic [LOW_WIDTH:0]         low_difference;
+    logic [HIGH_WIDTH:0]        high_difference;
+    logic [HIGH_WIDTH:0]        high_borrowed;
+    logic                       fits;             // shifted >= divisor
+    logic [DENOMINATOR_WIDTH:0] difference;
 
     assign shifted    = {remainder, shifter[STEPS-1]};
-    assign difference = {1'b0, shifted} - {2'b0, denominator};
+    assign subtrahend = {1'b0, divisor};
+
+    assign low_difference  = {1'b0, shifted[LOW_WIDTH-1:0]} - {1'b0, subtrahend[LOW_WIDTH-1:0]};
+    assign high_difference = {1'b0, shifted[DENOMINATOR_WIDTH:LOW_WIDTH]}
+                           - {1'b0, subtrahend[DENOMINATOR_WIDTH:LOW_WIDTH]};
+    assign high_borrowed   = {1'b0, shifted[DENOMINATOR_WIDTH:LOW_WIDTH]}
+                           - {1'b0, subtrahend[DENOMINATOR_WIDTH:LOW_WIDTH]} - 1'b1;
+
+    assign fits       = low_difference[LOW_WIDTH] ? !high_borrowed[HIGH_WIDTH] : !high_difference[HIGH_WIDTH];
+    assign difference = {low_difference[LOW_WIDTH] ? high_borrowed[HIGH_WIDTH-1:0] : high_difference[HIGH_WIDTH-1:0],
+                         low_difference[LOW_WIDTH-1:0]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= IDLE;
+            divisor   <= '0;
             remainder <= '0;
             shifter   <= '0;
             step      <= '0;
@@ -52,6 +77,7 @@ module igla_divide #(
             case (state)
                 IDLE: begin
                     if (start) begin
+                        divisor   <= denominator;
                         remainder <= DENOMINATOR_WIDTH'(numerator[NUMERATOR_WIDTH-1:QUOTIENT_WIDTH]);
                         shifter   <= {numerator[QUOTIENT_WIDTH-1:0], 1'b0};
                         step      <= '0;
@@ -60,7 +86,7 @@ module igla_divide #(
                 end
 
                 CHECK: begin
-                    if (denominator == '0 || remainder >= denominator) begin
+                    if (divisor == '0 || remainder >= divisor) begin
                         quotient <= '1;
                         done     <= 1'b1;
                         state    <= IDLE;
@@ -70,7 +96,7 @@ module igla_divide #(
                 end
 
                 DIVIDE: begin
-                    if (!difference[DENOMINATOR_WIDTH+1]) begin
+                    if (fits) begin
                         remainder <= difference[DENOMINATOR_WIDTH-1:0];
                         shifter   <= {shifter[STEPS-2:0], 1'b1};
                     end else begin

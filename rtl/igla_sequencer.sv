@@ -136,25 +136,28 @@ module igla_sequencer #(
     logic [11:0]        span;
     logic signed [13:0] place;          // interpolated code before the clamp
     logic [12:0]        centre;         // |place - 1024|
+    logic               fits;           // place inside the 10 % margins
+    logic               slower;         // place below them and a slower band left
+    logic               faster;         // place above them and a faster band left
 
     logic        divide_start;
     logic        divide_done;
     logic [23:0] divide_numerator;
-    logic [23:0] divide_denominator;
+    logic [20:0] divide_denominator;
     logic [11:0] quotient;
     logic        multiply_start;
     logic        multiply_done;
-    logic [23:0] product;
+    logic [20:0] product;
 
     logic        computing_kp;
 
     // (256 - C_lo) 1536 for the interpolation
     assign divide_numerator   = computing_kp ? 24'(KP_NUMERATOR) : 24'(14'(distance) * 14'd3) << 9;
-    assign divide_denominator = computing_kp ? product : 24'(span);
+    assign divide_denominator = computing_kp ? product : 21'(span);
 
     igla_divide #(
         .NUMERATOR_WIDTH   (24),
-        .DENOMINATOR_WIDTH (24),
+        .DENOMINATOR_WIDTH (21),
         .QUOTIENT_WIDTH    (12)
     ) divider (
         .clk         (clk),
@@ -166,14 +169,15 @@ module igla_sequencer #(
         .quotient    (quotient)
     );
 
+    // A ring count that passed its window fits in 9 bits, so the product fits in 21.
     igla_multiply #(
-        .WIDTH_A (12),
+        .WIDTH_A (9),
         .WIDTH_B (12)
     ) multiplier (
         .clk     (clk),
         .rst_n   (rst_n),
         .start   (multiply_start),
-        .a       (ring_count),
+        .a       (ring_count[8:0]),
         .b       (span),
         .done    (multiply_done),
         .product (product)
@@ -232,6 +236,9 @@ module igla_sequencer #(
             span          <= '0;
             place         <= '0;
             centre        <= '0;
+            fits          <= 1'b0;
+            slower        <= 1'b0;
+            faster        <= 1'b0;
             divide_start  <= 1'b0;
             multiply_start <= 1'b0;
             computing_kp  <= 1'b0;
@@ -565,6 +572,9 @@ module igla_sequencer #(
 
             CENTRE: begin
                 centre <= place >= 14'sd1024 ? 13'(place - 14'sd1024) : 13'(14'sd1024 - place);
+                fits   <= !span_empty && place >= 14'(MARGIN_LOW) && place <= 14'(MARGIN_HIGH);
+                slower <= !span_empty && place < 14'(MARGIN_LOW) && band != 4'd15;
+                faster <= !span_empty && place > 14'(MARGIN_HIGH) && band != 4'd0;
                 phase  <= state == KP ? CHECK : DECIDE;
             end
 
@@ -575,14 +585,7 @@ module igla_sequencer #(
     // BAND CHOICE
 
     task automatic gain_decision();
-        logic fits;
-        logic slower;
-        logic faster;
         logic take_first;
-
-        fits   = !span_empty && place >= 14'(MARGIN_LOW) && place <= 14'(MARGIN_HIGH);
-        slower = !span_empty && place < 14'(MARGIN_LOW) && band != 4'd15;
-        faster = !span_empty && place > 14'(MARGIN_HIGH) && band != 4'd0;
 
         if (!attempt && !fits && !band_override && (slower || faster)) begin
             attempt      <= 1'b1;
