@@ -59,7 +59,7 @@ with R64 = 1402, the ring period of 21.9 TDC steps in 1/64 steps (parameter `RIN
 
 The interpolation above uses the same divider, with (256 - C_lo) 1536 formed from the count in the cycle that starts the division. After the span checks, the place lies between 256 and 1792 and needs no clamp. Under `fine_override` the preset is FINE_OVR and the interpolation is skipped, which leaves 33 cycles in KP.
 
-Every step that acts before TRACK is one operation a cycle (a 25-bit subtract in the divider, a 13-bit add in the multiplier, registered comparisons), for the 4 ns period at which these paths are timed.
+Every step that acts before TRACK is one operation a cycle, because these paths are timed at about 4 ns. The divider forms its trial subtraction in two 11-bit halves, the upper one for both borrows, the multiplier adds 10 bits a cycle (a ring count that passed its window fits in 9), and the band decision uses flags registered one cycle earlier. A quick OpenSTA run on the unsized Yosys netlist at ss_100C_1v60 with an ideal clock still gives about 10 ns on the worst of these paths (the SPAN subtraction behind the count multiplexers, and the divider step), mostly from unbuffered fanout. The flow has to size and buffer them.
 
 ## Overrides
 
