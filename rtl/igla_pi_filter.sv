@@ -124,22 +124,25 @@ module igla_pi_filter #(
     assign step_lower = code_hot[5] | code_hot[6] | code_hot[7]
                       | (code_hot[0] & zero_positive) | (code_hot[8] & eight_positive);
 
+    // While the loop does not run, the step into the adder is forced to zero instead of
+    // holding the register, which keeps a mux out of the integrator loop. The integrator
+    // always lies within its clamps, so it keeps its value.
+    logic [16:0]        step_run;
     logic signed [23:0] integ_sum;
 
+    assign step_run  = run ? step_q : '0;
     assign integ_sum = step_lower_q
-                     ? $signed({2'b0, integrator}) - $signed({7'b0, step_q})
-                     : $signed({2'b0, integrator}) + $signed({7'b0, step_q});
+                     ? $signed({2'b0, integrator}) - $signed({7'b0, step_run})
+                     : $signed({2'b0, integrator}) + $signed({7'b0, step_run});
 
     // REGISTERS
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integrator   <= (INTEG_BITS'(11'd1024) << FRACTION) + INTEG_MIN;
             fine         <= 11'd1024;
             step_q       <= '0;
             step_lower_q <= 1'b0;
         end else if (load) begin
-            integrator   <= (INTEG_BITS'(preset) << FRACTION) + INTEG_MIN;
             fine         <= preset;
             step_q       <= '0;
             step_lower_q <= 1'b0;
@@ -147,14 +150,20 @@ module igla_pi_filter #(
             fine         <= fine_next;
             step_q       <= step;
             step_lower_q <= step_lower;
-
-            if (integ_sum < $signed({2'b0, INTEG_MIN}))
-                integrator <= INTEG_MIN;
-            else if (integ_sum > $signed({2'b0, INTEG_MAX}))
-                integrator <= INTEG_MAX;
-            else
-                integrator <= integ_sum[INTEG_BITS-1:0];
         end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            integrator <= (INTEG_BITS'(11'd1024) << FRACTION) + INTEG_MIN;
+        else if (load)
+            integrator <= (INTEG_BITS'(preset) << FRACTION) + INTEG_MIN;
+        else if (integ_sum < $signed({2'b0, INTEG_MIN}))
+            integrator <= INTEG_MIN;
+        else if (integ_sum > $signed({2'b0, INTEG_MAX}))
+            integrator <= INTEG_MAX;
+        else
+            integrator <= integ_sum[INTEG_BITS-1:0];
     end
 
 endmodule

@@ -30,33 +30,35 @@ module igla_slip (
 
     // SYNCHRONISER
 
-    // Both stages and the window register run on the falling edge of clk, where
+    // Both stages and the window registers run on the falling edge of clk, where
     // div_clk edges are farthest from a locked loop. A first stage caught by an edge
     // settles to the count before or after it, and either is a valid Gray code.
     logic [2:0] gray_meta;
     logic [2:0] gray_sync;
-    logic [2:0] count_start;        // binary count at the previous falling edge
+    logic [2:0] gray_start;         // count at the previous falling edge
+    logic [2:0] gray_next;          // that count plus one
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gray_meta   <= '0;
-            gray_sync   <= '0;
-            count_start <= '0;
+            gray_meta  <= '0;
+            gray_sync  <= '0;
+            gray_start <= '0;
+            gray_next  <= 3'b001;
         end else begin
-            gray_meta   <= gray;
-            gray_sync   <= gray_meta;
-            count_start <= to_binary(gray_sync);
+            gray_meta  <= gray;
+            gray_sync  <= gray_meta;
+            gray_start <= gray_sync;
+            gray_next  <= to_gray(to_binary(gray_sync) + 3'd1);
         end
     end
 
     // WINDOW COUNT
 
     // After falling edge k the outputs describe the period between falling edges
-    // k - 2 and k - 1, one falling edge behind the TDC code captured at k - 1.
-    logic [2:0] edges;
-
-    assign edges  = to_binary(gray_sync) - count_start;
-    assign gained = edges > 3'd1;
-    assign lost   = edges == 3'd0;
+    // k - 2 and k - 1, one falling edge behind the TDC code captured at k - 1. They
+    // reach the rising edge in half a cycle, so the count is compared with the start
+    // count and its successor rather than subtracted.
+    assign lost   = gray_sync == gray_start;
+    assign gained = !lost && gray_sync != gray_next;
 
 endmodule
