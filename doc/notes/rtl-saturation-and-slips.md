@@ -22,11 +22,11 @@ The default of 4 stands until the model bench's sweep of the weight sets it. A v
 | 0 | 1 | update from the code, as before |
 | 0 | 0 | everything held, including the step of the last sample |
 
-The held step is applied on the first edge with `run` high again, so no sample is lost or counted twice across standby.
+The held step is applied on the first edge with `run` high again, so no sample is lost or counted twice across standby. The integrator is held by a zero step into its adder rather than by a hold mux, which would lengthen its full-cycle path.
 
 ## Slip decision
 
-`igla_slip` counts `div_clk` rising edges in a 3-bit Gray counter clocked by `div_clk` (up to about 420 MHz). Two flops on the falling edge of `ref_clk` synchronise it, and a third holds the previous count, so the edges of each window between falling reference edges are known. A window with no edge means that the feedback clock fell behind by a cycle (`lost`), and one with two or more means that it ran ahead (`gained`). A first stage caught by an edge settles to the count before or after it, and both are valid Gray codes, so such an edge is counted in one window or the next, never in both. The counter leaves reset while the divider is still held in reset.
+`igla_slip` counts `div_clk` rising edges in a 3-bit Gray counter clocked by `div_clk` (up to about 420 MHz). Two flops on the falling edge of `ref_clk` synchronise it. Two more hold the count at the previous falling edge and that count plus one, so each window between falling reference edges is judged by two comparisons, which leaves most of the half cycle to the sign memory. A window with no edge means that the feedback clock fell behind by a cycle (`lost`), and one with two or more means that it ran ahead (`gained`). A first stage caught by an edge settles to the count before or after it, and both are valid Gray codes, so such an edge is counted in one window or the next, never in both. The counter leaves reset while the divider is still held in reset.
 
 In lock the `div_clk` edges lie half a period from the falling reference edges, which is where the windows end.
 
