@@ -26,22 +26,20 @@ The held step is applied on the first edge with `run` high again, so no sample i
 
 ## Slip decision
 
-`igla_slip` counts `div_clk` rising edges in a 3-bit Gray counter clocked by `div_clk` (up to about 420 MHz). Two flops on the falling edge of `ref_clk` synchronise it. Two more hold the count at the previous falling edge and that count plus one, so each window between falling reference edges is judged by two comparisons, which leaves most of the half cycle to the sign memory. A window with no edge means that the feedback clock fell behind by a cycle (`lost`), and one with two or more means that it ran ahead (`gained`). A first stage caught by an edge settles to the count before or after it, and both are valid Gray codes, so such an edge is counted in one window or the next, never in both. The counter leaves reset while the divider is still held in reset.
+`igla_slip` counts `div_clk` rising edges in a 3-bit Gray counter clocked by `div_clk` (up to about 420 MHz). Two flops on the falling edge of `ref_clk` synchronise it. Two more hold the count at the previous falling edge and that count plus one, so each window between falling reference edges is judged by two comparisons, which leaves most of the half cycle to the sign memory. A window with no edge means that the feedback clock fell behind by a cycle (`lost`), and one with two or more means that it ran ahead (`gained`). A first stage caught by an edge settles to the count before or after it, and both are valid Gray codes, so such an edge is counted in one window or the next, never in both. The counter leaves reset while the divider is still held in reset. In lock the `div_clk` edges lie half a period from the window ends.
 
-In lock the `div_clk` edges lie half a period from the falling reference edges, which is where the windows end.
-
-Timing of one sample, with R_k the reference edge at which the TDC samples and F_k the falling edge after it:
+Timing of one sample, with R(k) the reference edge at which the TDC samples and F(k) the falling edge after it:
 
 | event | edge |
 |---|---|
-| code k captured | F_k |
-| `fine` updated from code k | R_k+1 |
-| edges of window k (F_k-1 to F_k) out of the synchroniser | F_k+1 |
-| integrator step of code k applied | R_k+2 |
-| window k paired with code k in the sign memory | R_k+2 |
+| code k captured | F(k) |
+| `fine` updated from code k | R(k+1) |
+| edges of window k (F(k-1) to F(k)) out of the synchroniser | F(k+1) |
+| integrator step of code k applied | R(k+2) |
+| window k paired with code k in the sign memory | R(k+2) |
 | first code whose sign uses window k | code k+2 |
 
-The codes of the slipped period and of the next one therefore go out with the sign from before the slip. A slip leaves the phase half a reference period (140 to 330 TDC steps) from the nearest in-range code, and two cycles of frequency error or correction cannot cover that, so the late decision never meets an in-range code.
+The codes of the slipped period and of the next one therefore go out with the sign from before the slip. A slip leaves the phase half a reference period (about 140 to 330 TDC steps) from the nearest in-range code, and two cycles of frequency error or correction cannot cover that, so the late decision never meets an in-range code.
 
 ## Sign of a saturated code
 
@@ -56,7 +54,7 @@ The decode keeps a net slip count since the last in-range code (limited to ±3) 
 
 A jump between 0 and 8 with one edge in every window is a fast crossing, so both codes keep their own signs. An in-range code clears the count and the side, because the loop can lock on whichever feedback edge it meets.
 
-The last row is needed because the window reaches half a period on both sides while a lagging code reads 0 only within the low time of `div_clk`. The divider's high time is 52 to 68 % of the period at N = 6 to 10 (note on the feedback divider), so a lag of 32 to 48 % of the period already reads code 8. Taking the own sign there held the phase at the window edge, as described in the note on the slip window edge.
+The last row is needed because the window reaches half a period on both sides while a lagging code reads 0 only within the low time of `div_clk`. The divider's high time is 52 to 68 % of the period at N = 6 to 10 (note on the feedback divider), so a lag of 32 to 48 % of the period already reads code 8. Giving code 8 its own sign there held the phase at the window edge (note on the slip window edge).
 
 ## Acquisition gear
 
