@@ -16,16 +16,17 @@ from measure import loop as loop_measure  # noqa: E402
 REF_HZ = 100e6
 DIVIDE = 10
 TARGET_HZ = DIVIDE * REF_HZ
-CYCLES = 100
-STEP_CYCLE = 55
-# The DCO bias takes about 0.1 us to charge the DAC's gates after bias_en rises
-START_WAIT = 8
+CYCLES = 245
+STEP_CYCLE = 200
 STEPS_PER_DCO_CYCLE = 50
 FINE_FULL = 2047
 
-# Filter gain in tracking LSBs per TDC step, six fractional bits, from the typical
-# corner's benches: step 27.2 ps (tdc) and K_DCO 162.5 kHz per LSB at 1 GHz (dco).
-KP_CODE = 134
+# REGISTER WRITES
+# The counts that the blocks give at this corner go in with cal_override, and the RTL
+# computes Kp from them. CTRL goes ahead of BIAS_WAIT, so BIAS ends on the last write.
+CTRL_OVERRIDES = 0x1D
+BIAS_WAIT = 8
+FINE_LOW, FINE_HIGH = 256, 1792
 
 # The ring period is 21.9 TDC steps at every corner (tdc bench), not 18, because
 # the mux and the sampling stages do not load the line alike.
@@ -47,6 +48,30 @@ CODE_PINS = ["div_n0", "div_n1", "div_n2", "div_n3", "band0", "band1", "band2", 
 
 class BenchError(RuntimeError):
     pass
+
+
+def block_counts(ring_hz, low_hz, high_hz):
+    # presc_clk edges (ring / 32) and div_clk edges (DCO / N) in 256 reference cycles
+    return {
+        "ring": round(256 * ring_hz / (32 * REF_HZ)),
+        "low": round(256 * low_hz / (DIVIDE * REF_HZ)),
+        "high": round(256 * high_hz / (DIVIDE * REF_HZ)),
+    }
+
+
+def register_writes(band, fine, counts):
+    writes = [(0x1, DIVIDE), (0x2, band), (0x3, fine), (0x7, counts["ring"]), (0x8, counts["low"]),
+              (0x9, counts["high"]), (0x0, CTRL_OVERRIDES), (0xB, BIAS_WAIT)]
+    return "".join(f"write {address} {value}\n" for address, value in writes)
+
+
+def rtl_track(log):
+    # The wrapper prints the band, fine code and Kp with which TRACK starts
+    found = re.findall(r"^igla_cosim: TRACK at \d+ ps with band (\d+) fine (\d+) kp (\d+)", log, re.M)
+    if not found:
+        raise BenchError("the RTL never entered TRACK")
+    band, fine, kp = map(int, found[0])
+    return {"band": band, "fine": fine, "kp": kp}
 
 
 def environment():
@@ -265,7 +290,7 @@ def reference_wave(vdd, cycles, shift):
     return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
 
 
-def transistor_deck(setup, band, fine, cycles, shift):
+def transistor_deck(setup, band, fine, counts, cycles, shift):
     vdd = setup["vdd"]
     stop = 5e-9 + cycles / REF_HZ
     step = 1 / (TARGET_HZ * STEPS_PER_DCO_CYCLE)
@@ -273,8 +298,7 @@ def transistor_deck(setup, band, fine, cycles, shift):
     outputs += [f"div_n{bit}" for bit in range(3, -1, -1)]
     outputs += ["div_rst", "dco_start_req", "dco_en", "tdc_en", "bias_en", "cal_en", "out_en", "lock", "lock_lost", "err_search", "err_cal"]
     driven = [name for name in outputs if name not in ("lock", "lock_lost", "err_search", "err_cal")]
-    (setup["folder"] / "igla_settings.txt").write_text(
-        f"div_n {DIVIDE}\nband {band}\nfine {fine}\nkp {KP_CODE}\nstart_wait {START_WAIT}\n")
+    (setup["folder"] / "igla_settings.txt").write_text(register_writes(band, fine, counts))
 
     lines = [
         "* SUPPLIES",
@@ -311,9 +335,9 @@ def transistor_deck(setup, band, fine, cycles, shift):
         "vrst rst_src 0 pwl(0 0 2n 0 2.2n {vdd})",
         "",
         "* CONTROL RTL",
-        "aref_in [ref_clk rst_src tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0]",
-        "+ [ref_d rst_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] to_logic",
-        "acosim [ref_d rst_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]",
+        "aref_in [ref_clk rst_src tdc_q7 tdc_q6 tdc_q5 tdc_q4 tdc_q3 tdc_q2 tdc_q1 tdc_q0 div_clk presc_clk]",
+        "+ [ref_d rst_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d div_d presc_d] to_logic",
+        "acosim [ref_d rst_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d div_d presc_d]",
         "+ [" + " ".join(f"{name}_d" for name in outputs) + "] igla_ctrl",
         f"aout [{' '.join(f'{name}_d' for name in outputs)}]",
         f"+ [{' '.join(f'{name}_logic' if name in driven else f'{name}_a' for name in outputs)}] to_analog",
@@ -329,7 +353,7 @@ def transistor_deck(setup, band, fine, cycles, shift):
         "bfine_code fine_code 0 v = (" + " + ".join(f"{2 ** bit}*v(fine{bit})" for bit in range(11)) + f") / {vdd:g}",
         "",
         "* START",
-        "* The bias is on from reset and its start-up is not part of this run.",
+        "* bias_en rises in BIAS, some 50 cycles ahead of the DCO start, so the bias start-up is not part of this run.",
         ".option method=trap",
         ".control",
         "set num_threads=1",
@@ -347,10 +371,11 @@ def edges_of(waves, name, vdd):
     return clock.rising_edges(waves["time"], waveform.column(waves, name), 0.5 * vdd)
 
 
-def full_loop(setup, band, fine, tau):
+def full_loop(setup, band, fine, counts, tau):
     vdd = setup["vdd"]
     step = lambda cycle: 2 * tau if cycle >= STEP_CYCLE else 0.0
-    _, cpu = run_spice(setup, "loop", transistor_deck(setup, band, fine, CYCLES, step))
+    log, cpu = run_spice(setup, "loop", transistor_deck(setup, band, fine, counts, CYCLES, step))
+    print(f"kp_code = {rtl_track(log)['kp']}")
     waves = waveform.read_wrdata(setup["folder"] / "loop_waves.txt")
     time = waves["time"]
     reference = edges_of(waves, "v(xa.ref_tdc)", vdd)
@@ -391,15 +416,16 @@ def full_loop(setup, band, fine, tau):
 
 # SETTLING RUN
 # The behavioural loop around the RTL, with the DCO gain, the preset and the TDC step
-# measured above at this corner. The filter gain stays the typical one.
-def settling_run(setup, band, fine, fine_exact, gain, tau, dco_delay, first_edge, div_delay):
+# measured above at this corner. The RTL computes its gain from this corner's counts.
+def settling_run(setup, band, fine, fine_exact, gain, tau, counts, dco_delay, first_edge, div_delay):
     text = (ROOT / "benches" / "loop_behav.sp").read_text().replace("$ROOT/build/cosim/igla_cosim.vvp", "./igla_cosim.vvp")
     lines = text.splitlines()[1:]
     lines = [line for line in lines if line.strip().lower() != ".end"]
     overrides = [
         "* FITTED AT THIS CORNER",
         f".param f0={TARGET_HZ:.6e} fine0={fine_exact:.4f} kdco={gain:.6e} tau={tau:.4e}",
-        f".param kp={KP_CODE / 64:.6f} fine_preset={fine} band_preset={band}",
+        f".param fine_preset={fine} band_preset={band} bias_wait={BIAS_WAIT}",
+        f".param c_ring={counts['ring']} c_low={counts['low']} c_high={counts['high']}",
         f".param div_first={first_edge} t_dco_start={dco_delay:.4e} t_div={div_delay:.4e}",
     ]
     deck = setup["folder"] / "settle.sp"
@@ -413,12 +439,13 @@ def settling_run(setup, band, fine, fine_exact, gain, tau, dco_delay, first_edge
         raise BenchError("ngspice failed in the settling run")
     figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.M)
                if re.fullmatch(r"[-+0-9.eE]+", value)}
-    for name in ("lock", "phase_error_ps", "f_out_mhz", "fine_final"):
+    for name in ("lock", "phase_error_ps", "f_out_mhz", "fine_final", "request_edge"):
         if name not in figures:
             raise BenchError(f"the settling run printed no {name}")
 
     # The deck prints no settle_ns when the phase never settled after the step
     figures["settled"] = int("settle_ns" in figures)
+    figures["kp"] = rtl_track(log)["kp"]
     return figures, cpu
 
 
@@ -426,10 +453,12 @@ def settling_run(setup, band, fine, fine_exact, gain, tau, dco_delay, first_edge
 # Ten reference cycles with every block as transistors, from the synchronous start at
 # the code of the settled loop. The first feedback edge lands where the start delays
 # put it, and the filter must move the code the way that pulls it back.
-def transistor_check(setup, band, fine):
+def transistor_check(setup, band, fine, counts, request_edge):
     vdd = setup["vdd"]
-    cycles = START_WAIT + 5 + CHECK_CYCLES + 1
-    _, cpu = run_spice(setup, "check", transistor_deck(setup, band, fine, cycles, lambda cycle: 0.0))
+    # The reset is released before reference edge 0 here, so the request rises on edge
+    # request_edge - 1 and the DCO starts one edge later.
+    cycles = int(request_edge) + 1 + CHECK_CYCLES + 1
+    _, cpu = run_spice(setup, "check", transistor_deck(setup, band, fine, counts, cycles, lambda cycle: 0.0))
     waves = waveform.read_wrdata(setup["folder"] / "loop_waves.txt")
     time = waves["time"]
     reference = edges_of(waves, "v(xa.ref_tdc)", vdd)
@@ -472,6 +501,8 @@ def main():
     band, fine, gain, fine_exact = choose_preset(setup)
     tau, retime_delay = tdc_step(setup)
     dco_delay, first_edge, div_delay = start_delays(setup)
+    low_hz = TARGET_HZ + gain * (FINE_LOW - fine_exact)
+    counts = block_counts(1 / (RING_PERIOD_STEPS * tau), low_hz, low_hz + gain * (FINE_HIGH - FINE_LOW))
 
     # Where the first feedback edge lands against the next reference edge
     dco_period = 1 / (gain * (fine - fine_exact) + TARGET_HZ)
@@ -486,14 +517,18 @@ def main():
     print(f"preset_fine = {fine}")
     print(f"kdco_khz_per_lsb = {gain / 1e3:.4g}")
     print(f"tau_ps = {tau * 1e12:.4g}")
-    print(f"kp_code = {KP_CODE}")
+    print(f"ring_count = {counts['ring']}")
+    print(f"gain_low_count = {counts['low']}")
+    print(f"gain_high_count = {counts['high']}")
 
     if full:
-        full_loop(setup, band, fine, tau)
+        full_loop(setup, band, fine, counts, tau)
         return
 
-    figures, settle_cpu = settling_run(setup, band, fine, fine_exact, gain, tau, retime_delay + dco_delay, first_edge, div_delay)
-    checked, check_cpu = transistor_check(setup, band, round(figures["fine_final"]))
+    figures, settle_cpu = settling_run(setup, band, fine, fine_exact, gain, tau, counts,
+                                       retime_delay + dco_delay, first_edge, div_delay)
+    print(f"kp_code = {figures['kp']}")
+    checked, check_cpu = transistor_check(setup, band, round(figures["fine_final"]), counts, figures["request_edge"])
     print(f"settle_lock = {figures['lock']:g}")
     print(f"settle_settled = {figures['settled']}")
     print(f"lock = {int(figures['lock'] == 1 and figures['settled'] == 1 and checked)}")

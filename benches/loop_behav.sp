@@ -3,11 +3,16 @@ IGLA behavioural loop around the control RTL
 * LOOP PARAMETERS
 .param f_ref=100e6 ndiv=10
 .param f0=1e9 fine0=1024.3 kdco=120e3
-.param tau=25p alpha=0.125
+.param tau=25p
 .param div_first=1 t_dco_start=10p t_div=10p
-.param kp={alpha*tau*f0*f_ref/kdco}
-.param fine_preset=1030 band_preset=8 start_wait=4
-.param t_ref0=5n t_reset=22n n_step=90 n_stop=155 settle_band=0.75
+.param fine_preset=1030 band_preset=8 bias_wait=8
+* The counts that the ring and the DCO give, ring period in TDC steps from the tdc bench.
+* The RTL computes Kp from them.
+.param ring_steps=21.9
+.param c_ring={floor(256/(32*ring_steps*tau*f_ref)+0.5)}
+.param c_low={floor(256*(f0+kdco*(256-fine0))/(ndiv*f_ref)+0.5)}
+.param c_high={floor(256*(f0+kdco*(1792-fine0))/(ndiv*f_ref)+0.5)}
+.param t_ref0=5n t_reset=22n n_step=200 n_stop=265 settle_band=0.75
 .param t_step={t_ref0+(n_step+0.75)/f_ref} t_stop={t_ref0+n_stop/f_ref}
 
 * REFERENCE
@@ -18,20 +23,24 @@ vref_late ref_late 0 pulse(0 {vdd} {t_ref0+2*tau} 1p 1p {0.5/f_ref-1p} {1/f_ref}
 * Phase step of 2 tau, switched while both sources are low.
 bref ref_a 0 v = time < {t_step} ? v(ref_early) : v(ref_late)
 vrst rst_a 0 pwl(0 0 {t_reset} 0 {t_reset+1p} {vdd})
-aref_in [ref_a rst_a] [ref rst_n] to_logic
+* The counts come from the register writes, so the prescaler stays idle.
+vpresc presc_a 0 0
+aref_in [ref_a rst_a presc_a] [ref rst_n presc_clk] to_logic
 
 * CONTROL RTL
-acosim [ref rst_n q7 q6 q5 q4 q3 q2 q1 q0]
+acosim [ref rst_n q7 q6 q5 q4 q3 q2 q1 q0 div_clk presc_clk]
 + [fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +  band3 band2 band1 band0 div_n3 div_n2 div_n1 div_n0
 +  div_rst dco_start_req dco_en tdc_en bias_en cal_en out_en lock lock_lost
 +  err_search err_cal] igla_ctrl
 .model igla_ctrl d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/cosim/igla_cosim.vvp"]
-* The constant inputs reach the RTL through igla_settings.txt, which the .control
-* block writes before the run.
-.csparam kp_code={kp*64} fine_code={fine_preset} band_code={band_preset}
-.csparam div_code={ndiv} wait_code={start_wait}
+* The configuration reaches the RTL as register writes in igla_settings.txt, which the
+* .control block writes before the run. CTRL goes ahead of BIAS_WAIT, so BIAS ends on
+* the last write with every override in place.
+.csparam fine_code={fine_preset} band_code={band_preset} div_code={ndiv} wait_code={bias_wait}
+.csparam ring_code={c_ring} low_code={c_low} high_code={c_high}
+.csparam t_reset={t_reset}
 .csparam f_ref={f_ref} ndiv={ndiv} t_ref0={t_ref0} t_step={t_step} t_stop={t_stop}
 .csparam tau={tau} settle_band={settle_band}
 
@@ -85,7 +94,7 @@ asample7 tap7 ref_tdc null null q7 null flop
 .model half_stage d_buffer rise_delay={tau/2} fall_delay={tau/2}
 
 * PROBES
-aprobe [ref div_clk lock lock_lost] [ref_m div_m lock_a lost_a] to_unit
+aprobe [ref div_clk lock lock_lost dco_start_req] [ref_m div_m lock_a lost_a request_a] to_unit
 
 * BRIDGES AND FLOPS
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
@@ -97,12 +106,22 @@ aprobe [ref div_clk lock lock_lost] [ref_m div_m lock_a lost_a] to_unit
 
 .control
 set num_threads=1
-echo kp $&kp_code > igla_settings.txt
-echo fine $&fine_code >> igla_settings.txt
-echo div_n $&div_code >> igla_settings.txt
-echo band $&band_code >> igla_settings.txt
-echo start_wait $&wait_code >> igla_settings.txt
+* DIV_N, BAND_OVR, FINE_OVR, CAL_COUNT, GAIN_LOW, GAIN_HIGH, CTRL, BIAS_WAIT
+echo write 1 $&div_code > igla_settings.txt
+echo write 2 $&band_code >> igla_settings.txt
+echo write 3 $&fine_code >> igla_settings.txt
+echo write 7 $&ring_code >> igla_settings.txt
+echo write 8 $&low_code >> igla_settings.txt
+echo write 9 $&high_code >> igla_settings.txt
+echo write 0 0x1d >> igla_settings.txt
+echo write 11 $&wait_code >> igla_settings.txt
 run
+
+* START REQUEST
+* Reference edges from the reset release to the one that raised dco_start_req
+meas tran t_request when v(request_a)=0.5 rise=1 > /dev/null
+let request_edge = floor((t_request - t_ref0)*f_ref + 1e-3) - floor((t_reset - t_ref0)*f_ref)
+print request_edge
 
 * PHASE ERROR PER REFERENCE CYCLE
 * Positive when the feedback edge lags the reference edge, the opposite sign of the

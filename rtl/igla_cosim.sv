@@ -194,6 +194,11 @@ module igla_cosim (
         .err_cal       (err_cal)
     );
 
+    // The loop bench reads the gain that the RTL computed from this line.
+    always @(posedge dut.run)
+        $display("igla_cosim: TRACK at %0t ps with band %0d fine %0d kp %0d",
+                 $time, band, fine, dut.kp);
+
     // OUTPUT VECTOR
 
     assign dout[0:10]  = fine;      // dout[0] is fine[10]

@@ -17,13 +17,13 @@ Every bridge, flop, buffer and the co-simulation have explicit delays and edges 
 | `f0`, `fine0` | 1 GHz, 1024.3 | DCO frequency at code `fine0`, the ideal code |
 | `kdco` | 120 kHz | K_DCO per tracking LSB (1.2e-4 of 1 GHz) |
 | `tau` | 25 ps | TDC step |
-| `alpha` | 0.125 | proportional gain per cycle |
-| `kp` | 2.60 (167/64) | alpha * tau * f0 / (K_DCO * T_ref), tracking LSB per TDC step |
-| `fine_preset` | 1030 | start code, 5.7 LSB above the ideal code |
-| `n_step`, `n_stop` | 90, 155 | reference cycles to the phase step and to the end of the run |
+| `c_ring`, `c_low`, `c_high` | 146, 232, 280 | counts that the ring and the DCO at fine 256 and 1792 give, written with `cal_override` |
+| `fine_preset`, `band_preset` | 1030, 8 | written to FINE_OVR and BAND_OVR, 5.7 LSB above the ideal code |
+| `bias_wait` | 8 | written to BIAS_WAIT after CTRL, so BIAS ends on that write |
+| `n_step`, `n_stop` | 200, 265 | reference cycles to the phase step and to the end of the run |
 | `settle_band` | 0.75 | settling band in units of tau |
 
-The measured K_DCO and tau of the transistor benches replace `kdco` and `tau` later, and `kp` follows from them.
+The RTL computes Kp from the counts, 164 (2.56 tracking LSB per TDC step) at these values against 2.60 from alpha tau f0 / (K_DCO T_ref) with alpha = 0.125. The loop bench replaces the model and the counts with those measured on the transistor blocks at its corner. The register writes take the first 19 cycles after the reset release and KP another 33, so the DCO starts about 55 cycles after the release. The phase step comes at cycle 200, because the settling run of the loop bench at tt locks 83 cycles after the start with the gains of that corner, and the step must find the loop in lock.
 
 ## Figures
 
@@ -32,6 +32,7 @@ The phase error of each reference cycle is the time of the feedback edge minus t
 | figure | meaning |
 |---|---|
 | `lock` | 1 when `lock` rose, stayed high to the end and `lock_lost` never rose |
+| `request_edge` | reference edges from the reset release to the one on which `dco_start_req` rose |
 | `lock_cycle` | reference cycles from the rise of `dco_start` to the rise of `lock` |
 | `settle_ns` | from the first reference edge after the step to the first edge after which the error stays within 0.75 tau |
 | `phase_error_ps` | mean phase error over the last 10 reference cycles |
@@ -42,16 +43,19 @@ The phase error of each reference cycle is the time of the feedback edge minus t
 
 ## Results
 
-Bench `loop_behav`, corners tt, slow and fast (identical, since no transistor is simulated), behavioural models around the RTL:
+Bench `loop_behav`, run by `signoff sim signoff/igla.toml loop_behav --corner tt` (the corners are identical, since no transistor is simulated), behavioural models around the RTL, with Kp computed by the RTL from the written counts:
 
 | figure | value |
 |---|---|
+| `request_edge` | 55 |
 | `lock` | 1 |
 | `lock_cycle` | 33 |
-| `settle_ns` | 70 |
+| `settle_ns` | 80 |
 | `phase_error_ps` | 9.5 |
 | `fine_final` | 1024 |
 | `f_out_mhz` | 999.96 |
+
+The description below and the variations come from the first form of the bench, in which Kp was written directly as 167 and the phase step came at cycle 90. The first form gave `settle_ns` 70 with the other figures unchanged.
 
 Counted from the start of the DCO, the first sample used by the filter (cycle 1) shows the feedback clock 33 ps late. The acquisition gear raises `fine` to 1040, the error crosses zero by cycle 4 and reaches 28 ps early at cycle 6, and by cycle 12 it is back within 3 ps with `fine` at 1026. From there it moves in the limit cycle described below, between -14 and +4 ps up to the step. No sample used by the filter leaves codes 3 to 5, so `lock` is asserted on the 32nd sample, at cycle 33.
 
@@ -61,7 +65,7 @@ In steady state `fine` sits at 1024, 0.3 LSB below the ideal code, so the feedba
 
 ## Variations
 
-The same deck was run by hand outside signoff with one parameter changed. `kp` follows `tau` and `kdco` in each run.
+The first form of the deck was run by hand outside signoff with one parameter changed. `kp` followed `tau` and `kdco` in each run.
 
 | change | `lock_cycle` | `settle_ns` | `phase_error_ps` |
 |---|---|---|---|
