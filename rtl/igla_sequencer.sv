@@ -113,7 +113,6 @@ module igla_sequencer #(
     logic        high_side;         // GAIN is counting at fine 1792
     logic        resume;            // STANDBY left the codes of a running loop
 
-    logic [3:0]  band_kept;
     logic [11:0] low_measured;
     logic [11:0] high_measured;
     logic [3:0]  band_first;
@@ -134,7 +133,7 @@ module igla_sequencer #(
     logic               above;          // C_hi below the target
     logic [11:0]        distance;       // |256 - C_lo|
     logic [11:0]        span;
-    logic signed [13:0] place;          // interpolated code before the clamp
+    logic signed [13:0] place;          // interpolated code
     logic [12:0]        centre;         // |place - 1024|
     logic               fits;           // place inside the 10 % margins
     logic               slower;         // place below them and a slower band left
@@ -221,7 +220,6 @@ module igla_sequencer #(
             gear_start    <= 1'b0;
             preset        <= FINE_MID;
             kp            <= '0;
-            band_kept     <= '0;
             low_measured  <= '0;
             high_measured <= '0;
             band_first    <= '0;
@@ -241,7 +239,7 @@ module igla_sequencer #(
             faster        <= 1'b0;
             divide_start  <= 1'b0;
             multiply_start <= 1'b0;
-            computing_kp  <= 1'b0;
+            computing_kp   <= 1'b0;
         end else begin
             divide_start   <= 1'b0;
             multiply_start <= 1'b0;
@@ -277,26 +275,17 @@ module igla_sequencer #(
                     end
                 end
 
-                SEARCH, GAIN: begin
+                SEARCH, GAIN, KP: begin
                     if (!enable)
                         go_idle();
                     else if (standby)
                         go_standby();
                     else if (err_cal)
                         go_halt();
+                    else if (state == KP)
+                        kp_step();
                     else
                         measure_step();
-                end
-
-                KP: begin
-                    if (!enable)
-                        go_idle();
-                    else if (standby)
-                        go_standby();
-                    else if (err_cal)
-                        go_halt();
-                    else
-                        kp_step();
                 end
 
                 START: begin
@@ -312,10 +301,10 @@ module igla_sequencer #(
                             default: ;
                         endcase
                         if (timer == 9'(ARM_CYCLES + 1)) begin
-                            state      <= TRACK;
-                            timer      <= '0;
-                            load       <= 1'b0;
-                            run        <= 1'b1;
+                            state <= TRACK;
+                            timer <= '0;
+                            load  <= 1'b0;
+                            run   <= 1'b1;
                         end else begin
                             gear_start <= 1'b1;
                         end
