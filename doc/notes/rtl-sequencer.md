@@ -27,7 +27,7 @@ The cycle counts below are as built, from `tb_ctrl` with its behavioural DCO at 
 | WAKE | 8 | as BIAS, codes held | BIAS_WAIT |
 | HALT | 9 | everything off, error bit set | until `enable` clears |
 
-A cold start at the reset value of BIAS_WAIT reaches TRACK after 798 cycles (7.98 us), or after 1355 cycles (13.55 us) when GAIN moves the band. Acquisition and the 32 cycles of the lock detector come on top.
+With the reset value of BIAS_WAIT, a cold start reaches TRACK 798 cycles (7.98 us) after BIAS begins, or 1355 cycles (13.55 us) when GAIN moves the band. BIAS begins on the third rising edge after the reset release. Acquisition and the 32 cycles of the lock detector come on top.
 
 Every count window starts with the same restart as START: the DCO is stopped (`dco_start_req` low) with the divider in reset, `div_rst` falls on the next edge, `dco_start_req` rises one edge later, and the window opens on the edge after that. In START the filter runs (`run` high) from the second edge after the request, which is when the first feedback edge has reached the TDC. `gear_start` is held through START, so TRACK always begins in the acquisition gear.
 
