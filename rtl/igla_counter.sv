@@ -16,8 +16,8 @@ module igla_counter #(
 
     // active releases the counting domain from reset one cycle before gate opens, so
     // the synchroniser sees a steady 0 at the release. gate follows window one cycle
-    // late and is as long as window. A clock too slow or dead to
-    // return the done flag within TIMEOUT cycles reads as a count of 0.
+    // late and is as long as window. A clock too slow or dead to return the done flag
+    // within TIMEOUT cycles reads as a count of 0.
     logic       active;
     logic       window_q;
     logic       gate;

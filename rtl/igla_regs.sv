@@ -10,7 +10,7 @@ module igla_regs (
     input  logic [15:0] pwdata,
     output logic [15:0] prdata,
 
-    // status from the sequencer
+    // STATUS
     input  logic [3:0]  state,
     input  logic        lock,
     input  logic        lock_lost_event,
@@ -23,7 +23,7 @@ module igla_regs (
     input  logic [11:0] high_count,
     input  logic [9:0]  kp,
 
-    // settings
+    // SETTINGS
     output logic        enable,
     output logic        standby,
     output logic        band_override,
