@@ -1,4 +1,4 @@
-IGLA DCO bench: 16 bands at fine 0 and 2047, loaded by the divider and the output buffer
+IGLA DCO bench: 16 bands at fine 0 and 2047, gain near 1.0 GHz and held-code drift from -40 to 105 C
 .param vdd=1.8
 .param vdda=1.8
 
@@ -14,10 +14,11 @@ vvss VSS 0 0
 vsense_a VDDA vdda_dco 0
 vsense_d VDD vdd_dco 0
 
-* BIAS
+* BIAS AND DIE TEMPERATURE
 vbias_en bias_en 0 {vdd}
 xbias bias_en ibias VDDA VSS bias
 cw_ibias ibias VSS 5f  $ wire estimate
+btemp die_temp 0 v=temper  $ reads back the simulation temperature
 
 * START
 vstart start_src 0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
@@ -67,15 +68,17 @@ cload CLK_OUT VSS 200f
 .option method=trap
 .control
 set num_threads=1
-shell rm -f dco_freqs.txt
+shell rm -f dco_freqs.txt dco_drift.txt
 
 op
 let supply = v(VDD)
 let supply_a = v(VDDA)
 let half = supply / 2
+let corner_temp = v(die_temp)
 set vsup = "$&supply"
 set vsup_a = "$&supply_a"
 set vhalf = "$&half"
+set temp_corner = "$&corner_temp"
 destroy all
 
 set start_max = 0
@@ -84,38 +87,47 @@ set best_band = -1
 set best_code = 0
 set f_zero = 0
 
+* The first band starts from a short step and a long run, since no period is known yet.
+* Every later run takes its step from the previous band's period at the same code, which
+* is shorter, so each run has at least 50 steps a cycle.
+set period_0 = 0.4e-9
+set period_2047 = 0.4e-9
+set span_0 = 1.3e-9
+
 let b = 0
 while b < 16
-  foreach code 0 2047
-    let bits = b
-    alter vband0 dc = (bits % 2) * $vsup
-    alter vband1 dc = (floor(bits / 2) % 2) * $vsup
-    alter vband2 dc = (floor(bits / 4) % 2) * $vsup
-    alter vband3 dc = (floor(bits / 8) % 2) * $vsup
-    let bits = $code
-    alter vfine0 dc = (bits % 2) * $vsup
-    alter vfine1 dc = (floor(bits / 2) % 2) * $vsup
-    alter vfine2 dc = (floor(bits / 4) % 2) * $vsup
-    alter vfine3 dc = (floor(bits / 8) % 2) * $vsup
-    alter vfine4 dc = (floor(bits / 16) % 2) * $vsup
-    alter vfine5 dc = (floor(bits / 32) % 2) * $vsup
-    alter vfine6 dc = (floor(bits / 64) % 2) * $vsup
-    alter vfine7 dc = (floor(bits / 128) % 2) * $vsup
-    alter vfine8 dc = (floor(bits / 256) % 2) * $vsup
-    alter vfine9 dc = (floor(bits / 512) % 2) * $vsup
-    alter vfine10 dc = (floor(bits / 1024) % 2) * $vsup
+  let bits = b
+  alter vband0 dc = (bits % 2) * $vsup
+  alter vband1 dc = (floor(bits / 2) % 2) * $vsup
+  alter vband2 dc = (floor(bits / 4) % 2) * $vsup
+  alter vband3 dc = (floor(bits / 8) % 2) * $vsup
 
-    * Run long enough for 13 rising edges at 1.25 times the expected period, at 120 steps a period.
-    let period = 1.1e-9 + 0.14e-9 * b
-    let stop = 2e-9 + 16 * period
-    let step = period / 120
+  foreach code 0 2047
+    let bits = $code
+    let k = 0
+    let weight = 1
+    while k < 11
+      set bit = "$&k"
+      alter vfine$bit dc = (floor(bits / weight) % 2) * $vsup
+      let weight = weight * 2
+      let k = k + 1
+    end
+
+    * FOUR PERIODS AFTER THE SECOND RISING EDGE
+    if $code = 0
+      let step = $period_0 / 50
+    else
+      let step = $period_2047 / 50
+    end
+    let stop = 3.5e-9 + 8 * 1.3 * $span_0
     tran $&step $&stop 0 $&step
 
     meas tran start_delay trig v(dco_start) val=$vhalf rise=1 targ v(dco_clk) val=$vhalf rise=1
     meas tran t_first when v(dco_clk)=$vhalf rise=3
-    meas tran t_last when v(dco_clk)=$vhalf rise=13
+    meas tran t_last when v(dco_clk)=$vhalf rise=7
     meas tran i_dco avg i(vsense_a) from=t_first to=t_last
-    let f = 10 / (t_last - t_first)
+    let period = (t_last - t_first) / 4
+    let f = 1 / period
     let f_mhz = f / 1e6
     let i_ua = i_dco * 1e6
     let band = b
@@ -135,7 +147,11 @@ while b < 16
     * Keep the band whose interpolated code for 1.0 GHz lies nearest mid-scale.
     if $code = 0
       set f_zero = "$&f"
+      set period_0 = "$&period"
+      let span = 1.3 * period
+      set span_0 = "$&span"
     else
+      set period_2047 = "$&period"
       let f_low = $f_zero
       let target = 2047 * (1e9 - f_low) / (f - f_low)
       let distance = abs(target - 1023.5)
@@ -151,6 +167,34 @@ while b < 16
       end
     end
     destroy all
+  end
+
+  * HELD-CODE DRIFT
+  * Bands 0, 5, 10 and 15 at mid-scale, at -40, 27 and 105 C with the corner's process and supply.
+  * A hot or cold ring runs up to 10 % off the corner, so the step keeps that margin.
+  if b % 5 = 0
+    let bits = 1024
+    let k = 0
+    let weight = 1
+    while k < 11
+      set bit = "$&k"
+      alter vfine$bit dc = (floor(bits / weight) % 2) * $vsup
+      let weight = weight * 2
+      let k = k + 1
+    end
+    foreach drift_temp -40 27 105
+      option temp=$drift_temp
+      let step = 0.9 * $period_2047 / 50
+      let stop = 3.5e-9 + 8 * 1.2 * $span_0
+      tran $&step $&stop 0 $&step
+      meas tran t_first when v(dco_clk)=$vhalf rise=3
+      meas tran t_last when v(dco_clk)=$vhalf rise=7
+      let f = 4 / (t_last - t_first)
+      let band = b
+      echo "$&band 1024 $drift_temp $&f" >> dco_drift.txt
+      destroy all
+    end
+    option temp=$temp_corner
   end
   let b = b + 1
 end
@@ -175,23 +219,20 @@ let step_count = 64
 let run_index = 0
 while run_index < 2
   let bits = $best_code + run_index * step_count
-  alter vfine0 dc = (bits % 2) * $vsup
-  alter vfine1 dc = (floor(bits / 2) % 2) * $vsup
-  alter vfine2 dc = (floor(bits / 4) % 2) * $vsup
-  alter vfine3 dc = (floor(bits / 8) % 2) * $vsup
-  alter vfine4 dc = (floor(bits / 16) % 2) * $vsup
-  alter vfine5 dc = (floor(bits / 32) % 2) * $vsup
-  alter vfine6 dc = (floor(bits / 64) % 2) * $vsup
-  alter vfine7 dc = (floor(bits / 128) % 2) * $vsup
-  alter vfine8 dc = (floor(bits / 256) % 2) * $vsup
-  alter vfine9 dc = (floor(bits / 512) % 2) * $vsup
-  alter vfine10 dc = (floor(bits / 1024) % 2) * $vsup
-  tran 10p 18n 0 10p
+  let k = 0
+  let weight = 1
+  while k < 11
+    set bit = "$&k"
+    alter vfine$bit dc = (floor(bits / weight) % 2) * $vsup
+    let weight = weight * 2
+    let k = k + 1
+  end
+  tran 18p 14n 0 18p
   meas tran t_first when v(dco_clk)=$vhalf rise=3
-  meas tran t_last when v(dco_clk)=$vhalf rise=13
+  meas tran t_last when v(dco_clk)=$vhalf rise=7
   meas tran i_dco avg i(vsense_a) from=t_first to=t_last
   meas tran i_dco_d avg i(vsense_d) from=t_first to=t_last
-  let f = 10 / (t_last - t_first)
+  let f = 4 / (t_last - t_first)
   if run_index = 0
     let code_1ghz = bits
     let f_1ghz_mhz = f / 1e6

@@ -13,6 +13,7 @@ def main():
         sys.exit("dco_post: SIGNOFF_DIR is not set")
     try:
         result = dco.figures(dco.read_frequencies(Path(run) / "dco_freqs.txt"))
+        result.update(dco.drift_figures(dco.read_drift(Path(run) / "dco_drift.txt")))
     except MeasureError as error:
         sys.exit(f"dco_post: {error}")
     for name, value in result.items():

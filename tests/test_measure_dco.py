@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from measure import MeasureError
-from measure.dco import FINE_MAX, figures, overlap_pct, read_frequencies
+from measure.dco import FINE_MAX, drift_figures, figures, overlap_pct, read_drift, read_frequencies
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -31,7 +31,18 @@ def write_table(path, table, order=None):
     return path
 
 
-def run_post(run_dir):
+DRIFT = {0: (1000e6, 1020e6, 1050e6), 5: (800e6, 790e6, 776e6), 15: (500e6, 505e6, 503e6)}
+
+
+def write_drift(path, drift=DRIFT):
+    path.write_text("".join(f"{band} 1024 {temperature} {hertz:.6e}\n" for band, values in drift.items()
+                            for temperature, hertz in zip((-40, 27, 105), values)))
+    return path
+
+
+def run_post(run_dir, drift=True):
+    if drift:
+        write_drift(run_dir / "dco_drift.txt")
     environment = dict(os.environ, SIGNOFF_DIR=str(run_dir))
     return subprocess.run([sys.executable, "benches/dco_post.py"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
@@ -213,3 +224,80 @@ def test_post_fails_on_band_without_span(tmp_path):
     table[6, FINE_MAX] = table[6, 0]
     write_table(tmp_path / "dco_freqs.txt", table)
     assert run_post(tmp_path).returncode != 0
+
+
+# HELD-CODE DRIFT
+
+def test_drift_of_hand_values():
+    table = {(band, 1024, t): hertz for band, values in DRIFT.items() for t, hertz in zip((-40, 27, 105), values)}
+    result = drift_figures(table)
+    # band 0 moves 50 MHz about 1020 MHz, band 5 24 MHz about 790 MHz, band 15 5 MHz about 505 MHz
+    assert result["drift_b0_pct"] == pytest.approx(100 * 50 / 1020)
+    assert result["drift_b5_pct"] == pytest.approx(100 * 24 / 790)
+    assert result["drift_b15_pct"] == pytest.approx(100 * 5 / 505)
+    assert result["drift_pct"] == pytest.approx(100 * 50 / 1020)
+    assert result["drift_band"] == 0
+
+
+@pytest.mark.parametrize("worst", [0, 15])
+def test_worst_drift_is_found_in_either_position(worst):
+    other = 15 - worst
+    drift = {worst: (1000e6, 970e6, 940e6), other: (1000e6, 980e6, 960e6)}
+    table = {(band, 1024, t): hertz for band, values in drift.items() for t, hertz in zip((-40, 27, 105), values)}
+    result = drift_figures(table)
+    assert result["drift_band"] == worst
+    assert result["drift_pct"] == pytest.approx(100 * 60 / 970)
+
+
+def test_drift_in_the_middle_temperature_counts():
+    # a peak at 27 C with equal ends must still count
+    table = {(3, 1024, -40): 1000e6, (3, 1024, 27): 1040e6, (3, 1024, 105): 1000e6}
+    assert drift_figures(table)["drift_pct"] == pytest.approx(100 * 40 / 1040)
+
+
+def test_drift_file_is_read(tmp_path):
+    table = read_drift(write_drift(tmp_path / "dco_drift.txt"))
+    assert table[5, 1024, 105] == pytest.approx(776e6)
+    assert len(table) == 9
+
+
+def bad_drift_files():
+    good = [f"{band} 1024 {t} {hertz:.6e}" for band, values in DRIFT.items() for t, hertz in zip((-40, 27, 105), values)]
+    yield "missing temperature", good[:-1]
+    yield "duplicate", good + [good[0]]
+    yield "garbled", good[:2] + ["0 1024 105 abc"] + good[3:]
+    yield "short line", good[:2] + ["0 1024 105"] + good[3:]
+    yield "other temperature", good[:2] + ["0 1024 85 1e9"] + good[3:]
+    yield "zero frequency", good[:2] + ["0 1024 105 0"] + good[3:]
+    yield "nan frequency", good[:2] + ["0 1024 105 nan"] + good[3:]
+    yield "band 16", good + ["16 1024 -40 1e9", "16 1024 27 1e9", "16 1024 105 1e9"]
+    yield "empty", []
+
+
+@pytest.mark.parametrize("case, lines", list(bad_drift_files()))
+def test_bad_drift_file_raises(tmp_path, case, lines):
+    path = tmp_path / "dco_drift.txt"
+    path.write_text("".join(line + "\n" for line in lines))
+    with pytest.raises(MeasureError):
+        read_drift(path)
+
+
+def test_missing_drift_file_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        read_drift(tmp_path / "dco_drift.txt")
+
+
+def test_post_prints_drift(tmp_path):
+    write_table(tmp_path / "dco_freqs.txt", table_of(stacked_bands(WIDTHS, [0.25] * 15)))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = printed(result.stdout)
+    assert values["drift_pct"] == pytest.approx(100 * 50 / 1020, abs=1e-3)
+    assert values["drift_b15_pct"] == pytest.approx(100 * 5 / 505, abs=1e-3)
+
+
+def test_post_fails_without_drift(tmp_path):
+    write_table(tmp_path / "dco_freqs.txt", table_of(stacked_bands(WIDTHS, [0.25] * 15)))
+    result = run_post(tmp_path, drift=False)
+    assert result.returncode != 0
+    assert "dco_drift.txt" in result.stderr
