@@ -7,7 +7,7 @@ The DCO is a ring of three current-starved inverter stages on VDDA. Each stage h
 - `band[3:0]` switches MIM capacitors onto every ring node (band 0 fastest);
 - `fine[10:0]` adds current from a binary DAC to a base current, and the sum sets every tail.
 
-The control chain starts at `ibias`, which is terminated in an LVT NMOS diode (four 4/1 um devices in parallel) behind an enable switch. That diode feeds a base mirror of twice `ibias` and the DAC units. Their sum flows through a PMOS control diode (`vp`), which is copied once into an NMOS control diode (`vn`). The stage tails are 6.5 times the control diodes on both sides. The bias delivers about 29 uA into `ibias` at tt, falling with temperature (see the note on the bias over temperature), so the base current is about 58 uA and the DAC full scale about 1.45 times its value at 20 uA (34 uA in a scratch operating point at tt, schematic).
+The control chain starts at `ibias`, which is terminated in an LVT NMOS diode (four 4/1 um devices in parallel) behind an enable switch. That diode feeds a base mirror of twice `ibias` and the DAC units. Their sum flows through a PMOS control diode (`vp`), which is copied once into an NMOS control diode (`vn`). The stage tails are 6.5 times the control diodes on both sides. The bias delivers about 28.5 uA into `ibias` at tt, falling with temperature (see the note on the bias over temperature), so the base current is about 57 uA and the DAC full scale about 1.4 times its value at 20 uA (34 uA in a scratch operating point at tt, schematic).
 
 The DAC is built from a single acquisition unit, an LVT NMOS of 0.42/4.6 um mirrored from the `ibias` diode, switched onto `vp` by an NMOS gated by the fine bit. The acquisition bits `fine[10:3]` use 128 down to 1 units in parallel, so their weights are set by unit counts. The tracking bits `fine[2:0]` use stacks of 2, 4 and 8 units in series for weights of 1/2, 1/4 and 1/8. A stack does not scale exactly as 1/N, so only the acquisition bits are binary by construction. The fine switches are driven at VDD level.
 

@@ -16,4 +16,12 @@ The ring current follows `ibias`, and the constant-gm bias makes a current that 
 
 ## Fix
 
-Not done yet. The options are a bias whose current is flat in temperature (a PTAT and CTAT sum), or a band search again when the fine code nears either end in TRACK. The first belongs to the bias cell and the second to the logic.
+The bias now gives a current that falls with temperature, and the DCO range was re-sized for it (see the notes on the bias over temperature and on the DCO range). Bench `dco` holds bands 0, 5, 10 and 15 at fine 1024 and runs each at -40, 27 and 105 C with the corner's process and supply. It prints the largest change between any two temperatures as a share of the frequency at 27 C (`drift_pct`, worst band, and `drift_bN_pct` for each band):
+
+| corner (process, supply) | band 0 | band 5 | band 10 | band 15 | worst |
+|---|---|---|---|---|---|
+| tt, 1.8 V | 1.40 | 0.95 | 0.34 | 0.27 | 1.40 |
+| slow (ss, 1.71 V) | 4.22 | 3.81 | 3.38 | 3.00 | 4.22 |
+| fast (ff, 1.89 V) | 3.58 | 3.85 | 4.37 | 4.67 | 4.67 |
+
+At tt, band 0 at fine 1024 runs at 1370.7, 1381.9 and 1390.0 MHz at -40, 27 and 105 C, against 999.7 to 1355.6 MHz for band 1 before the fix. At slow every band runs faster when hot (band 0 from 934.8 to 975.0 MHz), and at fast every band runs slower when hot (band 15 from 717.3 to 684.4 MHz).

@@ -71,6 +71,10 @@ A sweep of every N from 4 to 15 outside the bench (schematic, same source and lo
 
 The highest input frequency comes from the same kind of sweep at N = 15, where every cell swallows a period. It is the last frequency tried at which the ratio was still 15, and the next one tried failed (2.4 GHz at tt, 1.85 GHz slow, 3.0 GHz fast). The limit is the modulus path from cell 2 back into the modulus flop of cell 1, which must settle within one input period after `fo1` rises. The reset stack adds one drain to `q1b`, which costs a few percent here. At the slow corner the schematic without it still counted right at 1.85 GHz in the same deck.
 
+## Check at the DCO's top frequency
+
+The DCO now reaches 1.53 GHz at tt, 1.06 GHz at slow and 2.25 GHz at fast (bench `dco`, schematic). The `div` deck was run once outside signoff with its input at 1.7 and 1.9 GHz at tt and at 2.5 and 2.7 GHz at fast, with the same source and load. N = 6, 8 and 10 divided correctly at both frequencies at both corners, with a duty cycle of 53.4 to 65.8 % at tt and 53.9 to 65.7 % at fast. The bench's own 1.5 GHz run covers the slow corner's top.
+
 ## Crossings
 
 The bench was run once outside signoff at ss, 1.71 V, -40 C and at ff, 1.71 V, 105 C. Every ratio was right at both input frequencies, and the first `div_clk` edge came from the 6th, 8th and 10th `dco_clk` edge. The duty stayed between 51.6 % and 67.5 %, and the latency at N = 10 was 1.15 ns (ss, cold) and 0.88 ns (ff, hot). The VDD current at 1.0 GHz and N = 10 was 183 uA and 200 uA. The divider contains no kit resistor or capacitor, so there is no crossing of passives against transistors.
