@@ -1,11 +1,8 @@
-IGLA TDC bench: ring calibration through the prescaler, then a slow phase sweep of div_clk against ref_tdc
+IGLA TDC bench: ring calibration through the prescaler, then a threshold search on the phase of div_clk against ref_tdc
 .include ../spice/tdc.sp
 .include ../spice/presc.sp
 .param vdd=1.8
 .param vdda=1.8
-.param cal_level={vdd}
-.param div_delay=1n
-.param div_period=10n
 
 * SUPPLIES
 * The TDC has its own source so that its current is measured alone.
@@ -22,17 +19,17 @@ cref_clk ref_clk VSS 20f  $ wire estimate
 cref_tdc ref_tdc VSS 8f  $ wire estimate
 
 * DIVIDED CLOCK
-* The period is a few ps longer than the reference, so the phase walks through every threshold.
-vdiv div_src 0 pulse(0 {vdd} {div_delay} 100p 100p 4.5n {div_period})
+* The search rewrites this source before each round, with one phase for every reference cycle.
+vdiv div_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 xdiv1 div_src VSS VSS VDD VDD div_b sky130_fd_sc_hd__inv_2
 xdiv2 div_b VSS VSS VDD VDD div_clk sky130_fd_sc_hd__inv_4
 cdiv_clk div_clk VSS 5f  $ wire estimate
 
 * CONTROLS
-vcal cal_src 0 pwl(0 0 1n 0 1.1n {cal_level})
+vcal cal_src 0 pwl(0 0 1n 0 1.1n {vdd})
 xcal1 cal_src VSS VSS VDD VDD cal_b sky130_fd_sc_hd__inv_1
 xcal2 cal_b VSS VSS VDD VDD cal_en sky130_fd_sc_hd__inv_1
-vreq req_src 0 pwl(0 0 35.3n 0 35.4n {vdd} 75.3n {vdd} 75.4n 0)
+vreq req_src 0 pwl(0 0 25.3n 0 25.4n {vdd} 45.3n {vdd} 45.4n 0)
 xreq1 req_src VSS VSS VDD VDD req_b sky130_fd_sc_hd__inv_1
 xreq2 req_b VSS VSS VDD VDD dco_start_req sky130_fd_sc_hd__inv_1
 
@@ -80,59 +77,162 @@ meas tran cal_current avg i(vtdc) from=10n to=60n
 let cal_current_ua = -1e6*cal_current
 print ring_mhz presc_mhz presc_ratio tau_ps cal_current_ua
 
-* PHASE ALIGNMENT
-* The sweep starts with div_clk 4.5 ring steps ahead of ref_tdc and ends as far behind, in 120 cycles.
-meas tran ref_edge when v(ref_tdc)=$&mid rise=3
-meas tran div_edge when v(div_clk)=$&mid rise=3
-let lead = 4.5*ring_period/18
-let phase_step = 2*lead/120
-let sweep_delay = 1e-9 + ref_edge - div_edge - lead
-let sweep_period = 10e-9 + phase_step
-set step_value = $&phase_step
-
-* PHASE SWEEP
-alterparam cal_level = 0
-alterparam div_delay = $&sweep_delay
-alterparam div_period = $&sweep_period
-reset
-
-* Tight tolerances keep the numerical timing error of the sampling stages and of the edges below 0.1 ps.
-option reltol=1e-4 trtol=1
-tran 200p 1.22u 0 200p
-set wr_singlescale
-set wr_vecnames
-wrdata tdc_sweep.txt v(ref_tdc) v(div_clk) v(tdc_q0) v(tdc_q1) v(tdc_q2) v(tdc_q3) v(tdc_q4) v(tdc_q5) v(tdc_q6) v(tdc_q7)
-meas tran vsup_sweep find v(VDD) at=0.5n
-let mid = 0.5*vsup_sweep
-
-meas tran sweep_current avg i(vtdc) from=100n to=1.2u
-let tdc_current_ua = -1e6*sweep_current
-print tdc_current_ua
-
 * START RETIMER
 meas tran start_rise when v(dco_start)=$&mid rise=1
-meas tran ref_after_req when v(ref_tdc)=$&mid rise=5
+meas tran ref_after_req when v(ref_tdc)=$&mid rise=1 td=25.4n
 meas tran req_fall when v(dco_start_req)=$&mid fall=1
 meas tran start_fall when v(dco_start)=$&mid fall=1
 let start_delay_ns = 1e9*(start_rise - ref_after_req)
 let start_clear_ns = 1e9*(start_fall - req_fall)
 print start_delay_ns start_clear_ns
 
-* PHASE OF THE END THRESHOLDS
-* First sample phase, positive when div_clk leads.
-meas tran first_ref when v(ref_tdc)=$&mid rise=1
-meas tran first_div when v(div_clk)=$&mid rise=1
-let first_phase = first_ref - first_div
+* PHASE ORIGIN
+* Phase is t(div_clk) - t(ref_tdc), so positive when div_clk lags. Both sources start their edges
+* together here, and skew is the source offset that puts the two clock edges together.
+meas tran ref_edge when v(ref_tdc)=$&mid rise=3
+meas tran div_edge when v(div_clk)=$&mid rise=3
+let skew = ref_edge - div_edge
 
-* The bits fall one by one as div_clk slips behind, and each fall is timed from the reference edge before it.
-meas tran fall_q0 when v(tdc_q0)=$&mid fall=1
-meas tran fall_q7 when v(tdc_q7)=$&mid fall=1
-let cycle_q0 = floor((fall_q0 - first_ref)/10n)
-let cycle_q7 = floor((fall_q7 - first_ref)/10n)
-let phase_q0_ps = 1e12*(first_phase - (cycle_q0 - 0.5)*$step_value)
-let phase_q7_ps = 1e12*(first_phase - (cycle_q7 - 0.5)*$step_value)
-let clk_to_q0_ns = 1e9*(fall_q0 - first_ref - cycle_q0*10n)
-let clk_to_q7_ns = 1e9*(fall_q7 - first_ref - cycle_q7*10n)
-print phase_q0_ps phase_q7_ps clk_to_q0_ns clk_to_q7_ns
+* SEARCH SET-UP
+* The span reaches 4.5 ring stages beyond zero on each side, and a coarse grid of ten points
+* leaves each threshold in a gap of about one TDC step. Each later round halves every gap that
+* is still wider than the goal, which is near 1/32 of a TDC step (the ring period is about 22 steps).
+set state_plot = $curplot
+let lead = 4.5*ring_period/18
+let coarse = 11
+let goal = ring_period/704
+let rounds_max = 9
+let lower = vector(8)*0 - lead
+let upper = vector(8)*0 + lead
+let lower_bit = vector(8)*0
+let previous = vector(8)*0
+let code = vector(8)*0
+let phases = vector(64)*0
+alter @vcal[pwl] = [ 0 0 1e-9 0 ]
+alter @vreq[pwl] = [ 0 0 1e-9 0 ]
+option reltol=1e-4 trtol=1
+set wr_singlescale
+set wr_vecnames
+
+let round = 0
+let search_cycles = 0
+while round lt rounds_max
+
+  * TEST PHASES
+  * Every round starts far ahead of the thresholds, which also settles the sampling path.
+  let phases[0] = -lead
+  let count = 1
+  if round eq 0
+    let point = 1
+    while point le coarse + 1
+      let phases[count] = -lead + 2*lead*point/(coarse + 1)
+      let count = count + 1
+      let point = point + 1
+    end
+  else
+    * Thresholds that still share a gap get evenly spaced points in it.
+    let k = 0
+    while k lt 8
+      let shared = 1
+      while k + shared lt 8
+        if lower[k + shared] ne lower[k] or upper[k + shared] ne upper[k]
+          break
+        end
+        let shared = shared + 1
+      end
+      if upper[k] - lower[k] gt goal
+        let point = 1
+        while point le shared
+          let phases[count] = lower[k] + (upper[k] - lower[k])*point/(shared + 1)
+          let count = count + 1
+          let point = point + 1
+        end
+      end
+      let k = k + shared
+    end
+  end
+  if count lt 2
+    break
+  end
+
+  * The code depends on the decision of the cycle before, so the tests run from leading to
+  * lagging, and a threshold is always approached with its own bit still set by a leading cycle.
+  let i = 2
+  while i lt count
+    let value = phases[i]
+    let j = i - 1
+    while j ge 1
+      if phases[j] le value
+        break
+      end
+      let phases[j + 1] = phases[j]
+      let j = j - 1
+    end
+    let phases[j + 1] = value
+    let i = i + 1
+  end
+
+  * DIVIDED CLOCK FOR THE ROUND
+  * div_clk falls with ref_tdc, so that the two falling edges share their time steps.
+  let wave = vector(8*count + 2)*0
+  let cycle = 0
+  while cycle lt count
+    let start = 1n + 10n*cycle + skew + phases[cycle]
+    let wave[8*cycle + 2] = start
+    let wave[8*cycle + 4] = start + 100p
+    let wave[8*cycle + 5] = vsup
+    let wave[8*cycle + 6] = start + 5n
+    let wave[8*cycle + 7] = vsup
+    let wave[8*cycle + 8] = start + 5.1n
+    let cycle = cycle + 1
+  end
+  alter @vdiv[pwl] = wave
+  let stop = 10n*count - 4.9n
+  set round_file = tdc_round_{$&round}.txt
+  tran 200p $&stop 0 1n
+  set round_plot = $curplot
+  wrdata $round_file v(ref_tdc) v(div_clk) v(tdc_q0) v(tdc_q1) v(tdc_q2) v(tdc_q3) v(tdc_q4) v(tdc_q5) v(tdc_q6) v(tdc_q7)
+
+  * GAPS
+  setplot $state_plot
+  * Bits are read 3.7 ns after the reference edge, long after the latches settle. A test counts
+  * for a threshold only when the cycle before it left that bit at its leading value.
+  let cycle = 0
+  while cycle lt count
+    let sample = mean({$round_plot}.time lt (5n + 10n*cycle))*length({$round_plot}.time)
+    let k = 0
+    while k lt 8
+      set bit_vector = {$round_plot}.tdc_q{$&k}
+      let bit = {$bit_vector}[sample] gt mid
+      if cycle eq 0 and round eq 0
+        let lower_bit[k] = bit
+      end
+      if cycle gt 0 and previous[k] eq lower_bit[k] and phases[cycle] gt lower[k] and phases[cycle] lt upper[k]
+        if bit eq lower_bit[k]
+          let lower[k] = phases[cycle]
+        else
+          let upper[k] = phases[cycle]
+        end
+      end
+      let code[k] = bit
+      let k = k + 1
+    end
+    let previous = code
+    let cycle = cycle + 1
+  end
+
+  let search_cycles = search_cycles + count
+  let round = round + 1
+end
+
+* SEARCH FIGURES
+let search_rounds = round
+let search_gap_ps = 1e12*vecmax(upper - lower)
+print search_rounds search_cycles search_gap_ps
+set stop_time = $&stop
+setplot $round_plot
+meas tran search_current avg i(vtdc) from=0 to=$stop_time
+let tdc_current_ua = -1e6*search_current
+print tdc_current_ua
 .endc
 .end

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -6,6 +7,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, tdc
 from measure.waveform import read_wrdata
+
+# The deck reads the code 3.7 ns after the reference edge, and its last cycle ends soon after.
+READ_DELAY = 3.5e-9
+
+# A threshold must be bracketed within 0.05 LSB, or the search did not close.
+GAP_LIMIT_LSB = 0.05
+
+
+def round_files(folder):
+    numbers = sorted(int(match[1]) for path in Path(folder).glob("tdc_round_*.txt")
+                     if (match := re.fullmatch(r"tdc_round_(\d+)\.txt", path.name)))
+    if not numbers:
+        raise MeasureError(f"{folder}: no tdc_round_N.txt files of the threshold search")
+    if numbers != list(range(len(numbers))):
+        raise MeasureError(f"{folder}: search rounds {numbers} are not numbered 0 to {len(numbers) - 1}")
+    return [Path(folder) / f"tdc_round_{number}.txt" for number in numbers]
 
 
 def main():
@@ -17,8 +34,8 @@ def main():
     except ValueError:
         sys.exit(f"tdc_post: SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number")
     try:
-        waves = read_wrdata(Path(run) / "tdc_sweep.txt")
-        result = tdc.figures(*tdc.sample_codes(waves, vdd))
+        rounds = [read_wrdata(path) for path in round_files(run)]
+        result = tdc.figures(*tdc.pooled_codes(rounds, vdd, READ_DELAY), gap_limit_lsb=GAP_LIMIT_LSB)
     except MeasureError as error:
         sys.exit(f"tdc_post: {error}")
     for name, value in result.items():

@@ -8,7 +8,7 @@ from measure.waveform import column
 FLOPS = 8
 
 
-def sample_codes(waves, vdd=None):
+def sample_codes(waves, vdd=None, delay=None):
     time = waves["time"]
     reference = column(waves, "ref_tdc")
     divided = column(waves, "div_clk")
@@ -21,7 +21,8 @@ def sample_codes(waves, vdd=None):
     edges, phases = phase_errors(reference_edges, divided_edges)
 
     # read the latches half a reference period after the edge, long after they settle
-    delay = np.median(np.diff(edges)) / 2
+    if delay is None:
+        delay = np.median(np.diff(edges)) / 2
     keep = edges + delay <= time[-1]
     edges, phases = edges[keep], phases[keep]
     level = vdd / 2 if vdd else midlevel(reference)
@@ -29,26 +30,49 @@ def sample_codes(waves, vdd=None):
     return phases, codes
 
 
-def thresholds(phases, codes):
-    order = np.argsort(phases, kind="stable")
-    phases, codes = phases[order], codes[:, order]
+def pooled_codes(rounds, vdd=None, delay=None):
+    if not rounds:
+        raise MeasureError("no rounds of the threshold search")
+    phases, codes, previous, every_phase, every_code = [], [], [], [], []
+    for waves in rounds:
+        round_phases, round_codes = sample_codes(waves, vdd, delay)
+        every_phase.append(round_phases)
+        every_code.append(round_codes)
+        phases.append(round_phases[1:])
+        codes.append(round_codes[:, 1:])
+        previous.append(round_codes[:, :-1])
+    phases, codes, previous = np.concatenate(phases), np.concatenate(codes, axis=1), np.concatenate(previous, axis=1)
+    if not len(phases):
+        raise MeasureError("the rounds of the threshold search hold no cycle after their first")
 
-    crossings, polarities = [], []
-    for k, bits in enumerate(codes):
+    # A stage decides with some memory of its last decision, so a sample counts only when
+    # the cycle before it left the bit at the value it takes with div_clk leading.
+    every_phase, every_code = np.concatenate(every_phase), np.concatenate(every_code, axis=1)
+    leading = every_code[:, [np.argmin(every_phase)]]
+    return phases, codes, previous == leading
+
+
+def thresholds(phases, codes, valid=None):
+    valid = np.ones(codes.shape, dtype=bool) if valid is None else valid
+    crossings, polarities, gaps = [], [], []
+    for k, (bits, usable) in enumerate(zip(codes, valid)):
+        order = np.argsort(phases[usable], kind="stable")
+        bit_phases, bits = phases[usable][order], bits[usable][order]
         changes = np.flatnonzero(bits[1:] != bits[:-1])
         if len(changes) != 1:
             raise MeasureError(f"tdc_q{k} changes {len(changes)} times over the sweep, expected once")
         i = changes[0]
-        crossings.append((phases[i] + phases[i + 1]) / 2)
+        crossings.append((bit_phases[i] + bit_phases[i + 1]) / 2)
+        gaps.append(bit_phases[i + 1] - bit_phases[i])
         polarities.append(1 if bits[i] else -1)
 
     if len(set(polarities)) != 1:
         raise MeasureError(f"tdc_q bits disagree on polarity: {polarities}")
-    return np.array(crossings), polarities[0]
+    return np.array(crossings), polarities[0], np.array(gaps)
 
 
-def figures(phases, codes):
-    crossings, polarity = thresholds(phases, codes)
+def figures(phases, codes, valid=None, gap_limit_lsb=None):
+    crossings, polarity, gaps = thresholds(phases, codes, valid)
 
     # A leading div_clk (negative phase) should set more flops, so threshold K
     # lies at decreasing phase. Follow the data and only require one direction.
@@ -60,9 +84,17 @@ def figures(phases, codes):
         raise MeasureError(f"thresholds not monotonic in K: {listing} ps")
 
     mean = steps.mean()
+    widest = int(np.argmax(gaps))
+    if gap_limit_lsb is not None and gaps[widest] > gap_limit_lsb * mean:
+        raise MeasureError(f"threshold {widest} lies in a gap of {1e12 * gaps[widest]:.2f} ps, "
+                           f"wider than {gap_limit_lsb} of the {1e12 * mean:.2f} ps step")
+
     result = {f"threshold_{k}_ps": 1e12 * value for k, value in enumerate(relative)}
     result["tdc_step_ps"] = 1e12 * mean
     result["dnl_max_lsb"] = float(np.max(np.abs(steps / mean - 1)))
+    result["code4_centre_ps"] = 1e12 * (crossings[3] + crossings[4]) / 2
+    result["threshold_gap_ps"] = 1e12 * gaps[widest]
+    result["threshold_gap_lsb"] = float(gaps[widest] / mean)
     result["tdc_order"] = direction
     result["tdc_polarity"] = polarity
     return result

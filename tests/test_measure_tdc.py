@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.tdc import figures, sample_codes
+from measure.tdc import figures, pooled_codes, sample_codes
 from measure.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,27 +37,66 @@ def steps_wave(time, change_times, levels):
     return np.interp(time, corners_time, corners_value)
 
 
-def sweep(thresholds, phase_start=150e-12, phase_stop=-150e-12, phase_step=0.5e-12, invert=False, glitch=None):
-    count = int(round(abs(phase_stop - phase_start) / phase_step)) + 1
-    phases = np.linspace(phase_start, phase_stop, count)
-    reference = 2e-9 + PERIOD * np.arange(count)
+def cycles(phases, bits, end=PERIOD):
+    reference = 2e-9 + PERIOD * np.arange(len(phases))
     divided = reference + phases
     settle = reference + 0.7e-9
 
     grid = [reference, reference + EDGE, reference + 5e-9, reference + 5e-9 + EDGE,
             divided, divided + EDGE, divided + 4e-9, divided + 4e-9 + EDGE, settle, settle + EDGE]
-    time = np.unique(np.concatenate([[0.0, reference[-1] + PERIOD]] + grid))
+    time = np.unique(np.concatenate([[0.0, reference[-1] + end]] + grid))
+    time = time[time <= reference[-1] + end]
 
     columns = {"time": time,
                "v(ref_tdc)": pulse(time, reference, reference + 5e-9),
                "v(div_clk)": pulse(time, divided, divided + 4e-9)}
-    for k, threshold in enumerate(thresholds):
-        bits = (phases < threshold) ^ invert
-        if glitch == k:
-            bits[len(bits) // 8] = ~bits[len(bits) // 8]
-        levels = VDD * np.concatenate(([0.0], bits))
+    for k, column in enumerate(bits):
+        levels = VDD * np.concatenate(([0.0], column))
         columns[f"v(tdc_q{k})"] = steps_wave(time, settle, levels)
     return columns
+
+
+def sweep(thresholds, phase_start=-150e-12, phase_stop=150e-12, phase_step=0.5e-12, invert=False, glitch=None):
+    count = int(round(abs(phase_stop - phase_start) / phase_step)) + 1
+    phases = np.linspace(phase_start, phase_stop, count)
+    bits = [(phases < threshold) ^ invert for threshold in thresholds]
+    if glitch is not None:
+        bits[glitch][count // 8] = ~bits[glitch][count // 8]
+    return cycles(phases, bits)
+
+
+def search(thresholds, rounds, hysteresis=0.0):
+    """Each round's cycles with a stage that decides h earlier after a lagging decision."""
+    waves = []
+    for phases in rounds:
+        phases = np.asarray(phases)
+        previous = np.ones(len(thresholds), dtype=bool)
+        bits = np.zeros((len(thresholds), len(phases)), dtype=bool)
+        for i, phase in enumerate(phases):
+            bits[:, i] = phase < np.where(previous, thresholds, thresholds - hysteresis)
+            previous = bits[:, i]
+        waves.append(cycles(phases, bits, end=4e-9))
+    return waves
+
+
+def bisection(thresholds, lead=150e-12, coarse=11, goal=0.6e-12, hysteresis=0.0):
+    """The rounds that the deck's search runs against these thresholds, in the same order."""
+    grid = -lead + 2 * lead * np.arange(1, coarse + 2) / (coarse + 1)
+    rounds = [np.concatenate(([-lead], grid))]
+    lower, upper = np.full(8, -lead), np.full(8, lead)
+    for _ in range(9):
+        previous = np.ones(8, dtype=bool)
+        for phase in rounds[-1][1:]:
+            bits = phase < np.where(previous, thresholds, thresholds - hysteresis)
+            inside = previous & (phase > lower) & (phase < upper)
+            lower = np.where(inside & bits, phase, lower)
+            upper = np.where(inside & ~bits, phase, upper)
+            previous = bits
+        tests = sorted({(low + high) / 2 for low, high in zip(lower, upper) if high - low > goal})
+        if not tests:
+            return rounds
+        rounds.append(np.concatenate(([-lead], tests)))
+    raise AssertionError("the bisection did not close")
 
 
 def write_sweep(path, columns):
@@ -108,13 +147,13 @@ def test_worst_step_in_any_position(steps, worst):
 
 def test_phase_walking_the_other_way():
     forward = measured(sweep(thresholds_from(STEPS)))
-    backward = measured(sweep(thresholds_from(STEPS), phase_start=-150e-12, phase_stop=150e-12))
+    backward = measured(sweep(thresholds_from(STEPS), phase_start=150e-12, phase_stop=-150e-12))
     for name in forward:
         assert backward[name] == pytest.approx(forward[name], abs=0.5)
 
 
 def test_larger_step_scales():
-    result = measured(sweep(thresholds_from([35] * 7, first=120.25), 160e-12, -160e-12, 1e-12))
+    result = measured(sweep(thresholds_from([35] * 7, first=120.25), -160e-12, 160e-12, 1e-12))
     assert result["tdc_step_ps"] == pytest.approx(35, abs=0.2)
     assert result["threshold_7_ps"] == pytest.approx(245, abs=1)
     assert result["dnl_max_lsb"] == pytest.approx(0, abs=0.05)
@@ -148,7 +187,7 @@ def test_bit_that_changes_twice_fails():
 
 def test_sweep_that_misses_a_threshold_fails():
     with pytest.raises(MeasureError, match="tdc_q7 changes 0 times"):
-        measured(sweep(thresholds_from(STEPS), phase_stop=-60e-12))
+        measured(sweep(thresholds_from(STEPS), phase_start=-60e-12))
 
 
 def test_mixed_polarity_fails():
@@ -165,38 +204,146 @@ def test_missing_column_fails():
         measured(columns)
 
 
+# THRESHOLD SEARCH
+
+READ = 3.5e-9
+
+
+def searched(thresholds, rounds, hysteresis=0.0, **options):
+    return figures(*pooled_codes(search(thresholds, rounds, hysteresis), VDD, READ), **options)
+
+
+def test_search_finds_thresholds():
+    thresholds = thresholds_from(STEPS)
+    result = searched(thresholds, bisection(thresholds), gap_limit_lsb=0.05)
+    expected = np.concatenate(([0.0], np.cumsum(STEPS)))
+    for k in range(8):
+        assert result[f"threshold_{k}_ps"] == pytest.approx(expected[k], abs=0.4)
+    assert result["tdc_step_ps"] == pytest.approx(20, abs=0.1)
+    assert result["dnl_max_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert result["threshold_gap_ps"] <= 0.6
+    assert result["code4_centre_ps"] == pytest.approx(70.25 - 73, abs=0.4)
+
+
+def test_search_keeps_the_leading_threshold_under_hysteresis():
+    thresholds = thresholds_from(STEPS)
+    rounds = bisection(thresholds, hysteresis=6e-12)
+    result = searched(thresholds, rounds, hysteresis=6e-12)
+    assert result["tdc_step_ps"] == pytest.approx(20, abs=0.1)
+    assert result["dnl_max_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert result["threshold_7_ps"] == pytest.approx(140, abs=0.4)
+
+
+def test_sample_after_a_lagging_cycle_is_left_out():
+    thresholds = thresholds_from(STEPS)
+    rounds = bisection(thresholds, hysteresis=6e-12)
+    rounds.append([-150e-12, 150e-12, thresholds[5] - 3e-12])
+    waves = search(thresholds, rounds, hysteresis=6e-12)
+    result = figures(*pooled_codes(waves, VDD, READ))
+    assert result["threshold_5_ps"] == pytest.approx(106, abs=0.4)
+    phases, codes, _ = pooled_codes(waves, VDD, READ)
+    with pytest.raises(MeasureError, match="tdc_q5 changes 3 times"):
+        figures(phases, codes)
+
+
+def test_search_rounds_in_either_order():
+    thresholds = thresholds_from([26, 20, 22, 18, 20, 16, 18])
+    waves = search(thresholds, bisection(thresholds))
+    forward = figures(*pooled_codes(waves, VDD, READ))
+    backward = figures(*pooled_codes(waves[::-1], VDD, READ))
+    assert forward == backward
+    assert forward["dnl_max_lsb"] == pytest.approx(0.3, abs=0.02)
+
+
+def test_search_that_did_not_close_fails():
+    thresholds = thresholds_from(STEPS)
+    rounds = bisection(thresholds, goal=5e-12)
+    with pytest.raises(MeasureError, match="threshold .* lies in a gap"):
+        searched(thresholds, rounds, gap_limit_lsb=0.05)
+
+
+def test_approach_from_lagging_side_only_fails():
+    thresholds = thresholds_from(STEPS)
+    phases = np.linspace(150e-12, -150e-12, 121)
+    with pytest.raises(MeasureError, match="changes 0 times"):
+        searched(thresholds, [phases], hysteresis=6e-12)
+
+
+@pytest.mark.parametrize("widest", [0, 7])
+def test_widest_gap_in_any_position(widest):
+    thresholds = thresholds_from(STEPS)
+    phases, codes = sample_codes(sweep(thresholds, phase_step=0.25e-12))
+    keep = np.abs(phases - thresholds[widest]) > 1.5e-12
+    result = figures(phases[keep], codes[:, keep])
+    assert result["threshold_gap_ps"] == pytest.approx(3.25, abs=0.3)
+    assert result["threshold_gap_lsb"] == pytest.approx(3.25 / 20, abs=0.015)
+    with pytest.raises(MeasureError, match=f"threshold {widest} lies in a gap of 3"):
+        figures(phases[keep], codes[:, keep], gap_limit_lsb=0.05)
+
+
+def test_no_rounds_fails():
+    with pytest.raises(MeasureError, match="no rounds"):
+        pooled_codes([], VDD, READ)
+
+
 # POST SCRIPT
 
+def write_rounds(folder, thresholds, rounds):
+    for number, columns in enumerate(search(thresholds, rounds)):
+        write_sweep(folder / f"tdc_round_{number}.txt", columns)
+
+
 def test_post_prints_figures(tmp_path):
-    write_sweep(tmp_path / "tdc_sweep.txt", sweep(thresholds_from(STEPS)))
-    assert read_wrdata(tmp_path / "tdc_sweep.txt")["v(tdc_q3)"].max() == pytest.approx(VDD)
+    thresholds = thresholds_from(STEPS)
+    write_rounds(tmp_path, thresholds, bisection(thresholds))
+    assert read_wrdata(tmp_path / "tdc_round_0.txt")["v(tdc_q3)"].max() == pytest.approx(VDD)
     result = run_post(tmp_path, SIGNOFF_VDD="1.8")
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
-    assert values["dnl_max_lsb"] == pytest.approx(0.3, abs=0.03)
-    assert values["threshold_3_ps"] == pytest.approx(60, abs=0.5)
+    assert values["dnl_max_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert values["threshold_3_ps"] == pytest.approx(60, abs=0.4)
     assert values["tdc_step_ps"] == pytest.approx(20, abs=0.1)
+    assert values["threshold_gap_lsb"] <= 0.03
 
 
-def test_post_fails_on_non_monotonic_sweep(tmp_path):
+def test_post_fails_on_non_monotonic_thresholds(tmp_path):
     thresholds = thresholds_from(STEPS)
     thresholds[[0, 1]] = thresholds[[1, 0]]
-    write_sweep(tmp_path / "tdc_sweep.txt", sweep(thresholds))
+    write_rounds(tmp_path, thresholds, bisection(thresholds))
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "not monotonic" in result.stderr
 
 
-def test_post_fails_without_file(tmp_path):
+def test_post_fails_on_an_open_search(tmp_path):
+    thresholds = thresholds_from(STEPS)
+    write_rounds(tmp_path, thresholds, bisection(thresholds, goal=5e-12))
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "no such file" in result.stderr
+    assert "lies in a gap" in result.stderr
+
+
+def test_post_fails_without_files(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "no tdc_round_N.txt files" in result.stderr
+
+
+def test_post_fails_on_a_missing_round(tmp_path):
+    thresholds = thresholds_from(STEPS)
+    write_rounds(tmp_path, thresholds, bisection(thresholds))
+    (tmp_path / "tdc_round_2.txt").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "not numbered" in result.stderr
 
 
 def test_post_fails_on_garbled_file(tmp_path):
-    path = write_sweep(tmp_path / "tdc_sweep.txt", sweep(thresholds_from(STEPS)))
+    thresholds = thresholds_from(STEPS)
+    write_rounds(tmp_path, thresholds, bisection(thresholds))
+    path = tmp_path / "tdc_round_1.txt"
     lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
+    lines[40] = lines[40].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     result = run_post(tmp_path)
     assert result.returncode != 0
