@@ -94,9 +94,11 @@ meas tran div_edge when v(div_clk)=$&mid rise=3
 let skew = ref_edge - div_edge
 
 * SEARCH SET-UP
-* The span reaches 4.5 ring stages beyond zero on each side, and a coarse grid of ten points
-* leaves each threshold in a gap of about one TDC step. Each later round halves every gap that
-* is still wider than the goal, which is near 1/32 of a TDC step (the ring period is about 22 steps).
+* The span reaches 4.5 ring stages beyond zero on each side, and a coarse grid of twelve steps
+* leaves each threshold in a gap of under one TDC step. Each later round halves every gap that
+* is still wider than the goal, near 1/32 of a TDC step (the ring period is about 22 steps).
+* A tran makes a new current plot, so the search state stays in the calibration plot and each
+* round's waveforms are read through the name of their own plot.
 set state_plot = $curplot
 let lead = 4.5*ring_period/18
 let coarse = 11
@@ -110,6 +112,7 @@ let code = vector(8)*0
 let phases = vector(64)*0
 alter @vcal[pwl] = [ 0 0 1e-9 0 ]
 alter @vreq[pwl] = [ 0 0 1e-9 0 ]
+* Tight tolerances keep the numerical timing error of the sampling stages and of the edges below 0.1 ps.
 option reltol=1e-4 trtol=1
 set wr_singlescale
 set wr_vecnames
@@ -227,8 +230,7 @@ end
 
 * SEARCH FIGURES
 let search_rounds = round
-let search_gap_ps = 1e12*vecmax(upper - lower)
-print search_rounds search_cycles search_gap_ps
+print search_rounds search_cycles
 set stop_time = $&stop
 setplot $round_plot
 meas tran search_current avg i(vtdc) from=0 to=$stop_time

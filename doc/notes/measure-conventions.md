@@ -55,14 +55,18 @@ A missing, repeated or unexpected band or code, a garbled line, a frequency that
 
 ## TDC bench
 
-The TDC bench writes `tdc_sweep.txt` while `div_clk` walks slowly in phase against the 100 MHz `ref_tdc`. For each rising edge of `ref_tdc` the phase is `t_div - t_ref` to the nearest rising edge of `div_clk`. The bits are read half a reference period after the edge, at half of `SIGNOFF_VDD` (or half the swing of `ref_tdc` when it is not set). Sorted by phase, every `tdc_qK` must change exactly once, and its threshold is placed midway between the two samples around the change.
+The TDC bench searches for its thresholds in rounds and writes one file for each, `tdc_round_N.txt` with N counting from 0. In every cycle of a round, the phase is `t_div - t_ref` to the nearest rising edge of `div_clk`, so positive when `div_clk` lags. The bits are read 3.5 ns after the edge of `ref_tdc`, at half of `SIGNOFF_VDD` (or half the swing of `ref_tdc` when it is not set).
+
+The first cycle of a round follows the operating point and is kept only to find the leading value of each bit, its value at the most leading phase of the run. Every later cycle is a sample of bit K only when the cycle before it left bit K at that leading value, because a stage remembers its last decision (see "TDC: thresholds that depend on the previous code"). Sorted by phase, the samples of every bit must change exactly once. The threshold is placed midway between the two samples around the change, and their distance is the gap of that threshold.
 
 | figure | definition |
 |---|---|
-| `threshold_K_ps` | distance of threshold K from threshold 0, positive along the sweep order |
+| `threshold_K_ps` | distance of threshold K from threshold 0, positive along the order of K |
 | `tdc_step_ps` | mean of the seven steps |
 | `dnl_max_lsb` | largest `abs(step / mean step - 1)` |
+| `code4_centre_ps` | phase midway between thresholds 3 and 4 |
+| `threshold_gap_ps`, `threshold_gap_lsb` | widest gap of the eight thresholds, in ps and over the mean step |
 | `tdc_order` | 1 when threshold K moves to earlier `div_clk` as K grows, -1 for the reverse |
 | `tdc_polarity` | 1 when a leading `div_clk` sets the bits, -1 when it clears them |
 
-The script fails when a bit changes more or less than once, when the bits disagree on polarity, or when the thresholds are not monotonic in K. It does not fail on `tdc_order = -1` or `tdc_polarity = -1`, which describe a TDC that measures but reads with the wrong sign for the loop.
+The script fails when there is no round file or the rounds are not numbered from 0 without a hole, when a bit changes more or less than once, when the bits disagree on polarity, when the thresholds are not monotonic in K, or when a gap is wider than 0.05 LSB. It does not fail on `tdc_order = -1` or `tdc_polarity = -1`, which describe a TDC that measures but reads with the wrong sign for the loop.
