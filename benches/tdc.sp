@@ -190,7 +190,7 @@ while round lt rounds_max
     let cycle = cycle + 1
   end
   alter @vdiv[pwl] = wave
-  let stop = 10n*count - 4.9n
+  let stop = 10n*count - 0.2n
   set round_file = tdc_round_{$&round}.txt
   tran 200p $&stop 0 1n
   set round_plot = $curplot
@@ -198,11 +198,12 @@ while round lt rounds_max
 
   * GAPS
   setplot $state_plot
-  * Bits are read 3.7 ns after the reference edge, long after the latches settle. A test counts
-  * for a threshold only when the cycle before it left that bit at its leading value.
+  * Bits are read 8.2 ns after the reference edge, once the stages are precharged again, because
+  * a stage close to balance can still turn over 3.6 ns after the edge. A test counts for a
+  * threshold only when the cycle before it left that bit at its leading value.
   let cycle = 0
   while cycle lt count
-    let sample = mean({$round_plot}.time lt (5n + 10n*cycle))*length({$round_plot}.time)
+    let sample = mean({$round_plot}.time lt (9.5n + 10n*cycle))*length({$round_plot}.time)
     let k = 0
     while k lt 8
       set bit_vector = {$round_plot}.tdc_q{$&k}

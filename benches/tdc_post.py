@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, tdc
 from measure.waveform import read_wrdata
 
-# The deck reads the code 3.7 ns after the reference edge, and its last cycle ends soon after.
-READ_DELAY = 3.5e-9
+# The code is read once the stages are precharged and before the next edge, as the deck reads it.
+READ_DELAY = 8e-9
 
 # A threshold must be bracketed within 0.05 LSB, or the search did not close.
 GAP_LIMIT_LSB = 0.05

@@ -75,7 +75,7 @@ def search(thresholds, rounds, hysteresis=0.0):
         for i, phase in enumerate(phases):
             bits[:, i] = phase < np.where(previous, thresholds, thresholds - hysteresis)
             previous = bits[:, i]
-        waves.append(cycles(phases, bits, end=4e-9))
+        waves.append(cycles(phases, bits, end=8.5e-9))
     return waves
 
 
@@ -206,7 +206,7 @@ def test_missing_column_fails():
 
 # THRESHOLD SEARCH
 
-READ = 3.5e-9
+READ = 8e-9
 
 
 def searched(thresholds, rounds, hysteresis=0.0, **options):

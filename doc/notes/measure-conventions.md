@@ -55,7 +55,7 @@ A missing, repeated or unexpected band or code, a garbled line, a frequency that
 
 ## TDC bench
 
-The TDC bench searches for its thresholds in rounds and writes one file for each, `tdc_round_N.txt` with N counting from 0. In every cycle of a round, the phase is `t_div - t_ref` to the nearest rising edge of `div_clk`, so positive when `div_clk` lags. The bits are read 3.5 ns after the edge of `ref_tdc`, at half of `SIGNOFF_VDD` (or half the swing of `ref_tdc` when it is not set).
+The TDC bench searches for its thresholds in rounds and writes one file for each, `tdc_round_N.txt` with N counting from 0. In every cycle of a round, the phase is `t_div - t_ref` to the nearest rising edge of `div_clk`, so positive when `div_clk` lags. The bits are read 8 ns after the edge of `ref_tdc`, after the stages are precharged again, at half of `SIGNOFF_VDD` (or half the swing of `ref_tdc` when it is not set).
 
 The first cycle of a round follows the operating point and is kept only to find the leading value of each bit, its value at the most leading phase of the run. Every later cycle is a sample of bit K only when the cycle before it left bit K at that leading value, because a stage remembers its last decision (see "TDC: thresholds that depend on the previous code"). Sorted by phase, the samples of every bit must change exactly once. The threshold is placed midway between the two samples around the change, and their distance is the gap of that threshold.
 

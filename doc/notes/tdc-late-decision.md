@@ -1,0 +1,17 @@
+# TDC: code bits that settled late
+
+## What was seen
+
+In the first mismatch run of the threshold search at tt, sample 6 was rejected by the post script because threshold 4 lay in a gap of 1.67 ps (0.061 LSB), although the deck had closed every gap to 0.85 ps. At that time the deck read the code 3.7 ns after the reference edge and the post script 3.5 ns after it. At -1.80 ps of phase, `tdc_q4` fell 0.55 ns after the edge and rose again 3.6 ns after it, so the two reads disagreed and the deck halved the wrong side of the gap.
+
+Over the rounds of nine mismatch samples and one nominal run at tt, 17 of 4600 bit readings differed between 3.5 ns and 8 ns after the edge. All of them lay within about 1 ps of a threshold. The latest change came 5.2 ns after the edge, when the stages were already being precharged.
+
+## Cause
+
+Close to balance the stage starts to regenerate on the resting levels of its taps, and the edge of `div_clk` then drives its inputs hard the other way (see "TDC: thresholds that depend on the previous code"). When the first decision is weak, the losing output is pulled down slowly through the cross-coupled NMOS and the NAND latch turns over late. When both outputs are still low at the falling clock, the precharge itself decides the latch.
+
+## Fix
+
+The deck and the post script both read the code 8 ns after the reference edge, after the precharge and before the next edge, so they read the code that the latch holds until the next sample. Each round now ends 0.3 ns after that read.
+
+The design is not changed here. The logic captures `tdc_q` on the falling edge of `ref_clk`, which is close to the instant at which such a bit still settles, so a code within about 1 ps of a threshold can reach the capture flip-flop while it changes. A stage that commits to its first decision (a latch that ignores the second output once the first has fallen, or a stronger regenerating pair) would remove the late change.
