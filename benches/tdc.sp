@@ -199,7 +199,7 @@ while round lt rounds_max
   * GAPS
   setplot $state_plot
   * Bits are read 8.2 ns after the reference edge, once the stages are precharged again, because
-  * a stage close to balance can still turn over 3.6 ns after the edge. A test counts for a
+  * a stage close to balance can still turn over until the precharge. A test counts for a
   * threshold only when the cycle before it left that bit at its leading value.
   let cycle = 0
   while cycle lt count
