@@ -10,22 +10,23 @@ A scratch round at tt with `div_clk` 110 ps behind `ref_tdc` showed the effect o
 
 At the sampling instant the edge of `div_clk` has not reached the taps of the stage yet, so the stage starts to decide on the resting levels and the taps swing across during its regeneration. The outcome is a race between regeneration and the input swing. The load that the NAND latch puts on `s_b` and `r_b` depends on the state that it holds, so the previous decision tips the race. Each threshold therefore has two values. The one approached after a leading cycle (bit still set) lies later than the one approached after a lagging cycle (bit cleared).
 
-The difference is nearly the same for every stage. Two scratch runs of the search deck at tt (schematic, nominal devices, code read 3.5 ns after the edge) put it between 5.1 and 6.2 ps for thresholds 1 to 7, about 0.2 LSB.
+The difference is nearly the same for every stage. The table compares the `tdc_nominal` run at tt with a scratch copy of the same deck whose tests run from lagging to leading phase and count a cycle only after a lagging one (schematic, nominal devices, both read 8 ns after the edge).
 
-| threshold | after a leading cycle (ps) | after a lagging cycle (ps) |
-|---|---|---|
-| 1 | 80.5 | 74.5 |
-| 2 | 54.6 | 48.7 |
-| 3 | 26.4 | 21.3 |
-| 4 | 1.0 | -4.9 |
-| 5 | -26.9 | -32.3 |
-| 6 | -52.6 | -58.5 |
-| 7 | -79.5 | -85.7 |
+| threshold | after a leading cycle (ps) | after a lagging cycle (ps) | difference (ps) |
+|---|---|---|---|
+| 0 | 112.06 | 106.77 | 5.29 |
+| 1 | 80.90 | 74.66 | 6.24 |
+| 2 | 55.27 | 49.04 | 6.22 |
+| 3 | 27.28 | 21.11 | 6.17 |
+| 4 | 1.66 | -4.55 | 6.21 |
+| 5 | -26.24 | -32.49 | 6.26 |
+| 6 | -52.13 | -58.36 | 6.22 |
+| 7 | -79.33 | -85.55 | 6.22 |
 
-Phase is `t(div_clk) - t(ref_tdc)`, so positive when `div_clk` lags. Threshold 0 was never approached from the lagging side in those runs.
+Phase is `t(div_clk) - t(ref_tdc)`, so positive when `div_clk` lags. The hysteresis is about 0.23 LSB. The DNL is 0.140 LSB for the thresholds after a leading cycle and 0.169 LSB for those after a lagging one.
 
 ## Fix
 
-The bench keeps the definition that the phase sweep used, where the cycle before each sample had nearly the same phase and the bit under test was still set. The tests of each round run from leading to lagging phase, and a sample counts for bit K only when the cycle before it left bit K at its leading value. The deck and `measure.tdc.pooled_codes` apply the same rule. With it, the second scratch run gave 0.16 LSB at tt. Seven of its eight thresholds fell inside the 2.5 ps brackets of the sweep, and the eighth lay 0.3 ps outside, within the search's own gap.
+The bench keeps the definition that the phase sweep used, where the cycle before each sample had nearly the same phase and the bit under test was still set. The tests of each round run from leading to lagging phase, and a sample counts for bit K only when the cycle before it left bit K at its leading value. The deck and `measure.tdc.pooled_codes` apply the same rule. With the rule, a scratch run of the search at tt (code read 3.5 ns after the edge) put seven of its eight thresholds inside the 2.5 ps brackets of the sweep, and the eighth 0.3 ps outside, within the search's own gap.
 
-The stage itself is unchanged. In lock the code moves by one step at a time, so the loop sees the threshold after a code on the same side most of the time. The 0.2 LSB of hysteresis is a small dead band in the phase detector and belongs in the loop model.
+The stage itself is unchanged. In lock the code dithers between neighbouring codes, so the bit at the boundary is decided after either state, and the loop sees the 0.23 LSB of hysteresis as a small dead band in the phase detector. It belongs in the loop model.

@@ -35,39 +35,37 @@ Two choices are less obvious. The replica holds no line stages, because the cloc
 
 ## Results
 
-All figures come from the schematic, in the `tdc` bench with nominal devices (no mismatch). The prescaler figures at tt and slow come from a second run of the calibration part of the same deck, made after the measure was changed to skip the first prescaler edge, which comes from the power-up state of the toggles. The sweep steps the phase by 1/120 of nine ring steps (about 0.09 LSB), which bounds the resolution of each threshold.
+All figures come from the schematic, in the `tdc_nominal` bench (the `tdc` deck with nominal devices), from `signoff sim signoff/igla.toml tdc_nominal --corner CORNER` on this tree. Over 10 mismatch samples at tt (`signoff sim signoff/igla.toml tdc --corner tt --samples 10`) the largest DNL was 0.214 LSB, and the step ran from 26.88 to 27.56 ps. The thresholds come from the threshold search, whose gaps are at most 0.037 LSB (see "TDC threshold search").
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| ring frequency, `ring_mhz` (MHz) | 1675 | 1299 | 2190 |
-| prescaler output, `presc_mhz` (MHz) | 52.33 | 40.59 | 68.44 |
+| ring frequency, `ring_mhz` (MHz) | 1674.6 | 1298.6 | 2190.2 |
+| prescaler output, `presc_mhz` (MHz) | 52.33 | 40.58 | 68.44 |
 | ring over prescaler, `presc_ratio` | 32.00 | 32.00 | 32.00 |
 | ring period over 18, `tau_ps` (ps) | 33.2 | 42.8 | 25.4 |
-| TDC step, mean threshold spacing (ps) | 27.2 | 35.2 | 20.9 |
-| ring period over TDC step | 21.99 | 21.86 | 21.84 |
-| largest DNL (LSB) | 0.11 | 0.19 | 0.09 |
-| threshold of `tdc_q0` (ps) | -107.6 | -145.1 | -82.3 |
-| threshold of `tdc_q1` (ps) | -77.6 | -103.7 | -59.5 |
-| threshold of `tdc_q2` (ps) | -50.1 | -71.6 | -38.6 |
-| threshold of `tdc_q3` (ps) | -22.7 | -33.2 | -17.8 |
-| threshold of `tdc_q4` (ps) | 2.4 | -4.5 | 1.3 |
-| threshold of `tdc_q5` (ps) | 29.8 | 33.9 | 24.0 |
-| threshold of `tdc_q6` (ps) | 55.0 | 66.0 | 43.2 |
-| threshold of `tdc_q7` (ps) | 82.5 | 101.4 | 64.1 |
-| centre of code 4 (ps) | -10.2 | -18.9 | -8.3 |
-| clock-to-q at balance, `tdc_q0` / `tdc_q7` (ns) | 0.73 / 0.60 | 0.84 / 0.82 | 0.54 / 0.48 |
-| TDC current in the sweep, `tdc_current_ua` (uA) | 102.7 | 100.9 | 104.6 |
-| TDC current in calibration, `cal_current_ua` (uA) | 669 | 509 | 894 |
+| TDC step, `tdc_step_ps` (ps) | 27.34 | 35.27 | 20.90 |
+| ring period over TDC step | 21.84 | 21.84 | 21.84 |
+| largest DNL, `dnl_max_lsb` (LSB) | 0.140 | 0.166 | 0.137 |
+| threshold 1 from threshold 0, `threshold_1_ps` (ps) | 31.16 | 41.10 | 23.76 |
+| threshold 2 (ps) | 56.79 | 73.23 | 43.43 |
+| threshold 3 (ps) | 84.78 | 110.36 | 64.79 |
+| threshold 4 (ps) | 110.40 | 141.33 | 84.37 |
+| threshold 5 (ps) | 138.30 | 178.33 | 106.29 |
+| threshold 6 (ps) | 164.19 | 210.56 | 126.12 |
+| threshold 7 (ps) | 191.39 | 246.87 | 146.31 |
+| centre of code 4, `code4_centre_ps` (ps) | 14.5 | 21.6 | 9.9 |
+| TDC current in the last search round, `tdc_current_ua` (uA) | 108.2 | 105.2 | 116.3 |
+| TDC current in calibration, `cal_current_ua` (uA) | 670 | 509 | 894 |
 | `ref_tdc` edge to `dco_start` rising (ns) | 0.21 | 0.31 | 0.15 |
 | `dco_start_req` falling to `dco_start` falling (ns) | 0.15 | 0.22 | 0.11 |
 
-`tau_ps` is the ring period over 18, as if the mux path were one stage. The mux path is slower, so the TDC step is the threshold spacing from the sweep. The logic should convert the ring count to a step with the ratio of ring period to TDC step in the table, not with 18.
+`tau_ps` is the ring period over 18, as if the mux path were one stage. The mux path is slower, so the TDC step is the threshold spacing from the search. The logic should convert the ring count to a step with the ratio of ring period to TDC step in the table, not with 18.
 
-The phase of a threshold is positive when `div_clk` leads. The centre of code 4 is a static phase offset of the loop. Clock-to-q is measured on the bit that flips in the sweep, so it is the slow decision close to balance and the worst case of the run.
+The phase of the centre of code 4 is `t(div_clk) - t(ref_tdc)`, positive when `div_clk` lags, and it is a static phase offset of the loop. Every threshold is the one reached with its bit still set by a leading cycle. After a lagging cycle each threshold lies about 6 ps earlier at tt (see "TDC: thresholds that depend on the previous code"), and within about 1 ps of a threshold a bit can still change until the stages are precharged (see "TDC: code bits that settled late").
 
 ## Open points
 
-- The DNL row needs the 10 mismatch samples at tt, which have not been run yet. One run of the bench takes 10 to 13 minutes.
-- The TDC step is 35.2 ps at slow, just above the 35 ps that the jitter budget allows, and 27.2 ps at tt against the 25 ps aimed for. Part of the excess at slow is the even and odd alternation, which stretches the span of the end thresholds.
+- The TDC step is 35.27 ps at slow, just above the 35 ps that the jitter budget allows, and 27.34 ps at tt against the 25 ps aimed for. Part of the excess at slow is the even and odd alternation, which stretches the span of the end thresholds.
 - The ring runs at 1.67 GHz at tt instead of about 2.1 GHz. The slower ring leaves more margin in the prescaler.
 - The even and odd clocks make the DNL depend on how well the clock skew tracks the decision delay across corners. A StrongARM that works at both input levels would remove the skew.
+- A stage that commits to its first decision would remove both the 0.2 LSB of hysteresis and the late changes of the code near a threshold.
