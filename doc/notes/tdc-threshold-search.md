@@ -51,4 +51,6 @@ All figures come from the schematic. The nominal figures come from `signoff sim 
 
 Over the 10 mismatch samples at tt, the DNL ran from 0.063 to 0.214 LSB (sample 9), the step from 26.88 to 27.56 ps and the ring frequency from 1668 to 1682 MHz. The limit of both rows is 0.5 LSB.
 
+`signoff run` holds the `tdc_dnl` row and its mismatch samples at tt alone, which is why `tdc_nominal` and its row `tdc_dnl_nominal` judge every corner. `signoff sim` with `--corner` moves the samples to that corner. Two mismatch samples at slow (`signoff sim signoff/igla.toml tdc --corner slow --samples 2`) gave 0.217 and 0.231 LSB, at 280 s of CPU each.
+
 At tt with nominal devices the sweep gave a DNL of 0.106 LSB and the search gives 0.140 LSB. The difference lies within the 0.09 LSB that the sweep could resolve on one step.
