@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import resource
 import subprocess
@@ -9,6 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.blocks import (BenchError, choose_preset, edges_of, environment, run_spice,  # noqa: E402
+                            start_delays, tdc_step)
 from measure import MeasureError, clock, power, waveform  # noqa: E402
 from measure import loop as loop_measure  # noqa: E402
 
@@ -21,15 +22,10 @@ STEP_CYCLE = 55
 # The DCO bias takes about 0.1 us to charge the DAC's gates after bias_en rises
 START_WAIT = 8
 STEPS_PER_DCO_CYCLE = 50
-FINE_FULL = 2047
 
 # Filter gain in tracking LSBs per TDC step, six fractional bits, from the typical
 # corner's benches: step 27.2 ps (tdc) and K_DCO 162.5 kHz per LSB at 1 GHz (dco).
 KP_CODE = 134
-
-# The ring period is 21.9 TDC steps at every corner (tdc bench), not 18, because
-# the mux and the sampling stages do not load the line alike.
-RING_PERIOD_STEPS = 21.9
 
 # Transistor check after the settling run
 CHECK_CYCLES = 10
@@ -39,28 +35,8 @@ SETTLE_STEPS = 1.0
 LOCK_ERROR_STEPS = 2.0
 FREQUENCY_TOLERANCE = 1e-3
 
-SOURCES = ["dco.sp", "div.sp", "tdc.sp", "presc.sp", "igla_analog.sp"]
 SAVED = ["v(ref_clk)", "v(ref_in)", "v(div_clk)", "v(clk_out)", "v(xa.dco_clk)", "v(lock_a)", "v(xa.ref_tdc)",
          "v(fine_code)", "i(vdd)", "i(vdda)"]
-CODE_PINS = ["div_n0", "div_n1", "div_n2", "div_n3", "band0", "band1", "band2", "band3"] + [f"fine{bit}" for bit in range(11)]
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    try:
-        return {
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vdda": float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"])),
-            "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
-        }
-    except KeyError as missing:
-        raise BenchError(f"signoff did not set {missing}") from None
 
 
 def link_image(setup):
@@ -71,186 +47,6 @@ def link_image(setup):
     place = setup["folder"] / "igla_cosim.vvp"
     place.unlink(missing_ok=True)
     place.symlink_to(image)
-
-
-def run_spice(setup, name, body):
-    includes = "\n".join(f".include {ROOT / 'spice' / source}" for source in SOURCES)
-    deck = setup["folder"] / f"{name}.sp"
-    deck.write_text(f"* IGLA loop bench, {name}\n.include {setup['header']}\n.include {setup['netlist']}\n{includes}\n{body}\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup["folder"], capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = done.stdout + done.stderr
-    (setup["folder"] / f"{name}.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
-    if done.returncode != 0 or problems:
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {'; '.join(problems[:3])}")
-    return log, cpu
-
-
-def code_sources(values, vdd):
-    lines = []
-    for pin in CODE_PINS:
-        lines.append(f"v_{pin} {pin} 0 {vdd if values.get(pin) else 0}")
-    return "\n".join(lines)
-
-
-def code_bits(band, fine, divide):
-    bits = {f"div_n{bit}": (divide >> bit) & 1 for bit in range(4)}
-    bits |= {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
-    bits |= {f"fine{bit}": (fine >> bit) & 1 for bit in range(11)}
-    return bits
-
-
-# DCO PRESET
-# A band search and a gain measurement on the DCO, with the real bias, divider and
-# output buffer around it as in the loop. They stand in for the sequencer's own.
-
-def dco_deck(vdd, control):
-    lines = [
-        "vdd VDD 0 {vdd}",
-        "vdda VDDA 0 {vdda}",
-        f"vbias_en bias_en 0 {vdd}",
-        f"vdco_en dco_en 0 {vdd}",
-        "vstart start_src 0 pwl(0 0 1n 0 1.05n {vdd})",
-        "rstart start_src dco_start 1k",
-        f"vout_en out_en 0 {vdd}",
-        "vdiv_rst div_rst 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0)",
-        "xbias bias_en ibias VDDA 0 bias",
-        "xdco ibias dco_en dco_start band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 dco_clk VDDA VDD 0 dco",
-        "xdiv dco_clk div_n0 div_n1 div_n2 div_n3 div_rst div_clk VDD 0 div",
-        "xload div_clk 0 0 VDD VDD div_load sky130_fd_sc_hd__inv_2",
-        "cload_div div_load 0 2f",
-        "xoutbuf dco_clk out_en CLK_OUT VDD 0 outbuf",
-        "cout CLK_OUT 0 200f",
-        code_sources(code_bits(0, 0, DIVIDE), vdd),
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-    ]
-    return "\n".join(lines + control + [".endc"])
-
-
-def set_code(prefix, bits, value_name, vdd):
-    # ngspice's control language has no bit operators, so each bit is peeled off in turn
-    lines = [f"let rest = {value_name}"]
-    for bit in range(bits - 1, -1, -1):
-        lines += [
-            f"let level = floor(rest / {2 ** bit})",
-            f"let rest = rest - level * {2 ** bit}",
-            f"let volts = level * {vdd}",
-            f"alter v_{prefix}{bit} dc = $&volts",
-        ]
-    return lines
-
-
-def measure_frequency(name, vdd):
-    return [
-        "tran 10p 18n",
-        f"meas tran t_first when v(dco_clk)={0.5 * vdd:g} rise=2",
-        f"meas tran t_last when v(dco_clk)={0.5 * vdd:g} rise=6",
-        f"let {name} = 4 / (t_last - t_first)",
-    ]
-
-
-def choose_preset(setup):
-    vdd = setup["vdd"]
-    # ngspice reloads the circuit on reset, which undoes every alter, so the whole
-    # code is set again after each reset
-    control = [f"let target = {TARGET_HZ:g}", "let band = 0", "let fine_code = 1024"]
-
-    # Successive approximation: keep a band bit while the band still runs fast
-    for bit in (8, 4, 2, 1):
-        control += ["reset", f"let trial = band + {bit}"]
-        control += set_code("fine", 11, "fine_code", vdd) + set_code("band", 4, "trial", vdd)
-        control += measure_frequency("f_trial", vdd)
-        control += ["echo \"dco_search $&trial $&f_trial\"", "if f_trial >= target", "let band = trial", "end"]
-
-    # The band found and the next slower one are both candidates
-    for offset in (0, 1):
-        control += ["reset", f"let trial = band + {offset}", "if trial > 15", "let trial = 15", "end"]
-        control += set_code("fine", 11, "fine_code", vdd) + set_code("band", 4, "trial", vdd)
-        control += measure_frequency(f"f_middle{offset}", vdd)
-        control += [f"echo \"dco_candidate $&trial $&f_middle{offset}\""]
-
-    log, _ = run_spice(setup, "dco_search", dco_deck(vdd, control))
-    candidates = {int(band): float(hertz) for band, hertz in re.findall(r"^dco_candidate (\d+) (\S+)", log, re.M)}
-    if not candidates:
-        raise BenchError("the band search gave no frequency")
-    band = min(candidates, key=lambda one: abs(candidates[one] - TARGET_HZ))
-
-    # Gain at 1/8 and 7/8 of the fine scale, then the preset by interpolation
-    low, high = 256, 1792
-    control = [f"let band_code = {band}"]
-    for code in (low, high):
-        control += ["reset", f"let fine_code = {code}"]
-        control += set_code("band", 4, "band_code", vdd) + set_code("fine", 11, "fine_code", vdd)
-        control += measure_frequency("f_gain", vdd)
-        control += [f"echo \"dco_gain {code} $&f_gain\""]
-        if code == low:
-            control += ["set wr_singlescale", "set wr_vecnames", "wrdata start_waves.txt v(dco_start) v(dco_clk) v(div_clk)"]
-    log, _ = run_spice(setup, "dco_gain", dco_deck(vdd, control))
-    ends = {int(code): float(hertz) for code, hertz in re.findall(r"^dco_gain (\d+) (\S+)", log, re.M)}
-    if set(ends) != {low, high}:
-        raise BenchError("the gain measurement gave no frequency")
-    gain = (ends[high] - ends[low]) / (high - low)
-    if gain <= 0:
-        raise BenchError(f"band {band}: the DCO slows as the fine code rises")
-    fine = round(low + (TARGET_HZ - ends[low]) / gain)
-    if not 0 <= fine <= FINE_FULL:
-        raise BenchError(f"band {band}: {TARGET_HZ / 1e6:.0f} MHz needs fine code {fine}")
-    return band, fine, gain, low + (TARGET_HZ - ends[low]) / gain
-
-
-def start_delays(setup):
-    # The first divider edge follows a whole number of DCO edges after the start.
-    # That number and the divider's latency are taken from the edges themselves, the
-    # latency being what is left after the last DCO edge before the divider edge.
-    vdd = setup["vdd"]
-    waves = waveform.read_wrdata(setup["folder"] / "start_waves.txt")
-    start = edges_of(waves, "v(dco_start)", vdd)
-    dco = edges_of(waves, "v(dco_clk)", vdd)
-    divider = edges_of(waves, "v(div_clk)", vdd)
-    if not len(start) or not len(divider) or not len(dco) or dco[0] > divider[0]:
-        raise BenchError("the start of the DCO and divider was not seen")
-    index, latency = loop_measure.first_edge(start[0], dco, divider[0])
-    return dco[0] - start[0], index, latency
-
-
-# TDC STEP
-def tdc_step(setup):
-    vdd = setup["vdd"]
-    body = "\n".join([
-        "vdd VDD 0 {vdd}",
-        f"vtdc_en tdc_en 0 {vdd}",
-        f"vcal_en cal_en 0 {vdd}",
-        "* The request rises after the operating point, which clears the retimer",
-        "vreq req 0 pwl(0 0 1n 0 1.1n {vdd})",
-        "vdiv div_src 0 0",
-        "rdiv div_src div_clk 1k",
-        "vref ref_src 0 pwl(0 0 3n 0 3.2n {vdd})",
-        "rref ref_src ref_tdc 1k",
-        "xtdc div_clk ref_tdc tdc_en cal_en req q0 q1 q2 q3 q4 q5 q6 q7 ring_clk dco_start VDD 0 tdc",
-        "xpresc ring_clk cal_en presc_clk VDD 0 presc",
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-        "tran 5p 12n",
-        f"meas tran t_first when v(ring_clk)={0.5 * vdd:g} rise=5",
-        f"meas tran t_last when v(ring_clk)={0.5 * vdd:g} rise=15",
-        f"meas tran t_retime trig v(ref_tdc) val={0.5 * vdd:g} rise=1 targ v(dco_start) val={0.5 * vdd:g} rise=1",
-        "let ring_hz = 10 / (t_last - t_first)",
-        "echo \"ring_hz $&ring_hz\"",
-        "echo \"retime_s $&t_retime\"",
-        ".endc",
-    ])
-    log, _ = run_spice(setup, "tdc_ring", body)
-    ring = re.search(r"^ring_hz (\S+)", log, re.M)
-    retime = re.search(r"^retime_s (\S+)", log, re.M)
-    if not ring or not retime:
-        raise BenchError("the TDC ring did not oscillate, or the start retimer did not fire")
-    return 1 / (RING_PERIOD_STEPS * float(ring[1])), float(retime[1])
 
 
 # CLOSED LOOP
@@ -341,10 +137,6 @@ def transistor_deck(setup, band, fine, cycles, shift):
         ".endc",
     ]
     return "\n".join(lines)
-
-
-def edges_of(waves, name, vdd):
-    return clock.rising_edges(waves["time"], waveform.column(waves, name), 0.5 * vdd)
 
 
 def full_loop(setup, band, fine, tau):

@@ -1,0 +1,789 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, clock, waveform  # noqa: E402
+from measure import blocks as block_measure  # noqa: E402
+from measure import loop as loop_measure  # noqa: E402
+from measure import tdc as tdc_measure  # noqa: E402
+
+# SETTINGS
+REF_HZ = 100e6
+DIVIDE = 10
+TARGET_HZ = DIVIDE * REF_HZ
+FINE_FULL = 2047
+BANDS = 16
+FINE_POINTS = (0, 256, 1024, 1792, 2047)
+STEPS_PER_DCO_CYCLE = 50
+TEMPERATURES = (-40, 27, 105)
+PRESCALE = 32
+PARALLEL_RUNS = 2
+
+# The ring period is 21.9 TDC steps at every corner (tdc bench), not 18, because
+# the mux and the sampling stages do not load the line alike.
+RING_PERIOD_STEPS = 21.9
+
+# DCO edge windows, rising edges counted from 1 after dco_start. The band table uses
+# a short window and the points about the lock codes a longer one, and both are scaled
+# to the steady period by the start runs.
+SWEEP_WINDOW = (4, 6)
+LOCAL_WINDOW = (5, 9)
+START_PERIODS = 24
+STEADY_TAIL = 4
+STEADY_TOLERANCE = 1e-3
+LOCAL_SPAN = 64
+STEP_MARGIN = 1.05
+STOP_MARGIN = 1.15
+TEMPERATURE_MARGIN = 1.3
+PROBE_STEP = 10e-12
+PROBE_LENGTH = 8e-9
+
+# Timing of the DCO decks
+REQUEST_AT = 0.05e-9
+START_EDGE_AT = 0.35e-9
+BIAS_RUN = 1e-6
+BIAS_STEP = 1e-9
+BIAS_SHARE = 0.02
+
+# TDC sweep, in TDC steps of phase (t_div - t_ref)
+TDC_REF_START = 2e-9
+TDC_SATURATED = 6.0
+TDC_SPAN = 5.0
+TDC_SWEEP_CYCLES = 48
+TDC_RING_EDGES = (5, 15)
+TDC_STEP = 500e-12
+
+SOURCES = ["dco.sp", "div.sp", "tdc.sp", "presc.sp", "igla_analog.sp"]
+CODE_PINS = ["div_n0", "div_n1", "div_n2", "div_n3", "band0", "band1", "band2", "band3"] + [f"fine{bit}" for bit in range(11)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vdda": float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"])),
+            "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+        }
+    except KeyError as missing:
+        raise BenchError(f"signoff did not set {missing}") from None
+
+
+def run_spice(setup, name, body):
+    includes = "\n".join(f".include {ROOT / 'spice' / source}" for source in SOURCES)
+    deck = setup["folder"] / f"{name}.sp"
+    deck.write_text(f"* IGLA {name}\n.include {setup['header']}\n.include {setup['netlist']}\n{includes}\n{body}\n.end\n")
+    log_path = setup["folder"] / f"{name}.log"
+
+    # The run is reaped here so that its own CPU time is known when runs overlap
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=setup["folder"], stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = log_path.read_text()
+    problems = [line for line in log.splitlines()
+                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
+    if process.returncode != 0 or problems:
+        raise BenchError(f"ngspice failed in {name} (exit {process.returncode}): {'; '.join(problems[:3])}")
+    return log, cpu
+
+
+def code_sources(values, vdd):
+    lines = []
+    for pin in CODE_PINS:
+        lines.append(f"v_{pin} {pin} 0 {vdd if values.get(pin) else 0}")
+    return "\n".join(lines)
+
+
+def code_bits(band, fine, divide):
+    bits = {f"div_n{bit}": (divide >> bit) & 1 for bit in range(4)}
+    bits |= {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    bits |= {f"fine{bit}": (fine >> bit) & 1 for bit in range(11)}
+    return bits
+
+
+def edges_of(waves, name, vdd):
+    return clock.rising_edges(waves["time"], waveform.column(waves, name), 0.5 * vdd)
+
+
+# DCO PRESET
+# A band search and a gain measurement on the DCO, with the real bias, divider and
+# output buffer around it as in the loop. They stand in for the sequencer's own.
+
+def dco_deck(vdd, control):
+    lines = [
+        "vdd VDD 0 {vdd}",
+        "vdda VDDA 0 {vdda}",
+        f"vbias_en bias_en 0 {vdd}",
+        f"vdco_en dco_en 0 {vdd}",
+        "vstart start_src 0 pwl(0 0 1n 0 1.05n {vdd})",
+        "rstart start_src dco_start 1k",
+        f"vout_en out_en 0 {vdd}",
+        "vdiv_rst div_rst 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0)",
+        "xbias bias_en ibias VDDA 0 bias",
+        "xdco ibias dco_en dco_start band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 dco_clk VDDA VDD 0 dco",
+        "xdiv dco_clk div_n0 div_n1 div_n2 div_n3 div_rst div_clk VDD 0 div",
+        "xload div_clk 0 0 VDD VDD div_load sky130_fd_sc_hd__inv_2",
+        "cload_div div_load 0 2f",
+        "xoutbuf dco_clk out_en CLK_OUT VDD 0 outbuf",
+        "cout CLK_OUT 0 200f",
+        code_sources(code_bits(0, 0, DIVIDE), vdd),
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+    ]
+    return "\n".join(lines + control + [".endc"])
+
+
+def set_code(prefix, bits, value_name, vdd):
+    # ngspice's control language has no bit operators, so each bit is peeled off in turn
+    lines = [f"let rest = {value_name}"]
+    for bit in range(bits - 1, -1, -1):
+        lines += [
+            f"let level = floor(rest / {2 ** bit})",
+            f"let rest = rest - level * {2 ** bit}",
+            f"let volts = level * {vdd}",
+            f"alter v_{prefix}{bit} dc = $&volts",
+        ]
+    return lines
+
+
+def measure_frequency(name, vdd):
+    return [
+        "tran 10p 18n",
+        f"meas tran t_first when v(dco_clk)={0.5 * vdd:g} rise=2",
+        f"meas tran t_last when v(dco_clk)={0.5 * vdd:g} rise=6",
+        f"let {name} = 4 / (t_last - t_first)",
+    ]
+
+
+def choose_preset(setup):
+    vdd = setup["vdd"]
+    # ngspice reloads the circuit on reset, which undoes every alter, so the whole
+    # code is set again after each reset
+    control = [f"let target = {TARGET_HZ:g}", "let band = 0", "let fine_code = 1024"]
+
+    # Successive approximation: keep a band bit while the band still runs fast
+    for bit in (8, 4, 2, 1):
+        control += ["reset", f"let trial = band + {bit}"]
+        control += set_code("fine", 11, "fine_code", vdd) + set_code("band", 4, "trial", vdd)
+        control += measure_frequency("f_trial", vdd)
+        control += ["echo \"dco_search $&trial $&f_trial\"", "if f_trial >= target", "let band = trial", "end"]
+
+    # The band found and the next slower one are both candidates
+    for offset in (0, 1):
+        control += ["reset", f"let trial = band + {offset}", "if trial > 15", "let trial = 15", "end"]
+        control += set_code("fine", 11, "fine_code", vdd) + set_code("band", 4, "trial", vdd)
+        control += measure_frequency(f"f_middle{offset}", vdd)
+        control += [f"echo \"dco_candidate $&trial $&f_middle{offset}\""]
+
+    log, _ = run_spice(setup, "dco_search", dco_deck(vdd, control))
+    candidates = {int(band): float(hertz) for band, hertz in re.findall(r"^dco_candidate (\d+) (\S+)", log, re.M)}
+    if not candidates:
+        raise BenchError("the band search gave no frequency")
+    band = min(candidates, key=lambda one: abs(candidates[one] - TARGET_HZ))
+
+    # Gain at 1/8 and 7/8 of the fine scale, then the preset by interpolation
+    low, high = 256, 1792
+    control = [f"let band_code = {band}"]
+    for code in (low, high):
+        control += ["reset", f"let fine_code = {code}"]
+        control += set_code("band", 4, "band_code", vdd) + set_code("fine", 11, "fine_code", vdd)
+        control += measure_frequency("f_gain", vdd)
+        control += [f"echo \"dco_gain {code} $&f_gain\""]
+        if code == low:
+            control += ["set wr_singlescale", "set wr_vecnames", "wrdata start_waves.txt v(dco_start) v(dco_clk) v(div_clk)"]
+    log, _ = run_spice(setup, "dco_gain", dco_deck(vdd, control))
+    ends = {int(code): float(hertz) for code, hertz in re.findall(r"^dco_gain (\d+) (\S+)", log, re.M)}
+    if set(ends) != {low, high}:
+        raise BenchError("the gain measurement gave no frequency")
+    gain = (ends[high] - ends[low]) / (high - low)
+    if gain <= 0:
+        raise BenchError(f"band {band}: the DCO slows as the fine code rises")
+    fine = round(low + (TARGET_HZ - ends[low]) / gain)
+    if not 0 <= fine <= FINE_FULL:
+        raise BenchError(f"band {band}: {TARGET_HZ / 1e6:.0f} MHz needs fine code {fine}")
+    return band, fine, gain, low + (TARGET_HZ - ends[low]) / gain
+
+
+def start_delays(setup):
+    # The first divider edge follows a whole number of DCO edges after the start.
+    # That number and the divider's latency are taken from the edges themselves, the
+    # latency being what is left after the last DCO edge before the divider edge.
+    vdd = setup["vdd"]
+    waves = waveform.read_wrdata(setup["folder"] / "start_waves.txt")
+    start = edges_of(waves, "v(dco_start)", vdd)
+    dco = edges_of(waves, "v(dco_clk)", vdd)
+    divider = edges_of(waves, "v(div_clk)", vdd)
+    if not len(start) or not len(divider) or not len(dco) or dco[0] > divider[0]:
+        raise BenchError("the start of the DCO and divider was not seen")
+    index, latency = loop_measure.first_edge(start[0], dco, divider[0])
+    return dco[0] - start[0], index, latency
+
+
+# TDC STEP
+def tdc_step(setup):
+    vdd = setup["vdd"]
+    body = "\n".join([
+        "vdd VDD 0 {vdd}",
+        f"vtdc_en tdc_en 0 {vdd}",
+        f"vcal_en cal_en 0 {vdd}",
+        "* The request rises after the operating point, which clears the retimer",
+        "vreq req 0 pwl(0 0 1n 0 1.1n {vdd})",
+        "vdiv div_src 0 0",
+        "rdiv div_src div_clk 1k",
+        "vref ref_src 0 pwl(0 0 3n 0 3.2n {vdd})",
+        "rref ref_src ref_tdc 1k",
+        "xtdc div_clk ref_tdc tdc_en cal_en req q0 q1 q2 q3 q4 q5 q6 q7 ring_clk dco_start VDD 0 tdc",
+        "xpresc ring_clk cal_en presc_clk VDD 0 presc",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        "tran 5p 12n",
+        f"meas tran t_first when v(ring_clk)={0.5 * vdd:g} rise=5",
+        f"meas tran t_last when v(ring_clk)={0.5 * vdd:g} rise=15",
+        f"meas tran t_retime trig v(ref_tdc) val={0.5 * vdd:g} rise=1 targ v(dco_start) val={0.5 * vdd:g} rise=1",
+        "let ring_hz = 10 / (t_last - t_first)",
+        "echo \"ring_hz $&ring_hz\"",
+        "echo \"retime_s $&t_retime\"",
+        ".endc",
+    ])
+    log, _ = run_spice(setup, "tdc_ring", body)
+    ring = re.search(r"^ring_hz (\S+)", log, re.M)
+    retime = re.search(r"^retime_s (\S+)", log, re.M)
+    if not ring or not retime:
+        raise BenchError("the TDC ring did not oscillate, or the start retimer did not fire")
+    return 1 / (RING_PERIOD_STEPS * float(ring[1])), float(retime[1])
+
+
+# DCO RUNS
+# The DCO with its bias, started by the start retimer, loaded by the divider (with the
+# TDC mux and the logic pin behind it) and by the output buffer into 200 fF. Each
+# point is one transient from the operating point, so every point starts alike.
+
+def oscillator_deck(setup, divide, control):
+    vdd = setup["vdd"]
+    lines = [
+        "* SUPPLIES",
+        "vdd VDD 0 {vdd}",
+        "vdda VDDA 0 {vdda}",
+        "",
+        "* BIAS",
+        f"vbias_en bias_en 0 pwl(0 {vdd} 1 {vdd})",
+        "xbias bias_en ibias_out VDDA 0 bias",
+        "vsense_bias ibias_out ibias 0",
+        "cw_ibias ibias 0 5f",
+        "",
+        "* START",
+        "* The request rises after the operating point, which clears the retimer.",
+        f"vreq req_src 0 pwl(0 0 {REQUEST_AT:g} 0 {REQUEST_AT + 50e-12:g} {vdd})",
+        "rreq req_src dco_start_req 2k",
+        f"vref ref_src 0 pwl(0 0 {START_EDGE_AT:g} 0 {START_EDGE_AT + 200e-12:g} {vdd})",
+        "rref ref_src ref_tdc 1k",
+        "xstart ref_tdc dco_start_req dco_start VDD 0 start_retimer",
+        "cw_dco_start dco_start 0 5f",
+        "",
+        "* DCO",
+        f"vdco_en dco_en 0 {vdd}",
+        "xdco ibias dco_en dco_start band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10",
+        "+ dco_clk VDDA VDD 0 dco",
+        "cw_dco_clk dco_clk 0 10f",
+        "",
+        "* DIVIDER",
+        "* div_rst is released one reference cycle ahead of the start in the loop, so here before it.",
+        f"vdiv_rst rst_src 0 pwl(0 {vdd} {REQUEST_AT:g} {vdd} {REQUEST_AT + 50e-12:g} 0)",
+        "rdiv_rst rst_src div_rst 2k",
+        "xdiv dco_clk div_n0 div_n1 div_n2 div_n3 div_rst div_clk VDD 0 div",
+        "xmux_in div_clk 0 0 VDD VDD mux_load sky130_fd_sc_hd__inv_2",
+        "xdiv_pin div_clk 0 0 VDD VDD div_load sky130_fd_sc_hd__inv_1",
+        "cw_div_clk div_clk 0 8f",
+        "",
+        "* OUTPUT",
+        f"vout_en out_en 0 {vdd}",
+        "xoutbuf dco_clk out_en CLK_OUT VDD 0 outbuf",
+        "cout CLK_OUT 0 200f",
+        "",
+        "* CODES",
+        code_sources(code_bits(0, 0, divide), vdd),
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    return "\n".join(lines + control + [".endc"])
+
+
+def code_alters(band, fine, vdd):
+    bits = code_bits(band, fine, 0)
+    return [f"alter v_{pin} dc = {vdd if bits[pin] else 0}" for pin in CODE_PINS[4:]]
+
+
+def point_name(band, fine, temperature=None):
+    return f"b{band}_f{fine}" + ("" if temperature is None else f"_t{temperature:+d}")
+
+
+def tracked_points(points, vdd, last_edge):
+    # Each transient is sized from the period of the point before it, so the points
+    # must go from fast to slow. A held code at another temperature may be faster, so
+    # it gets a finer step.
+    control = []
+    for band, fine, temperature in points:
+        control += code_alters(band, fine, vdd)
+        margin = STEP_MARGIN
+        if temperature is not None:
+            control.append(f"option temp={temperature}")
+            margin = TEMPERATURE_MARGIN
+        control += [
+            "let period = $period_text",
+            f"let step = period / {STEPS_PER_DCO_CYCLE * margin:g}",
+            f"let stop = {START_EDGE_AT:g} + period * ({last_edge} + 1) * {STOP_MARGIN * margin:g}",
+            "tran $&step $&stop",
+            f"wrdata {point_name(band, fine, temperature)}.txt v(dco_start) v(dco_clk)",
+        ] + period_from(last_edge, vdd)
+    return control
+
+
+def period_from(last_edge, vdd, scale=1.0):
+    # destroy all drops every vector, so the period is kept as a string variable
+    return [
+        f"meas tran edge_a when v(dco_clk)={0.5 * vdd:g} rise={last_edge - 1}",
+        f"meas tran edge_b when v(dco_clk)={0.5 * vdd:g} rise={last_edge}",
+        f"let period = {scale:g} * (edge_b - edge_a)",
+        "set period_text = \"$&period\"",
+        "destroy all",
+    ]
+
+
+def probe_period(vdd):
+    # A first rough period at a step fine enough for the fastest DCO expected. The
+    # first periods after a start are long, so it is shortened by a tenth.
+    return [f"tran {PROBE_STEP:g} {START_EDGE_AT + PROBE_LENGTH:g}"] + period_from(2, vdd, 0.9)
+
+
+def point_frequency(setup, name, window):
+    vdd = setup["vdd"]
+    waves = waveform.read_wrdata(setup["folder"] / f"{name}.txt")
+    start = edges_of(waves, "v(dco_start)", vdd)
+    if not len(start):
+        raise BenchError(f"{name}: dco_start never rose")
+    return block_measure.window_frequency(start[0], edges_of(waves, "v(dco_clk)", vdd), *window)
+
+
+def sweep_run(setup, name, bands):
+    points = [(band, fine, None) for band in bands for fine in sorted(FINE_POINTS, reverse=True)]
+    control = code_alters(*points[0][:2], setup["vdd"]) + probe_period(setup["vdd"])
+    control += tracked_points(points, setup["vdd"], SWEEP_WINDOW[1])
+    _, cpu = run_spice(setup, name, oscillator_deck(setup, DIVIDE, control))
+    frequencies = {(band, fine): point_frequency(setup, point_name(band, fine), SWEEP_WINDOW) for band, fine, _ in points}
+    return frequencies, cpu
+
+
+def local_codes(lock_code):
+    centre = round(lock_code)
+    carries = block_measure.tracking_carries(centre, FINE_FULL)
+    codes = {min(max(centre + offset, 0), FINE_FULL) for offset in (-LOCAL_SPAN, LOCAL_SPAN)}
+    for carry in carries + [mid_carry()]:
+        codes |= set(block_measure.carry_codes(carry))
+    return sorted(codes, reverse=True), carries
+
+
+def mid_carry():
+    return (FINE_FULL + 1) // 2
+
+
+def local_run(setup, name, divide, band, lock_code, codes, held_code=None):
+    # Bias start first when a held code is given, with the DCO stopped by a low request
+    vdd = setup["vdd"]
+    control = []
+    if held_code is not None:
+        control += [
+            f"alter @vbias_en[pwl] = [ 0 0 {START_EDGE_AT:g} 0 {START_EDGE_AT + 200e-12:g} {vdd} {BIAS_RUN:g} {vdd} ]",
+            f"alter @vreq[pwl] = [ 0 0 {BIAS_RUN:g} 0 ]",
+            f"tran {BIAS_STEP:g} {BIAS_RUN:g}",
+            "wrdata bias_start.txt v(bias_en) i(vsense_bias)",
+            "destroy all",
+            f"alter @vbias_en[pwl] = [ 0 {vdd} 1 {vdd} ]",
+            f"alter @vreq[pwl] = [ 0 0 {REQUEST_AT:g} 0 {REQUEST_AT + 50e-12:g} {vdd} ]",
+        ]
+
+    # Start at the lock code, long enough for the steady period
+    period = 1 / (divide * REF_HZ)
+    control += code_alters(band, round(lock_code), vdd)
+    control += [
+        f"tran {period / (STEPS_PER_DCO_CYCLE * STEP_MARGIN):.4e} {START_EDGE_AT + (START_PERIODS + 2) * period * 1.1:.4e}",
+        f"wrdata {name}_start.txt v(dco_start) v(dco_clk) v(div_clk)",
+    ] + period_from(START_PERIODS, vdd)
+
+    # Points about the lock code from fast to slow, then the held code at each temperature
+    points = [(band, code, None) for code in sorted(codes, reverse=True)]
+    if held_code is not None:
+        points += [(band, held_code, temperature) for temperature in TEMPERATURES]
+    control += tracked_points(points, vdd, LOCAL_WINDOW[1])
+    return run_spice(setup, name, oscillator_deck(setup, divide, control))
+
+
+def start_figures(setup, name):
+    vdd = setup["vdd"]
+    waves = waveform.read_wrdata(setup["folder"] / f"{name}_start.txt")
+    start = edges_of(waves, "v(dco_start)", vdd)
+    dco = edges_of(waves, "v(dco_clk)", vdd)
+    divider = edges_of(waves, "v(div_clk)", vdd)
+    if not len(start) or not len(divider):
+        raise BenchError(f"{name}: the start of the DCO and divider was not seen")
+    dco = block_measure.edges_after(start[0], dco)
+    periods, steady = block_measure.start_periods(start[0], dco, STEADY_TAIL, STEADY_TOLERANCE)
+    first_edge, latency = loop_measure.first_edge(start[0], dco, divider[0])
+    return {
+        "delay": float(dco[0] - start[0]),
+        "periods": periods,
+        "steady_hz": 1 / steady,
+        "first_edge": first_edge,
+        "latency": float(latency),
+        "sweep_ratio": block_measure.window_ratio(start[0], dco, *SWEEP_WINDOW, STEADY_TAIL),
+        "local_ratio": block_measure.window_ratio(start[0], dco, *LOCAL_WINDOW, STEADY_TAIL),
+    }
+
+
+def bias_start(setup):
+    waves = waveform.read_wrdata(setup["folder"] / "bias_start.txt")
+    enable = edges_of(waves, "v(bias_en)", setup["vdd"])
+    if not len(enable):
+        raise BenchError("bias_en never rose")
+    current = waveform.column(waves, "i(vsense_bias)")
+    return block_measure.settle_time(waves["time"], current, enable[0], BIAS_SHARE)
+
+
+# DAC CARRIES
+# Nominal steps at the carries that matter, from DCO frequencies. The DAC bench's
+# worst steps over mismatch take their place here once that bench exists.
+def dac_carries(tracking, other):
+    return [min(tracking), max(tracking)], [min(other), max(other)]
+
+
+# TDC RUN
+# The TDC and prescaler as in the loop, fed by the reference buffer. The first run
+# measures the ring and the source delays, and the second, after reset, walks div_clk
+# through the thresholds at a phase step set from the ring.
+
+def tdc_phases():
+    walk = [-TDC_SPAN + 2 * TDC_SPAN * cycle / (TDC_SWEEP_CYCLES - 1) for cycle in range(TDC_SWEEP_CYCLES)]
+    return [TDC_SATURATED, -TDC_SATURATED, TDC_SATURATED] + walk
+
+
+def divided_wave(vdd, phases):
+    # Edge times are expressions of the step tau and the path skew, set after the ring
+    # run. Each edge is centred on its time, as the reference edge is.
+    edge = 100e-12
+    half = 0.5 / REF_HZ
+    points = ["0 0"]
+    for cycle, phase in enumerate(phases):
+        rise = f"{TDC_REF_START - 0.5 * edge + cycle / REF_HZ:.6e}+skew+({phase:.5f})*tau"
+        points += [f"{{{rise}}} 0", f"{{{rise}+{edge:g}}} {vdd}", f"{{{rise}+{half:g}}} {vdd}", f"{{{rise}+{half + edge:g}}} 0"]
+    rows = [" ".join(points[index:index + 4]) for index in range(0, len(points), 4)]
+    return "vdiv div_src 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
+def tdc_deck(setup, phases):
+    vdd = setup["vdd"]
+    period = 1 / REF_HZ
+    stop = TDC_REF_START + (len(phases) + 0.5) * period
+    request = TDC_REF_START + 2.5 * period
+    half = 0.5 * vdd
+    lines = [
+        f".param tau=25p skew=0 cal_level={vdd}",
+        "",
+        "* SUPPLIES",
+        "vdd VDD 0 {vdd}",
+        "",
+        "* REFERENCE",
+        f"vref ref_src 0 pulse(0 {vdd} {TDC_REF_START - 100e-12:g} 200p 200p {0.5 * period - 200e-12:g} {period:g})",
+        "rref ref_src REF_IN 100",
+        "xrefbuf REF_IN tdc_en ref_clk ref_tdc VDD 0 refbuf",
+        "xref_pin ref_clk 0 0 VDD VDD ref_clk_tree sky130_fd_sc_hd__clkbuf_4",
+        "cref_tree ref_clk_tree 0 20f",
+        "cw_ref_tdc ref_tdc 0 8f",
+        "",
+        "* DIVIDED CLOCK",
+        "* The divider's own output gate drives div_clk.",
+        divided_wave(vdd, phases),
+        "xdiv_out div_src VDD 0 0 VDD VDD div_clk sky130_fd_sc_hd__and2_4",
+        "xdiv_pin div_clk 0 0 VDD VDD div_load sky130_fd_sc_hd__inv_1",
+        "cw_div_clk div_clk 0 8f",
+        "",
+        "* LOGIC OUTPUTS",
+        f"vtdc_en tdc_en_src 0 {vdd}",
+        "rtdc_en tdc_en_src tdc_en 2k",
+        "vcal cal_src 0 {cal_level}",
+        "rcal cal_src cal_en 2k",
+        f"vreq req_src 0 pwl(0 0 {request:.4e} 0 {request + 50e-12:.4e} {vdd})",
+        "rreq req_src dco_start_req 2k",
+        "",
+        "* TDC AND PRESCALER",
+        "xtdc div_clk ref_tdc tdc_en cal_en dco_start_req q0 q1 q2 q3 q4 q5 q6 q7 ring_clk dco_start VDD 0 tdc",
+        "xpresc ring_clk cal_en presc_clk VDD 0 presc",
+        "cw_ring_clk ring_clk 0 3f",
+        "cw_dco_start dco_start 0 5f",
+        "xstart_pin dco_start 0 0 VDD VDD start_load sky130_fd_sc_hd__inv_1",
+        "xpresc_pin presc_clk 0 0 VDD VDD presc_load sky130_fd_sc_hd__inv_1",
+    ]
+    lines += [f"xq_pin{bit} q{bit} 0 0 VDD VDD q_load{bit} sky130_fd_sc_hd__inv_1" for bit in range(8)]
+    first, last = TDC_RING_EDGES
+    lines += [
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+        "* RING AND SOURCE DELAYS",
+        "* The step of 5 ps is a fiftieth of the fastest ring period expected.",
+        "tran 5p 14n",
+        "wrdata tdc_ring.txt v(ring_clk)",
+        f"meas tran ring_a when v(ring_clk)={half:g} rise={first}",
+        f"meas tran ring_b when v(ring_clk)={half:g} rise={last}",
+        f"meas tran ref_delay trig v(REF_IN) val={half:g} rise=1 targ v(ref_tdc) val={half:g} rise=1",
+        f"meas tran div_delay trig v(div_src) val={half:g} rise=1 targ v(div_clk) val={half:g} rise=1",
+        f"let tau_value = (ring_b - ring_a) / {last - first} / {RING_PERIOD_STEPS}",
+        "let skew_value = ref_delay - div_delay",
+        "alterparam tau = $&tau_value",
+        "alterparam skew = $&skew_value",
+        "alterparam cal_level = 0",
+        "reset",
+        "",
+        "* PHASE SWEEP",
+        "* Tight tolerances keep the timing error of the edges and the decisions well below the phase step.",
+        "option reltol=1e-4 trtol=1",
+        f"tran {TDC_STEP:g} {stop:.4e}",
+        "wrdata tdc_sweep.txt v(REF_IN) v(ref_clk) v(ref_tdc) v(div_clk) v(dco_start)"
+        + "".join(f" v(q{bit})" for bit in range(8)),
+    ]
+    return "\n".join(lines + [".endc"])
+
+
+def tdc_run(setup):
+    return run_spice(setup, "tdc", tdc_deck(setup, tdc_phases()))
+
+
+def tdc_figures(setup):
+    vdd = setup["vdd"]
+    folder = setup["folder"]
+
+    ring = waveform.read_wrdata(folder / "tdc_ring.txt")
+    ring_edges = edges_of(ring, "v(ring_clk)", vdd)
+    first, last = TDC_RING_EDGES
+    if len(ring_edges) < last:
+        raise BenchError(f"the TDC ring gave {len(ring_edges)} edges")
+    ring_hz = (last - first) / (ring_edges[last - 1] - ring_edges[first - 1])
+    tau = 1 / (RING_PERIOD_STEPS * ring_hz)
+
+    waves = waveform.read_wrdata(folder / "tdc_sweep.txt")
+    renamed = dict(waves)
+    for bit in range(8):
+        renamed[f"tdc_q{bit}"] = waveform.column(waves, f"v(q{bit})")
+    phases, codes = tdc_measure.sample_codes(renamed, vdd)
+    crossings, polarity = tdc_measure.thresholds(phases, codes)
+    if polarity != 1:
+        raise BenchError("a lagging div_clk sets the TDC bits")
+    offset, steps = block_measure.tdc_centre(crossings, tau)
+
+    # Delays of the buffers and the retimer, and the latch delay on the saturated cycles
+    reference_in = edges_of(waves, "v(REF_IN)", vdd)
+    reference_clk = edges_of(waves, "v(ref_clk)", vdd)
+    reference_tdc = edges_of(waves, "v(ref_tdc)", vdd)
+    start = edges_of(waves, "v(dco_start)", vdd)
+    if not len(start):
+        raise BenchError("the start retimer did not fire")
+    retime = start[0] - block_measure.last_edge_before(reference_tdc, start[0])
+    bits = [clock.crossings(waves["time"], waveform.column(waves, f"v(q{bit})"), 0.5 * vdd, direction)
+            for bit in range(8) for direction in ("rise", "fall")]
+    latch = block_measure.latch_delay(reference_tdc[1:3], bits, 0.5 / REF_HZ)
+    return {
+        "ring_hz": float(ring_hz),
+        "tau": float(tau),
+        "offset": offset,
+        "thresholds": steps,
+        "latch": latch,
+        "ref_clk_delay": float(block_measure.delays(reference_in, reference_clk).mean()),
+        "ref_tdc_delay": float(block_measure.delays(reference_in, reference_tdc).mean()),
+        "retime": float(retime),
+    }
+
+
+# CHARACTERISATION
+
+def run_parallel(jobs):
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def characterise(setup, divides=(6, 10), cpu=None):
+    cpu = {} if cpu is None else cpu
+    main_divide = max(divides)
+    half = BANDS // 2
+
+    # Band table, TDC and bias side by side
+    (low, cpu["sweep_low"]), (high, cpu["sweep_high"]), (_, cpu["tdc"]) = run_parallel([
+        lambda: sweep_run(setup, "sweep_low", range(half)),
+        lambda: sweep_run(setup, "sweep_high", range(half, BANDS)),
+        lambda: tdc_run(setup),
+    ])
+    table = low | high
+    rows = [[table[band, fine] for fine in FINE_POINTS] for band in range(BANDS)]
+    tdc = tdc_figures(setup)
+
+    # Runs about the lock code of each divide ratio. The loop's own ratio also
+    # carries the bias start and the held code at each temperature.
+    locks = {}
+    for divide in divides:
+        band, code = block_measure.lock_point(FINE_POINTS, rows, divide * REF_HZ, FINE_FULL)
+        codes, carries = local_codes(code)
+        locks[divide] = {"band": band, "code": code, "codes": codes, "carries": carries,
+                         "held": round(code) if divide == main_divide else None}
+    runs = run_parallel([
+        lambda divide=divide, lock=lock: local_run(setup, f"local_n{divide}", divide, lock["band"], lock["code"],
+                                                   lock["codes"], lock["held"])
+        for divide, lock in locks.items()])
+    for divide, (_, run_cpu) in zip(locks, runs):
+        cpu[f"local_n{divide}"] = run_cpu
+
+    # Every window is scaled to the steady period by the start runs, linearly in
+    # frequency between the lock points and held beyond them
+    starts = {divide: start_figures(setup, f"local_n{divide}") for divide in locks}
+    anchors = sorted(starts.values(), key=lambda start: start["steady_hz"])
+
+    def steady(hertz, key):
+        return hertz * float(np.interp(hertz, [start["steady_hz"] for start in anchors], [start[key] for start in anchors]))
+
+    hz = [[steady(hertz, "sweep_ratio") for hertz in row] for row in rows]
+    local, tracking, other = [], [], []
+    for divide, lock in locks.items():
+        frequencies = {code: steady(point_frequency(setup, point_name(lock["band"], code), LOCAL_WINDOW), "local_ratio")
+                       for code in lock["codes"]}
+        local.append({"band": lock["band"], "fine": sorted(frequencies), "hz": [frequencies[code] for code in sorted(frequencies)]})
+        tracking += [block_measure.carry_step(frequencies, carry) for carry in lock["carries"]]
+        other.append(block_measure.carry_step(frequencies, mid_carry()))
+        lock["frequencies"] = frequencies
+    carry_tracking, carry_other = dac_carries(tracking, other)
+
+    held = locks[main_divide]
+    own_temperature = float(os.environ.get("SIGNOFF_TEMP", 27))
+    temperature_hz = [point_frequency(setup, point_name(held["band"], held["held"], temperature), LOCAL_WINDOW)
+                      for temperature in TEMPERATURES]
+    temp_coeff = block_measure.temp_coeff_ppm_per_c(TEMPERATURES, temperature_hz, own_temperature)
+
+    main_start = starts[main_divide]
+    return {
+        "corner": setup["corner"],
+        "process": os.environ.get("SIGNOFF_PROCESS", setup["corner"]),
+        "vdd": setup["vdd"],
+        "vdda": setup["vdda"],
+        "temp": own_temperature,
+        "source": f"schematic, run {setup['folder'].name}",
+        "dco": {
+            "fine_points": list(FINE_POINTS),
+            "hz": hz,
+            "local": local,
+            "temp_coeff_ppm_per_c": temp_coeff,
+            "carry_tracking_lsb": carry_tracking,
+            "carry_other_lsb": carry_other,
+            "start_delay_s": main_start["delay"],
+            "start_periods_s": main_start["periods"],
+        },
+        "divider": {
+            "first_edge": {str(divide): starts[divide]["first_edge"] for divide in locks},
+            "latency_s": main_start["latency"],
+        },
+        "tdc": {
+            "tau_s": tdc["tau"],
+            "thresholds_steps": tdc["thresholds"],
+            "offset_s": tdc["offset"],
+            "latch_delay_s": tdc["latch"],
+        },
+        "ring": {"hz": tdc["ring_hz"], "period_steps": RING_PERIOD_STEPS, "prescale": PRESCALE},
+        "bias": {"start_s": bias_start(setup)},
+        "refbuf": {"ref_clk_delay_s": tdc["ref_clk_delay"], "ref_tdc_delay_s": tdc["ref_tdc_delay"]},
+        "retimer": {"delay_s": tdc["retime"]},
+    }
+
+
+# FIGURES
+def lock_figures(params):
+    # band, interpolated fine code and local gain at each lock point
+    figures = {}
+    for point in params["dco"]["local"]:
+        codes = np.asarray(point["fine"], dtype=float)
+        hertz = np.asarray(point["hz"], dtype=float)
+        divide = round(np.median(hertz) / REF_HZ)
+        code = block_measure.interpolated_code(codes, hertz, divide * REF_HZ)
+        if code is None:
+            raise BenchError(f"the points about the lock code miss {divide * REF_HZ / 1e6:.0f} MHz")
+        near = np.abs(codes - code) <= LOCAL_SPAN + 1
+        figures[f"n{divide}_band"] = point["band"]
+        figures[f"n{divide}_fine"] = code
+        figures[f"n{divide}_kdco_khz_per_lsb"] = np.polyfit(codes[near], hertz[near], 1)[0] / 1e3
+    return figures
+
+
+def main():
+    setup = environment()
+    cpu = {}
+    params = characterise(setup, cpu=cpu)
+    (setup["folder"] / "blocks.json").write_text(json.dumps(params, indent=1) + "\n")
+
+    figures = lock_figures(params)
+    figures |= {
+        "f_band0_fine_max_mhz": params["dco"]["hz"][0][-1] / 1e6,
+        "f_band15_fine0_mhz": params["dco"]["hz"][-1][0] / 1e6,
+        "temp_coeff_ppm_per_c": params["dco"]["temp_coeff_ppm_per_c"],
+        "carry_tracking_min_lsb": params["dco"]["carry_tracking_lsb"][0],
+        "carry_tracking_max_lsb": params["dco"]["carry_tracking_lsb"][1],
+        "carry_other_min_lsb": params["dco"]["carry_other_lsb"][0],
+        "carry_other_max_lsb": params["dco"]["carry_other_lsb"][1],
+        "dco_start_delay_ps": params["dco"]["start_delay_s"] * 1e12,
+        "start_periods": len(params["dco"]["start_periods_s"]) - 1,
+        "div_first_edge_n6": params["divider"]["first_edge"].get("6", -1),
+        "div_first_edge_n10": params["divider"]["first_edge"].get("10", -1),
+        "div_latency_ps": params["divider"]["latency_s"] * 1e12,
+        "tau_ps": params["tdc"]["tau_s"] * 1e12,
+        "tdc_offset_ps": params["tdc"]["offset_s"] * 1e12,
+        "tdc_latch_delay_ps": params["tdc"]["latch_delay_s"] * 1e12,
+        "ring_mhz": params["ring"]["hz"] / 1e6,
+        "bias_start_ns": params["bias"]["start_s"] * 1e9,
+        "ref_clk_delay_ps": params["refbuf"]["ref_clk_delay_s"] * 1e12,
+        "ref_tdc_delay_ps": params["refbuf"]["ref_tdc_delay_s"] * 1e12,
+        "retime_delay_ps": params["retimer"]["delay_s"] * 1e12,
+    }
+    for step, value in enumerate(params["tdc"]["thresholds_steps"]):
+        figures[f"tdc_threshold{step}_steps"] = value
+    figures |= {f"cpu_{name}_s": value for name, value in cpu.items()}
+    figures["cpu_s"] = sum(cpu.values())
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"blocks bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

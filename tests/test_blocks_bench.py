@@ -1,0 +1,157 @@
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import blocks
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# STIMULUS
+
+def test_local_codes_hold_the_span_and_both_carries():
+    codes, carries = blocks.local_codes(893.4)
+    assert carries == [888, 896]
+    assert codes == sorted(codes, reverse=True)
+    for code in (829, 957, 879, 887, 888, 895, 896, 1015, 1023, 1024):
+        assert code in codes
+
+
+def test_local_codes_stay_inside_the_scale():
+    codes, _ = blocks.local_codes(2040)
+    assert max(codes) == blocks.FINE_FULL
+    codes, _ = blocks.local_codes(10)
+    assert min(codes) == 0
+
+
+def test_tdc_phases_start_saturated_and_walk_across():
+    phases = blocks.tdc_phases()
+    assert phases[:3] == [blocks.TDC_SATURATED, -blocks.TDC_SATURATED, blocks.TDC_SATURATED]
+    walk = np.array(phases[3:])
+    assert len(walk) == blocks.TDC_SWEEP_CYCLES
+    assert walk[0] == pytest.approx(-blocks.TDC_SPAN) and walk[-1] == pytest.approx(blocks.TDC_SPAN)
+    assert np.all(np.diff(walk) > 0)
+
+
+def evaluate_wave(text, tau, skew):
+    body = text[text.index("pwl(") + 4:text.rindex(")")].replace("\n+", " ")
+    values = [eval(field.strip("{}"), {"tau": tau, "skew": skew}) for field in re.findall(r"\{[^}]*\}|\S+", body)]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_divided_wave_puts_each_edge_at_its_phase():
+    tau, skew = 25e-12, 40e-12
+    phases = [6.0, -6.0, 0.5]
+    times, volts = evaluate_wave(blocks.divided_wave(1.8, phases), tau, skew)
+    assert np.all(np.diff(times) >= 0)
+    rises = times[1:][np.diff(volts) > 0]
+    # the listed point ends each 100 ps edge, whose middle must sit at the phase
+    middles = rises - 50e-12
+    expected = blocks.TDC_REF_START + np.arange(3) / blocks.REF_HZ + skew + np.array(phases) * tau
+    assert middles == pytest.approx(expected, abs=1e-15)
+
+
+def test_tracked_points_size_each_run_from_the_last():
+    control = blocks.tracked_points([(3, 900, None), (3, 800, 105)], 1.8, 9)
+    text = "\n".join(control)
+    assert text.count("tran $&step $&stop") == 2
+    assert "option temp=105" in text
+    assert text.index("option temp=105") > text.index("b3_f900.txt")
+    assert "wrdata b3_f800_t+105.txt" in text
+    assert "rise=9" in text and "rise=8" in text
+
+
+# FIGURES
+
+def test_dac_carries_in_either_order():
+    assert blocks.dac_carries([1.3, 0.9, 1.1], [1.8]) == ([0.9, 1.3], [1.8, 1.8])
+    assert blocks.dac_carries([1.1, 0.9, 1.3], [1.8, 0.2]) == ([0.9, 1.3], [0.2, 1.8])
+
+
+def test_lock_figures_of_a_straight_line():
+    codes = [824, 887, 888, 952, 1015, 1023, 1024]
+    gain = 160e3
+    local = {"band": 3, "fine": codes, "hz": [1e9 + gain * (code - 900.5) for code in codes]}
+    figures = blocks.lock_figures({"dco": {"local": [local]}})
+    assert figures["n10_band"] == 3
+    assert figures["n10_fine"] == pytest.approx(900.5)
+    assert figures["n10_kdco_khz_per_lsb"] == pytest.approx(160.0)
+
+
+def test_lock_figures_missing_the_target_fail():
+    local = {"band": 3, "fine": [0, 10], "hz": [1.12e9, 1.13e9]}
+    with pytest.raises(blocks.BenchError):
+        blocks.lock_figures({"dco": {"local": [local]}})
+
+
+# RUNS
+
+def fake_ngspice(folder, monkeypatch, text, code=0):
+    tool = folder / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text(f"#!/bin/sh\necho '{text}'\nexit {code}\n")
+    (tool / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", str(tool))
+
+
+def setup_in(folder):
+    return {"folder": folder, "header": "header.spice", "netlist": "cells.spice", "vdd": 1.8, "vdda": 1.8, "corner": "tt"}
+
+
+def test_run_spice_fails_on_a_failed_measure(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, " meas tran edge_b when v(dco_clk)=0.9 rise=9 failed!")
+    with pytest.raises(blocks.BenchError):
+        blocks.run_spice(setup_in(tmp_path), "probe", "* empty")
+
+
+def test_run_spice_fails_on_a_non_zero_exit(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "done", code=1)
+    with pytest.raises(blocks.BenchError):
+        blocks.run_spice(setup_in(tmp_path), "probe", "* empty")
+
+
+def test_run_spice_passes_a_clean_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "done")
+    log, cpu = blocks.run_spice(setup_in(tmp_path), "probe", "* empty")
+    assert "done" in log and cpu >= 0
+    assert (tmp_path / "probe.sp").read_text().startswith("* IGLA probe\n")
+
+
+def test_run_spice_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(OSError):
+        blocks.run_spice(setup_in(tmp_path), "probe", "* empty")
+
+
+def test_environment_without_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(blocks.BenchError):
+        blocks.environment()
+
+
+# COMMITTED PARAMETERS
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_committed_parameters_keep_the_shared_format(corner):
+    params = json.loads((CASES / f"params_{corner}.json").read_text())
+    assert params["corner"] == corner
+    assert params["generated"].startswith("generated by benches/make_params.py")
+    dco = params["dco"]
+    assert len(dco["hz"]) == blocks.BANDS
+    assert all(len(row) == len(dco["fine_points"]) for row in dco["hz"])
+    for row in dco["hz"]:
+        assert row == sorted(row)
+    assert {0, 256, 1024, 1792, 2047} <= set(dco["fine_points"])
+    assert len(dco["local"]) == 2
+    assert len(params["tdc"]["thresholds_steps"]) == 8
+    assert set(params["divider"]["first_edge"]) == {"6", "10"}
+    assert params["ring"]["period_steps"] == blocks.RING_PERIOD_STEPS and params["ring"]["prescale"] == blocks.PRESCALE
+    for low, high in (dco["carry_tracking_lsb"], dco["carry_other_lsb"]):
+        assert low <= high
+    times = [dco["start_delay_s"], params["divider"]["latency_s"], params["tdc"]["tau_s"], params["tdc"]["latch_delay_s"],
+             params["bias"]["start_s"], params["refbuf"]["ref_clk_delay_s"], params["refbuf"]["ref_tdc_delay_s"],
+             params["retimer"]["delay_s"]] + dco["start_periods_s"]
+    assert all(0 < time < 1e-6 for time in times)

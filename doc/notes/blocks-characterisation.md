@@ -1,0 +1,56 @@
+# Block characterisation for the loop model
+
+The `blocks` bench (`benches/blocks.py`, a command bench of `signoff/igla.toml`) measures every parameter of the loop model on the transistor blocks at one corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. `characterise(setup)` returns the parameter set as a dictionary in the shared format, and the bench writes it as `blocks.json` in its run folder. `benches/make_params.py` runs the bench at tt, slow and fast through `signoff sim` and copies the results to `tests/cases/params_CORNER.json`, each with a `generated` key that names the command, the run folder and the commit. Nothing in the bench names a band or a code, so rerunning the generator is all that a change of the DCO, the bias or the DAC needs.
+
+The loop bench imports its band search, TDC step and start delays from the same module.
+
+## Runs
+
+Five ngspice runs make up a corner, at most two at a time. Each DCO point is one transient from the operating point, and its step and length are set from the period of the point before it, at 50 steps a DCO cycle or more.
+
+| run | circuit | contents |
+|---|---|---|
+| `sweep_low`, `sweep_high` | DCO deck, N = 10 | bands 0 to 7 and 8 to 15 at every fine point |
+| `tdc` | TDC deck | ring and source delays, then the phase sweep |
+| `local_n10` | DCO deck, N = 10 | bias start, start at the 1 GHz lock code, points about it, held code at three temperatures |
+| `local_n6` | DCO deck, N = 6 | start at the 600 MHz lock code, points about it |
+
+The DCO deck holds the `bias` cell, the `start_retimer` cell that raises `dco_start` on a reference edge, the DCO, the divider with a kit `inv_2` (the TDC mux input) and `inv_1` (the logic pin) on `div_clk`, and the output buffer into 200 fF. The wire estimates are those of the analog top level. `div_rst` falls before the start, as in the loop. The logic outputs reach the blocks through 2 kΩ.
+
+The TDC deck holds the reference buffer fed from `REF_IN` through 100 Ω with 200 ps edges, the TDC and the prescaler, with a `clkbuf_4` on `ref_clk`, an `inv_1` on each `tdc_q`, on `dco_start` and on `presc_clk`, and an `and2_4` (the divider's output gate) driving `div_clk`.
+
+## DCO figures
+
+- `hz` is the steady frequency of each band at fine codes 0, 256, 1024, 1792 and 2047. Each point is read over rising edges 4 to 6 of `dco_clk` after `dco_start`, and then scaled to the steady period (see below).
+- `local` holds, for N = 6 and N = 10, the lock band at codes 64 below and above the lock code, at the three codes of each tracking carry next to it, and at the three codes of the mid-scale carry. These points are read over edges 5 to 9, which resolves a tenth of a tracking LSB between neighbouring codes.
+- The lock band is the band whose interpolated code for N · 100 MHz lies nearest mid-scale, as the sequencer keeps it.
+- `start_periods_s` lists the periods after a start at the N = 10 lock code up to the last one more than 0.1 % away from the steady period, followed by the steady period (the mean of periods 21 to 24).
+- `start_delay_s` runs from `dco_start` to the first rising edge of `dco_clk`, both at half the supply.
+- A carry step is `f(K) - f(K - 1)` over the tracking LSB, taken as an eighth of `f(K - 1) - f(K - 9)`, a span that holds one whole acquisition unit. `carry_tracking_lsb` covers the carries out of the tracking bits on both sides of each lock code and `carry_other_lsb` the carry from 1023 to 1024 in each lock band. These are nominal steps. The worst steps over mismatch from the DAC bench will replace them in `dac_carries`.
+- `temp_coeff_ppm_per_c` is the change of the held N = 10 lock code from -40 to 105 C over 145 C, relative to the frequency at the corner's own temperature. The process and supplies stay those of the corner.
+
+A start from a held ring is slow (`start_periods_s`). A window of the first few periods therefore reads low, by about 0.6 % for edges 4 to 6 at tt. The two start runs give the ratio of the steady frequency to each window's frequency, and every point is multiplied by that ratio, interpolated linearly in frequency between the two lock points and held beyond them.
+
+## Divider figures
+
+`first_edge` is the index of the rising `dco_clk` edge, counted from 1 after `dco_start`, that gives the first rising edge of `div_clk`. `latency_s` is the time from that DCO edge to the `div_clk` edge. Both come from the start runs at N = 6 and N = 10, and the latency is that of N = 10.
+
+## TDC figures
+
+The first transient runs the ring (`cal_en` high) and gives `ring.hz` over rising edges 5 to 15 of `ring_clk`. The TDC step is the ring period over 21.9. The same transient measures the delays from `REF_IN` to `ref_tdc` and from the `div_clk` source to `div_clk`, so that the sweep can be centred on zero phase.
+
+After a reset the second transient walks `div_clk` from -5 to +5 steps in 48 reference cycles, after three saturated cycles at +6, -6 and +6 steps. It runs at `reltol=1e-4` and `trtol=1`, since looser tolerances make the bits toggle near their thresholds. The phase of a cycle is `t_div - t_ref` at the TDC pins (lag positive), and the bits are read half a reference period after the edge.
+
+| figure | definition |
+|---|---|
+| `thresholds_steps` | phase below which bit K is set, relative to the offset, in TDC steps (about +3.5 for bit 0 and -3.5 for bit 7) |
+| `offset_s` | the phase at code 4's centre, midway between thresholds 3 and 4 |
+| `latch_delay_s` | from the `ref_tdc` edge to the last `tdc_q` crossing, on the two saturated cycles where every bit changes |
+| `refbuf.ref_clk_delay_s`, `ref_tdc_delay_s` | mean delay from `REF_IN` to `ref_clk` and `ref_tdc` over the sweep |
+| `retimer.delay_s` | from the `ref_tdc` edge to `dco_start`, with the request raised half a cycle before |
+
+A threshold is placed midway between the two samples around its change, so it is known to within about a tenth of a step.
+
+## Bias figure
+
+`bias.start_s` runs from `bias_en` rising to the last instant at which the current from the `bias` cell into the DCO lies more than 2 % from its final value. The run lasts 1 µs with the DCO held by a low request, and the bench fails when the current still moves by more than 0.5 % in its last tenth.
