@@ -36,14 +36,14 @@ RING_PERIOD_STEPS = 21.9
 # DCO edge windows, rising edges counted from 1 after dco_start. The band table uses
 # a short window and the points about the lock codes a longer one, and both are scaled
 # to the steady period by the start runs.
-SWEEP_WINDOW = (4, 6)
+SWEEP_WINDOW = (3, 5)
 LOCAL_WINDOW = (5, 9)
 START_PERIODS = 24
 STEADY_TAIL = 4
 STEADY_TOLERANCE = 1e-3
 LOCAL_SPAN = 64
 STEP_MARGIN = 1.05
-STOP_MARGIN = 1.15
+STOP_MARGIN = 1.1
 TEMPERATURE_MARGIN = 1.3
 PROBE_STEP = 10e-12
 PROBE_LENGTH = 8e-9
@@ -337,28 +337,32 @@ def code_alters(band, fine, vdd):
     return [f"alter v_{pin} dc = {vdd if bits[pin] else 0}" for pin in CODE_PINS[4:]]
 
 
-def point_name(band, fine, temperature=None):
-    return f"b{band}_f{fine}" + ("" if temperature is None else f"_t{temperature:+d}")
+def point_name(run, band, fine, temperature=None):
+    return f"{run}_b{band}_f{fine}" + ("" if temperature is None else f"_t{temperature:+d}")
 
 
-def tracked_points(points, vdd, last_edge):
+def tracked_points(run, points, vdd, last_edge):
     # Each transient is sized from the period of the point before it, so the points
-    # must go from fast to slow. A held code at another temperature may be faster, so
-    # it gets a finer step.
+    # of a band go from fast to slow. The first point of a band follows the first
+    # point of the band before, which is faster. A held code at another temperature
+    # may be faster, so it gets a finer step.
     control = []
-    for band, fine, temperature in points:
+    for index, (band, fine, temperature) in enumerate(points):
         control += code_alters(band, fine, vdd)
         margin = STEP_MARGIN
         if temperature is not None:
             control.append(f"option temp={temperature}")
             margin = TEMPERATURE_MARGIN
+        new_band = index > 0 and band != points[index - 1][0]
         control += [
-            "let period = $period_text",
+            "let period = $band_period_text" if new_band else "let period = $period_text",
             f"let step = period / {STEPS_PER_DCO_CYCLE * margin:g}",
-            f"let stop = {START_EDGE_AT:g} + period * ({last_edge} + 1) * {STOP_MARGIN * margin:g}",
+            f"let stop = {START_EDGE_AT:g} + period * ({last_edge} + 0.5) * {STOP_MARGIN * margin:g}",
             "tran $&step $&stop",
-            f"wrdata {point_name(band, fine, temperature)}.txt v(dco_start) v(dco_clk)",
+            f"wrdata {point_name(run, band, fine, temperature)}.txt v(dco_start) v(dco_clk)",
         ] + period_from(last_edge, vdd)
+        if index == 0 or new_band:
+            control.append("set band_period_text = \"$period_text\"")
     return control
 
 
@@ -391,9 +395,9 @@ def point_frequency(setup, name, window):
 def sweep_run(setup, name, bands):
     points = [(band, fine, None) for band in bands for fine in sorted(FINE_POINTS, reverse=True)]
     control = code_alters(*points[0][:2], setup["vdd"]) + probe_period(setup["vdd"])
-    control += tracked_points(points, setup["vdd"], SWEEP_WINDOW[1])
+    control += tracked_points(name, points, setup["vdd"], SWEEP_WINDOW[1])
     _, cpu = run_spice(setup, name, oscillator_deck(setup, DIVIDE, control))
-    frequencies = {(band, fine): point_frequency(setup, point_name(band, fine), SWEEP_WINDOW) for band, fine, _ in points}
+    frequencies = {(band, fine): point_frequency(setup, point_name(name, band, fine), SWEEP_WINDOW) for band, fine, _ in points}
     return frequencies, cpu
 
 
@@ -437,7 +441,7 @@ def local_run(setup, name, divide, band, lock_code, codes, held_code=None):
     points = [(band, code, None) for code in sorted(codes, reverse=True)]
     if held_code is not None:
         points += [(band, held_code, temperature) for temperature in TEMPERATURES]
-    control += tracked_points(points, vdd, LOCAL_WINDOW[1])
+    control += tracked_points(name, points, vdd, LOCAL_WINDOW[1])
     return run_spice(setup, name, oscillator_deck(setup, divide, control))
 
 
@@ -630,41 +634,37 @@ def tdc_figures(setup):
 
 # CHARACTERISATION
 
-def run_parallel(jobs):
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = [pool.submit(job) for job in jobs]
-        return [future.result() for future in futures]
-
-
 def characterise(setup, divides=(6, 10), cpu=None):
     cpu = {} if cpu is None else cpu
     main_divide = max(divides)
     half = BANDS // 2
 
-    # Band table, TDC and bias side by side
-    (low, cpu["sweep_low"]), (high, cpu["sweep_high"]), (_, cpu["tdc"]) = run_parallel([
-        lambda: sweep_run(setup, "sweep_low", range(half)),
-        lambda: sweep_run(setup, "sweep_high", range(half, BANDS)),
-        lambda: tdc_run(setup),
-    ])
-    table = low | high
-    rows = [[table[band, fine] for fine in FINE_POINTS] for band in range(BANDS)]
-    tdc = tdc_figures(setup)
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        # Band table first, then the TDC beside the runs that need the table
+        sweeps = [pool.submit(sweep_run, setup, "sweep_low", range(half)),
+                  pool.submit(sweep_run, setup, "sweep_high", range(half, BANDS))]
+        tdc_done = pool.submit(tdc_run, setup)
+        table = {}
+        for name, sweep in zip(("sweep_low", "sweep_high"), sweeps):
+            frequencies, cpu[name] = sweep.result()
+            table |= frequencies
+        rows = [[table[band, fine] for fine in FINE_POINTS] for band in range(BANDS)]
 
-    # Runs about the lock code of each divide ratio. The loop's own ratio also
-    # carries the bias start and the held code at each temperature.
-    locks = {}
-    for divide in divides:
-        band, code = block_measure.lock_point(FINE_POINTS, rows, divide * REF_HZ, FINE_FULL)
-        codes, carries = local_codes(code)
-        locks[divide] = {"band": band, "code": code, "codes": codes, "carries": carries,
-                         "held": round(code) if divide == main_divide else None}
-    runs = run_parallel([
-        lambda divide=divide, lock=lock: local_run(setup, f"local_n{divide}", divide, lock["band"], lock["code"],
-                                                   lock["codes"], lock["held"])
-        for divide, lock in locks.items()])
-    for divide, (_, run_cpu) in zip(locks, runs):
-        cpu[f"local_n{divide}"] = run_cpu
+        # Runs about the lock code of each divide ratio. The loop's own ratio also
+        # carries the bias start and the held code at each temperature.
+        locks = {}
+        for divide in divides:
+            band, code = block_measure.lock_point(FINE_POINTS, rows, divide * REF_HZ, FINE_FULL)
+            codes, carries = local_codes(code)
+            locks[divide] = {"band": band, "code": code, "codes": codes, "carries": carries,
+                             "held": round(code) if divide == main_divide else None}
+        runs = {divide: pool.submit(local_run, setup, f"local_n{divide}", divide, lock["band"], lock["code"],
+                                    lock["codes"], lock["held"])
+                for divide, lock in locks.items()}
+        _, cpu["tdc"] = tdc_done.result()
+        for divide, run in runs.items():
+            _, cpu[f"local_n{divide}"] = run.result()
+    tdc = tdc_figures(setup)
 
     # Every window is scaled to the steady period by the start runs, linearly in
     # frequency between the lock points and held beyond them
@@ -677,7 +677,8 @@ def characterise(setup, divides=(6, 10), cpu=None):
     hz = [[steady(hertz, "sweep_ratio") for hertz in row] for row in rows]
     local, tracking, other = [], [], []
     for divide, lock in locks.items():
-        frequencies = {code: steady(point_frequency(setup, point_name(lock["band"], code), LOCAL_WINDOW), "local_ratio")
+        run = f"local_n{divide}"
+        frequencies = {code: steady(point_frequency(setup, point_name(run, lock["band"], code), LOCAL_WINDOW), "local_ratio")
                        for code in lock["codes"]}
         local.append({"band": lock["band"], "fine": sorted(frequencies), "hz": [frequencies[code] for code in sorted(frequencies)]})
         tracking += [block_measure.carry_step(frequencies, carry) for carry in lock["carries"]]
@@ -687,7 +688,8 @@ def characterise(setup, divides=(6, 10), cpu=None):
 
     held = locks[main_divide]
     own_temperature = float(os.environ.get("SIGNOFF_TEMP", 27))
-    temperature_hz = [point_frequency(setup, point_name(held["band"], held["held"], temperature), LOCAL_WINDOW)
+    temperature_hz = [point_frequency(setup, point_name(f"local_n{main_divide}", held["band"], held["held"], temperature),
+                                      LOCAL_WINDOW)
                       for temperature in TEMPERATURES]
     temp_coeff = block_measure.temp_coeff_ppm_per_c(TEMPERATURES, temperature_hz, own_temperature)
 

@@ -55,13 +55,23 @@ def test_divided_wave_puts_each_edge_at_its_phase():
 
 
 def test_tracked_points_size_each_run_from_the_last():
-    control = blocks.tracked_points([(3, 900, None), (3, 800, 105)], 1.8, 9)
+    control = blocks.tracked_points("run", [(3, 900, None), (3, 800, 105)], 1.8, 9)
     text = "\n".join(control)
     assert text.count("tran $&step $&stop") == 2
     assert "option temp=105" in text
-    assert text.index("option temp=105") > text.index("b3_f900.txt")
-    assert "wrdata b3_f800_t+105.txt" in text
+    assert text.index("option temp=105") > text.index("run_b3_f900.txt")
+    assert "wrdata run_b3_f800_t+105.txt" in text
     assert "rise=9" in text and "rise=8" in text
+
+
+def test_tracked_points_start_a_band_from_the_band_before():
+    control = blocks.tracked_points("run", [(3, 2047, None), (3, 0, None), (4, 2047, None), (4, 0, None)], 1.8, 5)
+    uses = [line for line in control if line.startswith("let period = $")]
+    assert uses == ["let period = $period_text", "let period = $period_text",
+                    "let period = $band_period_text", "let period = $period_text"]
+    kept = [index for index, line in enumerate(control) if line.startswith("set band_period_text")]
+    writes = [index for index, line in enumerate(control) if line.startswith("wrdata")]
+    assert len(kept) == 2 and writes[0] < kept[0] < writes[1] and writes[2] < kept[1] < writes[3]
 
 
 # FIGURES
