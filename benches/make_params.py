@@ -43,8 +43,8 @@ def generate(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="Block parameters of the model at each corner")
-    parser.add_argument("corners", nargs="*", default=list(CORNERS), choices=CORNERS)
-    for corner in parser.parse_args().corners:
+    parser.add_argument("corners", nargs="*", choices=CORNERS, help="all three when none is given")
+    for corner in parser.parse_args().corners or CORNERS:
         generate(corner)
 
 
