@@ -43,8 +43,12 @@ def generate(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="Block parameters of the model at each corner")
-    parser.add_argument("corners", nargs="*", choices=CORNERS, help="all three when none is given")
-    for corner in parser.parse_args().corners or CORNERS:
+    parser.add_argument("corners", nargs="*", help="tt, slow or fast, all three when none is given")
+    corners = parser.parse_args().corners or CORNERS
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        parser.error(f"unknown corner {', '.join(unknown)}")
+    for corner in corners:
         generate(corner)
 
 

@@ -6,7 +6,7 @@ The loop bench imports its band search, TDC step and start delays from the same 
 
 ## Runs
 
-Five ngspice runs make up a corner, at most two at a time. Each DCO point is one transient from the operating point, and its step and length are set from the period of the point before it, at 50 steps a DCO cycle or more.
+Five ngspice runs make up a corner, at most two at a time. Each DCO point is one transient from the operating point, and its step and length are set from the period of the point before it, at 50 steps a DCO cycle or more. The points of a band therefore run from fine 2047 down, and the first point of a band is sized from the first point of the band before.
 
 | run | circuit | contents |
 |---|---|---|
@@ -21,7 +21,7 @@ The TDC deck holds the reference buffer fed from `REF_IN` through 100 Ω with 20
 
 ## DCO figures
 
-- `hz` is the steady frequency of each band at fine codes 0, 256, 1024, 1792 and 2047. Each point is read over rising edges 4 to 6 of `dco_clk` after `dco_start`, and then scaled to the steady period (see below).
+- `hz` is the steady frequency of each band at fine codes 0, 256, 1024, 1792 and 2047. Each point is read over rising edges 3 to 5 of `dco_clk` after `dco_start`, and then scaled to the steady period (see below).
 - `local` holds, for N = 6 and N = 10, the lock band at codes 64 below and above the lock code, at the three codes of each tracking carry next to it, and at the three codes of the mid-scale carry. These points are read over edges 5 to 9, which resolves a tenth of a tracking LSB between neighbouring codes.
 - The lock band is the band whose interpolated code for N · 100 MHz lies nearest mid-scale, as the sequencer keeps it.
 - `start_periods_s` lists the periods after a start at the N = 10 lock code up to the last one more than 0.1 % away from the steady period, followed by the steady period (the mean of periods 21 to 24).
@@ -29,7 +29,7 @@ The TDC deck holds the reference buffer fed from `REF_IN` through 100 Ω with 20
 - A carry step is `f(K) - f(K - 1)` over the tracking LSB, taken as an eighth of `f(K - 1) - f(K - 9)`, a span that holds one whole acquisition unit. `carry_tracking_lsb` covers the carries out of the tracking bits on both sides of each lock code and `carry_other_lsb` the carry from 1023 to 1024 in each lock band. These are nominal steps. The worst steps over mismatch from the DAC bench will replace them in `dac_carries`.
 - `temp_coeff_ppm_per_c` is the change of the held N = 10 lock code from -40 to 105 C over 145 C, relative to the frequency at the corner's own temperature. The process and supplies stay those of the corner.
 
-A start from a held ring is slow (`start_periods_s`). A window of the first few periods therefore reads low, by about 0.6 % for edges 4 to 6 at tt. The two start runs give the ratio of the steady frequency to each window's frequency, and every point is multiplied by that ratio, interpolated linearly in frequency between the two lock points and held beyond them.
+After a start from a held ring the first period is long and the next few are short (`start_periods_s`), so a window of the first periods reads fast, by about 1.2 % for edges 3 to 5 at tt. The two start runs give the ratio of the steady frequency to each window's frequency, and every point is multiplied by that ratio, interpolated linearly in frequency between the two lock points and held beyond them. At tt the band table and the points about the lock codes then agree to within 0.06 % at fine 1024 of both lock bands.
 
 ## Divider figures
 
