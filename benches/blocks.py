@@ -44,6 +44,7 @@ STEADY_TOLERANCE = 1e-3
 LOCAL_SPAN = 64
 STEP_MARGIN = 1.05
 STOP_MARGIN = 1.1
+LOCAL_STEP_MARGIN = 1.15
 TEMPERATURE_MARGIN = 1.3
 PROBE_STEP = 10e-12
 PROBE_LENGTH = 8e-9
@@ -341,26 +342,29 @@ def point_name(run, band, fine, temperature=None):
     return f"{run}_b{band}_f{fine}" + ("" if temperature is None else f"_t{temperature:+d}")
 
 
-def tracked_points(run, points, vdd, last_edge):
+def tracked_points(run, points, vdd, last_edge, step=None, first_edge=None):
     # Each transient is sized from the period of the point before it, so the points
     # of a band go from fast to slow. The first point of a band follows the first
     # point of the band before, which is faster. A held code at another temperature
-    # may be faster, so it gets a finer step.
+    # may be faster, so it gets a finer step. A fixed step keeps the time grids of
+    # neighbouring codes alike, so that their numerical errors cancel in a carry.
     control = []
     for index, (band, fine, temperature) in enumerate(points):
+        edge = first_edge if index == 0 and first_edge else last_edge
         control += code_alters(band, fine, vdd)
         margin = STEP_MARGIN
         if temperature is not None:
             control.append(f"option temp={temperature}")
             margin = TEMPERATURE_MARGIN
         new_band = index > 0 and band != points[index - 1][0]
+        own_step = f"let step = period / {STEPS_PER_DCO_CYCLE * margin:g}"
         control += [
             "let period = $band_period_text" if new_band else "let period = $period_text",
-            f"let step = period / {STEPS_PER_DCO_CYCLE * margin:g}",
-            f"let stop = {START_EDGE_AT:g} + period * ({last_edge} + 0.5) * {STOP_MARGIN * margin:g}",
+            own_step if step is None or temperature is not None else f"let step = {step:.5e}",
+            f"let stop = {START_EDGE_AT:g} + period * ({edge} + 0.5) * {STOP_MARGIN * margin:g}",
             "tran $&step $&stop",
             f"wrdata {point_name(run, band, fine, temperature)}.txt v(dco_start) v(dco_clk)",
-        ] + period_from(last_edge, vdd)
+        ] + period_from(edge, vdd)
         if index == 0 or new_band:
             control.append("set band_period_text = \"$period_text\"")
     return control
@@ -393,12 +397,21 @@ def point_frequency(setup, name, window):
 
 
 def sweep_run(setup, name, bands):
+    # The first point runs to the steady period, which scales the window of the others
     points = [(band, fine, None) for band in bands for fine in sorted(FINE_POINTS, reverse=True)]
     control = code_alters(*points[0][:2], setup["vdd"]) + probe_period(setup["vdd"])
-    control += tracked_points(name, points, setup["vdd"], SWEEP_WINDOW[1])
+    control += tracked_points(name, points, setup["vdd"], SWEEP_WINDOW[1], first_edge=START_PERIODS)
     _, cpu = run_spice(setup, name, oscillator_deck(setup, DIVIDE, control))
     frequencies = {(band, fine): point_frequency(setup, point_name(name, band, fine), SWEEP_WINDOW) for band, fine, _ in points}
-    return frequencies, cpu
+
+    first = waveform.read_wrdata(setup["folder"] / f"{point_name(name, *points[0][:2])}.txt")
+    start = edges_of(first, "v(dco_start)", setup["vdd"])
+    if not len(start):
+        raise BenchError(f"{name}: dco_start never rose")
+    dco = edges_of(first, "v(dco_clk)", setup["vdd"])
+    _, steady = block_measure.start_periods(start[0], dco, STEADY_TAIL, STEADY_TOLERANCE)
+    anchor = {"steady_hz": 1 / steady, "sweep_ratio": block_measure.window_ratio(start[0], dco, *SWEEP_WINDOW, STEADY_TAIL)}
+    return frequencies, anchor, cpu
 
 
 def local_codes(lock_code):
@@ -441,7 +454,8 @@ def local_run(setup, name, divide, band, lock_code, codes, held_code=None):
     points = [(band, code, None) for code in sorted(codes, reverse=True)]
     if held_code is not None:
         points += [(band, held_code, temperature) for temperature in TEMPERATURES]
-    control += tracked_points(name, points, vdd, LOCAL_WINDOW[1])
+    step = period / (STEPS_PER_DCO_CYCLE * LOCAL_STEP_MARGIN)
+    control += tracked_points(name, points, vdd, LOCAL_WINDOW[1], step=step)
     return run_spice(setup, name, oscillator_deck(setup, divide, control))
 
 
@@ -634,7 +648,12 @@ def tdc_figures(setup):
 
 # CHARACTERISATION
 
-def characterise(setup, divides=(6, 10), cpu=None):
+def steady(hertz, anchors, key):
+    anchors = sorted(anchors, key=lambda anchor: anchor["steady_hz"])
+    return hertz * float(np.interp(hertz, [anchor["steady_hz"] for anchor in anchors], [anchor[key] for anchor in anchors]))
+
+
+def characterise(setup, divides=(6, 10), cpu=None, scales=None):
     cpu = {} if cpu is None else cpu
     main_divide = max(divides)
     half = BANDS // 2
@@ -644,11 +663,14 @@ def characterise(setup, divides=(6, 10), cpu=None):
         sweeps = [pool.submit(sweep_run, setup, "sweep_low", range(half)),
                   pool.submit(sweep_run, setup, "sweep_high", range(half, BANDS))]
         tdc_done = pool.submit(tdc_run, setup)
-        table = {}
+        # Every window is scaled to the steady period by a long run, linearly in
+        # frequency between the long runs and held beyond them
+        table, sweep_anchors = {}, []
         for name, sweep in zip(("sweep_low", "sweep_high"), sweeps):
-            frequencies, cpu[name] = sweep.result()
+            frequencies, anchor, cpu[name] = sweep.result()
             table |= frequencies
-        rows = [[table[band, fine] for fine in FINE_POINTS] for band in range(BANDS)]
+            sweep_anchors.append(anchor)
+        rows = [[steady(table[band, fine], sweep_anchors, "sweep_ratio") for fine in FINE_POINTS] for band in range(BANDS)]
 
         # Runs about the lock code of each divide ratio. The loop's own ratio also
         # carries the bias start and the held code at each temperature.
@@ -666,24 +688,19 @@ def characterise(setup, divides=(6, 10), cpu=None):
             _, cpu[f"local_n{divide}"] = run.result()
     tdc = tdc_figures(setup)
 
-    # Every window is scaled to the steady period by the start runs, linearly in
-    # frequency between the lock points and held beyond them
     starts = {divide: start_figures(setup, f"local_n{divide}") for divide in locks}
-    anchors = sorted(starts.values(), key=lambda start: start["steady_hz"])
-
-    def steady(hertz, key):
-        return hertz * float(np.interp(hertz, [start["steady_hz"] for start in anchors], [start[key] for start in anchors]))
-
-    hz = [[steady(hertz, "sweep_ratio") for hertz in row] for row in rows]
+    if scales is not None:
+        scales |= {f"sweep_scale_{name}": anchor["sweep_ratio"] for name, anchor in zip(("low", "high"), sweep_anchors)}
+        scales |= {f"local_scale_n{divide}": start["local_ratio"] for divide, start in starts.items()}
     local, tracking, other = [], [], []
     for divide, lock in locks.items():
         run = f"local_n{divide}"
-        frequencies = {code: steady(point_frequency(setup, point_name(run, lock["band"], code), LOCAL_WINDOW), "local_ratio")
+        frequencies = {code: steady(point_frequency(setup, point_name(run, lock["band"], code), LOCAL_WINDOW),
+                                    list(starts.values()), "local_ratio")
                        for code in lock["codes"]}
         local.append({"band": lock["band"], "fine": sorted(frequencies), "hz": [frequencies[code] for code in sorted(frequencies)]})
         tracking += [block_measure.carry_step(frequencies, carry) for carry in lock["carries"]]
         other.append(block_measure.carry_step(frequencies, mid_carry()))
-        lock["frequencies"] = frequencies
     carry_tracking, carry_other = dac_carries(tracking, other)
 
     held = locks[main_divide]
@@ -700,10 +717,10 @@ def characterise(setup, divides=(6, 10), cpu=None):
         "vdd": setup["vdd"],
         "vdda": setup["vdda"],
         "temp": own_temperature,
-        "source": f"schematic, run {setup['folder'].name}",
+        "source": f"schematic, run {setup['folder'].parent.name}/{setup['folder'].name}",
         "dco": {
             "fine_points": list(FINE_POINTS),
-            "hz": hz,
+            "hz": rows,
             "local": local,
             "temp_coeff_ppm_per_c": temp_coeff,
             "carry_tracking_lsb": carry_tracking,
@@ -748,8 +765,8 @@ def lock_figures(params):
 
 def main():
     setup = environment()
-    cpu = {}
-    params = characterise(setup, cpu=cpu)
+    cpu, scales = {}, {}
+    params = characterise(setup, cpu=cpu, scales=scales)
     (setup["folder"] / "blocks.json").write_text(json.dumps(params, indent=1) + "\n")
 
     figures = lock_figures(params)
@@ -777,6 +794,7 @@ def main():
     }
     for step, value in enumerate(params["tdc"]["thresholds_steps"]):
         figures[f"tdc_threshold{step}_steps"] = value
+    figures |= scales
     figures |= {f"cpu_{name}_s": value for name, value in cpu.items()}
     figures["cpu_s"] = sum(cpu.values())
     for name, value in figures.items():

@@ -165,3 +165,11 @@ def test_committed_parameters_keep_the_shared_format(corner):
              params["bias"]["start_s"], params["refbuf"]["ref_clk_delay_s"], params["refbuf"]["ref_tdc_delay_s"],
              params["retimer"]["delay_s"]] + dco["start_periods_s"]
     assert all(0 < time < 1e-6 for time in times)
+
+
+def test_steady_scale_is_interpolated_in_frequency():
+    anchors = [{"steady_hz": 1.5e9, "ratio": 0.99}, {"steady_hz": 0.5e9, "ratio": 0.97}]
+    assert blocks.steady(1.0e9, anchors, "ratio") == pytest.approx(1.0e9 * 0.98)
+    assert blocks.steady(1.0e9, anchors[::-1], "ratio") == pytest.approx(1.0e9 * 0.98)
+    assert blocks.steady(2.0e9, anchors, "ratio") == pytest.approx(2.0e9 * 0.99)
+    assert blocks.steady(0.4e9, anchors, "ratio") == pytest.approx(0.4e9 * 0.97)
