@@ -10,7 +10,7 @@ Five ngspice runs make up a corner, at most two at a time. Each DCO point is one
 
 | run | circuit | contents |
 |---|---|---|
-| `sweep_low`, `sweep_high` | DCO deck, N = 10 | bands 0 to 7 and 8 to 15 at every fine point |
+| `sweep_low`, `sweep_high` | DCO deck, N = 10 | bands 0 to 7 and 8 to 15 at every fine point, the first point run to its steady period |
 | `tdc` | TDC deck | ring and source delays, then the phase sweep |
 | `local_n10` | DCO deck, N = 10 | bias start, start at the 1 GHz lock code, points about it, held code at three temperatures |
 | `local_n6` | DCO deck, N = 6 | start at the 600 MHz lock code, points about it |
@@ -22,14 +22,14 @@ The TDC deck holds the reference buffer fed from `REF_IN` through 100 Ω with 20
 ## DCO figures
 
 - `hz` is the steady frequency of each band at fine codes 0, 256, 1024, 1792 and 2047. Each point is read over rising edges 3 to 5 of `dco_clk` after `dco_start`, and then scaled to the steady period (see below).
-- `local` holds, for N = 6 and N = 10, the lock band at codes 64 below and above the lock code, at the three codes of each tracking carry next to it, and at the three codes of the mid-scale carry. These points are read over edges 5 to 9, which resolves a tenth of a tracking LSB between neighbouring codes.
+- `local` holds, for N = 6 and N = 10, the lock band at codes 64 below and above the lock code, at the three codes of each tracking carry next to it, and at the three codes of the mid-scale carry. These points are read over edges 5 to 9 at one fixed step, a 57.5th of the target period, so that the numerical errors of neighbouring codes cancel in their difference.
 - The lock band is the band whose interpolated code for N · 100 MHz lies nearest mid-scale, as the sequencer keeps it.
 - `start_periods_s` lists the periods after a start at the N = 10 lock code up to the last one more than 0.1 % away from the steady period, followed by the steady period (the mean of periods 21 to 24).
 - `start_delay_s` runs from `dco_start` to the first rising edge of `dco_clk`, both at half the supply.
 - A carry step is `f(K) - f(K - 1)` over the tracking LSB, taken as an eighth of `f(K - 1) - f(K - 9)`, a span that holds one whole acquisition unit. `carry_tracking_lsb` covers the carries out of the tracking bits on both sides of each lock code and `carry_other_lsb` the carry from 1023 to 1024 in each lock band. These are nominal steps. The worst steps over mismatch from the DAC bench will replace them in `dac_carries`.
 - `temp_coeff_ppm_per_c` is the change of the held N = 10 lock code from -40 to 105 C over 145 C, relative to the frequency at the corner's own temperature. The process and supplies stay those of the corner.
 
-After a start from a held ring the first period is long and the next few are short (`start_periods_s`), so a window of the first periods reads fast, by about 1.2 % for edges 3 to 5 at tt. The two start runs give the ratio of the steady frequency to each window's frequency, and every point is multiplied by that ratio, interpolated linearly in frequency between the two lock points and held beyond them. At tt the band table and the points about the lock codes then agree to within 0.06 % at fine 1024 of both lock bands.
+After a start from a held ring the first period is long and the next few are short (`start_periods_s`), so a window of the first periods reads fast, by about 1.2 % for edges 3 to 5 at tt. Long runs give the ratio of the steady frequency to the window's frequency, and every point is multiplied by that ratio, interpolated linearly in frequency between the long runs and held beyond them. The band table takes its ratios from the first point of each sweep run (band 0 and band 8 at fine 2047), before the lock codes are chosen from it. The points about the lock codes take theirs from the start runs at the lock codes.
 
 ## Divider figures
 
