@@ -688,7 +688,11 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None):
             _, cpu[f"local_n{divide}"] = run.result()
     tdc = tdc_figures(setup)
 
+    # The start runs at the lock codes scale the band table again, which keeps it in
+    # line with the points about the lock codes
     starts = {divide: start_figures(setup, f"local_n{divide}") for divide in locks}
+    hz = [[steady(table[band, fine], sweep_anchors + list(starts.values()), "sweep_ratio") for fine in FINE_POINTS]
+          for band in range(BANDS)]
     if scales is not None:
         scales |= {f"sweep_scale_{name}": anchor["sweep_ratio"] for name, anchor in zip(("low", "high"), sweep_anchors)}
         scales |= {f"local_scale_n{divide}": start["local_ratio"] for divide, start in starts.items()}
@@ -720,7 +724,7 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None):
         "source": f"schematic, run {setup['folder'].parent.name}/{setup['folder'].name}",
         "dco": {
             "fine_points": list(FINE_POINTS),
-            "hz": rows,
+            "hz": hz,
             "local": local,
             "temp_coeff_ppm_per_c": temp_coeff,
             "carry_tracking_lsb": carry_tracking,
