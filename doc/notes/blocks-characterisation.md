@@ -29,7 +29,7 @@ The TDC deck holds the reference buffer fed from `REF_IN` through 100 Ω with 20
 - A carry step is `f(K) - f(K - 1)` over the tracking LSB, taken as an eighth of `f(K - 1) - f(K - 9)`, a span that holds one whole acquisition unit. `carry_tracking_lsb` covers the carries out of the tracking bits on both sides of each lock code and `carry_other_lsb` the carry from 1023 to 1024 in each lock band. These are nominal steps. The worst steps over mismatch from the DAC bench will replace them in `dac_carries`.
 - `temp_coeff_ppm_per_c` is the change of the held N = 10 lock code from -40 to 105 C over 145 C, relative to the frequency at the corner's own temperature. The process and supplies stay those of the corner.
 
-After a start from a held ring the first period is long and the next few are short (`start_periods_s`), so a window of the first periods reads fast, by about 1.2 % for edges 3 to 5 at tt. Long runs give the ratio of the steady frequency to the window's frequency, and every point is multiplied by that ratio, interpolated linearly in frequency between the long runs and held beyond them. The band table takes its ratios from the first point of each sweep run (band 0 and band 8 at fine 2047), before the lock codes are chosen from it. The points about the lock codes take theirs from the start runs at the lock codes.
+After a start from a held ring the first period is long and the next few are short (`start_periods_s`), so a window of the first periods reads fast, by about 1.2 % for edges 3 to 5 at tt. Long runs give the ratio of the steady frequency to the window's frequency, and every point is multiplied by that ratio, interpolated linearly in frequency between the long runs and held beyond them. The lock codes are chosen from the band table scaled by the first point of each sweep run (band 0 and band 8 at fine 2047), which runs to its steady period. The ratio changes by a few tenths of a percent between bands, so the committed table is scaled again with the start runs at the lock codes added to those two, and the points about the lock codes use the start runs alone.
 
 ## Divider figures
 
