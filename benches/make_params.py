@@ -40,6 +40,11 @@ def generate(corner):
     target.write_text(json.dumps(params, indent=1) + "\n")
     print(f"make_params: wrote {target.relative_to(ROOT)}")
 
+    # The next run empties the folder, so the bench's figures and CPU times are kept here
+    log = result.parent / "command.log"
+    if log.is_file():
+        print(log.read_text(), end="")
+
 
 def main():
     parser = argparse.ArgumentParser(description="Block parameters of the model at each corner")
