@@ -39,7 +39,6 @@ RING_PERIOD_STEPS = 21.9
 SWEEP_WINDOW = (3, 5)
 LOCAL_WINDOW = (5, 9)
 START_PERIODS = 24
-STEADY_TAIL = 4
 STEADY_TOLERANCE = 1e-3
 LOCAL_SPAN = 64
 STEP_MARGIN = 1.05
@@ -409,8 +408,8 @@ def sweep_run(setup, name, bands):
     if not len(start):
         raise BenchError(f"{name}: dco_start never rose")
     dco = edges_of(first, "v(dco_clk)", setup["vdd"])
-    _, steady = block_measure.start_periods(start[0], dco, STEADY_TAIL, STEADY_TOLERANCE)
-    anchor = {"steady_hz": 1 / steady, "sweep_ratio": block_measure.window_ratio(start[0], dco, *SWEEP_WINDOW, STEADY_TAIL)}
+    _, steady = block_measure.start_periods(start[0], dco, DIVIDE, STEADY_TOLERANCE)
+    anchor = {"steady_hz": 1 / steady, "sweep_ratio": block_measure.window_ratio(start[0], dco, *SWEEP_WINDOW, DIVIDE)}
     return frequencies, anchor, cpu
 
 
@@ -459,7 +458,7 @@ def local_run(setup, name, divide, band, lock_code, codes, held_code=None):
     return run_spice(setup, name, oscillator_deck(setup, divide, control))
 
 
-def start_figures(setup, name):
+def start_figures(setup, name, divide):
     vdd = setup["vdd"]
     waves = waveform.read_wrdata(setup["folder"] / f"{name}_start.txt")
     start = edges_of(waves, "v(dco_start)", vdd)
@@ -468,7 +467,7 @@ def start_figures(setup, name):
     if not len(start) or not len(divider):
         raise BenchError(f"{name}: the start of the DCO and divider was not seen")
     dco = block_measure.edges_after(start[0], dco)
-    periods, steady = block_measure.start_periods(start[0], dco, STEADY_TAIL, STEADY_TOLERANCE)
+    periods, steady = block_measure.start_periods(start[0], dco, divide, STEADY_TOLERANCE)
     first_edge, latency = loop_measure.first_edge(start[0], dco, divider[0])
     return {
         "delay": float(dco[0] - start[0]),
@@ -476,8 +475,8 @@ def start_figures(setup, name):
         "steady_hz": 1 / steady,
         "first_edge": first_edge,
         "latency": float(latency),
-        "sweep_ratio": block_measure.window_ratio(start[0], dco, *SWEEP_WINDOW, STEADY_TAIL),
-        "local_ratio": block_measure.window_ratio(start[0], dco, *LOCAL_WINDOW, STEADY_TAIL),
+        "sweep_ratio": block_measure.window_ratio(start[0], dco, *SWEEP_WINDOW, divide),
+        "local_ratio": block_measure.window_ratio(start[0], dco, *LOCAL_WINDOW, divide),
     }
 
 
@@ -690,7 +689,7 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None):
 
     # The start runs at the lock codes scale the band table again, which keeps it in
     # line with the points about the lock codes
-    starts = {divide: start_figures(setup, f"local_n{divide}") for divide in locks}
+    starts = {divide: start_figures(setup, f"local_n{divide}", divide) for divide in locks}
     hz = [[steady(table[band, fine], sweep_anchors + list(starts.values()), "sweep_ratio") for fine in FINE_POINTS]
           for band in range(BANDS)]
     if scales is not None:

@@ -23,16 +23,20 @@ def window_frequency(start_time, edges, first, last):
 
 
 def start_periods(start_time, edges, tail, tolerance):
-    # The periods up to the last one that lies outside the tolerance of the steady
-    # period, then the steady period (the mean of the last tail periods).
+    # The periods up to the last one outside the band about the steady period, then the
+    # steady period (the mean of the last tail periods). A tail of one divider cycle
+    # averages the divider's load pattern, and the band is the spread of that tail
+    # widened by the tolerance. The mean of the tail before must lie within the
+    # tolerance, or the period is still moving.
     edges = edges_after(start_time, edges)
     periods = np.diff(edges)
     if tail < 1 or len(periods) < 2 * tail:
         raise MeasureError(f"{len(periods)} periods after the start, {2 * tail} are needed")
     steady = float(periods[-tail:].mean())
-    outside = np.flatnonzero(np.abs(periods / steady - 1) > tolerance)
-    if len(outside) and outside[-1] >= len(periods) - tail:
+    if abs(periods[-2 * tail:-tail].mean() / steady - 1) > tolerance:
         raise MeasureError(f"the period is still moving by more than {tolerance:g} at the end of the run")
+    band = np.abs(periods[-tail:] / steady - 1).max() + tolerance
+    outside = np.flatnonzero(np.abs(periods / steady - 1) > band)
     count = outside[-1] + 1 if len(outside) else 0
     return [float(period) for period in periods[:count]] + [steady], steady
 

@@ -43,6 +43,14 @@ def test_start_periods_of_a_clean_start_are_the_steady_period_alone():
     assert periods == pytest.approx([2e-9])
 
 
+def test_start_periods_look_through_the_divider_pattern():
+    pattern = [1.002e-9, 0.998e-9, 1.0e-9] * 8
+    edges = slow_start_edges(1e-9, [1.05e-9, 0.97e-9] + pattern, 26)
+    periods, steady = start_periods(START, edges, 6, 1e-3)
+    assert steady == pytest.approx(1e-9)
+    assert periods == pytest.approx([1.05e-9, 0.97e-9, 1e-9])
+
+
 def test_start_periods_still_moving_fail():
     edges = START + np.cumsum(1e-9 * (1 + 0.01 * np.arange(12)))
     with pytest.raises(MeasureError):
