@@ -24,7 +24,7 @@ The TDC deck holds the reference buffer fed from `REF_IN` through 100 Ω with 20
 - `hz` is the steady frequency of each band at fine codes 0, 256, 1024, 1792 and 2047. Each point is read over rising edges 3 to 5 of `dco_clk` after `dco_start`, and then scaled to the steady period (see below).
 - `local` holds, for N = 6 and N = 10, the lock band at codes 64 below and above the lock code, at the three codes of each tracking carry next to it, and at the three codes of the mid-scale carry. These points are read over edges 5 to 9 at one fixed step, a 57.5th of the target period, so that the numerical errors of neighbouring codes cancel in their difference.
 - The lock band is the band whose interpolated code for N · 100 MHz lies nearest mid-scale, as the sequencer keeps it.
-- `start_periods_s` lists the periods after a start at the N = 10 lock code up to the last one more than 0.1 % away from the steady period, followed by the steady period (the mean of periods 21 to 24).
+- `start_periods_s` lists the periods after a start at the N = 10 lock code, followed by the steady period. The steady period is the mean over the last divider cycle of a 24-period run, and the list ends with the last period that lies outside the spread of that cycle widened by 0.1 %.
 - `start_delay_s` runs from `dco_start` to the first rising edge of `dco_clk`, both at half the supply.
 - A carry step is `f(K) - f(K - 1)` over the tracking LSB, taken as an eighth of `f(K - 1) - f(K - 9)`, a span that holds one whole acquisition unit. `carry_tracking_lsb` covers the carries out of the tracking bits on both sides of each lock code and `carry_other_lsb` the carry from 1023 to 1024 in each lock band. These are nominal steps. The worst steps over mismatch from the DAC bench will replace them in `dac_carries`.
 - `temp_coeff_ppm_per_c` is the change of the held N = 10 lock code from -40 to 105 C over 145 C, relative to the frequency at the corner's own temperature. The process and supplies stay those of the corner.
@@ -33,7 +33,7 @@ After a start from a held ring the first period is long and the next few are sho
 
 ## Divider figures
 
-`first_edge` is the index of the rising `dco_clk` edge, counted from 1 after `dco_start`, that gives the first rising edge of `div_clk`. `latency_s` is the time from that DCO edge to the `div_clk` edge. Both come from the start runs at N = 6 and N = 10, and the latency is that of N = 10.
+`first_edge` is the index of the last rising `dco_clk` edge, counted from 1 after `dco_start`, before the first rising edge of `div_clk`. `latency_s` is the time from that DCO edge to the `div_clk` edge. Both come from the start runs at N = 6 and N = 10, and the latency is that of N = 10. Note that where the divider's latency exceeds a DCO period, as at slow (N = 10), the index reads N + 1 and the latency is short by one period. The `div_clk` edge times are the same either way.
 
 ## TDC figures
 
@@ -49,7 +49,7 @@ After a reset the second transient walks `div_clk` from -5 to +5 steps in 48 ref
 | `refbuf.ref_clk_delay_s`, `ref_tdc_delay_s` | mean delay from `REF_IN` to `ref_clk` and `ref_tdc` over the sweep |
 | `retimer.delay_s` | from the `ref_tdc` edge to `dco_start`, with the request raised half a cycle before |
 
-A threshold is placed midway between the two samples around its change, so it is known to within about a tenth of a step.
+A threshold is placed midway between the two samples around its change, so it is known to within about a tenth of a step. The walk is set in TDC steps, so thresholds that scale with the step come out alike at every corner.
 
 ## Bias figure
 
