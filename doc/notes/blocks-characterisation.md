@@ -4,6 +4,43 @@ The `blocks` bench (`benches/blocks.py`, a command bench of `signoff/igla.toml`)
 
 The loop bench imports its band search, TDC step and start delays from the same module.
 
+## Results
+
+Figures from the schematic, from `python3 benches/make_params.py` on commit 02872d8 (one `signoff sim signoff/igla.toml blocks --corner CORNER` run a corner). The lock codes and gains are interpolated and fitted from the points about the lock codes, and the gain is the slope over 64 codes either side.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band and fine code for 1.0 GHz (N = 10) | 3, 909.1 | 0, 691.8 | 8, 1028.7 |
+| band and fine code for 600 MHz (N = 6) | 11, 900.3 | 6, 788.1 | 15, 412.3 |
+| K_DCO at 1.0 GHz (kHz per tracking LSB) | 169.0 | 121.4 | 216.2 |
+| K_DCO at 600 MHz (kHz per tracking LSB) | 122.1 | 89.2 | 199.1 |
+| lowest and highest frequency (MHz) | 395.1, 1503.1 | 314.0, 1133.1 | 513.5, 2053.7 |
+| held-code drift (ppm/C) | 2185 | 2245 | 1938 |
+| tracking carries, nominal (LSB) | 0.84 to 1.11 | 1.10 to 1.74 | 0.43 to 1.55 |
+| carry 1023 to 1024, nominal (LSB) | 1.23 to 1.39 | 1.18 to 1.47 | 0.75 to 1.14 |
+| DCO start delay (ps) | 514 | 647 | 426 |
+| first period after the start, steady period (ps) | 1043, 1003 | 1081, 1005 | 1013, 1001 |
+| divider first edge N = 6, N = 10 | 6, 10 | 6, 11 | 6, 10 |
+| divider latency (ps) | 902 | 187 | 713 |
+| TDC step from the ring (ps) | 26.11 | 33.79 | 19.87 |
+| ring (MHz) | 1748.8 | 1351.4 | 2298.5 |
+| TDC offset (ps) | 5.7 | 7.8 | 2.0 |
+| thresholds 0 and 7 (steps) | 3.83, -3.62 | 3.84, -3.62 | 3.94, -3.51 |
+| latch delay (ps) | 383 | 513 | 288 |
+| bias start (ns) | 50.7 | 52.1 | 119.6 |
+| REF_IN to ref_clk, to ref_tdc (ps) | 69, 153 | 89, 203 | 52, 120 |
+| start retimer (ps) | 236 | 344 | 174 |
+
+The carry steps are single nominal runs. Their scatter between runs of neighbouring carries suggests a measurement error of a few tenths of an LSB at fast, where the 600 MHz lock point lies in band 15.
+
+We compared these figures with those of the loop bench at the same corners:
+
+- The TDC step agrees (26.1, 33.8 and 19.9 ps), since both take the ring period over 21.9.
+- The loop bench's K_DCO (162.8, 102.6 and 220.2 kHz) is the mean gain from fine 256 to 1792 in its band. The gain falls along the fine scale, so the local gain at a lock code below mid-scale is higher (169.0 at fine 909 in band 3 at tt, where the table gives 160.6 kHz as the mean from 256 to 1792).
+- The loop bench reads its frequencies over DCO edges 2 to 6 after its start, where the periods are short (`start_periods_s`), so it presets a lower code (888 against 909 at tt). At slow it keeps band 1 (1608) by the candidate nearest 1.0 GHz at mid-scale, while the sequencer's rule, which this bench follows, keeps band 0 at fine 692.
+
+The bench takes 15 to 21 minutes of CPU a corner, above the 5 minutes that the model and loop benches can spend on it in CI. The band table takes about half (80 points at some 7 periods each, with a DCO deck of about 10 ms a time point on this machine), the TDC sweep at tight tolerances about a sixth, and the two runs about the lock codes the rest.
+
 ## Runs
 
 Five ngspice runs make up a corner, at most two at a time. Each DCO point is one transient from the operating point, and its step and length are set from the period of the point before it, at 50 steps a DCO cycle or more. The points of a band therefore run from fine 2047 down, and the first point of a band is sized from the first point of the band before.
