@@ -31,15 +31,15 @@ Figures from the schematic, from `python3 benches/make_params.py` on commit 0287
 | REF_IN to ref_clk, to ref_tdc (ps) | 69, 153 | 89, 203 | 52, 120 |
 | start retimer (ps) | 236 | 344 | 174 |
 
-The carry steps are single nominal runs. Their scatter between runs of neighbouring carries suggests a measurement error of a few tenths of an LSB at fast, where the 600 MHz lock point lies in band 15.
+The carry steps come from single nominal runs. Earlier runs of the same points at other time steps gave values up to 0.6 LSB apart, so we take their error as a few tenths of an LSB.
 
 We compared these figures with those of the loop bench at the same corners:
 
 - The TDC step agrees (26.1, 33.8 and 19.9 ps), since both take the ring period over 21.9.
-- The loop bench's K_DCO (162.8, 102.6 and 220.2 kHz) is the mean gain from fine 256 to 1792 in its band. The gain falls along the fine scale, so the local gain at a lock code below mid-scale is higher (169.0 at fine 909 in band 3 at tt, where the table gives 160.6 kHz as the mean from 256 to 1792).
+- The loop bench's K_DCO (162.8, 102.6 and 220.2 kHz) is the mean gain from fine 256 to 1792 in its band. The gain falls along the fine scale, so the local gain at a lock code below mid-scale is higher (169.0 at fine 909 in band 3 at tt, where the table gives 159.0 kHz as the mean from 256 to 1792).
 - The loop bench reads its frequencies over DCO edges 2 to 6 after its start, where the periods are short (`start_periods_s`), so it presets a lower code (888 against 909 at tt). At slow it keeps band 1 (1608) by the candidate nearest 1.0 GHz at mid-scale, while the sequencer's rule, which this bench follows, keeps band 0 at fine 692.
 
-The bench takes 15 to 21 minutes of CPU a corner, above the 5 minutes that the model and loop benches can spend on it in CI. The band table takes about half (80 points at some 7 periods each, with a DCO deck of about 10 ms a time point on this machine), the TDC sweep at tight tolerances about a sixth, and the two runs about the lock codes the rest.
+The bench takes 15 to 21 minutes of CPU a corner, above the 5 minutes that the model and loop benches can spend on it in CI. The band table takes about half (80 points at some 7 periods each, with a DCO deck that costs about 10 ms a time point on this machine), the TDC sweep at tight tolerances about a sixth, and the two runs about the lock codes the rest.
 
 ## Runs
 
