@@ -31,7 +31,7 @@ Figures from the schematic, from `python3 benches/make_params.py` on commit 0287
 | REF_IN to ref_clk, to ref_tdc (ps) | 69, 153 | 89, 203 | 52, 120 |
 | start retimer (ps) | 236 | 344 | 174 |
 
-The carry steps come from single nominal runs. Earlier runs of the same points at other time steps gave values up to 0.6 LSB apart, so we take their error as a few tenths of an LSB.
+The carry steps come from single nominal runs at one fixed time step. With a step that changed from point to point they read from 0.12 to 1.74 LSB at tt, so a single step may still be off by a few tenths of an LSB.
 
 We compared these figures with those of the loop bench at the same corners:
 
