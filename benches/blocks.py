@@ -35,7 +35,7 @@ RING_PERIOD_STEPS = 21.9
 
 # DCO edge windows, rising edges counted from 1 after dco_start. The band table uses
 # a short window and the points about the lock codes a longer one, and both are scaled
-# to the steady period by the start runs.
+# to the steady period by runs long enough to settle.
 SWEEP_WINDOW = (3, 5)
 LOCAL_WINDOW = (5, 9)
 START_PERIODS = 24

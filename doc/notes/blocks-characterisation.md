@@ -52,7 +52,7 @@ Five ngspice runs make up a corner, at most two at a time. Each DCO point is one
 | `local_n10` | DCO deck, N = 10 | bias start, start at the 1 GHz lock code, points about it, held code at three temperatures |
 | `local_n6` | DCO deck, N = 6 | start at the 600 MHz lock code, points about it |
 
-The DCO deck holds the `bias` cell, the `start_retimer` cell that raises `dco_start` on a reference edge, the DCO, the divider with a kit `inv_2` (the TDC mux input) and `inv_1` (the logic pin) on `div_clk`, and the output buffer into 200 fF. The wire estimates are those of the analog top level. `div_rst` falls before the start, as in the loop. The logic outputs reach the blocks through 2 kΩ.
+The DCO deck holds the `bias` cell, the `start_retimer` cell that raises `dco_start` on a reference edge, the DCO, the divider with a kit `inv_2` (the TDC mux input) and `inv_1` (the logic pin) on `div_clk`, and the output buffer into 200 fF. The wire estimates are those of the analog top level. `div_rst` falls before the start, as in the loop. The request and `div_rst` come through 2 kΩ, as from the logic, while the codes and enables, which stay still through a run, are plain levels.
 
 The TDC deck holds the reference buffer fed from `REF_IN` through 100 Ω with 200 ps edges, the TDC and the prescaler, with a `clkbuf_4` on `ref_clk`, an `inv_1` on each `tdc_q`, on `dco_start` and on `presc_clk`, and an `and2_4` (the divider's output gate) driving `div_clk`.
 
