@@ -30,6 +30,7 @@ Figures from the schematic, from `python3 benches/make_params.py` on commit 0287
 | bias start (ns) | 50.7 | 52.1 | 119.6 |
 | REF_IN to ref_clk, to ref_tdc (ps) | 69, 153 | 89, 203 | 52, 120 |
 | start retimer (ps) | 236 | 344 | 174 |
+| CPU time of the bench (s) | 999 | 899 | 1270 |
 
 The carry steps come from single nominal runs at one fixed time step. With a step that changed from point to point they read from 0.12 to 1.74 LSB at tt, so a single step may still be off by a few tenths of an LSB.
 
