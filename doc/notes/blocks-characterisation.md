@@ -1,0 +1,94 @@
+# Block characterisation for the loop model
+
+The `blocks` bench (`benches/blocks.py`, a command bench of `signoff/igla.toml`) measures every parameter of the loop model on the transistor blocks at one corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. `characterise(setup)` returns the parameter set as a dictionary in the shared format, and the bench writes it as `blocks.json` in its run folder. `benches/make_params.py` runs the bench at tt, slow and fast through `signoff sim` and copies the results to `tests/cases/params_CORNER.json`, each with a `generated` key that names the command, the run folder and the commit. Nothing in the bench names a band or a code, so rerunning the generator is all that a change of the DCO, the bias or the DAC needs.
+
+The loop bench imports its band search, TDC step and start delays from the same module.
+
+## Results
+
+Figures from the schematic, from `python3 benches/make_params.py` on commit 02872d8 (one `signoff sim signoff/igla.toml blocks --corner CORNER` run a corner). The lock codes and gains are interpolated and fitted from the points about the lock codes, and the gain is the slope over 64 codes either side.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band and fine code for 1.0 GHz (N = 10) | 3, 909.1 | 0, 691.8 | 8, 1028.7 |
+| band and fine code for 600 MHz (N = 6) | 11, 900.3 | 6, 788.1 | 15, 412.3 |
+| K_DCO at 1.0 GHz (kHz per tracking LSB) | 169.0 | 121.4 | 216.2 |
+| K_DCO at 600 MHz (kHz per tracking LSB) | 122.1 | 89.2 | 199.1 |
+| lowest and highest frequency (MHz) | 395.1, 1503.1 | 314.0, 1133.1 | 513.5, 2053.7 |
+| held-code drift (ppm/C) | 2185 | 2245 | 1938 |
+| tracking carries, nominal (LSB) | 0.84 to 1.11 | 1.10 to 1.74 | 0.43 to 1.55 |
+| carry 1023 to 1024, nominal (LSB) | 1.23 to 1.39 | 1.18 to 1.47 | 0.75 to 1.14 |
+| DCO start delay (ps) | 514 | 647 | 426 |
+| first period after the start, steady period (ps) | 1043, 1003 | 1081, 1005 | 1013, 1001 |
+| divider first edge N = 6, N = 10 | 6, 10 | 6, 11 | 6, 10 |
+| divider latency (ps) | 902 | 187 | 713 |
+| TDC step from the ring (ps) | 26.11 | 33.79 | 19.87 |
+| ring (MHz) | 1748.8 | 1351.4 | 2298.5 |
+| TDC offset (ps) | 5.7 | 7.8 | 2.0 |
+| thresholds 0 and 7 (steps) | 3.83, -3.62 | 3.84, -3.62 | 3.94, -3.51 |
+| latch delay (ps) | 383 | 513 | 288 |
+| bias start (ns) | 50.7 | 52.1 | 119.6 |
+| REF_IN to ref_clk, to ref_tdc (ps) | 69, 153 | 89, 203 | 52, 120 |
+| start retimer (ps) | 236 | 344 | 174 |
+| CPU time of the bench (s) | 999 | 899 | 1270 |
+
+The carry steps come from single nominal runs at one fixed time step. With a step that changed from point to point they read from 0.12 to 1.74 LSB at tt, so a single step may still be off by a few tenths of an LSB.
+
+We compared these figures with those of the loop bench at the same corners:
+
+- The TDC step agrees (26.1, 33.8 and 19.9 ps), since both take the ring period over 21.9.
+- The loop bench's K_DCO (162.8, 102.6 and 220.2 kHz) is the mean gain from fine 256 to 1792 in its band. The gain falls along the fine scale, so the local gain at a lock code below mid-scale is higher (169.0 at fine 909 in band 3 at tt, where the table gives 159.0 kHz as the mean from 256 to 1792).
+- The loop bench reads its frequencies over DCO edges 2 to 6 after its start, where the periods are short (`start_periods_s`), so it presets a lower code (888 against 909 at tt). At slow it keeps band 1 (1608) by the candidate nearest 1.0 GHz at mid-scale, while the sequencer's rule, which this bench follows, keeps band 0 at fine 692.
+
+The bench takes 15 to 21 minutes of CPU a corner, above the 5 minutes that the model and loop benches can spend on it in CI. The band table takes about half (80 points at some 7 periods each, with a DCO deck that costs about 10 ms a time point on this machine), the TDC sweep at tight tolerances about a sixth, and the two runs about the lock codes the rest.
+
+## Runs
+
+Five ngspice runs make up a corner, at most two at a time. Each DCO point is one transient from the operating point, and its step and length are set from the period of the point before it, at 50 steps a DCO cycle or more. The points of a band therefore run from fine 2047 down, and the first point of a band is sized from the first point of the band before.
+
+| run | circuit | contents |
+|---|---|---|
+| `sweep_low`, `sweep_high` | DCO deck, N = 10 | bands 0 to 7 and 8 to 15 at every fine point, the first point run to its steady period |
+| `tdc` | TDC deck | ring and source delays, then the phase sweep |
+| `local_n10` | DCO deck, N = 10 | bias start, start at the 1 GHz lock code, points about it, held code at three temperatures |
+| `local_n6` | DCO deck, N = 6 | start at the 600 MHz lock code, points about it |
+
+The DCO deck holds the `bias` cell, the `start_retimer` cell that raises `dco_start` on a reference edge, the DCO, the divider with a kit `inv_2` (the TDC mux input) and `inv_1` (the logic pin) on `div_clk`, and the output buffer into 200 fF. The wire estimates are those of the analog top level. `div_rst` falls before the start, as in the loop. The request and `div_rst` come through 2 kΩ, as from the logic, while the codes and enables, which stay still through a run, are plain levels.
+
+The TDC deck holds the reference buffer fed from `REF_IN` through 100 Ω with 200 ps edges, the TDC and the prescaler, with a `clkbuf_4` on `ref_clk`, an `inv_1` on each `tdc_q`, on `dco_start` and on `presc_clk`, and an `and2_4` (the divider's output gate) driving `div_clk`.
+
+## DCO figures
+
+- `hz` is the steady frequency of each band at fine codes 0, 256, 1024, 1792 and 2047. Each point is read over rising edges 3 to 5 of `dco_clk` after `dco_start`, and then scaled to the steady period (see below).
+- `local` holds, for N = 6 and N = 10, the lock band at codes 64 below and above the lock code, at the three codes of each tracking carry next to it, and at the three codes of the mid-scale carry. These points are read over edges 5 to 9 at one fixed step, a 57.5th of the target period, so that the numerical errors of neighbouring codes cancel in their difference.
+- The lock band is the band whose interpolated code for N · 100 MHz lies nearest mid-scale, as the sequencer keeps it.
+- `start_periods_s` lists the periods after a start at the N = 10 lock code, followed by the steady period. The steady period is the mean over the last divider cycle of a 24-period run, and the list ends with the last period that lies outside the spread of that cycle widened by 0.1 %.
+- `start_delay_s` runs from `dco_start` to the first rising edge of `dco_clk`, both at half the supply.
+- A carry step is `f(K) - f(K - 1)` over the tracking LSB, taken as an eighth of `f(K - 1) - f(K - 9)`, a span that holds one whole acquisition unit. `carry_tracking_lsb` covers the carries out of the tracking bits on both sides of each lock code and `carry_other_lsb` the carry from 1023 to 1024 in each lock band. These are nominal steps. The worst steps over mismatch from the DAC bench will replace them in `dac_carries`.
+- `temp_coeff_ppm_per_c` is the change of the held N = 10 lock code from -40 to 105 C over 145 C, relative to the frequency at the corner's own temperature. The process and supplies stay those of the corner.
+
+After a start from a held ring the first period is long and the next few are short (`start_periods_s`), so a window of the first periods reads fast, by about 1.2 % for edges 3 to 5 at tt. Long runs give the ratio of the steady frequency to the window's frequency, and every point is multiplied by that ratio, interpolated linearly in frequency between the long runs and held beyond them. The lock codes are chosen from the band table scaled by the first point of each sweep run (band 0 and band 8 at fine 2047), which runs to its steady period. The ratio changes by a few tenths of a percent between bands, so the committed table is scaled again with the start runs at the lock codes added to those two, and the points about the lock codes use the start runs alone.
+
+## Divider figures
+
+`first_edge` is the index of the last rising `dco_clk` edge, counted from 1 after `dco_start`, before the first rising edge of `div_clk`. `latency_s` is the time from that DCO edge to the `div_clk` edge. Both come from the start runs at N = 6 and N = 10, and the latency is that of N = 10. Note that where the divider's latency exceeds a DCO period, as at slow (N = 10), the index reads N + 1 and the latency is short by one period. The `div_clk` edge times are the same either way.
+
+## TDC figures
+
+The first transient runs the ring (`cal_en` high) and gives `ring.hz` over rising edges 5 to 15 of `ring_clk`. The TDC step is the ring period over 21.9. The same transient measures the delays from `REF_IN` to `ref_tdc` and from the `div_clk` source to `div_clk`, so that the sweep can be centred on zero phase.
+
+After a reset the second transient walks `div_clk` from -5 to +5 steps in 48 reference cycles, after three saturated cycles at +6, -6 and +6 steps. It runs at `reltol=1e-4` and `trtol=1`, since looser tolerances make the bits toggle near their thresholds. The phase of a cycle is `t_div - t_ref` at the TDC pins (lag positive), and the bits are read half a reference period after the edge.
+
+| figure | definition |
+|---|---|
+| `thresholds_steps` | phase below which bit K is set, relative to the offset, in TDC steps (about +3.5 for bit 0 and -3.5 for bit 7) |
+| `offset_s` | the phase at code 4's centre, midway between thresholds 3 and 4 |
+| `latch_delay_s` | from the `ref_tdc` edge to the last `tdc_q` crossing, on the two saturated cycles where every bit changes |
+| `refbuf.ref_clk_delay_s`, `ref_tdc_delay_s` | mean delay from `REF_IN` to `ref_clk` and `ref_tdc` over the sweep |
+| `retimer.delay_s` | from the `ref_tdc` edge to `dco_start`, with the request raised half a cycle before |
+
+A threshold is placed midway between the two samples around its change, so it is known to within about a tenth of a step. The walk is set in TDC steps, so thresholds that scale with the step come out alike at every corner.
+
+## Bias figure
+
+`bias.start_s` runs from `bias_en` rising to the last instant at which the current from the `bias` cell into the DCO lies more than 2 % from its final value. The run lasts 1 µs with the DCO held by a low request, and the bench fails when the current still moves by more than 0.5 % in its last tenth.
