@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 CORNER ?= tt
 
-.PHONY: all netlists test pytest signoff benches loop loop-full clean
+.PHONY: all netlists test pytest signoff benches loop loop-full crossings clean
 all: netlists
 
 -include rtl/build.mk
@@ -40,6 +40,43 @@ loop: all
 # The whole transistor loop, 100 reference cycles; over an hour a corner
 loop-full: all
 	signoff sim signoff/igla.toml loop_full --corner $(CORNER)
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of process, supply, temperature and
+# passives, outside CI. The corners are in benches/crossings.toml. make -j2 runs two at once.
+CROSS_CONFIG := benches/crossings.toml
+TEMPERATURE_CROSSINGS := slow_cold fast_hot
+PASSIVE_CROSSINGS := slow_low_rc fast_high_rc
+ALL_CROSSINGS := $(TEMPERATURE_CROSSINGS) $(PASSIVE_CROSSINGS)
+
+# DCO top frequency at each crossing (bench dco), rounded up
+FTOP_slow_cold := 1.1e9
+FTOP_fast_hot := 1.9e9
+FTOP_slow_low_rc := 1.3e9
+FTOP_fast_high_rc := 2.3e9
+
+CROSS_RUNS := \
+  $(ALL_CROSSINGS:%=refbuf-%) \
+  $(PASSIVE_CROSSINGS:%=bias-%) \
+  $(ALL_CROSSINGS:%=outbuf-%) \
+  $(ALL_CROSSINGS:%=div_top-%) \
+  $(ALL_CROSSINGS:%=presc-%) \
+  $(TEMPERATURE_CROSSINGS:%=tdc_nominal-%) \
+  $(PASSIVE_CROSSINGS:%=dco-%)
+
+crossings: $(CROSS_RUNS:%=build/crossings/%.log)
+	@for run in $(CROSS_RUNS); do grep -hv "^Not a sign-off" build/crossings/$$run.log; done
+
+# The log is written only when the run succeeds, so that make repeats a failed run.
+build/crossings/div_top-%.log: | all
+	@mkdir -p build/crossings
+	signoff sim $(CROSS_CONFIG) div_top --corner $* --at ftop=$(FTOP_$*) --out build/crossings/div_top-$* > $@.part
+	@mv $@.part $@
+
+build/crossings/%.log: | all
+	@mkdir -p build/crossings
+	signoff sim $(CROSS_CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) --out build/crossings/$* > $@.part
+	@mv $@.part $@
 
 clean:
 	rm -rf build
