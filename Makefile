@@ -52,8 +52,8 @@ ALL_CROSSINGS := $(TEMPERATURE_CROSSINGS) $(PASSIVE_CROSSINGS)
 # DCO top frequency at each crossing (bench dco), rounded up
 FTOP_slow_cold := 1.1e9
 FTOP_fast_hot := 1.9e9
-FTOP_slow_low_rc := 1.3e9
-FTOP_fast_high_rc := 2.3e9
+FTOP_slow_low_rc := 1.35e9
+FTOP_fast_high_rc := 1.85e9
 
 CROSS_RUNS := \
   $(ALL_CROSSINGS:%=refbuf-%) \

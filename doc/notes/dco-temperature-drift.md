@@ -25,3 +25,7 @@ The bias now gives a current that falls with temperature, and the DCO range was 
 | fast (ff, 1.89 V) | 3.58 | 3.85 | 4.37 | 4.67 | 4.67 |
 
 At tt, band 0 at fine 1024 runs at 1370.7, 1381.9 and 1390.0 MHz at -40, 27 and 105 C, against 999.7 to 1355.6 MHz for band 1 before the fix. At slow every band runs faster when hot (band 0 from 934.8 to 975.0 MHz), and at fast every band runs slower when hot (band 15 from 717.3 to 684.4 MHz).
+
+## Crossings
+
+At the passives crossings (bench `dco`, schematic, `make crossings`) the worst drift was 1.60 % at ss, 1.71 V with low R and C, and 4.17 % at ff, 1.89 V with high R and C. The second misses the 4 % row in band 15 (449.8, 442.4 and 431.3 MHz at -40, 27 and 105 C), with the same sign and cause as the fast corner. The miss stays open until the bias slope or the band capacitance is changed.
