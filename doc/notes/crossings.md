@@ -16,8 +16,8 @@ The bias, the DCO bench and the DCO's range at the two temperature crossings are
 ## Runs
 
 - `div_top` runs N = 6, 8 and 10 with `dco_clk` at `ftop`, the DCO's highest frequency at that crossing rounded up (bench `dco`). The source and load are those of bench `div`. The make target sets `ftop` for each crossing with `--at ftop=`.
-- `presc` keeps its own 2.1 and 3.5 GHz. The ring runs at 1308 MHz (`slow_cold`) and 1791 MHz (`fast_hot`) in bench `tdc_nominal`, and at 2190 MHz at the fast corner, so 3.5 GHz covers every crossing.
-- `tdc_nominal` takes about 4 minutes of CPU, so it runs at the two temperature crossings alone. The TDC cells contain no kit resistor or capacitor.
+- `presc` keeps its own 2.1 and 3.5 GHz. The ring runs at 1308 MHz (`slow_cold`) and 1791 MHz (`fast_hot`) in bench `tdc_nominal`. At the passives crossings it runs as at the slow and fast corners (1299 and 2190 MHz), because the TDC cells contain no kit resistor or capacitor. 3.5 GHz therefore covers every crossing.
+- `tdc_nominal` takes about 4 minutes of CPU, so it runs at the two temperature crossings alone.
 - `dco` takes 11 to 17 minutes of CPU, so it runs at the two passives crossings alone.
 
 ## Results
