@@ -11,7 +11,7 @@ The locked corners pair slow transistors with heat and fast ones with cold, and 
 
 The crossings are corners of `benches/crossings.toml`, which includes the project's configuration and adds the divider deck `div_top`. It lives outside `signoff/`, so CI never runs it. `make crossings` runs every bench below with `signoff sim benches/crossings.toml BENCH --corner CROSSING`, writes one log for each run under `build/crossings/` and prints the figures. A run whose log exists is not repeated, so `make -j2 crossings` can resume after a stop. Delete `build/crossings/` to run everything again.
 
-The bias, the DCO bench and the DCO's range at the two temperature crossings are in the notes on the bias over temperature and on the DCO range.
+The bias and DCO benches at the two temperature crossings are in the notes on the bias over temperature and on the DCO range.
 
 ## Runs
 
