@@ -1,0 +1,153 @@
+import json
+import math
+from pathlib import Path
+
+from measure import MeasureError
+
+BANDS = 16
+FINE_POINTS = (0, 256, 1024, 1792, 2047)
+FINE_MAX = 2047
+
+
+def _number(value, where, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasureError(f"{where} is not a number: {value!r}")
+    if positive and value <= 0:
+        raise MeasureError(f"{where} must be positive: {value!r}")
+    return float(value)
+
+
+def _pair(value, where):
+    if not isinstance(value, list) or len(value) != 2:
+        raise MeasureError(f"{where} must be [LOW, HIGH]")
+    low, high = (_number(item, where) for item in value)
+    if low > high:
+        raise MeasureError(f"{where} has LOW above HIGH")
+    return low, high
+
+
+def _field(block, key, where):
+    if not isinstance(block, dict) or key not in block:
+        raise MeasureError(f"the parameters lack {where}.{key}")
+    return block[key]
+
+
+def read(path):
+    path = Path(path)
+    try:
+        params = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    check(params)
+    return params
+
+
+def dco_points(params):
+    """Every measured (band, fine, hz) point, the local ones merged in, sorted."""
+    dco = _field(params, "dco", "")
+    fine_points = _field(dco, "fine_points", "dco")
+    table = _field(dco, "hz", "dco")
+    if not isinstance(fine_points, list) or not set(FINE_POINTS) <= set(fine_points):
+        raise MeasureError(f"dco.fine_points must hold at least {list(FINE_POINTS)}")
+    if not isinstance(table, list) or len(table) != BANDS:
+        raise MeasureError(f"dco.hz must hold {BANDS} bands")
+    points = {}
+    for band, row in enumerate(table):
+        if not isinstance(row, list) or len(row) != len(fine_points):
+            raise MeasureError(f"dco.hz band {band} must hold one value for each fine point")
+        for code, hz in zip(fine_points, row):
+            points[(band, int(code))] = _number(hz, f"dco.hz band {band} fine {code}", positive=True)
+    for entry in _field(dco, "local", "dco"):
+        band = _field(entry, "band", "dco.local")
+        codes, values = _field(entry, "fine", "dco.local"), _field(entry, "hz", "dco.local")
+        if not isinstance(band, int) or not 0 <= band < BANDS or len(codes) != len(values):
+            raise MeasureError(f"dco.local entry for band {band!r} is malformed")
+        for code, hz in zip(codes, values):
+            points[(band, int(code))] = _number(hz, f"dco.local band {band} fine {code}", positive=True)
+    for band, code in points:
+        if not 0 <= code <= FINE_MAX:
+            raise MeasureError(f"dco point at fine {code} is outside 0 to {FINE_MAX}")
+    return sorted((band, code, hz) for (band, code), hz in points.items())
+
+
+def check(params):
+    if not isinstance(params, dict):
+        raise MeasureError("the parameters are not a JSON object")
+    for key in ("corner", "process", "source"):
+        if not isinstance(params.get(key), str):
+            raise MeasureError(f"the parameters lack {key}")
+    for key in ("vdd", "vdda", "temp"):
+        _number(_field(params, key, ""), key)
+    dco_points(params)
+    dco = params["dco"]
+    _number(_field(dco, "temp_coeff_ppm_per_c", "dco"), "dco.temp_coeff_ppm_per_c")
+    _pair(_field(dco, "carry_tracking_lsb", "dco"), "dco.carry_tracking_lsb")
+    _pair(_field(dco, "carry_other_lsb", "dco"), "dco.carry_other_lsb")
+    _number(_field(dco, "start_delay_s", "dco"), "dco.start_delay_s", positive=True)
+    periods = _field(dco, "start_periods_s", "dco")
+    if not isinstance(periods, list) or not periods:
+        raise MeasureError("dco.start_periods_s must list at least one period")
+    for period in periods:
+        _number(period, "dco.start_periods_s", positive=True)
+    divider = _field(params, "divider", "")
+    first = _field(divider, "first_edge", "divider")
+    if not isinstance(first, dict) or set(first) != {"6", "10"}:
+        raise MeasureError("divider.first_edge must give N = 6 and 10")
+    for ratio, edge in first.items():
+        if not isinstance(edge, int) or edge < 1:
+            raise MeasureError(f"divider.first_edge for N = {ratio} must be a positive integer")
+    _number(_field(divider, "latency_s", "divider"), "divider.latency_s", positive=True)
+    tdc = _field(params, "tdc", "")
+    _number(_field(tdc, "tau_s", "tdc"), "tdc.tau_s", positive=True)
+    thresholds = _field(tdc, "thresholds_steps", "tdc")
+    if not isinstance(thresholds, list) or len(thresholds) != 8:
+        raise MeasureError("tdc.thresholds_steps must hold 8 values")
+    for value in thresholds:
+        _number(value, "tdc.thresholds_steps")
+    _number(_field(tdc, "offset_s", "tdc"), "tdc.offset_s")
+    _number(_field(tdc, "latch_delay_s", "tdc"), "tdc.latch_delay_s", positive=True)
+    ring = _field(params, "ring", "")
+    _number(_field(ring, "hz", "ring"), "ring.hz", positive=True)
+    _number(_field(ring, "period_steps", "ring"), "ring.period_steps", positive=True)
+    _number(_field(ring, "prescale", "ring"), "ring.prescale", positive=True)
+    _number(_field(_field(params, "bias", ""), "start_s", "bias"), "bias.start_s", positive=True)
+    refbuf = _field(params, "refbuf", "")
+    _number(_field(refbuf, "ref_clk_delay_s", "refbuf"), "refbuf.ref_clk_delay_s", positive=True)
+    _number(_field(refbuf, "ref_tdc_delay_s", "refbuf"), "refbuf.ref_tdc_delay_s", positive=True)
+    _number(_field(_field(params, "retimer", ""), "delay_s", "retimer"), "retimer.delay_s", positive=True)
+
+
+def flat_lines(params):
+    check(params)
+    dco, divider, tdc = params["dco"], params["divider"], params["tdc"]
+    lines = [f"corner {params['corner']}", f"temp_c {float(params['temp']):.6g}"]
+    lines += [f"dco_hz {band} {code} {hz:.9e}" for band, code, hz in dco_points(params)]
+    lines.append(f"dco_temp_coeff_ppm {float(dco['temp_coeff_ppm_per_c']):.6g}")
+    lines.append("dco_carry_tracking {:.6g} {:.6g}".format(*dco["carry_tracking_lsb"]))
+    lines.append("dco_carry_other {:.6g} {:.6g}".format(*dco["carry_other_lsb"]))
+    lines.append(f"dco_start_delay_s {float(dco['start_delay_s']):.6e}")
+    lines += [f"dco_start_period_s {float(period):.6e}" for period in dco["start_periods_s"]]
+    lines += [f"div_first_edge {ratio} {divider['first_edge'][ratio]}" for ratio in ("6", "10")]
+    lines.append(f"div_latency_s {float(divider['latency_s']):.6e}")
+    lines.append(f"tdc_tau_s {float(tdc['tau_s']):.6e}")
+    lines += [f"tdc_threshold {index} {float(value):.6g}" for index, value in enumerate(tdc["thresholds_steps"])]
+    lines.append(f"tdc_offset_s {float(tdc['offset_s']):.6e}")
+    lines.append(f"tdc_latch_delay_s {float(tdc['latch_delay_s']):.6e}")
+    ring = params["ring"]
+    lines.append(f"ring_hz {float(ring['hz']):.9e}")
+    lines.append(f"ring_period_steps {float(ring['period_steps']):.6g}")
+    lines.append(f"ring_prescale {int(ring['prescale'])}")
+    lines.append(f"bias_start_s {float(params['bias']['start_s']):.6e}")
+    lines.append(f"ref_clk_delay_s {float(params['refbuf']['ref_clk_delay_s']):.6e}")
+    lines.append(f"ref_tdc_delay_s {float(params['refbuf']['ref_tdc_delay_s']):.6e}")
+    lines.append(f"retimer_delay_s {float(params['retimer']['delay_s']):.6e}")
+    return lines
+
+
+def write_flat(params, path):
+    Path(path).write_text("\n".join(flat_lines(params)) + "\n")
+    return Path(path)
+
+
+def top_hz(params):
+    return max(hz for _, _, hz in dco_points(params))

@@ -1,0 +1,23 @@
+// Start retimer: dco_start follows dco_start_req on the next ref_tdc edge.
+`timescale 1fs/1fs
+
+module igla_retimer_model (
+    input  logic ref_tdc,
+    input  logic dco_start_req,
+    output logic dco_start
+);
+
+    real delay_s = 0.0;
+
+    initial dco_start = 1'b0;
+
+    // The cell is a dfrtp whose D and reset are both the request, so a low request
+    // clears the start at once.
+    always @(posedge ref_tdc or negedge dco_start_req) begin
+        if (dco_start_req !== 1'b1)
+            dco_start <= 1'b0;
+        else
+            dco_start <= #(delay_s * 1e15) 1'b1;
+    end
+
+endmodule
