@@ -29,6 +29,7 @@ module igla_dco_model (
     real temperature         = 27.0;    // a case ramps it
     real drift               = 0.0;     // relative, set by a case
     real start_delay_s       = 0.0;
+    real extra_start_delay_s = 0.0;     // a case moves the start offset
     int  start_count         = 0;
     real start_period_s [MAX_PERIODS];
 
@@ -108,6 +109,19 @@ module igla_dco_model (
         return frequency_at(int'(band), int'(fine));
     endfunction
 
+    // Time from dco_start to rising edge number count at the present code
+    function automatic real edge_time(input int count);
+        real span, period;
+        span = start_delay_s + extra_start_delay_s;
+        for (int i = 0; i < count - 1; i++) begin
+            period = 1.0 / frequency();
+            if (i < start_count)
+                period = period * start_period_s[i] / start_period_s[start_count-1];
+            span = span + period;
+        end
+        return span;
+    endfunction
+
     // EDGES
     // The ring is held with dco_clk low until dco_en, dco_start and the bias are all
     // up. It then rises after the start delay, runs the measured slow-start periods
@@ -124,7 +138,9 @@ module igla_dco_model (
         wait (running === 1'b1);
         assert (!$isunknown(band) && !$isunknown(fine))
         else $display("FAIL dco: band %b fine %b at the start, %0t fs", band, fine, $realtime);
-        next_edge = $realtime + start_delay_s * 1e15;
+        assert (start_delay_s + extra_start_delay_s >= 0.0)
+        else $display("FAIL dco: negative start delay %0g s", start_delay_s + extra_start_delay_s);
+        next_edge = $realtime + (start_delay_s + extra_start_delay_s) * 1e15;
         cycle = 0;
         while (running === 1'b1) begin
             #(next_edge - $realtime);

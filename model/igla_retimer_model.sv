@@ -7,7 +7,8 @@ module igla_retimer_model (
     output logic dco_start
 );
 
-    real delay_s = 0.0;
+    real delay_s       = 0.0;
+    real extra_delay_s = 0.0;       // a case moves the start offset
 
     initial dco_start = 1'b0;
 
@@ -17,7 +18,7 @@ module igla_retimer_model (
         if (dco_start_req !== 1'b1)
             dco_start <= 1'b0;
         else
-            dco_start <= #(delay_s * 1e15) 1'b1;
+            dco_start <= #((delay_s + extra_delay_s) * 1e15) 1'b1;
     end
 
 endmodule

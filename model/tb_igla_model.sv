@@ -1,0 +1,616 @@
+// Self-checking cases of the IGLA model, one case a run, chosen by +case=NAME.
+`timescale 1fs/1fs
+
+module tb_igla_model;
+
+    // REGISTERS
+    localparam logic [3:0] CTRL      = 4'h0;
+    localparam logic [3:0] DIV_N     = 4'h1;
+    localparam logic [3:0] BAND_OVR  = 4'h2;
+    localparam logic [3:0] STATUS    = 4'h4;
+    localparam logic [3:0] BAND      = 4'h5;
+    localparam logic [3:0] FINE      = 4'h6;
+    localparam logic [3:0] CAL_COUNT = 4'h7;
+    localparam logic [3:0] GAIN_LOW  = 4'h8;
+    localparam logic [3:0] GAIN_HIGH = 4'h9;
+    localparam logic [3:0] KP        = 4'hA;
+
+    localparam logic [15:0] ENABLE        = 16'h0001;
+    localparam logic [15:0] STANDBY       = 16'h0002;
+    localparam logic [15:0] BAND_OVERRIDE = 16'h0004;
+    localparam logic [15:0] CAL_OVERRIDE  = 16'h0010;
+
+    localparam logic [3:0] STATE_START = 4'd5;
+    localparam logic [3:0] STATE_TRACK = 4'd6;
+
+    localparam real WINDOW_LOW  = 0.2 * 2047;
+    localparam real WINDOW_HIGH = 0.8 * 2047;
+
+    // DUT
+    logic        ref_in = 1'b0;
+    logic        rst_n  = 1'b0;
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [3:0]  paddr  = '0;
+    logic [15:0] pwdata = '0;
+    logic [15:0] prdata;
+    logic        lock;
+    logic        clk_out;
+
+    igla_model model (.*);
+
+`ifdef SAT_WEIGHT
+    defparam model.ctrl.filter.SAT_WEIGHT = `SAT_WEIGHT;
+`endif
+
+    // CHECKS
+    int checks   = 0;
+    int failures = 0;
+
+    task automatic check(input bit good, input string what);
+        checks++;
+        if (!good) begin
+            failures++;
+            $display("FAIL %s", what);
+        end
+    endtask
+
+    function automatic real now_us();
+        return $realtime * 1e-9;
+    endfunction
+
+    task automatic figure(input string name, input real value);
+        $display("figure %s %.6g", name, value);
+    endtask
+
+    // REFERENCE
+    // Edges fall on the femtosecond grid of a real-valued phase, so a period of
+    // 1/f_ref with no exact fs value does not drift.
+    real ref_hz    = 100e6;
+    real ref_shift = 0.0;           // s, added to every later edge
+    real ref_phase;
+
+    initial begin
+        ref_phase = 1e-9;
+        forever begin
+            #(ref_phase * 1e15 - $realtime);
+            ref_in = 1'b1;
+            #(0.5e15 / ref_hz);
+            ref_in = 1'b0;
+            ref_phase = ref_phase + 1.0 / ref_hz + ref_shift;
+            ref_shift = 0.0;
+        end
+    end
+
+    // BUS
+    task automatic bus_write(input logic [3:0] address, input logic [15:0] data);
+        @(posedge model.ref_clk);
+        #1e6;
+        psel    = 1'b1;
+        penable = 1'b0;
+        pwrite  = 1'b1;
+        paddr   = address;
+        pwdata  = data;
+        @(posedge model.ref_clk);
+        #1e6;
+        penable = 1'b1;
+        @(posedge model.ref_clk);
+        #1e6;
+        psel    = 1'b0;
+        penable = 1'b0;
+        pwrite  = 1'b0;
+    endtask
+
+    task automatic bus_read(input logic [3:0] address, output logic [15:0] data);
+        @(posedge model.ref_clk);
+        #1e6;
+        psel    = 1'b1;
+        penable = 1'b0;
+        pwrite  = 1'b0;
+        paddr   = address;
+        @(posedge model.ref_clk);
+        #1e6;
+        penable = 1'b1;
+        @(negedge model.ref_clk);
+        data = prdata;
+        @(posedge model.ref_clk);
+        #1e6;
+        psel    = 1'b0;
+        penable = 1'b0;
+    endtask
+
+    // MONITORS
+    logic [3:0] state;
+    bit         tracked     = 1'b0;
+    bit         lock_seen   = 1'b0;
+    bit         lock_dropped = 1'b0;   // lock fell after it first rose
+    bit         out_early   = 1'b0;    // out_en before the first lock
+    real        lock_time   = -1.0;
+    int         cycle       = 0;
+
+    assign state = model.ctrl.state;
+
+    always @(posedge model.ref_clk) begin
+        cycle++;
+        if (state == STATE_TRACK)
+            tracked = 1'b1;
+        if (model.out_en === 1'b1 && !lock_seen)
+            out_early = 1'b1;
+    end
+
+    always @(posedge lock) begin
+        if (!lock_seen)
+            lock_time = $realtime;
+        lock_seen = 1'b1;
+    end
+
+    always @(negedge lock)
+        if (lock_seen)
+            lock_dropped = 1'b1;
+
+    // START OFFSET
+    // A case moves where the first feedback edge of a synchronous restart lands
+    // against its reference edge. The shift goes into the DCO start delay, and into
+    // the retimer where the DCO delay alone cannot go low enough.
+    real start_shift   = 0.0;       // s, later first edge
+    real offset_target = -1.0;      // s, absolute offset wanted, or none
+
+    function automatic real natural_offset();
+        int edge_count;
+        edge_count = model.divider.first_edge[model.div_n];
+        return model.retimer.delay_s + model.dco.edge_time(edge_count)
+             - model.dco.extra_start_delay_s + model.divider.latency_s - 1.0 / ref_hz;
+    endfunction
+
+    always @(state) begin
+        if (state == STATE_START) begin
+            real shift, dco_part;
+            shift = start_shift;
+            if (offset_target >= 0.0) begin
+                model.dco.extra_start_delay_s = 0.0;
+                shift = offset_target - natural_offset();
+            end
+            dco_part = shift;
+            if (model.dco.start_delay_s + dco_part < 0.0)
+                dco_part = -model.dco.start_delay_s;
+            model.dco.extra_start_delay_s = dco_part;
+            model.retimer.extra_delay_s   = shift - dco_part;
+            check(model.retimer.delay_s + shift - dco_part >= 0.0,
+                  $sformatf("start offset %0g ns cannot be reached", offset_target * 1e9));
+            figure("start_offset_ns", (natural_offset() + model.dco.extra_start_delay_s) * 1e9
+                                      + model.retimer.extra_delay_s * 1e9);
+        end else if (state != STATE_TRACK) begin
+            model.dco.extra_start_delay_s = 0.0;
+            model.retimer.extra_delay_s   = 0.0;
+        end
+    end
+
+    // PHASE ERROR RECORD
+    // One true phase error a reference cycle, taken on the falling edge of ref_clk
+    // after the TDC latches have settled
+    int  record_file = 0;
+    int  recorded    = 0;
+    real error_sum   = 0.0;
+
+    always @(negedge model.ref_clk)
+        if (record_file != 0) begin
+            $fdisplay(record_file, "%0d %.6e", recorded, model.tdc.phase_error_s);
+            error_sum = error_sum + model.tdc.phase_error_s;
+            recorded++;
+        end
+
+    task automatic record(input string path, input int cycles, input string header);
+        record_file = $fopen(path, "w");
+        if (record_file == 0)
+            $fatal(1, "cannot write %s", path);
+        $fdisplay(record_file, "# %s", header);
+        recorded  = 0;
+        error_sum = 0.0;
+        repeat (cycles) @(negedge model.ref_clk);
+        #1;
+        $fclose(record_file);
+        record_file = 0;
+    endtask
+
+    // COMMON STEPS
+    real release_time;
+
+    task automatic reset_release();
+        repeat (3) @(posedge ref_in);
+        #2.3e6;
+        rst_n = 1'b1;
+        release_time = $realtime;
+    endtask
+
+    task automatic wait_lock(input int max_cycles, output bit locked);
+        locked = lock_seen;
+        for (int i = 0; i < max_cycles && !locked; i++) begin
+            @(posedge model.ref_clk);
+            locked = lock_seen;
+        end
+    endtask
+
+    // Locked at N f_ref: DCO edges over a whole number of reference cycles
+    task automatic check_frequency(input int cycles);
+        int  dco_edges, n;
+        n = model.div_n;
+        dco_edges = 0;
+        @(posedge model.ref_clk);
+        fork
+            repeat (cycles) @(posedge model.ref_clk);
+            forever @(posedge model.dco_clk) dco_edges++;
+        join_any
+        disable fork;
+        check(dco_edges >= n * cycles - 1 && dco_edges <= n * cycles + 1,
+              $sformatf("%0d DCO edges in %0d reference cycles at N = %0d", dco_edges, cycles, n));
+    endtask
+
+    task automatic check_held(input int cycles, input string what);
+        bit dropped_before;
+        dropped_before = lock_dropped;
+        repeat (cycles) @(posedge model.ref_clk);
+        check(!lock_dropped && !dropped_before && lock === 1'b1 && model.lock_lost !== 1'b1,
+              $sformatf("%s: lock not held", what));
+    endtask
+
+    // Codes and gains of the running loop, through the bus and from the model
+    task automatic report_loop();
+        logic [15:0] value;
+        real         fine_code, local_gain;
+        int          band_code;
+        bus_read(KP, value);
+        figure("kp_code", value);
+        check(value > 0, "KP reads 0 in lock");
+        bus_read(BAND, value);
+        band_code = value;
+        figure("band", value);
+        bus_read(FINE, value);
+        fine_code = value;
+        figure("fine", value);
+        bus_read(CAL_COUNT, value);
+        figure("cal_count", value);
+        bus_read(GAIN_LOW, value);
+        figure("gain_low", value);
+        bus_read(GAIN_HIGH, value);
+        figure("gain_high", value);
+        // eight codes each side, so the local gain holds one carry of each kind
+        local_gain = (model.dco.frequency_at(band_code, int'(fine_code) + 8)
+                    - model.dco.frequency_at(band_code, int'(fine_code) - 8)) / 16.0;
+        figure("kdco_hz_per_lsb", local_gain);
+        figure("f_dco_hz", model.dco.frequency_at(band_code, int'(fine_code)));
+        figure("tau_s", model.tdc.tau_s);
+        figure("ref_period_s", 1.0 / ref_hz);
+        figure("div_n", model.div_n);
+    endtask
+
+    task automatic set_divider(input int n);
+        if (n != 10)
+            bus_write(DIV_N, 16'(n));
+    endtask
+
+    // Counts that the sequencer would have measured, for cal_override
+    function automatic int gain_count(input int band_code, input int fine_code, input int n);
+        return $rtoi(256.0 * model.dco.frequency_at(band_code, fine_code) / (n * ref_hz) + 0.5);
+    endfunction
+
+    function automatic int ring_count();
+        return $rtoi(256.0 * model.ring.ring_hz / model.ring.prescale / ref_hz + 0.5);
+    endfunction
+
+    function automatic real preset_of(input int low, input int high);
+        return 256.0 + (256.0 - low) * 1536.0 / (high - low);
+    endfunction
+
+    // The band whose code for f lies nearest mid-scale
+    function automatic int band_for(input real hz);
+        int  best;
+        real distance, best_distance;
+        best = 0;
+        best_distance = 1e9;
+        for (int b = 0; b < 16; b++) begin
+            distance = $abs(code_for(b, hz) - 1023.5);
+            if (distance < best_distance) begin
+                best = b;
+                best_distance = distance;
+            end
+        end
+        return best;
+    endfunction
+
+    function automatic real code_for(input int band_code, input real hz);
+        for (int code = 1; code < 2048; code++)
+            if (model.dco.frequency_at(band_code, code) >= hz)
+                return code - 1 + (hz - model.dco.frequency_at(band_code, code - 1))
+                     / (model.dco.frequency_at(band_code, code) - model.dco.frequency_at(band_code, code - 1));
+        return 4096.0;
+    endfunction
+
+    // Stops the IP, writes the counts for band_code and starts it under cal_override.
+    // The counts are shifted together by up to three, to put the preset nearest
+    // the code wanted.
+    task automatic start_overridden(input int band_code, input int n, input real code_wanted);
+        int  low, high, best_low, best_high;
+        real error, best_error;
+        low  = gain_count(band_code, 256, n);
+        high = gain_count(band_code, 1792, n);
+        best_error = 1e9;
+        for (int shift_low = -3; shift_low <= 3; shift_low++)
+            for (int shift_high = -3; shift_high <= 3; shift_high++) begin
+                error = $abs(preset_of(low + shift_low, high + shift_high) - code_wanted);
+                if (error < best_error) begin
+                    best_error = error;
+                    best_low   = low + shift_low;
+                    best_high  = high + shift_high;
+                end
+            end
+        bus_write(CTRL, 16'h0000);
+        bus_write(DIV_N, 16'(n));
+        bus_write(BAND_OVR, 16'(band_code));
+        bus_write(CAL_COUNT, 16'(ring_count()));
+        bus_write(GAIN_LOW, 16'(best_low));
+        bus_write(GAIN_HIGH, 16'(best_high));
+        bus_write(CTRL, ENABLE | BAND_OVERRIDE | CAL_OVERRIDE);
+        figure("preset_code", preset_of(best_low, best_high));
+        figure("preset_wanted", code_wanted);
+        figure("preset_error_pct", 100.0 * (model.dco.frequency_at(band_code, $rtoi(preset_of(best_low, best_high) + 0.5))
+                                            / (n * ref_hz) - 1.0));
+    endtask
+
+    // CASES
+    string case_name;
+    string output_path;
+    int    div_n_case;
+    int    hold_cycles;
+    real   value;
+
+    // Cold start from reset release, band search and calibration included. The
+    // TRACK entry phase moves by a whole number of eighths of a reference period.
+    task automatic case_coldstart();
+        int phase;
+        bit locked;
+        if (!$value$plusargs("phase=%d", phase))
+            phase = 0;
+        start_shift = phase / 8.0 / ref_hz;
+        figure("entry_phase", phase);
+        reset_release();
+        set_divider(div_n_case);
+        wait_lock(3000, locked);
+        check(locked, "no lock within 3000 reference cycles");
+        check(!model.err_search && !model.err_cal, "error bit set in a cold start");
+        check(!out_early, "out_en before lock");
+        if (!locked)
+            return;
+        figure("coldstart_us", (lock_time - release_time) * 1e-9);
+        check_frequency(100);
+        report_loop();
+        if (output_path != "")
+            record(output_path, 1000, "locked phase error a reference cycle (s), cold start");
+        check_held(hold_cycles, "after the cold start");
+        check(model.out_en === 1'b1, "out_en low in lock");
+    endtask
+
+    // TRACK entered under cal_override with counts that put the preset 0.5 % fast
+    task automatic case_entry_off();
+        int  band_code;
+        real target, code_wanted;
+        bit  locked;
+        reset_release();
+        target = div_n_case * ref_hz;
+        band_code = band_for(target);
+        code_wanted = code_for(band_code, 1.005 * target);
+        start_overridden(band_code, div_n_case, code_wanted);
+        wait_lock(3000, locked);
+        check(locked, "no lock after an entry 0.5 % off");
+        if (!locked)
+            return;
+        figure("entry_lock_us", (lock_time - release_time) * 1e-9);
+        check_frequency(100);
+        check_held(hold_cycles, "after the entry 0.5 % off");
+    endtask
+
+    // Relock after standby, the DCO drifted during standby
+    task automatic case_relock();
+        real drift, offset_ns, wake_time;
+        bit  locked;
+        if (!$value$plusargs("drift=%f", drift))
+            drift = 0.01;
+        if (!$value$plusargs("offset_ns=%f", offset_ns))
+            offset_ns = 0.65;
+        figure("drift_pct", drift * 100.0);
+        figure("offset_target_ns", offset_ns);
+        reset_release();
+        set_divider(div_n_case);
+        wait_lock(3000, locked);
+        check(locked, "no lock before standby");
+        if (!locked)
+            return;
+        repeat (100) @(posedge model.ref_clk);
+
+        bus_write(CTRL, ENABLE | STANDBY);
+        repeat (20) @(posedge model.ref_clk);
+        check(model.out_en === 1'b0 && model.dco_en === 1'b0 && model.bias_en === 1'b0 && model.div_rst === 1'b1,
+              "standby left a block on");
+        model.dco.drift = drift;
+        repeat (80) @(posedge model.ref_clk);
+
+        offset_target = offset_ns * 1e-9;
+        lock_seen = 1'b0;
+        lock_dropped = 1'b0;
+        lock_time = -1.0;
+        bus_write(CTRL, ENABLE);
+        wake_time = $realtime - 1e6;
+        wait_lock(1000, locked);
+        check(locked, "no relock within 1000 reference cycles");
+        if (!locked)
+            return;
+        figure("relock_us", (lock_time - wake_time) * 1e-9);
+        check((lock_time - wake_time) * 1e-9 <= 3.0, $sformatf("relock took %0g us", (lock_time - wake_time) * 1e-9));
+        check_frequency(100);
+        check_held(hold_cycles, "after relock");
+    endtask
+
+    // A reference phase step of 2 tau in lock
+    task automatic case_step();
+        bit locked;
+        reset_release();
+        set_divider(div_n_case);
+        wait_lock(3000, locked);
+        check(locked, "no lock before the step");
+        if (!locked)
+            return;
+        repeat (200) @(posedge model.ref_clk);
+        report_loop();
+        fork
+            record(output_path, 100, "phase error a reference cycle (s), 2 tau reference step after 20 cycles");
+            begin
+                repeat (20) @(negedge model.ref_clk);
+                #1e6;
+                ref_shift = 2.0 * model.tdc.tau_s;
+            end
+        join
+        check(!lock_dropped && lock === 1'b1, "lock lost on a 2 tau step");
+    endtask
+
+    // A reference outside the DCO range raises err_search and never tracks
+    task automatic case_out_of_range();
+        int cycles;
+        reset_release();
+        set_divider(div_n_case);
+        cycles = 0;
+        while (!model.err_search && cycles < 3000) begin
+            @(posedge model.ref_clk);
+            cycles++;
+        end
+        check(model.err_search === 1'b1, $sformatf("no err_search at %0g MHz, N = %0d", ref_hz / 1e6, div_n_case));
+        repeat (1000) @(posedge model.ref_clk);
+        check(!tracked, "TRACK reached with a reference out of range");
+        check(!lock_seen && model.out_en !== 1'b1, "lock or out_en with a reference out of range");
+        figure("search_error", model.err_search === 1'b1 && !tracked);
+    endtask
+
+    // A dead calibration ring raises err_cal and never tracks
+    task automatic case_dead_ring();
+        int cycles;
+        model.ring.dead = 1'b1;
+        reset_release();
+        cycles = 0;
+        while (!model.err_cal && cycles < 3000) begin
+            @(posedge model.ref_clk);
+            cycles++;
+        end
+        check(model.err_cal === 1'b1, "no err_cal with a dead ring");
+        repeat (1000) @(posedge model.ref_clk);
+        check(!tracked, "TRACK reached with a dead ring");
+        check(!lock_seen, "lock with a dead ring");
+        figure("cal_error", model.err_cal === 1'b1 && !tracked);
+    endtask
+
+    // Warm-up in lock. The temperature ramp is compressed to ramp_us each way.
+    task automatic case_warmup();
+        real start_temp, end_temp, ramp_us, code_wanted, target;
+        int  band_code, steps, fine_low, fine_high;
+        bit  locked;
+        string edge_name;
+        if (!$value$plusargs("start_temp=%f", start_temp))
+            start_temp = -40.0;
+        if (!$value$plusargs("edge=%s", edge_name))
+            edge_name = "low";
+        if (!$value$plusargs("ramp_us=%f", ramp_us))
+            ramp_us = 50.0;
+        end_temp = start_temp < 0.0 ? 105.0 : -40.0;
+        model.dco.temperature = start_temp;
+        band_code = band_for(div_n_case * ref_hz);
+        code_wanted = edge_name == "low" ? WINDOW_LOW : WINDOW_HIGH;
+        ref_hz = model.dco.frequency_at(band_code, $rtoi(code_wanted)) / div_n_case;
+        figure("ref_mhz", ref_hz / 1e6);
+        figure("band", band_code);
+        reset_release();
+        start_overridden(band_code, div_n_case, code_wanted);
+        wait_lock(3000, locked);
+        check(locked, "no lock before the warm-up");
+        if (!locked)
+            return;
+        repeat (100) @(posedge model.ref_clk);
+
+        fine_low = 2047;
+        fine_high = 0;
+        steps = $rtoi(ramp_us * 1e-6 * ref_hz);
+        for (int leg = 0; leg < 2; leg++)
+            for (int i = 1; i <= steps; i++) begin
+                @(posedge model.ref_clk);
+                model.dco.temperature = leg == 0 ? start_temp + (end_temp - start_temp) * i / steps
+                                                 : end_temp + (start_temp - end_temp) * i / steps;
+                if (model.fine < fine_low)  fine_low  = model.fine;
+                if (model.fine > fine_high) fine_high = model.fine;
+            end
+        figure("fine_min", fine_low);
+        figure("fine_max", fine_high);
+        check(!lock_dropped && lock === 1'b1 && model.lock_lost !== 1'b1, "lock lost in the warm-up");
+        check(fine_low > 0 && fine_high < 2047, "fine code reached an end in the warm-up");
+    endtask
+
+    // Lock held on a carry of the fine DAC at its worst measured step
+    task automatic case_carry();
+        string kind;
+        int    band_code, carry, base;
+        real   code_now;
+        bit    locked;
+        if (!$value$plusargs("carry=%s", kind))
+            kind = "tracking_low";
+        band_code = band_for(div_n_case * ref_hz);
+        code_now = code_for(band_code, div_n_case * ref_hz);
+        base = 32 * $rtoi(code_now / 32.0);
+        case (kind)
+            "other_low":     carry = base;
+            "other_high":    carry = base + 16;
+            "tracking_low":  carry = base + 8;
+            "tracking_high": carry = base + 24;
+            default:         $fatal(1, "unknown carry %s", kind);
+        endcase
+        figure("carry_code", carry);
+        figure("carry_step_lsb", (model.dco.frequency_at(band_code, carry) - model.dco.frequency_at(band_code, carry - 1))
+               / ((model.dco.frequency_at(band_code, carry + 8) - model.dco.frequency_at(band_code, carry - 8)) / 16.0));
+        ref_hz = 0.5 * (model.dco.frequency_at(band_code, carry) + model.dco.frequency_at(band_code, carry - 1)) / div_n_case;
+        reset_release();
+        start_overridden(band_code, div_n_case, carry);
+        wait_lock(3000, locked);
+        check(locked, $sformatf("no lock on the %s carry", kind));
+        if (!locked)
+            return;
+        if (output_path != "")
+            record(output_path, 1000, $sformatf("locked phase error a reference cycle (s), %s carry", kind));
+        check_held(hold_cycles, $sformatf("on the %s carry", kind));
+    endtask
+
+    // RUN
+    initial begin
+        if (!$value$plusargs("case=%s", case_name))
+            $fatal(1, "no +case=NAME");
+        if (!$value$plusargs("div_n=%d", div_n_case))
+            div_n_case = 10;
+        if (!$value$plusargs("ref_mhz=%f", value))
+            value = 100.0;
+        ref_hz = value * 1e6;
+        if (!$value$plusargs("out=%s", output_path))
+            output_path = "";
+        if (!$value$plusargs("hold=%d", hold_cycles))
+            hold_cycles = 300;
+        #1;
+        $display("case %s, N = %0d, %.4g MHz", case_name, div_n_case, ref_hz / 1e6);
+
+        case (case_name)
+            "coldstart":    case_coldstart();
+            "entry_off":    case_entry_off();
+            "relock":       case_relock();
+            "step":         case_step();
+            "out_of_range": case_out_of_range();
+            "dead_ring":    case_dead_ring();
+            "warmup":       case_warmup();
+            "carry":        case_carry();
+            default:        $fatal(1, "unknown case %s", case_name);
+        endcase
+
+        $display("tb_igla_model: %0d checks, %0d failures", checks, failures);
+        $finish;
+    end
+
+endmodule
