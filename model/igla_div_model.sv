@@ -14,6 +14,7 @@ module igla_div_model (
     int count;
     int modulus;
     bit started;
+    int resets = 0;
 
     initial begin
         div_clk = 1'b0;
@@ -34,11 +35,22 @@ module igla_div_model (
                 first_edge[n] = n + $rtoi($floor(low + (high - low) * (n - 6) / 4.0 + 0.5));
     endtask
 
+    // An edge still in flight when div_rst rises is dropped, as the reset flops would
+    task automatic drive(input logic level, input int mine);
+        #(latency_s * 1e15);
+        if (resets == mine)
+            div_clk = level;
+    endtask
+
+    always @(posedge div_rst) begin
+        resets++;
+        div_clk = 1'b0;
+    end
+
     always @(posedge dco_clk or posedge div_rst) begin
         if (div_rst) begin
             count   <= 0;
             started <= 1'b0;
-            div_clk <= 1'b0;
         end else begin
             if (count == 0 && !started)
                 assert (div_n >= 4 && !$isunknown(div_n))
@@ -46,7 +58,7 @@ module igla_div_model (
 
             if (!started) begin
                 if (count + 1 == first_edge[div_n]) begin
-                    div_clk <= #(latency_s * 1e15) 1'b1;
+                    fork drive(1'b1, resets); join_none
                     started <= 1'b1;
                     modulus <= div_n;
                     count   <= 0;
@@ -54,12 +66,12 @@ module igla_div_model (
                     count <= count + 1;
                 end
             end else if (count + 1 == modulus) begin
-                div_clk <= #(latency_s * 1e15) 1'b1;
+                fork drive(1'b1, resets); join_none
                 modulus <= div_n;
                 count   <= 0;
             end else begin
                 if (count + 1 == modulus / 2)
-                    div_clk <= #(latency_s * 1e15) 1'b0;
+                    fork drive(1'b0, resets); join_none
                 count <= count + 1;
             end
         end

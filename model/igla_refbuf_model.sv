@@ -10,6 +10,10 @@ module igla_refbuf_model (
 
     real ref_clk_delay_s = 0.0;
     real ref_tdc_delay_s = 0.0;
+    real last_tdc_edge   = 0.0;     // fs
+
+    always @(posedge ref_tdc)
+        last_tdc_edge = $realtime;
 
     initial begin
         ref_clk = 1'b0;

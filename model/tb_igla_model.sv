@@ -161,12 +161,15 @@ module tb_igla_model;
              - model.dco.extra_start_delay_s + model.divider.latency_s - 1.0 / ref_hz;
     endfunction
 
-    always @(state) begin
+    real fired_edge;                // ref_tdc edge that started the DCO
+
+    always @(posedge model.dco_start_req) begin
         if (state == STATE_START) begin
             real shift, dco_part;
             shift = start_shift;
             if (offset_target >= 0.0) begin
                 model.dco.extra_start_delay_s = 0.0;
+                model.retimer.extra_delay_s   = 0.0;
                 shift = offset_target - natural_offset();
             end
             dco_part = shift;
@@ -176,13 +179,23 @@ module tb_igla_model;
             model.retimer.extra_delay_s   = shift - dco_part;
             check(model.retimer.delay_s + shift - dco_part >= 0.0,
                   $sformatf("start offset %0g ns cannot be reached", offset_target * 1e9));
-            figure("start_offset_ns", (natural_offset() + model.dco.extra_start_delay_s) * 1e9
-                                      + model.retimer.extra_delay_s * 1e9);
-        end else if (state != STATE_TRACK) begin
+        end
+    end
+
+    always @(state)
+        if (state != STATE_START && state != STATE_TRACK) begin
             model.dco.extra_start_delay_s = 0.0;
             model.retimer.extra_delay_s   = 0.0;
         end
-    end
+
+    // The offset seen is the first div_clk edge after a restart into TRACK, less
+    // the reference edge one period after the edge that fired the retimer
+    always @(posedge model.dco_start)
+        if (state == STATE_START) begin
+            fired_edge = model.refbuf.last_tdc_edge;
+            @(posedge model.div_clk);
+            figure("start_offset_ns", ($realtime - fired_edge) * 1e-6 - 1e9 / ref_hz);
+        end
 
     // PHASE ERROR RECORD
     // One true phase error a reference cycle, taken on the falling edge of ref_clk
@@ -272,9 +285,9 @@ module tb_igla_model;
         figure("gain_low", value);
         bus_read(GAIN_HIGH, value);
         figure("gain_high", value);
-        // eight codes each side, so the local gain holds one carry of each kind
-        local_gain = (model.dco.frequency_at(band_code, int'(fine_code) + 8)
-                    - model.dco.frequency_at(band_code, int'(fine_code) - 8)) / 16.0;
+        // 32 codes each side hold as many low carries as high ones of each kind
+        local_gain = (model.dco.frequency_at(band_code, int'(fine_code) + 32)
+                    - model.dco.frequency_at(band_code, int'(fine_code) - 32)) / 64.0;
         figure("kdco_hz_per_lsb", local_gain);
         figure("f_dco_hz", model.dco.frequency_at(band_code, int'(fine_code)));
         figure("tau_s", model.tdc.tau_s);
@@ -559,16 +572,19 @@ module tb_igla_model;
         band_code = band_for(div_n_case * ref_hz);
         code_now = code_for(band_code, div_n_case * ref_hz);
         base = 32 * $rtoi(code_now / 32.0);
-        case (kind)
-            "other_low":     carry = base;
-            "other_high":    carry = base + 16;
-            "tracking_low":  carry = base + 8;
-            "tracking_high": carry = base + 24;
-            default:         $fatal(1, "unknown carry %s", kind);
-        endcase
+        if (kind == "other_low")
+            carry = base;
+        else if (kind == "other_high")
+            carry = base + 16;
+        else if (kind == "tracking_low")
+            carry = base + 8;
+        else if (kind == "tracking_high")
+            carry = base + 24;
+        else
+            $fatal(1, "unknown carry %s", kind);
         figure("carry_code", carry);
         figure("carry_step_lsb", (model.dco.frequency_at(band_code, carry) - model.dco.frequency_at(band_code, carry - 1))
-               / ((model.dco.frequency_at(band_code, carry + 8) - model.dco.frequency_at(band_code, carry - 8)) / 16.0));
+               / (model.dco.table_hz(band_code, carry + 0.5) - model.dco.table_hz(band_code, carry - 0.5)));
         ref_hz = 0.5 * (model.dco.frequency_at(band_code, carry) + model.dco.frequency_at(band_code, carry - 1)) / div_n_case;
         reset_release();
         start_overridden(band_code, div_n_case, carry);
@@ -597,17 +613,24 @@ module tb_igla_model;
         #1;
         $display("case %s, N = %0d, %.4g MHz", case_name, div_n_case, ref_hz / 1e6);
 
-        case (case_name)
-            "coldstart":    case_coldstart();
-            "entry_off":    case_entry_off();
-            "relock":       case_relock();
-            "step":         case_step();
-            "out_of_range": case_out_of_range();
-            "dead_ring":    case_dead_ring();
-            "warmup":       case_warmup();
-            "carry":        case_carry();
-            default:        $fatal(1, "unknown case %s", case_name);
-        endcase
+        if (case_name == "coldstart")
+            case_coldstart();
+        else if (case_name == "entry_off")
+            case_entry_off();
+        else if (case_name == "relock")
+            case_relock();
+        else if (case_name == "step")
+            case_step();
+        else if (case_name == "out_of_range")
+            case_out_of_range();
+        else if (case_name == "dead_ring")
+            case_dead_ring();
+        else if (case_name == "warmup")
+            case_warmup();
+        else if (case_name == "carry")
+            case_carry();
+        else
+            $fatal(1, "unknown case %s", case_name);
 
         $display("tb_igla_model: %0d checks, %0d failures", checks, failures);
         $finish;
