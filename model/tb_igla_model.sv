@@ -62,6 +62,40 @@ module tb_igla_model;
         $display("figure %s %.6g", name, value);
     endtask
 
+    // PHASE ERROR RECORD
+    // One true phase error a reference cycle, taken on the falling edge of ref_clk
+    // after the TDC latches have settled
+    localparam int MAX_RECORD = 4096;
+
+    bit  recording  = 1'b0;
+    int  recorded   = 0;
+    int  step_sample = -1;          // first sample of a delayed reference edge
+    real errors [MAX_RECORD];
+
+    always @(negedge model.ref_clk)
+        if (recording && recorded < MAX_RECORD) begin
+            errors[recorded] = model.tdc.phase_error_s;
+            recorded++;
+        end
+
+    task automatic record(input string path, input int cycles, input string header);
+        int file;
+        recorded  = 0;
+        recording = 1'b1;
+        repeat (cycles) @(negedge model.ref_clk);
+        #1;
+        recording = 1'b0;
+        file = $fopen(path, "w");
+        if (file == 0)
+            $fatal(1, "cannot write %s", path);
+        if (step_sample >= 0)
+            header = $sformatf("%s step_sample=%0d", header, step_sample);
+        $fdisplay(file, "# %s", header);
+        for (int i = 0; i < recorded; i++)
+            $fdisplay(file, "%0d %.6e", i, errors[i]);
+        $fclose(file);
+    endtask
+
     // REFERENCE
     // Edges fall on the femtosecond grid of a real-valued phase, so a period of
     // 1/f_ref with no exact fs value does not drift.
@@ -76,6 +110,8 @@ module tb_igla_model;
             ref_in = 1'b1;
             #(0.5e15 / ref_hz);
             ref_in = 1'b0;
+            if (ref_shift != 0.0)
+                step_sample = recorded + 1;
             ref_phase = ref_phase + 1.0 / ref_hz + ref_shift;
             ref_shift = 0.0;
         end
@@ -196,33 +232,6 @@ module tb_igla_model;
             @(posedge model.div_clk);
             figure("start_offset_ns", ($realtime - fired_edge) * 1e-6 - 1e9 / ref_hz);
         end
-
-    // PHASE ERROR RECORD
-    // One true phase error a reference cycle, taken on the falling edge of ref_clk
-    // after the TDC latches have settled
-    int  record_file = 0;
-    int  recorded    = 0;
-    real error_sum   = 0.0;
-
-    always @(negedge model.ref_clk)
-        if (record_file != 0) begin
-            $fdisplay(record_file, "%0d %.6e", recorded, model.tdc.phase_error_s);
-            error_sum = error_sum + model.tdc.phase_error_s;
-            recorded++;
-        end
-
-    task automatic record(input string path, input int cycles, input string header);
-        record_file = $fopen(path, "w");
-        if (record_file == 0)
-            $fatal(1, "cannot write %s", path);
-        $fdisplay(record_file, "# %s", header);
-        recorded  = 0;
-        error_sum = 0.0;
-        repeat (cycles) @(negedge model.ref_clk);
-        #1;
-        $fclose(record_file);
-        record_file = 0;
-    endtask
 
     // COMMON STEPS
     real release_time;
@@ -473,7 +482,8 @@ module tb_igla_model;
         repeat (200) @(posedge model.ref_clk);
         report_loop();
         fork
-            record(output_path, 100, "phase error a reference cycle (s), 2 tau reference step after 20 cycles");
+            record(output_path, 100, $sformatf("phase error a reference cycle (s), 2 tau reference step tau_s=%.6e",
+                                               model.tdc.tau_s));
             begin
                 repeat (20) @(negedge model.ref_clk);
                 #1e6;

@@ -1,0 +1,126 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, sampled_loop
+
+SUMMARY = re.compile(r"^tb_igla_model: (\d+) checks, (\d+) failures$", re.M)
+FIGURE = re.compile(r"^figure (\w+) (\S+)$")
+
+# The integral path of the filter is kp / 32 of the proportional one in the tracking gear
+INTEGRAL_SHARE = 1 / 32
+
+# Limits of the closed-loop bandwidth row, for picking the worst of two
+BANDWIDTH_LOW_MHZ = 2.5
+BANDWIDTH_HIGH_MHZ = 4.0
+
+
+def parse_log(text):
+    """Figures, failed checks and the summary of one case run."""
+    summary = SUMMARY.findall(text)
+    if len(summary) != 1:
+        raise MeasureError("the case printed no summary line, so it did not finish")
+    checks, failures = (int(value) for value in summary[0])
+    fail_lines = [line for line in text.splitlines() if line.startswith("FAIL")]
+    if len(fail_lines) < failures:
+        raise MeasureError(f"the summary counts {failures} failures but {len(fail_lines)} FAIL lines were printed")
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith("figure"):
+            match = FIGURE.match(line)
+            if not match:
+                raise MeasureError(f"garbled figure line: {line!r}")
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise MeasureError(f"garbled figure line: {line!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"figure {match[1]} is not finite")
+            figures.setdefault(match[1], []).append(value)
+    return {"checks": checks, "failures": len(fail_lines), "fail_lines": fail_lines, "figures": figures}
+
+
+def last(result, name):
+    values = result["figures"].get(name)
+    if not values:
+        raise MeasureError(f"the case printed no {name}")
+    return values[-1]
+
+
+def worst(values):
+    """Largest of the values, which must not be empty."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no value to take the worst of")
+    return max(values)
+
+
+def loop_alpha(result):
+    """Proportional gain per cycle from the Kp read back, the local DCO gain and tau."""
+    kp = last(result, "kp_code") / 64
+    gain = last(result, "kdco_hz_per_lsb")
+    frequency = last(result, "f_dco_hz")
+    period = last(result, "ref_period_s")
+    tau = last(result, "tau_s")
+    if min(kp, gain, frequency, period, tau) <= 0:
+        raise MeasureError("the loop figures must all be positive")
+    return kp * gain / frequency * period / tau
+
+
+def bandwidth_mhz(result):
+    alpha = loop_alpha(result)
+    return sampled_loop.bandwidth_hz(alpha, alpha * INTEGRAL_SHARE, last(result, "ref_period_s")) / 1e6
+
+
+def worst_bandwidth(values_mhz):
+    """The bandwidth with the least margin to either limit of the row."""
+    values = list(values_mhz)
+    if not values:
+        raise MeasureError("no bandwidth to take the worst of")
+    return min(values, key=lambda value: min(value - BANDWIDTH_LOW_MHZ, BANDWIDTH_HIGH_MHZ - value))
+
+
+def read_series(path):
+    """(header fields, errors in seconds) of a phase error file."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not lines or not lines[0].startswith("#"):
+        raise MeasureError(f"{path} has no header line")
+    header = dict(re.findall(r"(\w+)=(\S+)", lines[0]))
+    errors = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            index, value = int(fields[0]), float(fields[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path} line {number} is garbled: {line!r}") from None
+        if len(fields) != 2 or index != len(errors) or not math.isfinite(value):
+            raise MeasureError(f"{path} line {number} is garbled: {line!r}")
+        errors.append(value)
+    if not errors:
+        raise MeasureError(f"{path} holds no samples")
+    return header, np.array(errors)
+
+
+def step_lead_steps(errors_s, step_sample, tau_s):
+    """Lead of the feedback edge after the step, in TDC steps, from the sample before it."""
+    if not 0 < step_sample < len(errors_s):
+        raise MeasureError(f"the step at sample {step_sample} lies outside the {len(errors_s)} samples")
+    errors = np.asarray(errors_s, dtype=float)
+    return -(errors[step_sample:] - errors[step_sample - 1]) / tau_s
+
+
+def step_error_pct(lead_steps, alpha, step_steps=2.0):
+    """Largest difference from the sampled loop, over the cycles up to its first zero
+    crossing, as a share of the step."""
+    ideal = sampled_loop.step_response(alpha, alpha * INTEGRAL_SHARE, step_steps, len(lead_steps))
+    crossing = np.nonzero(ideal <= 0)[0]
+    end = int(crossing[0]) if crossing.size else len(ideal)
+    if end < 4:
+        raise MeasureError("the step response is too short to compare")
+    return float(np.max(np.abs(np.asarray(lead_steps[:end]) - ideal[:end])) / step_steps * 100)
