@@ -94,13 +94,12 @@ def read_series(path):
     header = dict(re.findall(r"(\w+)=(\S+)", lines[0]))
     errors = []
     for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
         try:
-            index, value = int(fields[0]), float(fields[1])
-        except (IndexError, ValueError):
+            value = float(line)
+        except ValueError:
             raise MeasureError(f"{path} line {number} is garbled: {line!r}") from None
-        if len(fields) != 2 or index != len(errors) or not math.isfinite(value):
-            raise MeasureError(f"{path} line {number} is garbled: {line!r}")
+        if not math.isfinite(value):
+            raise MeasureError(f"{path} line {number} is not finite")
         errors.append(value)
     if not errors:
         raise MeasureError(f"{path} holds no samples")

@@ -92,7 +92,7 @@ module tb_igla_model;
             header = $sformatf("%s step_sample=%0d", header, step_sample);
         $fdisplay(file, "# %s", header);
         for (int i = 0; i < recorded; i++)
-            $fdisplay(file, "%0d %.6e", i, errors[i]);
+            $fdisplay(file, "%.6e", errors[i]);
         $fclose(file);
     endtask
 

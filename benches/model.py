@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import importlib.util
+import json
+import os
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, model_cases, model_params  # noqa: E402
+
+# CASE SETTINGS
+JOBS = 2
+REF_MHZ = 100.0
+DIVIDES = (6, 10)
+ENTRY_PHASES = 8
+OFFSETS_NS = (0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.4)
+DRIFTS = (0.01, -0.01)
+LOW_REF_MHZ = 40.0
+# The high error reference lies 10 % above the corner's fastest measured DCO, at N = 10
+HIGH_REF_MARGIN = 1.1
+WARMUPS = ((-40, "low"), (-40, "high"), (105, "low"), (105, "high"))
+WARMUP_RAMP_US = 50
+CARRIES = ("tracking_low", "tracking_high", "other_low", "other_high")
+
+# A simulated 2 tau step must stay within half a TDC step of the sampled loop, since
+# the TDC's dead zone alone allows that much
+STEP_ERROR_LIMIT_PCT = 25.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    name: str
+    kind: str
+    plusargs: list = field(default_factory=list)
+    output: str = ""
+
+
+# CASE LISTS
+
+def cold_start_cases():
+    return [Case(f"coldstart_n{divide}_p{phase}", "coldstart", [f"+div_n={divide}", f"+phase={phase}"],
+                 f"tdc_error_n{divide}.txt" if phase == 0 else "")
+            for divide in DIVIDES for phase in range(ENTRY_PHASES)]
+
+
+def relock_cases(offsets=OFFSETS_NS):
+    return [Case(f"relock_{'up' if drift > 0 else 'down'}_{offset:.1f}ns", "relock",
+                 [f"+drift={drift}", f"+offset_ns={offset}"])
+            for drift in DRIFTS for offset in offsets]
+
+
+def error_cases(params):
+    high_mhz = HIGH_REF_MARGIN * model_params.top_hz(params) / 10 / 1e6
+    return [
+        Case("low_reference", "out_of_range", ["+div_n=6", f"+ref_mhz={LOW_REF_MHZ}"]),
+        Case("high_reference", "out_of_range", ["+div_n=10", f"+ref_mhz={high_mhz:.4f}"]),
+        Case("dead_ring", "dead_ring"),
+    ]
+
+
+def all_cases(params):
+    cases = cold_start_cases()
+    cases.append(Case("entry_off", "entry_off"))
+    cases += relock_cases()
+    cases.append(Case("step", "step", [], "step_response.txt"))
+    cases += error_cases(params)
+    cases += [Case(f"warmup_{'cold' if temp < 0 else 'hot'}_{edge}", "warmup",
+                   [f"+start_temp={temp}", f"+edge={edge}", f"+ramp_us={WARMUP_RAMP_US}"])
+              for temp, edge in WARMUPS]
+    cases += [Case(f"carry_{kind}", "carry", [f"+carry={kind}"], f"tdc_error_carry_{kind}.txt") for kind in CARRIES]
+    return cases
+
+
+# BUILD AND RUN
+
+def sources():
+    models = sorted(path for path in (ROOT / "model").glob("igla_*.sv"))
+    logic = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "igla_cosim.sv")
+    if not models or not logic:
+        raise BenchError("the model or the RTL sources are missing")
+    # The testbench goes first, so that its timescale covers the RTL too
+    return [ROOT / "model" / "tb_igla_model.sv"] + models + logic
+
+
+def build_image(folder, sat_weight=None):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    name = "tb_igla_model.vvp" if sat_weight is None else f"tb_igla_model_sat{sat_weight}.vvp"
+    image = folder / name
+    command = ["iverilog", "-g2012", "-s", "tb_igla_model", "-o", str(image)]
+    if sat_weight is not None:
+        command.append(f"-DSAT_WEIGHT={sat_weight}")
+    try:
+        done = subprocess.run(command + [str(path) for path in sources()], capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"cannot run iverilog: {error}") from None
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:2000]}")
+    return image
+
+
+def run_case(image, flat, case, folder):
+    folder = Path(folder)
+    command = ["vvp", "-n", str(image), f"+params={flat}", f"+case={case.kind}", *case.plusargs]
+    if case.output:
+        command.append(f"+out={folder / case.output}")
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=1800)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"case {case.name} did not run: {error}") from None
+    log = done.stdout + done.stderr
+    (folder / f"{case.name}.log").write_text(log)
+    if done.returncode != 0 or "FATAL" in log or "VVP ERROR" in log:
+        raise BenchError(f"case {case.name} failed to simulate (exit {done.returncode}), see {case.name}.log")
+    try:
+        result = model_cases.parse_log(log)
+    except MeasureError as error:
+        raise BenchError(f"case {case.name}: {error}") from None
+    result["case"] = case
+    return result
+
+
+def run_cases(image, flat, cases, folder, jobs=JOBS):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda case: run_case(image, flat, case, folder), cases))
+    return results, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+
+# FIGURES
+
+def worst_of(results, kind, name, problems):
+    """Largest value of a figure over the cases of a kind, None when a case lacks it."""
+    chosen = [result for result in results if result["case"].kind == kind]
+    missing = [result["case"].name for result in chosen if name not in result["figures"]]
+    if not chosen or missing:
+        problems.append(f"no {name} from {', '.join(missing) or 'any case'}")
+        return None
+    return model_cases.worst(model_cases.last(result, name) for result in chosen)
+
+
+def case_figures(results, folder):
+    """The bench figures from the case results; problems lists each figure left out."""
+    folder = Path(folder)
+    problems = []
+    failures = sum(result["failures"] for result in results)
+    figures = {"cases": len(results)}
+
+    figures["coldstart_us"] = worst_of(results, "coldstart", "coldstart_us", problems)
+    figures["relock_us"] = worst_of(results, "relock", "relock_us", problems)
+
+    errors = [result for result in results if result["case"].kind == "out_of_range"]
+    figures["search_error"] = int(len(errors) == 2 and all(
+        result["figures"].get("search_error", [0])[-1] == 1 for result in errors))
+
+    # Bandwidth from the plain cold starts at each N
+    bandwidths = {}
+    for result in results:
+        case = result["case"]
+        if case.kind == "coldstart" and case.name.endswith("_p0") and "kp_code" in result["figures"]:
+            bandwidths[int(model_cases.last(result, "div_n"))] = model_cases.bandwidth_mhz(result)
+    for divide, value in sorted(bandwidths.items()):
+        figures[f"bandwidth_n{divide}_mhz"] = value
+    if set(bandwidths) == set(DIVIDES):
+        figures["bandwidth_mhz"] = model_cases.worst_bandwidth(bandwidths.values())
+    else:
+        problems.append("a cold start gave no loop figures for the bandwidth")
+
+    # The 2 tau step against the sampled loop
+    step = [result for result in results if result["case"].kind == "step"]
+    if step and (folder / "step_response.txt").is_file() and "kp_code" in step[0]["figures"]:
+        header, errors_s = model_cases.read_series(folder / "step_response.txt")
+        lead = model_cases.step_lead_steps(errors_s, int(header["step_sample"]), float(header["tau_s"]))
+        figures["step_error_pct"] = model_cases.step_error_pct(lead, model_cases.loop_alpha(step[0]))
+        if figures["step_error_pct"] > STEP_ERROR_LIMIT_PCT:
+            failures += 1
+            problems.append(f"the 2 tau step differs from the sampled loop by {figures['step_error_pct']:.1f} % of the step")
+    elif step:
+        failures += 1
+        problems.append("the step case wrote no step response")
+
+    figures["failures"] = failures
+    return figures, problems
+
+
+# BLOCK PARAMETERS
+
+def load_bench_module(name):
+    path = ROOT / "benches" / f"{name}.py"
+    if not path.is_file():
+        return None
+    spec = importlib.util.spec_from_file_location(f"igla_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def characterise(setup):
+    """Block parameters at the corner, measured on the transistor blocks."""
+    blocks = load_bench_module("blocks")
+    if blocks is None or not hasattr(blocks, "characterise"):
+        raise BenchError("benches/blocks.py with characterise() is missing, so the blocks cannot be measured")
+    params = blocks.characterise(setup)
+    model_params.check(params)
+    return params
+
+
+def environment():
+    try:
+        return {
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vdda": float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"])),
+            "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+        }
+    except KeyError as missing:
+        raise BenchError(f"signoff did not set {missing}") from None
+
+
+# NOISE
+
+def jitter_figures(params, results, folder):
+    noise = load_bench_module("noise")
+    if noise is None or not hasattr(noise, "noise_budget"):
+        print("model bench: benches/noise.py is not on this branch, so no jitter figure is printed", file=sys.stderr)
+        return {}
+    budgets = {}
+    for result in results:
+        case = result["case"]
+        if case.kind == "coldstart" and case.name.endswith("_p0"):
+            divide = int(model_cases.last(result, "div_n"))
+            _, series = model_cases.read_series(Path(folder) / case.output)
+            budgets[divide] = noise.noise_budget(
+                noise.environment(), int(model_cases.last(result, "band")), int(model_cases.last(result, "fine")),
+                divide, params, series, kp=model_cases.last(result, "kp_code") / 64)
+    if set(budgets) != set(DIVIDES):
+        raise BenchError("the noise budget needs the locked runs at N = 6 and 10")
+    figures = {f"jitter_n{divide}_ps": budget["jitter_rms_ps"] for divide, budget in budgets.items()}
+    figures["jitter_rms_ps"] = max(budget["jitter_rms_ps"] for budget in budgets.values())
+    return figures
+
+
+# MAIN
+
+def model_run(folder, params, sat_weight=None, cases=None):
+    """Runs the cases on one parameter set; returns the figures, the problems and the results."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    flat = model_params.write_flat(params, folder / "model_params.txt")
+    (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    image = build_image(folder, sat_weight)
+    results, cpu = run_cases(image, flat, all_cases(params) if cases is None else cases, folder)
+    figures, problems = case_figures(results, folder)
+    figures["cpu_s"] = cpu
+    return figures, problems, results
+
+
+def figures_and_parameters(setup, params=None):
+    """Figures of the model bench and the block parameters, for the loop bench."""
+    if params is None:
+        params = characterise(setup)
+    figures, problems, results = model_run(setup["folder"], params)
+    figures.update(jitter_figures(params, results, setup["folder"]))
+    return figures, problems, params
+
+
+def main():
+    parser = argparse.ArgumentParser(description="IGLA model bench")
+    parser.add_argument("--params", help="a parameter JSON file to use in place of the block benches")
+    arguments = parser.parse_args()
+    if arguments.params:
+        setup = {"folder": Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model"))}
+        params = model_params.read(arguments.params)
+        figures, problems, results = model_run(setup["folder"], params)
+    else:
+        setup = environment()
+        figures, problems, params = figures_and_parameters(setup)
+
+    print(f"params_source: {params['source']}")
+    for problem in problems:
+        print(f"model bench: {problem}", file=sys.stderr)
+    for name, value in figures.items():
+        if value is None:
+            continue
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, OSError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
