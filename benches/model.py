@@ -29,10 +29,6 @@ WARMUPS = ((-40, "low"), (-40, "high"), (105, "low"), (105, "high"))
 WARMUP_RAMP_US = 50
 CARRIES = ("tracking_low", "tracking_high", "other_low", "other_high")
 
-# A simulated 2 tau step must stay within half a TDC step of the sampled loop, since
-# the TDC's dead zone alone allows that much
-STEP_ERROR_LIMIT_PCT = 25.0
-
 
 class BenchError(RuntimeError):
     pass
@@ -127,7 +123,7 @@ def run_case(image, flat, case, folder):
         result = model_cases.parse_log(log)
     except MeasureError as error:
         raise BenchError(f"case {case.name}: {error}") from None
-    result["case"] = case
+    result.update(name=case.name, kind=case.kind, output=case.output)
     return result
 
 
@@ -136,62 +132,6 @@ def run_cases(image, flat, cases, folder, jobs=JOBS):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda case: run_case(image, flat, case, folder), cases))
     return results, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-
-
-# FIGURES
-
-def worst_of(results, kind, name, problems):
-    """Largest value of a figure over the cases of a kind, None when a case lacks it."""
-    chosen = [result for result in results if result["case"].kind == kind]
-    missing = [result["case"].name for result in chosen if name not in result["figures"]]
-    if not chosen or missing:
-        problems.append(f"no {name} from {', '.join(missing) or 'any case'}")
-        return None
-    return model_cases.worst(model_cases.last(result, name) for result in chosen)
-
-
-def case_figures(results, folder):
-    """The bench figures from the case results; problems lists each figure left out."""
-    folder = Path(folder)
-    problems = []
-    failures = sum(result["failures"] for result in results)
-    figures = {"cases": len(results)}
-
-    figures["coldstart_us"] = worst_of(results, "coldstart", "coldstart_us", problems)
-    figures["relock_us"] = worst_of(results, "relock", "relock_us", problems)
-
-    errors = [result for result in results if result["case"].kind == "out_of_range"]
-    figures["search_error"] = int(len(errors) == 2 and all(
-        result["figures"].get("search_error", [0])[-1] == 1 for result in errors))
-
-    # Bandwidth from the plain cold starts at each N
-    bandwidths = {}
-    for result in results:
-        case = result["case"]
-        if case.kind == "coldstart" and case.name.endswith("_p0") and "kp_code" in result["figures"]:
-            bandwidths[int(model_cases.last(result, "div_n"))] = model_cases.bandwidth_mhz(result)
-    for divide, value in sorted(bandwidths.items()):
-        figures[f"bandwidth_n{divide}_mhz"] = value
-    if set(bandwidths) == set(DIVIDES):
-        figures["bandwidth_mhz"] = model_cases.worst_bandwidth(bandwidths.values())
-    else:
-        problems.append("a cold start gave no loop figures for the bandwidth")
-
-    # The 2 tau step against the sampled loop
-    step = [result for result in results if result["case"].kind == "step"]
-    if step and (folder / "step_response.txt").is_file() and "kp_code" in step[0]["figures"]:
-        header, errors_s = model_cases.read_series(folder / "step_response.txt")
-        lead = model_cases.step_lead_steps(errors_s, int(header["step_sample"]), float(header["tau_s"]))
-        figures["step_error_pct"] = model_cases.step_error_pct(lead, model_cases.loop_alpha(step[0]))
-        if figures["step_error_pct"] > STEP_ERROR_LIMIT_PCT:
-            failures += 1
-            problems.append(f"the 2 tau step differs from the sampled loop by {figures['step_error_pct']:.1f} % of the step")
-    elif step:
-        failures += 1
-        problems.append("the step case wrote no step response")
-
-    figures["failures"] = failures
-    return figures, problems
 
 
 # BLOCK PARAMETERS
@@ -239,10 +179,9 @@ def jitter_figures(params, results, folder):
         return {}
     budgets = {}
     for result in results:
-        case = result["case"]
-        if case.kind == "coldstart" and case.name.endswith("_p0"):
+        if result["kind"] == "coldstart" and result["name"].endswith("_p0"):
             divide = int(model_cases.last(result, "div_n"))
-            _, series = model_cases.read_series(Path(folder) / case.output)
+            _, series = model_cases.read_series(Path(folder) / result["output"])
             budgets[divide] = noise.noise_budget(
                 noise.environment(), int(model_cases.last(result, "band")), int(model_cases.last(result, "fine")),
                 divide, params, series, kp=model_cases.last(result, "kp_code") / 64)
@@ -263,7 +202,7 @@ def model_run(folder, params, sat_weight=None, cases=None):
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     image = build_image(folder, sat_weight)
     results, cpu = run_cases(image, flat, all_cases(params) if cases is None else cases, folder)
-    figures, problems = case_figures(results, folder)
+    figures, problems = model_cases.case_figures(results, folder, DIVIDES)
     figures["cpu_s"] = cpu
     return figures, problems, results
 

@@ -16,6 +16,10 @@ INTEGRAL_SHARE = 1 / 32
 BANDWIDTH_LOW_MHZ = 2.5
 BANDWIDTH_HIGH_MHZ = 4.0
 
+# A simulated 2 tau step must stay within half a TDC step of the sampled loop, since
+# the TDC's dead zone alone allows that much
+STEP_ERROR_LIMIT_PCT = 25.0
+
 
 def parse_log(text):
     """Figures, failed checks and the summary of one case run."""
@@ -123,3 +127,65 @@ def step_error_pct(lead_steps, alpha, step_steps=2.0):
     if end < 4:
         raise MeasureError("the step response is too short to compare")
     return float(np.max(np.abs(np.asarray(lead_steps[:end]) - ideal[:end])) / step_steps * 100)
+
+
+def worst_of(results, kind, name, problems):
+    """Largest value of a figure over the cases of a kind, or None when a case lacks it."""
+    chosen = [result for result in results if result["kind"] == kind]
+    missing = [result["name"] for result in chosen if name not in result["figures"]]
+    if not chosen or missing:
+        problems.append(f"no {name} from {', '.join(missing) or 'any case'}")
+        return None
+    return worst(last(result, name) for result in chosen)
+
+
+def case_figures(results, folder, divides=(6, 10)):
+    """Bench figures from the case results. A figure that some case could not give is
+    None, with the reason in the problems."""
+    folder = Path(folder)
+    problems = []
+    failures = sum(result["failures"] for result in results)
+    figures = {"cases": len(results)}
+
+    figures["coldstart_us"] = worst_of(results, "coldstart", "coldstart_us", problems)
+    figures["relock_us"] = worst_of(results, "relock", "relock_us", problems)
+
+    # Both error references must raise the search error and never track
+    errors = [result for result in results if result["kind"] == "out_of_range"]
+    figures["search_error"] = int(len(errors) == 2 and all(
+        result["figures"].get("search_error", [0])[-1] == 1 for result in errors))
+
+    # Bandwidth from the plain cold starts at each N
+    bandwidths = {}
+    for result in results:
+        if result["kind"] == "coldstart" and result["name"].endswith("_p0") and "kp_code" in result["figures"]:
+            bandwidths[int(last(result, "div_n"))] = bandwidth_mhz(result)
+    for divide, value in sorted(bandwidths.items()):
+        figures[f"bandwidth_n{divide}_mhz"] = value
+    if set(bandwidths) == set(divides):
+        figures["bandwidth_mhz"] = worst_bandwidth(bandwidths.values())
+    else:
+        figures["bandwidth_mhz"] = None
+        problems.append("a cold start gave no loop figures for the bandwidth")
+
+    # The 2 tau step against the sampled loop
+    for result in results:
+        if result["kind"] != "step":
+            continue
+        path = folder / result["output"]
+        if not path.is_file() or "kp_code" not in result["figures"]:
+            failures += 1
+            problems.append("the step case wrote no step response")
+            continue
+        header, errors_s = read_series(path)
+        try:
+            lead = step_lead_steps(errors_s, int(header["step_sample"]), float(header["tau_s"]))
+        except (KeyError, ValueError):
+            raise MeasureError(f"{path} lacks step_sample or tau_s in its header") from None
+        figures["step_error_pct"] = step_error_pct(lead, loop_alpha(result))
+        if figures["step_error_pct"] > STEP_ERROR_LIMIT_PCT:
+            failures += 1
+            problems.append(f"the 2 tau step differs from the sampled loop by {figures['step_error_pct']:.1f} % of the step")
+
+    figures["failures"] = failures
+    return figures, problems

@@ -1,0 +1,170 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError, model_cases, sampled_loop
+
+LOOP = {"kp_code": [134], "kdco_hz_per_lsb": [164.5e3], "f_dco_hz": [1e9], "ref_period_s": [1e-8],
+        "tau_s": [27.26e-12], "div_n": [10], "band": [3], "fine": [956]}
+
+
+def log(figures, checks=5, failures=0, extra=""):
+    lines = [f"figure {name} {one}" for name, value in figures.items()
+             for one in (value if isinstance(value, list) else [value])]
+    lines += [f"FAIL check {index}" for index in range(failures)]
+    lines.append(f"tb_igla_model: {checks} checks, {failures} failures")
+    return "\n".join(lines) + "\n" + extra
+
+
+def result(name, kind, figures, failures=0, output=""):
+    parsed = model_cases.parse_log(log(figures, failures=failures))
+    parsed.update(name=name, kind=kind, output=output)
+    return parsed
+
+
+def test_parse_reads_figures_and_failures():
+    parsed = model_cases.parse_log(log({"coldstart_us": 8.5, "kp_code": 134}, failures=2))
+    assert parsed["failures"] == 2 and parsed["checks"] == 5
+    assert model_cases.last(parsed, "coldstart_us") == 8.5
+    assert model_cases.last(parsed, "kp_code") == 134
+
+
+def test_model_assertions_count_as_failures():
+    parsed = model_cases.parse_log("FAIL dco: band unknown\n" + log({}))
+    assert parsed["failures"] == 1
+
+
+@pytest.mark.parametrize("text", [
+    "figure coldstart_us 8.5\n",
+    log({"coldstart_us": "fast"}),
+    log({"coldstart_us": "nan"}),
+    "figure x\n" + log({}),
+    log({}, failures=1).replace("FAIL check 0\n", ""),
+])
+def test_garbled_or_unfinished_log_fails(text):
+    with pytest.raises(MeasureError):
+        model_cases.parse_log(text)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(MeasureError):
+        model_cases.last(model_cases.parse_log(log({})), "relock_us")
+
+
+def test_alpha_of_the_typical_loop():
+    parsed = model_cases.parse_log(log(LOOP))
+    expected = 134 / 64 * 164.5e3 / 1e9 * 1e-8 / 27.26e-12
+    assert model_cases.loop_alpha(parsed) == pytest.approx(expected)
+    assert model_cases.loop_alpha(parsed) == pytest.approx(0.1264, rel=1e-3)
+    assert model_cases.bandwidth_mhz(parsed) == pytest.approx(3.16, rel=0.01)
+
+
+def test_doubled_gain_widens_the_loop():
+    doubled = dict(LOOP, kp_code=[268])
+    assert model_cases.bandwidth_mhz(model_cases.parse_log(log(doubled))) > 1.5 * model_cases.bandwidth_mhz(
+        model_cases.parse_log(log(LOOP)))
+
+
+@pytest.mark.parametrize("values, expected", [([2.6, 3.2], 2.6), ([3.2, 2.6], 2.6), ([3.9, 2.7], 3.9),
+                                              ([2.7, 3.9], 3.9), ([4.4, 2.4], 4.4), ([2.4, 4.4], 4.4)])
+def test_worst_bandwidth_has_least_margin(values, expected):
+    assert model_cases.worst_bandwidth(values) == expected
+
+
+@pytest.mark.parametrize("values", [[8.2, 9.7], [9.7, 8.2]])
+def test_worst_is_largest_in_either_order(values):
+    assert model_cases.worst(values) == 9.7
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        model_cases.worst([])
+    with pytest.raises(MeasureError):
+        model_cases.worst_bandwidth([])
+
+
+def write_step(path, alpha, tau, step_sample=21, samples=100, lag=-5e-12):
+    ideal = sampled_loop.step_response(alpha, alpha / 32, 2.0, samples - step_sample)
+    errors = [lag] * step_sample + list(lag - ideal * tau)
+    path.write_text(f"# step tau_s={tau:.6e} step_sample={step_sample}\n" + "".join(f"{value:.6e}\n" for value in errors))
+
+
+def test_step_matching_the_sampled_loop_agrees(tmp_path):
+    alpha = model_cases.loop_alpha(model_cases.parse_log(log(LOOP)))
+    write_step(tmp_path / "step.txt", alpha, 27.26e-12)
+    header, errors = model_cases.read_series(tmp_path / "step.txt")
+    lead = model_cases.step_lead_steps(errors, int(header["step_sample"]), float(header["tau_s"]))
+    assert lead[0] == pytest.approx(2.0, abs=1e-3)
+    assert model_cases.step_error_pct(lead, alpha) < 0.1
+
+
+def test_step_of_the_wrong_sign_disagrees(tmp_path):
+    alpha = model_cases.loop_alpha(model_cases.parse_log(log(LOOP)))
+    write_step(tmp_path / "step.txt", alpha, 27.26e-12)
+    header, errors = model_cases.read_series(tmp_path / "step.txt")
+    lead = model_cases.step_lead_steps(-errors, int(header["step_sample"]), float(header["tau_s"]))
+    assert model_cases.step_error_pct(lead, alpha) > 150
+
+
+def test_step_at_double_gain_disagrees(tmp_path):
+    alpha = model_cases.loop_alpha(model_cases.parse_log(log(LOOP)))
+    write_step(tmp_path / "step.txt", 2 * alpha, 27.26e-12)
+    header, errors = model_cases.read_series(tmp_path / "step.txt")
+    lead = model_cases.step_lead_steps(errors, int(header["step_sample"]), float(header["tau_s"]))
+    assert model_cases.step_error_pct(lead, alpha) > model_cases.STEP_ERROR_LIMIT_PCT
+
+
+@pytest.mark.parametrize("text", ["", "0.1e-12\n", "# h\n1e-12\nfast\n", "# h\n1e-12\nnan\n", "# h\n"])
+def test_garbled_series_fails(tmp_path, text):
+    path = tmp_path / "series.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        model_cases.read_series(path)
+
+
+def test_missing_series_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_cases.read_series(tmp_path / "none.txt")
+
+
+def full_results(tmp_path, relock=(1.2, 2.1), coldstart=(8.8, 9.7), search=(1, 1)):
+    alpha = model_cases.loop_alpha(model_cases.parse_log(log(LOOP)))
+    write_step(tmp_path / "step.txt", alpha, 27.26e-12)
+    results = [result(f"coldstart_n{n}_p0", "coldstart", dict(LOOP, div_n=[n], coldstart_us=[value]))
+               for n, value in zip((6, 10), coldstart)]
+    results += [result(f"relock_{index}", "relock", {"relock_us": value}) for index, value in enumerate(relock)]
+    results += [result(f"error_{index}", "out_of_range", {"search_error": value}) for index, value in enumerate(search)]
+    results.append(result("step", "step", LOOP, output="step.txt"))
+    results.append(result("dead_ring", "dead_ring", {}, failures=1))
+    return results
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_case_figures_pick_the_worst(tmp_path, order):
+    figures, problems = model_cases.case_figures(full_results(tmp_path, relock=(1.2, 2.1)[::order],
+                                                              coldstart=(8.8, 9.7)[::order]), tmp_path)
+    assert problems == []
+    assert figures["relock_us"] == 2.1 and figures["coldstart_us"] == 9.7
+    assert figures["search_error"] == 1
+    assert figures["cases"] == 8 and figures["failures"] == 1
+    assert figures["bandwidth_mhz"] == pytest.approx(3.16, rel=0.01)
+    assert figures["step_error_pct"] < 1
+
+
+@pytest.mark.parametrize("search", [(1, 0), (0, 1)])
+def test_one_reference_without_search_error_clears_it(tmp_path, search):
+    figures, _ = model_cases.case_figures(full_results(tmp_path, search=search), tmp_path)
+    assert figures["search_error"] == 0
+
+
+def test_relock_without_lock_leaves_no_figure(tmp_path):
+    results = full_results(tmp_path)
+    results[2]["figures"].pop("relock_us")
+    figures, problems = model_cases.case_figures(results, tmp_path)
+    assert figures["relock_us"] is None and problems
+
+
+def test_missing_step_response_is_a_failure(tmp_path):
+    results = full_results(tmp_path)
+    (tmp_path / "step.txt").unlink()
+    figures, problems = model_cases.case_figures(results, tmp_path)
+    assert figures["failures"] == 2 and problems

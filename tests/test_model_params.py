@@ -1,0 +1,85 @@
+import copy
+import json
+
+import pytest
+
+from measure import MeasureError, model_params
+
+HAND = "tests/cases/params_tt_hand.json"
+
+
+@pytest.fixture
+def params():
+    return model_params.read(HAND)
+
+
+def flat_dict(lines):
+    table = {}
+    for line in lines:
+        name, *values = line.split()
+        table.setdefault(name, []).append(values)
+    return table
+
+
+def test_flat_file_carries_every_value(params):
+    table = flat_dict(model_params.flat_lines(params))
+    assert table["corner"] == [["tt"]]
+    assert float(table["tdc_tau_s"][0][0]) == pytest.approx(params["tdc"]["tau_s"], rel=1e-6)
+    assert len(table["tdc_threshold"]) == 8
+    assert table["div_first_edge"] == [["6", "6"], ["10", "10"]]
+    assert len(table["dco_start_period_s"]) == len(params["dco"]["start_periods_s"])
+    assert table["dco_carry_tracking"] == [["0.75", "1.25"]]
+    assert len(table["dco_hz"]) == 16 * len(params["dco"]["fine_points"])
+
+
+def test_points_keep_band_code_and_frequency(params):
+    points = model_params.dco_points(params)
+    band, code, hz = points[0]
+    assert (band, code) == (0, 0)
+    assert hz == pytest.approx(1142e6)
+    assert (15, 2047) in {(band, code) for band, code, _ in points}
+    assert model_params.top_hz(params) == pytest.approx(1509e6)
+
+
+def test_local_points_merge_into_their_band(params):
+    params["dco"]["local"] = [{"band": 3, "fine": [950, 960], "hz": [1.0e9, 1.001e9]}]
+    points = model_params.dco_points(params)
+    band_three = [(code, hz) for band, code, hz in points if band == 3]
+    assert (950, 1.0e9) in band_three and (960, 1.001e9) in band_three
+    assert [code for code, _ in band_three] == sorted(code for code, _ in band_three)
+    assert not any(band == 2 and code == 950 for band, code, _ in points)
+
+
+def test_write_flat_round_trips_through_a_file(params, tmp_path):
+    path = model_params.write_flat(params, tmp_path / "flat.txt")
+    assert path.read_text().splitlines() == model_params.flat_lines(params)
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("tdc"),
+    lambda p: p["tdc"].update(thresholds_steps=[0.0] * 7),
+    lambda p: p["dco"]["hz"].pop(),
+    lambda p: p["dco"]["hz"][4].__setitem__(2, -1.0),
+    lambda p: p["dco"]["hz"][4].__setitem__(2, "fast"),
+    lambda p: p["dco"].update(fine_points=[0, 1024, 2047]),
+    lambda p: p["dco"].update(carry_tracking_lsb=[1.25, 0.75]),
+    lambda p: p["dco"].update(start_periods_s=[]),
+    lambda p: p["divider"].update(first_edge={"6": 6}),
+    lambda p: p["ring"].update(hz=float("nan")),
+    lambda p: p["dco"].update(local=[{"band": 16, "fine": [1], "hz": [1e9]}]),
+    lambda p: p["dco"].update(local=[{"band": 2, "fine": [3000], "hz": [1e9]}]),
+])
+def test_bad_parameters_are_refused(params, change):
+    broken = copy.deepcopy(params)
+    change(broken)
+    with pytest.raises(MeasureError):
+        model_params.flat_lines(broken)
+
+
+def test_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_params.read(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps({"corner": "tt"})[:-3])
+    with pytest.raises(MeasureError):
+        model_params.read(garbled)
