@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 CORNER ?= tt
 
-.PHONY: all netlists test pytest signoff benches loop loop-full clean
+.PHONY: all netlists test pytest signoff benches loop loop-full model-sweep clean
 all: netlists
 
 -include rtl/build.mk
@@ -40,6 +40,10 @@ loop: all
 # The whole transistor loop, 100 reference cycles; over an hour a corner
 loop-full: all
 	signoff sim signoff/igla.toml loop_full --corner $(CORNER)
+
+# Saturated integral weight of the filter over the relock cases, on every parameter set
+model-sweep:
+	python3 benches/sat_sweep.py $(wildcard tests/cases/params_*.json)
 
 clean:
 	rm -rf build
