@@ -1,0 +1,74 @@
+# Model
+
+The model closes the real control RTL (`igla_ctrl` and its submodules, unchanged) around real-number SystemVerilog models of the analog blocks. Icarus runs it with `iverilog -g2012` at a timescale of 1 fs, so sub-picosecond phases survive. Every block parameter comes from the block benches of one corner, and the model is only as good as those numbers.
+
+`igla_model` (`model/igla_model.sv`) joins the blocks and the logic, and reads the corner's parameters from a flat file named by `+params=FILE`. `measure/model_params.py` writes that file from the corner's JSON parameter set. An unknown name, a garbled line or a missing value stops the run.
+
+## Block models
+
+| model | file | behaviour | taken from |
+|---|---|---|---|
+| reference buffer | `igla_refbuf_model.sv` | `ref_clk` and `ref_tdc` are `REF_IN` delayed, `ref_tdc` gated by `tdc_en` | refbuf bench delays |
+| bias | `igla_bias_model.sv` | usable `start_s` after `bias_en` rises, lost at once when it falls | bias bench start time |
+| start retimer | `igla_retimer_model.sv` | `dco_start` rises `delay_s` after the first `ref_tdc` edge that sees `dco_start_req`, and clears with the request | TDC bench retimer delay |
+| DCO | `igla_dco_model.sv` | frequency by linear interpolation of the measured table of the band, carries, temperature, slow start | DCO bench table and local points, DAC carry bench, held-code drift |
+| divider | `igla_div_model.sv` | first `div_clk` edge on DCO edge K after release, then every N edges, high for N/2 | divider bench first edge and latency |
+| TDC | `igla_tdc_model.sv` | each bit is the level of `div_clk` at its threshold, latched `latch_delay_s` after `ref_tdc` | TDC bench thresholds, offset, clock-to-q |
+| ring and prescaler | `igla_ring_model.sv` | `presc_clk` toggles every `prescale/2` ring periods while `cal_en` and the bias are up | TDC bench ring frequency |
+
+The DCO runs while `bias_ok`, `dco_en` and `dco_start` are all high, and holds `dco_clk` low otherwise. Its first edge comes `start_delay_s` after `dco_start`. The first periods follow the measured slow start, scaled by the ratio of each listed period to the last one, so the slow start is applied at whatever code the DCO starts from. The frequency is scaled by `1 + temp_coeff * (T - T_corner)` and by `1 + drift`, where the temperature and the drift are variables that a case sets.
+
+Each carry of the fine DAC is placed at its worst measured step. A tracking carry sits at every code 16k + 8 and any other carry at every code 16k, and the low and high worst values alternate from one carry to the next. The seven codes above a carry share the rest of the eight LSBs, so the mean gain stays that of the table and the integral nonlinearity stays within one step. A loop locked near any code therefore meets both worst values within 16 codes.
+
+The TDC bit k is the level of `div_clk` at `t_ref + offset - threshold_k * tau`. A bit is set once the rising edge has passed its threshold and cleared again after the falling edge, so a phase error beyond the high time of `div_clk` reads with the wrong sign, as the transistor line does. `tdc_q` is unknown from the reference edge until the latch delay has passed and then holds until the next decision. The TDC is clocked only with `tdc_en` high, `cal_en` low and the bias up. The model also keeps the true phase error of each sample (`phase_error_s`, the lag of the nearest `div_clk` rise less the offset), which the cases record.
+
+## Cases
+
+`model/tb_igla_model.sv` runs one case a run, chosen by `+case=NAME`. A failed check prints a line beginning with `FAIL`, and so does every model assertion. The run ends with a summary line, and a run without it has not finished. The cases talk to the logic through the register bus only, except that they watch the sequencer state (`ctrl.state`) to tell TRACK apart.
+
+| case | settings | checks |
+|---|---|---|
+| `coldstart` | N = 6 and 10, TRACK entry delayed by 0 to 7 eighths of a reference period | lock within 3000 cycles, no error bit, `out_en` only after lock, N DCO edges a reference cycle, lock held 300 cycles |
+| `entry_off` | cal_override with counts that put the preset 0.5 % fast | lock, N DCO edges, lock held |
+| `relock` | lock, standby, drift of +1 % or -1 % applied in standby, wake with the start offset forced to 0.1 to 1.4 ns | standby turns the blocks off, relock within 3 us, lock held |
+| `step` | 2 tau reference phase step in lock | lock held, response written |
+| `out_of_range` | 40 MHz at N = 6, and 1.1 times the corner's fastest DCO frequency over 10 | `err_search`, no TRACK, no lock |
+| `dead_ring` | ring stopped | `err_cal`, no TRACK, no lock |
+| `warmup` | locked at -40 or 105 C at fine 409 or 1638, ramped to the other end and back | lock held, fine never at 0 or 2047 |
+| `carry` | locked across a tracking or other carry at its low or high worst step | lock held |
+
+The start offset of a restart into TRACK is moved by lengthening the DCO start delay, and by shortening the retimer delay where the DCO delay alone cannot go low enough. The warm-up ramp is compressed to 50 us each way, where the die would take milliseconds. Its rate (2.9 C a microsecond) is still slow for a loop of 3 MHz, so the case shows that the codes have the range and that lock holds, and it says nothing about thermal time constants. The warm-up and carry cases set the reference so that the loop locks at the chosen code, and skip the search through cal_override.
+
+## Figures
+
+`benches/model.py` runs the cases on two Icarus processes and prints:
+
+| figure | definition |
+|---|---|
+| `coldstart_us` | reset release to `lock`, worst over every cold start at N = 6 and 10 |
+| `relock_us` | the register write that clears standby to `lock`, worst over both drifts and every offset |
+| `search_error` | 1 when both error references raised `err_search` and never reached TRACK |
+| `bandwidth_mhz` | -3 dB point of the sampled loop (`measure/sampled_loop.py`) with alpha from the KP register, the model's DCO gain about the lock code (64 codes wide, so carries cancel) and tau, worst of N = 6 and 10 |
+| `step_error_pct` | largest difference between the simulated 2 tau step and the sampled loop up to its first zero crossing, in percent of the step; above 25 % it counts as a failure, since the dead zone alone allows half a step |
+| `failures`, `cases` | failed checks over all cases (plus a failed step comparison), and the number of cases |
+| `jitter_rms_ps` | from the noise budget, with the locked TDC error series of the N = 6 and 10 cold starts |
+
+A figure that some case could not give (a cold start that never locked, for example) is left out with its reason on stderr, so its row fails rather than passing on the other cases. A run that does not compile or finish, or a garbled log, stops the bench with a non-zero exit.
+
+The locked phase error series (`tdc_error_n6.txt`, `tdc_error_n10.txt`, one value a reference cycle in seconds, 1000 cycles) and the step response (`step_response.txt`, with `step_sample` and `tau_s` in its header) are written to the run folder.
+
+## Results
+
+Figures from the model on the hand-made typical parameter set (`tests/cases/params_tt_hand.json`), run with `python3 benches/model.py --params tests/cases/params_tt_hand.json`:
+
+| figure | value |
+|---|---|
+| `coldstart_us` | 9.82 |
+| `relock_us` | 1.33 |
+| `bandwidth_mhz` (N = 6, N = 10) | 3.13, 3.16 |
+| `step_error_pct` | 18.2 |
+| `search_error` | 0 |
+| `failures`, `cases` | 2, 45 |
+| CPU time of the 45 cases (s) | 43 |
+
+The two failures are the error references (see `model-search-error.md`). The hand-made set stands in for the block benches until they write the parameters of each corner. Its temperature coefficient (276 ppm per C), carries (0.75 to 1.25 and 0 to 2 LSB), slow start, bias start time and divider latency are the plan's targets, not measurements.
