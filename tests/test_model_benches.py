@@ -1,0 +1,59 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+from measure import model_params
+
+ROOT = Path(__file__).resolve().parents[1]
+HAND = ROOT / "tests" / "cases" / "params_tt_hand.json"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"igla_{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_model_cases_cover_the_plan():
+    model = load("model")
+    cases = model.all_cases(model_params.read(HAND))
+    kinds = [case.kind for case in cases]
+    assert kinds.count("coldstart") == 16 and kinds.count("relock") == 16
+    assert {"entry_off", "step", "dead_ring", "warmup", "carry"} <= set(kinds)
+    assert len({case.name for case in cases}) == len(cases)
+    references = {case.name: case for case in cases if case.kind == "out_of_range"}
+    assert "+ref_mhz=40.0" in references["low_reference"].plusargs
+    # 10 % above the fastest table point (1509 MHz) at N = 10
+    assert "+ref_mhz=165.9900" in references["high_reference"].plusargs
+
+
+def test_logic_cases_hold_the_error_cases():
+    logic, model = load("logic"), load("model")
+    cases = logic.logic_cases(model, model_params.read(HAND))
+    names = {case.name for case in cases}
+    assert len(cases) >= 6 and {"dead_ring", "low_reference", "high_reference"} <= names
+
+
+def test_missing_corner_set_fails(tmp_path):
+    logic = load("logic")
+    shutil.copy(HAND, tmp_path / "params_tt.json")
+    shutil.copy(HAND, tmp_path / "params_slow.json")
+    with pytest.raises(RuntimeError, match="fast"):
+        logic.parameter_sets(tmp_path)
+
+
+def test_every_corner_set_is_read(tmp_path):
+    logic = load("logic")
+    for corner in ("tt", "slow", "fast"):
+        shutil.copy(HAND, tmp_path / f"params_{corner}.json")
+    assert set(logic.parameter_sets(tmp_path)) == {"tt", "slow", "fast"}
+
+
+def test_noise_budget_absent_gives_no_jitter(tmp_path, monkeypatch, capsys):
+    model = load("model")
+    monkeypatch.setattr(model, "load_bench_module", lambda name: None)
+    assert model.jitter_figures({}, [], tmp_path) == {}
+    assert "no jitter figure" in capsys.readouterr().err
