@@ -13,7 +13,7 @@ module igla_tdc_model (
     localparam int HISTORY = 8;
 
     real tau_s         = 0.0;
-    real threshold [8];             // TDC steps of lead about code 4's centre
+    real threshold [8];             // lag in TDC steps about code 4's centre below which a bit is set
     real offset_s      = 0.0;       // lag of div_clk that reads as zero
     real latch_delay_s = 0.0;
 
@@ -30,7 +30,7 @@ module igla_tdc_model (
     initial begin
         tdc_q = 8'b0000_1111;
         for (int k = 0; k < 8; k++)
-            threshold[k] = k - 3.5;
+            threshold[k] = 3.5 - k;
     end
 
     always @(div_clk) begin
@@ -71,7 +71,7 @@ module igla_tdc_model (
         real        rise;
         #(latch_delay_s * 1e15);
         for (int k = 0; k < 8; k++)
-            code[k] = level_at(reference + (offset_s - threshold[k] * tau_s) * 1e15);
+            code[k] = level_at(reference + (offset_s + threshold[k] * tau_s) * 1e15);
         tdc_q = code;
         rise = nearest_rise(reference + offset_s * 1e15);
         phase_error_s = (rise - reference) * 1e-15 - offset_s;
@@ -90,7 +90,7 @@ module igla_tdc_model (
     initial begin
         #1;
         for (int k = 0; k < 8; k++)
-            assert (offset_s - threshold[k] * tau_s < latch_delay_s)
+            assert (offset_s + threshold[k] * tau_s < latch_delay_s)
             else $display("FAIL tdc: threshold %0d samples after the latches settle", k);
     end
 

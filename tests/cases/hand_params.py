@@ -43,7 +43,7 @@ def parameters():
         "divider": {"first_edge": {"6": 6, "10": 10}, "latency_s": 0.75e-9},
         "tdc": {
             "tau_s": TAU_S,
-            "thresholds_steps": [round((-(ps - CODE4_CENTRE_PS)) * 1e-12 / TAU_S, 3) for ps in THRESHOLD_PS],
+            "thresholds_steps": [round((ps - CODE4_CENTRE_PS) * 1e-12 / TAU_S, 3) for ps in THRESHOLD_PS],
             "offset_s": CODE4_CENTRE_PS * 1e-12,
             "latch_delay_s": 0.73e-9,
         },
