@@ -54,10 +54,6 @@ module tb_igla_model;
         end
     endtask
 
-    function automatic real now_us();
-        return $realtime * 1e-9;
-    endfunction
-
     task automatic figure(input string name, input real value);
         $display("figure %s %.6g", name, value);
     endtask
@@ -161,12 +157,10 @@ module tb_igla_model;
     bit         lock_dropped = 1'b0;   // lock fell after it first rose
     bit         out_early   = 1'b0;    // out_en before the first lock
     real        lock_time   = -1.0;
-    int         cycle       = 0;
 
     assign state = model.ctrl.state;
 
     always @(posedge model.ref_clk) begin
-        cycle++;
         if (state == STATE_TRACK)
             tracked = 1'b1;
         if (model.out_en === 1'b1 && !lock_seen)
@@ -495,7 +489,8 @@ module tb_igla_model;
 
     // A reference outside the DCO range raises err_search and never tracks
     task automatic case_out_of_range();
-        int cycles;
+        int          cycles;
+        logic [15:0] status;
         reset_release();
         set_divider(div_n_case);
         cycles = 0;
@@ -505,6 +500,8 @@ module tb_igla_model;
         end
         check(model.err_search === 1'b1, $sformatf("no err_search at %0g MHz, N = %0d", ref_hz / 1e6, div_n_case));
         repeat (1000) @(posedge model.ref_clk);
+        bus_read(STATUS, status);
+        check(status[6] === 1'b1 && status[4] === 1'b0, $sformatf("STATUS reads %h with a reference out of range", status));
         check(!tracked, "TRACK reached with a reference out of range");
         check(!lock_seen && model.out_en !== 1'b1, "lock or out_en with a reference out of range");
         figure("search_error", model.err_search === 1'b1 && !tracked);
@@ -512,7 +509,8 @@ module tb_igla_model;
 
     // A dead calibration ring raises err_cal and never tracks
     task automatic case_dead_ring();
-        int cycles;
+        int          cycles;
+        logic [15:0] status;
         model.ring.dead = 1'b1;
         reset_release();
         cycles = 0;
@@ -522,6 +520,8 @@ module tb_igla_model;
         end
         check(model.err_cal === 1'b1, "no err_cal with a dead ring");
         repeat (1000) @(posedge model.ref_clk);
+        bus_read(STATUS, status);
+        check(status[7] === 1'b1 && status[4] === 1'b0, $sformatf("STATUS reads %h with a dead ring", status));
         check(!tracked, "TRACK reached with a dead ring");
         check(!lock_seen, "lock with a dead ring");
         figure("cal_error", model.err_cal === 1'b1 && !tracked);
