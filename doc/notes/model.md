@@ -57,6 +57,10 @@ A figure that some case could not give (a cold start that never locked, for exam
 
 The locked phase error series (`tdc_error_n6.txt`, `tdc_error_n10.txt`, one value a reference cycle in seconds, 1000 cycles) and the step response (`step_response.txt`, with `step_sample` and `tau_s` in its header) are written to the run folder.
 
+## Logic bench
+
+`benches/logic.py` (bench `logic`, no corners) closes the logic around the model with the committed parameter sets `tests/cases/params_tt.json`, `params_slow.json` and `params_fast.json`, and fails when one of them is missing. At each corner it runs eight cases: cold starts at N = 10 and at N = 6 with the entry half a period late, the entry 0.5 % off, relock at +1 % with a 1.4 ns offset and at -1 % with 0.1 ns, both error references and the dead ring. It then runs the Icarus reset test `tests/rtl/tb_reset.sv` and prints `failures`, `cases` and `reset_unknowns`.
+
 ## Results
 
 Figures from the model on the hand-made typical parameter set (`tests/cases/params_tt_hand.json`), run with `python3 benches/model.py --params tests/cases/params_tt_hand.json`:
