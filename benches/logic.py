@@ -62,6 +62,9 @@ def reset_test(folder):
     counts = re.findall(r"^reset_unknowns = (\d+)\s*$", log, re.M)
     if run.returncode != 0 or len(counts) != 1:
         raise model.BenchError("the reset test did not finish with one reset_unknowns line, see tb_reset.log")
+    for line in log.splitlines():
+        if line.startswith("unknown output"):
+            print(line, file=sys.stderr)
     return int(counts[0])
 
 
