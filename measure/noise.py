@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 
 from measure import MeasureError
@@ -56,7 +59,8 @@ def kick_sensitivity(kick_times, charge, edges_plus, edges_minus, width=0.0):
         if after.size < 3:
             raise MeasureError(f"kick {index} is followed by {after.size} edges, too few to settle")
         settled = shift[after[-2:]].mean()
-        phases.append((kick - minus[last]) / (minus[last + 1] - minus[last]))
+        # A kick that straddles an edge is counted at the start of the next cycle
+        phases.append(((kick - minus[last]) / (minus[last + 1] - minus[last])) % 1.0)
         sensitivities.append((settled - shift[last]) / (2 * charge))
     return np.array(phases), np.array(sensitivities)
 
@@ -141,6 +145,49 @@ def flicker_corner(frequency, white, flicker):
     lower = upper - 1
     share = excess[lower] / (excess[lower] - excess[upper])
     return float(np.exp(np.log(f[lower]) + share * (np.log(f[upper]) - np.log(f[lower]))))
+
+
+# NGSPICE NOISE TABLES
+
+def read_noise_table(path):
+    """Per-device white and flicker current noise (A^2/Hz) from a wrdata of the noise plot."""
+    try:
+        text = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    names = text[0].split()
+    if not names or names[0] != "frequency":
+        raise MeasureError(f"{path}: no noise header")
+    rows = [line.split() for line in text[1:] if line.strip()]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path}: short or missing rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a field is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinity, as a negative noise source gives")
+    frequency = data[:, 0]
+    columns = {name: data[:, index] for index, name in enumerate(names) if name != "frequency"}
+    if "onoise_spectrum" not in columns:
+        raise MeasureError(f"{path}: no onoise_spectrum")
+
+    # A device's total comes with its parts (thermal, 1overf, id, rd ...), which are kept
+    white, flicker = {}, {}
+    for name, column in columns.items():
+        parent = re.sub(r"[._][^._]+$", "", name)
+        if name in ("onoise_spectrum", "inoise_spectrum") or parent not in columns:
+            continue
+        power = column ** 2
+        if name.endswith("1overf"):
+            flicker[parent] = flicker.get(parent, 0) + power
+        else:
+            white[parent] = white.get(parent, 0) + power
+    total = columns["onoise_spectrum"] ** 2
+    parts = sum(white.values()) + sum(flicker.values())
+    if not flicker or np.any(np.abs(parts - total) > 0.02 * total):
+        raise MeasureError(f"{path}: the device parts do not add up to the output noise")
+    return frequency, white, flicker
 
 
 # LOOP TRANSFERS

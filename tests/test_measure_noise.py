@@ -102,6 +102,48 @@ def test_flicker_corner_of_a_one_over_f_line():
         noise.flicker_corner(frequency, 1e-20, 1e-20 * 2e12 / frequency)
 
 
+# NOISE TABLES
+
+NAMES = ["frequency", "frequency", "inoise_spectrum", "onoise.m.xa.mn", "onoise.m.xa.mn.1overf", "onoise.m.xa.mn.id",
+         "onoise_r.xr.rbody", "onoise_r.xr.rbody_1overf", "onoise_r.xr.rbody_thermal", "onoise_spectrum"]
+
+
+def noise_file(tmp_path, rows, names=NAMES):
+    path = tmp_path / "noise.txt"
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def noise_row(frequency, flicker, channel, body, body_flicker, total=None):
+    mn = np.hypot(flicker, channel)
+    rbody = np.hypot(body, body_flicker)
+    return [frequency, frequency, 1.0, mn, flicker, channel, rbody, body_flicker, body,
+            np.sqrt(mn ** 2 + rbody ** 2) if total is None else total]
+
+
+def test_noise_table_splits_devices_into_white_and_flicker(tmp_path):
+    path = noise_file(tmp_path, [noise_row(1e3, 4e-12, 1e-12, 2e-12, 3e-12), noise_row(1e6, 1e-13, 1e-12, 2e-12, 1e-13)])
+    frequency, white, flicker = noise.read_noise_table(path)
+    assert frequency == pytest.approx([1e3, 1e6])
+    assert white["onoise.m.xa.mn"] == pytest.approx([1e-24, 1e-24])
+    assert flicker["onoise.m.xa.mn"] == pytest.approx([16e-24, 1e-26])
+    assert white["onoise_r.xr.rbody"] == pytest.approx([4e-24, 4e-24])
+    assert flicker["onoise_r.xr.rbody"] == pytest.approx([9e-24, 1e-26])
+
+
+def test_noise_table_that_is_broken_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.read_noise_table(tmp_path / "missing.txt")
+    with pytest.raises(MeasureError):
+        noise.read_noise_table(noise_file(tmp_path, [noise_row(1e3, 1e-12, 1e-12, 1e-12, 1e-12, total=1e-12)]))
+    with pytest.raises(MeasureError):
+        noise.read_noise_table(noise_file(tmp_path, [noise_row(1e3, float("nan"), 1e-12, 1e-12, 1e-12)]))
+    with pytest.raises(MeasureError):
+        noise.read_noise_table(noise_file(tmp_path, [noise_row(1e3, 1e-12, 1e-12, 1e-12, 1e-12)[:-1]]))
+    with pytest.raises(MeasureError):
+        noise.read_noise_table(noise_file(tmp_path, [noise_row(1e3, 1e-12, 1e-12, 1e-12, 1e-12)], NAMES[:-1] + ["other"]))
+
+
 # LOOP
 
 def test_loop_transfers_add_to_one_and_match_the_plan_bandwidth():
