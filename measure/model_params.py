@@ -7,6 +7,7 @@ from measure import MeasureError
 BANDS = 16
 FINE_POINTS = (0, 256, 1024, 1792, 2047)
 FINE_MAX = 2047
+CARRY_SPACING = 8
 
 
 def _number(value, where, positive=False):
@@ -43,7 +44,10 @@ def read(path):
 
 
 def dco_points(params):
-    """Every measured (band, fine, hz) point, the local ones merged in, sorted."""
+    """Every measured (band, fine, hz) point, the local ones merged in, sorted.
+
+    A local point on a carry (a code that is a multiple of CARRY_SPACING) is left out,
+    since the model puts the worst measured carry step there itself."""
     dco = _field(params, "dco", "")
     fine_points = _field(dco, "fine_points", "dco")
     table = _field(dco, "hz", "dco")
@@ -63,7 +67,9 @@ def dco_points(params):
         if not isinstance(band, int) or not 0 <= band < BANDS or len(codes) != len(values):
             raise MeasureError(f"dco.local entry for band {band!r} is malformed")
         for code, hz in zip(codes, values):
-            points[(band, int(code))] = _number(hz, f"dco.local band {band} fine {code}", positive=True)
+            value = _number(hz, f"dco.local band {band} fine {code}", positive=True)
+            if int(code) % CARRY_SPACING and (band, int(code)) not in points:
+                points[(band, int(code))] = value
     for band, code in points:
         if not 0 <= code <= FINE_MAX:
             raise MeasureError(f"dco point at fine {code} is outside 0 to {FINE_MAX}")

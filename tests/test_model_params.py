@@ -42,10 +42,13 @@ def test_points_keep_band_code_and_frequency(params):
 
 
 def test_local_points_merge_into_their_band(params):
-    params["dco"]["local"] = [{"band": 3, "fine": [950, 960], "hz": [1.0e9, 1.001e9]}]
+    params["dco"]["local"] = [{"band": 3, "fine": [950, 959, 960, 1024], "hz": [1.0e9, 1.001e9, 1.002e9, 2e9]}]
     points = model_params.dco_points(params)
     band_three = [(code, hz) for band, code, hz in points if band == 3]
-    assert (950, 1.0e9) in band_three and (960, 1.001e9) in band_three
+    assert (950, 1.0e9) in band_three and (959, 1.001e9) in band_three
+    # points on a carry stay out, and a table point is never replaced
+    assert 960 not in {code for code, _ in band_three}
+    assert (1024, 2e9) not in band_three and 1024 in {code for code, _ in band_three}
     assert [code for code, _ in band_three] == sorted(code for code, _ in band_three)
     assert not any(band == 2 and code == 950 for band, code, _ in points)
 

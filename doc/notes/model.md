@@ -18,7 +18,7 @@ The model closes the real control RTL (`igla_ctrl` and its submodules, unchanged
 
 The DCO runs while `bias_ok`, `dco_en` and `dco_start` are all high, and holds `dco_clk` low otherwise. Its first edge comes `start_delay_s` after `dco_start`. The first periods follow the measured slow start, scaled by the ratio of each listed period to the last one, so the slow start is applied at whatever code the DCO starts from. The frequency is scaled by `1 + temp_coeff * (T - T_corner)` and by `1 + drift`, where the temperature and the drift are variables that a case sets.
 
-Each carry of the fine DAC is placed at its worst measured step. A tracking carry sits at every code 16k + 8 and any other carry at every code 16k, and the low and high worst values alternate from one carry to the next. The seven codes above a carry share the rest of the eight LSBs, so the mean gain stays that of the table and the integral nonlinearity stays within one step. A loop locked near any code therefore meets both worst values within 16 codes.
+Each carry of the fine DAC is placed at its worst measured step. A tracking carry sits at every code 16k + 8 and any other carry at every code 16k, and the low and high worst values alternate from one carry to the next. The seven codes above a carry share the rest of the eight LSBs, so the mean gain stays that of the table and the integral nonlinearity stays within one step. A loop locked near any code therefore meets both worst values within 16 codes. Local table points that lie on a carry (multiples of 8) are left out of the table when the flat file is written, so the measured step there is not counted twice.
 
 The TDC bit k is the level of `div_clk` at `t_ref + offset + threshold_k * tau`, where a threshold is the lag (`t_div - t_ref` about code 4's centre, in steps) below which the bit is set. A bit is set once the rising edge has passed its threshold and cleared again after the falling edge, so a phase error beyond the high time of `div_clk` reads with the wrong sign, as the transistor line does. `tdc_q` is unknown from the reference edge until the latch delay has passed and then holds until the next decision. The TDC is clocked only with `tdc_en` high, `cal_en` low and the bias up. The model also keeps the true phase error of each sample (`phase_error_s`, the lag of the nearest `div_clk` rise less the offset), which the cases record.
 
