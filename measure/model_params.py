@@ -68,6 +68,8 @@ def dco_points(params):
             raise MeasureError(f"dco.local entry for band {band!r} is malformed")
         for code, hz in zip(codes, values):
             value = _number(hz, f"dco.local band {band} fine {code}", positive=True)
+            if not 0 <= int(code) <= FINE_MAX:
+                raise MeasureError(f"dco.local point at fine {code} is outside 0 to {FINE_MAX}")
             if int(code) % CARRY_SPACING and (band, int(code)) not in points:
                 points[(band, int(code))] = value
     for band, code in points:
