@@ -57,3 +57,44 @@ def test_noise_budget_absent_gives_no_jitter(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(model, "load_bench_module", lambda name: None)
     assert model.jitter_figures({}, [], tmp_path) == {}
     assert "no jitter figure" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("jitter", [{6: 9.5, 10: 11.2}, {6: 11.2, 10: 9.5}])
+def test_jitter_is_the_worst_of_both_ratios(tmp_path, monkeypatch, jitter):
+    model = load("model")
+    calls = []
+
+    class Noise:
+        @staticmethod
+        def environment():
+            return {"folder": tmp_path}
+
+        @staticmethod
+        def noise_budget(setup, band, fine, divide, params, series, kp=None):
+            calls.append((band, fine, divide, len(series), kp))
+            return {"jitter_rms_ps": jitter[divide]}
+
+    monkeypatch.setattr(model, "load_bench_module", lambda name: Noise)
+    results = []
+    for divide in (6, 10):
+        (tmp_path / f"e{divide}.txt").write_text("# locked\n" + "1e-12\n" * 50)
+        results.append({"name": f"coldstart_n{divide}_p0", "kind": "coldstart", "output": f"e{divide}.txt",
+                        "figures": {"div_n": [divide], "band": [3], "fine": [950], "kp_code": [128]}})
+    figures = model.jitter_figures({}, results, tmp_path)
+    assert figures["jitter_rms_ps"] == 11.2
+    assert sorted(calls) == [(3, 950, 6, 50, 2.0), (3, 950, 10, 50, 2.0)]
+
+
+def test_jitter_needs_both_ratios(tmp_path, monkeypatch):
+    model = load("model")
+
+    class Noise:
+        environment = staticmethod(lambda: {})
+        noise_budget = staticmethod(lambda *args, **kwargs: {"jitter_rms_ps": 1.0})
+
+    monkeypatch.setattr(model, "load_bench_module", lambda name: Noise)
+    (tmp_path / "e10.txt").write_text("# locked\n1e-12\n")
+    results = [{"name": "coldstart_n10_p0", "kind": "coldstart", "output": "e10.txt",
+                "figures": {"div_n": [10], "band": [3], "fine": [950], "kp_code": [128]}}]
+    with pytest.raises(RuntimeError):
+        model.jitter_figures({}, results, tmp_path)
