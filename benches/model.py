@@ -28,6 +28,8 @@ HIGH_REF_MARGIN = 1.1
 WARMUPS = ((-40, "low"), (-40, "high"), (105, "low"), (105, "high"))
 WARMUP_RAMP_US = 50
 CARRIES = ("tracking_low", "tracking_high", "other_low", "other_high")
+# Locked error series for the noise budget: 200 us resolves its 10 kHz band edge twice over
+SERIES_CYCLES = 20000
 
 
 class BenchError(RuntimeError):
@@ -45,9 +47,15 @@ class Case:
 # CASE LISTS
 
 def cold_start_cases():
-    return [Case(f"coldstart_n{divide}_p{phase}", "coldstart", [f"+div_n={divide}", f"+phase={phase}"],
-                 f"tdc_error_n{divide}.txt" if phase == 0 else "")
-            for divide in DIVIDES for phase in range(ENTRY_PHASES)]
+    cases = []
+    for divide in DIVIDES:
+        for phase in range(ENTRY_PHASES):
+            plusargs = [f"+div_n={divide}", f"+phase={phase}"]
+            if phase == 0:
+                plusargs.append(f"+record={SERIES_CYCLES}")
+            cases.append(Case(f"coldstart_n{divide}_p{phase}", "coldstart", plusargs,
+                              f"tdc_error_n{divide}.txt" if phase == 0 else ""))
+    return cases
 
 
 def relock_cases(offsets=OFFSETS_NS):
@@ -74,7 +82,8 @@ def all_cases(params):
     cases += [Case(f"warmup_{'cold' if temp < 0 else 'hot'}_{edge}", "warmup",
                    [f"+start_temp={temp}", f"+edge={edge}", f"+ramp_us={WARMUP_RAMP_US}"])
               for temp, edge in WARMUPS]
-    cases += [Case(f"carry_{kind}", "carry", [f"+carry={kind}"], f"tdc_error_carry_{kind}.txt") for kind in CARRIES]
+    cases += [Case(f"carry_{kind}", "carry", [f"+carry={kind}", f"+record={SERIES_CYCLES}"], f"tdc_error_carry_{kind}.txt")
+              for kind in CARRIES]
     return cases
 
 

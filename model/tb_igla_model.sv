@@ -61,7 +61,7 @@ module tb_igla_model;
     // PHASE ERROR RECORD
     // One true phase error a reference cycle, taken on the falling edge of ref_clk
     // after the TDC latches have settled
-    localparam int MAX_RECORD = 4096;
+    localparam int MAX_RECORD = 65536;
 
     bit  recording  = 1'b0;
     int  recorded   = 0;
@@ -376,6 +376,7 @@ module tb_igla_model;
     string output_path;
     int    div_n_case;
     int    hold_cycles;
+    int    record_cycles;
     real   value;
 
     // Cold start from reset release, band search and calibration included. The
@@ -399,7 +400,7 @@ module tb_igla_model;
         check_frequency(100);
         report_loop();
         if (output_path != "")
-            record(output_path, 1000, "locked phase error a reference cycle (s), cold start");
+            record(output_path, record_cycles, "locked phase error a reference cycle (s), cold start");
         check_held(hold_cycles, "after the cold start");
         check(model.out_en === 1'b1, "out_en low in lock");
     endtask
@@ -603,7 +604,7 @@ module tb_igla_model;
         if (!locked)
             return;
         if (output_path != "")
-            record(output_path, 1000, $sformatf("locked phase error a reference cycle (s), %s carry", kind));
+            record(output_path, record_cycles, $sformatf("locked phase error a reference cycle (s), %s carry", kind));
         check_held(hold_cycles, $sformatf("on the %s carry", kind));
     endtask
 
@@ -620,6 +621,10 @@ module tb_igla_model;
             output_path = "";
         if (!$value$plusargs("hold=%d", hold_cycles))
             hold_cycles = 300;
+        if (!$value$plusargs("record=%d", record_cycles))
+            record_cycles = 1000;
+        if (record_cycles > MAX_RECORD)
+            $fatal(1, "at most %0d cycles can be recorded", MAX_RECORD);
         #1;
         $display("case %s, N = %0d, %.4g MHz", case_name, div_n_case, ref_hz / 1e6);
 
