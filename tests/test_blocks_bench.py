@@ -55,13 +55,23 @@ def test_divided_wave_puts_each_edge_at_its_phase():
 
 
 def test_tracked_points_size_each_run_from_the_last():
-    control = blocks.tracked_points([(3, 900, None), (3, 800, 105)], 1.8, 9)
+    control = blocks.tracked_points("run", [(3, 900, None), (3, 800, 105)], 1.8, 9)
     text = "\n".join(control)
     assert text.count("tran $&step $&stop") == 2
     assert "option temp=105" in text
-    assert text.index("option temp=105") > text.index("b3_f900.txt")
-    assert "wrdata b3_f800_t+105.txt" in text
+    assert text.index("option temp=105") > text.index("run_b3_f900.txt")
+    assert "wrdata run_b3_f800_t+105.txt" in text
     assert "rise=9" in text and "rise=8" in text
+
+
+def test_tracked_points_start_a_band_from_the_band_before():
+    control = blocks.tracked_points("run", [(3, 2047, None), (3, 0, None), (4, 2047, None), (4, 0, None)], 1.8, 5)
+    uses = [line for line in control if line.startswith("let period = $")]
+    assert uses == ["let period = $period_text", "let period = $period_text",
+                    "let period = $band_period_text", "let period = $period_text"]
+    kept = [index for index, line in enumerate(control) if line.startswith("set band_period_text")]
+    writes = [index for index, line in enumerate(control) if line.startswith("wrdata")]
+    assert len(kept) == 2 and writes[0] < kept[0] < writes[1] and writes[2] < kept[1] < writes[3]
 
 
 # FIGURES
@@ -155,3 +165,11 @@ def test_committed_parameters_keep_the_shared_format(corner):
              params["bias"]["start_s"], params["refbuf"]["ref_clk_delay_s"], params["refbuf"]["ref_tdc_delay_s"],
              params["retimer"]["delay_s"]] + dco["start_periods_s"]
     assert all(0 < time < 1e-6 for time in times)
+
+
+def test_steady_scale_is_interpolated_in_frequency():
+    anchors = [{"steady_hz": 1.5e9, "ratio": 0.99}, {"steady_hz": 0.5e9, "ratio": 0.97}]
+    assert blocks.steady(1.0e9, anchors, "ratio") == pytest.approx(1.0e9 * 0.98)
+    assert blocks.steady(1.0e9, anchors[::-1], "ratio") == pytest.approx(1.0e9 * 0.98)
+    assert blocks.steady(2.0e9, anchors, "ratio") == pytest.approx(2.0e9 * 0.99)
+    assert blocks.steady(0.4e9, anchors, "ratio") == pytest.approx(0.4e9 * 0.97)
