@@ -30,12 +30,14 @@ GRID_POINTS = 2000
 STEPS_PER_CYCLE = 200
 SETTLE_CYCLES = 15
 KICK_WIDTH = 10e-12
-KICKS = {"ring": 24, "vp": 6, "vn": 6}
+KICKS = {"ring": 24, "vp": 8, "vn": 8}
 KICK_CHARGE = {"ring": 1e-15, "vp": 1e-15, "vn": 1e-15}
 
 # DCO cycles from one kick to the next. A kick on a bias node decays by half a cycle
-# through the DAC's diode, so those kicks are spaced further apart.
-KICK_SPACING = {"ring": 6, "vp": 12, "vn": 12}
+# through the DAC's diode, so those kicks are spaced further apart. The bias nodes see
+# the three stages in turn, and eight kicks keep their sensitivity, periodic in a third
+# of a cycle, from aliasing.
+KICK_SPACING = {"ring": 6, "vp": 10, "vn": 10}
 KICK_NODE = {"ring": "n2", "vp": "vp", "vn": "vn"}
 STAGES = {"ring": 3, "vp": 1, "vn": 1}
 FREQUENCY_TOLERANCE = 0.05
@@ -398,7 +400,9 @@ def read_series(path):
 
 
 def curves_for_json(budget):
-    return {name: [float(value) for value in values] for name, values in budget["curves"].items()}
+    curves = {name: [float(value) for value in values] for name, values in budget["curves"].items()}
+    figures = {name: float(budget[name]) for name in ("jitter_rms_ps", "dco_ps", "tdc_ps", "reference_ps", "running_hz")}
+    return {"curves": curves, "figures": figures}
 
 
 def main():
