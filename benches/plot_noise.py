@@ -39,7 +39,7 @@ def main():
     for axis, (name, budget) in zip(axes[0], sorted(budgets.items(), key=lambda item: -item[1]["figures"]["running_hz"])):
         curves, figures = budget["curves"], budget["figures"]
         for key, scale, label, style in SOURCES:
-            axis.semilogx(curves[scale], curves[key], style, linewidth=1, label=label)
+            axis.semilogx(curves[scale], curves[key], style, linewidth=0.8, label=label)
         axis.set_title(f"N = {name[1:]}, {figures['running_hz'] / 1e6:.0f} MHz, "
                        f"{figures['jitter_rms_ps']:.1f} ps rms", fontsize=9)
         axis.set_xlabel("offset (Hz)", fontsize=8)
@@ -49,7 +49,7 @@ def main():
         axis.tick_params(labelsize=7)
     axes[0][0].set_ylabel("phase noise (dBc/Hz)", fontsize=8)
     axes[0][0].legend(fontsize=7, loc="lower left")
-    figure.suptitle(f"Estimate, not a measurement. {arguments.run}", fontsize=8)
+    figure.suptitle(f"Estimate, not a measurement. {arguments.run}\nDrawn by benches/plot_noise.py", fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.output, dpi=90)
     return 0
