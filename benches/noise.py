@@ -33,8 +33,8 @@ KICK_WIDTH = 10e-12
 KICKS = {"ring": 24, "vp": 8, "vn": 8}
 KICK_CHARGE = {"ring": 1e-15, "vp": 1e-15, "vn": 1e-15}
 
-# DCO cycles from one kick to the next. A kick on a bias node decays by half a cycle
-# through the DAC's diode, so those kicks are spaced further apart. The bias nodes see
+# DCO cycles from one kick to the next. A kick on a bias node decays to half in about a
+# cycle through the DAC's diode, so those kicks are spaced further apart. The bias nodes see
 # the three stages in turn, and eight kicks keep their sensitivity, periodic in a third
 # of a cycle, from aliasing.
 KICK_SPACING = {"ring": 6, "vp": 10, "vn": 10}
@@ -247,7 +247,8 @@ def device_noise(setup, band, fine, points):
     _, cpu = run_spice(setup, "noise_devices", noise_deck(band, fine, setup["vdd"], points))
     tables = {}
     for kind in KICK_NODE:
-        per_phase = [noise_math.read_noise_table(Path(setup["folder"]) / f"noise_{index}_{kind}.txt") for index in range(len(points))]
+        files = [Path(setup["folder"]) / f"noise_{index}_{kind}.txt" for index in range(len(points))]
+        per_phase = [noise_math.read_noise_table(path) for path in files]
         frequency = per_phase[0][0]
         devices = sorted(set().union(*(set(flicker) for _, _, flicker in per_phase)))
         white_column = int(np.argmin(np.abs(np.log(frequency / WHITE_AT_HZ))))

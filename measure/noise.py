@@ -165,8 +165,8 @@ def read_noise_table(path):
         data = np.array(rows, dtype=float)
     except ValueError:
         raise MeasureError(f"{path}: a field is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: NaN or infinity, as a negative noise source gives")
+    if not np.all(np.isfinite(data)) or np.any(data < 0):
+        raise MeasureError(f"{path}: a negative, NaN or infinite noise, as a negative noise source gives")
     frequency = data[:, 0]
     columns = {name: data[:, index] for index, name in enumerate(names) if name != "frequency"}
     if "onoise_spectrum" not in columns:

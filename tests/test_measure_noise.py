@@ -139,6 +139,8 @@ def test_noise_table_that_is_broken_fails(tmp_path):
     with pytest.raises(MeasureError):
         noise.read_noise_table(noise_file(tmp_path, [noise_row(1e3, float("nan"), 1e-12, 1e-12, 1e-12)]))
     with pytest.raises(MeasureError):
+        noise.read_noise_table(noise_file(tmp_path, [noise_row(1e3, -1e-12, 1e-12, 1e-12, 1e-12)]))
+    with pytest.raises(MeasureError):
         noise.read_noise_table(noise_file(tmp_path, [noise_row(1e3, 1e-12, 1e-12, 1e-12, 1e-12)[:-1]]))
     with pytest.raises(MeasureError):
         noise.read_noise_table(noise_file(tmp_path, [noise_row(1e3, 1e-12, 1e-12, 1e-12, 1e-12)], NAMES[:-1] + ["other"]))
