@@ -63,16 +63,20 @@ The locked phase error series (`tdc_error_n6.txt`, `tdc_error_n10.txt`, one valu
 
 ## Results
 
-Figures from the model on the hand-made typical parameter set (`tests/cases/params_tt_hand.json`), run with `python3 benches/model.py --params tests/cases/params_tt_hand.json`:
+Figures at tt from `signoff sim signoff/igla.toml model --corner tt`: the model, with parameters that the blocks bench measured on the schematic blocks in the same run. The jitter figure is an estimate of the noise budget.
 
 | figure | value |
 |---|---|
-| `coldstart_us` | 9.82 |
-| `relock_us` | 1.33 |
-| `bandwidth_mhz` (N = 6, N = 10) | 3.13, 3.16 |
-| `step_error_pct` | 18.2 |
+| `coldstart_us` | 9.56 |
+| `relock_us` | 1.34 |
+| `bandwidth_mhz` (N = 6, N = 10) | 2.84, 3.21 |
+| `step_error_pct` | 6.8 |
 | `search_error` | 0 |
-| `failures`, `cases` | 2, 45 |
-| CPU time of the 45 cases (s) | 43 |
+| `failures`, `cases` | 11, 45 |
+| `jitter_rms_ps` (N = 6, N = 10) | 38.0, 31.3 |
+| CPU time of the bench, blocks and noise budget included (min) | 23.6 |
+| CPU time of the 45 cases alone (s) | 113 |
 
-The two failures are the error references (see `model-search-error.md`). The hand-made set stands in for the block benches until they write the parameters of each corner. Its temperature coefficient (276 ppm per C), carries (0.75 to 1.25 and 0 to 2 LSB), slow start, bias start time and divider latency are the plan's targets, not measurements.
+The eleven failures are the two error references (`model-search-error.md`, four lines) and the four warm-ups (`model-warmup-drift.md`, seven lines). The bandwidth is lowest at N = 6 because the loop there locks where the DCO gain is 8 % below the band average that the GAIN counts measure.
+
+The hand-made typical set (`tests/cases/params_tt_hand.json`) stands in for the measured sets in the tests. Its temperature coefficient (276 ppm per C), carries (0.75 to 1.25 and 0 to 2 LSB), slow start, bias start time and divider latency are the plan's targets, not measurements. On it the model gives a cold start of 9.82 us, a relock of 1.33 us and a bandwidth of 3.13 MHz, with the same two error-reference failures.
