@@ -55,6 +55,8 @@ The start offset of a restart into TRACK is moved by lengthening the DCO start d
 
 A figure that some case could not give (a cold start that never locked, for example) is left out with its reason on stderr, so its row fails rather than passing on the other cases. A run that does not compile or finish, or a garbled log, stops the bench with a non-zero exit.
 
+A cold start at N = 10 takes about 0.5 s of CPU in Icarus up to lock, and 11 s with the 20000-cycle series behind it.
+
 The locked phase error series (`tdc_error_n6.txt`, `tdc_error_n10.txt`, one value a reference cycle in seconds, 20000 cycles, so the 10 kHz edge of the jitter band is resolved twice over) and the step response (`step_response.txt`, with `step_sample` and `tau_s` in its header) are written to the run folder.
 
 ## Logic bench
