@@ -49,7 +49,7 @@ The start offset of a restart into TRACK is moved by lengthening the DCO start d
 | `relock_us` | the register write that clears standby to `lock`, worst over both drifts and every offset |
 | `search_error` | 1 when both error references raised `err_search` and never reached TRACK |
 | `bandwidth_mhz` | -3 dB point of the sampled loop (`measure/sampled_loop.py`) with alpha from the KP register, the model's DCO gain about the lock code (64 codes wide, so carries cancel) and tau, worst of N = 6 and 10 |
-| `step_error_pct` | largest difference between the simulated 2 tau step and the sampled loop up to its first zero crossing, in percent of the step; above 25 % it counts as a failure, since the dead zone alone allows half a step |
+| `step_error_pct` | largest difference between the simulated 2 tau step and the sampled loop up to its first zero crossing, in percent of the step (above 25 % it counts as a failure, since the dead zone alone allows half a step) |
 | `failures`, `cases` | failed checks over all cases (plus a failed step comparison), and the number of cases |
 | `jitter_rms_ps` | from the noise budget, with the locked TDC error series of the N = 6 and 10 cold starts |
 
@@ -79,6 +79,6 @@ Figures at tt from `signoff sim signoff/igla.toml model --corner tt`: the model,
 | CPU time of the bench, blocks and noise budget included (min) | 23.6 |
 | CPU time of the 45 cases alone (s) | 113 |
 
-The eleven failures are the two error references (`model-search-error.md`, four lines) and the four warm-ups (`model-warmup-drift.md`, seven lines). The bandwidth is lowest at N = 6 because the loop there locks where the DCO gain is 8 % below the band average that the GAIN counts measure.
+The eleven failures are the two error references (four lines, see "Model: the error references raise err_cal, not err_search") and the four warm-ups (seven lines, see "Model: warm-up in lock fails at the measured temperature coefficient"). The bandwidth is lowest at N = 6 because the loop there locks where the DCO gain is 8 % below the band average that the GAIN counts measure.
 
 The hand-made typical set (`tests/cases/params_tt_hand.json`) stands in for the measured sets in the tests. Its temperature coefficient (276 ppm per C), carries (0.75 to 1.25 and 0 to 2 LSB), slow start, bias start time and divider latency are the plan's targets, not measurements. On it the model gives a cold start of 9.82 us, a relock of 1.33 us and a bandwidth of 3.13 MHz, with the same two error-reference failures.
