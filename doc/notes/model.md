@@ -69,15 +69,15 @@ Figures at tt from `signoff sim signoff/igla.toml model --corner tt`: the model,
 
 | figure | value |
 |---|---|
-| `coldstart_us` | 9.56 |
-| `relock_us` | 1.34 |
-| `bandwidth_mhz` (N = 6, N = 10) | 2.84, 3.21 |
-| `step_error_pct` | 6.8 |
+| `coldstart_us` | 9.61 |
+| `relock_us` | 1.37 |
+| `bandwidth_mhz` (N = 6, N = 10) | 2.81, 3.38 |
+| `step_error_pct` | 13.5 |
 | `search_error` | 0 |
 | `failures`, `cases` | 11, 45 |
-| `jitter_rms_ps` (N = 6, N = 10) | 38.0, 31.3 |
-| CPU time of the bench, blocks and noise budget included (min) | 23.6 |
-| CPU time of the 45 cases alone (s) | 113 |
+| `jitter_rms_ps` (N = 6, N = 10) | 38.2, 30.8 |
+| CPU time of the bench, blocks and noise budget included (min) | 24.2 |
+| CPU time of the 45 cases alone (s) | 106 |
 
 The eleven failures are the two error references (four lines, see "Model: the error references raise err_cal, not err_search") and the four warm-ups (seven lines, see "Model: warm-up in lock fails at the measured temperature coefficient"). The bandwidth is lowest at N = 6 because the loop there locks where the DCO gain is 8 % below the band average that the GAIN counts measure.
 
