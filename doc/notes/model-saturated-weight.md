@@ -6,14 +6,14 @@ Model, run `python3 benches/sat_sweep.py tests/cases/params_tt_hand.json TT_MEAS
 
 | SAT_WEIGHT | relock cases passed | worst relock, hand-made tt (us) | worst relock, measured tt (us) |
 |---|---|---|---|
-| 0 | 14 of 32 | none | none |
-| 1 | 32 of 32 | 1.57 | 1.57 |
-| 2 | 32 of 32 | 1.45 | 1.40 |
-| 3 | 32 of 32 | 1.38 | 1.33 |
-| 4 | 32 of 32 | 1.33 | 1.34 |
-| 5 | 32 of 32 | 1.31 | 1.34 |
-| 6 | 32 of 32 | 1.37 | 1.26 |
-| 7 | 32 of 32 | 1.39 | 1.06 |
-| 8 | 32 of 32 | 1.26 | 1.07 |
+| 0 | 30 of 32 | none (2 of 16 missed) | 2.96 |
+| 1 | 32 of 32 | 1.57 | 1.60 |
+| 2 | 32 of 32 | 1.45 | 1.48 |
+| 3 | 32 of 32 | 1.38 | 1.40 |
+| 4 | 32 of 32 | 1.33 | 1.37 |
+| 5 | 32 of 32 | 1.31 | 1.35 |
+| 6 | 32 of 32 | 1.37 | 1.24 |
+| 7 | 32 of 32 | 1.39 | 1.20 |
+| 8 | 32 of 32 | 1.26 | 1.06 |
 
-With no integral action on saturated codes, 18 of the 32 relocks miss 3 us, as the plan predicted for the 1 % drift. Every weight from 1 to 8 passes all of them. We choose 8, whose worst relock over both sets (1.26 us) leaves the most margin (1.74 us). The slow and fast sets were not available for this sweep, and the choice must be checked on them, since the fast corner's small TDC step gives the largest phase moves per cycle.
+With no integral action on saturated codes, two relocks of the hand-made set miss 3 us and the measured set relocks with only 0.04 us to spare, so the 1 % drift needs the saturated codes in the integral path, as the plan predicted. Every weight from 1 to 8 passes all of them. We choose 8, whose worst relock over both sets (1.26 us) leaves the most margin (1.74 us). The slow and fast sets were not available for this sweep, and the choice must be checked on them, since the fast corner's small TDC step gives the largest phase moves per cycle.
