@@ -9,7 +9,8 @@ module igla_div_model (
 );
 
     int  first_edge [16];           // DCO edge of the first div_clk edge, by N
-    real latency_s = 0.0;
+    real latency_s       = 0.0;
+    real extra_latency_s = 0.0;     // a case moves the start offset
 
     int count;
     int modulus;
@@ -37,7 +38,7 @@ module igla_div_model (
 
     // An edge still in flight when div_rst rises is dropped, as the reset flops would
     task automatic drive(input logic level, input int mine);
-        #(latency_s * 1e15);
+        #((latency_s + extra_latency_s) * 1e15);
         if (resets == mine)
             div_clk = level;
     endtask

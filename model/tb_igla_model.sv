@@ -179,44 +179,58 @@ module tb_igla_model;
 
     // START OFFSET
     // A case moves where the first feedback edge of a synchronous restart lands
-    // against its reference edge. The shift goes into the DCO start delay, and into
-    // the retimer where the DCO delay alone cannot go low enough.
+    // against its reference edge. A later edge lengthens the DCO start delay. An
+    // earlier one shortens the DCO start delay, then the retimer delay, then the
+    // divider latency, each down to zero.
     real start_shift   = 0.0;       // s, later first edge
     real offset_target = -1.0;      // s, absolute offset wanted, or none
 
     function automatic real natural_offset();
         int edge_count;
         edge_count = model.divider.first_edge[model.div_n];
-        return model.retimer.delay_s + model.dco.edge_time(edge_count)
-             - model.dco.extra_start_delay_s + model.divider.latency_s - 1.0 / ref_hz;
+        return model.retimer.delay_s + model.dco.edge_time(edge_count) - model.dco.extra_start_delay_s
+             + model.divider.latency_s - 1.0 / ref_hz;
     endfunction
+
+    task automatic clear_shift();
+        model.dco.extra_start_delay_s   = 0.0;
+        model.retimer.extra_delay_s     = 0.0;
+        model.divider.extra_latency_s   = 0.0;
+    endtask
 
     real fired_edge;                // ref_tdc edge that started the DCO
 
     always @(posedge model.dco_start_req) begin
         if (state == STATE_START) begin
-            real shift, dco_part;
+            real shift, part;
             shift = start_shift;
             if (offset_target >= 0.0) begin
-                model.dco.extra_start_delay_s = 0.0;
-                model.retimer.extra_delay_s   = 0.0;
+                clear_shift();
                 shift = offset_target - natural_offset();
             end
-            dco_part = shift;
-            if (model.dco.start_delay_s + dco_part < 0.0)
-                dco_part = -model.dco.start_delay_s;
-            model.dco.extra_start_delay_s = dco_part;
-            model.retimer.extra_delay_s   = shift - dco_part;
-            check(model.retimer.delay_s + shift - dco_part >= 0.0,
-                  $sformatf("start offset %0g ns cannot be reached", offset_target * 1e9));
+
+            part = shift < -model.dco.start_delay_s ? -model.dco.start_delay_s : shift;
+            model.dco.extra_start_delay_s = part;
+            shift = shift - part;
+
+            part = shift < -model.retimer.delay_s ? -model.retimer.delay_s : shift;
+            model.retimer.extra_delay_s = part;
+            shift = shift - part;
+
+            part = shift < -model.divider.latency_s ? -model.divider.latency_s : shift;
+            model.divider.extra_latency_s = part;
+            shift = shift - part;
+
+            // An offset that the delays cannot reach within a quarter TDC step fails.
+            // Closer than that, the first TDC code is the same.
+            check(shift > -0.25 * model.tdc.tau_s, $sformatf("start offset %0g ns cannot be reached, %0g ns short",
+                                                             offset_target * 1e9, -shift * 1e9));
         end
     end
 
     always @(state)
-        if (state != STATE_START && state != STATE_TRACK) begin
-            model.dco.extra_start_delay_s = 0.0;
-            model.retimer.extra_delay_s   = 0.0;
-        end
+        if (state != STATE_START && state != STATE_TRACK)
+            clear_shift();
 
     // The offset seen is the first div_clk edge after a restart into TRACK, less
     // the reference edge one period after the edge that fired the retimer

@@ -37,7 +37,7 @@ The TDC bit k is the level of `div_clk` at `t_ref + offset + threshold_k * tau`,
 | `warmup` | locked at -40 or 105 C at fine 409 or 1638, ramped to the other end and back | lock held, fine never at 0 or 2047 |
 | `carry` | locked across a tracking or other carry at its low or high worst step | lock held |
 
-The start offset of a restart into TRACK is moved by lengthening the DCO start delay, and by shortening the retimer delay where the DCO delay alone cannot go low enough. The warm-up ramp is compressed to 50 us each way, where the die would take milliseconds. Its rate (2.9 C a microsecond) is still slow for a loop of 3 MHz, so the case shows that the codes have the range and that lock holds, and it says nothing about thermal time constants. The warm-up and carry cases set the reference so that the loop locks at the chosen code, and skip the search through cal_override.
+The start offset of a restart into TRACK is moved by lengthening the DCO start delay. An earlier offset shortens the DCO start delay, then the retimer delay, then the divider latency, each down to zero. An offset that stays out of reach by more than a quarter TDC step fails the case. At slow, 0.1 ns is 4 ps out of reach with all three at zero, so that relock starts at 0.104 ns. The warm-up ramp is compressed to 50 us each way, where the die would take milliseconds. Its rate (2.9 C a microsecond) is still slow for a loop of 3 MHz, so the case shows that the codes have the range and that lock holds, and it says nothing about thermal time constants. The warm-up and carry cases set the reference so that the loop locks at the chosen code, and skip the search through cal_override.
 
 ## Figures
 
