@@ -1,19 +1,21 @@
 # Model: saturated integral weight
 
-A saturated TDC code moves the integrator of `igla_pi_filter` by `SAT_WEIGHT` TDC steps. We swept it from 0 to 8 over the 16 relock cases of each parameter set (drift of +1 % and -1 %, start offsets 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3 and 1.4 ns) with `benches/sat_sweep.py` (`make model-sweep` runs it on every committed set). The weight reaches Icarus as a define that the testbench turns into a `defparam`, so the RTL is never edited. A case passes when it has no failed check and relocks within 3 us.
+A saturated TDC code moves the integrator of `igla_pi_filter` by `SAT_WEIGHT` TDC steps. We swept it from 0 to 8 over the 16 relock cases of each parameter set (drift of +1 % and -1 %, start offsets 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3 and 1.4 ns) with `benches/sat_sweep.py`. The weight reaches Icarus as a define that the testbench turns into a `defparam`, so the RTL is never edited. A case passes when it has no failed check and relocks within 3 us.
 
-Model, run `python3 benches/sat_sweep.py tests/cases/params_tt_hand.json TT_MEASURED`, where the hand-made set is the typical one in `tests/cases/` and the measured set is the `model_params.json` that `signoff sim signoff/igla.toml model --corner tt` wrote from the schematic blocks:
+Model, on the committed parameter sets of the three corners (measured on the schematic blocks), run `python3 benches/sat_sweep.py tests/cases/params_tt.json tests/cases/params_slow.json tests/cases/params_fast.json`:
 
-| SAT_WEIGHT | relock cases passed | worst relock, hand-made tt (us) | worst relock, measured tt (us) |
-|---|---|---|---|
-| 0 | 30 of 32 | none (2 of 16 missed) | 2.96 |
-| 1 | 32 of 32 | 1.57 | 1.60 |
-| 2 | 32 of 32 | 1.45 | 1.48 |
-| 3 | 32 of 32 | 1.38 | 1.40 |
-| 4 | 32 of 32 | 1.33 | 1.37 |
-| 5 | 32 of 32 | 1.31 | 1.35 |
-| 6 | 32 of 32 | 1.37 | 1.24 |
-| 7 | 32 of 32 | 1.39 | 1.20 |
-| 8 | 32 of 32 | 1.26 | 1.06 |
+| SAT_WEIGHT | relock cases passed | worst relock, tt (us) | worst relock, slow (us) | worst relock, fast (us) |
+|---|---|---|---|---|
+| 0 | 32 of 48 | 2.96 | 1.90 | none (16 missed) |
+| 1 | 48 of 48 | 1.60 | 1.43 | 1.89 |
+| 2 | 48 of 48 | 1.48 | 1.34 | 1.67 |
+| 3 | 48 of 48 | 1.40 | 1.27 | 1.59 |
+| 4 | 48 of 48 | 1.37 | 1.25 | 1.46 |
+| 5 | 48 of 48 | 1.35 | 1.17 | 1.38 |
+| 6 | 48 of 48 | 1.24 | 1.18 | 1.32 |
+| 7 | 48 of 48 | 1.20 | 1.17 | 1.20 |
+| 8 | 48 of 48 | 1.06 | 1.10 | 1.22 |
 
-With no integral action on saturated codes, two relocks of the hand-made set miss 3 us and the measured set relocks with only 0.04 us to spare, so the 1 % drift needs the saturated codes in the integral path, as the plan predicted. Every weight from 1 to 8 passes all of them. We choose 8, whose worst relock over both sets (1.26 us) leaves the most margin (1.74 us). The slow and fast sets were not available for this sweep, and the choice must be checked on them, since the fast corner's small TDC step gives the largest phase moves per cycle.
+With no integral action on saturated codes no relock at fast recovers the 1 % drift in time, and tt passes with 0.04 us to spare, as the plan predicted. Every weight from 1 to 8 passes all 48 cases. We choose 7, whose worst relock over the three corners (1.20 us) leaves the most margin (1.80 us). Weight 8 is close behind (1.22 us at fast). The RTL default is 4 (worst 1.46 us).
+
+The same sweep on the hand-made typical set gave the same picture, with 8 best there (1.26 us) and 7 at 1.39 us.
