@@ -81,4 +81,19 @@ Figures at tt from `signoff sim signoff/igla.toml model --corner tt`: the model,
 
 The eleven failures are the two error references (four lines, see "Model: the error references raise err_cal, not err_search") and the four warm-ups (seven lines, see "Model: warm-up in lock fails at the measured temperature coefficient"). The bandwidth is lowest at N = 6 because the loop there locks where the DCO gain is 8 % below the band average that the GAIN counts measure.
 
+The cases alone, on the committed parameter sets of each corner (`python3 benches/model.py --params tests/cases/params_CORNER.json`, model, no noise budget):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| `coldstart_us` | 9.61 | 9.08 | 9.78 |
+| `relock_us` | 1.37 | 1.25 | 1.46 |
+| `bandwidth_mhz` (N = 6, N = 10) | 2.81, 3.38 | 3.38, 3.61 | 3.74, 3.07 |
+| `step_error_pct` | 13.5 | 17.5 | 13.5 |
+| `search_error` | 0 | 1 | 0 |
+| `failures` | 11 | 8 | 10 |
+
+At slow the ring count at both error references still lies inside the sequencer's window, so `err_search` rises there. The warm-ups fail at every corner.
+
+The logic bench (`signoff sim signoff/igla.toml logic`) ran 24 cases and gave 8 failures, all from the error references at tt and fast, and `reset_unknowns = 0`.
+
 The hand-made typical set (`tests/cases/params_tt_hand.json`) stands in for the measured sets in the tests. Its temperature coefficient (276 ppm per C), carries (0.75 to 1.25 and 0 to 2 LSB), slow start, bias start time and divider latency are the plan's targets, not measurements. On it the model gives a cold start of 9.82 us, a relock of 1.33 us and a bandwidth of 3.13 MHz, with the same two error-reference failures.
