@@ -30,16 +30,17 @@ Figures from the schematic, from `python3 benches/make_params.py` on commit 0287
 | bias start (ns) | 50.7 | 52.1 | 119.6 |
 | REF_IN to ref_clk, to ref_tdc (ps) | 69, 153 | 89, 203 | 52, 120 |
 | start retimer (ps) | 236 | 344 | 174 |
+| CPU time of the bench (s) | 999 | 899 | 1270 |
 
-The carry steps are single nominal runs. Their scatter between runs of neighbouring carries suggests a measurement error of a few tenths of an LSB at fast, where the 600 MHz lock point lies in band 15.
+The carry steps come from single nominal runs at one fixed time step. With a step that changed from point to point they read from 0.12 to 1.74 LSB at tt, so a single step may still be off by a few tenths of an LSB.
 
 We compared these figures with those of the loop bench at the same corners:
 
 - The TDC step agrees (26.1, 33.8 and 19.9 ps), since both take the ring period over 21.9.
-- The loop bench's K_DCO (162.8, 102.6 and 220.2 kHz) is the mean gain from fine 256 to 1792 in its band. The gain falls along the fine scale, so the local gain at a lock code below mid-scale is higher (169.0 at fine 909 in band 3 at tt, where the table gives 160.6 kHz as the mean from 256 to 1792).
+- The loop bench's K_DCO (162.8, 102.6 and 220.2 kHz) is the mean gain from fine 256 to 1792 in its band. The gain falls along the fine scale, so the local gain at a lock code below mid-scale is higher (169.0 at fine 909 in band 3 at tt, where the table gives 159.0 kHz as the mean from 256 to 1792).
 - The loop bench reads its frequencies over DCO edges 2 to 6 after its start, where the periods are short (`start_periods_s`), so it presets a lower code (888 against 909 at tt). At slow it keeps band 1 (1608) by the candidate nearest 1.0 GHz at mid-scale, while the sequencer's rule, which this bench follows, keeps band 0 at fine 692.
 
-The bench takes 15 to 21 minutes of CPU a corner, above the 5 minutes that the model and loop benches can spend on it in CI. The band table takes about half (80 points at some 7 periods each, with a DCO deck of about 10 ms a time point on this machine), the TDC sweep at tight tolerances about a sixth, and the two runs about the lock codes the rest.
+The bench takes 15 to 21 minutes of CPU a corner, above the 5 minutes that the model and loop benches can spend on it in CI. The band table takes about half (80 points at some 7 periods each, with a DCO deck that costs about 10 ms a time point on this machine), the TDC sweep at tight tolerances about a sixth, and the two runs about the lock codes the rest.
 
 ## Runs
 
@@ -52,7 +53,7 @@ Five ngspice runs make up a corner, at most two at a time. Each DCO point is one
 | `local_n10` | DCO deck, N = 10 | bias start, start at the 1 GHz lock code, points about it, held code at three temperatures |
 | `local_n6` | DCO deck, N = 6 | start at the 600 MHz lock code, points about it |
 
-The DCO deck holds the `bias` cell, the `start_retimer` cell that raises `dco_start` on a reference edge, the DCO, the divider with a kit `inv_2` (the TDC mux input) and `inv_1` (the logic pin) on `div_clk`, and the output buffer into 200 fF. The wire estimates are those of the analog top level. `div_rst` falls before the start, as in the loop. The logic outputs reach the blocks through 2 kΩ.
+The DCO deck holds the `bias` cell, the `start_retimer` cell that raises `dco_start` on a reference edge, the DCO, the divider with a kit `inv_2` (the TDC mux input) and `inv_1` (the logic pin) on `div_clk`, and the output buffer into 200 fF. The wire estimates are those of the analog top level. `div_rst` falls before the start, as in the loop. The request and `div_rst` come through 2 kΩ, as from the logic, while the codes and enables, which stay still through a run, are plain levels.
 
 The TDC deck holds the reference buffer fed from `REF_IN` through 100 Ω with 200 ps edges, the TDC and the prescaler, with a `clkbuf_4` on `ref_clk`, an `inv_1` on each `tdc_q`, on `dco_start` and on `presc_clk`, and an `and2_4` (the divider's output gate) driving `div_clk`.
 
