@@ -9,4 +9,6 @@ All four warm-up cases lose lock with the parameters that the blocks bench measu
 | `warmup_hot_low` | 105 C, fine 409 | 365 to 1674 | lock lost |
 | `warmup_hot_high` | 105 C, fine 1638 | 1557 to 2047 | lock lost, code at an end |
 
+The committed parameter sets give 2185 (tt), 2245 (slow) and 1938 (fast) ppm per C, and the warm-ups fail at all three corners in the same way.
+
 The cause is the bias, whose constant-gm current still rises with temperature. The plan holds the drift between any two temperatures to about 4 % of f. The cases stay in and fail until a temperature-flat bias is measured.
