@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 CORNER ?= tt
 
-.PHONY: all netlists test pytest signoff benches loop loop-full crossings clean
+.PHONY: all netlists test pytest signoff benches loop loop-full crossings model-sweep clean
 all: netlists
 
 -include rtl/build.mk
@@ -77,6 +77,10 @@ build/crossings/%.log: | all
 	@mkdir -p build/crossings
 	signoff sim $(CROSS_CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) --out build/crossings/$* > $@.part
 	@mv $@.part $@
+
+# Saturated integral weight of the filter over the relock cases, on every parameter set
+model-sweep:
+	python3 benches/sat_sweep.py $(wildcard tests/cases/params_*.json)
 
 clean:
 	rm -rf build
