@@ -1,6 +1,6 @@
 // Proportional-integral loop filter driving the fine DCO code.
 module igla_pi_filter #(
-    parameter int SAT_WEIGHT = 4    // integrator weight of a saturated code, TDC steps
+    parameter int SAT_WEIGHT = 7    // integrator weight of a saturated code, TDC steps
 ) (
     input  logic        clk,
     input  logic        rst_n,

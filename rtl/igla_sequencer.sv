@@ -280,8 +280,6 @@ module igla_sequencer #(
                         go_idle();
                     else if (standby)
                         go_standby();
-                    else if (err_cal)
-                        go_halt();
                     else if (state == KP)
                         kp_step();
                     else
@@ -607,8 +605,12 @@ module igla_sequencer #(
 
             // The target must lie inside the measured span of the band kept
             CHECK: begin
+                // The span is judged ahead of the ring count, because a reference far
+                // off also moves the ring count out of its window.
                 if (span_empty || below || above) begin
                     err_search <= 1'b1;
+                    go_halt();
+                end else if (err_cal) begin
                     go_halt();
                 end else if (ring_valid) begin
                     // With the target inside the span, place lies within 256 to 1792

@@ -20,8 +20,8 @@ module tb_filter;
     int checks = 0;
     int failures = 0;
 
-    // The default weight, no integral action on saturated codes, and the widest step.
-    igla_pi_filter dut (
+    // A middle weight, no integral action on saturated codes, and the widest step.
+    igla_pi_filter #(.SAT_WEIGHT (4)) dut (
         .clk, .rst_n, .load, .run, .acquire, .code_hot, .zero_positive, .eight_positive,
         .kp, .preset, .fine (fine[0])
     );

@@ -8,9 +8,9 @@ The proportional path is unchanged: a saturated code counts as 8 steps, times 4 
 
 | parameter | range | default | meaning |
 |---|---|---|---|
-| `SAT_WEIGHT` | 0 to 8 | 4 | integrator weight of a saturated code in TDC steps; 0 leaves the integrator alone |
+| `SAT_WEIGHT` | 0 to 8 | 7 | integrator weight of a saturated code in TDC steps; 0 leaves the integrator alone |
 
-The default of 4 stands until the model bench's sweep of the weight sets it. A value outside 0 to 8 stops elaboration. The largest step, 16 x 8 x 1023 = 130,944, fits the 17-bit step register. `kp * SAT_WEIGHT` is registered beside `kp` and 3 `kp`, so the half-cycle path from the code capture gains only one more term in the select of the step.
+The default of 7 comes from the model's sweep of the weight over the relock cases (see the note on the saturated weight). A value outside 0 to 8 stops elaboration. The largest step, 16 x 8 x 1023 = 130,944, fits the 17-bit step register. `kp * SAT_WEIGHT` is registered beside `kp` and 3 `kp`, so the half-cycle path from the code capture gains only one more term in the select of the step.
 
 ## Filter load, run and hold
 
