@@ -42,6 +42,7 @@ def logic_cases(model, params):
         Case("entry_off", "entry_off"),
         Case("relock_up", "relock", ["+drift=0.01", "+offset_ns=1.4"]),
         Case("relock_down", "relock", ["+drift=-0.01", "+offset_ns=0.1"]),
+        Case("relock_warmed", "relock", ["+drift_before=0.03", "+drift=0.01", "+offset_ns=0.65"]),
     ]
     return cases + model.error_cases(params)
 

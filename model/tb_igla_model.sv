@@ -440,10 +440,13 @@ module tb_igla_model;
 
     // Relock after standby, the DCO drifted during standby
     task automatic case_relock();
-        real drift, offset_ns, wake_time;
+        real drift, drift_before, offset_ns, wake_time;
+        int  fine_before;
         bit  locked;
         if (!$value$plusargs("drift=%f", drift))
             drift = 0.01;
+        if (!$value$plusargs("drift_before=%f", drift_before))
+            drift_before = 0.0;
         if (!$value$plusargs("offset_ns=%f", offset_ns))
             offset_ns = 0.65;
         figure("drift_pct", drift * 100.0);
@@ -456,11 +459,28 @@ module tb_igla_model;
             return;
         repeat (100) @(posedge model.ref_clk);
 
+        // A slow drift in lock first, as from warming since the calibration, so that the
+        // held codes lie away from the calibration's preset
+        if (drift_before != 0.0) begin
+            for (int part = 1; part <= 100; part++) begin
+                model.dco.drift = drift_before * part / 100.0;
+                repeat (10) @(posedge model.ref_clk);
+            end
+            repeat (200) @(posedge model.ref_clk);
+            check(model.lock === 1'b1, "lock lost while the DCO drifted in lock");
+        end
+
+        fine_before = model.fine;
         bus_write(CTRL, ENABLE | STANDBY);
         repeat (20) @(posedge model.ref_clk);
         check(model.out_en === 1'b0 && model.dco_en === 1'b0 && model.bias_en === 1'b0 && model.div_rst === 1'b1,
               "standby left a block on");
-        model.dco.drift = drift;
+
+        // Standby holds every code, so the fine code may differ from the last one in
+        // lock by no more than the proportional steps of the last two updates
+        check(model.fine >= fine_before - 8 && model.fine <= fine_before + 8,
+              $sformatf("standby moved the fine code from %0d to %0d", fine_before, model.fine));
+        model.dco.drift = drift_before + drift;
         repeat (80) @(posedge model.ref_clk);
 
         offset_target = offset_ns * 1e-9;
