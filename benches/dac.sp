@@ -1,6 +1,4 @@
 IGLA DAC bench: fine-code steps from operating points, DAC loaded by the ring it sets
-.param vdd=1.8
-.param vdda=1.8
 
 * SUPPLIES
 vvdd VDD 0 {vdd}

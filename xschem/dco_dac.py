@@ -6,7 +6,7 @@ FINGERS_PER_UNIT = 8    # one acquisition unit, split eight ways for the trackin
 UNITS_PER_SEGMENT = 2
 REFERENCE_FINGERS = 294  # unit diode, sets the finger current from ibias / 4
 
-FINGER = dict(W=0.42, L=20)
+FINGER = dict(W=0.42, L=16)
 SWITCH = dict(W=0.42, L=0.15)
 
 PORTS = [
@@ -183,7 +183,7 @@ def build():
                   f"seg{j}", control, "VDDA", "VDDA", "dump to VDDA while off" if first else None)
         sheet.fet(f"MSEG{j}", "nfet_01v8", x, y + 400, FINGER["W"], FINGER["L"],
                   FINGERS_PER_UNIT * UNITS_PER_SEGMENT, f"seg{j}", "vu", "VSS", "VSS",
-                  "two units of 8 fingers, 0.42/20 for 3.7 % finger mismatch" if first else None)
+                  "two units of 8 fingers, 0.42/16 for about 4 % finger mismatch" if first else None)
 
     # BINARY UNIT
     x, y = 0, 300 + 900 * 8

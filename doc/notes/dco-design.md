@@ -9,7 +9,7 @@ The DCO is a ring of three current-starved inverter stages on VDDA. Each stage h
 
 The control chain starts at `ibias`, which is terminated in an LVT NMOS diode (four 4/1 um devices in parallel) behind an enable switch. That diode feeds a base mirror of twice `ibias` (40 uA at tt) and the DAC units. Their sum flows through a PMOS control diode (`vp`), which is copied once into an NMOS control diode (`vn`). The stage tails are 6.5 times the control diodes on both sides, so at tt the tails are biased at about 270 uA at fine 0 and 490 uA at fine 2047. In a scratch operating point at tt with 20 uA into `ibias` (schematic), the DAC full scale is 34 uA and a tracking step 16.6 nA.
 
-The DAC is built from a single acquisition unit, an LVT NMOS of 0.42/4.6 um mirrored from the `ibias` diode, switched onto `vp` by an NMOS gated by the fine bit. The acquisition bits `fine[10:3]` use 128 down to 1 units in parallel, so their weights are set by unit counts. The tracking bits `fine[2:0]` use stacks of 2, 4 and 8 units in series for weights of 1/2, 1/4 and 1/8. A stack does not scale exactly as 1/N, so only the acquisition bits are binary by construction. The fine switches are driven at VDD level.
+The DAC is built from one finger, a 0.42/20 um nfet_01v8 biased from its own diode, which is fed with a quarter of `ibias`. A unit is eight fingers. `fine[10:4]` drives 127 segments of two units through a thermometer decoder, `fine3` drives one unit, and `fine[2:0]` switches seven fingers of one unit split eight ways through a second thermometer decoder. Each element is steered to `vp` by an NMOS switch or to VDDA by a PMOS dump, and the decoders are kit cells on VDDA (see the note on DAC segmentation).
 
 Each ring node carries its own `dco_capbank`, which holds a fixed 3 x 3 um MIM capacitor (about 20 fF) and a binary bank of 1.5 x 1.5 um units (about 5.6 fF each), 1, 2, 4 and 8 units for `band0` to `band3`. Every unit has its own 0.84/0.15 um NMOS switch to VSS. An off unit leaves its bottom plate floating on the switch junction.
 
@@ -86,6 +86,6 @@ The start delay grows with the band, because the first node must discharge its f
 - The tracking LSB is above 1.5e-4 of f in most bands at tt and fast (see the note on the tracking LSB). The loop must use the measured K_DCO.
 - The fine span of band 0 is 21.9 % at slow and 22.1 % at fast, below the 25 % target. The acquisition windows still overlap by 23 % or more at every corner.
 - The fast corner needs source stepping for some operating points (ngspice reports failed dynamic gmin stepping), and every run still converges.
-- The carries of the fine DAC step by up to 1.4 LSBs nominally and by -6.4 to +4.9 LSBs under mismatch (see the note on the DAC carries).
+- The carries of the binary DAC stepped by up to 1.4 LSBs nominally and by -6.4 to +4.9 LSBs under mismatch (see the note on the DAC carries). The segmented DAC keeps every carry between 0.39 and 1.64 LSB over ten mismatch samples (see the note on DAC segmentation), but its larger gate area settles more slowly after `dco_en` rises.
 - With codes held from a cold lock, the frequency rises 35.6 % from -40 C to 105 C, more than the fine span can take (see the note on temperature drift).
 - The highest frequency at slow is 1136 MHz, 14 % above the 1.0 GHz range edge. An extracted ring will run slower, so that margin must be checked again if the DCO is drawn.
