@@ -23,4 +23,4 @@ The worst step is -6.4 tracking LSBs (seed 6, fine 1023 to 1024). The mismatch r
 
 At the 8-bit level the carry step is the 11-bit step plus the seven tracking steps below it (about 6.6 LSBs), so the acquisition code stayed monotonic in all six draws, with the smallest margin near 0.2 LSB in seed 6. In TRACK a code that crosses a carry sees a local gain error of up to several steps.
 
-We segmented the DAC into equal units of larger fingers, with the tracking bits cut from one unit and thermometer coded. Over ten mismatch samples every tracking step now lies within 0.92 to 1.07 LSB and every other carry within 0.39 to 1.64 LSB (see the note on DAC segmentation). Widening the tracking stacks was not needed, because the stacks are gone.
+We segmented the DAC into equal units of larger fingers, with the tracking bits cut from one unit and thermometer coded. Over ten mismatch samples every tracking step now lies within 0.91 to 1.09 LSB and every other carry within 0.29 to 1.75 LSB (see the note on DAC segmentation). Widening the tracking stacks was not needed, because the stacks are gone.

@@ -86,6 +86,6 @@ The start delay grows with the band, because the first node must discharge its f
 - The tracking LSB is above 1.5e-4 of f in most bands at tt and fast (see the note on the tracking LSB). The loop must use the measured K_DCO.
 - The fine span of band 0 is 21.9 % at slow and 22.1 % at fast, below the 25 % target. The acquisition windows still overlap by 23 % or more at every corner.
 - The fast corner needs source stepping for some operating points (ngspice reports failed dynamic gmin stepping), and every run still converges.
-- The carries of the binary DAC stepped by up to 1.4 LSBs nominally and by -6.4 to +4.9 LSBs under mismatch (see the note on the DAC carries). The segmented DAC keeps every carry between 0.39 and 1.64 LSB over ten mismatch samples (see the note on DAC segmentation), but its larger gate area settles more slowly after `dco_en` rises.
+- The carries of the binary DAC stepped by up to 1.4 LSBs nominally and by -6.4 to +4.9 LSBs under mismatch (see the note on the DAC carries). The segmented DAC keeps every carry between 0.29 and 1.75 LSB over ten mismatch samples (see the note on DAC segmentation), but its larger gate area settles more slowly after `dco_en` rises.
 - With codes held from a cold lock, the frequency rises 35.6 % from -40 C to 105 C, more than the fine span can take (see the note on temperature drift).
 - The highest frequency at slow is 1136 MHz, 14 % above the 1.0 GHz range edge. An extracted ring will run slower, so that margin must be checked again if the DCO is drawn.
