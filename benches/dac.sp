@@ -57,10 +57,6 @@ xload mid mid VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
 cw_mid mid VSS 2f  $ wire estimate
 
-* At -40 C Newton needs more steps when the decoders switch, so each sweep point may iterate
-* longer before ngspice falls back to gmin stepping, which costs seconds a point.
-.option itl2=200
-
 .control
 set num_threads=1
 set wr_singlescale
