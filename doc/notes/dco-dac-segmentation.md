@@ -91,7 +91,7 @@ A nominal run takes about 2.7 minutes of CPU at tt and slow, and a mismatch samp
 
 ## Planted fault
 
-`tests/faults/dac_finger_weight.patch` draws the seven switched tracking fingers with the weight of a whole unit, as if copied from the `fine3` unit. In the `dac` bench at tt (nominal devices, schematic) every tracking step then reads 7.9 to 8.0 LSB and every acquisition carry -48.0 to -47.6 LSB, against rows of 1 ± 0.25 and 0 to 2. The GAIN counts at fine 1/8 and 7/8 of scale see no change, because those codes have no tracking bit set, so the loop computes its gain from the true acquisition slope while every tracking step is eight times larger. The loop gain in lock then rises about eightfold, which must move the model's bandwidth row. The fault test applies the patch to a copy and checks the recorded bench result.
+`tests/faults/dac_finger_weight.patch` draws the seven switched tracking fingers with the weight of a whole unit, as if copied from the `fine3` unit. In the `dac` bench at tt (nominal devices, schematic) every tracking step then reads 7.9 to 8.0 LSB and every acquisition carry -48.0 to -47.6 LSB, against rows of 1 ± 0.25 and 0 to 2. The GAIN counts at fine 1/8 and 7/8 of scale see no change, because those codes have no tracking bit set, so the loop computes its gain from the true acquisition slope while every tracking step is eight times larger. The loop gain in lock then rises about eightfold, which we expect to move the model's bandwidth row once that row is built. The fault test applies the patch to a copy and checks the recorded bench result.
 
 ## Open points
 
