@@ -8,4 +8,4 @@ The ring is counted against the reference, so its count moves with the reference
 
 ## Fix
 
-Not in the model. The sequencer must decide the search error before a ring count out of its window can halt it, or raise both bits. The cases stay as they are and fail until then.
+The sequencer no longer halts on `err_cal` during SEARCH and GAIN. It judges the span first when the search ends, raises `err_search` and halts if the target lies outside, and only then halts on a ring count out of its window. A reference far off therefore raises `err_search`, and `err_cal` too where the count left its window, and a dead ring with a good reference still raises `err_cal` alone. The logic bench's error cases pass at all three corners since.
