@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import argparse
+import json
 import os
 import re
 import resource
@@ -6,20 +8,21 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, clock, power, waveform  # noqa: E402
+from benches import blocks, model  # noqa: E402
+from benches.blocks import BenchError, edges_of, environment, run_spice  # noqa: E402
+from measure import MeasureError, clock, model_params, power, waveform  # noqa: E402
 from measure import loop as loop_measure  # noqa: E402
 
 # LOOP SETTINGS
 REF_HZ = 100e6
 DIVIDE = 10
 TARGET_HZ = DIVIDE * REF_HZ
-CYCLES = 245
-STEP_CYCLE = 200
 STEPS_PER_DCO_CYCLE = 50
-FINE_FULL = 2047
 
 # REGISTER WRITES
 # The counts that the blocks give at this corner go in with cal_override, and the RTL
@@ -27,36 +30,48 @@ FINE_FULL = 2047
 CTRL_OVERRIDES = 0x1D
 BIAS_WAIT = 8
 FINE_LOW, FINE_HIGH = 256, 1792
+KP_NUMERATOR = 25165824
 
-# The ring period is 21.9 TDC steps at every corner (tdc bench), not 18, because
-# the mux and the sampling stages do not load the line alike.
-RING_PERIOD_STEPS = 21.9
-
-# Transistor check after the settling run
-CHECK_CYCLES = 10
-
-# Measured phase errors within this many TDC steps count as settled
+# SETTLING RUN
+SETTLE_CYCLES = 265
+SETTLE_STEP_CYCLE = 200
 SETTLE_STEPS = 1.0
+
+# TRANSISTOR CHECK
+# The DCO starts about 57 reference cycles after the reset release in the deck
+FIRST_CYCLES = 62
+CHECK_CYCLES = 10
+CHECK_STEP_CYCLE = 2
+FIRST_CODE_SPAN = 1
+# Edges this close to the first change of fine are left out of the frequency window
+CODE_CHANGE_MARGIN = 1e-9
+
+# WHOLE TRANSISTOR LOOP
+FULL_CYCLES = 210
 LOCK_ERROR_STEPS = 2.0
 FREQUENCY_TOLERANCE = 1e-3
 
-SOURCES = ["dco.sp", "div.sp", "tdc.sp", "presc.sp", "igla_analog.sp"]
-SAVED = ["v(ref_clk)", "v(ref_in)", "v(div_clk)", "v(clk_out)", "v(xa.dco_clk)", "v(lock_a)", "v(xa.ref_tdc)",
-         "v(fine_code)", "i(vdd)", "i(vdda)"]
-CODE_PINS = ["div_n0", "div_n1", "div_n2", "div_n3", "band0", "band1", "band2", "band3"] + [f"fine{bit}" for bit in range(11)]
+SAVED = ["v(ref_clk)", "v(div_clk)", "v(clk_out)", "v(xa.dco_clk)", "v(xa.dco_start)", "v(lock_a)", "v(xa.ref_tdc)",
+         "v(fine_code)", "i(vdd)", "i(vdda)"] + [f"v(tdc_q{bit})" for bit in range(8)]
 
 
-class BenchError(RuntimeError):
+class CheckFailed(RuntimeError):
     pass
 
 
-def block_counts(ring_hz, low_hz, high_hz):
+def block_counts(params, band):
     # presc_clk edges (ring / 32) and div_clk edges (DCO / N) in 256 reference cycles
+    fine_points = params["dco"]["fine_points"]
+    row = params["dco"]["hz"][band]
     return {
-        "ring": round(256 * ring_hz / (32 * REF_HZ)),
-        "low": round(256 * low_hz / (DIVIDE * REF_HZ)),
-        "high": round(256 * high_hz / (DIVIDE * REF_HZ)),
+        "ring": round(256 * params["ring"]["hz"] / (params["ring"]["prescale"] * REF_HZ)),
+        "low": round(256 * row[fine_points.index(FINE_LOW)] / (DIVIDE * REF_HZ)),
+        "high": round(256 * row[fine_points.index(FINE_HIGH)] / (DIVIDE * REF_HZ)),
     }
+
+
+def expected_kp(counts, period_steps):
+    return round(KP_NUMERATOR / (period_steps * counts["ring"] * (counts["high"] - counts["low"])))
 
 
 def register_writes(band, fine, counts):
@@ -69,23 +84,9 @@ def rtl_track(log):
     # The wrapper prints the band, fine code and Kp with which TRACK starts
     found = re.findall(r"^igla_cosim: TRACK at \d+ ps with band (\d+) fine (\d+) kp (\d+)", log, re.M)
     if not found:
-        raise BenchError("the RTL never entered TRACK")
+        raise CheckFailed("the RTL never entered TRACK")
     band, fine, kp = map(int, found[0])
     return {"band": band, "fine": fine, "kp": kp}
-
-
-def environment():
-    try:
-        return {
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vdda": float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"])),
-            "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
-        }
-    except KeyError as missing:
-        raise BenchError(f"signoff did not set {missing}") from None
 
 
 def link_image(setup):
@@ -98,187 +99,7 @@ def link_image(setup):
     place.symlink_to(image)
 
 
-def run_spice(setup, name, body):
-    includes = "\n".join(f".include {ROOT / 'spice' / source}" for source in SOURCES)
-    deck = setup["folder"] / f"{name}.sp"
-    deck.write_text(f"* IGLA loop bench, {name}\n.include {setup['header']}\n.include {setup['netlist']}\n{includes}\n{body}\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup["folder"], capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = done.stdout + done.stderr
-    (setup["folder"] / f"{name}.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
-    if done.returncode != 0 or problems:
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {'; '.join(problems[:3])}")
-    return log, cpu
-
-
-def code_sources(values, vdd):
-    lines = []
-    for pin in CODE_PINS:
-        lines.append(f"v_{pin} {pin} 0 {vdd if values.get(pin) else 0}")
-    return "\n".join(lines)
-
-
-def code_bits(band, fine, divide):
-    bits = {f"div_n{bit}": (divide >> bit) & 1 for bit in range(4)}
-    bits |= {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
-    bits |= {f"fine{bit}": (fine >> bit) & 1 for bit in range(11)}
-    return bits
-
-
-# DCO PRESET
-# A band search and a gain measurement on the DCO, with the real bias, divider and
-# output buffer around it as in the loop. They stand in for the sequencer's own.
-
-def dco_deck(vdd, control):
-    lines = [
-        "vdd VDD 0 {vdd}",
-        "vdda VDDA 0 {vdda}",
-        f"vbias_en bias_en 0 {vdd}",
-        f"vdco_en dco_en 0 {vdd}",
-        "vstart start_src 0 pwl(0 0 1n 0 1.05n {vdd})",
-        "rstart start_src dco_start 1k",
-        f"vout_en out_en 0 {vdd}",
-        "vdiv_rst div_rst 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0)",
-        "xbias bias_en ibias VDDA 0 bias",
-        "xdco ibias dco_en dco_start band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 dco_clk VDDA VDD 0 dco",
-        "xdiv dco_clk div_n0 div_n1 div_n2 div_n3 div_rst div_clk VDD 0 div",
-        "xload div_clk 0 0 VDD VDD div_load sky130_fd_sc_hd__inv_2",
-        "cload_div div_load 0 2f",
-        "xoutbuf dco_clk out_en CLK_OUT VDD 0 outbuf",
-        "cout CLK_OUT 0 200f",
-        code_sources(code_bits(0, 0, DIVIDE), vdd),
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-    ]
-    return "\n".join(lines + control + [".endc"])
-
-
-def set_code(prefix, bits, value_name, vdd):
-    # ngspice's control language has no bit operators, so each bit is peeled off in turn
-    lines = [f"let rest = {value_name}"]
-    for bit in range(bits - 1, -1, -1):
-        lines += [
-            f"let level = floor(rest / {2 ** bit})",
-            f"let rest = rest - level * {2 ** bit}",
-            f"let volts = level * {vdd}",
-            f"alter v_{prefix}{bit} dc = $&volts",
-        ]
-    return lines
-
-
-def measure_frequency(name, vdd):
-    return [
-        "tran 10p 18n",
-        f"meas tran t_first when v(dco_clk)={0.5 * vdd:g} rise=2",
-        f"meas tran t_last when v(dco_clk)={0.5 * vdd:g} rise=6",
-        f"let {name} = 4 / (t_last - t_first)",
-    ]
-
-
-def choose_preset(setup):
-    vdd = setup["vdd"]
-    # ngspice reloads the circuit on reset, which undoes every alter, so the whole
-    # code is set again after each reset
-    control = [f"let target = {TARGET_HZ:g}", "let band = 0", "let fine_code = 1024"]
-
-    # Successive approximation: keep a band bit while the band still runs fast
-    for bit in (8, 4, 2, 1):
-        control += ["reset", f"let trial = band + {bit}"]
-        control += set_code("fine", 11, "fine_code", vdd) + set_code("band", 4, "trial", vdd)
-        control += measure_frequency("f_trial", vdd)
-        control += ["echo \"dco_search $&trial $&f_trial\"", "if f_trial >= target", "let band = trial", "end"]
-
-    # The band found and the next slower one are both candidates
-    for offset in (0, 1):
-        control += ["reset", f"let trial = band + {offset}", "if trial > 15", "let trial = 15", "end"]
-        control += set_code("fine", 11, "fine_code", vdd) + set_code("band", 4, "trial", vdd)
-        control += measure_frequency(f"f_middle{offset}", vdd)
-        control += [f"echo \"dco_candidate $&trial $&f_middle{offset}\""]
-
-    log, _ = run_spice(setup, "dco_search", dco_deck(vdd, control))
-    candidates = {int(band): float(hertz) for band, hertz in re.findall(r"^dco_candidate (\d+) (\S+)", log, re.M)}
-    if not candidates:
-        raise BenchError("the band search gave no frequency")
-    band = min(candidates, key=lambda one: abs(candidates[one] - TARGET_HZ))
-
-    # Gain at 1/8 and 7/8 of the fine scale, then the preset by interpolation
-    low, high = 256, 1792
-    control = [f"let band_code = {band}"]
-    for code in (low, high):
-        control += ["reset", f"let fine_code = {code}"]
-        control += set_code("band", 4, "band_code", vdd) + set_code("fine", 11, "fine_code", vdd)
-        control += measure_frequency("f_gain", vdd)
-        control += [f"echo \"dco_gain {code} $&f_gain\""]
-        if code == low:
-            control += ["set wr_singlescale", "set wr_vecnames", "wrdata start_waves.txt v(dco_start) v(dco_clk) v(div_clk)"]
-    log, _ = run_spice(setup, "dco_gain", dco_deck(vdd, control))
-    ends = {int(code): float(hertz) for code, hertz in re.findall(r"^dco_gain (\d+) (\S+)", log, re.M)}
-    if set(ends) != {low, high}:
-        raise BenchError("the gain measurement gave no frequency")
-    gain = (ends[high] - ends[low]) / (high - low)
-    if gain <= 0:
-        raise BenchError(f"band {band}: the DCO slows as the fine code rises")
-    fine = round(low + (TARGET_HZ - ends[low]) / gain)
-    if not 0 <= fine <= FINE_FULL:
-        raise BenchError(f"band {band}: {TARGET_HZ / 1e6:.0f} MHz needs fine code {fine}")
-    return band, fine, gain, low + (TARGET_HZ - ends[low]) / gain
-
-
-def start_delays(setup):
-    # The first divider edge follows a whole number of DCO edges after the start.
-    # That number and the divider's latency are taken from the edges themselves, the
-    # latency being what is left after the last DCO edge before the divider edge.
-    vdd = setup["vdd"]
-    waves = waveform.read_wrdata(setup["folder"] / "start_waves.txt")
-    start = edges_of(waves, "v(dco_start)", vdd)
-    dco = edges_of(waves, "v(dco_clk)", vdd)
-    divider = edges_of(waves, "v(div_clk)", vdd)
-    if not len(start) or not len(divider) or not len(dco) or dco[0] > divider[0]:
-        raise BenchError("the start of the DCO and divider was not seen")
-    index, latency = loop_measure.first_edge(start[0], dco, divider[0])
-    return dco[0] - start[0], index, latency
-
-
-# TDC STEP
-def tdc_step(setup):
-    vdd = setup["vdd"]
-    body = "\n".join([
-        "vdd VDD 0 {vdd}",
-        f"vtdc_en tdc_en 0 {vdd}",
-        f"vcal_en cal_en 0 {vdd}",
-        "* The request rises after the operating point, which clears the retimer",
-        "vreq req 0 pwl(0 0 1n 0 1.1n {vdd})",
-        "vdiv div_src 0 0",
-        "rdiv div_src div_clk 1k",
-        "vref ref_src 0 pwl(0 0 3n 0 3.2n {vdd})",
-        "rref ref_src ref_tdc 1k",
-        "xtdc div_clk ref_tdc tdc_en cal_en req q0 q1 q2 q3 q4 q5 q6 q7 ring_clk dco_start VDD 0 tdc",
-        "xpresc ring_clk cal_en presc_clk VDD 0 presc",
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-        "tran 5p 12n",
-        f"meas tran t_first when v(ring_clk)={0.5 * vdd:g} rise=5",
-        f"meas tran t_last when v(ring_clk)={0.5 * vdd:g} rise=15",
-        f"meas tran t_retime trig v(ref_tdc) val={0.5 * vdd:g} rise=1 targ v(dco_start) val={0.5 * vdd:g} rise=1",
-        "let ring_hz = 10 / (t_last - t_first)",
-        "echo \"ring_hz $&ring_hz\"",
-        "echo \"retime_s $&t_retime\"",
-        ".endc",
-    ])
-    log, _ = run_spice(setup, "tdc_ring", body)
-    ring = re.search(r"^ring_hz (\S+)", log, re.M)
-    retime = re.search(r"^retime_s (\S+)", log, re.M)
-    if not ring or not retime:
-        raise BenchError("the TDC ring did not oscillate, or the start retimer did not fire")
-    return 1 / (RING_PERIOD_STEPS * float(ring[1])), float(retime[1])
-
-
-# CLOSED LOOP
+# TRANSISTOR DECK
 def reference_wave(vdd, cycles, shift):
     # 200 ps edges; shift(cycle) delays the edges of that cycle
     edge = 200e-12
@@ -367,184 +188,322 @@ def transistor_deck(setup, band, fine, counts, cycles, shift):
     return "\n".join(lines)
 
 
-def edges_of(waves, name, vdd):
-    return clock.rising_edges(waves["time"], waveform.column(waves, name), 0.5 * vdd)
 
 
-def full_loop(setup, band, fine, counts, tau):
-    vdd = setup["vdd"]
-    step = lambda cycle: 2 * tau if cycle >= STEP_CYCLE else 0.0
-    log, cpu = run_spice(setup, "loop", transistor_deck(setup, band, fine, counts, CYCLES, step))
-    print(f"kp_code = {rtl_track(log)['kp']}")
+def reference_start(time):
+    # index of the last reference input edge before an instant
+    return int(np.floor((time - 5e-9) * REF_HZ))
+
+
+# MODEL RUNS
+def build_model(folder):
+    image = folder / "tb_igla_loop.vvp"
+    sources = [ROOT / "benches" / "loop_model.sv"] + model.sources()[1:]
+    done = subprocess.run(["iverilog", "-g2012", "-s", "tb_igla_loop", "-o", str(image)] + [str(path) for path in sources],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:2000]}")
+    return image
+
+
+def model_loop(setup, image, flat, name, settings):
+    folder = setup["folder"]
+    edges = folder / f"{name}_edges.txt"
+    edges.unlink(missing_ok=True)
+    command = ["vvp", "-n", str(image), f"+params={flat}", f"+edges={edges}"]
+    command += [f"+{key}={value}" for key, value in settings.items()]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or "VVP ERROR" in log:
+        raise BenchError(f"the model run {name} failed (exit {done.returncode}), see {name}.log")
+    try:
+        figures, failures = loop_measure.parse_case_log(log)
+    except MeasureError as error:
+        raise BenchError(f"model run {name}: {error}") from None
+    reference, feedback = loop_measure.read_edges(edges)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return figures, failures, reference, feedback, cpu
+
+
+def model_settings(band, fine, counts, cycles, step_cycle, step_s, ctrl):
+    return {"band": band, "fine": fine, "ring": counts["ring"], "low": counts["low"], "high": counts["high"],
+            "bias_wait": BIAS_WAIT, "div_n": DIVIDE, "cycles": cycles, "step_cycle": step_cycle,
+            "step_s": f"{step_s:.6e}", "ctrl": ctrl}
+
+
+def settling_run(setup, image, flat, params, band, counts):
+    # From the RTL's own interpolated preset and the natural start phase
+    tau = params["tdc"]["tau_s"]
+    settings = model_settings(band, 0, counts, SETTLE_CYCLES + 2, SETTLE_STEP_CYCLE, 2 * tau, CTRL_OVERRIDES & ~0x8)
+    figures, failures, reference, feedback, cpu = model_loop(setup, image, flat, "settle", settings | {"target_hz": 0})
+    errors = loop_measure.cycle_errors(reference, feedback, SETTLE_CYCLES) - params["tdc"]["offset_s"]
+    reference = reference[:SETTLE_CYCLES]
+    step_time = reference[SETTLE_STEP_CYCLE]
+    settle = loop_measure.settle_time(reference, errors, SETTLE_STEPS * tau, step_time)
+    reasons = list(failures)
+    if figures["lock_rise_s"] < 0 or figures["lock_rise_s"] > step_time:
+        reasons.append("the model loop did not lock before the step")
+    if figures["lock_falls"] or figures["lock_lost"] or not figures["lock_final"]:
+        reasons.append("the model loop lost lock")
+    if settle is None:
+        reasons.append("the model loop did not settle after the step")
+    return {
+        "lock": int(not reasons),
+        "reasons": reasons,
+        "lock_cycle": (figures["lock_rise_s"] - figures["start_s"]) * REF_HZ,
+        "settle_ns": None if settle is None else (settle - step_time) * 1e9,
+        "phase_error_ps": float(errors[-10:].mean()) * 1e12,
+        "fine_final": figures["fine_final"],
+        "kp": figures["kp_code"],
+        "cpu": cpu,
+    }
+
+
+# TRANSISTOR RUNS
+def transistor_run(setup, name, band, fine, counts, cycles, shift):
+    log, cpu = run_spice(setup, name, transistor_deck(setup, band, fine, counts, cycles, shift))
     waves = waveform.read_wrdata(setup["folder"] / "loop_waves.txt")
+    (setup["folder"] / "loop_waves.txt").rename(setup["folder"] / f"{name}_waves.txt")
+    vdd = setup["vdd"]
+    start = edges_of(waves, "v(xa.dco_start)", vdd)
+    if not len(start):
+        raise CheckFailed(f"{name}: the DCO never started")
+    edges = {
+        "start": start[0],
+        "reference": edges_of(waves, "v(xa.ref_tdc)", vdd),
+        "feedback": edges_of(waves, "v(div_clk)", vdd),
+        "dco": edges_of(waves, "v(xa.dco_clk)", vdd),
+    }
+    edges["reference"] = edges["reference"][edges["reference"] > start[0]]
+    if not len(edges["feedback"]) or not len(edges["reference"]):
+        raise CheckFailed(f"{name}: no feedback or reference edge after the start")
+    return waves, edges, rtl_track(log), cpu
+
+
+def start_frequency(waves, edges, slow_periods):
+    # DCO edges after the slow start and before the first change of fine reaches the DAC
+    code = waveform.column(waves, "v(fine_code)")
     time = waves["time"]
-    reference = edges_of(waves, "v(xa.ref_tdc)", vdd)
-    feedback = edges_of(waves, "v(div_clk)", vdd)
-    output = edges_of(waves, "v(clk_out)", vdd)
-    if len(feedback) < 20 or len(output) < 200:
-        raise BenchError(f"the loop gave {len(feedback)} divider and {len(output)} output edges")
+    after_start = np.abs(time - edges["start"]).argmin()
+    changed = np.flatnonzero(np.abs(code - code[after_start]) > 0.5)
+    changed = changed[changed > after_start]
+    end = time[changed[0]] + CODE_CHANGE_MARGIN if len(changed) else time[-1]
+    dco = edges["dco"][edges["dco"] > edges["start"]]
+    if len(dco) <= slow_periods + 3:
+        raise CheckFailed(f"only {len(dco)} DCO edges after the start")
+    return loop_measure.window_frequency(dco, dco[slow_periods], end)
 
-    # The path delays put a fixed offset between the two edges, so the phase error
-    # is taken against its mean over the cycles before the step.
-    error_times, errors = loop_measure.phase_errors(reference, feedback)
-    step_time = 5e-9 + STEP_CYCLE / REF_HZ
-    before_step = (error_times > step_time - 15 / REF_HZ) & (error_times < step_time)
-    after_step = error_times > step_time
-    offset = float(errors[before_step].mean())
-    relative = errors - offset
-    last_window = 5e-9 + (CYCLES - 20) / REF_HZ
-    output_hz = clock.frequency(output, start=last_window)
-    verdict = loop_measure.judge_lock(
-        time, waveform.column(waves, "v(lock_a)"), 0.5 * vdd, error_times, relative, LOCK_ERROR_STEPS * tau,
-        output_hz, TARGET_HZ, FREQUENCY_TOLERANCE, settled_from=error_times[-10])
-    settle = loop_measure.settle_time(error_times[after_step], relative[after_step], SETTLE_STEPS * tau, step_time)
+
+def first_run(setup, params, band, fine, counts):
+    waves, edges, track, cpu = transistor_run(setup, "first", band, fine, counts, FIRST_CYCLES, lambda cycle: 0.0)
+    hertz = start_frequency(waves, edges, len(params["dco"]["start_periods_s"]))
+    lag = loop_measure.cycle_errors(edges["reference"], edges["feedback"], 1)[0]
+    return {"hz": hertz, "lag": lag, "fire": reference_start(edges["start"]), "kp": track["kp"], "cpu": cpu}
+
+
+def check_run(setup, params, band, fine, counts, first):
+    tau = params["tdc"]["tau_s"]
+    offset = params["tdc"]["offset_s"]
+    align = first["lag"] - offset
+    fire = first["fire"]
+
+    def shift(cycle):
+        moved = align if cycle > fire else 0.0
+        return moved + (2 * tau if cycle > fire + CHECK_STEP_CYCLE else 0.0)
+
+    cycles = fire + 2 + CHECK_CYCLES
+    waves, edges, track, cpu = transistor_run(setup, "check", band, fine, counts, cycles, shift)
+    vdd = setup["vdd"]
+    reference = edges["reference"][:CHECK_CYCLES]
+    lags = loop_measure.cycle_errors(reference, edges["feedback"], CHECK_CYCLES)
+
+    # Codes as the logic captures them, half a reference period after each edge
+    bits = [waveform.column(waves, f"v(tdc_q{bit})") for bit in range(8)]
+    codes = loop_measure.tdc_codes(waves["time"], bits, reference + 0.5 / REF_HZ, 0.5 * vdd)
+    counts_per_period = loop_measure.edges_per_period(edges["dco"], edges["feedback"][:CHECK_CYCLES + 1])
+    code = waveform.column(waves, "v(fine_code)")
+    fine_at_step = float(np.interp(reference[CHECK_STEP_CYCLE], waves["time"], code))
+    fine_end = float(code[-1])
+    errors = lags - offset
+    response = loop_measure.step_response(errors, CHECK_STEP_CYCLE)
+    window = reference[-1] - 3 / REF_HZ
     analog_mw = power.supply_power_mw(
-        time, [(vdd, waveform.column(waves, "i(vdd)")), (setup["vdda"], waveform.column(waves, "i(vdda)"))], start=last_window)
+        waves["time"], [(vdd, waveform.column(waves, "i(vdd)")), (setup["vdda"], waveform.column(waves, "i(vdda)"))],
+        start=window)
+    return {
+        "hz": start_frequency(waves, edges, len(params["dco"]["start_periods_s"])),
+        "lag": float(lags[0]),
+        "codes": codes,
+        "counts": counts_per_period,
+        "fine_at_step": fine_at_step,
+        "fine_end": fine_end,
+        "errors": errors,
+        "response": response,
+        "kp": track["kp"],
+        "analog_mw": analog_mw,
+        "cpu": cpu,
+    }
 
+
+def check_verdict(check):
+    reasons = []
+    if any(count != DIVIDE for count in check["counts"]):
+        reasons.append(f"divider periods of {check['counts']} DCO edges")
+    first = check["codes"][:CHECK_STEP_CYCLE]
+    if any(abs(code - 4) > FIRST_CODE_SPAN for code in first):
+        reasons.append(f"first codes {first} outside 4 +-{FIRST_CODE_SPAN}")
+    after = check["errors"][CHECK_STEP_CYCLE:]
+    if not loop_measure.correction_right(check["fine_at_step"], check["fine_end"], after[0], after[-1]):
+        reasons.append(f"fine went from {check['fine_at_step']:.0f} to {check['fine_end']:.0f} after the step")
+    return reasons
+
+
+# WHOLE TRANSISTOR LOOP
+def full_loop(setup, params, band, fine, counts):
+    vdd = setup["vdd"]
+    tau = params["tdc"]["tau_s"]
+    log, cpu = run_spice(setup, "loop", transistor_deck(setup, band, fine, counts, FULL_CYCLES, lambda cycle: 0.0))
+    print(f"cpu_s = {cpu:.1f}")
+    try:
+        print(f"kp_code = {rtl_track(log)['kp']}")
+        waves = waveform.read_wrdata(setup["folder"] / "loop_waves.txt")
+        time = waves["time"]
+        reference = edges_of(waves, "v(xa.ref_tdc)", vdd)
+        feedback = edges_of(waves, "v(div_clk)", vdd)
+        output = edges_of(waves, "v(clk_out)", vdd)
+        if len(feedback) < 20 or len(output) < 200:
+            raise CheckFailed(f"the loop gave {len(feedback)} divider and {len(output)} output edges")
+        error_times, errors = loop_measure.phase_errors(reference[reference > feedback[0] - 0.5 / REF_HZ], feedback)
+        errors = errors - params["tdc"]["offset_s"]
+        last_window = 5e-9 + (FULL_CYCLES - 20) / REF_HZ
+        output_hz = clock.frequency(output, start=last_window)
+        verdict = loop_measure.judge_lock(
+            time, waveform.column(waves, "v(lock_a)"), 0.5 * vdd, error_times, errors, LOCK_ERROR_STEPS * tau,
+            output_hz, TARGET_HZ, FREQUENCY_TOLERANCE, settled_from=error_times[-10])
+    except (CheckFailed, MeasureError) as error:
+        print("lock = 0")
+        print(f"lock_reason: {error}")
+        return
     print(f"lock = {verdict.locked}")
     print(f"lock_reason: {verdict.reason}")
     if verdict.lock_time is not None:
         print(f"lock_ns = {verdict.lock_time * 1e9:.1f}")
-    print(f"settle_ns = {(settle - step_time) * 1e9:.1f}" if settle is not None else "settle_ns = failed")
-    print(f"phase_error_ps = {relative[-10:].mean() * 1e12:.2f}")
-    print(f"phase_offset_ps = {offset * 1e12:.1f}")
-    print(f"first_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"phase_error_ps = {errors[-10:].mean() * 1e12:.2f}")
     print(f"f_out_mhz = {output_hz / 1e6:.4f}")
-    print(f"analog_power_mw = {analog_mw:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
 
 
-# SETTLING RUN
-# The behavioural loop around the RTL, with the DCO gain, the preset and the TDC step
-# measured above at this corner. The RTL computes its gain from this corner's counts.
-def settling_run(setup, band, fine, fine_exact, gain, tau, counts, dco_delay, first_edge, div_delay):
-    text = (ROOT / "benches" / "loop_behav.sp").read_text().replace("$ROOT/build/cosim/igla_cosim.vvp", "./igla_cosim.vvp")
-    lines = text.splitlines()[1:]
-    lines = [line for line in lines if line.strip().lower() != ".end"]
-    overrides = [
-        "* FITTED AT THIS CORNER",
-        f".param f0={TARGET_HZ:.6e} fine0={fine_exact:.4f} kdco={gain:.6e} tau={tau:.4e}",
-        f".param fine_preset={fine} band_preset={band} bias_wait={BIAS_WAIT}",
-        f".param c_ring={counts['ring']} c_low={counts['low']} c_high={counts['high']}",
-        f".param div_first={first_edge} t_dco_start={dco_delay:.4e} t_div={div_delay:.4e}",
-    ]
-    deck = setup["folder"] / "settle.sp"
-    deck.write_text("* IGLA loop bench, settling run\n" + f".include {setup['header']}\n" + "\n".join(lines + overrides) + "\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup["folder"], capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = done.stdout + done.stderr
-    (setup["folder"] / "settle.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small", log, re.M):
-        raise BenchError("ngspice failed in the settling run")
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.M)
-               if re.fullmatch(r"[-+0-9.eE]+", value)}
-    for name in ("lock", "phase_error_ps", "f_out_mhz", "fine_final", "request_edge"):
-        if name not in figures:
-            raise BenchError(f"the settling run printed no {name}")
-
-    # The deck prints no settle_ns when the phase never settled after the step
-    figures["settled"] = int("settle_ns" in figures)
-    figures["kp"] = rtl_track(log)["kp"]
-    return figures, cpu
-
-
-# TRANSISTOR CHECK
-# Ten reference cycles with every block as transistors, from the synchronous start at
-# the code of the settled loop. The first feedback edge lands where the start delays
-# put it, and the filter must move the code the way that pulls it back.
-def transistor_check(setup, band, fine, counts, request_edge):
-    vdd = setup["vdd"]
-    # The reset is released before reference edge 0 here, so the request rises on edge
-    # request_edge - 1 and the DCO starts one edge later.
-    cycles = int(request_edge) + 1 + CHECK_CYCLES + 1
-    _, cpu = run_spice(setup, "check", transistor_deck(setup, band, fine, counts, cycles, lambda cycle: 0.0))
-    waves = waveform.read_wrdata(setup["folder"] / "loop_waves.txt")
-    time = waves["time"]
-    reference = edges_of(waves, "v(xa.ref_tdc)", vdd)
-    feedback = edges_of(waves, "v(div_clk)", vdd)
-    dco = edges_of(waves, "v(xa.dco_clk)", vdd)
-    if len(feedback) < CHECK_CYCLES:
-        raise BenchError(f"the transistor check gave {len(feedback)} divider edges")
-
-    # DCO edges in each divider period
-    counts = loop_measure.edges_per_period(dco, feedback)
-    count_ok = int(all(count == DIVIDE for count in counts))
-
-    # A lagging feedback edge must raise the code and a leading one lower it, and the
-    # error must shrink
-    _, errors = loop_measure.phase_errors(reference[reference > feedback[0] - 0.5 / REF_HZ], feedback)
-    code = waveform.column(waves, "v(fine_code)")
-    code_end = float(code[-1])
-    correction_ok = int(loop_measure.correction_right(fine, code_end, errors[0], errors[-1]))
-    window = feedback[-1] - 3 / REF_HZ
-    analog_mw = power.supply_power_mw(
-        time, [(vdd, waveform.column(waves, "i(vdd)")), (setup["vdda"], waveform.column(waves, "i(vdda)"))], start=window)
-
-    print(f"check_count_min = {min(counts)}")
-    print(f"check_count_max = {max(counts)}")
-    print(f"check_count_ok = {count_ok}")
-    print(f"check_fine_start = {fine}")
-    print(f"check_fine_end = {code_end:.1f}")
-    print(f"check_error_first_ps = {errors[0] * 1e12:.1f}")
-    print(f"check_error_last_ps = {errors[-1] * 1e12:.1f}")
-    print(f"check_correction_ok = {correction_ok}")
-    print(f"analog_power_mw = {analog_mw:.3f}")
-    return count_ok and correction_ok, cpu
+# MAIN
+def characterisation(setup, arguments, cpu):
+    if arguments.params:
+        return model_params.read(arguments.params)
+    params = blocks.characterise(setup, cpu=cpu)
+    model_params.check(params)
+    (setup["folder"] / "blocks.json").write_text(json.dumps(params, indent=1) + "\n")
+    return params
 
 
 def main():
+    parser = argparse.ArgumentParser(description="IGLA loop bench")
+    parser.add_argument("--full", action="store_true", help="the whole transistor loop from the preset")
+    parser.add_argument("--params", help="a block parameter file to use in place of the block benches")
+    arguments = parser.parse_args()
     setup = environment()
     link_image(setup)
-    full = "--full" in sys.argv[1:]
+    cpu = {}
 
-    band, fine, gain, fine_exact = choose_preset(setup)
-    tau, retime_delay = tdc_step(setup)
-    dco_delay, first_edge, div_delay = start_delays(setup)
-    low_hz = TARGET_HZ + gain * (FINE_LOW - fine_exact)
-    counts = block_counts(1 / (RING_PERIOD_STEPS * tau), low_hz, low_hz + gain * (FINE_HIGH - FINE_LOW))
-
-    # Where the first feedback edge lands against the next reference edge
-    dco_period = 1 / (gain * (fine - fine_exact) + TARGET_HZ)
-    start_offset = retime_delay + dco_delay + (first_edge - 1) * dco_period + div_delay - 1 / REF_HZ
-    start_offset -= round(start_offset * REF_HZ) / REF_HZ
-    print(f"retime_delay_ps = {retime_delay * 1e12:.1f}")
-    print(f"start_offset_fit_ps = {start_offset * 1e12:.1f}")
-    print(f"dco_start_delay_ps = {dco_delay * 1e12:.1f}")
-    print(f"div_first_edge = {first_edge}")
-    print(f"div_delay_ps = {div_delay * 1e12:.1f}")
+    # BLOCKS
+    params = characterisation(setup, arguments, cpu)
+    lock_point = blocks.lock_figures(params)
+    band = int(lock_point[f"n{DIVIDE}_band"])
+    lock_code = lock_point[f"n{DIVIDE}_fine"]
+    kdco = lock_point[f"n{DIVIDE}_kdco_khz_per_lsb"] * 1e3
+    counts = block_counts(params, band)
+    tau = params["tdc"]["tau_s"]
+    print(f"params_source: {params['source']}")
     print(f"preset_band = {band}")
-    print(f"preset_fine = {fine}")
-    print(f"kdco_khz_per_lsb = {gain / 1e3:.4g}")
+    print(f"lock_code = {lock_code:.2f}")
+    print(f"kdco_khz_per_lsb = {kdco / 1e3:.4g}")
     print(f"tau_ps = {tau * 1e12:.4g}")
     print(f"ring_count = {counts['ring']}")
     print(f"gain_low_count = {counts['low']}")
     print(f"gain_high_count = {counts['high']}")
+    print(f"kp_expected = {expected_kp(counts, params['ring']['period_steps'])}")
 
-    if full:
-        full_loop(setup, band, fine, counts, tau)
+    if arguments.full:
+        full_loop(setup, params, band, round(lock_code), counts)
         return
 
-    figures, settle_cpu = settling_run(setup, band, fine, fine_exact, gain, tau, counts,
-                                       retime_delay + dco_delay, first_edge, div_delay)
-    print(f"kp_code = {figures['kp']}")
-    checked, check_cpu = transistor_check(setup, band, round(figures["fine_final"]), counts, figures["request_edge"])
-    print(f"settle_lock = {figures['lock']:g}")
-    print(f"settle_settled = {figures['settled']}")
-    print(f"lock = {int(figures['lock'] == 1 and figures['settled'] == 1 and checked)}")
-    if figures["settled"]:
-        print(f"settle_ns = {figures['settle_ns']:g}")
-    print(f"phase_error_ps = {figures['phase_error_ps']:g}")
-    print(f"f_out_mhz = {figures['f_out_mhz']:g}")
-    print(f"settle_fine_final = {figures['fine_final']:g}")
-    print(f"settle_cpu_s = {settle_cpu:.1f}")
-    print(f"check_cpu_s = {check_cpu:.1f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    # MODEL SETTLING RUN
+    flat = model_params.write_flat(params, setup["folder"] / "model_params.txt")
+    image = build_model(setup["folder"])
+    settle = settling_run(setup, image, flat, params, band, counts)
+    cpu["settle"] = settle["cpu"]
+    print(f"settle_lock = {settle['lock']}")
+    print(f"settle_lock_cycle = {settle['lock_cycle']:.0f}")
+    if settle["settle_ns"] is not None:
+        print(f"settle_ns = {settle['settle_ns']:.1f}")
+    print(f"phase_error_ps = {settle['phase_error_ps']:.2f}")
+    print(f"settle_fine_final = {settle['fine_final']:.0f}")
+    print(f"kp_code = {settle['kp']:.0f}")
+    reasons = [f"settling run: {reason}" for reason in settle["reasons"]]
+
+    # TRANSISTOR CHECK
+    # The first run gives the start phase and the frequency at the preset. The check
+    # starts from the code trimmed to N f_ref, with the reference moved onto the first
+    # feedback edge, and takes a 2 tau step on its third cycle.
+    model_error = None
+    try:
+        preset = round(lock_code)
+        first = first_run(setup, params, band, preset, counts)
+        cpu["first"] = first["cpu"]
+        trimmed = round(preset + (TARGET_HZ - first["hz"]) / kdco)
+        print(f"first_fine = {preset}")
+        print(f"first_error_ppm = {(first['hz'] / TARGET_HZ - 1) * 1e6:.0f}")
+        print(f"first_lag_ps = {first['lag'] * 1e12:.1f}")
+        print(f"first_kp_code = {first['kp']}")
+
+        check = check_run(setup, params, band, trimmed, counts, first)
+        cpu["check"] = check["cpu"]
+        print(f"check_fine_start = {trimmed}")
+        print(f"start_error_ppm = {(check['hz'] / TARGET_HZ - 1) * 1e6:.0f}")
+        print(f"start_phase_ps = {(check['lag'] - params['tdc']['offset_s']) * 1e12:.1f}")
+        print(f"check_codes: {' '.join(str(code) for code in check['codes'])}")
+        print(f"check_count_min = {min(check['counts'])}")
+        print(f"check_count_max = {max(check['counts'])}")
+        print(f"check_fine_at_step = {check['fine_at_step']:.1f}")
+        print(f"check_fine_end = {check['fine_end']:.1f}")
+        print(f"check_kp_code = {check['kp']}")
+        print(f"analog_power_mw = {check['analog_mw']:.3f}")
+        print("check_errors_ps: " + " ".join(f"{error * 1e12:.1f}" for error in check["errors"]))
+        reasons += [f"transistor check: {reason}" for reason in check_verdict(check)]
+
+        # MODEL COMPARISON
+        settings = model_settings(band, trimmed, counts, CHECK_CYCLES + 2, CHECK_STEP_CYCLE, 2 * tau, CTRL_OVERRIDES)
+        settings |= {"target_hz": f"{check['hz']:.6e}", "offset_s": f"{check['lag']:.6e}"}
+        figures, failures, reference, feedback, cpu["compare"] = model_loop(setup, image, flat, "compare", settings)
+        errors = loop_measure.cycle_errors(reference, feedback, CHECK_CYCLES) - params["tdc"]["offset_s"]
+        response = loop_measure.step_response(errors, CHECK_STEP_CYCLE)
+        model_error = loop_measure.model_error_pct(check["response"], response)
+        print("model_errors_ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors))
+        reasons += [f"comparison run: {line}" for line in failures]
+    except (CheckFailed, MeasureError) as error:
+        reasons.append(f"transistor check: {error}")
+
+    if model_error is not None:
+        print(f"model_error_pct = {model_error:.1f}")
+    print(f"lock = {int(not reasons)}")
+    print(f"lock_reason: {'; '.join(reasons) if reasons else 'locked'}")
+    for name, value in cpu.items():
+        print(f"cpu_{name}_s = {value:.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, OSError) as error:
+    except (BenchError, MeasureError, OSError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

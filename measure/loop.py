@@ -1,4 +1,6 @@
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -111,3 +113,101 @@ def correction_right(start_code, end_code, first_error, last_error):
     # errors are t_fb - t_ref, so a lagging feedback edge must raise the code
     moved = end_code - start_code
     return abs(moved) >= 1 and (moved > 0) == (first_error > 0) and abs(last_error) < abs(first_error)
+
+
+# MODEL RUNS AND THE STEP COMPARISON
+
+CASE_SUMMARY = re.compile(r"^tb_igla_loop: (\d+) checks, (\d+) failures$", re.M)
+
+
+def parse_case_log(text):
+    """Figures and failed checks of one run of the loop testbench around the model."""
+    summary = CASE_SUMMARY.findall(text)
+    if len(summary) != 1:
+        raise MeasureError("the model run printed no summary line, so it did not finish")
+    failures = [line for line in text.splitlines() if line.startswith("FAIL")]
+    if len(failures) < int(summary[0][1]):
+        raise MeasureError("the model run counts more failures than it printed")
+    figures = {}
+    for line in text.splitlines():
+        if not line.startswith("figure "):
+            continue
+        parts = line.split()
+        try:
+            value = float(parts[2]) if len(parts) == 3 else None
+        except ValueError:
+            value = None
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"garbled figure line: {line!r}")
+        figures[parts[1]] = value
+    return figures, failures
+
+
+def read_edges(path):
+    """Reference and feedback edge times from a file of "ref T" and "div T" lines."""
+    edges = {"ref": [], "div": []}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        parts = line.split()
+        if len(parts) != 2 or parts[0] not in edges:
+            raise MeasureError(f"{path}:{number}: not an edge line: {line!r}")
+        try:
+            edges[parts[0]].append(float(parts[1]))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a time: {parts[1]!r}") from None
+    if not edges["ref"] or not edges["div"]:
+        raise MeasureError(f"{path} lacks reference or feedback edges")
+    return np.asarray(edges["ref"]), np.asarray(edges["div"])
+
+
+def cycle_errors(reference_edges, feedback_edges, cycles):
+    """Phase error (feedback minus reference) of each of the first reference edges."""
+    if len(reference_edges) < cycles:
+        raise MeasureError(f"{len(reference_edges)} reference edges where {cycles} are needed")
+    _, errors = phase_errors(np.asarray(reference_edges, dtype=float)[:cycles], feedback_edges)
+    return errors
+
+
+def step_response(errors, step_cycle):
+    """Errors from the step on, less the last error before it."""
+    errors = np.asarray(errors, dtype=float)
+    if not 1 <= step_cycle < len(errors):
+        raise MeasureError(f"the step at cycle {step_cycle} is outside the {len(errors)} cycles")
+    return errors[step_cycle:] - errors[step_cycle - 1]
+
+
+def model_error_pct(transistor, model):
+    """Largest cycle-by-cycle difference of two step responses, in percent of the
+    transistor response's peak."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if not len(transistor) or len(transistor) != len(model):
+        raise MeasureError(f"step responses of {len(transistor)} and {len(model)} cycles cannot be compared")
+    peak = np.abs(transistor).max()
+    if peak == 0:
+        raise MeasureError("the transistor loop shows no response to the step")
+    return float(100 * np.abs(transistor - model).max() / peak)
+
+
+def tdc_codes(time, bits, sample_times, level):
+    """Count of ones among the TDC latch outputs at each sample instant."""
+    time = np.asarray(time, dtype=float)
+    sample_times = np.asarray(sample_times, dtype=float)
+    if not len(bits):
+        raise MeasureError("no TDC outputs")
+    if not len(sample_times) or sample_times.min() < time[0] or sample_times.max() > time[-1]:
+        raise MeasureError("a TDC sample lies outside the waveform")
+    return [int(sum(np.interp(instant, time, np.asarray(bit, dtype=float)) > level for bit in bits))
+            for instant in sample_times]
+
+
+def window_frequency(edges, first, last):
+    """Mean frequency of the edges in the window, from the first to the last."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= first) & (edges <= last)]
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} edges in the window, at least 3 are needed")
+    return (len(edges) - 1) / (edges[-1] - edges[0])

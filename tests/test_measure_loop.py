@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.loop import (correction_right, edges_per_period, first_edge, judge_lock, lock_rise, phase_errors,
-                          settle_time)
+from measure.loop import (correction_right, cycle_errors, edges_per_period, first_edge, judge_lock, lock_rise,
+                          model_error_pct, parse_case_log, phase_errors, read_edges, settle_time, step_response,
+                          tdc_codes, window_frequency)
 
 PERIOD = 10e-9
 
@@ -205,3 +206,108 @@ def test_first_edge_without_dco_edge_fails():
 ])
 def test_correction_sign(start, end, first, last, right):
     assert correction_right(start, end, first, last) == right
+
+
+# MODEL RUNS AND THE STEP COMPARISON
+
+LOG = """igla_model: tt, 129 lines from params.txt
+figure start_s 6.2e-07
+figure kp_code 128
+FAIL lock lost
+tb_igla_loop: 3 checks, 1 failures
+"""
+
+
+def test_case_log_figures_and_failures():
+    figures, failures = parse_case_log(LOG)
+    assert figures == {"start_s": pytest.approx(6.2e-7), "kp_code": 128}
+    assert failures == ["FAIL lock lost"]
+
+
+@pytest.mark.parametrize("text", [LOG.replace("tb_igla_loop: 3 checks, 1 failures\n", ""),
+                                  LOG.replace("kp_code 128", "kp_code x"),
+                                  LOG.replace("FAIL lock lost\n", "")])
+def test_case_log_unfinished_or_garbled_fails(text):
+    with pytest.raises(MeasureError):
+        parse_case_log(text)
+
+
+def test_edges_are_read_by_kind(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("ref 1e-9\nref 11e-9\ndiv 1.02e-9\n")
+    reference, feedback = read_edges(path)
+    assert reference == pytest.approx([1e-9, 11e-9])
+    assert feedback == pytest.approx([1.02e-9])
+
+
+@pytest.mark.parametrize("text", ["ref 1e-9\n", "ref 1e-9\ndiv x\n", "ref 1e-9\nclk 2e-9\ndiv 1e-9\n"])
+def test_garbled_edge_file_fails(tmp_path, text):
+    path = tmp_path / "edges.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_edges(path)
+
+
+def test_missing_edge_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_edges(tmp_path / "none.txt")
+
+
+def test_cycle_errors_take_the_first_cycles():
+    reference = reference_edges(12)
+    errors = cycle_errors(reference, reference + 30e-12, 10)
+    assert len(errors) == 10
+    assert errors == pytest.approx(np.full(10, 30e-12), abs=1e-15)
+    with pytest.raises(MeasureError):
+        cycle_errors(reference, reference, 13)
+
+
+def test_step_response_is_taken_from_the_cycle_before():
+    errors = [5e-12, 6e-12, -46e-12, -30e-12]
+    assert step_response(errors, 2) == pytest.approx([-52e-12, -36e-12])
+    with pytest.raises(MeasureError):
+        step_response(errors, 0)
+    with pytest.raises(MeasureError):
+        step_response(errors, 4)
+
+
+def test_model_error_is_a_share_of_the_transistor_peak():
+    transistor = [-52e-12, -40e-12, -20e-12]
+    model = [-50e-12, -30e-12, -20e-12]
+    assert model_error_pct(transistor, model) == pytest.approx(100 * 10 / 52)
+    # the peak is the transistor loop's, so the two orders differ
+    assert model_error_pct(model, transistor) == pytest.approx(100 * 10 / 50)
+
+
+def test_model_error_twice_the_response():
+    transistor = np.array([-50e-12, -25e-12])
+    assert model_error_pct(transistor, 2 * transistor) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("model", [[-50e-12], [-50e-12, -30e-12, 0.0, 0.0], []])
+def test_responses_of_another_length_fail(model):
+    with pytest.raises(MeasureError):
+        model_error_pct([-50e-12, -30e-12, -10e-12], model)
+
+
+def test_no_response_fails():
+    with pytest.raises(MeasureError):
+        model_error_pct([0.0, 0.0], [1e-12, 0.0])
+
+
+def test_tdc_codes_count_the_high_bits():
+    time = np.array([0.0, 1e-9, 2e-9])
+    bits = [np.array([0.0, 1.8, 1.8])] * 5 + [np.array([0.0, 0.0, 1.8])] * 3
+    assert tdc_codes(time, bits, [0.5e-9, 1.5e-9, 2e-9], 0.9) == [0, 5, 8]
+    with pytest.raises(MeasureError):
+        tdc_codes(time, bits, [3e-9], 0.9)
+    with pytest.raises(MeasureError):
+        tdc_codes(time, [], [1e-9], 0.9)
+
+
+def test_window_frequency():
+    edges = 1e-9 * np.arange(30)
+    assert window_frequency(edges, 10e-9, 20e-9) == pytest.approx(1e9)
+    assert window_frequency(2 * edges, 10e-9, 40e-9) == pytest.approx(0.5e9)
+    with pytest.raises(MeasureError):
+        window_frequency(edges, 10e-9, 11e-9)
