@@ -37,7 +37,7 @@ benches: all
 loop: all
 	signoff sim signoff/igla.toml loop --corner tt
 
-# The whole transistor loop, 100 reference cycles; over an hour a corner
+# The whole transistor loop, 150 reference cycles from the DCO start; about 1.5 CPU-hours a corner
 loop-full: all
 	signoff sim signoff/igla.toml loop_full --corner $(CORNER)
 

@@ -43,6 +43,10 @@ FIRST_CYCLES = 62
 CHECK_CYCLES = 10
 CHECK_STEP_CYCLE = 2
 FIRST_CODE_SPAN = 1
+# The check's time step is held to 50 a DCO cycle from one reference cycle before the
+# DCO starts, and the first run's from FIRST_PACED on
+OFF_STEP = 0.5e-9
+FIRST_PACED = 50
 # Edges this close to the first change of fine are left out of the frequency window
 CODE_CHANGE_MARGIN = 1e-9
 
@@ -111,10 +115,20 @@ def reference_wave(vdd, cycles, shift):
     return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
 
 
-def transistor_deck(setup, band, fine, counts, cycles, shift):
+def pace_source(step, paced_from, stop):
+    # Breakpoints every step from paced_from on hold the time step to 50 a DCO cycle
+    # while the DCO runs. Before that the step may grow to OFF_STEP, since the DCO,
+    # divider and TDC are idle and only the logic and the bias move.
+    count = int(np.ceil((stop - paced_from) / step)) + 1
+    points = " ".join(f"{paced_from + index * step:.6e} 0" for index in range(count))
+    return [f"vpace pace 0 pwl(0 0 {points})", "rpace pace 0 1meg"]
+
+
+def transistor_deck(setup, band, fine, counts, cycles, shift, paced_from=None):
     vdd = setup["vdd"]
     stop = 5e-9 + cycles / REF_HZ
     step = 1 / (TARGET_HZ * STEPS_PER_DCO_CYCLE)
+    longest = step if paced_from is None else OFF_STEP
     outputs = [f"fine{bit}" for bit in range(10, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)]
     outputs += [f"div_n{bit}" for bit in range(3, -1, -1)]
     outputs += ["div_rst", "dco_start_req", "dco_en", "tdc_en", "bias_en", "cal_en", "out_en", "lock", "lock_lost", "err_search", "err_cal"]
@@ -175,13 +189,15 @@ def transistor_deck(setup, band, fine, counts, cycles, shift):
         "",
         "* START",
         "* bias_en rises in BIAS, some 50 cycles ahead of the DCO start, so the bias start-up is not part of this run.",
+        "* TIME STEP",
+        *([] if paced_from is None else pace_source(step, paced_from, stop)),
         ".option method=trap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(SAVED)}",
-        f"tran {step:.3e} {stop:.6e}",
+        f"tran {step:.3e} {stop:.6e} 0 {longest:.3e}",
         f"wrdata loop_waves.txt {' '.join(SAVED)}",
         ".endc",
     ]
@@ -263,14 +279,16 @@ def settling_run(setup, image, flat, params, band, counts):
 
 
 # TRANSISTOR RUNS
-def transistor_run(setup, name, band, fine, counts, cycles, shift):
-    log, cpu = run_spice(setup, name, transistor_deck(setup, band, fine, counts, cycles, shift))
+def transistor_run(setup, name, band, fine, counts, cycles, shift, paced_from):
+    log, cpu = run_spice(setup, name, transistor_deck(setup, band, fine, counts, cycles, shift, paced_from))
     waves = waveform.read_wrdata(setup["folder"] / "loop_waves.txt")
     (setup["folder"] / "loop_waves.txt").rename(setup["folder"] / f"{name}_waves.txt")
     vdd = setup["vdd"]
     start = edges_of(waves, "v(xa.dco_start)", vdd)
     if not len(start):
         raise CheckFailed(f"{name}: the DCO never started")
+    if start[0] < paced_from:
+        raise BenchError(f"{name}: the DCO started at {start[0] * 1e9:.1f} ns, before the paced steps")
     edges = {
         "start": start[0],
         "reference": edges_of(waves, "v(xa.ref_tdc)", vdd),
@@ -298,7 +316,8 @@ def start_frequency(waves, edges, slow_periods):
 
 
 def first_run(setup, params, band, fine, counts):
-    waves, edges, track, cpu = transistor_run(setup, "first", band, fine, counts, FIRST_CYCLES, lambda cycle: 0.0)
+    waves, edges, track, cpu = transistor_run(setup, "first", band, fine, counts, FIRST_CYCLES, lambda cycle: 0.0,
+                                             5e-9 + FIRST_PACED / REF_HZ)
     hertz = start_frequency(waves, edges, len(params["dco"]["start_periods_s"]))
     lag = loop_measure.cycle_errors(edges["reference"], edges["feedback"], 1)[0]
     return {"hz": hertz, "lag": lag, "fire": reference_start(edges["start"]), "kp": track["kp"], "cpu": cpu}
@@ -315,7 +334,8 @@ def check_run(setup, params, band, fine, counts, first):
         return moved + (2 * tau if cycle > fire + CHECK_STEP_CYCLE else 0.0)
 
     cycles = fire + 2 + CHECK_CYCLES
-    waves, edges, track, cpu = transistor_run(setup, "check", band, fine, counts, cycles, shift)
+    waves, edges, track, cpu = transistor_run(setup, "check", band, fine, counts, cycles, shift,
+                                              5e-9 + (fire - 1) / REF_HZ)
     vdd = setup["vdd"]
     reference = edges["reference"][:CHECK_CYCLES]
     lags = loop_measure.cycle_errors(reference, edges["feedback"], CHECK_CYCLES)
@@ -365,7 +385,8 @@ def check_verdict(check):
 def full_loop(setup, params, band, fine, counts):
     vdd = setup["vdd"]
     tau = params["tdc"]["tau_s"]
-    log, cpu = run_spice(setup, "loop", transistor_deck(setup, band, fine, counts, FULL_CYCLES, lambda cycle: 0.0))
+    log, cpu = run_spice(setup, "loop", transistor_deck(setup, band, fine, counts, FULL_CYCLES, lambda cycle: 0.0,
+                                                                  5e-9 + FIRST_PACED / REF_HZ))
     print(f"cpu_s = {cpu:.1f}")
     try:
         print(f"kp_code = {rtl_track(log)['kp']}")
