@@ -43,8 +43,12 @@ def generate(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="Block parameters of the model at each corner")
-    parser.add_argument("corners", nargs="*", default=list(CORNERS), choices=CORNERS)
-    for corner in parser.parse_args().corners:
+    parser.add_argument("corners", nargs="*", help="tt, slow or fast, all three when none is given")
+    corners = parser.parse_args().corners or CORNERS
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        parser.error(f"unknown corner {', '.join(unknown)}")
+    for corner in corners:
         generate(corner)
 
 
