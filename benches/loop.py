@@ -38,17 +38,15 @@ SETTLE_STEP_CYCLE = 200
 SETTLE_STEPS = 1.0
 
 # TRANSISTOR CHECK
-# The DCO starts about 57 reference cycles after the reset release in the deck
-FIRST_CYCLES = 62
+# The register writes, BIAS and KP put the DCO start on reference edge 55 of the deck
+FIRST_CYCLES = 58
 CHECK_CYCLES = 10
 CHECK_STEP_CYCLE = 2
 FIRST_CODE_SPAN = 1
-# The check's time step is held to 50 a DCO cycle from one reference cycle before the
-# DCO starts, and the first run's from FIRST_PACED on
+# The check's time step is held to 50 a DCO cycle from the reference edge that starts
+# the DCO, and the first run's from FIRST_PACED on
 OFF_STEP = 0.5e-9
-FIRST_PACED = 50
-# Edges this close to the first change of fine are left out of the frequency window
-CODE_CHANGE_MARGIN = 1e-9
+FIRST_PACED = 54
 
 # WHOLE TRANSISTOR LOOP
 FULL_CYCLES = 210
@@ -86,11 +84,11 @@ def register_writes(band, fine, counts):
 
 def rtl_track(log):
     # The wrapper prints the band, fine code and Kp with which TRACK starts
-    found = re.findall(r"^igla_cosim: TRACK at \d+ ps with band (\d+) fine (\d+) kp (\d+)", log, re.M)
+    found = re.findall(r"^igla_cosim: TRACK at (\d+) ps with band (\d+) fine (\d+) kp (\d+)", log, re.M)
     if not found:
         raise CheckFailed("the RTL never entered TRACK")
-    band, fine, kp = map(int, found[0])
-    return {"band": band, "fine": fine, "kp": kp}
+    time, band, fine, kp = map(int, found[0])
+    return {"time": time * 1e-12, "band": band, "fine": fine, "kp": kp}
 
 
 def link_image(setup):
@@ -301,32 +299,31 @@ def transistor_run(setup, name, band, fine, counts, cycles, shift, paced_from):
     return waves, edges, rtl_track(log), cpu
 
 
-def start_frequency(waves, edges, slow_periods):
-    # DCO edges after the slow start and before the first change of fine reaches the DAC
-    code = waveform.column(waves, "v(fine_code)")
-    time = waves["time"]
-    after_start = np.abs(time - edges["start"]).argmin()
-    changed = np.flatnonzero(np.abs(code - code[after_start]) > 0.5)
-    changed = changed[changed > after_start]
-    end = time[changed[0]] + CODE_CHANGE_MARGIN if len(changed) else time[-1]
+def start_frequency(edges, track, slow_periods):
+    # DCO edges after the slow start and before the filter's first update, one
+    # reference cycle after TRACK begins. The fine code probe ripples by almost an LSB
+    # with the DAC current, so the update is timed from the RTL and not from the probe.
     dco = edges["dco"][edges["dco"] > edges["start"]]
     if len(dco) <= slow_periods + 3:
         raise CheckFailed(f"only {len(dco)} DCO edges after the start")
-    return loop_measure.window_frequency(dco, dco[slow_periods], end)
+    return loop_measure.window_frequency(dco, dco[slow_periods], track["time"] + 1 / REF_HZ)
 
 
 def first_run(setup, params, band, fine, counts):
     waves, edges, track, cpu = transistor_run(setup, "first", band, fine, counts, FIRST_CYCLES, lambda cycle: 0.0,
                                              5e-9 + FIRST_PACED / REF_HZ)
-    hertz = start_frequency(waves, edges, len(params["dco"]["start_periods_s"]))
+    hertz = start_frequency(edges, track, len(params["dco"]["start_periods_s"]))
     lag = loop_measure.cycle_errors(edges["reference"], edges["feedback"], 1)[0]
-    return {"hz": hertz, "lag": lag, "fire": reference_start(edges["start"]), "kp": track["kp"], "cpu": cpu}
+    return {"hz": hertz, "lag": lag, "fire": reference_start(edges["start"]), "kp": track["kp"], "cpu": cpu,
+            "first_edge": edges["feedback"][0] - edges["start"]}
 
 
-def check_run(setup, params, band, fine, counts, first):
+def check_run(setup, params, band, fine, counts, first, hertz):
     tau = params["tdc"]["tau_s"]
     offset = params["tdc"]["offset_s"]
-    align = first["lag"] - offset
+    # The trimmed code brings the first feedback edge in by the change of its delay
+    # from the start, which spans about N DCO periods
+    align = first["lag"] - first["first_edge"] * (1 - first["hz"] / hertz) - offset
     fire = first["fire"]
 
     def shift(cycle):
@@ -335,7 +332,7 @@ def check_run(setup, params, band, fine, counts, first):
 
     cycles = fire + 2 + CHECK_CYCLES
     waves, edges, track, cpu = transistor_run(setup, "check", band, fine, counts, cycles, shift,
-                                              5e-9 + (fire - 1) / REF_HZ)
+                                              5e-9 + fire / REF_HZ)
     vdd = setup["vdd"]
     reference = edges["reference"][:CHECK_CYCLES]
     lags = loop_measure.cycle_errors(reference, edges["feedback"], CHECK_CYCLES)
@@ -344,9 +341,10 @@ def check_run(setup, params, band, fine, counts, first):
     bits = [waveform.column(waves, f"v(tdc_q{bit})") for bit in range(8)]
     codes = loop_measure.tdc_codes(waves["time"], bits, reference + 0.5 / REF_HZ, 0.5 * vdd)
     counts_per_period = loop_measure.edges_per_period(edges["dco"], edges["feedback"][:CHECK_CYCLES + 1])
-    code = waveform.column(waves, "v(fine_code)")
-    fine_at_step = float(np.interp(reference[CHECK_STEP_CYCLE], waves["time"], code))
-    fine_end = float(code[-1])
+    # The sample of edge k moves fine 0.5 ns after edge k + 1, so the first correction
+    # of the step lies between edges STEP + 1 and STEP + 2
+    fine_before = held_code(waves, reference[CHECK_STEP_CYCLE + 1])
+    fine_after = held_code(waves, reference[CHECK_STEP_CYCLE + 2])
     errors = lags - offset
     response = loop_measure.step_response(errors, CHECK_STEP_CYCLE)
     window = reference[-1] - 3 / REF_HZ
@@ -354,18 +352,28 @@ def check_run(setup, params, band, fine, counts, first):
         waves["time"], [(vdd, waveform.column(waves, "i(vdd)")), (setup["vdda"], waveform.column(waves, "i(vdda)"))],
         start=window)
     return {
-        "hz": start_frequency(waves, edges, len(params["dco"]["start_periods_s"])),
+        "hz": start_frequency(edges, track, len(params["dco"]["start_periods_s"])),
         "lag": float(lags[0]),
         "codes": codes,
         "counts": counts_per_period,
-        "fine_at_step": fine_at_step,
-        "fine_end": fine_end,
+        "fine_before": fine_before,
+        "fine_after": fine_after,
+        "fine_end": float(waveform.column(waves, "v(fine_code)")[-1]),
         "errors": errors,
         "response": response,
         "kp": track["kp"],
         "analog_mw": analog_mw,
         "cpu": cpu,
     }
+
+
+def held_code(waves, instant):
+    # Mean of the fine code probe over the 3 ns before the instant, to average its ripple
+    time = waves["time"]
+    window = (time > instant - 3e-9) & (time < instant - 0.2e-9)
+    if not window.any():
+        raise CheckFailed(f"no fine code sample before {instant * 1e9:.1f} ns")
+    return float(waveform.column(waves, "v(fine_code)")[window].mean())
 
 
 def check_verdict(check):
@@ -376,8 +384,9 @@ def check_verdict(check):
     if any(abs(code - 4) > FIRST_CODE_SPAN for code in first):
         reasons.append(f"first codes {first} outside 4 +-{FIRST_CODE_SPAN}")
     after = check["errors"][CHECK_STEP_CYCLE:]
-    if not loop_measure.correction_right(check["fine_at_step"], check["fine_end"], after[0], after[-1]):
-        reasons.append(f"fine went from {check['fine_at_step']:.0f} to {check['fine_end']:.0f} after the step")
+    if not loop_measure.correction_right(check["fine_before"], check["fine_after"], after[0], after[2]):
+        reasons.append(f"fine went from {check['fine_before']:.1f} to {check['fine_after']:.1f} on the step, "
+                       f"error {after[0] * 1e12:.1f} then {after[2] * 1e12:.1f} ps")
     return reasons
 
 
@@ -486,7 +495,8 @@ def main():
         print(f"first_lag_ps = {first['lag'] * 1e12:.1f}")
         print(f"first_kp_code = {first['kp']}")
 
-        check = check_run(setup, params, band, trimmed, counts, first)
+        check = check_run(setup, params, band, trimmed, counts, first,
+                          first["hz"] + kdco * (trimmed - preset))
         cpu["check"] = check["cpu"]
         print(f"check_fine_start = {trimmed}")
         print(f"start_error_ppm = {(check['hz'] / TARGET_HZ - 1) * 1e6:.0f}")
@@ -494,7 +504,8 @@ def main():
         print(f"check_codes: {' '.join(str(code) for code in check['codes'])}")
         print(f"check_count_min = {min(check['counts'])}")
         print(f"check_count_max = {max(check['counts'])}")
-        print(f"check_fine_at_step = {check['fine_at_step']:.1f}")
+        print(f"check_fine_before_step = {check['fine_before']:.1f}")
+        print(f"check_fine_after_step = {check['fine_after']:.1f}")
         print(f"check_fine_end = {check['fine_end']:.1f}")
         print(f"check_kp_code = {check['kp']}")
         print(f"analog_power_mw = {check['analog_mw']:.3f}")
