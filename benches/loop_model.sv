@@ -119,6 +119,16 @@ module tb_igla_loop;
     endtask
 
     // START OFFSET
+    // The model's logic raises dco_start_req with no clock tree or clock-to-q, so the
+    // retimer would take it on the ref_tdc edge that follows the same ref_clk edge and
+    // start the DCO one reference cycle early. On silicon and in the transistor deck
+    // the request misses that edge, so the retimer is held back by one period here.
+    real last_ref_clk = 0.0;
+    real retime_hold  = 0.0;
+
+    always @(posedge model.ref_clk)
+        last_ref_clk = $realtime;
+
     // The first feedback edge is placed offset_s after the reference edge that follows
     // the one firing the retimer, through the DCO start delay, and through the
     // retimer where the DCO delay cannot go low enough.
@@ -128,18 +138,23 @@ module tb_igla_loop;
     endfunction
 
     always @(posedge model.dco_start_req)
-        if (model.ctrl.state == STATE_START && offset_given) begin
-            real shift, dco_part;
+        if (model.ctrl.state == STATE_START) begin
+            real shift, dco_part, skew;
+            skew = model.refbuf.ref_tdc_delay_s - model.refbuf.ref_clk_delay_s;
+            retime_hold = ($realtime - last_ref_clk) * 1e-15 < skew ? 1.0 / ref_hz : 0.0;
+            figure("retime_hold_s", retime_hold);
             model.dco.extra_start_delay_s = 0.0;
-            model.retimer.extra_delay_s   = 0.0;
-            shift = offset_s - natural_offset();
-            dco_part = shift;
-            if (model.dco.start_delay_s + dco_part < 0.0)
-                dco_part = -model.dco.start_delay_s;
-            model.dco.extra_start_delay_s = dco_part;
-            model.retimer.extra_delay_s   = shift - dco_part;
-            check(model.retimer.delay_s + shift - dco_part >= 0.0,
-                  $sformatf("start offset %0g ns cannot be reached", offset_s * 1e9));
+            model.retimer.extra_delay_s   = retime_hold;
+            if (offset_given) begin
+                shift = offset_s - natural_offset();
+                dco_part = shift;
+                if (model.dco.start_delay_s + dco_part < 0.0)
+                    dco_part = -model.dco.start_delay_s;
+                model.dco.extra_start_delay_s = dco_part;
+                model.retimer.extra_delay_s   = retime_hold + shift - dco_part;
+                check(model.retimer.delay_s + shift - dco_part >= 0.0,
+                      $sformatf("start offset %0g ns cannot be reached", offset_s * 1e9));
+            end
         end
 
     // EDGE RECORD
