@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import json
-import os
 import re
 import resource
 import subprocess
@@ -28,6 +27,7 @@ STEPS_PER_DCO_CYCLE = 50
 # The counts that the blocks give at this corner go in with cal_override, and the RTL
 # computes Kp from them. CTRL goes ahead of BIAS_WAIT, so BIAS ends on the last write.
 CTRL_OVERRIDES = 0x1D
+CTRL_INTERPOLATED = 0x15    # fine override off, so the RTL interpolates the preset
 BIAS_WAIT = 8
 FINE_LOW, FINE_HIGH = 256, 1792
 KP_NUMERATOR = 25165824
@@ -251,7 +251,7 @@ def model_settings(band, fine, counts, cycles, step_cycle, step_s, ctrl):
 def settling_run(setup, image, flat, params, band, counts):
     # From the RTL's own interpolated preset and the natural start phase
     tau = params["tdc"]["tau_s"]
-    settings = model_settings(band, 0, counts, SETTLE_CYCLES + 2, SETTLE_STEP_CYCLE, 2 * tau, CTRL_OVERRIDES & ~0x8)
+    settings = model_settings(band, 0, counts, SETTLE_CYCLES + 2, SETTLE_STEP_CYCLE, 2 * tau, CTRL_INTERPOLATED)
     figures, failures, reference, feedback, cpu = model_loop(setup, image, flat, "settle", settings | {"target_hz": 0})
     errors = loop_measure.cycle_errors(reference, feedback, SETTLE_CYCLES) - params["tdc"]["offset_s"]
     reference = reference[:SETTLE_CYCLES]

@@ -1,0 +1,52 @@
+# Loop bench
+
+The loop bench (`benches/loop.py`, bench `loop`) judges the closed loop at one corner in three parts. It measures every block on transistors with the block characterisation and closes the model around the RTL for a settling run. It then runs the transistor deck for ten reference cycles, started in lock, with a 2 tau reference step inside. Finally it runs the model once more from the state that the transistor check measured and compares the two step responses. The whole transistor loop from the preset is too long for CI and is the separate bench `loop_full`.
+
+## Runs
+
+| run | simulator | contents |
+|---|---|---|
+| characterisation | ngspice, two processes | `characterise()` of the block bench, written to `blocks.json` in the run folder |
+| settling | Icarus | the model at N = 10 around the RTL, from the RTL's own interpolated preset and the natural start phase, 265 reference cycles with a 2 tau step at cycle 200 |
+| first | ngspice and `d_cosim` | the transistor deck to reference edge 58, from the model's lock code |
+| check | ngspice and `d_cosim` | the transistor deck from the trimmed code, ten reference cycles after the start, 2 tau step at cycle 2 |
+| comparison | Icarus | the model from the check's measured frequency and start phase, with the same step |
+
+Every run configures the logic the same way, through register writes: DIV_N, BAND_OVR, FINE_OVR, CAL_COUNT, GAIN_LOW, GAIN_HIGH, then CTRL = 0x1D (enable with the band, fine and calibration overrides) and BIAS_WAIT = 8. The counts are those that the characterised blocks give at the corner, and the RTL computes Kp from them. The settling run leaves the fine override off, so that the loop starts from the RTL's interpolated preset. The DCO starts on reference edge 55 of the transistor deck.
+
+## Check started in lock
+
+The first run gives two numbers at the preset code. The start phase is the lag of the first `div_clk` edge behind the first `ref_tdc` edge after `dco_start`. The DCO frequency is the mean over the DCO periods after the slow start (as many as the characterisation lists) up to one reference cycle after TRACK begins, when the filter first moves `fine`. The fine code probe of the deck ripples by almost an LSB with the DAC current, so the update is timed from the RTL's own report of the TRACK entry.
+
+The check then starts from
+
+- the fine code `round(preset + (N f_ref - f) / K_DCO)`, with K_DCO the local gain about the lock code, written to FINE_OVR (the integrator loads it with half an LSB added, so the start lies within half a tracking LSB of N f_ref),
+- the reference edges from the one after the start delayed by the measured lag less the TDC offset, less the change of the first edge's delay that the trimmed code brings (about N periods times the relative frequency change),
+- a further delay of 2 tau on the reference edges from cycle 2 on.
+
+The check passes when every divider period holds N DCO edges, the codes of cycles 0 and 1 lie within 4 ± 1, and the first update after the step moves `fine` the way that reduces the error (down, since the delayed reference leaves the feedback edge leading) while the error shrinks. The codes are read from the latch outputs half a reference period after each `ref_tdc` edge, as the logic captures them.
+
+## Comparison with the model
+
+The comparison run sets the model's DCO drift so that its frequency at the trimmed code equals the check's measured one, and places the model's first feedback edge at the check's measured lag. Both responses are the phase errors (feedback edge less reference edge less the TDC offset) from the step on, less the error of the cycle before the step. `model_error_pct` is the largest difference between them over the eight cycles after the step, in percent of the transistor response's peak.
+
+## Time step
+
+The transistor runs hold the time step to 50 a DCO cycle only from the reference edge that fires the start retimer (the first run from edge 54), through a dummy PWL source with a breakpoint every step on its own node. Before that the step may grow to 0.5 ns. The logic and the bias are then the only moving parts, and the first 55 cycles cost a quarter of what they cost at the DCO's step.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| `lock` | 1 when the settling run locked before the step and held lock to the end, it settled after the step, and the check passed; `lock_reason` gives every failure |
+| `settle_lock`, `settle_lock_cycle` | the settling run's lock, and reference cycles from the DCO start to `lock` |
+| `settle_ns` | settling run, from the step to the first sample after which the error stays within one tau |
+| `phase_error_ps` | settling run, mean phase error of the last ten cycles |
+| `settle_fine_final` | settling run, fine code at the end |
+| `kp_code`, `kp_expected` | Kp read from the RTL, and the same from the counts by the plan's formula |
+| `first_error_ppm`, `first_lag_ps` | first run, frequency error at the preset and lag of the first feedback edge |
+| `start_error_ppm`, `start_phase_ps` | check, measured frequency error at its start code and phase error of its first sample |
+| `check_codes` | check, TDC code of each cycle |
+| `check_count_min`, `check_count_max` | check, DCO edges in each divider period |
+| `model_error_pct` | step comparison |
+| `cpu_*_s` | CPU time of each part |
