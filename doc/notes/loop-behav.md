@@ -23,7 +23,7 @@ Every bridge, flop, buffer and the co-simulation have explicit delays and edges 
 | `n_step`, `n_stop` | 200, 265 | reference cycles to the phase step and to the end of the run |
 | `settle_band` | 0.75 | settling band in units of tau |
 
-The RTL computes Kp from the counts, 164 (2.56 tracking LSB per TDC step) at these values against 2.60 from alpha tau f0 / (K_DCO T_ref) with alpha = 0.125. The loop bench replaces the model and the counts with those measured on the transistor blocks at its corner. The register writes take the first 19 cycles after the reset release and KP another 33, so the DCO starts about 55 cycles after the release. The phase step comes at cycle 200, because the settling run of the loop bench at tt locks 83 cycles after the start with the gains of that corner, and the step must find the loop in lock.
+The RTL computes Kp from the counts, 164 (2.56 tracking LSB per TDC step) at these values against 2.60 from alpha tau f0 / (K_DCO T_ref) with alpha = 0.125. The loop bench no longer uses this deck, and its settling run is the real-number model with the parameters measured on the transistor blocks at its corner. The register writes take the first 19 cycles after the reset release and KP another 33, so the DCO starts about 55 cycles after the release. The phase step comes at cycle 200, because the loop must be in lock when the step comes, and the settling run of the loop bench uses the same cycle.
 
 ## Figures
 
