@@ -50,3 +50,25 @@ The transistor runs hold the time step to 50 a DCO cycle only from the reference
 | `check_count_min`, `check_count_max` | check, DCO edges in each divider period |
 | `model_error_pct` | step comparison |
 | `cpu_*_s` | CPU time of each part |
+
+## Results
+
+Run `signoff sim signoff/igla.toml loop --corner tt` (schematic, blocks characterised in the same run):
+
+| figure | tt |
+|---|---|
+| `lock` | 0 (the error grew for two cycles after the step, see the note on the transistor DCO after a code step) |
+| `settle_lock`, `settle_lock_cycle` | 1, 81 |
+| `settle_ns` | 70 |
+| `phase_error_ps` | 9.55 |
+| `settle_fine_final` | 908 |
+| `kp_code`, `kp_expected` | 132, 132 (counts 140, 227, 289) |
+| `first_error_ppm`, `first_lag_ps` | -2672, 577.4 (preset 908) |
+| `check_fine_start` | 924 |
+| `start_error_ppm`, `start_phase_ps` | 33, 3.6 |
+| `check_codes` | 4 4 6 6 6 6 5 4 4 3 |
+| `check_count_min`, `check_count_max` | 10, 10 |
+| `model_error_pct` | 79.3 |
+| CPU time (s) | 831 characterisation, 343 first run, 608 check, 0.2 model runs |
+
+The bench took 27 minutes of wall time with the machine fully loaded. A first attempt ran out of the 30 minute time-out in the check, so the time-out is now 45 minutes.

@@ -1,17 +1,17 @@
-# Step response slower on transistors than in the model
+# Transistor DCO slower than the model after a code step
 
-The 2 tau step of the transistor check at tt recovers about one cycle later than the same step in the model, so `model_error_pct` is 41 % against the limit of 20 %. The figures below come from a hand run of `benches/loop.py --params` on the block parameters of the model bench's tt run (schematic), with the model start corrected as in the note on the model start race.
+The loop bench at tt (run `signoff sim signoff/igla.toml loop --corner tt`, schematic) failed its check on the 2 tau step, and `model_error_pct` was 79 % against the limit of 20 %. The first update after the step moved `fine` the right way (924 to 908), but the phase error kept growing for two more cycles before it turned, while the model turned at once.
 
-| cycle after the step | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|
-| transistor response (ps) | -50.7 | -46.4 | -23.7 | 1.0 | 33.4 | 56.5 | 64.8 | 72.4 |
-| model response (ps) | -39.9 | -26.4 | 0.7 | 30.8 | 51.7 | 62.5 | 62.4 | 61.1 |
+| cycle of the check | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| transistor error (ps) | 3.6 | 4.4 | -51.9 | -60.4 | -60.9 | -49.4 | -29.5 | -0.4 | 12.0 | 16.1 |
+| model error (ps) | 3.6 | 5.7 | -46.9 | -47.2 | -23.1 | 3.7 | 20.9 | 28.2 | 24.0 | 18.7 |
+| fine held in the cycle | 924 | 924 | 924 | 908 | 908 | 905 | 903 | 910 | 916 | |
+| transistor DCO (ppm from 1 GHz) | -53 | 481 | 872 | -63 | -1155 | -2113 | -3048 | -1214 | -368 | |
 
-Both runs start from the same measured state (-29 ppm, first error -24.7 ps in the transistor deck and -24.8 ps in the model), and the RTL moves `fine` through the same codes. The difference lies in the DCO. The periods of the transistor DCO in the check show two effects that the model does not have:
+Both runs start from the same measured state (33 ppm, 3.6 ps) and the RTL gives the same codes, so the difference lies in the DCO. The last row, from the DCO edges of each reference cycle, shows two effects that the model does not have:
 
-- the frequency still rises by about 570 ppm over the 10 to 20 periods after the start at a constant code, after the slow start that the block characterisation lists (which ends at 0.1 % of the steady period),
-- a fine code step reaches the DCO only partly within the first reference cycle. The step from 926 to 918 gave -600 ppm in the first cycle against -1360 ppm expected from K_DCO, and every rising step dips the frequency by 0.3 to 0.5 % for two or three DCO periods before it rises (the glitch of the dump switches described in the note on DAC settling).
+- at a constant code the frequency rose by 900 ppm over the three cycles after the start, beyond the slow start that the block characterisation lists (it stops at 0.1 % of the steady period),
+- a step of 16 codes down, worth -2700 ppm, reached the DCO over about three reference cycles instead of one DCO period.
 
-Together they cost about 11 ps in the cycle before the step sample, which is a fifth of the response's peak, and the lag of every later correction adds to it.
-
-The model must take the DCO's response to a fine code step (the period sequence after a step of a few codes up and down about the lock code) and the start transient down to about 1e-4 of the steady period. The block characterisation must measure both. A faster DAC settling in the DCO would narrow the gap from the other side. No limit was changed.
+A code step that takes 20 to 30 ns to land is a delay of two to three samples in a loop that samples at 100 MHz, which slows the response and costs phase margin. The DAC settling must be brought within a few DCO periods (the DCO block), and the model must take the measured step response and the start transient down to about 1e-4 of the steady period until then (the model and the block characterisation). No limit was changed.
