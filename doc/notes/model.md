@@ -37,7 +37,7 @@ The TDC bit k is the level of `div_clk` at `t_ref + offset + threshold_k * tau`,
 | `warmup` | locked at -40 or 105 C at fine 409 or 1638, ramped to the other end and back | lock held, fine never at 0 or 2047 |
 | `carry` | locked across a tracking or other carry at its low or high worst step | lock held |
 
-The start offset of a restart into TRACK is moved by lengthening the DCO start delay, and by shortening the retimer delay where the DCO delay alone cannot go low enough. The warm-up ramp is compressed to 50 us each way, where the die would take milliseconds. Its rate (2.9 C a microsecond) is still slow for a loop of 3 MHz, so the case shows that the codes have the range and that lock holds, and it says nothing about thermal time constants. The warm-up and carry cases set the reference so that the loop locks at the chosen code, and skip the search through cal_override.
+The start offset of a restart into TRACK is moved by lengthening the DCO start delay. An earlier offset shortens the DCO start delay, then the retimer delay, then the divider latency, each down to zero. An offset that stays out of reach by more than a quarter TDC step fails the case. At slow, 0.1 ns is 4 ps out of reach with all three at zero, so that relock starts at 0.104 ns. The warm-up ramp is compressed to 50 us each way, where the die would take milliseconds. Its rate (2.9 C a microsecond) is still slow for a loop of 3 MHz, so the case shows that the codes have the range and that lock holds, and it says nothing about thermal time constants. The warm-up and carry cases set the reference so that the loop locks at the chosen code, and skip the search through cal_override.
 
 ## Figures
 
@@ -49,7 +49,7 @@ The start offset of a restart into TRACK is moved by lengthening the DCO start d
 | `relock_us` | the register write that clears standby to `lock`, worst over both drifts and every offset |
 | `search_error` | 1 when both error references raised `err_search` and never reached TRACK |
 | `bandwidth_mhz` | -3 dB point of the sampled loop (`measure/sampled_loop.py`) with alpha from the KP register, the model's DCO gain about the lock code (64 codes wide, so carries cancel) and tau, worst of N = 6 and 10 |
-| `step_error_pct` | largest difference between the simulated 2 tau step and the sampled loop up to its first zero crossing, in percent of the step; above 25 % it counts as a failure, since the dead zone alone allows half a step |
+| `step_error_pct` | largest difference between the simulated 2 tau step and the sampled loop up to its first zero crossing, in percent of the step (above 25 % it counts as a failure, since the dead zone alone allows half a step) |
 | `failures`, `cases` | failed checks over all cases (plus a failed step comparison), and the number of cases |
 | `jitter_rms_ps` | from the noise budget, with the locked TDC error series of the N = 6 and 10 cold starts |
 
@@ -69,16 +69,31 @@ Figures at tt from `signoff sim signoff/igla.toml model --corner tt`: the model,
 
 | figure | value |
 |---|---|
-| `coldstart_us` | 9.56 |
-| `relock_us` | 1.34 |
-| `bandwidth_mhz` (N = 6, N = 10) | 2.84, 3.21 |
-| `step_error_pct` | 6.8 |
+| `coldstart_us` | 9.61 |
+| `relock_us` | 1.37 |
+| `bandwidth_mhz` (N = 6, N = 10) | 2.81, 3.38 |
+| `step_error_pct` | 13.5 |
 | `search_error` | 0 |
 | `failures`, `cases` | 11, 45 |
-| `jitter_rms_ps` (N = 6, N = 10) | 38.0, 31.3 |
-| CPU time of the bench, blocks and noise budget included (min) | 23.6 |
-| CPU time of the 45 cases alone (s) | 113 |
+| `jitter_rms_ps` (N = 6, N = 10) | 38.2, 30.8 |
+| CPU time of the bench, blocks and noise budget included (min) | 24.2 |
+| CPU time of the 45 cases alone (s) | 106 |
 
-The eleven failures are the two error references (`model-search-error.md`, four lines) and the four warm-ups (`model-warmup-drift.md`, seven lines). The bandwidth is lowest at N = 6 because the loop there locks where the DCO gain is 8 % below the band average that the GAIN counts measure.
+The eleven failures are the two error references (four lines, see "Model: the error references raise err_cal, not err_search") and the four warm-ups (seven lines, see "Model: warm-up in lock fails at the measured temperature coefficient"). The bandwidth is lowest at N = 6 because the loop there locks where the DCO gain is 8 % below the band average that the GAIN counts measure.
+
+The cases alone, on the committed parameter sets of each corner (`python3 benches/model.py --params tests/cases/params_CORNER.json`, model, no noise budget):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| `coldstart_us` | 9.61 | 9.08 | 9.78 |
+| `relock_us` | 1.37 | 1.25 | 1.46 |
+| `bandwidth_mhz` (N = 6, N = 10) | 2.81, 3.38 | 3.38, 3.61 | 3.74, 3.07 |
+| `step_error_pct` | 13.5 | 17.5 | 13.5 |
+| `search_error` | 0 | 1 | 0 |
+| `failures` | 11 | 8 | 10 |
+
+At slow the ring count at both error references still lies inside the sequencer's window, so `err_search` rises there. The warm-ups fail at every corner.
+
+The logic bench (`signoff sim signoff/igla.toml logic`) ran 24 cases and gave 8 failures, all from the error references at tt and fast, and `reset_unknowns = 0`.
 
 The hand-made typical set (`tests/cases/params_tt_hand.json`) stands in for the measured sets in the tests. Its temperature coefficient (276 ppm per C), carries (0.75 to 1.25 and 0 to 2 LSB), slow start, bias start time and divider latency are the plan's targets, not measurements. On it the model gives a cold start of 9.82 us, a relock of 1.33 us and a bandwidth of 3.13 MHz, with the same two error-reference failures.
