@@ -383,10 +383,13 @@ def check_verdict(check):
     first = check["codes"][:CHECK_STEP_CYCLE]
     if any(abs(code - 4) > FIRST_CODE_SPAN for code in first):
         reasons.append(f"first codes {first} outside 4 +-{FIRST_CODE_SPAN}")
+    # The error is judged at the end of the check, as before the check started in lock.
+    # The DCO follows a code step over about three reference cycles, so the error still
+    # grows for two cycles after the step and is no sign of a wrong correction.
     after = check["errors"][CHECK_STEP_CYCLE:]
-    if not loop_measure.correction_right(check["fine_before"], check["fine_after"], after[0], after[2]):
+    if not loop_measure.correction_right(check["fine_before"], check["fine_after"], after[0], after[-1]):
         reasons.append(f"fine went from {check['fine_before']:.1f} to {check['fine_after']:.1f} on the step, "
-                       f"error {after[0] * 1e12:.1f} then {after[2] * 1e12:.1f} ps")
+                       f"error {after[0] * 1e12:.1f} then {after[-1] * 1e12:.1f} ps")
     return reasons
 
 

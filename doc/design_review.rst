@@ -104,3 +104,93 @@ The last column names the test or run that covers the case in this tree, or says
      - serious
      - time the sequencer, search counters, comparison and error register at a 5 ns reference period at the slow corner
      - not covered yet (flow); the rule stands in the pending row of ``flow_setup_slow``
+
+Third and fourth readings: the first closed loop and the revised plan
+----------------------------------------------------------------------
+
+The first closed loop was read against the plan (netlists, the loop bench and its waveforms, the block notes and the figures that the README cites), and the revised plan was read again by one reviewer with the measured figures of the first loop. The whole transistor loop was then run once outside CI. R19 to R33 are those findings in order. The plan carries each fix, and no limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - Relock after 1 % drift at the fast corner. A saturated code moved only the proportional path, whose largest correction is 0.8 % of f in the acquisition gear, so the phase never came back into range and the loop went back to SEARCH after 500 cycles.
+     - serious
+     - saturated codes move the integrator at a bounded weight (``SAT_WEIGHT``, 7 from the model's sweep)
+     - ``tb_filter`` (weights 0, 4 and 8, both signs); model ``relock`` cases at +1 % and -1 % over start offsets of 0.1 to 1.4 ns at every corner; the sweep in the note on the saturated weight (weight 0 fails 16 of 48 relocks, 1 to 8 pass all)
+   * - R20
+     - Warm-up in lock. Held codes ran from 1000 MHz at -40 °C to 1356 MHz at 105 °C at typical, because the constant-gm current rose with temperature.
+     - serious
+     - bias current that falls with temperature (res_high_po across the diode), range re-sized with it
+     - ``dco`` bench prints ``drift_pct``, held by the project's row ``dco_temperature_drift`` (1.40 % at tt, 4.22 % at slow and 4.67 % at fast, open in ``signoff/pending``); model ``warmup`` cases
+   * - R21
+     - DAC carries under mismatch: -6.4 tracking LSB at 1023 to 1024 in one of six draws, and 1.33 to 1.39 LSB at every tracking carry.
+     - serious
+     - upper bits segmented into equal units with thermometer decoding, tracking bits cut from one unit
+     - a segmented DAC met every carry over 10 mismatch samples (0.91 to 1.09 and 0.29 to 1.75 LSB) but its on-cell decoders made every DCO transient four times slower, so it is kept out of the tree until the decoding moves into the logic; open in ``signoff/pending`` (``case_dac_carry``)
+   * - R22
+     - The transistor check started 0.25 to 1.24 ns off, so every code it saw was saturated and it gave nothing to compare with the model.
+     - serious
+     - a short first transistor run measures the start phase and frequency, the code is trimmed and the reference shifted, and a 2 tau step inside the check is compared with the model
+     - ``loop`` bench prints the first codes, the start error and ``model_error_pct`` at every corner
+   * - R23
+     - The filter gain was the typical one at every corner, so alpha was 0.063 at slow and 0.23 at fast.
+     - serious
+     - Kp computed in the RTL from the CAL and GAIN counts by a sequential divider
+     - ``tb_kp`` (unequal counts in both orders); the loop benches preset the counts and read Kp from the RTL; model ``bandwidth`` at every corner
+   * - R24
+     - Power was measured with ``CLK_OUT`` gated, while the row is the IP in lock at 1.0 GHz driving its load.
+     - moderate
+     - power window in lock with ``out_en`` high and 200 fF on ``CLK_OUT``, plus the logic's power from OpenSTA
+     - not covered yet (power row, open in ``signoff/pending``)
+   * - R25
+     - The TDC's nonlinearity was measured only at typical, where mismatch samples run.
+     - moderate
+     - nominal nonlinearity at every corner
+     - ``tdc_nominal`` bench and the project's row ``tdc_dnl_nominal`` at tt, slow and fast (0.140, 0.166 and 0.137 LSB)
+   * - R26
+     - CI took about 40 minutes and 238 CPU-minutes with the DCO bench at 20 to 35 minutes a corner.
+     - moderate
+     - frequency runs at 50 steps a cycle with the fewest cycles, a threshold search in place of the TDC's phase sweep
+     - ``dco`` bench 10 to 13 CPU-minutes a corner, ``tdc`` bench 4 CPU-minutes a sample; the README records each bench's time
+   * - R27
+     - A temperature-flat bias removes the offset that the constant-gm current gave the locked corners, so range_low fails at fast and range_high at slow, and 200 MHz at N = 10 locks at fast.
+     - serious
+     - range re-sized with the final bias, high error reference 10 % above each corner's measured top
+     - ``dco`` bench rows at every corner and at the crossings (``make crossings``); model ``out_of_range`` cases with both error references at every corner
+   * - R28
+     - A bias that drifts +4 % cold and -4 % hot moves a cold lock by 7.7 % of f while the window edge leaves 4.4 % at slow.
+     - serious
+     - drift held to about 4 % between any two temperatures, window sized to it
+     - ``dco`` bench ``drift_pct``; model ``warmup`` cases locked at -40 and 105 °C from both window edges
+   * - R29
+     - Relock at typical after +1 % drift with integral action on saturated codes: the phase crossed the seven in-range codes in one cycle, the jump from 0 to 8 was read as a slip, and the loop ran to the DAC's end.
+     - serious
+     - slip decided from the divider (a reference period with no ``div_clk`` edge or two), acquisition gear held until 8 in-range cycles
+     - ``tb_slip``, ``tb_decode``, ``tb_gear``; model ``relock`` cases at every corner
+   * - R30
+     - The check was in lock in phase only, and the settling run's straight-line DCO put the code 20 LSB off, so the check saturated within three cycles.
+     - serious
+     - the check starts in phase and frequency from the measured state, and the settling run is the model with its DCO table measured about the lock code
+     - ``loop`` bench prints the start frequency error and the first codes
+   * - R31
+     - Carries of 0 to 2 LSB allow a tracking gain 14 % off the mean that GAIN measures at the fast corner, which moves the bandwidth to 2.34 or 4.16 MHz.
+     - serious
+     - tracking carries within 1 ± 0.25 LSB, the term booked in the bandwidth budget
+     - model ``carry`` cases at the worst measured carries; tracking carries of the present binary DAC are 0.84 to 1.11 LSB at tt (blocks bench); the segmented DAC is open with R21
+   * - R32
+     - CPU time: a 20-cycle period deck at 200 steps would take about 48 minutes, and ten TDC samples at 12 minutes took half of CI.
+     - moderate
+     - period bench with only DCO, divider and outbuf on transistors, TDC samples by threshold search
+     - TDC as R26; period bench not covered yet (open in ``signoff/pending``)
+   * - R33
+     - The whole transistor loop at typical never asserted lock in 100 cycles: the frozen integrator and the saturated proportional term made a false equilibrium outside the TDC's range.
+     - serious
+     - integrator acts on saturated codes (R19), settling run fitted about the lock code (R30), check started in lock (R22)
+     - ``make loop-full`` at typical, run once outside CI, result in the README

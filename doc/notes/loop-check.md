@@ -24,7 +24,7 @@ The check then starts from
 - the reference edges from the one after the start delayed by the measured lag less the TDC offset, less the change of the first edge's delay that the trimmed code brings (about N periods times the relative frequency change),
 - a further delay of 2 tau on the reference edges from cycle 2 on.
 
-The check passes when every divider period holds N DCO edges, the codes of cycles 0 and 1 lie within 4 ± 1, and the first update after the step moves `fine` the way that reduces the error (down, since the delayed reference leaves the feedback edge leading) while the error shrinks. The codes are read from the latch outputs half a reference period after each `ref_tdc` edge, as the logic captures them.
+The check passes when every divider period holds N DCO edges, the codes of cycles 0 and 1 lie within 4 ± 1, and the first update after the step moves `fine` the way that reduces the error (down, since the delayed reference leaves the feedback edge leading) while the error at the end of the check is smaller than at the step. The error is judged at the end, as it was before the check started in lock, because the transistor DCO follows a code step over about three reference cycles and the error still grows for two cycles after the step (see the note on the transistor DCO after a code step). A first version judged it two cycles after the step and failed at tt for that reason alone, with the code moving the right way. The codes are read from the latch outputs half a reference period after each `ref_tdc` edge, as the logic captures them.
 
 ## Comparison with the model
 
@@ -57,7 +57,7 @@ Run `signoff sim signoff/igla.toml loop --corner tt` (schematic, blocks characte
 
 | figure | tt |
 |---|---|
-| `lock` | 0 (the error grew for two cycles after the step, see the note on the transistor DCO after a code step) |
+| `lock` | 0 with the error judged two cycles after the step (it grew for two cycles, see the note on the transistor DCO after a code step); the run of the final bench is in the README |
 | `settle_lock`, `settle_lock_cycle` | 1, 81 |
 | `settle_ns` | 70 |
 | `phase_error_ps` | 9.55 |
