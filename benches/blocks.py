@@ -617,7 +617,7 @@ def tdc_figures(setup):
     for bit in range(8):
         renamed[f"tdc_q{bit}"] = waveform.column(waves, f"v(q{bit})")
     phases, codes = tdc_measure.sample_codes(renamed, vdd)
-    crossings, polarity = tdc_measure.thresholds(phases, codes)
+    crossings, polarity, _ = tdc_measure.thresholds(phases, codes)
     if polarity != 1:
         raise BenchError("a lagging div_clk sets the TDC bits")
     offset, steps = block_measure.tdc_centre(crossings, tau)
