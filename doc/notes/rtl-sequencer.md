@@ -43,7 +43,7 @@ A place below 410 or above 1638 lies within 10 % of the span from an end. GAIN t
 
 ## Calibration
 
-CAL runs beside SEARCH and GAIN. `cal_en` rises in the second cycle of SEARCH, the ring window opens four cycles later for 256 cycles, and `cal_en` falls when the count has been read, about 270 cycles after it rose. The count must lie within 87 to 293. At the plan's TDC steps of 15 and 35 ps the count is about 244 and 104, and the window reaches 20 % past both, so a dead ring (count 0) or a wrong ring ratio sets `err_cal`. Under `cal_override` the written CAL_COUNT is checked the same way. `err_cal` sends the sequencer to HALT from SEARCH, GAIN or KP.
+CAL runs beside SEARCH and GAIN. `cal_en` rises in the second cycle of SEARCH, the ring window opens four cycles later for 256 cycles, and `cal_en` falls when the count has been read, about 270 cycles after it rose. The count must lie within 87 to 293. At the plan's TDC steps of 15 and 35 ps the count is about 244 and 104, and the window reaches 20 % past both, so a dead ring (count 0) or a wrong ring ratio sets `err_cal`. Under `cal_override` the written CAL_COUNT is checked the same way. `err_cal` sends the sequencer to HALT at the end of KP's span check, after `err_search` has been judged, because a reference far off also moves the ring count out of its window and must still raise `err_search`.
 
 ## Counters
 
