@@ -8,11 +8,10 @@ T {enable inverter, minimum size} 60 -420 0 0 0.2 0.2 {}
 T {half the PMOS width} 60 -320 0 0 0.2 0.2 {}
 T {LVT, L=2 for headroom at 1.71 V and output resistance} 460 -420 0 0 0.2 0.2 {}
 T {matched to M3} 760 -420 0 0 0.2 0.2 {}
-T {output, 1.375:1 copy into the DCO diode} 1060 -420 0 0 0.2 0.2 {}
-T {LVT, its gate voltage across R2 sets most of the current} 760 -220 0 0 0.2 0.2 {}
-T {K = 4, the constant-gm part} 460 -220 0 0 0.2 0.2 {}
-T {about 5 kohm} 480 -80 0 0 0.2 0.2 {}
-T {falling current, cancels the ring's own rise with temperature} 780 -80 0 0 0.2 0.2 {}
+T {output, 1:1 copy into the DCO diode} 1060 -420 0 0 0.2 0.2 {}
+T {LVT like the DCO tails, so gm tracks 1/R there} 760 -220 0 0 0.2 0.2 {}
+T {K = 4, gm of M6 = 1/R} 460 -220 0 0 0.2 0.2 {}
+T {about 5 kohm for 20 uA} 480 -80 0 0 0.2 0.2 {}
 T {off state: mirror gates to the rails} 460 -620 0 0 0.2 0.2 {}
 T {minimum, only leakage to hold} 760 -620 0 0 0.2 0.2 {}
 T {weak pull-up, about 1 uA once started} 1060 -820 0 0 0.2 0.2 {}
@@ -55,7 +54,7 @@ C {lab_pin.sym} 720 -370 0 1 {name=l13 lab=ngate}
 C {lab_pin.sym} 680 -400 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} 720 -430 0 1 {name=l15 lab=VDDA}
 C {lab_pin.sym} 720 -400 0 1 {name=l16 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=M5 W=22 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=M5 W=16 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -83,10 +82,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 420 -60 0 0 {name=R1 L=4 model=res_high_po
 C {lab_pin.sym} 420 -90 0 1 {name=l29 lab=degen}
 C {lab_pin.sym} 420 -30 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 400 -60 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 -60 0 0 {name=R2 L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 720 -90 0 1 {name=l56 lab=ngate}
-C {lab_pin.sym} 720 -30 0 1 {name=l57 lab=VSS}
-C {lab_pin.sym} 700 -60 0 0 {name=l58 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M8 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
