@@ -2,14 +2,14 @@
 
 ## Design
 
-The bias is a beta-multiplier reference on VDDA with a second resistor that makes its current fall with temperature. Two LVT NMOS devices (M6 and M7, W/L = 4/1, M7 four times wider) carry equal currents set by a PMOS mirror. A res_high_po resistor R1 (0.35 um wide, 4 um long, about 5 kohm) sits in the source of M7, and a second res_high_po resistor R2 (0.35 um wide, 36 um long) is placed across the M6 diode. Most of the M6 branch current flows in R2, so the current is set mainly by the gate voltage of M6 over R2, and it falls 12 to 17 % from -40 C to 105 C. That slope cancels most of the ring's own rise in frequency with temperature (see the note on the bias over temperature).
+The bias is a beta-multiplier (constant-gm) reference on VDDA. Two LVT NMOS devices (M6 and M7, W/L = 4/1, M7 four times wider) carry equal currents set by a PMOS mirror, and a res_high_po resistor R1 (0.35 um wide, 4 um long, about 5 kohm) in the source of M7 sets the current. With K = 4 the transconductance of M6 equals 1/R, so gm of any LVT NMOS that runs at the same current density follows 1/R. The DCO's starved stages use LVT NMOS tails, so their delay follows R·C rather than the transistor corner.
 
-A third PMOS (M5, 1.375 times M3) copies the current into `ibias`, where the DCO terminates it in its own LVT diode. The PMOS mirror uses LVT devices with L = 2 um. The LVT threshold leaves headroom for M7 at 1.71 V, and the long channel keeps the output copy close to its ratio although its drain sits about 0.5 V lower than the diode side.
+A third PMOS (M5) copies the current 1:1 into `ibias`, where the DCO terminates it in its own LVT diode. The PMOS mirror uses LVT devices with L = 2 um. The LVT threshold leaves headroom for M7 at 1.71 V, and the long channel keeps the output copy close to the core current although its drain sits about 0.5 V lower than the diode side.
 
 | port | direction | level | function |
 |---|---|---|---|
 | `bias_en` | in | VDD logic | 1 runs the reference, 0 turns it off |
-| `ibias` | out | analog | 28.5 uA at tt and 27 C, sourced from VDDA into the DCO diode |
+| `ibias` | out | analog | 20 uA sourced from VDDA into the DCO diode |
 | `VDDA` | supply | 1.8 V | analog supply |
 | `VSS` | supply | 0 V | ground |
 
@@ -25,27 +25,29 @@ All figures come from the schematic, bench `bias`, with `ibias` loaded by an LVT
 
 | corner | ibias (uA) | VDDA current, on (uA) | VDDA current, off (nA) | settling (ns) |
 |---|---|---|---|---|
-| tt | 28.5 | 73.0 | 0.6 | 13.0 |
-| slow | 22.5 | 56.8 | 2.4 | 19.5 |
-| fast | 37.0 | 94.7 | 0.5 | 8.7 |
+| tt | 20.1 | 61.4 | 0.5 | 12.3 |
+| slow | 20.1 | 61.0 | 2.1 | 19.4 |
+| fast | 20.2 | 62.1 | 0.3 | 7.8 |
 
-Temperature was swept with the same bench at each corner's process and supply (`signoff sim ... bias --at temp=-40,27,105`):
+Temperature alone was checked with the same bench at tt process and 1.8 V, outside signoff:
 
-| process, supply | ibias at -40 / 27 / 105 C (uA) | change, -40 to 105 C | settling (ns) |
-|---|---|---|---|
-| tt, 1.8 V | 30.3 / 28.5 / 26.8 | -12 % | 11.2 to 14.8 |
-| ss, 1.71 V | 26.1 / 23.5 / 22.5 | -14 % | 15.1 to 19.5 |
-| ff, 1.89 V | 37.0 / 33.7 / 30.9 | -17 % | 8.7 to 11.6 |
+| temperature (C) | ibias (uA) | settling (ns) |
+|---|---|---|
+| -40 | 16.3 | 9.9 |
+| 27 | 20.1 | 12.3 |
+| 105 | 23.9 | 14.4 |
 
-The slow corner is hot and the fast corner cold, so the current now spreads from 22.5 to 37.0 uA over the corners, where the constant-gm current alone stayed near 20 uA. The DCO range is sized for that spread (see the note on the DCO range). The off current is below 45 nA in every case.
+The current moves with temperature because a constant-gm reference holds gm, not current, and mobility falls as the die heats. At the slow and fast corners the resistor corner compensates for the temperature, so both land near 20 uA.
 
 ## Crossings
 
-The same bench was run once outside signoff at the two crossings of process, supply and temperature:
+The same bench was run once outside signoff at the crossings of process, supply, temperature and resistor corner. The current spreads from -19 % to +23 % about its nominal 20 uA.
 
 | case | ibias (uA) | settling (ns) | off current (nA) |
 |---|---|---|---|
-| ss, 1.71 V, -40 C, high R and C | 26.1 | 15.1 | 0.6 |
-| ff, 1.71 V, 105 C, low R and C | 26.6 | 14.3 | 41.7 |
+| ss, 1.71 V, -40 C, high R and C | 16.3 | 13.8 | 0.5 |
+| ff, 1.71 V, 105 C, low R and C | 22.5 | 13.6 | 24.7 |
+| ss, 1.71 V, 105 C, low R and C | 24.6 | 19.6 | 1.6 |
+| ff, 1.89 V, -40 C, high R and C | 16.3 | 7.4 | 0.3 |
 
-We also ramped VDDA, VDD and `bias_en` together from 0 V in a scratch deck (100 ns and 10 us ramps, every node at 0 V at the start) at tt, at ss at -40, 27 and 105 C, and at ff at -40, 27 and 105 C. The start-up brought `ibias` to its final value in every case (22.3 to 37.3 uA).
+We also ramped VDDA, VDD and `bias_en` together from 0 V (100 ns and 10 us ramps, tt, ss and ff, from an initial state with every node at 0 V). The start-up brought `ibias` to its final value in every case (19.4 to 20.9 uA).

@@ -1,5 +1,7 @@
 # Bias: current shaped against the ring's temperature drift
 
+This design was withdrawn: the shaped bias oscillates under the DAC's load (see the note on the bias oscillation), and the tree is back on the constant-gm bias and the sizes that go with it. The figures below are those of the withdrawn version.
+
 A loop that locked cold lost its fine range on warming, because held codes moved 35.6 % from -40 C to 105 C at tt (see the note on DCO temperature drift). Two effects added up:
 
 - the constant-gm current rose from 16.3 to 23.9 uA, since a constant-gm reference holds gm and the mobility falls as the die heats;

@@ -1,5 +1,7 @@
 # DCO range re-sized for the temperature-shaped bias
 
+This design was withdrawn: the shaped bias oscillates under the DAC's load (see the note on the bias oscillation), and the tree is back on the constant-gm bias and the sizes that go with it. The figures below are those of the withdrawn version.
+
 The constant-gm bias gave the locked corners an offset that helped the range: the slow corner is hot, where that current was high, and the fast corner is cold, where it was low. With a bias current that now falls with temperature the offset turns the other way, so the old ring (397 MHz to 1.51 GHz at tt) would no longer have reached 1.0 GHz at slow with margin nor 600 MHz at fast. In a scratch run with the new bias and the old ring (about 23 uA into `ibias`), the range at tt was 437 MHz to 1.60 GHz, and band 15 at mid-scale ran at 897 MHz at ff, 1.89 V and -40 C, so the fast corner could not have reached 600 MHz.
 
 ## Changes
