@@ -127,8 +127,8 @@ The first closed loop was read against the plan (netlists, the loop bench and it
    * - R20
      - Warm-up in lock. Held codes ran from 1000 MHz at -40 °C to 1356 MHz at 105 °C at typical, because the constant-gm current rose with temperature.
      - serious
-     - bias current that falls with temperature (res_high_po across the diode), range re-sized with it
-     - ``dco`` bench prints ``drift_pct``, held by the project's row ``dco_temperature_drift`` (1.40 % at tt, 4.22 % at slow and 4.67 % at fast, open in ``signoff/pending``); model ``warmup`` cases
+     - bias current that falls with temperature (res_high_po across the diode), range re-sized with it; that bias held the drift to 1.40 % at tt, 4.22 % at slow and 4.67 % at fast but oscillated under the DAC's load and was withdrawn, so the case is still open
+     - ``dco`` bench prints ``drift_pct``, held by the project's row ``dco_temperature_drift`` (34.2 % at tt with the constant-gm bias, open in ``signoff/pending``); model ``warmup`` cases, which fail at every corner
    * - R21
      - DAC carries under mismatch: -6.4 tracking LSB at 1023 to 1024 in one of six draws, and 1.33 to 1.39 LSB at every tracking carry.
      - serious
@@ -138,7 +138,7 @@ The first closed loop was read against the plan (netlists, the loop bench and it
      - The transistor check started 0.25 to 1.24 ns off, so every code it saw was saturated and it gave nothing to compare with the model.
      - serious
      - a short first transistor run measures the start phase and frequency, the code is trimmed and the reference shifted, and a 2 tau step inside the check is compared with the model
-     - ``loop`` bench prints the first codes, the start error and ``model_error_pct`` at every corner
+     - ``loop`` bench prints the start error, the start phase and ``model_error_pct`` at every corner (start within 116 ppm and 6.3 ps; the comparison misses by 81 to 92 %, open in ``signoff/pending``)
    * - R23
      - The filter gain was the typical one at every corner, so alpha was 0.063 at slow and 0.23 at fast.
      - serious
@@ -193,4 +193,4 @@ The first closed loop was read against the plan (netlists, the loop bench and it
      - The whole transistor loop at typical never asserted lock in 100 cycles: the frozen integrator and the saturated proportional term made a false equilibrium outside the TDC's range.
      - serious
      - integrator acts on saturated codes (R19), settling run fitted about the lock code (R30), check started in lock (R22)
-     - ``make loop-full`` at typical, run once outside CI, result in the README
+     - ``make loop-full`` at typical, run once outside CI; not run since the repairs (open in ``signoff/pending`` as ``loop_whole_transistor``)
