@@ -158,7 +158,7 @@ The first closed loop was read against the plan (netlists, the loop bench and it
      - CI took about 40 minutes and 238 CPU-minutes with the DCO bench at 20 to 35 minutes a corner.
      - moderate
      - frequency runs at 50 steps a cycle with the fewest cycles, a threshold search in place of the TDC's phase sweep
-     - ``dco`` bench 10 to 13 CPU-minutes a corner, ``tdc`` bench 4 CPU-minutes a sample; the README records each bench's time
+     - ``dco`` bench 20 to 24 minutes a corner and ``tdc`` 4.5 to 6 minutes a sample with every bench side by side in CI (53 minutes in all); the model and loop benches are over 25 minutes a corner (open in ``signoff/pending`` as ``bench_time``); the README records each bench's time
    * - R27
      - A temperature-flat bias removes the offset that the constant-gm current gave the locked corners, so range_low fails at fast and range_high at slow, and 200 MHz at N = 10 locks at fast.
      - serious

@@ -2,7 +2,7 @@
 
 IGLA is an integer-N all-digital PLL for the general clock of a SKY130 system on chip. It multiplies a 100 MHz reference by N = 6 to 10 and gives 600 MHz to 1.0 GHz from a three-stage current-starved ring DCO, at 1.8 V ± 5 % from -40 to 105 °C.
 
-The phase detector is a single-latch TDC: the divided clock runs down an inverter line of eight taps, and eight StrongARM flip-flops with NAND set-reset latches sample the taps on the reference edge. Closed through a multiplexer that adds one inversion, the same line becomes a ring whose period, divided by 32 in a TSPC prescaler, gives the TDC step in seconds. The logic (SystemVerilog on sky130_fd_sc_hd, clocked by the reference) decodes the TDC code and runs a proportional-integral filter on an 11-bit current DAC, while a 4-bit cap_mim_m3_1 bank sets the band.
+The phase detector is a single-latch TDC: the divided clock runs down an inverter line of eight taps, and eight StrongARM flip-flops with NAND set-reset latches sample the taps on the reference edge. Closed through a multiplexer that adds one inversion, the same line becomes a ring whose period, divided by 32 in a TSPC prescaler, gives the TDC step in seconds. The logic (SystemVerilog on sky130_fd_sc_hd, clocked by the reference) searches the band of a 4-bit cap_mim_m3_1 bank, counts the ring and the DCO gain to compute its own loop gain, then decodes the TDC code and runs a proportional-integral filter on an 11-bit current DAC. A small register block gives the ratio, standby, overrides and status.
 
 ```
 REF_IN ─[refbuf]──┬──────────────── ref_clk (logic clock, always on) ──────┐
