@@ -117,11 +117,11 @@ module tb_decode;
 
         // a period with two edges is a lead slip; after two of them and two periods with
         // no edge the count is back at zero, but the side is kept until a code 8 agrees
-        sample(8'b1111_1111,  8, "code 8 before the lead slip");
+        sample(8'b1111_1111,  8, "code 8 before the leading slip");
         sample(8'b0000_0000, -8, "code 0 in the period with two edges", 2);
-        sample(8'b0000_0000, -8, "code 0 one period after the lead slip");
-        sample(8'b0000_0000,  8, "code 0 two periods after the lead slip");
-        sample(8'b1111_1111,  8, "code 8 after the lead slip");
+        sample(8'b0000_0000, -8, "code 0 one period after the leading slip");
+        sample(8'b0000_0000,  8, "code 0 two periods after the leading slip");
+        sample(8'b1111_1111,  8, "code 8 after the leading slip");
         sample(8'b0000_0000,  8, "code 0 in a second period with two edges", 2);
         sample(8'b0000_0000,  8, "code 0 in a period with no edge", 0);
         sample(8'b0000_0000,  8, "code 0 in another period with no edge", 0);
@@ -130,7 +130,7 @@ module tb_decode;
         sample(8'b1111_1111,  8, "code 8 that agrees with the side");
         sample(8'b0000_0000,  8, "code 0 before the agreement arrives");
         sample(8'b0000_0000, -8, "code 0 after the agreement");
-        sample(8'b0011_1111,  2, "positive error after the lead slips");
+        sample(8'b0011_1111,  2, "positive error after the leading slips");
 
         // a lag beyond the low time of div_clk reads code 8; after the lag slip and
         // the slip back, code 8 keeps the lagging side until a code 0 agrees
