@@ -213,7 +213,7 @@ def reference_start(time):
 def build_model(folder):
     image = folder / "tb_igla_loop.vvp"
     sources = [ROOT / "benches" / "loop_model.sv"] + model.sources()[1:]
-    done = subprocess.run(["iverilog", "-g2012", "-s", "tb_igla_loop", "-o", str(image)] + [str(path) for path in sources],
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "tb_igla_loop", "-o", str(image)] + [str(path) for path in sources],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:2000]}")

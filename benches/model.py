@@ -103,7 +103,7 @@ def build_image(folder, sat_weight=None):
     folder.mkdir(parents=True, exist_ok=True)
     name = "tb_igla_model.vvp" if sat_weight is None else f"tb_igla_model_sat{sat_weight}.vvp"
     image = folder / name
-    command = ["iverilog", "-g2012", "-s", "tb_igla_model", "-o", str(image)]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "tb_igla_model", "-o", str(image)]
     if sat_weight is not None:
         command.append(f"-DSAT_WEIGHT={sat_weight}")
     try:
