@@ -8,10 +8,11 @@ T {enable inverter, minimum size} 60 -420 0 0 0.2 0.2 {}
 T {half the PMOS width} 60 -320 0 0 0.2 0.2 {}
 T {LVT, L=2 for headroom at 1.71 V and output resistance} 460 -420 0 0 0.2 0.2 {}
 T {matched to M3} 760 -420 0 0 0.2 0.2 {}
-T {output, 1:1 copy into the DCO diode} 1060 -420 0 0 0.2 0.2 {}
-T {LVT like the DCO tails, so gm tracks 1/R there} 760 -220 0 0 0.2 0.2 {}
-T {K = 4, gm of M6 = 1/R} 460 -220 0 0 0.2 0.2 {}
-T {about 5 kohm for 20 uA} 480 -80 0 0 0.2 0.2 {}
+T {output, 1.375:1 copy into the DCO diode} 1060 -420 0 0 0.2 0.2 {}
+T {LVT, its gate voltage across R2 sets most of the current} 760 -220 0 0 0.2 0.2 {}
+T {K = 4, the constant-gm part} 460 -220 0 0 0.2 0.2 {}
+T {about 5 kohm} 480 -80 0 0 0.2 0.2 {}
+T {falling current, cancels the ring's own rise with temperature} 780 -80 0 0 0.2 0.2 {}
 T {off state: mirror gates to the rails} 460 -620 0 0 0.2 0.2 {}
 T {minimum, only leakage to hold} 760 -620 0 0 0.2 0.2 {}
 T {weak pull-up, about 1 uA once started} 1060 -820 0 0 0.2 0.2 {}
@@ -54,7 +55,7 @@ C {lab_pin.sym} 720 -370 0 1 {name=l13 lab=ngate}
 C {lab_pin.sym} 680 -400 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} 720 -430 0 1 {name=l15 lab=VDDA}
 C {lab_pin.sym} 720 -400 0 1 {name=l16 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=M5 W=16 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=M5 W=22 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,6 +83,10 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 420 -60 0 0 {name=R1 L=4 model=res_high_po
 C {lab_pin.sym} 420 -90 0 1 {name=l29 lab=degen}
 C {lab_pin.sym} 420 -30 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 400 -60 0 0 {name=l31 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 -60 0 0 {name=R2 L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 -90 0 1 {name=l56 lab=ngate}
+C {lab_pin.sym} 720 -30 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 700 -60 0 0 {name=l58 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M8 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,3 +135,33 @@ C {lab_pin.sym} 1320 -430 0 1 {name=l52 lab=pgate}
 C {lab_pin.sym} 1280 -400 0 0 {name=l53 lab=kick}
 C {lab_pin.sym} 1320 -370 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 1320 -400 0 1 {name=l55 lab=VSS}
+T {VDDA copy of the enable for CK} 1660 -820 0 0 0.2 0.2 {}
+T {compensation: CK and CG set the dominant pole on kick} 1660 -470 0 0 0.2 0.2 {}
+T {CK lifts kick near its running level as bias_en rises} 1660 -450 0 0 0.2 0.2 {}
+T {zero near the mirror pole, about 40 kohm} 1960 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -800 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -770 0 1 {name=l59 lab=bias_en_a}
+C {lab_pin.sym} 1580 -800 0 0 {name=l60 lab=bias_en_b}
+C {lab_pin.sym} 1620 -830 0 1 {name=l61 lab=VDDA}
+C {lab_pin.sym} 1620 -800 0 1 {name=l62 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -700 0 0 {name=M15 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -730 0 1 {name=l63 lab=bias_en_a}
+C {lab_pin.sym} 1580 -700 0 0 {name=l64 lab=bias_en_b}
+C {lab_pin.sym} 1620 -670 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 1620 -700 0 1 {name=l66 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1920 -600 0 0 {name=RZ L=32 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1920 -630 0 1 {name=l67 lab=kick}
+C {lab_pin.sym} 1920 -570 0 1 {name=l68 lab=comp}
+C {lab_pin.sym} 1900 -600 0 0 {name=l69 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -400 0 0 {name=CK model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 -430 0 0 {name=l70 lab=comp}
+C {lab_pin.sym} 1700 -370 0 0 {name=l71 lab=bias_en_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -400 0 0 {name=CG model=cap_mim_m3_1 W=8.7 L=8.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -430 0 0 {name=l72 lab=comp}
+C {lab_pin.sym} 1900 -370 0 0 {name=l73 lab=VSS}

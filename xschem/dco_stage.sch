@@ -21,7 +21,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=vp}
 C {lab_pin.sym} 20 -230 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=VDDA}
 T {PMOS tail, 2 x Lmin, mirrors the control diode} 40 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPI W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPI W=8.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -70 0 1 {name=l5 lab=out}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 -130 0 1 {name=l7 lab=sp}
 C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=VDDA}
-T {switch, wide so the tail sets the edge} 40 -150 0 0 0.2 0.2 {}
+T {switch, wide so the tail sets the edge and the fine span holds at ss} 40 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MPR W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -39,7 +39,7 @@ C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=run}
 C {lab_pin.sym} 320 -130 0 1 {name=l11 lab=VDDA}
 C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=VDDA}
 T {hold pull-up, off while running} 340 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MNI W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MNI W=4.4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -48,7 +48,7 @@ C {lab_pin.sym} -20 100 0 0 {name=l14 lab=in}
 C {lab_pin.sym} 20 130 0 1 {name=l15 lab=sn1}
 C {lab_pin.sym} 20 100 0 1 {name=l16 lab=VSS}
 T {LVT switch for headroom at 1.71 V} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNR W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNR W=4.4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
