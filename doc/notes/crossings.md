@@ -1,7 +1,5 @@
 # Block benches at the crossings
 
-The dco and bias runs at the crossings were made on the temperature-shaped bias, which has since been withdrawn (see the note on the bias oscillation). The other blocks do not depend on it.
-
 The locked corners pair slow transistors with heat and fast ones with cold, and tie the resistor and capacitor corner to the transistor corner. Each block's shortest bench is therefore run once more outside CI at the crossings that the specification's supply and temperature ranges allow:
 
 | crossing | process | VDD and VDDA (V) | temperature (C) | R and C |

@@ -7,11 +7,11 @@ The DCO is a ring of three current-starved inverter stages on VDDA. Each stage h
 - `band[3:0]` switches MIM capacitors onto every ring node (band 0 fastest);
 - `fine[10:0]` adds current from a binary DAC to a base current, and the sum sets every tail.
 
-The control chain starts at `ibias`, which is terminated in an LVT NMOS diode (four 4/1 um devices in parallel) behind an enable switch. That diode feeds a base mirror of twice `ibias` (40 uA at tt) and the DAC units. Their sum flows through a PMOS control diode (`vp`), which is copied once into an NMOS control diode (`vn`). The stage tails are 6.5 times the control diodes on both sides, so at tt the tails are biased at about 270 uA at fine 0 and 490 uA at fine 2047. In a scratch operating point at tt with 20 uA into `ibias` (schematic), the DAC full scale is 34 uA and a tracking step 16.6 nA.
+The control chain starts at `ibias`, which is terminated in an LVT NMOS diode (four 4/1 um devices in parallel) behind an enable switch. That diode feeds a base mirror of twice `ibias` and the DAC units. Their sum flows through a PMOS control diode (`vp`), which is copied once into an NMOS control diode (`vn`). The stage tails are 6.5 times the control diodes on both sides. The bias delivers about 28.5 uA into `ibias` at tt, falling with temperature (see the note on the bias over temperature), so the base current is about 57 uA and the DAC full scale about 1.4 times its value at 20 uA (34 uA in a scratch operating point at tt, schematic).
 
 The DAC is built from a single acquisition unit, an LVT NMOS of 0.42/4.6 um mirrored from the `ibias` diode, switched onto `vp` by an NMOS gated by the fine bit. The acquisition bits `fine[10:3]` use 128 down to 1 units in parallel, so their weights are set by unit counts. The tracking bits `fine[2:0]` use stacks of 2, 4 and 8 units in series for weights of 1/2, 1/4 and 1/8. A stack does not scale exactly as 1/N, so only the acquisition bits are binary by construction. The fine switches are driven at VDD level.
 
-Each ring node carries its own `dco_capbank`, which holds a fixed 3 x 3 um MIM capacitor (about 20 fF) and a binary bank of 1.5 x 1.5 um units (about 5.6 fF each), 1, 2, 4 and 8 units for `band0` to `band3`. Every unit has its own 0.84/0.15 um NMOS switch to VSS. An off unit leaves its bottom plate floating on the switch junction.
+Each ring node carries its own `dco_capbank`, which holds a fixed 3.5 x 3.5 um MIM capacitor (about 27 fF) and a binary bank of 1.9 x 1.9 um units (about 8.6 fF each), 1, 2, 4 and 8 units for `band0` to `band3`. Every unit has its own 0.84/0.15 um NMOS switch to VSS. An off unit leaves its bottom plate floating on the switch junction.
 
 `dco_buf` senses the first ring node with a small inverter on VDDA and then drives `dco_clk` through two inverters on VDD. Since the buffer inverts, `dco_clk` is high while the first node is low.
 
@@ -38,54 +38,57 @@ The `dco` level in SPICE keeps the port order of the interface table and adds 1 
 
 ## Results
 
-All figures come from the schematic, bench `dco` at each corner. The bench feeds the DCO from the `bias` cell, starts it through two kit inverters, and loads `dco_clk` with the divider at N = 10 and the output buffer driving 200 fF, plus 10 fF of wire. Each of the 32 settings is measured over ten periods after the second rising edge. The tracking LSB is the average over a band's span, span divided by 2047 and by the band centre.
+All figures come from the schematic, bench `dco` at each corner (runs `build/final/dco_X` of the final sizes with the compensated bias, CPU time 8.4 min at tt, 8.0 min at slow and 12.4 min at fast). The bench feeds the DCO from the `bias` cell, starts it through two kit inverters, and loads `dco_clk` with the divider at N = 10 and the output buffer driving 200 fF, plus 10 fF of wire. Each of the 32 settings is measured over four periods after the second rising edge, at 50 or more time steps a cycle. The tracking LSB is the average over a band's span, span divided by 2047 and by the band centre.
+
+Note that the ring still settles for some cycles after its start. In a check at tt (band 3, fine 1262), the four periods read 1025.5 MHz, periods 3 to 13 read 1022.6 MHz and periods 10 to 20 read 1020.6 MHz, and a 5 ps step moved the first figure by 0.1 %. Every absolute frequency below is therefore about 0.5 % high. The error is nearly the same at every setting and temperature, so it cancels in spans, overlaps, gains and drift.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| lowest frequency, band 15 fine 0 (MHz) | 397 | 316 | 514 |
-| highest frequency, band 0 fine 2047 (MHz) | 1509 | 1136 | 2064 |
-| smallest overlap of adjacent bands (% of narrower span) | 65.3 | 54.5 | 59.7 |
-| smallest overlap of adjacent acquisition windows (%) | 41.5 | 23.0 | 29.1 |
-| smallest fine span, band 0 (% of centre) | 27.6 | 21.9 | 22.1 |
-| tracking LSB, band 0 to band 15 (ppm of f) | 135 to 203 | 107 to 152 | 108 to 252 |
-| band and code nearest 1.0 GHz | 3, 1019 | 0, 808 | 8, 1140 |
-| frequency there (MHz) | 1021 | 1018 | 1027 |
-| K_DCO there (kHz a tracking LSB) | 162 | 115 | 211 |
-| VDDA current there (uA) | 494 | 417 | 590 |
-| DCO power there, VDDA and VDD (mW) | 1.03 | 0.84 | 1.27 |
-| VDDA current, band 0 fine 2047 (uA) | 594 | 491 | 736 |
-| start delay, `dco_start` to first `dco_clk` rise (ps) | 449 to 696 | 597 to 876 | 350 to 552 |
+| lowest frequency, band 15 fine 0 (MHz) | 361 | 248 | 545 |
+| highest frequency, band 0 fine 2047 (MHz) | 1529 | 1064 | 2249 |
+| smallest overlap of adjacent bands (% of narrower span) | 56.3 | 43.6 | 63.9 |
+| smallest overlap of adjacent acquisition windows (%) | 25.6 | 4.1 | 38.8 |
+| smallest fine span, band 0 (% of centre) | 26.4 | 22.4 | 28.9 |
+| tracking LSB, band 0 to band 15 (ppm of f) | 129 to 180 | 109 to 151 | 141 to 206 |
+| held-code drift, -40 to 105 C, worst of bands 0, 5, 10, 15 (% of f) | 1.40 | 4.22 | 4.67 |
+| band and code nearest 1.0 GHz | 3, 1262 | 0, 1438 | 8, 1052 |
+| frequency there (MHz) | 1025 | 1014 | 1037 |
+| K_DCO there (kHz a tracking LSB) | 133 | 87 | 186 |
+| VDDA current there (uA) | 675 | 515 | 887 |
+| DCO power there, VDDA and VDD (mW) | 1.35 | 1.00 | 1.83 |
+| VDDA current, band 0 fine 2047 (uA) | 739 | 542 | 1025 |
+| start delay, `dco_start` to first `dco_clk` rise (ps) | 454 to 743 | 635 to 1022 | 339 to 541 |
 
 The frequencies at fine 0 and fine 2047 (MHz) are:
 
 | band | tt | slow | fast |
 |---|---|---|---|
-| 0 | 1142 / 1509 | 911 / 1136 | 1653 / 2064 |
-| 1 | 1018 / 1377 | 813 / 1029 | 1441 / 1899 |
-| 2 | 916 / 1265 | 733 / 940 | 1270 / 1756 |
-| 3 | 832 / 1169 | 666 / 864 | 1135 / 1632 |
-| 4 | 762 / 1086 | 610 / 798 | 1027 / 1524 |
-| 5 | 703 / 1014 | 563 / 742 | 938 / 1428 |
-| 6 | 653 / 950 | 522 / 693 | 864 / 1343 |
-| 7 | 609 / 894 | 487 / 650 | 802 / 1268 |
-| 8 | 571 / 844 | 456 / 611 | 749 / 1200 |
-| 9 | 537 / 799 | 429 / 577 | 702 / 1139 |
-| 10 | 507 / 758 | 405 / 547 | 661 / 1084 |
-| 11 | 480 / 722 | 383 / 519 | 625 / 1034 |
-| 12 | 456 / 688 | 364 / 494 | 593 / 988 |
-| 13 | 435 / 658 | 346 / 472 | 564 / 946 |
-| 14 | 415 / 630 | 330 / 451 | 538 / 908 |
-| 15 | 397 / 605 | 316 / 432 | 514 / 872 |
+| 0 | 1172 / 1529 | 850 / 1064 | 1681 / 2249 |
+| 1 | 1023 / 1364 | 735 / 938 | 1482 / 2033 |
+| 2 | 907 / 1229 | 647 / 837 | 1323 / 1851 |
+| 3 | 813 / 1116 | 576 / 754 | 1194 / 1697 |
+| 4 | 737 / 1022 | 519 / 685 | 1086 / 1566 |
+| 5 | 673 / 942 | 472 / 628 | 996 / 1452 |
+| 6 | 620 / 873 | 433 / 579 | 920 / 1354 |
+| 7 | 574 / 813 | 400 / 537 | 855 / 1268 |
+| 8 | 535 / 761 | 371 / 500 | 798 / 1191 |
+| 9 | 500 / 715 | 347 / 469 | 748 / 1124 |
+| 10 | 470 / 674 | 325 / 440 | 704 / 1063 |
+| 11 | 443 / 638 | 306 / 415 | 665 / 1009 |
+| 12 | 419 / 605 | 289 / 393 | 630 / 959 |
+| 13 | 398 / 575 | 274 / 373 | 599 / 915 |
+| 14 | 379 / 548 | 260 / 355 | 571 / 874 |
+| 15 | 361 / 524 | 248 / 338 | 545 / 837 |
 
-The acquisition window of a band is its middle 60 %, from 20 % to 80 % of the way between the two frequencies above. At tt it runs from 1216 to 1435 MHz in band 0 and from 438 to 563 MHz in band 15. The bench prints every window as `acq_lo_bN_mhz` and `acq_hi_bN_mhz`.
+The acquisition window of a band is its middle 60 %, from 20 % to 80 % of the way between the two frequencies above. At tt it runs from 1243 to 1457 MHz in band 0 and from 394 to 491 MHz in band 15. The bench prints every window as `acq_lo_bN_mhz` and `acq_hi_bN_mhz`.
 
 The start delay grows with the band, because the first node must discharge its full load through a starved tail before the buffer switches. It is fixed for a given band and corner.
 
 ## Open points
 
 - The tracking LSB is above 1.5e-4 of f in most bands at tt and fast (see the note on the tracking LSB). The loop must use the measured K_DCO.
-- The fine span of band 0 is 21.9 % at slow and 22.1 % at fast, below the 25 % target. The acquisition windows still overlap by 23 % or more at every corner.
+- The fine span of band 0 is 22.4 % at slow, below the 25 % target, and the acquisition windows of bands 0 and 1 overlap by only 4.1 % there.
+- The held-code drift is 4.2 % at slow and 4.7 % at fast, just above the 4 % target, because the ring's own temperature coefficient moves with process and supply (see the note on the bias over temperature).
 - The fast corner needs source stepping for some operating points (ngspice reports failed dynamic gmin stepping), and every run still converges.
 - The carries of the fine DAC step by up to 1.4 LSBs nominally and by -6.4 to +4.9 LSBs under mismatch (see the note on the DAC carries).
-- With codes held from a cold lock, the frequency rises 35.6 % from -40 C to 105 C, more than the fine span can take (see the note on temperature drift).
-- The highest frequency at slow is 1136 MHz, 14 % above the 1.0 GHz range edge. An extracted ring will run slower, so that margin must be checked again if the DCO is drawn.
+- The highest frequency at slow is 1064 MHz, 6 % above the 1.0 GHz range edge, and the acquisition window of band 0 ends at 1021 MHz. An extracted ring will run slower, so the range must be raised before the DCO is drawn.

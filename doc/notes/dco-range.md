@@ -1,7 +1,5 @@
 # DCO range re-sized for the temperature-shaped bias
 
-This design was withdrawn: the shaped bias oscillates under the DAC's load (see the note on the bias oscillation), and the tree is back on the constant-gm bias and the sizes that go with it. The figures below are those of the withdrawn version.
-
 The constant-gm bias gave the locked corners an offset that helped the range: the slow corner is hot, where that current was high, and the fast corner is cold, where it was low. With a bias current that now falls with temperature the offset turns the other way, so the old ring (397 MHz to 1.51 GHz at tt) would no longer have reached 1.0 GHz at slow with margin nor 600 MHz at fast. In a scratch run with the new bias and the old ring (about 23 uA into `ibias`), the range at tt was 437 MHz to 1.60 GHz, and band 15 at mid-scale ran at 897 MHz at ff, 1.89 V and -40 C, so the fast corner could not have reached 600 MHz.
 
 ## Changes
@@ -19,7 +17,7 @@ We tried switches 1.5 and 2 times wider, with 10 or 13 tail units, in scratch ru
 
 ## Results
 
-All figures come from the schematic, bench `dco` at each corner, loaded by the divider at N = 10 and the output buffer into 200 fF.
+All figures come from the schematic, bench `dco` at each corner, loaded by the divider at N = 10 and the output buffer into 200 fF (`signoff sim signoff/igla.toml dco --corner X`, runs `build/final/dco_X` with the compensated bias). Every figure equals that of the first, uncompensated version to the digits printed, since the compensation adds no DC path and the bench starts from the operating point.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -30,13 +28,13 @@ All figures come from the schematic, bench `dco` at each corner, loaded by the d
 | smallest fine span, band 0 (% of centre) | 26.4 | 22.4 | 28.9 |
 | largest tracking LSB (ppm of f) | 180 | 151 | 206 |
 | held-code drift (% of f) | 1.40 | 4.22 | 4.67 |
-| bench CPU time (min) | 11.3 | 10.3 | 13.1 |
+| bench CPU time (min) | 8.4 | 8.0 | 12.4 |
 
 The range is 361 MHz to 1.53 GHz at tt, a little narrower at the top than the 1.63 GHz we aimed for. Raising the current further would have cost fine span and drift at slow. Every range row is met at every corner, and the acquisition windows overlap at every corner, most narrowly at slow between bands 0 and 1.
 
 ## Crossings
 
-Bench `dco` was run once outside signoff at the two crossings (`signoff sim ... dco --corner slow --at temp=-40` and `--corner fast --at temp=105 --at vdd=1.71 --at vdda=1.71`, schematic):
+Bench `dco` was run once outside signoff at the two temperature crossings (`signoff sim ... dco --corner slow --at temp=-40` and `--corner fast --at temp=105 --at vdd=1.71 --at vdda=1.71`, schematic). These runs are of the first, uncompensated version and were not repeated:
 
 | figure | ss, 1.71 V, -40 C, high R and C | ff, 1.71 V, 105 C, low R and C |
 |---|---|---|
@@ -53,4 +51,12 @@ Every range row holds at both crossings. The slow and cold case reaches only 105
 
 ## Divider at the top frequency
 
-The first divider cell was checked at the DCO's top frequency. The `div` deck was run once outside signoff with its input at 1.7 and 1.9 GHz at tt, and at 2.5 and 2.7 GHz at fast (schematic). The slow corner's top (1064 MHz) is below the bench's own 1.5 GHz. N = 6, 8 and 10 divided correctly in every case, with a duty cycle of 53 to 66 %, so `div23` was not changed.
+The first divider cell was checked at the DCO's top frequency at each corner with bench `div_top` (`signoff sim benches/crossings.toml div_top --corner X --at ftop=F`, schematic, runs `build/final/div_top_X`):
+
+| corner | input (GHz) | top of the range (MHz) | ratios at N = 6, 8, 10 | duty (%) |
+|---|---|---|---|---|
+| tt | 1.55 | 1529 | 5.9997, 8, 10 | 53.1 to 65.8 |
+| slow | 1.10 | 1064 | 5.9995, 8, 10 | 52.9 to 65.9 |
+| fast | 2.30 | 2249 | 5.9995, 8, 10 | 53.6 to 65.7 |
+
+N = 6, 8 and 10 divide correctly at every corner, so `div23` was not changed. An earlier check with the `div` deck at 1.7 and 1.9 GHz at tt and 2.5 and 2.7 GHz at fast gave the same result.
