@@ -15,10 +15,10 @@ T {about 5 kohm} 480 -80 0 0 0.2 0.2 {}
 T {falling current, cancels the ring's own rise with temperature} 780 -80 0 0 0.2 0.2 {}
 T {off state: mirror gates to the rails} 460 -620 0 0 0.2 0.2 {}
 T {minimum, only leakage to hold} 760 -620 0 0 0.2 0.2 {}
-T {weak pull-up, about 1 uA once started} 1060 -820 0 0 0.2 0.2 {}
-T {releases the kick once ngate rises} 1060 -670 0 0 0.2 0.2 {}
+T {weak pull-up, about 1.4 uA, sets the level of kick} 1060 -820 0 0 0.2 0.2 {}
+T {senses ngate, holds kick in the loop} 1060 -670 0 0 0.2 0.2 {}
 T {holds kick low while off} 1360 -670 0 0 0.2 0.2 {}
-T {start-up kick into pgate} 1360 -420 0 0 0.2 0.2 {}
+T {start-up and loop drive into pgate} 1360 -420 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=bias_en}
 C {opin.sym} -400 -360 0 0 {name=p2 lab=ibias}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=VDDA}
@@ -135,9 +135,9 @@ C {lab_pin.sym} 1320 -430 0 1 {name=l52 lab=pgate}
 C {lab_pin.sym} 1280 -400 0 0 {name=l53 lab=kick}
 C {lab_pin.sym} 1320 -370 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 1320 -400 0 1 {name=l55 lab=VSS}
-T {VDDA copy of the enable for CK} 1660 -820 0 0 0.2 0.2 {}
-T {compensation: CK and CG set the dominant pole on kick} 1660 -470 0 0 0.2 0.2 {}
-T {CK lifts kick near its running level as bias_en rises} 1660 -450 0 0 0.2 0.2 {}
+T {minimum inverter, VDDA copy of the enable for CK} 1660 -820 0 0 0.2 0.2 {}
+T {about 240 fF, lifts kick to its running level as bias_en rises} 1560 -470 0 0 0.2 0.2 {}
+T {about 150 fF, with CK the dominant pole on kick} 1860 -470 0 0 0.2 0.2 {}
 T {zero near the mirror pole, about 40 kohm} 1960 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -800 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
