@@ -18,11 +18,11 @@ The bias and DCO benches at the two temperature crossings are in the notes on th
 - `div_top` runs N = 6, 8 and 10 with `dco_clk` at `ftop`, the DCO's highest frequency at that crossing rounded up (bench `dco`). The source and load are those of bench `div`. The make target sets `ftop` for each crossing with `--at ftop=`.
 - `presc` keeps its own 2.1 and 3.5 GHz. The ring runs at 1308 MHz (`slow_cold`) and 1791 MHz (`fast_hot`) in bench `tdc_nominal`. At the passives crossings it runs as at the slow and fast corners (1299 and 2190 MHz), because the TDC cells contain no kit resistor or capacitor. 3.5 GHz therefore covers every crossing.
 - `tdc_nominal` takes about 4 minutes of CPU, so it runs at the two temperature crossings alone.
-- `dco` takes 11 to 17 minutes of CPU, so it runs at the two passives crossings alone.
+- `dco` takes 9 to 17 minutes of CPU, so it runs at the two passives crossings alone.
 
 ## Results
 
-Every figure comes from the schematic, with the benches' estimated wire loads, in one run of `make crossings`. A run is named by its folder under `build/crossings/`. A bench is judged against the rows of the specification and the block's own targets: `ref_clk` duty 50 ± 3 %, no `CLK_OUT` pulse under 40 % of a period, `ibias` settled within 0.3 us, a divider ratio exactly N with `div_clk` high for at least 35 % of its period, a prescaler ratio of exactly 32, and a TDC step of 35 ps or less.
+Every figure comes from the schematic, with the benches' estimated wire loads, in one run of `make crossings`. The bias and DCO rows were run again with the compensated bias (`signoff sim benches/crossings.toml BENCH --corner X --out build/final/BENCH_X`). A run is named by its folder under `build/crossings/`. A bench is judged against the rows of the specification and the block's own targets: `ref_clk` duty 50 ± 3 %, no `CLK_OUT` pulse under 40 % of a period, `ibias` settled within 0.3 us, a divider ratio exactly N with `div_clk` high for at least 35 % of its period, a prescaler ratio of exactly 32, and a TDC step of 35 ps or less.
 
 | bench | crossing | figures | met | run |
 |---|---|---|---|---|
@@ -30,8 +30,8 @@ Every figure comes from the schematic, with the benches' estimated wire loads, i
 | refbuf | `fast_hot` | duty 49.4 %, rise 339 ps, gated current 4.50 uA, below 0.30 mV | yes | `refbuf-fast_hot` |
 | refbuf | `slow_low_rc` | duty 49.4 %, rise 414 ps, gated current 4.42 uA, below 0.38 mV | yes | `refbuf-slow_low_rc` |
 | refbuf | `fast_high_rc` | duty 49.4 %, rise 318 ps, gated current 4.87 uA, below 0.23 mV | yes | `refbuf-fast_high_rc` |
-| bias | `slow_low_rc` | `ibias` 28.4 uA, settling 21.4 ns, VDDA 71.2 uA, off 2.4 nA | yes | `bias-slow_low_rc` |
-| bias | `fast_high_rc` | `ibias` 31.4 uA, settling 8.4 ns, VDDA 80.6 uA, off 0.5 nA | yes | `bias-fast_high_rc` |
+| bias | `slow_low_rc` | `ibias` 28.4 uA, settling 89.7 ns, VDDA 71.2 uA, off 5.0 nA | yes | `build/final/bias_slow_low_rc` |
+| bias | `fast_high_rc` | `ibias` 30.4 uA, settling 15.0 ns, VDDA 77.7 uA, off 0.5 nA | yes | `build/final/bias_fast_high_rc` |
 | outbuf | `slow_cold` | shortest high 55.0 %, low 45.0 %, edges 117 / 98 ps, 1.02 mW | yes | `outbuf-slow_cold` |
 | outbuf | `fast_hot` | shortest high 53.0 %, low 47.0 %, edges 89 / 81 ps, 1.07 mW | yes | `outbuf-fast_hot` |
 | outbuf | `slow_low_rc` | shortest high 54.3 %, low 45.6 %, edges 114 / 120 ps, 1.04 mW | yes | `outbuf-slow_low_rc` |
@@ -46,14 +46,14 @@ Every figure comes from the schematic, with the benches' estimated wire loads, i
 | presc | `fast_high_rc` | ratio 32.0 at both, 241 uA, 0.87 uA held | yes | `presc-fast_high_rc` |
 | tdc_nominal | `slow_cold` | step 34.59 ps, DNL 0.155 LSB, ring 1307.8 MHz, code 4 centre 12.0 ps, widest gap 0.030 LSB | yes | `tdc_nominal-slow_cold` |
 | tdc_nominal | `fast_hot` | step 25.47 ps, DNL 0.115 LSB, ring 1791.4 MHz, code 4 centre 22.5 ps, widest gap 0.034 LSB | yes | `tdc_nominal-fast_hot` |
-| dco | `slow_low_rc` | 400.6 to 1301.0 MHz, band overlap 45.3 %, acquisition overlap 7.7 %, fine span 17.2 %, tracking LSB 120 ppm, drift 1.60 % | yes | `dco-slow_low_rc` |
-| dco | `fast_high_rc` | 328.5 to 1809.9 MHz, band overlap 60.0 %, acquisition overlap 31.6 %, fine span 34.8 %, tracking LSB 240 ppm, drift 4.17 % | no, drift | `dco-fast_high_rc` |
+| dco | `slow_low_rc` | 400.6 to 1301.0 MHz, band overlap 45.3 %, acquisition overlap 7.7 %, fine span 17.2 %, tracking LSB 120 ppm, drift 1.60 % | yes | `build/final/dco_slow_low_rc` |
+| dco | `fast_high_rc` | 328.4 to 1809.9 MHz, band overlap 60.0 %, acquisition overlap 31.6 %, fine span 34.8 %, tracking LSB 240 ppm, drift 4.19 % | no, drift | `build/final/dco_fast_high_rc` |
 
-The CPU time of `dco` was 10.9 minutes at `slow_low_rc` and 16.5 minutes at `fast_high_rc`. The two `tdc_nominal` runs took about 4 minutes each, and every other run took under a minute.
+The CPU time of `dco` was 8.8 minutes at `slow_low_rc` and 12.3 minutes at `fast_high_rc`. The two `tdc_nominal` runs took about 4 minutes each, and every other run took under a minute.
 
 ## Findings
 
-- The held-code drift at `fast_high_rc` is 4.17 % (band 15), above the 4 % of the row `dco_temperature_drift`. Every band runs slower when hot, as at the fast corner (band 15 from 449.8 MHz at -40 C to 431.3 MHz at 105 C), because at ff the fall of the bias current outweighs the ring's own rise with temperature. The fast corner itself gives 4.67 % (see the note on DCO drift with temperature), so the crossing is not the worst case. No fix was made here, since it needs the bias slope or the band capacitance at every corner.
+- The held-code drift at `fast_high_rc` is 4.19 % (band 15), above the 4 % of the row `dco_temperature_drift`. Every band runs slower when hot, as at the fast corner (band 15 from 449.8 MHz at -40 C to 431.3 MHz at 105 C), because at ff the fall of the bias current outweighs the ring's own rise with temperature. The fast corner itself gives 4.67 % (see the note on DCO drift with temperature), so the crossing is not the worst case. No fix was made here, since it needs the bias slope or the band capacitance at every corner.
 - At `slow_low_rc` band 0's fine span is 17.2 %, the lowest seen, and its acquisition window overlaps band 1's by 7.7 %. The low capacitance corner makes band 0 run fastest, where the ring is most limited by its switches. The windows still overlap, so the search can reach every frequency.
 - The tracking LSB reaches 240 ppm of f at `fast_high_rc`, within the 2.5e-4 of f that the loop is designed for.
 - The centre of code 4 lies 22.5 ps (0.88 LSB) after zero phase at `fast_hot`, against 9.9 to 21.6 ps at the locked corners. This is a fixed phase offset in lock and not a failure of the TDC.

@@ -30,4 +30,4 @@ The 4 % row is met at tt and missed at slow and fast. A second attempt to narrow
 
 ## Crossings
 
-At the passives crossings (bench `dco`, schematic, `make crossings`) the worst drift was 1.60 % at ss, 1.71 V with low R and C, and 4.17 % at ff, 1.89 V with high R and C. The second misses the 4 % row in band 15 (449.8, 442.4 and 431.3 MHz at -40, 27 and 105 C), with the same sign and cause as the fast corner. The miss stays open until the bias slope or the band capacitance is changed.
+At the passives crossings (bench `dco`, schematic, runs `build/final/dco_slow_low_rc` and `dco_fast_high_rc` of the compensated bias) the worst drift was 1.60 % at ss, 1.71 V with low R and C, and 4.19 % at ff, 1.89 V with high R and C. The second misses the 4 % row in band 15 (449.8, 442.4 and 431.3 MHz at -40, 27 and 105 C), with the same sign and cause as the fast corner. The miss stays open until the bias slope or the band capacitance is changed.
