@@ -52,4 +52,4 @@ Bench `bias_start` (schematic) drives `bias_en` through two kit inverters and lo
 | slow | 167.6 | 167.5 | 170.9 | 23.25 | `build/final/bias_start_slow` |
 | fast | 81.2 | 81.2 | 88.5 | 36.82 | `build/final/bias_start_fast` |
 
-Before the fix the same deck never settled (17.9 to 41.7 uA at tt, 59.7 MHz). The rest of the start is set by the core's own positive feedback through M7, whose loop gain is close to one, and not by the compensation: `kick` reaches its final value within about 50 ns, and the current then creeps in over another 100 ns.
+Before the fix the same deck never settled (17.9 to 41.7 uA at tt, 59.7 MHz). The block characterisation, whose bias start failed on the first version, now runs through at tt (bench `blocks`, run `build/final/blocks_tt`, 13.4 minutes of CPU) and gives a bias start of 114.7 ns (`bias.start_s`) and a held-code coefficient of 54 ppm/C at N = 10. The rest of the start is set by the core's own positive feedback through M7, whose loop gain is close to one, and not by the compensation: `kick` reaches its final value within about 50 ns, and the current then creeps in over another 100 ns.
