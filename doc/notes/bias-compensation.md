@@ -4,7 +4,7 @@ The temperature-shaped bias oscillated at about 59 MHz in the block characterisa
 
 ## Cause
 
-With R2 across the M6 diode, the beta-multiplier core has no operating point of its own. Below about 0.5 V on `ngate`, R2 draws more current than M7 can return through the mirror, so without help the core falls back to zero current. The start-up therefore never releases. In an operating point at tt (schematic, LVT diode load), `kick` sits at 1.08 V, M11 sinks exactly the 1.36 uA of the pull-up M10, and M13 pulls 11.4 uA from `pgate`, which is more than M7's share.
+With R2 across the M6 diode, the beta-multiplier core has no operating point of its own. Below about 0.5 V on `ngate`, R2 draws more current than M7 can return through the mirror, so without help the core falls back to zero current. The start-up therefore never releases. In an operating point at tt (schematic, LVT diode load), `kick` sits at 1.08 V, M11 sinks exactly the 1.36 uA of the pull-up M10, and M13 pulls 11.4 uA from `pgate`, about as much as M7 carries.
 
 The start-up is thus a regulating amplifier that is always in the loop:
 
@@ -28,7 +28,7 @@ We broke the loop at the gate of M13 (1 TH inductor from `kick`, AC injected thr
 | CK and CG with RZ, as built | slow | 32.0 | 5.5 | 74 |
 | CK and CG with RZ, as built | fast | 35.1 | 12.7 | 85 |
 
-A capacitor alone sets a dominant pole on `kick`, but at 0.3 pF the margin is still only 42 degrees, since the mirror pole on `pgate` lies near 15 to 30 MHz. A resistor in series adds a zero that cancels most of that pole's phase.
+A capacitor alone sets a dominant pole on `kick`, but at 0.3 pF the margin is still only 42 degrees, since the mirror pole on `pgate` lies in the tens of MHz. A resistor in series adds a zero that cancels most of that pole's phase.
 
 ## Fix
 
@@ -52,4 +52,4 @@ Bench `bias_start` (schematic) drives `bias_en` through two kit inverters and lo
 | slow | 167.6 | 167.5 | 170.9 | 23.25 | `build/final/bias_start_slow` |
 | fast | 81.2 | 81.2 | 88.5 | 36.82 | `build/final/bias_start_fast` |
 
-Before the fix the same deck never settled (17.9 to 41.7 uA at tt, 59.7 MHz). The block characterisation, whose bias start failed on the first version, now runs through at tt (bench `blocks`, run `build/final/blocks_tt`, 13.4 minutes of CPU) and gives a bias start of 114.7 ns (`bias.start_s`) and a held-code coefficient of 54 ppm/C at N = 10. The rest of the start is set by the core's own positive feedback through M7, whose loop gain is close to one, and not by the compensation: `kick` reaches its final value within about 50 ns, and the current then creeps in over another 100 ns.
+Before the fix a scratch deck with the same loads never settled (17.9 to 41.7 uA at tt, 59.7 MHz). The block characterisation, whose bias start failed on the first version, now runs through at tt (bench `blocks`, run `build/final/blocks_tt`, 13.4 minutes of CPU) and gives a bias start of 114.7 ns (`bias.start_s`) and a held-code coefficient of 54 ppm/C at N = 10. The tail of the start is slower than the loop's crossover suggests. At slow `kick` is within 0.08 V of its final value 50 ns after the edge, and the current then creeps in over another 100 ns. We did not trace this slow mode further, since the start meets the 32 reference cycles of the BIAS state with margin.
