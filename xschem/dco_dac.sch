@@ -37,14 +37,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -630 0 1 {name=l6 lab=ibias}
 C {lab_pin.sym} -20 -600 0 0 {name=l7 lab=dco_en}
-C {lab_pin.sym} 20 -570 0 1 {name=l8 lab=vb}
+C {lab_pin.sym} 20 -570 0 1 {name=l8 lab=vb_diode}
 C {lab_pin.sym} 20 -600 0 1 {name=l9 lab=VSS}
 T {opens the bias path in standby} 40 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MBOFF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 -630 0 1 {name=l10 lab=vb}
+C {lab_pin.sym} 320 -630 0 1 {name=l10 lab=vb_diode}
 C {lab_pin.sym} 280 -600 0 0 {name=l11 lab=en_b}
 C {lab_pin.sym} 320 -570 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 320 -600 0 1 {name=l13 lab=VSS}
@@ -71,8 +71,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MD W=4 L=1 nf=1 mult=4 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -330 0 1 {name=l22 lab=vb}
-C {lab_pin.sym} -20 -300 0 0 {name=l23 lab=vb}
+C {lab_pin.sym} 20 -330 0 1 {name=l22 lab=vb_diode}
+C {lab_pin.sym} -20 -300 0 0 {name=l23 lab=vb_diode}
 C {lab_pin.sym} 20 -270 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 20 -300 0 1 {name=l25 lab=VSS}
 T {ibias diode, long for matching} 40 -350 0 0 0.2 0.2 {}
@@ -521,3 +521,74 @@ C {lab_pin.sym} -1580 2170 0 1 {name=ldd10 lab=VDDA}
 C {lab_pin.sym} -1620 2200 0 0 {name=ldg10 lab=fine10_b}
 C {lab_pin.sym} -1580 2230 0 1 {name=lds10 lab=d10}
 C {lab_pin.sym} -1580 2200 0 1 {name=ldb10 lab=VSS}
+T {MIRROR GATE FILTER} 0 -1100 0 0 0.4 0.4 {}
+T {res_xhigh_po, 10 x 350 um in series, and the unit gates with the MIM below: corner near 1 kHz} 0 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -950 0 0 {name=RF0 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -980 0 0 {name=lr0_p lab=vb_diode}
+C {lab_pin.sym} 0 -920 0 0 {name=lr0_m lab=vb_r1}
+C {lab_pin.sym} -20 -950 0 0 {name=lr0_b lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 150 -950 0 0 {name=RF1 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 150 -980 0 0 {name=lr1_p lab=vb_r1}
+C {lab_pin.sym} 150 -920 0 0 {name=lr1_m lab=vb_r2}
+C {lab_pin.sym} 130 -950 0 0 {name=lr1_b lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -950 0 0 {name=RF2 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -980 0 0 {name=lr2_p lab=vb_r2}
+C {lab_pin.sym} 300 -920 0 0 {name=lr2_m lab=vb_r3}
+C {lab_pin.sym} 280 -950 0 0 {name=lr2_b lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 450 -950 0 0 {name=RF3 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 450 -980 0 0 {name=lr3_p lab=vb_r3}
+C {lab_pin.sym} 450 -920 0 0 {name=lr3_m lab=vb_r4}
+C {lab_pin.sym} 430 -950 0 0 {name=lr3_b lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -950 0 0 {name=RF4 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -980 0 0 {name=lr4_p lab=vb_r4}
+C {lab_pin.sym} 600 -920 0 0 {name=lr4_m lab=vb_r5}
+C {lab_pin.sym} 580 -950 0 0 {name=lr4_b lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 750 -950 0 0 {name=RF5 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 750 -980 0 0 {name=lr5_p lab=vb_r5}
+C {lab_pin.sym} 750 -920 0 0 {name=lr5_m lab=vb_r6}
+C {lab_pin.sym} 730 -950 0 0 {name=lr5_b lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 -950 0 0 {name=RF6 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 -980 0 0 {name=lr6_p lab=vb_r6}
+C {lab_pin.sym} 900 -920 0 0 {name=lr6_m lab=vb_r7}
+C {lab_pin.sym} 880 -950 0 0 {name=lr6_b lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1050 -950 0 0 {name=RF7 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1050 -980 0 0 {name=lr7_p lab=vb_r7}
+C {lab_pin.sym} 1050 -920 0 0 {name=lr7_m lab=vb_r8}
+C {lab_pin.sym} 1030 -950 0 0 {name=lr7_b lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -950 0 0 {name=RF8 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 -980 0 0 {name=lr8_p lab=vb_r8}
+C {lab_pin.sym} 1200 -920 0 0 {name=lr8_m lab=vb_r9}
+C {lab_pin.sym} 1180 -950 0 0 {name=lr8_b lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1350 -950 0 0 {name=RF9 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1350 -980 0 0 {name=lr9_p lab=vb_r9}
+C {lab_pin.sym} 1350 -920 0 0 {name=lr9_m lab=vb}
+C {lab_pin.sym} 1330 -950 0 0 {name=lr9_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -950 0 0 {name=CF W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1600 -980 0 0 {name=lc_top lab=vb}
+C {lab_pin.sym} 1600 -920 0 0 {name=lc_bot lab=VSS}
+T {filter capacitor, placed over the resistor} 1620 -1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -950 0 0 {name=MFAST W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 -980 0 1 {name=lf_MFAST_d lab=vb_diode}
+C {lab_pin.sym} 1880 -950 0 0 {name=lf_MFAST_g lab=start_b}
+C {lab_pin.sym} 1920 -920 0 1 {name=lf_MFAST_s lab=vb}
+C {lab_pin.sym} 1920 -950 0 1 {name=lf_MFAST_b lab=VSS}
+T {fast charge, on while the DCO is stopped} 1940 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -950 0 0 {name=MDUMMY W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2220 -980 0 1 {name=lf_MDUMMY_d lab=vb}
+C {lab_pin.sym} 2180 -950 0 0 {name=lf_MDUMMY_g lab=start_bb}
+C {lab_pin.sym} 2220 -920 0 1 {name=lf_MDUMMY_s lab=vb}
+C {lab_pin.sym} 2220 -950 0 1 {name=lf_MDUMMY_b lab=VSS}
+T {half width, takes back the switch charge} 2240 -1000 0 0 0.2 0.2 {}
+T {turns on after MFAST is off, so its channel charge cancels that of MFAST on vb} 2240 -1030 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2500 -950 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2460 -950 0 0 {name=li3_a lab=dco_start}
+C {lab_pin.sym} 2540 -950 0 1 {name=li3_y lab=start_b}
+C {sky130_stdcells/inv_1.sym} 2700 -950 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2660 -950 0 0 {name=li4_a lab=start_b}
+C {lab_pin.sym} 2740 -950 0 1 {name=li4_y lab=start_bb}
