@@ -8,7 +8,7 @@ from measure import MeasureError, clock, dac, waveform
 
 REFERENCE_PERIOD = 10e-9
 DRIFT_CYCLES = 20
-STEPS = {"down": (560e-9, 680e-9), "up": (680e-9, 800e-9)}
+STEPS = {"down": 560e-9, "up": 680e-9}
 
 
 def main():
@@ -22,9 +22,11 @@ def main():
         if len(start) != 1:
             raise MeasureError(f"dco_start rose {len(start)} times, not once")
         edges = clock.rising_edges(time, waveform.column(waves, "v(dco_clk)"))
+        windows = dac.window_frequencies(edges, start[0], REFERENCE_PERIOD, DRIFT_CYCLES)
+        print(f"first_window_ppm = {(windows[0] / windows[-1] - 1) * 1e6:.1f}")
         print(f"start_drift_ppm = {dac.start_drift_ppm(edges, start[0], REFERENCE_PERIOD, DRIFT_CYCLES):.1f}")
-        for name, (step, stop) in STEPS.items():
-            result = dac.step_response(edges, step, stop)
+        for name, step in STEPS.items():
+            result = dac.step_response(edges, step)
             print(f"step_{name}_ppm = {result['step_ppm']:.1f}")
             print(f"step_{name}_tau_ns = {result['tau_s'] * 1e9:.3f}")
     except MeasureError as error:

@@ -80,13 +80,13 @@ set wr_vecnames
 * Settled mirror gate, with the bias and DCO enabled and the ring held
 op
 let vb_final = v(xdco.xdac.vb)
-print vb_final
-echo "vb_final_v = $&vb_final"
+set vb_final_text = "$&vb_final"
+echo "vb_final_v = $vb_final_text"
 destroy all
 
 tran 20p 800n 0 20p
 meas tran vb_start find v(xdco.xdac.vb) when v(dco_start)=0.9 rise=1
-let vb_error_ppm = abs(vb_start / vb_final - 1) * 1e6
+let vb_error_ppm = abs(vb_start / $vb_final_text - 1) * 1e6
 echo "vb_start_v = $&vb_start"
 echo "vb_settle_ppm = $&vb_error_ppm"
 wrdata dac_start_waves.txt v(dco_clk) v(dco_start) v(xdco.xdac.vb) v(xdco.vp)

@@ -67,7 +67,7 @@ C {lab_pin.sym} 880 -600 0 0 {name=l19 lab=en_b}
 C {lab_pin.sym} 920 -570 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 920 -600 0 1 {name=l21 lab=VSS}
 T {NMOS tails off} 940 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MD W=4 L=1 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MD W=3.65 L=1 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -75,8 +75,8 @@ C {lab_pin.sym} 20 -330 0 1 {name=l22 lab=vb_diode}
 C {lab_pin.sym} -20 -300 0 0 {name=l23 lab=vb_diode}
 C {lab_pin.sym} 20 -270 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 20 -300 0 1 {name=l25 lab=VSS}
-T {ibias diode, long for matching} 40 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MBASE W=4 L=1 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X
+T {ibias diode, long for matching, a quarter of MBASE so the DAC branch runs at 4 x ibias} 40 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MBASE W=3.7 L=1 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 280 -300 0 0 {name=l27 lab=vb}
 C {lab_pin.sym} 320 -270 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 320 -300 0 1 {name=l29 lab=VSS}
 T {base current, sets fine code 0} 340 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPD W=4 L=0.3 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPD W=4 L=0.3 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -93,8 +93,8 @@ C {lab_pin.sym} 620 -270 0 1 {name=l30 lab=vp}
 C {lab_pin.sym} 580 -300 0 0 {name=l31 lab=vp}
 C {lab_pin.sym} 620 -330 0 1 {name=l32 lab=VDDA}
 C {lab_pin.sym} 620 -300 0 1 {name=l33 lab=VDDA}
-T {PMOS control diode, stage tails are 6.5 x} 640 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPM W=4 L=0.3 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+T {PMOS control diode, stage tails are 3.25 x, wide for less noise per unit of tail current} 640 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPM W=4 L=0.3 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 880 -300 0 0 {name=l35 lab=vp}
 C {lab_pin.sym} 920 -330 0 1 {name=l36 lab=VDDA}
 C {lab_pin.sym} 920 -300 0 1 {name=l37 lab=VDDA}
 T {copies the sum into the NMOS diode} 940 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -300 0 0 {name=MND W=2 L=0.3 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -300 0 0 {name=MND W=2 L=0.3 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1220 -330 0 1 {name=l38 lab=vn}
 C {lab_pin.sym} 1180 -300 0 0 {name=l39 lab=vn}
 C {lab_pin.sym} 1220 -270 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 1220 -300 0 1 {name=l41 lab=VSS}
-T {NMOS control diode, stage tails are 6.5 x} 1240 -350 0 0 0.2 0.2 {}
+T {NMOS control diode, stage tails are 3.25 x} 1240 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MSW0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
