@@ -89,6 +89,6 @@ meas tran vb_start find v(xdco.xdac.vb) when v(dco_start)=0.9 rise=1
 let vb_error_ppm = abs(vb_start / $vb_final_text - 1) * 1e6
 echo "vb_start_v = $&vb_start"
 echo "vb_settle_ppm = $&vb_error_ppm"
-wrdata dac_start_waves.txt v(dco_clk) v(dco_start) v(xdco.xdac.vb) v(xdco.vp)
+wrdata dac_start_waves.txt v(dco_clk) v(dco_start) v(xdco.xdac.vb) v(xdco.vp) v(xdco.xdac.vb_diode) v(xdco.xdac.start_b)
 .endc
 .end

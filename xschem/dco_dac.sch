@@ -522,47 +522,48 @@ C {lab_pin.sym} -1620 2200 0 0 {name=ldg10 lab=fine10_b}
 C {lab_pin.sym} -1580 2230 0 1 {name=lds10 lab=d10}
 C {lab_pin.sym} -1580 2200 0 1 {name=ldb10 lab=VSS}
 T {MIRROR GATE FILTER} 0 -1100 0 0 0.4 0.4 {}
-T {res_xhigh_po, 10 x 350 um in series, and the unit gates with the MIM below: corner near 1 kHz} 0 -1060 0 0 0.2 0.2 {}
+T {The resistor body (its well) is tied to vb. Its own capacitance then moves with vb, so it takes no charge from vb after the fast charge opens.} 0 -1020 0 0 0.2 0.2 {}
+T {res_xhigh_po, 10 x 350 um in series, and the unit gates with the MIM below: corner near 1.3 kHz} 0 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -950 0 0 {name=RF0 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -980 0 0 {name=lr0_p lab=vb_diode}
 C {lab_pin.sym} 0 -920 0 0 {name=lr0_m lab=vb_r1}
-C {lab_pin.sym} -20 -950 0 0 {name=lr0_b lab=VSS}
+C {lab_pin.sym} -20 -950 0 0 {name=lr0_b lab=vb}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 150 -950 0 0 {name=RF1 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 150 -980 0 0 {name=lr1_p lab=vb_r1}
 C {lab_pin.sym} 150 -920 0 0 {name=lr1_m lab=vb_r2}
-C {lab_pin.sym} 130 -950 0 0 {name=lr1_b lab=VSS}
+C {lab_pin.sym} 130 -950 0 0 {name=lr1_b lab=vb}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -950 0 0 {name=RF2 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -980 0 0 {name=lr2_p lab=vb_r2}
 C {lab_pin.sym} 300 -920 0 0 {name=lr2_m lab=vb_r3}
-C {lab_pin.sym} 280 -950 0 0 {name=lr2_b lab=VSS}
+C {lab_pin.sym} 280 -950 0 0 {name=lr2_b lab=vb}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 450 -950 0 0 {name=RF3 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 450 -980 0 0 {name=lr3_p lab=vb_r3}
 C {lab_pin.sym} 450 -920 0 0 {name=lr3_m lab=vb_r4}
-C {lab_pin.sym} 430 -950 0 0 {name=lr3_b lab=VSS}
+C {lab_pin.sym} 430 -950 0 0 {name=lr3_b lab=vb}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -950 0 0 {name=RF4 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -980 0 0 {name=lr4_p lab=vb_r4}
 C {lab_pin.sym} 600 -920 0 0 {name=lr4_m lab=vb_r5}
-C {lab_pin.sym} 580 -950 0 0 {name=lr4_b lab=VSS}
+C {lab_pin.sym} 580 -950 0 0 {name=lr4_b lab=vb}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 750 -950 0 0 {name=RF5 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 750 -980 0 0 {name=lr5_p lab=vb_r5}
 C {lab_pin.sym} 750 -920 0 0 {name=lr5_m lab=vb_r6}
-C {lab_pin.sym} 730 -950 0 0 {name=lr5_b lab=VSS}
+C {lab_pin.sym} 730 -950 0 0 {name=lr5_b lab=vb}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 -950 0 0 {name=RF6 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -980 0 0 {name=lr6_p lab=vb_r6}
 C {lab_pin.sym} 900 -920 0 0 {name=lr6_m lab=vb_r7}
-C {lab_pin.sym} 880 -950 0 0 {name=lr6_b lab=VSS}
+C {lab_pin.sym} 880 -950 0 0 {name=lr6_b lab=vb}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1050 -950 0 0 {name=RF7 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1050 -980 0 0 {name=lr7_p lab=vb_r7}
 C {lab_pin.sym} 1050 -920 0 0 {name=lr7_m lab=vb_r8}
-C {lab_pin.sym} 1030 -950 0 0 {name=lr7_b lab=VSS}
+C {lab_pin.sym} 1030 -950 0 0 {name=lr7_b lab=vb}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -950 0 0 {name=RF8 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -980 0 0 {name=lr8_p lab=vb_r8}
 C {lab_pin.sym} 1200 -920 0 0 {name=lr8_m lab=vb_r9}
-C {lab_pin.sym} 1180 -950 0 0 {name=lr8_b lab=VSS}
+C {lab_pin.sym} 1180 -950 0 0 {name=lr8_b lab=vb}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1350 -950 0 0 {name=RF9 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1350 -980 0 0 {name=lr9_p lab=vb_r9}
 C {lab_pin.sym} 1350 -920 0 0 {name=lr9_m lab=vb}
-C {lab_pin.sym} 1330 -950 0 0 {name=lr9_b lab=VSS}
+C {lab_pin.sym} 1330 -950 0 0 {name=lr9_b lab=vb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -950 0 0 {name=CF W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 -980 0 0 {name=lc_top lab=vb}
 C {lab_pin.sym} 1600 -920 0 0 {name=lc_bot lab=VSS}
