@@ -7,7 +7,7 @@ The DCO is a ring of three current-starved inverter stages on VDDA. Each stage h
 - `band[3:0]` switches MIM capacitors onto every ring node (band 0 fastest);
 - `fine[10:0]` adds current from a binary DAC to a base current, and the sum sets every tail.
 
-The control chain starts at `ibias`, which is terminated in an LVT NMOS diode (four 4/1 um devices in parallel) behind an enable switch. That diode feeds a base mirror of twice `ibias` (40 uA at tt) and the DAC units. Their sum flows through a PMOS control diode (`vp`), which is copied once into an NMOS control diode (`vn`). The stage tails are 6.5 times the control diodes on both sides, so at tt the tails are biased at about 270 uA at fine 0 and 490 uA at fine 2047. In a scratch operating point at tt with 20 uA into `ibias` (schematic), the DAC full scale is 34 uA and a tracking step 16.6 nA.
+The control chain starts at `ibias`, which is terminated in an LVT NMOS diode (two 3.65/1 um devices in parallel) behind an enable switch. That diode feeds a base mirror of four times `ibias` (about 80 uA at tt) and the DAC units through an RC filter on their gates, described in the note on the DCO phase noise set by the bias mirror. Their sum flows through a PMOS control diode (`vp`), which is copied once into an NMOS control diode (`vn`). The stage tails are 3.25 times the control diodes on both sides. A copy of one tail at mid-supply carries 259 uA at fine 0 and 476 uA at fine 2047 (bench `dac_current`, tt, schematic), so the DAC full scale is about 67 uA and a tracking step about 33 nA in the diode.
 
 The DAC is built from a single acquisition unit, an LVT NMOS of 0.42/4.6 um mirrored from the `ibias` diode, switched onto `vp` by an NMOS gated by the fine bit. The acquisition bits `fine[10:3]` use 128 down to 1 units in parallel, so their weights are set by unit counts. The tracking bits `fine[2:0]` use stacks of 2, 4 and 8 units in series for weights of 1/2, 1/4 and 1/8. A stack does not scale exactly as 1/N, so only the acquisition bits are binary by construction. The fine switches are driven at VDD level.
 

@@ -65,7 +65,7 @@ Noise trial at tt: `python3 benches/noise.py` run by `signoff sim --corner tt` t
 
 The worst case is N = 6 at 36.7 ps, far above the specification's 15 ps. The DCO dominates through its bias mirror (see the note on the DCO phase noise set by the bias mirror). The synthetic TDC series is a cycle model of the PI filter at τ = 26.1 ps, K_DCO = 162.8 kHz and Kp = 134/64, with the lock code 0.37 LSB from a DAC code. Its rms of 7.56 ps sits close to τ/√12.
 
-`doc/plots/phase_noise.png` shows the curves of this run by source. `benches/plot_noise.py` writes it from the run's `noise_curves.json`.
+`benches/plot_noise.py` draws the curves of a run by source from its `noise_curves.json`. `doc/plots/phase_noise.png` now shows the run after the mirror fix (see the note on the DCO phase noise set by the bias mirror).
 
 ## Use from the model bench
 
