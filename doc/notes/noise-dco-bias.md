@@ -47,6 +47,20 @@ Note that the body of a `res_xhigh_po` resistor is a behavioural resistor in the
 
 `doc/plots/phase_noise.png` shows the curves of the fixed run by source.
 
+## Results at slow and fast
+
+Benches `dac_noise_slow` and `dac_noise_fast` run the same budget at their corners (schematic, commit dbd64fb), with each corner's committed parameters in `tests/cases` and the typical corner's synthetic TDC series. The N = 10 lock codes are those of the block characterisation, and the N = 6 codes were read off the committed frequency tables. The TDC share at those corners is therefore only a stand-in, and it would scale roughly with the TDC step (about 9.8 ps at slow and 5.7 ps at fast). The first column of each corner is the model bench of the whole CI run, before the fix.
+
+| jitter estimate (ps rms) | slow, before | slow, N = 10 | slow, N = 6 | fast, before | fast, N = 10 | fast, N = 6 |
+|---|---|---|---|---|---|---|
+| lock code (band, fine) | | 0, 692 | 6, 801 | | 8, 1029 | 15, 423 |
+| ring, `vp`, `vn` | | 3.9, 5.5, 3.4 | 3.8, 7.0, 4.0 | | 3.9, 6.7, 5.6 | 4.6, 8.9, 6.7 |
+| DCO in the loop | | 7.5 | 8.9 | | 9.5 | 12.1 |
+| total | 34.6 (N = 6) | 10.7 | 11.7 | 38.4 (N = 6) | 12.2 | 14.3 |
+| CPU time of the noise runs (s) | | 300 | 267 | | 275 | 266 |
+
+The worst case is now N = 6 at fast, in band 15 near the low end of its fine range, where the diodes run at their lowest current.
+
 ## Start and code steps
 
 Bench `dac_start` (tt, schematic) enables the bias and the DCO together, starts the DCO 320 ns later at band 3, fine 924, and steps `fine4` down and back up. The drift is the spread of the mean frequency over reference cycles 1 to 19 after the start, and the code step's time is the time to 63 % of its settled change in period, with the drift before the step taken out.
