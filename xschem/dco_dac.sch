@@ -523,7 +523,7 @@ C {lab_pin.sym} -1580 2230 0 1 {name=lds10 lab=d10}
 C {lab_pin.sym} -1580 2200 0 1 {name=ldb10 lab=VSS}
 T {MIRROR GATE FILTER} 0 -1100 0 0 0.4 0.4 {}
 T {The resistor body (its well) is tied to vb. Its own capacitance then moves with vb, so it takes no charge from vb after the fast charge opens.} 0 -1020 0 0 0.2 0.2 {}
-T {res_xhigh_po, 10 x 350 um in series, and the unit gates with the MIM below: corner near 1.3 kHz} 0 -1060 0 0 0.2 0.2 {}
+T {res_xhigh_po, 10 x 350 um in series for 20 Mohm, with the unit gates and the MIM: corner near 1.3 kHz} 0 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -950 0 0 {name=RF0 L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -980 0 0 {name=lr0_p lab=vb_diode}
 C {lab_pin.sym} 0 -920 0 0 {name=lr0_m lab=vb_r1}
@@ -567,7 +567,7 @@ C {lab_pin.sym} 1330 -950 0 0 {name=lr9_b lab=vb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -950 0 0 {name=CF W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 -980 0 0 {name=lc_top lab=vb}
 C {lab_pin.sym} 1600 -920 0 0 {name=lc_bot lab=VSS}
-T {filter capacitor, placed over the resistor} 1620 -1010 0 0 0.2 0.2 {}
+T {MIM over the resistor, 1.8 pF, small enough for ibias to charge vb within BIAS_WAIT} 1620 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -950 0 0 {name=MFAST W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -576,7 +576,7 @@ C {lab_pin.sym} 1920 -980 0 1 {name=lf_MFAST_d lab=vb_diode}
 C {lab_pin.sym} 1880 -950 0 0 {name=lf_MFAST_g lab=start_b}
 C {lab_pin.sym} 1920 -920 0 1 {name=lf_MFAST_s lab=vb}
 C {lab_pin.sym} 1920 -950 0 1 {name=lf_MFAST_b lab=VSS}
-T {fast charge, on while the DCO is stopped} 1940 -1000 0 0 0.2 0.2 {}
+T {fast charge, closed while the DCO is stopped, twice minimum width for a half-width dummy} 1940 -1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -950 0 0 {name=MDUMMY W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -587,6 +587,7 @@ C {lab_pin.sym} 2220 -920 0 1 {name=lf_MDUMMY_s lab=vb}
 C {lab_pin.sym} 2220 -950 0 1 {name=lf_MDUMMY_b lab=VSS}
 T {half width, takes back the switch charge} 2240 -1000 0 0 0.2 0.2 {}
 T {turns on after MFAST is off, so its channel charge cancels that of MFAST on vb} 2240 -1030 0 0 0.2 0.2 {}
+T {switch drive on VDDA, start_bb lags start_b by one gate}  2480 -1000 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2500 -950 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2460 -950 0 0 {name=li3_a lab=dco_start}
 C {lab_pin.sym} 2540 -950 0 1 {name=li3_y lab=start_b}
