@@ -39,6 +39,8 @@ All figures below come from the schematic at tt. The noise figures are estimates
 | flicker corner of the DCO (kHz) | 318 | 335 |
 | CPU time of the noise runs (s) | 236 | 296 |
 
+The model bench at tt (`signoff sim signoff/igla.toml model --corner tt`, schematic, commit ea274aa), which takes the TDC series from the model's own locked runs and the lock codes it reached, gives 11.96 ps at N = 6 and 11.06 ps at N = 10 (`jitter_rms_ps` = 11.96, against 38.2 ps in the CI run before the fix). The same run gives bandwidths of 2.83 and 3.26 MHz, a cold start of 9.47 us and the same 8 failed warm-up checks as before, in 25 CPU-minutes.
+
 With the filter alone (commit 0268a36, tail ratio still 6.5) the total was 14.5 ps at N = 10 and 15.3 ps at N = 6, as the arithmetic of the first trial had predicted. The mirror change then took the `vp` share from 10.9 to 7.2 ps at N = 6.
 
 The largest sources into `vp` are now the white noise of `MBASE` (5.5 pA/√Hz), `MPD` (3.8 pA/√Hz white and 4.1 pA/√Hz flicker at 1 MHz) and the units of `fine10` (3.4 pA/√Hz), and into `vn` those of `MND` and `MPM`. Halving the tail ratio once more would take about 30 % more off `vp` and `vn`, for about 230 uA more.
