@@ -11,11 +11,11 @@ The tails mirrored the DAC current from the diode `MPD` with a ratio of 13 to 2 
 Two changes were made in `dco_dac`:
 
 - The gate of `MBASE` and the DAC units (`vb`) is filtered from the `ibias` diode (`vb_diode`) by a `res_xhigh_po` string of 20 MΩ (ten segments of 350 um) and a 30 x 30 um MIM capacitor, which with the unit gates gives a corner of 1.34 kHz. The bias block and `MD` no longer reach `vp` in the loop's band.
-- The control diodes carry twice the current at half the tail ratio. `MPD`, `MPM` and `MND` have four devices instead of two, so the stage tails are 3.25 times the diodes, and `MD` has two devices of 3.65 um, so `MBASE` and the units run at four times `ibias` per unit of width. `MBASE` was narrowed to 3.7 um to hold the tail current at fine 0.
+- The control diodes carry twice the current at half the tail ratio. `MPD`, `MPM` and `MND` have four devices instead of two, so the stage tails are 3.25 times the diodes, and `MD` has two devices of 3.65 um, so `MBASE` carries about four times `ibias` and each unit about twice its former current. `MBASE` was narrowed to 3.7 um to hold the tail current at fine 0.
 
 While the DCO is stopped (`dco_start` low, which covers BIAS, WAKE and the restart before every count window), `MFAST` shorts the resistor. The start after BIAS_WAIT then finds `vb` settled. `MDUMMY`, half as wide, turns on just after `MFAST` turns off and takes back most of its channel charge. The body of the resistor string is tied to `vb`, as explained in the note on the mirror gate pulled by the filter resistor.
 
-Doubling the current in the DAC branch halves the noise power that `MBASE`, the units and `MPD` put into the tails, although each device is noisier. The same holds for `MPM` and `MND` on the `vn` side. The cost is about 115 uA more from VDDA at 1 GHz.
+Doubling the current in the DAC branch halves the noise power that `MBASE`, the units and `MPD` put into the tails, although each device is noisier. The same holds for `MPM` and `MND` on the `vn` side. By the diode currents, the cost is about 115 uA more from VDDA at mid-scale.
 
 ## Results at tt
 
