@@ -3,8 +3,15 @@ import numpy as np
 from measure import MeasureError
 
 
-def window_frequencies(edges, start, window, count):
+def _edges(edges):
     edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must be finite and rising")
+    return edges
+
+
+def window_frequencies(edges, start, window, count):
+    edges = _edges(edges)
     if window <= 0 or count < 1:
         raise MeasureError("the window and the window count must be positive")
     result = []
@@ -35,7 +42,7 @@ def step_response(edges, step_time, before=40e-9, settled=(30e-9, 50e-9)):
     left from the start does not count as part of the step, and the step is the mean change
     over the window `settled` after it.
     """
-    edges = np.asarray(edges, dtype=float)
+    edges = _edges(edges)
     period = np.diff(edges)
     middle = (edges[:-1] + edges[1:]) / 2
     earlier = (middle >= step_time - before) & (middle < step_time)

@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -94,3 +99,21 @@ def test_too_few_cycles_fail():
     edges = np.arange(0, 30) * 1e-9
     with pytest.raises(MeasureError):
         step_response(edges, 20e-9)
+
+
+# INPUTS
+
+@pytest.mark.parametrize("edges", [[0.0, 1e-9, float("nan"), 3e-9], [0.0, 2e-9, 1e-9, 3e-9]])
+def test_garbled_edges_fail(edges):
+    with pytest.raises(MeasureError):
+        window_frequencies(edges, 0.0, 1e-9, 2)
+    with pytest.raises(MeasureError):
+        step_response(edges, 1e-9)
+
+
+def test_post_script_fails_without_its_waves(tmp_path):
+    script = Path(__file__).resolve().parents[1] / "benches" / "dac_post.py"
+    done = subprocess.run([sys.executable, str(script)], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no such file" in done.stderr
