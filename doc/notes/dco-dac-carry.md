@@ -27,3 +27,7 @@ Two changes are planned but not yet run:
 
 - widen the tracking stacks by about 6 % (0.445 um), which trims the nominal carry error;
 - make the unit about 16 times larger in area and bias it further into strong inversion, which should cut the mismatch spread by about four.
+
+## Planted fault
+
+`tests/faults/dac_bit7_weight.patch` draws `fine7` with 8 units instead of 16. With it applied, the model bench at tt (`signoff sim signoff/igla.toml model --corner tt`, schematic, commit 4442105 with the patch) stops in the block characterisation, because the frequency falls from fine 895 to fine 903 below the carry at 904. Every row of the model bench then has no value. At slow and fast the carries that the characterisation measures lie elsewhere, and that case was not run.
