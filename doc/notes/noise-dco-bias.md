@@ -78,7 +78,7 @@ Bench `dac_start` (tt, schematic) enables the bias and the DCO together, starts 
 
 The code step is faster because `MPD` runs at twice the current. Its 63 % time is two to five DCO periods in both versions, far shorter than the three reference cycles seen in the loop bench, so the pole at `vp` does not explain those.
 
-The charge injection of `MFAST` and `MDUMMY` is seen as a step of about -40 uV on `vb` at the start. After it `vb` still sags by 0.94 mV over about 150 ns and then stays about 1.3 mV below `vb_diode`. It returns with the filter's time constant of about 120 us, a ramp of roughly 30 ppm/us in frequency at first, which the integrator follows. The same sag follows every restart, so the counts of the calibration see it too. Its cause is not yet known. It is not the ring, since a scratch copy of the bench with `run` held low gave the same 0.87 mV by 160 ns after the switch opened, and it does not come from the resistor's own capacitance, which now moves with `vb`.
+The charge injection of `MFAST` and `MDUMMY` is seen as a step of about -40 uV on `vb` at the start, of which the switches' own share is about -6 uV. After it `vb` still sags by 0.94 mV over about 150 ns and then stays about 1.3 mV below `vb_diode`. It returns with the filter's time constant of about 120 us, a ramp of roughly 30 ppm/us in frequency at first, which the integrator follows. The same sag follows every restart, so the counts of the calibration see it too. Its cause is not yet known. Scratch copies of the bench with `run` held low gave the same 0.87 mV by 160 ns after the switch opened, also with the resistor string removed, so it comes from neither the ring nor the resistor. Without `MDUMMY` the step at the start was -131 uV instead of -6 uV, and the sag was unchanged.
 
 Bench `dac_current` copies the tails from `vp` and `vn` into a source at mid-supply, with the ring held and the `bias` cell's `ibias`.
 
