@@ -61,6 +61,8 @@ Benches `dac_noise_slow` and `dac_noise_fast` run the same budget at their corne
 | total | 34.6 (N = 6) | 10.7 | 11.7 | 38.4 (N = 6) | 12.2 | 14.3 |
 | CPU time of the noise runs (s) | | 300 | 267 | | 275 | 266 |
 
+The model bench at fast (`signoff sim signoff/igla.toml model --corner fast`, schematic, commit e711137), with its own TDC series and lock codes, gives 14.41 ps at N = 6 and 11.41 ps at N = 10, against 38.4 ps before the fix. That meets the specification's 15 ps with little margin. The same run gives bandwidths of 3.59 and 2.89 MHz, a cold start of 9.75 us and the same 6 failed warm-up checks as before.
+
 The worst case is now N = 6 at fast, in band 15 near the low end of its fine range, where the diodes run at their lowest current.
 
 ## Start and code steps
