@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, clock, waveform  # noqa: E402
 from measure import blocks as block_measure  # noqa: E402
+from measure import dco_transient  # noqa: E402
 from measure import loop as loop_measure  # noqa: E402
 from measure import tdc as tdc_measure  # noqa: E402
 
@@ -27,7 +28,7 @@ FINE_POINTS = (0, 256, 1024, 1792, 2047)
 STEPS_PER_DCO_CYCLE = 50
 TEMPERATURES = (-40, 27, 105)
 PRESCALE = 32
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = int(os.environ.get("IGLA_PARALLEL_RUNS", 2))   # ngspice processes at once
 
 # The ring period is 21.9 TDC steps at every corner (tdc bench), not 18, because
 # the mux and the sampling stages do not load the line alike.
@@ -47,6 +48,17 @@ LOCAL_STEP_MARGIN = 1.15
 TEMPERATURE_MARGIN = 1.3
 PROBE_STEP = 10e-12
 PROBE_LENGTH = 8e-9
+
+# DCO transient at the N = 10 lock code: the drift over the first reference cycles
+# after a start, then a fine step up and back down, each held long enough to settle
+DRIFT_CYCLES = 20
+STEP_LSB = 8
+STEP_HOLD_CYCLES = 5
+RESPONSE_PERIODS = 30
+BASELINE_PERIODS = 20
+SETTLED_PERIODS = 10
+LOGIC_DELAY = 0.5e-9
+PIN_EDGE = 20e-12
 
 # Timing of the DCO decks
 REQUEST_AT = 0.05e-9
@@ -279,7 +291,7 @@ def tdc_step(setup):
 # TDC mux and the logic pin behind it) and by the output buffer into 200 fF. Each
 # point is one transient from the operating point, so every point starts alike.
 
-def oscillator_deck(setup, divide, control):
+def oscillator_deck(setup, divide, control, codes=None):
     vdd = setup["vdd"]
     lines = [
         "* SUPPLIES",
@@ -322,7 +334,7 @@ def oscillator_deck(setup, divide, control):
         "cout CLK_OUT 0 200f",
         "",
         "* CODES",
-        code_sources(code_bits(0, 0, divide), vdd),
+        code_sources(code_bits(0, 0, divide), vdd) if codes is None else codes,
         ".option method=trap",
         ".control",
         "set num_threads=1",
@@ -477,6 +489,73 @@ def start_figures(setup, name, divide):
         "latency": float(latency),
         "sweep_ratio": block_measure.window_ratio(start[0], dco, *SWEEP_WINDOW, divide),
         "local_ratio": block_measure.window_ratio(start[0], dco, *LOCAL_WINDOW, divide),
+    }
+
+
+# DCO TRANSIENT
+# The fine bits come from the logic's pins through 2 kOhm, as in the loop, so the code
+# step carries the skew of the bits and the charge of the switches it turns.
+
+def stepped_codes(band, divide, changes, vdd):
+    fixed = code_bits(band, 0, divide)
+    lines = [f"v_{pin} {pin} 0 {vdd if fixed[pin] else 0}" for pin in CODE_PINS if not pin.startswith("fine")]
+    for bit in range(11):
+        level = [vdd * ((code >> bit) & 1) for _, code in changes]
+        points = [f"0 {level[0]:g}"]
+        for index in range(1, len(changes)):
+            if level[index] != level[index - 1]:
+                time = changes[index][0]
+                points += [f"{time:.6e} {level[index - 1]:g}", f"{time + PIN_EDGE:.6e} {level[index]:g}"]
+        source = f"pwl({' '.join(points)})" if len(points) > 1 else f"{level[0]:g}"
+        lines += [f"v_fine{bit} fine_src{bit} 0 {source}", f"r_fine{bit} fine_src{bit} fine{bit} 2k"]
+    return "\n".join(lines)
+
+
+def step_times():
+    up = START_EDGE_AT + DRIFT_CYCLES / REF_HZ + LOGIC_DELAY
+    down = up + STEP_HOLD_CYCLES / REF_HZ
+    return up, down, down + STEP_HOLD_CYCLES / REF_HZ
+
+
+def transient_run(setup, name, band, lock_code):
+    vdd = setup["vdd"]
+    code = round(lock_code)
+    step = STEP_LSB if code + STEP_LSB <= FINE_FULL else -STEP_LSB
+    up, down, stop = step_times()
+    changes = [(0.0, code), (up, code + step), (down, code)]
+    period = 1 / TARGET_HZ
+    control = [
+        f"tran {period / (STEPS_PER_DCO_CYCLE * LOCAL_STEP_MARGIN):.4e} {stop:.6e}",
+        f"wrdata {name}.txt v(dco_start) v(dco_clk)",
+    ]
+    deck = oscillator_deck(setup, DIVIDE, control, stepped_codes(band, DIVIDE, changes, vdd))
+    _, cpu = run_spice(setup, name, deck)
+    return step, cpu
+
+
+def transient_figures(setup, name, step):
+    vdd = setup["vdd"]
+    waves = waveform.read_wrdata(setup["folder"] / f"{name}.txt")
+    start = edges_of(waves, "v(dco_start)", vdd)
+    if not len(start):
+        raise BenchError(f"{name}: dco_start never rose")
+    dco = block_measure.edges_after(start[0], edges_of(waves, "v(dco_clk)", vdd))
+
+    # Steady period as the band table takes it, from the first START_PERIODS periods
+    slow, steady = block_measure.start_periods(start[0], dco[:START_PERIODS + 1], DIVIDE, STEADY_TOLERANCE)
+    drift = dco_transient.start_drift(start[0], dco, 1 / REF_HZ, DRIFT_CYCLES, steady, len(slow) - 1)
+
+    up, down, _ = step_times()
+    rising, share_up = dco_transient.step_response(dco[dco < down], up, RESPONSE_PERIODS, BASELINE_PERIODS,
+                                                   SETTLED_PERIODS)
+    falling, share_down = dco_transient.step_response(dco[dco >= up], down, RESPONSE_PERIODS, BASELINE_PERIODS,
+                                                      SETTLED_PERIODS)
+    return {
+        "cycle_s": 1 / REF_HZ,
+        "start_drift": drift,
+        "step_lsb": step,
+        "step_share": [share_up, share_down],
+        "step_response": dco_transient.mean_response([rising, falling]),
     }
 
 
@@ -652,7 +731,7 @@ def steady(hertz, anchors, key):
     return hertz * float(np.interp(hertz, [anchor["steady_hz"] for anchor in anchors], [anchor[key] for anchor in anchors]))
 
 
-def characterise(setup, divides=(6, 10), cpu=None, scales=None):
+def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False):
     cpu = {} if cpu is None else cpu
     main_divide = max(divides)
     half = BANDS // 2
@@ -673,19 +752,26 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None):
 
         # Runs about the lock code of each divide ratio. The loop's own ratio also
         # carries the bias start and the held code at each temperature.
+        # A lean run, for the loop bench, keeps only the start of the other ratios
         locks = {}
         for divide in divides:
             band, code = block_measure.lock_point(FINE_POINTS, rows, divide * REF_HZ, FINE_FULL)
             codes, carries = local_codes(code)
+            if lean and divide != main_divide:
+                codes, carries = [], []
             locks[divide] = {"band": band, "code": code, "codes": codes, "carries": carries,
                              "held": round(code) if divide == main_divide else None}
+        held = locks[main_divide]
+        transient_done = pool.submit(transient_run, setup, "transient", held["band"], held["code"])
         runs = {divide: pool.submit(local_run, setup, f"local_n{divide}", divide, lock["band"], lock["code"],
                                     lock["codes"], lock["held"])
                 for divide, lock in locks.items()}
         _, cpu["tdc"] = tdc_done.result()
+        step, cpu["transient"] = transient_done.result()
         for divide, run in runs.items():
             _, cpu[f"local_n{divide}"] = run.result()
     tdc = tdc_figures(setup)
+    transient = transient_figures(setup, "transient", step)
 
     # The start runs at the lock codes scale the band table again, which keeps it in
     # line with the points about the lock codes
@@ -697,6 +783,8 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None):
         scales |= {f"local_scale_n{divide}": start["local_ratio"] for divide, start in starts.items()}
     local, tracking, other = [], [], []
     for divide, lock in locks.items():
+        if not lock["codes"]:
+            continue
         run = f"local_n{divide}"
         frequencies = {code: steady(point_frequency(setup, point_name(run, lock["band"], code), LOCAL_WINDOW),
                                     list(starts.values()), "local_ratio")
@@ -706,7 +794,6 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None):
         other.append(block_measure.carry_step(frequencies, mid_carry()))
     carry_tracking, carry_other = dac_carries(tracking, other)
 
-    held = locks[main_divide]
     own_temperature = float(os.environ.get("SIGNOFF_TEMP", 27))
     temperature_hz = [point_frequency(setup, point_name(f"local_n{main_divide}", held["band"], held["held"], temperature),
                                       LOCAL_WINDOW)
@@ -730,6 +817,7 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None):
             "carry_other_lsb": carry_other,
             "start_delay_s": main_start["delay"],
             "start_periods_s": main_start["periods"],
+            "transient": transient,
         },
         "divider": {
             "first_edge": {str(divide): starts[divide]["first_edge"] for divide in locks},
@@ -782,6 +870,10 @@ def main():
         "carry_other_min_lsb": params["dco"]["carry_other_lsb"][0],
         "carry_other_max_lsb": params["dco"]["carry_other_lsb"][1],
         "dco_start_delay_ps": params["dco"]["start_delay_s"] * 1e12,
+        "start_drift_cycle1_ppm": params["dco"]["transient"]["start_drift"][1] * 1e6,
+        "start_drift_end_ppm": params["dco"]["transient"]["start_drift"][-1] * 1e6,
+        "step_response_first": params["dco"]["transient"]["step_response"][0],
+        "step_response_period5": params["dco"]["transient"]["step_response"][5],
         "start_periods": len(params["dco"]["start_periods_s"]) - 1,
         "div_first_edge_n6": params["divider"]["first_edge"].get("6", -1),
         "div_first_edge_n10": params["divider"]["first_edge"].get("10", -1),

@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import blocks, model  # noqa: E402
 from benches.blocks import BenchError, edges_of, environment, run_spice  # noqa: E402
-from measure import MeasureError, clock, model_params, power, waveform  # noqa: E402
+from measure import MeasureError, clock, dco_transient, model_params, power, waveform  # noqa: E402
 from measure import loop as loop_measure  # noqa: E402
 
 # LOOP SETTINGS
@@ -306,13 +307,14 @@ def start_frequency(edges, track, slow_periods):
     dco = edges["dco"][edges["dco"] > edges["start"]]
     if len(dco) <= slow_periods + 3:
         raise CheckFailed(f"only {len(dco)} DCO edges after the start")
-    return loop_measure.window_frequency(dco, dco[slow_periods], track["time"] + 1 / REF_HZ)
+    first, last = dco[slow_periods], track["time"] + 1 / REF_HZ
+    return loop_measure.window_frequency(dco, first, last), (first - edges["start"], last - edges["start"])
 
 
 def first_run(setup, params, band, fine, counts):
     waves, edges, track, cpu = transistor_run(setup, "first", band, fine, counts, FIRST_CYCLES, lambda cycle: 0.0,
                                              5e-9 + FIRST_PACED / REF_HZ)
-    hertz = start_frequency(edges, track, len(params["dco"]["start_periods_s"]))
+    hertz, _ = start_frequency(edges, track, len(params["dco"]["start_periods_s"]))
     lag = loop_measure.cycle_errors(edges["reference"], edges["feedback"], 1)[0]
     return {"hz": hertz, "lag": lag, "fire": reference_start(edges["start"]), "kp": track["kp"], "cpu": cpu,
             "first_edge": edges["feedback"][0] - edges["start"]}
@@ -351,8 +353,10 @@ def check_run(setup, params, band, fine, counts, first, hertz):
     analog_mw = power.supply_power_mw(
         waves["time"], [(vdd, waveform.column(waves, "i(vdd)")), (setup["vdda"], waveform.column(waves, "i(vdda)"))],
         start=window)
+    hertz, window = start_frequency(edges, track, len(params["dco"]["start_periods_s"]))
     return {
-        "hz": start_frequency(edges, track, len(params["dco"]["start_periods_s"])),
+        "hz": hertz,
+        "window": window,
         "lag": float(lags[0]),
         "codes": codes,
         "counts": counts_per_period,
@@ -432,7 +436,7 @@ def full_loop(setup, params, band, fine, counts):
 def characterisation(setup, arguments, cpu):
     if arguments.params:
         return model_params.read(arguments.params)
-    params = blocks.characterise(setup, cpu=cpu)
+    params = blocks.characterise(setup, cpu=cpu, lean=True)
     model_params.check(params)
     (setup["folder"] / "blocks.json").write_text(json.dumps(params, indent=1) + "\n")
     return params
@@ -445,10 +449,12 @@ def main():
     arguments = parser.parse_args()
     setup = environment()
     link_image(setup)
-    cpu = {}
+    cpu, wall = {}, {}
+    began = time.monotonic()
 
     # BLOCKS
     params = characterisation(setup, arguments, cpu)
+    wall["blocks"] = time.monotonic() - began
     lock_point = blocks.lock_figures(params)
     band = int(lock_point[f"n{DIVIDE}_band"])
     lock_code = lock_point[f"n{DIVIDE}_fine"]
@@ -472,8 +478,10 @@ def main():
     # MODEL SETTLING RUN
     flat = model_params.write_flat(params, setup["folder"] / "model_params.txt")
     image = build_model(setup["folder"])
+    began = time.monotonic()
     settle = settling_run(setup, image, flat, params, band, counts)
     cpu["settle"] = settle["cpu"]
+    wall["settle"] = time.monotonic() - began
     print(f"settle_lock = {settle['lock']}")
     print(f"settle_lock_cycle = {settle['lock_cycle']:.0f}")
     if settle["settle_ns"] is not None:
@@ -490,17 +498,21 @@ def main():
     model_error = None
     try:
         preset = round(lock_code)
+        began = time.monotonic()
         first = first_run(setup, params, band, preset, counts)
         cpu["first"] = first["cpu"]
+        wall["first"] = time.monotonic() - began
         trimmed = round(preset + (TARGET_HZ - first["hz"]) / kdco)
         print(f"first_fine = {preset}")
         print(f"first_error_ppm = {(first['hz'] / TARGET_HZ - 1) * 1e6:.0f}")
         print(f"first_lag_ps = {first['lag'] * 1e12:.1f}")
         print(f"first_kp_code = {first['kp']}")
 
+        began = time.monotonic()
         check = check_run(setup, params, band, trimmed, counts, first,
                           first["hz"] + kdco * (trimmed - preset))
         cpu["check"] = check["cpu"]
+        wall["check"] = time.monotonic() - began
         print(f"check_fine_start = {trimmed}")
         print(f"start_error_ppm = {(check['hz'] / TARGET_HZ - 1) * 1e6:.0f}")
         print(f"start_phase_ps = {(check['lag'] - params['tdc']['offset_s']) * 1e12:.1f}")
@@ -517,7 +529,12 @@ def main():
 
         # MODEL COMPARISON
         settings = model_settings(band, trimmed, counts, CHECK_CYCLES + 2, CHECK_STEP_CYCLE, 2 * tau, CTRL_OVERRIDES)
-        settings |= {"target_hz": f"{check['hz']:.6e}", "offset_s": f"{check['lag']:.6e}"}
+        # The check's frequency is a mean over its start window, where the start drift
+        # still moves, so the model is scaled to the drift-free frequency behind it
+        transient = params["dco"]["transient"]
+        factor = dco_transient.drift_factor(transient["start_drift"], transient["cycle_s"], *check["window"])
+        print(f"start_drift_factor = {factor:.6f}")
+        settings |= {"target_hz": f"{check['hz'] / factor:.6e}", "offset_s": f"{check['lag']:.6e}"}
         figures, failures, reference, feedback, cpu["compare"] = model_loop(setup, image, flat, "compare", settings)
         errors = loop_measure.cycle_errors(reference, feedback, CHECK_CYCLES) - params["tdc"]["offset_s"]
         response = loop_measure.step_response(errors, CHECK_STEP_CYCLE)
@@ -534,6 +551,9 @@ def main():
     for name, value in cpu.items():
         print(f"cpu_{name}_s = {value:.1f}")
     print(f"cpu_s = {sum(cpu.values()):.1f}")
+    for name, value in wall.items():
+        print(f"wall_{name}_s = {value:.1f}")
+    print(f"wall_s = {sum(wall.values()):.1f}")
 
 
 if __name__ == "__main__":

@@ -68,11 +68,14 @@ module tb_igla_loop;
     real ref_hz    = 100e6;
     int  ref_count = 0;
     int  step_edge = 1 << 30;
+    real ref_shift = 0.0;               // start phase, set at the DCO start
+    int  shift_edge = 1 << 30;
 
     initial begin
         real edge_time;
         forever begin
-            edge_time = 1e-9 + ref_count / ref_hz + (ref_count >= step_edge ? step_s : 0.0);
+            edge_time = 1e-9 + ref_count / ref_hz + (ref_count >= step_edge ? step_s : 0.0)
+                      + (ref_count >= shift_edge ? ref_shift : 0.0);
             #(edge_time * 1e15 - $realtime);
             ref_in = 1'b1;
             #(0.5e15 / ref_hz);
@@ -84,7 +87,7 @@ module tb_igla_loop;
     // BUS
     `include "igla_model_bus.svh"
 
-    // START OFFSET
+    // RETIMER HOLD
     // The model's logic raises dco_start_req with no clock tree or clock-to-q, so the
     // retimer would take it on the ref_tdc edge that follows the same ref_clk edge and
     // start the DCO one reference cycle early. On silicon and in the transistor deck
@@ -95,33 +98,24 @@ module tb_igla_loop;
     always @(posedge model.ref_clk)
         last_ref_clk = $realtime;
 
-    // The first feedback edge is placed offset_s after the reference edge that follows
-    // the one firing the retimer, through the DCO start delay, and through the
-    // retimer where the DCO delay cannot go low enough.
-    function automatic real natural_offset();
-        return model.retimer.delay_s + model.dco.edge_time(model.divider.first_edge[model.div_n])
-             - model.dco.extra_start_delay_s + model.divider.latency_s - 1.0 / ref_hz;
-    endfunction
-
     always @(posedge model.dco_start_req)
         if (model.ctrl.state == STATE_START) begin
-            real shift, dco_part, skew;
+            real skew;
             skew = model.refbuf.ref_tdc_delay_s - model.refbuf.ref_clk_delay_s;
             retime_hold = ($realtime - last_ref_clk) * 1e-15 < skew ? 1.0 / ref_hz : 0.0;
             figure("retime_hold_s", retime_hold);
             model.dco.extra_start_delay_s = 0.0;
             model.retimer.extra_delay_s   = retime_hold;
-            if (offset_given) begin
-                shift = offset_s - natural_offset();
-                dco_part = shift;
-                if (model.dco.start_delay_s + dco_part < 0.0)
-                    dco_part = -model.dco.start_delay_s;
-                model.dco.extra_start_delay_s = dco_part;
-                model.retimer.extra_delay_s   = retime_hold + shift - dco_part;
-                check(model.retimer.delay_s + shift - dco_part >= 0.0,
-                      $sformatf("start offset %0g ns cannot be reached", offset_s * 1e9));
-            end
         end
+
+    // START PHASE
+    // The reference edges after the one that fired the retimer are moved so that the
+    // first feedback edge lies offset_s after the first of them, as the transistor
+    // check moves its own reference. Moving the reference reaches any offset, where
+    // the start delays could only be shortened down to zero.
+    function automatic real first_feedback_s();
+        return model.dco.edge_time(model.divider.first_edge[model.div_n]) + model.divider.latency_s;
+    endfunction
 
     // EDGE RECORD
     // Reference and feedback edges after the DCO start, for the bench's own phase measure
@@ -137,6 +131,14 @@ module tb_igla_loop;
             // ref_count is still the index of the input edge that fired the retimer
             step_edge = ref_count + 1 + step_cycle;
             figure("start_s", start_time * 1e-15);
+            if (offset_given) begin
+                ref_shift = start_time * 1e-15 + first_feedback_s() - offset_s - model.refbuf.ref_tdc_delay_s
+                          - (1e-9 + (ref_count + 1) / ref_hz);
+                shift_edge = ref_count + 1;
+                figure("ref_shift_s", ref_shift);
+                check(ref_shift > -0.5 / ref_hz && ref_shift < 0.5 / ref_hz,
+                      $sformatf("start offset %0g ns needs a reference shift of %0g ns", offset_s * 1e9, ref_shift * 1e9));
+            end
         end
 
     always @(posedge model.ref_tdc)

@@ -97,6 +97,14 @@ def check(params):
         raise MeasureError("dco.start_periods_s must list at least one period")
     for period in periods:
         _number(period, "dco.start_periods_s", positive=True)
+    transient = _field(dco, "transient", "dco")
+    _number(_field(transient, "cycle_s", "dco.transient"), "dco.transient.cycle_s", positive=True)
+    for key in ("start_drift", "step_response"):
+        values = _field(transient, key, "dco.transient")
+        if not isinstance(values, list) or not values:
+            raise MeasureError(f"dco.transient.{key} must list at least one value")
+        for value in values:
+            _number(value, f"dco.transient.{key}")
     divider = _field(params, "divider", "")
     first = _field(divider, "first_edge", "divider")
     if not isinstance(first, dict) or set(first) != {"6", "10"}:
@@ -135,6 +143,10 @@ def flat_lines(params):
     lines.append("dco_carry_other {:.6g} {:.6g}".format(*dco["carry_other_lsb"]))
     lines.append(f"dco_start_delay_s {float(dco['start_delay_s']):.6e}")
     lines += [f"dco_start_period_s {float(period):.6e}" for period in dco["start_periods_s"]]
+    transient = dco["transient"]
+    lines.append(f"dco_drift_cycle_s {float(transient['cycle_s']):.6e}")
+    lines += [f"dco_start_drift {float(value):.6e}" for value in transient["start_drift"]]
+    lines += [f"dco_step_response {float(value):.6g}" for value in transient["step_response"]]
     lines += [f"div_first_edge {ratio} {divider['first_edge'][ratio]}" for ratio in ("6", "10")]
     lines.append(f"div_latency_s {float(divider['latency_s']):.6e}")
     lines.append(f"tdc_tau_s {float(tdc['tau_s']):.6e}")

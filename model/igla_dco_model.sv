@@ -13,6 +13,8 @@ module igla_dco_model (
     localparam int BANDS       = 16;
     localparam int MAX_POINTS  = 64;
     localparam int MAX_PERIODS = 32;
+    localparam int MAX_DRIFT   = 64;
+    localparam int MAX_CHANGES = 8;
 
     // MEASURED TABLE
     int  points [BANDS];
@@ -32,6 +34,13 @@ module igla_dco_model (
     real extra_start_delay_s = 0.0;     // a case moves the start offset
     int  start_count         = 0;
     real start_period_s [MAX_PERIODS];
+
+    // TRANSIENTS
+    real drift_cycle_s       = 10e-9;
+    int  drift_count         = 0;
+    real start_drift [MAX_DRIFT];       // relative, one a reference cycle after the start
+    int  response_count      = 0;
+    real step_response [MAX_PERIODS];   // share of a code step reached, one a DCO period
 
     initial begin
         dco_clk = 1'b0;
@@ -63,6 +72,20 @@ module igla_dco_model (
         else $fatal(1, "dco model: bad start period %0g", period);
         start_period_s[start_count] = period;
         start_count++;
+    endtask
+
+    task automatic add_start_drift(input real value);
+        assert (drift_count < MAX_DRIFT)
+        else $fatal(1, "dco model: more than %0d start drift values", MAX_DRIFT);
+        start_drift[drift_count] = value;
+        drift_count++;
+    endtask
+
+    task automatic add_step_response(input real value);
+        assert (response_count < MAX_PERIODS)
+        else $fatal(1, "dco model: more than %0d step response values", MAX_PERIODS);
+        step_response[response_count] = value;
+        response_count++;
     endtask
 
     // CARRY ERRORS
@@ -109,29 +132,75 @@ module igla_dco_model (
         return frequency_at(int'(band), int'(fine));
     endfunction
 
-    // Time from dco_start to rising edge number count at the present code
+    // START DRIFT AND CODE STEPS
+    // f = (f_code + sum_j (h[k_j] - 1) df_j) (1 + d(t)), where a code change j of df_j
+    // is k_j periods old, h is the measured step response and d the measured drift
+    // at time t after the start.
+    real change_hz [MAX_CHANGES];
+    int  change_age [MAX_CHANGES];
+
+    function automatic real drift_at(input real since_start_s);
+        int index;
+        if (drift_count == 0)
+            return 0.0;
+        index = $rtoi(since_start_s / drift_cycle_s);
+        return start_drift[index < drift_count ? index : drift_count - 1];
+    endfunction
+
+    function automatic real step_lag_hz();
+        real lag;
+        lag = 0.0;
+        for (int j = 0; j < MAX_CHANGES; j++)
+            if (change_age[j] < response_count)
+                lag = lag + (step_response[change_age[j]] - 1.0) * change_hz[j];
+        return lag;
+    endfunction
+
+    function automatic real period_at(input int count, input real since_start_s, input real lag_hz);
+        real period;
+        period = 1.0 / ((frequency() + lag_hz) * (1.0 + drift_at(since_start_s)));
+        if (count < start_count)
+            period = period * start_period_s[count] / start_period_s[start_count-1];
+        return period;
+    endfunction
+
+    // Time from dco_start to rising edge number count at the present code, with no code step in flight
     function automatic real edge_time(input int count);
-        real span, period;
+        real span;
         span = start_delay_s + extra_start_delay_s;
-        for (int i = 0; i < count - 1; i++) begin
-            period = 1.0 / frequency();
-            if (i < start_count)
-                period = period * start_period_s[i] / start_period_s[start_count-1];
-            span = span + period;
-        end
+        for (int i = 0; i < count - 1; i++)
+            span = span + period_at(i, span, 0.0);
         return span;
     endfunction
 
     // EDGES
     // The ring is held with dco_clk low until dco_en, dco_start and the bias are all
     // up. It then rises after the start delay, runs the measured slow-start periods
-    // scaled to the present code, and settles to the table.
+    // scaled to the present code, and follows the drift and code steps above.
     logic running;
     real  next_edge;
+    real  start_time;
     int   cycle;
     real  period;
 
     assign running = bias_ok && dco_en && dco_start;
+
+    // A code change starts its response on the next rising edge
+    int last_band = 0;
+    int last_fine = 0;
+
+    always @(band or fine)
+        if (running === 1'b1 && !$isunknown(band) && !$isunknown(fine)) begin
+            int oldest;
+            oldest = 0;
+            for (int j = 1; j < MAX_CHANGES; j++)
+                if (change_age[j] > change_age[oldest])
+                    oldest = j;
+            change_hz[oldest]  = frequency() - frequency_at(last_band, last_fine);
+            change_age[oldest] = -1;
+            last_band = int'(band);
+            last_fine = int'(fine);
+        end
 
     always begin
         dco_clk = 1'b0;
@@ -140,6 +209,11 @@ module igla_dco_model (
         else $display("FAIL dco: band %b fine %b at the start, %0t fs", band, fine, $realtime);
         assert (start_delay_s + extra_start_delay_s >= 0.0)
         else $display("FAIL dco: negative start delay %0g s", start_delay_s + extra_start_delay_s);
+        for (int j = 0; j < MAX_CHANGES; j++)
+            change_age[j] = MAX_PERIODS;
+        last_band = int'(band);
+        last_fine = int'(fine);
+        start_time = $realtime;
         next_edge = $realtime + (start_delay_s + extra_start_delay_s) * 1e15;
         cycle = 0;
         while (running === 1'b1) begin
@@ -148,9 +222,10 @@ module igla_dco_model (
                 break;
             dco_clk = 1'b1;
 
-            period = 1.0 / frequency();
-            if (cycle < start_count)
-                period = period * start_period_s[cycle] / start_period_s[start_count-1];
+            for (int j = 0; j < MAX_CHANGES; j++)
+                if (change_age[j] < MAX_PERIODS)
+                    change_age[j]++;
+            period = period_at(cycle, ($realtime - start_time) * 1e-15, step_lag_hz());
             cycle++;
 
             next_edge = next_edge + 0.5 * period * 1e15;

@@ -84,6 +84,9 @@ module igla_model (
             "ref_clk_delay_s":    return 18;
             "ref_tdc_delay_s":    return 19;
             "retimer_delay_s":    return 20;
+            "dco_drift_cycle_s":  return 21;
+            "dco_start_drift":    return 22;
+            "dco_step_response":  return 23;
             default:              return -1;
         endcase
     endfunction
@@ -94,7 +97,7 @@ module igla_model (
         logic [8*32-1:0] word;
         integer         file, got, want, band_index, code, index, lines;
         real            value, other;
-        bit [20:0]      seen;
+        bit [23:0]      seen;
         bit [7:0]       thresholds_seen;
 
         if (!$value$plusargs("params=%s", path))
@@ -125,6 +128,16 @@ module igla_model (
                     want = 1;
                     got  = $fscanf(file, " %f", value);
                     dco.add_start_period(value);
+                end
+                "dco_start_drift": begin
+                    want = 1;
+                    got  = $fscanf(file, " %f", value);
+                    dco.add_start_drift(value);
+                end
+                "dco_step_response": begin
+                    want = 1;
+                    got  = $fscanf(file, " %f", value);
+                    dco.add_step_response(value);
                 end
                 "dco_carry_tracking": begin
                     want = 2;
@@ -160,6 +173,7 @@ module igla_model (
                         "temp_c":             temp_c = value;
                         "dco_temp_coeff_ppm": dco.temp_coeff_ppm = value;
                         "dco_start_delay_s":  dco.start_delay_s = value;
+                        "dco_drift_cycle_s":  dco.drift_cycle_s = value;
                         "div_latency_s":      divider.latency_s = value;
                         "tdc_tau_s":          tdc.tau_s = value;
                         "tdc_offset_s":       tdc.offset_s = value;
@@ -181,7 +195,7 @@ module igla_model (
         end
         $fclose(file);
 
-        for (int i = 0; i < 21; i++)
+        for (int i = 0; i < 24; i++)
             if (!seen[i])
                 $fatal(1, "igla_model: %s lacks parameter %0d of the flat format", path, i);
         if (thresholds_seen != '1)

@@ -30,6 +30,9 @@ def test_flat_file_carries_every_value(params):
     assert len(table["dco_start_period_s"]) == len(params["dco"]["start_periods_s"])
     assert table["dco_carry_tracking"] == [["0.75", "1.25"]]
     assert len(table["dco_hz"]) == 16 * len(params["dco"]["fine_points"])
+    assert table["dco_drift_cycle_s"] == [["1.000000e-08"]]
+    assert len(table["dco_start_drift"]) == len(params["dco"]["transient"]["start_drift"])
+    assert table["dco_step_response"] == [["1"]]
 
 
 def test_points_keep_band_code_and_frequency(params):
@@ -67,6 +70,10 @@ def test_write_flat_round_trips_through_a_file(params, tmp_path):
     lambda p: p["dco"].update(fine_points=[0, 1024, 2047]),
     lambda p: p["dco"].update(carry_tracking_lsb=[1.25, 0.75]),
     lambda p: p["dco"].update(start_periods_s=[]),
+    lambda p: p["dco"].pop("transient"),
+    lambda p: p["dco"]["transient"].update(start_drift=[]),
+    lambda p: p["dco"]["transient"].update(step_response=[1.0, "late"]),
+    lambda p: p["dco"]["transient"].update(cycle_s=0.0),
     lambda p: p["divider"].update(first_edge={"6": 6}),
     lambda p: p["ring"].update(hz=float("nan")),
     lambda p: p["dco"].update(local=[{"band": 16, "fine": [1], "hz": [1e9]}]),

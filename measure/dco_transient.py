@@ -1,0 +1,87 @@
+import numpy as np
+
+from measure import MeasureError
+
+
+def _edges(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not len(edges) or not np.all(np.isfinite(edges)):
+        raise MeasureError("the DCO edges are missing or not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("the DCO edges do not rise in time")
+    return edges
+
+
+# START DRIFT
+
+def start_drift(start_time, edges, cycle_s, cycles, steady_period, skip):
+    """Relative frequency of each reference cycle after a start, against the steady period.
+
+    Cycle k holds the rising edges from start + k cycle_s to start + (k + 1) cycle_s. The
+    first skip periods after the start are the slow start, which is listed apart, so they
+    are left out of cycle 0."""
+    edges = _edges(edges)
+    edges = edges[edges > start_time]
+    if steady_period <= 0 or cycle_s <= 0 or cycles < 1 or skip < 0:
+        raise MeasureError("the steady period, cycle and counts must be positive")
+    drift = []
+    for cycle in range(cycles):
+        low = start_time + cycle * cycle_s
+        inside = edges[(edges >= low) & (edges < low + cycle_s)]
+        if cycle == 0:
+            inside = edges[skip:][edges[skip:] < low + cycle_s]
+        if len(inside) < 3:
+            raise MeasureError(f"cycle {cycle} after the start holds {len(inside)} DCO edges, at least 3 are needed")
+        if edges[-1] < low + cycle_s:
+            raise MeasureError(f"the run ends inside cycle {cycle} after the start")
+        period = (inside[-1] - inside[0]) / (len(inside) - 1)
+        drift.append(float(steady_period / period - 1))
+    return drift
+
+
+# CODE STEP
+
+def step_response(edges, change_time, periods, baseline, settled):
+    """DCO frequency of each period after a code change, as a share of the settled change.
+
+    Period 0 is the first whole period that begins at or after the change. The frequency
+    before is the mean over the baseline periods ahead of the change, and the settled
+    frequency the mean over the last settled periods of the edges given."""
+    edges = _edges(edges)
+    before = edges[edges < change_time]
+    after = edges[edges >= change_time]
+    if len(before) < baseline + 1:
+        raise MeasureError(f"{len(before) - 1} periods before the code change, {baseline} are needed")
+    if len(after) < periods + settled + 1:
+        raise MeasureError(f"{len(after) - 1} periods after the code change, {periods + settled} are needed")
+    hz_before = baseline / (before[-1] - before[-1 - baseline])
+    hz_settled = settled / (after[-1] - after[-1 - settled])
+    change = hz_settled - hz_before
+    if abs(change) < 1e-5 * hz_before:
+        raise MeasureError("the code change did not move the DCO")
+    hz = 1 / np.diff(after[:periods + 1])
+    return [float(value) for value in (hz - hz_before) / change], float(change / hz_before)
+
+
+def mean_response(responses):
+    """Mean of step responses of equal length, the steps up and down together."""
+    if not responses or len({len(response) for response in responses}) != 1:
+        raise MeasureError("step responses of unequal length cannot be averaged")
+    return [float(value) for value in np.mean(np.asarray(responses, dtype=float), axis=0)]
+
+
+# START WINDOW
+
+def drift_factor(drift, cycle_s, first, last):
+    """Time-weighted mean of 1 + drift over a window, in seconds after the start.
+
+    Beyond the last measured cycle the drift holds its last value."""
+    drift = np.asarray(drift, dtype=float)
+    if not len(drift) or not np.all(np.isfinite(drift)):
+        raise MeasureError("no start drift")
+    if not 0 <= first < last or cycle_s <= 0:
+        raise MeasureError(f"the window {first:g} to {last:g} s is empty")
+    edges = np.arange(len(drift) + 1) * cycle_s
+    edges[-1] = max(edges[-1], last)
+    overlap = np.clip(np.minimum(edges[1:], last) - np.maximum(edges[:-1], first), 0, None)
+    return float(1 + (overlap * drift).sum() / (last - first))

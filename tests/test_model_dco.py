@@ -1,0 +1,50 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+START = 1e-9
+CHANGE = 46e-9
+
+
+def hertz(code):
+    return 0.9e9 + 0.2e9 * code / 2047
+
+
+@pytest.fixture(scope="module")
+def edges(tmp_path_factory):
+    image = tmp_path_factory.mktemp("dco") / "tb_dco_model.vvp"
+    sources = [ROOT / "tests" / "cases" / "tb_dco_model.sv", ROOT / "model" / "igla_dco_model.sv"]
+    built = subprocess.run(["iverilog", "-g2012", "-s", "tb_dco_model", "-o", str(image)] + [str(path) for path in sources],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return np.array([float(line.split()[1]) * 1e-15 for line in done.stdout.splitlines() if line.startswith("edge ")])
+
+
+def test_first_edge_after_the_start_delay(edges):
+    assert edges[0] == pytest.approx(START + 0.5e-9, abs=1e-15)
+
+
+# Edges are whole femtoseconds, so a period is known to about 1e-6
+def test_start_drift_raises_the_frequency_cycle_by_cycle(edges):
+    periods = np.diff(edges)
+    begins = edges[:-1] - START
+    held = begins < CHANGE - START
+    for cycle, drift in enumerate((0.0, 1e-3, 3e-3, 3e-3)):
+        inside = held & (begins >= cycle * 10e-9) & (begins < (cycle + 1) * 10e-9)
+        assert inside.any()
+        assert 1 / periods[inside] == pytest.approx(hertz(1000) * (1 + drift), rel=3e-6)
+
+
+def test_code_step_follows_the_response(edges):
+    periods = np.diff(edges)
+    after = np.flatnonzero(edges[:-1] >= CHANGE)
+    step = hertz(1100) - hertz(1000)
+    expected = [hertz(1000) + share * step for share in (0.25, 0.75, 1.0, 1.0)]
+    assert 1 / periods[after[:4]] == pytest.approx(np.array(expected) * 1.003, rel=3e-6)
+    # the period under way at the change keeps the old code
+    assert 1 / periods[after[0] - 1] == pytest.approx(hertz(1000) * 1.003, rel=3e-6)
