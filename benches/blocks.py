@@ -731,7 +731,7 @@ def steady(hertz, anchors, key):
     return hertz * float(np.interp(hertz, [anchor["steady_hz"] for anchor in anchors], [anchor[key] for anchor in anchors]))
 
 
-def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False):
+def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, early=None):
     cpu = {} if cpu is None else cpu
     main_divide = max(divides)
     half = BANDS // 2
@@ -763,6 +763,12 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False):
                              "held": round(code) if divide == main_divide else None}
         held = locks[main_divide]
         transient_done = pool.submit(transient_run, setup, "transient", held["band"], held["code"])
+
+        # A caller's run that needs the band table and the ring goes next, so that it
+        # follows the TDC run on the same worker
+        if early is not None:
+            job = early["run"]
+            early_done = pool.submit(lambda: job(held["band"], held["code"], rows[held["band"]], tdc_done.result()))
         runs = {divide: pool.submit(local_run, setup, f"local_n{divide}", divide, lock["band"], lock["code"],
                                     lock["codes"], lock["held"])
                 for divide, lock in locks.items()}
@@ -770,6 +776,8 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False):
         step, cpu["transient"] = transient_done.result()
         for divide, run in runs.items():
             _, cpu[f"local_n{divide}"] = run.result()
+        if early is not None:
+            early["result"] = early_done.result()
     tdc = tdc_figures(setup)
     transient = transient_figures(setup, "transient", step)
 

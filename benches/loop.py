@@ -311,13 +311,37 @@ def start_frequency(edges, track, slow_periods):
     return loop_measure.window_frequency(dco, first, last), (first - edges["start"], last - edges["start"])
 
 
-def first_run(setup, params, band, fine, counts):
-    waves, edges, track, cpu = transistor_run(setup, "first", band, fine, counts, FIRST_CYCLES, lambda cycle: 0.0,
-                                             5e-9 + FIRST_PACED / REF_HZ)
+def first_run(setup, band, fine, counts):
+    # A failed run is returned rather than raised, since it may run beside the characterisation
+    began = time.monotonic()
+    try:
+        _, edges, track, cpu = transistor_run(setup, "first", band, fine, counts, FIRST_CYCLES, lambda cycle: 0.0,
+                                              5e-9 + FIRST_PACED / REF_HZ)
+    except (CheckFailed, MeasureError) as error:
+        return {"error": error}
+    return {"edges": edges, "track": track, "cpu": cpu, "fine": fine, "wall": time.monotonic() - began}
+
+
+def first_figures(params, first):
+    if "error" in first:
+        raise first["error"]
+    edges, track = first["edges"], first["track"]
     hertz, _ = start_frequency(edges, track, len(params["dco"]["start_periods_s"]))
     lag = loop_measure.cycle_errors(edges["reference"], edges["feedback"], 1)[0]
-    return {"hz": hertz, "lag": lag, "fire": reference_start(edges["start"]), "kp": track["kp"], "cpu": cpu,
-            "first_edge": edges["feedback"][0] - edges["start"]}
+    return first | {"hz": hertz, "lag": lag, "fire": reference_start(edges["start"]), "kp": track["kp"],
+                    "first_edge": edges["feedback"][0] - edges["start"]}
+
+
+def early_first(setup, band, code, row, _):
+    # The first run beside the characterisation, from the band table's lock code and
+    # the counts that the table and the ring give before the table's last scaling
+    ring = blocks.tdc_figures(setup)["ring_hz"]
+    counts = {
+        "ring": round(256 * ring / (blocks.PRESCALE * REF_HZ)),
+        "low": round(256 * row[blocks.FINE_POINTS.index(FINE_LOW)] / (DIVIDE * REF_HZ)),
+        "high": round(256 * row[blocks.FINE_POINTS.index(FINE_HIGH)] / (DIVIDE * REF_HZ)),
+    }
+    return first_run(setup, band, round(code), counts)
 
 
 def check_run(setup, params, band, fine, counts, first, hertz):
@@ -433,10 +457,10 @@ def full_loop(setup, params, band, fine, counts):
 
 
 # MAIN
-def characterisation(setup, arguments, cpu):
+def characterisation(setup, arguments, cpu, early=None):
     if arguments.params:
         return model_params.read(arguments.params)
-    params = blocks.characterise(setup, cpu=cpu, lean=True)
+    params = blocks.characterise(setup, cpu=cpu, lean=True, early=early)
     model_params.check(params)
     (setup["folder"] / "blocks.json").write_text(json.dumps(params, indent=1) + "\n")
     return params
@@ -453,7 +477,9 @@ def main():
     began = time.monotonic()
 
     # BLOCKS
-    params = characterisation(setup, arguments, cpu)
+    # The first transistor run goes beside the characterisation, after the TDC run
+    early = None if arguments.full or arguments.params else {"run": lambda *found: early_first(setup, *found)}
+    params = characterisation(setup, arguments, cpu, early)
     wall["blocks"] = time.monotonic() - began
     lock_point = blocks.lock_figures(params)
     band = int(lock_point[f"n{DIVIDE}_band"])
@@ -497,11 +523,14 @@ def main():
     # feedback edge, and takes a 2 tau step on its third cycle.
     model_error = None
     try:
-        preset = round(lock_code)
-        began = time.monotonic()
-        first = first_run(setup, params, band, preset, counts)
+        if early is None:
+            raw = first_run(setup, band, round(lock_code), counts)
+            wall["first"] = raw.get("wall", 0.0)
+        else:
+            raw = early["result"]
+        first = first_figures(params, raw)
         cpu["first"] = first["cpu"]
-        wall["first"] = time.monotonic() - began
+        preset = first["fine"]
         trimmed = round(preset + (TARGET_HZ - first["hz"]) / kdco)
         print(f"first_fine = {preset}")
         print(f"first_error_ppm = {(first['hz'] / TARGET_HZ - 1) * 1e6:.0f}")

@@ -52,6 +52,9 @@ Five ngspice runs make up a corner, at most two at a time. Each DCO point is one
 | `tdc` | TDC deck | ring and source delays, then the phase sweep |
 | `local_n10` | DCO deck, N = 10 | bias start, start at the 1 GHz lock code, points about it, held code at three temperatures |
 | `local_n6` | DCO deck, N = 6 | start at the 600 MHz lock code, points about it |
+| `transient` | DCO deck, N = 10 | start at the 1 GHz lock code held for 20 reference cycles, then a fine step of 8 codes up and back down, 5 reference cycles each |
+
+The loop bench runs the same characterisation in a lean form: `local_n6` keeps only its start run (for the divider's first edge at N = 6), so the N = 6 lock point, its gain and its carries are left out of the loop bench's `blocks.json`.
 
 The DCO deck holds the `bias` cell, the `start_retimer` cell that raises `dco_start` on a reference edge, the DCO, the divider with a kit `inv_2` (the TDC mux input) and `inv_1` (the logic pin) on `div_clk`, and the output buffer into 200 fF. The wire estimates are those of the analog top level. `div_rst` falls before the start, as in the loop. The request and `div_rst` come through 2 kΩ, as from the logic, while the codes and enables, which stay still through a run, are plain levels.
 
@@ -68,6 +71,19 @@ The TDC deck holds the reference buffer fed from `REF_IN` through 100 Ω with 20
 - `temp_coeff_ppm_per_c` is the change of the held N = 10 lock code from -40 to 105 C over 145 C, relative to the frequency at the corner's own temperature. The process and supplies stay those of the corner.
 
 After a start from a held ring the first period is long and the next few are short (`start_periods_s`), so a window of the first periods reads fast, by about 1.2 % for edges 3 to 5 at tt. Long runs give the ratio of the steady frequency to the window's frequency, and every point is multiplied by that ratio, interpolated linearly in frequency between the long runs and held beyond them. The lock codes are chosen from the band table scaled by the first point of each sweep run (band 0 and band 8 at fine 2047), which runs to its steady period. The ratio changes by a few tenths of a percent between bands, so the committed table is scaled again with the start runs at the lock codes added to those two, and the points about the lock codes use the start runs alone.
+
+## DCO transient
+
+The `transient` run feeds the fine bits from PWL sources through 2 kΩ with 20 ps edges, as the logic's pins drive them in the loop, so a code step carries the skew of the bits and the charge of the switches. The code changes 0.5 ns after a reference instant, as the logic's outputs do. The figures go under `dco.transient`:
+
+| key | definition |
+|---|---|
+| `cycle_s` | the reference period, the unit of the drift list |
+| `start_drift` | relative frequency of each of the first 20 reference cycles after the start, against the steady period as the band table takes it (the last divider cycle of the first 24 periods); the slow-start periods are left out of cycle 0 |
+| `step_lsb`, `step_share` | the step in codes, and the relative frequency change it gave up and down |
+| `step_response` | frequency of each of the 30 DCO periods after a code change, as a share of the settled change, the mean of the steps up and down |
+
+Period 0 is the first whole period that begins after the change. The frequency before a step is the mean over the 20 periods ahead of it and the settled frequency the mean over the last 10 periods of the hold. The step goes down instead of up where the code would pass 2047. A parameter set without `dco.transient` is refused by the model's reader.
 
 ## Divider figures
 

@@ -6,11 +6,13 @@ The loop bench (`benches/loop.py`, bench `loop`) judges the closed loop at one c
 
 | run | simulator | contents |
 |---|---|---|
-| characterisation | ngspice, two processes | `characterise()` of the block bench, written to `blocks.json` in the run folder |
+| characterisation | ngspice, two processes | `characterise()` of the block bench in its lean form, written to `blocks.json` in the run folder |
+| first | ngspice and `d_cosim` | the transistor deck to reference edge 58, from the band table's lock code, beside the characterisation |
 | settling | Icarus | the model at N = 10 around the RTL, from the RTL's own interpolated preset and the natural start phase, 265 reference cycles with a 2 tau step at cycle 200 |
-| first | ngspice and `d_cosim` | the transistor deck to reference edge 58, from the model's lock code |
 | check | ngspice and `d_cosim` | the transistor deck from the trimmed code, ten reference cycles after the start, 2 tau step at cycle 2 |
 | comparison | Icarus | the model from the check's measured frequency and start phase, with the same step |
+
+The lean characterisation leaves out the points about the N = 6 lock code, which no run of this bench uses. The first run needs only the band table and the ring, so it takes the worker that ran the TDC while the other worker runs the DCO transient and the points about the lock code. Its counts come from the band table before the start runs rescale it, so its Kp may differ from the check's by a code, which does not touch what it measures (the frequency and the lag before the filter's first update).
 
 Every run configures the logic the same way, through register writes: DIV_N, BAND_OVR, FINE_OVR, CAL_COUNT, GAIN_LOW, GAIN_HIGH, then CTRL = 0x1D (enable with the band, fine and calibration overrides) and BIAS_WAIT = 8. The counts are those that the characterised blocks give at the corner, and the RTL computes Kp from them. The settling run leaves the fine override off, so that the loop starts from the RTL's interpolated preset. The DCO starts on reference edge 55 of the transistor deck.
 
@@ -28,7 +30,7 @@ The check passes when every divider period holds N DCO edges, the codes of cycle
 
 ## Comparison with the model
 
-The comparison run sets the model's DCO drift so that its frequency at the trimmed code equals the check's measured one, and places the model's first feedback edge at the check's measured lag. Both responses are the phase errors (feedback edge less reference edge less the TDC offset) from the step on, less the error of the cycle before the step. `model_error_pct` is the largest difference between them over the eight cycles after the step, in percent of the transistor response's peak.
+The comparison run sets the model's DCO drift so that its frequency at the trimmed code equals the check's measured one. The check measures its frequency over a start window in which the DCO's start drift still moves, so the model is scaled to that frequency divided by the mean of `1 + d(t)` over the same window (`start_drift_factor`). The model then runs its own start drift and code-step response from the block characterisation. The reference edges after the one that fires the retimer are moved so that the model's first feedback edge lies at the check's measured lag (`ref_shift_s` in the comparison log). Both responses are the phase errors (feedback edge less reference edge less the TDC offset) from the step on, less the error of the cycle before the step. `model_error_pct` is the largest difference between them over the eight cycles after the step, in percent of the transistor response's peak.
 
 ## Time step
 
@@ -49,7 +51,7 @@ The transistor runs hold the time step to 50 a DCO cycle only from the reference
 | `check_codes` | check, TDC code of each cycle |
 | `check_count_min`, `check_count_max` | check, DCO edges in each divider period |
 | `model_error_pct` | step comparison |
-| `cpu_*_s` | CPU time of each part |
+| `cpu_*_s`, `wall_*_s` | CPU time of each run, and wall time of each part |
 
 ## Results
 
