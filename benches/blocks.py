@@ -533,7 +533,7 @@ def transient_run(setup, name, band, lock_code):
     return step, cpu
 
 
-def transient_figures(setup, name, step):
+def transient_figures(setup, name, code, step):
     vdd = setup["vdd"]
     waves = waveform.read_wrdata(setup["folder"] / f"{name}.txt")
     start = edges_of(waves, "v(dco_start)", vdd)
@@ -545,17 +545,21 @@ def transient_figures(setup, name, step):
     slow, steady = block_measure.start_periods(start[0], dco[:START_PERIODS + 1], DIVIDE, STEADY_TOLERANCE)
     drift = dco_transient.start_drift(start[0], dco, 1 / REF_HZ, DRIFT_CYCLES, steady, len(slow) - 1)
 
+    # A code change slows the DCO for a few periods whichever way it goes, so the part
+    # common to the steps up and down is split from the linear response
     up, down, _ = step_times()
     rising, share_up = dco_transient.step_response(dco[dco < down], up, RESPONSE_PERIODS, BASELINE_PERIODS,
                                                    SETTLED_PERIODS)
     falling, share_down = dco_transient.step_response(dco[dco >= up], down, RESPONSE_PERIODS, BASELINE_PERIODS,
                                                       SETTLED_PERIODS)
+    linear, glitch = dco_transient.split_steps((rising, share_up), (falling, share_down))
     return {
         "cycle_s": 1 / REF_HZ,
         "start_drift": drift,
-        "step_lsb": step,
+        "step_codes": [code, code + step],
         "step_share": [share_up, share_down],
-        "step_response": dco_transient.mean_response([rising, falling]),
+        "step_response": linear,
+        "step_glitch": glitch,
     }
 
 
@@ -774,12 +778,13 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
                 for divide, lock in locks.items()}
         _, cpu["tdc"] = tdc_done.result()
         step, cpu["transient"] = transient_done.result()
+        transient_code = round(held["code"])
         for divide, run in runs.items():
             _, cpu[f"local_n{divide}"] = run.result()
         if early is not None:
             early["result"] = early_done.result()
     tdc = tdc_figures(setup)
-    transient = transient_figures(setup, "transient", step)
+    transient = transient_figures(setup, "transient", transient_code, step)
 
     # The start runs at the lock codes scale the band table again, which keeps it in
     # line with the points about the lock codes
@@ -882,6 +887,7 @@ def main():
         "start_drift_end_ppm": params["dco"]["transient"]["start_drift"][-1] * 1e6,
         "step_response_first": params["dco"]["transient"]["step_response"][0],
         "step_response_period5": params["dco"]["transient"]["step_response"][5],
+        "step_glitch_first_ppm": params["dco"]["transient"]["step_glitch"][0] * 1e6,
         "start_periods": len(params["dco"]["start_periods_s"]) - 1,
         "div_first_edge_n6": params["divider"]["first_edge"].get("6", -1),
         "div_first_edge_n10": params["divider"]["first_edge"].get("10", -1),

@@ -63,11 +63,22 @@ def step_response(edges, change_time, periods, baseline, settled):
     return [float(value) for value in (hz - hz_before) / change], float(change / hz_before)
 
 
-def mean_response(responses):
-    """Mean of step responses of equal length, the steps up and down together."""
-    if not responses or len({len(response) for response in responses}) != 1:
-        raise MeasureError("step responses of unequal length cannot be averaged")
-    return [float(value) for value in np.mean(np.asarray(responses, dtype=float), axis=0)]
+def split_steps(up, down):
+    """Linear response and glitch of a code step, from a step and the step back.
+
+    Each step is (shares, change), the shares and relative change from step_response.
+    The part that follows the sign of the change is the linear response, in shares of
+    the change, and the part common to both is the glitch, in relative frequency."""
+    (shares_up, change_up), (shares_down, change_down) = up, down
+    if len(shares_up) != len(shares_down) or not len(shares_up):
+        raise MeasureError("step responses of unequal length cannot be split")
+    if change_up * change_down >= 0:
+        raise MeasureError("the two code steps do not go opposite ways")
+    moved_up = np.asarray(shares_up, dtype=float) * change_up
+    moved_down = np.asarray(shares_down, dtype=float) * change_down
+    linear = (moved_up - moved_down) / (change_up - change_down)
+    glitch = moved_up - linear * change_up
+    return [float(value) for value in linear], [float(value) for value in glitch]
 
 
 # START WINDOW

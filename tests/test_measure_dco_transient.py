@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.dco_transient import drift_factor, mean_response, start_drift, step_response
+from measure.dco_transient import drift_factor, split_steps, start_drift, step_response
 
 START = 2e-9
 CYCLE = 10e-9
@@ -97,12 +97,27 @@ def test_step_response_fails_without_a_change_or_enough_periods():
         step_response(edges, change, 4, 20, 10)
 
 
-def test_mean_response():
-    assert mean_response([[0.0, 1.0], [1.0, 1.0]]) == pytest.approx([0.5, 1.0])
+def test_split_steps_separates_a_glitch_from_the_linear_response():
+    linear = np.array([-0.9, 0.3, 0.8, 1.0])
+    glitch = np.array([-0.004, -0.002, -0.001, 0.0])
+    up, down = 2e-3, -1.5e-3
+    shares_up = (linear * up + glitch) / up
+    shares_down = (linear * down + glitch) / down
+    found_linear, found_glitch = split_steps((list(shares_up), up), (list(shares_down), down))
+    assert found_linear == pytest.approx(list(linear))
+    assert found_glitch == pytest.approx(list(glitch))
+    # the order of the steps does not matter
+    again = split_steps((list(shares_down), down), (list(shares_up), up))
+    assert again[0] == pytest.approx(list(linear)) and again[1] == pytest.approx(list(glitch))
+    # a mean of the shares would take the glitch for an overshoot
+    assert np.mean([shares_up, shares_down], axis=0)[0] != pytest.approx(linear[0], abs=0.1)
+
+
+def test_split_steps_needs_opposite_steps_of_equal_length():
     with pytest.raises(MeasureError):
-        mean_response([[0.0, 1.0], [1.0]])
+        split_steps(([1.0, 1.0], 2e-3), ([1.0, 1.0], 1e-3))
     with pytest.raises(MeasureError):
-        mean_response([])
+        split_steps(([1.0, 1.0], 2e-3), ([1.0], -1e-3))
 
 
 # START WINDOW

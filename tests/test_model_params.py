@@ -74,6 +74,7 @@ def test_write_flat_round_trips_through_a_file(params, tmp_path):
     lambda p: p["dco"]["transient"].update(start_drift=[]),
     lambda p: p["dco"]["transient"].update(step_response=[1.0, "late"]),
     lambda p: p["dco"]["transient"].update(cycle_s=0.0),
+
     lambda p: p["divider"].update(first_edge={"6": 6}),
     lambda p: p["ring"].update(hz=float("nan")),
     lambda p: p["dco"].update(local=[{"band": 16, "fine": [1], "hz": [1e9]}]),

@@ -30,7 +30,7 @@ def parameters():
         "corner": "tt", "process": "tt", "vdd": 1.8, "vdda": 1.8, "temp": 27,
         "source": ("hand-made from the schematic figures of the dco, tdc and refbuf benches (tests/cases/hand_params.py); "
                    "temperature coefficient, carries, slow start, bias start and divider latency are the plan's targets, "
-                   "and the DCO has no start drift and follows a code step within a period"),
+                   "and the DCO has no start drift and follows a code step within a period with no glitch"),
         "dco": {
             "fine_points": FINE_POINTS,
             "hz": [[band_hz(low, high, fine) for fine in FINE_POINTS] for low, high in BAND_ENDS_MHZ],
@@ -40,8 +40,8 @@ def parameters():
             "carry_other_lsb": [0.0, 2.0],
             "start_delay_s": 0.6e-9,
             "start_periods_s": [1.12e-9, 1.06e-9, 1.03e-9, 1.01e-9, 1.0e-9],
-            "transient": {"cycle_s": 10e-9, "start_drift": [0.0], "step_lsb": 8, "step_share": [0.0, 0.0],
-                          "step_response": [1.0]},
+            "transient": {"cycle_s": 10e-9, "start_drift": [0.0], "step_codes": [1024, 1032], "step_share": [0.0, 0.0],
+                          "step_response": [1.0], "step_glitch": [0.0]},
         },
         "divider": {"first_edge": {"6": 6, "10": 10}, "latency_s": 0.75e-9},
         "tdc": {
