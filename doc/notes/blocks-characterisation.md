@@ -80,10 +80,11 @@ The `transient` run feeds the fine bits from PWL sources through 2 kΩ with 20 p
 |---|---|
 | `cycle_s` | the reference period, the unit of the drift list |
 | `start_drift` | relative frequency of each of the first 20 reference cycles after the start, against the steady period as the band table takes it (the last divider cycle of the first 24 periods); the slow-start periods are left out of cycle 0 |
-| `step_lsb`, `step_share` | the step in codes, and the relative frequency change it gave up and down |
-| `step_response` | frequency of each of the 30 DCO periods after a code change, as a share of the settled change, the mean of the steps up and down |
+| `step_codes`, `step_share` | the codes before and after the step, and the relative frequency change it gave up and down |
+| `step_response` | the linear response: frequency of each of the 30 DCO periods after a code change, as a share of the settled change |
+| `step_glitch` | the part of the response common to the steps up and down, as relative frequency, which the model leaves out |
 
-Period 0 is the first whole period that begins after the change. The frequency before a step is the mean over the 20 periods ahead of it and the settled frequency the mean over the last 10 periods of the hold. The step goes down instead of up where the code would pass 2047. A parameter set without `dco.transient` is refused by the model's reader.
+Period 0 is the first whole period that begins after the change. The frequency before a step is the mean over the 20 periods ahead of it and the settled frequency the mean over the last 10 periods of the hold. The step goes down instead of up where the code would pass 2047. Both steps slow the DCO for a few periods whichever way they go, so a plain mean of their shares reads that glitch as an overshoot (2.2 times the step in the first period at tt). The linear response is therefore the part that changes sign with the step, and the glitch is what remains. A parameter set without `dco.transient` is refused by the model's reader.
 
 ## Divider figures
 

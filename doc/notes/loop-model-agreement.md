@@ -14,4 +14,4 @@ Both runs start from the same measured state (33 ppm, 3.6 ps) and the RTL gives 
 - at a constant code the frequency rose by 900 ppm over the three cycles after the start, beyond the slow start that the block characterisation lists (it stops at 0.1 % of the steady period),
 - a step of 16 codes down, worth -2700 ppm, reached the DCO over about three reference cycles instead of one DCO period.
 
-A code step that takes 20 to 30 ns to land is a delay of two to three samples in a loop that samples at 100 MHz, which slows the response and costs phase margin. The DAC settling must be brought within a few DCO periods (the DCO block), and the model must take the measured step response and the start transient down to about 1e-4 of the steady period until then (the model and the block characterisation). No limit was changed.
+We first read the second effect as a DAC that takes 20 to 30 ns to land a code step. The transient run of the block characterisation later showed that a step lands within about four DCO periods and that the frequency at a held code keeps rising by about 2500 ppm over the first 20 reference cycles, so most of the slow turn was the start drift (see the note on the transistor DCO after a start and after a code step). The model now carries the measured start drift and linear step response, and the comparison run is scaled to the drift-free frequency behind the check's start window. No limit was changed.
