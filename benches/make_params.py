@@ -46,10 +46,42 @@ def generate(corner):
         print(log.read_text(), end="")
 
 
+def add_transient(corner, run):
+    # The DCO transient of a loop bench run goes into a committed set that lacks it.
+    # The run must hold the same corner, lock band and table code, since the transient
+    # is measured at that code and the rest of the set is left as it was.
+    source = Path(run) / "blocks.json"
+    target = ROOT / "tests" / "cases" / f"params_{corner}.json"
+    try:
+        measured, params = json.loads(source.read_text()), json.loads(target.read_text())
+        transient = measured["dco"]["transient"]
+        code = transient["step_codes"][0]
+        point = next(point for point in params["dco"]["local"] if abs(point["hz"][0] / (10 * 100e6) - 1) < 0.2)
+    except (OSError, ValueError, KeyError, IndexError, StopIteration) as error:
+        sys.exit(f"make_params: cannot take the transient of {source} into {target}: {error!r}")
+    if measured.get("corner") != corner or params.get("corner") != corner:
+        sys.exit(f"make_params: {source} and {target} are not both at {corner}")
+    if (min(point["fine"]) + max(point["fine"])) / 2 != code:
+        sys.exit(f"make_params: the transient at fine {code} is not at the code that the set's points are centred on")
+    if measured["dco"]["local"][0]["band"] != point["band"]:
+        sys.exit(f"make_params: {source} locks in band {measured['dco']['local'][0]['band']}, the set in {point['band']}")
+    params["dco"]["transient"] = transient
+    params["generated"] += f"; dco.transient taken by benches/make_params.py --transient-from {run} on commit {commit()}"
+    target.write_text(json.dumps(params, indent=1) + "\n")
+    print(f"make_params: added the DCO transient of {source} to {target.relative_to(ROOT)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Block parameters of the model at each corner")
     parser.add_argument("corners", nargs="*", help="tt, slow or fast, all three when none is given")
-    corners = parser.parse_args().corners or CORNERS
+    parser.add_argument("--transient-from", metavar="RUN", help="add the DCO transient of a loop bench's run folder to one corner's set")
+    arguments = parser.parse_args()
+    if arguments.transient_from:
+        if len(arguments.corners) != 1 or arguments.corners[0] not in CORNERS:
+            parser.error("--transient-from takes exactly one corner")
+        add_transient(arguments.corners[0], arguments.transient_from)
+        return
+    corners = arguments.corners or CORNERS
     unknown = [corner for corner in corners if corner not in CORNERS]
     if unknown:
         parser.error(f"unknown corner {', '.join(unknown)}")

@@ -58,3 +58,43 @@ def test_generate_rejects_another_corner_or_a_failed_run(project, monkeypatch):
     monkeypatch.setattr(make_params.subprocess, "run", FakeSignoff(project, "tt", code=1))
     with pytest.raises(SystemExit):
         make_params.generate("tt")
+
+
+def loop_run(folder, corner="fast", band=8, code=1024):
+    folder.mkdir(parents=True, exist_ok=True)
+    transient = {"cycle_s": 1e-8, "start_drift": [1e-4], "step_codes": [code, code + 8], "step_response": [1.0]}
+    (folder / "blocks.json").write_text(json.dumps({"corner": corner, "dco": {"local": [{"band": band}], "transient": transient}}))
+    return folder
+
+
+def committed_set(project, corner="fast"):
+    cases = project / "tests" / "cases"
+    cases.mkdir(parents=True, exist_ok=True)
+    local = [{"band": 15, "fine": [377, 505], "hz": [5.9e8, 6.1e8]}, {"band": 8, "fine": [960, 1088], "hz": [9.85e8, 1.01e9]}]
+    (cases / f"params_{corner}.json").write_text(json.dumps({"corner": corner, "dco": {"local": local}, "generated": "generated"}))
+    return cases / f"params_{corner}.json"
+
+
+def test_transient_from_a_loop_run_at_the_same_point(project):
+    target = committed_set(project)
+    make_params.add_transient("fast", loop_run(project / "run"))
+    params = json.loads(target.read_text())
+    assert params["dco"]["transient"]["start_drift"] == [1e-4]
+    assert "--transient-from" in params["generated"] and "abc1234" in params["generated"]
+
+
+@pytest.mark.parametrize("run", [
+    {"band": 7},
+    {"code": 1016},
+    {"corner": "tt"},
+])
+def test_transient_from_another_point_or_corner_fails(project, run):
+    committed_set(project)
+    with pytest.raises(SystemExit):
+        make_params.add_transient("fast", loop_run(project / "run", **run))
+
+
+def test_transient_from_a_missing_run_fails(project):
+    committed_set(project)
+    with pytest.raises(SystemExit):
+        make_params.add_transient("fast", project / "nowhere")
