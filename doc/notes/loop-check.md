@@ -55,22 +55,20 @@ The transistor runs hold the time step to 50 a DCO cycle only from the reference
 
 ## Results
 
-Run `signoff sim signoff/igla.toml loop --corner tt` (schematic, blocks characterised in the same run):
+Runs `signoff sim signoff/igla.toml loop --corner CORNER --out build/loop_CORNER` on this tree (schematic, blocks characterised in the same run, model with the measured start drift and linear step response), each on two ngspice processes beside other work on the machine:
 
-| figure | tt |
-|---|---|
-| `lock` | 0 with the error judged two cycles after the step (it grew for two cycles, see the note on the transistor DCO after a code step); the run of the final bench is in the README |
-| `settle_lock`, `settle_lock_cycle` | 1, 81 |
-| `settle_ns` | 70 |
-| `phase_error_ps` | 9.55 |
-| `settle_fine_final` | 908 |
-| `kp_code`, `kp_expected` | 132, 132 (counts 140, 227, 289) |
-| `first_error_ppm`, `first_lag_ps` | -2672, 577.4 (preset 908) |
-| `check_fine_start` | 924 |
-| `start_error_ppm`, `start_phase_ps` | 33, 3.6 |
-| `check_codes` | 4 4 6 6 6 6 5 4 4 3 |
-| `check_count_min`, `check_count_max` | 10, 10 |
-| `model_error_pct` | 79.3 |
-| CPU time (s) | 831 characterisation, 343 first run, 608 check, 0.2 model runs |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band and lock code | TT_BAND | 0, 691.80 | 8, 1028.71 |
+| ring count, gain counts, Kp code | TT_COUNTS | 108, 242/285, 247 | 184, 210/295, 73 |
+| settling run: lock cycle, `settle_ns`, `phase_error_ps`, final fine | TT_SETTLE | 95, 50, 7.66, 650 | 86, 50, 2.14, 1024 |
+| first run: preset, `first_error_ppm`, `first_lag_ps` | TT_FIRST | 653, -8245, 1145.7 | 1024, -998, 236.9 |
+| check: start code, `start_error_ppm`, `start_phase_ps` | TT_CHECK | 721, 93, 15.6 | 1029, 13, 0.6 |
+| `check_codes` | TT_CODES | 3 3 5 7 7 7 6 5 4 4 | 4 4 6 6 0 0 0 0 0 0 |
+| fine before and after the step's first update, at the end | TT_FINE | 736 to 707, 700.1 | 1029 to 1020, 1080.1 |
+| `model_error_pct` | TT_PCT | 22.9 | 100.6 |
+| `lock` | TT_LOCK | 1 | 0 (the mid-scale carry glitch, see the note on the loop check at fast) |
+| CPU time (s): characterisation, first run, check | TT_CPU | 826, 317, 677 | 1380, 448, 918 |
+| wall time (min): characterisation with the first run, check, whole bench | TT_WALL | 10.5, 11.3, 21.8 | 16.3, 15.4, 31.7 |
 
-The bench took 27 minutes of wall time with the machine fully loaded. A first attempt ran out of the 30 minute time-out in the check, so the time-out is now 45 minutes.
+The first run starts from the band table's lock code before the table's last scaling, which lay 39 codes below the lock code at slow, so its error there is large. The trim takes it out (93 ppm at the check's start).

@@ -20,4 +20,6 @@ The lock code at fast (1028.7) lies five codes above the carry, so any correctio
 
 ## Fix
 
+The loop bench run of this tree at fast (`--out build/loop_fast`) repeated it exactly: start at 1029 (13 ppm, 0.6 ps), 1029 to 1020 on the first update, +483.8 ps one cycle later and 723.7 ps with fine at 1080.1 at the end.
+
 The fault lies in the DCO's DAC and its switch drive, not in the loop or the bench. A major carry must move the DCO by its own step, which needs the switch gates of all bits to switch together (equal drive for equal load, or the bits retimed next to the DAC) and the charge of the switched units kept off `vp`. Until the DAC is changed the check at fast stays failed. The model does not carry the carry glitch, since the step response is measured on a few tracking LSB away from the mid-scale carry.
