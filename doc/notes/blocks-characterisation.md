@@ -86,6 +86,15 @@ The `transient` run feeds the fine bits from PWL sources through 2 kΩ with 20 p
 
 Period 0 is the first whole period that begins after the change. The frequency before a step is the mean over the 20 periods ahead of it and the settled frequency the mean over the last 10 periods of the hold. The step goes down instead of up where the code would pass 2047. Both steps slow the DCO for a few periods whichever way they go, so a plain mean of their shares reads that glitch as an overshoot (2.2 times the step in the first period at tt). The linear response is therefore the part that changes sign with the step, and the glitch is what remains. A parameter set without `dco.transient` is refused by the model's reader.
 
+| figure (schematic) | tt | slow | fast |
+|---|---|---|---|
+| code of the transient run, band | 892, 3 | 653, 0 | 1024, 8 |
+| start drift in cycles 1, 5 and 19 (ppm) | -217, +1165, +2561 | -431, +2265, +5095 | -69, +385, +869 |
+| linear response in periods 0 to 3 | -0.92, 0.07, 0.50, 0.78 | -0.81, 0.03, 0.37, 0.64 | -1.32, -0.31, 0.35, 0.67 |
+| CPU time of the run (s) | 194 | 177 | 217 |
+
+The tt and slow sets come from `python3 benches/make_params.py` on this tree. The fast set's transient comes from the loop bench run at fast (`--out build/loop_fast`), at the same band and table code, taken in by `make_params.py fast --transient-from`, because the single-process blocks run at fast ran out of its 25 minutes. The run is centred on the band table's lock code before the table's last scaling, which lies 17 codes below the lock code at tt and 39 at slow.
+
 ## Divider figures
 
 `first_edge` is the index of the last rising `dco_clk` edge, counted from 1 after `dco_start`, before the first rising edge of `div_clk`. `latency_s` is the time from that DCO edge to the `div_clk` edge. Both come from the start runs at N = 6 and N = 10, and the latency is that of N = 10. Note that where the divider's latency exceeds a DCO period, as at slow (N = 10), the index reads N + 1 and the latency is short by one period. The `div_clk` edge times are the same either way.

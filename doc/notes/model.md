@@ -99,3 +99,5 @@ At slow the ring count at both error references still lies inside the sequencer'
 The logic bench (`signoff sim signoff/igla.toml logic`) ran 24 cases and gave 8 failures, all from the error references at tt and fast, and `reset_unknowns = 0`.
 
 The hand-made typical set (`tests/cases/params_tt_hand.json`) stands in for the measured sets in the tests. Its temperature coefficient (276 ppm per C), carries (0.75 to 1.25 and 0 to 2 LSB), slow start, bias start time and divider latency are the plan's targets, not measurements. On it the model gives a cold start of 9.82 us, a relock of 1.33 us and a bandwidth of 3.13 MHz, with the same two error-reference failures.
+
+With the measured DCO transient in the model (`python3 benches/model.py --params tests/cases/params_tt.json`, the tt set of this tree), the cases give a cold start of 9.86 µs, a relock of 2.11 µs, a bandwidth of 2.82 and 3.39 MHz, `step_error_pct` 7.5 and 8 failed checks of 45 cases, all in the warm-ups. The logic bench loses four checks at slow and fast with the transient (see the note on the cases lost with the DCO transient).
