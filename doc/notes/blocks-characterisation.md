@@ -91,7 +91,7 @@ Period 0 is the first whole period that begins after the change. The frequency b
 | code of the transient run, band | 892, 3 | 653, 0 | 1024, 8 |
 | start drift in cycles 1, 5 and 19 (ppm) | -217, +1165, +2561 | -431, +2265, +5095 | -69, +385, +869 |
 | linear response in periods 0 to 3 | -0.92, 0.07, 0.50, 0.78 | -0.81, 0.03, 0.37, 0.64 | -1.32, -0.31, 0.35, 0.67 |
-| CPU time of the run (s) | 194 | 177 | 217 |
+| CPU time of the run (s) | 173 | 187 | 217 |
 
 The tt and slow sets come from `python3 benches/make_params.py` on this tree. The fast set's transient comes from the loop bench run at fast (`--out build/loop_fast`), at the same band and table code, taken in by `make_params.py fast --transient-from`, because the single-process blocks run at fast ran out of its 25 minutes. The run is centred on the band table's lock code before the table's last scaling, which lies 17 codes below the lock code at tt and 39 at slow.
 
