@@ -16,11 +16,11 @@ Runs `signoff sim signoff/igla.toml loop --corner CORNER --out build/loop_CORNER
 
 | part | tt | slow | fast |
 |---|---|---|---|
-| characterisation with the first run, wall (min) | TT_WB | 10.5 | 16.3 |
-| check, wall (min) | TT_WC | 11.3 | 15.4 |
-| whole bench, wall (min) | TT_WALL | 21.8 | 31.7 |
-| whole bench (CPU-seconds) | TT_CPU | 1,820 | 2,745 |
-| band sweeps (CPU-seconds) | TT_SW | 330 | 771 |
-| first run, check (CPU-seconds) | TT_FC | 317, 677 | 448, 918 |
+| characterisation with the first run, wall (min) | 11.2 | 10.5 | 16.3 |
+| check, wall (min) | 15.4 | 11.3 | 15.4 |
+| whole bench, wall (min) | 26.7 | 21.8 | 31.7 |
+| whole bench (CPU-seconds) | 2,176 | 1,820 | 2,745 |
+| band sweeps (CPU-seconds) | 417 | 330 | 771 |
+| first run, check (CPU-seconds) | 317, 916 | 317, 677 | 448, 918 |
 
-The fast corner is the longest, because its band sweeps run every point at 50 steps of a DCO period that reaches 2 GHz, and its check costs a third more than at slow. It does not fit 25 minutes yet. The model bench still runs the whole characterisation and was not changed.
+The fast corner is the longest, because its band sweeps run every point at 50 steps of a DCO period that reaches 2 GHz, and its check costs a third more than at slow. Neither tt nor fast fits 25 minutes yet. The model bench still runs the whole characterisation and was not changed.

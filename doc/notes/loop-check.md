@@ -59,16 +59,16 @@ Runs `signoff sim signoff/igla.toml loop --corner CORNER --out build/loop_CORNER
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band and lock code | TT_BAND | 0, 691.80 | 8, 1028.71 |
-| ring count, gain counts, Kp code | TT_COUNTS | 108, 242/285, 247 | 184, 210/295, 73 |
-| settling run: lock cycle, `settle_ns`, `phase_error_ps`, final fine | TT_SETTLE | 95, 50, 7.66, 650 | 86, 50, 2.14, 1024 |
-| first run: preset, `first_error_ppm`, `first_lag_ps` | TT_FIRST | 653, -8245, 1145.7 | 1024, -998, 236.9 |
-| check: start code, `start_error_ppm`, `start_phase_ps` | TT_CHECK | 721, 93, 15.6 | 1029, 13, 0.6 |
-| `check_codes` | TT_CODES | 3 3 5 7 7 7 6 5 4 4 | 4 4 6 6 0 0 0 0 0 0 |
-| fine before and after the step's first update, at the end | TT_FINE | 736 to 707, 700.1 | 1029 to 1020, 1080.1 |
-| `model_error_pct` | TT_PCT | 22.9 | 100.6 |
-| `lock` | TT_LOCK | 1 | 0 (the mid-scale carry glitch, see the note on the loop check at fast) |
-| CPU time (s): characterisation, first run, check | TT_CPU | 826, 317, 677 | 1380, 448, 918 |
-| wall time (min): characterisation with the first run, check, whole bench | TT_WALL | 10.5, 11.3, 21.8 | 16.3, 15.4, 31.7 |
+| band and lock code | 3, 909.13 | 0, 691.80 | 8, 1028.71 |
+| ring count, gain counts, Kp code | 140, 227/289, 132 | 108, 242/285, 247 | 184, 210/295, 73 |
+| settling run: lock cycle, `settle_ns`, `phase_error_ps`, final fine | 99, 50.0, 8.15, 894 | 95, 50, 7.66, 650 | 86, 50, 2.14, 1024 |
+| first run: preset, `first_error_ppm`, `first_lag_ps` | 892, -5417, 602.0 | 653, -8245, 1145.7 | 1024, -998, 236.9 |
+| check: start code, `start_error_ppm`, `start_phase_ps` | 924, -46, 7.0 | 721, 93, 15.6 | 1029, 13, 0.6 |
+| `check_codes` | 3 3 5 6 6 6 5 5 4 3 | 3 3 5 7 7 7 6 5 4 4 | 4 4 6 6 0 0 0 0 0 0 |
+| fine before and after the step's first update, at the end | 932 to 917, 919.5 | 736 to 707, 700.1 | 1029 to 1020, 1080.1 |
+| `model_error_pct` | 31.0 | 22.9 | 100.6 |
+| `lock` | 1 | 1 | 0 (the mid-scale carry glitch, see the note on the loop check at fast) |
+| CPU time (s): characterisation, first run, check | 942, 317, 916 | 826, 317, 677 | 1380, 448, 918 |
+| wall time (min): characterisation with the first run, check, whole bench | 11.2, 15.4, 26.7 | 10.5, 11.3, 21.8 | 16.3, 15.4, 31.7 |
 
 The first run starts from the band table's lock code before the table's last scaling, which lay 39 codes below the lock code at slow, so its error there is large. The trim takes it out (93 ppm at the check's start).
