@@ -6,11 +6,13 @@ The loop bench (`benches/loop.py`, bench `loop`) judges the closed loop at one c
 
 | run | simulator | contents |
 |---|---|---|
-| characterisation | ngspice, two processes | `characterise()` of the block bench, written to `blocks.json` in the run folder |
+| characterisation | ngspice, two processes | `characterise()` of the block bench in its lean form, written to `blocks.json` in the run folder |
+| first | ngspice and `d_cosim` | the transistor deck to reference edge 58, from the band table's lock code, beside the characterisation |
 | settling | Icarus | the model at N = 10 around the RTL, from the RTL's own interpolated preset and the natural start phase, 265 reference cycles with a 2 tau step at cycle 200 |
-| first | ngspice and `d_cosim` | the transistor deck to reference edge 58, from the model's lock code |
 | check | ngspice and `d_cosim` | the transistor deck from the trimmed code, ten reference cycles after the start, 2 tau step at cycle 2 |
 | comparison | Icarus | the model from the check's measured frequency and start phase, with the same step |
+
+The lean characterisation leaves out the points about the N = 6 lock code, which no run of this bench uses. The first run needs only the band table and the ring, so it takes the worker that ran the TDC while the other worker runs the DCO transient and the points about the lock code. Its counts come from the band table before the start runs rescale it, so its Kp may differ from the check's by a code, which does not touch what it measures (the frequency and the lag before the filter's first update).
 
 Every run configures the logic the same way, through register writes: DIV_N, BAND_OVR, FINE_OVR, CAL_COUNT, GAIN_LOW, GAIN_HIGH, then CTRL = 0x1D (enable with the band, fine and calibration overrides) and BIAS_WAIT = 8. The counts are those that the characterised blocks give at the corner, and the RTL computes Kp from them. The settling run leaves the fine override off, so that the loop starts from the RTL's interpolated preset. The DCO starts on reference edge 55 of the transistor deck.
 
@@ -28,7 +30,7 @@ The check passes when every divider period holds N DCO edges, the codes of cycle
 
 ## Comparison with the model
 
-The comparison run sets the model's DCO drift so that its frequency at the trimmed code equals the check's measured one, and places the model's first feedback edge at the check's measured lag. Both responses are the phase errors (feedback edge less reference edge less the TDC offset) from the step on, less the error of the cycle before the step. `model_error_pct` is the largest difference between them over the eight cycles after the step, in percent of the transistor response's peak.
+The comparison run sets the model's DCO drift so that its frequency at the trimmed code equals the check's measured one. The check measures its frequency over a start window in which the DCO's start drift still moves, so the model is scaled to that frequency divided by the mean of `1 + d(t)` over the same window (`start_drift_factor`). The model then runs its own start drift and code-step response from the block characterisation. The reference edges after the one that fires the retimer are moved so that the model's first feedback edge lies at the check's measured lag (`ref_shift_s` in the comparison log). Both responses are the phase errors (feedback edge less reference edge less the TDC offset) from the step on, less the error of the cycle before the step. `model_error_pct` is the largest difference between them over the eight cycles after the step, in percent of the transistor response's peak.
 
 ## Time step
 
@@ -49,26 +51,24 @@ The transistor runs hold the time step to 50 a DCO cycle only from the reference
 | `check_codes` | check, TDC code of each cycle |
 | `check_count_min`, `check_count_max` | check, DCO edges in each divider period |
 | `model_error_pct` | step comparison |
-| `cpu_*_s` | CPU time of each part |
+| `cpu_*_s`, `wall_*_s` | CPU time of each run, and wall time of each part |
 
 ## Results
 
-Run `signoff sim signoff/igla.toml loop --corner tt` (schematic, blocks characterised in the same run):
+Runs `signoff sim signoff/igla.toml loop --corner CORNER --out build/loop_CORNER` on this tree (schematic, blocks characterised in the same run, model with the measured start drift and linear step response), each on two ngspice processes beside other work on the machine:
 
-| figure | tt |
-|---|---|
-| `lock` | 0 with the error judged two cycles after the step (it grew for two cycles, see the note on the transistor DCO after a code step); the run of the final bench is in the README |
-| `settle_lock`, `settle_lock_cycle` | 1, 81 |
-| `settle_ns` | 70 |
-| `phase_error_ps` | 9.55 |
-| `settle_fine_final` | 908 |
-| `kp_code`, `kp_expected` | 132, 132 (counts 140, 227, 289) |
-| `first_error_ppm`, `first_lag_ps` | -2672, 577.4 (preset 908) |
-| `check_fine_start` | 924 |
-| `start_error_ppm`, `start_phase_ps` | 33, 3.6 |
-| `check_codes` | 4 4 6 6 6 6 5 4 4 3 |
-| `check_count_min`, `check_count_max` | 10, 10 |
-| `model_error_pct` | 79.3 |
-| CPU time (s) | 831 characterisation, 343 first run, 608 check, 0.2 model runs |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band and lock code | 3, 909.13 | 0, 691.80 | 8, 1028.71 |
+| ring count, gain counts, Kp code | 140, 227/289, 132 | 108, 242/285, 247 | 184, 210/295, 73 |
+| settling run: lock cycle, `settle_ns`, `phase_error_ps`, final fine | 99, 50.0, 8.15, 894 | 95, 50, 7.66, 650 | 86, 50, 2.14, 1024 |
+| first run: preset, `first_error_ppm`, `first_lag_ps` | 892, -5417, 602.0 | 653, -8245, 1145.7 | 1024, -998, 236.9 |
+| check: start code, `start_error_ppm`, `start_phase_ps` | 924, -46, 7.0 | 721, 93, 15.6 | 1029, 13, 0.6 |
+| `check_codes` | 3 3 5 6 6 6 5 5 4 3 | 3 3 5 7 7 7 6 5 4 4 | 4 4 6 6 0 0 0 0 0 0 |
+| fine before and after the step's first update, at the end | 932 to 917, 919.5 | 736 to 707, 700.1 | 1029 to 1020, 1080.1 |
+| `model_error_pct` | 31.0 | 22.9 | 100.6 |
+| `lock` | 1 | 1 | 0 (the mid-scale carry glitch, see the note on the loop check at fast) |
+| CPU time (s): characterisation, first run, check | 942, 317, 916 | 826, 317, 677 | 1380, 448, 918 |
+| wall time (min): characterisation with the first run, check, whole bench | 11.2, 15.4, 26.7 | 10.5, 11.3, 21.8 | 16.3, 15.4, 31.7 |
 
-The bench took 27 minutes of wall time with the machine fully loaded. A first attempt ran out of the 30 minute time-out in the check, so the time-out is now 45 minutes.
+The first run starts from the band table's lock code before the table's last scaling, which lay 39 codes below the lock code at slow, so its error there is large. The trim takes it out (93 ppm at the check's start).
