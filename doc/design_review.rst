@@ -193,4 +193,25 @@ The first closed loop was read against the plan (netlists, the loop bench and it
      - The whole transistor loop at typical never asserted lock in 100 cycles: the frozen integrator and the saturated proportional term made a false equilibrium outside the TDC's range.
      - serious
      - integrator acts on saturated codes (R19), settling run fitted about the lock code (R30), check started in lock (R22)
-     - ``make loop-full`` at typical, run once outside CI; not run since the repairs (open in ``signoff/pending`` as ``loop_whole_transistor``)
+     - ``make loop-full`` at typical, run once outside CI after the repairs (commit 6bd10ed, constant-gm bias, unfiltered DAC): still no lock in 210 cycles. The phase was pulled from 578 ps to within the TDC range by cycle 15, then held a limit cycle of -203 to +220 ps (117 ps rms) with a period near ten reference cycles, fine swinging 842 to 982 (open in ``signoff/pending`` as ``loop_whole_transistor``, see R35)
+   * - R34
+     - The bias shaped against temperature oscillated at 59 MHz in every load: with the resistor across its diode the core has no operating point of its own, so the start-up loop stays active, and it had 33.5 dB of gain and -20° of phase margin.
+     - serious
+     - a resistor and two MIM capacitors compensate the start-up loop (phase margin 74 to 85°), enabled through a VDDA inverter so that the start stays fast
+     - ``bias_start`` bench and project row ``bias_start_dac`` (DCO stopped, running and disabled) at every corner
+   * - R35
+     - The transistor DCO drifts 0.09 to 0.5 % of f over the 20 reference cycles after a start, and its first period after a fine-code step moves the wrong way; the model had neither, so it disagreed with the transistor check by 81 to 99 % and missed the limit cycle of the whole transistor loop.
+     - serious
+     - start drift and code-step response measured at the lock code in the block characterisation and carried by the DCO model
+     - block characterisation ``dco.transient``; ``loop`` bench ``model_error_pct``; model and logic benches with the measured transient (their failures are listed in ``signoff/pending``)
+   * - R36
+     - At fast the loop's first update after the check's step crossed the DAC's mid-scale carry at 1024, and the DCO ran 15 % slow for two periods, losing about 460 ps in one cycle.
+     - serious
+     - a carry must land as its own step with no glitch (segmented DAC, case ``case_dac_carry``)
+     - ``loop`` bench at fast; open in ``signoff/pending``
+   * - R37
+     - Noise of the bias block and of the DAC's mirror reached the gate of the ring's tails, 1 fC there moving the output 9.7 ps, for 38 ps rms integrated.
+     - serious
+     - mirror gate filtered by 20 Mohm and a MIM capacitor (corner near 1.3 kHz) with a switch that charges it while the DCO is stopped; twice the current in the control diodes at half the tail ratio
+     - ``dac_noise`` and ``dac_start`` benches; the model bench's ``jitter_rms_ps`` at every corner
+

@@ -97,6 +97,7 @@ module tb_igla_model;
     // 1/f_ref with no exact fs value does not drift.
     real ref_hz    = 100e6;
     real ref_shift = 0.0;           // s, added to every later edge
+    real start_ref_shift = 0.0;     // s, the same for a restart's start phase
     real ref_phase;
 
     initial begin
@@ -108,8 +109,9 @@ module tb_igla_model;
             ref_in = 1'b0;
             if (ref_shift != 0.0)
                 step_sample = recorded + 1;
-            ref_phase = ref_phase + 1.0 / ref_hz + ref_shift;
+            ref_phase = ref_phase + 1.0 / ref_hz + ref_shift + start_ref_shift;
             ref_shift = 0.0;
+            start_ref_shift = 0.0;
         end
     end
 
@@ -147,7 +149,8 @@ module tb_igla_model;
     // A case moves where the first feedback edge of a synchronous restart lands
     // against its reference edge. A later edge lengthens the DCO start delay. An
     // earlier one shortens the DCO start delay, then the retimer delay, then the
-    // divider latency, each down to zero.
+    // divider latency, each down to zero, and moves the next reference edge later
+    // by what is left.
     real start_shift   = 0.0;       // s, later first edge
     real offset_target = -1.0;      // s, absolute offset wanted, or none
 
@@ -165,6 +168,7 @@ module tb_igla_model;
     endtask
 
     real fired_edge;                // ref_tdc edge that started the DCO
+    real applied_ref_shift = 0.0;   // s, start_ref_shift of the last restart
 
     always @(posedge model.dco_start_req) begin
         if (state == STATE_START) begin
@@ -187,10 +191,9 @@ module tb_igla_model;
             model.divider.extra_latency_s = part;
             shift = shift - part;
 
-            // An offset that the delays cannot reach within a quarter TDC step fails.
-            // Closer than that, the first TDC code is the same.
-            check(shift > -0.25 * model.tdc.tau_s, $sformatf("start offset %0g ns cannot be reached, %0g ns short",
-                                                             offset_target * 1e9, -shift * 1e9));
+            // The reference edge after the one that fires the retimer is still to come
+            start_ref_shift = -shift;
+            applied_ref_shift = -shift;
         end
     end
 
@@ -204,7 +207,7 @@ module tb_igla_model;
         if (state == STATE_START) begin
             fired_edge = model.refbuf.last_tdc_edge;
             @(posedge model.div_clk);
-            figure("start_offset_ns", ($realtime - fired_edge) * 1e-6 - 1e9 / ref_hz);
+            figure("start_offset_ns", ($realtime - fired_edge) * 1e-6 - 1e9 / ref_hz - applied_ref_shift * 1e9);
         end
 
     // COMMON STEPS
