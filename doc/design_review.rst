@@ -203,12 +203,12 @@ The first closed loop was read against the plan (netlists, the loop bench and it
      - The transistor DCO drifts 0.09 to 0.5 % of f over the 20 reference cycles after a start, and its first period after a fine-code step moves the wrong way; the model had neither, so it disagreed with the transistor check by 81 to 99 % and missed the limit cycle of the whole transistor loop.
      - serious
      - start drift and code-step response measured at the lock code in the block characterisation and carried by the DCO model
-     - block characterisation ``dco.transient``; ``loop`` bench ``model_error_pct``; model and logic benches with the measured transient (their failures are listed in ``signoff/pending``)
+     - block characterisation ``dco.transient``; ``loop`` bench ``model_error_pct`` (5.9, 17.5 and 21.4 % at tt, slow and fast in the CI run, the last open in ``signoff/pending``); model and logic benches pass every case with the measured transient
    * - R36
      - At fast the loop's first update after the check's step crossed the DAC's mid-scale carry at 1024, and the DCO ran 15 % slow for two periods, losing about 460 ps in one cycle.
      - serious
      - a carry must land as its own step with no glitch (segmented DAC, case ``case_dac_carry``)
-     - ``loop`` bench at fast; open in ``signoff/pending``
+     - ``loop`` bench at fast; with the shaped bias the fast lock code moved to 886 and the check locks, but the carry hazard stays open with ``case_dac_carry`` in ``signoff/pending``
    * - R37
      - Noise of the bias block and of the DAC's mirror reached the gate of the ring's tails, 1 fC there moving the output 9.7 ps, for 38 ps rms integrated.
      - serious

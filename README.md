@@ -24,23 +24,26 @@ Every figure below comes from the schematic or from the model fitted to it (noth
 
 ### Loop at N = 10 (bench `loop`, two-run form)
 
-The settling run is the model (below) around the real RTL, with its DCO measured about the lock code at the corner. The check is every block as transistors with the RTL co-simulated, ten reference cycles started in lock with a 2 tau reference step, and the comparison is the model run from the check's measured start. The bench presets the counts that the blocks give at the corner, and the RTL computes Kp from them.
+The settling run is the model (below) around the real RTL, with its DCO measured about the lock code at the corner, its start drift and its code-step response. The check is every block as transistors with the RTL co-simulated, ten reference cycles started in lock with a 2 tau reference step, and the comparison is the model run from the check's measured start. The bench presets the counts that the blocks give at the corner, and the RTL computes Kp from them.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band and lock code (block characterisation) | 3, 909.1 | 0, 691.8 | 8, 1028.7 |
-| ring count, gain counts, Kp code from the RTL | 140, 227/289, 132 | 108, 242/285, 247 | 184, 210/295, 73 |
-| TDC step (ps), local K_DCO (kHz per LSB) | 26.11, 169.0 | 33.79, 121.4 | 19.87, 216.2 |
-| settling run (model): lock after the start (cycles), 2 tau step settled (ns), mean error at the end (ps) | 58, 50, 9.15 | 52, 40, 11.76 | 61, 70, 4.84 |
-| first transistor run: error at the preset (ppm), lag of the first feedback edge (ps) | -2716, 577.5 | -3357, 1102.1 | 20, 226.6 |
-| check: start code, start error (ppm), start phase (ps) | 925, -30, 3.4 | 720, 116, 6.3 | 1029, 13, 0.0 |
+| band and lock code (block characterisation) | 3, 1096.8 | 0, 1326.6 | 8, 886.5 |
+| ring count, gain counts, Kp code from the RTL | 140, 221/278, 144 | 108, 225/267, 253 | 184, 221/295, 84 |
+| TDC step (ps), local K_DCO (kHz per LSB) | 26.11, 144.9 | 33.79, 95.2 | 19.87, 196.1 |
+| settling run (model): lock after the start (cycles), 2 tau step settled (ns), mean error at the end (ps) | 75, 50, 4.35 | 89, 50, 9.46 | 90, 60, 8.84 |
+| first transistor run: error at the preset (ppm), lag of the first feedback edge (ps) | -936, 645.1 | -3567, 1179.1 | 2704, 285.2 |
+| check: start code, start error (ppm), start phase (ps) | 1108, -62, 1.2 | 1363, -5, 5.6 | 886, -52, -2.6 |
+| check: TDC codes, one a cycle | 4 4 6 6 6 5 5 4 4 4 | 4 4 6 6 6 6 5 5 5 4 | 4 4 6 6 6 5 4 3 3 3 |
 | check: DCO edges in every divider period | 10 | 10 | 10 |
-| check: fine code before and after the step's first update | 925 to 909 | 720 to 689 | 1029 to 1020 |
-| `model_error_pct` (limit 20) | 92.4 | 81.0 | 98.9 |
-| `lock` | 1 | 0 (the model's comparison run could not place its start 0.014 ns late) | 0 (the lag grew to 721 ps by the end of the check, fine at 1080) |
-| analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 1.748 | 1.518 | 2.055 |
+| check: fine code before and after the step's first update, at the end | 1108 to 1090, 1098.7 | 1363 to 1331, 1343.4 | 886 to 876, 883.3 |
+| `model_error_pct` (limit 20) | 5.9 | 17.5 | 21.4 |
+| `lock` | 1 | 1 | 1 |
+| analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 2.398 | 1.913 | 3.054 |
 
-The transistor DCO follows a fine-code step over about three reference cycles and drifts about 900 ppm in its first cycles after a start, and the model has neither, so the step responses differ by far more than 20 %. The check's error still grows for two cycles after the step and then turns, which is why the correction is judged at the end of the check. The whole transistor loop (`make loop-full`, 210 reference cycles from the preset) has not been run since these repairs.
+The model now follows the transistor check within 5.9 % at tt and 17.5 % at slow. At fast the transistor loop recovers from the step more slowly than the model, by up to 8.6 ps against a peak of 44.6 ps, so the row is missed there. The transistor DCO drifts up by 0.06 to 0.41 % of f over the 20 reference cycles after a start (block characterisation of the parameter sets in `tests/cases`), which the model carries, and some code changes cost a further 9 to 53 ps (measured on the tree before the shaped bias and filtered DAC), which it does not (notes on the DCO code step and the loop comparison).
+
+The whole transistor loop (`make loop-full`, 210 reference cycles from the preset at tt) was run once, on commit 6bd10ed, before the shaped bias and the filtered DAC. It gave `lock = 0`: the phase came from 578 ps into the TDC's range by cycle 15, then held a limit cycle of -203 to +220 ps (117 ps rms) with a period near ten reference cycles, the fine code swinging 842 to 982 (7,267 CPU-seconds). It has not been run on the present tree.
 
 ### Model (bench `model`)
 
@@ -48,19 +51,21 @@ The model is the real RTL around real-number SystemVerilog block models whose pa
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| cold start to lock, worst of N = 6 and 10 (µs) | 9.37 | 9.14 | 9.68 | at most 15 |
-| relock after 1 % drift, worst (µs) | 1.20 | 1.17 | 1.20 | at most 3 (stretch 1.5) |
-| bandwidth at N = 6 and N = 10 (MHz) | 2.81, 3.38 | 3.38, 3.61 | 3.74, 3.07 | 2.5 to 4.0 |
-| simulated 2 tau step against the sampled loop (%) | 13.5 | 8.9 | 8.8 | |
+| cold start to lock, worst of N = 6 and 10 (µs) | 9.88 | 9.67 | 9.91 | at most 15 |
+| relock after 1 % drift, worst (µs) | 1.40 | 1.32 | 1.43 | at most 3 (stretch 1.5) |
+| bandwidth at N = 6 and N = 10 (MHz) | 3.02, 3.10 | 3.55, 2.83 | 3.88, 3.23 | 2.5 to 4.0 |
+| simulated 2 tau step against the sampled loop (%) | 16.8 | 21.6 | 7.3 | |
 | search error with both error references | 1 | 1 | 1 | 1 |
-| cases, failed checks | 45, 8 | 45, 8 | 45, 6 | at least 6, 0 |
-| integrated jitter at N = 6 and N = 10, estimate (ps rms) | 38.2, 30.8 | 34.6, 27.7 | 38.4, 31.8 | at most 15 |
+| cases, failed checks | 45, 0 | 45, 0 | 45, 0 | at least 6, 0 |
+| integrated jitter at N = 6 and N = 10, estimate (ps rms) | 9.63, 8.66 | 12.13, 9.87 | 9.26, 8.35 | at most 15 (stretch 12) |
 
-Every failed check is in the warm-up cases: the constant-gm bias lets held codes move about a third of f from -40 to 105 °C, so the fine code reaches its end. The jitter estimate comes from the ring's impulse sensitivity function (charge kicks on the transistor DCO), device noise from `.noise` at twelve bias points of the cycle, the TDC limit cycle from the model's own locked series, a reference floor of -150 dBc/Hz assumed, and the loop's transfer with the calibrated gains. Most of it is noise of the bias block and the DAC's mirror reaching the gate of the ring's tails. A phase-noise plot by source from the noise trial at tt is in `doc/plots/phase_noise.png`.
+The jitter estimate comes from the ring's impulse sensitivity function (charge kicks on the transistor DCO), device noise from `.noise` at twelve bias points of the cycle, the TDC limit cycle from the model's own locked series, a reference floor of -150 dBc/Hz assumed, and the loop's transfer with the calibrated gains. The gate of the DAC's units is filtered at about 1.3 kHz, so the bias block no longer reaches the ring's tails, and the mirror runs twice the current at half the tail ratio. A phase-noise plot by source from the `dac_noise` run at tt is in `doc/plots/phase_noise.png`. The stretch jitter of 12 ps is missed at slow by 0.13 ps.
 
 ### Logic (bench `logic`)
 
-The self-checking bench closes the RTL around the model with the committed parameter sets of all three corners (`tests/cases/params_*.json`, written by `benches/make_params.py`). It ran 27 cases with 0 failures, among them a dead ring and both error references, and the Icarus reset test found 0 unknown outputs. A planted fault (standby reloads the filter from the calibration preset) fails it with 9 failed checks. Yosys maps the logic onto sky130_fd_sc_hd in 3,872 cells with no latch (the synthesis test of pytest, typical Liberty).
+The self-checking bench closes the RTL around the model with the committed parameter sets of all three corners (`tests/cases/params_*.json`, written by `benches/make_params.py` on commit b282f58, whose circuits are the present ones). It ran 27 cases with 0 failures, among them a dead ring and both error references, and the Icarus reset test found 0 unknown outputs. A planted fault (standby reloads the filter from the calibration preset) fails it with 10 failed checks (the same bench on a patched copy). Yosys maps the logic onto sky130_fd_sc_hd in 3,872 cells with no latch (the synthesis test of pytest, typical Liberty).
+
+A second planted fault draws the DAC's bit 7 with the weight of bit 6 (`tests/faults/dac_bit7_weight.patch`). The DCO then loses 64 tracking LSB at every code with bit 7 set, and the block characterisation stops the model bench on the falling frequency across a bit 7 carry, so the cold-start row has no value.
 
 ### Blocks
 
@@ -68,13 +73,14 @@ DCO loaded by the divider at N = 10 and the output buffer into 200 fF, all 16 ba
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| lowest frequency, band 15 fine 0 (MHz) | 396.6 | 315.4 | 514.6 | at most 600 |
-| highest frequency, band 0 fine 2047 (MHz) | 1516.3 | 1140.0 | 2077.2 | at least 1000 |
-| smallest overlap of adjacent bands (%) | 64.0 | 53.0 | 59.8 | at least 10 |
-| smallest overlap of adjacent acquisition windows (%) | 39.6 | 20.6 | 29.4 | |
-| largest tracking LSB (ppm of f) | 203 | 152 | 253 | plan 150 |
-| smallest fine span (% of band centre) | 27.2 | 21.6 | 22.3 | plan 25 |
-| held-code drift from -40 to 105 °C, worst band (% of f) | 34.2 | 39.9 | 26.8 | project row, at most 4 |
+| lowest frequency, band 15 fine 0 (MHz) | 360.8 | 247.0 | 545.5 | at most 600 |
+| highest frequency, band 0 fine 2047 (MHz) | 1526.5 | 1067.0 | 2234.7 | at least 1000 |
+| smallest overlap of adjacent bands (%) | 57.1 | 45.5 | 64.0 | at least 10 |
+| smallest overlap of adjacent acquisition windows (%) | 26.7 | 7.2 | 38.8 | |
+| largest tracking LSB (ppm of f) | 180 | 155 | 203 | plan 150 |
+| smallest fine span (% of band centre) | 26.7 | 23.0 | 28.8 | plan 25 |
+| held-code drift from -40 to 105 °C, worst band (% of f) | 1.29 | 4.02 | 4.47 | project row, at most 4 |
+| bias start into the DAC, worst of three loads (ns) | 127.5 | 170.9 | 89.0 | project row `bias_start_dac`, at most 300 |
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
@@ -83,7 +89,9 @@ DCO loaded by the divider at N = 10 and the output buffer into 200 fF, all 16 ba
 | TDC differential nonlinearity, worst of 10 mismatch samples (LSB) | 0.214 | | | `tdc`, the CI run (step 26.88 to 27.56 ps) |
 | calibration ring (MHz), prescaler ratio | 1674.6, 32 | 1298.6, 32 | 2190.2, 32 | `tdc_nominal`, the CI run |
 
-A bias shaped against the ring's temperature drift held the drift to 1.40 % at tt, 4.22 % at slow and 4.67 % at fast, but it oscillated at about 59 MHz under the DAC's load with the DCO stopped, so the tree is back on the constant-gm bias (notes on the bias under `doc/notes/`). A segmented DAC met every carry over 10 mismatch samples (tracking 0.91 to 1.09 LSB, other carries 0.29 to 1.75 LSB, its own `dac` bench) but its on-cell decoders made every DCO transient four times slower than CI allows, so it is kept out of the tree too. The present binary DAC's carries are 0.84 to 1.11 tracking LSB at the tracking carries and 1.23 to 1.39 LSB at 1023 to 1024 at tt, nominal (block characterisation). Every block except the DCO's drift passed its bench at the crossings of process, supply, temperature and passives (`make crossings`, run on the shaped bias).
+The bias is shaped against the ring's temperature drift: its current falls from 31.3 to 27.0 µA from -40 to 105 °C at tt (bench `bias`). Its start-up loop, which had a phase margin of -20° and oscillated at 59 MHz, is compensated by a resistor and two MIM capacitors (74 to 85° of margin), and the `bias_start` bench settles it with the DAC as its load, the DCO stopped, running and disabled. The drift is 1.29 % at tt but 4.02 % at slow and 4.47 % at fast, because the ring's own temperature rise changes with process and supply (notes on the bias under `doc/notes/`). At the passive crossings the dco bench gave a drift of 1.60 % (slow, low R and C) and 4.19 % (fast, high R and C) and a fine span of 17.2 % at the first, and the bias bench and the divider at the top frequency held at every corner and crossing run. The other blocks' crossing benches were run on the first shaped bias, before its compensation.
+
+The DAC is still binary. Its carries in the block characterisation of the parameter sets are 1.15 to 2.45 tracking LSB at the tracking carries and 0.24 to 1.51 LSB at the other carries at tt, nominal (0.82 to 1.88 and 0.69 to 1.64 over slow and fast). A segmented DAC met every carry over 10 mismatch samples (tracking 0.91 to 1.09 LSB, other carries 0.29 to 1.75 LSB, its own `dac` bench) but its on-cell decoders made every DCO transient four times slower than CI allows, so it is kept out of the tree.
 
 ### CPU time of the benches in the CI run
 
