@@ -95,18 +95,19 @@ The DAC is still binary. Its carries in the block characterisation of the parame
 
 ### CPU time of the benches in the CI run
 
-The whole CI run took 53 minutes on 8 cores, with the benches side by side. Wall times of each bench in that run:
+The spec check of the CI run took 48 minutes on 8 cores, with the benches side by side, and the two planted faults ran after it. Wall times of each bench in that run, from the first to the last file of its run folder (the loop bench's from its own timer):
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `dco` (minutes) | 20.4 | 19.7 | 24.4 |
-| `tdc`, each of 10 mismatch samples at tt (minutes) | 4.5 to 6.0 | | |
-| `tdc_nominal` (minutes) | 4.4 | 4.3 | 4.7 |
-| `model` (minutes) | 26.1 | 25.6 | 30.1 |
-| `loop` (minutes; CPU seconds) | 41.3; 2,476 | 39.3; 2,353 | 53.3; 2,564 |
-| `logic` (minutes, all corners) | 0.2 | | |
+| `dco` (minutes) | 22.7 | 20.5 | 25.1 |
+| `tdc`, each of 10 mismatch samples at tt (minutes) | 3.5 to 4.7 | | |
+| `tdc_nominal` (minutes) | 3.4 | 3.2 | 3.9 |
+| `bias_start` (minutes) | 2.4 | 2.4 | 2.5 |
+| `model` (minutes) | 32.1 | 32.5 | 37.1 |
+| `loop` (minutes; CPU seconds) | 38.9; 2,487 | 36.7; 2,342 | 27.7; 2,354 |
+| `logic` (minutes, all corners) | 0.3 | | |
 
-The model and loop benches are over the 25 minutes a corner that CI allows each bench. In the loop bench about 1,300 CPU-seconds go to the block characterisation and about 1,250 to the two transistor runs.
+The model and loop benches are over the 25 minutes a corner that CI allows each bench. At tt the loop bench spent 1,270 CPU-seconds on its lean block characterisation and 1,216 on the two transistor runs.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and the design failures met on the way are in `doc/notes/`.
 
