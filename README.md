@@ -89,7 +89,7 @@ DCO loaded by the divider at N = 10 and the output buffer into 200 fF, all 16 ba
 | TDC differential nonlinearity, worst of 10 mismatch samples (LSB) | 0.214 | | | `tdc`, the CI run (step 26.88 to 27.56 ps) |
 | calibration ring (MHz), prescaler ratio | 1674.6, 32 | 1298.6, 32 | 2190.2, 32 | `tdc_nominal`, the CI run |
 
-The bias is shaped against the ring's temperature drift: its current falls from 31.3 to 27.0 µA from -40 to 105 °C at tt (bench `bias`). Its start-up loop, which had a phase margin of -20° and oscillated at 59 MHz, is compensated by a resistor and two MIM capacitors (74 to 85° of margin), and the `bias_start` bench settles it with the DAC as its load, the DCO stopped, running and disabled. The drift is 1.29 % at tt but 4.02 % at slow and 4.47 % at fast, because the ring's own temperature rise changes with process and supply (notes on the bias under `doc/notes/`). At the passive crossings the dco bench gave a drift of 1.60 % (slow, low R and C) and 4.19 % (fast, high R and C) and a fine span of 17.2 % at the first, and the bias bench and the divider at the top frequency held at every corner and crossing run. The other blocks' crossing benches were run on the first shaped bias, before its compensation.
+The bias is shaped against the ring's temperature drift: its current falls from 31.3 to 27.0 µA from -40 to 105 °C at tt (bench `bias`, run once outside CI on commit e78cfab, schematic). Its start-up loop, which had a phase margin of -20° and oscillated at 59 MHz, is compensated by a resistor and two MIM capacitors (74 to 85° of margin in a loop-gain AC run of the bias alone at the three corners, outside CI, schematic), and the `bias_start` bench settles it with the DAC as its load, the DCO stopped, running and disabled. The drift is 1.29 % at tt but 4.02 % at slow and 4.47 % at fast, because the ring's own temperature rise changes with process and supply (notes on the bias under `doc/notes/`). At the passive crossings (`signoff sim` outside CI on commit e78cfab, schematic) the dco bench gave a drift of 1.60 % (slow, low R and C) and 4.19 % (fast, high R and C) and a fine span of 17.2 % at the first, and the bias bench and the divider at the top frequency held at every corner and crossing run. The other blocks' crossing benches were run on the first shaped bias, before its compensation.
 
 The DAC is still binary. Its carries in the block characterisation of the parameter sets are 1.15 to 2.45 tracking LSB at the tracking carries and 0.24 to 1.51 LSB at the other carries at tt, nominal (0.82 to 1.88 and 0.69 to 1.64 over slow and fast). A segmented DAC met every carry over 10 mismatch samples (tracking 0.91 to 1.09 LSB, other carries 0.29 to 1.75 LSB, its own `dac` bench) but its on-cell decoders made every DCO transient four times slower than CI allows, so it is kept out of the tree.
 
