@@ -803,7 +803,7 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
                                     list(starts.values()), "local_ratio")
                        for code in lock["codes"]}
         local.append({"band": lock["band"], "fine": sorted(frequencies), "hz": [frequencies[code] for code in sorted(frequencies)]})
-        tracking += [block_measure.carry_step(frequencies, carry) for carry in lock["carries"]]
+        tracking += block_measure.carry_steps(frequencies, lock["carries"])
         other.append(block_measure.carry_step(frequencies, mid_carry()))
     carry_tracking, carry_other = dac_carries(tracking, other)
 

@@ -189,13 +189,26 @@ def jitter_figures(params, results, folder):
     budgets = {}
     for result in results:
         if result["kind"] == "coldstart" and result["name"].endswith("_p0"):
+            if "coldstart_us" not in result["figures"]:
+                # A cold start that never locked has failed its checks, which the failures
+                # row counts; it gives no locked series, so no jitter is printed for it
+                print(f"model bench: {result['name']} did not lock, so the noise budget has no locked series from it",
+                      file=sys.stderr)
+                continue
             divide = int(model_cases.last(result, "div_n"))
             _, series = model_cases.read_series(Path(folder) / result["output"])
             budgets[divide] = noise.noise_budget(
                 noise.environment(), int(model_cases.last(result, "band")), int(model_cases.last(result, "fine")),
                 divide, params, series, kp=model_cases.last(result, "kp_code") / 64)
     if set(budgets) != set(DIVIDES):
-        raise BenchError("the noise budget needs the locked runs at N = 6 and 10")
+        unlocked = [result["name"] for result in results
+                    if result["kind"] == "coldstart" and result["name"].endswith("_p0")
+                    and "coldstart_us" not in result["figures"]]
+        if not unlocked:
+            raise BenchError("the noise budget needs the locked runs at N = 6 and 10")
+        print("model bench: no jitter figure is printed, since the noise budget needs the locked runs "
+              "at N = 6 and 10", file=sys.stderr)
+        return {}
     figures = {f"jitter_n{divide}_ps": budget["jitter_rms_ps"] for divide, budget in budgets.items()}
     figures["jitter_rms_ps"] = max(budget["jitter_rms_ps"] for budget in budgets.values())
     return figures

@@ -105,6 +105,31 @@ def carry_step(frequencies, carry):
     return (first - last) / lsb
 
 
+def carry_steps(frequencies, carries):
+    """Steps at a group of nearby carries, each in tracking LSBs of its own span below.
+    A span that does not rise holds a falling step itself, so it defines no LSB: that
+    carry takes the LSB of the nearest carry whose span rises. None rising fails."""
+    lsbs = {}
+    for carry in carries:
+        try:
+            below, last = (frequencies[code] for code in carry_codes(carry)[:2])
+        except KeyError as missing:
+            raise MeasureError(f"no frequency at fine {missing} for the carry at {carry}") from None
+        if last > below:
+            lsbs[carry] = (last - below) / TRACKING_UNIT
+    if not lsbs:
+        raise MeasureError(f"the frequency does not rise below any of the carries at {list(carries)}")
+    steps = []
+    for carry in carries:
+        lsb = lsbs.get(carry) or lsbs[min(lsbs, key=lambda other: (abs(other - carry), other))]
+        try:
+            last, first = frequencies[carry - 1], frequencies[carry]
+        except KeyError as missing:
+            raise MeasureError(f"no frequency at fine {missing} for the carry at {carry}") from None
+        steps.append((first - last) / lsb)
+    return steps
+
+
 def temp_coeff_ppm_per_c(temperatures, frequencies, own_temperature):
     temperatures = np.asarray(temperatures, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.blocks import (carry_codes, carry_step, delays, interpolated_code, last_edge_before, latch_delay,
+from measure.blocks import (carry_codes, carry_step, carry_steps, delays, interpolated_code, last_edge_before, latch_delay,
                             lock_point, settle_time, start_periods, tdc_centre, temp_coeff_ppm_per_c,
                             tracking_carries, window_frequency, window_ratio)
 
@@ -123,6 +123,37 @@ def test_carry_step_in_tracking_lsb():
 def test_carry_step_of_a_falling_carry_is_negative():
     frequencies = {1015: 900.0e6, 1023: 900.8e6, 1024: 900.7e6}
     assert carry_step(frequencies, 1024) == pytest.approx(-1.0)
+
+
+def bit7_slip(codes):
+    # 100 kHz a code, with bit 7 worth 64 codes instead of 128: the frequency falls by
+    # 63 codes from 895 to 896
+    codes = np.asarray(codes)
+    weight = codes - 64 * ((codes >> 7) & 1)
+    return dict(zip(codes.tolist(), 900e6 + 100e3 * weight))
+
+
+@pytest.mark.parametrize("carries", [[896, 904], [904, 896]])
+def test_carry_over_a_falling_span_takes_its_neighbours_lsb(carries):
+    frequencies = bit7_slip([887, 895, 896, 903, 904])
+    # The span below 904 (895 to 903) holds the fall, so 904 takes the LSB below 896
+    steps = dict(zip(carries, carry_steps(frequencies, carries)))
+    assert steps[896] == pytest.approx(-63.0)
+    assert steps[904] == pytest.approx(1.0)
+
+
+def test_carry_steps_agree_with_carry_step_on_rising_spans():
+    codes = np.arange(1000, 1040)
+    frequencies = dict(zip(codes.tolist(), 900e6 + 100e3 * (codes - 1000) + 50e3 * (codes >= 1024)))
+    assert carry_steps(frequencies, [1016, 1024]) == pytest.approx([1.0, 1.5])
+
+
+def test_carry_steps_with_no_rising_span_fail():
+    frequencies = {1015: 900.8e6, 1023: 900.0e6, 1024: 900.1e6, 1007: 900.9e6, 1016: 900.05e6}
+    with pytest.raises(MeasureError, match="does not rise"):
+        carry_steps(frequencies, [1016, 1024])
+    with pytest.raises(MeasureError, match="no frequency"):
+        carry_steps({1023: 1e9, 1024: 1.0001e9}, [1024])
 
 
 def test_carry_step_without_its_codes_fails():

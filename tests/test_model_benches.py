@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import model_params
+from measure import MeasureError, model_params
 
 ROOT = Path(__file__).resolve().parents[1]
 HAND = ROOT / "tests" / "cases" / "params_tt_hand.json"
@@ -79,7 +79,8 @@ def test_jitter_is_the_worst_of_both_ratios(tmp_path, monkeypatch, jitter):
     for divide in (6, 10):
         (tmp_path / f"e{divide}.txt").write_text("# locked\n" + "1e-12\n" * 50)
         results.append({"name": f"coldstart_n{divide}_p0", "kind": "coldstart", "output": f"e{divide}.txt",
-                        "figures": {"div_n": [divide], "band": [3], "fine": [950], "kp_code": [128]}})
+                        "figures": {"coldstart_us": [9.0], "div_n": [divide], "band": [3], "fine": [950],
+                                    "kp_code": [128]}})
     figures = model.jitter_figures({}, results, tmp_path)
     assert figures["jitter_rms_ps"] == 11.2
     assert sorted(calls) == [(3, 950, 6, 50, 2.0), (3, 950, 10, 50, 2.0)]
@@ -95,6 +96,38 @@ def test_jitter_needs_both_ratios(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "load_bench_module", lambda name: Noise)
     (tmp_path / "e10.txt").write_text("# locked\n1e-12\n")
     results = [{"name": "coldstart_n10_p0", "kind": "coldstart", "output": "e10.txt",
-                "figures": {"div_n": [10], "band": [3], "fine": [950], "kp_code": [128]}}]
+                "figures": {"coldstart_us": [9.0], "div_n": [10], "band": [3], "fine": [950], "kp_code": [128]}}]
     with pytest.raises(RuntimeError):
+        model.jitter_figures({}, results, tmp_path)
+
+
+def locked_noise(monkeypatch, model):
+    class Noise:
+        environment = staticmethod(lambda: {})
+        noise_budget = staticmethod(lambda *args, **kwargs: {"jitter_rms_ps": 1.0})
+
+    monkeypatch.setattr(model, "load_bench_module", lambda name: Noise)
+
+
+def test_unlocked_cold_start_gives_no_jitter_and_no_crash(tmp_path, monkeypatch, capsys):
+    model = load("model")
+    locked_noise(monkeypatch, model)
+    (tmp_path / "e10.txt").write_text("# locked\n1e-12\n")
+    results = [
+        {"name": "coldstart_n6_p0", "kind": "coldstart", "output": "e6.txt", "figures": {"entry_phase": [0]}},
+        {"name": "coldstart_n10_p0", "kind": "coldstart", "output": "e10.txt",
+         "figures": {"coldstart_us": [9.0], "div_n": [10], "band": [3], "fine": [950], "kp_code": [128]}},
+    ]
+    assert model.jitter_figures({}, results, tmp_path) == {}
+    err = capsys.readouterr().err
+    assert "coldstart_n6_p0 did not lock" in err and "no jitter figure" in err
+
+
+def test_locked_cold_start_without_its_divide_fails(tmp_path, monkeypatch):
+    model = load("model")
+    locked_noise(monkeypatch, model)
+    (tmp_path / "e6.txt").write_text("# locked\n1e-12\n")
+    results = [{"name": "coldstart_n6_p0", "kind": "coldstart", "output": "e6.txt",
+                "figures": {"coldstart_us": [9.0], "band": [3], "fine": [950], "kp_code": [128]}}]
+    with pytest.raises(MeasureError, match="div_n"):
         model.jitter_figures({}, results, tmp_path)
