@@ -65,7 +65,7 @@ The jitter estimate comes from the ring's impulse sensitivity function (charge k
 
 The self-checking bench closes the RTL around the model with the committed parameter sets of all three corners (`tests/cases/params_*.json`, written by `benches/make_params.py` on commit b282f58, whose circuits are the present ones). It ran 27 cases with 0 failures, among them a dead ring and both error references, and the Icarus reset test found 0 unknown outputs. A planted fault (standby reloads the filter from the calibration preset) fails it with 10 failed checks (the same bench on a patched copy). Yosys maps the logic onto sky130_fd_sc_hd in 3,872 cells with no latch (the synthesis test of pytest, typical Liberty).
 
-A second planted fault draws the DAC's bit 7 with the weight of bit 6 (`tests/faults/dac_bit7_weight.patch`). The DCO then loses 64 tracking LSB at every code with bit 7 set, and in the CI run the model bench with it exited with an error at every corner, so the cold-start row had no value. Signoff counts a fault as caught only when a row goes from pass to fail, so this fault is listed as not caught in `signoff/pending`, and the CI run ended SIGNOFF FAIL on it.
+A second planted fault draws the DAC's bit 7 with the weight of bit 6 (`tests/faults/dac_bit7_weight.patch`). The DCO then loses 64 tracking LSB at every code with bit 7 set, and the loop no longer locks in most cases: the model bench on a patched copy (`signoff sim ... model`, run outside CI on commit 64a0ed6) counted 37, 34 and 50 failed checks at tt, slow and fast, among them every relock case and 10, 10 and 12 of the 16 cold starts, and printed no cold-start, relock, bandwidth or jitter figure, since those need locked runs. Its [[fault]] entry is aimed at the failed-checks row (`model_checks`). An earlier version of the bench stopped with an error on this fault (a cold start that never locked gave no locked series for the noise budget, and at fast the block characterisation found a falling span below a tracking carry); it now finishes and counts the failures.
 
 ### Blocks
 
