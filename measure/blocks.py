@@ -95,14 +95,7 @@ def carry_codes(carry):
 def carry_step(frequencies, carry):
     # Step from carry - 1 to carry in tracking LSBs. The LSB is an eighth of the span
     # from carry - 9 to carry - 1, which holds one whole acquisition unit.
-    try:
-        below, last, first = (frequencies[code] for code in carry_codes(carry))
-    except KeyError as missing:
-        raise MeasureError(f"no frequency at fine {missing} for the carry at {carry}") from None
-    lsb = (last - below) / TRACKING_UNIT
-    if lsb <= 0:
-        raise MeasureError(f"the frequency does not rise below the carry at {carry}")
-    return (first - last) / lsb
+    return carry_steps(frequencies, [carry])[0]
 
 
 def carry_steps(frequencies, carries):
