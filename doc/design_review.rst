@@ -193,7 +193,7 @@ The first closed loop was read against the plan (netlists, the loop bench and it
      - The whole transistor loop at typical never asserted lock in 100 cycles: the frozen integrator and the saturated proportional term made a false equilibrium outside the TDC's range.
      - serious
      - integrator acts on saturated codes (R19), settling run fitted about the lock code (R30), check started in lock (R22)
-     - ``make loop-full`` at typical, run once outside CI after the repairs (commit 6bd10ed, constant-gm bias, unfiltered DAC): still no lock in 210 cycles. The phase was pulled from 578 ps to within the TDC range by cycle 15, then held a limit cycle of -203 to +220 ps (117 ps rms) with a period near ten reference cycles, fine swinging 842 to 982 (open in ``signoff/pending`` as ``loop_whole_transistor``, see R35)
+     - ``make loop-full`` at typical, run once outside CI after the repairs (commit 6bd10ed, constant-gm bias, unfiltered DAC): still no lock in 210 cycles. The phase was pulled from 578 ps to within the TDC range by cycle 15, then held a limit cycle of -203 to +220 ps (117 ps rms) with a period near ten reference cycles, fine swinging 842 to 982 (see R35). Run again on commit 6aa8fd3 (shaped bias, filtered DAC, DCO transient in the model): no limit cycle; the phase converged and lay within one TDC code for the last 23 of 154 tracking cycles, short of the detector's 32, so it still printed ``lock = 0`` (open in ``signoff/pending`` as ``loop_whole_transistor``)
    * - R34
      - The bias shaped against temperature oscillated at 59 MHz in every load: with the resistor across its diode the core has no operating point of its own, so the start-up loop stays active, and it had 33.5 dB of gain and -20° of phase margin.
      - serious

@@ -43,7 +43,7 @@ The settling run is the model (below) around the real RTL, with its DCO measured
 
 The model now follows the transistor check within 5.9 % at tt and 17.5 % at slow. At fast the transistor loop recovers from the step more slowly than the model, by up to 8.6 ps against a peak of 44.6 ps, so the row is missed there. The transistor DCO drifts up by 0.06 to 0.41 % of f over the 20 reference cycles after a start (block characterisation of the parameter sets in `tests/cases`), which the model carries, and some code changes cost a further 9 to 53 ps (measured on the tree before the shaped bias and filtered DAC), which it does not (notes on the DCO code step and the loop comparison).
 
-The whole transistor loop (`make loop-full`, 210 reference cycles from the preset at tt) was run once, on commit 6bd10ed, before the shaped bias and the filtered DAC. It gave `lock = 0`: the phase came from 578 ps into the TDC's range by cycle 15, then held a limit cycle of -203 to +220 ps (117 ps rms) with a period near ten reference cycles, the fine code swinging 842 to 982 (7,267 CPU-seconds). It has not been run on the present tree.
+The whole transistor loop (`make loop-full`, 210 reference cycles at tt with every block as transistors and the RTL co-simulated, from the preset, schematic) was run once outside CI on commit 6aa8fd3, whose circuits are the present ones (8,498 CPU-seconds). It printed `lock = 0`, with the reason that the output stayed gated (154 divider edges and 1 output edge, since `out_en` waits for lock). Read from its waveforms with `benches/plot_loop.py`: the DCO started near 500 ns and TRACK began at 565 ns, which left 154 feedback edges; the phase came from 651 ps into the TDC's range by cycle 16, undershot to -208 ps and then converged with no limit cycle, the fine code settling from 1,208 at its peak to 1,081 to 1,085. The error (less the TDC offset) lay within one TDC code of zero for the last 23 cycles, against the 32 that the lock detector needs, with a mean of -18.5 ps over the last 10; before that it sat at -35 to -100 ps for about 100 cycles, a slow tail that the model's settling run (lock 75 cycles after the start) does not show. The plot is `doc/plots/lock_transient.png`, written by `benches/plot_loop.py` from that run's folder. The run before, on commit 6bd10ed (constant-gm bias, unfiltered DAC), held a limit cycle of -203 to +220 ps instead.
 
 ### Model (bench `model`)
 
@@ -59,7 +59,7 @@ The model is the real RTL around real-number SystemVerilog block models whose pa
 | cases, failed checks | 45, 0 | 45, 0 | 45, 0 | at least 6, 0 |
 | integrated jitter at N = 6 and N = 10, estimate (ps rms) | 9.63, 8.66 | 12.13, 9.87 | 9.26, 8.35 | at most 15 (stretch 12) |
 
-The jitter estimate comes from the ring's impulse sensitivity function (charge kicks on the transistor DCO), device noise from `.noise` at twelve bias points of the cycle, the TDC limit cycle from the model's own locked series, a reference floor of -150 dBc/Hz assumed, and the loop's transfer with the calibrated gains. The gate of the DAC's units is filtered at about 1.3 kHz, so the bias block no longer reaches the ring's tails, and the mirror runs twice the current at half the tail ratio. A phase-noise plot by source from the `dac_noise` run at tt is in `doc/plots/phase_noise.png`. The stretch jitter of 12 ps is missed at slow by 0.13 ps.
+The jitter estimate comes from the ring's impulse sensitivity function (charge kicks on the transistor DCO), device noise from `.noise` at twelve bias points of the cycle, the TDC limit cycle from the model's own locked series, a reference floor of -150 dBc/Hz assumed, and the loop's transfer with the calibrated gains. The gate of the DAC's units is filtered at about 1.3 kHz, so the bias block no longer reaches the ring's tails, and the mirror runs twice the current at half the tail ratio. A phase-noise plot by source from the `dac_noise` run at tt is in `doc/plots/phase_noise.png`, written by `benches/plot_noise.py`. The stretch jitter of 12 ps is missed at slow by 0.13 ps.
 
 ### Logic (bench `logic`)
 
