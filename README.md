@@ -95,19 +95,19 @@ The DAC is still binary. Its carries in the block characterisation of the parame
 
 ### CPU time of the benches in the CI run
 
-The spec check of the last whole CI run (`.ci/run` in a fresh clone of commit 98a070d, empty HOME) took 71 minutes on 8 cores, with the benches side by side, and the two planted faults 14 minutes after it; one `make loop-full` run (one ngspice thread) ran beside it. Every bench used about 30 % more CPU time than in the run before, on commit 73251f0, when the spec check took 48 minutes with nothing beside it, so part of this is the shared machine. Wall times of each bench, from the first to the last file of its run folder (the loop bench's from its own timer):
+The spec check of the last whole CI run (`.ci/run` in a fresh clone of commit fe48e6c, empty HOME, nothing else running) took 58 minutes on 8 cores, with the benches side by side, and the two planted faults 15 minutes after it (the whole `.ci/run` about 77 minutes). Wall times of each bench, from the first to the last file of its run folder (the loop bench's from its own timer):
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `dco` (minutes) | 32.9 | 32.0 | 39.1 |
-| `tdc`, each of 10 mismatch samples at tt (minutes) | 5.2 to 6.1 | | |
-| `tdc_nominal` (minutes) | 4.9 | 4.7 | 4.8 |
-| `bias_start` (minutes) | 2.5 | 2.5 | 2.5 |
-| `model` (minutes) | 46.9 | 45.5 | 52.5 |
-| `loop` (minutes; CPU seconds) | 55.3; 3,236 | 54.1; 3,106 | 39.0; 3,101 |
+| `dco` (minutes) | 24.5 | 23.8 | 28.1 |
+| `tdc`, each of 10 mismatch samples at tt (minutes) | 4.4 to 5.4 | | |
+| `tdc_nominal` (minutes) | 5.1 | 5.2 | 5.3 |
+| `bias_start` (minutes) | 3.4 | 3.2 | 3.1 |
+| `model` (minutes) | 34.6 | 34.2 | 39.4 |
+| `loop` (minutes; CPU seconds) | 42.0; 2,708 | 39.9; 2,543 | 34.0; 2,905 |
 | `logic` (minutes, all corners) | 0.3 | | |
 
-The dco, model and loop benches are over the 25 minutes a corner that CI allows each bench. In the run on 73251f0 they took 20.5 to 25.1 (dco), 32.1 to 37.1 (model) and 27.7 to 38.9 minutes (loop).
+The dco bench at fast and the model and loop benches at every corner are over the 25 minutes a corner that CI allows each bench.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and the design failures met on the way are in `doc/notes/`.
 
