@@ -43,7 +43,7 @@ The settling run is the model (below) around the real RTL, with its DCO measured
 
 The model now follows the transistor check within 5.9 % at tt and 17.5 % at slow. At fast the transistor loop recovers from the step more slowly than the model, by up to 8.6 ps against a peak of 44.6 ps, so the row is missed there. The transistor DCO drifts up by 0.06 to 0.41 % of f over the 20 reference cycles after a start (block characterisation of the parameter sets in `tests/cases`), which the model carries, and some code changes cost a further 9 to 53 ps (measured on the tree before the shaped bias and filtered DAC), which it does not (notes on the DCO code step and the loop comparison).
 
-The whole transistor loop (`make loop-full`, 210 reference cycles at tt with every block as transistors and the RTL co-simulated, from the preset, schematic) was run once outside CI on commit 6aa8fd3, whose circuits are the present ones (8,498 CPU-seconds). It printed `lock = 0`, with the reason that the output stayed gated (154 divider edges and 1 output edge, since `out_en` waits for lock). Read from its waveforms with `benches/plot_loop.py`: the DCO started near 500 ns and TRACK began at 565 ns, which left 154 feedback edges; the phase came from 651 ps into the TDC's range by cycle 16, undershot to -208 ps and then converged with no limit cycle, the fine code settling from 1,208 at its peak to 1,081 to 1,085. The error (less the TDC offset) lay within one TDC code of zero for the last 23 cycles, against the 32 that the lock detector needs, with a mean of -18.5 ps over the last 10; before that it sat at -35 to -100 ps for about 100 cycles, a slow tail that the model's settling run (lock 75 cycles after the start) does not show. The plot is `doc/plots/lock_transient.png`, written by `benches/plot_loop.py` from that run's folder. The run before, on commit 6bd10ed (constant-gm bias, unfiltered DAC), held a limit cycle of -203 to +220 ps instead.
+The whole transistor loop (`make loop-full`, 210 reference cycles at tt with every block as transistors and the RTL co-simulated, from the preset, schematic) was run once outside CI on commit 6aa8fd3, whose circuits are the present ones (8,498 CPU-seconds). It printed `lock = 0`, with the reason that the output stayed gated (154 divider edges and 1 output edge, since `out_en` waits for lock). Read from its waveforms (`loop_waves.txt`; the DCO start by a one-off count of DCO edges in 100 ns windows, the rest with `benches/plot_loop.py`): the DCO started near 500 ns and TRACK began at 565 ns, which left 154 feedback edges; the phase came from 651 ps into the TDC's range by cycle 16, undershot to -208 ps and then converged with no limit cycle, the fine code settling from 1,208 at its peak to 1,081 to 1,085. The error (less the TDC offset) lay within one TDC code of zero for the last 23 cycles, against the 32 that the lock detector needs, with a mean of -18.5 ps over the last 10; before that it sat at -35 to -100 ps for about 100 cycles, a slow tail that the model's settling run (lock 75 cycles after the start) does not show. The plot is `doc/plots/lock_transient.png`, written by `benches/plot_loop.py` from that run's folder. The run before, on commit 6bd10ed (constant-gm bias, unfiltered DAC), held a limit cycle of -203 to +220 ps instead.
 
 ### Model (bench `model`)
 
@@ -65,7 +65,7 @@ The jitter estimate comes from the ring's impulse sensitivity function (charge k
 
 The self-checking bench closes the RTL around the model with the committed parameter sets of all three corners (`tests/cases/params_*.json`, written by `benches/make_params.py` on commit b282f58, whose circuits are the present ones). It ran 27 cases with 0 failures, among them a dead ring and both error references, and the Icarus reset test found 0 unknown outputs. A planted fault (standby reloads the filter from the calibration preset) fails it with 10 failed checks (the same bench on a patched copy). Yosys maps the logic onto sky130_fd_sc_hd in 3,872 cells with no latch (the synthesis test of pytest, typical Liberty).
 
-A second planted fault draws the DAC's bit 7 with the weight of bit 6 (`tests/faults/dac_bit7_weight.patch`). The DCO then loses 64 tracking LSB at every code with bit 7 set, and the loop no longer locks in most cases: the model bench on a patched copy (`signoff sim ... model`, run outside CI on commit 64a0ed6) counted 37, 34 and 50 failed checks at tt, slow and fast, among them every relock case and 10, 10 and 12 of the 16 cold starts, and printed no cold-start, relock, bandwidth or jitter figure, since those need locked runs. Its [[fault]] entry is aimed at the failed-checks row (`model_checks`). An earlier version of the bench stopped with an error on this fault (a cold start that never locked gave no locked series for the noise budget, and at fast the block characterisation found a falling span below a tracking carry); it now finishes and counts the failures.
+A second planted fault draws the DAC's bit 7 with the weight of bit 6 (`tests/faults/dac_bit7_weight.patch`). The DCO then loses 64 tracking LSB at every code with bit 7 set, and the loop no longer locks in most cases: the model bench on a patched copy (`signoff sim ... model`, run outside CI on commit 64a0ed6) counted 37, 34 and 50 failed checks at tt, slow and fast (the fault phase of the CI run gave the same three figures), among them every relock case and 10, 10 and 12 of the 16 cold starts, and printed no cold-start, relock, bandwidth or jitter figure, since those need locked runs. Its [[fault]] entry is aimed at the failed-checks row (`model_checks`). An earlier version of the bench stopped with an error on this fault (a cold start that never locked gave no locked series for the noise budget, and at fast the block characterisation found a falling span below a tracking carry); it now finishes and counts the failures.
 
 ### Blocks
 
