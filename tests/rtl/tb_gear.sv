@@ -1,4 +1,4 @@
-// Directed test of the acquisition gear: 8 in-range codes, restarts and hold.
+// Directed test of the acquisition gear: 8 in-range codes, the 32-cycle bound, restarts and hold.
 `timescale 1ns/1ps
 
 module tb_gear;
@@ -9,11 +9,16 @@ module tb_gear;
     logic run = 1'b0;
     logic saturated = 1'b1;
     logic acquire;
+    logic acquire_short;
 
     int checks = 0;
     int failures = 0;
 
     igla_gear dut (.*);
+
+    igla_gear #(.IN_RANGE_COUNT (3), .MAX_CYCLES (12)) dut_short (
+        .clk, .rst_n, .start, .run, .saturated, .acquire (acquire_short)
+    );
 
     always #5 clk = ~clk;
 
@@ -22,6 +27,14 @@ module tb_gear;
         if (acquire !== want) begin
             failures++;
             $display("FAIL %s: acquire %b, expected %b", what, acquire, want);
+        end
+    endtask
+
+    task automatic expect_short(input logic want, input string what);
+        checks++;
+        if (acquire_short !== want) begin
+            failures++;
+            $display("FAIL %s: acquire %b with counts 3 and 12, expected %b", what, acquire_short, want);
         end
     endtask
 
@@ -52,7 +65,7 @@ module tb_gear;
         // 8 in-range codes in a row end the gear
         restart();
         expect_gear(1'b1, "start");
-        samples(20, 1'b1);
+        samples(5, 1'b1);
         expect_gear(1'b1, "saturated codes hold the gear");
         samples(7, 1'b0);
         expect_gear(1'b1, "7 in-range codes");
@@ -95,6 +108,56 @@ module tb_gear;
         expect_gear(1'b1, "7 codes across standby");
         samples(1, 1'b0);
         expect_gear(1'b0, "8 codes across standby");
+
+        // the gear ends after 32 samples at most, whatever the codes
+        restart();
+        repeat (3) begin
+            samples(7, 1'b0);
+            samples(1, 1'b1);
+        end
+        samples(7, 1'b0);
+        expect_gear(1'b1, "31 samples, never 8 in range in a row");
+        samples(1, 1'b1);
+        expect_gear(1'b0, "32 samples end the gear");
+        samples(5, 1'b0);
+        expect_gear(1'b0, "tracking after the bound");
+
+        restart();
+        samples(31, 1'b1);
+        expect_gear(1'b1, "31 saturated samples");
+        samples(1, 1'b1);
+        expect_gear(1'b0, "32 saturated samples end the gear");
+
+        // the 8th in-range code on the 32nd sample ends it once
+        restart();
+        samples(24, 1'b1);
+        samples(7, 1'b0);
+        expect_gear(1'b1, "24 saturated and 7 in-range samples");
+        samples(1, 1'b0);
+        expect_gear(1'b0, "8th in-range code on the 32nd sample");
+
+        // a restart clears the sample count, and standby holds it
+        restart();
+        samples(20, 1'b1);
+        restart();
+        samples(20, 1'b1);
+        samples(40, 1'b1, 1'b0);
+        samples(11, 1'b1);
+        expect_gear(1'b1, "31 samples after a restart, across standby");
+        samples(1, 1'b1);
+        expect_gear(1'b0, "32 samples after a restart, across standby");
+
+        // other counts
+        restart();
+        samples(2, 1'b0);
+        expect_short(1'b1, "2 in-range codes of 3");
+        samples(1, 1'b0);
+        expect_short(1'b0, "3 in-range codes of 3");
+        restart();
+        samples(11, 1'b1);
+        expect_short(1'b1, "11 samples of 12");
+        samples(1, 1'b1);
+        expect_short(1'b0, "12 samples of 12");
 
         // reset ends the gear
         restart();

@@ -58,7 +58,7 @@ The last row is needed because the window reaches half a period on both sides wh
 
 ## Acquisition gear
 
-`igla_gear` holds `acquire` from `start` until 8 consecutive samples taken with `run` high are in range (codes 1 to 7). A saturated sample restarts the count. `start` wins over `run`, so the sample of the edge on which it is high is not counted, and the sequencer holds it through START so that every TRACK entry, including a wake, begins in the acquisition gear. With `run` low the count and the gear are held. After the gear has ended, only the next `start` brings it back.
+`igla_gear` holds `acquire` from `start` until 8 consecutive samples taken with `run` high are in range (codes 1 to 7), or until 32 samples have been taken, whichever comes first (parameters `IN_RANGE_COUNT` and `MAX_CYCLES`). A saturated sample restarts the in-range count. The bound was added because a loop whose local DCO gain lies 14 to 22 % above the GAIN count's swung with saturated codes at both ends and never saw 8 in-range samples in a row, until the 500-cycle time-out. `start` wins over `run`, so the sample of the edge on which it is high is not counted, and the sequencer holds it through START so that every TRACK entry, including a wake, begins in the acquisition gear. With `run` low the count and the gear are held. After the gear has ended, only the next `start` brings it back.
 
 ## Tests
 
@@ -67,7 +67,7 @@ The last row is needed because the window reaches half a period on both sides wh
 | `tb_slip` | one, none, two, three and seven edges a window, the one-window lag of the outputs, edges 0.2 ns either side of a falling edge, 420 MHz, a stopped `div_clk`, reset |
 | `tb_decode` | the earlier code cases, fast crossings, a lag and a lead slip with the two-code latency, the side kept after a slip back in both directions and released by an agreeing code, a slip while in range, the ±3 limit, restarts and the first window after them, the count held outside track |
 | `tb_filter` | known steps in both gears, saturated codes of both signs on both codes at `SAT_WEIGHT` 4, 0 and 8, the widest step (kp 1023, weight 8, acquisition), hold over 5 cycles with a pending step, `load` over `run`, clamps, 400 random updates against a model of all three weights |
-| `tb_gear` | 7 and 8 in-range samples, a saturated sample restarting the count, a second start mid-count, `start` with `run`, hold through standby, reset |
+| `tb_gear` | 7 and 8 in-range samples, a saturated sample restarting the count, 31 and 32 samples with and without saturated codes, both exits on the same sample, the bound across a restart and standby, other counts, a second start mid-count, `start` with `run`, hold through standby, reset |
 
 We removed the main rules one at a time from a copy of the RTL (for example the kept side, the ±3 limit, the second synchroniser stage, the saturated weight and the hold), and each removal made its testbench fail.
 
