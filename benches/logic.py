@@ -15,6 +15,7 @@ from measure import MeasureError, model_params  # noqa: E402
 CORNERS = ("tt", "slow", "fast")
 CASES_FOLDER = ROOT / "tests" / "cases"
 RESET_TEST = ROOT / "tests" / "rtl" / "tb_reset.sv"
+PATTERN_TEST = ROOT / "tests" / "rtl" / "tb_patterns.sv"
 
 
 def model_bench():
@@ -69,6 +70,37 @@ def reset_test(folder):
     return int(counts[0])
 
 
+def pattern_test(folder):
+    model = model_bench()
+    if not PATTERN_TEST.is_file():
+        raise model.BenchError(f"the pattern test {PATTERN_TEST.name} is missing")
+    logic = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "igla_cosim.sv")
+    image = Path(folder) / "tb_patterns.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(PATTERN_TEST.parent), "-s", "tb_patterns", "-o", str(image),
+                            str(PATTERN_TEST), *map(str, logic)], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise model.BenchError(f"iverilog failed on the pattern test: {(build.stdout + build.stderr).strip()[:2000]}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder, timeout=600)
+    log = run.stdout + run.stderr
+    (Path(folder) / "tb_patterns.log").write_text(log)
+    if run.returncode != 0:
+        raise model.BenchError("the pattern test stopped with an error, see tb_patterns.log")
+    for line in log.splitlines():
+        if line.startswith("FAIL"):
+            print(f"logic bench: tb_patterns: {line}", file=sys.stderr)
+    return pattern_failures(log)
+
+
+def pattern_failures(log):
+    summary = re.findall(r"^tb_patterns: (\d+) checks, (\d+) failures\s*$", log, re.M)
+    if len(summary) != 1 or int(summary[0][0]) == 0:
+        raise model_bench().BenchError("the pattern test did not finish with one summary line, see tb_patterns.log")
+    listed = sum(1 for line in log.splitlines() if line.startswith("FAIL"))
+    if listed > int(summary[0][1]):
+        raise model_bench().BenchError("the pattern test lists more failed checks than its summary line counts")
+    return int(summary[0][1])
+
+
 def main():
     parser = argparse.ArgumentParser(description="IGLA logic bench around the model")
     parser.add_argument("--params", action="append", help="a parameter JSON file in place of the committed sets")
@@ -94,6 +126,8 @@ def main():
         cases += len(results)
 
     unknowns = reset_test(folder)
+    failures += pattern_test(folder)
+    cases += 1
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"reset_unknowns = {unknowns}")

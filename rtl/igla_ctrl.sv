@@ -186,6 +186,20 @@ module igla_ctrl (
         .high_count     (high_count)
     );
 
+    // LOOP UPDATE
+
+    // The code of reference edge k is decoded from the second capture stage and moves
+    // fine on edge k + 2, one cycle later than run reaches the sequencer's outputs, so
+    // the decode, gear, filter and lock detector all run on run delayed by one cycle.
+    logic update;
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            update <= 1'b0;
+        else
+            update <= run;
+    end
+
     // TDC DECODE
 
     logic [8:0] code_hot;
@@ -197,7 +211,7 @@ module igla_ctrl (
     igla_tdc_decode decode (
         .clk            (ref_clk),
         .rst_n          (reset_n),
-        .track          (run),
+        .track          (update),
         .tdc_q          (tdc_q),
         .div_clk        (div_clk),
         .code_hot       (code_hot),
@@ -215,7 +229,7 @@ module igla_ctrl (
         .clk       (ref_clk),
         .rst_n     (reset_n),
         .start     (gear_start),
-        .run       (run),
+        .run       (update),
         .saturated (saturated),
         .acquire   (acquire)
     );
@@ -226,7 +240,7 @@ module igla_ctrl (
         .clk            (ref_clk),
         .rst_n          (reset_n),
         .load           (load),
-        .run            (run),
+        .run            (update),
         .acquire        (acquire),
         .code_hot       (code_hot),
         .zero_positive  (zero_positive),
@@ -243,7 +257,7 @@ module igla_ctrl (
     igla_lock_detect lock_detect (
         .clk       (ref_clk),
         .rst_n     (reset_n),
-        .track     (run),
+        .track     (update),
         .near_zero (near_zero),
         .saturated (saturated),
         .lock      (lock),
@@ -251,20 +265,20 @@ module igla_ctrl (
     );
 
     // A loss is a fall of lock while the loop was running. Leaving TRACK also clears
-    // lock, one cycle after run falls, and is not counted.
+    // lock, one cycle after update falls, and is not counted.
     logic lock_q;
-    logic run_q;
+    logic update_q;
 
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
-            lock_q <= 1'b0;
-            run_q  <= 1'b0;
+            lock_q   <= 1'b0;
+            update_q <= 1'b0;
         end else begin
-            lock_q <= lock;
-            run_q  <= run;
+            lock_q   <= lock;
+            update_q <= update;
         end
     end
 
-    assign lock_lost_event = lock_q & !lock & run_q;
+    assign lock_lost_event = lock_q & !lock & update_q;
 
 endmodule

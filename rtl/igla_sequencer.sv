@@ -100,8 +100,10 @@ module igla_sequencer #(
     localparam int MARGIN_LOW  = 410;
     localparam int MARGIN_HIGH = 1638;
 
-    // kp = 25165824 / (R C_ring (C_hi - C_lo)) with R in 1/64 steps
-    localparam longint KP_SCALED    = 64'd25165824 * 64;
+    // kp = 20635976 / (R C_ring (C_hi - C_lo)) with R in 1/64 steps. The constant is
+    // round(0.82 * 25165824), which sets the loop gain alpha to 0.1025 rather than
+    // 0.125, because the loop carries two cycles of latency from the TDC capture.
+    localparam longint KP_SCALED    = 64'd20635976 * 64;
     localparam int     KP_NUMERATOR = int'((2 * KP_SCALED / RING_STEPS + 1) / 2);
 
     // STATE

@@ -55,9 +55,10 @@ module igla_slip (
     // WINDOW COUNT
 
     // After falling edge k the outputs describe the period between falling edges
-    // k - 2 and k - 1, one falling edge behind the TDC code captured at k - 1. They
-    // reach the rising edge in half a cycle, so the count is compared with the start
-    // count and its successor rather than subtracted.
+    // k - 2 and k - 1, the window of the TDC code captured at k - 1, which the decode's
+    // second stage holds until the next rising edge. They reach that edge in half a
+    // cycle, so the count is compared with the start count and its successor rather
+    // than subtracted.
     assign lost   = gray_sync == gray_start;
     assign gained = !lost && gray_sync != gray_next;
 

@@ -12,29 +12,64 @@ module igla_tdc_decode (
     output logic       near_zero        // |e| <= 1
 );
 
-    // COUNT OF ONES
-
-    logic [3:0] count;
-    logic [8:0] count_hot;
-
-    always_comb begin
-        count = 4'd0;
-        for (int tap = 0; tap < 8; tap++)
-            count = count + 4'(tdc_q[tap]);
-        count_hot = 9'b1 << count;
-    end
+    localparam logic [7:0] CODE_ZERO = 8'b0000_1111;
 
     // CAPTURE
 
     // The SR latches change about 0.7 ns after the reference edge, which races the
-    // logic clock tree, so the decoded code is taken on the falling edge half a cycle
-    // later. Decoding ahead of the capture leaves the falling-to-rising half cycle to
-    // a select among precomputed results.
+    // logic clock tree, so the raw bits are taken on the falling edge. A stage within
+    // about 1 ps of its threshold can still change 5.2 ns after the edge, inside that
+    // capture window, so the bits go through a second stage on the next rising edge and
+    // only the second stage is decoded. The half cycle between the two is resolution
+    // time for a first-stage flop caught by a late bit. Whichever level it settles to,
+    // the second stage holds a valid pattern and the count gives exactly one code.
+    logic [7:0] sample;             // falling-edge capture
+    logic [7:0] settled;            // rising-edge copy, decoded
+
+`ifdef SYNTHESIS
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
-            code_hot <= 9'b0_0001_0000;
+            sample <= CODE_ZERO;
         else
-            code_hot <= count_hot;
+            sample <= tdc_q;
+    end
+`else
+    // In simulation a bit that is unknown (x) at the falling edge stands for a stage
+    // that changed inside the capture window. The flop settles to one level or the
+    // other within the half cycle, so simulation draws one at random.
+    function automatic logic [7:0] resolve(input logic [7:0] bits);
+        for (int tap = 0; tap < 8; tap++)
+            if (bits[tap] === 1'bx)
+                bits[tap] = 1'($urandom);
+        return bits;
+    endfunction
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            sample <= CODE_ZERO;
+        else
+            sample <= resolve(tdc_q);
+    end
+`endif
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            settled <= CODE_ZERO;
+        else
+            settled <= sample;
+    end
+
+    // COUNT OF ONES
+
+    // The count is a full cycle path from the second stage to fine, through the
+    // filter's select among precomputed results.
+    logic [3:0] count;
+
+    always_comb begin
+        count = 4'd0;
+        for (int tap = 0; tap < 8; tap++)
+            count = count + 4'(settled[tap]);
+        code_hot = 9'b1 << count;
     end
 
     assign saturated = code_hot[0] | code_hot[8];
@@ -59,20 +94,19 @@ module igla_tdc_decode (
 
     // SIGN MEMORY
 
-    // The count of a window arrives one falling edge after the code of that window,
-    // so it is paired with the previous code (held) on the rising edge that follows.
-    // The code of the slipped period and the one after it therefore go out with the
-    // sign from before the slip. That is safe because a slip leaves the phase half a
-    // reference period from the nearest in-range code, far more than two cycles of
-    // frequency error or correction can cover, and in-range codes never use the count.
+    // The count of a window and the code of the same window both reach the rising edge
+    // on which that code moves fine, so they are paired there, and the sign memory they
+    // update serves the codes that follow. The code of the slipped period therefore goes
+    // out with the sign from before the slip. That is safe because a slip leaves the
+    // phase half a reference period from the nearest in-range code, far more than a
+    // cycle of frequency error or correction can cover, and in-range codes never use
+    // the count.
     //
     // The window reaches half a period on both sides, but a lagging code reads 8 as
     // soon as the lag exceeds the low time of div_clk (32 to 48 % of the period). After
     // a slip back towards the window the side is therefore kept until a saturated code
     // agrees with it or an in-range code arrives. Giving code 8 its own sign there
     // would hold the phase at the window edge, with the count moving between 0 and -1.
-    logic              held;            // the previous code was saturated
-    logic              held_high;       // and was code 8
     logic signed [2:0] slips;           // net slips since the last in-range code, +-3
     logic              remember;        // saturated codes take the remembered side
     logic              behind;          // remembered side is a lagging feedback clock
@@ -89,32 +123,19 @@ module igla_tdc_decode (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            held      <= 1'b0;
-            held_high <= 1'b0;
-            slips     <= '0;
-            remember  <= 1'b0;
-            behind    <= 1'b0;
-        end else if (!track) begin
-            held      <= 1'b0;
-            held_high <= 1'b0;
-            slips     <= '0;
-            remember  <= 1'b0;
-            behind    <= 1'b0;
+            slips    <= '0;
+            remember <= 1'b0;
+            behind   <= 1'b0;
+        end else if (!track || !saturated) begin
+            slips    <= '0;
+            remember <= 1'b0;
         end else begin
-            held      <= saturated;
-            held_high <= code_hot[8];
-
-            if (!held) begin
-                slips    <= '0;
+            slips <= slips_next;
+            if (slips_next != 3'sd0) begin
+                remember <= 1'b1;
+                behind   <= slips_next[2];
+            end else if (code_hot[8] != behind) begin
                 remember <= 1'b0;
-            end else begin
-                slips <= slips_next;
-                if (slips_next != 3'sd0) begin
-                    remember <= 1'b1;
-                    behind   <= slips_next[2];
-                end else if (held_high != behind) begin
-                    remember <= 1'b0;
-                end
             end
         end
     end
@@ -122,11 +143,9 @@ module igla_tdc_decode (
     // SIGN OF A SATURATED CODE
 
     // A saturated code takes its own sign (8 is positive) unless the sign memory holds
-    // a side, and always right after an in-range code.
-    logic use_memory;
-
-    assign use_memory     = held && remember;
-    assign zero_positive  = use_memory && !behind;
-    assign eight_positive = !use_memory || !behind;
+    // a side. An in-range code clears the memory, so the code after it always takes
+    // its own sign.
+    assign zero_positive  = remember && !behind;
+    assign eight_positive = !remember || !behind;
 
 endmodule

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import shutil
@@ -45,10 +46,52 @@ def check_summary(name, returncode, log):
 
 
 @pytest.mark.parametrize("name", ["tb_decode", "tb_filter", "tb_lock", "tb_gear", "tb_slip",
-                                  "tb_arith", "tb_regs", "tb_kp", "tb_ctrl"])
+                                  "tb_arith", "tb_regs", "tb_kp", "tb_ctrl", "tb_patterns"])
 def test_logic(tmp_path, name):
     returncode, log = run_bench(tmp_path, name, RTL)
     check_summary(name, returncode, log)
+
+
+# PATTERN TEST IN THE LOGIC BENCH
+
+def logic_bench():
+    spec = importlib.util.spec_from_file_location("igla_logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_pattern_test_passes_in_the_bench(tmp_path):
+    assert logic_bench().pattern_test(tmp_path) == 0
+    assert (tmp_path / "tb_patterns.log").is_file()
+
+
+@pytest.mark.parametrize("log, failures", [
+    ("tb_patterns: 8577 checks, 0 failures\n", 0),
+    ("FAIL pattern 00000001: fine 3, expected 5\nFAIL x\ntb_patterns: 12 checks, 2 failures\n", 2),
+])
+def test_pattern_failures_read(log, failures):
+    assert logic_bench().pattern_failures(log) == failures
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "tb_patterns: 0 checks, 0 failures\n",
+    "tb_patterns: 12 checks, 0 failures\ntb_patterns: 12 checks, 0 failures\n",
+    "tb_patterns: 12 checks, 1 failure\n",
+    "FAIL pattern 00000001\ntb_patterns: 12 checks, 0 failures\n",
+])
+def test_pattern_failures_garbled(log):
+    bench = logic_bench()
+    with pytest.raises(RuntimeError):
+        bench.pattern_failures(log)
+
+
+def test_pattern_test_missing(tmp_path, monkeypatch):
+    bench = logic_bench()
+    monkeypatch.setattr(bench, "PATTERN_TEST", tmp_path / "tb_patterns.sv")
+    with pytest.raises(RuntimeError, match="missing"):
+        bench.pattern_test(tmp_path)
 
 
 # RESET TEST

@@ -69,7 +69,7 @@ module tb_cosim;
         expect_value(dout[22], 1, "tdc_en");
         expect_value(dout[23], 1, "bias_en");
         expect_value(dout[24], 0, "cal_en");
-        expect_value(cosim.dut.kp, 133, "kp from the written counts");
+        expect_value(cosim.dut.kp, 109, "kp from the written counts");
 
         // e = +2 lowers fine
         din[2:9] = 8'b0011_1111;

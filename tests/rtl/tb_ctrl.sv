@@ -148,7 +148,7 @@ module tb_ctrl;
     // REFERENCE ARITHMETIC
 
     function automatic real kp_exact(input int ring, input int low, input int high);
-        return 25165824.0 / (1402.0 / 64.0 * ring * (high - low));
+        return 20635976.0 / (1402.0 / 64.0 * ring * (high - low));
     endfunction
 
     function automatic real place_exact(input int low, input int high);

@@ -17,6 +17,11 @@ module tb_decode;
     int checks = 0;
     int failures = 0;
 
+    // After a restart the memory is cleared on the edge that copies the next sample into
+    // the second stage, and the edge after it pairs that sample with its window, as at
+    // TRACK entry.
+    bit rearm = 1'b0;
+
     igla_tdc_decode dut (.*);
 
     always #5 clk = ~clk;
@@ -39,6 +44,8 @@ module tb_decode;
     // Each sample starts 1 ns after a rising edge, which stands for the TDC's reference
     // edge, and puts its div_clk edges (one unless given) between that edge and the
     // falling edge on which the code is captured, so they fall in the code's own window.
+    // The code is checked after the next rising edge, which copies it into the second
+    // stage, when the filter would use it.
     task automatic sample(input logic [7:0] q, input int want, input string what,
                           input int edges = 1);
         logic want_saturated;
@@ -54,22 +61,23 @@ module tb_decode;
             #0.5;
         end
         @(negedge clk);
+        @(posedge clk);
         #1;
+        if (rearm) begin
+            track = 1'b1;
+            rearm = 1'b0;
+        end
         checks++;
         if (error() != want || saturated !== want_saturated || near_zero !== want_near) begin
             failures++;
             $display("FAIL %s: tdc_q %b gives error %0d saturated %b near_zero %b, expected %0d %b %b",
                      what, q, error(), saturated, near_zero, want, want_saturated, want_near);
         end
-        @(posedge clk);
-        #1;
     endtask
 
     task automatic restart();
         track = 1'b0;
-        @(posedge clk);
-        #1;
-        track = 1'b1;
+        rearm = 1'b1;
     endtask
 
     initial begin
@@ -102,11 +110,11 @@ module tb_decode;
         sample(8'b0000_0000, -8, "code 0 after code 8 held");
         sample(8'b0000_1111,  0, "zero error after the crossings");
 
-        // a period with no div_clk edge is a lag slip; the code of that period and the
-        // next one keep their own sign, and later saturated codes are negative
+        // a period with no div_clk edge is a lag slip; the code of that period keeps its
+        // own sign, and later saturated codes are negative
         sample(8'b0000_0000, -8, "code 0 before the lag slip");
         sample(8'b1111_1111,  8, "code 8 in the period with no edge", 0);
-        sample(8'b1111_1111,  8, "code 8 one period after the lag slip");
+        sample(8'b1111_1111, -8, "code 8 one period after the lag slip");
         sample(8'b1111_1111, -8, "code 8 two periods after the lag slip");
         sample(8'b0000_0000, -8, "code 0 after the lag slip");
         sample(8'b1111_1111, -8, "code 8 still after the lag slip");
@@ -119,7 +127,7 @@ module tb_decode;
         // no edge the count is back at zero, but the side is kept until a code 8 agrees
         sample(8'b1111_1111,  8, "code 8 before the leading slip");
         sample(8'b0000_0000, -8, "code 0 in the period with two edges", 2);
-        sample(8'b0000_0000, -8, "code 0 one period after the leading slip");
+        sample(8'b0000_0000,  8, "code 0 one period after the leading slip");
         sample(8'b0000_0000,  8, "code 0 two periods after the leading slip");
         sample(8'b1111_1111,  8, "code 8 after the leading slip");
         sample(8'b0000_0000,  8, "code 0 in a second period with two edges", 2);
@@ -128,7 +136,7 @@ module tb_decode;
         sample(8'b0000_0000,  8, "code 0, one slip left");
         sample(8'b0000_0000,  8, "code 0 keeps the side with the slips undone");
         sample(8'b1111_1111,  8, "code 8 that agrees with the side");
-        sample(8'b0000_0000,  8, "code 0 before the agreement arrives");
+        sample(8'b0000_0000, -8, "code 0 right after the agreement");
         sample(8'b0000_0000, -8, "code 0 after the agreement");
         sample(8'b0011_1111,  2, "positive error after the leading slips");
 
@@ -138,14 +146,14 @@ module tb_decode;
         sample(8'b0000_0000, -8, "code 0 inside the low time");
         sample(8'b1111_1111,  8, "code 8 beyond the low time");
         sample(8'b1111_1111,  8, "code 8 in the period with no edge", 0);
-        sample(8'b1111_1111,  8, "code 8 one period after the lag slip");
+        sample(8'b1111_1111, -8, "code 8 one period after the lag slip");
         sample(8'b1111_1111, -8, "code 8 two periods after the lag slip");
         sample(8'b1111_1111, -8, "code 8 in the period with two edges", 2);
         sample(8'b1111_1111, -8, "code 8 one period after the slip back");
         sample(8'b1111_1111, -8, "code 8 keeps the side after the slip back");
         sample(8'b1111_1111, -8, "code 8 still on the lagging side");
         sample(8'b0000_0000, -8, "code 0 that agrees with the side");
-        sample(8'b1111_1111, -8, "code 8 before the agreement arrives");
+        sample(8'b1111_1111,  8, "code 8 right after the agreement");
         sample(8'b1111_1111,  8, "code 8 after the agreement");
         sample(8'b0000_1111,  0, "zero error after the lagging side");
 
@@ -161,21 +169,21 @@ module tb_decode;
         sample(8'b0000_0000,  8, "second of four lag slips", 0);
         sample(8'b0000_0000,  8, "third of four lag slips", 0);
         sample(8'b0000_0000,  8, "fourth of four lag slips", 0);
-        sample(8'b0000_0000,  8, "one period after the lag slips");
+        sample(8'b0000_0000, -8, "one period after the lag slips");
         sample(8'b0000_0000, -8, "count held at three lead slips");
         sample(8'b0000_1111,  0, "zero error after the limit");
 
         // a restart clears the count, and the first code after it counts its own window
         sample(8'b0000_0000, -8, "code 0 before a lag slip and a restart");
         sample(8'b1111_1111,  8, "code 8 in a period with no edge", 0);
-        sample(8'b1111_1111,  8, "code 8 one period later");
+        sample(8'b1111_1111, -8, "code 8 one period later");
         restart();
         sample(8'b1111_1111,  8, "first code 8 after the restart");
         sample(8'b1111_1111,  8, "second code 8 after the restart");
         sample(8'b1111_1111,  8, "third code 8 after the restart");
         restart();
         sample(8'b0000_0000, -8, "first code 0, no edge in its window", 0);
-        sample(8'b1111_1111,  8, "code 8 one period after the first window");
+        sample(8'b1111_1111, -8, "code 8 one period after the first window");
         sample(8'b1111_1111, -8, "code 8 two periods after the first window");
         sample(8'b0000_1111,  0, "zero error after the first window");
 
@@ -187,7 +195,8 @@ module tb_decode;
         sample(8'b1111_1111,  8, "code 8 outside track", 2);
         track = 1'b1;
 
-        // a code that changes after the falling edge waits for the next one
+        // a code that changes after the falling edge waits for the next one, and a
+        // captured code is decoded only after the rising edge that follows
         sample(8'b0000_1111,  0, "zero error before the capture test");
         @(negedge clk);
         #1;
@@ -202,9 +211,16 @@ module tb_decode;
         @(negedge clk);
         #1;
         checks++;
+        if (error() != 0) begin
+            failures++;
+            $display("FAIL capture: error %0d after the falling edge, expected 0 until the rising edge", error());
+        end
+        @(posedge clk);
+        #1;
+        checks++;
         if (error() != 2) begin
             failures++;
-            $display("FAIL capture: error %0d after the falling edge, expected 2", error());
+            $display("FAIL capture: error %0d after the rising edge, expected 2", error());
         end
 
         // reset value of the capture register

@@ -45,7 +45,7 @@ module tb_kp;
 
     // R is the RTL parameter, 1402 / 64 = 21.906 TDC steps
     function automatic real kp_exact(input int ring, input int low, input int high);
-        return 25165824.0 / (1402.0 / 64.0 * ring * (high - low));
+        return 20635976.0 / (1402.0 / 64.0 * ring * (high - low));
     endfunction
 
     function automatic real place_exact(input int low, input int high);
@@ -118,7 +118,7 @@ module tb_kp;
         // KP AND PRESET
 
         run_counts(135, 224, 288, 16'h0011, 0);
-        expect_value(dut.kp, 133, "typical counts give kp 133");
+        expect_value(dut.kp, 109, "typical counts give kp 109");
         expect_value(fine, 1024, "typical counts give fine 1024");
 
         check_kp(135, 224, 288, "typical");
@@ -140,7 +140,7 @@ module tb_kp;
         run_counts(135, 224, 288, 16'h0019, 777);
         expect_value(result_state, TRACK, "fine_override: TRACK");
         expect_value(fine, 777, "fine_override: preset from FINE_OVR");
-        expect_value(dut.kp, 133, "fine_override: kp unchanged");
+        expect_value(dut.kp, 109, "fine_override: kp unchanged");
         expect_true(cycles_in_kp < 40, $sformatf("fine_override: %0d cycles in KP", cycles_in_kp));
         $display("tb_kp: %0d cycles in KP with fine_override at typical counts", cycles_in_kp);
 

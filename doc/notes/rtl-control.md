@@ -20,7 +20,7 @@
 |---|---|---|---|
 | `ref_clk` | in | 1 | logic clock, rising edge |
 | `rst_n` | in | 1 | asynchronous assert, released through two flops |
-| `tdc_q` | in | 8 | TDC latches, captured on the falling edge of `ref_clk` |
+| `tdc_q` | in | 8 | TDC latches, captured on the falling edge of `ref_clk` and again on the next rising edge |
 | `div_clk` | in | 1 | divider output, counted in SEARCH and GAIN and used for the slip decision |
 | `presc_clk` | in | 1 | prescaler output, counted in CAL |
 | `psel`, `penable`, `pwrite` | in | 1 | bus control: a setup cycle, then an access cycle, no wait states |
@@ -50,26 +50,29 @@ Edges are the rising edges of `ref_clk` counted from the entry into START (edge 
 | 2 | `dco_start_req` rises |
 | 3 | the TDC's start retimer raises `dco_start`, and the DCO starts |
 | 4 | TRACK begins, and the TDC sample taken at this edge is the first one used |
-| 5 | first update of `fine`, in the acquisition gear |
+| 5 | that sample is copied into the second capture stage, and `update` rises |
+| 6 | first update of `fine`, in the acquisition gear |
 
-The wait of two cycles between the request and TRACK covers the retimer and the first feedback edge. A divider whose first edge follows the start by anything from one to N DCO cycles puts a feedback edge near edge 4, so the filter never sees the empty samples taken before the divider runs.
+The wait of two cycles between the request and TRACK covers the retimer and the first feedback edge. The decode, gear, filter and lock detector run on `update`, which is `run` delayed by one cycle, so that they start and stop with the samples taken in TRACK. A divider whose first edge follows the start by anything from one to N DCO cycles puts a feedback edge near edge 4, so the filter never sees the empty samples taken before the divider runs.
 
 ## Decode
 
 The code is the count of ones in `tdc_q`, so a bubble costs at most one step, and the error is e = code - 4. A positive error means the feedback clock leads, and the filter lowers `fine`. Codes 0 and 8 are saturated and enter the filter with magnitude 8. A saturated code that follows an in-range code takes its own sign (8 is positive). One that follows a saturated code keeps the sign used for that one, since a jump straight between 0 and 8 is a slipped cycle and not a change of sign (`loop-slip-memory.md`). The memory is cleared outside TRACK.
 
-The count is decoded to one-hot ahead of the capture flops, which take it on the falling edge of `ref_clk`, 4 ns after the TDC latches settle. The sample taken at reference edge k therefore changes `fine` on edge k + 1. The slip memory gives two signs, one for code 0 and one for code 8, which are ready from the rising edge on.
+The raw `tdc_q` bits are captured on the falling edge of `ref_clk` and copied into a second stage on the next rising edge, and the count is taken from the second stage. A TDC stage within about 1 ps of its threshold can change its bit up to 5.2 ns after the reference edge, inside the falling-edge capture window. The half cycle between the two stages is resolution time for a first-stage flop caught that way, and whichever level it settles to, the second stage holds one of the 256 patterns, each of which gives exactly one code. The sample taken at reference edge k therefore changes `fine` on edge k + 2.
+
+The slip count of a window reaches the rising edge together with the code of the same window, and both update the slip memory on the edge on which that code moves `fine`. The memory gives two signs, one for code 0 and one for code 8, to the codes that follow, so the code of a slipped period still goes out with the sign from before the slip.
 
 ## Filter
 
 The integrator I is kept in 11.11 fixed point, so ki = kp / 32 is exact and needs no rounding. With g_p = 4 and g_i = 16 in the acquisition gear (1 and 1 in the tracking gear), the sample of edge k gives
 
-- `fine` = clamp(round(I - g_p * kp * e / 64), 0, 2047) on edge k + 1;
-- I = clamp(I - g_i * kp * e / 2048) on edge k + 2, for codes 1 to 7. A saturated code leaves I unchanged, to avoid wind-up while the phase is out of range (`loop-integrator-windup.md`).
+- `fine` = clamp(round(I - g_p * kp * e / 64), 0, 2047) on edge k + 2;
+- I = clamp(I - g_i * kp * e / 2048) on edge k + 3, for codes 1 to 7. A saturated code moves I by `SAT_WEIGHT` steps in place of 8 (note on saturated codes, slips and the acquisition gear).
 
 Rounding is to nearest, with halves rounded up. I is clamped to 0 at the bottom and to 2047.5 minus one integrator LSB at the top.
 
-Only half a cycle separates the capture from edge k + 1, which leaves room for a select but not for an adder. The filter therefore computes `fine` during the cycle for all nine codes from I, the gear and the slip memory, and the captured one-hot code picks one of them. The integrator step of each sample is registered and reaches I one edge later, so the integrator adder has a full cycle. The proportional path keeps exactly one cycle of latency. The integral path lags by two cycles. Its gain per cycle is beta/alpha = 3 % of the proportional gain, and the lag does not show in the step response of the behavioural loop.
+The filter computes `fine` during the cycle for all nine codes from I, the gear and the slip memory, and the one-hot code from the second stage picks one of them, so the count of ones stays off the adders. The integrator step of each sample is registered and reaches I one edge later, so the integrator adder has a full cycle. The proportional path has two cycles of latency from the reference edge, and the integral path three. The loop gain alpha is 0.1025 for that latency (section on Kp in the note on the sequencer). The integral gain per cycle is beta/alpha = 1/32 of the proportional gain.
 
 The integrator register holds I plus half a fine LSB, so that the rounding needs no adder of its own. `kp` and 3 `kp` are registered on every edge, so a change of `kp` takes effect after one cycle.
 
@@ -98,13 +101,16 @@ A quick OpenSTA check of the first cut (1,094 cells, before the sequencer and th
 
 The two paths at or below zero both start at a flop with a large fanout and a 2 to 4 ns clock-to-output in this unsized netlist, which buffering in the flow is expected to remove. The stock flow with its slow and fast corners decides the result. Note that `tdc_q` must be constrained from the rising edge of `ref_clk`, because the TDC latches change just after it.
 
+The table predates the second capture stage. The count now sits behind the rising-edge stage, so the path from `tdc_q` to the falling-edge capture has no logic, and the count and select to `fine` have a full cycle. The path between the two stages must stay a direct flop-to-flop connection, since its whole half cycle (at least 2 ns at ss) is resolution time. The SDC's input delay on `tdc_q` is the latest bit change measured by the `tdc` bench, not the 0.7 ns of a normal decision.
+
 ## Tests
 
 `tests/test_rtl.py` runs the Icarus testbenches in `tests/rtl/` with `iverilog -g2012` and fails on any mismatch, or when Icarus is missing.
 
 | testbench | covers |
 |---|---|
-| `tb_decode` | every thermometer code, bubbles, saturation with and without slip memory, falling-edge capture, reset value |
+| `tb_decode` | every thermometer code, bubbles, saturation with and without slip memory, the slip count paired with the code of its own window, falling-edge capture and rising-edge decode, reset value |
+| `tb_patterns` | in TRACK on written counts (kp 109): all 256 `tdc_q` patterns in both gears give exactly one code, their count of ones, on the second edge after the sample, with `fine` exact against an integer model and within d codes' steps of every thermometer code d bits away; 96 late bits, unknown at the falling edge, settle to either level and give the code of one of them |
 | `tb_filter` | known steps of both signs in both gears, saturated codes, clamps at 0 and 2047, the one-cycle lag of the integrator, 400 random updates against an integer model |
 | `tb_lock` | 31 and 32 good samples, a bad sample restarting the count, 3 and 4 saturated samples, relock with `lock_lost` held |
 | `tb_regs`, `tb_arith`, `tb_kp`, `tb_ctrl`, `tb_reset` | registers, arithmetic, sequence and reset, listed in the note on the sequencer |

@@ -32,14 +32,15 @@ Timing of one sample, with R(k) the reference edge at which the TDC samples and 
 
 | event | edge |
 |---|---|
-| code k captured | F(k) |
-| `fine` updated from code k | R(k+1) |
+| code k captured (raw bits) | F(k) |
+| code k in the second capture stage | R(k+1) |
 | edges of window k (F(k-1) to F(k)) out of the synchroniser | F(k+1) |
-| integrator step of code k applied | R(k+2) |
+| `fine` updated from code k | R(k+2) |
 | window k paired with code k in the sign memory | R(k+2) |
-| first code whose sign uses window k | code k+2 |
+| integrator step of code k applied | R(k+3) |
+| first code whose sign uses window k | code k+1 |
 
-The codes of the slipped period and of the next one therefore go out with the sign from before the slip. A slip leaves the phase half a reference period (about 140 to 330 TDC steps) from the nearest in-range code, and two cycles of frequency error or correction cannot cover that, so the late decision never meets an in-range code.
+The code of the slipped period therefore goes out with the sign from before the slip. Before the second capture stage (note on a late TDC bit at the one-hot capture) `fine` moved on R(k+1), the pairing still came on R(k+2), and the code after the slipped period also kept the old sign. A slip leaves the phase half a reference period (about 140 to 330 TDC steps) from the nearest in-range code, and two cycles of frequency error or correction cannot cover that, so the late decision never meets an in-range code.
 
 ## Sign of a saturated code
 
@@ -65,7 +66,7 @@ The last row is needed because the window reaches half a period on both sides wh
 | testbench | covers |
 |---|---|
 | `tb_slip` | one, none, two, three and seven edges a window, the one-window lag of the outputs, edges 0.2 ns either side of a falling edge, 420 MHz, a stopped `div_clk`, reset |
-| `tb_decode` | the earlier code cases, fast crossings, a lag and a lead slip with the two-code latency, the side kept after a slip back in both directions and released by an agreeing code, a slip while in range, the ±3 limit, restarts and the first window after them, the count held outside track |
+| `tb_decode` | the earlier code cases, fast crossings, a lag and a lead slip with the one-code latency, the side kept after a slip back in both directions and released by an agreeing code, a slip while in range, the ±3 limit, restarts and the first window after them, the count held outside track |
 | `tb_filter` | known steps in both gears, saturated codes of both signs on both codes at `SAT_WEIGHT` 4, 0 and 8, the widest step (kp 1023, weight 8, acquisition), hold over 5 cycles with a pending step, `load` over `run`, clamps, 400 random updates against a model of all three weights |
 | `tb_gear` | 7 and 8 in-range samples, a saturated sample restarting the count, 31 and 32 samples with and without saturated codes, both exits on the same sample, the bound across a restart and standby, other counts, a second start mid-count, `start` with `run`, hold through standby, reset |
 

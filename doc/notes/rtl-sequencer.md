@@ -53,9 +53,9 @@ Each counter runs in the clock it counts. The reference side raises `active`, wh
 
 KP computes
 
-    kp = round(25165824 * 64 / (R64 * C_ring * (C_hi - C_lo)))
+    kp = round(20635976 * 64 / (R64 * C_ring * (C_hi - C_lo)))
 
-with R64 = 1402, the ring period of 21.9 TDC steps in 1/64 steps (parameter `RING_STEPS`). The constant part is folded at elaboration into 1148797, so only C_ring (C_hi - C_lo) is formed at run time, by `igla_multiply` in 12 cycles. `igla_divide` then takes 16 cycles. It finds the quotient with one extra bit and rounds halves up, and it saturates when the top of the numerator already reaches the denominator. Kp is limited to 1023. The typical counts (C_ring 135, C_hi - C_lo 64) give 133.
+with R64 = 1402, the ring period of 21.9 TDC steps in 1/64 steps (parameter `RING_STEPS`). The numerator sets the loop gain alpha to 0.1025. It is round(0.82 * 25165824), where 25165824 gave alpha = 0.125 in the first loop, which had one cycle of latency. With the two cycles of the second capture stage and beta = alpha / 32, the sampled loop has its -3 dB point at 2.63 to 3.74 MHz over the corners' measured gain ratios, where alpha = 0.125 would give up to 5.0 MHz. The constant part is folded at elaboration into 942013, so only C_ring (C_hi - C_lo) is formed at run time, by `igla_multiply` in 12 cycles. `igla_divide` then takes 16 cycles. It finds the quotient with one extra bit and rounds halves up, and it saturates when the top of the numerator already reaches the denominator. Kp is limited to 1023. The typical counts (C_ring 135, C_hi - C_lo 64) give 109.
 
 The interpolation above uses the same divider, with (256 - C_lo) 1536 formed from the count in the cycle that starts the division. After the span checks, the place lies between 256 and 1792 and needs no clamp. Under `fine_override` the preset is FINE_OVR and the interpolation is skipped, which leaves 33 cycles in KP.
 
