@@ -85,6 +85,7 @@ module igla_sequencer #(
     localparam logic [3:0] QUOTIENT = 4'd13;
 
     localparam int SEARCH_WINDOW = 32;
+    localparam int ROUGH_WINDOW  = 64;   // band choice in GAIN
     localparam int GAIN_WINDOW   = 256;
     localparam int RING_WINDOW   = 256;
     localparam int CAL_SETTLE    = 4;    // prescaler start before the ring window
@@ -94,7 +95,8 @@ module igla_sequencer #(
     localparam logic [10:0] FINE_MID  = 11'd1024;
     localparam logic [10:0] FINE_LOW  = 11'd256;
     localparam logic [10:0] FINE_HIGH = 11'd1792;
-    localparam logic [11:0] TARGET    = 12'd256;     // div_clk edges in 256 cycles at N f_ref
+    localparam logic [11:0] TARGET       = 12'd256;  // div_clk edges in 256 cycles at N f_ref
+    localparam logic [11:0] ROUGH_TARGET = 12'd64;
 
     // Interpolated codes inside 10 % of the span from either end
     localparam int MARGIN_LOW  = 410;
@@ -111,6 +113,7 @@ module igla_sequencer #(
     logic [3:0]  phase;
     logic [8:0]  timer;
     logic [3:0]  trial;             // band bit under test in SEARCH
+    logic        rough;             // GAIN is choosing the band on short counts
     logic        attempt;           // second GAIN band
     logic        high_side;         // GAIN is counting at fine 1792
     logic        resume;            // STANDBY left the codes of a running loop
@@ -118,9 +121,6 @@ module igla_sequencer #(
     logic [11:0] low_measured;
     logic [11:0] high_measured;
     logic [3:0]  band_first;
-    logic [11:0] low_first;
-    logic [11:0] high_first;
-    logic signed [13:0] place_first;
     logic [12:0] centre_first;
 
     logic [11:0] ring_latched;
@@ -152,7 +152,7 @@ module igla_sequencer #(
 
     logic        computing_kp;
 
-    // (256 - C_lo) 1536 for the interpolation
+    // (T - C_lo) 1536 for the interpolation
     assign divide_numerator   = computing_kp ? 24'(KP_NUMERATOR) : 24'(14'(distance) * 14'd3) << 9;
     assign divide_denominator = computing_kp ? product : 21'(span);
 
@@ -204,6 +204,7 @@ module igla_sequencer #(
             phase         <= STOP;
             timer         <= '0;
             trial         <= '0;
+            rough         <= 1'b0;
             attempt       <= 1'b0;
             high_side     <= 1'b0;
             resume        <= 1'b0;
@@ -225,9 +226,6 @@ module igla_sequencer #(
             low_measured  <= '0;
             high_measured <= '0;
             band_first    <= '0;
-            low_first     <= '0;
-            high_first    <= '0;
-            place_first   <= '0;
             centre_first  <= '0;
             span_empty    <= 1'b0;
             below         <= 1'b0;
@@ -413,6 +411,7 @@ module igla_sequencer #(
             trial         <= 4'b1000;
             band          <= band_override ? band_set : 4'b1000;
             preset        <= band_override ? FINE_LOW : FINE_MID;
+            rough         <= !band_override;
             attempt       <= 1'b0;
             high_side     <= 1'b0;
             div_n         <= div_n_set;
@@ -465,7 +464,7 @@ module igla_sequencer #(
 
             COUNT: begin
                 timer <= timer + 9'd1;
-                if (timer == 9'((state == SEARCH ? SEARCH_WINDOW : GAIN_WINDOW) - 1)) begin
+                if (timer == 9'(window_length() - 1)) begin
                     div_window <= 1'b0;
                     phase      <= READ;
                 end
@@ -489,6 +488,15 @@ module igla_sequencer #(
             default: go_idle();
         endcase
     endtask
+
+    function automatic int window_length();
+        if (state == SEARCH)
+            return SEARCH_WINDOW;
+        else if (rough)
+            return ROUGH_WINDOW;
+        else
+            return GAIN_WINDOW;
+    endfunction
 
     task automatic restart_window();
         div_rst       <= 1'b1;
@@ -527,14 +535,18 @@ module igla_sequencer #(
 
     // INTERPOLATION
 
-    // place = 256 + (256 - C_lo) 1536 / (C_hi - C_lo), one operation a cycle
+    // place = 256 + (T - C_lo) 1536 / (C_hi - C_lo), one operation a cycle, with the
+    // target T = 64 on the short counts and 256 on the long ones
     task automatic preset_step();
+        logic [11:0] target;
+
+        target = rough ? ROUGH_TARGET : TARGET;
         case (phase)
             SPAN: begin
                 span_empty <= high_count <= low_count;
-                below      <= low_count > TARGET;
-                above      <= high_count < TARGET;
-                distance   <= low_count > TARGET ? low_count - TARGET : TARGET - low_count;
+                below      <= low_count > target;
+                above      <= high_count < target;
+                distance   <= low_count > target ? low_count - target : target - low_count;
                 span       <= high_count - low_count;
                 if (state == KP && (fine_override || !cal_override))
                     phase <= CHECK;
@@ -573,27 +585,24 @@ module igla_sequencer #(
 
     // BAND CHOICE
 
+    // The band is chosen on the short counts, at most one band from the one SEARCH
+    // found, and only the band kept gets the long counts that give the preset and Kp.
+    // Under band_override the short counts are skipped.
     task automatic gain_decision();
-        logic take_first;
-
-        if (!attempt && !fits && !band_override && (slower || faster)) begin
+        if (rough && !attempt && !fits && (slower || faster)) begin
             attempt      <= 1'b1;
             band_first   <= band;
-            low_first    <= low_measured;
-            high_first   <= high_measured;
-            place_first  <= place;
             centre_first <= centre;
             band         <= slower ? band + 4'd1 : band - 4'd1;
             preset       <= FINE_LOW;
             restart_window();
+        end else if (rough) begin
+            if (attempt && (span_empty || centre_first <= centre))
+                band <= band_first;
+            rough  <= 1'b0;
+            preset <= FINE_LOW;
+            restart_window();
         end else begin
-            take_first = attempt && (span_empty || centre_first <= centre);
-            if (take_first) begin
-                band          <= band_first;
-                low_measured  <= low_first;
-                high_measured <= high_first;
-                place         <= place_first;
-            end
             state <= KP;
             phase <= SPAN;
         end

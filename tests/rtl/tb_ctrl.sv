@@ -14,6 +14,9 @@ module tb_ctrl;
     localparam int WAKE    = 8;
     localparam int HALT    = 9;
 
+    localparam int COLD_START_CYCLES = 967;    // BIAS to START without a band move
+    localparam int BAND_MOVE_CYCLES  = 1139;
+
     localparam logic [7:0] CODE_ZERO = 8'b0000_1111;
     localparam logic [7:0] CODE_HIGH = 8'b1111_1111;
 
@@ -117,13 +120,26 @@ module tb_ctrl;
             early_out_en = 1'b1;
     end
 
-    always @(posedge dut.div_window)
+    int  window_cycles[$];         // length of each count window
+
+    always @(posedge dut.div_window) begin
+        int length;
+
         windows.push_back(band);
+        length = 0;
+        while (dut.div_window === 1'b1) begin
+            @(posedge ref_clk);
+            #1;
+            length++;
+        end
+        window_cycles.push_back(length);
+    end
 
     task automatic clear_visits();
         for (int index = 0; index < 16; index++)
             visits[index] = 0;
         windows.delete();
+        window_cycles.delete();
     endtask
 
     task automatic wait_state(input int want, input int limit, input string what);
@@ -210,6 +226,16 @@ module tb_ctrl;
         wait_state(KP, 1000, "KP after GAIN");
         expect_true(!cal_en, "ring off once counted");
         expect_value(visits[HALT], 0, "no error on the way");
+        expect_value(windows.size(), 8, "short and long gain counts on one band");
+        if (windows.size() == 8) begin
+            for (int index = 4; index < 8; index++)
+                expect_value(windows[index], 4, $sformatf("band of gain window %0d", index - 3));
+            expect_value(window_cycles[3], 32, "search window length");
+            expect_value(window_cycles[4], 64, "first short gain window");
+            expect_value(window_cycles[5], 64, "second short gain window");
+            expect_value(window_cycles[6], 256, "first long gain window");
+            expect_value(window_cycles[7], 256, "second long gain window");
+        end
 
         // restart into TRACK
         wait_state(START, 100, "START after KP");
@@ -230,6 +256,10 @@ module tb_ctrl;
         expect_value(run_edge - request_edge, 2, "TRACK two cycles after the request");
         expect_value(dut.state, TRACK, "TRACK after START");
         expect_true(dut.acquire, "acquisition gear at TRACK entry");
+        expect_value(state_entry[START] - state_entry[BIAS], COLD_START_CYCLES, "cycles from BIAS to START");
+        $display("tb_ctrl: BIAS %0d, SEARCH %0d, GAIN %0d, KP %0d cycles in a cold start",
+                 state_entry[SEARCH] - state_entry[BIAS], state_entry[GAIN] - state_entry[SEARCH],
+                 state_entry[KP] - state_entry[GAIN], state_entry[START] - state_entry[KP]);
 
         bus_read(4'h7, data);
         ring_read = data;
@@ -344,25 +374,42 @@ module tb_ctrl;
 
         // BAND MOVED ONCE
 
+        // Band 4 needs about fine 200 and band 5 about 1531, so band 5 is kept. The short
+        // counts resolve about 200 codes here, and band 4 at fine 256 already reaches
+        // the target count.
+        dco_top = 1.62903e9;
         fine_span = 0.16;
         restart(16'h0001);
-        wait_state(KP, 2000, "KP with a narrow fine span");
-        expect_value(windows.size(), 8, "four search windows and two gain pairs");
-        if (windows.size() == 8) begin
+        wait_state(BIAS, 10, "BIAS of the band move");
+        wait_state(START, 2000, "START after a band move");
+        @(posedge ref_clk);
+        #2;
+        expect_value(state_entry[START] - state_entry[BIAS], BAND_MOVE_CYCLES,
+                     "cycles from BIAS to START with a band move");
+        $display("tb_ctrl: BIAS %0d, SEARCH %0d, GAIN %0d, KP %0d cycles with a band move",
+                 state_entry[SEARCH] - state_entry[BIAS], state_entry[GAIN] - state_entry[SEARCH],
+                 state_entry[KP] - state_entry[GAIN], state_entry[START] - state_entry[KP]);
+        expect_value(windows.size(), 10, "four search windows, two short pairs and a long pair");
+        if (windows.size() == 10) begin
             expect_value(windows[4], 4, "first gain band");
             expect_value(windows[6], 5, "second gain band, one slower");
+            expect_value(windows[8], 5, "long counts on the band kept");
+            expect_value(window_cycles[6], 64, "short window on the second band");
+            expect_value(window_cycles[8], 256, "long window on the band kept");
         end
         wait_state(TRACK, 100, "TRACK after a band move");
         expect_value(band, 5, "band nearer mid-scale kept");
 
-        // Here band 4 needs about fine 367 and band 5 lies past its top, so band 4 is kept.
-        dco_top = 1.5851e9;
+        // Here band 4 needs about fine 256 and band 5 lies past its top, so band 4 is kept.
+        dco_top = 1.5862e9;
         fine_span = 0.12;
         restart(16'h0001);
         wait_state(KP, 2000, "KP with the first band nearer");
-        expect_value(windows.size(), 8, "second band measured");
-        if (windows.size() == 8)
+        expect_value(windows.size(), 10, "second band measured");
+        if (windows.size() == 10) begin
             expect_value(windows[6], 5, "second gain band");
+            expect_value(windows[8], 4, "long counts back on the first band");
+        end
         wait_state(TRACK, 100, "TRACK on the first band");
         expect_value(band, 4, "first band kept");
         bus_read(4'h8, data);
@@ -375,6 +422,21 @@ module tb_ctrl;
                     $sformatf("preset %0d of the band kept", dut.preset));
         dco_top = 1.6173e9;
         fine_span = 0.3;
+
+        // BAND OVERRIDE
+
+        // GAIN counts the written band once, with the long windows only.
+        bus_write(4'h2, 16'd4);
+        restart(16'h0005);
+        wait_state(KP, 2000, "KP under band override");
+        expect_value(windows.size(), 2, "long gain counts only under band override");
+        if (windows.size() == 2) begin
+            expect_value(windows[0], 4, "written band counted");
+            expect_value(window_cycles[0], 256, "long window under band override");
+            expect_value(window_cycles[1], 256, "second long window under band override");
+        end
+        wait_state(TRACK, 100, "TRACK under band override");
+        expect_value(band, 4, "written band kept");
 
         // WINDOW CUT SHORT
 

@@ -19,7 +19,7 @@ The cycle counts below are as built, from `tb_ctrl` with its behavioural DCO at 
 | IDLE | 0 | everything off, `div_rst` high | until `enable` |
 | BIAS | 1 | `bias_en`, `dco_en`, `tdc_en`, DCO held | BIAS_WAIT (at least 1) |
 | SEARCH | 2 | four trials at fine 1024, `cal_en` from the second cycle | 174 (43 or 44 a trial) |
-| GAIN | 3 | counts at fine 256 and 1792, then the interpolation | 555, or 1112 with a band move |
+| GAIN | 3 | short counts at fine 256 and 1792 for the band, then long counts on the band kept | 728, or 900 with a band move |
 | KP | 4 | checks, Kp and preset, DCO still running | 33 |
 | START | 5 | synchronous restart, filter loads the preset | 4 |
 | TRACK | 6 | filter and lock detector run, `out_en` after `lock` | until the time-out |
@@ -27,17 +27,19 @@ The cycle counts below are as built, from `tb_ctrl` with its behavioural DCO at 
 | WAKE | 8 | as BIAS, codes held | BIAS_WAIT |
 | HALT | 9 | everything off, error bit set | until `enable` clears |
 
-With the reset value of BIAS_WAIT, a cold start reaches TRACK 798 cycles (7.98 us) after BIAS begins, or 1355 cycles (13.55 us) when GAIN moves the band. BIAS begins on the third rising edge after the reset release. Acquisition and the 32 cycles of the lock detector come on top.
+With the reset value of BIAS_WAIT, a cold start reaches START 967 cycles (9.67 us) after BIAS begins, or 1139 cycles (11.39 us) when GAIN moves the band, and TRACK 4 cycles later. Before the short counts, the figures were 798 and 1355 cycles, and the band move took a cold start at N = 9 at slow to 14.48 to 15.20 us with acquisition and lock. BIAS begins on the third rising edge after the reset release. Acquisition and the 32 cycles of the lock detector come on top.
 
 Every count window starts with the same restart as START: the DCO is stopped (`dco_start_req` low) with the divider in reset, `div_rst` falls on the next edge, `dco_start_req` rises one edge later, and the window opens on the edge after that. In START the filter runs (`run` high) from the second edge after the request, which is when the first feedback edge has reached the TDC. `gear_start` is held through START, so TRACK always begins in the acquisition gear.
 
 ## Search and band choice
 
-SEARCH keeps a trial bit of `band` while the 32-cycle count reaches 32, starting from band 8. Band 0 is the fastest, so the result is the slowest band that still reaches N f_ref at mid-scale. GAIN counts 256 cycles at fine 256 and 1792 and interpolates the code of the target count 256:
+SEARCH keeps a trial bit of `band` while the 32-cycle count reaches 32, starting from band 8. Band 0 is the fastest, so the result is the slowest band that still reaches N f_ref at mid-scale. GAIN first chooses the band on short counts. It counts 64 cycles at fine 256 and 1792 and interpolates the code of the target count T = 64:
 
-    place = 256 + (256 - C_lo) * 1536 / (C_hi - C_lo)
+    place = 256 + (T - C_lo) * 1536 / (C_hi - C_lo)
 
-A place below 410 or above 1638 lies within 10 % of the span from an end. GAIN then moves one band slower (below 410) or faster (above 1638) and measures once more. Of the two, the band whose place lies nearer 1024 is kept, the first one on a tie. A band is not moved past 0 or 15, and never under `band_override`.
+A place below 410 or above 1638 lies within 10 % of the span from an end. GAIN then moves one band slower (below 410) or faster (above 1638) and makes the short counts once more. Of the two, the band whose place lies nearer 1024 is kept, the first one on a tie. A band is not moved past 0 or 15. Only then does GAIN count 256 cycles at fine 256 and 1792 on the band kept, and the same interpolation with T = 256 gives the preset. These long counts give Kp and are read in GAIN_LOW and GAIN_HIGH, which show the short counts while they are being made. Under `band_override` the short counts are skipped and GAIN makes only the long counts on BAND_OVR.
+
+A short count resolves one count in about 16 (C_hi - C_lo at 64 cycles), so the place of the band choice is known to about 100 codes. A band whose place lies close to 410 can therefore be kept or moved either way, and both outcomes leave the place inside the span. A band move costs 172 cycles instead of 557.
 
 `err_search` is set when the band kept has an empty span or a target outside its measured span (C_lo above 256 or C_hi below 256). With the move above, that happens only at an end band, unless the DCO gain is far from monotonic. The sequencer then goes to HALT and never reaches TRACK.
 
@@ -86,5 +88,5 @@ Leaving TRACK for any reason (standby, time-out, `enable` cleared) first drops `
 | `tb_regs` | reset values, widths, read-only registers, every DIV_N value from 0 to 15 with err_ratio and its clear, bus timing |
 | `tb_arith` | divider rounding, saturation and zero denominator, 300 random divisions, multiplier in both operand orders |
 | `tb_kp` | Kp and preset on written counts, ring and span swapped, targets on both ends of the span, the window edges, every error |
-| `tb_ctrl` | cold start order and cycle counts, search trials, restart order, lock and `out_en`, loss and recovery, STANDBY and WAKE holding the codes, time-out to SEARCH, band moves kept and undone, a window cut short, dead and fast rings, references above and below the DCO range |
+| `tb_ctrl` | cold start order and cycle counts, search trials, window lengths and bands of the short and long gain counts, restart order, lock and `out_en`, loss and recovery, STANDBY and WAKE holding the codes, time-out to SEARCH, band moves kept and undone with their cycle counts, band override with long counts only, a window cut short, dead and fast rings, references above and below the DCO range |
 | `tb_reset` | no unknown output (`prdata` included) four cycles after reset, with the bus idle and its address and data undriven |
