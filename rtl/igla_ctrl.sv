@@ -58,6 +58,8 @@ module igla_ctrl (
     logic [11:0] high_count_set;
     logic [5:0]  bias_wait;
     logic        err_ratio;
+    logic        ratio_write;
+    logic        counts_stale;
 
     logic [3:0]  state;
     logic        lock_lost_event;
@@ -99,7 +101,9 @@ module igla_ctrl (
         .high_count_set  (high_count_set),
         .bias_wait       (bias_wait),
         .lock_lost       (lock_lost),
-        .err_ratio       (err_ratio)
+        .err_ratio       (err_ratio),
+        .ratio_write     (ratio_write),
+        .counts_stale    (counts_stale)
     );
 
     // COUNTERS
@@ -155,6 +159,8 @@ module igla_ctrl (
         .low_count_set  (low_count_set),
         .high_count_set (high_count_set),
         .bias_wait      (bias_wait),
+        .ratio_write    (ratio_write),
+        .counts_stale   (counts_stale),
         .lock           (lock),
         .div_window     (div_window),
         .div_busy       (div_busy),
@@ -258,6 +264,7 @@ module igla_ctrl (
         .clk       (ref_clk),
         .rst_n     (reset_n),
         .track     (update),
+        .clear     (ratio_write),
         .near_zero (near_zero),
         .saturated (saturated),
         .lock      (lock),
@@ -265,20 +272,24 @@ module igla_ctrl (
     );
 
     // A loss is a fall of lock while the loop was running. Leaving TRACK also clears
-    // lock, one cycle after update falls, and is not counted.
+    // lock, one cycle after update falls, and is not counted, and neither is the drop
+    // on a DIV_N write.
     logic lock_q;
     logic update_q;
+    logic cleared;
 
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
             lock_q   <= 1'b0;
             update_q <= 1'b0;
+            cleared  <= 1'b0;
         end else begin
             lock_q   <= lock;
             update_q <= update;
+            cleared  <= ratio_write;
         end
     end
 
-    assign lock_lost_event = lock_q & !lock & update_q;
+    assign lock_lost_event = lock_q & !lock & update_q & !cleared;
 
 endmodule

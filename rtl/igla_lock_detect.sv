@@ -3,6 +3,7 @@ module igla_lock_detect (
     input  logic clk,
     input  logic rst_n,
     input  logic track,
+    input  logic clear,         // drops lock and restarts the count, no loss recorded
     input  logic near_zero,
     input  logic saturated,
     output logic lock,
@@ -21,7 +22,7 @@ module igla_lock_detect (
             saturated_count <= '0;
             lock            <= 1'b0;
             lock_lost       <= 1'b0;
-        end else if (!track) begin
+        end else if (!track || clear) begin
             good_count      <= '0;
             saturated_count <= '0;
             lock            <= 1'b0;

@@ -37,7 +37,9 @@ module igla_regs (
     output logic [11:0] high_count_set,
     output logic [5:0]  bias_wait,
     output logic        lock_lost,      // sticky, write 1 to clear
-    output logic        err_ratio       // sticky, write 1 to clear
+    output logic        err_ratio,      // sticky, write 1 to clear
+    output logic        ratio_write,    // DIV_N took a valid ratio while enabled
+    output logic        counts_stale    // GAIN_LOW or GAIN_HIGH written before the last ratio
 );
 
     // ADDRESSES
@@ -58,10 +60,13 @@ module igla_regs (
     logic write;
     logic read_setup;
     logic ratio_ok;
+    logic low_stale;
+    logic high_stale;
 
     assign write      = psel & penable & pwrite;
     assign read_setup = psel & !penable & !pwrite;
     assign ratio_ok   = pwdata[15:4] == '0 && pwdata[3:0] >= 4'd6 && pwdata[3:0] <= 4'd10;
+
 
     // WRITES
 
@@ -81,6 +86,9 @@ module igla_regs (
             bias_wait      <= 6'd32;
             lock_lost      <= 1'b0;
             err_ratio      <= 1'b0;
+            ratio_write    <= 1'b0;
+            low_stale      <= 1'b0;
+            high_stale     <= 1'b0;
         end else begin
             if (write) begin
                 case (paddr)
@@ -108,12 +116,29 @@ module igla_regs (
             else if (write && paddr == STATUS && pwdata[5])
                 lock_lost <= 1'b0;
 
+            // One cycle after the edge that took the value, so that DIV_N reads it
+            ratio_write <= write && paddr == DIV_N && ratio_ok && enable;
+
             if (write && paddr == DIV_N && !ratio_ok)
                 err_ratio <= 1'b1;
             else if (write && paddr == STATUS && pwdata[8])
                 err_ratio <= 1'b0;
+
+            // Under cal_override the written gain counts belong to the ratio they were
+            // measured at, so a new ratio marks them stale until each is written again.
+            if (ratio_write && cal_override) begin
+                low_stale  <= 1'b1;
+                high_stale <= 1'b1;
+            end else begin
+                if (write && paddr == GAIN_LOW)
+                    low_stale <= 1'b0;
+                if (write && paddr == GAIN_HIGH)
+                    high_stale <= 1'b0;
+            end
         end
     end
+
+    assign counts_stale = low_stale | high_stale;
 
     // READS
 

@@ -21,6 +21,8 @@ module igla_sequencer #(
     input  logic [11:0] low_count_set,
     input  logic [11:0] high_count_set,
     input  logic [5:0]  bias_wait,
+    input  logic        ratio_write,    // new DIV_N while enabled
+    input  logic        counts_stale,   // written gain counts of an earlier DIV_N
     input  logic        lock,
 
     output logic        div_window,
@@ -117,6 +119,8 @@ module igla_sequencer #(
     logic        attempt;           // second GAIN band
     logic        high_side;         // GAIN is counting at fine 1792
     logic        resume;            // STANDBY left the codes of a running loop
+    logic        renew;             // a DIV_N write waits for out_en to fall
+    logic        override_q;        // cal_override one cycle earlier
 
     logic [11:0] low_measured;
     logic [11:0] high_measured;
@@ -125,6 +129,7 @@ module igla_sequencer #(
 
     logic [11:0] ring_latched;
     logic        ring_valid;
+    logic        ring_error;
     logic [1:0]  cal_step;
     logic [8:0]  cal_timer;
 
@@ -194,7 +199,7 @@ module igla_sequencer #(
     logic timeout;
 
     assign timeout = state == TRACK && timer == 9'(TRACK_TIMEOUT);
-    assign leave   = !enable || standby || timeout;
+    assign leave   = !enable || standby || timeout || ratio_write || renew;
 
     // SEQUENCE
 
@@ -208,6 +213,8 @@ module igla_sequencer #(
             attempt       <= 1'b0;
             high_side     <= 1'b0;
             resume        <= 1'b0;
+            renew         <= 1'b0;
+            override_q    <= 1'b0;
             band          <= '0;
             div_n         <= 4'd10;
             div_rst       <= 1'b1;
@@ -280,6 +287,8 @@ module igla_sequencer #(
                         go_idle();
                     else if (standby)
                         go_standby();
+                    else if (ratio_write || cal_override != override_q)
+                        go_search();
                     else if (state == KP)
                         kp_step();
                     else
@@ -291,6 +300,8 @@ module igla_sequencer #(
                         go_idle();
                     end else if (standby) begin
                         go_standby();
+                    end else if (ratio_write || cal_override != override_q) begin
+                        go_search();
                     end else begin
                         timer <= timer + 9'd1;
                         case (timer)
@@ -313,6 +324,7 @@ module igla_sequencer #(
                     if (leave && out_en) begin
                         // CLK_OUT is gated one cycle before the DCO or the divider stops
                         out_en <= 1'b0;
+                        renew  <= renew || ratio_write;
                     end else if (leave) begin
                         run <= 1'b0;
                         if (!enable)
@@ -345,6 +357,14 @@ module igla_sequencer #(
 
                 default: go_idle();
             endcase
+
+            // A new ratio leaves no codes to resume, whatever the state
+            if (ratio_write)
+                resume <= 1'b0;
+
+            // The counts of a search under way change with cal_override, so a change of
+            // it from SEARCH to START restarts the search.
+            override_q <= cal_override;
         end
     end
 
@@ -353,6 +373,7 @@ module igla_sequencer #(
     task automatic go_idle();
         state         <= IDLE;
         timer         <= '0;
+        renew         <= 1'b0;
         run           <= 1'b0;
         load          <= 1'b1;
         out_en        <= 1'b0;
@@ -383,6 +404,7 @@ module igla_sequencer #(
 
     task automatic go_standby();
         state         <= STANDBY;
+        renew         <= 1'b0;
         resume        <= state == TRACK || ((state == WAKE || state == START) && resume);
         timer         <= '0;
         run           <= 1'b0;
@@ -400,6 +422,8 @@ module igla_sequencer #(
     task automatic go_search();
         timer      <= '0;
         resume     <= 1'b0;
+        renew      <= 1'b0;
+        div_window <= 1'b0;
         err_search <= 1'b0;
         load       <= 1'b1;
         if (cal_override) begin
@@ -616,12 +640,16 @@ module igla_sequencer #(
 
             // The target must lie inside the measured span of the band kept
             CHECK: begin
-                // The span is judged ahead of the ring count, because a reference far
-                // off also moves the ring count out of its window.
-                if (span_empty || below || above) begin
+                // Written counts of an earlier ratio are waited for, and judged again
+                // once both have been written. The span is judged ahead of the ring
+                // count, because a reference far off also moves the ring count out of
+                // its window.
+                if (cal_override && counts_stale) begin
+                    phase <= SPAN;
+                end else if (span_empty || below || above) begin
                     err_search <= 1'b1;
                     go_halt();
-                end else if (err_cal) begin
+                end else if (ring_error) begin
                     go_halt();
                 end else if (ring_valid) begin
                     // With the target inside the span, place lies within 256 to 1792
@@ -673,17 +701,17 @@ module igla_sequencer #(
             ring_window  <= 1'b0;
             ring_latched <= '0;
             ring_valid   <= 1'b0;
-            err_cal      <= 1'b0;
+            ring_error   <= 1'b0;
         end else if (state != SEARCH && state != GAIN && state != KP) begin
             if (state == IDLE || state == BIAS)
-                err_cal <= 1'b0;
+                ring_error <= 1'b0;
             ring_valid  <= 1'b0;
             cal_step    <= CAL_OFF;
             cal_en      <= 1'b0;
             ring_window <= 1'b0;
         end else if (cal_override) begin
             ring_valid <= 1'b1;
-            err_cal    <= !ring_plausible;
+            ring_error <= !ring_plausible;
         end else begin
             case (cal_step)
                 CAL_OFF: begin
@@ -715,7 +743,7 @@ module igla_sequencer #(
                     if (ring_done) begin
                         ring_latched <= ring_measured;
                         ring_valid   <= 1'b1;
-                        err_cal      <= ring_measured < 12'(RING_COUNT_MIN)
+                        ring_error   <= ring_measured < 12'(RING_COUNT_MIN)
                                      || ring_measured > 12'(RING_COUNT_MAX);
                         cal_en       <= 1'b0;
                         cal_step     <= CAL_OFF;
@@ -724,5 +752,7 @@ module igla_sequencer #(
             endcase
         end
     end
+
+    assign err_cal = ring_error || (cal_override && counts_stale);
 
 endmodule

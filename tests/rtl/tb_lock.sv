@@ -6,6 +6,7 @@ module tb_lock;
     logic clk = 1'b0;
     logic rst_n;
     logic track = 1'b0;
+    logic clear = 1'b0;
     logic near_zero = 1'b0;
     logic saturated = 1'b0;
     logic lock;
@@ -78,6 +79,18 @@ module tb_lock;
         cycles(31, 1'b1, 1'b0);
         expect_state(1'b0, 1'b1, "count restarts after track low");
 
+        // a clear drops lock at once without a loss and restarts the count
+        cycles(1, 1'b1, 1'b0);
+        expect_state(1'b1, 1'b1, "lock before the clear");
+        clear = 1'b1;
+        cycles(1, 1'b1, 1'b0);
+        clear = 1'b0;
+        expect_state(1'b0, 1'b1, "clear drops lock");
+        cycles(31, 1'b1, 1'b0);
+        expect_state(1'b0, 1'b1, "31 good cycles after a clear");
+        cycles(1, 1'b1, 1'b0);
+        expect_state(1'b1, 1'b1, "32 good cycles after a clear");
+
         // saturation before lock does not set lock_lost
         rst_n = 1'b0;
         #1;
@@ -87,6 +100,13 @@ module tb_lock;
         rst_n = 1'b1;
         cycles(8, 1'b0, 1'b1);
         expect_state(1'b0, 1'b0, "saturation without lock");
+
+        // a clear in lock sets no loss either
+        cycles(32, 1'b1, 1'b0);
+        clear = 1'b1;
+        cycles(1, 1'b0, 1'b1);
+        clear = 1'b0;
+        expect_state(1'b0, 1'b0, "clear with a saturated code");
 
         $display("tb_lock: %0d checks, %0d failures", checks, failures);
         $finish;

@@ -5,7 +5,7 @@
 | module | file | contents |
 |---|---|---|
 | `igla_ctrl` | `rtl/igla_ctrl.sv` | top, reset synchroniser, loss-of-lock event |
-| `igla_regs` | `rtl/igla_regs.sv` | register block |
+| `igla_regs` | `rtl/igla_regs.sv` | register block, DIV_N write pulse, stale marks of the written gain counts |
 | `igla_sequencer` | `rtl/igla_sequencer.sv` | states, band choice, calibration, Kp and preset, restarts, `out_en` |
 | `igla_counter` | `rtl/igla_counter.sv` | `div_clk` and `presc_clk` counters in their own domains |
 | `igla_multiply`, `igla_divide` | `rtl/igla_multiply.sv`, `rtl/igla_divide.sv` | sequential arithmetic for Kp and the preset |
@@ -29,7 +29,7 @@
 | `prdata` | out | 16 | read data, valid in the access cycle, 0 otherwise |
 | `band` | out | 4 | DCO band, 0 is the fastest |
 | `fine` | out | 11 | DCO fine code, registered |
-| `div_n` | out | 4 | divider ratio, taken from DIV_N on entry to SEARCH |
+| `div_n` | out | 4 | divider ratio, taken from DIV_N on entry to SEARCH (a DIV_N write while enabled restarts the search) |
 | `div_rst` | out | 1 | divider reset, released one cycle before `dco_start_req` rises |
 | `dco_en`, `tdc_en`, `bias_en` | out | 1 | block enables, off in IDLE, STANDBY and HALT |
 | `dco_start_req` | out | 1 | start request to the TDC's start retimer |
@@ -83,6 +83,7 @@ The integrator register holds I plus half a fine LSB, so that the rounding needs
 | 32 consecutive samples with code 3, 4 or 5 | `lock` asserted on the update of the 32nd |
 | 4 consecutive samples with code 0 or 8 while locked | `lock` cleared, `lock_lost` set |
 | leaving TRACK | `lock` cleared and the counts restart |
+| DIV_N written while enabled | `lock` cleared one cycle after the write, with no loss recorded |
 
 `lock_lost` is cleared only by reset. Saturation before lock does not set it. After a loss the detector can assert `lock` again.
 

@@ -71,7 +71,24 @@ Every step that acts before TRACK is one operation a cycle, because these paths 
 | `fine_override` | the preset is FINE_OVR |
 | `cal_override` | SEARCH, CAL and GAIN are skipped, KP uses CAL_COUNT, GAIN_LOW and GAIN_HIGH, and the band is BAND_OVR |
 
-DIV_N is taken into `div_n` on entry to SEARCH, or in START under `cal_override`.
+DIV_N is taken into `div_n` on entry to SEARCH, or in START under `cal_override`. A change of `cal_override` between SEARCH and START restarts the search, because the counts in use change with it.
+
+## DIV_N written while enabled
+
+A valid DIV_N write (6 to 10) while `enable` is set starts a new search with the new ratio. Any valid value counts, the ratio in use included. DIV_N takes the value on the edge that ends the access cycle, and the sequencer acts on the next edge (W + 1 below). The write clears the resume state in every state, so no later wake restarts from codes of the old ratio.
+
+| state at the write | action |
+|---|---|
+| IDLE (enable clear) | DIV_N only, taken at the next SEARCH |
+| BIAS, WAKE | the bias wait runs to its end, then SEARCH with the new ratio |
+| SEARCH, GAIN, KP, START | SEARCH with the new ratio on W + 1, a count window under way is closed and its counter times out |
+| TRACK | `lock` and `out_en` fall on W + 1, the DCO stops on W + 2 and SEARCH begins, with no `lock_lost` |
+| STANDBY | stays in STANDBY, and the wake runs WAKE and then SEARCH |
+| HALT | stays in HALT until `enable` is cleared, and the next start uses the new ratio |
+
+A value outside 6 to 10 changes nothing but STATUS.err_ratio, in every state.
+
+Under `cal_override` the written counts belong to the ratio they were measured at. A valid DIV_N write while enabled therefore also marks GAIN_LOW and GAIN_HIGH stale, and `err_cal` reads 1 until each of them has been written again (in either order). The sequencer restarts as above, reaches KP, and waits there with the DCO running at BAND_OVR, judging the counts again every few cycles. When the second count is written, `err_cal` falls and KP goes on into START and TRACK by itself. The sequencer never enters TRACK while the counts are stale. We chose this wait over HALT because the software's next step (writing the counts of the new ratio) is then also the restart, and because HALT clears on a disable, which would let a later start use the stale counts. The stale marks survive a disable and come back if `cal_override` is set again, and `err_cal` ignores them while `cal_override` is clear.
 
 ## TRACK, standby and errors
 
@@ -79,7 +96,7 @@ In TRACK a timer counts cycles without `lock` and is cleared by `lock`. At 500 t
 
 Leaving TRACK for any reason (standby, time-out, `enable` cleared) first drops `out_en` and holds everything else for one cycle. On the next edge the DCO stops, the divider goes into reset and, for STANDBY, bias, DCO and TDC are switched off. In STANDBY and WAKE the filter neither loads nor runs, so the fine code and integrator are held, as are `band` and Kp. WAKE waits BIAS_WAIT cycles and then restarts into TRACK from the held codes. Standby requested before TRACK was reached leaves no codes to resume, so WAKE then runs the whole sequence from SEARCH.
 
-`lock_lost` in STATUS is set when `lock` falls while the filter runs and is cleared by writing 1. Leaving TRACK also clears `lock`, one cycle after `run`, and does not count as a loss. `err_search` and `err_cal` stay set in HALT and are cleared when `enable` is cleared.
+`lock_lost` in STATUS is set when `lock` falls while the filter runs and is cleared by writing 1. Leaving TRACK also clears `lock`, two cycles after `run`, and does not count as a loss, nor does the drop on a DIV_N write. `err_search` and `err_cal` stay set in HALT and are cleared when `enable` is cleared, except the `err_cal` of stale counts under `cal_override`, which clears only when both counts have been written.
 
 ## Tests
 
@@ -89,4 +106,5 @@ Leaving TRACK for any reason (standby, time-out, `enable` cleared) first drops `
 | `tb_arith` | divider rounding, saturation and zero denominator, 300 random divisions, multiplier in both operand orders |
 | `tb_kp` | Kp and preset on written counts, ring and span swapped, targets on both ends of the span, the window edges, every error |
 | `tb_ctrl` | cold start order and cycle counts, search trials, window lengths and bands of the short and long gain counts, restart order, lock and `out_en`, loss and recovery, STANDBY and WAKE holding the codes, time-out to SEARCH, band moves kept and undone with their cycle counts, band override with long counts only, a window cut short, dead and fast rings, references above and below the DCO range |
+| `tb_ratio` | a DIV_N write in IDLE, BIAS, SEARCH, GAIN, KP, START, TRACK before and in lock, STANDBY, WAKE and HALT, each followed by a relock at the new ratio; a refused value in lock; under `cal_override` the wait in KP with `err_cal`, one count written, a disable in between, both orders of the counts, and the override cleared and set again |
 | `tb_reset` | no unknown output (`prdata` included) four cycles after reset, with the bus idle and its address and data undriven |
