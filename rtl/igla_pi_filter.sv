@@ -1,6 +1,8 @@
 // Proportional-integral loop filter driving the fine DCO code.
 module igla_pi_filter #(
-    parameter int SAT_WEIGHT = 7    // integrator weight of a saturated code, TDC steps
+    parameter int SAT_WEIGHT      = 5,  // integrator weight of a saturated code, TDC steps
+    parameter int ACQUIRE_P_SHIFT = 1,  // proportional gain of the acquisition gear, log2
+    parameter int ACQUIRE_I_SHIFT = 3   // integral gain of the acquisition gear, log2
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -29,6 +31,10 @@ module igla_pi_filter #(
 
     if (SAT_WEIGHT < 0 || SAT_WEIGHT > 8) begin : check_weight
         $error("igla_pi_filter: SAT_WEIGHT must lie between 0 and 8");
+    end
+
+    if (ACQUIRE_P_SHIFT < 0 || ACQUIRE_P_SHIFT > 2 || ACQUIRE_I_SHIFT < 0 || ACQUIRE_I_SHIFT > 4) begin : check_gear
+        $error("igla_pi_filter: the acquisition gear shifts must lie within 0 to 2 and 0 to 4");
     end
 
     // GAIN MULTIPLES
@@ -79,7 +85,7 @@ module igla_pi_filter #(
     for (genvar m = 0; m < 4; m++) begin : gain
         logic [14:0] proportional;
 
-        assign proportional  = acquire ? 15'(multiple[m]) << 2 : 15'(multiple[m]);
+        assign proportional  = acquire ? 15'(multiple[m]) << ACQUIRE_P_SHIFT : 15'(multiple[m]);
         assign lower_fine[m] = clamp_fine($signed({3'b0, level}) - $signed({5'b0, proportional}));
         assign raise_fine[m] = clamp_fine($signed({3'b0, level}) + $signed({5'b0, proportional}));
     end
@@ -119,7 +125,7 @@ module igla_pi_filter #(
                   | ({13{code_hot[1] | code_hot[7]}} & multiple[2])
                   | ({13{code_hot[0] | code_hot[8]}} & kp_saturated_q);
 
-    assign step = acquire ? 17'(chosen) << 4 : 17'(chosen);
+    assign step = acquire ? 17'(chosen) << ACQUIRE_I_SHIFT : 17'(chosen);
 
     assign step_lower = code_hot[5] | code_hot[6] | code_hot[7]
                       | (code_hot[0] & zero_positive) | (code_hot[8] & eight_positive);

@@ -1,4 +1,4 @@
-// Directed test of the acquisition gear: 8 in-range codes, the 32-cycle bound, restarts and hold.
+// Directed test of the acquisition gear: 8 in-range codes, a 32-cycle bound, restarts and hold.
 `timescale 1ns/1ps
 
 module tb_gear;
@@ -10,11 +10,14 @@ module tb_gear;
     logic saturated = 1'b1;
     logic acquire;
     logic acquire_short;
+    logic acquire_free;
 
     int checks = 0;
     int failures = 0;
 
-    igla_gear dut (.*);
+    igla_gear #(.MAX_CYCLES (32)) dut (.*);
+
+    igla_gear dut_free (.clk, .rst_n, .start, .run, .saturated, .acquire (acquire_free));
 
     igla_gear #(.IN_RANGE_COUNT (3), .MAX_CYCLES (12)) dut_short (
         .clk, .rst_n, .start, .run, .saturated, .acquire (acquire_short)
@@ -146,6 +149,22 @@ module tb_gear;
         expect_gear(1'b1, "31 samples after a restart, across standby");
         samples(1, 1'b1);
         expect_gear(1'b0, "32 samples after a restart, across standby");
+
+        // without the bound, only 8 in-range codes end the gear
+        restart();
+        samples(300, 1'b1);
+        checks++;
+        if (acquire_free !== 1'b1) begin
+            failures++;
+            $display("FAIL 300 saturated samples without the bound: acquire %b", acquire_free);
+        end
+        samples(7, 1'b0);
+        samples(1, 1'b0);
+        checks++;
+        if (acquire_free !== 1'b0) begin
+            failures++;
+            $display("FAIL 8 in-range codes without the bound: acquire %b", acquire_free);
+        end
 
         // other counts
         restart();

@@ -129,7 +129,7 @@ module tb_patterns;
         longint level;
 
         error = code == 0 ? -8 : code == 8 ? 8 : code - 4;
-        level = longint'(integrator >> 5) - longint'(kp) * error * (gear ? 4 : 1);
+        level = longint'(integrator >> 5) - longint'(kp) * error * (gear ? 1 << dut.filter.ACQUIRE_P_SHIFT : 1);
         if (level < 0)
             return 0;
         return (level >>> 6) > 2047 ? 2047 : int'(level >>> 6);

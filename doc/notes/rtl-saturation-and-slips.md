@@ -4,13 +4,15 @@ A saturated TDC code (0 or 8) now moves the integrator as well as the proportion
 
 ## Saturated codes in the filter
 
-The proportional path is unchanged: a saturated code counts as 8 steps, times 4 in the acquisition gear. The integrator takes `SAT_WEIGHT` steps with the same gear scaling (16 in acquisition), so the step of a saturated code is `SAT_WEIGHT * kp` or `16 * SAT_WEIGHT * kp` in units of 2^-11 fine LSB.
+The proportional path is unchanged: a saturated code counts as 8 steps, times 2 in the acquisition gear. The integrator takes `SAT_WEIGHT` steps with the same gear scaling (8 in acquisition), so the step of a saturated code is `SAT_WEIGHT * kp` or `8 * SAT_WEIGHT * kp` in units of 2^-11 fine LSB. The gear factors were 4 and 16 with one cycle of latency, and the note on acquisition with two cycles of latency gives the reason for the change.
 
 | parameter | range | default | meaning |
 |---|---|---|---|
-| `SAT_WEIGHT` | 0 to 8 | 7 | integrator weight of a saturated code in TDC steps; 0 leaves the integrator alone |
+| `SAT_WEIGHT` | 0 to 8 | 5 | integrator weight of a saturated code in TDC steps; 0 leaves the integrator alone |
+| `ACQUIRE_P_SHIFT` | 0 to 2 | 1 | proportional factor of the acquisition gear, log2 |
+| `ACQUIRE_I_SHIFT` | 0 to 4 | 3 | integral factor of the acquisition gear, log2 |
 
-The default of 7 comes from the model's sweep of the weight over the relock cases (see the note on the saturated weight). A value outside 0 to 8 stops elaboration. The largest step, 16 x 8 x 1023 = 130,944, fits the 17-bit step register. `kp * SAT_WEIGHT` is registered beside `kp` and 3 `kp`, so the half-cycle path from the code capture gains only one more term in the select of the step.
+The weight of 7 came from the model's sweep over the relock cases with one cycle of latency (see the note on the saturated weight). With two cycles of latency the default is 5, from the runs in the note on acquisition with two cycles of latency. A value outside 0 to 8 stops elaboration. The largest step, 16 x 8 x 1023 = 130,944, fits the 17-bit step register. `kp * SAT_WEIGHT` is registered beside `kp` and 3 `kp`, so the half-cycle path from the code capture gains only one more term in the select of the step.
 
 ## Filter load, run and hold
 
@@ -59,7 +61,7 @@ The last row is needed because the window reaches half a period on both sides wh
 
 ## Acquisition gear
 
-`igla_gear` holds `acquire` from `start` until 8 consecutive samples taken with `run` high are in range (codes 1 to 7), or until 32 samples have been taken, whichever comes first (parameters `IN_RANGE_COUNT` and `MAX_CYCLES`). A saturated sample restarts the in-range count. The bound was added because a loop whose local DCO gain lies 14 to 22 % above the GAIN count's swung with saturated codes at both ends and never saw 8 in-range samples in a row, until the 500-cycle time-out. `start` wins over `run`, so the sample of the edge on which it is high is not counted, and the sequencer holds it through START so that every TRACK entry, including a wake, begins in the acquisition gear. With `run` low the count and the gear are held. After the gear has ended, only the next `start` brings it back.
+`igla_gear` holds `acquire` from `start` until 8 consecutive samples taken with `run` high are in range (codes 1 to 7), or until `MAX_CYCLES` samples have been taken when that parameter is not 0. A saturated sample restarts the in-range count. The bound was added at 32 because, with one cycle of latency and the gear factors 4 and 16, a loop whose local DCO gain lies 14 to 22 % above the GAIN count's swung with saturated codes at both ends and never saw 8 in-range samples in a row, until the 500-cycle time-out. With two cycles of latency and the gear factors 2 and 8, the same bound cut short cold starts and relocks that need the gear for a few hundred samples, so it is off by default (note on acquisition with two cycles of latency). `start` wins over `run`, so the sample of the edge on which it is high is not counted, and the sequencer holds it through START so that every TRACK entry, including a wake, begins in the acquisition gear. With `run` low the count and the gear are held. After the gear has ended, only the next `start` brings it back.
 
 ## Tests
 
