@@ -89,7 +89,7 @@ The integrator register holds I plus half a fine LSB, so that the rounding needs
 
 ## Synthesis and timing
 
-The synthesis test in `tests/test_rtl.py` reads every file with `read_slang -DSYNTHESIS` and maps the logic onto the typical sky130_fd_sc_hd Liberty (`dfflibmap` and `abc`, no dont-use list). It gives about 3,800 cells and 34,000 um2, of which about 600 are flops, and no latch. The sequencer with its arithmetic is about 2,100 cells and the PI filter about 950. The co-simulation wrapper sits in `rtl/` too and is hidden from synthesis by `ifndef SYNTHESIS`.
+The synthesis test in `tests/test_rtl.py` reads every file with `read_slang -DSYNTHESIS` and maps the logic onto the typical sky130_fd_sc_hd Liberty (`dfflibmap` and `abc`, no dont-use list). It gives 3,732 cells and 34,000 um2, of which 613 are flops (15 of them on the falling edge), and no latch. The sequencer with its arithmetic is about 2,100 cells and the PI filter about 950. The co-simulation wrapper sits in `rtl/` too and is hidden from synthesis by `ifndef SYNTHESIS`.
 
 A quick OpenSTA check of the first cut (1,094 cells, before the sequencer and the register block) against the ss_100C_1v60 Liberty (ideal clocks, no wire load, no sizing, `tdc_q` valid 1 ns after the rising edge) gives:
 
@@ -112,7 +112,8 @@ The table predates the second capture stage. The count now sits behind the risin
 |---|---|
 | `tb_decode` | every thermometer code, bubbles, saturation with and without slip memory, the slip count paired with the code of its own window, falling-edge capture and rising-edge decode, reset value |
 | `tb_patterns` | in TRACK on written counts (kp 109): all 256 `tdc_q` patterns in both gears give exactly one code, their count of ones, on the second edge after the sample, with `fine` exact against an integer model and within d codes' steps of every thermometer code d bits away; 96 late bits, unknown at the falling edge, settle to either level and give the code of one of them |
-| `tb_filter` | known steps of both signs in both gears, saturated codes, clamps at 0 and 2047, the one-cycle lag of the integrator, 400 random updates against an integer model |
-| `tb_lock` | 31 and 32 good samples, a bad sample restarting the count, 3 and 4 saturated samples, relock with `lock_lost` held |
-| `tb_regs`, `tb_arith`, `tb_kp`, `tb_ctrl`, `tb_reset` | registers, arithmetic, sequence and reset, listed in the note on the sequencer |
+| `tb_filter` | known steps of both signs in both gears (acquisition factors 4 and 16), saturated codes, clamps at 0 and 2047, the one-cycle lag of the integrator, 400 random updates against an integer model |
+| `tb_lock` | 31 and 32 good samples, a bad sample restarting the count, 3 and 4 saturated samples, relock with `lock_lost` held, a clear dropping lock with no loss and restarting the count |
+| `tb_gear` | the in-range exit, an optional bound in samples, restarts and standby, listed in the note on saturated codes, slips and the acquisition gear |
+| `tb_regs`, `tb_arith`, `tb_kp`, `tb_ctrl`, `tb_ratio`, `tb_reset` | registers, arithmetic, sequence, DIV_N writes and reset, listed in the note on the sequencer |
 | `tb_cosim` | wrapper bit mapping, the register writes from the settings file, and a missing file, an unknown line or a bad number |

@@ -10,7 +10,7 @@ A late bit moves the count by one, which changes two one-hot bits at once. Each 
 
 The raw `tdc_q` bits are captured on the falling edge and copied into a second stage on the next rising edge, and the count of ones is taken from the second stage. A first-stage flop caught by the late bit has the half cycle until the rising edge to settle (at least 2 ns at ss is required, and the path between the stages carries no logic). It settles to the bit's earlier or later level, and the second stage then holds one of the 256 patterns, each of which gives exactly one code: the code before the late change or the one after it.
 
-The second stage adds one reference cycle of latency. The code of reference edge k now moves `fine` on edge k + 2, and the decode, gear, filter and lock detector run on `run` delayed by one cycle. The slip count of a window now reaches the rising edge together with the code of the same window, so the sign memory pairs them directly and no longer delays the code by a cycle. The loop gain alpha was lowered from 0.125 to 0.1025 for the extra latency (section on Kp in the note on the sequencer).
+The second stage adds one reference cycle of latency. The code of reference edge k now moves `fine` on edge k + 2, and the decode, gear, filter and lock detector run on `run` delayed by one cycle. The slip count of a window now reaches the rising edge together with the code of the same window, so the sign memory pairs them directly and no longer delays the code by a cycle. The loop gain alpha was lowered from 0.125 to 0.1025 for the extra latency (section on Kp in the note on the sequencer), and the acquisition gear was retuned (note on acquisition with two cycles of latency).
 
 ## Check
 
