@@ -71,20 +71,23 @@ module igla_sequencer #(
     localparam logic [3:0] HALT    = 4'd9;
 
     // steps inside SEARCH, GAIN and KP
-    localparam logic [3:0] STOP     = 4'd0;
-    localparam logic [3:0] RELEASE  = 4'd1;
-    localparam logic [3:0] REQUEST  = 4'd2;
-    localparam logic [3:0] COUNT    = 4'd3;
-    localparam logic [3:0] READ     = 4'd4;
-    localparam logic [3:0] SPAN     = 4'd5;
-    localparam logic [3:0] SCALE    = 4'd6;
-    localparam logic [3:0] DIVIDE   = 4'd7;
-    localparam logic [3:0] PLACE    = 4'd8;
-    localparam logic [3:0] CENTRE   = 4'd9;
-    localparam logic [3:0] DECIDE   = 4'd10;
-    localparam logic [3:0] CHECK    = 4'd11;
-    localparam logic [3:0] MULTIPLY = 4'd12;
-    localparam logic [3:0] QUOTIENT = 4'd13;
+    localparam logic [4:0] STOP     = 5'd0;
+    localparam logic [4:0] RELEASE  = 5'd1;
+    localparam logic [4:0] REQUEST  = 5'd2;
+    localparam logic [4:0] COUNT    = 5'd3;
+    localparam logic [4:0] READ     = 5'd4;
+    localparam logic [4:0] SPAN     = 5'd5;
+    localparam logic [4:0] SCALE    = 5'd6;
+    localparam logic [4:0] DIVIDE   = 5'd7;
+    localparam logic [4:0] PLACE    = 5'd8;
+    localparam logic [4:0] CENTRE   = 5'd9;
+    localparam logic [4:0] DECIDE   = 5'd10;
+    localparam logic [4:0] CHECK    = 5'd11;
+    localparam logic [4:0] MULTIPLY = 5'd12;
+    localparam logic [4:0] QUOTIENT = 5'd13;
+    localparam logic [4:0] BEND     = 5'd14;
+    localparam logic [4:0] CURVE    = 5'd15;
+    localparam logic [4:0] ROUND    = 5'd16;
 
     localparam int SEARCH_WINDOW = 32;
     localparam int ROUGH_WINDOW  = 64;   // band choice in GAIN
@@ -110,9 +113,19 @@ module igla_sequencer #(
     localparam longint KP_SCALED    = 64'd20635976 * 64;
     localparam int     KP_NUMERATOR = int'((2 * KP_SCALED / RING_STEPS + 1) / 2);
 
+    // The DCO's frequency is concave in the fine code, so the lock code lies below the
+    // linear place by about C u (1 - u), with u = q / 1536, q = place - 256 and C = 360,
+    // and the local gain there is the average one over 1 - (C / 1536) (1 - 2u). Both are
+    // exact in these constants. The preset falls by q (7680 - 5q) / 2^15, and Kp is
+    // scaled by (12544 + 5q) / 2^14. The band choice keeps the linear place.
+    localparam int BEND_SCALE   = 7680;    // 5 x 1536
+    localparam int BEND_SHIFT   = 15;
+    localparam int SLOPE_OFFSET = 12544;
+    localparam int SLOPE_SHIFT  = 14;
+
     // STATE
 
-    logic [3:0]  phase;
+    logic [4:0]  phase;
     logic [8:0]  timer;
     logic [3:0]  trial;             // band bit under test in SEARCH
     logic        rough;             // GAIN is choosing the band on short counts
@@ -153,13 +166,32 @@ module igla_sequencer #(
     logic [11:0] quotient;
     logic        multiply_start;
     logic        multiply_done;
-    logic [20:0] product;
+    logic [11:0] multiply_a;
+    logic [14:0] multiply_b;
+    logic [26:0] product;
 
     logic        computing_kp;
 
+    // Kp and preset corrections for the curvature
+    localparam logic [1:0] USE_RING  = 2'd0;   // C_ring (C_hi - C_lo)
+    localparam logic [1:0] USE_BEND  = 2'd1;   // q (7680 - 5q)
+    localparam logic [1:0] USE_SLOPE = 2'd2;   // kp (12544 + 5q)
+
+    logic [1:0]  multiply_use;
+    logic [10:0] position;          // q, 0 to 1536
+    logic [14:0] weight;            // 5q, then 12544 + 5q
+    logic [10:0] fine_position;     // FINE_OVR - 256, clamped
+    logic [12:0] kp_rounded;
+
+    assign fine_position = fine_set < FINE_LOW  ? 11'd0
+                         : fine_set > FINE_HIGH ? 11'd1536
+                         : fine_set - FINE_LOW;
+
+    assign kp_rounded = product[26:SLOPE_SHIFT] + 13'(product[SLOPE_SHIFT-1]);
+
     // (T - C_lo) 1536 for the interpolation
     assign divide_numerator   = computing_kp ? 24'(KP_NUMERATOR) : 24'(14'(distance) * 14'd3) << 9;
-    assign divide_denominator = computing_kp ? product : 21'(span);
+    assign divide_denominator = computing_kp ? product[20:0] : 21'(span);
 
     igla_divide #(
         .NUMERATOR_WIDTH   (24),
@@ -175,16 +207,35 @@ module igla_sequencer #(
         .quotient    (quotient)
     );
 
-    // A ring count that passed its window fits in 9 bits, so the product fits in 21.
+    // A ring count that passed its window fits in 9 bits, so its product fits in 21.
+    // Every operand comes from a register, or from one subtraction for b, which the
+    // multiplier takes only at its start.
+    always_comb begin
+        case (multiply_use)
+            USE_BEND: begin
+                multiply_a = 12'(position);
+                multiply_b = 15'(13'(BEND_SCALE) - weight[12:0]);
+            end
+            USE_SLOPE: begin
+                multiply_a = quotient;
+                multiply_b = weight;
+            end
+            default: begin
+                multiply_a = 12'(ring_count[8:0]);
+                multiply_b = 15'(span);
+            end
+        endcase
+    end
+
     igla_multiply #(
-        .WIDTH_A (9),
-        .WIDTH_B (12)
+        .WIDTH_A (12),
+        .WIDTH_B (15)
     ) multiplier (
         .clk     (clk),
         .rst_n   (rst_n),
         .start   (multiply_start),
-        .a       (ring_count[8:0]),
-        .b       (span),
+        .a       (multiply_a),
+        .b       (multiply_b),
         .done    (multiply_done),
         .product (product)
     );
@@ -247,6 +298,9 @@ module igla_sequencer #(
             divide_start  <= 1'b0;
             multiply_start <= 1'b0;
             computing_kp   <= 1'b0;
+            multiply_use   <= USE_RING;
+            position       <= '0;
+            weight         <= '0;
         end else begin
             divide_start   <= 1'b0;
             multiply_start <= 1'b0;
@@ -654,7 +708,25 @@ module igla_sequencer #(
                 end else if (ring_valid) begin
                     // With the target inside the span, place lies within 256 to 1792
                     // and needs no clamp.
-                    preset         <= fine_override ? fine_set : 11'(place);
+                    position <= fine_override ? fine_position : 11'(place) - FINE_LOW;
+                    phase    <= BEND;
+                end
+            end
+
+            BEND: begin
+                weight         <= 15'(position) + 15'({position, 2'b00});
+                multiply_use   <= USE_BEND;
+                multiply_start <= 1'b1;
+                phase          <= CURVE;
+            end
+
+            // The bend never exceeds q, so the preset stays within 256 to 1792
+            CURVE: begin
+                if (multiply_done) begin
+                    preset         <= fine_override ? fine_set
+                                                    : 11'(place) - 11'(product[26:BEND_SHIFT]);
+                    weight         <= weight + 15'(SLOPE_OFFSET);
+                    multiply_use   <= USE_RING;
                     multiply_start <= 1'b1;
                     phase          <= MULTIPLY;
                 end
@@ -668,10 +740,20 @@ module igla_sequencer #(
                 end
             end
 
+            // The quotient is scaled before the limit, so a Kp above 1023 can still
+            // come under it.
             QUOTIENT: begin
                 if (divide_done) begin
-                    kp           <= quotient > 12'd1023 ? 10'd1023 : 10'(quotient);
-                    computing_kp <= 1'b0;
+                    computing_kp   <= 1'b0;
+                    multiply_use   <= USE_SLOPE;
+                    multiply_start <= 1'b1;
+                    phase          <= ROUND;
+                end
+            end
+
+            ROUND: begin
+                if (multiply_done) begin
+                    kp <= kp_rounded > 13'd1023 ? 10'd1023 : 10'(kp_rounded);
                     go_start();
                 end
             end

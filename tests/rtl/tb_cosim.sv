@@ -69,7 +69,8 @@ module tb_cosim;
         expect_value(dout[22], 1, "tdc_en");
         expect_value(dout[23], 1, "bias_en");
         expect_value(dout[24], 0, "cal_en");
-        expect_value(cosim.dut.kp, 109, "kp from the written counts");
+        // 109 from the counts, scaled by 1.084 at FINE_OVR 1300
+        expect_value(cosim.dut.kp, 118, "kp from the written counts");
 
         // e = +2 lowers fine
         din[2:9] = 8'b0011_1111;

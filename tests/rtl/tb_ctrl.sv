@@ -14,8 +14,8 @@ module tb_ctrl;
     localparam int WAKE    = 8;
     localparam int HALT    = 9;
 
-    localparam int COLD_START_CYCLES = 967;    // BIAS to START without a band move
-    localparam int BAND_MOVE_CYCLES  = 1139;
+    localparam int COLD_START_CYCLES = 1005;   // BIAS to START without a band move
+    localparam int BAND_MOVE_CYCLES  = 1177;
 
     localparam logic [7:0] CODE_ZERO = 8'b0000_1111;
     localparam logic [7:0] CODE_HIGH = 8'b1111_1111;
@@ -50,6 +50,7 @@ module tb_ctrl;
     igla_ctrl dut (.*);
 
     `include "igla_bus.svh"
+    `include "igla_kp_reference.svh"
 
     always #5 ref_clk = ~ref_clk;
 
@@ -161,16 +162,6 @@ module tb_ctrl;
         bus_write(4'h0, control);
     endtask
 
-    // REFERENCE ARITHMETIC
-
-    function automatic real kp_exact(input int ring, input int low, input int high);
-        return 20635976.0 / (1402.0 / 64.0 * ring * (high - low));
-    endfunction
-
-    function automatic real place_exact(input int low, input int high);
-        return 256.0 + (256.0 - low) * 1536.0 / (high - low);
-    endfunction
-
     function automatic bit near(input real value, input real want, input real tolerance);
         return value >= want - tolerance && value <= want + tolerance;
     endfunction
@@ -274,10 +265,8 @@ module tb_ctrl;
                     $sformatf("low count %0d near %.1f", low_read, count_of(4, 256, 10)));
         expect_true(near(high_read, count_of(4, 1792, 10), 1.0),
                     $sformatf("high count %0d near %.1f", high_read, count_of(4, 1792, 10)));
-        expect_true(near(kp_read, kp_exact(ring_read, low_read, high_read), 0.5),
-                    $sformatf("kp %0d against %.2f", kp_read, kp_exact(ring_read, low_read, high_read)));
-        expect_true(near(dut.preset, place_exact(low_read, high_read), 0.5),
-                    $sformatf("preset %0d against %.2f", dut.preset, place_exact(low_read, high_read)));
+        expect_value(kp_read, kp_of(ring_read, low_read, high_read), "kp of the counts read");
+        expect_value(dut.preset, preset_of(low_read, high_read), "preset of the counts read");
 
         // LOCK
 
@@ -418,8 +407,7 @@ module tb_ctrl;
         high_read = data;
         expect_true(near(low_read, count_of(4, 256, 10), 1.0), "GAIN_LOW of the band kept");
         expect_true(near(high_read, count_of(4, 1792, 10), 1.0), "GAIN_HIGH of the band kept");
-        expect_true(near(dut.preset, place_exact(low_read, high_read), 0.5),
-                    $sformatf("preset %0d of the band kept", dut.preset));
+        expect_value(dut.preset, preset_of(low_read, high_read), "preset of the band kept");
         dco_top = 1.6173e9;
         fine_span = 0.3;
 

@@ -38,19 +38,9 @@ module tb_kp;
     igla_ctrl dut (.*);
 
     `include "igla_bus.svh"
+    `include "igla_kp_reference.svh"
 
     always #5 ref_clk = ~ref_clk;
-
-    // REFERENCE ARITHMETIC
-
-    // R is the RTL parameter, 1402 / 64 = 21.906 TDC steps
-    function automatic real kp_exact(input int ring, input int low, input int high);
-        return 20635976.0 / (1402.0 / 64.0 * ring * (high - low));
-    endfunction
-
-    function automatic real place_exact(input int low, input int high);
-        return 256.0 + (256.0 - low) * 1536.0 / (high - low);
-    endfunction
 
     // RUN ON WRITTEN COUNTS
 
@@ -73,7 +63,7 @@ module tb_kp;
 
         cycles = 0;
         cycles_in_kp = 0;
-        while (dut.state != START && dut.state != HALT && cycles < 200) begin
+        while (dut.state != START && dut.state != HALT && cycles < 300) begin
             @(posedge ref_clk);
             #2;
             cycles++;
@@ -85,21 +75,39 @@ module tb_kp;
         result_state = dut.state;
     endtask
 
+    // The integer references must hold exactly. The real ones hold to a code for Kp,
+    // and to 1.5 codes for the preset, whose place is rounded and whose bend is floored.
     task automatic check_kp(input int ring, input int low, input int high, input string what);
+        int  place;
+        int  position;
         real want_kp;
-        real want_place;
+        real want_preset;
 
         run_counts(ring, low, high, 16'h0011, 0);
-        want_kp = kp_exact(ring, low, high);
-        want_place = place_exact(low, high);
+        place = place_of(low, high);
+        position = place - 256;
+        want_kp = kp_exact(ring, low, high, position);
+        want_preset = preset_exact(low, high);
         expect_value(result_state, TRACK, {what, ": TRACK"});
-        expect_true(dut.kp >= want_kp - 0.5 && dut.kp <= want_kp + 0.5,
+        expect_value(dut.kp, kp_of(ring, low, high), {what, ": kp"});
+        expect_value(fine, preset_of(low, high), {what, ": preset"});
+        expect_true(dut.kp >= want_kp - 1.0 && dut.kp <= want_kp + 1.0,
                     $sformatf("%s: kp %0d against %.3f", what, dut.kp, want_kp));
-        expect_true(fine >= want_place - 0.5 && fine <= want_place + 0.5,
-                    $sformatf("%s: preset %0d against %.3f", what, fine, want_place));
-        expect_true(cycles_in_kp <= 60, $sformatf("%s: %0d cycles in KP", what, cycles_in_kp));
+        expect_true(fine >= want_preset - 1.5 && fine <= want_preset + 1.5,
+                    $sformatf("%s: preset %0d against %.3f", what, fine, want_preset));
+        expect_true(cycles_in_kp <= 100, $sformatf("%s: %0d cycles in KP", what, cycles_in_kp));
         expect_value(band, 5, {what, ": band from BAND_OVR"});
         expect_value(div_n, 7, {what, ": div_n taken at TRACK"});
+    endtask
+
+    task automatic check_fine(input int ring, input int low, input int high, input int code,
+                              input int want_kp, input string what);
+        run_counts(ring, low, high, 16'h0019, code);
+        expect_value(result_state, TRACK, {what, ": TRACK"});
+        expect_value(fine, code, {what, ": preset from FINE_OVR"});
+        expect_value(dut.kp, want_kp, {what, ": kp"});
+        expect_value(dut.kp, kp_scaled(kp_raw(ring, low, high), position_of_fine(code)),
+                     {what, ": kp against the integer reference"});
     endtask
 
     task automatic check_error(input int ring, input int low, input int high,
@@ -117,11 +125,24 @@ module tb_kp;
 
         // KP AND PRESET
 
+        // At mid-scale the slope is exactly 1 and the bend 90 codes
         run_counts(135, 224, 288, 16'h0011, 0);
         expect_value(dut.kp, 109, "typical counts give kp 109");
-        expect_value(fine, 1024, "typical counts give fine 1024");
+        expect_value(fine, 934, "typical counts give fine 1024 - 90");
+        expect_value(cycles_in_kp, 91, "cycles in KP at typical counts");
+        $display("tb_kp: %0d cycles in KP at typical counts", cycles_in_kp);
+
+        // Near u = 0.2 (q 307) and 0.8 (q 1229), the bend is 57 both ways
+        run_counts(135, 240, 320, 16'h0011, 0);
+        expect_value(fine, 563 - 57, "q 307: preset");
+        expect_value(dut.kp, 75, "q 307: kp 87 scaled by 0.859");
+        run_counts(135, 192, 272, 16'h0011, 0);
+        expect_value(fine, 1485 - 57, "q 1229: preset");
+        expect_value(dut.kp, 99, "q 1229: kp 87 scaled by 1.141");
 
         check_kp(135, 224, 288, "typical");
+        check_kp(135, 240, 320, "u near 0.2");
+        check_kp(135, 192, 272, "u near 0.8");
         check_kp(200, 240, 330, "fast ring");
         check_kp(90, 100, 400, "slow ring, wide span");
         check_kp(120, 200, 290, "ring 120, span 90");
@@ -131,17 +152,38 @@ module tb_kp;
         check_kp(87, 255, 400, "smallest plausible ring");
         check_kp(293, 100, 257, "largest plausible ring");
 
+        // Ends of the span get no bend
+        run_counts(160, 256, 300, 16'h0011, 0);
+        expect_value(fine, 256, "target on the low count: preset 256");
+        run_counts(160, 200, 256, 16'h0011, 0);
+        expect_value(fine, 1792, "target on the high count: preset 1792");
+
+        // Kp limits: 1608 at q 768, 1072 scaled to 821 at q 0, and a saturated
+        // quotient of 4095 at q 1536
         run_counts(293, 255, 257, 16'h0011, 0);
         expect_value(dut.kp, 1023, "kp saturates at 1023");
-        expect_value(fine, 1024, "preset with a span of 2");
+        expect_value(fine, 934, "preset with a span of 2");
+        run_counts(293, 256, 259, 16'h0011, 0);
+        expect_value(dut.kp, 821, "kp above 1023 before the slope");
+        expect_value(fine, 256, "preset with the target on the low count of a span of 3");
+        run_counts(87, 255, 256, 16'h0011, 0);
+        expect_value(result_state, TRACK, "span of 1: TRACK");
+        expect_value(dut.kp, 1023, "saturated quotient gives kp 1023");
+        expect_value(fine, 1792, "preset with the target on the high count of a span of 1");
 
         // FINE OVERRIDE
 
+        // Kp 109 at q 0, 521 and 1536 is 83.45, 100.78 and 134.55, so both roundings
+        // show, and the codes below 256 and above 1792 clamp.
+        check_fine(135, 224, 288, 777, 101, "fine_override 777");
+        check_fine(135, 224, 288, 100, 83, "fine_override 100");
+        check_fine(135, 224, 288, 256, 83, "fine_override 256");
+        check_fine(135, 224, 288, 1024, 109, "fine_override 1024");
+        check_fine(135, 224, 288, 1792, 135, "fine_override 1792");
+        check_fine(135, 224, 288, 2000, 135, "fine_override 2000");
+        check_fine(135, 240, 320, 1024, 87, "fine_override at the counts of q 307");
         run_counts(135, 224, 288, 16'h0019, 777);
-        expect_value(result_state, TRACK, "fine_override: TRACK");
-        expect_value(fine, 777, "fine_override: preset from FINE_OVR");
-        expect_value(dut.kp, 109, "fine_override: kp unchanged");
-        expect_true(cycles_in_kp < 40, $sformatf("fine_override: %0d cycles in KP", cycles_in_kp));
+        expect_value(cycles_in_kp, 71, "cycles in KP under fine_override");
         $display("tb_kp: %0d cycles in KP with fine_override at typical counts", cycles_in_kp);
 
         // ERRORS

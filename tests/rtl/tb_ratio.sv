@@ -295,7 +295,7 @@ module tb_ratio;
         // The write is started in KP so that it lands inside the four cycles of START.
         restart(16'h0001);
         wait_state(KP, 2000, "KP before START");
-        while (dut.sequencer.phase != 4'd13 || !dut.sequencer.divide_done) begin
+        while (dut.sequencer.phase != 5'd16 || !dut.sequencer.multiply_done) begin
             @(posedge ref_clk);
             #2;
         end
