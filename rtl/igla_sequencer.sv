@@ -88,6 +88,7 @@ module igla_sequencer #(
     localparam logic [4:0] BEND     = 5'd14;
     localparam logic [4:0] CURVE    = 5'd15;
     localparam logic [4:0] ROUND    = 5'd16;
+    localparam logic [4:0] FACTOR   = 5'd17;
 
     localparam int SEARCH_WINDOW = 32;
     localparam int ROUGH_WINDOW  = 64;   // band choice in GAIN
@@ -179,7 +180,7 @@ module igla_sequencer #(
 
     logic [1:0]  multiply_use;
     logic [10:0] position;          // q, 0 to 1536
-    logic [14:0] weight;            // 5q, then 12544 + 5q
+    logic [14:0] weight;            // 5q, 7680 - 5q, then 12544 + 5q
     logic [10:0] fine_position;     // FINE_OVR - 256, clamped
     logic [12:0] kp_rounded;
 
@@ -207,25 +208,16 @@ module igla_sequencer #(
         .quotient    (quotient)
     );
 
-    // A ring count that passed its window fits in 9 bits, so its product fits in 21.
-    // Every operand comes from a register, or from one subtraction for b, which the
-    // multiplier takes only at its start.
+    // A ring count that passed its window fits in 9 bits, so its product fits in 21
     always_comb begin
         case (multiply_use)
-            USE_BEND: begin
-                multiply_a = 12'(position);
-                multiply_b = 15'(13'(BEND_SCALE) - weight[12:0]);
-            end
-            USE_SLOPE: begin
-                multiply_a = quotient;
-                multiply_b = weight;
-            end
-            default: begin
-                multiply_a = 12'(ring_count[8:0]);
-                multiply_b = 15'(span);
-            end
+            USE_BEND:  multiply_a = 12'(position);
+            USE_SLOPE: multiply_a = quotient;
+            default:   multiply_a = 12'(ring_count[8:0]);
         endcase
     end
+
+    assign multiply_b = multiply_use == USE_RING ? 15'(span) : weight;
 
     igla_multiply #(
         .WIDTH_A (12),
@@ -709,12 +701,17 @@ module igla_sequencer #(
                     // With the target inside the span, place lies within 256 to 1792
                     // and needs no clamp.
                     position <= fine_override ? fine_position : 11'(place) - FINE_LOW;
-                    phase    <= BEND;
+                    phase    <= FACTOR;
                 end
             end
 
+            FACTOR: begin
+                weight <= 15'(position) + 15'({position, 2'b00});
+                phase  <= BEND;
+            end
+
             BEND: begin
-                weight         <= 15'(position) + 15'({position, 2'b00});
+                weight         <= 15'(BEND_SCALE) - weight;
                 multiply_use   <= USE_BEND;
                 multiply_start <= 1'b1;
                 phase          <= CURVE;
@@ -725,7 +722,7 @@ module igla_sequencer #(
                 if (multiply_done) begin
                     preset         <= fine_override ? fine_set
                                                     : 11'(place) - 11'(product[26:BEND_SHIFT]);
-                    weight         <= weight + 15'(SLOPE_OFFSET);
+                    weight         <= 15'(SLOPE_OFFSET + BEND_SCALE) - weight;
                     multiply_use   <= USE_RING;
                     multiply_start <= 1'b1;
                     phase          <= MULTIPLY;

@@ -15,6 +15,11 @@ module tb_arith;
     logic [11:0] b;
     logic        multiply_done;
     logic [23:0] product;
+    logic        wide_start = 1'b0;
+    logic [11:0] wide_a;
+    logic [14:0] wide_b;
+    logic        wide_done;
+    logic [26:0] wide_product;
 
     int checks = 0;
     int failures = 0;
@@ -37,6 +42,20 @@ module tb_arith;
         .b       (b),
         .done    (multiply_done),
         .product (product)
+    );
+
+    // widths of the sequencer's multiplier
+    igla_multiply #(
+        .WIDTH_A (12),
+        .WIDTH_B (15)
+    ) wide_multiplier (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .start   (wide_start),
+        .a       (wide_a),
+        .b       (wide_b),
+        .done    (wide_done),
+        .product (wide_product)
     );
 
     always #5 clk = ~clk;
@@ -82,6 +101,8 @@ module tb_arith;
         @(posedge clk);
         #1;
         multiply_start = 1'b0;
+        a = ~a;
+        b = ~b;
         cycles = 0;
         while (!multiply_done && cycles < 20) begin
             @(posedge clk);
@@ -89,9 +110,35 @@ module tb_arith;
             cycles++;
         end
         checks++;
-        if (!multiply_done || product != left * right) begin
+        if (!multiply_done || product != left * right || cycles != 12) begin
             failures++;
-            $display("FAIL %0d x %0d: %0d", left, right, product);
+            $display("FAIL %0d x %0d: %0d after %0d cycles", left, right, product, cycles);
+        end
+    endtask
+
+    task automatic multiply_wide(input longint left, input longint right);
+        int cycles;
+
+        wide_a = 12'(left);
+        wide_b = 15'(right);
+        @(posedge clk);
+        #1;
+        wide_start = 1'b1;
+        @(posedge clk);
+        #1;
+        wide_start = 1'b0;
+        wide_a = ~wide_a;
+        wide_b = ~wide_b;
+        cycles = 0;
+        while (!wide_done && cycles < 20) begin
+            @(posedge clk);
+            #1;
+            cycles++;
+        end
+        checks++;
+        if (!wide_done || wide_product != left * right || cycles != 15) begin
+            failures++;
+            $display("FAIL wide %0d x %0d: %0d after %0d cycles", left, right, wide_product, cycles);
         end
     endtask
 
@@ -128,6 +175,15 @@ module tb_arith;
         multiply(1, 1);
         for (int trial = 0; trial < 100; trial++)
             multiply($urandom % 4096, $urandom % 4096);
+
+        multiply_wide(109, 16384);
+        multiply_wide(768, 3840);
+        multiply_wide(4095, 32767);
+        multiply_wide(32767 % 4096, 1);
+        multiply_wide(0, 32767);
+        multiply_wide(4095, 0);
+        for (int trial = 0; trial < 100; trial++)
+            multiply_wide($urandom % 4096, $urandom % 32768);
 
         $display("tb_arith: %0d checks, %0d failures", checks, failures);
         $finish;

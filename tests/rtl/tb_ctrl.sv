@@ -14,8 +14,8 @@ module tb_ctrl;
     localparam int WAKE    = 8;
     localparam int HALT    = 9;
 
-    localparam int COLD_START_CYCLES = 1005;   // BIAS to START without a band move
-    localparam int BAND_MOVE_CYCLES  = 1177;
+    localparam int COLD_START_CYCLES = 1006;   // BIAS to START without a band move
+    localparam int BAND_MOVE_CYCLES  = 1178;
 
     localparam logic [7:0] CODE_ZERO = 8'b0000_1111;
     localparam logic [7:0] CODE_HIGH = 8'b1111_1111;

@@ -129,7 +129,7 @@ module tb_kp;
         run_counts(135, 224, 288, 16'h0011, 0);
         expect_value(dut.kp, 109, "typical counts give kp 109");
         expect_value(fine, 934, "typical counts give fine 1024 - 90");
-        expect_value(cycles_in_kp, 91, "cycles in KP at typical counts");
+        expect_value(cycles_in_kp, 92, "cycles in KP at typical counts");
         $display("tb_kp: %0d cycles in KP at typical counts", cycles_in_kp);
 
         // Near u = 0.2 (q 307) and 0.8 (q 1229), the bend is 57 both ways
@@ -183,7 +183,7 @@ module tb_kp;
         check_fine(135, 224, 288, 2000, 135, "fine_override 2000");
         check_fine(135, 240, 320, 1024, 87, "fine_override at the counts of q 307");
         run_counts(135, 224, 288, 16'h0019, 777);
-        expect_value(cycles_in_kp, 71, "cycles in KP under fine_override");
+        expect_value(cycles_in_kp, 72, "cycles in KP under fine_override");
         $display("tb_kp: %0d cycles in KP with fine_override at typical counts", cycles_in_kp);
 
         // ERRORS
