@@ -19,19 +19,32 @@ We take C = 360 for every corner, which makes both corrections exact in small in
 
 The Kp factor is 1 - (360 / 1536) (1 - 2u), the average gain over the local one. The bend never exceeds q or 1536 - q, so the preset stays inside 256 to 1792 with no clamp. Under `fine_override` the preset is FINE_OVR and Kp is scaled at q = FINE_OVR - 256, clamped to 0 to 1536. The band choice and its margins of 410 and 1638 still use the linear place.
 
-Both products run on the sequencer's one `igla_multiply`, now 12 by 15 bits and 15 cycles a product, with every operand taken from a register. The divider's 12-bit quotient is scaled before the limit, so a Kp of up to about 1330 before scaling can still land under 1023. KP grew from 33 to 71 cycles, and a cold start reaches START 1005 cycles after BIAS begins (1177 with a band move), 38 cycles later than before. The logic grew by 381 cells to 4,113 (Yosys on the typical Liberty).
+Both products run on the sequencer's one `igla_multiply`, now 12 by 15 bits and 15 cycles a product. The divider's 12-bit quotient is scaled before the limit, so a Kp of up to about 1330 before scaling can still land under 1023. KP grew from 33 to 72 cycles, and a cold start reaches START 1006 cycles after BIAS begins (1178 with a band move), 39 cycles later than before. The logic grew by 405 cells to 4,137 (Yosys on the typical Liberty).
+
+The wider multiplier first lengthened the pre-TRACK paths. In a quick OpenSTA run on the unsized Yosys netlist at ss_100C_1v60 (ideal clock of 4 ns, no wire load), its step reached a slack of -6.2 ns, with `cal_override` (fanout 80) through the ring count multiplexer and a 13-bit carry chain. The multiplier now takes both operands into registers at its start and adds in two carry-select halves, as the divider does, and the bend operand 7680 - 5q is formed in a step of its own. The same run then gives:
+
+| endpoint | slack before the corrections (ns) | slack after (ns) |
+|---|---|---|
+| multiplier product | -4.1 | -3.1 |
+| Kp | -3.7 | -4.0 |
+| `weight` (5q and its sums) | none | -3.9 |
+| preset | -4.3 | -3.8 |
+| divider remainder (unchanged logic) | -5.3 | -5.7 |
+| `span_empty` (unchanged logic) | -7.1 | -5.2 |
+
+The unchanged paths move by up to 2 ns between the two netlists, so only the larger changes mean anything. Every one of these paths starts at a control flop with a large fanout, which the flow has to buffer, as the note on the control logic says.
 
 ## Results
 
-Model bench, 45 cases a corner, committed schematic parameter sets, run one corner at a time with `SIGNOFF_DIR=/tmp/runs/logic2/m_CORNER python3 benches/model.py --params tests/cases/params_CORNER.json`. The corrected RTL is commit 6969cc1, and the figures before are the same runs on commit 421e19e.
+Model bench, 45 cases a corner, committed schematic parameter sets, run one corner at a time with `SIGNOFF_DIR=/tmp/runs/logic2/m_CORNER python3 benches/model.py --params tests/cases/params_CORNER.json`. The corrected RTL is commit 97c6e8e, and the figures before are the same runs on commit 421e19e.
 
 | corner | failed checks before | failed checks after | worst cold start before (us) | after (us) | worst relock before (us) | after (us) |
 |---|---|---|---|---|---|---|
-| tt | 1 (step response, 29.5 %) | 0 | 13.99 | 14.22 | 2.28 | 2.12 |
-| slow | 0 | 0 | 13.07 | 12.11 | 2.04 | 1.81 |
-| fast | 4 (cold starts at N = 10 from entry phases 2, 3 and 5, step response) | 0 | no lock in 3 cases | 13.09 | 2.43 | 2.46 |
+| tt | 1 (step response, 29.5 %) | 0 | 13.99 | 14.23 | 2.28 | 2.12 |
+| slow | 0 | 0 | 13.07 | 12.12 | 2.04 | 1.81 |
+| fast | 4 (cold starts at N = 10 from entry phases 2, 3 and 5, step response) | 0 | no lock in 3 cases | 13.10 | 2.43 | 2.46 |
 
-The step check against the sampled loop (25 % allowed) reads 24.0, 14.9 and 10.0 % at tt, slow and fast, against 29.5, 24.3 and 41.0 % before, so tt passes with little margin. The cold starts moved down as a whole (median 11.6 us at tt against 12.9 us before). The worst one at tt, 14.22 us at N = 6 from entry phase 4, lies 1.8 us above the next and leaves 0.78 us to the 15 us limit.
+The step check against the sampled loop (25 % allowed) reads 24.0, 14.9 and 10.0 % at tt, slow and fast, against 29.5, 24.3 and 41.0 % before, so tt passes with little margin. The cold starts moved down as a whole (median 11.7 us at tt against 12.9 us before). The worst one at tt, 14.23 us at N = 6 from entry phase 4, lies 1.8 us above the next and leaves 0.77 us to the 15 us limit.
 
 The preset against the fine code in lock (cold starts from entry phase 0, preset worked out from the counts read back) and the loop gain alpha from the Kp read back and the local gain:
 

@@ -20,14 +20,14 @@ The cycle counts below are as built, from `tb_ctrl` with its behavioural DCO at 
 | BIAS | 1 | `bias_en`, `dco_en`, `tdc_en`, DCO held | BIAS_WAIT (at least 1) |
 | SEARCH | 2 | four trials at fine 1024, `cal_en` from the second cycle | 174 (43 or 44 a trial) |
 | GAIN | 3 | short counts at fine 256 and 1792 for the band, then long counts on the band kept | 728, or 900 with a band move |
-| KP | 4 | checks, Kp and preset, DCO still running | 71, or 91 when KP interpolates the written counts |
+| KP | 4 | checks, Kp and preset, DCO still running | 72, or 92 when KP interpolates the written counts |
 | START | 5 | synchronous restart, filter loads the preset | 4 |
 | TRACK | 6 | filter and lock detector run, `out_en` after `lock` | until the time-out |
 | STANDBY | 7 | everything off, codes and integrator held | until `standby` clears |
 | WAKE | 8 | as BIAS, codes held | BIAS_WAIT |
 | HALT | 9 | everything off, error bit set | until `enable` clears |
 
-With the reset value of BIAS_WAIT, a cold start reaches START 1005 cycles (10.05 us) after BIAS begins, or 1177 cycles (11.77 us) when GAIN moves the band, and TRACK 4 cycles later. The curvature corrections below added 38 cycles to KP. Before the short counts, the figures were 798 and 1355 cycles, and the band move took a cold start at N = 9 at slow to 14.48 to 15.20 us with acquisition and lock. BIAS begins on the third rising edge after the reset release. Acquisition and the 32 cycles of the lock detector come on top.
+With the reset value of BIAS_WAIT, a cold start reaches START 1006 cycles (10.06 us) after BIAS begins, or 1178 cycles (11.78 us) when GAIN moves the band, and TRACK 4 cycles later. The curvature corrections below added 39 cycles to KP. Before the short counts, the figures were 798 and 1355 cycles, and the band move took a cold start at N = 9 at slow to 14.48 to 15.20 us with acquisition and lock. BIAS begins on the third rising edge after the reset release. Acquisition and the 32 cycles of the lock detector come on top.
 
 Every count window starts with the same restart as START: the DCO is stopped (`dco_start_req` low) with the divider in reset, `div_rst` falls on the next edge, `dco_start_req` rises one edge later, and the window opens on the edge after that. In START the filter runs (`run` high) from the second edge after the request, which is when the first feedback edge has reached the TDC. `gear_start` is held through START, so TRACK always begins in the acquisition gear.
 
@@ -68,9 +68,9 @@ The DCO's frequency is concave in the fine code, so both results are corrected f
 
 The first is C u (1 - u) with C = 360 and u = q / 1536, at most 90 codes at mid-scale. The second scales Kp by the average gain over the local one at the lock code, 0.766 at q = 0 to 1.234 at q = 1536. The 12-bit quotient is scaled before the limit of 1023. Under `fine_override` the preset is FINE_OVR, and Kp is scaled at q = FINE_OVR - 256 clamped to 0 to 1536. The band choice and its margins use the linear place. The note on the DCO's curvature gives the reasons and the model runs.
 
-The three products (C_ring (C_hi - C_lo), q (7680 - 5q) and Kp (12544 + 5q)) share one `igla_multiply` of 12 by 15 bits, 15 cycles each. KP takes 71 cycles from GAIN, and 91 under `cal_override` without `fine_override`, where it also interpolates the written counts.
+The three products (C_ring (C_hi - C_lo), q (7680 - 5q) and Kp (12544 + 5q)) share one `igla_multiply` of 12 by 15 bits, 15 cycles each. KP takes 72 cycles from GAIN, and 92 under `cal_override` without `fine_override`, where it also interpolates the written counts.
 
-Every step that acts before TRACK is one operation a cycle, because these paths are timed at about 4 ns. The divider forms its trial subtraction in two 11-bit halves, the upper one for both borrows, the multiplier adds 13 bits a cycle from operands held in registers, with one subtraction in front of the operand it loads at its start, and the band decision uses flags registered one cycle earlier. A quick OpenSTA run on the unsized Yosys netlist at ss_100C_1v60 with an ideal clock still gives about 10 ns on the worst of these paths (the SPAN subtraction behind the count multiplexers, and the divider step), mostly from unbuffered fanout. The flow has to size and buffer them.
+Every step that acts before TRACK is one operation a cycle, because these paths are timed at about 4 ns. The divider forms its trial subtraction in two 11-bit halves, the upper one for both borrows, the multiplier takes both operands into registers at its start and adds 13 bits a cycle in two carry-select halves, and the band decision uses flags registered one cycle earlier. A quick OpenSTA run on the unsized Yosys netlist at ss_100C_1v60 with an ideal clock still gives about 10 ns on the worst of these paths (the SPAN subtraction behind the count multiplexers, and the divider step), mostly from unbuffered fanout. The flow has to size and buffer them.
 
 ## Overrides
 
@@ -112,7 +112,7 @@ Leaving TRACK for any reason (standby, time-out, `enable` cleared) first drops `
 | testbench | covers |
 |---|---|
 | `tb_regs` | reset values, widths, read-only registers, every DIV_N value from 0 to 15 with err_ratio and its clear, bus timing |
-| `tb_arith` | divider rounding, saturation and zero denominator, 300 random divisions, multiplier in both operand orders |
+| `tb_arith` | divider rounding, saturation and zero denominator, 300 random divisions, multiplier in both operand orders at 12 by 12 and 12 by 15 bits with 100 random products each, operands changed after the start, cycle count |
 | `tb_kp` | Kp and preset on written counts against exact integer and real references at q near 0.2, 0.5 and 0.8 of the span and at both ends, ring and span swapped, a Kp above 1023 scaled under it, a saturated quotient, FINE_OVR inside and outside 256 to 1792 with both roundings of Kp, the window edges, every error |
 | `tb_ctrl` | cold start order and cycle counts, search trials, window lengths and bands of the short and long gain counts, restart order, lock and `out_en`, loss and recovery, STANDBY and WAKE holding the codes, time-out to SEARCH, band moves kept and undone with their cycle counts, band override with long counts only, a window cut short, dead and fast rings, references above and below the DCO range |
 | `tb_ratio` | a DIV_N write in IDLE, BIAS, SEARCH, GAIN, KP, START, TRACK before and in lock, STANDBY, WAKE and HALT, each followed by a relock at the new ratio; a refused value in lock; under `cal_override` the wait in KP with `err_cal`, one count written, a disable in between, both orders of the counts, and the override cleared and set again |
