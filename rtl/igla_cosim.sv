@@ -9,18 +9,22 @@ module igla_cosim (
     output logic [0:29] dout
 );
 
-    // REGISTER WRITES
+    // SETTINGS
 
     // d_cosim ports carry at most 32 bits, and ngspice mangles parameters and file
-    // names inside sim_args. The configuration is therefore a file of register writes
-    // ("write ADDR VALUE", decimal or 0x hex) that the deck puts in its run folder
-    // (igla_settings.txt, or the file given by +settings=FILE). The wrapper performs
-    // them on the bus in order.
+    // names inside sim_args. The configuration is therefore a file of settings that
+    // the deck puts in its run folder (igla_settings.txt, or the file given by
+    // +settings=FILE), one a line, with decimal or 0x hex numbers:
+    //   write ADDR VALUE   performed on the bus in order, after the reset
+    //   load ADDR VALUE    placed in the register as the reset releases
     localparam int MAX_WRITES = 64;
 
     logic [3:0]  write_address [MAX_WRITES];
     logic [15:0] write_value [MAX_WRITES];
     int          write_count;
+    logic [3:0]  load_address [MAX_WRITES];
+    logic [15:0] load_value [MAX_WRITES];
+    int          load_count;
 
     // Icarus aborts under ngspice on string variables, so words are read into packed
     // vectors and the numbers are parsed by hand.
@@ -67,6 +71,7 @@ module igla_cosim (
 
     initial begin
         write_count = 0;
+        load_count  = 0;
         if (!$value$plusargs("settings=%s", path))
             path = "igla_settings.txt";
         file = $fopen(path, "r");
@@ -74,23 +79,47 @@ module igla_cosim (
             $fatal(1, "igla_cosim: cannot open %s", path);
 
         while ($fscanf(file, "%s", word) == 1) begin
-            if (word != "write")
+            if (word != "write" && word != "load")
                 $fatal(1, "igla_cosim: unknown line starting %0s in %s", word, path);
             if ($fscanf(file, "%s %s", address_text, value_text) != 2)
-                $fatal(1, "igla_cosim: write without an address and a value in %s", path);
+                $fatal(1, "igla_cosim: %0s without an address and a value in %s", word, path);
             address = parse_number(address_text, "address");
             value   = parse_number(value_text, "value");
             if (address > 15 || value > 16'hFFFF)
-                $fatal(1, "igla_cosim: write %0d %0d out of range", address, value);
-            if (write_count == MAX_WRITES)
-                $fatal(1, "igla_cosim: more than %0d writes in %s", MAX_WRITES, path);
-            write_address[write_count] = 4'(address);
-            write_value[write_count]   = 16'(value);
-            $display("igla_cosim: write 0x%h 0x%h", write_address[write_count], write_value[write_count]);
-            write_count++;
+                $fatal(1, "igla_cosim: %0s %0d %0d out of range", word, address, value);
+            if (word == "load") begin
+                if (load_count == MAX_WRITES)
+                    $fatal(1, "igla_cosim: more than %0d loads in %s", MAX_WRITES, path);
+                check_load(4'(address), 16'(value));
+                load_address[load_count] = 4'(address);
+                load_value[load_count]   = 16'(value);
+                $display("igla_cosim: load 0x%h 0x%h", load_address[load_count], load_value[load_count]);
+                load_count++;
+            end else begin
+                if (write_count == MAX_WRITES)
+                    $fatal(1, "igla_cosim: more than %0d writes in %s", MAX_WRITES, path);
+                write_address[write_count] = 4'(address);
+                write_value[write_count]   = 16'(value);
+                $display("igla_cosim: write 0x%h 0x%h", write_address[write_count], write_value[write_count]);
+                write_count++;
+            end
         end
         $fclose(file);
     end
+
+    // A load goes only to a settings register, with a value that a write would keep
+    // whole, so that it gives the state that the same write would give.
+    task automatic check_load(input logic [3:0] address, input logic [15:0] value);
+        case (address)
+            4'h0: if (value > 16'h1F) $fatal(1, "igla_cosim: CTRL load 0x%h has unused bits set", value);
+            4'h1: if (value < 6 || value > 10) $fatal(1, "igla_cosim: DIV_N load %0d outside 6 to 10", value);
+            4'h2: if (value > 15) $fatal(1, "igla_cosim: BAND_OVR load %0d too wide", value);
+            4'h3: if (value > 2047) $fatal(1, "igla_cosim: FINE_OVR load %0d too wide", value);
+            4'h7, 4'h8, 4'h9: if (value > 4095) $fatal(1, "igla_cosim: count load %0d too wide", value);
+            4'hB: if (value > 63) $fatal(1, "igla_cosim: BIAS_WAIT load %0d too wide", value);
+            default: $fatal(1, "igla_cosim: register 0x%h cannot be loaded", address);
+        endcase
+    endtask
 
     // INPUT VECTOR
 
@@ -147,6 +176,32 @@ module igla_cosim (
                 pwrite  <= 1'b0;
             end
         end
+    end
+
+    // REGISTER LOADS
+
+    // The loads are placed on the first falling ref_clk edge after the reset
+    // synchroniser releases, half a cycle ahead of the sequencer's first step out of
+    // IDLE. They skip the bus cycles of the writes, which are plain reference cycles
+    // of the transistor runs.
+    always @(posedge dut.reset_n) begin
+        @(negedge ref_clk);
+        for (int index = 0; index < load_count; index++) begin
+            case (load_address[index])
+                4'h0: {dut.regs.cal_override, dut.regs.fine_override, dut.regs.band_override,
+                       dut.regs.standby, dut.regs.enable} = load_value[index][4:0];
+                4'h1: dut.regs.div_n          = load_value[index][3:0];
+                4'h2: dut.regs.band_set       = load_value[index][3:0];
+                4'h3: dut.regs.fine_set       = load_value[index][10:0];
+                4'h7: dut.regs.ring_count_set = load_value[index][11:0];
+                4'h8: dut.regs.low_count_set  = load_value[index][11:0];
+                4'h9: dut.regs.high_count_set = load_value[index][11:0];
+                4'hB: dut.regs.bias_wait      = load_value[index][5:0];
+                default: ;
+            endcase
+        end
+        if (load_count > 0)
+            $display("igla_cosim: %0d registers loaded at %0t ps", load_count, $time);
     end
 
     // DUT
