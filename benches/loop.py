@@ -24,12 +24,16 @@ DIVIDE = 10
 TARGET_HZ = DIVIDE * REF_HZ
 STEPS_PER_DCO_CYCLE = 50
 
-# REGISTER WRITES
+# REGISTER SETTINGS
 # The counts that the blocks give at this corner go in with cal_override, and the RTL
-# computes Kp from them. CTRL goes ahead of BIAS_WAIT, so BIAS ends on the last write.
+# computes Kp from them. The transistor runs load the registers as the reset releases
+# and the model runs write them over the bus.
 CTRL_OVERRIDES = 0x1D
 CTRL_INTERPOLATED = 0x15    # fine override off, so the RTL interpolates the preset
-BIAS_WAIT = 8
+# The DCO starts 52 reference cycles after bias_en rises, on reference edge 55 of the
+# deck. A shorter wait moves the DCO's start frequency by over 1 % (note on the bias
+# wait of the loop bench), so BIAS is not cut to the single cycle that the RTL allows.
+BIAS_WAIT = 17
 FINE_LOW, FINE_HIGH = 256, 1792
 KP_NUMERATOR = 25165824
 
@@ -39,7 +43,7 @@ SETTLE_STEP_CYCLE = 200
 SETTLE_STEPS = 1.0
 
 # TRANSISTOR CHECK
-# The register writes, BIAS and KP put the DCO start on reference edge 55 of the deck
+# BIAS and KP put the DCO start on reference edge 55 of the deck
 FIRST_CYCLES = 58
 CHECK_CYCLES = 10
 CHECK_STEP_CYCLE = 2
@@ -58,8 +62,18 @@ SAVED = ["v(ref_clk)", "v(div_clk)", "v(clk_out)", "v(xa.dco_clk)", "v(xa.dco_st
          "v(fine_code)", "i(vdd)", "i(vdda)"] + [f"v(tdc_q{bit})" for bit in range(8)]
 
 
+# SUMMARY OF THE MAIN JOB
+LIMITS = ROOT / "signoff" / "igla.limits.toml"
+POWER_NOTE = "for the analog part alone (the logic's power is not built yet)"
+
+
 class CheckFailed(RuntimeError):
     pass
+
+
+def stage(name):
+    # Flushed at once, since the log is followed while the bench runs
+    print(f"stage: {name}", flush=True)
 
 
 def block_counts(params, band):
@@ -77,10 +91,10 @@ def expected_kp(counts, period_steps):
     return round(KP_NUMERATOR / (period_steps * counts["ring"] * (counts["high"] - counts["low"])))
 
 
-def register_writes(band, fine, counts):
-    writes = [(0x1, DIVIDE), (0x2, band), (0x3, fine), (0x7, counts["ring"]), (0x8, counts["low"]),
-              (0x9, counts["high"]), (0x0, CTRL_OVERRIDES), (0xB, BIAS_WAIT)]
-    return "".join(f"write {address} {value}\n" for address, value in writes)
+def register_loads(band, fine, counts):
+    loads = [(0x1, DIVIDE), (0x2, band), (0x3, fine), (0x7, counts["ring"]), (0x8, counts["low"]),
+             (0x9, counts["high"]), (0xB, BIAS_WAIT), (0x0, CTRL_OVERRIDES)]
+    return "".join(f"load {address} {value}\n" for address, value in loads)
 
 
 def rtl_track(log):
@@ -132,7 +146,7 @@ def transistor_deck(setup, band, fine, counts, cycles, shift, paced_from=None):
     outputs += [f"div_n{bit}" for bit in range(3, -1, -1)]
     outputs += ["div_rst", "dco_start_req", "dco_en", "tdc_en", "bias_en", "cal_en", "out_en", "lock", "lock_lost", "err_search", "err_cal"]
     driven = [name for name in outputs if name not in ("lock", "lock_lost", "err_search", "err_cal")]
-    (setup["folder"] / "igla_settings.txt").write_text(register_writes(band, fine, counts))
+    (setup["folder"] / "igla_settings.txt").write_text(register_loads(band, fine, counts))
 
     lines = [
         "* SUPPLIES",
@@ -187,7 +201,7 @@ def transistor_deck(setup, band, fine, counts, cycles, shift, paced_from=None):
         "bfine_code fine_code 0 v = (" + " + ".join(f"{2 ** bit}*v(fine{bit})" for bit in range(11)) + f") / {vdd:g}",
         "",
         "* START",
-        "* bias_en rises in BIAS, some 50 cycles ahead of the DCO start, so the bias start-up is not part of this run.",
+        "* bias_en rises in BIAS, 52 cycles ahead of the DCO start.",
         "* TIME STEP",
         *([] if paced_from is None else pace_source(step, paced_from, stop)),
         ".option method=trap",
@@ -280,6 +294,10 @@ def settling_run(setup, image, flat, params, band, counts):
 # TRANSISTOR RUNS
 def transistor_run(setup, name, band, fine, counts, cycles, shift, paced_from):
     log, cpu = run_spice(setup, name, transistor_deck(setup, band, fine, counts, cycles, shift, paced_from))
+    # A $fatal of the co-simulated RTL lands in the middle of a line of the ngspice log
+    # and leaves ngspice running on stopped logic
+    if fatal := re.search(r"FATAL: .*", log):
+        raise BenchError(f"{name}: the co-simulated RTL stopped: {fatal[0]}")
     waves = waveform.read_wrdata(setup["folder"] / "loop_waves.txt")
     (setup["folder"] / "loop_waves.txt").rename(setup["folder"] / f"{name}_waves.txt")
     vdd = setup["vdd"]
@@ -313,6 +331,7 @@ def start_frequency(edges, track, slow_periods):
 
 def first_run(setup, band, fine, counts):
     # A failed run is returned rather than raised, since it may run beside the characterisation
+    stage("first transistor run")
     began = time.monotonic()
     try:
         _, edges, track, cpu = transistor_run(setup, "first", band, fine, counts, FIRST_CYCLES, lambda cycle: 0.0,
@@ -427,6 +446,8 @@ def full_loop(setup, params, band, fine, counts):
     tau = params["tdc"]["tau_s"]
     log, cpu = run_spice(setup, "loop", transistor_deck(setup, band, fine, counts, FULL_CYCLES, lambda cycle: 0.0,
                                                                   5e-9 + FIRST_PACED / REF_HZ))
+    if fatal := re.search(r"FATAL: .*", log):
+        raise BenchError(f"the co-simulated RTL stopped: {fatal[0]}")
     print(f"cpu_s = {cpu:.1f}")
     try:
         print(f"kp_code = {rtl_track(log)['kp']}")
@@ -470,6 +491,7 @@ def main():
     parser = argparse.ArgumentParser(description="IGLA loop bench")
     parser.add_argument("--full", action="store_true", help="the whole transistor loop from the preset")
     parser.add_argument("--params", help="a block parameter file to use in place of the block benches")
+    parser.add_argument("--summary", action="store_true", help="end with a table of the figures against their rows")
     arguments = parser.parse_args()
     setup = environment()
     link_image(setup)
@@ -479,6 +501,7 @@ def main():
     # BLOCKS
     # The first transistor run goes beside the characterisation, after the TDC run
     early = None if arguments.full or arguments.params else {"run": lambda *found: early_first(setup, *found)}
+    stage("block characterisation")
     params = characterisation(setup, arguments, cpu, early)
     wall["blocks"] = time.monotonic() - began
     lock_point = blocks.lock_figures(params)
@@ -498,12 +521,14 @@ def main():
     print(f"kp_expected = {expected_kp(counts, params['ring']['period_steps'])}")
 
     if arguments.full:
+        stage("whole transistor loop")
         full_loop(setup, params, band, round(lock_code), counts)
         return
 
     # MODEL SETTLING RUN
     flat = model_params.write_flat(params, setup["folder"] / "model_params.txt")
     image = build_model(setup["folder"])
+    stage("settling run of the model")
     began = time.monotonic()
     settle = settling_run(setup, image, flat, params, band, counts)
     cpu["settle"] = settle["cpu"]
@@ -521,7 +546,7 @@ def main():
     # The first run gives the start phase and the frequency at the preset. The check
     # starts from the code trimmed to N f_ref, with the reference moved onto the first
     # feedback edge, and takes a 2 tau step on its third cycle.
-    model_error = None
+    model_error = analog_mw = None
     try:
         if early is None:
             raw = first_run(setup, band, round(lock_code), counts)
@@ -537,6 +562,7 @@ def main():
         print(f"first_lag_ps = {first['lag'] * 1e12:.1f}")
         print(f"first_kp_code = {first['kp']}")
 
+        stage("transistor check")
         began = time.monotonic()
         check = check_run(setup, params, band, trimmed, counts, first,
                           first["hz"] + kdco * (trimmed - preset))
@@ -557,6 +583,7 @@ def main():
         reasons += [f"transistor check: {reason}" for reason in check_verdict(check)]
 
         # MODEL COMPARISON
+        stage("comparison run of the model")
         settings = model_settings(band, trimmed, counts, CHECK_CYCLES + 2, CHECK_STEP_CYCLE, 2 * tau, CTRL_OVERRIDES)
         # The check's frequency is a mean over its start window, where the start drift
         # still moves, so the model is scaled to the drift-free frequency behind it
@@ -570,6 +597,7 @@ def main():
         model_error = loop_measure.model_error_pct(check["response"], response)
         print("model_errors_ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors))
         reasons += [f"comparison run: {line}" for line in failures]
+        analog_mw = check["analog_mw"]
     except (CheckFailed, MeasureError) as error:
         reasons.append(f"transistor check: {error}")
 
@@ -583,6 +611,19 @@ def main():
     for name, value in wall.items():
         print(f"wall_{name}_s = {value:.1f}")
     print(f"wall_s = {sum(wall.values()):.1f}")
+    if arguments.summary:
+        print_summary(int(not reasons), model_error, analog_mw, setup["corner"])
+
+
+def print_summary(lock, model_error, analog_mw, corner):
+    limits = loop_measure.read_limits(LIMITS, ["lock_typical", "model_agreement", "power"])
+    entries = [("lock", "lock_typical", lock, ""),
+               ("model agreement", "model_agreement", model_error, ""),
+               ("analog power", "power", analog_mw, POWER_NOTE)]
+    print()
+    print(f"Loop bench at {corner}, schematic. Only signoff run signs off.")
+    for line in loop_measure.summary_table(entries, limits):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -211,3 +212,50 @@ def window_frequency(edges, first, last):
     if len(edges) < 3:
         raise MeasureError(f"{len(edges)} edges in the window, at least 3 are needed")
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+# SUMMARY TABLE OF THE MAIN JOB
+
+def read_limits(path, names):
+    """Lower and upper bounds (None where open) and unit of each named row of a limits file."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read the limits in {path}: {error}") from None
+    found = {row.get("name"): row for row in rows}
+    limits = {}
+    for name in names:
+        if name not in found:
+            raise MeasureError(f"{path} has no row {name}")
+        row = found[name]
+        low, high = row.get("min"), row.get("max")
+        if low is None and high is None:
+            raise MeasureError(f"row {name} in {path} has no bound")
+        limits[name] = (low, high, row.get("unit", ""))
+    return limits
+
+
+def row_verdict(value, low, high):
+    if value is None or not np.isfinite(value):
+        return "no figure"
+    if (low is not None and value < low) or (high is not None and value > high):
+        return "not met"
+    return "met"
+
+
+def limit_text(low, high, unit):
+    unit = f" {unit}" if unit else ""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{unit}"
+    return f"at least {low:g}{unit}" if low is not None else f"at most {high:g}{unit}"
+
+
+def summary_table(entries, limits):
+    """Markdown lines of (label, row, value, note) entries judged against their rows."""
+    lines = ["| figure | value | limit | verdict |", "|---|---|---|---|"]
+    for label, row, value, note in entries:
+        low, high, unit = limits[row]
+        shown = "none" if value is None or not np.isfinite(value) else f"{value:.4g}" + (f" {unit}" if unit else "")
+        judged = row_verdict(value, low, high)
+        lines.append(f"| {label} ({row}) | {shown} | {limit_text(low, high, unit)} | {judged}{' ' + note if note else ''} |")
+    return lines

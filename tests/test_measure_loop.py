@@ -3,8 +3,8 @@ import pytest
 
 from measure import MeasureError
 from measure.loop import (correction_right, cycle_errors, edges_per_period, first_edge, judge_lock, lock_rise,
-                          model_error_pct, parse_case_log, phase_errors, read_edges, settle_time, step_response,
-                          tdc_codes, window_frequency)
+                          model_error_pct, parse_case_log, phase_errors, read_edges, read_limits, row_verdict,
+                          settle_time, step_response, summary_table, tdc_codes, window_frequency)
 
 PERIOD = 10e-9
 
@@ -311,3 +311,70 @@ def test_window_frequency():
     assert window_frequency(2 * edges, 10e-9, 40e-9) == pytest.approx(0.5e9)
     with pytest.raises(MeasureError):
         window_frequency(edges, 10e-9, 11e-9)
+
+
+# SUMMARY TABLE
+
+LIMITS = """
+[[spec]]
+name = "lock_typical"
+figure = "loop.lock"
+min = 1
+
+[[spec]]
+name = "model_agreement"
+figure = "loop.model_error_pct"
+max = 20
+unit = "%"
+
+[[spec]]
+name = "power"
+figure = "loop.power_mw"
+max = 12
+unit = "mW"
+"""
+
+
+def test_limits_are_read_by_row(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS)
+    limits = read_limits(path, ["power", "lock_typical"])
+    assert limits == {"power": (None, 12, "mW"), "lock_typical": (1, None, "")}
+
+
+@pytest.mark.parametrize("text", [LIMITS.replace('name = "power"', 'name = "supply"'),
+                                  LIMITS.replace("max = 12", ""),
+                                  LIMITS.replace("[[spec]]", "[[spec]", 1)])
+def test_missing_or_garbled_limits_fail(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_limits(path, ["lock_typical", "power"])
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_limits(tmp_path / "none.toml", ["power"])
+
+
+@pytest.mark.parametrize("value, low, high, judged", [
+    (1, 1, None, "met"), (0, 1, None, "not met"),
+    (19.9, None, 20, "met"), (40.0, None, 20, "not met"),
+    (10.0, None, 20, "met"), (20.1, None, 20, "not met"),
+    (5.0, 2.5, 4.0, "not met"), (2.0, 2.5, 4.0, "not met"), (3.0, 2.5, 4.0, "met"),
+    (None, None, 20, "no figure"), (float("nan"), 1, None, "no figure"),
+])
+def test_row_verdict(value, low, high, judged):
+    assert row_verdict(value, low, high) == judged
+
+
+def test_summary_table_rows():
+    limits = {"lock_typical": (1, None, ""), "model_agreement": (None, 20, "%"), "power": (None, 12, "mW")}
+    lines = summary_table([("lock", "lock_typical", 0, ""),
+                           ("model agreement", "model_agreement", 5.9, ""),
+                           ("analog power", "power", 2.398, "for the analog part alone")], limits)
+    assert lines[2] == "| lock (lock_typical) | 0 | at least 1 | not met |"
+    assert lines[3] == "| model agreement (model_agreement) | 5.9 % | at most 20 % | met |"
+    assert lines[4] == "| analog power (power) | 2.398 mW | at most 12 mW | met for the analog part alone |"
+    missing = summary_table([("model agreement", "model_agreement", None, "")], limits)
+    assert missing[2] == "| model agreement (model_agreement) | none | at most 20 % | no figure |"
