@@ -21,6 +21,8 @@ module igla_sequencer #(
     input  logic [11:0] low_count_set,
     input  logic [11:0] high_count_set,
     input  logic [5:0]  bias_wait,
+    input  logic        ratio_write,    // new DIV_N while enabled
+    input  logic        counts_stale,   // written gain counts of an earlier DIV_N
     input  logic        lock,
 
     output logic        div_window,
@@ -85,6 +87,7 @@ module igla_sequencer #(
     localparam logic [3:0] QUOTIENT = 4'd13;
 
     localparam int SEARCH_WINDOW = 32;
+    localparam int ROUGH_WINDOW  = 64;   // band choice in GAIN
     localparam int GAIN_WINDOW   = 256;
     localparam int RING_WINDOW   = 256;
     localparam int CAL_SETTLE    = 4;    // prescaler start before the ring window
@@ -94,14 +97,17 @@ module igla_sequencer #(
     localparam logic [10:0] FINE_MID  = 11'd1024;
     localparam logic [10:0] FINE_LOW  = 11'd256;
     localparam logic [10:0] FINE_HIGH = 11'd1792;
-    localparam logic [11:0] TARGET    = 12'd256;     // div_clk edges in 256 cycles at N f_ref
+    localparam logic [11:0] TARGET       = 12'd256;  // div_clk edges in 256 cycles at N f_ref
+    localparam logic [11:0] ROUGH_TARGET = 12'd64;
 
     // Interpolated codes inside 10 % of the span from either end
     localparam int MARGIN_LOW  = 410;
     localparam int MARGIN_HIGH = 1638;
 
-    // kp = 25165824 / (R C_ring (C_hi - C_lo)) with R in 1/64 steps
-    localparam longint KP_SCALED    = 64'd25165824 * 64;
+    // kp = 20635976 / (R C_ring (C_hi - C_lo)) with R in 1/64 steps. The constant is
+    // round(0.82 * 25165824), which sets the loop gain alpha to 0.1025 rather than
+    // 0.125, because the loop carries two cycles of latency from the TDC capture.
+    localparam longint KP_SCALED    = 64'd20635976 * 64;
     localparam int     KP_NUMERATOR = int'((2 * KP_SCALED / RING_STEPS + 1) / 2);
 
     // STATE
@@ -109,20 +115,21 @@ module igla_sequencer #(
     logic [3:0]  phase;
     logic [8:0]  timer;
     logic [3:0]  trial;             // band bit under test in SEARCH
+    logic        rough;             // GAIN is choosing the band on short counts
     logic        attempt;           // second GAIN band
     logic        high_side;         // GAIN is counting at fine 1792
     logic        resume;            // STANDBY left the codes of a running loop
+    logic        renew;             // a DIV_N write waits for out_en to fall
+    logic        override_q;        // cal_override one cycle earlier
 
     logic [11:0] low_measured;
     logic [11:0] high_measured;
     logic [3:0]  band_first;
-    logic [11:0] low_first;
-    logic [11:0] high_first;
-    logic signed [13:0] place_first;
     logic [12:0] centre_first;
 
     logic [11:0] ring_latched;
     logic        ring_valid;
+    logic        ring_error;
     logic [1:0]  cal_step;
     logic [8:0]  cal_timer;
 
@@ -150,7 +157,7 @@ module igla_sequencer #(
 
     logic        computing_kp;
 
-    // (256 - C_lo) 1536 for the interpolation
+    // (T - C_lo) 1536 for the interpolation
     assign divide_numerator   = computing_kp ? 24'(KP_NUMERATOR) : 24'(14'(distance) * 14'd3) << 9;
     assign divide_denominator = computing_kp ? product : 21'(span);
 
@@ -192,7 +199,7 @@ module igla_sequencer #(
     logic timeout;
 
     assign timeout = state == TRACK && timer == 9'(TRACK_TIMEOUT);
-    assign leave   = !enable || standby || timeout;
+    assign leave   = !enable || standby || timeout || ratio_write || renew;
 
     // SEQUENCE
 
@@ -202,9 +209,12 @@ module igla_sequencer #(
             phase         <= STOP;
             timer         <= '0;
             trial         <= '0;
+            rough         <= 1'b0;
             attempt       <= 1'b0;
             high_side     <= 1'b0;
             resume        <= 1'b0;
+            renew         <= 1'b0;
+            override_q    <= 1'b0;
             band          <= '0;
             div_n         <= 4'd10;
             div_rst       <= 1'b1;
@@ -223,9 +233,6 @@ module igla_sequencer #(
             low_measured  <= '0;
             high_measured <= '0;
             band_first    <= '0;
-            low_first     <= '0;
-            high_first    <= '0;
-            place_first   <= '0;
             centre_first  <= '0;
             span_empty    <= 1'b0;
             below         <= 1'b0;
@@ -280,6 +287,8 @@ module igla_sequencer #(
                         go_idle();
                     else if (standby)
                         go_standby();
+                    else if (ratio_write || cal_override != override_q)
+                        go_search();
                     else if (state == KP)
                         kp_step();
                     else
@@ -291,6 +300,8 @@ module igla_sequencer #(
                         go_idle();
                     end else if (standby) begin
                         go_standby();
+                    end else if (ratio_write || cal_override != override_q) begin
+                        go_search();
                     end else begin
                         timer <= timer + 9'd1;
                         case (timer)
@@ -313,6 +324,7 @@ module igla_sequencer #(
                     if (leave && out_en) begin
                         // CLK_OUT is gated one cycle before the DCO or the divider stops
                         out_en <= 1'b0;
+                        renew  <= renew || ratio_write;
                     end else if (leave) begin
                         run <= 1'b0;
                         if (!enable)
@@ -345,6 +357,14 @@ module igla_sequencer #(
 
                 default: go_idle();
             endcase
+
+            // A new ratio leaves no codes to resume, whatever the state
+            if (ratio_write)
+                resume <= 1'b0;
+
+            // The counts of a search under way change with cal_override, so a change of
+            // it from SEARCH to START restarts the search.
+            override_q <= cal_override;
         end
     end
 
@@ -353,6 +373,7 @@ module igla_sequencer #(
     task automatic go_idle();
         state         <= IDLE;
         timer         <= '0;
+        renew         <= 1'b0;
         run           <= 1'b0;
         load          <= 1'b1;
         out_en        <= 1'b0;
@@ -383,6 +404,7 @@ module igla_sequencer #(
 
     task automatic go_standby();
         state         <= STANDBY;
+        renew         <= 1'b0;
         resume        <= state == TRACK || ((state == WAKE || state == START) && resume);
         timer         <= '0;
         run           <= 1'b0;
@@ -400,6 +422,8 @@ module igla_sequencer #(
     task automatic go_search();
         timer      <= '0;
         resume     <= 1'b0;
+        renew      <= 1'b0;
+        div_window <= 1'b0;
         err_search <= 1'b0;
         load       <= 1'b1;
         if (cal_override) begin
@@ -411,6 +435,7 @@ module igla_sequencer #(
             trial         <= 4'b1000;
             band          <= band_override ? band_set : 4'b1000;
             preset        <= band_override ? FINE_LOW : FINE_MID;
+            rough         <= !band_override;
             attempt       <= 1'b0;
             high_side     <= 1'b0;
             div_n         <= div_n_set;
@@ -463,7 +488,7 @@ module igla_sequencer #(
 
             COUNT: begin
                 timer <= timer + 9'd1;
-                if (timer == 9'((state == SEARCH ? SEARCH_WINDOW : GAIN_WINDOW) - 1)) begin
+                if (timer == 9'(window_length() - 1)) begin
                     div_window <= 1'b0;
                     phase      <= READ;
                 end
@@ -487,6 +512,15 @@ module igla_sequencer #(
             default: go_idle();
         endcase
     endtask
+
+    function automatic int window_length();
+        if (state == SEARCH)
+            return SEARCH_WINDOW;
+        else if (rough)
+            return ROUGH_WINDOW;
+        else
+            return GAIN_WINDOW;
+    endfunction
 
     task automatic restart_window();
         div_rst       <= 1'b1;
@@ -525,14 +559,18 @@ module igla_sequencer #(
 
     // INTERPOLATION
 
-    // place = 256 + (256 - C_lo) 1536 / (C_hi - C_lo), one operation a cycle
+    // place = 256 + (T - C_lo) 1536 / (C_hi - C_lo), one operation a cycle, with the
+    // target T = 64 on the short counts and 256 on the long ones
     task automatic preset_step();
+        logic [11:0] target;
+
+        target = rough ? ROUGH_TARGET : TARGET;
         case (phase)
             SPAN: begin
                 span_empty <= high_count <= low_count;
-                below      <= low_count > TARGET;
-                above      <= high_count < TARGET;
-                distance   <= low_count > TARGET ? low_count - TARGET : TARGET - low_count;
+                below      <= low_count > target;
+                above      <= high_count < target;
+                distance   <= low_count > target ? low_count - target : target - low_count;
                 span       <= high_count - low_count;
                 if (state == KP && (fine_override || !cal_override))
                     phase <= CHECK;
@@ -571,27 +609,24 @@ module igla_sequencer #(
 
     // BAND CHOICE
 
+    // The band is chosen on the short counts, at most one band from the one SEARCH
+    // found, and only the band kept gets the long counts that give the preset and Kp.
+    // Under band_override the short counts are skipped.
     task automatic gain_decision();
-        logic take_first;
-
-        if (!attempt && !fits && !band_override && (slower || faster)) begin
+        if (rough && !attempt && !fits && (slower || faster)) begin
             attempt      <= 1'b1;
             band_first   <= band;
-            low_first    <= low_measured;
-            high_first   <= high_measured;
-            place_first  <= place;
             centre_first <= centre;
             band         <= slower ? band + 4'd1 : band - 4'd1;
             preset       <= FINE_LOW;
             restart_window();
+        end else if (rough) begin
+            if (attempt && (span_empty || centre_first <= centre))
+                band <= band_first;
+            rough  <= 1'b0;
+            preset <= FINE_LOW;
+            restart_window();
         end else begin
-            take_first = attempt && (span_empty || centre_first <= centre);
-            if (take_first) begin
-                band          <= band_first;
-                low_measured  <= low_first;
-                high_measured <= high_first;
-                place         <= place_first;
-            end
             state <= KP;
             phase <= SPAN;
         end
@@ -605,12 +640,16 @@ module igla_sequencer #(
 
             // The target must lie inside the measured span of the band kept
             CHECK: begin
-                // The span is judged ahead of the ring count, because a reference far
-                // off also moves the ring count out of its window.
-                if (span_empty || below || above) begin
+                // Written counts of an earlier ratio are waited for, and judged again
+                // once both have been written. The span is judged ahead of the ring
+                // count, because a reference far off also moves the ring count out of
+                // its window.
+                if (cal_override && counts_stale) begin
+                    phase <= SPAN;
+                end else if (span_empty || below || above) begin
                     err_search <= 1'b1;
                     go_halt();
-                end else if (err_cal) begin
+                end else if (ring_error) begin
                     go_halt();
                 end else if (ring_valid) begin
                     // With the target inside the span, place lies within 256 to 1792
@@ -662,17 +701,17 @@ module igla_sequencer #(
             ring_window  <= 1'b0;
             ring_latched <= '0;
             ring_valid   <= 1'b0;
-            err_cal      <= 1'b0;
+            ring_error   <= 1'b0;
         end else if (state != SEARCH && state != GAIN && state != KP) begin
             if (state == IDLE || state == BIAS)
-                err_cal <= 1'b0;
+                ring_error <= 1'b0;
             ring_valid  <= 1'b0;
             cal_step    <= CAL_OFF;
             cal_en      <= 1'b0;
             ring_window <= 1'b0;
         end else if (cal_override) begin
             ring_valid <= 1'b1;
-            err_cal    <= !ring_plausible;
+            ring_error <= !ring_plausible;
         end else begin
             case (cal_step)
                 CAL_OFF: begin
@@ -704,7 +743,7 @@ module igla_sequencer #(
                     if (ring_done) begin
                         ring_latched <= ring_measured;
                         ring_valid   <= 1'b1;
-                        err_cal      <= ring_measured < 12'(RING_COUNT_MIN)
+                        ring_error   <= ring_measured < 12'(RING_COUNT_MIN)
                                      || ring_measured > 12'(RING_COUNT_MAX);
                         cal_en       <= 1'b0;
                         cal_step     <= CAL_OFF;
@@ -713,5 +752,7 @@ module igla_sequencer #(
             endcase
         end
     end
+
+    assign err_cal = ring_error || (cal_override && counts_stale);
 
 endmodule

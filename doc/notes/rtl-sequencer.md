@@ -19,7 +19,7 @@ The cycle counts below are as built, from `tb_ctrl` with its behavioural DCO at 
 | IDLE | 0 | everything off, `div_rst` high | until `enable` |
 | BIAS | 1 | `bias_en`, `dco_en`, `tdc_en`, DCO held | BIAS_WAIT (at least 1) |
 | SEARCH | 2 | four trials at fine 1024, `cal_en` from the second cycle | 174 (43 or 44 a trial) |
-| GAIN | 3 | counts at fine 256 and 1792, then the interpolation | 555, or 1112 with a band move |
+| GAIN | 3 | short counts at fine 256 and 1792 for the band, then long counts on the band kept | 728, or 900 with a band move |
 | KP | 4 | checks, Kp and preset, DCO still running | 33 |
 | START | 5 | synchronous restart, filter loads the preset | 4 |
 | TRACK | 6 | filter and lock detector run, `out_en` after `lock` | until the time-out |
@@ -27,17 +27,19 @@ The cycle counts below are as built, from `tb_ctrl` with its behavioural DCO at 
 | WAKE | 8 | as BIAS, codes held | BIAS_WAIT |
 | HALT | 9 | everything off, error bit set | until `enable` clears |
 
-With the reset value of BIAS_WAIT, a cold start reaches TRACK 798 cycles (7.98 us) after BIAS begins, or 1355 cycles (13.55 us) when GAIN moves the band. BIAS begins on the third rising edge after the reset release. Acquisition and the 32 cycles of the lock detector come on top.
+With the reset value of BIAS_WAIT, a cold start reaches START 967 cycles (9.67 us) after BIAS begins, or 1139 cycles (11.39 us) when GAIN moves the band, and TRACK 4 cycles later. Before the short counts, the figures were 798 and 1355 cycles, and the band move took a cold start at N = 9 at slow to 14.48 to 15.20 us with acquisition and lock. BIAS begins on the third rising edge after the reset release. Acquisition and the 32 cycles of the lock detector come on top.
 
 Every count window starts with the same restart as START: the DCO is stopped (`dco_start_req` low) with the divider in reset, `div_rst` falls on the next edge, `dco_start_req` rises one edge later, and the window opens on the edge after that. In START the filter runs (`run` high) from the second edge after the request, which is when the first feedback edge has reached the TDC. `gear_start` is held through START, so TRACK always begins in the acquisition gear.
 
 ## Search and band choice
 
-SEARCH keeps a trial bit of `band` while the 32-cycle count reaches 32, starting from band 8. Band 0 is the fastest, so the result is the slowest band that still reaches N f_ref at mid-scale. GAIN counts 256 cycles at fine 256 and 1792 and interpolates the code of the target count 256:
+SEARCH keeps a trial bit of `band` while the 32-cycle count reaches 32, starting from band 8. Band 0 is the fastest, so the result is the slowest band that still reaches N f_ref at mid-scale. GAIN first chooses the band on short counts. It counts 64 cycles at fine 256 and 1792 and interpolates the code of the target count T = 64:
 
-    place = 256 + (256 - C_lo) * 1536 / (C_hi - C_lo)
+    place = 256 + (T - C_lo) * 1536 / (C_hi - C_lo)
 
-A place below 410 or above 1638 lies within 10 % of the span from an end. GAIN then moves one band slower (below 410) or faster (above 1638) and measures once more. Of the two, the band whose place lies nearer 1024 is kept, the first one on a tie. A band is not moved past 0 or 15, and never under `band_override`.
+A place below 410 or above 1638 lies within 10 % of the span from an end. GAIN then moves one band slower (below 410) or faster (above 1638) and makes the short counts once more. Of the two, the band whose place lies nearer 1024 is kept, the first one on a tie. A band is not moved past 0 or 15. Only then does GAIN count 256 cycles at fine 256 and 1792 on the band kept, and the same interpolation with T = 256 gives the preset. These long counts give Kp and are read in GAIN_LOW and GAIN_HIGH, which show the short counts while they are being made. Under `band_override` the short counts are skipped and GAIN makes only the long counts on BAND_OVR.
+
+A short count resolves one count in about 16 (C_hi - C_lo at 64 cycles), so the place of the band choice is known to about 100 codes. A band whose place lies close to 410 can therefore be kept or moved either way, and both outcomes leave the place inside the span. A band move costs 172 cycles instead of 557.
 
 `err_search` is set when the band kept has an empty span or a target outside its measured span (C_lo above 256 or C_hi below 256). With the move above, that happens only at an end band, unless the DCO gain is far from monotonic. The sequencer then goes to HALT and never reaches TRACK.
 
@@ -53,9 +55,9 @@ Each counter runs in the clock it counts. The reference side raises `active`, wh
 
 KP computes
 
-    kp = round(25165824 * 64 / (R64 * C_ring * (C_hi - C_lo)))
+    kp = round(20635976 * 64 / (R64 * C_ring * (C_hi - C_lo)))
 
-with R64 = 1402, the ring period of 21.9 TDC steps in 1/64 steps (parameter `RING_STEPS`). The constant part is folded at elaboration into 1148797, so only C_ring (C_hi - C_lo) is formed at run time, by `igla_multiply` in 12 cycles. `igla_divide` then takes 16 cycles. It finds the quotient with one extra bit and rounds halves up, and it saturates when the top of the numerator already reaches the denominator. Kp is limited to 1023. The typical counts (C_ring 135, C_hi - C_lo 64) give 133.
+with R64 = 1402, the ring period of 21.9 TDC steps in 1/64 steps (parameter `RING_STEPS`). The numerator sets the loop gain alpha to 0.1025. It is round(0.82 * 25165824), where 25165824 gave alpha = 0.125 in the first loop, which had one cycle of latency. With the two cycles of the second capture stage and beta = alpha / 32, the sampled loop has its -3 dB point at 2.63 to 3.74 MHz over the corners' measured gain ratios, where alpha = 0.125 would give up to 5.0 MHz. The constant part is folded at elaboration into 942013, so only C_ring (C_hi - C_lo) is formed at run time, by `igla_multiply` in 12 cycles. `igla_divide` then takes 16 cycles. It finds the quotient with one extra bit and rounds halves up, and it saturates when the top of the numerator already reaches the denominator. Kp is limited to 1023. The typical counts (C_ring 135, C_hi - C_lo 64) give 109.
 
 The interpolation above uses the same divider, with (256 - C_lo) 1536 formed from the count in the cycle that starts the division. After the span checks, the place lies between 256 and 1792 and needs no clamp. Under `fine_override` the preset is FINE_OVR and the interpolation is skipped, which leaves 33 cycles in KP.
 
@@ -69,7 +71,24 @@ Every step that acts before TRACK is one operation a cycle, because these paths 
 | `fine_override` | the preset is FINE_OVR |
 | `cal_override` | SEARCH, CAL and GAIN are skipped, KP uses CAL_COUNT, GAIN_LOW and GAIN_HIGH, and the band is BAND_OVR |
 
-DIV_N is taken into `div_n` on entry to SEARCH, or in START under `cal_override`.
+DIV_N is taken into `div_n` on entry to SEARCH, or in START under `cal_override`. A change of `cal_override` between SEARCH and START restarts the search, because the counts in use change with it.
+
+## DIV_N written while enabled
+
+A valid DIV_N write (6 to 10) while `enable` is set starts a new search with the new ratio. Any valid value counts, the ratio in use included. DIV_N takes the value on the edge that ends the access cycle, and the sequencer acts on the next edge (W + 1 below). The write clears the resume state in every state, so no later wake restarts from codes of the old ratio.
+
+| state at the write | action |
+|---|---|
+| IDLE (enable clear) | DIV_N only, taken at the next SEARCH |
+| BIAS, WAKE | the bias wait runs to its end, then SEARCH with the new ratio |
+| SEARCH, GAIN, KP, START | SEARCH with the new ratio on W + 1, a count window under way is closed and its counter times out |
+| TRACK | `lock` and `out_en` fall on W + 1, the DCO stops on W + 2 and SEARCH begins, with no `lock_lost` |
+| STANDBY | stays in STANDBY, and the wake runs WAKE and then SEARCH |
+| HALT | stays in HALT until `enable` is cleared, and the next start uses the new ratio |
+
+A value outside 6 to 10 changes nothing but STATUS.err_ratio, in every state.
+
+Under `cal_override` the written counts belong to the ratio they were measured at. A valid DIV_N write while enabled therefore also marks GAIN_LOW and GAIN_HIGH stale, and `err_cal` reads 1 until each of them has been written again (in either order). The sequencer restarts as above, reaches KP, and waits there with the DCO running at BAND_OVR, judging the counts again every few cycles. When the second count is written, `err_cal` falls and KP goes on into START and TRACK by itself. The sequencer never enters TRACK while the counts are stale. We chose this wait over HALT because the software's next step (writing the counts of the new ratio) is then also the restart, and because HALT clears on a disable, which would let a later start use the stale counts. The stale marks survive a disable and come back if `cal_override` is set again, and `err_cal` ignores them while `cal_override` is clear.
 
 ## TRACK, standby and errors
 
@@ -77,7 +96,7 @@ In TRACK a timer counts cycles without `lock` and is cleared by `lock`. At 500 t
 
 Leaving TRACK for any reason (standby, time-out, `enable` cleared) first drops `out_en` and holds everything else for one cycle. On the next edge the DCO stops, the divider goes into reset and, for STANDBY, bias, DCO and TDC are switched off. In STANDBY and WAKE the filter neither loads nor runs, so the fine code and integrator are held, as are `band` and Kp. WAKE waits BIAS_WAIT cycles and then restarts into TRACK from the held codes. Standby requested before TRACK was reached leaves no codes to resume, so WAKE then runs the whole sequence from SEARCH.
 
-`lock_lost` in STATUS is set when `lock` falls while the filter runs and is cleared by writing 1. Leaving TRACK also clears `lock`, one cycle after `run`, and does not count as a loss. `err_search` and `err_cal` stay set in HALT and are cleared when `enable` is cleared.
+`lock_lost` in STATUS is set when `lock` falls while the filter runs and is cleared by writing 1. Leaving TRACK also clears `lock`, two cycles after `run`, and does not count as a loss, nor does the drop on a DIV_N write. `err_search` and `err_cal` stay set in HALT and are cleared when `enable` is cleared, except the `err_cal` of stale counts under `cal_override`, which clears only when both counts have been written.
 
 ## Tests
 
@@ -86,5 +105,6 @@ Leaving TRACK for any reason (standby, time-out, `enable` cleared) first drops `
 | `tb_regs` | reset values, widths, read-only registers, every DIV_N value from 0 to 15 with err_ratio and its clear, bus timing |
 | `tb_arith` | divider rounding, saturation and zero denominator, 300 random divisions, multiplier in both operand orders |
 | `tb_kp` | Kp and preset on written counts, ring and span swapped, targets on both ends of the span, the window edges, every error |
-| `tb_ctrl` | cold start order and cycle counts, search trials, restart order, lock and `out_en`, loss and recovery, STANDBY and WAKE holding the codes, time-out to SEARCH, band moves kept and undone, a window cut short, dead and fast rings, references above and below the DCO range |
+| `tb_ctrl` | cold start order and cycle counts, search trials, window lengths and bands of the short and long gain counts, restart order, lock and `out_en`, loss and recovery, STANDBY and WAKE holding the codes, time-out to SEARCH, band moves kept and undone with their cycle counts, band override with long counts only, a window cut short, dead and fast rings, references above and below the DCO range |
+| `tb_ratio` | a DIV_N write in IDLE, BIAS, SEARCH, GAIN, KP, START, TRACK before and in lock, STANDBY, WAKE and HALT, each followed by a relock at the new ratio; a refused value in lock; under `cal_override` the wait in KP with `err_cal`, one count written, a disable in between, both orders of the counts, and the override cleared and set again |
 | `tb_reset` | no unknown output (`prdata` included) four cycles after reset, with the bus idle and its address and data undriven |
