@@ -35,7 +35,7 @@ CTRL_INTERPOLATED = 0x15    # fine override off, so the RTL interpolates the pre
 # wait of the loop bench), so BIAS is not cut to the single cycle that the RTL allows.
 BIAS_WAIT = 17
 FINE_LOW, FINE_HIGH = 256, 1792
-KP_NUMERATOR = 25165824
+KP_NUMERATOR = 20635976    # alpha 0.1025
 
 # SETTLING RUN
 SETTLE_CYCLES = 265
@@ -319,9 +319,9 @@ def transistor_run(setup, name, band, fine, counts, cycles, shift, paced_from):
 
 
 def start_frequency(edges, track, slow_periods):
-    # DCO edges after the slow start and before the filter's first update, one
-    # reference cycle after TRACK begins. The fine code probe ripples by almost an LSB
-    # with the DAC current, so the update is timed from the RTL and not from the probe.
+    # DCO edges after the slow start up to one reference cycle after TRACK begins, a
+    # cycle ahead of the filter's first update. The fine code probe ripples by almost an
+    # LSB with the DAC current, so the window is timed from the RTL and not from the probe.
     dco = edges["dco"][edges["dco"] > edges["start"]]
     if len(dco) <= slow_periods + 3:
         raise CheckFailed(f"only {len(dco)} DCO edges after the start")
@@ -386,10 +386,11 @@ def check_run(setup, params, band, fine, counts, first, hertz):
     bits = [waveform.column(waves, f"v(tdc_q{bit})") for bit in range(8)]
     codes = loop_measure.tdc_codes(waves["time"], bits, reference + 0.5 / REF_HZ, 0.5 * vdd)
     counts_per_period = loop_measure.edges_per_period(edges["dco"], edges["feedback"][:CHECK_CYCLES + 1])
-    # The sample of edge k moves fine 0.5 ns after edge k + 1, so the first correction
-    # of the step lies between edges STEP + 1 and STEP + 2
-    fine_before = held_code(waves, reference[CHECK_STEP_CYCLE + 1])
-    fine_after = held_code(waves, reference[CHECK_STEP_CYCLE + 2])
+    # The sample of edge k moves fine 0.5 ns after edge k + 2, behind the logic's two
+    # capture stages, so the first correction of the step lies between edges STEP + 2
+    # and STEP + 3
+    fine_before = held_code(waves, reference[CHECK_STEP_CYCLE + 2])
+    fine_after = held_code(waves, reference[CHECK_STEP_CYCLE + 3])
     errors = lags - offset
     response = loop_measure.step_response(errors, CHECK_STEP_CYCLE)
     window = reference[-1] - 3 / REF_HZ

@@ -14,11 +14,11 @@ The loop bench (`benches/loop.py`, bench `loop`) judges the closed loop at one c
 
 The lean characterisation leaves out the points about the N = 6 lock code, which no run of this bench uses. The first run needs only the band table and the ring, so it takes the worker that ran the TDC while the other worker runs the DCO transient and the points about the lock code. Its counts come from the band table before the start runs rescale it, so its Kp may differ from the check's by a code, which does not touch what it measures (the frequency and the lag before the filter's first update).
 
-Every run configures the logic the same way, through register writes: DIV_N, BAND_OVR, FINE_OVR, CAL_COUNT, GAIN_LOW, GAIN_HIGH, then CTRL = 0x1D (enable with the band, fine and calibration overrides) and BIAS_WAIT = 8. The counts are those that the characterised blocks give at the corner, and the RTL computes Kp from them. The settling run leaves the fine override off, so that the loop starts from the RTL's interpolated preset. The DCO starts on reference edge 55 of the transistor deck.
+Every run sets the same registers: DIV_N, BAND_OVR, FINE_OVR, CAL_COUNT, GAIN_LOW, GAIN_HIGH, BIAS_WAIT = 17 and CTRL = 0x1D (enable with the band, fine and calibration overrides). The transistor runs load them into the register block as the reset releases (`load` lines of the co-simulation's settings file), and the model runs write them over the bus. The counts are those that the characterised blocks give at the corner, and the RTL computes Kp from them. The settling run leaves the fine override off, so that the loop starts from the RTL's interpolated preset. BIAS takes 17 cycles and KP 33, so the DCO starts on reference edge 55 of the transistor deck, 52 cycles after `bias_en` rises. A shorter bias wait moves the DCO's start frequency (note on the bias wait of the loop bench).
 
 ## Check started in lock
 
-The first run gives two numbers at the preset code. The start phase is the lag of the first `div_clk` edge behind the first `ref_tdc` edge after `dco_start`. The DCO frequency is the mean over the DCO periods after the slow start (as many as the characterisation lists) up to one reference cycle after TRACK begins, when the filter first moves `fine`. The fine code probe of the deck ripples by almost an LSB with the DAC current, so the update is timed from the RTL's own report of the TRACK entry.
+The first run gives two numbers at the preset code. The start phase is the lag of the first `div_clk` edge behind the first `ref_tdc` edge after `dco_start`. The DCO frequency is the mean over the DCO periods after the slow start (as many as the characterisation lists) up to one reference cycle after TRACK begins. The filter first moves `fine` a cycle later, since the logic takes each TDC code through two capture stages. The fine code probe of the deck ripples by almost an LSB with the DAC current, so the window is timed from the RTL's own report of the TRACK entry.
 
 The check then starts from
 
@@ -26,7 +26,7 @@ The check then starts from
 - the reference edges from the one after the start delayed by the measured lag less the TDC offset, less the change of the first edge's delay that the trimmed code brings (about N periods times the relative frequency change),
 - a further delay of 2 tau on the reference edges from cycle 2 on.
 
-The check passes when every divider period holds N DCO edges, the codes of cycles 0 and 1 lie within 4 ± 1, and the first update after the step moves `fine` the way that reduces the error (down, since the delayed reference leaves the feedback edge leading) while the error at the end of the check is smaller than at the step. The error is judged at the end, as it was before the check started in lock, because the transistor DCO follows a code step over about three reference cycles and the error still grows for two cycles after the step (see the note on the transistor DCO after a code step). A first version judged it two cycles after the step and failed at tt for that reason alone, with the code moving the right way. The codes are read from the latch outputs half a reference period after each `ref_tdc` edge, as the logic captures them.
+The check passes when every divider period holds N DCO edges, the codes of cycles 0 and 1 lie within 4 ± 1, and the first update after the step moves `fine` the way that reduces the error (down, since the delayed reference leaves the feedback edge leading) while the error at the end of the check is smaller than at the step. The error is judged at the end, as it was before the check started in lock, because the transistor DCO follows a code step over about three reference cycles and the error still grows for two cycles after the step (see the note on the transistor DCO after a code step). A first version judged it two cycles after the step and failed at tt for that reason alone, with the code moving the right way. The codes are read from the latch outputs half a reference period after each `ref_tdc` edge, as the logic's first capture stage takes them. The code of edge k moves `fine` just after edge k + 2, so the first update after the step lies between edges 4 and 5 of the check.
 
 ## Comparison with the model
 
