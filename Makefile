@@ -43,7 +43,7 @@ loop: all
 	@rm -rf build/loop
 	@echo "signoff sim signoff/igla.toml loop_summary --corner tt --out build/loop"
 	@signoff sim signoff/igla.toml loop_summary --corner tt --out build/loop & sim=$$!; \
-	tail --pid=$$sim -s 2 -F $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^stage: '; \
+	tail --pid=$$sim -s 1 -F $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^stage: '; \
 	wait $$sim; status=$$?; \
 	sed -n '/^Loop bench at /,$$p' $(LOOP_LOG) 2>/dev/null; \
 	exit $$status

@@ -6,21 +6,23 @@ In the CI run the loop bench took 39 to 53 minutes a corner (2,350 to 2,560 CPU-
 
 - The characterisation is lean for this bench. The points about the N = 6 lock code, their carries and their start at a second code are left out, and only the start run at N = 6 stays, for the divider's first edge.
 - The first transistor run needs only the band table and the ring, so it runs on the worker that ran the TDC, beside the DCO transient and the points about the lock code. It no longer waits for the whole characterisation.
-- The DCO transient run (about 180 to 240 CPU-seconds) was added to the characterisation, on the other worker.
+- The DCO transient run was added to the characterisation, on the other worker.
+- The transistor runs load their registers at the reset release instead of writing them over the bus. The bias wait is kept at 52 cycles, because a shorter one moves the DCO's start frequency by over 1 % (note on the bias wait of the loop bench), so the DCO still starts on reference edge 55.
 
-The bench still runs at most two ngspice processes at once. The check (ten reference cycles on transistors after 55 cycles of register writes, BIAS and KP) stays as it was, since every figure of the comparison needs its cycles.
+The bench runs at most two ngspice processes at once. The check (ten reference cycles on transistors after 55 cycles of BIAS and KP) keeps every cycle that the comparison needs.
+
+## Where the time goes
+
+The cycles before the DCO start are cheap. The time step may grow to 0.5 ns there, and the first run's 54 cycles before the start took 6,246 of its 15,425 time points, most of them at the reference edges. One such cycle costs about 0.4 CPU-seconds at tt (first runs with 38 and with 54 of them, 57.2 and 63.6 CPU-seconds, under slightly different loads), so the bias wait and KP together cost about 22 CPU-seconds in each transistor run. The paced cycles with the DCO running cost 8 to 10 CPU-seconds each and make up most of the check.
 
 ## Results
 
-Runs `signoff sim signoff/igla.toml loop --corner CORNER --out build/loop_CORNER` on this machine, beside other work:
+Runs `signoff sim signoff/igla.toml loop --corner tt` on this machine (schematic, 8 cores shared with other runs at a load of 6 to 8), with CPU and wall time from `/usr/bin/time` around the whole command:
 
-| part | tt | slow | fast |
-|---|---|---|---|
-| characterisation with the first run, wall (min) | 11.2 | 10.5 | 16.3 |
-| check, wall (min) | 15.4 | 11.3 | 15.4 |
-| whole bench, wall (min) | 26.7 | 21.8 | 31.7 |
-| whole bench (CPU-seconds) | 2,176 | 1,820 | 2,745 |
-| band sweeps (CPU-seconds) | 417 | 330 | 771 |
-| first run, check (CPU-seconds) | 317, 916 | 317, 677 | 448, 918 |
+| tree | wall (min) | CPU (s) | characterisation with the first run, wall (s) | check, wall (s) | first run, check (CPU s) |
+|---|---|---|---|---|---|
+| register writes (commit 1184ae2) | 4.7 | 437 | 165 | 117 | 63.6, 114.3 |
+| register loads, same bias wait (commit cc0da47) | 4.7 | 424 | 167 | 112 | 56.2, 110.3 |
+| loads on the two-stage TDC capture (commit 89af039) | 5.1 | 398 | 161 | 144 | 58.0, 114.6 |
 
-The fast corner is the longest, because its band sweeps run every point at 50 steps of a DCO period that reaches 2 GHz, and its check costs a third more than at slow. Neither tt nor fast fits 25 minutes yet. The model bench still runs the whole characterisation and was not changed.
+The first two give the same figures to the last digit. The CI run on fe48e6c gave the same figures at tt in 42.0 minutes and 2,708 CPU-seconds, over six times the CPU time measured here.
