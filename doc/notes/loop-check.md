@@ -55,20 +55,21 @@ The transistor runs hold the time step to 50 a DCO cycle only from the reference
 
 ## Results
 
-Runs `signoff sim signoff/igla.toml loop --corner CORNER --out build/loop_CORNER` on this tree (schematic, blocks characterised in the same run, model with the measured start drift and linear step response), each on two ngspice processes beside other work on the machine:
+Runs `signoff sim signoff/igla.toml loop --corner CORNER` on this machine (schematic, blocks characterised in the same run, model with the measured start drift and linear step response), each on two ngspice processes beside other work. The first column is the RTL with one TDC capture stage (commit cc0da47, registers loaded, the same figures as the register writes of commit 1184ae2), and the other two are the RTL with two capture stages, alpha 0.1025 and the bounded acquisition gear (commit 89af039).
 
-| figure | tt | slow | fast |
+| figure | tt, one stage | tt | fast |
 |---|---|---|---|
-| band and lock code | 3, 909.13 | 0, 691.80 | 8, 1028.71 |
-| ring count, gain counts, Kp code | 140, 227/289, 132 | 108, 242/285, 247 | 184, 210/295, 73 |
-| settling run: lock cycle, `settle_ns`, `phase_error_ps`, final fine | 99, 50.0, 8.15, 894 | 95, 50, 7.66, 650 | 86, 50, 2.14, 1024 |
-| first run: preset, `first_error_ppm`, `first_lag_ps` | 892, -5417, 602.0 | 653, -8245, 1145.7 | 1024, -998, 236.9 |
-| check: start code, `start_error_ppm`, `start_phase_ps` | 924, -46, 7.0 | 721, 93, 15.6 | 1029, 13, 0.6 |
-| `check_codes` | 3 3 5 6 6 6 5 5 4 3 | 3 3 5 7 7 7 6 5 4 4 | 4 4 6 6 0 0 0 0 0 0 |
-| fine before and after the step's first update, at the end | 932 to 917, 919.5 | 736 to 707, 700.1 | 1029 to 1020, 1080.1 |
-| `model_error_pct` | 31.0 | 22.9 | 100.6 |
-| `lock` | 1 | 1 | 0 (the mid-scale carry glitch, see the note on the loop check at fast) |
-| CPU time (s): characterisation, first run, check | 942, 317, 916 | 826, 317, 677 | 1380, 448, 918 |
-| wall time (min): characterisation with the first run, check, whole bench | 11.2, 15.4, 26.7 | 10.5, 11.3, 21.8 | 16.3, 15.4, 31.7 |
+| band and lock code | 3, 1096.83 | 3, 1096.83 | 8, 886.47 |
+| ring count, gain counts, Kp code | 140, 221/278, 144 | 140, 221/278, 118 | 184, 221/295, 69 |
+| settling run: lock cycle, `settle_ns`, `phase_error_ps`, final fine | 75, 50.0, 4.35, 1084 | none, 580.0, -23.35, 1082 | 241, 120.0, 3.34, 883 |
+| first run: preset, `first_error_ppm`, `first_lag_ps` | 1102, -936, 645.1 | 1102, -936, 645.1 | 900, 2704, 285.2 |
+| check: start code, `start_error_ppm`, `start_phase_ps` | 1108, -62, 1.2 | 1108, -62, 1.2 | 886, -52, -2.6 |
+| `check_codes` | 4 4 6 6 6 5 5 4 4 4 | 4 4 6 6 6 6 6 5 5 5 | 4 4 6 6 6 6 5 4 3 3 |
+| fine before and after the step's first update, at the end | 1108 to 1090, 1098.7 | 1108 to 1093, 1096.7 | 886 to 877, 882.3 |
+| `model_error_pct` | 5.9 | 4.2 | 14.1 |
+| `analog_power_mw` | 2.398 | 2.399 | 3.058 |
+| `lock` | 1 | 0 | 0 |
+| CPU time (s): characterisation, first run, check | 255, 56, 110 | 222, 58, 115 | 278, 55, 132 |
+| wall time (min): characterisation with the first run, check, whole bench | 2.8, 1.9, 4.7 | 2.7, 2.4, 5.1 | 3.1, 2.3, 5.4 |
 
-The first run starts from the band table's lock code before the table's last scaling, which lay 39 codes below the lock code at slow, so its error there is large. The trim takes it out (93 ppm at the check's start).
+On the RTL with two capture stages the transistor check passes at both corners and the model follows it within the row's 20 %, but the model's settling run no longer locks before the step, so `lock` reads 0 (note on the settling run with the bounded gear and the two-stage capture).
