@@ -36,15 +36,16 @@ benches: all
 # MAIN JOB
 # The loop bench at tt under an entry of its own that no row judges, so that a row not
 # built yet cannot fail it while a failed run still does. signoff keeps a command's
-# output in its log, so the stage lines are followed there and the table is shown at
-# the end.
+# output in its log, so the stage lines are followed there, and signoff's own lines and
+# the table are shown once the run has ended.
 LOOP_LOG := build/loop/spec/loop_summary/tt/command.log
 loop: all
-	@rm -rf build/loop
+	@rm -rf build/loop build/loop_sim.txt
 	@echo "signoff sim signoff/igla.toml loop_summary --corner tt --out build/loop"
-	@signoff sim signoff/igla.toml loop_summary --corner tt --out build/loop & sim=$$!; \
+	@signoff sim signoff/igla.toml loop_summary --corner tt --out build/loop > build/loop_sim.txt 2>&1 & sim=$$!; \
 	tail --pid=$$sim -s 1 -F $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^stage: '; \
 	wait $$sim; status=$$?; \
+	cat build/loop_sim.txt; \
 	sed -n '/^Loop bench at /,$$p' $(LOOP_LOG) 2>/dev/null; \
 	exit $$status
 

@@ -618,7 +618,7 @@ def main():
 
 def print_summary(lock, model_error, analog_mw, corner):
     limits = loop_measure.read_limits(LIMITS, ["lock_typical", "model_agreement", "power"])
-    entries = [("lock", "lock_typical", lock, ""),
+    entries = [("lock at typical", "lock_typical", lock, ""),
                ("model agreement", "model_agreement", model_error, ""),
                ("analog power", "power", analog_mw, POWER_NOTE)]
     print()
