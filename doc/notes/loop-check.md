@@ -55,21 +55,21 @@ The transistor runs hold the time step to 50 a DCO cycle only from the reference
 
 ## Results
 
-Runs `signoff sim signoff/igla.toml loop --corner CORNER` on this machine (schematic, blocks characterised in the same run, model with the measured start drift and linear step response), each on two ngspice processes beside other work. The first column is the RTL with one TDC capture stage (commit cc0da47, registers loaded, the same figures as the register writes of commit 1184ae2), and the other two are the RTL with two capture stages, alpha 0.1025 and the bounded acquisition gear (commit 89af039).
+Runs `signoff sim signoff/igla.toml loop --corner CORNER` on this machine (schematic, blocks characterised in the same run, model with the measured start drift and linear step response), each on two ngspice processes beside other work. The first column is the RTL with one TDC capture stage (commit cc0da47, registers loaded, the same figures as the register writes of commit 1184ae2), and the others are the RTL with two capture stages, alpha 0.1025 and the bounded acquisition gear (commit 89af039).
 
-| figure | tt, one stage | tt | fast |
-|---|---|---|---|
-| band and lock code | 3, 1096.83 | 3, 1096.83 | 8, 886.47 |
-| ring count, gain counts, Kp code | 140, 221/278, 144 | 140, 221/278, 118 | 184, 221/295, 69 |
-| settling run: lock cycle, `settle_ns`, `phase_error_ps`, final fine | 75, 50.0, 4.35, 1084 | none, 580.0, -23.35, 1082 | 241, 120.0, 3.34, 883 |
-| first run: preset, `first_error_ppm`, `first_lag_ps` | 1102, -936, 645.1 | 1102, -936, 645.1 | 900, 2704, 285.2 |
-| check: start code, `start_error_ppm`, `start_phase_ps` | 1108, -62, 1.2 | 1108, -62, 1.2 | 886, -52, -2.6 |
-| `check_codes` | 4 4 6 6 6 5 5 4 4 4 | 4 4 6 6 6 6 6 5 5 5 | 4 4 6 6 6 6 5 4 3 3 |
-| fine before and after the step's first update, at the end | 1108 to 1090, 1098.7 | 1108 to 1093, 1096.7 | 886 to 877, 882.3 |
-| `model_error_pct` | 5.9 | 4.2 | 14.1 |
-| `analog_power_mw` | 2.398 | 2.399 | 3.058 |
-| `lock` | 1 | 0 | 0 |
-| CPU time (s): characterisation, first run, check | 255, 56, 110 | 222, 58, 115 | 278, 55, 132 |
-| wall time (min): characterisation with the first run, check, whole bench | 2.8, 1.9, 4.7 | 2.7, 2.4, 5.1 | 3.1, 2.3, 5.4 |
+| figure | tt, one stage | tt | slow | fast |
+|---|---|---|---|---|
+| band and lock code | 3, 1096.83 | 3, 1096.83 | 0, 1326.58 | 8, 886.47 |
+| ring count, gain counts, Kp code | 140, 221/278, 144 | 140, 221/278, 118 | 108, 225/267, 208 | 184, 221/295, 69 |
+| settling run: lock cycle, `settle_ns`, `phase_error_ps`, final fine | 75, 50.0, 4.35, 1084 | none, 580.0, -23.35, 1082 | 246, 240.0, -5.84, 1284 | 241, 120.0, 3.34, 883 |
+| first run: preset, `first_error_ppm`, `first_lag_ps` | 1102, -936, 645.1 | 1102, -936, 645.1 | 1326, -3567, 1179.1 | 900, 2704, 285.2 |
+| check: start code, `start_error_ppm`, `start_phase_ps` | 1108, -62, 1.2 | 1108, -62, 1.2 | 1363, -5, 5.6 | 886, -52, -2.6 |
+| `check_codes` | 4 4 6 6 6 5 5 4 4 4 | 4 4 6 6 6 6 6 5 5 5 | 4 4 6 6 6 6 6 6 6 6 | 4 4 6 6 6 6 5 4 3 3 |
+| fine before and after the step's first update, at the end | 1108 to 1090, 1098.7 | 1108 to 1093, 1096.7 | 1363 to 1337, 1340.8 | 886 to 877, 882.3 |
+| `model_error_pct` | 5.9 | 4.2 | 10.3 | 14.1 |
+| `analog_power_mw` | 2.398 | 2.399 | 1.907 | 3.058 |
+| `lock` | 1 | 0 | 0 | 0 |
+| CPU time (s): characterisation, first run, check | 255, 56, 110 | 222, 58, 115 | 235, 57, 137 | 278, 55, 132 |
+| wall time (min): characterisation with the first run, check, whole bench | 2.8, 1.9, 4.7 | 2.7, 2.4, 5.1 | 2.7, 2.3, 5.0 | 3.1, 2.3, 5.4 |
 
-On the RTL with two capture stages the transistor check passes at both corners and the model follows it within the row's 20 %, but the model's settling run no longer locks before the step, so `lock` reads 0 (note on the settling run with the bounded gear and the two-stage capture).
+On the RTL with two capture stages the transistor check passes at every corner and the model follows it within the row's 20 %, but the model's settling run no longer locks before the step, so `lock` reads 0 (note on the settling run with the bounded gear and the two-stage capture).
