@@ -73,3 +73,19 @@ Runs `signoff sim signoff/igla.toml loop --corner CORNER` on this machine (schem
 | wall time (min): characterisation with the first run, check, whole bench | 2.8, 1.9, 4.7 | 2.7, 2.4, 5.1 | 2.7, 2.3, 5.0 | 3.1, 2.3, 5.4 |
 
 On the RTL with two capture stages the transistor check passes at every corner and the model follows it within the row's 20 %, but the model's settling run no longer locks before the step, so `lock` reads 0 (note on the settling run with the bounded gear and the two-stage capture).
+
+The RTL of commit 1ef22dc takes acquisition gear factors 2 and 8, a saturated weight of 5 and no gear bound. The same runs on it:
+
+| figure | tt | fast |
+|---|---|---|
+| settling run: lock cycle, `settle_ns`, `phase_error_ps`, final fine | 264, 500.0, 12.05, 1084 | none, none, -1336.06, 890 |
+| `check_codes` | 4 4 6 6 6 6 6 6 6 6 | 4 4 6 6 6 6 6 6 6 5 |
+| fine before and after the step's first update, at the end | 1108 to 1101, 1100.1 | 886 to 882, 881.1 |
+| error at the step and at the end of the check (ps) | -53.0, -66.2 | -43.0, -28.9 |
+| `model_error_pct` | 7.0 | 25.3 |
+| `analog_power_mw` | 2.399 | 3.053 |
+| `lock` | 0 | 0 |
+| CPU time (s): characterisation, first run, check | 211, 60, 132 | 282, 62, 128 |
+| wall time (min): characterisation with the first run, check, whole bench | 2.5, 2.5, 5.0 | 3.1, 2.2, 5.2 |
+
+The band, lock code, counts, Kp and the first run's figures are those of commit 89af039. At tt the check itself now fails, because the error at its end is larger than at the step (note on the check's step in the acquisition gear).

@@ -12,8 +12,11 @@ The settling run alone was repeated on the block parameters of that run with the
 | acquisition gear ends after 32 samples at most | 144 | 238, after the step | |
 | TDC bits through two capture stages, alpha 0.1025 | 118 | none in 265 | 594, -294, -1034, -1417, -1589, ... +1558 at cycle 115, -60 by cycle 200 |
 | GAIN band choice on 64-cycle counts, DIV_N write restarts | 118 | none in 265 | the same |
+| acquisition gear factors 2 and 8, saturated weight 5, no gear bound (commit 1ef22dc) | 118 | 264, after the step | |
 
-The natural start phase of this run (about 600 ps) lies far outside the TDC's range of about ±100 ps, so the loop starts with saturated codes. A likely cause is that the bounded gear lets the loop leave acquisition while its codes are still saturated, and that the extra cycle of latency then turns the slow recovery into a swing of about ±1.5 ns. This was not traced further in the loop bench. At slow and fast the settling run of the present tree locks 246 and 241 cycles after the start, also after the step (note on the loop bench, results). The logic bench on the same tree counts 6 failed checks (`coldstart_n6` and `relock_warmed` at tt and fast), which points the same way.
+The natural start phase of this run (about 600 ps) lies far outside the TDC's range of about ±100 ps, so the loop starts with saturated codes, and every RTL with two cycles of latency has been slow to leave them. The cause was not traced further in the loop bench.
+
+On the RTL with the bounded gear the settling run locked 246 cycles after the start at slow and 241 at fast, also after the step. On the RTL of commit 1ef22dc it locks after 140 cycles at slow (settling run alone on the same block parameters) and not at all at fast, where the phase error averages -1336 ps over the last ten cycles (note on the loop bench, results). The logic bench counted 6 failed checks on the RTL with the DIV_N write restart (`coldstart_n6` and `relock_warmed` at tt and fast) and 4 on that of commit 1ef22dc (`relock_warmed` at tt and fast).
 
 ## Fix
 
