@@ -89,10 +89,14 @@ set f_zero = 0
 
 * The first band starts from a short step and a long run, since no period is known yet.
 * Every later run takes its step from the previous band's period at the same code, which
-* is shorter, so each run has at least 50 steps a cycle.
+* is shorter, so each run has at least 50 steps a cycle. A run ends soon after edge 7,
+* since dco_start rises near 1.1 ns and the first edge follows within 0.9 ns and a period.
+* The next band runs up to 15 % slower at the same code. Mid-scale runs no slower than
+* the mean period of the band's ends, and up to 10 % slower at another temperature.
 set period_0 = 0.4e-9
 set period_2047 = 0.4e-9
-set span_0 = 1.3e-9
+set reach_0 = 1.3e-9
+set reach_2047 = 1.3e-9
 
 let b = 0
 while b < 16
@@ -119,12 +123,24 @@ while b < 16
     else
       let step = $period_2047 / 50
     end
-    let stop = 3.5e-9 + 8 * 1.3 * $span_0
+    if $code = 0
+      let stop = 2e-9 + 7 * 1.2 * $reach_0
+    else
+      let stop = 2e-9 + 7 * 1.2 * $reach_2047
+    end
     tran $&step $&stop 0 $&step
 
+    * A failed meas keeps the value it had, so each one starts from zero and is checked
+    let start_delay = 0
+    let t_first = 0
+    let t_last = 0
     meas tran start_delay trig v(dco_start) val=$vhalf rise=1 targ v(dco_clk) val=$vhalf rise=1
     meas tran t_first when v(dco_clk)=$vhalf rise=3
     meas tran t_last when v(dco_clk)=$vhalf rise=7
+    if start_delay <= 0 | t_first <= 0 | t_last <= t_first
+      echo "Error: band $&b fine $code gave no seventh DCO edge"
+      quit 1
+    end
     meas tran i_dco avg i(vsense_a) from=t_first to=t_last
     let period = (t_last - t_first) / 4
     let f = 1 / period
@@ -148,10 +164,13 @@ while b < 16
     if $code = 0
       set f_zero = "$&f"
       set period_0 = "$&period"
-      let span = 1.3 * period
-      set span_0 = "$&span"
+      set reach_0 = "$&period"
+      if b = 0
+        set reach_2047 = "$&period"
+      end
     else
       set period_2047 = "$&period"
+      set reach_2047 = "$&period"
       let f_low = $f_zero
       let target = 2047 * (1e9 - f_low) / (f - f_low)
       let distance = abs(target - 1023.5)
@@ -185,10 +204,16 @@ while b < 16
     foreach drift_temp -40 27 105
       option temp=$drift_temp
       let step = 0.9 * $period_2047 / 50
-      let stop = 3.5e-9 + 8 * 1.2 * $span_0
+      let stop = 2e-9 + 7 * 1.1 * ($period_0 + $period_2047) / 2
       tran $&step $&stop 0 $&step
+      let t_first = 0
+      let t_last = 0
       meas tran t_first when v(dco_clk)=$vhalf rise=3
       meas tran t_last when v(dco_clk)=$vhalf rise=7
+      if t_first <= 0 | t_last <= t_first
+        echo "Error: band $&b at $drift_temp C gave no seventh DCO edge"
+        quit 1
+      end
       let f = 4 / (t_last - t_first)
       let band = b
       echo "$&band 1024 $drift_temp $&f" >> dco_drift.txt
@@ -227,9 +252,15 @@ while run_index < 2
     let weight = weight * 2
     let k = k + 1
   end
-  tran 18p 14n 0 18p
+  tran 18p 10.5n 0 18p
+  let t_first = 0
+  let t_last = 0
   meas tran t_first when v(dco_clk)=$vhalf rise=3
   meas tran t_last when v(dco_clk)=$vhalf rise=7
+  if t_first <= 0 | t_last <= t_first
+    echo "Error: the gain run at fine $&bits gave no seventh DCO edge"
+    quit 1
+  end
   meas tran i_dco avg i(vsense_a) from=t_first to=t_last
   meas tran i_dco_d avg i(vsense_d) from=t_first to=t_last
   let f = 4 / (t_last - t_first)
