@@ -46,6 +46,7 @@ STEP_MARGIN = 1.05
 STOP_MARGIN = 1.1
 LOCAL_STEP_MARGIN = 1.15
 TEMPERATURE_MARGIN = 1.3
+TEMPERATURE_STOP_MARGIN = 1.1
 PROBE_STEP = 10e-12
 PROBE_LENGTH = 8e-9
 
@@ -67,11 +68,15 @@ BIAS_RUN = 1e-6
 BIAS_STEP = 1e-9
 BIAS_SHARE = 0.02
 
-# TDC sweep, in TDC steps of phase (t_div - t_ref)
+# TDC sweep, in TDC steps of phase (t_div - t_ref). The walk is a grid of 48 phases
+# from -5 to +5 steps, of which only those within reach of a threshold are run. The
+# expected thresholds hold the offset, and cover tt, slow and fast to within a grid step.
 TDC_REF_START = 2e-9
 TDC_SATURATED = 6.0
 TDC_SPAN = 5.0
 TDC_SWEEP_CYCLES = 48
+TDC_EXPECTED = (4.05, 2.78, 1.71, 0.65, -0.3, -1.38, -2.25, -3.4)
+TDC_REACH = 0.45
 TDC_RING_EDGES = (5, 15)
 TDC_STEP = 500e-12
 
@@ -363,16 +368,16 @@ def tracked_points(run, points, vdd, last_edge, step=None, first_edge=None):
     for index, (band, fine, temperature) in enumerate(points):
         edge = first_edge if index == 0 and first_edge else last_edge
         control += code_alters(band, fine, vdd)
-        margin = STEP_MARGIN
+        margin, stop_margin = STEP_MARGIN, STOP_MARGIN * STEP_MARGIN
         if temperature is not None:
             control.append(f"option temp={temperature}")
-            margin = TEMPERATURE_MARGIN
+            margin, stop_margin = TEMPERATURE_MARGIN, STOP_MARGIN * TEMPERATURE_STOP_MARGIN
         new_band = index > 0 and band != points[index - 1][0]
         own_step = f"let step = period / {STEPS_PER_DCO_CYCLE * margin:g}"
         control += [
             "let period = $band_period_text" if new_band else "let period = $period_text",
             own_step if step is None or temperature is not None else f"let step = {step:.5e}",
-            f"let stop = {START_EDGE_AT:g} + period * ({edge} + 0.5) * {STOP_MARGIN * margin:g}",
+            f"let stop = {START_EDGE_AT:g} + period * ({edge} + 0.5) * {stop_margin:g}",
             "tran $&step $&stop",
             f"wrdata {point_name(run, band, fine, temperature)}.txt v(dco_start) v(dco_clk)",
         ] + period_from(edge, vdd)
@@ -584,8 +589,13 @@ def dac_carries(tracking, other):
 # measures the ring and the source delays, and the second, after reset, walks div_clk
 # through the thresholds at a phase step set from the ring.
 
+def tdc_grid_step():
+    return 2 * TDC_SPAN / (TDC_SWEEP_CYCLES - 1)
+
+
 def tdc_phases():
-    walk = [-TDC_SPAN + 2 * TDC_SPAN * cycle / (TDC_SWEEP_CYCLES - 1) for cycle in range(TDC_SWEEP_CYCLES)]
+    grid = [-TDC_SPAN + tdc_grid_step() * cycle for cycle in range(TDC_SWEEP_CYCLES)]
+    walk = [phase for phase in grid if min(abs(phase - expected) for expected in TDC_EXPECTED) <= TDC_REACH]
     return [TDC_SATURATED, -TDC_SATURATED, TDC_SATURATED] + walk
 
 
@@ -700,9 +710,10 @@ def tdc_figures(setup):
     for bit in range(8):
         renamed[f"tdc_q{bit}"] = waveform.column(waves, f"v(q{bit})")
     phases, codes = tdc_measure.sample_codes(renamed, vdd)
-    crossings, polarity, _ = tdc_measure.thresholds(phases, codes)
+    crossings, polarity, gaps = tdc_measure.thresholds(phases, codes)
     if polarity != 1:
         raise BenchError("a lagging div_clk sets the TDC bits")
+    check_brackets(gaps, tau)
     offset, steps = block_measure.tdc_centre(crossings, tau)
 
     # Delays of the buffers and the retimer, and the latch delay on the saturated cycles
@@ -726,6 +737,14 @@ def tdc_figures(setup):
         "ref_tdc_delay": float(block_measure.delays(reference_in, reference_tdc).mean()),
         "retime": float(retime),
     }
+
+
+def check_brackets(gaps, tau):
+    # A threshold between two phases that are not neighbours on the grid lies outside
+    # the phases run, and would be known only to within the gap
+    wide = [bit for bit, gap in enumerate(gaps) if gap > 1.5 * tdc_grid_step() * tau]
+    if wide:
+        raise BenchError(f"TDC thresholds {wide} lie outside the phases run, so TDC_EXPECTED must follow them")
 
 
 # CHARACTERISATION

@@ -27,13 +27,37 @@ def test_local_codes_stay_inside_the_scale():
     assert min(codes) == 0
 
 
-def test_tdc_phases_start_saturated_and_walk_across():
+def test_tdc_phases_start_saturated_and_walk_the_grid_about_each_threshold():
     phases = blocks.tdc_phases()
     assert phases[:3] == [blocks.TDC_SATURATED, -blocks.TDC_SATURATED, blocks.TDC_SATURATED]
     walk = np.array(phases[3:])
-    assert len(walk) == blocks.TDC_SWEEP_CYCLES
-    assert walk[0] == pytest.approx(-blocks.TDC_SPAN) and walk[-1] == pytest.approx(blocks.TDC_SPAN)
+    step = blocks.tdc_grid_step()
+    grid = -blocks.TDC_SPAN + step * np.arange(blocks.TDC_SWEEP_CYCLES)
+    assert step == pytest.approx(10 / 47)
     assert np.all(np.diff(walk) > 0)
+    assert all(np.min(np.abs(grid - phase)) < 1e-12 for phase in walk)
+    assert len(walk) < blocks.TDC_SWEEP_CYCLES
+    # two grid phases on either side of every expected threshold
+    for expected in blocks.TDC_EXPECTED:
+        assert np.sum((walk < expected) & (walk > expected - 2 * step - 1e-9)) >= 2
+        assert np.sum((walk > expected) & (walk < expected + 2 * step + 1e-9)) >= 2
+
+
+def test_tdc_thresholds_between_grid_neighbours_pass():
+    tau = 26e-12
+    gaps = [blocks.tdc_grid_step() * tau * 1.02] * 8
+    blocks.check_brackets(gaps, tau)
+
+
+def test_tdc_threshold_across_a_skipped_phase_fails():
+    tau = 26e-12
+    gaps = [blocks.tdc_grid_step() * tau] * 8
+    gaps[5] = 2 * blocks.tdc_grid_step() * tau
+    with pytest.raises(blocks.BenchError, match=r"\[5\]"):
+        blocks.check_brackets(gaps, tau)
+    # the same gap read in steps of a TDC twice as fast is also too wide
+    with pytest.raises(blocks.BenchError):
+        blocks.check_brackets([blocks.tdc_grid_step() * tau] * 8, tau / 2)
 
 
 def evaluate_wave(text, tau, skew):
@@ -173,3 +197,4 @@ def test_steady_scale_is_interpolated_in_frequency():
     assert blocks.steady(1.0e9, anchors[::-1], "ratio") == pytest.approx(1.0e9 * 0.98)
     assert blocks.steady(2.0e9, anchors, "ratio") == pytest.approx(2.0e9 * 0.99)
     assert blocks.steady(0.4e9, anchors, "ratio") == pytest.approx(0.4e9 * 0.97)
+
