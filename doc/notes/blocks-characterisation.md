@@ -40,7 +40,7 @@ We compared these figures with those of the loop bench at the same corners:
 - The loop bench's K_DCO (162.8, 102.6 and 220.2 kHz) is the mean gain from fine 256 to 1792 in its band. The gain falls along the fine scale, so the local gain at a lock code below mid-scale is higher (169.0 at fine 909 in band 3 at tt, where the table gives 159.0 kHz as the mean from 256 to 1792).
 - The loop bench reads its frequencies over DCO edges 2 to 6 after its start, where the periods are short (`start_periods_s`), so it presets a lower code (888 against 909 at tt). At slow it keeps band 1 (1608) by the candidate nearest 1.0 GHz at mid-scale, while the sequencer's rule, which this bench follows, keeps band 0 at fine 692.
 
-The bench takes 15 to 21 minutes of CPU a corner, above the 5 minutes that the model and loop benches can spend on it in CI. The band table takes about half (80 points at some 7 periods each, with a DCO deck that costs about 10 ms a time point on this machine), the TDC sweep at tight tolerances about a sixth, and the two runs about the lock codes the rest.
+The bench took 15 to 21 minutes of CPU a corner in these runs. Its present cost is given under CPU time below.
 
 ## Runs
 
@@ -103,7 +103,7 @@ The tt and slow sets come from `python3 benches/make_params.py` on this tree. Th
 
 The first transient runs the ring (`cal_en` high) and gives `ring.hz` over rising edges 5 to 15 of `ring_clk`. The TDC step is the ring period over 21.9. The same transient measures the delays from `REF_IN` to `ref_tdc` and from the `div_clk` source to `div_clk`, so that the sweep can be centred on zero phase.
 
-After a reset the second transient walks `div_clk` from -5 to +5 steps in 48 reference cycles, after three saturated cycles at +6, -6 and +6 steps. It runs at `reltol=1e-4` and `trtol=1`, since looser tolerances make the bits toggle near their thresholds. The phase of a cycle is `t_div - t_ref` at the TDC pins (lag positive), and the bits are read half a reference period after the edge.
+After a reset the second transient walks `div_clk` upward over a grid of 48 phases from -5 to +5 steps, after three saturated cycles at +6, -6 and +6 steps. Only the 34 grid phases within 0.45 steps of an expected threshold (`TDC_EXPECTED`, taken from the parameter sets of the three corners with the offset included) are run, so the sweep takes 37 reference cycles instead of 51. It runs at `reltol=1e-4` and `trtol=1`, since looser tolerances make the bits toggle near their thresholds. The phase of a cycle is `t_div - t_ref` at the TDC pins (lag positive), and the bits are read half a reference period after the edge.
 
 | figure | definition |
 |---|---|
@@ -113,8 +113,47 @@ After a reset the second transient walks `div_clk` from -5 to +5 steps in 48 ref
 | `refbuf.ref_clk_delay_s`, `ref_tdc_delay_s` | mean delay from `REF_IN` to `ref_clk` and `ref_tdc` over the sweep |
 | `retimer.delay_s` | from the `ref_tdc` edge to `dco_start`, with the request raised half a cycle before |
 
-A threshold is placed midway between the two samples around its change, so it is known to within about a tenth of a step. The walk is set in TDC steps, so thresholds that scale with the step come out alike at every corner.
+A threshold is placed midway between the two samples around its change, so it is known to within about a tenth of a step. The walk is set in TDC steps, so thresholds that scale with the step come out alike at every corner. Every threshold at tt, slow and fast lies at least one grid phase inside the phases run. The bench fails when the two samples around a change are not neighbours on the grid, since that threshold then lies outside the phases run and `TDC_EXPECTED` must follow it.
 
 ## Bias figure
 
 `bias.start_s` runs from `bias_en` rising to the last instant at which the current from the `bias` cell into the DCO lies more than 2 % from its final value. The run lasts 1 µs with the DCO held by a low request, and the bench fails when the current still moves by more than 0.5 % in its last tenth.
+
+## CPU time
+
+Nearly all of the time goes into transient time points, and a time point of the DCO deck costs about the same at every code (some 4.6 Newton iterations, 2 to 3 ms on this machine). The time points written by each run therefore measure its cost without the noise of a shared machine. The runs below are `signoff sim signoff/igla.toml blocks --corner CORNER`, schematic, on commit 1184ae2 (before) and 8cdf42d (after), and the lean form is `characterise(lean=True)` called on the same netlist at tt.
+
+| run | time points, tt before | tt after | fast before | fast after |
+|---|---|---|---|---|
+| band table, 80 points and 2 long runs | 32,408 | 32,408 | 32,882 | 32,882 |
+| `local_n10` with the bias start | 12,309 | 11,898 | 12,341 | 11,928 |
+| `local_n6` | 8,457 | 8,457 | 8,353 | 8,353 |
+| `transient` | 17,519 | 17,519 | 17,821 | 17,821 |
+| `tdc`, ring and sweep | 22,092 | 16,932 | 22,680 | 17,328 |
+| whole bench | 92,785 | 87,214 | 94,077 | 88,312 |
+| CPU time (s) | 253 | 224 | 337 | 324 |
+| wall time, two runs at a time (min) | 2.4 | 2.2 | 3.4 | 3.1 |
+
+The lean form wrote 80,362 time points at tt (204 CPU-seconds, 1.8 minutes), against about 86,000 before. CPU times on this machine moved by up to 15 % between identical runs, since other work shared it.
+
+We use two levers, and both keep every figure:
+
+- The TDC sweep runs 34 of its 48 grid phases (see TDC figures). Every threshold moved by at most 0.002 steps, the offset by 0.013 ps and the buffer and retimer delays by 0.02 ps at tt and fast. Everything else, the ring and the latch delay among them, is unchanged.
+- The held code at the other temperatures runs to 1.21 instead of 1.43 times the expected time of edge 9. The time step is unchanged, so the result is the same to the last digit.
+
+Every other figure of the parameter set, at tt and at fast, is the same to the last digit as before, and the runs before the change reproduce the committed sets in `tests/cases` to the last digit.
+
+We tried these levers and left them out:
+
+| lever | saving | effect on the figures |
+|---|---|---|
+| band table over edges 3 to 4, or 2 to 4, scaled by the same long runs | about 15 % of the table | table moved by up to 0.40 % or 1.36 % at tt, more than the spread between the long runs |
+| points about the lock codes over edges 3 to 7 or 4 to 8 | 9 to 18 % of those runs | carries moved by up to 1.4 LSB at tt (0.24 to 1.62) |
+| the transient run's first 24 periods in place of the N = 10 start run | 1.5 % | the fine pins through 2 kΩ start the DCO 0.8 ps sooner, which moved the table by up to 0.03 %, the N = 10 lock code by 0.7 LSB and the divider latency by 1.1 ps |
+| the start run in place of the held code at the corner's own temperature | 1 % | the held-code drift at fast moved from -270.0 to -267.3 ppm/C, since -40 C is an end of the slope there |
+| KLU instead of the sparse solver | 4 % | a different pivot order, so no figure is the same to the last digit |
+
+Fewer band-table points would save little. The parameter format holds five fine points in every band, and the bands that no ratio from 6 to 10 can lock in at a corner (5 of the 16 at tt) would save 10 of the 80 points.
+
+The bench is therefore about 6 % cheaper, and well above the 7 CPU-minutes a corner that CI time needs (about 40 % of its former cost). What remains is set by the figures the model takes: the 80 table points at five periods each after a start, the 20 reference cycles of start drift and the two five-cycle code steps of the transient, the points about the lock codes, and the TDC sweep at tight tolerances.
+
