@@ -11,7 +11,7 @@ Each run was far longer than its measure needs. A band point ran for 3.5 ns plus
 - The gain runs end at 10.5 ns instead of 14 ns.
 - Each measure is set to zero first and checked afterwards, and the deck stops with an error when an edge is missing, since a failed `meas` keeps its old value.
 
-The time step of every run is the same as before, and a shorter end does not change the steps before it, so every waveform up to the new end is the same. Every figure that the deck and `benches/dco_post.py` print came out identical to the digits printed, at tt and at fast.
+The time step of every run is the same as before, and a shorter end does not change the steps before it, so every waveform up to the new end is the same. Every figure that the deck and `benches/dco_post.py` print came out identical to the digits printed, at tt, slow and fast.
 
 ## Results
 
@@ -27,4 +27,4 @@ Runs `signoff sim signoff/igla.toml dco --corner CORNER`, schematic, on the tree
 | CPU time (s) | 164 | 84 | 204 | 104 |
 | wall time (min) | 2.8 | 1.5 | 3.5 | 1.8 |
 
-The bench now costs about half its former CPU time at both corners. Scaled from the CI run, it should take about 12 to 15 minutes a corner there, and its limit in `signoff/igla.toml` is 30 minutes.
+At slow the figures were again identical (247.007 and 1066.96 MHz, 45.5115 % and 4.0172 %), and the CPU time went from 125 to 75 s. The bench now costs about half its former CPU time at tt and fast, and 60 % at slow. Scaled from the CI run, it should take about 12 to 15 minutes a corner there, and its limit in `signoff/igla.toml` is 30 minutes.
