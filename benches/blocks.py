@@ -46,7 +46,14 @@ STEP_MARGIN = 1.05
 STOP_MARGIN = 1.1
 LOCAL_STEP_MARGIN = 1.15
 TEMPERATURE_MARGIN = 1.3
-TEMPERATURE_STOP_MARGIN = 1.1
+
+# A run ends at the time its last edge is expected, from the runs before it, plus 3 %.
+# A band point scales the same code in the band before by the change at the code before
+# (within 1 % at tt and fast), and a point about a lock code scales the point before by
+# its code step and temperature change.
+REACH_MARGIN = 1.03
+CODE_SLOWING = 4e-4
+TEMPERATURE_SLOWING = 1.06
 PROBE_STEP = 10e-12
 PROBE_LENGTH = 8e-9
 
@@ -358,7 +365,7 @@ def point_name(run, band, fine, temperature=None):
     return f"{run}_b{band}_f{fine}" + ("" if temperature is None else f"_t{temperature:+d}")
 
 
-def tracked_points(run, points, vdd, last_edge, step=None, first_edge=None):
+def tracked_points(run, points, vdd, last_edge, step=None, first_edge=None, start_code=None):
     # Each transient is sized from the period of the point before it, so the points
     # of a band go from fast to slow. The first point of a band follows the first
     # point of the band before, which is faster. A held code at another temperature
@@ -368,33 +375,71 @@ def tracked_points(run, points, vdd, last_edge, step=None, first_edge=None):
     for index, (band, fine, temperature) in enumerate(points):
         edge = first_edge if index == 0 and first_edge else last_edge
         control += code_alters(band, fine, vdd)
-        margin, stop_margin = STEP_MARGIN, STOP_MARGIN * STEP_MARGIN
+        margin = STEP_MARGIN
         if temperature is not None:
             control.append(f"option temp={temperature}")
-            margin, stop_margin = TEMPERATURE_MARGIN, STOP_MARGIN * TEMPERATURE_STOP_MARGIN
+            margin = TEMPERATURE_MARGIN
         new_band = index > 0 and band != points[index - 1][0]
         own_step = f"let step = period / {STEPS_PER_DCO_CYCLE * margin:g}"
         control += [
             "let period = $band_period_text" if new_band else "let period = $period_text",
             own_step if step is None or temperature is not None else f"let step = {step:.5e}",
-            f"let stop = {START_EDGE_AT:g} + period * ({edge} + 0.5) * {stop_margin:g}",
+            stop_line(points, index, edge, margin, step is None, start_code),
             "tran $&step $&stop",
             f"wrdata {point_name(run, band, fine, temperature)}.txt v(dco_start) v(dco_clk)",
-        ] + period_from(edge, vdd)
+        ] + period_from(edge, vdd, reach=(last_edge, reach_name(band, fine, temperature)))
         if index == 0 or new_band:
             control.append("set band_period_text = \"$period_text\"")
     return control
 
 
-def period_from(last_edge, vdd, scale=1.0):
-    # destroy all drops every vector, so the period is kept as a string variable
-    return [
+def reach_name(band, fine, temperature=None):
+    # ngspice variable names take no sign, so a point at another temperature is not named
+    return f"reach_b{band}_f{fine}" if temperature is None else None
+
+
+def stop_line(points, index, edge, margin, sweep, start_code=None):
+    band, fine, temperature = points[index]
+    fines = [other for other_band, other, _ in points if other_band == band]
+    bands = sorted({other_band for other_band, _, _ in points})
+    start = f"{START_EDGE_AT:g}"
+
+    def elapsed(other_band, other_fine):
+        return f"($reach_b{other_band}_f{other_fine} - {start})"
+
+    if sweep and index > 0:
+        position = fines.index(fine)
+        if position > 0 and band - 1 in bands:
+            before = fines[position - 1]
+            return (f"let stop = {start} + {elapsed(band - 1, fine)} * {elapsed(band, before)} / "
+                    f"{elapsed(band - 1, before)} * {REACH_MARGIN:g}")
+        if position == 0 and band - 2 in bands:
+            return (f"let stop = {start} + {elapsed(band - 1, fine)} * {elapsed(band - 1, fine)} / "
+                    f"{elapsed(band - 2, fine)} * {REACH_MARGIN:g}")
+    if not sweep and (index > 0 or start_code is not None):
+        code_before, temperature_before = (points[index - 1][1:] if index > 0 else (start_code, None))
+        ratio = REACH_MARGIN * (1 + CODE_SLOWING * max(0, code_before - fine))
+        if temperature != temperature_before:
+            ratio *= TEMPERATURE_SLOWING
+        return f"let stop = {start} + ($reach_text - {start}) * {ratio:.6g}"
+    return f"let stop = {start} + period * ({edge} + 0.5) * {STOP_MARGIN * margin:g}"
+
+
+def period_from(last_edge, vdd, scale=1.0, reach=None):
+    # destroy all drops every vector, so the period and the time of the last edge
+    # needed are kept as string variables
+    lines = [
         f"meas tran edge_a when v(dco_clk)={0.5 * vdd:g} rise={last_edge - 1}",
         f"meas tran edge_b when v(dco_clk)={0.5 * vdd:g} rise={last_edge}",
         f"let period = {scale:g} * (edge_b - edge_a)",
         "set period_text = \"$&period\"",
-        "destroy all",
     ]
+    if reach is not None:
+        edge, name = reach
+        lines += [f"meas tran reach when v(dco_clk)={0.5 * vdd:g} rise={edge}", "set reach_text = \"$&reach\""]
+        if name:
+            lines.append(f"set {name} = \"$&reach\"")
+    return lines + ["destroy all"]
 
 
 def probe_period(vdd):
@@ -464,14 +509,14 @@ def local_run(setup, name, divide, band, lock_code, codes, held_code=None):
     control += [
         f"tran {period / (STEPS_PER_DCO_CYCLE * STEP_MARGIN):.4e} {START_EDGE_AT + (START_PERIODS + 2) * period * 1.1:.4e}",
         f"wrdata {name}_start.txt v(dco_start) v(dco_clk) v(div_clk)",
-    ] + period_from(START_PERIODS, vdd)
+    ] + period_from(START_PERIODS, vdd, reach=(LOCAL_WINDOW[1], None))
 
     # Points about the lock code from fast to slow, then the held code at each temperature
     points = [(band, code, None) for code in sorted(codes, reverse=True)]
     if held_code is not None:
         points += [(band, held_code, temperature) for temperature in TEMPERATURES]
     step = period / (STEPS_PER_DCO_CYCLE * LOCAL_STEP_MARGIN)
-    control += tracked_points(name, points, vdd, LOCAL_WINDOW[1], step=step)
+    control += tracked_points(name, points, vdd, LOCAL_WINDOW[1], step=step, start_code=round(lock_code))
     return run_spice(setup, name, oscillator_deck(setup, divide, control))
 
 

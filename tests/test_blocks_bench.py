@@ -98,6 +98,44 @@ def test_tracked_points_start_a_band_from_the_band_before():
     assert len(kept) == 2 and writes[0] < kept[0] < writes[1] and writes[2] < kept[1] < writes[3]
 
 
+def sweep_stops(bands):
+    points = [(band, fine, None) for band in bands for fine in (2047, 1792, 1024, 256, 0)]
+    control = blocks.tracked_points("run", points, 1.8, 5, first_edge=24)
+    return [line for line in control if line.startswith("let stop")], control
+
+
+def test_band_points_end_from_the_band_before_at_the_same_code():
+    stops, control = sweep_stops([8, 9, 10])
+    # band 8 and the first point of band 9 have no history and keep the period rule
+    assert all("period *" in line for line in stops[:6])
+    assert stops[6] == ("let stop = 3.5e-10 + ($reach_b8_f1792 - 3.5e-10) * ($reach_b9_f2047 - 3.5e-10) / "
+                        "($reach_b8_f2047 - 3.5e-10) * 1.03")
+    assert stops[10] == ("let stop = 3.5e-10 + ($reach_b9_f2047 - 3.5e-10) * ($reach_b9_f2047 - 3.5e-10) / "
+                         "($reach_b8_f2047 - 3.5e-10) * 1.03")
+    # every point keeps the time of its fifth edge, the first one too
+    assert control.count("meas tran reach when v(dco_clk)=0.9 rise=5") == 15
+    assert control.index("set reach_b8_f2047 = \"$&reach\"") < control.index(stops[6])
+
+
+def local_stops(points, start_code):
+    control = blocks.tracked_points("run", points, 1.8, 9, step=1.7e-11, start_code=start_code)
+    return [float(line.rsplit("*", 1)[1]) for line in control if line.startswith("let stop")]
+
+
+def test_local_points_end_from_the_point_before():
+    ratios = local_stops([(3, 1166, None), (3, 1104, None), (3, 1102, -40), (3, 1102, 105)], 1102)
+    assert ratios[0] == pytest.approx(1.03)
+    assert ratios[1] == pytest.approx(1.03 * (1 + 62 * 4e-4), rel=1e-5)
+    assert ratios[2] == pytest.approx(1.03 * 1.06 * (1 + 2 * 4e-4), rel=1e-5)
+    assert ratios[3] == pytest.approx(1.03 * 1.06, rel=1e-5)
+
+
+def test_local_points_end_later_only_for_a_slower_code():
+    # a code above the one before runs faster and needs no more time, in either order
+    assert local_stops([(3, 1200, None)], 1100) == pytest.approx([1.03])
+    assert local_stops([(3, 1000, None)], 1100) == pytest.approx([1.03 * 1.04], rel=1e-5)
+
+
 # FIGURES
 
 def test_dac_carries_in_either_order():
