@@ -93,10 +93,16 @@ set f_zero = 0
 * since dco_start rises near 1.1 ns and the first edge follows within 0.9 ns and a period.
 * The next band runs up to 15 % slower at the same code. Mid-scale runs no slower than
 * the mean period of the band's ends, and up to 10 % slower at another temperature.
+* From the third band on, edge 7 is expected from the bands before (the change from band
+* to band shrinks, so this errs late) and the run ends 3 % after it.
 set period_0 = 0.4e-9
 set period_2047 = 0.4e-9
 set reach_0 = 1.3e-9
 set reach_2047 = 1.3e-9
+set edge7_0 = 0
+set edge7_0_before = 0
+set edge7_2047 = 0
+set edge7_0_now = 0
 
 let b = 0
 while b < 16
@@ -124,9 +130,17 @@ while b < 16
       let step = $period_2047 / 50
     end
     if $code = 0
-      let stop = 2e-9 + 7 * 1.2 * $reach_0
+      if b < 2
+        let stop = 2e-9 + 7 * 1.2 * $reach_0
+      else
+        let stop = 1.03 * $edge7_0 * $edge7_0 / $edge7_0_before
+      end
     else
-      let stop = 2e-9 + 7 * 1.2 * $reach_2047
+      if b < 2
+        let stop = 2e-9 + 7 * 1.2 * $reach_2047
+      else
+        let stop = 1.03 * $edge7_2047 * $edge7_0_now / $edge7_0
+      end
     end
     tran $&step $&stop 0 $&step
 
@@ -165,12 +179,16 @@ while b < 16
       set f_zero = "$&f"
       set period_0 = "$&period"
       set reach_0 = "$&period"
+      set edge7_0_now = "$&t_last"
       if b = 0
         set reach_2047 = "$&period"
       end
     else
       set period_2047 = "$&period"
       set reach_2047 = "$&period"
+      set edge7_2047 = "$&t_last"
+      set edge7_0_before = "$edge7_0"
+      set edge7_0 = "$edge7_0_now"
       let f_low = $f_zero
       let target = 2047 * (1e9 - f_low) / (f - f_low)
       let distance = abs(target - 1023.5)
