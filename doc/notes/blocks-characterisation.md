@@ -44,7 +44,7 @@ The bench took 15 to 21 minutes of CPU a corner in these runs. Its present cost 
 
 ## Runs
 
-Five ngspice runs make up a corner, at most two at a time. Each DCO point is one transient from the operating point, and its step and length are set from the period of the point before it, at 50 steps a DCO cycle or more. The points of a band therefore run from fine 2047 down, and the first point of a band is sized from the first point of the band before.
+Five ngspice runs make up a corner, at most two at a time. Each DCO point is one transient from the operating point. Its step is set from the period of the point before it, at 50 steps a DCO cycle or more, and its length from the time of its last edge in the runs before it (see CPU time). The points of a band therefore run from fine 2047 down, and the first point of a band is sized from the first point of the band before.
 
 | run | circuit | contents |
 |---|---|---|
@@ -121,27 +121,27 @@ A threshold is placed midway between the two samples around its change, so it is
 
 ## CPU time
 
-Nearly all of the time goes into transient time points, and a time point of the DCO deck costs about the same at every code (some 4.6 Newton iterations, 2 to 3 ms on this machine). The time points written by each run therefore measure its cost without the noise of a shared machine. The runs below are `signoff sim signoff/igla.toml blocks --corner CORNER`, schematic, on commit 1184ae2 (before) and 8cdf42d (after), and the lean form is `characterise(lean=True)` called on the same netlist at tt.
+Nearly all of the time goes into transient time points, and a time point of the DCO deck costs about the same at every code (some 4.6 Newton iterations, 2 to 3 ms on this machine). The time points written by each run therefore measure its cost without the noise of a shared machine. The runs below are `signoff sim signoff/igla.toml blocks --corner CORNER`, schematic, on commit 1184ae2 (before) and 726640f (after), and the lean form is `characterise(lean=True)` called on the same netlist at tt.
 
 | run | time points, tt before | tt after | fast before | fast after |
 |---|---|---|---|---|
-| band table, 80 points and 2 long runs | 32,408 | 32,408 | 32,882 | 32,882 |
-| `local_n10` with the bias start | 12,309 | 11,898 | 12,341 | 11,928 |
-| `local_n6` | 8,457 | 8,457 | 8,353 | 8,353 |
+| band table, 80 points and 2 long runs | 32,408 | 28,372 | 32,882 | 29,413 |
+| `local_n10` with the bias start | 12,309 | 10,563 | 12,341 | 10,445 |
+| `local_n6` | 8,457 | 7,229 | 8,353 | 7,197 |
 | `transient` | 17,519 | 17,519 | 17,821 | 17,821 |
 | `tdc`, ring and sweep | 22,092 | 16,932 | 22,680 | 17,328 |
-| whole bench | 92,785 | 87,214 | 94,077 | 88,312 |
-| CPU time (s) | 253 | 224 | 337 | 324 |
-| wall time, two runs at a time (min) | 2.4 | 2.2 | 3.4 | 3.1 |
+| whole bench | 92,785 | 80,615 | 94,077 | 82,204 |
+| CPU time (s) | 253 | 191 | 337 | 315 |
+| wall time, two runs at a time (min) | 2.4 | 1.9 | 3.4 | 3.1 |
 
-The lean form wrote 80,362 time points at tt (204 CPU-seconds, 1.8 minutes), against about 86,000 before. CPU times on this machine moved by up to 15 % between identical runs, since other work shared it.
+The lean form wrote 74,991 time points at tt (182 CPU-seconds, 1.6 minutes), against about 85,900 before (the whole bench less the points about the N = 6 lock code). CPU times on this machine moved by up to 15 % between identical runs, since other work shared it.
 
 We use two levers, and both keep every figure:
 
-- The TDC sweep runs 34 of its 48 grid phases (see TDC figures). Every threshold moved by at most 0.002 steps, the offset by 0.013 ps and the buffer and retimer delays by 0.02 ps at tt and fast. Everything else, the ring and the latch delay among them, is unchanged.
-- The held code at the other temperatures runs to 1.21 instead of 1.43 times the expected time of edge 9. The time step is unchanged, so the result is the same to the last digit.
+- Each band point and each point about a lock code ends 3 % after the time at which its last edge is expected. A band point takes the time of the same code in the band before, scaled by the change between the two bands at the code before, which forecast every point at tt and fast to within 1 %. A point about a lock code takes the time of the point before, lengthened by 0.04 % for each code it lies below that point and by 6 % for a change of temperature. The first points keep the rule from the period. The time step is unchanged, so every DCO waveform up to its end is the same as before.
+- The TDC sweep runs 34 of its 48 grid phases (see TDC figures). Every threshold moved by at most 0.002 steps, the offset by 0.013 ps and the buffer and retimer delays by 0.02 ps at tt and fast.
 
-Every other figure of the parameter set, at tt and at fast, is the same to the last digit as before, and the runs before the change reproduce the committed sets in `tests/cases` to the last digit.
+Every other figure of the parameter set, at tt and at fast, is the same to the last digit as before, and the runs before the change reproduce the committed sets in `tests/cases` to the last digit at tt and fast. At slow the DCO figures are the same to the last digit as the committed set, and the thresholds moved by at most 0.003 steps (79,552 time points, against 86,087 with the TDC sweep alone shortened).
 
 We tried these levers and left them out:
 
@@ -155,5 +155,5 @@ We tried these levers and left them out:
 
 Fewer band-table points would save little. The parameter format holds five fine points in every band, and the bands that no ratio from 6 to 10 can lock in at a corner (5 of the 16 at tt) would save 10 of the 80 points.
 
-The bench is therefore about 6 % cheaper, and well above the 7 CPU-minutes a corner that CI time needs (about 40 % of its former cost). What remains is set by the figures the model takes: the 80 table points at five periods each after a start, the 20 reference cycles of start drift and the two five-cycle code steps of the transient, the points about the lock codes, and the TDC sweep at tight tolerances.
+The bench is therefore about 13 % cheaper, and well above the 7 CPU-minutes a corner that CI time needs (about 40 % of its former cost). What remains is set by the figures the model takes: the 80 table points at five periods each after a start, the 20 reference cycles of start drift and the two five-cycle code steps of the transient, the points about the lock codes, and the TDC sweep at tight tolerances.
 

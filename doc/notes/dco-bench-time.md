@@ -6,7 +6,8 @@ Each run was far longer than its measure needs. A band point ran for 3.5 ns plus
 
 ## Changes
 
-- A band point now ends at 2 ns plus 8.4 periods of the band before at the same code. The next band runs at most 15 % slower at the same code, so this leaves more than one period of margin. Band 0 takes a 1.3 ns guess at code 0 and its own code-0 period at code 2047.
+- In bands 0 and 1 a band point now ends at 2 ns plus 8.4 periods of the band before at the same code. The next band runs at most 15 % slower at the same code, so this leaves more than one period of margin. Band 0 takes a 1.3 ns guess at code 0 and its own code-0 period at code 2047.
+- From band 2 on, a band point ends 3 % after the time at which edge 7 is expected. At code 0 that is the time in the band before, scaled by the change from the band before that, and at code 2047 the time in the band before, scaled by the change between the two bands at code 0. The change from band to band shrinks towards the slow bands, so the forecast errs late, by 0.2 to 2 % at tt, slow and fast.
 - A held-code run ends at 2 ns plus 7.7 times the mean period of the band's two ends, since mid-scale runs no slower than that mean and another temperature moves it by a few percent.
 - The gain runs end at 10.5 ns instead of 14 ns.
 - Each measure is set to zero first and checked afterwards, and the deck stops with an error when an edge is missing, since a failed `meas` keeps its old value.
