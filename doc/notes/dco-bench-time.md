@@ -16,7 +16,7 @@ The time step of every run is the same as before, and a shorter end does not cha
 
 ## Results
 
-Runs `signoff sim signoff/igla.toml dco --corner CORNER`, schematic, on the tree before and after the change, two ngspice processes of this bench at a time on a machine shared with other work:
+Runs `signoff sim signoff/igla.toml dco --corner CORNER`, schematic, on commit 1184ae2 (before) and 17b4863 (after), on a machine shared with other work. The time points and Newton iterations come from the same decks run again with `rusage all` at their end, two at a time, and measure the cost without the noise of the shared machine.
 
 | figure | tt before | tt after | fast before | fast after |
 |---|---|---|---|---|
@@ -25,7 +25,9 @@ Runs `signoff sim signoff/igla.toml dco --corner CORNER`, schematic, on the tree
 | smallest band overlap (%) | 57.0639 | 57.0639 | 63.9584 | 63.9584 |
 | held-code drift (% of f) | 1.2888 | 1.2888 | 4.4731 | 4.4731 |
 | K_DCO near 1.0 GHz (kHz per LSB) | 131.166 | 131.166 | 180.232 | 180.232 |
-| CPU time (s) | 164 | 84 | 204 | 104 |
-| wall time (min) | 2.8 | 1.5 | 3.5 | 1.8 |
+| transient time points | 52,667 | 25,455 | 55,913 | 26,480 |
+| Newton iterations | 232,662 | 108,580 | 264,722 | 118,651 |
+| CPU time (s) | 135 | 69 | 197 | 108 |
+| wall time of the `signoff sim` run (min) | 2.8 | 1.4 | 3.5 | 2.0 |
 
-At slow the figures were again identical (247.007 and 1066.96 MHz, 45.5115 % and 4.0172 %), and the CPU time went from 125 to 75 s. The bench now costs about half its former CPU time at tt and fast, and 60 % at slow. Scaled from the CI run, it should take about 12 to 15 minutes a corner there, and its limit in `signoff/igla.toml` is 30 minutes.
+At slow the figures were again identical (247.007 and 1066.96 MHz, 45.5115 % and 4.0172 %), and the CPU time went from 125 to 72 s. The bench now costs 45 to 47 % of its former Newton iterations. Scaled from the CI run, it should take 11 to 13 minutes a corner there, and its limit in `signoff/igla.toml` is 30 minutes.
