@@ -141,7 +141,7 @@ We use two levers, and both keep every figure:
 - Each band point and each point about a lock code ends 3 % after the time at which its last edge is expected. A band point takes the time of the same code in the band before, scaled by the change between the two bands at the code before, which forecast every point at tt and fast to within 1 %. A point about a lock code takes the time of the point before, lengthened by 0.04 % for each code it lies below that point and by 6 % for a change of temperature. The first points keep the rule from the period. The time step is unchanged, so every DCO waveform up to its end is the same as before.
 - The TDC sweep runs 34 of its 48 grid phases (see TDC figures). Every threshold moved by at most 0.002 steps, the offset by 0.013 ps and the buffer and retimer delays by 0.02 ps at tt and fast.
 
-Every other figure of the parameter set, at tt and at fast, is the same to the last digit as before, and the runs before the change reproduce the committed sets in `tests/cases` to the last digit at tt and fast. At slow the DCO figures are the same to the last digit as the committed set, and the thresholds moved by at most 0.003 steps (79,552 time points, against 86,087 with the TDC sweep alone shortened). The `model` bench at tt (`signoff sim signoff/igla.toml model --corner tt`, on 1184ae2 and on 28abb86) printed the same figures to the digits printed but its jitter, 9.6327 against 9.6321 ps (N = 6) and 8.6608 against 8.6612 ps (N = 10). With the DAC fault applied, the parameter set at fast changed in the same way as without it, and the runs ended on time.
+Every other figure of the parameter set, at tt and at fast, is the same to the last digit as before, and the runs before the change reproduce the committed sets in `tests/cases` to the last digit at tt and fast. At slow the DCO figures are the same to the last digit as the committed set, and the thresholds moved by at most 0.003 steps (79,552 time points, against 86,087 with the TDC sweep alone shortened). The `model` bench at tt (`signoff sim signoff/igla.toml model --corner tt`, on 1184ae2 and on 28abb86) printed the same figures to the digits printed but its jitter, 9.6327 against 9.6321 ps (N = 6) and 8.6608 against 8.6612 ps (N = 10). With the DAC fault applied, the parameter set at fast changed in the same way as without it, and no run ended before its last edge.
 
 We tried these levers and left them out:
 
