@@ -58,7 +58,9 @@ xstartload dco_start VSS VSS VDD VDD start_load sky130_fd_sc_hd__inv_1
 set num_threads=1
 
 * CALIBRATION
-* 8 ps steps are 1/50 of the fastest ring period.
+* 8 ps steps are 1/50 of the fastest ring period. Only the nodes that are read are saved, since
+* a plot of every node makes each vector look-up of the search slow.
+save VDD presc_clk ring_clk dco_start ref_tdc dco_start_req div_clk i(vtdc)
 tran 8p 60n 0 8p
 meas tran vsup find v(VDD) at=0.5n
 let mid = 0.5*vsup
@@ -94,18 +96,32 @@ meas tran div_edge when v(div_clk)=$&mid rise=3
 let skew = ref_edge - div_edge
 
 * SEARCH SET-UP
-* The span reaches 4.5 ring stages beyond zero on each side, and a coarse grid of twelve steps
-* leaves each threshold in a gap of under one TDC step. Each later round halves every gap that
-* is still wider than the goal, near 1/32 of a TDC step (the ring period is about 22 steps).
+* Each threshold starts in a bracket of 0.27 TDC step on either side of its expected phase, a
+* fraction of the ring period taken from the nominal run at tt. Corners and mismatch moved the
+* thresholds from there by at most 0.18 step. Every round halves each gap that is still wider
+* than the goal (about 1/28 step), so four rounds close a bracket. A bound that no test has
+* confirmed can be wrong, so a gap that closes on such a bound is opened again by a whole
+* bracket on that side.
 * A tran makes a new current plot, so the search state stays in the calibration plot and each
 * round's waveforms are read through the name of their own plot.
 set state_plot = $curplot
 let lead = 4.5*ring_period/18
-let coarse = 11
-let goal = ring_period/704
+let half = ring_period/80
+let goal = ring_period/620
 let rounds_max = 9
-let lower = vector(8)*0 - lead
-let upper = vector(8)*0 + lead
+let expected = vector(8)*0
+let expected[0] = 0.18766
+let expected[1] = 0.13547
+let expected[2] = 0.09255
+let expected[3] = 0.04568
+let expected[4] = 0.00278
+let expected[5] = -0.04394
+let expected[6] = -0.08730
+let expected[7] = -0.13284
+let lower = ring_period*expected - half
+let upper = ring_period*expected + half
+let lower_seen = vector(8)*0
+let upper_seen = vector(8)*0
 let lower_bit = vector(8)*0
 let previous = vector(8)*0
 let code = vector(8)*0
@@ -114,6 +130,7 @@ alter @vcal[pwl] = [ 0 0 1e-9 0 ]
 alter @vreq[pwl] = [ 0 0 1e-9 0 ]
 * Tight tolerances keep the numerical timing error of the sampling stages and of the edges below 0.1 ps.
 option reltol=1e-4 trtol=1
+save ref_tdc div_clk tdc_q0 tdc_q1 tdc_q2 tdc_q3 tdc_q4 tdc_q5 tdc_q6 tdc_q7 i(vtdc)
 set wr_singlescale
 set wr_vecnames
 
@@ -122,37 +139,41 @@ let search_cycles = 0
 while round lt rounds_max
 
   * TEST PHASES
-  * Every round starts far ahead of the thresholds, which also settles the sampling path.
+  * Every round starts far ahead of the thresholds, which also settles the sampling path and
+  * gives the leading value of each bit. Thresholds that share a gap get evenly spaced points in it.
   let phases[0] = -lead
   let count = 1
-  if round eq 0
-    let point = 1
-    while point le coarse + 1
-      let phases[count] = -lead + 2*lead*point/(coarse + 1)
-      let count = count + 1
-      let point = point + 1
-    end
-  else
-    * Thresholds that still share a gap get evenly spaced points in it.
-    let k = 0
-    while k lt 8
-      let shared = 1
-      while k + shared lt 8
-        if lower[k + shared] ne lower[k] or upper[k + shared] ne upper[k]
-          break
-        end
-        let shared = shared + 1
+  let k = 0
+  while k lt 8
+    let shared = 1
+    while k + shared lt 8
+      if lower[k + shared] ne lower[k] or upper[k + shared] ne upper[k]
+        break
       end
-      if upper[k] - lower[k] gt goal
-        let point = 1
-        while point le shared
-          let phases[count] = lower[k] + (upper[k] - lower[k])*point/(shared + 1)
-          let count = count + 1
-          let point = point + 1
-        end
-      end
-      let k = k + shared
+      let shared = shared + 1
     end
+    if upper[k] - lower[k] le goal
+      let j = k
+      while j lt k + shared
+        if upper_seen[j] eq 0
+          let upper[j] = lower[j] + 2*half
+        else
+          if lower_seen[j] eq 0
+            let lower[j] = upper[j] - 2*half
+          end
+        end
+        let j = j + 1
+      end
+    end
+    if upper[k] - lower[k] gt goal
+      let point = 1
+      while point le shared
+        let phases[count] = lower[k] + (upper[k] - lower[k])*point/(shared + 1)
+        let count = count + 1
+        let point = point + 1
+      end
+    end
+    let k = k + shared
   end
   if count lt 2
     break
@@ -214,8 +235,10 @@ while round lt rounds_max
       if cycle gt 0 and previous[k] eq lower_bit[k] and phases[cycle] gt lower[k] and phases[cycle] lt upper[k]
         if bit eq lower_bit[k]
           let lower[k] = phases[cycle]
+          let lower_seen[k] = 1
         else
           let upper[k] = phases[cycle]
+          let upper_seen[k] = 1
         end
       end
       let code[k] = bit

@@ -36,6 +36,7 @@ def main():
     try:
         rounds = [read_wrdata(path) for path in round_files(run)]
         result = tdc.figures(*tdc.pooled_codes(rounds, vdd, READ_DELAY), gap_limit_lsb=GAP_LIMIT_LSB)
+        result["late_change_ns"] = 1e9 * tdc.latest_change(rounds, vdd)
     except MeasureError as error:
         sys.exit(f"tdc_post: {error}")
     for name, value in result.items():

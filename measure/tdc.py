@@ -1,7 +1,7 @@
 import numpy as np
 
 from measure import MeasureError
-from measure.clock import midlevel, rising_edges
+from measure.clock import falling_edges, midlevel, rising_edges
 from measure.loop import phase_errors
 from measure.waveform import column
 
@@ -50,6 +50,33 @@ def pooled_codes(rounds, vdd=None, delay=None):
     every_phase, every_code = np.concatenate(every_phase), np.concatenate(every_code, axis=1)
     leading = every_code[:, [np.argmin(every_phase)]]
     return phases, codes, previous == leading
+
+
+def latest_change(rounds, vdd=None):
+    """Latest crossing of any code bit after the reference edge before it, over the test cycles.
+
+    The first cycle of each round follows the operating point, not a decision, so it is left out.
+    """
+    if not rounds:
+        raise MeasureError("no rounds of the threshold search")
+    latest = None
+    for waves in rounds:
+        time = waves["time"]
+        reference = column(waves, "ref_tdc")
+        level = vdd / 2 if vdd else midlevel(reference)
+        edges = rising_edges(time, reference, level)
+        if len(edges) < 2:
+            raise MeasureError(f"{len(edges)} rising edges of ref_tdc, too few for a round")
+        for k in range(FLOPS):
+            bit = column(waves, f"tdc_q{k}")
+            changes = np.concatenate((rising_edges(time, bit, level), falling_edges(time, bit, level)))
+            owner = np.searchsorted(edges, changes, side="right") - 1
+            delays = changes[owner >= 1] - edges[owner[owner >= 1]]
+            if delays.size:
+                latest = max(latest or 0.0, float(delays.max()))
+    if latest is None:
+        raise MeasureError("no code bit changed in any test cycle of the search")
+    return latest
 
 
 def thresholds(phases, codes, valid=None):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.tdc import figures, pooled_codes, sample_codes
+from measure.tdc import figures, latest_change, pooled_codes, sample_codes
 from measure.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,10 +37,10 @@ def steps_wave(time, change_times, levels):
     return np.interp(time, corners_time, corners_value)
 
 
-def cycles(phases, bits, end=PERIOD):
+def cycles(phases, bits, end=PERIOD, settle_delay=0.7e-9):
     reference = 2e-9 + PERIOD * np.arange(len(phases))
     divided = reference + phases
-    settle = reference + 0.7e-9
+    settle = reference + settle_delay
 
     grid = [reference, reference + EDGE, reference + 5e-9, reference + 5e-9 + EDGE,
             divided, divided + EDGE, divided + 4e-9, divided + 4e-9 + EDGE, settle, settle + EDGE]
@@ -65,37 +65,50 @@ def sweep(thresholds, phase_start=-150e-12, phase_stop=150e-12, phase_step=0.5e-
     return cycles(phases, bits)
 
 
-def search(thresholds, rounds, hysteresis=0.0):
-    """Each round's cycles with a stage that decides h earlier after a lagging decision."""
+def search(thresholds, rounds, hysteresis=0.0, late=None):
+    """Each round's cycles with a stage that decides h earlier after a lagging decision.
+
+    late maps a round to the cycle and delay of one late decision in it.
+    """
     waves = []
-    for phases in rounds:
+    for number, phases in enumerate(rounds):
         phases = np.asarray(phases)
         previous = np.ones(len(thresholds), dtype=bool)
         bits = np.zeros((len(thresholds), len(phases)), dtype=bool)
         for i, phase in enumerate(phases):
             bits[:, i] = phase < np.where(previous, thresholds, thresholds - hysteresis)
             previous = bits[:, i]
-        waves.append(cycles(phases, bits, end=8.5e-9))
+        settle_delay = np.full(len(phases), 0.7e-9)
+        if late and number in late:
+            cycle, delay = late[number]
+            settle_delay[cycle] = delay
+        waves.append(cycles(phases, bits, end=8.5e-9, settle_delay=settle_delay))
     return waves
 
 
-def bisection(thresholds, lead=150e-12, coarse=11, goal=0.6e-12, hysteresis=0.0):
+def bisection(thresholds, expected=None, half=8e-12, goal=0.6e-12, lead=150e-12, hysteresis=0.0):
     """The rounds that the deck's search runs against these thresholds, in the same order."""
-    grid = -lead + 2 * lead * np.arange(1, coarse + 2) / (coarse + 1)
-    rounds = [np.concatenate(([-lead], grid))]
-    lower, upper = np.full(8, -lead), np.full(8, lead)
+    expected = thresholds + 3e-12 if expected is None else np.asarray(expected)
+    lower, upper = expected - half, expected + half
+    lower_seen, upper_seen = np.zeros(8, dtype=bool), np.zeros(8, dtype=bool)
+    rounds = []
     for _ in range(9):
-        previous = np.ones(8, dtype=bool)
-        for phase in rounds[-1][1:]:
-            bits = phase < np.where(previous, thresholds, thresholds - hysteresis)
-            inside = previous & (phase > lower) & (phase < upper)
-            lower = np.where(inside & bits, phase, lower)
-            upper = np.where(inside & ~bits, phase, upper)
-            previous = bits
+        closed = upper - lower <= goal
+        upper = np.where(closed & ~upper_seen, lower + 2 * half, upper)
+        lower = np.where(closed & upper_seen & ~lower_seen, upper - 2 * half, lower)
         tests = sorted({(low + high) / 2 for low, high in zip(lower, upper) if high - low > goal})
         if not tests:
             return rounds
         rounds.append(np.concatenate(([-lead], tests)))
+        previous = np.ones(8, dtype=bool)
+        for phase in rounds[-1][1:]:
+            bits = phase < np.where(previous, thresholds, thresholds - hysteresis)
+            inside = previous & (phase > lower) & (phase < upper)
+            lower_seen |= inside & bits
+            upper_seen |= inside & ~bits
+            lower = np.where(inside & bits, phase, lower)
+            upper = np.where(inside & ~bits, phase, upper)
+            previous = bits
     raise AssertionError("the bisection did not close")
 
 
@@ -225,6 +238,17 @@ def test_search_finds_thresholds():
     assert result["code4_centre_ps"] == pytest.approx(70.25 - 73, abs=0.4)
 
 
+@pytest.mark.parametrize("miss", [-9e-12, 9e-12])
+def test_search_opens_a_bracket_that_missed_its_threshold(miss):
+    thresholds = thresholds_from(STEPS)
+    expected = thresholds.copy()
+    expected[4] += miss
+    rounds = bisection(thresholds, expected, half=6e-12, goal=0.8e-12)
+    assert len(rounds) > 4
+    result = searched(thresholds, rounds, gap_limit_lsb=0.05)
+    assert result["threshold_4_ps"] == pytest.approx(70.25 - thresholds[4] * 1e12, abs=0.4)
+
+
 def test_search_keeps_the_leading_threshold_under_hysteresis():
     thresholds = thresholds_from(STEPS)
     rounds = bisection(thresholds, hysteresis=6e-12)
@@ -286,6 +310,45 @@ def test_no_rounds_fails():
         pooled_codes([], VDD, READ)
 
 
+# LATEST BIT CHANGE
+
+def test_latest_change_is_the_settling_delay():
+    thresholds = thresholds_from(STEPS)
+    waves = search(thresholds, bisection(thresholds))
+    assert latest_change(waves, VDD) == pytest.approx(0.7e-9, abs=2e-12)
+    assert latest_change(waves) == pytest.approx(0.7e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_latest_change_takes_the_latest_round(order):
+    thresholds = thresholds_from(STEPS)
+    rounds = bisection(thresholds)
+    late = {1: (3, 3.1e-9), len(rounds) - 1: (2, 5.2e-9)}
+    waves = search(thresholds, rounds, late=late)[::order]
+    assert latest_change(waves, VDD) == pytest.approx(5.2e-9, abs=2e-12)
+
+
+def test_latest_change_leaves_out_the_first_cycle():
+    thresholds = thresholds_from(STEPS)
+    rounds = bisection(thresholds)
+    waves = search(thresholds, rounds, late={0: (0, 6e-9)})
+    assert latest_change(waves, VDD) == pytest.approx(0.7e-9, abs=2e-12)
+
+
+def test_latest_change_without_changes_or_columns_fails():
+    phases = np.linspace(-150e-12, 150e-12, 5)
+    quiet = cycles(phases, [np.zeros(5, dtype=bool)] * 8)
+    with pytest.raises(MeasureError, match="no code bit changed"):
+        latest_change([quiet], VDD)
+    with pytest.raises(MeasureError, match="no rounds"):
+        latest_change([], VDD)
+    thresholds = thresholds_from(STEPS)
+    waves = search(thresholds, bisection(thresholds))
+    del waves[0]["v(tdc_q6)"]
+    with pytest.raises(MeasureError):
+        latest_change(waves, VDD)
+
+
 # POST SCRIPT
 
 def write_rounds(folder, thresholds, rounds):
@@ -304,6 +367,7 @@ def test_post_prints_figures(tmp_path):
     assert values["threshold_3_ps"] == pytest.approx(60, abs=0.4)
     assert values["tdc_step_ps"] == pytest.approx(20, abs=0.1)
     assert values["threshold_gap_lsb"] <= 0.03
+    assert values["late_change_ns"] == pytest.approx(0.7, abs=0.002)
 
 
 def test_post_fails_on_non_monotonic_thresholds(tmp_path):
