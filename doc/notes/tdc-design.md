@@ -35,7 +35,7 @@ Two choices are less obvious. The replica holds no line stages, because the cloc
 
 ## Results
 
-All figures come from the schematic, in the `tdc_nominal` bench (the `tdc` deck with nominal devices), from `signoff sim signoff/igla.toml tdc_nominal --corner CORNER` on this tree. Over 10 mismatch samples at tt (`signoff sim signoff/igla.toml tdc --corner tt --samples 10`) the largest DNL was 0.214 LSB, and the step ran from 26.88 to 27.56 ps. The thresholds come from the threshold search, whose gaps are at most 0.037 LSB (see "TDC threshold search").
+All figures come from the schematic, in the `tdc_nominal` bench (the `tdc` deck with nominal devices), from `signoff sim signoff/igla.toml tdc_nominal --corner tt,slow,fast` on this tree. Over 10 mismatch samples at tt (`signoff sim signoff/igla.toml tdc --corner tt --samples 10`) the largest DNL was 0.206 LSB, and the step ran from 26.92 to 27.54 ps. The thresholds come from the threshold search, whose gaps are at most 0.044 LSB, so a DNL is known to within about 0.04 LSB and the ratio of ring period to step to within about 0.5 % (see "TDC threshold search").
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -43,21 +43,22 @@ All figures come from the schematic, in the `tdc_nominal` bench (the `tdc` deck 
 | prescaler output, `presc_mhz` (MHz) | 52.33 | 40.58 | 68.44 |
 | ring over prescaler, `presc_ratio` | 32.00 | 32.00 | 32.00 |
 | ring period over 18, `tau_ps` (ps) | 33.2 | 42.8 | 25.4 |
-| TDC step, `tdc_step_ps` (ps) | 27.34 | 35.27 | 20.90 |
-| ring period over TDC step | 21.84 | 21.84 | 21.84 |
-| largest DNL, `dnl_max_lsb` (LSB) | 0.140 | 0.166 | 0.137 |
-| threshold 1 from threshold 0, `threshold_1_ps` (ps) | 31.16 | 41.10 | 23.76 |
-| threshold 2 (ps) | 56.79 | 73.23 | 43.43 |
-| threshold 3 (ps) | 84.78 | 110.36 | 64.79 |
-| threshold 4 (ps) | 110.40 | 141.33 | 84.37 |
-| threshold 5 (ps) | 138.30 | 178.33 | 106.29 |
-| threshold 6 (ps) | 164.19 | 210.56 | 126.12 |
-| threshold 7 (ps) | 191.39 | 246.87 | 146.31 |
-| centre of code 4, `code4_centre_ps` (ps) | 14.5 | 21.6 | 9.9 |
-| TDC current in the last search round, `tdc_current_ua` (uA) | 108.2 | 105.2 | 116.3 |
+| TDC step, `tdc_step_ps` (ps) | 27.35 | 35.12 | 21.01 |
+| ring period over TDC step | 21.83 | 21.93 | 21.73 |
+| largest DNL, `dnl_max_lsb` (LSB) | 0.139 | 0.178 | 0.168 |
+| threshold 1 from threshold 0, `threshold_1_ps` (ps) | 31.17 | 41.36 | 24.55 |
+| threshold 2 (ps) | 57.69 | 73.30 | 44.13 |
+| threshold 3 (ps) | 85.65 | 109.28 | 65.50 |
+| threshold 4 (ps) | 111.16 | 141.11 | 85.10 |
+| threshold 5 (ps) | 139.18 | 178.23 | 107.01 |
+| threshold 6 (ps) | 164.28 | 210.51 | 126.32 |
+| threshold 7 (ps) | 191.46 | 245.81 | 147.10 |
+| centre of code 4, `code4_centre_ps` (ps) | 13.8 | 21.8 | 9.8 |
+| TDC current in the last search round, `tdc_current_ua` (uA) | 107.0 | 105.5 | 116.6 |
 | TDC current in calibration, `cal_current_ua` (uA) | 670 | 509 | 894 |
 | `ref_tdc` edge to `dco_start` rising (ns) | 0.21 | 0.31 | 0.15 |
 | `dco_start_req` falling to `dco_start` falling (ns) | 0.15 | 0.22 | 0.11 |
+| latest code bit change after the reference edge, `late_change_ns` (ns) | 4.96 | 5.16 | 4.47 |
 
 `tau_ps` is the ring period over 18, as if the mux path were one stage. The mux path is slower, so the TDC step is the threshold spacing from the search. The logic should convert the ring count to a step with the ratio of ring period to TDC step in the table, not with 18.
 
@@ -65,7 +66,7 @@ The phase of the centre of code 4 is `t(div_clk) - t(ref_tdc)`, positive when `d
 
 ## Open points
 
-- The TDC step is 35.27 ps at slow, just above the 35 ps that the jitter budget allows, and 27.34 ps at tt against the 25 ps aimed for. Part of the excess at slow is the even and odd alternation, which stretches the span of the end thresholds.
+- The TDC step is 35.12 ps at slow, just above the 35 ps that the jitter budget allows, and 27.35 ps at tt against the 25 ps aimed for. Part of the excess at slow is the even and odd alternation, which stretches the span of the end thresholds.
 - The ring runs at 1.67 GHz at tt instead of about 2.1 GHz. The slower ring leaves more margin in the prescaler.
 - The even and odd clocks make the DNL depend on how well the clock skew tracks the decision delay across corners. A StrongARM that works at both input levels would remove the skew.
 - A stage that commits to its first decision would remove both the 0.2 LSB of hysteresis and the late changes of the code near a threshold.
