@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,15 +21,16 @@ from measure import noise as noise_math  # noqa: E402
 REF_HZ = 100e6
 BAND_HZ = (10e3, 50e6)
 REFERENCE_FLOOR_DBC = -150.0    # at 100 MHz, an assumption
-ALPHA = 0.125
+ALPHA = 0.1025
 KP_FRACTION_BITS = 6
 INTEGRAL_SHARE = 1 / 32         # beta over alpha in TRACK, since the PI filter adds kp / 32
-INTEGRAL_DELAY = 2
+LATENCY = 2                     # edges from a reference edge to its code moving fine
+INTEGRAL_DELAY = 2              # edges from the proportional term to the integral one
 GRID_POINTS = 2000
 
 # KICK RUN
 STEPS_PER_CYCLE = 200
-SETTLE_CYCLES = 15
+SETTLE_CYCLES = 10
 KICK_WIDTH = 10e-12
 KICKS = {"ring": 24, "vp": 8, "vn": 8}
 KICK_CHARGE = {"ring": 1e-15, "vp": 1e-15, "vn": 1e-15}
@@ -36,8 +38,14 @@ KICK_CHARGE = {"ring": 1e-15, "vp": 1e-15, "vn": 1e-15}
 # DCO cycles from one kick to the next. A kick on a bias node decays to half in about a
 # cycle through the DAC's diode, so those kicks are spaced further apart. The bias nodes see
 # the three stages in turn, and eight kicks keep their sensitivity, periodic in a third
-# of a cycle, from aliasing.
-KICK_SPACING = {"ring": 6, "vp": 10, "vn": 10}
+# of a cycle, from aliasing. In a trial at tt, four kicks moved the mean of vn by 8 %, while
+# these spacings moved every ISF mean by under 2 % from spacings of 6 and 10.
+KICK_SPACING = {"ring": 4, "vp": 7, "vn": 7}
+
+# The ring kicks and the bias kicks run as two transients side by side, each after its own
+# settling cycles, and the device noise run follows the shorter one.
+KICK_GROUPS = [("vp", "vn"), ("ring",)]
+PROCESSES = 2
 KICK_NODE = {"ring": "n2", "vp": "vp", "vn": "vn"}
 STAGES = {"ring": 3, "vp": 1, "vn": 1}
 FREQUENCY_TOLERANCE = 0.05
@@ -72,20 +80,29 @@ def environment():
         raise BenchError(f"signoff did not set {missing}") from None
 
 
+def children_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def run_spice(setup, name, body):
     deck = Path(setup["folder"]) / f"{name}.sp"
     deck.write_text(f"* IGLA noise bench, {name}\n.include {setup['header']}\n.include {setup['netlist']}\n"
                     f".include {ROOT / 'spice' / 'dco.sp'}\n{body}\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup["folder"], capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = done.stdout + done.stderr
     (Path(setup["folder"]) / f"{name}.log").write_text(log)
     problems = [line for line in log.splitlines()
                 if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!|singular", line)]
     if done.returncode != 0 or problems:
         raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {'; '.join(problems[:3])}")
-    return log, cpu
+    return log
+
+
+def run_side_by_side(setup, decks):
+    """Runs (name, body) decks PROCESSES at a time, in the order given, and returns their logs."""
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        runs = [pool.submit(run_spice, setup, name, body) for name, body in decks]
+        return [run.result() for run in runs]
 
 
 def code_sources(band, fine, vdd):
@@ -111,10 +128,11 @@ def oscillator_cell():
 # Two copies of the DCO share one transient, one kicked with +q and one with -q, so the
 # time grid and its errors are common to both and cancel in the edge differences.
 
-def kick_plan(period):
+def kick_plan(period, kinds=tuple(KICKS)):
     plan = []
     cycle = SETTLE_CYCLES
-    for kind, count in KICKS.items():
+    for kind in kinds:
+        count = KICKS[kind]
         for index in range(count):
             plan.append((kind, (cycle + (index + 0.5) / count) * period))
             cycle += KICK_SPACING[kind]
@@ -128,7 +146,7 @@ def kick_source(name, node, kicks, amplitude):
     return f"{name} 0 {node} pwl({' '.join(points)})"
 
 
-def oscillator_deck(band, fine, vdd, copies, kicks, stop, step, saved):
+def oscillator_deck(band, fine, vdd, copies, kicks, stop, step, saved, waves_file):
     lines = oscillator_cell() + [
         "vdd VDD 0 {vdd}",
         "vdda VDDA 0 {vdda}",
@@ -146,7 +164,7 @@ def oscillator_deck(band, fine, vdd, copies, kicks, stop, step, saved):
         "set wr_vecnames",
         f"save {' '.join(saved)}",
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-        "wrdata waves.txt " + " ".join(saved),
+        f"wrdata {waves_file} " + " ".join(saved),
         ".endc",
     ]
     return "\n".join(lines)
@@ -156,29 +174,30 @@ def free_run(setup, band, fine, target_hz):
     # One copy to the end of the settling cycles, for the period and the bias points
     step = 1 / target_hz / STEPS_PER_CYCLE
     saved = [f"v(xm.xdco.{node})" for node in HELD_NODES]
-    deck = oscillator_deck(band, fine, setup["vdd"], ["xm"], [], (SETTLE_CYCLES + 4) / target_hz, step, saved)
-    _, cpu = run_spice(setup, "noise_free", deck)
-    waves = waveform.read_wrdata(Path(setup["folder"]) / "waves.txt")
+    deck = oscillator_deck(band, fine, setup["vdd"], ["xm"], [], (SETTLE_CYCLES + 4) / target_hz, step, saved,
+                           "waves_free.txt")
+    run_spice(setup, "noise_free", deck)
+    waves = waveform.read_wrdata(Path(setup["folder"]) / "waves_free.txt")
     edges = clock.rising_edges(waves["time"], waveform.column(waves, "v(xm.xdco.n2)"), 0.5 * setup["vdda"])
     if edges.size < SETTLE_CYCLES:
         raise BenchError(f"the DCO gave {edges.size} cycles in the free run")
-    return waves, edges, cpu
+    return waves, edges
 
 
-def kick_run(setup, band, fine, period):
-    plan, stop = kick_plan(period)
+def kick_deck(band, fine, vdd, period, kinds):
+    """Name, deck and kick plan of the transient that kicks the given node kinds."""
+    name = "noise_kicks_" + "_".join(kinds)
+    plan, stop = kick_plan(period, kinds)
     step = period / STEPS_PER_CYCLE
     saved = ["v(xp.xdco.n2)", "v(xm.xdco.n2)"]
     kicks = ["* KICKS"]
-    for kind in KICKS:
+    for kind in kinds:
         times = [time for one, time in plan if one == kind]
         amplitude = 2 * KICK_CHARGE[kind] / KICK_WIDTH
         kicks.append(kick_source(f"ikick_plus_{kind}", f"xp.xdco.{KICK_NODE[kind]}", times, amplitude))
         kicks.append(kick_source(f"ikick_minus_{kind}", f"xm.xdco.{KICK_NODE[kind]}", times, -amplitude))
-    deck = oscillator_deck(band, fine, setup["vdd"], ["xp", "xm"], kicks, stop, step, saved)
-    _, cpu = run_spice(setup, "noise_kicks", deck)
-    waves = waveform.read_wrdata(Path(setup["folder"]) / "waves.txt")
-    return waves, plan, cpu
+    deck = oscillator_deck(band, fine, vdd, ["xp", "xm"], kicks, stop, step, saved, f"waves_{name}.txt")
+    return name, deck, plan
 
 
 def isf_from_run(waves, plan, vdda):
@@ -186,11 +205,11 @@ def isf_from_run(waves, plan, vdda):
     plus = clock.rising_edges(time, waveform.column(waves, "v(xp.xdco.n2)"), 0.5 * vdda)
     minus = clock.rising_edges(time, waveform.column(waves, "v(xm.xdco.n2)"), 0.5 * vdda)
     isf = {}
-    for kind in KICKS:
+    for kind in dict.fromkeys(one for one, _ in plan):
         times = [one_time for one, one_time in plan if one == kind]
         later = [one_time for one, one_time in plan if one_time > times[-1]]
 
-        # The last kick of a kind is judged against the first kick of the next kind
+        # The last kick of a kind is judged against the first kick of the next kind in its run
         bounds = times + later[:1]
         phases, sensitivity = noise_math.kick_sensitivity(bounds, KICK_CHARGE[kind], plus, minus, KICK_WIDTH)
         isf[kind] = (phases[:len(times)], sensitivity[:len(times)])
@@ -243,8 +262,7 @@ def noise_deck(band, fine, vdd, points):
     return "\n".join(lines)
 
 
-def device_noise(setup, band, fine, points):
-    _, cpu = run_spice(setup, "noise_devices", noise_deck(band, fine, setup["vdd"], points))
+def device_tables(setup, points):
     tables = {}
     for kind in KICK_NODE:
         files = [Path(setup["folder"]) / f"noise_{index}_{kind}.txt" for index in range(len(points))]
@@ -256,7 +274,7 @@ def device_noise(setup, band, fine, points):
         flicker = np.array([[one_flicker.get(device, np.zeros(frequency.size)) for device in devices]
                             for _, _, one_flicker in per_phase])
         tables[kind] = (frequency, white, flicker)
-    return tables, cpu
+    return tables
 
 
 # LOOP GAIN
@@ -304,17 +322,25 @@ def loop_gains(params, band, fine, divide, kp):
 
 def dco_noise(setup, band, fine, carrier):
     """ISF by node kind and device noise at the bias points of one cycle, from the transistor DCO."""
-    waves, edges, free_cpu = free_run(setup, band, fine, carrier)
+    before = children_cpu()
+    waves, edges = free_run(setup, band, fine, carrier)
     period = float(np.mean(np.diff(edges[-5:])))
     if abs(1 / period / carrier - 1) > FREQUENCY_TOLERANCE:
         raise BenchError(f"band {band} fine {fine} runs at {1e-6 / period:.1f} MHz, not near {carrier / 1e6:.0f} MHz")
     noise_phases, points = bias_points(waves, edges)
-    tables, noise_cpu = device_noise(setup, band, fine, points)
 
-    waves, plan, kick_cpu = kick_run(setup, band, fine, period)
-    isf, _ = isf_from_run(waves, plan, setup["vdda"])
+    kick_runs = [kick_deck(band, fine, setup["vdd"], period, kinds) for kinds in KICK_GROUPS]
+    decks = [(name, deck) for name, deck, _ in kick_runs]
+    decks.append(("noise_devices", noise_deck(band, fine, setup["vdd"], points)))
+    run_side_by_side(setup, decks)
+
+    isf = {}
+    for name, _, plan in kick_runs:
+        run_isf, _ = isf_from_run(waveform.read_wrdata(Path(setup["folder"]) / f"waves_{name}.txt"), plan, setup["vdda"])
+        isf.update(run_isf)
+    tables = device_tables(setup, points)
     return {"running_hz": 1 / period, "isf": isf, "noise_phases": noise_phases, "tables": tables,
-            "cpu_s": free_cpu + noise_cpu + kick_cpu}
+            "cpu_s": children_cpu() - before}
 
 
 def noise_budget(setup, band, fine, divide, params, tdc_error_s, kp=None):
@@ -349,7 +375,7 @@ def combine(measured, gains, divide, tdc_error_s):
 
     # Shaped by the loop
     to_reference, to_dco = noise_math.loop_transfers(grid, gains["alpha"], gains["beta"], 1 / REF_HZ,
-                                                     integral_delay_cycles=INTEGRAL_DELAY)
+                                                     latency_cycles=LATENCY, integral_delay_cycles=INTEGRAL_DELAY)
     dco = dco_free * to_dco
     reference = noise_math.timing_from_dbc(REFERENCE_FLOOR_DBC, REF_HZ) * to_reference
     tdc_frequency, tdc_psd = noise_math.series_psd(tdc_error_s, REF_HZ)
@@ -408,11 +434,11 @@ def curves_for_json(budget):
 
 def main():
     parser = argparse.ArgumentParser(description="Integrated jitter estimate of the locked loop")
-    parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "noise_params_tt.json"))
+    parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "params_tt.json"))
     parser.add_argument("--series", default=str(ROOT / "tests" / "cases" / "tdc_limit_cycle.txt"),
                         help="TDC phase error in lock, seconds, one value a reference cycle")
     parser.add_argument("--lock", nargs=3, type=int, action="append", metavar=("DIVIDE", "BAND", "FINE"),
-                        help="divide ratio and lock code (default: 10 3 888 and 6 12 1152)")
+                        help="divide ratio and lock code (default: 10 3 1097 and 6 10 1144)")
     parser.add_argument("--kp", type=float, help="filter gain in tracking LSB per TDC step")
     arguments = parser.parse_args()
 
@@ -422,7 +448,7 @@ def main():
     except (OSError, ValueError) as error:
         raise BenchError(f"{arguments.params}: {error}") from None
     series = read_series(arguments.series)
-    locks = arguments.lock or [[10, 3, 888], [6, 12, 1152]]
+    locks = arguments.lock or [[10, 3, 1097], [6, 10, 1144]]
 
     budgets = []
     for divide, band, fine in locks:

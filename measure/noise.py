@@ -192,12 +192,15 @@ def read_noise_table(path):
 
 # LOOP TRANSFERS
 
-def open_loop(frequency, alpha, beta, reference_period, latency_cycles=1, integral_delay_cycles=2):
+def open_loop(frequency, alpha, beta, reference_period, latency_cycles=2, integral_delay_cycles=2):
     """Open-loop gain of the sampled loop.
 
+    latency_cycles is how many edges after its reference edge a code moves fine. The code
+    is captured once more before the filter reads it, so 2.
     integral_delay_cycles is how many edges later than the proportional term the integral
     term sees an error. The PI filter registers each integrator step and adds it on the
-    next edge, and fine then reads the integrator before that edge's update, so 2.
+    next edge, and fine then reads the integrator before that edge's update, so 2. The
+    latency delays both terms alike.
     """
     if alpha <= 0 or beta < 0 or reference_period <= 0:
         raise MeasureError("the loop needs alpha > 0, beta >= 0 and a positive reference period")
@@ -206,7 +209,7 @@ def open_loop(frequency, alpha, beta, reference_period, latency_cycles=1, integr
     return z ** (-latency_cycles) / (z - 1) * control
 
 
-def loop_transfers(frequency, alpha, beta, reference_period, latency_cycles=1, integral_delay_cycles=2):
+def loop_transfers(frequency, alpha, beta, reference_period, latency_cycles=2, integral_delay_cycles=2):
     """Squared magnitudes of the reference (low-pass) and DCO (high-pass) transfers."""
     loop = open_loop(frequency, alpha, beta, reference_period, latency_cycles, integral_delay_cycles)
     return np.abs(loop / (1 + loop)) ** 2, np.abs(1 / (1 + loop)) ** 2

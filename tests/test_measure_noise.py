@@ -151,13 +151,37 @@ def test_noise_table_that_is_broken_fails(tmp_path):
 def test_loop_transfers_add_to_one_and_match_the_plan_bandwidth():
     frequency = np.geomspace(1e4, 5e7, 4000)
     alpha = 0.125
-    reference, dco = noise.loop_transfers(frequency, alpha, alpha ** 2 / 4, REFERENCE, integral_delay_cycles=0)
-    loop = noise.open_loop(frequency, alpha, alpha ** 2 / 4, REFERENCE, integral_delay_cycles=0)
+    reference, dco = noise.loop_transfers(frequency, alpha, alpha ** 2 / 4, REFERENCE, latency_cycles=1,
+                                          integral_delay_cycles=0)
+    loop = noise.open_loop(frequency, alpha, alpha ** 2 / 4, REFERENCE, latency_cycles=1, integral_delay_cycles=0)
     assert np.abs(loop / (1 + loop) + 1 / (1 + loop)) == pytest.approx(np.ones(frequency.size))
     corner = frequency[np.nonzero(reference < 0.5)[0][0]]
     assert corner == pytest.approx(3.12e6, rel=0.01)
     assert reference[0] == pytest.approx(1.0, abs=1e-3)
     assert dco[0] < 1e-4
+
+
+def test_latency_delays_the_whole_loop_by_whole_cycles():
+    frequency = np.array([3e5, 2e6, 1.2e7])
+    z = np.exp(2j * np.pi * frequency * REFERENCE)
+    one = noise.open_loop(frequency, 0.1025, 0.1025 / 32, REFERENCE, latency_cycles=1)
+    two = noise.open_loop(frequency, 0.1025, 0.1025 / 32, REFERENCE, latency_cycles=2)
+    assert two == pytest.approx(one / z)
+    assert noise.open_loop(frequency, 0.1025, 0.1025 / 32, REFERENCE) == pytest.approx(two)
+
+
+def test_dco_transfer_well_inside_the_band_is_set_by_alpha():
+    # Far below the loop corner |1/(1 + G)| is 2 pi f T / alpha whatever the latency
+    frequency = np.array([2e4, 5e4])
+    _, dco = noise.loop_transfers(frequency, 0.1025, 0.0, REFERENCE)
+    assert dco == pytest.approx((2 * np.pi * frequency * REFERENCE / 0.1025) ** 2, rel=0.01)
+
+
+def test_extra_latency_raises_the_dco_peak():
+    frequency = np.geomspace(1e5, 5e7, 3000)
+    _, one = noise.loop_transfers(frequency, 0.1025, 0.1025 / 32, REFERENCE, latency_cycles=1)
+    _, two = noise.loop_transfers(frequency, 0.1025, 0.1025 / 32, REFERENCE, latency_cycles=2)
+    assert two.max() > 1.1 * one.max()
 
 
 def test_integral_delay_changes_only_the_integral_path():

@@ -28,8 +28,8 @@ def test_given_kp_sets_alpha_from_the_local_gain():
 def test_calibrated_kp_uses_the_band_average_and_rounds_to_the_filter_lsb():
     gains = bench.loop_gains(trial_params(), 3, 888, 10, None)
     average = (1135.869e6 - 882.9528e6) / (1792 - 256)
-    assert gains["kp"] == round(64 * 0.125 * 26.1e-12 * 1e9 / (average * 10e-9)) / 64
-    assert gains["alpha"] == pytest.approx(0.125 * gains["kdco_hz"] / average, rel=0.01)
+    assert gains["kp"] == round(64 * 0.1025 * 26.1e-12 * 1e9 / (average * 10e-9)) / 64
+    assert gains["alpha"] == pytest.approx(0.1025 * gains["kdco_hz"] / average, rel=0.01)
 
 
 def test_kicks_sweep_the_cycle_once_per_kind():
@@ -42,6 +42,43 @@ def test_kicks_sweep_the_cycle_once_per_kind():
         assert phases == pytest.approx((np.arange(count) + 0.5) / count)
         assert np.diff(times) == pytest.approx(np.full(count - 1, (bench.KICK_SPACING[kind] + 1 / count) * period))
     assert stop > plan[-1][1] + bench.KICK_SPACING["vn"] * period
+
+
+def test_kick_groups_cover_every_kind_once_after_their_own_settling():
+    period = 1e-9
+    kinds = [kind for group in bench.KICK_GROUPS for kind in group]
+    assert sorted(kinds) == sorted(bench.KICKS)
+    for group in bench.KICK_GROUPS:
+        plan, stop = bench.kick_plan(period, group)
+        assert {kind for kind, _ in plan} == set(group)
+        assert min(time for _, time in plan) == pytest.approx((bench.SETTLE_CYCLES + 0.5 / bench.KICKS[group[0]]) * period)
+        cycles = bench.SETTLE_CYCLES + sum(bench.KICKS[kind] * bench.KICK_SPACING[kind] for kind in group) + 2
+        assert stop == pytest.approx(cycles * period)
+
+
+def test_decks_run_two_at_a_time_and_a_failure_stops_the_bench(tmp_path, monkeypatch):
+    import threading
+    import time
+
+    running, peak, lock = [0], [0], threading.Lock()
+
+    def fake_run(setup, name, body):
+        with lock:
+            running[0] += 1
+            peak[0] = max(peak[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        if name == "broken":
+            raise bench.BenchError("ngspice failed in broken")
+        return f"log of {name}"
+
+    monkeypatch.setattr(bench, "run_spice", fake_run)
+    logs = bench.run_side_by_side({}, [(f"deck{index}", "") for index in range(5)])
+    assert logs == [f"log of deck{index}" for index in range(5)]
+    assert peak[0] == bench.PROCESSES == 2
+    with pytest.raises(bench.BenchError, match="broken"):
+        bench.run_side_by_side({}, [("deck0", ""), ("broken", ""), ("deck2", "")])
 
 
 def test_trial_series_is_a_limit_cycle_near_tau_over_root_12():
