@@ -14,4 +14,6 @@ Close to balance the stage starts to regenerate on the resting levels of its tap
 
 The deck and the post script both read the code 8 ns after the reference edge, after the precharge and before the next edge, so they read the code that the latch holds until the next sample. Each round now ends 0.3 ns after that read.
 
+The `tdc` bench now prints the latest change of any code bit after its reference edge over the test cycles of the search, as `late_change_ns` (see "TDC threshold search"). Every test cycle of the search lies within about 0.27 LSB of a threshold, and the closest lie within about 0.5 ps of it. The figure ran from 3.76 to 5.20 ns over the 10 mismatch samples at tt, and it was 4.96, 5.16 and 4.47 ns with nominal devices at tt, slow and fast (schematic, `signoff sim signoff/igla.toml tdc --corner tt --samples 10` and `tdc_nominal --corner tt,slow,fast`, commit b03994f).
+
 The design is not changed here. The logic captures `tdc_q` on the falling edge of `ref_clk`, which is close to the instant at which such a bit still settles, so a code within about 1 ps of a threshold can reach the capture flip-flop while it changes. A stage that commits to its first decision (a latch that ignores the second output once the first has fallen, or a stronger regenerating pair) would remove the late change.
