@@ -15,4 +15,4 @@ Adding a PMOS input pair in parallel, between the internal nodes and the tail, m
 - The input pair is LVT (`nfet_01v8_lvt`, 1 um), which shortens the decision at both levels.
 - `tdc_replica` has two clock drivers from the same node. `clk_even` (8/16 um) drives stages 0, 2, 4 and 6, and `clk_odd` (3/6 um) drives 1, 3, 5 and 7. The odd clock is about 20 ps later at tt (scratch deck on the schematic cells), which puts the two kinds of stage back on one grid.
 
-The residual alternation shows in the `tdc_nominal` bench (schematic, nominal devices, threshold search). At slow the spacings run 41.1, 32.1, 37.1, 31.0, 37.0, 32.2 and 36.3 ps, a DNL of 0.166 LSB, against 0.140 LSB at tt and 0.137 LSB at fast. A stage that works at both input levels (a complementary StrongARM) would remove the skew, and it is the first candidate if the DNL row is missed.
+The residual alternation shows in the `tdc_nominal` bench (schematic, nominal devices, threshold search). At slow the spacings run 41.4, 31.9, 36.0, 31.8, 37.1, 32.3 and 35.3 ps, a DNL of 0.178 LSB, against 0.139 LSB at tt and 0.168 LSB at fast (commit b03994f). The search resolves a DNL to about 0.04 LSB (see "TDC threshold search"). A stage that works at both input levels (a complementary StrongARM) would remove the skew, and it is the first candidate if the DNL row is missed.
