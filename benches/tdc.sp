@@ -98,17 +98,17 @@ let skew = ref_edge - div_edge
 * SEARCH SET-UP
 * Each threshold starts in a bracket of 0.27 TDC step on either side of its expected phase, a
 * fraction of the ring period taken from the nominal run at tt. Corners and mismatch moved the
-* thresholds from there by at most 0.18 step. Every round halves each gap that is still wider
+* thresholds from there by up to 0.24 step. Every round halves each gap that is still wider
 * than the goal (about 1/28 step), so four rounds close a bracket. A bound that no test has
-* confirmed can be wrong, so a gap that closes on such a bound is opened again by a whole
-* bracket on that side.
+* confirmed can be wrong. A gap that closes on such a bound gets one test on it, and when that
+* test puts the threshold beyond it, the gap is opened again by a whole bracket on that side.
 * A tran makes a new current plot, so the search state stays in the calibration plot and each
 * round's waveforms are read through the name of their own plot.
 set state_plot = $curplot
 let lead = 4.5*ring_period/18
 let half = ring_period/80
 let goal = ring_period/620
-let rounds_max = 9
+let rounds_max = 10
 let expected = vector(8)*0
 let expected[0] = 0.18766
 let expected[1] = 0.13547
@@ -122,6 +122,8 @@ let lower = ring_period*expected - half
 let upper = ring_period*expected + half
 let lower_seen = vector(8)*0
 let upper_seen = vector(8)*0
+let lower_tried = vector(8)*0
+let upper_tried = vector(8)*0
 let lower_bit = vector(8)*0
 let previous = vector(8)*0
 let code = vector(8)*0
@@ -156,10 +158,24 @@ while round lt rounds_max
       let j = k
       while j lt k + shared
         if upper_seen[j] eq 0
-          let upper[j] = lower[j] + 2*half
+          if upper_tried[j] eq 0
+            let phases[count] = upper[j]
+            let count = count + 1
+            let upper_tried[j] = 1
+          else
+            let upper[j] = lower[j] + 2*half
+            let upper_tried[j] = 0
+          end
         else
           if lower_seen[j] eq 0
-            let lower[j] = upper[j] - 2*half
+            if lower_tried[j] eq 0
+              let phases[count] = lower[j]
+              let count = count + 1
+              let lower_tried[j] = 1
+            else
+              let lower[j] = upper[j] - 2*half
+              let lower_tried[j] = 0
+            end
           end
         end
         let j = j + 1
@@ -232,7 +248,7 @@ while round lt rounds_max
       if cycle eq 0 and round eq 0
         let lower_bit[k] = bit
       end
-      if cycle gt 0 and previous[k] eq lower_bit[k] and phases[cycle] gt lower[k] and phases[cycle] lt upper[k]
+      if cycle gt 0 and previous[k] eq lower_bit[k] and phases[cycle] ge lower[k] and phases[cycle] le upper[k]
         if bit eq lower_bit[k]
           let lower[k] = phases[cycle]
           let lower_seen[k] = 1

@@ -91,19 +91,24 @@ def bisection(thresholds, expected=None, half=8e-12, goal=0.6e-12, lead=150e-12,
     expected = thresholds + 3e-12 if expected is None else np.asarray(expected)
     lower, upper = expected - half, expected + half
     lower_seen, upper_seen = np.zeros(8, dtype=bool), np.zeros(8, dtype=bool)
+    lower_tried, upper_tried = np.zeros(8, dtype=bool), np.zeros(8, dtype=bool)
     rounds = []
-    for _ in range(9):
+    for _ in range(11):
         closed = upper - lower <= goal
-        upper = np.where(closed & ~upper_seen, lower + 2 * half, upper)
-        lower = np.where(closed & upper_seen & ~lower_seen, upper - 2 * half, lower)
-        tests = sorted({(low + high) / 2 for low, high in zip(lower, upper) if high - low > goal})
+        upper_open, lower_open = closed & ~upper_seen, closed & upper_seen & ~lower_seen
+        bounds = list(upper[upper_open & ~upper_tried]) + list(lower[lower_open & ~lower_tried])
+        upper = np.where(upper_open & upper_tried, lower + 2 * half, upper)
+        lower = np.where(lower_open & lower_tried, upper - 2 * half, lower)
+        upper_tried ^= upper_open
+        lower_tried ^= lower_open
+        tests = sorted({(low + high) / 2 for low, high in zip(lower, upper) if high - low > goal} | set(bounds))
         if not tests:
             return rounds
         rounds.append(np.concatenate(([-lead], tests)))
         previous = np.ones(8, dtype=bool)
         for phase in rounds[-1][1:]:
             bits = phase < np.where(previous, thresholds, thresholds - hysteresis)
-            inside = previous & (phase > lower) & (phase < upper)
+            inside = previous & (phase >= lower) & (phase <= upper)
             lower_seen |= inside & bits
             upper_seen |= inside & ~bits
             lower = np.where(inside & bits, phase, lower)
@@ -241,12 +246,24 @@ def test_search_finds_thresholds():
 @pytest.mark.parametrize("miss", [-9e-12, 9e-12])
 def test_search_opens_a_bracket_that_missed_its_threshold(miss):
     thresholds = thresholds_from(STEPS)
-    expected = thresholds.copy()
-    expected[4] += miss
+    expected = thresholds + 2.3e-12
+    expected[4] = thresholds[4] + miss
     rounds = bisection(thresholds, expected, half=6e-12, goal=0.8e-12)
-    assert len(rounds) > 4
+    assert len(rounds) == 9
     result = searched(thresholds, rounds, gap_limit_lsb=0.05)
-    assert result["threshold_4_ps"] == pytest.approx(70.25 - thresholds[4] * 1e12, abs=0.4)
+    assert result["threshold_4_ps"] == pytest.approx(70.25 - thresholds[4] * 1e12, abs=0.75)
+
+
+@pytest.mark.parametrize("offset", [-5.8e-12, 5.8e-12])
+def test_search_tests_the_bound_of_a_threshold_at_the_edge_of_its_bracket(offset):
+    thresholds = thresholds_from(STEPS)
+    expected = thresholds + 2.3e-12
+    expected[2] = thresholds[2] - offset
+    rounds = bisection(thresholds, expected, half=6e-12, goal=0.8e-12)
+    assert len(rounds) == 5
+    assert np.sum(np.isclose(rounds[-1][1:], expected[2] + offset / abs(offset) * 6e-12, rtol=0, atol=1e-18)) == 1
+    result = searched(thresholds, rounds, gap_limit_lsb=0.05)
+    assert result["threshold_2_ps"] == pytest.approx(70.25 - thresholds[2] * 1e12, abs=0.75)
 
 
 def test_search_keeps_the_leading_threshold_under_hysteresis():

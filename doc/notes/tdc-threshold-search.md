@@ -11,9 +11,9 @@ Each round is one transient in which `div_clk` gets its own phase in every refer
 - Each threshold starts in a bracket of 0.27 LSB on either side of its expected phase. The expected phases are fixed fractions of the ring period, taken from the nominal run at tt (see the table below).
 - Every round tests the middle of each gap that is still wider than the goal, the ring period over 620. Thresholds that share a gap get evenly spaced points in it.
 - The first cycle of every round lies 4.5 ring stages ahead of zero phase. It follows the operating point, so its code only sets the leading value of each bit and the state of the latches for the next cycle.
-- The bounds of the first bracket are not tested. When a gap closes on a bound that no test has confirmed, the threshold may lie beyond it, and the gap is opened again by a whole bracket on that side. The search stops when no gap is left to test, or after nine rounds.
+- The bounds of the first bracket are not tested. When a gap closes on a bound that no test has confirmed, the next round tests that bound. If the threshold lies beyond it, the gap is opened again by a whole bracket on that side. The search stops when no gap is left to test, or after ten rounds.
 
-A search whose thresholds all lie inside their brackets takes four rounds of nine cycles. Over the runs below, no threshold lay more than 0.18 LSB from its expected phase, so no bracket had to be opened again.
+A search takes four rounds of nine cycles when no threshold lies in the outer sixteenth of its bracket, five when one does, and nine when a threshold lies outside its bracket. Over the nominal runs and the samples at tt below, no threshold lay more than 0.18 LSB from its expected phase, and every search took four rounds. Mismatch sample 1 at slow (`signoff sim signoff/igla.toml tdc --corner slow --samples 2`) had thresholds up to 0.24 LSB from their expected phases and took five rounds. Its DNL was 0.207 LSB, and sample 2 gave 0.215 LSB, against 0.217 and 0.231 LSB from the earlier search.
 
 | threshold | expected phase (ring periods) |
 |---|---|
