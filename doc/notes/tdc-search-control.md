@@ -12,4 +12,4 @@ Every `tran` without `save` kept all of the circuit's roughly 1,500 node vectors
 
 ## Fix
 
-The expected phases are set element by element with `let`. The calibration and each round save only the nodes that they read (`save` before each `tran`), which cut the run at tt from 50.6 s to 46.0 s of CPU with the same thresholds to the last printed digit.
+The expected phases are set element by element with `let`. The calibration and each round save only the nodes that they read (`save` before each `tran`), which cut a scratch copy of the nominal run at tt from 50.6 s to 46.0 s of CPU with the same thresholds to the last printed digit.

@@ -49,7 +49,7 @@ CPU time is the user time of `signoff sim`, on a machine shared with other simul
 | run | cycles | transients | CPU time (s) |
 |---|---|---|---|
 | earlier search, tt, mean of 10 mismatch samples | 58 | 6 | 50.2 |
-| this search, tt, mean of 10 mismatch samples | 36 | 4 | 28.9 |
+| this search, tt, mean of 10 mismatch samples (two runs) | 36 | 4 | 28.9, 30.2 |
 | earlier search, tt and fast, nominal devices, mean of the two | 58 | 6 | 50.5 |
 | this search, tt, slow and fast, nominal devices, mean of the three | 36 | 4 | 26.6 |
 
