@@ -30,12 +30,16 @@ STEPS_PER_DCO_CYCLE = 50
 # and the model runs write them over the bus.
 CTRL_OVERRIDES = 0x1D
 CTRL_INTERPOLATED = 0x15    # fine override off, so the RTL interpolates the preset
-# The DCO starts 52 reference cycles after bias_en rises, on reference edge 55 of the
-# deck. A shorter wait moves the DCO's start frequency by over 1 % (note on the bias
-# wait of the loop bench), so BIAS is not cut to the single cycle that the RTL allows.
+# The DCO starts 91 reference cycles after bias_en rises, on reference edge 94 of the
+# deck (BIAS, then 72 cycles of KP). A shorter wait moves the DCO's start frequency by
+# over 1 % (note on the bias wait of the loop bench), so BIAS is not cut to the single
+# cycle that the RTL allows.
 BIAS_WAIT = 17
 FINE_LOW, FINE_HIGH = 256, 1792
 KP_NUMERATOR = 20635976    # alpha 0.1025
+KP_LOCAL_BASE, KP_LOCAL_SLOPE, KP_LOCAL_SHIFT = 12544, 5, 14
+KP_LOCAL_ROUND = 1 << (KP_LOCAL_SHIFT - 1)
+KP_LIMIT = 1023
 
 # SETTLING RUN
 SETTLE_CYCLES = 265
@@ -43,15 +47,15 @@ SETTLE_STEP_CYCLE = 200
 SETTLE_STEPS = 1.0
 
 # TRANSISTOR CHECK
-# BIAS and KP put the DCO start on reference edge 55 of the deck
-FIRST_CYCLES = 58
+# BIAS and KP put the DCO start on reference edge 94 of the deck
+FIRST_CYCLES = 97
 CHECK_CYCLES = 10
 CHECK_STEP_CYCLE = 2
 FIRST_CODE_SPAN = 1
 # The check's time step is held to 50 a DCO cycle from the reference edge that starts
 # the DCO, and the first run's from FIRST_PACED on
 OFF_STEP = 0.5e-9
-FIRST_PACED = 54
+FIRST_PACED = 93
 
 # WHOLE TRANSISTOR LOOP
 FULL_CYCLES = 210
@@ -87,8 +91,12 @@ def block_counts(params, band):
     }
 
 
-def expected_kp(counts, period_steps):
-    return round(KP_NUMERATOR / (period_steps * counts["ring"] * (counts["high"] - counts["low"])))
+def expected_kp(counts, period_steps, fine):
+    # Kp from the average gain of the counts, scaled to the local gain at the fine code
+    # as the RTL scales it under fine override
+    average = round(KP_NUMERATOR / (period_steps * counts["ring"] * (counts["high"] - counts["low"])))
+    position = min(max(fine - FINE_LOW, 0), FINE_HIGH - FINE_LOW)
+    return min(KP_LIMIT, (average * (KP_LOCAL_BASE + KP_LOCAL_SLOPE * position) + KP_LOCAL_ROUND) >> KP_LOCAL_SHIFT)
 
 
 def register_loads(band, fine, counts):
@@ -519,7 +527,7 @@ def main():
     print(f"ring_count = {counts['ring']}")
     print(f"gain_low_count = {counts['low']}")
     print(f"gain_high_count = {counts['high']}")
-    print(f"kp_expected = {expected_kp(counts, params['ring']['period_steps'])}")
+    print(f"kp_expected = {expected_kp(counts, params['ring']['period_steps'], round(lock_code))}")
 
     if arguments.full:
         stage("whole transistor loop")

@@ -131,3 +131,21 @@ def test_locked_cold_start_without_its_divide_fails(tmp_path, monkeypatch):
                 "figures": {"coldstart_us": [9.0], "band": [3], "fine": [950], "kp_code": [128]}}]
     with pytest.raises(MeasureError, match="div_n"):
         model.jitter_figures({}, results, tmp_path)
+
+
+def test_loop_expected_kp_follows_the_local_gain():
+    loop = load("loop")
+    counts = {"ring": 135, "low": 224, "high": 288}
+    average = round(loop.KP_NUMERATOR / (21.9 * 135 * 64))
+    # Mid-scale leaves Kp at the average gain's, and the factor moves it both ways
+    assert loop.expected_kp(counts, 21.9, 1024) == (average * (12544 + 5 * 768) + 8192) >> 14
+    low_end = loop.expected_kp(counts, 21.9, 256)
+    high_end = loop.expected_kp(counts, 21.9, 1792)
+    assert low_end == round(average * 12544 / 16384)
+    assert high_end == round(average * 20224 / 16384)
+    assert low_end < loop.expected_kp(counts, 21.9, 1024) < high_end
+    # Codes past the ends take the ends
+    assert loop.expected_kp(counts, 21.9, 0) == low_end
+    assert loop.expected_kp(counts, 21.9, 2047) == high_end
+    # A span that gives a huge Kp saturates at the register's limit
+    assert loop.expected_kp({"ring": 1, "low": 0, "high": 1}, 21.9, 1024) == 1023
