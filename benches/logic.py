@@ -15,6 +15,13 @@ from measure import MeasureError, model_params  # noqa: E402
 CORNERS = ("tt", "slow", "fast")
 CASES_FOLDER = ROOT / "tests" / "cases"
 RESET_TEST = ROOT / "tests" / "rtl" / "tb_reset.sv"
+RATIO_WRITES = (
+    ("track", 10, 6), ("track", 6, 9),
+    ("standby", 10, 6), ("standby", 6, 9),
+    ("bias", 6, 9), ("wake", 10, 6),
+    ("search", 6, 9), ("gain", 10, 6), ("kp", 6, 9),
+    ("override", 10, 6), ("override", 6, 9),
+)
 
 
 def model_bench():
@@ -44,6 +51,11 @@ def logic_cases(model, params):
         Case("relock_down", "relock", ["+drift=-0.01", "+offset_ns=0.1"]),
         Case("relock_warmed", "relock", ["+drift_before=0.03", "+drift=0.01", "+offset_ns=0.65"]),
     ]
+
+    # DIV_N written while enabled, in each state of the sequence
+    for state, first, new in RATIO_WRITES:
+        cases.append(Case(f"div_write_{state}_n{first}_n{new}", "ratio_write",
+                          [f"+at={state}", f"+div_n={first}", f"+new_n={new}"]))
     return cases + model.error_cases(params)
 
 

@@ -18,7 +18,9 @@ from measure import MeasureError, model_cases, model_params  # noqa: E402
 # CASE SETTINGS
 JOBS = 2
 REF_MHZ = 100.0
-DIVIDES = (6, 10)
+DIVIDES = (6, 7, 8, 9, 10)
+# Ratios whose locked series the noise budget takes
+SERIES_DIVIDES = (6, 10)
 ENTRY_PHASES = 8
 OFFSETS_NS = (0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.4)
 DRIFTS = (0.01, -0.01)
@@ -43,6 +45,14 @@ class Case:
     plusargs: list = field(default_factory=list)
     output: str = ""
 
+    # The ratio asked for, 10 unless the case sets one, as in the testbench
+    @property
+    def divide(self):
+        for plusarg in self.plusargs:
+            if plusarg.startswith("+div_n="):
+                return int(plusarg.split("=", 1)[1])
+        return 10
+
 
 # CASE LISTS
 
@@ -51,17 +61,18 @@ def cold_start_cases():
     for divide in DIVIDES:
         for phase in range(ENTRY_PHASES):
             plusargs = [f"+div_n={divide}", f"+phase={phase}"]
-            if phase == 0:
+            output = ""
+            if phase == 0 and divide in SERIES_DIVIDES:
                 plusargs.append(f"+record={SERIES_CYCLES}")
-            cases.append(Case(f"coldstart_n{divide}_p{phase}", "coldstart", plusargs,
-                              f"tdc_error_n{divide}.txt" if phase == 0 else ""))
+                output = f"tdc_error_n{divide}.txt"
+            cases.append(Case(f"coldstart_n{divide}_p{phase}", "coldstart", plusargs, output))
     return cases
 
 
-def relock_cases(offsets=OFFSETS_NS):
-    return [Case(f"relock_{'up' if drift > 0 else 'down'}_{offset:.1f}ns", "relock",
-                 [f"+drift={drift}", f"+offset_ns={offset}"])
-            for drift in DRIFTS for offset in offsets]
+def relock_cases(offsets=OFFSETS_NS, divides=DIVIDES):
+    return [Case(f"relock_n{divide}_{'up' if drift > 0 else 'down'}_{offset:.1f}ns", "relock",
+                 [f"+div_n={divide}", f"+drift={drift}", f"+offset_ns={offset}"])
+            for divide in divides for drift in DRIFTS for offset in offsets]
 
 
 def error_cases(params):
@@ -132,7 +143,7 @@ def run_case(image, flat, case, folder):
         result = model_cases.parse_log(log)
     except MeasureError as error:
         raise BenchError(f"case {case.name}: {error}") from None
-    result.update(name=case.name, kind=case.kind, output=case.output)
+    result.update(name=case.name, kind=case.kind, output=case.output, divide=case.divide)
     return result
 
 
@@ -186,9 +197,10 @@ def jitter_figures(params, results, folder):
     if noise is None or not hasattr(noise, "noise_budget"):
         print("model bench: benches/noise.py is not on this branch, so no jitter figure is printed", file=sys.stderr)
         return {}
+    series_names = {f"coldstart_n{divide}_p0" for divide in SERIES_DIVIDES}
     budgets = {}
     for result in results:
-        if result["kind"] == "coldstart" and result["name"].endswith("_p0"):
+        if result["kind"] == "coldstart" and result["name"] in series_names:
             if "coldstart_us" not in result["figures"]:
                 # A cold start that never locked has failed its checks, which the failures
                 # row counts; it gives no locked series, so no jitter is printed for it
@@ -200,9 +212,9 @@ def jitter_figures(params, results, folder):
             budgets[divide] = noise.noise_budget(
                 noise.environment(), int(model_cases.last(result, "band")), int(model_cases.last(result, "fine")),
                 divide, params, series, kp=model_cases.last(result, "kp_code") / 64)
-    if set(budgets) != set(DIVIDES):
+    if set(budgets) != set(SERIES_DIVIDES):
         unlocked = [result["name"] for result in results
-                    if result["kind"] == "coldstart" and result["name"].endswith("_p0")
+                    if result["kind"] == "coldstart" and result["name"] in series_names
                     and "coldstart_us" not in result["figures"]]
         if not unlocked:
             raise BenchError("the noise budget needs the locked runs at N = 6 and 10")

@@ -20,28 +20,62 @@ def model_bench():
     return module
 
 
+def tally(weight, results_by_set):
+    """Passed cases, worst relock and cases with no relock, each set on its own."""
+    row = {"weight": weight, "passed": 0, "cases": 0, "worst": {}, "missed": {}}
+    for name, results in results_by_set.items():
+        if not results:
+            raise RuntimeError(f"no relock case ran on {name}")
+        times, missed = [], 0
+        for result in results:
+            row["cases"] += 1
+            relock = result["figures"].get("relock_us")
+            if result["failures"] == 0 and relock and relock[-1] <= RELOCK_LIMIT_US:
+                row["passed"] += 1
+            if relock:
+                times.append(relock[-1])
+            else:
+                missed += 1
+        row["worst"][name] = max(times) if times else None
+        row["missed"][name] = missed
+    return row
+
+
 def sweep(model, sets, folder):
     rows = []
     for weight in WEIGHTS:
-        row = {"weight": weight, "passed": 0, "cases": 0, "worst": {}}
+        results_by_set = {}
         for name, params in sets.items():
             run_folder = Path(folder) / f"sat{weight}" / name
             run_folder.mkdir(parents=True, exist_ok=True)
             flat = model_params.write_flat(params, run_folder / "model_params.txt")
             image = model.build_image(run_folder, weight)
-            results, _ = model.run_cases(image, flat, model.relock_cases(), run_folder)
-            times = []
-            for result in results:
-                row["cases"] += 1
-                relock = result["figures"].get("relock_us")
-                if result["failures"] == 0 and relock:
-                    row["passed"] += 1
-                    times.append(relock[-1])
-                else:
-                    times.append(float("inf"))
-            row["worst"][name] = max(times)
-        rows.append(row)
+            results_by_set[name], _ = model.run_cases(image, flat, model.relock_cases(), run_folder)
+        rows.append(tally(weight, results_by_set))
     return rows
+
+
+def worst_text(row, name):
+    worst, missed = row["worst"][name], row["missed"][name]
+    text = "none" if worst is None else f"{worst:.2f}"
+    return f"{text} ({missed} missed)" if missed else text
+
+
+def table(rows, names):
+    lines = ["| SAT_WEIGHT | relock cases passed | " + " | ".join(f"worst relock, {name} (us)" for name in names) + " |",
+             "|---|---|" + "---|" * len(names)]
+    for row in rows:
+        worst = " | ".join(worst_text(row, name) for name in names)
+        lines.append(f"| {row['weight']} | {row['passed']} of {row['cases']} | {worst} |")
+    return lines
+
+
+def best_weight(rows):
+    """The weight that passes every case with the most margin, or None."""
+    passing = [row for row in rows if row["passed"] == row["cases"]]
+    if not passing:
+        return None
+    return min(passing, key=lambda row: max(row["worst"].values()))
 
 
 def main():
@@ -54,16 +88,11 @@ def main():
     rows = sweep(model, sets, arguments.folder)
 
     names = list(sets)
-    print("| SAT_WEIGHT | relock cases passed | " + " | ".join(f"worst relock, {name} (us)" for name in names) + " |")
-    print("|---|---|" + "---|" * len(names))
-    for row in rows:
-        worst = " | ".join("none" if row["worst"][name] == float("inf") else f"{row['worst'][name]:.2f}" for name in names)
-        print(f"| {row['weight']} | {row['passed']} of {row['cases']} | {worst} |")
-    passing = [row for row in rows if row["passed"] == row["cases"]]
-    if not passing:
+    print("\n".join(table(rows, names)))
+    best = best_weight(rows)
+    if best is None:
         print("no weight passes every relock case")
         return 1
-    best = min(passing, key=lambda row: max(row["worst"].values()))
     print(f"chosen SAT_WEIGHT = {best['weight']}, margin {RELOCK_LIMIT_US - max(best['worst'].values()):.2f} us")
     return 0
 

@@ -12,6 +12,9 @@ FIGURE = re.compile(r"^figure (\w+) (\S+)$")
 # The integral path of the filter is kp / 32 of the proportional one in the tracking gear
 INTEGRAL_SHARE = 1 / 32
 
+# The code of reference edge k moves fine on rising edge k + LOOP_LATENCY
+LOOP_LATENCY = 1
+
 # Limits of the closed-loop bandwidth row, for picking the worst of two
 BANDWIDTH_LOW_MHZ = 2.5
 BANDWIDTH_HIGH_MHZ = 4.0
@@ -75,7 +78,7 @@ def loop_alpha(result):
 
 def bandwidth_mhz(result):
     alpha = loop_alpha(result)
-    return sampled_loop.bandwidth_hz(alpha, alpha * INTEGRAL_SHARE, last(result, "ref_period_s")) / 1e6
+    return sampled_loop.bandwidth_hz(alpha, alpha * INTEGRAL_SHARE, last(result, "ref_period_s"), LOOP_LATENCY) / 1e6
 
 
 def worst_bandwidth(values_mhz):
@@ -118,10 +121,11 @@ def step_lead_steps(errors_s, step_sample, tau_s):
     return -(errors[step_sample:] - errors[step_sample - 1]) / tau_s
 
 
-def step_error_pct(lead_steps, alpha, step_steps=2.0):
+def step_error_pct(lead_steps, alpha, step_steps=2.0, latency_cycles=None):
     """Largest difference from the sampled loop, over the cycles up to its first zero
     crossing, as a share of the step."""
-    ideal = sampled_loop.step_response(alpha, alpha * INTEGRAL_SHARE, step_steps, len(lead_steps))
+    latency = LOOP_LATENCY if latency_cycles is None else latency_cycles
+    ideal = sampled_loop.step_response(alpha, alpha * INTEGRAL_SHARE, step_steps, len(lead_steps), latency)
     crossing = np.nonzero(ideal <= 0)[0]
     end = int(crossing[0]) if crossing.size else len(ideal)
     if end < 4:
@@ -139,16 +143,29 @@ def worst_of(results, kind, name, problems):
     return worst(last(result, name) for result in chosen)
 
 
+def ratio(result):
+    divide = result.get("divide")
+    if not isinstance(divide, int) or not 6 <= divide <= 10:
+        raise MeasureError(f"case {result.get('name', '?')} carries no valid ratio")
+    return divide
+
+
 def case_figures(results, folder, divides=(6, 10)):
-    """Bench figures from the case results. A figure that some case could not give is
-    None, with the reason in the problems."""
+    """Bench figures from the case results, each of which carries the ratio it asked for
+    (divide). A figure that some case could not give is None, with the reason in the
+    problems."""
     folder = Path(folder)
     problems = []
     failures = sum(result["failures"] for result in results)
     figures = {"cases": len(results)}
 
-    figures["coldstart_us"] = worst_of(results, "coldstart", "coldstart_us", problems)
-    figures["relock_us"] = worst_of(results, "relock", "relock_us", problems)
+    # Worst over every ratio, then the worst at each
+    for kind, name in (("coldstart", "coldstart_us"), ("relock", "relock_us")):
+        figures[name] = worst_of(results, kind, name, problems)
+        chosen = [result for result in results if result["kind"] == kind]
+        for divide in sorted({ratio(result) for result in chosen}):
+            at_ratio = [result for result in chosen if ratio(result) == divide]
+            figures[f"{kind}_n{divide}_us"] = worst_of(at_ratio, kind, name, [])
 
     # Both error references must raise the search error and never track
     errors = [result for result in results if result["kind"] == "out_of_range"]

@@ -20,11 +20,22 @@ module tb_igla_model;
     localparam logic [15:0] BAND_OVERRIDE = 16'h0004;
     localparam logic [15:0] CAL_OVERRIDE  = 16'h0010;
 
-    localparam logic [3:0] STATE_START = 4'd5;
-    localparam logic [3:0] STATE_TRACK = 4'd6;
+    localparam logic [3:0] STATE_IDLE    = 4'd0;
+    localparam logic [3:0] STATE_BIAS    = 4'd1;
+    localparam logic [3:0] STATE_SEARCH  = 4'd2;
+    localparam logic [3:0] STATE_GAIN    = 4'd3;
+    localparam logic [3:0] STATE_KP      = 4'd4;
+    localparam logic [3:0] STATE_START   = 4'd5;
+    localparam logic [3:0] STATE_TRACK   = 4'd6;
+    localparam logic [3:0] STATE_STANDBY = 4'd7;
+    localparam logic [3:0] STATE_WAKE    = 4'd8;
+    localparam logic [3:0] STATE_HALT    = 4'd9;
 
     localparam real WINDOW_LOW  = 0.2 * 2047;
     localparam real WINDOW_HIGH = 0.8 * 2047;
+
+    localparam real COLDSTART_LIMIT_US = 15.0;
+    localparam real RELOCK_LIMIT_US    = 3.0;
 
     // DUT
     logic        ref_in = 1'b0;
@@ -144,6 +155,56 @@ module tb_igla_model;
     always @(negedge lock)
         if (lock_seen)
             lock_dropped = 1'b1;
+
+    // RATIO WRITE MONITORS
+    // From a DIV_N write on: each change of the sequencer state or of the ratio in use,
+    // sampled on the falling edge of ref_clk where both are settled, and the first fall
+    // of lock, of out_en and of the DCO or divider enables
+    bit  watching = 1'b0;
+    int  history_state [$];
+    int  history_ratio [$];
+    real history_time  [$];
+    real lock_off_time  = -1.0;
+    real out_off_time   = -1.0;
+    real stop_time      = -1.0;
+    bit  out_reopened   = 1'b0;     // out_en rose again before lock
+
+    task automatic start_watching();
+        history_state.delete();
+        history_ratio.delete();
+        history_time.delete();
+        lock_off_time = -1.0;
+        out_off_time  = -1.0;
+        stop_time     = -1.0;
+        out_reopened  = 1'b0;
+        lock_seen     = 1'b0;
+        lock_dropped  = 1'b0;
+        lock_time     = -1.0;
+        watching      = 1'b1;
+    endtask
+
+    always @(negedge model.ref_clk)
+        if (watching && (history_state.size() == 0 || state != history_state[$] || model.div_n != history_ratio[$])) begin
+            history_state.push_back(state);
+            history_ratio.push_back(model.div_n);
+            history_time.push_back($realtime);
+        end
+
+    always @(negedge lock)
+        if (watching && lock_off_time < 0.0)
+            lock_off_time = $realtime;
+
+    always @(negedge model.out_en)
+        if (watching && out_off_time < 0.0)
+            out_off_time = $realtime;
+
+    always @(posedge model.out_en)
+        if (watching && !lock_seen)
+            out_reopened = 1'b1;
+
+    always @(negedge model.dco_en or negedge model.dco_start_req or posedge model.div_rst)
+        if (watching && stop_time < 0.0)
+            stop_time = $realtime;
 
     // START OFFSET
     // A case moves where the first feedback edge of a synchronous restart lands
@@ -326,8 +387,9 @@ module tb_igla_model;
     // Stops the IP, writes the counts for band_code and starts it under cal_override.
     // The counts are shifted together by up to three, to put the preset nearest
     // the code wanted.
-    task automatic start_overridden(input int band_code, input int n, input real code_wanted);
-        int  low, high, best_low, best_high;
+    task automatic override_counts(input int band_code, input int n, input real code_wanted,
+                                   output int best_low, output int best_high);
+        int  low, high;
         real error, best_error;
         low  = gain_count(band_code, 256, n);
         high = gain_count(band_code, 1792, n);
@@ -341,6 +403,11 @@ module tb_igla_model;
                     best_high  = high + shift_high;
                 end
             end
+    endtask
+
+    task automatic start_overridden(input int band_code, input int n, input real code_wanted);
+        int best_low, best_high;
+        override_counts(band_code, n, code_wanted, best_low, best_high);
         bus_write(CTRL, 16'h0000);
         bus_write(DIV_N, 16'(n));
         bus_write(BAND_OVR, 16'(band_code));
@@ -380,6 +447,8 @@ module tb_igla_model;
         if (!locked)
             return;
         figure("coldstart_us", (lock_time - release_time) * 1e-9);
+        check((lock_time - release_time) * 1e-9 <= COLDSTART_LIMIT_US,
+              $sformatf("cold start took %0g us", (lock_time - release_time) * 1e-9));
         check_frequency(100);
         report_loop();
         if (output_path != "")
@@ -463,7 +532,8 @@ module tb_igla_model;
         if (!locked)
             return;
         figure("relock_us", (lock_time - wake_time) * 1e-9);
-        check((lock_time - wake_time) * 1e-9 <= 3.0, $sformatf("relock took %0g us", (lock_time - wake_time) * 1e-9));
+        check((lock_time - wake_time) * 1e-9 <= RELOCK_LIMIT_US,
+              $sformatf("relock took %0g us", (lock_time - wake_time) * 1e-9));
         check_frequency(100);
         check_held(hold_cycles, "after relock");
     endtask
@@ -611,6 +681,169 @@ module tb_igla_model;
         check_held(hold_cycles, $sformatf("on the %s carry", kind));
     endtask
 
+    // A valid DIV_N write while enabled, after lock at the first ratio, landing in the
+    // sequencer state named by +at=STATE (override: in TRACK under cal_override)
+    task automatic wait_state(input logic [3:0] wanted, input int max_cycles);
+        for (int i = 0; i < max_cycles && state != wanted; i++)
+            @(posedge model.ref_clk);
+        #1e6;
+    endtask
+
+    task automatic case_ratio_write();
+        string      at;
+        int         new_n, band_code, low, high, first, allowed;
+        logic [3:0] wanted, landed;
+        real        period, write_time, bias_time, counts_time, taken_cycles;
+        bit         locked, at_once, early_start;
+
+        if (!$value$plusargs("at=%s", at))
+            $fatal(1, "no +at=STATE");
+        if (!$value$plusargs("new_n=%d", new_n))
+            $fatal(1, "no +new_n=N");
+        period = 1e15 / ref_hz;
+        figure("new_n", new_n);
+
+        // Lock at the first ratio
+        reset_release();
+        if (at == "override") begin
+            band_code = band_for(div_n_case * ref_hz);
+            start_overridden(band_code, div_n_case, code_for(band_code, div_n_case * ref_hz));
+        end else begin
+            set_divider(div_n_case);
+        end
+        wait_lock(3000, locked);
+        check(locked, "no lock at the first ratio");
+        if (!locked)
+            return;
+        repeat (50) @(posedge model.ref_clk);
+
+        // Bring the sequencer to the state of the write
+        bias_time = -1.0;
+        at_once   = 1'b1;
+        if (at == "track" || at == "override") begin
+            wanted  = STATE_TRACK;
+            allowed = 1 << STATE_TRACK;
+        end else if (at == "standby") begin
+            bus_write(CTRL, ENABLE | STANDBY);
+            repeat (20) @(posedge model.ref_clk);
+            wanted  = STATE_STANDBY;
+            allowed = (1 << STATE_STANDBY) | (1 << STATE_WAKE) | (1 << STATE_BIAS);
+            at_once = 1'b0;
+        end else if (at == "bias" || at == "wake") begin
+            bus_write(CTRL, at == "bias" ? 16'h0000 : ENABLE | STANDBY);
+            repeat (20) @(posedge model.ref_clk);
+            bus_write(CTRL, ENABLE);
+            wanted = at == "bias" ? STATE_BIAS : STATE_WAKE;
+            wait_state(wanted, 4);
+            bias_time = $realtime;
+            allowed   = (1 << STATE_WAKE) | (1 << STATE_BIAS);
+            at_once   = 1'b0;
+        end else if (at == "search" || at == "gain" || at == "kp") begin
+            bus_write(CTRL, 16'h0000);
+            repeat (20) @(posedge model.ref_clk);
+            bus_write(CTRL, ENABLE);
+            wanted = at == "search" ? STATE_SEARCH : at == "gain" ? STATE_GAIN : STATE_KP;
+            wait_state(wanted, 2000);
+            // Well inside SEARCH and GAIN, at once in KP, which is short
+            if (at == "search")
+                repeat (40) @(posedge model.ref_clk);
+            else if (at == "gain")
+                repeat (100) @(posedge model.ref_clk);
+            allowed = 1 << wanted;
+        end else begin
+            $fatal(1, "unknown state %s for the DIV_N write", at);
+        end
+
+        // The write, taken at the last edge of the bus access
+        start_watching();
+        bus_write(DIV_N, 16'(new_n));
+        write_time = $realtime;
+        landed = state;
+        figure("write_state", landed);
+        check(landed == wanted, $sformatf("the DIV_N write landed in state %0d, not %0d", landed, wanted));
+
+        if (at == "standby") begin
+            repeat (100) @(posedge model.ref_clk);
+            check(state == STATE_STANDBY && history_state.size() == 1 && model.out_en !== 1'b1
+                  && model.dco_en === 1'b0 && model.bias_en === 1'b0,
+                  "the DIV_N write in STANDBY left STANDBY or turned a block on");
+            bus_write(CTRL, ENABLE);
+            bias_time = $realtime;
+        end
+
+        // Under the override the counts belong to the first ratio, so the loop must wait
+        // with err_cal raised until counts of the new one are written
+        counts_time = write_time;
+        if (at == "override") begin
+            repeat (600) @(posedge model.ref_clk);
+            check(model.err_cal === 1'b1, "no err_cal after the DIV_N write under the calibration override");
+            band_code = band_for(new_n * ref_hz);
+            override_counts(band_code, new_n, code_for(band_code, new_n * ref_hz), low, high);
+            bus_write(BAND_OVR, 16'(band_code));
+            bus_write(GAIN_LOW, 16'(low));
+            bus_write(GAIN_HIGH, 16'(high));
+            counts_time = $realtime;
+            check(!lock_seen, "lock with the counts of the first ratio");
+            for (int j = 1; j < history_state.size(); j++)
+                check(history_state[j] != STATE_START && history_state[j] != STATE_TRACK,
+                      $sformatf("state %0d entered with the counts of the first ratio", history_state[j]));
+            repeat (20) @(posedge model.ref_clk);
+            figure("halted", state == STATE_HALT);
+            if (state == STATE_HALT) begin
+                bus_write(CTRL, 16'h0000);
+                bus_write(CTRL, ENABLE | BAND_OVERRIDE | CAL_OVERRIDE);
+            end
+        end
+
+        wait_lock(3000, locked);
+        watching = 1'b0;
+
+        // Leaving TRACK drops lock at once and gates CLK_OUT before the DCO or divider stop
+        if (wanted == STATE_TRACK) begin
+            figure("lock_drop_cycles", lock_off_time < 0.0 ? -1.0 : (lock_off_time - write_time) / period);
+            check(lock_off_time >= 0.0 && lock_off_time - write_time <= 4 * period,
+                  "lock not dropped at once by the DIV_N write");
+            check(out_off_time >= 0.0 && (stop_time < 0.0 || out_off_time < stop_time),
+                  "out_en not low before the DCO or the divider stopped");
+        end
+
+        // The new ratio is first used in SEARCH, with no restart into TRACK before it
+        if (at != "override") begin
+            first = -1;
+            for (int j = 0; j < history_state.size() && first < 0; j++)
+                if (history_ratio[j] == new_n)
+                    first = j;
+            check(first >= 0 && history_state[first] == STATE_SEARCH, "the new ratio was not taken in SEARCH");
+            early_start = 1'b0;
+            for (int j = 0; j < (first < 0 ? history_state.size() : first); j++)
+                if (!allowed[history_state[j]])
+                    early_start = 1'b1;
+            check(!early_start, "a state other than the bias wait came before SEARCH at the new ratio");
+            if (first >= 0) begin
+                taken_cycles = (history_time[first] - (bias_time >= 0.0 ? bias_time : write_time)) / period;
+                figure("ratio_taken_cycles", taken_cycles);
+                if (at_once)
+                    check(taken_cycles <= 4.0, $sformatf("SEARCH at the new ratio came %0.1f cycles after the write",
+                                                         taken_cycles));
+                else
+                    check(taken_cycles >= 31.0, $sformatf("SEARCH at the new ratio came %0.1f cycles into the bias wait",
+                                                          taken_cycles));
+            end
+        end
+
+        // Lock at the new ratio
+        check(locked, "no lock at the new ratio within 3000 reference cycles");
+        if (!locked)
+            return;
+        figure("ratio_lock_us", (lock_time - counts_time) * 1e-9);
+        check(!out_reopened, "out_en rose before lock at the new ratio");
+        check(model.div_n == new_n, $sformatf("locked at N = %0d, not %0d", model.div_n, new_n));
+        check_frequency(100);
+        check(!model.err_search && !model.err_cal, "error bit set at the new ratio");
+        check_held(hold_cycles, "at the new ratio");
+        check(model.out_en === 1'b1, "out_en low in lock at the new ratio");
+    endtask
+
     // RUN
     initial begin
         if (!$value$plusargs("case=%s", case_name))
@@ -647,6 +880,8 @@ module tb_igla_model;
             case_warmup();
         else if (case_name == "carry")
             case_carry();
+        else if (case_name == "ratio_write")
+            case_ratio_write();
         else
             $fatal(1, "unknown case %s", case_name);
 

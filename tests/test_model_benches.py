@@ -21,9 +21,15 @@ def test_model_cases_cover_the_plan():
     model = load("model")
     cases = model.all_cases(model_params.read(HAND))
     kinds = [case.kind for case in cases]
-    assert kinds.count("coldstart") == 16 and kinds.count("relock") == 16
+    assert kinds.count("coldstart") == 40 and kinds.count("relock") == 80
     assert {"entry_off", "step", "dead_ring", "warmup", "carry"} <= set(kinds)
     assert len({case.name for case in cases}) == len(cases)
+    for kind in ("coldstart", "relock"):
+        ratios = [case.divide for case in cases if case.kind == kind]
+        assert sorted(set(ratios)) == [6, 7, 8, 9, 10]
+        assert all(ratios.count(divide) == len(ratios) // 5 for divide in ratios)
+    recorded = {case.name: case.output for case in cases if case.kind == "coldstart" and case.output}
+    assert recorded == {"coldstart_n6_p0": "tdc_error_n6.txt", "coldstart_n10_p0": "tdc_error_n10.txt"}
     references = {case.name: case for case in cases if case.kind == "out_of_range"}
     assert "+ref_mhz=40.0" in references["low_reference"].plusargs
     # 10 % above the fastest table point (1509 MHz) at N = 10
@@ -35,6 +41,30 @@ def test_logic_cases_hold_the_error_cases():
     cases = logic.logic_cases(model, model_params.read(HAND))
     names = {case.name for case in cases}
     assert len(cases) >= 6 and {"dead_ring", "low_reference", "high_reference"} <= names
+
+
+def test_logic_cases_write_the_ratio_in_every_state():
+    logic, model = load("logic"), load("model")
+    writes = [case for case in logic.logic_cases(model, model_params.read(HAND)) if case.kind == "ratio_write"]
+    states = {arg.split("=")[1] for case in writes for arg in case.plusargs if arg.startswith("+at=")}
+    assert states == {"track", "standby", "bias", "wake", "search", "gain", "kp", "override"}
+    pairs = {(case.divide, int(arg.split("=")[1])) for case in writes for arg in case.plusargs
+             if arg.startswith("+new_n=")}
+    assert {(10, 6), (6, 9)} <= pairs
+    assert all(first != new for first, new in pairs)
+
+
+@pytest.mark.parametrize("plusargs, divide", [([], 10), (["+div_n=7"], 7), (["+phase=3", "+div_n=6"], 6)])
+def test_case_ratio_defaults_as_the_testbench(plusargs, divide):
+    assert load("model").Case("x", "coldstart", plusargs).divide == divide
+
+
+def test_relocks_cover_every_ratio_and_keep_their_offsets():
+    model = load("model")
+    cases = model.relock_cases()
+    assert len(cases) == 5 * 2 * 8
+    assert "relock_n9_down_1.4ns" in {case.name for case in cases}
+    assert {case.divide for case in cases} == {6, 7, 8, 9, 10}
 
 
 def test_missing_corner_set_fails(tmp_path):

@@ -15,9 +15,9 @@ def log(figures, checks=5, failures=0, extra=""):
     return "\n".join(lines) + "\n" + extra
 
 
-def result(name, kind, figures, failures=0, output=""):
+def result(name, kind, figures, failures=0, output="", divide=10):
     parsed = model_cases.parse_log(log(figures, failures=failures))
-    parsed.update(name=name, kind=kind, output=output)
+    parsed.update(name=name, kind=kind, output=output, divide=divide)
     return parsed
 
 
@@ -129,7 +129,7 @@ def test_missing_series_fails(tmp_path):
 def full_results(tmp_path, relock=(1.2, 2.1), coldstart=(8.8, 9.7), search=(1, 1)):
     alpha = model_cases.loop_alpha(model_cases.parse_log(log(LOOP)))
     write_step(tmp_path / "step.txt", alpha, 27.26e-12)
-    results = [result(f"coldstart_n{n}_p0", "coldstart", dict(LOOP, div_n=[n], coldstart_us=[value]))
+    results = [result(f"coldstart_n{n}_p0", "coldstart", dict(LOOP, div_n=[n], coldstart_us=[value]), divide=n)
                for n, value in zip((6, 10), coldstart)]
     results += [result(f"relock_{index}", "relock", {"relock_us": value}) for index, value in enumerate(relock)]
     results += [result(f"error_{index}", "out_of_range", {"search_error": value}) for index, value in enumerate(search)]
@@ -168,3 +168,86 @@ def test_missing_step_response_is_a_failure(tmp_path):
     (tmp_path / "step.txt").unlink()
     figures, problems = model_cases.case_figures(results, tmp_path)
     assert figures["failures"] == 2 and problems
+
+
+def ratio_results(coldstart, relock):
+    """Cold starts and relocks, two of each a ratio, from {ratio: (first, second)}."""
+    results = []
+    for divide, values in coldstart.items():
+        results += [result(f"coldstart_n{divide}_p{index}", "coldstart", {"coldstart_us": value}, divide=divide)
+                    for index, value in enumerate(values)]
+    for divide, values in relock.items():
+        results += [result(f"relock_n{divide}_{index}", "relock", {"relock_us": value}, divide=divide)
+                    for index, value in enumerate(values)]
+    return results
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_at_each_ratio_and_over_all(tmp_path, order):
+    coldstart = {6: (9.1, 9.6), 7: (10.2, 9.9), 9: (15.2, 14.5), 10: (9.7, 9.8)}
+    relock = {6: (1.1, 3.4), 9: (1.6, 1.2), 10: (1.4, 1.3)}
+    results = ratio_results({n: v[::order] for n, v in coldstart.items()}, {n: v[::order] for n, v in relock.items()})
+    figures, _ = model_cases.case_figures(results[::order], tmp_path, divides=(6, 7, 9, 10))
+    assert figures["coldstart_us"] == 15.2 and figures["relock_us"] == 3.4
+    assert figures["coldstart_n6_us"] == 9.6 and figures["coldstart_n7_us"] == 10.2
+    assert figures["coldstart_n9_us"] == 15.2 and figures["coldstart_n10_us"] == 9.8
+    assert figures["relock_n6_us"] == 3.4 and figures["relock_n9_us"] == 1.6 and figures["relock_n10_us"] == 1.4
+    assert "relock_n7_us" not in figures
+
+
+def test_a_case_without_its_figure_leaves_its_ratio_out(tmp_path):
+    results = ratio_results({6: (9.1,), 9: (9.4,)}, {6: (1.1,), 9: (1.6,)})
+    results.append(result("coldstart_n9_p5", "coldstart", {"entry_phase": 5}, failures=1, divide=9))
+    figures, problems = model_cases.case_figures(results, tmp_path, divides=(6, 9))
+    assert figures["coldstart_us"] is None and figures["coldstart_n9_us"] is None
+    assert figures["coldstart_n6_us"] == 9.1
+    assert any("coldstart_n9_p5" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("divide", [None, 5, 11, "9"])
+def test_a_case_without_a_valid_ratio_fails(tmp_path, divide):
+    results = ratio_results({6: (9.1,)}, {})
+    results[0]["divide"] = divide
+    if divide is None:
+        del results[0]["divide"]
+    with pytest.raises(MeasureError):
+        model_cases.case_figures(results, tmp_path)
+
+
+def test_bandwidth_needs_every_ratio(tmp_path):
+    results = [result(f"coldstart_n{n}_p0", "coldstart", dict(LOOP, div_n=[n], coldstart_us=[9.0]), divide=n)
+               for n in (6, 7, 8, 10)]
+    figures, problems = model_cases.case_figures(results, tmp_path, divides=(6, 7, 8, 9, 10))
+    assert figures["bandwidth_mhz"] is None and "bandwidth_n9_mhz" not in figures
+    assert figures["bandwidth_n8_mhz"] == pytest.approx(3.16, rel=0.01)
+    assert any("bandwidth" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bandwidth_is_the_worst_over_every_ratio(tmp_path, order):
+    gains = {6: 134, 7: 140, 8: 120, 9: 134, 10: 200}
+    results = [result(f"coldstart_n{n}_p0", "coldstart", dict(LOOP, div_n=[n], kp_code=[kp], coldstart_us=[9.0]),
+                      divide=n) for n, kp in gains.items()][::order]
+    figures, _ = model_cases.case_figures(results, tmp_path, divides=tuple(gains))
+    widest = figures["bandwidth_n10_mhz"]
+    assert widest > 4.0
+    assert figures["bandwidth_mhz"] == widest
+    assert figures["bandwidth_n8_mhz"] < figures["bandwidth_n6_mhz"] < figures["bandwidth_n7_mhz"]
+
+
+def test_bandwidth_follows_the_loop_latency(monkeypatch):
+    parsed = model_cases.parse_log(log(LOOP))
+    one = model_cases.bandwidth_mhz(parsed)
+    monkeypatch.setattr(model_cases, "LOOP_LATENCY", 2)
+    two = model_cases.bandwidth_mhz(parsed)
+    alpha = model_cases.loop_alpha(parsed)
+    assert two == pytest.approx(sampled_loop.bandwidth_hz(alpha, alpha / 32, 1e-8, 2) / 1e6)
+    assert two > 1.1 * one
+
+
+@pytest.mark.parametrize("made, judged", [(1, 2), (2, 1)])
+def test_step_judged_at_another_latency_disagrees(tmp_path, made, judged):
+    alpha = model_cases.loop_alpha(model_cases.parse_log(log(LOOP)))
+    ideal = sampled_loop.step_response(alpha, alpha / 32, 2.0, 80, made)
+    assert model_cases.step_error_pct(ideal, alpha, latency_cycles=made) < 1e-9
+    assert model_cases.step_error_pct(ideal, alpha, latency_cycles=judged) > 10

@@ -51,3 +51,21 @@ def test_step_with_wrong_sign_runs_away():
 def test_bad_loop_is_refused(alpha, beta, period):
     with pytest.raises(ValueError):
         sampled_loop.bandwidth_hz(alpha, beta, period)
+
+
+def test_second_cycle_of_latency_widens_the_loop_further():
+    alpha = 0.1025
+    one = sampled_loop.bandwidth_hz(alpha, alpha / 32, PERIOD, latency_cycles=1)
+    two = sampled_loop.bandwidth_hz(alpha, alpha / 32, PERIOD, latency_cycles=2)
+    assert two > 1.1 * one
+
+
+def test_step_waits_one_more_cycle_with_latency_two():
+    alpha, beta = 0.1025, 0.1025 / 32
+    one = sampled_loop.step_response(alpha, beta, 2.0, 60, latency_cycles=1)
+    two = sampled_loop.step_response(alpha, beta, 2.0, 60, latency_cycles=2)
+    assert list(one[:2]) == [2.0, 2.0] and list(two[:3]) == [2.0, 2.0, 2.0]
+    assert one[2] == pytest.approx(2.0 - (alpha + beta) * 2.0)
+    assert two[3] == pytest.approx(2.0 - (alpha + beta) * 2.0)
+    assert np.max(np.abs(one - two)) > 0.1
+    assert one.min() > two.min()
