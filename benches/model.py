@@ -241,11 +241,18 @@ def model_run(folder, params, sat_weight=None, cases=None):
     return figures, problems, results
 
 
+def print_failed_checks(results):
+    for result in results:
+        for line in result["fail_lines"]:
+            print(f"model bench: {result['name']}: {line}", file=sys.stderr)
+
+
 def figures_and_parameters(setup, params=None):
     """Figures of the model bench and the block parameters, for the loop bench."""
     if params is None:
         params = characterise(setup)
     figures, problems, results = model_run(setup["folder"], params)
+    print_failed_checks(results)
     figures.update(jitter_figures(params, results, setup["folder"]))
     return figures, problems, params
 
@@ -258,6 +265,7 @@ def main():
         setup = {"folder": Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model"))}
         params = model_params.read(arguments.params)
         figures, problems, results = model_run(setup["folder"], params)
+        print_failed_checks(results)
     else:
         setup = environment()
         figures, problems, params = figures_and_parameters(setup)
