@@ -13,7 +13,7 @@ FIGURE = re.compile(r"^figure (\w+) (\S+)$")
 INTEGRAL_SHARE = 1 / 32
 
 # The code of reference edge k moves fine on rising edge k + LOOP_LATENCY
-LOOP_LATENCY = 1
+LOOP_LATENCY = 2
 
 # Limits of the closed-loop bandwidth row, for picking the worst of two
 BANDWIDTH_LOW_MHZ = 2.5

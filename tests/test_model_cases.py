@@ -50,12 +50,20 @@ def test_missing_figure_fails():
         model_cases.last(model_cases.parse_log(log({})), "relock_us")
 
 
+# -3 dB point of the LOOP figures (alpha 0.1264) by the sampled loop's latency
+LOOP_MHZ = {1: 3.16, 2: 3.86}
+
+
 def test_alpha_of_the_typical_loop():
     parsed = model_cases.parse_log(log(LOOP))
     expected = 134 / 64 * 164.5e3 / 1e9 * 1e-8 / 27.26e-12
     assert model_cases.loop_alpha(parsed) == pytest.approx(expected)
     assert model_cases.loop_alpha(parsed) == pytest.approx(0.1264, rel=1e-3)
-    assert model_cases.bandwidth_mhz(parsed) == pytest.approx(3.16, rel=0.01)
+    assert model_cases.bandwidth_mhz(parsed) == pytest.approx(LOOP_MHZ[model_cases.LOOP_LATENCY], rel=0.01)
+
+
+def test_the_loop_has_the_second_capture_stage():
+    assert model_cases.LOOP_LATENCY == 2
 
 
 def test_doubled_gain_widens_the_loop():
@@ -83,7 +91,7 @@ def test_worst_of_nothing_fails():
 
 
 def write_step(path, alpha, tau, step_sample=21, samples=100, lag=-5e-12):
-    ideal = sampled_loop.step_response(alpha, alpha / 32, 2.0, samples - step_sample)
+    ideal = sampled_loop.step_response(alpha, alpha / 32, 2.0, samples - step_sample, model_cases.LOOP_LATENCY)
     errors = [lag] * step_sample + list(lag - ideal * tau)
     path.write_text(f"# step tau_s={tau:.6e} step_sample={step_sample}\n" + "".join(f"{value:.6e}\n" for value in errors))
 
@@ -146,7 +154,7 @@ def test_case_figures_pick_the_worst(tmp_path, order):
     assert figures["relock_us"] == 2.1 and figures["coldstart_us"] == 9.7
     assert figures["search_error"] == 1
     assert figures["cases"] == 8 and figures["failures"] == 1
-    assert figures["bandwidth_mhz"] == pytest.approx(3.16, rel=0.01)
+    assert figures["bandwidth_mhz"] == pytest.approx(LOOP_MHZ[model_cases.LOOP_LATENCY], rel=0.01)
     assert figures["step_error_pct"] < 1
 
 
@@ -219,7 +227,7 @@ def test_bandwidth_needs_every_ratio(tmp_path):
                for n in (6, 7, 8, 10)]
     figures, problems = model_cases.case_figures(results, tmp_path, divides=(6, 7, 8, 9, 10))
     assert figures["bandwidth_mhz"] is None and "bandwidth_n9_mhz" not in figures
-    assert figures["bandwidth_n8_mhz"] == pytest.approx(3.16, rel=0.01)
+    assert figures["bandwidth_n8_mhz"] == pytest.approx(LOOP_MHZ[model_cases.LOOP_LATENCY], rel=0.01)
     assert any("bandwidth" in problem for problem in problems)
 
 
@@ -237,9 +245,11 @@ def test_bandwidth_is_the_worst_over_every_ratio(tmp_path, order):
 
 def test_bandwidth_follows_the_loop_latency(monkeypatch):
     parsed = model_cases.parse_log(log(LOOP))
+    monkeypatch.setattr(model_cases, "LOOP_LATENCY", 1)
     one = model_cases.bandwidth_mhz(parsed)
     monkeypatch.setattr(model_cases, "LOOP_LATENCY", 2)
     two = model_cases.bandwidth_mhz(parsed)
+    assert (one, two) == (pytest.approx(LOOP_MHZ[1], rel=0.01), pytest.approx(LOOP_MHZ[2], rel=0.01))
     alpha = model_cases.loop_alpha(parsed)
     assert two == pytest.approx(sampled_loop.bandwidth_hz(alpha, alpha / 32, 1e-8, 2) / 1e6)
     assert two > 1.1 * one
