@@ -30,14 +30,15 @@ The TDC bit k is the level of `div_clk` at `t_ref + offset + threshold_k * tau`,
 
 | case | settings | checks |
 |---|---|---|
-| `coldstart` | N = 6 and 10, TRACK entry delayed by 0 to 7 eighths of a reference period | lock within 3000 cycles, no error bit, `out_en` only after lock, N DCO edges a reference cycle, lock held 300 cycles |
+| `coldstart` | N = 6 to 10, TRACK entry delayed by 0 to 7 eighths of a reference period | lock within 15 us of the reset release, no error bit, `out_en` only after lock, N DCO edges a reference cycle, lock held 300 cycles |
 | `entry_off` | cal_override with counts that put the preset 0.5 % fast | lock, N DCO edges, lock held |
-| `relock` | lock, standby, drift of +1 % or -1 % applied in standby, wake with the start offset forced to 0.1 to 1.4 ns | standby turns the blocks off, relock within 3 us, lock held |
+| `relock` | N = 6 to 10, lock, standby, drift of +1 % or -1 % applied in standby, wake with the start offset forced to 0.1 to 1.4 ns | standby turns the blocks off, relock within 3 us, lock held |
 | `step` | 2 tau reference phase step in lock | lock held, response written |
 | `out_of_range` | 40 MHz at N = 6, and 1.1 times the corner's fastest DCO frequency over 10 | `err_search`, no TRACK, no lock |
 | `dead_ring` | ring stopped | `err_cal`, no TRACK, no lock |
 | `warmup` | locked at -40 or 105 C at fine 409 or 1638, ramped to the other end and back | lock held, fine never at 0 or 2047 |
 | `carry` | locked across a tracking or other carry at its low or high worst step | lock held |
+| `ratio_write` | lock at one ratio, then a valid DIV_N write that lands in the state named by `+at` (logic bench only) | see below |
 
 The start offset of a restart into TRACK is moved by lengthening the DCO start delay. An earlier offset shortens the DCO start delay, then the retimer delay, then the divider latency, each down to zero. An offset that stays out of reach by more than a quarter TDC step fails the case. At slow, 0.1 ns is 4 ps out of reach with all three at zero, so that relock starts at 0.104 ns. The warm-up ramp is compressed to 50 us each way, where the die would take milliseconds. Its rate (2.9 C a microsecond) is still slow for a loop of 3 MHz, so the case shows that the codes have the range and that lock holds, and it says nothing about thermal time constants. The warm-up and carry cases set the reference so that the loop locks at the chosen code, and skip the search through cal_override.
 
@@ -47,11 +48,14 @@ The start offset of a restart into TRACK is moved by lengthening the DCO start d
 
 | figure | definition |
 |---|---|
-| `coldstart_us` | reset release to `lock`, worst over every cold start at N = 6 and 10 |
-| `relock_us` | the register write that clears standby to `lock`, worst over both drifts and every offset |
+| `coldstart_us` | reset release to `lock`, worst over every cold start at N = 6 to 10 |
+| `coldstart_n6_us` to `coldstart_n10_us` | the same, worst at one ratio |
+| `relock_us` | the register write that clears standby to `lock`, worst over N = 6 to 10, both drifts and every offset |
+| `relock_n6_us` to `relock_n10_us` | the same, worst at one ratio |
 | `search_error` | 1 when both error references raised `err_search` and never reached TRACK |
-| `bandwidth_mhz` | -3 dB point of the sampled loop (`measure/sampled_loop.py`) with alpha from the KP register, the model's DCO gain about the lock code (64 codes wide, so carries cancel) and tau, worst of N = 6 and 10 |
-| `step_error_pct` | largest difference between the simulated 2 tau step and the sampled loop up to its first zero crossing, in percent of the step (above 25 % it counts as a failure, since the dead zone alone allows half a step) |
+| `bandwidth_n6_mhz` to `bandwidth_n10_mhz` | -3 dB point of the sampled loop (`measure/sampled_loop.py`) with two cycles of latency, alpha from the KP register, the model's DCO gain about the lock code (64 codes wide, so carries cancel) and tau, from the cold start at entry phase 0 at that ratio |
+| `bandwidth_mhz` | the ratio's bandwidth with the least margin to either limit of the row, over N = 6 to 10 |
+| `step_error_pct` | largest difference between the simulated 2 tau step and the sampled loop (same latency) up to its first zero crossing, in percent of the step (above 25 % it counts as a failure, since the dead zone alone allows half a step) |
 | `failures`, `cases` | failed checks over all cases (plus a failed step comparison), and the number of cases |
 | `jitter_rms_ps` | from the noise budget, with the locked TDC error series of the N = 6 and 10 cold starts |
 
@@ -63,7 +67,19 @@ The locked phase error series (`tdc_error_n6.txt`, `tdc_error_n10.txt`, one valu
 
 ## Logic bench
 
-`benches/logic.py` (bench `logic`, no corners) closes the logic around the model with the committed parameter sets `tests/cases/params_tt.json`, `params_slow.json` and `params_fast.json`, and fails when one of them is missing. At each corner it runs eight cases: cold starts at N = 10 and at N = 6 with the entry half a period late, the entry 0.5 % off, relock at +1 % with a 1.4 ns offset and at -1 % with 0.1 ns, both error references and the dead ring. It then runs the Icarus reset test `tests/rtl/tb_reset.sv` and prints `failures`, `cases` and `reset_unknowns`.
+`benches/logic.py` (bench `logic`, no corners) closes the logic around the model with the committed parameter sets `tests/cases/params_tt.json`, `params_slow.json` and `params_fast.json`, and fails when one of them is missing. At each corner it runs cold starts at N = 10 and at N = 6 with the entry half a period late, the entry 0.5 % off, relock at +1 % with a 1.4 ns offset and at -1 % with 0.1 ns and after a warming drift, both error references, the dead ring and eleven DIV_N writes. It then runs the Icarus reset test `tests/rtl/tb_reset.sv` and prints `failures`, `cases` and `reset_unknowns`.
+
+Each DIV_N write case (`ratio_write`) first locks at one ratio, brings the sequencer to the state named by `+at`, writes the new ratio and checks that the write landed in that state. From then on the testbench logs every change of the sequencer state and of the ratio in use, sampled on the falling edge of `ref_clk`. The writes are 10 to 6 and 6 to 9:
+
+| `+at` | ratios | checks after the write |
+|---|---|---|
+| `track` | 10 to 6, 6 to 9 | `lock` low within 4 cycles, `out_en` low before `dco_en`, `dco_start_req` or `div_rst` stops a block, the new ratio first used in SEARCH with no state but TRACK before it, within 4 cycles |
+| `standby` | 10 to 6, 6 to 9 | STANDBY held for 100 cycles with every block off. After the wake, only WAKE or BIAS before SEARCH at the new ratio, which comes at least 31 cycles after the wake |
+| `bias`, `wake` | 6 to 9, 10 to 6 | only BIAS or WAKE before SEARCH at the new ratio, at least 31 cycles after the state was entered |
+| `search`, `gain`, `kp` | 6 to 9, 10 to 6, 6 to 9 | SEARCH at the new ratio within 4 cycles, with no other state before it |
+| `override` | 10 to 6, 6 to 9 | under cal_override: `lock` and `out_en` as for `track`, `err_cal` high 600 cycles later, no START or TRACK and no lock until BAND_OVR, GAIN_LOW and GAIN_HIGH of the new ratio are written. Enable is cleared and set again only if the sequencer waits in HALT |
+
+Every case then checks lock at the new ratio within 3000 cycles, `div_n` equal to the new ratio, N DCO edges a reference cycle, no error bit, `out_en` not raised before that lock, and lock held 300 cycles. On the RTL before the DIV_N change (commit 2cf5874 and earlier) every case but `bias` fails, since a write was taken only at the next search.
 
 ## Results
 
