@@ -693,7 +693,7 @@ module tb_igla_model;
         string      at;
         int         new_n, band_code, low, high, first, allowed;
         logic [3:0] wanted, landed;
-        real        period, write_time, bias_time, counts_time, taken_cycles;
+        real        period, write_time, bias_time, wait_from, taken_cycles;
         bit         locked, at_once, early_start;
 
         if (!$value$plusargs("at=%s", at))
@@ -770,10 +770,10 @@ module tb_igla_model;
             bus_write(CTRL, ENABLE);
             bias_time = $realtime;
         end
+        wait_from = at == "standby" ? bias_time : write_time;
 
         // Under the override the counts belong to the first ratio, so the loop must wait
         // with err_cal raised until counts of the new one are written
-        counts_time = write_time;
         if (at == "override") begin
             repeat (600) @(posedge model.ref_clk);
             check(model.err_cal === 1'b1, "no err_cal after the DIV_N write under the calibration override");
@@ -782,7 +782,7 @@ module tb_igla_model;
             bus_write(BAND_OVR, 16'(band_code));
             bus_write(GAIN_LOW, 16'(low));
             bus_write(GAIN_HIGH, 16'(high));
-            counts_time = $realtime;
+            wait_from = $realtime;
             check(!lock_seen, "lock with the counts of the first ratio");
             for (int j = 1; j < history_state.size(); j++)
                 check(history_state[j] != STATE_START && history_state[j] != STATE_TRACK,
@@ -835,7 +835,7 @@ module tb_igla_model;
         check(locked, "no lock at the new ratio within 3000 reference cycles");
         if (!locked)
             return;
-        figure("ratio_lock_us", (lock_time - counts_time) * 1e-9);
+        figure("ratio_lock_us", (lock_time - wait_from) * 1e-9);
         check(!out_reopened, "out_en rose before lock at the new ratio");
         check(model.div_n == new_n, $sformatf("locked at N = %0d, not %0d", model.div_n, new_n));
         check_frequency(100);

@@ -17,6 +17,25 @@ Every case at N = 10 passed, and so did every case at N = 6 but the four relocks
 At the ratios that miss, the DCO gain about the lock code is larger than the average that the GAIN counts measure, so alpha is higher than designed. After a 1 % drift the loop swings between saturated codes of both signs, the acquisition gear never sees eight codes in range in a row, and the 500-cycle time-out sends it back to SEARCH. The slow cold start at N = 9 is late because GAIN moves one band and repeats both of its 256-cycle counts.
 
 ## Fix
-The bench now holds every ratio, so these cases stay in as failures until the RTL fixes them: the acquisition gear bounded at 32 cycles, and the band chosen on 64-cycle counts before the 256-cycle ones. The note on the gear bound and late TRACK entries gives what the bound did to the same cases.
+The bench now holds every ratio, so these cases stay in as failures until the RTL fixes them. Branch `logic` bounds the acquisition gear at 32 cycles and chooses the band on 64-cycle counts before the 256-cycle ones. The table gives the model bench at each RTL commit (model, committed parameter sets, 133 cases a corner, `python3 benches/model.py --params tests/cases/params_CORNER.json`). A cold start fails when it does not lock within 3000 cycles or takes more than 15 us, a relock when it does not relock within 1000 cycles or takes more than 3 us.
 
-The 88 new cases cost 50 to 88 CPU-seconds a corner: the bench's cases took 177, 162 and 145 s at tt, slow and fast with 45 cases, and 227, 250 and 219 s with 133.
+| RTL | corner | failed checks | cold starts failed (of 40) | relocks failed (of 80) | worst locked cold start (us) | worst relock (us) | `bandwidth_mhz` | `step_error_pct` |
+|---|---|---|---|---|---|---|---|---|
+| 1184ae2 | tt | 6 | 0 | 6 | 9.88 | 5.15 | 3.62 | 16.8 |
+| 1184ae2 | slow | 3 | 1 | 2 | 15.20 | 1.78 | 2.66 | 21.6 |
+| 1184ae2 | fast | 4 | 0 | 4 | 10.38 | 1.59 | 3.88 | 7.3 |
+| 2cf5874, gear bound | tt | 16 | 15 | 1 | 12.79 | 3.02 | 3.62 | 11.3 |
+| 2cf5874, gear bound | slow | 6 | 6 | 0 | 16.91 | 1.65 | 2.66 | 15.4 |
+| 2cf5874, gear bound | fast | 46 | 23 | 23 | 12.86 | 5.10 | none | 22.2 |
+| 1299274, raw capture | tt | 53 | 22 | 29 | 12.92 | 5.38 | 2.85 | 13.8 |
+| 1299274, raw capture | slow | 30 | 14 | 16 | 16.46 | 4.45 | 2.47 | 11.7 |
+| 1299274, raw capture | fast | 57 | 21 | 36 | 12.91 | 4.90 | 2.47 | 11.8 |
+| 08a998d, short GAIN counts and DIV_N | tt | 53 | 22 | 29 | 14.63 | 5.38 | 2.85 | 13.8 |
+| 08a998d, short GAIN counts and DIV_N | slow | 27 | 11 | 16 | 14.64 | 4.45 | 2.47 | 11.7 |
+| 08a998d, short GAIN counts and DIV_N | fast | 57 | 21 | 36 | 14.62 | 4.90 | 2.47 | 11.8 |
+
+The bandwidth and the step comparison use one cycle of latency in the sampled loop up to 2cf5874 and two from 1299274 on. At fast on 2cf5874 the cold start at N = 9, phase 0, did not lock, so no bandwidth was printed. The worst relock counts only the cases that relocked.
+
+The gear bound cures the relocks at N = 8 and 9 at tt and slow, but it costs the late TRACK entries (see the note on the gear bound and late TRACK entries). The raw capture then adds a cycle of latency and lowers alpha, and the relocks with start offsets of 0.7 to 1.4 ns take 3 to 5.4 us at every corner, or never relock. The short GAIN counts cure the N = 9 cold starts at slow (15.2 to 16.5 us before), but they add about 1.7 us to every other cold start, which now take up to 14.64 us. The bandwidth at two of the five ratios falls below 2.5 MHz at slow (2.47 MHz at N = 7 and N = 9) and at one at fast (2.47 MHz at N = 8) with alpha 0.1025 and two cycles of latency.
+
+The 88 new cases cost 50 to 88 CPU-seconds a corner: the bench's cases took 177, 162 and 145 s at tt, slow and fast with 45 cases on 1184ae2, and 227, 250 and 219 s with 133. On 08a998d they take 223, 219 and 257 s.

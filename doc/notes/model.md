@@ -79,7 +79,7 @@ Each DIV_N write case (`ratio_write`) first locks at one ratio, brings the seque
 | `search`, `gain`, `kp` | 6 to 9, 10 to 6, 6 to 9 | SEARCH at the new ratio within 4 cycles, with no other state before it |
 | `override` | 10 to 6, 6 to 9 | under cal_override: `lock` and `out_en` as for `track`, `err_cal` high 600 cycles later, no START or TRACK and no lock until BAND_OVR, GAIN_LOW and GAIN_HIGH of the new ratio are written. Enable is cleared and set again only if the sequencer waits in HALT |
 
-Every case then checks lock at the new ratio within 3000 cycles, `div_n` equal to the new ratio, N DCO edges a reference cycle, no error bit, `out_en` not raised before that lock, and lock held 300 cycles. On the RTL before the DIV_N change (commit 2cf5874 and earlier) every case but `bias` fails, since a write was taken only at the next search.
+Every case then checks lock at the new ratio within 3000 cycles, `div_n` equal to the new ratio, N DCO edges a reference cycle, no error bit, `out_en` not raised before that lock, and lock held 300 cycles. The case prints `ratio_lock_us`, from the write (from the wake in STANDBY, from the last count written under the override) to lock. On the RTL before the DIV_N change (commit 2cf5874 and earlier) every case but `bias` fails, since a write was taken only at the next search.
 
 ## Results
 
@@ -99,21 +99,24 @@ Figures at tt from `signoff sim signoff/igla.toml model --corner tt`: the model,
 
 The eleven failures are the two error references (four lines, see "Model: the error references raise err_cal, not err_search") and the four warm-ups (seven lines, see "Model: warm-up in lock fails at the measured temperature coefficient"). The bandwidth is lowest at N = 6 because the loop there locks where the DCO gain is 8 % below the band average that the GAIN counts measure.
 
-The cases alone, on the committed parameter sets of each corner (`python3 benches/model.py --params tests/cases/params_CORNER.json`, model, no noise budget):
+The cases alone, on the committed parameter sets of each corner, with the RTL of commit 08a998d (gear bound, raw capture, short GAIN counts and DIV_N writes) and two cycles of latency in the sampled loop (`python3 benches/model.py --params tests/cases/params_CORNER.json`, model, 133 cases, no noise budget). A figure shown as none was not printed, since some case of it did not lock, and the value in parentheses is the worst of the cases that did:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| `coldstart_us` | 9.61 | 9.08 | 9.78 |
-| `relock_us` | 1.37 | 1.25 | 1.46 |
-| `bandwidth_mhz` (N = 6, N = 10) | 2.81, 3.38 | 3.38, 3.61 | 3.74, 3.07 |
-| `step_error_pct` | 13.5 | 17.5 | 13.5 |
-| `search_error` | 0 | 1 | 0 |
-| `failures` | 11 | 8 | 10 |
+| `coldstart_us` | none (14.63) | none (14.64) | none (14.62) |
+| `coldstart_n6_us` to `coldstart_n10_us`, locked cases | 12.55, 14.63, 14.40, 13.86, 13.95 | 14.64, 13.60, 14.63, 14.36, 14.51 | 12.70, 14.10, 14.62, 14.37, 14.54 |
+| `relock_us` | none (5.38) | 4.45 | none (4.90) |
+| `relock_n6_us` to `relock_n10_us`, relocked cases | 5.06, 4.49, 4.43, 4.66, 5.38 | 4.42, 4.33, 4.02, 4.45, 4.00 | 4.54, 4.90, 4.60, 4.87, 4.34 |
+| `bandwidth_n6_mhz` to `bandwidth_n10_mhz` | 2.85, 3.47, 3.43, 3.45, 2.91 | 3.37, 2.47, 3.52, 2.47, 2.64 | 3.79, 3.39, 2.47, 3.40, 3.06 |
+| `bandwidth_mhz` | 2.85 | 2.47 | 2.47 |
+| `step_error_pct` (one cycle of latency in its place) | 13.8 (18.1) | 11.7 (18.9) | 11.8 (22.7) |
+| `search_error` | 1 | 1 | 1 |
+| `failures` | 53 | 27 | 57 |
+| cold starts, relocks failed | 22 of 40, 29 of 80 | 11 of 40, 16 of 80 | 21 of 40, 36 of 80 |
+| CPU time of the cases (s) | 223 | 219 | 257 |
 
-At slow the ring count at both error references still lies inside the sequencer's window, so `err_search` rises there. The warm-ups fail at every corner.
+The failed cold starts are late TRACK entries that never lock (see the note on the gear bound and late TRACK entries), and the failed relocks take 3 to 5.4 us or never relock, mostly at start offsets of 0.7 to 1.4 ns. The note on the cases at every ratio gives the same figures at each RTL commit. With the raw capture the simulated 2 tau step agrees better with the sampled loop of two cycles of latency than with that of one at every corner, which confirms the latency.
 
-The logic bench (`signoff sim signoff/igla.toml logic`) ran 24 cases and gave 8 failures, all from the error references at tt and fast, and `reset_unknowns = 0`.
+The logic bench (`python3 benches/logic.py`, model, committed parameter sets, RTL of 08a998d) ran 60 closed-loop cases and the pattern test (`cases = 61`) and gave 6 failures, and `reset_unknowns = 0`. Every DIV_N write case passed at every corner. The failures are `coldstart_n6` (entry half a period late, no lock) and `relock_warmed` (lock lost during the drift in lock, then no relock) at tt and fast. On the RTL before the DIV_N change (1184ae2), every DIV_N write case but `bias` failed at tt.
 
 The hand-made typical set (`tests/cases/params_tt_hand.json`) stands in for the measured sets in the tests. Its temperature coefficient (276 ppm per C), carries (0.75 to 1.25 and 0 to 2 LSB), slow start, bias start time and divider latency are the plan's targets, not measurements. On it the model gives a cold start of 9.82 us, a relock of 1.33 us and a bandwidth of 3.13 MHz, with the same two error-reference failures.
-
-With the measured DCO transient in the model (`python3 benches/model.py --params tests/cases/params_tt.json`, the tt set of this tree), the cases give a cold start of 9.86 µs, a relock of 2.11 µs, a bandwidth of 2.82 and 3.39 MHz, `step_error_pct` 7.5 and 8 failed checks of 45 cases, all in the warm-ups. The logic bench loses four checks at slow and fast with the transient (see the note on the cases lost with the DCO transient).
