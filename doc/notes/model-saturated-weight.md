@@ -1,21 +1,25 @@
 # Model: saturated integral weight
 
-A saturated TDC code moves the integrator of `igla_pi_filter` by `SAT_WEIGHT` TDC steps. We swept it from 0 to 8 over the 16 relock cases of each parameter set (drift of +1 % and -1 %, start offsets 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3 and 1.4 ns) with `benches/sat_sweep.py`. The weight reaches Icarus as a define that the testbench turns into a `defparam`, so the RTL is never edited. A case passes when it has no failed check and relocks within 3 us.
+A saturated TDC code moves the integrator of `igla_pi_filter` by `SAT_WEIGHT` TDC steps. `benches/sat_sweep.py` sweeps it from 0 to 8 over the relock cases of the model bench on each parameter set. The weight reaches Icarus as a define that the testbench turns into a `defparam`, so the RTL is never edited. A case passes when it has no failed check and relocks within 3 us. A case without a relock figure (no relock in 1000 cycles, or no lock before the standby) is counted as missed.
 
-Model, on the committed parameter sets of the three corners (measured on the schematic blocks), run `python3 benches/sat_sweep.py tests/cases/params_tt.json tests/cases/params_slow.json tests/cases/params_fast.json`:
+## With the gear bound and the raw capture
+
+Leaving the acquisition gear while the codes are saturated removes three quarters of the proportional term, so the weight was swept again once the gear was bounded at 32 cycles. The sweep ran over the 80 relock cases of each set (N = 6 to 10, drift of +1 % and -1 %, start offsets 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3 and 1.4 ns) on commit 7c0874b, which holds the RTL of commit 08a998d: gear bound, raw TDC capture with alpha 0.1025, short GAIN counts and DIV_N writes. Model, on the committed parameter sets of the three corners (measured on the schematic blocks), run `python3 benches/sat_sweep.py tests/cases/params_tt.json tests/cases/params_slow.json tests/cases/params_fast.json` (2,911 CPU-seconds, 25 minutes on two processes):
 
 | SAT_WEIGHT | relock cases passed | worst relock, tt (us) | worst relock, slow (us) | worst relock, fast (us) |
 |---|---|---|---|---|
-| 0 | 32 of 48 | 2.96 | 1.90 | none (16 missed) |
-| 1 | 48 of 48 | 1.60 | 1.43 | 1.89 |
-| 2 | 48 of 48 | 1.48 | 1.34 | 1.67 |
-| 3 | 48 of 48 | 1.40 | 1.27 | 1.59 |
-| 4 | 48 of 48 | 1.37 | 1.25 | 1.46 |
-| 5 | 48 of 48 | 1.35 | 1.17 | 1.38 |
-| 6 | 48 of 48 | 1.24 | 1.18 | 1.32 |
-| 7 | 48 of 48 | 1.20 | 1.17 | 1.20 |
-| 8 | 48 of 48 | 1.06 | 1.10 | 1.22 |
+| 0 | 0 of 240 | none (80 missed) | none (80 missed) | none (80 missed) |
+| 1 | 5 of 240 | none (80 missed) | 5.11 (53 missed) | none (80 missed) |
+| 2 | 77 of 240 | none (80 missed) | 5.10 (3 missed) | 5.26 (69 missed) |
+| 3 | 139 of 240 | 4.06 (32 missed) | 2.82 | 4.69 (64 missed) |
+| 4 | 155 of 240 | 5.35 | 4.93 (4 missed) | 5.11 (50 missed) |
+| 5 | 184 of 240 | 4.65 (8 missed) | 4.44 (3 missed) | 4.67 (15 missed) |
+| 6 | 174 of 240 | 3.81 (9 missed) | 4.92 (2 missed) | 5.31 (18 missed) |
+| 7 | 159 of 240 | 5.38 (6 missed) | 4.45 | 4.90 (17 missed) |
+| 8 | 108 of 240 | 4.87 (37 missed) | 5.31 (2 missed) | 5.39 (52 missed) |
 
-With no integral action on saturated codes no relock at fast recovers the 1 % drift in time, and tt passes with 0.04 us to spare, as the plan predicted. Every weight from 1 to 8 passes all 48 cases. We choose 7, whose worst relock over the three corners (1.20 us) leaves the most margin (1.80 us). Weight 8 is close behind (1.22 us at fast). The RTL default is 4 (worst 1.46 us).
+No weight passes every case, so the sweep chooses none. Weight 5 passes the most (184 of 240), and the RTL value 7 passes 159. Every weight fails at least 56 cases, so the weight cannot cure the slow relocks of this loop: they come from the gear bound and the added cycle of latency (see the notes on late TRACK entries with the gear bound and on the cases at every ratio). At weights 0 to 2, and at 8 at tt and fast, most cases miss because the cold start ahead of the standby does not lock either.
 
-The same sweep on the hand-made typical set gave the same picture, with 8 best there (1.26 us) and 7 at 1.39 us.
+## Before the gear bound
+
+The first sweep ran over the 16 relock cases at N = 10 of each set, on the RTL before the gear bound, with one cycle of loop latency. Every weight from 1 to 8 passed all 48 cases, with the worst relock over the three sets between 1.20 us (weight 7) and 1.89 us (weight 1). Without integral action on saturated codes (weight 0) no relock at fast recovered the 1 % drift in time. Weight 7 was chosen there for its margin.
