@@ -18,7 +18,7 @@ Leaving the acquisition gear while the codes are saturated removes three quarter
 | 7 | 159 of 240 | 5.38 (6 missed) | 4.45 | 4.90 (17 missed) |
 | 8 | 108 of 240 | 4.87 (37 missed) | 5.31 (2 missed) | 5.39 (52 missed) |
 
-No weight passes every case, so the sweep chooses none. Weight 5 passes the most (184 of 240), and the RTL value 7 passes 159. Every weight fails at least 56 cases, so the weight cannot cure the slow relocks of this loop: they come from the gear bound and the added cycle of latency (see the notes on late TRACK entries with the gear bound and on the cases at every ratio). At weights 0 to 2, and at 8 at tt and fast, most cases miss because the cold start ahead of the standby does not lock either.
+No weight passes every case, so the sweep chooses none. Weight 5 passes the most (184 of 240), and the RTL value 7 passes 159. Every weight fails at least 56 cases, so the weight cannot cure the slow relocks of this loop: they come from the gear bound and the added cycle of latency (see the notes on late TRACK entries with the gear bound and on the cases at every ratio). At weights 0 to 2 and 8, most misses at tt and fast come from the cold start ahead of the standby, which does not lock either. At slow the misses are relocks that never finish.
 
 ## Before the gear bound
 
