@@ -4,7 +4,7 @@
 On the RTL of commit cf1e4d6, the `step` case gave `step_error_pct` of 30.8 % at tt and 42.0 % at fast, above the 25 % that counts as a failure, and 21.3 % at slow (model, committed parameter sets, `python3 benches/model.py --params tests/cases/params_CORNER.json`). On the RTL before (commit 08a998d, same loop gain and latency) the figures were 13.8, 11.7 and 11.8 %.
 
 ## Cause
-The case applies the 2 tau step 200 reference cycles after `lock` rises. With the acquisition gear of cf1e4d6 (integral factor 8 instead of 16) the loop enters the tracking gear further from its frequency, and the tracking integral (beta = alpha / 32) pulls the rest in slowly. At tt the phase error still moved by about 0.03 TDC steps a cycle just before the step, which adds to the response and makes the simulated step slower than the sampled loop. The same step case with 2000 cycles between lock and the step (a copy of the testbench, run once at tt and fast) gave:
+The case applies the 2 tau step 200 reference cycles after `lock` rises, and the loop has not settled by then. The likely reason is the acquisition gear of cf1e4d6, whose integral factor of 8 (16 before) hands the loop to the tracking gear further from its frequency, so that the tracking integral (beta = alpha / 32) pulls the rest in slowly. At tt the phase error still moved by about 0.03 TDC steps a cycle just before the step, which adds to the response and makes the simulated step slower than the sampled loop. The same step case with 2000 cycles between lock and the step (a copy of the testbench, run once at tt and fast) gave:
 
 | corner | settling cycles | `step_error_pct`, two cycles of latency | one cycle of latency |
 |---|---|---|---|
