@@ -2,6 +2,24 @@
 
 A saturated TDC code moves the integrator of `igla_pi_filter` by `SAT_WEIGHT` TDC steps. `benches/sat_sweep.py` sweeps it from 0 to 8 over the relock cases of the model bench on each parameter set. The weight reaches Icarus as a define that the testbench turns into a `defparam`, so the RTL is never edited. A case passes when it has no failed check and relocks within 3 us. A case without a relock figure (no relock in 1000 cycles, or no lock before the standby) is counted as missed.
 
+## With the raw capture and the new acquisition gear
+
+The RTL of commit cf1e4d6 turned the gear bound off by default and set the acquisition gear factors to 2 and 8 for the two cycles of latency, with `SAT_WEIGHT` 5. The same sweep on commit 7506e58, which holds that RTL (model, committed parameter sets, same command, 2,731 CPU-seconds, 23 minutes on two processes):
+
+| SAT_WEIGHT | relock cases passed | worst relock, tt (us) | worst relock, slow (us) | worst relock, fast (us) |
+|---|---|---|---|---|
+| 0 | 0 of 240 | none (80 missed) | none (80 missed) | none (80 missed) |
+| 1 | 116 of 240 | 3.57 (16 missed) | 3.01 | 5.38 (49 missed) |
+| 2 | 189 of 240 | 2.57 (16 missed) | 2.33 | 3.12 (32 missed) |
+| 3 | 213 of 240 | 2.49 (16 missed) | 2.06 | 3.36 |
+| 4 | 221 of 240 | 2.21 | 2.08 | 3.21 (16 missed) |
+| 5 | 240 of 240 | 2.41 | 2.09 | 2.91 |
+| 6 | 235 of 240 | 2.49 | 2.25 | 3.21 |
+| 7 | 234 of 240 | 2.62 | 2.48 | 3.46 |
+| 8 | 230 of 240 | 2.93 | 2.76 | 3.66 |
+
+Weight 5, the RTL value, is the only one that passes every case, with 0.09 us to spare at fast (`relock_n8`). The margin is thin, and the neighbours 4 and 6 each lose cases at fast, so the relock at fast stays sensitive to the weight.
+
 ## With the gear bound and the raw capture
 
 Leaving the acquisition gear while the codes are saturated removes three quarters of the proportional term, so the weight was swept again once the gear was bounded at 32 cycles. The sweep ran over the 80 relock cases of each set (N = 6 to 10, drift of +1 % and -1 %, start offsets 0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3 and 1.4 ns) on commit 7c0874b, which holds the RTL of commit 08a998d: gear bound, raw TDC capture with alpha 0.1025, short GAIN counts and DIV_N writes. Model, on the committed parameter sets of the three corners (measured on the schematic blocks), run `python3 benches/sat_sweep.py tests/cases/params_tt.json tests/cases/params_slow.json tests/cases/params_fast.json` (2,911 CPU-seconds, 25 minutes on two processes):
