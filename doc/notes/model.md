@@ -67,7 +67,7 @@ The locked phase error series (`tdc_error_n6.txt`, `tdc_error_n10.txt`, one valu
 
 ## Logic bench
 
-`benches/logic.py` (bench `logic`, no corners) closes the logic around the model with the committed parameter sets `tests/cases/params_tt.json`, `params_slow.json` and `params_fast.json`, and fails when one of them is missing. At each corner it runs cold starts at N = 10 and at N = 6 with the entry half a period late, the entry 0.5 % off, relock at +1 % with a 1.4 ns offset and at -1 % with 0.1 ns and after a warming drift, both error references, the dead ring and eleven DIV_N writes. It then runs the Icarus reset test `tests/rtl/tb_reset.sv` and prints `failures`, `cases` and `reset_unknowns`.
+`benches/logic.py` (bench `logic`, no corners) closes the logic around the model with the committed parameter sets `tests/cases/params_tt.json`, `params_slow.json` and `params_fast.json`, and fails when one of them is missing. At each corner it runs cold starts at N = 10 and at N = 6 with the entry half a period late, the entry 0.5 % off, relock at +1 % with a 1.4 ns offset and at -1 % with 0.1 ns and after a warming drift, both error references, the dead ring and eleven DIV_N writes. It then runs the Icarus reset test `tests/rtl/tb_reset.sv` and the decode pattern test `tests/rtl/tb_patterns.sv`, and prints `failures`, `cases` and `reset_unknowns`.
 
 Each DIV_N write case (`ratio_write`) first locks at one ratio, brings the sequencer to the state named by `+at`, writes the new ratio and checks that the write landed in that state. From then on the testbench logs every change of the sequencer state and of the ratio in use, sampled on the falling edge of `ref_clk`. The writes are 10 to 6 and 6 to 9:
 
@@ -79,7 +79,7 @@ Each DIV_N write case (`ratio_write`) first locks at one ratio, brings the seque
 | `search`, `gain`, `kp` | 6 to 9, 10 to 6, 6 to 9 | SEARCH at the new ratio within 4 cycles, with no other state before it |
 | `override` | 10 to 6, 6 to 9 | under cal_override: `lock` and `out_en` as for `track`, `err_cal` high 600 cycles later, no START or TRACK and no lock until BAND_OVR, GAIN_LOW and GAIN_HIGH of the new ratio are written. Enable is cleared and set again only if the sequencer waits in HALT |
 
-Every case then checks lock at the new ratio within 3000 cycles, `div_n` equal to the new ratio, N DCO edges a reference cycle, no error bit, `out_en` not raised before that lock, and lock held 300 cycles. The case prints `ratio_lock_us`, from the write (from the wake in STANDBY, from the last count written under the override) to lock. On the RTL before the DIV_N change (commit 2cf5874 and earlier) every case but `bias` fails, since a write was taken only at the next search.
+Every case then checks lock at the new ratio within 3000 cycles, `div_n` equal to the new ratio, N DCO edges a reference cycle, no error bit, `out_en` not raised before that lock, and lock held 300 cycles. The case prints `ratio_lock_us`, from the write (from the wake in STANDBY, from the last count written under the override) to lock. On the RTL of commit 1184ae2, before the DIV_N change, every case but `bias` failed at tt, since a write was taken only at the next search.
 
 ## Results
 
