@@ -36,9 +36,12 @@ The bench now holds every ratio, so these cases stay in as failures until the RT
 | cf1e4d6, gear factors 2 and 8, no bound, SAT_WEIGHT 5 | tt | 1 | 0 | 0 | 13.99 | 2.41 | 2.85 | 30.8 |
 | cf1e4d6, gear factors 2 and 8, no bound, SAT_WEIGHT 5 | slow | 1 | 1 | 0 | 13.90 | 2.09 | 2.47 | 21.3 |
 | cf1e4d6, gear factors 2 and 8, no bound, SAT_WEIGHT 5 | fast | 9 | 8 | 0 | 14.69 | 2.91 | 2.47 | 42.0 |
+| 659aee2, preset and Kp corrected for curvature | tt | 0 | 0 | 0 | 14.23 | 2.34 | 3.58 | 24.9 |
+| 659aee2, preset and Kp corrected for curvature | slow | 0 | 0 | 0 | 14.04 | 1.81 | 2.73 | 15.8 |
+| 659aee2, preset and Kp corrected for curvature | fast | 0 | 0 | 0 | 14.54 | 2.80 | 2.68 | 3.4 |
 
 Commit ed68af1 (short GAIN counts alone) gave exactly the figures of 08a998d at every corner, since the DIV_N change does not act in these cases. The failed checks at tt and fast on cf1e4d6 include the step comparison (see the note on the step comparison and the settling tail). The bandwidth and the step comparison use one cycle of latency in the sampled loop up to 2cf5874 and two from 1299274 on. At fast on 2cf5874 the cold start at N = 9, phase 0, did not lock, so no bandwidth was printed. The worst relock counts only the cases that relocked.
 
-The gear bound cures the relocks at N = 8 and 9 at tt and slow, but it costs the late TRACK entries (see the note on the gear bound and late TRACK entries). The raw capture then adds a cycle of latency and lowers alpha, and the relocks with start offsets of 0.7 to 1.4 ns take 3 to 5.4 us at every corner, or never relock. The short GAIN counts cure the N = 9 cold starts at slow (15.2 to 16.5 us before), but they add about 1.7 us to every other cold start, which now take up to 14.64 us. The new acquisition gear of cf1e4d6 (factors 2 and 8, no bound, SAT_WEIGHT 5) brings every relock within 3 us at every ratio and corner, and leaves 1 cold start at slow and 8 at fast, all late TRACK entries, without lock. The bandwidth at two of the five ratios falls below 2.5 MHz at slow (2.47 MHz at N = 7 and N = 9) and at one at fast (2.47 MHz at N = 8) with alpha 0.1025 and two cycles of latency.
+The gear bound cures the relocks at N = 8 and 9 at tt and slow, but it costs the late TRACK entries (see the note on the gear bound and late TRACK entries). The raw capture then adds a cycle of latency and lowers alpha, and the relocks with start offsets of 0.7 to 1.4 ns take 3 to 5.4 us at every corner, or never relock. The short GAIN counts cure the N = 9 cold starts at slow (15.2 to 16.5 us before), but they add about 1.7 us to every other cold start, which now take up to 14.64 us. The new acquisition gear of cf1e4d6 (factors 2 and 8, no bound, SAT_WEIGHT 5) brings every relock within 3 us at every ratio and corner, and leaves 1 cold start at slow and 8 at fast, all late TRACK entries, without lock. Commit 659aee2, which lowers the preset by the DCO's curvature and scales Kp by the local gain at the lock code, passes every case at every corner and brings every ratio's bandwidth inside 2.5 to 4.0 MHz. On 1299274 to cf1e4d6 the bandwidth at two of the five ratios fell below 2.5 MHz at slow (2.47 MHz at N = 7 and N = 9) and at one at fast (2.47 MHz at N = 8) with alpha 0.1025 and two cycles of latency.
 
-The 88 new cases cost 50 to 88 CPU-seconds a corner: the bench's cases took 177, 162 and 145 s at tt, slow and fast with 45 cases on 1184ae2, and 227, 250 and 219 s with 133. On 08a998d they take 223, 219 and 257 s, and on cf1e4d6 213, 246 and 255 s.
+The 88 new cases cost 50 to 88 CPU-seconds a corner: the bench's cases took 177, 162 and 145 s at tt, slow and fast with 45 cases on 1184ae2, and 227, 250 and 219 s with 133. On 08a998d they take 223, 219 and 257 s, on cf1e4d6 213, 246 and 255 s, and on 659aee2 251, 279 and 251 s.

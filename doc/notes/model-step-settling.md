@@ -15,5 +15,7 @@ The case applies the 2 tau step 200 reference cycles after `lock` rises, and the
 
 So the loop itself agrees with the sampled loop of two cycles of latency once settled, and the failure reports the settling tail after lock.
 
+On the RTL of commit 659aee2, whose preset and Kp are corrected for the DCO's curvature, the same case gives 24.9, 15.8 and 3.4 % at tt, slow and fast, so it passes at tt by 0.1 % only. There the sampled loop of one cycle of latency fits about as well at tt and slow (24.0 and 14.9 %) and worse at fast (10.0 %).
+
 ## Fix
 None in the bench, since the case stays as it was and the failure counts in `model_checks`. The tail after lock belongs to the loop: either the acquisition gear must leave the loop closer to its frequency, or the step case must wait longer, which is a change of the case and is left to the owners of the plan.

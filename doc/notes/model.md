@@ -99,24 +99,23 @@ Figures at tt from `signoff sim signoff/igla.toml model --corner tt`: the model,
 
 The eleven failures are the two error references (four lines, see "Model: the error references raise err_cal, not err_search") and the four warm-ups (seven lines, see "Model: warm-up in lock fails at the measured temperature coefficient"). The bandwidth is lowest at N = 6 because the loop there locks where the DCO gain is 8 % below the band average that the GAIN counts measure.
 
-The cases alone, on the committed parameter sets of each corner, with the RTL of commit cf1e4d6 (raw capture with alpha 0.1025, acquisition gear factors 2 and 8 with no bound, SAT_WEIGHT 5, short GAIN counts and DIV_N writes) and two cycles of latency in the sampled loop (`python3 benches/model.py --params tests/cases/params_CORNER.json`, model, 133 cases, no noise budget). A figure shown as none was not printed, since some case of it did not lock, and the value in parentheses is the worst of the cases that did:
+The cases alone, on the committed parameter sets of each corner, with the RTL of commit 659aee2 (raw capture, acquisition gear factors 2 and 8 with no bound, SAT_WEIGHT 5, short GAIN counts, DIV_N writes, preset and Kp corrected for the DCO's curvature) and two cycles of latency in the sampled loop (`python3 benches/model.py --params tests/cases/params_CORNER.json`, model, 133 cases, no noise budget):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| `coldstart_us` | 13.99 | none (13.90) | none (14.69) |
-| `coldstart_n6_us` to `coldstart_n10_us` | 13.99, 13.55, 12.73, 13.94, 13.83 | 12.01, none (12.36), 11.55, 13.90, 13.07 | 12.11, 14.66, none (14.64), none (14.69), none (14.54) |
-| `relock_us` | 2.41 | 2.09 | 2.91 |
-| `relock_n6_us` to `relock_n10_us` | 2.41, 2.05, 1.84, 2.31, 2.28 | 1.78, 2.09, 1.74, 1.97, 2.04 | 2.44, 2.27, 2.91, 2.31, 2.43 |
-| `bandwidth_n6_mhz` to `bandwidth_n10_mhz` | 2.85, 3.47, 3.43, 3.45, 2.91 | 3.40, 2.47, 3.52, 2.47, 2.64 | 3.79, 3.39, 2.47, 3.40, 3.06 |
-| `bandwidth_mhz` | 2.85 | 2.47 | 2.47 |
-| `step_error_pct` (one cycle of latency in its place) | 30.8 (29.5) | 21.3 (24.3) | 42.0 (41.0) |
+| `coldstart_us` | 14.23 | 14.04 | 14.54 |
+| `coldstart_n6_us` to `coldstart_n10_us` | 14.23, 12.60, 12.21, 12.78, 12.46 | 12.12, 12.42, 12.21, 14.04, 12.02 | 13.10, 12.86, 14.54, 12.94, 12.80 |
+| `relock_us` | 2.34 | 1.81 | 2.80 |
+| `relock_n6_us` to `relock_n10_us` | 2.19, 2.03, 1.94, 2.34, 2.12 | 1.72, 1.79, 1.75, 1.77, 1.81 | 2.80, 2.30, 2.70, 2.28, 2.46 |
+| `bandwidth_n6_mhz` to `bandwidth_n10_mhz` | 3.05, 3.42, 3.22, 3.58, 3.09 | 3.19, 2.73, 2.87, 2.96, 2.96 | 2.72, 3.39, 2.68, 3.47, 3.00 |
+| `bandwidth_mhz` | 3.58 | 2.73 | 2.68 |
+| `step_error_pct` (one cycle of latency in its place) | 24.9 (24.0) | 15.8 (14.9) | 3.4 (10.0) |
 | `search_error` | 1 | 1 | 1 |
-| `failures` | 1 | 1 | 9 |
-| cold starts, relocks failed | 0 of 40, 0 of 80 | 1 of 40, 0 of 80 | 8 of 40, 0 of 80 |
-| CPU time of the cases (s) | 213 | 246 | 255 |
+| `failures` | 0 | 0 | 0 |
+| CPU time of the cases (s) | 251 | 279 | 251 |
 
-Every relock passes. The failed cold starts (`coldstart_n7_p5` at slow, `coldstart_n8_p2` to `p5`, `coldstart_n9_p1` and `coldstart_n10_p2`, `p3` and `p5` at fast) are late TRACK entries that never lock in 3000 cycles, and the cold starts that lock take up to 14.69 us against the 15 us allowed. The step comparison fails at tt and fast because the loop is still pulling in its frequency when the step comes (see the note on the step comparison and the settling tail). The bandwidth lies below 2.5 MHz at N = 7 and 9 at slow and at N = 8 at fast. The note on the cases at every ratio gives the same figures at each RTL commit of the merge.
+Every case passes at every corner. The margins are small in three places: the worst cold start is 0.46 us inside the 15 us allowed, the relock at fast 0.20 us inside 3 us, and `step_error_pct` at tt 0.1 % inside the 25 % that counts as a failure (see the note on the step comparison and the settling tail). The note on the cases at every ratio gives the figures at each RTL commit of the merge.
 
-The logic bench (`python3 benches/logic.py`, model, committed parameter sets, RTL of cf1e4d6) ran 60 closed-loop cases and the pattern test (`cases = 61`) and gave 4 failures, and `reset_unknowns = 0`. Every DIV_N write case passed at every corner, as it did on 08a998d. The failures are `relock_warmed` at tt and fast (lock lost during the 3 % drift in lock, then no relock). On the RTL before the DIV_N change (1184ae2), every DIV_N write case but `bias` failed at tt.
+The logic bench (`python3 benches/logic.py`, model, committed parameter sets, RTL of 659aee2) ran 60 closed-loop cases and the pattern test (`cases = 61`) and gave 4 failures, and `reset_unknowns = 0`. Every DIV_N write case passed at every corner, as it did from 08a998d on. The failures are `relock_warmed` at tt and fast (lock lost during the 3 % drift in lock, then no relock). On the RTL before the DIV_N change (1184ae2), every DIV_N write case but `bias` failed at tt.
 
 The hand-made typical set (`tests/cases/params_tt_hand.json`) stands in for the measured sets in the tests. Its temperature coefficient (276 ppm per C), carries (0.75 to 1.25 and 0 to 2 LSB), slow start, bias start time and divider latency are the plan's targets, not measurements. On it the model gives a cold start of 9.82 us, a relock of 1.33 us and a bandwidth of 3.13 MHz, with the same two error-reference failures.
