@@ -15,4 +15,4 @@ Every relock passed at slow (worst 1.65 us) and all but one at tt (3.02 us at N 
 A trace of `coldstart_n10_p4` at tt shows the sequence. The first feedback edge lands about 4.4 ns late, and the acquisition gear pulls the phase in with a large frequency offset (fine runs from the preset 1199 down to 891, while lock needs about 960). At 32 cycles the phase is still 1.5 ns late, so the gear ends with the codes saturated. With a quarter of the proportional gain and the integrator 70 codes from the lock code, the phase runs through zero and slips a whole period. From then on the tracking gear sits in a limit cycle of one slip every 60 to 100 cycles: fine swings between about 935 and 995 and the codes stay saturated on both sides. The 500-cycle time-out returns to SEARCH, and the restart lands at the same entry phase, so the case never locks.
 
 ## Fix
-None in the model or the bench. The cases stay in and count in `model_checks`. Commit cf1e4d6 on the RTL side turned the bound off by default and set the acquisition gear factors to 2 and 8 for the two cycles of latency that the raw TDC capture adds. On that RTL every late entry locks at tt, while `coldstart_n7_p5` at slow and `coldstart_n8_p2` to `p5`, `coldstart_n9_p1` and `coldstart_n10_p2`, `p3` and `p5` at fast still never lock (see the note on the cases at every ratio).
+None in the model or the bench. The cases stay in and count in `model_checks`. Commit cf1e4d6 on the RTL side turned the bound off by default and set the acquisition gear factors to 2 and 8 for the two cycles of latency that the raw TDC capture adds. On that RTL every late entry locks at tt, while `coldstart_n7_p5` at slow and `coldstart_n8_p2` to `p5`, `coldstart_n9_p1` and `coldstart_n10_p2`, `p3` and `p5` at fast still never lock. On commit 659aee2, which also corrects the preset and Kp for the DCO's curvature, every cold start locks at every corner (see the note on the cases at every ratio).
