@@ -215,3 +215,53 @@ The first closed loop was read against the plan (netlists, the loop bench and it
      - mirror gate filtered by 20 Mohm and a MIM capacitor (corner near 1.3 kHz) with a switch that charges it while the DCO is stopped; twice the current in the control diodes at half the tail ratio
      - ``dac_noise`` and ``dac_start`` benches; the model bench's ``jitter_rms_ps`` at every corner
 
+
+Fifth and sixth readings: the calibrated loop and its logic
+-----------------------------------------------------------
+
+The calibrated loop was read against the plan (the DCO, DAC, band bank and bias netlists with a deck of their own, the TDC, divider and logic sources with a synthesis and a quick static timing estimate, and the model on cases that its bench did not hold), and the fixes were then worked through by one more reviewer. R38 to R44 are the findings on the logic, the model's cases and the CI time. The findings on the off band plates, the steered and segmented DAC, the mirror gate at the start, the drawn TDC loads and the flow timing come with the parts that carry them and are listed in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R38
+     - A StrongARM stage within about 1 ps of its threshold changes its bit up to 5.2 ns after the reference edge. The count and the one-hot select sat ahead of the falling-edge capture, so a late bit could leave no code or two, and the filter ORed the candidates: no code gave fine 0, and codes 4 and 5 together gave 2046.
+     - serious
+     - raw ``tdc_q`` captured on the falling edge, a second stage on the next rising edge with no logic between them, and the count of ones taken from the second stage, which gives one code for each of the 256 patterns. The extra reference cycle of loop latency is designed in: alpha 0.1025 in place of 0.125, acquisition gear factors 2 and 8 in place of 4 and 16, saturated weight 5, and the sampled loop, the noise budget and the loop bench with two cycles of latency
+     - ``tb_patterns`` in the logic bench (all 256 patterns in both gears and late bits: 0 failures, 2318 on the RTL before); model and loop benches. The stage that commits early is not covered yet (drawn TDC core)
+   * - R39
+     - After 1 % drift the model failed to relock in 4 of 16 runs at N = 6 (fast) and 2 of 16 at N = 9 (tt) while every N = 10 case passed, the only ratio the bench swept. The local DCO gain there is 1.14 to 1.22 times the GAIN count's, and the loop swung between saturated codes until the 500-cycle time-out.
+     - serious
+     - cases at every ratio. The DCO's curvature is designed into the calibration: the preset is lowered by (q (1536 - q) 5) >> 15 and Kp is scaled by the local gain (12544 + 5 q) / 16384 at the lock code, which brings alpha within 0.096 to 0.110 at every ratio. The 32-cycle bound on the acquisition gear is built but off: with two cycles of latency every bound from 32 to 128 cycles cut short the late TRACK entries (notes on the acquisition with two cycles of latency and on the gear bound)
+     - model relocks at every ratio from 6 to 10, both drifts, start offsets 0.1 to 1.4 ns (80 a corner), each held to 3 µs in ``model_checks``; ``relock_us`` is the worst over every ratio; ``make model-sweep`` over every ratio
+   * - R40
+     - Cold start at N = 9 at slow took 14.48 to 15.20 µs over eight entry phases, since GAIN moved one band and repeated its two 256-cycle counts; the bench checked only lock within 3000 cycles and ran no ratio that moves the band.
+     - serious
+     - the band is chosen on 64-cycle counts, with one move at most, and the 256-cycle counts are made once on the band kept (TRACK 1010 cycles after BIAS begins, 1182 with a band move, against 798 and 1355 before)
+     - model cold starts at every ratio from 6 to 10 with eight entry phases (40 a corner), each held to 15 µs in ``model_checks``; ``coldstart_us`` is the worst over every ratio
+   * - R41
+     - A write of DIV_N while locked was read back but ignored, so the DCO stayed at the old ratio with ``lock`` set until a later search.
+     - moderate
+     - a valid DIV_N write while enabled drops ``lock`` and restarts at SEARCH with the new ratio, from TRACK through the exit that drops ``out_en`` first
+     - ``tb_ratio`` (a write in each state); logic bench ``ratio_write`` cases in TRACK, BIAS, WAKE, SEARCH, GAIN and KP at every corner
+   * - R42
+     - CI time: the whole ``.ci/run`` took about 77 minutes on 8 cores on the machine of the last runs, and a clean clone with three other jobs beside it ended in SIGNOFF ERROR after 102 minutes, with benches past their limits. The spec phase cost about 470 CPU-minutes.
+     - serious
+     - dco runs end just after the edge that they measure, the TDC threshold search starts from the expected thresholds, the characterisation's TDC sweep runs only the phases about each threshold and its DCO runs end at their last edge, the noise budget's kicks run side by side, the loop check loads its registers at the reset release, and every bench's limit is at least twice its wall time
+     - CPU and wall time of each bench and of the whole run in the README
+   * - R43
+     - The late change at 5.2 ns falls inside the falling-edge capture window, so a capture flop could still be unresolved at the decode, and an input delay of 0.7 to 1.0 ns in the constraints would show 4 ns of slack on data that moves at 5.2 ns.
+     - serious
+     - the second capture stage leaves the first the half cycle less setup (about 5 ns) to resolve; the constraints' input delay is the measured latest change; the stage that commits early comes with the drawn core
+     - ``tdc`` and ``tdc_nominal`` benches print ``late_change_ns`` (3.76 to 5.20 ns over 10 samples at tt, 4.96, 5.16 and 4.47 ns nominal at tt, slow and fast); flow rows not covered yet
+   * - R44
+     - DIV_N written in standby: the wake resumed from the held codes and locked at the old ratio with DIV_N reading the new one. Under the calibration override the search jumped to KP with the counts and band of the old ratio, and at N = 6 the loop timed out every 500 cycles forever with no error bit.
+     - serious
+     - the write clears the resume state in every state; in STANDBY it waits for the wake, which runs WAKE and then SEARCH; under the calibration override it marks GAIN_LOW and GAIN_HIGH stale, raises ``err_cal`` and holds the sequencer in KP until both have been written again
+     - ``tb_ratio``; logic bench ``ratio_write`` cases in STANDBY and under the override at every corner

@@ -356,8 +356,12 @@ module tb_igla_model;
         return $rtoi(256.0 * model.ring.ring_hz / model.ring.prescale / ref_hz + 0.5);
     endfunction
 
+    // The RTL lowers the interpolated place by the DCO's curvature
     function automatic real preset_of(input int low, input int high);
-        return 256.0 + (256.0 - low) * 1536.0 / (high - low);
+        real place, position;
+        place    = 256.0 + (256.0 - low) * 1536.0 / (high - low);
+        position = place - 256.0;
+        return place - position * (1536.0 - position) * 5.0 / 32768.0;
     endfunction
 
     // The band whose code for f lies nearest mid-scale
