@@ -67,7 +67,8 @@ module tb_cosim_load;
         expect_value(dout[0:10], 1300, "fine at the preset");
         expect_value(dout[11:14], 7, "band");
         expect_value(dout[15:18], 9, "div_n");
-        expect_value(cosim.dut.kp, 109, "kp from the loaded counts");
+        // 109 from the average gain, scaled to the local gain at FINE_OVR 1300
+        expect_value(cosim.dut.kp, 118, "kp from the loaded counts");
 
         // A write after the loads still reaches the register
         expect_value(cosim.dut.regs.bias_wait, 5, "BIAS_WAIT written after the loads");
