@@ -1,7 +1,8 @@
 // Proportional-integral loop filter driving the fine DCO code.
 module igla_pi_filter #(
     parameter int SAT_WEIGHT      = 5,  // integrator weight of a saturated code, TDC steps
-    parameter int ACQUIRE_P_SHIFT = 1,  // proportional gain of the acquisition gear, log2
+    parameter int ACQUIRE_P_SHIFT = 2,  // proportional gain of the acquisition gear, log2
+    parameter int ACQUIRE_SATURATED_P_SHIFT = 1,  // the same for a saturated code
     parameter int ACQUIRE_I_SHIFT = 3   // integral gain of the acquisition gear, log2
 ) (
     input  logic        clk,
@@ -33,7 +34,8 @@ module igla_pi_filter #(
         $error("igla_pi_filter: SAT_WEIGHT must lie between 0 and 8");
     end
 
-    if (ACQUIRE_P_SHIFT < 0 || ACQUIRE_P_SHIFT > 2 || ACQUIRE_I_SHIFT < 0 || ACQUIRE_I_SHIFT > 4) begin : check_gear
+    if (ACQUIRE_P_SHIFT < 0 || ACQUIRE_P_SHIFT > 2 || ACQUIRE_SATURATED_P_SHIFT < 0 || ACQUIRE_SATURATED_P_SHIFT > 2
+        || ACQUIRE_I_SHIFT < 0 || ACQUIRE_I_SHIFT > 4) begin : check_gear
         $error("igla_pi_filter: the acquisition gear shifts must lie within 0 to 2 and 0 to 4");
     end
 
@@ -82,10 +84,15 @@ module igla_pi_filter #(
 
     assign level = integrator[INTEG_BITS-1:FRACTION-6];
 
+    // A saturated code gets the smaller acquisition factor. With two cycles of latency
+    // its kick must not carry the phase across the TDC's range before the next one,
+    // while an in-range code needs the full factor to follow the DCO's start drift.
     for (genvar m = 0; m < 4; m++) begin : gain
+        localparam int SHIFT = m == 3 ? ACQUIRE_SATURATED_P_SHIFT : ACQUIRE_P_SHIFT;
+
         logic [14:0] proportional;
 
-        assign proportional  = acquire ? 15'(multiple[m]) << ACQUIRE_P_SHIFT : 15'(multiple[m]);
+        assign proportional  = acquire ? 15'(multiple[m]) << SHIFT : 15'(multiple[m]);
         assign lower_fine[m] = clamp_fine($signed({3'b0, level}) - $signed({5'b0, proportional}));
         assign raise_fine[m] = clamp_fine($signed({3'b0, level}) + $signed({5'b0, proportional}));
     end

@@ -22,17 +22,17 @@ module tb_filter;
 
     // A middle weight, no integral action on saturated codes, and the widest step, all
     // with the widest acquisition gear (4 and 16).
-    igla_pi_filter #(.SAT_WEIGHT (4), .ACQUIRE_P_SHIFT (2), .ACQUIRE_I_SHIFT (4)) dut (
+    igla_pi_filter #(.SAT_WEIGHT (4), .ACQUIRE_P_SHIFT (2), .ACQUIRE_SATURATED_P_SHIFT (2), .ACQUIRE_I_SHIFT (4)) dut (
         .clk, .rst_n, .load, .run, .acquire, .code_hot, .zero_positive, .eight_positive,
         .kp, .preset, .fine (fine[0])
     );
 
-    igla_pi_filter #(.SAT_WEIGHT (0), .ACQUIRE_P_SHIFT (2), .ACQUIRE_I_SHIFT (4)) dut_zero (
+    igla_pi_filter #(.SAT_WEIGHT (0), .ACQUIRE_P_SHIFT (2), .ACQUIRE_SATURATED_P_SHIFT (2), .ACQUIRE_I_SHIFT (4)) dut_zero (
         .clk, .rst_n, .load, .run, .acquire, .code_hot, .zero_positive, .eight_positive,
         .kp, .preset, .fine (fine[1])
     );
 
-    igla_pi_filter #(.SAT_WEIGHT (8), .ACQUIRE_P_SHIFT (2), .ACQUIRE_I_SHIFT (4)) dut_full (
+    igla_pi_filter #(.SAT_WEIGHT (8), .ACQUIRE_P_SHIFT (2), .ACQUIRE_SATURATED_P_SHIFT (2), .ACQUIRE_I_SHIFT (4)) dut_full (
         .clk, .rst_n, .load, .run, .acquire, .code_hot, .zero_positive, .eight_positive,
         .kp, .preset, .fine (fine[2])
     );

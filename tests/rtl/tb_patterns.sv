@@ -126,10 +126,12 @@ module tb_patterns;
     function automatic int model_fine(input int code, input logic [21:0] integrator,
                                       input int kp, input logic gear);
         int     error;
+        int     shift;
         longint level;
 
         error = code == 0 ? -8 : code == 8 ? 8 : code - 4;
-        level = longint'(integrator >> 5) - longint'(kp) * error * (gear ? 1 << dut.filter.ACQUIRE_P_SHIFT : 1);
+        shift = code == 0 || code == 8 ? dut.filter.ACQUIRE_SATURATED_P_SHIFT : dut.filter.ACQUIRE_P_SHIFT;
+        level = longint'(integrator >> 5) - longint'(kp) * error * (gear ? 1 << shift : 1);
         if (level < 0)
             return 0;
         return (level >>> 6) > 2047 ? 2047 : int'(level >>> 6);

@@ -54,3 +54,16 @@ With these settings the model bench (45 cases at each corner, schematic paramete
 At fast, cold starts at N = 10 from entry phases 2, 3 and 5 (and, among the extra cases, N = 8 from phases 2 and 4) do not lock within 3000 cycles. The trace of one shows the sign memory taking a slip just after a fast crossing from code 8 through an in-range code to code 0 and then pushing `fine` the wrong way for about 80 samples. Cold starts also take longer than before, up to 14 us at tt against the 15 us allowed, because acquisition takes 2 to 4.5 us and GAIN 1.7 us more without a band move.
 
 The logic bench's `relock_warmed` case fails at tt and fast. Lock is lost while the DCO drifts 3 % over 1000 reference cycles before the standby, since the lower alpha and the extra cycle raise the phase error of a frequency ramp. The same case with a 2 % drift over the same cycles passes at tt and fast, and the 3 % case passes at slow.
+
+## In-range codes at the full factor
+
+With these settings the loop bench's transistor check failed at tt and slow (schematic, the CI run on commit 987d99b): the check starts at the DCO start, and the DCO speeds up by about 0.1 % over its first ten cycles, so after the 2 tau step the error grew from -54.3 to -78.4 ps at tt and from -69.0 to -129.0 ps at slow. The proportional factor of 2 moved `fine` by 8 codes on the step, where the first loop moved it by 18.
+
+A saturated code and an in-range code need different factors. The saturated kick must not carry the phase across the TDC's range within the two cycles of latency, while an in-range code can take the factor of 4, since 4 alpha = 0.41 leaves the linear loop stable with two cycles of latency (largest pole radius 0.93 with g_i = 8). The acquisition gear now applies 4 to codes 1 to 7 and keeps 2 for codes 0 and 8 (`ACQUIRE_P_SHIFT` = 2, `ACQUIRE_SATURATED_P_SHIFT` = 1).
+
+| settings (model, committed parameter sets, 133 cases; loop bench at tt, schematic) | failed checks tt / fast | worst cold start tt / fast (us) | worst relock tt / fast (us) | `step_error_pct` tt / fast | check at tt |
+|---|---|---|---|---|---|
+| g_p 2 for every code | 0 / 0 | 14.23 / 14.54 | 2.34 / 2.80 | 24.9 / 3.1 | error -54.3 to -78.4 ps, no lock |
+| g_p 4 for codes 1 to 7, 2 for codes 0 and 8 | 0 / 0 | 14.11 / 13.42 | 2.14 / 2.89 | 14.0 / 12.6 | error -54.3 to -30.0 ps, lock |
+| g_p 4 for every code | not run / 57 | | | | |
+| g_p 2 for every code, g_i 16, `SAT_WEIGHT` 3 | not run / 0 | / 13.92 | / 2.97 | / 7.9 | error -54.3 to -71.6 ps, no lock |

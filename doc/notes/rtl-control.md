@@ -65,7 +65,7 @@ The slip count of a window reaches the rising edge together with the code of the
 
 ## Filter
 
-The integrator I is kept in 11.11 fixed point, so ki = kp / 32 is exact and needs no rounding. With g_p = 2 and g_i = 8 in the acquisition gear (1 and 1 in the tracking gear, parameters `ACQUIRE_P_SHIFT` and `ACQUIRE_I_SHIFT`), the sample of edge k gives
+The integrator I is kept in 11.11 fixed point, so ki = kp / 32 is exact and needs no rounding. With g_p = 4 for codes 1 to 7, g_p = 2 for codes 0 and 8 and g_i = 8 in the acquisition gear (1 and 1 in the tracking gear, parameters `ACQUIRE_P_SHIFT`, `ACQUIRE_SATURATED_P_SHIFT` and `ACQUIRE_I_SHIFT`), the sample of edge k gives
 
 - `fine` = clamp(round(I - g_p * kp * e / 64), 0, 2047) on edge k + 2;
 - I = clamp(I - g_i * kp * e / 2048) on edge k + 3, for codes 1 to 7. A saturated code moves I by `SAT_WEIGHT` steps in place of 8 (note on saturated codes, slips and the acquisition gear).

@@ -9,7 +9,8 @@ The proportional path is unchanged: a saturated code counts as 8 steps, times 2 
 | parameter | range | default | meaning |
 |---|---|---|---|
 | `SAT_WEIGHT` | 0 to 8 | 5 | integrator weight of a saturated code in TDC steps; 0 leaves the integrator alone |
-| `ACQUIRE_P_SHIFT` | 0 to 2 | 1 | proportional factor of the acquisition gear, log2 |
+| `ACQUIRE_P_SHIFT` | 0 to 2 | 2 | proportional factor of the acquisition gear for codes 1 to 7, log2 |
+| `ACQUIRE_SATURATED_P_SHIFT` | 0 to 2 | 1 | proportional factor of the acquisition gear for codes 0 and 8, log2 |
 | `ACQUIRE_I_SHIFT` | 0 to 4 | 3 | integral factor of the acquisition gear, log2 |
 
 The weight of 7 came from the model's sweep over the relock cases with one cycle of latency (see the note on the saturated weight). With two cycles of latency the default is 5, from the runs in the note on acquisition with two cycles of latency. A value outside 0 to 8 stops elaboration. The largest step, 16 x 8 x 1023 = 130,944, fits the 17-bit step register. `kp * SAT_WEIGHT` is registered beside `kp` and 3 `kp`, so the half-cycle path from the code capture gains only one more term in the select of the step.
