@@ -63,7 +63,7 @@ A saturated code and an in-range code need different factors. The saturated kick
 
 | settings (model, committed parameter sets, 133 cases; loop bench at tt, schematic) | failed checks tt / fast | worst cold start tt / fast (us) | worst relock tt / fast (us) | `step_error_pct` tt / fast | check at tt |
 |---|---|---|---|---|---|
-| g_p 2 for every code | 0 / 0 | 14.23 / 14.54 | 2.34 / 2.80 | 24.9 / 3.1 | error -54.3 to -78.4 ps, no lock |
+| g_p 2 for every code | 0 / 0 | 14.23 / 14.53 | 2.34 / 2.80 | 24.9 / 3.4 | error -54.3 to -78.4 ps, no lock |
 | g_p 4 for codes 1 to 7, 2 for codes 0 and 8 | 0 / 0 | 14.11 / 13.42 | 2.14 / 2.89 | 14.0 / 12.6 | error -54.3 to -30.0 ps, lock |
 | g_p 4 for every code | not run / 57 | | | | |
 | g_p 2 for every code, g_i 16, `SAT_WEIGHT` 3 | not run / 0 | / 13.92 | / 2.97 | / 7.9 | error -54.3 to -71.6 ps, no lock |
