@@ -43,7 +43,9 @@ The configuration reaches the logic through its own register bus. At time 0 the 
 
 A missing file, a line that does not start with `write`, a missing or malformed number, an address above 15 or a value above 0xFFFF stops the simulation with `$fatal`, so no run goes ahead on a half-read file.
 
-The loop benches write DIV_N, BAND_OVR, FINE_OVR, the three counts, CTRL with every override (0x1D) and BIAS_WAIT 8, in that order. The IP starts by itself after reset, so CTRL must come before BIAS_WAIT, and BIAS then ends on the last write with the overrides in place. The deck writes the file from its `.control` block before `run`, with values from `.csparam`:
+A line `load ADDR VALUE` places the value in the register as the reset releases, with no bus cycle, so that a run starts with its settings in place. The loop bench's transistor runs load DIV_N, BAND_OVR, FINE_OVR, the three counts, BIAS_WAIT 17 and CTRL with every override (0x1D). The bias wait is kept at 17 rather than the single cycle that the RTL allows, because a DCO started sooner after `bias_en` runs over 1 % away from its later frequency (note on the bias wait of the loop bench). With KP's 72 cycles the DCO then starts on reference edge 94 of the deck.
+
+The loop bench's model runs (`benches/loop_model.sv`) write the same registers over the bus, DIV_N, BAND_OVR, FINE_OVR, the three counts, CTRL and BIAS_WAIT in that order. The IP starts by itself after reset, so CTRL must come before BIAS_WAIT, and BIAS then ends on the last write with the overrides in place. The deck writes the file from its `.control` block before `run`, with values from `.csparam`:
 
     .csparam ring_code={c_ring} low_code={c_low} high_code={c_high}
     ...
