@@ -233,8 +233,8 @@ The calibrated loop was read against the plan (the DCO, DAC, band bank and bias 
    * - R38
      - A StrongARM stage within about 1 ps of its threshold changes its bit up to 5.2 ns after the reference edge. The count and the one-hot select sat ahead of the falling-edge capture, so a late bit could leave no code or two, and the filter ORed the candidates: no code gave fine 0, and codes 4 and 5 together gave 2046.
      - serious
-     - raw ``tdc_q`` captured on the falling edge, a second stage on the next rising edge with no logic between them, and the count of ones taken from the second stage, which gives one code for each of the 256 patterns. The extra reference cycle of loop latency is designed in: alpha 0.1025 in place of 0.125, acquisition gear factors 2 and 8 in place of 4 and 16, saturated weight 5, and the sampled loop, the noise budget and the loop bench with two cycles of latency
-     - ``tb_patterns`` in the logic bench (all 256 patterns in both gears and late bits: 0 failures, 2318 on the RTL before); model and loop benches. The stage that commits early is not covered yet (drawn TDC core)
+     - raw ``tdc_q`` captured on the falling edge, a second stage on the next rising edge with no logic between them, and the count of ones taken from the second stage, which gives one code for each of the 256 patterns. The extra reference cycle of loop latency is designed in: alpha 0.1025 in place of 0.125, acquisition gear with a proportional factor of 4 for in-range codes and 2 for saturated ones and an integral factor of 8 (4 and 16 before), saturated weight 5, and the sampled loop, the noise budget and the loop bench with two cycles of latency
+     - ``tb_patterns`` in the logic bench (all 256 patterns in both gears and late bits: 0 failures, 2318 on the RTL before); model and loop benches (the transistor check locks at every corner in the CI run). The stage that commits early is not covered yet (drawn TDC core)
    * - R39
      - After 1 % drift the model failed to relock in 4 of 16 runs at N = 6 (fast) and 2 of 16 at N = 9 (tt) while every N = 10 case passed, the only ratio the bench swept. The local DCO gain there is 1.14 to 1.22 times the GAIN count's, and the loop swung between saturated codes until the 500-cycle time-out.
      - serious

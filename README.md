@@ -24,48 +24,52 @@ Every figure below comes from the schematic or from the model fitted to it (noth
 
 ### Loop at N = 10 (bench `loop`, two-run form)
 
-The settling run is the model (below) around the real RTL, with its DCO measured about the lock code at the corner, its start drift and its code-step response. The check is every block as transistors with the RTL co-simulated, ten reference cycles started in lock with a 2 tau reference step, and the comparison is the model run from the check's measured start. The bench presets the counts that the blocks give at the corner, and the RTL computes Kp from them.
+The settling run is the model (below) around the real RTL, with its DCO measured about the lock code at the corner, its start drift and its code-step response. The check is every block as transistors with the RTL co-simulated, ten reference cycles started in lock with a 2 tau reference step, and the comparison is the model run from the check's measured start. The transistor runs load the counts that the blocks give at the corner into the registers as the reset releases, and the RTL computes Kp from them.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band and lock code (block characterisation) | 3, 1096.8 | 0, 1326.6 | 8, 886.5 |
-| ring count, gain counts, Kp code from the RTL | 140, 221/278, 144 | 108, 225/267, 253 | 184, 221/295, 84 |
-| TDC step (ps), local K_DCO (kHz per LSB) | 26.11, 144.9 | 33.79, 95.2 | 19.87, 196.1 |
-| settling run (model): lock after the start (cycles), 2 tau step settled (ns), mean error at the end (ps) | 75, 50, 4.35 | 89, 50, 9.46 | 90, 60, 8.84 |
-| first transistor run: error at the preset (ppm), lag of the first feedback edge (ps) | -936, 645.1 | -3567, 1179.1 | 2704, 285.2 |
-| check: start code, start error (ppm), start phase (ps) | 1108, -62, 1.2 | 1363, -5, 5.6 | 886, -52, -2.6 |
-| check: TDC codes, one a cycle | 4 4 6 6 6 5 5 4 4 4 | 4 4 6 6 6 6 5 5 5 4 | 4 4 6 6 6 5 4 3 3 3 |
+| ring count, gain counts, Kp code of the check | 140, 221/278, 121 | 108, 225/267, 229 | 184, 221/295, 66 |
+| TDC step (ps), local K_DCO (kHz per LSB) | 26.11, 144.9 | 33.79, 95.15 | 19.87, 196.1 |
+| settling run (model): lock after the start (cycles), 2 tau step settled (ns), mean error at the end (ps) | 85, 70, 5.36 | 95, 60, 7.26 | 67, 90, 10.34 |
+| first transistor run: error at the preset (ppm), lag of the first feedback edge (ps) | -718, 643.4 | -2262, 1167.5 | 2760, 284.9 |
+| check: start code, start error (ppm), start phase (ps) | 1107, 4, 0.8 | 1350, 64, 3.9 | 886, 3, -2.7 |
+| check: TDC codes, one a cycle | 4 4 6 6 6 6 6 6 5 5 | 4 4 6 6 7 7 7 6 6 5 | 4 4 6 6 6 6 5 5 4 4 |
+| check: error after the step and at the end (ps) | -54.3, -30.0 | -69.0, -47.8 | -44.1, 3.4 |
 | check: DCO edges in every divider period | 10 | 10 | 10 |
-| check: fine code before and after the step's first update, at the end | 1108 to 1090, 1098.7 | 1363 to 1331, 1343.4 | 886 to 876, 883.3 |
-| `model_error_pct` (limit 20) | 5.9 | 17.5 | 21.4 |
+| check: fine code before and after the step's first update, at the end | 1107 to 1092, 1099.9 | 1350 to 1321, 1331.6 | 886 to 878, 884.2 |
+| `model_error_pct` (limit 20) | 24.0 | 4.7 | 12.2 |
 | `lock` | 1 | 1 | 1 |
-| analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 2.398 | 1.913 | 3.054 |
+| analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 2.397 | 1.909 | 3.055 |
 
-The model now follows the transistor check within 5.9 % at tt and 17.5 % at slow. At fast the transistor loop recovers from the step more slowly than the model, by up to 8.6 ps against a peak of 44.6 ps, so the row is missed there. The transistor DCO drifts up by 0.06 to 0.41 % of f over the 20 reference cycles after a start (block characterisation of the parameter sets in `tests/cases`), which the model carries, and some code changes cost a further 9 to 53 ps (measured on the tree before the shaped bias and filtered DAC), which it does not (notes on the DCO code step and the loop comparison).
+The TDC bits are captured raw on the falling edge and again on the next rising edge, and the count of ones is taken from the second stage, so any late or bubbled bit gives exactly one code. The code of reference edge k moves `fine` on edge k + 2, so the loop has two cycles of latency, and the loop gain alpha is 0.1025 instead of 0.125. The acquisition gear applies a proportional factor of 4 to in-range codes and 2 to saturated ones, since a saturated kick must not carry the phase across the TDC's range before the next sample acts, and an integral factor of 8. The check starts at a DCO start, where the DCO speeds up by about 0.1 % over its first ten cycles, and its error after the step falls at every corner. The model follows the transistor check within 4.7 % at slow and 12.2 % at fast but 24.0 % at tt, where the model pulls the error in faster than the transistor loop after the step (to -12.6 ps at the end against -30.0 ps), so the agreement row is missed at tt (listed in `signoff/pending`). With a factor of 2 for every code the check's error grew after the step at tt and slow (note on the acquisition with two cycles of latency).
 
-The whole transistor loop (`make loop-full`, 210 reference cycles at tt with every block as transistors and the RTL co-simulated, from the preset, schematic) was run once outside CI on commit 6aa8fd3, whose circuits are the present ones (8,498 CPU-seconds). It printed `lock = 0`, with the reason that the output stayed gated (154 divider edges and 1 output edge, since `out_en` waits for lock). Read from its waveforms (`loop_waves.txt`; the DCO start by a one-off count of DCO edges in 100 ns windows, the rest with `benches/plot_loop.py`): the DCO started near 500 ns and TRACK began at 565 ns, which left 154 feedback edges; the phase came from 651 ps into the TDC's range by cycle 16, undershot to -208 ps and then converged with no limit cycle, the fine code settling from 1,208 at its peak to 1,081 to 1,085. The error (less the TDC offset) lay within one TDC code of zero for the last 23 cycles, against the 32 that the lock detector needs, with a mean of -18.5 ps over the last 10; before that it sat at -35 to -100 ps for about 100 cycles, a slow tail that the model's settling run (lock 75 cycles after the start) does not show. The plot is `doc/plots/lock_transient.png`, written by `benches/plot_loop.py` from that run's folder. The run before, on commit 6bd10ed (constant-gm bias, unfiltered DAC), held a limit cycle of -203 to +220 ps instead.
+The whole transistor loop (`make loop-full`, 210 reference cycles at tt with every block as transistors and the RTL co-simulated, from the preset, schematic) was last run outside CI on commit 6aa8fd3, whose circuits are the present ones but whose logic had one cycle of latency and no curvature correction (8,498 CPU-seconds). It was not run on the present logic. It printed `lock = 0`, with the reason that the output stayed gated (154 divider edges and 1 output edge, since `out_en` waits for lock). Read from its waveforms (`loop_waves.txt`; the DCO start by a one-off count of DCO edges in 100 ns windows, the rest with `benches/plot_loop.py`): the DCO started near 500 ns and TRACK began at 565 ns, which left 154 feedback edges; the phase came from 651 ps into the TDC's range by cycle 16, undershot to -208 ps and then converged with no limit cycle, the fine code settling from 1,208 at its peak to 1,081 to 1,085. The error (less the TDC offset) lay within one TDC code of zero for the last 23 cycles, against the 32 that the lock detector needs, with a mean of -18.5 ps over the last 10; before that it sat at -35 to -100 ps for about 100 cycles. The plot is `doc/plots/lock_transient.png`, written by `benches/plot_loop.py` from that run's folder.
 
 ### Model (bench `model`)
 
-The model is the real RTL around real-number SystemVerilog block models whose parameters the bench measures on the transistor blocks at the corner in the same run. Its cases are cold starts at N = 6 and 10 with the TRACK entry phase swept over a reference period, TRACK entered 0.5 % off, relock after ±1 % drift over start offsets of 0.1 to 1.4 ns, the 2 tau step, both error references, a dead ring, warm-ups from -40 to 105 °C and back, and the worst carries crossed in lock.
+The model is the real RTL around real-number SystemVerilog block models whose parameters the bench measures on the transistor blocks at the corner in the same run. Its 133 cases a corner are cold starts at every ratio from 6 to 10 with the TRACK entry phase swept over a reference period in eighths, TRACK entered 0.5 % off, relocks at every ratio after ±1 % drift over start offsets of 0.1 to 1.4 ns, the 2 tau step, both error references, a dead ring, warm-ups from -40 to 105 °C and back, and the worst carries crossed in lock. Every cold start is held to 15 µs and every relock to 3 µs as a check of its own.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| cold start to lock, worst of N = 6 and 10 (µs) | 9.88 | 9.67 | 9.91 | at most 15 |
-| relock after 1 % drift, worst (µs) | 1.40 | 1.32 | 1.43 | at most 3 (stretch 1.5) |
-| bandwidth at N = 6 and N = 10 (MHz) | 3.02, 3.10 | 3.55, 2.83 | 3.88, 3.23 | 2.5 to 4.0 |
-| simulated 2 tau step against the sampled loop (%) | 16.8 | 21.6 | 7.3 | |
+| cold start to lock, worst over every ratio (µs) | 14.11 (N = 6) | 14.05 (N = 9) | 13.42 (N = 6) | at most 15 |
+| cold start, worst at N = 6, 7, 8, 9, 10 (µs) | 14.11, 12.56, 12.30, 12.74, 12.37 | 12.22, 12.38, 12.17, 14.05, 12.21 | 13.42, 12.87, 13.12, 13.17, 13.02 | |
+| relock after 1 % drift, worst over every ratio (µs) | 2.14 | 1.92 | 2.89 | at most 3 (stretch 1.5) |
+| bandwidth at N = 6, 7, 8, 9, 10 (MHz) | 3.05, 3.42, 3.22, 3.58, 3.09 | 3.18, 2.73, 2.87, 2.96, 2.96 | 2.72, 3.39, 2.68, 3.47, 3.00 | 2.5 to 4.0 |
+| simulated 2 tau step against the sampled loop of two cycles of latency (%) | 14.0 | 21.0 | 12.6 | a check at 25 |
 | search error with both error references | 1 | 1 | 1 | 1 |
-| cases, failed checks | 45, 0 | 45, 0 | 45, 0 | at least 6, 0 |
-| integrated jitter at N = 6 and N = 10, estimate (ps rms) | 9.63, 8.66 | 12.13, 9.87 | 9.26, 8.35 | at most 15 (stretch 12) |
+| cases, failed checks | 133, 0 | 133, 0 | 133, 0 | at least 6, 0 |
+| integrated jitter at N = 6 and N = 10, estimate (ps rms) | 10.55, 9.71 | 13.97, 9.92 | 12.03, 9.82 | at most 15 (stretch 12) |
 
-The jitter estimate comes from the ring's impulse sensitivity function (charge kicks on the transistor DCO), device noise from `.noise` at twelve bias points of the cycle, the TDC limit cycle from the model's own locked series, a reference floor of -150 dBc/Hz assumed, and the loop's transfer with the calibrated gains. The gate of the DAC's units is filtered at about 1.3 kHz, so the bias block no longer reaches the ring's tails, and the mirror runs twice the current at half the tail ratio. A phase-noise plot by source from the `dac_noise` run at tt is in `doc/plots/phase_noise.png`, written by `benches/plot_noise.py`. The stretch jitter of 12 ps is missed at slow by 0.13 ps.
+The DCO's frequency is a concave function of the fine code, so a straight line through the counts at fine 256 and 1792 put the preset up to about 100 codes above the lock code, and Kp from the average gain lay 0.88 to 1.16 times off the local gain away from mid-scale. The sequencer now lowers the interpolated place q by (q (1536 - q) 5) >> 15 and scales Kp by (12544 + 5 q) / 16384, which leaves the preset within about 30 codes and alpha within 0.096 to 0.110 at every ratio. GAIN chooses the band on 64-cycle counts and makes the 256-cycle counts once on the band kept, so a band move costs 172 cycles instead of 557, at the price of about 2 µs on every cold start. The worst cold starts are TRACK entries half a reference period late, a phase that the synchronous restart does not produce (the transistor runs land the first feedback edge 0.3 to 1.2 ns late). The 32-cycle bound on the acquisition gear is built but off, since with two cycles of latency every bound from 32 to 128 cycles cut short such late entries.
+
+The jitter estimate comes from the ring's impulse sensitivity function (charge kicks on the transistor DCO), device noise from `.noise` at twelve bias points of the cycle, the TDC limit cycle from the model's own locked series, a reference floor of -150 dBc/Hz assumed, and the loop's transfer with the calibrated gains and two cycles of latency. It rose by about 1 to 2 ps with the lower alpha and the extra cycle, and the stretch jitter of 12 ps is missed at slow and fast. A phase-noise plot by source from the `dac_noise` run at tt (outside CI, commit bdef08f) is in `doc/plots/phase_noise.png`, written by `benches/plot_noise.py`.
 
 ### Logic (bench `logic`)
 
-The self-checking bench closes the RTL around the model with the committed parameter sets of all three corners (`tests/cases/params_*.json`, written by `benches/make_params.py` on commit b282f58, whose circuits are the present ones). It ran 27 cases with 0 failures, among them a dead ring and both error references, and the Icarus reset test found 0 unknown outputs. A planted fault (standby reloads the filter from the calibration preset) fails it with 10 failed checks (the same bench on a patched copy). Yosys maps the logic onto sky130_fd_sc_hd in 3,872 cells with no latch (the synthesis test of pytest, typical Liberty).
+The self-checking bench closes the RTL around the model with the committed parameter sets of all three corners (`tests/cases/params_*.json`, written by `benches/make_params.py` on commit b282f58, whose circuits are the present ones). Each corner runs 20 cases, among them a dead ring, both error references and eleven DIV_N writes (in TRACK, STANDBY, BIAS, WAKE, SEARCH, GAIN and KP, and under the calibration override), and a directed testbench feeds every one of the 256 patterns of `tdc_q`, and late bits, in both gears and checks that each gives one code and a fine code within one code's step of its neighbours. Of the 61 cases, `relock_warmed` fails at tt and fast (4 failed checks): lock is lost while the DCO drifts 3 % in 1000 reference cycles before the standby, a ramp that the tracking integral with two cycles of latency does not follow within the TDC's range, while the same case with 2 % passes. The row is listed in `signoff/pending`. The Icarus reset test found 0 unknown outputs. Yosys maps the logic onto sky130_fd_sc_hd in 4,243 cells with no latch (the synthesis test of pytest, typical Liberty, on this commit).
 
-A second planted fault draws the DAC's bit 7 with the weight of bit 6 (`tests/faults/dac_bit7_weight.patch`). The DCO then loses 64 tracking LSB at every code with bit 7 set, and the loop no longer locks in most cases: the model bench on a patched copy (`signoff sim ... model`, run outside CI on commit 64a0ed6) counted 37, 34 and 50 failed checks at tt, slow and fast (the fault phase of the CI run gave the same three figures), among them every relock case and 10, 10 and 12 of the 16 cold starts, and printed no cold-start, relock, bandwidth or jitter figure, since those need locked runs. Its [[fault]] entry is aimed at the failed-checks row (`model_checks`). An earlier version of the bench stopped with an error on this fault (a cold start that never locked gave no locked series for the noise budget, and at fast the block characterisation found a falling span below a tracking carry); it now finishes and counts the failures.
+The planted logic fault (standby reloads the filter from the calibration preset) cannot be judged while the logic bench fails without it, so it stands in `signoff/pending` too. A second planted fault draws the DAC's bit 7 with the weight of bit 6 (`tests/faults/dac_bit7_weight.patch`), and its [[fault]] entry is aimed at the model's failed-checks row (`model_checks`).
 
 ### Blocks
 
@@ -84,10 +88,13 @@ DCO loaded by the divider at N = 10 and the output buffer into 200 fF, all 16 ba
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| TDC step (ps) | 27.34 | 35.27 | 20.90 | `tdc_nominal`, the CI run |
-| TDC differential nonlinearity, nominal (LSB) | 0.140 | 0.166 | 0.137 | same, project row `tdc_dnl_nominal` (at most 0.5) |
-| TDC differential nonlinearity, worst of 10 mismatch samples (LSB) | 0.214 | | | `tdc`, the CI run (step 26.88 to 27.56 ps) |
+| TDC step (ps) | 27.35 | 35.12 | 21.01 | `tdc_nominal`, the CI run |
+| TDC differential nonlinearity, nominal (LSB) | 0.139 | 0.178 | 0.168 | same, project row `tdc_dnl_nominal` (at most 0.5) |
+| latest bit change after the reference edge, nominal (ns) | 4.96 | 5.16 | 4.47 | same, printed only |
+| TDC differential nonlinearity, worst of 10 mismatch samples (LSB) | 0.206 | | | `tdc`, the CI run (step 26.92 to 27.54 ps, latest bit change 3.76 to 5.20 ns) |
 | calibration ring (MHz), prescaler ratio | 1674.6, 32 | 1298.6, 32 | 2190.2, 32 | `tdc_nominal`, the CI run |
+
+The TDC benches search each threshold from its expected phase, a fraction of the ring period taken from the nominal run at tt, in four rounds of nine cycles, and reopen the bracket when a threshold lies beyond a bound that no cycle has confirmed. Their figures moved by up to 0.04 LSB of DNL against the earlier, longer search, which is the resolution of either search (note on the TDC threshold search). The latest bit change is the last change of any bit after the reference edge over the search's cycles. It stays inside the half cycle that the logic's first capture stage leaves to resolve, and the stage that commits early comes with the drawn core.
 
 The bias is shaped against the ring's temperature drift: its current falls from 31.3 to 27.0 µA from -40 to 105 °C at tt (bench `bias`, run once outside CI on commit e78cfab, schematic). Its start-up loop, which had a phase margin of -20° and oscillated at 59 MHz, is compensated by a resistor and two MIM capacitors (74 to 85° of margin in a loop-gain AC run of the bias alone at the three corners, outside CI, schematic), and the `bias_start` bench settles it with the DAC as its load, the DCO stopped, running and disabled. The drift is 1.29 % at tt but 4.02 % at slow and 4.47 % at fast, because the ring's own temperature rise changes with process and supply (notes on the bias under `doc/notes/`). At the passive crossings (`signoff sim` outside CI on commit e78cfab, schematic) the dco bench gave a drift of 1.60 % (slow, low R and C) and 4.19 % (fast, high R and C) and a fine span of 17.2 % at the first, and the bias bench and the divider at the top frequency held at every corner and crossing run. The other blocks' crossing benches were run on the first shaped bias, before its compensation.
 
@@ -95,19 +102,19 @@ The DAC is still binary. Its carries in the block characterisation of the parame
 
 ### CPU time of the benches in the CI run
 
-The spec check of the last whole CI run (`.ci/run` in a fresh clone of commit fe48e6c, empty HOME, nothing else running) took 58 minutes on 8 cores, with the benches side by side, and the two planted faults 15 minutes after it (the whole `.ci/run` about 77 minutes). Wall times of each bench, from the first to the last file of its run folder (the loop bench's from its own timer):
+The last whole CI run (`.ci/run` in a fresh clone of commit 0b3c8e0, empty HOME, nothing else running, 8 cores) took 18.3 minutes and 118 CPU-minutes in all: pytest 0.5 minutes, the spec check 12.4 minutes with the benches side by side, and the two planted faults 5.4 minutes after it. Wall times of each bench, from the first to the last file of its run folder (the loop bench's from its own timer), and each bench's time limit:
 
-| bench | tt | slow | fast |
-|---|---|---|---|
-| `dco` (minutes) | 24.5 | 23.8 | 28.1 |
-| `tdc`, each of 10 mismatch samples at tt (minutes) | 4.4 to 5.4 | | |
-| `tdc_nominal` (minutes) | 5.1 | 5.2 | 5.3 |
-| `bias_start` (minutes) | 3.4 | 3.2 | 3.1 |
-| `model` (minutes) | 34.6 | 34.2 | 39.4 |
-| `loop` (minutes; CPU seconds) | 42.0; 2,708 | 39.9; 2,543 | 34.0; 2,905 |
-| `logic` (minutes, all corners) | 0.3 | | |
+| bench | tt | slow | fast | limit (minutes) |
+|---|---|---|---|---|
+| `dco` (minutes) | 3.0 | 3.3 | 4.1 | 30 |
+| `tdc`, each of 10 mismatch samples at tt (minutes) | 0.7 to 1.0 | | | 10 |
+| `tdc_nominal` (minutes) | 0.8 | 0.7 | 0.8 | 10 |
+| `bias_start` (minutes) | 1.2 | 1.1 | 1.0 | 30 |
+| `model` (minutes; CPU seconds of its 133 cases) | 10.3; 261 | 10.1; 259 | 11.5; 279 | 60 |
+| `loop` (minutes; CPU seconds) | 9.9; 560 | 9.3; 535 | 9.3; 631 | 90 |
+| `logic` (minutes, all corners) | 1.3 | | | 10 |
 
-The dco bench at fast and the model and loop benches at every corner are over the 25 minutes a corner that CI allows each bench.
+The run before this one (commit fe48e6c) took about 77 minutes on the machine of that time. Most of the difference is the machine: on this one the benches of that commit already ran several times faster (the dco bench in 2.8 minutes and the loop bench in 4.7 minutes at tt, `signoff sim` outside CI). The benches' own changes add to it: the dco runs end just after the edge that they measure (about 46 % of the Newton iterations), the TDC threshold search starts from the expected thresholds (about 58 % of the CPU time a sample), the block characterisation's TDC sweep runs only the phases about each threshold and its DCO runs end at their last edge (about 13 % less), and the noise budget's kicks run side by side (1.5 minutes for the `dac_noise` bench against 4.1). The model bench's cases cost about 100 CPU-seconds more a corner with every ratio. Each bench's limit is at least twice its wall time in this run.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and the design failures met on the way are in `doc/notes/`.
 
@@ -122,17 +129,30 @@ The register block sits on an APB-like bus clocked by the reference (`psel`, `pe
 | address | name | access | bits | reset |
 |---|---|---|---|---|
 | 0x0 | CTRL | rw | [0] enable, [1] standby, [2] band override, [3] fine override, [4] calibration override (use the counts written in 0x7 to 0x9 and skip SEARCH and GAIN) | 0x0001 |
-| 0x1 | DIV_N | rw | [3:0] N; a value outside 6 to 10 is refused, the register keeps its value and STATUS.err_ratio is set | 10 |
+| 0x1 | DIV_N | rw | [3:0] N; a value outside 6 to 10 is refused, the register keeps its value and STATUS.err_ratio is set. A valid write while enabled drops `lock` and restarts the search at the new ratio (see below) | 10 |
 | 0x2 | BAND_OVR | rw | [3:0] | 0 |
 | 0x3 | FINE_OVR | rw | [10:0] | 0 |
 | 0x4 | STATUS | r, bits 5 and 8 write 1 to clear | [3:0] state (0 IDLE, 1 BIAS, 2 SEARCH, 3 GAIN, 4 KP, 5 START, 6 TRACK, 7 STANDBY, 8 WAKE, 9 HALT), [4] lock, [5] lock_lost, [6] err_search, [7] err_cal, [8] err_ratio | |
 | 0x5 | BAND | r | [3:0] band in use | |
 | 0x6 | FINE | r | [10:0] fine code in use | |
 | 0x7 | CAL_COUNT | rw | [11:0] `presc_clk` edges in 256 reference cycles (measured, or written under calibration override) | 0 |
-| 0x8 | GAIN_LOW | rw | [11:0] `div_clk` edges in 256 reference cycles at fine 256 | 0 |
+| 0x8 | GAIN_LOW | rw | [11:0] `div_clk` edges in 256 reference cycles at fine 256 (the 64-cycle count of the band choice while GAIN makes it) | 0 |
 | 0x9 | GAIN_HIGH | rw | [11:0] the same at fine 1792 | 0 |
-| 0xA | KP | r | [9:0] Kp in tracking LSB a TDC step, six fractional bits | 0 |
+| 0xA | KP | r | [9:0] Kp in tracking LSB a TDC step, six fractional bits, scaled to the DCO's local gain at the preset | 0 |
 | 0xB | BIAS_WAIT | rw | [5:0] reference cycles of BIAS and WAKE | 32 |
+
+A valid DIV_N write while CTRL.enable is set takes effect on the next reference edge and clears the resume state in every state:
+
+| state at the write | what follows |
+|---|---|
+| IDLE | the register only; the next enable searches at the new ratio |
+| BIAS, WAKE | the bias wait completes, then SEARCH at the new ratio |
+| SEARCH, GAIN, KP, START | SEARCH restarts at once at the new ratio |
+| TRACK | `lock` and `out_en` fall on the next edge, the DCO stops one edge later, then SEARCH; `lock_lost` is not set |
+| STANDBY | stays in STANDBY; the wake runs WAKE and then SEARCH instead of resuming |
+| HALT | stays in HALT until `enable` is cleared |
+
+Under the calibration override (CTRL bit 4) the written counts belong to the old ratio. The write marks GAIN_LOW and GAIN_HIGH stale, STATUS.err_cal reads 1 until both have been written again (in either order), and the sequencer waits in KP with the DCO at BAND_OVR and never enters TRACK meanwhile. When the second count arrives it goes on into START and TRACK by itself.
 
 The sequence, its cycle counts and the error bits are described in the sequencer's note under `doc/notes/`.
 
@@ -141,11 +161,11 @@ The sequence, its cycle counts and the error bits are described in the sequencer
 The machine needs the tools of a SKY130 analog flow on PATH (xschem, ngspice 45 with XSPICE and `ivlng`, Icarus Verilog, Yosys with `read_slang`, `signoff`), the kit in `$PDK_ROOT/sky130A`, GNU make and Python 3 with the packages of `requirements.txt`.
 
 ```
-python3 -m pip install -r requirements.txt && make loop    # the typical-corner loop bench, printing its figures
+python3 -m pip install -r requirements.txt && make loop    # the typical-corner loop bench and its figures, about 5 minutes
 python3 -m pip install -r requirements.txt && make test    # the tests: pytest, then signoff run on each configuration
 ```
 
-`make test` is what CI runs (`.ci/run`). `make netlists` writes the leaf cells' SPICE from the schematics, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
+`make loop` runs the loop bench at tt under its own name (`loop_summary`), which no row judges, so a row that is not built yet cannot fail it. It prints a line as each stage starts (block characterisation, first transistor run, settling run, check, comparison) and ends with a table of lock, model agreement and analog power beside the specification's limits. It exits with an error only when a simulation fails, and it signs nothing off. `make loop` took 5.3 minutes and 452 CPU-seconds on 8 cores on commit 0b3c8e0. `make test` is what CI runs (`.ci/run`), and it took 18.3 minutes there. `make netlists` writes the leaf cells' SPICE from the schematics, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
 
 ## Tree
 

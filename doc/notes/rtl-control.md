@@ -89,7 +89,7 @@ The integrator register holds I plus half a fine LSB, so that the rounding needs
 
 ## Synthesis and timing
 
-The synthesis test in `tests/test_rtl.py` reads every file with `read_slang -DSYNTHESIS` and maps the logic onto the typical sky130_fd_sc_hd Liberty (`dfflibmap` and `abc`, no dont-use list). It gives 4,137 cells and 37,300 um2, of which 664 are flops (15 of them on the falling edge), and no latch. The sequencer with its arithmetic is about 2,500 cells and the PI filter about 950. The curvature corrections of Kp and the preset added 405 cells (3,732 before). The co-simulation wrapper sits in `rtl/` too and is hidden from synthesis by `ifndef SYNTHESIS`.
+The synthesis test in `tests/test_rtl.py` reads every file with `read_slang -DSYNTHESIS` and maps the logic onto the typical sky130_fd_sc_hd Liberty (`dfflibmap` and `abc`, no dont-use list). It gives 4,137 cells and 37,300 um2, of which 664 are flops (15 of them on the falling edge), and no latch. The sequencer with its arithmetic is about 2,500 cells and the PI filter about 950. The curvature corrections of Kp and the preset added 405 cells (3,732 before), and the separate acquisition factor of saturated codes 106 more (4,243 cells). The co-simulation wrapper sits in `rtl/` too and is hidden from synthesis by `ifndef SYNTHESIS`.
 
 A quick OpenSTA check of the first cut (1,094 cells, before the sequencer and the register block) against the ss_100C_1v60 Liberty (ideal clocks, no wire load, no sizing, `tdc_q` valid 1 ns after the rising edge) gives:
 
