@@ -20,39 +20,8 @@ module tb_ctrl;
     localparam logic [7:0] CODE_ZERO = 8'b0000_1111;
     localparam logic [7:0] CODE_HIGH = 8'b1111_1111;
 
-    logic        ref_clk = 1'b0;
-    logic        rst_n;
-    logic [7:0]  tdc_q = CODE_ZERO;
-    logic        div_clk = 1'b0;
-    logic        presc_clk = 1'b0;
-    logic        psel = 1'b0;
-    logic        penable = 1'b0;
-    logic        pwrite = 1'b0;
-    logic [3:0]  paddr = '0;
-    logic [15:0] pwdata = '0;
-    logic [15:0] prdata;
-
-    logic [3:0]  band;
-    logic [10:0] fine;
-    logic [3:0]  div_n;
-    logic        div_rst;
-    logic        dco_en;
-    logic        dco_start_req;
-    logic        tdc_en;
-    logic        cal_en;
-    logic        bias_en;
-    logic        out_en;
-    logic        lock;
-    logic        lock_lost;
-    logic        err_search;
-    logic        err_cal;
-
-    igla_ctrl dut (.*);
-
-    `include "igla_bus.svh"
+    `include "igla_ctrl_harness.svh"
     `include "igla_kp_reference.svh"
-
-    always #5 ref_clk = ~ref_clk;
 
     // BEHAVIOURAL DCO, DIVIDER AND RING
 
