@@ -42,7 +42,7 @@ The settling run is the model (below) around the real RTL, with its DCO measured
 | `lock` | 1 | 1 | 1 |
 | analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 2.397 | 1.909 | 3.055 |
 
-The TDC bits are captured raw on the falling edge and again on the next rising edge, and the count of ones is taken from the second stage, so any late or bubbled bit gives exactly one code. The code of reference edge k moves `fine` on edge k + 2, so the loop has two cycles of latency, and the loop gain alpha is 0.1025 instead of 0.125. The acquisition gear applies a proportional factor of 4 to in-range codes and 2 to saturated ones, since a saturated kick must not carry the phase across the TDC's range before the next sample acts, and an integral factor of 8. The check starts at a DCO start, where the DCO speeds up by about 0.1 % over its first ten cycles, and its error after the step falls at every corner. The model follows the transistor check within 4.7 % at slow and 12.2 % at fast but 24.0 % at tt, where the model pulls the error in faster than the transistor loop after the step (to -12.6 ps at the end against -30.0 ps), so the agreement row is missed at tt (listed in `signoff/pending`). With a factor of 2 for every code the check's error grew after the step at tt and slow (note on the acquisition with two cycles of latency).
+The TDC bits are captured raw on the falling edge and again on the next rising edge, and the count of ones is taken from the second stage, so any late or bubbled bit gives exactly one code. The code of reference edge k moves `fine` on edge k + 2, so the loop has two cycles of latency, and the loop gain alpha is 0.1025 instead of 0.125. The acquisition gear applies a proportional factor of 4 to in-range codes and 2 to saturated ones, since a saturated kick must not carry the phase across the TDC's range before the next sample acts, and an integral factor of 8. The check starts at a DCO start, after which the DCO speeds up by 1,951 ppm over 20 reference cycles at tt (block characterisation of the parameter sets in `tests/cases`), and its error after the step falls at every corner. The model follows the transistor check within 4.7 % at slow and 12.2 % at fast but 24.0 % at tt, where the model pulls the error in faster than the transistor loop after the step (to -12.6 ps at the end against -30.0 ps), so the agreement row is missed at tt (listed in `signoff/pending`). With a factor of 2 for every code the check's error grew after the step at tt and slow (note on the acquisition with two cycles of latency).
 
 The whole transistor loop (`make loop-full`, 210 reference cycles at tt with every block as transistors and the RTL co-simulated, from the preset, schematic) was last run outside CI on commit 6aa8fd3, whose circuits are the present ones but whose logic had one cycle of latency and no curvature correction (8,498 CPU-seconds). It was not run on the present logic. It printed `lock = 0`, with the reason that the output stayed gated (154 divider edges and 1 output edge, since `out_en` waits for lock). Read from its waveforms (`loop_waves.txt`; the DCO start by a one-off count of DCO edges in 100 ns windows, the rest with `benches/plot_loop.py`): the DCO started near 500 ns and TRACK began at 565 ns, which left 154 feedback edges; the phase came from 651 ps into the TDC's range by cycle 16, undershot to -208 ps and then converged with no limit cycle, the fine code settling from 1,208 at its peak to 1,081 to 1,085. The error (less the TDC offset) lay within one TDC code of zero for the last 23 cycles, against the 32 that the lock detector needs, with a mean of -18.5 ps over the last 10; before that it sat at -35 to -100 ps for about 100 cycles. The plot is `doc/plots/lock_transient.png`, written by `benches/plot_loop.py` from that run's folder.
 
@@ -61,7 +61,7 @@ The model is the real RTL around real-number SystemVerilog block models whose pa
 | cases, failed checks | 133, 0 | 133, 0 | 133, 0 | at least 6, 0 |
 | integrated jitter at N = 6 and N = 10, estimate (ps rms) | 10.55, 9.71 | 13.97, 9.92 | 12.03, 9.82 | at most 15 (stretch 12) |
 
-The DCO's frequency is a concave function of the fine code, so a straight line through the counts at fine 256 and 1792 put the preset up to about 100 codes above the lock code, and Kp from the average gain lay 0.88 to 1.16 times off the local gain away from mid-scale. The sequencer now lowers the interpolated place q by (q (1536 - q) 5) >> 15 and scales Kp by (12544 + 5 q) / 16384, which leaves the preset within about 30 codes and alpha within 0.096 to 0.110 at every ratio. GAIN chooses the band on 64-cycle counts and makes the 256-cycle counts once on the band kept, so a band move costs 172 cycles instead of 557, at the price of about 2 µs on every cold start. The worst cold starts are TRACK entries half a reference period late, a phase that the synchronous restart does not produce (the transistor runs land the first feedback edge 0.3 to 1.2 ns late). The 32-cycle bound on the acquisition gear is built but off, since with two cycles of latency every bound from 32 to 128 cycles cut short such late entries.
+The DCO's frequency is a concave function of the fine code, so a straight line through the counts at fine 256 and 1792 put the preset up to about 100 codes above the lock code, and Kp from the average gain lay 0.88 to 1.16 times off the local gain away from mid-scale. The sequencer now lowers the interpolated place q by (q (1536 - q) 5) >> 15 and scales Kp by (12544 + 5 q) / 16384, which left the preset within about 30 codes and alpha within 0.096 to 0.110 at every ratio (model bench on the committed parameter sets, `--params`, outside CI on commit 97c6e8e). GAIN chooses the band on 64-cycle counts and makes the 256-cycle counts once on the band kept, so a band move costs 172 cycles instead of 557 (`tb_ctrl`), at the price of about 2 µs on every cold start. The worst cold starts are TRACK entries half a reference period late, a phase that the synchronous restart does not produce (the transistor runs land the first feedback edge 0.3 to 1.2 ns late). The 32-cycle bound on the acquisition gear is built but off, since with two cycles of latency every bound from 32 to 128 cycles cut short such late entries.
 
 The jitter estimate comes from the ring's impulse sensitivity function (charge kicks on the transistor DCO), device noise from `.noise` at twelve bias points of the cycle, the TDC limit cycle from the model's own locked series, a reference floor of -150 dBc/Hz assumed, and the loop's transfer with the calibrated gains and two cycles of latency. It rose by about 1 to 2 ps with the lower alpha and the extra cycle, and the stretch jitter of 12 ps is missed at slow and fast. A phase-noise plot by source from the `dac_noise` run at tt (outside CI, commit bdef08f) is in `doc/plots/phase_noise.png`, written by `benches/plot_noise.py`.
 

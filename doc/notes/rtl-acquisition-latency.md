@@ -57,7 +57,7 @@ The logic bench's `relock_warmed` case fails at tt and fast. Lock is lost while 
 
 ## In-range codes at the full factor
 
-With these settings the loop bench's transistor check failed at tt and slow (schematic, the CI run on commit 987d99b): the check starts at the DCO start, and the DCO speeds up by about 0.1 % over its first ten cycles, so after the 2 tau step the error grew from -54.3 to -78.4 ps at tt and from -69.0 to -129.0 ps at slow. The proportional factor of 2 moved `fine` by 8 codes on the step, where the first loop moved it by 18.
+With these settings the loop bench's transistor check failed at tt and slow (schematic, the CI run on commit 987d99b): the check starts at the DCO start, and the DCO speeds up by 1,951 ppm over the 20 reference cycles after a start at tt (block characterisation of the parameter sets in `tests/cases`), so after the 2 tau step the error grew from -54.3 to -78.4 ps at tt and from -69.0 to -129.0 ps at slow. The proportional factor of 2 moved `fine` by 8 codes on the step, where the first loop moved it by 18.
 
 A saturated code and an in-range code need different factors. The saturated kick must not carry the phase across the TDC's range within the two cycles of latency, while an in-range code can take the factor of 4, since 4 alpha = 0.41 leaves the linear loop stable with two cycles of latency (largest pole radius 0.93 with g_i = 8). The acquisition gear now applies 4 to codes 1 to 7 and keeps 2 for codes 0 and 8 (`ACQUIRE_P_SHIFT` = 2, `ACQUIRE_SATURATED_P_SHIFT` = 1).
 
