@@ -15,9 +15,12 @@ xstage2 n1 VDDA n2 vp vn VDDA VSS dco_stage
 xstage3 n2 VDDA n3 vp vn VDDA VSS dco_stage
 
 * BAND CAPACITORS
-xbank1 n1 band0 band1 band2 band3 VSS dco_capbank
-xbank2 n2 band0 band1 band2 band3 VSS dco_capbank
-xbank3 n3 band0 band1 band2 band3 VSS dco_capbank
+* A stopped ring rests with n1 and n3 high and n2 low. Each bank presets its off plates
+* to its own node's resting level while run is low, so that no plate is pumped below VSS
+* at the first swing.
+xbank1 n1 band0 band1 band2 band3 run VDDA VDDA VSS dco_capbank
+xbank2 n2 band0 band1 band2 band3 VDDA run VDDA VSS dco_capbank
+xbank3 n3 band0 band1 band2 band3 run VDDA VDDA VSS dco_capbank
 
 * OUTPUT
 xbuf n1 dco_clk VDDA VDD VSS dco_buf
