@@ -18,6 +18,9 @@ from measure import dco_transient  # noqa: E402
 from measure import loop as loop_measure  # noqa: E402
 from measure import tdc as tdc_measure  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import fine_lines  # noqa: E402
+
 # SETTINGS
 REF_HZ = 100e6
 DIVIDE = 10
@@ -88,7 +91,8 @@ TDC_RING_EDGES = (5, 15)
 TDC_STEP = 500e-12
 
 SOURCES = ["dco.sp", "div.sp", "tdc.sp", "presc.sp", "igla_analog.sp"]
-CODE_PINS = ["div_n0", "div_n1", "div_n2", "div_n3", "band0", "band1", "band2", "band3"] + [f"fine{bit}" for bit in range(11)]
+CODE_PINS = ["div_n0", "div_n1", "div_n2", "div_n3", "band0", "band1", "band2", "band3"] + fine_lines.PINS
+DCO_PINS = "band0 band1 band2 band3 " + " ".join(fine_lines.PINS)
 
 
 class BenchError(RuntimeError):
@@ -140,7 +144,7 @@ def code_sources(values, vdd):
 def code_bits(band, fine, divide):
     bits = {f"div_n{bit}": (divide >> bit) & 1 for bit in range(4)}
     bits |= {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
-    bits |= {f"fine{bit}": (fine >> bit) & 1 for bit in range(11)}
+    bits |= fine_lines.levels(fine)
     return bits
 
 
@@ -163,7 +167,7 @@ def dco_deck(vdd, control):
         f"vout_en out_en 0 {vdd}",
         "vdiv_rst div_rst 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0)",
         "xbias bias_en ibias VDDA 0 bias",
-        "xdco ibias dco_en dco_start band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 dco_clk VDDA VDD 0 dco",
+        f"xdco ibias dco_en dco_start {DCO_PINS} dco_clk VDDA VDD 0 dco",
         "xdiv dco_clk div_n0 div_n1 div_n2 div_n3 div_rst div_clk VDD 0 div",
         "xload div_clk 0 0 VDD VDD div_load sky130_fd_sc_hd__inv_2",
         "cload_div div_load 0 2f",
@@ -190,6 +194,28 @@ def set_code(prefix, bits, value_name, vdd):
     return lines
 
 
+def set_fine(value_name, vdd):
+    # the fine lines of a code held in a control-language vector
+    lines = [f"let rest = {value_name} % {fine_lines.SEGMENT_WEIGHT}"]
+    for bit in range(fine_lines.BITS - 1, -1, -1):
+        lines += [
+            f"let level = floor(rest / {2 ** bit})",
+            f"let rest = rest - level * {2 ** bit}",
+            f"let volts = level * {vdd}",
+            f"alter v_fine{bit} dc = $&volts",
+            f"let volts = {vdd} - volts",
+            f"alter v_fine{bit}_b dc = $&volts",
+        ]
+    for index in range(1, fine_lines.SEGMENTS + 1):
+        lines += [
+            f"let volts = (floor({value_name} / {fine_lines.SEGMENT_WEIGHT}) >= {index}) * {vdd}",
+            f"alter v_seg{index} dc = $&volts",
+            f"let volts = {vdd} - volts",
+            f"alter v_seg{index}_b dc = $&volts",
+        ]
+    return lines
+
+
 def measure_frequency(name, vdd):
     return [
         "tran 10p 18n",
@@ -208,14 +234,14 @@ def choose_preset(setup):
     # Successive approximation: keep a band bit while the band still runs fast
     for bit in (8, 4, 2, 1):
         control += ["reset", f"let trial = band + {bit}"]
-        control += set_code("fine", 11, "fine_code", vdd) + set_code("band", 4, "trial", vdd)
+        control += set_fine("fine_code", vdd) + set_code("band", 4, "trial", vdd)
         control += measure_frequency("f_trial", vdd)
         control += ["echo \"dco_search $&trial $&f_trial\"", "if f_trial >= target", "let band = trial", "end"]
 
     # The band found and the next slower one are both candidates
     for offset in (0, 1):
         control += ["reset", f"let trial = band + {offset}", "if trial > 15", "let trial = 15", "end"]
-        control += set_code("fine", 11, "fine_code", vdd) + set_code("band", 4, "trial", vdd)
+        control += set_fine("fine_code", vdd) + set_code("band", 4, "trial", vdd)
         control += measure_frequency(f"f_middle{offset}", vdd)
         control += [f"echo \"dco_candidate $&trial $&f_middle{offset}\""]
 
@@ -230,7 +256,7 @@ def choose_preset(setup):
     control = [f"let band_code = {band}"]
     for code in (low, high):
         control += ["reset", f"let fine_code = {code}"]
-        control += set_code("band", 4, "band_code", vdd) + set_code("fine", 11, "fine_code", vdd)
+        control += set_code("band", 4, "band_code", vdd) + set_fine("fine_code", vdd)
         control += measure_frequency("f_gain", vdd)
         control += [f"echo \"dco_gain {code} $&f_gain\""]
         if code == low:
@@ -327,7 +353,7 @@ def oscillator_deck(setup, divide, control, codes=None):
         "",
         "* DCO",
         f"vdco_en dco_en 0 {vdd}",
-        "xdco ibias dco_en dco_start band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10",
+        f"xdco ibias dco_en dco_start {DCO_PINS}",
         "+ dco_clk VDDA VDD 0 dco",
         "cw_dco_clk dco_clk 0 10f",
         "",
@@ -548,16 +574,16 @@ def start_figures(setup, name, divide):
 
 def stepped_codes(band, divide, changes, vdd):
     fixed = code_bits(band, 0, divide)
-    lines = [f"v_{pin} {pin} 0 {vdd if fixed[pin] else 0}" for pin in CODE_PINS if not pin.startswith("fine")]
-    for bit in range(11):
-        level = [vdd * ((code >> bit) & 1) for _, code in changes]
+    lines = [f"v_{pin} {pin} 0 {vdd if fixed[pin] else 0}" for pin in CODE_PINS if pin not in fine_lines.PINS]
+    for pin in fine_lines.PINS:
+        level = [vdd * fine_lines.levels(code)[pin] for _, code in changes]
         points = [f"0 {level[0]:g}"]
         for index in range(1, len(changes)):
             if level[index] != level[index - 1]:
                 time = changes[index][0]
                 points += [f"{time:.6e} {level[index - 1]:g}", f"{time + PIN_EDGE:.6e} {level[index]:g}"]
         source = f"pwl({' '.join(points)})" if len(points) > 1 else f"{level[0]:g}"
-        lines += [f"v_fine{bit} fine_src{bit} 0 {source}", f"r_fine{bit} fine_src{bit} fine{bit} 2k"]
+        lines += [f"v_{pin} {pin}_src 0 {source}", f"r_{pin} {pin}_src {pin} 2k"]
     return "\n".join(lines)
 
 

@@ -38,15 +38,83 @@ vfine2 fine2 0 0
 vfine3 fine3 0 0
 vfine4 fine4 0 0
 vfine5 fine5 0 0
-vfine6 fine6 0 0
-vfine7 fine7 0 0
-vfine8 fine8 0 0
-vfine9 fine9 0 0
-vfine10 fine10 0 0
+vfineb0 fine0_b 0 {vdd}
+vfineb1 fine1_b 0 {vdd}
+vfineb2 fine2_b 0 {vdd}
+vfineb3 fine3_b 0 {vdd}
+vfineb4 fine4_b 0 {vdd}
+vfineb5 fine5_b 0 {vdd}
+vseg1 seg1 0 0
+vseg2 seg2 0 0
+vseg3 seg3 0 0
+vseg4 seg4 0 0
+vseg5 seg5 0 0
+vseg6 seg6 0 0
+vseg7 seg7 0 0
+vseg8 seg8 0 0
+vseg9 seg9 0 0
+vseg10 seg10 0 0
+vseg11 seg11 0 0
+vseg12 seg12 0 0
+vseg13 seg13 0 0
+vseg14 seg14 0 0
+vseg15 seg15 0 0
+vseg16 seg16 0 0
+vseg17 seg17 0 0
+vseg18 seg18 0 0
+vseg19 seg19 0 0
+vseg20 seg20 0 0
+vseg21 seg21 0 0
+vseg22 seg22 0 0
+vseg23 seg23 0 0
+vseg24 seg24 0 0
+vseg25 seg25 0 0
+vseg26 seg26 0 0
+vseg27 seg27 0 0
+vseg28 seg28 0 0
+vseg29 seg29 0 0
+vseg30 seg30 0 0
+vseg31 seg31 0 0
+vsegb1 seg1_b 0 {vdd}
+vsegb2 seg2_b 0 {vdd}
+vsegb3 seg3_b 0 {vdd}
+vsegb4 seg4_b 0 {vdd}
+vsegb5 seg5_b 0 {vdd}
+vsegb6 seg6_b 0 {vdd}
+vsegb7 seg7_b 0 {vdd}
+vsegb8 seg8_b 0 {vdd}
+vsegb9 seg9_b 0 {vdd}
+vsegb10 seg10_b 0 {vdd}
+vsegb11 seg11_b 0 {vdd}
+vsegb12 seg12_b 0 {vdd}
+vsegb13 seg13_b 0 {vdd}
+vsegb14 seg14_b 0 {vdd}
+vsegb15 seg15_b 0 {vdd}
+vsegb16 seg16_b 0 {vdd}
+vsegb17 seg17_b 0 {vdd}
+vsegb18 seg18_b 0 {vdd}
+vsegb19 seg19_b 0 {vdd}
+vsegb20 seg20_b 0 {vdd}
+vsegb21 seg21_b 0 {vdd}
+vsegb22 seg22_b 0 {vdd}
+vsegb23 seg23_b 0 {vdd}
+vsegb24 seg24_b 0 {vdd}
+vsegb25 seg25_b 0 {vdd}
+vsegb26 seg26_b 0 {vdd}
+vsegb27 seg27_b 0 {vdd}
+vsegb28 seg28_b 0 {vdd}
+vsegb29 seg29_b 0 {vdd}
+vsegb30 seg30_b 0 {vdd}
+vsegb31 seg31_b 0 {vdd}
 
 * DEVICE UNDER TEST
 xdco ibias dco_en dco_start band0 band1 band2 band3
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10
++ fine0 fine1 fine2 fine3 fine4 fine5 fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b seg1 seg2 seg3
++ seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 seg16 seg17 seg18 seg19 seg20
++ seg21 seg22 seg23 seg24 seg25 seg26 seg27 seg28 seg29 seg30 seg31 seg1_b seg2_b seg3_b seg4_b
++ seg5_b seg6_b seg7_b seg8_b seg9_b seg10_b seg11_b seg12_b seg13_b seg14_b seg15_b seg16_b seg17_b
++ seg18_b seg19_b seg20_b seg21_b seg22_b seg23_b seg24_b seg25_b seg26_b seg27_b seg28_b seg29_b
++ seg30_b seg31_b
 + dco_clk vdda_dco vdd_dco VSS dco
 cw_clk dco_clk VSS 10f  $ wire estimate
 
@@ -116,10 +184,20 @@ while b < 16
     let bits = $code
     let k = 0
     let weight = 1
-    while k < 11
+    while k < 6
       set bit = "$&k"
-      alter vfine$bit dc = (floor(bits / weight) % 2) * $vsup
+      let level = floor(bits / weight) % 2
+      alter vfine$bit dc = level * $vsup
+      alter vfineb$bit dc = (1 - level) * $vsup
       let weight = weight * 2
+      let k = k + 1
+    end
+    let k = 1
+    while k < 32
+      set bit = "$&k"
+      let level = floor(bits / 64) >= k
+      alter vseg$bit dc = level * $vsup
+      alter vsegb$bit dc = (1 - level) * $vsup
       let k = k + 1
     end
 
@@ -213,10 +291,20 @@ while b < 16
     let bits = 1024
     let k = 0
     let weight = 1
-    while k < 11
+    while k < 6
       set bit = "$&k"
-      alter vfine$bit dc = (floor(bits / weight) % 2) * $vsup
+      let level = floor(bits / weight) % 2
+      alter vfine$bit dc = level * $vsup
+      alter vfineb$bit dc = (1 - level) * $vsup
       let weight = weight * 2
+      let k = k + 1
+    end
+    let k = 1
+    while k < 32
+      set bit = "$&k"
+      let level = floor(bits / 64) >= k
+      alter vseg$bit dc = level * $vsup
+      alter vsegb$bit dc = (1 - level) * $vsup
       let k = k + 1
     end
     foreach drift_temp -40 27 105
@@ -264,10 +352,20 @@ while run_index < 2
   let bits = $best_code + run_index * step_count
   let k = 0
   let weight = 1
-  while k < 11
+  while k < 6
     set bit = "$&k"
-    alter vfine$bit dc = (floor(bits / weight) % 2) * $vsup
+    let level = floor(bits / weight) % 2
+    alter vfine$bit dc = level * $vsup
+    alter vfineb$bit dc = (1 - level) * $vsup
     let weight = weight * 2
+    let k = k + 1
+  end
+  let k = 1
+  while k < 32
+    set bit = "$&k"
+    let level = floor(bits / 64) >= k
+    alter vseg$bit dc = level * $vsup
+    alter vsegb$bit dc = (1 - level) * $vsup
     let k = k + 1
   end
   tran 18p 10.5n 0 18p

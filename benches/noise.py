@@ -17,6 +17,9 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError, clock, waveform  # noqa: E402
 from measure import noise as noise_math  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import fine_lines  # noqa: E402
+
 # BUDGET SETTINGS
 REF_HZ = 100e6
 BAND_HZ = (10e3, 50e6)
@@ -107,11 +110,11 @@ def run_side_by_side(setup, decks):
 
 def code_sources(band, fine, vdd):
     lines = [f"v_band{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
-    lines += [f"v_fine{bit} fine{bit} 0 {vdd if (fine >> bit) & 1 else 0}" for bit in range(11)]
+    lines += [f"v_{pin} {pin} 0 {vdd if level else 0}" for pin, level in fine_lines.levels(fine).items()]
     return lines
 
 
-PINS = "band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10"
+PINS = "band0 band1 band2 band3 " + " ".join(fine_lines.PINS)
 
 
 def oscillator_cell():
