@@ -74,7 +74,7 @@ CROSS_RUNS := \
   $(ALL_CROSSINGS:%=div_top-%) \
   $(ALL_CROSSINGS:%=presc-%) \
   $(TEMPERATURE_CROSSINGS:%=tdc_nominal-%) \
-  $(PASSIVE_CROSSINGS:%=dco-%)
+  $(ALL_CROSSINGS:%=dco-%)
 
 crossings: $(CROSS_RUNS:%=build/crossings/%.log)
 	@for run in $(CROSS_RUNS); do grep -hv "^Not a sign-off" build/crossings/$$run.log; done
