@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, clock, dac, dco_start, waveform
+from measure import MeasureError, clock, dco_start, waveform
 
 REFERENCE_PERIOD = 10e-9
 CYCLES = 20
@@ -22,7 +22,7 @@ def main():
         if len(start) != 1:
             raise MeasureError(f"dco_start rose {len(start)} times, not once")
         edges = clock.rising_edges(time, waveform.column(waves, "v(dco_clk)"))
-        windows = dac.window_frequencies(edges, start[0], REFERENCE_PERIOD, CYCLES)
+        windows = dco_start.window_frequencies(edges, start[0], REFERENCE_PERIOD, CYCLES)
         mirror = waveform.column(waves, "v(xdco.xdac.vb)")
         at_start = mirror[time <= start[0]][-1]
         settle = dco_start.settle_error_ppm(windows, FIRST_HELD)

@@ -7,8 +7,55 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.dco_start import settle_error_ppm
+from measure.dco_start import settle_error_ppm, window_frequencies
 
+
+# WINDOWS
+
+def test_window_frequency_of_a_steady_clock():
+    edges = 0.3e-9 + np.arange(0, 105) * 1e-9
+    assert window_frequencies(edges, 0.0, 10e-9, 10) == pytest.approx([1e9] * 10, rel=1e-9)
+
+
+def test_window_frequency_follows_a_step_between_windows():
+    # 1.0 GHz for 50 ns, then 1.25 GHz, so windows 1 to 5 and 6 to 10 differ by 25 %
+    edges = np.concatenate([np.arange(0, 50) * 1e-9, 50e-9 + np.arange(0, 60) * 0.8e-9])
+    frequencies = window_frequencies(edges, 0.0, 10e-9, 10)
+    assert frequencies[:5] == pytest.approx([1e9] * 5, rel=1e-9)
+    assert frequencies[5:] == pytest.approx([1.25e9] * 5, rel=1e-9)
+
+
+def test_fit_scatters_less_than_the_end_edges():
+    # every edge off by up to 0.4 ps, as the time step leaves it at 50 steps a cycle
+    rng = np.random.default_rng(1)
+    edges = np.arange(0, 205) * 1e-9 + rng.uniform(-0.4e-12, 0.4e-12, 205)
+    fitted = np.abs(window_frequencies(edges, 0.0, 10e-9, 20) / 1e9 - 1)
+    ends = []
+    for index in range(20):
+        inside = edges[(edges >= index * 10e-9) & (edges < (index + 1) * 10e-9)]
+        ends.append(abs((len(inside) - 1) / (inside[-1] - inside[0]) / 1e9 - 1))
+    assert fitted.mean() < 0.8 * np.mean(ends)
+    assert fitted.max() < 60e-6
+
+
+@pytest.mark.parametrize("edges", [[0.0, 1e-9, float("nan"), 3e-9], [0.0, 2e-9, 1e-9, 3e-9], []])
+def test_garbled_edges_fail(edges):
+    with pytest.raises(MeasureError):
+        window_frequencies(edges, 0.0, 1e-9, 2)
+
+
+def test_a_run_that_ends_early_fails():
+    with pytest.raises(MeasureError):
+        window_frequencies(np.arange(0, 55) * 1e-9, 0.0, 10e-9, 10)
+
+
+def test_a_window_without_edges_fails():
+    edges = np.concatenate([np.arange(0, 30) * 1e-9, 45e-9 + np.arange(0, 60) * 1e-9])
+    with pytest.raises(MeasureError):
+        window_frequencies(edges, 0.0, 10e-9, 10)
+
+
+# SETTLING
 
 def test_steady_windows_have_no_error():
     assert settle_error_ppm([1e9] * 20, 3) == pytest.approx(0)
