@@ -30,9 +30,12 @@ C {lab_pin.sym} 160 100 0 0 {name=l6 lab=gate0}
 C {lab_pin.sym} 200 130 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 200 100 0 1 {name=l8 lab=VSS}
 T {one switch for each unit, about 10 ps R x C} 220 50 0 0 0.2 0.2 {}
-C {sky130_stdcells/or2b_1.sym} 100 220 0 0 {name=xg0 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 40 200 0 0 {name=l9 lab=band0}
-C {lab_pin.sym} 40 240 0 0 {name=l10 lab=preset_low_b}
+C {sky130_stdcells/inv_1.sym} -20 240 0 0 {name=xi0 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -60 240 0 0 {name=l71 lab=band0}
+C {lab_pin.sym} 20 240 0 1 {name=l72 lab=band_b0}
+C {sky130_stdcells/nand2_1.sym} 100 220 0 0 {name=xg0 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 40 200 0 0 {name=l9 lab=preset_low_b}
+C {lab_pin.sym} 40 240 0 0 {name=l10 lab=band_b0}
 C {lab_pin.sym} 160 220 0 1 {name=l11 lab=gate0}
 C {sky130_fd_pr/pfet_01v8.sym} 180 340 0 0 {name=MPH0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,9 +66,12 @@ C {lab_pin.sym} 560 100 0 0 {name=l23 lab=gate1}
 C {lab_pin.sym} 600 130 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 600 100 0 1 {name=l25 lab=VSS}
 T {one switch for each unit, about 10 ps R x C} 620 50 0 0 0.2 0.2 {}
-C {sky130_stdcells/or2b_1.sym} 500 220 0 0 {name=xg1 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 440 200 0 0 {name=l26 lab=band1}
-C {lab_pin.sym} 440 240 0 0 {name=l27 lab=preset_low_b}
+C {sky130_stdcells/inv_1.sym} 380 240 0 0 {name=xi1 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 340 240 0 0 {name=l73 lab=band1}
+C {lab_pin.sym} 420 240 0 1 {name=l74 lab=band_b1}
+C {sky130_stdcells/nand2_1.sym} 500 220 0 0 {name=xg1 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 440 200 0 0 {name=l26 lab=preset_low_b}
+C {lab_pin.sym} 440 240 0 0 {name=l27 lab=band_b1}
 C {lab_pin.sym} 560 220 0 1 {name=l28 lab=gate1}
 C {sky130_fd_pr/pfet_01v8.sym} 580 340 0 0 {name=MPH1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -96,9 +102,12 @@ C {lab_pin.sym} 960 100 0 0 {name=l40 lab=gate2}
 C {lab_pin.sym} 1000 130 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 1000 100 0 1 {name=l42 lab=VSS}
 T {one switch for each unit, about 10 ps R x C} 1020 50 0 0 0.2 0.2 {}
-C {sky130_stdcells/or2b_1.sym} 900 220 0 0 {name=xg2 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 840 200 0 0 {name=l43 lab=band2}
-C {lab_pin.sym} 840 240 0 0 {name=l44 lab=preset_low_b}
+C {sky130_stdcells/inv_1.sym} 780 240 0 0 {name=xi2 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 740 240 0 0 {name=l75 lab=band2}
+C {lab_pin.sym} 820 240 0 1 {name=l76 lab=band_b2}
+C {sky130_stdcells/nand2_1.sym} 900 220 0 0 {name=xg2 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 840 200 0 0 {name=l43 lab=preset_low_b}
+C {lab_pin.sym} 840 240 0 0 {name=l44 lab=band_b2}
 C {lab_pin.sym} 960 220 0 1 {name=l45 lab=gate2}
 C {sky130_fd_pr/pfet_01v8.sym} 980 340 0 0 {name=MPH2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,9 +138,12 @@ C {lab_pin.sym} 1360 100 0 0 {name=l57 lab=gate3}
 C {lab_pin.sym} 1400 130 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1400 100 0 1 {name=l59 lab=VSS}
 T {one switch for each unit, about 10 ps R x C} 1420 50 0 0 0.2 0.2 {}
-C {sky130_stdcells/or2b_1.sym} 1300 220 0 0 {name=xg3 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1240 200 0 0 {name=l60 lab=band3}
-C {lab_pin.sym} 1240 240 0 0 {name=l61 lab=preset_low_b}
+C {sky130_stdcells/inv_1.sym} 1180 240 0 0 {name=xi3 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1140 240 0 0 {name=l77 lab=band3}
+C {lab_pin.sym} 1220 240 0 1 {name=l78 lab=band_b3}
+C {sky130_stdcells/nand2_1.sym} 1300 220 0 0 {name=xg3 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1240 200 0 0 {name=l60 lab=preset_low_b}
+C {lab_pin.sym} 1240 240 0 0 {name=l61 lab=band_b3}
 C {lab_pin.sym} 1360 220 0 1 {name=l62 lab=gate3}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 340 0 0 {name=MPH3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -149,7 +161,7 @@ C {lab_pin.sym} 1400 410 0 1 {name=l67 lab=VDDA}
 C {lab_pin.sym} 1360 440 0 0 {name=l68 lab=gate3}
 C {lab_pin.sym} 1400 470 0 1 {name=l69 lab=stack3}
 C {lab_pin.sym} 1400 440 0 1 {name=l70 lab=VDDA}
-T {off plates to VSS while preset_low_b is low: the band switch closes} 200 170 0 0 0.2 0.2 {}
+T {off plates to VSS while preset_low_b is low: the band switch closes. preset_low_b drives the nand input next to its output, so the switch opens before the node first rises.} 200 170 0 0 0.2 0.2 {}
 T {off plates to VDDA while preset_high_b is low, one pair for each band, not for each unit.} 200 490 0 0 0.2 0.2 {}
 T {Minimum size, since every plate-side drain adds about 0.23 fF to an off plate at slow.} 200 510 0 0 0.2 0.2 {}
 T {The device on the band gate keeps an on unit from drawing current through the pair.} 200 530 0 0 0.2 0.2 {}
