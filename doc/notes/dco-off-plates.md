@@ -58,6 +58,8 @@ With the mirror gate held, the hold keeps the frequency within 1e-4 of its stead
 
 In a scratch copy of the deck with the plates probed (tt, band 3, before the DAC took its segment lines), the off plates of the n1 bank ran from -0.71 to +1.05 V in the first cycle and from -0.39 to +1.18 V in the 20th without the hold. With it they run from +0.16 to +1.73 V from the second cycle on, and those of the n2 bank from -0.02 to +1.58 V, the same to 1 mV in every later cycle.
 
+A restart repeats the first run. In a scratch deck at slow with `vb` held (band 0, before the DAC took its segment lines), the DCO was stopped after 21 reference cycles for 20 ns, the shortest stop of the sequencer, and started again. With the hold, the second run's cycles matched the first run's within about 45 ppm from the third cycle. Without it, the second run took up the creep where the first had left it, 317 to 1264 ppm above the first run's last cycle.
+
 ### Band table
 
 Bench `dco` (`signoff sim signoff/igla.toml dco --corner X`) before and after the hold, both with the DAC's segment lines:
