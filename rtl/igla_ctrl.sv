@@ -15,6 +15,10 @@ module igla_ctrl (
 
     output logic [3:0]  band,
     output logic [10:0] fine,
+    output logic [5:0]  fine_line,      // DAC lines, fine[5:0] and the segments
+    output logic [5:0]  fine_line_b,
+    output logic [31:1] seg,
+    output logic [31:1] seg_b,
     output logic [3:0]  div_n,
     output logic        div_rst,
     output logic        dco_en,
@@ -253,7 +257,11 @@ module igla_ctrl (
         .eight_positive (eight_positive),
         .kp             (kp),
         .preset         (preset),
-        .fine           (fine)
+        .fine           (fine),
+        .fine_line      (fine_line),
+        .fine_line_b    (fine_line_b),
+        .seg            (seg),
+        .seg_b          (seg_b)
     );
 
     // LOCK

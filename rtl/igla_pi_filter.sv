@@ -15,7 +15,11 @@ module igla_pi_filter #(
     input  logic        eight_positive,
     input  logic [9:0]  kp,             // tracking LSB per TDC step, 4.6 fixed point
     input  logic [10:0] preset,
-    output logic [10:0] fine
+    output logic [10:0] fine,
+    output logic [5:0]  fine_line,      // fine[5:0] for the DAC
+    output logic [5:0]  fine_line_b,
+    output logic [31:1] seg,            // seg[k] = fine[10:6] >= k
+    output logic [31:1] seg_b
 );
 
     // The integrator carries 11 fractional bits, so ki = kp / 32 is exact in its own LSB
@@ -115,6 +119,39 @@ module igla_pi_filter #(
             fine_next = fine_next | ({11{code_hot[code]}} & candidate[code]);
     end
 
+    // DAC LINES
+
+    // Every line and its complement are loaded from the next code of fine, so the DAC
+    // switches on the same edge as fine. Each segment line compares five bits with a
+    // constant, which adds a few gates to the select's path.
+    function automatic logic [31:1] segments(input logic [10:0] code);
+        logic [31:1] lines;
+        for (int k = 1; k < 32; k++)
+            lines[k] = code[10:6] >= 5'(k);
+        return lines;
+    endfunction
+
+    localparam logic [10:0] RESET_FINE = 11'd1024;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fine_line   <= RESET_FINE[5:0];
+            fine_line_b <= ~RESET_FINE[5:0];
+            seg         <= segments(RESET_FINE);
+            seg_b       <= ~segments(RESET_FINE);
+        end else if (load) begin
+            fine_line   <= preset[5:0];
+            fine_line_b <= ~preset[5:0];
+            seg         <= segments(preset);
+            seg_b       <= ~segments(preset);
+        end else if (run) begin
+            fine_line   <= fine_next[5:0];
+            fine_line_b <= ~fine_next[5:0];
+            seg         <= segments(fine_next);
+            seg_b       <= ~segments(fine_next);
+        end
+    end
+
     // INTEGRATOR STEP
 
     // The step of each sample is registered and reaches the integrator one edge later,
@@ -152,7 +189,7 @@ module igla_pi_filter #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            fine         <= 11'd1024;
+            fine         <= RESET_FINE;
             step_q       <= '0;
             step_lower_q <= 1'b0;
         end else if (load) begin
@@ -168,7 +205,7 @@ module igla_pi_filter #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            integrator <= (INTEG_BITS'(11'd1024) << FRACTION) + INTEG_MIN;
+            integrator <= (INTEG_BITS'(RESET_FINE) << FRACTION) + INTEG_MIN;
         else if (load)
             integrator <= (INTEG_BITS'(preset) << FRACTION) + INTEG_MIN;
         else if (integ_sum < $signed({2'b0, INTEG_MIN}))

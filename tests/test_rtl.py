@@ -45,7 +45,7 @@ def check_summary(name, returncode, log):
     assert int(summary.group(1)) > 0 and int(summary.group(2)) == 0, log
 
 
-@pytest.mark.parametrize("name", ["tb_decode", "tb_filter", "tb_lock", "tb_gear", "tb_slip",
+@pytest.mark.parametrize("name", ["tb_decode", "tb_filter", "tb_lines", "tb_lock", "tb_gear", "tb_slip",
                                   "tb_arith", "tb_regs", "tb_kp", "tb_ctrl", "tb_patterns", "tb_ratio"])
 def test_logic(tmp_path, name):
     returncode, log = run_bench(tmp_path, name, RTL)

@@ -17,6 +17,10 @@ module tb_regs;
 
     logic [3:0]  band;
     logic [10:0] fine;
+    logic [5:0]  fine_line;
+    logic [5:0]  fine_line_b;
+    logic [31:1] seg;
+    logic [31:1] seg_b;
     logic [3:0]  div_n;
     logic        div_rst;
     logic        dco_en;

@@ -19,6 +19,10 @@ module tb_reset;
 
     logic [3:0]  band;
     logic [10:0] fine;
+    logic [5:0]  fine_line;
+    logic [5:0]  fine_line_b;
+    logic [31:1] seg;
+    logic [31:1] seg_b;
     logic [3:0]  div_n;
     logic        div_rst;
     logic        dco_en;
@@ -58,6 +62,12 @@ module tb_reset;
 
         check(16'(band), "band");
         check(16'(fine), "fine");
+        check(16'(fine_line), "fine_line");
+        check(16'(fine_line_b), "fine_line_b");
+        check(16'(seg[15:1]), "seg[15:1]");
+        check(16'(seg[31:16]), "seg[31:16]");
+        check(16'(seg_b[15:1]), "seg_b[15:1]");
+        check(16'(seg_b[31:16]), "seg_b[31:16]");
         check(16'(div_n), "div_n");
         check(16'(div_rst), "div_rst");
         check(16'(dco_en), "dco_en");
