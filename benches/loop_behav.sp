@@ -29,7 +29,11 @@ aref_in [ref_a rst_a presc_a] [ref rst_n presc_clk] to_logic
 
 * CONTROL RTL
 acosim [ref rst_n q7 q6 q5 q4 q3 q2 q1 q0 div_clk presc_clk]
-+ [fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ [fine0 fine1 fine2 fine3 fine4 fine5 fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b
++  seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 seg16
++  seg17 seg18 seg19 seg20 seg21 seg22 seg23 seg24 seg25 seg26 seg27 seg28 seg29 seg30 seg31
++  seg1_b seg2_b seg3_b seg4_b seg5_b seg6_b seg7_b seg8_b seg9_b seg10_b seg11_b seg12_b seg13_b seg14_b seg15_b seg16_b
++  seg17_b seg18_b seg19_b seg20_b seg21_b seg22_b seg23_b seg24_b seg25_b seg26_b seg27_b seg28_b seg29_b seg30_b seg31_b
 +  band3 band2 band1 band0 div_n3 div_n2 div_n1 div_n0
 +  div_rst dco_start_req dco_en tdc_en bias_en cal_en out_en lock lock_lost
 +  err_search err_cal] igla_ctrl
@@ -49,10 +53,17 @@ astart dco_start_req ref null null dco_start null start_flop
 .model start_flop d_dff clk_delay={t_dco_start} set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
 
 * DCO
-afine [fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dco_start]
-+ [fa10 fa9 fa8 fa7 fa6 fa5 fa4 fa3 fa2 fa1 fa0 start_a] to_unit
-bfine fine_a 0 v = 1024*v(fa10) + 512*v(fa9) + 256*v(fa8) + 128*v(fa7) + 64*v(fa6)
-+ + 32*v(fa5) + 16*v(fa4) + 8*v(fa3) + 4*v(fa2) + 2*v(fa1) + v(fa0)
+* The fine code is the six binary lines plus 64 for every segment line that is high.
+afine [fine0 fine1 fine2 fine3 fine4 fine5 dco_start] [fa0 fa1 fa2 fa3 fa4 fa5 start_a] to_unit
+asegments [seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 seg16
++ seg17 seg18 seg19 seg20 seg21 seg22 seg23 seg24 seg25 seg26 seg27 seg28 seg29 seg30 seg31]
++ [sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 sa16
++ sa17 sa18 sa19 sa20 sa21 sa22 sa23 sa24 sa25 sa26 sa27 sa28 sa29 sa30 sa31] to_unit
+bfine fine_a 0 v = v(fa0) + 2*v(fa1) + 4*v(fa2) + 8*v(fa3) + 16*v(fa4) + 32*v(fa5)
++ + 64*(v(sa1) + v(sa2) + v(sa3) + v(sa4) + v(sa5) + v(sa6) + v(sa7) + v(sa8)
++ + v(sa9) + v(sa10) + v(sa11) + v(sa12) + v(sa13) + v(sa14) + v(sa15) + v(sa16)
++ + v(sa17) + v(sa18) + v(sa19) + v(sa20) + v(sa21) + v(sa22) + v(sa23) + v(sa24)
++ + v(sa25) + v(sa26) + v(sa27) + v(sa28) + v(sa29) + v(sa30) + v(sa31))
 * The oscillator idles at 1 Hz until dco_start. With init_phase=0 it then starts on
 * a rising edge, and other phases can leave its output stuck high.
 bcontrol control 0 v = v(start_a) > 0.5 ? v(fine_a) : -1

@@ -1,12 +1,17 @@
-// Bench-side wrapper that packs igla_ctrl into one vector each way for d_cosim.
+// Bench-side wrapper that packs igla_ctrl into the bit vectors of d_cosim.
 `timescale 1ps/1ps
 
 // Hidden from synthesis, which reads every file in rtl/.
 `ifndef SYNTHESIS
 
+// The outputs leave in four vectors of at most 32 bits, the DAC lines first. Icarus
+// hands the ports to ngspice in the order declared here.
 module igla_cosim (
     input  logic [0:11] din,
-    output logic [0:29] dout
+    output logic [0:11] dout_fine,      // fine0 to fine5, then fine0_b to fine5_b
+    output logic [0:30] dout_seg,       // seg1 to seg31
+    output logic [0:30] dout_seg_b,     // seg1_b to seg31_b
+    output logic [0:18] dout
 );
 
     // SETTINGS
@@ -208,6 +213,10 @@ module igla_cosim (
 
     logic [3:0]  band;
     logic [10:0] fine;
+    logic [5:0]  fine_line;
+    logic [5:0]  fine_line_b;
+    logic [31:1] seg;
+    logic [31:1] seg_b;
     logic [3:0]  div_n;
     logic        div_rst;
     logic        dco_en;
@@ -235,6 +244,10 @@ module igla_cosim (
         .prdata        (prdata),
         .band          (band),
         .fine          (fine),
+        .fine_line     (fine_line),
+        .fine_line_b   (fine_line_b),
+        .seg           (seg),
+        .seg_b         (seg_b),
         .div_n         (div_n),
         .div_rst       (div_rst),
         .dco_en        (dco_en),
@@ -254,22 +267,32 @@ module igla_cosim (
         $display("igla_cosim: TRACK at %0t ps with band %0d fine %0d kp %0d",
                  $time, band, fine, dut.kp);
 
-    // OUTPUT VECTOR
+    // OUTPUT VECTORS
 
-    assign dout[0:10]  = fine;      // dout[0] is fine[10]
-    assign dout[11:14] = band;      // dout[11] is band[3]
-    assign dout[15:18] = div_n;     // dout[15] is div_n[3]
-    assign dout[19]    = div_rst;
-    assign dout[20]    = dco_start_req;
-    assign dout[21]    = dco_en;
-    assign dout[22]    = tdc_en;
-    assign dout[23]    = bias_en;
-    assign dout[24]    = cal_en;
-    assign dout[25]    = out_en;
-    assign dout[26]    = lock;
-    assign dout[27]    = lock_lost;
-    assign dout[28]    = err_search;
-    assign dout[29]    = err_cal;
+    always_comb begin
+        for (int index = 0; index < 6; index++) begin
+            dout_fine[index]     = fine_line[index];
+            dout_fine[index + 6] = fine_line_b[index];
+        end
+        for (int k = 1; k < 32; k++) begin
+            dout_seg[k - 1]   = seg[k];
+            dout_seg_b[k - 1] = seg_b[k];
+        end
+    end
+
+    assign dout[0:3]   = band;      // dout[0] is band[3]
+    assign dout[4:7]   = div_n;     // dout[4] is div_n[3]
+    assign dout[8]     = div_rst;
+    assign dout[9]     = dco_start_req;
+    assign dout[10]    = dco_en;
+    assign dout[11]    = tdc_en;
+    assign dout[12]    = bias_en;
+    assign dout[13]    = cal_en;
+    assign dout[14]    = out_en;
+    assign dout[15]    = lock;
+    assign dout[16]    = lock_lost;
+    assign dout[17]    = err_search;
+    assign dout[18]    = err_cal;
 
 endmodule
 

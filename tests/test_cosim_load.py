@@ -19,7 +19,7 @@ def run_bench(tmp_path, settings):
         if shutil.which(name) is None:
             pytest.fail(f"{name} is not installed")
     image = tmp_path / "tb_cosim_load.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", "tb_cosim_load", "-o", str(image), str(BENCH), *map(str, RTL)],
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(BENCH.parent), "-s", "tb_cosim_load", "-o", str(image), str(BENCH), *map(str, RTL)],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     (tmp_path / "settings.txt").write_text(settings)

@@ -4,12 +4,17 @@
 module tb_cosim;
 
     logic [0:11] din;
-    logic [0:29] dout;
+    logic [0:11] dout_fine;
+    logic [0:30] dout_seg;
+    logic [0:30] dout_seg_b;
+    logic [0:18] dout;
 
     int checks = 0;
     int failures = 0;
 
     igla_cosim cosim (.*);
+
+    `include "igla_cosim_lines.svh"
 
     task automatic expect_value(input int value, input int want, input string what);
         checks++;
@@ -39,10 +44,10 @@ module tb_cosim;
         #2000;
 
         // in reset
-        expect_value(dout[0:10], 1024, "fine in reset");
-        expect_value(dout[15:18], 10, "div_n in reset");
-        expect_value(dout[19], 1, "div_rst in reset");
-        expect_value(dout[20:29], 0, "other outputs in reset");
+        expect_value(line_code(), 1024, "fine lines in reset");
+        expect_value(dout[4:7], 10, "div_n in reset");
+        expect_value(dout[8], 1, "div_rst in reset");
+        expect_value(dout[9:18], 0, "other outputs in reset");
 
         // The first write (DIV_N) takes effect on the fifth edge after the release.
         din[1] = 1'b1;
@@ -54,21 +59,21 @@ module tb_cosim;
                 write_edge = edge_count;
         end
         expect_value(write_edge, 5, "edge of the first write");
-        expect_value(dout[23], 1, "bias_en in BIAS");
+        expect_value(dout[12], 1, "bias_en in BIAS");
 
         // settings written by test_rtl.py, with the counts under cal_override
         wait (cosim.dut.state == 4'd6);
         @(posedge ref_clk);
         #1000;
-        expect_value(dout[0:10], 1300, "fine at the preset");
-        expect_value(dout[11:14], 7, "band");
-        expect_value(dout[15:18], 9, "div_n");
-        expect_value(dout[19], 0, "div_rst in TRACK");
-        expect_value(dout[20], 1, "dco_start_req in TRACK");
-        expect_value(dout[21], 1, "dco_en");
-        expect_value(dout[22], 1, "tdc_en");
-        expect_value(dout[23], 1, "bias_en");
-        expect_value(dout[24], 0, "cal_en");
+        expect_value(line_code(), 1300, "fine lines at the preset");
+        expect_value(dout[0:3], 7, "band");
+        expect_value(dout[4:7], 9, "div_n");
+        expect_value(dout[8], 0, "div_rst in TRACK");
+        expect_value(dout[9], 1, "dco_start_req in TRACK");
+        expect_value(dout[10], 1, "dco_en");
+        expect_value(dout[11], 1, "tdc_en");
+        expect_value(dout[12], 1, "bias_en");
+        expect_value(dout[13], 0, "cal_en");
         // 109 from the counts, scaled by 1.084 at FINE_OVR 1300
         expect_value(cosim.dut.kp, 118, "kp from the written counts");
 
@@ -76,7 +81,8 @@ module tb_cosim;
         din[2:9] = 8'b0011_1111;
         repeat (3) @(posedge ref_clk);
         #1000;
-        expect_value(dout[0:10] < 1300, 1, "fine lowered by a leading feedback edge");
+        expect_value(line_code() >= 0 && line_code() < 1300, 1, "fine lines lowered by a leading feedback edge");
+        expect_value(line_code(), cosim.fine, "fine lines against fine");
 
         $display("tb_cosim: %0d checks, %0d failures", checks, failures);
         $finish;

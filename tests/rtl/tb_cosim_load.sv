@@ -4,12 +4,17 @@
 module tb_cosim_load;
 
     logic [0:11] din;
-    logic [0:29] dout;
+    logic [0:11] dout_fine;
+    logic [0:30] dout_seg;
+    logic [0:30] dout_seg_b;
+    logic [0:18] dout;
 
     int checks = 0;
     int failures = 0;
 
     igla_cosim cosim (.*);
+
+    `include "igla_cosim_lines.svh"
 
     task automatic expect_value(input int value, input int want, input string what);
         checks++;
@@ -64,9 +69,9 @@ module tb_cosim_load;
 
         wait (track_edge > 0);
         expect_value(kp_edge, bias_edge + 1, "KP after one cycle of BIAS");
-        expect_value(dout[0:10], 1300, "fine at the preset");
-        expect_value(dout[11:14], 7, "band");
-        expect_value(dout[15:18], 9, "div_n");
+        expect_value(line_code(), 1300, "fine lines at the preset");
+        expect_value(dout[0:3], 7, "band");
+        expect_value(dout[4:7], 9, "div_n");
         // 109 from the average gain, scaled to the local gain at FINE_OVR 1300
         expect_value(cosim.dut.kp, 118, "kp from the loaded counts");
 
