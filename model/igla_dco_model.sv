@@ -6,7 +6,10 @@ module igla_dco_model (
     input  logic        dco_en,
     input  logic        dco_start,
     input  logic [3:0]  band,
-    input  logic [10:0] fine,
+    input  logic [5:0]  fine_line,      // DAC lines from the logic
+    input  logic [5:0]  fine_line_b,
+    input  logic [31:1] seg,
+    input  logic [31:1] seg_b,
     output logic        dco_clk
 );
 
@@ -87,6 +90,29 @@ module igla_dco_model (
         step_response[response_count] = value;
         response_count++;
     endtask
+
+    // CODE FROM THE DAC LINES
+
+    logic [10:0] fine;
+
+    function automatic logic [10:0] code_of_lines();
+        logic [10:0] code;
+        if ($isunknown(fine_line) || $isunknown(seg))
+            return 'x;
+        code = 11'(fine_line);
+        for (int k = 1; k < 32; k++)
+            code += seg[k] ? 11'd64 : 11'd0;
+        return code;
+    endfunction
+
+    function automatic bit lines_valid();
+        if (fine_line_b !== ~fine_line || seg_b !== ~seg)
+            return 0;
+        for (int k = 2; k < 32; k++)
+            if (seg[k] && !seg[k - 1])
+                return 0;
+        return 1;
+    endfunction
 
     // CARRY ERRORS
     // Each carry at a multiple of 8 steps by its measured worst value, and the seven
@@ -184,6 +210,19 @@ module igla_dco_model (
     real  period;
 
     assign running = bias_ok && dco_en && dco_start;
+
+    // The lines of one clock edge arrive as separate events, so the code is formed 1 fs
+    // after they move, and no mixture of old and new lines reaches the frequency or the
+    // line check. Unknown lines are flagged only while the ring runs. Icarus finds a
+    // concatenation unknown even when every bit is known, so each vector is tested alone.
+    always @(fine_line or fine_line_b or seg or seg_b) begin
+        #1;
+        if ($isunknown(fine_line) || $isunknown(fine_line_b) || $isunknown(seg) || $isunknown(seg_b)
+            ? running === 1'b1 : !lines_valid())
+            $display("FAIL dco: DAC lines %b %b with complements %b %b at %0t fs",
+                     seg, fine_line, seg_b, fine_line_b, $realtime);
+        fine = code_of_lines();
+    end
 
     // A code change starts its response on the next rising edge
     int last_band = 0;

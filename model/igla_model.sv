@@ -20,6 +20,8 @@ module igla_model (
     logic        dco_en, dco_start_req, dco_start, dco_clk;
     logic [3:0]  band, div_n;
     logic [10:0] fine;
+    logic [5:0]  fine_line, fine_line_b;
+    logic [31:1] seg, seg_b;
     logic        div_rst, div_clk;
     logic        tdc_en, cal_en, presc_clk;
     logic [7:0]  tdc_q;
@@ -29,7 +31,7 @@ module igla_model (
     igla_refbuf_model  refbuf  (.ref_in, .tdc_en, .ref_clk, .ref_tdc);
     igla_bias_model    bias    (.bias_en, .bias_ok);
     igla_retimer_model retimer (.ref_tdc, .dco_start_req, .dco_start);
-    igla_dco_model     dco     (.bias_ok, .dco_en, .dco_start, .band, .fine, .dco_clk);
+    igla_dco_model     dco     (.bias_ok, .dco_en, .dco_start, .band, .fine_line, .fine_line_b, .seg, .seg_b, .dco_clk);
     igla_div_model     divider (.dco_clk, .div_n, .div_rst, .div_clk);
     igla_tdc_model     tdc     (.div_clk, .ref_tdc, .tdc_en, .cal_en, .bias_ok, .tdc_q);
     igla_ring_model    ring    (.cal_en, .bias_ok, .presc_clk);
@@ -37,7 +39,7 @@ module igla_model (
     igla_ctrl ctrl (
         .ref_clk, .rst_n, .tdc_q, .div_clk, .presc_clk,
         .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
-        .band, .fine, .div_n,
+        .band, .fine, .fine_line, .fine_line_b, .seg, .seg_b, .div_n,
         .div_rst, .dco_en, .dco_start_req, .tdc_en, .cal_en, .bias_en, .out_en,
         .lock, .lock_lost, .err_search, .err_cal
     );

@@ -14,15 +14,26 @@ def hertz(code):
 
 
 @pytest.fixture(scope="module")
-def edges(tmp_path_factory):
-    image = tmp_path_factory.mktemp("dco") / "tb_dco_model.vvp"
+def image(tmp_path_factory):
+    path = tmp_path_factory.mktemp("dco") / "tb_dco_model.vvp"
     sources = [ROOT / "tests" / "cases" / "tb_dco_model.sv", ROOT / "model" / "igla_dco_model.sv"]
-    built = subprocess.run(["iverilog", "-g2012", "-s", "tb_dco_model", "-o", str(image)] + [str(path) for path in sources],
+    built = subprocess.run(["iverilog", "-g2012", "-s", "tb_dco_model", "-o", str(path)] + [str(source) for source in sources],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    return path
+
+
+def run_model(image, *plusargs):
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
-    return np.array([float(line.split()[1]) * 1e-15 for line in done.stdout.splitlines() if line.startswith("edge ")])
+    return done.stdout
+
+
+@pytest.fixture(scope="module")
+def edges(image):
+    log = run_model(image)
+    assert "FAIL" not in log, log
+    return np.array([float(line.split()[1]) * 1e-15 for line in log.splitlines() if line.startswith("edge ")])
 
 
 def test_first_edge_after_the_start_delay(edges):
@@ -48,3 +59,11 @@ def test_code_step_follows_the_response(edges):
     assert 1 / periods[after[:4]] == pytest.approx(np.array(expected) * 1.003, rel=3e-6)
     # the period under way at the change keeps the old code
     assert 1 / periods[after[0] - 1] == pytest.approx(hertz(1000) * 1.003, rel=3e-6)
+
+
+# A line that breaks the thermometer code or a complement that follows its line
+@pytest.mark.parametrize("fault", ["segment", "complement"])
+def test_broken_lines_fail(image, fault):
+    log = run_model(image, f"+fault={fault}")
+    fails = [line for line in log.splitlines() if line.startswith("FAIL dco: DAC lines")]
+    assert len(fails) == 1, log

@@ -5,10 +5,26 @@ module tb_dco_model;
 
     logic        bias_ok = 1'b1, dco_en = 1'b1, dco_start = 1'b0;
     logic [3:0]  band = 4'd0;
-    logic [10:0] fine = 11'd1000;
+    logic [5:0]  fine_line, fine_line_b;
+    logic [31:1] seg, seg_b;
     logic        dco_clk;
 
     igla_dco_model dco (.*);
+
+    // DAC lines of a code, as the logic drives them
+    task automatic set_code(input int code);
+        fine_line   = 6'(code % 64);
+        fine_line_b = ~fine_line;
+        for (int k = 1; k < 32; k++)
+            seg[k] = (code / 64) >= k;
+        seg_b = ~seg;
+    endtask
+
+    // +fault=segment lowers a segment line under a higher one, +fault=complement raises
+    // a complement together with its line, each after the code step.
+    string fault;
+
+    initial set_code(1000);
 
     always @(posedge dco_clk)
         $display("edge %.3f", $realtime);
@@ -25,7 +41,17 @@ module tb_dco_model;
         dco.add_step_response(0.75);
 
         #1e6 dco_start = 1'b1;
-        #45e6 fine = 11'd1100;
+        #45e6 set_code(1100);
+        if ($value$plusargs("fault=%s", fault)) begin
+            #10e6;
+            if (fault == "segment")
+                seg[3] = 1'b0;
+            else if (fault == "complement")
+                fine_line_b[2] = fine_line[2];
+            else
+                $fatal(1, "tb_dco_model: unknown fault %s", fault);
+            #10e6 $finish;
+        end
         #20e6 $finish;
     end
 
