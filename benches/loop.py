@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import blocks, model  # noqa: E402
+from benches import blocks, fine_lines, model  # noqa: E402
 from benches.blocks import BenchError, edges_of, environment, run_spice  # noqa: E402
 from measure import MeasureError, clock, dco_transient, model_params, power, waveform  # noqa: E402
 from measure import loop as loop_measure  # noqa: E402
@@ -150,7 +150,7 @@ def transistor_deck(setup, band, fine, counts, cycles, shift, paced_from=None):
     stop = 5e-9 + cycles / REF_HZ
     step = 1 / (TARGET_HZ * STEPS_PER_DCO_CYCLE)
     longest = step if paced_from is None else OFF_STEP
-    outputs = [f"fine{bit}" for bit in range(10, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)]
+    outputs = fine_lines.PINS + [f"band{bit}" for bit in range(3, -1, -1)]
     outputs += [f"div_n{bit}" for bit in range(3, -1, -1)]
     outputs += ["div_rst", "dco_start_req", "dco_en", "tdc_en", "bias_en", "cal_en", "out_en", "lock", "lock_lost", "err_search", "err_cal"]
     driven = [name for name in outputs if name not in ("lock", "lock_lost", "err_search", "err_cal")]
@@ -170,7 +170,8 @@ def transistor_deck(setup, band, fine, counts, cycles, shift, paced_from=None):
         "* ANALOG",
         "xa REF_IN CLK_OUT ref_clk div_clk presc_clk tdc_q0 tdc_q1 tdc_q2 tdc_q3 tdc_q4 tdc_q5 tdc_q6 tdc_q7",
         "+ bias_en dco_en tdc_en cal_en dco_start_req div_rst out_en div_n0 div_n1 div_n2 div_n3 band0 band1 band2 band3",
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 VDDA VDD 0 igla_analog",
+        *[f"+ {' '.join(fine_lines.PINS[start:start + 16])}" for start in range(0, len(fine_lines.PINS), 16)],
+        "+ VDDA VDD 0 igla_analog",
         "cout CLK_OUT 0 200f",
         "",
         "* LOGIC PINS",
@@ -205,8 +206,12 @@ def transistor_deck(setup, band, fine, counts, cycles, shift, paced_from=None):
         "+ sim_args=[\"./igla_cosim.vvp\"]",
         "",
         "* FINE CODE",
-        "* A probe for the plots, in tracking LSBs",
-        "bfine_code fine_code 0 v = (" + " + ".join(f"{2 ** bit}*v(fine{bit})" for bit in range(11)) + f") / {vdd:g}",
+        "* A probe for the plots, in tracking LSBs, from the binary lines and the segment lines that are high",
+        "bfine_code fine_code 0 v = (" + " + ".join(f"{2 ** bit}*v({name})" for bit, name in enumerate(fine_lines.LINES)),
+        f"+ + {fine_lines.SEGMENT_WEIGHT}*(",
+        *[f"+ {' + '.join(f'v({name})' for name in fine_lines.SEGMENT_LINES[start:start + 8])}"
+          + (" +" if start + 8 < fine_lines.SEGMENTS else "))") for start in range(0, fine_lines.SEGMENTS, 8)],
+        f"+ / {vdd:g}",
         "",
         "* START",
         "* bias_en rises in BIAS, 52 cycles ahead of the DCO start.",
