@@ -1,6 +1,6 @@
 # Co-simulation of the control logic in ngspice
 
-The RTL runs inside ngspice through the XSPICE `d_cosim` model and Icarus (`simulation="ivlng"`). The bench-side wrapper `igla_cosim` (`rtl/igla_cosim.sv`, timescale 1 ps) gives the simulator one input vector and one output vector. The ports use ascending ranges, so node k of a vector in the deck is bit k of the vector in the wrapper.
+The RTL runs inside ngspice through the XSPICE `d_cosim` model and Icarus (`simulation="ivlng"`). The bench-side wrapper `igla_cosim` (`rtl/igla_cosim.sv`, timescale 1 ps) gives the simulator one input vector and four output vectors. A `d_cosim` port carries at most 32 bits, and the 74 DAC lines and 19 other outputs need 93, so the DAC lines leave in three vectors of their own ahead of the rest. Icarus hands the ports to ngspice in the order of their declaration, and the deck lists the outputs as one run of nodes in that order. The ports use ascending ranges, so node k of a vector in the deck is bit k of the vector in the wrapper.
 
 ## Build
 
@@ -20,22 +20,29 @@ The wrapper is compiled first, so its timescale covers every module. The image n
 | 10 | `div_clk` |
 | 11 | `presc_clk` |
 
-| `dout` bit | signal |
-|---|---|
-| 0 to 10 | `fine[10]` to `fine[0]` |
-| 11 to 14 | `band[3]` to `band[0]` |
-| 15 to 18 | `div_n[3]` to `div_n[0]` |
-| 19 | `div_rst` |
-| 20 | `dco_start_req` |
-| 21 | `dco_en` |
-| 22 | `tdc_en` |
-| 23 | `bias_en` |
-| 24 | `cal_en` |
-| 25 | `out_en` |
-| 26 | `lock` |
-| 27 | `lock_lost` |
-| 28 | `err_search` |
-| 29 | `err_cal` |
+The outputs follow the wrapper's port order, and their nodes in the deck run on from one vector to the next.
+
+| vector | bits | signal |
+|---|---|---|
+| `dout_fine` | 0 to 5 | `fine_line[0]` to `fine_line[5]` (pins `fine0` to `fine5`) |
+| `dout_fine` | 6 to 11 | `fine_line_b[0]` to `fine_line_b[5]` (pins `fine0_b` to `fine5_b`) |
+| `dout_seg` | 0 to 30 | `seg[1]` to `seg[31]` (pins `seg1` to `seg31`) |
+| `dout_seg_b` | 0 to 30 | `seg_b[1]` to `seg_b[31]` (pins `seg1_b` to `seg31_b`) |
+| `dout` | 0 to 3 | `band[3]` to `band[0]` |
+| `dout` | 4 to 7 | `div_n[3]` to `div_n[0]` |
+| `dout` | 8 | `div_rst` |
+| `dout` | 9 | `dco_start_req` |
+| `dout` | 10 | `dco_en` |
+| `dout` | 11 | `tdc_en` |
+| `dout` | 12 | `bias_en` |
+| `dout` | 13 | `cal_en` |
+| `dout` | 14 | `out_en` |
+| `dout` | 15 | `lock` |
+| `dout` | 16 | `lock_lost` |
+| `dout` | 17 | `err_search` |
+| `dout` | 18 | `err_cal` |
+
+The binary `fine[10:0]` does not leave the wrapper. The TRACK line below still prints it.
 
 ## Settings
 
@@ -60,7 +67,8 @@ The lines below come from `benches/loop_behav.sp`. The clock, the reset and an i
 
     aref_in [ref_a rst_a presc_a] [ref rst_n presc_clk] to_logic
     acosim [ref rst_n q7 q6 q5 q4 q3 q2 q1 q0 div_clk presc_clk]
-    + [fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
+    + [fine0 fine1 fine2 fine3 fine4 fine5 fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b
+    +  seg1 seg2 ... seg31 seg1_b seg2_b ... seg31_b
     +  band3 band2 band1 band0 div_n3 div_n2 div_n1 div_n0
     +  div_rst dco_start_req dco_en tdc_en bias_en cal_en out_en lock lock_lost
     +  err_search err_cal] igla_ctrl
