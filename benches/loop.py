@@ -158,9 +158,11 @@ def transistor_deck(setup, band, fine, counts, cycles, shift, paced_from=None):
 
     lines = [
         "* SUPPLIES",
-        "* The logic's pin drivers and loads sit on VDDL, so VDD and VDDA carry the analog blocks alone.",
-        "vdd VDD 0 {vdd}",
-        "vdda VDDA 0 {vdda}",
+        "* The logic's pin drivers and loads sit on VDDL, so the analog supplies carry the analog blocks alone.",
+        "* Their nodes are not named vdd and vdda, because ngspice reads a node of a subcircuit call that",
+        "* lies past about the hundredth token as a parameter when it has a parameter's name.",
+        "vdd VDD_ANALOG 0 {vdd}",
+        "vdda VDDA_ANALOG 0 {vdda}",
         "vddl VDDL 0 {vdd}",
         "",
         "* REFERENCE",
@@ -171,7 +173,7 @@ def transistor_deck(setup, band, fine, counts, cycles, shift, paced_from=None):
         "xa REF_IN CLK_OUT ref_clk div_clk presc_clk tdc_q0 tdc_q1 tdc_q2 tdc_q3 tdc_q4 tdc_q5 tdc_q6 tdc_q7",
         "+ bias_en dco_en tdc_en cal_en dco_start_req div_rst out_en div_n0 div_n1 div_n2 div_n3 band0 band1 band2 band3",
         *[f"+ {' '.join(fine_lines.PINS[start:start + 16])}" for start in range(0, len(fine_lines.PINS), 16)],
-        "+ VDDA VDD 0 igla_analog",
+        "+ VDDA_ANALOG VDD_ANALOG 0 igla_analog",
         "cout CLK_OUT 0 200f",
         "",
         "* LOGIC PINS",
