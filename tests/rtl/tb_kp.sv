@@ -42,6 +42,7 @@ module tb_kp;
     igla_ctrl dut (.*);
 
     `include "igla_bus.svh"
+    `include "igla_lines_check.svh"
     `include "igla_kp_reference.svh"
 
     always #5 ref_clk = ~ref_clk;

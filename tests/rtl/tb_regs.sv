@@ -37,6 +37,7 @@ module tb_regs;
     igla_ctrl dut (.*);
 
     `include "igla_bus.svh"
+    `include "igla_lines_check.svh"
 
     always #5 ref_clk = ~ref_clk;
 
