@@ -26,5 +26,5 @@ The pytest synthesis of `igla_ctrl` (Yosys with the tt Liberty, no sizing) gave 
 ## Verification
 
 - `tests/rtl/tb_lines.sv` loads each of the 2048 codes into the filter as a preset, in rising and in falling order, and then runs 29,000 cycles of random TDC codes, gains and gears that visit about 1960 codes and both clamps. One nanosecond after every rising edge it checks each line and complement against `fine`, and it fails any change of `fine` or of a line away from a rising edge.
-- Every `igla_ctrl` testbench that uses the shared harness checks the lines against `fine` on every falling edge, through every state and under the overrides.
+- The `igla_ctrl` testbenches of the sequence, the patterns, the ratio writes, Kp and the register map check the lines against `fine` on every falling edge, through every state and under the fine override (`tests/rtl/igla_lines_check.svh`).
 - The DCO model forms its code from the lines and prints a FAIL line for a segment above a low one or a complement that is not the inverse of its line, so the model and logic benches check the decode in each of their cases.
