@@ -21,7 +21,7 @@ The segment decode follows the filter's select. Each line compares five bits wit
 
 ## Synthesis
 
-The pytest synthesis of `igla_ctrl` (Yosys with the tt Liberty, no sizing) gave 4469 cells and 731 flops, against 4243 cells and 664 flops with the binary code. The 74 lines add 67 flops because Yosys merges flops with the same input. `fine_line[5:0]` shares the flops of `fine[5:0]`, and `seg[16]` shares the flop of `fine[10]`. A line and its complement are never merged. If the layout needs equal loads on a line and its complement, those 7 flops must be kept apart in the flow.
+The pytest synthesis of `igla_ctrl` (Yosys with the tt Liberty, no sizing, commit 9ced93c) gave 4469 cells and 731 flops, against 4243 cells and 664 flops with the binary code. The 74 lines add 67 flops because Yosys merges flops with the same input. `fine_line[5:0]` shares the flops of `fine[5:0]`, and `seg[16]` shares the flop of `fine[10]`. A line and its complement are never merged. If the layout needs equal loads on a line and its complement, those 7 flops must be kept apart in the flow.
 
 ## Verification
 
