@@ -22,6 +22,10 @@ module tb_kp;
 
     logic [3:0]  band;
     logic [10:0] fine;
+    logic [5:0]  fine_line;
+    logic [5:0]  fine_line_b;
+    logic [31:1] seg;
+    logic [31:1] seg_b;
     logic [3:0]  div_n;
     logic        div_rst;
     logic        dco_en;
@@ -38,6 +42,7 @@ module tb_kp;
     igla_ctrl dut (.*);
 
     `include "igla_bus.svh"
+    `include "igla_lines_check.svh"
     `include "igla_kp_reference.svh"
 
     always #5 ref_clk = ~ref_clk;
