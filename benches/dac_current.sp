@@ -102,9 +102,11 @@ xdac ibias dco_en dco_start
 cw_vp vp VSS 2f  $ wire estimate
 cw_vn vn VSS 2f  $ wire estimate
 
-* FILTER PROBE
-* A small AC current into the diode side of the mirror gate filter, zero at DC
+* FILTER PROBES
+* Small AC currents into the driven side of each mirror gate filter, zero at DC. Each
+* filter's gain is the ratio of its two ends, so the two probes can run together.
 iprobe VSS xdac.vb_diode dc 0 ac 1n
+iprobe_base VSS xdac.vbias dc 0 ac 1n
 
 * TAIL COPIES
 vmid_p tail_p 0 {vdda / 2}
@@ -141,11 +143,14 @@ let tail_n_full = -i(vmid_n) * 1e6
 echo "tail_p_code2047_ua = $&tail_p_full"
 echo "tail_n_code2047_ua = $&tail_n_full"
 
-* The running DCO opens the fast-charge switch across the filter
+* The running DCO opens the fast-charge switches across the filters
 alter vdco_start dc = $vsup
 ac dec 50 10 10meg
 let filter_gain = mag(v(xdac.vb) / v(xdac.vb_diode))
+let base_filter_gain = mag(v(xdac.vbase) / v(xdac.vbias))
 meas ac corner when filter_gain=0.70711 fall=1
+meas ac base_corner when base_filter_gain=0.70711 fall=1
 echo "filter_corner_hz = $&corner"
+echo "base_filter_corner_hz = $&base_corner"
 .endc
 .end

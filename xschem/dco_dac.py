@@ -10,9 +10,12 @@ from pathlib import Path
 FINGER = dict(W=0.42, L=14)     # nfet_01v8, the one current device of the array
 SWITCH = dict(W=0.84, L=0.15)   # nfet_01v8, one per eight fingers (at least one)
 DUMMY = dict(W=0.42, L=0.15)    # half a switch, both ends on vp
-UNIT_DIODE_FINGERS = 620        # carries four times the MREF copy, so a finger carries about 180 nA
-BLEED_FINGERS = 64              # keeps the dump supply in moderate inversion at full scale
-TAIL_FINGERS = 8                # servo tail
+UNIT_DIODE_FINGERS = 149        # carries the MREF copy, so a finger carries about 180 nA
+FOLLOWER_WIDTH = 8              # 10 um devices
+FOLLOWER_SINK = 8               # MD devices, so the follower carries 4 x ibias
+COMPENSATION = 2                # 10 x 10 um gates
+FAST_SWITCHES = 24              # MFAST devices, for about 100 Ohm against the finger gates
+BLEED_FINGERS = 160             # keeps the dump supply fast when nearly every finger is on vp
 
 TRACKING = [("fine0", 1), ("fine1", 2), ("fine2", 4)]
 ACQUISITION = [("fine3", 8), ("fine4", 16), ("fine5", 32)]
@@ -107,23 +110,36 @@ def enables(sheet):
               note="PMOS tails off")
     sheet.mos(-100, -1500, "MNOFF", "nfet_01v8", "vn", "en_b", "VSS", "VSS", 0.42, 0.15,
               note="NMOS tails off")
+    sheet.mos(500, -1500, "MROFF", "pfet_01v8", "vr", "dco_en", "VDDA", "VDDA", 0.42, 0.15,
+              note="copy off")
+    sheet.mos(800, -1500, "MXOFF", "nfet_01v8", "ud", "en_b", "VSS", "VSS", 0.42, 0.15,
+              note="follower off")
     sheet.mos(200, -1500, "MSOFF", "pfet_01v8", "servo", "dco_en", "VDDA", "VDDA", 0.42, 0.15,
               note="dump supply off")
 
 
 def reference(sheet):
     sheet.text(-1800, -1150, "FINGER REFERENCE", 0.4)
+    sheet.text(-1800, -1100, "MUD is an active diode: the follower MSF drives the finger gates from MUD's drain, "
+               "so that they charge in a few hundred ns. MUD alone would take microseconds.")
     sheet.mos(-1300, -1000, "MD", "nfet_01v8_lvt", "vbias", "vbias", "VSS", "VSS", 3.65, 1, 2,
               note="ibias diode, small so that the bias starts into a light load")
     sheet.mos(-1000, -1000, "MREF", "nfet_01v8_lvt", "vr", "vbias", "VSS", "VSS", 0.42, 4.6, 78,
-              note="about 1 x ibias; long devices near weak inversion, whose share of ibias falls as the die heats, as the bias's shaping expects")
+              note="about 1 x ibias; long devices near weak inversion, whose share of ibias falls as the die heats, "
+                   "as the bias's shaping expects")
     sheet.mos(-700, -1000, "MPR", "pfet_01v8", "vr", "vr", "VDDA", "VDDA", 4, 1, 4,
               note="PMOS diode of the copy, wide enough to leave MREF in saturation")
-    sheet.mos(-400, -1000, "MPS", "pfet_01v8", "vb_diode", "vr", "VDDA", "VDDA", 4, 1, 16,
-              note="four times the copy into the finger diode")
-    sheet.mos(-100, -1000, "MUD", "nfet_01v8", "vb_diode", "vb_diode", "VSS", "VSS",
+    sheet.mos(-400, -1000, "MPS", "pfet_01v8", "ud", "vr", "VDDA", "VDDA", 4, 1, 4,
+              note="1:1 into the finger diode")
+    sheet.mos(-100, -1000, "MUD", "nfet_01v8", "ud", "vb_diode", "VSS", "VSS",
               FINGER["W"], FINGER["L"], UNIT_DIODE_FINGERS,
               note=f"finger diode, {UNIT_DIODE_FINGERS} fingers, so that a finger carries about 180 nA")
+    sheet.mos(200, -850, "MSF", "nfet_01v8_lvt", "VDDA", "ud", "vb_diode", "VSS", 10, 0.5, FOLLOWER_WIDTH,
+              note="follower, wide for gm at its current: sets how fast the finger gates settle")
+    sheet.mos(500, -850, "MSINK", "nfet_01v8_lvt", "vb_diode", "vbias", "VSS", "VSS", 3.65, 1, FOLLOWER_SINK,
+              note="follower current")
+    sheet.mos(800, -850, "MCX", "nfet_01v8", "VSS", "ud", "VSS", "VSS", 10, 10, COMPENSATION,
+              note="gate capacitor on ud, the dominant pole of the diode loop")
 
 
 def mirror(sheet):
@@ -143,16 +159,16 @@ def filter_(sheet):
     sheet.text(1600, -1650, "The finger gates are the capacitor of the first filter. The body of the resistor is tied to vb, "
                "so its own capacitance moves with vb and takes no charge from it. The base gate has its own filter.")
     sheet.text(1600, -1620, "There are no stacked devices, so nothing but gates hangs on vb.")
-    sheet.resistor(1700, -1500, "RF", "vb_diode", "vb", "vb", 40,
-                   note="res_xhigh_po, 40 um for about 230 kOhm: corner near 10 kHz with the finger gates")
-    sheet.mos(2100, -1500, "MFAST", "nfet_01v8", "vb_diode", "start_b", "vb", "VSS", 0.84, 0.15,
+    sheet.resistor(1700, -1500, "RF", "vb_diode", "vb", "vb", 32,
+                   note="res_xhigh_po, 32 um for about 190 kOhm: corner near 10 kHz with the finger gates")
+    sheet.mos(2100, -1500, "MFAST", "nfet_01v8", "vb_diode", "start_b", "vb", "VSS", 0.84, 0.15, FAST_SWITCHES,
               note="fast charge, closed while the DCO is stopped; twice minimum width for a half-width dummy")
-    sheet.mos(2400, -1500, "MDUMMY", "nfet_01v8", "vb", "start_bb", "vb", "VSS", 0.42, 0.15,
+    sheet.mos(2400, -1500, "MDUMMY", "nfet_01v8", "vb", "start_bb", "vb", "VSS", 0.42, 0.15, FAST_SWITCHES,
               note="turns on after MFAST is off and takes back its channel charge")
-    sheet.resistor(1700, -1300, "RB0", "vbias", "vbase_1", "vbase", 350,
-                   note="res_xhigh_po, three 350 um segments for 6 MOhm: corner near 10 kHz with CB and MBASE")
-    sheet.resistor(1850, -1300, "RB1", "vbase_1", "vbase_2", "vbase", 350)
-    sheet.resistor(2000, -1300, "RB2", "vbase_2", "vbase", "vbase", 350)
+    sheet.resistor(1700, -1300, "RB0", "vbias", "vbase_1", "vbase", 280,
+                   note="res_xhigh_po, three 280 um segments for 5 MOhm: corner near 10 kHz with CB and MBASE")
+    sheet.resistor(1850, -1300, "RB1", "vbase_1", "vbase_2", "vbase", 280)
+    sheet.resistor(2000, -1300, "RB2", "vbase_2", "vbase", "vbase", 280)
     sheet.mim(2200, -1300, "CB", "vbase", "VSS", 30, note="MIM, 1.8 pF")
     sheet.mos(2400, -1300, "MFASTB", "nfet_01v8", "vbias", "start_b", "vbase", "VSS", 0.84, 0.15,
               note="fast charge of the base gate")
@@ -167,22 +183,22 @@ def servo(sheet):
     sheet.text(1600, -1150, "DUMP NODE SERVO", 0.4)
     sheet.text(1600, -1100, "An amplifier drives the dump supply MPX so that the dump node vd follows vp "
                "over the whole fine span. MCD holds vd through a switching edge.")
-    sheet.mos(1700, -1000, "MSA", "nfet_01v8_lvt", "sa", "vd", "tail", "VSS", 4, 4,
-              note="sense pair, LVT for headroom at vp, 16 um2 each for a few mV of offset")
-    sheet.mos(2000, -1000, "MSB", "nfet_01v8_lvt", "servo", "vp", "tail", "VSS", 4, 4)
-    sheet.mos(1700, -850, "MLA", "pfet_01v8", "sa", "sa", "VDDA", "VDDA", 2, 4,
+    sheet.mos(1700, -1000, "MSA", "pfet_01v8", "sa", "vd", "tail", "VDDA", 4, 4,
+              note="sense pair, PMOS for headroom above vp; 16 um2 each for a few mV of offset")
+    sheet.mos(2000, -1000, "MSB", "pfet_01v8", "servo", "vp", "tail", "VDDA", 4, 4)
+    sheet.mos(1700, -850, "MLA", "nfet_01v8", "sa", "sa", "VSS", "VSS", 2, 4,
               note="mirror load")
-    sheet.mos(2000, -850, "MLB", "pfet_01v8", "servo", "sa", "VDDA", "VDDA", 2, 4)
-    sheet.mos(1850, -700, "MTAIL", "nfet_01v8", "tail", "vb_diode", "VSS", "VSS",
-              FINGER["W"], FINGER["L"], TAIL_FINGERS, note="servo tail, fingers on the unfiltered gate")
+    sheet.mos(2000, -850, "MLB", "nfet_01v8", "servo", "sa", "VSS", "VSS", 2, 4)
+    sheet.mos(1850, -1150, "MTAIL", "pfet_01v8", "tail", "vr", "VDDA", "VDDA", 4, 1, 4,
+              note="servo tail, a copy of the ibias copy; slews the servo about 30 V/us into CC")
     sheet.mos(2300, -1000, "MPX", "pfet_01v8", "vd", "servo", "VDDA", "VDDA", 4, 0.5, 8,
               note="dump supply, carries every dumped finger and the bleed")
     sheet.mos(2600, -1000, "MBLEED", "nfet_01v8", "vd", "vb_diode", "VSS", "VSS",
               FINGER["W"], FINGER["L"], BLEED_FINGERS,
               note="bleed, keeps MPX fast when nearly every finger is on vp")
     sheet.mim(2300, -750, "CC", "servo", "vd", 22, note="Miller compensation, about 1 pF")
-    sheet.mos(2600, -750, "MCD", "pfet_01v8", "VDDA", "vd", "VDDA", "VDDA", 10, 10, 4,
-              note="PMOS gate capacitor, about 3.4 pF on vd")
+    sheet.mos(2600, -750, "MCD", "pfet_01v8", "VDDA", "vd", "VDDA", "VDDA", 10, 10, 3,
+              note="PMOS gate capacitor, about 2.5 pF on vd")
 
 
 def element(sheet, x, line, fingers):
