@@ -114,6 +114,14 @@ def enables(sheet):
               note="copy off")
     sheet.mos(800, -1500, "MXOFF", "nfet_01v8", "ud", "en_b", "VSS", "VSS", 0.42, 0.15,
               note="follower off")
+    sheet.resistor(-1300, -1300, "RD", "dco_en", "en_rc", "VSS", 350,
+                   note="res_xhigh_po, about 2 MOhm")
+    sheet.mos(-1000, -1300, "MCD_EN", "nfet_01v8", "VSS", "en_rc", "VSS", "VSS", 10, 10, 1,
+              note="gate capacitor, about 0.85 pF: en_late rises about 0.8 us after dco_en, once ibias, the finger gates and the dump node have settled")
+    sheet.mos(-700, -1300, "MRST", "nfet_01v8", "en_rc", "en_b", "VSS", "VSS", 0.42, 0.15,
+              note="resets the delay in standby")
+    sheet.cell(-400, -1300, "inv_1", "x5", [(-40, 0, "en_rc", 0), (40, 0, "en_late_b", 1)])
+    sheet.cell(-200, -1300, "inv_1", "x6", [(-40, 0, "en_late_b", 0), (40, 0, "en_late", 1)])
     sheet.mos(200, -1500, "MSOFF", "pfet_01v8", "servo", "dco_en", "VDDA", "VDDA", 0.42, 0.15,
               note="dump supply off")
 
@@ -173,8 +181,9 @@ def filter_(sheet):
     sheet.mos(2400, -1300, "MFASTB", "nfet_01v8", "vbias", "start_b", "vbase", "VSS", 0.84, 0.15,
               note="fast charge of the base gate")
     sheet.mos(2700, -1300, "MDUMMYB", "nfet_01v8", "vbase", "start_bb", "vbase", "VSS", 0.42, 0.15)
-    sheet.cell(3100, -1500, "inv_1", "x3", [(-40, 0, "dco_start", 0), (40, 0, "start_b", 1)],
-               "switch drive on VDDA")
+    sheet.cell(3100, -1500, "nand2_1", "x3", [(-60, -20, "dco_start", 0), (-60, 20, "en_late", 0),
+                                               (60, 0, "start_b", 1)],
+               "switch drive on VDDA: closed while the DCO is stopped and for the first 0.8 us after dco_en")
     sheet.cell(3300, -1500, "inv_1", "x4", [(-40, 0, "start_b", 0), (40, 0, "start_bb", 1)],
                "start_bb lags start_b by one gate")
 
