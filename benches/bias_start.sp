@@ -21,7 +21,7 @@ xdrv2 en_mid VSS VSS VDD VDD bias_en sky130_fd_sc_hd__inv_4
 cw_en bias_en VSS 10f  $ wire estimate
 
 * DCO CODES
-* Band 0 at mid-scale
+* Band 0 at mid-scale (fine 1024)
 vhigh code_high 0 {vdd}
 vlow code_low 0 0
 
@@ -29,8 +29,14 @@ vlow code_low 0 0
 xbias_stopped bias_en ibias_stopped_out vdda_stopped VSS bias
 vsense_stopped ibias_stopped_out ibias_stopped 0
 cw_stopped ibias_stopped VSS 5f  $ wire estimate
-xdco_stopped ibias_stopped code_high code_low code_low code_low code_low code_low
-+ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_high
+xdco_stopped ibias_stopped code_high code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
 + clk_stopped VDDA VDD VSS dco
 cw_clk_stopped clk_stopped VSS 10f  $ wire estimate
 
@@ -38,8 +44,14 @@ cw_clk_stopped clk_stopped VSS 10f  $ wire estimate
 xbias_running bias_en ibias_running_out vdda_running VSS bias
 vsense_running ibias_running_out ibias_running 0
 cw_running ibias_running VSS 5f  $ wire estimate
-xdco_running ibias_running code_high code_high code_low code_low code_low code_low
-+ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_high
+xdco_running ibias_running code_high code_high code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
 + clk_running VDDA VDD VSS dco
 cw_clk_running clk_running VSS 10f  $ wire estimate
 xbuf_running clk_running VSS VSS VDD VDD load_running sky130_fd_sc_hd__inv_2
@@ -48,9 +60,15 @@ xbuf_running clk_running VSS VSS VDD VDD load_running sky130_fd_sc_hd__inv_2
 xbias_off bias_en ibias_off_out vdda_off VSS bias
 vsense_off ibias_off_out ibias_off 0
 cw_off ibias_off VSS 5f  $ wire estimate
-xdco_off ibias_off code_low code_low code_low code_low code_low code_low
-+ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_high
-+ clk_off VDDA VDD VSS dco
+xdco_off ibias_off code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_high code_high code_high code_high code_high code_high
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high clk_off
++ VDDA VDD VSS dco
 cw_clk_off clk_off VSS 10f  $ wire estimate
 
 .option method=trap
