@@ -10,7 +10,7 @@ from pathlib import Path
 FINGER = dict(W=0.42, L=14)     # nfet_01v8, the one current device of the array
 SWITCH = dict(W=0.84, L=0.15)   # nfet_01v8, one per eight fingers (at least one)
 DUMMY = dict(W=0.42, L=0.15)    # half a switch, both ends on vp
-UNIT_DIODE_FINGERS = 159        # carries the MREF copy, so a finger carries about 180 nA
+UNIT_DIODE_FINGERS = 149        # carries the MREF copy, so a finger carries about 180 nA
 FOLLOWER_WIDTH = 8              # 10 um devices
 FOLLOWER_SINK = 8               # MD devices, so the follower carries 4 x ibias
 COMPENSATION = 2                # 10 x 10 um gates
@@ -132,7 +132,7 @@ def reference(sheet):
                "so that they charge in a few hundred ns. MUD alone would take microseconds.")
     sheet.mos(-1300, -1000, "MD", "nfet_01v8_lvt", "vbias", "vbias", "VSS", "VSS", 3.65, 1, 2,
               note="ibias diode, small so that the bias starts into a light load")
-    sheet.mos(-1000, -1000, "MREF", "nfet_01v8_lvt", "vr", "vbias", "VSS", "VSS", 0.42, 12, 204,
+    sheet.mos(-1000, -1000, "MREF", "nfet_01v8_lvt", "vr", "vbias", "VSS", "VSS", 0.42, 4.6, 78,
               note="about 1 x ibias; long devices near weak inversion, whose share of ibias falls as the die heats, "
                    "as the bias's shaping expects")
     sheet.mos(-700, -1000, "MPR", "pfet_01v8", "vr", "vr", "VDDA", "VDDA", 4, 1, 4,
