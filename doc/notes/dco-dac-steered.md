@@ -1,0 +1,118 @@
+# DCO fine DAC: one finger, steered
+
+The fine DAC of the DCO is an array of 2048 equal fingers, each an nfet_01v8 of 0.42/14 um carrying about 180 nA. Every finger always conducts. Its element steers it either into the PMOS control diode `vp` or into a dump node `vd`, which a servo holds at the voltage of `vp` over the whole fine span. A code change therefore moves current between two nodes at the same voltage, and the drain of a switched element carries no charge from one to the other.
+
+The logic drives every element from a flip-flop as a complementary pair (see the port list of the fine lines), so the switch to `vp` and the dump to `vd` are gated straight from the pins. The cell holds no latch, decoder or inverter on these lines.
+
+## Elements
+
+| lines | element | fingers | weight (tracking LSB) |
+|---|---|---|---|
+| `fine0`, `fine1`, `fine2` | tracking | 1, 2, 4 | 1, 2, 4 |
+| none | eighth finger of the tracking unit, always on `vd` | 1 | |
+| `fine3`, `fine4`, `fine5` | acquisition | 8, 16, 32 | 8, 16, 32 |
+| `seg1` ... `seg31` | segment | 64 each | 64 each |
+
+Each element is drawn as one instance with `mult`, so that the kit's mismatch, which scales with the root of W L mult of an instance, gives each element its own spread. A segment carry compares 64 fingers with 63, and a carry into `fine3` compares 8 with 7. The three tracking fingers and the always-dumped eighth one make a whole unit, so the unit that a tracking code splits is the same as every other.
+
+An element has three devices besides its fingers: the switch `MSW` to `vp`, the dump `MDP` to `vd`, and `MDM`, a device of half the switch's width with both ends on `vp`, gated by the complement. As the line rises and its complement falls, `MDM` takes back from `vp` the overlap and channel charge that `MSW` couples into it. Switch and dump are 0.84/0.15 um, one for every eight fingers and at least one, so an element's drain sits a few mV from the node it feeds.
+
+## Control chain
+
+- `ibias` ends in the LVT diode `MD` (3.65/1 um, two devices), small so that the bias starts into a light load.
+- `MBASE` (LVT 3.7/1 um, 32 devices) gives the base current of fine code 0, 16 times `ibias`. It sits on `vbase`, filtered from `MD`'s gate by 5 MOhm of res_xhigh_po and a 1.8 pF MIM (corner 10.0 kHz). Being matched to `MD`, the base keeps its ratio to `ibias` over temperature.
+- `MREF` (LVT 0.42/4.6 um, 78 devices) copies about `ibias` through the PMOS mirror `MPR`/`MPS` into the finger diode `MUD` (149 fingers). Its long devices near weak inversion give the full scale the temperature slope that the old units had, which the bias's shaping was tuned to.
+- `MUD` is an active diode. The follower `MSF` (LVT 10/0.5 um, 8 devices, 4 `ibias` from `MSINK`) drives the finger gates from `MUD`'s drain `ud`, which carries the loop's dominant pole (`MCX`, about 1.7 pF of gate). The finger gates `vb` take about 100 pF, and `MUD` alone would charge them with a time constant near 420 ns.
+- `vb` is filtered from `vb_diode` by 32 um of res_xhigh_po (about 190 kOhm) with the finger gates as capacitor, corner 9.8 kHz. The resistor's body is tied to `vb`, as in the note on the filter string. There are no stacked devices, so nothing but gates hangs on `vb`.
+- `MPD` (4/0.3 um, 16 devices) is four times the former control diode. The stage tails keep their 13 devices, so they copy 13/16 of the sum, and the ring's currents and frequencies stay where they were with four times the DAC current. `MPM` copies a quarter of the sum into the NMOS diode `MND` as before.
+
+## Start
+
+`MFAST` (0.84/0.15 um, 24 devices, about 100 Ohm) shorts the `vb` filter, and `MFASTB` the `vbase` filter, while the DCO is stopped and for about 0.8 us after `dco_en` rises. The delay is a 2 MOhm res_xhigh_po into a 0.85 pF gate, reset in standby, and `start_b` is the NAND of `dco_start` and the delayed enable. A start within the bias wait of 17 reference cycles therefore runs the ring on the unfiltered gates until `ibias`, the finger gates and the dump node have settled, and the filters then open with nothing left to settle. Half-width dummies on `vb` and `vbase` take back the switches' channel charge.
+
+## Dump node servo
+
+A PMOS-input amplifier (`MSA`/`MSB`, 4/4 um) compares `vd` with `vp` and drives the gate of the dump supply `MPX` (4/0.5 um, 8 devices). `MPX` carries every dumped finger plus a bleed of 160 fingers (about 29 uA), so it stays fast when nearly every finger is on `vp`. The tail is a copy of `ibias` from `MPR`'s gate, and the amplifier is compensated by a 1 pF MIM from its output to `vd`. `MCD`, about 2.5 pF of PMOS gate, holds `vd` through a switching edge. The PMOS pair leaves headroom above `vp` (0.54 to 0.64 V at tt), which an NMOS pair did not.
+
+## Results
+
+Figures are from the schematic at tt, on commit 94c127c. Each bench is run as `signoff sim signoff/igla.toml BENCH --corner tt`, with `--samples 10` for `dac_carry`.
+
+| figure | value | bench |
+|---|---|---|
+| tracking step error, worst of 10 samples (LSB) | 0.068 | `dac_carry`, 10 samples |
+| other carries, 10 samples (LSB) | 0.56 to 1.37 | `dac_carry`, 10 samples |
+| `vd` - `vp` at fine 0, 256, 1024, 1792, 2047 (mV) | -1.53, -1.41, -0.98, -0.28, +0.17 | `dac_start` |
+| largest `vd` - `vp` over the 100 codes of each sample (mV) | 0.95 to 7.35 | `dac_carry`, 10 samples |
+| `vb` at a start 170 ns after `dco_en` (ppm of its settled value) | -7045 | `dac_start` |
+| `vb` 1 us after that start (ppm) | -14 | `dac_start` |
+| `vbase` at the start and 1 us after it (ppm) | -301, -17 | `dac_start` |
+| frequency drift over reference cycles 1 to 19 after that start (ppm) | 63212 | `dac_start` |
+| fine4 step down and up (ppm) and 63 % time (ns) | -2322, 1.10 and +2580, 1.01 | `dac_start` |
+| filter corners, `vb` and `vbase` (kHz) | 9.8, 10.0 | `dac_current` |
+| pMOS tail copy at fine 0 and 2047 (uA) | 368.8, 665.3 | `dac_current` |
+
+The carries of each sample, worst step in tracking LSB and the code where it starts:
+
+| sample | tracking error | other min | other max | largest `vd` - `vp` (mV) |
+|---|---|---|---|---|
+| 1 | 0.068 (1987) | 0.72 (511) | 1.13 (1471) | 0.95 |
+| 2 | 0.067 (3) | 0.70 (703) | 1.16 (1279) | 1.63 |
+| 3 | 0.016 (1984) | 0.72 (127) | 1.35 (255) | 2.06 |
+| 4 | 0.063 (1987) | 0.69 (1727) | 1.09 (1407) | 2.99 |
+| 5 | 0.035 (1984) | 0.67 (1599) | 1.23 (1215) | 3.32 |
+| 6 | 0.030 (5) | 0.78 (575) | 1.35 (511) | 2.01 |
+| 7 | 0.065 (1987) | 0.78 (1343) | 1.35 (831) | 5.87 |
+| 8 | 0.036 (1985) | 0.82 (639) | 1.33 (1343) | 3.96 |
+| 9 | 0.068 (1987) | 0.56 (1151) | 1.14 (1991) | 7.35 |
+| 10 | 0.038 (3) | 0.77 (15) | 1.37 (1087) | 1.72 |
+
+In the `dac_carry` bench a step is read against the local mean step, so the bow of the tail current over the span does not count as a carry error. A finger spreads by about 2.2 % (1 sigma, from the spread of the tracking steps), and a segment carry by about 0.25 LSB.
+
+## DCO
+
+Bench `dco` (schematic, commit 94c127c):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lowest frequency, band 15 fine 0 (MHz) | 360.9 | 246.9 | 545.3 |
+| highest frequency, band 0 fine 2047 (MHz) | 1525.0 | 1066.3 | 2231.6 |
+| smallest overlap of adjacent bands (%) | 57.3 | 45.8 | 64.2 |
+| smallest fine span (% of centre) | 26.8 | 23.1 | 29.0 |
+| largest tracking LSB (ppm of f) | 180 | 155 | 203 |
+| held-code drift, -40 to 105 C (% of f) | 1.59 | 4.92 | 4.09 |
+| band and code nearest 1.0 GHz | 3, 1271 | 0, 1432 | 8, 1072 |
+| VDDA current there (uA) | 1726 | 1309 | 2294 |
+| DCO power there, VDDA and VDD (mW) | 3.24 | 2.36 | 4.48 |
+
+The range, the spans and the tracking LSB are those of the old DAC to within 0.5 %, since the base and full-scale currents were matched to it. The drift was 1.29, 4.02 and 4.47 % with the old DAC: the full scale now falls about 13 % from -40 to 105 C at tt against the old units' 15 % (scratch operating points at tt). It fell 14.5 % with a plain diode; the active diode holds `MUD`'s drain near 1.44 V while the fingers' drains sit near 0.6 V. Near 1.0 GHz at tt the DCO draws 1726 uA from VDDA against 870 uA with the transitional DAC (bench `dco` on commit 35b5b61, 1.70 mW), for four times the DAC current, the follower and the servo.
+
+## Noise
+
+Bench `dac_noise` at tt (schematic) with the trial parameters and lock codes of that bench:
+
+| jitter estimate (ps rms) | transitional DAC, N = 10 | N = 6 | steered DAC, N = 10 | N = 6 |
+|---|---|---|---|---|
+| `vp` | 5.62 | 6.29 | 2.72 | 3.04 |
+| `vn` | 3.85 | 4.04 | 3.89 | 4.06 |
+| ring | 3.18 | 3.09 | 3.17 | 3.11 |
+| DCO in the loop | 7.52 | 8.09 | 5.71 | 5.95 |
+| TDC limit cycle, synthetic | 7.56 | 7.56 | 7.56 | 7.56 |
+| total | 10.66 | 11.07 | 9.47 | 9.62 |
+| free-running DCO at 1 MHz (dBc/Hz) | -90.8 | -94.7 | -93.2 | -97.3 |
+
+The transitional DAC is commit 35b5b61, the old units behind the new pins. The `vp` share halves because `MPD` is four times wider at the same current density, so a charge on `vp` moves the tails a quarter as much (mean ISF 0.74 against 2.97 ps/fC at N = 10), while the noise current of the fingers and `MBASE` grows only with the root of their current. The filters at 10 kHz leave the bias chain and the follower below the loop's band, where the loop removes them. Each budget took about 140 CPU-seconds on two processes.
+
+The model bench at tt (`signoff sim signoff/igla.toml model --corner tt`, schematic, commit 94c127c) gives 9.86 ps at N = 10 and 9.36 ps at N = 6 with its own lock codes and TDC series.
+
+## Planted fault
+
+`tests/faults/dac_fine5_weight.patch` draws `fine5` with the size of `fine4`: 16 fingers and two switches, dumps and dummies instead of 32 and four. The DCO then loses 16 tracking LSB wherever `fine5` is set, and every step from 64a+31 to 64a+32 goes down by about 15 LSB. On a copy with the patch applied, the model bench at tt (commit 94c127c, schematic) fails 65 checks against 1 without it: cold starts at N = 6 and N = 8 that do not lock, relocks at every ratio, two warm-up cases and the block characterisation's tracking carry. Its jitter estimate rises to 26.0 ps, and the bandwidth, cold start and relock rows get no value.
+
+## Open points
+
+- A start 17 reference cycles after `dco_en` comes before `ibias` and the finger gates have settled, so its first reference cycles carry that settling (63,212 ppm of drift over cycles 1 to 19 in `dac_start`). The fingers' gate area (about 12,000 um2) is what their matching needs at 180 nA, and the follower settles it in about 0.5 us. A bias wait of about 80 cycles, or holding the gates through standby, would give a settled start.
+- The model bench at tt fails one check with this DAC: its 2 tau step differs from the sampled loop by 50.1 % of the step, against 15.8 % with the transitional DAC (same bench on commit 35b5b61). Before the step the model's phase error ramps by about 1 ps a cycle. The block characterisation read the mid-scale carry at N = 6 as -0.47 LSB from three frequency points, where the carry bench reads 1.00 LSB nominal at every carry, and its temperature coefficient at the N = 10 lock code rose from 54 to 84 ppm/K.
+- The DCO takes 3.24 mW at 1.0 GHz at tt, above the plan's 3.0 mW. The follower, the servo and the bleed take about 170 uA of it.
+- The held-code drift at slow grew from 4.02 to 4.92 % (the row is already unmet at slow and fast).
+- The `vd` offset reaches 7.35 mV in one of the 10 samples, mostly the servo pair's mismatch.
