@@ -112,7 +112,7 @@ The model bench at tt (`signoff sim signoff/igla.toml model --corner tt`, schema
 ## Open points
 
 - A start 17 reference cycles after `dco_en` comes before `ibias` and the finger gates have settled, so its first reference cycles carry that settling (63,212 ppm of drift over cycles 1 to 19 in `dac_start`). The fingers' gate area (about 12,000 um2) is what their matching needs at 180 nA, and the follower settles it in about 0.5 us. A bias wait of about 80 cycles, or holding the gates through standby, would give a settled start.
-- The model bench at tt fails one check with this DAC: its 2 tau step differs from the sampled loop by 50.1 % of the step, against 15.8 % with the transitional DAC (same bench on commit 35b5b61). Before the step the model's phase error ramps by about 1 ps a cycle. The block characterisation read the mid-scale carry at N = 6 as -0.47 LSB from three frequency points, where the carry bench reads 1.00 LSB nominal at every carry, and its temperature coefficient at the N = 10 lock code rose from 54 to 84 ppm/K.
+- The model bench at tt fails one check with this DAC: its 2 tau step differs from the sampled loop by 50.1 % of the step, against 15.8 % with the transitional DAC (same bench on commit 35b5b61). Before the step the model's phase error ramps by about 1 ps a cycle. The block characterisation read the mid-scale carry at N = 6 (band 10) as -0.47 LSB from three frequency points. A scratch transient of the DCO at tt (schematic, band 10, 240 periods after the 60th) read the same step as 1.01 LSB (588.366, 589.158 and 589.258 MHz at fine 1015, 1023 and 1024), so the model carries a carry error that its characterisation's short window made. The characterisation's temperature coefficient at the N = 10 lock code also rose from 54 to 84 ppm/K.
 - The DCO takes 3.24 mW at 1.0 GHz at tt, above the plan's 3.0 mW. The follower, the servo and the bleed take about 170 uA of it.
 - The held-code drift at slow grew from 4.02 to 4.92 % (the row is already unmet at slow and fast).
 - The `vd` offset reaches 7.35 mV in one of the 10 samples, mostly the servo pair's mismatch.
