@@ -142,11 +142,11 @@ def reference(sheet):
     sheet.mos(-100, -1000, "MUD", "nfet_01v8", "ud", "vb_diode", "VSS", "VSS",
               FINGER["W"], FINGER["L"], UNIT_DIODE_FINGERS,
               note=f"finger diode, {UNIT_DIODE_FINGERS} fingers, so that a finger carries about 180 nA")
-    sheet.mos(200, -850, "MSF", "nfet_01v8_lvt", "VDDA", "ud", "vb_diode", "VSS", 10, 0.5, FOLLOWER_WIDTH,
+    sheet.mos(-1300, -700, "MSF", "nfet_01v8_lvt", "VDDA", "ud", "vb_diode", "VSS", 10, 0.5, FOLLOWER_WIDTH,
               note="follower, wide for gm at its current: sets how fast the finger gates settle")
-    sheet.mos(500, -850, "MSINK", "nfet_01v8_lvt", "vb_diode", "vbias", "VSS", "VSS", 3.65, 1, FOLLOWER_SINK,
+    sheet.mos(-1000, -700, "MSINK", "nfet_01v8_lvt", "vb_diode", "vbias", "VSS", "VSS", 3.65, 1, FOLLOWER_SINK,
               note="follower current")
-    sheet.mos(800, -850, "MCX", "nfet_01v8", "VSS", "ud", "VSS", "VSS", 10, 10, COMPENSATION,
+    sheet.mos(-700, -700, "MCX", "nfet_01v8", "VSS", "ud", "VSS", "VSS", 10, 10, COMPENSATION,
               note="gate capacitor on ud, the dominant pole of the diode loop")
 
 
