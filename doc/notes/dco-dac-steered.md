@@ -105,6 +105,21 @@ The transitional DAC is commit 35b5b61, the old units behind the new pins. The `
 
 The model bench at tt (`signoff sim signoff/igla.toml model --corner tt`, schematic, commit 94c127c) gives 9.86 ps at N = 10 and 9.36 ps at N = 6 with its own lock codes and TDC series.
 
+## Model bench
+
+The model bench (`signoff sim signoff/igla.toml model --corner X`, schematic) takes its DCO from the block characterisation, so it follows the DAC. Commit 94c127c against the transitional DAC (commit 35b5b61):
+
+| figure | tt, steered | tt, transitional | slow, steered | slow, transitional | fast, steered | fast, transitional |
+|---|---|---|---|---|---|---|
+| failed checks | 1 | 0 | 2 | 0 | 1 | 0 |
+| jitter estimate (ps) | 9.86 | 9.11 | 10.46 | 13.83 | 10.50 | 12.71 |
+| bandwidth (MHz) | 3.56 | 3.57 | 2.73 | 2.73 | 2.67 | 2.72 |
+| cold start (us) | 13.73 | 13.93 | 13.98 | 14.21 | 15.02 | 13.43 |
+| relock (us) | 2.13 | 2.20 | 1.83 | 1.82 | 3.00 | 2.80 |
+| 2 tau step against the sampled loop (%) | 50.1 | 15.8 | 6.1 | 16.2 | 15.9 | 19.0 |
+
+The failed checks are the 2 tau step at tt, a warm-up case at slow (`warmup_hot_high`, which loses lock as the fine code reaches its end, since the held-code drift at slow is now 4.92 %), and one cold start at fast (`coldstart_n6_p4`, 15.02 us against 15). Each run took about 4.5 minutes on two processes.
+
 ## Planted fault
 
 `tests/faults/dac_fine5_weight.patch` draws `fine5` with the size of `fine4`: 16 fingers and two switches, dumps and dummies instead of 32 and four. The DCO then loses 16 tracking LSB wherever `fine5` is set, and every step from 64a+31 to 64a+32 goes down by about 15 LSB. On a copy with the patch applied, the model bench at tt (commit 94c127c, schematic) fails 65 checks against 1 without it: cold starts at N = 6 and N = 8 that do not lock, relocks at every ratio, two warm-up cases and the block characterisation's tracking carry. Its jitter estimate rises to 26.0 ps, and the bandwidth, cold start and relock rows get no value.
@@ -112,7 +127,7 @@ The model bench at tt (`signoff sim signoff/igla.toml model --corner tt`, schema
 ## Open points
 
 - A start 17 reference cycles after `dco_en` comes before `ibias` and the finger gates have settled, so its first reference cycles carry that settling (63,212 ppm of drift over cycles 1 to 19 in `dac_start`). The fingers' gate area (about 12,000 um2) is what their matching needs at 180 nA, and the follower settles it in about 0.5 us. A bias wait of about 80 cycles, or holding the gates through standby, would give a settled start.
-- The model bench at tt fails one check with this DAC: its 2 tau step differs from the sampled loop by 50.1 % of the step, against 15.8 % with the transitional DAC (same bench on commit 35b5b61). Before the step the model's phase error ramps by about 1 ps a cycle. The block characterisation read the mid-scale carry at N = 6 (band 10) as -0.47 LSB from three frequency points. A scratch transient of the DCO at tt (schematic, band 10, 240 periods after the 60th) read the same step as 1.01 LSB (588.366, 589.158 and 589.258 MHz at fine 1015, 1023 and 1024), so the model carries a carry error that its characterisation's short window made. The characterisation's temperature coefficient at the N = 10 lock code also rose from 54 to 84 ppm/K.
+- The model bench fails one check at tt, two at slow and one at fast with this DAC (see above). At tt its 2 tau step differs from the sampled loop by 50.1 % of the step, against 15.8 % with the transitional DAC (same bench on commit 35b5b61). Before the step the model's phase error ramps by about 1 ps a cycle. The block characterisation read the mid-scale carry at N = 6 (band 10) as -0.47 LSB from three frequency points. A scratch transient of the DCO at tt (schematic, band 10, 240 periods after the 60th) read the same step as 1.01 LSB (588.366, 589.158 and 589.258 MHz at fine 1015, 1023 and 1024), so the model carries a carry error that its characterisation's short window made. The characterisation's temperature coefficient at the N = 10 lock code also rose from 54 to 84 ppm/K.
 - The DCO takes 3.24 mW at 1.0 GHz at tt, above the plan's 3.0 mW. The follower, the servo and the bleed take about 170 uA of it.
 - The held-code drift at slow grew from 4.02 to 4.92 % (the row is already unmet at slow and fast).
 - The `vd` offset reaches 7.35 mV in one of the 10 samples, mostly the servo pair's mismatch.
