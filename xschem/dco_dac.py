@@ -10,7 +10,7 @@ from pathlib import Path
 FINGER = dict(W=0.42, L=14)     # nfet_01v8, the one current device of the array
 SWITCH = dict(W=0.84, L=0.15)   # nfet_01v8, one per eight fingers (at least one)
 DUMMY = dict(W=0.42, L=0.15)    # half a switch, both ends on vp
-UNIT_DIODE_FINGERS = 149        # carries the MREF copy, so a finger carries about 180 nA
+UNIT_DIODE_FINGERS = 156        # carries the MREF copy, so a finger carries about 180 nA
 FOLLOWER_WIDTH = 8              # 10 um devices
 FOLLOWER_SINK = 8               # MD devices, so the follower carries 4 x ibias
 COMPENSATION = 2                # 10 x 10 um gates
@@ -142,8 +142,8 @@ def reference(sheet):
     sheet.mos(-100, -1000, "MUD", "nfet_01v8", "ud", "vb_diode", "VSS", "VSS",
               FINGER["W"], FINGER["L"], UNIT_DIODE_FINGERS,
               note=f"finger diode, {UNIT_DIODE_FINGERS} fingers, so that a finger carries about 180 nA")
-    sheet.mos(-1300, -700, "MSF", "nfet_01v8_lvt", "VDDA", "ud", "vb_diode", "VSS", 10, 0.5, FOLLOWER_WIDTH,
-              note="follower, wide for gm at its current: sets how fast the finger gates settle")
+    sheet.mos(-1300, -700, "MSF", "nfet_03v3_nvt", "VDDA", "ud", "vb_diode", "VSS", 10, 0.5, FOLLOWER_WIDTH,
+              note="native follower: its gate sits near its source, so MUD's drain stays near the fingers' drains; wide for gm")
     sheet.mos(-1000, -700, "MSINK", "nfet_01v8_lvt", "vb_diode", "vbias", "VSS", "VSS", 3.65, 1, FOLLOWER_SINK,
               note="follower current")
     sheet.mos(-700, -700, "MCX", "nfet_01v8", "VSS", "ud", "VSS", "VSS", 10, 10, COMPENSATION,
