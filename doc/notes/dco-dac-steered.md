@@ -21,8 +21,8 @@ An element has three devices besides its fingers: the switch `MSW` to `vp`, the 
 
 - `ibias` ends in the LVT diode `MD` (3.65/1 um, two devices), small so that the bias starts into a light load.
 - `MBASE` (LVT 3.7/1 um, 32 devices) gives the base current of fine code 0, 16 times `ibias`. It sits on `vbase`, filtered from `MD`'s gate by 5 MOhm of res_xhigh_po and a 1.8 pF MIM (corner 10.0 kHz). Being matched to `MD`, the base keeps its ratio to `ibias` over temperature.
-- `MREF` (LVT 0.42/4.6 um, 78 devices) copies about `ibias` through the PMOS mirror `MPR`/`MPS` into the finger diode `MUD` (149 fingers). Its long devices near weak inversion give the full scale the temperature slope that the old units had, which the bias's shaping was tuned to.
-- `MUD` is an active diode. The follower `MSF` (LVT 10/0.5 um, 8 devices, 4 `ibias` from `MSINK`) drives the finger gates from `MUD`'s drain `ud`, which carries the loop's dominant pole (`MCX`, about 1.7 pF of gate). The finger gates `vb` take about 100 pF, and `MUD` alone would charge them with a time constant near 420 ns.
+- `MREF` (LVT 0.42/4.6 um, 78 devices) copies about `ibias` through the PMOS mirror `MPR`/`MPS` into the finger diode `MUD` (156 fingers). Its long devices near weak inversion give the full scale the temperature slope that the old units had, which the bias's shaping was tuned to.
+- `MUD` is an active diode. The follower `MSF` (native nfet_03v3_nvt 10/0.5 um, 8 devices, 4 `ibias` from `MSINK`) drives the finger gates from `MUD`'s drain `ud`, which carries the loop's dominant pole (`MCX`, about 1.7 pF of gate). The finger gates `vb` take about 100 pF, and `MUD` alone would charge them with a time constant near 420 ns. The native device's gate sits a little below its source, so `ud` stays at 0.51 to 0.78 V from 105 to -40 C at tt, near the fingers' drains, and the full scale keeps the temperature slope of a plain diode.
 - `vb` is filtered from `vb_diode` by 32 um of res_xhigh_po (about 190 kOhm) with the finger gates as capacitor, corner 9.8 kHz. The resistor's body is tied to `vb`, as in the note on the filter string. There are no stacked devices, so nothing but gates hangs on `vb`.
 - `MPD` (4/0.3 um, 16 devices) is four times the former control diode. The stage tails keep their 13 devices, so they copy 13/16 of the sum, and the ring's currents and frequencies stay where they were with four times the DAC current. `MPM` copies a quarter of the sum into the NMOS diode `MND` as before.
 
@@ -36,7 +36,7 @@ A PMOS-input amplifier (`MSA`/`MSB`, 4/4 um) compares `vd` with `vp` and drives 
 
 ## Results
 
-Figures are from the schematic at tt, on commit 94c127c. Each bench is run as `signoff sim signoff/igla.toml BENCH --corner tt`, with `--samples 10` for `dac_carry`.
+Figures are from the schematic at tt, on commit 0c7acc9. Each bench is run as `signoff sim signoff/igla.toml BENCH --corner tt`, with `--samples 10` for `dac_carry`.
 
 | figure | value | bench |
 |---|---|---|
@@ -60,8 +60,8 @@ The carries of each sample, worst step in tracking LSB and the code where it sta
 | 2 | 0.067 (3) | 0.70 (703) | 1.16 (1279) | 1.63 |
 | 3 | 0.016 (1984) | 0.72 (127) | 1.35 (255) | 2.06 |
 | 4 | 0.063 (1987) | 0.69 (1727) | 1.09 (1407) | 2.99 |
-| 5 | 0.035 (1984) | 0.67 (1599) | 1.23 (1215) | 3.32 |
-| 6 | 0.030 (5) | 0.78 (575) | 1.35 (511) | 2.01 |
+| 5 | 0.035 (1984) | 0.67 (1599) | 1.23 (1215) | 3.31 |
+| 6 | 0.030 (5) | 0.78 (575) | 1.35 (511) | 2.00 |
 | 7 | 0.065 (1987) | 0.78 (1343) | 1.35 (831) | 5.87 |
 | 8 | 0.036 (1985) | 0.82 (639) | 1.33 (1343) | 3.96 |
 | 9 | 0.068 (1987) | 0.56 (1151) | 1.14 (1991) | 7.35 |
@@ -71,21 +71,21 @@ In the `dac_carry` bench a step is read against the local mean step, so the bow 
 
 ## DCO
 
-Bench `dco` (schematic, commit 94c127c):
+Bench `dco` (schematic, commit 0c7acc9):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| lowest frequency, band 15 fine 0 (MHz) | 360.9 | 246.9 | 545.3 |
-| highest frequency, band 0 fine 2047 (MHz) | 1525.0 | 1066.3 | 2231.6 |
-| smallest overlap of adjacent bands (%) | 57.3 | 45.8 | 64.2 |
-| smallest fine span (% of centre) | 26.8 | 23.1 | 29.0 |
-| largest tracking LSB (ppm of f) | 180 | 155 | 203 |
-| held-code drift, -40 to 105 C (% of f) | 1.59 | 4.92 | 4.09 |
-| band and code nearest 1.0 GHz | 3, 1271 | 0, 1432 | 8, 1072 |
-| VDDA current there (uA) | 1726 | 1309 | 2294 |
-| DCO power there, VDDA and VDD (mW) | 3.24 | 2.36 | 4.48 |
+| lowest frequency, band 15 fine 0 (MHz) | 360.9 | 247.0 | 545.3 |
+| highest frequency, band 0 fine 2047 (MHz) | 1524.6 | 1066.6 | 2230.2 |
+| smallest overlap of adjacent bands (%) | 57.3 | 45.8 | 64.1 |
+| smallest fine span (% of centre) | 26.8 | 23.1 | 28.9 |
+| largest tracking LSB (ppm of f) | 180 | 156 | 202 |
+| held-code drift, -40 to 105 C (% of f) | 1.45 | 4.23 | 4.14 |
+| band and code nearest 1.0 GHz | 3, 1273 | 0, 1430 | 8, 1074 |
+| VDDA current there (uA) | 1727 | 1311 | 2293 |
+| DCO power there, VDDA and VDD (mW) | 3.25 | 2.37 | 4.48 |
 
-The range, the spans and the tracking LSB are those of the old DAC to within 0.5 %, since the base and full-scale currents were matched to it. The drift was 1.29, 4.02 and 4.47 % with the old DAC: the full scale now falls about 13 % from -40 to 105 C at tt against the old units' 15 % (scratch operating points at tt). It fell 14.5 % with a plain diode; the active diode holds `MUD`'s drain near 1.44 V while the fingers' drains sit near 0.6 V. Near 1.0 GHz at tt the DCO draws 1726 uA from VDDA against 870 uA with the transitional DAC (bench `dco` on commit 35b5b61, 1.70 mW), for four times the DAC current, the follower and the servo.
+The range, the spans and the tracking LSB are those of the old DAC to within 0.5 %, since the base and full-scale currents were matched to it. The drift was 1.29, 4.02 and 4.47 % with the old DAC. The full scale follows `ibias` through `MREF`, whose long devices give it about the old units' temperature slope (it falls about 14 % from -40 to 105 C at tt in scratch operating points, against 15 % for the old units). Near 1.0 GHz at tt the DCO draws 1727 uA from VDDA against 870 uA with the transitional DAC (bench `dco` on commit 35b5b61, 1.70 mW), for four times the DAC current, the follower and the servo.
 
 ## Noise
 
@@ -128,6 +128,6 @@ The failed checks are the 2 tau step at tt, a warm-up case at slow (`warmup_hot_
 
 - A start 17 reference cycles after `dco_en` comes before `ibias` and the finger gates have settled, so its first reference cycles carry that settling (63,212 ppm of drift over cycles 1 to 19 in `dac_start`). The fingers' gate area (about 12,000 um2) is what their matching needs at 180 nA, and the follower settles it in about 0.5 us. A bias wait of about 80 cycles, or holding the gates through standby, would give a settled start.
 - The model bench fails one check at tt, two at slow and one at fast with this DAC (see above). At tt its 2 tau step differs from the sampled loop by 50.1 % of the step, against 15.8 % with the transitional DAC (same bench on commit 35b5b61). Before the step the model's phase error ramps by about 1 ps a cycle. The block characterisation read the mid-scale carry at N = 6 (band 10) as -0.47 LSB from three frequency points. A scratch transient of the DCO at tt (schematic, band 10, 240 periods after the 60th) read the same step as 1.01 LSB (588.366, 589.158 and 589.258 MHz at fine 1015, 1023 and 1024), so the model carries a carry error that its characterisation's short window made. The characterisation's temperature coefficient at the N = 10 lock code also rose from 54 to 84 ppm/K.
-- The DCO takes 3.24 mW at 1.0 GHz at tt, above the plan's 3.0 mW. The follower, the servo and the bleed take about 170 uA of it.
-- The held-code drift at slow grew from 4.02 to 4.92 % (the row is already unmet at slow and fast).
+- The DCO takes 3.25 mW at 1.0 GHz at tt, above the plan's 3.0 mW. The follower, the servo and the bleed take about 170 uA of it.
+- The held-code drift is 4.23 % at slow (4.02 % with the old DAC) and 4.14 % at fast (4.47 %); the row was already unmet at both.
 - The `vd` offset reaches 7.35 mV in one of the 10 samples, mostly the servo pair's mismatch.
