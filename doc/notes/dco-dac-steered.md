@@ -44,13 +44,13 @@ Figures are from the schematic at tt, on commit 0c7acc9. Each bench is run as `s
 | other carries, 10 samples (LSB) | 0.56 to 1.37 | `dac_carry`, 10 samples |
 | `vd` - `vp` at fine 0, 256, 1024, 1792, 2047 (mV) | -1.53, -1.41, -0.98, -0.28, +0.17 | `dac_start` |
 | largest `vd` - `vp` over the 100 codes of each sample (mV) | 0.95 to 7.35 | `dac_carry`, 10 samples |
-| `vb` at a start 170 ns after `dco_en` (ppm of its settled value) | -7045 | `dac_start` |
-| `vb` 1 us after that start (ppm) | -14 | `dac_start` |
-| `vbase` at the start and 1 us after it (ppm) | -301, -17 | `dac_start` |
-| frequency drift over reference cycles 1 to 19 after that start (ppm) | 63212 | `dac_start` |
-| fine4 step down and up (ppm) and 63 % time (ns) | -2322, 1.10 and +2580, 1.01 | `dac_start` |
+| `vb` at a start 170 ns after `dco_en` (ppm of its settled value) | -6483 | `dac_start` |
+| `vb` 1 us after that start (ppm) | +10 | `dac_start` |
+| `vbase` at the start and 1 us after it (ppm) | -91, -12 | `dac_start` |
+| frequency drift over reference cycles 1 to 19 after that start (ppm) | 50977 | `dac_start` |
+| fine4 step down and up (ppm) and 63 % time (ns) | -2488, 1.07 and +2532, 0.95 | `dac_start` |
 | filter corners, `vb` and `vbase` (kHz) | 9.8, 10.0 | `dac_current` |
-| pMOS tail copy at fine 0 and 2047 (uA) | 368.8, 665.3 | `dac_current` |
+| pMOS tail copy at fine 0 and 2047 (uA) | 368.8, 664.8 | `dac_current` |
 
 The carries of each sample, worst step in tracking LSB and the code where it starts:
 
@@ -94,8 +94,8 @@ Bench `dac_noise` at tt (schematic) with the trial parameters and lock codes of 
 | jitter estimate (ps rms) | transitional DAC, N = 10 | N = 6 | steered DAC, N = 10 | N = 6 |
 |---|---|---|---|---|
 | `vp` | 5.62 | 6.29 | 2.72 | 3.04 |
-| `vn` | 3.85 | 4.04 | 3.89 | 4.06 |
-| ring | 3.18 | 3.09 | 3.17 | 3.11 |
+| `vn` | 3.85 | 4.04 | 3.89 | 4.07 |
+| ring | 3.18 | 3.09 | 3.18 | 3.11 |
 | DCO in the loop | 7.52 | 8.09 | 5.71 | 5.95 |
 | TDC limit cycle, synthetic | 7.56 | 7.56 | 7.56 | 7.56 |
 | total | 10.66 | 11.07 | 9.47 | 9.62 |
@@ -103,31 +103,33 @@ Bench `dac_noise` at tt (schematic) with the trial parameters and lock codes of 
 
 The transitional DAC is commit 35b5b61, the old units behind the new pins. The `vp` share halves because `MPD` is four times wider at the same current density, so a charge on `vp` moves the tails a quarter as much (mean ISF 0.74 against 2.97 ps/fC at N = 10), while the noise current of the fingers and `MBASE` grows only with the root of their current. The filters at 10 kHz leave the bias chain and the follower below the loop's band, where the loop removes them. Each budget took about 140 CPU-seconds on two processes.
 
-The model bench at tt (`signoff sim signoff/igla.toml model --corner tt`, schematic, commit 94c127c) gives 9.86 ps at N = 10 and 9.36 ps at N = 6 with its own lock codes and TDC series.
+The model bench at tt (`signoff sim signoff/igla.toml model --corner tt`, schematic, commit 0c7acc9) gives 8.68 ps at N = 10 and 9.01 ps at N = 6 with its own lock codes and TDC series.
 
 ## Model bench
 
-The model bench (`signoff sim signoff/igla.toml model --corner X`, schematic) takes its DCO from the block characterisation, so it follows the DAC. Commit 94c127c against the transitional DAC (commit 35b5b61):
+The model bench (`signoff sim signoff/igla.toml model --corner X`, schematic) takes its DCO from the block characterisation, so it follows the DAC. Commit 0c7acc9 against the transitional DAC (commit 35b5b61):
 
 | figure | tt, steered | tt, transitional | slow, steered | slow, transitional | fast, steered | fast, transitional |
 |---|---|---|---|---|---|---|
-| failed checks | 1 | 0 | 2 | 0 | 1 | 0 |
-| jitter estimate (ps) | 9.86 | 9.11 | 10.46 | 13.83 | 10.50 | 12.71 |
-| bandwidth (MHz) | 3.56 | 3.57 | 2.73 | 2.73 | 2.67 | 2.72 |
-| cold start (us) | 13.73 | 13.93 | 13.98 | 14.21 | 15.02 | 13.43 |
-| relock (us) | 2.13 | 2.20 | 1.83 | 1.82 | 3.00 | 2.80 |
-| 2 tau step against the sampled loop (%) | 50.1 | 15.8 | 6.1 | 16.2 | 15.9 | 19.0 |
+| failed checks | 0 | 0 | 0 | 0 | 0 | 0 |
+| jitter estimate (ps) | 9.01 | 9.11 | 9.69 | 13.83 | 9.63 | 12.71 |
+| bandwidth (MHz) | 3.53 | 3.57 | 2.74 | 2.73 | 2.67 | 2.72 |
+| cold start (us) | 12.59 | 13.93 | 14.09 | 14.21 | 14.82 | 13.43 |
+| relock (us) | 2.22 | 2.20 | 1.96 | 1.82 | 2.91 | 2.80 |
+| 2 tau step against the sampled loop (%) | 22.8 | 15.8 | 13.3 | 16.2 | 16.1 | 19.0 |
 
-The failed checks are the 2 tau step at tt, a warm-up case at slow (`warmup_hot_high`, which loses lock as the fine code reaches its end, since the held-code drift at slow is now 4.92 %), and one cold start at fast (`coldstart_n6_p4`, 15.02 us against 15). Each run took about 4.5 minutes on two processes.
+Each run took about 4.5 minutes on two processes. The cold start at fast has 0.18 us left against the 15 us limit, against 1.57 us with the transitional DAC.
+
+With the LVT follower of commit 94c127c the same bench failed one check at tt (the 2 tau step, 50.1 %), two at slow (the hot warm-up lost lock as the fine code reached its end) and one at fast (a cold start of 15.02 us); see the note on the follower and the drift.
 
 ## Planted fault
 
-`tests/faults/dac_fine5_weight.patch` draws `fine5` with the size of `fine4`: 16 fingers and two switches, dumps and dummies instead of 32 and four. The DCO then loses 16 tracking LSB wherever `fine5` is set, and every step from 64a+31 to 64a+32 goes down by about 15 LSB. On a copy with the patch applied, the model bench at tt (commit 94c127c, schematic) fails 65 checks against 1 without it: cold starts at N = 6 and N = 8 that do not lock, relocks at every ratio, two warm-up cases and the block characterisation's tracking carry. Its jitter estimate rises to 26.0 ps, and the bandwidth, cold start and relock rows get no value.
+`tests/faults/dac_fine5_weight.patch` draws `fine5` with the size of `fine4`: 16 fingers and two switches, dumps and dummies instead of 32 and four. The DCO then loses 16 tracking LSB wherever `fine5` is set, and every step from 64a+31 to 64a+32 goes down by about 15 LSB. On a copy with the patch applied, the model bench at tt (commit 0c7acc9, schematic) fails 56 checks against none without it: cold starts at N = 6 and N = 8 that do not lock, relocks at every ratio, two warm-up cases, the 2 tau step (114.7 %) and the block characterisation's tracking carry. The jitter, bandwidth, cold start and relock rows then get no value.
 
 ## Open points
 
-- A start 17 reference cycles after `dco_en` comes before `ibias` and the finger gates have settled, so its first reference cycles carry that settling (63,212 ppm of drift over cycles 1 to 19 in `dac_start`). The fingers' gate area (about 12,000 um2) is what their matching needs at 180 nA, and the follower settles it in about 0.5 us. A bias wait of about 80 cycles, or holding the gates through standby, would give a settled start.
-- The model bench fails one check at tt, two at slow and one at fast with this DAC (see above). At tt its 2 tau step differs from the sampled loop by 50.1 % of the step, against 15.8 % with the transitional DAC (same bench on commit 35b5b61). Before the step the model's phase error ramps by about 1 ps a cycle. The block characterisation read the mid-scale carry at N = 6 (band 10) as -0.47 LSB from three frequency points. A scratch transient of the DCO at tt (schematic, band 10, 240 periods after the 60th) read the same step as 1.01 LSB (588.366, 589.158 and 589.258 MHz at fine 1015, 1023 and 1024), so the model carries a carry error that its characterisation's short window made. The characterisation's temperature coefficient at the N = 10 lock code also rose from 54 to 84 ppm/K.
+- A start 17 reference cycles after `dco_en` comes before `ibias` and the finger gates have settled, so its first reference cycles carry that settling (50,977 ppm of drift over cycles 1 to 19 in `dac_start`). The fingers' gate area (about 12,000 um2) is what their matching needs at 180 nA, and the follower settles it in about 0.5 us. A bias wait of about 80 cycles, or holding the gates through standby, would give a settled start.
+- The block characterisation reads carries from short frequency windows. With the LVT follower it read the mid-scale carry at N = 6 (band 10) as -0.47 LSB from three frequency points, while a scratch transient of the DCO at tt (schematic, band 10, 240 periods after the 60th) read the same step as 1.01 LSB (588.366, 589.158 and 589.258 MHz at fine 1015, 1023 and 1024), so a model can carry a carry error that the window made.
 - The DCO takes 3.25 mW at 1.0 GHz at tt, above the plan's 3.0 mW. The follower, the servo and the bleed take about 170 uA of it.
 - The held-code drift is 4.23 % at slow (4.02 % with the old DAC) and 4.14 % at fast (4.47 %); the row was already unmet at both.
 - The `vd` offset reaches 7.35 mV in one of the 10 samples, mostly the servo pair's mismatch.
