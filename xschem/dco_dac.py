@@ -230,7 +230,7 @@ def array(sheet):
                "so every element's drain sits a few mV from vp or vd.")
     x = -1700
     sheet.text(x, 750, f"finger, {FINGER['W']}/{FINGER['L']} um nfet_01v8: about 180 nA, near strong inversion, "
-               "1.7 % current spread (mismatch samples at tt)")
+               "about 2 % current spread (mismatch samples at tt)")
     for line, fingers in TRACKING:
         element(sheet, x, line, fingers)
         sheet.text(x - 40, 800, f"{fingers} of 8")

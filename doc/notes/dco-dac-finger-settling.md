@@ -12,6 +12,6 @@ The fingers run in strong inversion at 0.42/14 um, which their matching needs, s
 - The fast-charge switches stay closed for about 0.8 us after `dco_en` (an RC delay on the cell into a NAND with `dco_start`), so a start within the bias wait runs on unfiltered gates until everything has settled, and the filters then open with no error left to hold.
 - `MFAST` is 24 devices wide, about 100 Ohm against the gates.
 
-The scratch run then found `vb` within 140 ppm of its final value 500 ns after `dco_en` and within 2 ppm at 900 ns, at tt, slow and fast.
+The follower is now a native device (see the note on the follower and the drift). The scratch run with the LVT follower found `vb` within 140 ppm of its final value 500 ns after `dco_en` and within 2 ppm at 900 ns, at tt, slow and fast.
 
 A longer `MREF` (0.42/12 um, 204 devices) was tried afterwards to steepen the full scale's temperature slope. It put about 8 pF on the gate of `MD` and held the bias back, so `vb` was still at 0.01 V when `dac_start` started the DCO (commit ea36262), and it was reverted.
