@@ -61,7 +61,8 @@ PROBE_STEP = 10e-12
 PROBE_LENGTH = 8e-9
 
 # DCO transient at the N = 10 lock code: the drift over the first reference cycles
-# after a start, then a fine step up and back down, each held long enough to settle
+# after a start, then an acquisition step up and back down, each held long enough to
+# settle, then a tracking step up and back down
 DRIFT_CYCLES = 20
 STEP_LSB = 8
 STEP_HOLD_CYCLES = 5
@@ -70,6 +71,21 @@ BASELINE_PERIODS = 20
 SETTLED_PERIODS = 10
 LOGIC_DELAY = 0.5e-9
 PIN_EDGE = 20e-12
+DRIFT_FROM_CYCLE = 2   # start_drift_max_ppm counts from the third cycle
+
+# Code changes: the phase each costs beyond an instant step. Every change is held for
+# CHANGE_HOLD_CYCLES, its first SETTLE_PERIODS DCO periods are left to the response,
+# and the edges after them give the new phase. The segment lines lag the binary lines
+# by SEGMENT_SKEW (the skew the layout keeps), and each carry is also run the other way
+# round. The carries are fixed codes, so they run in the lock band at whatever frequency
+# that band gives there.
+CHANGE_HOLD_CYCLES = 3
+SETTLE_PERIODS = 8
+SEGMENT_SKEW = 100e-12
+CARRIES = (128, 192, 1024, 1664, 1856)
+CARRY_FIRST_CYCLE = 5
+NOMINAL_ORDER = "segments_late"
+ORDERS = (NOMINAL_ORDER, "binary_late")
 
 # Timing of the DCO decks
 REQUEST_AT = 0.05e-9
@@ -573,70 +589,167 @@ def start_figures(setup, name, divide):
 # step carries the skew of the bits and the charge of the switches it turns.
 
 def stepped_codes(band, divide, changes, vdd):
+    # changes are (time, code) or (time, code, order); the lagging group of lines
+    # switches SEGMENT_SKEW after the change
     fixed = code_bits(band, 0, divide)
     lines = [f"v_{pin} {pin} 0 {vdd if fixed[pin] else 0}" for pin in CODE_PINS if pin not in fine_lines.PINS]
+    segment_pins = {f"seg{index}" for index in range(1, fine_lines.SEGMENTS + 1)}
+    segment_pins |= {f"{pin}_b" for pin in segment_pins}
     for pin in fine_lines.PINS:
-        level = [vdd * fine_lines.levels(code)[pin] for _, code in changes]
+        level = [vdd * fine_lines.levels(change[1])[pin] for change in changes]
         points = [f"0 {level[0]:g}"]
         for index in range(1, len(changes)):
             if level[index] != level[index - 1]:
-                time = changes[index][0]
+                order = changes[index][2] if len(changes[index]) > 2 else NOMINAL_ORDER
+                late = (pin in segment_pins) == (order == "segments_late")
+                time = changes[index][0] + (SEGMENT_SKEW if late else 0.0)
                 points += [f"{time:.6e} {level[index - 1]:g}", f"{time + PIN_EDGE:.6e} {level[index]:g}"]
         source = f"pwl({' '.join(points)})" if len(points) > 1 else f"{level[0]:g}"
         lines += [f"v_{pin} {pin}_src 0 {source}", f"r_{pin} {pin}_src {pin} 2k"]
     return "\n".join(lines)
 
 
+def held_code(lock_code):
+    # Next to the lock code, with fine[3:0] at 3: the acquisition step of 8 then turns
+    # fine3 on alone, and the tracking step turns fine2 on and fine1 and fine0 off
+    return min(16 * (round(lock_code) // 16) + 3, FINE_FULL - 12)
+
+
 def step_times():
     up = START_EDGE_AT + DRIFT_CYCLES / REF_HZ + LOGIC_DELAY
     down = up + STEP_HOLD_CYCLES / REF_HZ
-    return up, down, down + STEP_HOLD_CYCLES / REF_HZ
+    track_up = down + STEP_HOLD_CYCLES / REF_HZ
+    track_down = track_up + CHANGE_HOLD_CYCLES / REF_HZ
+    return up, down, track_up, track_down, track_down + CHANGE_HOLD_CYCLES / REF_HZ
 
 
-def transient_run(setup, name, band, lock_code):
-    vdd = setup["vdd"]
-    code = round(lock_code)
-    step = STEP_LSB if code + STEP_LSB <= FINE_FULL else -STEP_LSB
-    up, down, stop = step_times()
-    changes = [(0.0, code), (up, code + step), (down, code)]
+def transient_changes(code):
+    up, down, track_up, track_down, _ = step_times()
+    return [(0.0, code, None), (up, code + STEP_LSB, "acquisition_up"), (down, code, "acquisition_down"),
+            (track_up, code + 1, "tracking_up"), (track_down, code, "tracking_down")]
+
+
+def carry_changes():
+    # Each carry from the code below it, up and down with the segment lines late, then
+    # the same with the binary lines late. The jump to the next carry is not measured.
+    hold = CHANGE_HOLD_CYCLES / REF_HZ
+    time = START_EDGE_AT + CARRY_FIRST_CYCLE / REF_HZ + LOGIC_DELAY
+    changes = [(0.0, CARRIES[0] - 1, None, NOMINAL_ORDER)]
+    for index, carry in enumerate(CARRIES):
+        if index:
+            changes.append((time, carry - 1, None, NOMINAL_ORDER))
+            time += hold
+        for order in ORDERS:
+            suffix = "" if order == NOMINAL_ORDER else "_binary_late"
+            changes.append((time, carry, f"carry{carry}_up{suffix}", order))
+            changes.append((time + hold, carry - 1, f"carry{carry}_down{suffix}", order))
+            time += 2 * hold
+    return changes, time
+
+
+def dco_run(setup, name, band, changes, stop):
     period = 1 / TARGET_HZ
     control = [
         f"tran {period / (STEPS_PER_DCO_CYCLE * LOCAL_STEP_MARGIN):.4e} {stop:.6e}",
         f"wrdata {name}.txt v(dco_start) v(dco_clk)",
     ]
-    deck = oscillator_deck(setup, DIVIDE, control, stepped_codes(band, DIVIDE, changes, vdd))
+    timed = [(change[0], change[1]) + tuple(change[3:4]) for change in changes]
+    deck = oscillator_deck(setup, DIVIDE, control, stepped_codes(band, DIVIDE, timed, setup["vdd"]))
     _, cpu = run_spice(setup, name, deck)
-    return step, cpu
+    return cpu
 
 
-def transient_figures(setup, name, code, step):
-    vdd = setup["vdd"]
+def transient_run(setup, name, band, lock_code):
+    code = held_code(lock_code)
+    return code, dco_run(setup, name, band, transient_changes(code), step_times()[-1])
+
+
+def carry_run(setup, name, band):
+    changes, stop = carry_changes()
+    return dco_run(setup, name, band, changes, stop)
+
+
+def run_edges(setup, name):
     waves = waveform.read_wrdata(setup["folder"] / f"{name}.txt")
-    start = edges_of(waves, "v(dco_start)", vdd)
+    start = edges_of(waves, "v(dco_start)", setup["vdd"])
     if not len(start):
         raise BenchError(f"{name}: dco_start never rose")
-    dco = block_measure.edges_after(start[0], edges_of(waves, "v(dco_clk)", vdd))
+    return start[0], block_measure.edges_after(start[0], edges_of(waves, "v(dco_clk)", setup["vdd"]))
+
+
+def window_hz(edges, low, high):
+    inside = edges[(edges >= low) & (edges < high)]
+    if len(inside) < 3:
+        raise BenchError(f"{len(inside)} DCO edges from {low:g} to {high:g} s")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def change_costs(edges, changes, first_low, stop, response):
+    # Phase cost of each named change, and the part of it that the linear step
+    # response does not give (the glitch that the model adds)
+    results = []
+    times = [change[0] for change in changes[1:]] + [stop]
+    for index, change in enumerate(changes):
+        time, code, name = change[:3]
+        if name is None:
+            continue
+        previous = changes[index - 1]
+        low = time - CHANGE_HOLD_CYCLES / REF_HZ
+        if index > 1:
+            low = max(low, edges[edges >= previous[0]][SETTLE_PERIODS])
+        elif first_low is not None:
+            low = max(low, first_low)
+        high = times[index]
+        cost = dco_transient.phase_cost(edges, time, low, high, SETTLE_PERIODS, pattern=DIVIDE)
+        following = edges[edges >= time]
+        hz_before = window_hz(edges, low, time)
+        hz_after = window_hz(edges, following[SETTLE_PERIODS], high)
+        partial = following[0] - time
+        linear = dco_transient.linear_cost(response, hz_before, hz_after, partial)
+        results.append({
+            "name": name,
+            "codes": [previous[1], code],
+            "order": change[3] if len(change) > 3 else NOMINAL_ORDER,
+            "hz": [hz_before, hz_after],
+            "partial_s": float(partial),
+            "cost_s": cost,
+            "glitch_s": cost - linear,
+        })
+    return results
+
+
+def transient_figures(setup, name, code):
+    start, dco = run_edges(setup, name)
 
     # Steady period as the band table takes it, from the first START_PERIODS periods
-    slow, steady = block_measure.start_periods(start[0], dco[:START_PERIODS + 1], DIVIDE, STEADY_TOLERANCE)
-    drift = dco_transient.start_drift(start[0], dco, 1 / REF_HZ, DRIFT_CYCLES, steady, len(slow) - 1)
+    slow, steady = block_measure.start_periods(start, dco[:START_PERIODS + 1], DIVIDE, STEADY_TOLERANCE)
+    drift = dco_transient.start_drift(start, dco, 1 / REF_HZ, DRIFT_CYCLES, steady, len(slow) - 1)
 
     # A code change slows the DCO for a few periods whichever way it goes, so the part
     # common to the steps up and down is split from the linear response
-    up, down, _ = step_times()
+    up, down, track_up, _, stop = step_times()
     rising, share_up = dco_transient.step_response(dco[dco < down], up, RESPONSE_PERIODS, BASELINE_PERIODS,
                                                    SETTLED_PERIODS)
-    falling, share_down = dco_transient.step_response(dco[dco >= up], down, RESPONSE_PERIODS, BASELINE_PERIODS,
-                                                      SETTLED_PERIODS)
+    falling, share_down = dco_transient.step_response(dco[(dco >= up) & (dco < track_up)], down, RESPONSE_PERIODS,
+                                                      BASELINE_PERIODS, SETTLED_PERIODS)
     linear, glitch = dco_transient.split_steps((rising, share_up), (falling, share_down))
+    changes = change_costs(dco, transient_changes(code), None, stop, linear)
     return {
         "cycle_s": 1 / REF_HZ,
         "start_drift": drift,
-        "step_codes": [code, code + step],
+        "step_codes": [code, code + STEP_LSB],
         "step_share": [share_up, share_down],
         "step_response": linear,
         "step_glitch": glitch,
+        "code_changes": changes,
     }
+
+
+def carry_figures(setup, name, response):
+    start, dco = run_edges(setup, name)
+    changes, stop = carry_changes()
+    first_low = start + DRIFT_FROM_CYCLE / REF_HZ
+    return change_costs(dco, changes, first_low, stop, response)
 
 
 def bias_start(setup):
@@ -856,6 +969,7 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
             locks[divide] = {"band": band, "code": code, "codes": codes, "carries": carries,
                              "held": round(code) if divide == main_divide else None}
         held = locks[main_divide]
+        carry_done = pool.submit(carry_run, setup, "carries", held["band"])
         transient_done = pool.submit(transient_run, setup, "transient", held["band"], held["code"])
 
         # A caller's run that needs the band table and the ring goes next, so that it
@@ -867,14 +981,15 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
                                     lock["codes"], lock["held"])
                 for divide, lock in locks.items()}
         _, cpu["tdc"] = tdc_done.result()
-        step, cpu["transient"] = transient_done.result()
-        transient_code = round(held["code"])
+        transient_code, cpu["transient"] = transient_done.result()
+        cpu["carries"] = carry_done.result()
         for divide, run in runs.items():
             _, cpu[f"local_n{divide}"] = run.result()
         if early is not None:
             early["result"] = early_done.result()
     tdc = tdc_figures(setup)
-    transient = transient_figures(setup, "transient", transient_code, step)
+    transient = transient_figures(setup, "transient", transient_code)
+    transient["code_changes"] += carry_figures(setup, "carries", transient["step_response"])
 
     # The start runs at the lock codes scale the band table again, which keeps it in
     # line with the points about the lock codes
@@ -957,6 +1072,22 @@ def lock_figures(params):
     return figures
 
 
+def change_figures(transient):
+    drift = transient["start_drift"]
+    figures = {f"start_drift_cycle{cycle}_ppm": value * 1e6 for cycle, value in enumerate(drift)}
+    figures["start_drift_max_ppm"] = max(abs(value) for value in drift[DRIFT_FROM_CYCLE:]) * 1e6
+    changes = transient["code_changes"]
+    for change in changes:
+        figures[f"code_change_cost_{change['name']}_ps"] = change["cost_s"] * 1e12
+    for change in changes:
+        figures[f"code_change_glitch_{change['name']}_ps"] = change["glitch_s"] * 1e12
+    for change in changes:
+        if change["name"].startswith("carry") and change["name"].endswith("_up"):
+            figures[f"code_change_{change['name'][:-3]}_mhz"] = change["hz"][0] / 1e6
+    figures["code_change_cost_ps"] = max(abs(change["cost_s"]) for change in changes) * 1e12
+    return figures
+
+
 def main():
     setup = environment()
     cpu, scales = {}, {}
@@ -993,6 +1124,7 @@ def main():
     }
     for step, value in enumerate(params["tdc"]["thresholds_steps"]):
         figures[f"tdc_threshold{step}_steps"] = value
+    figures |= change_figures(params["dco"]["transient"])
     figures |= scales
     figures |= {f"cpu_{name}_s": value for name, value in cpu.items()}
     figures["cpu_s"] = sum(cpu.values())

@@ -6,6 +6,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
 CONFIG = "signoff/igla.toml"
 BENCH = "blocks"
 CORNERS = ("tt", "slow", "fast")
@@ -61,8 +63,10 @@ def add_transient(corner, run):
         sys.exit(f"make_params: cannot take the transient of {source} into {target}: {error!r}")
     if measured.get("corner") != corner or params.get("corner") != corner:
         sys.exit(f"make_params: {source} and {target} are not both at {corner}")
-    if (min(point["fine"]) + max(point["fine"])) / 2 != code:
-        sys.exit(f"make_params: the transient at fine {code} is not at the code that the set's points are centred on")
+    centre = (min(point["fine"]) + max(point["fine"])) / 2
+    if blocks.held_code(centre) != code:
+        sys.exit(f"make_params: the transient at fine {code} is not held next to fine {centre:g}, "
+                 "the code that the set's points are centred on")
     if measured["dco"]["local"][0]["band"] != point["band"]:
         sys.exit(f"make_params: {source} locks in band {measured['dco']['local'][0]['band']}, the set in {point['band']}")
     params["dco"]["transient"] = transient

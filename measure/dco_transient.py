@@ -96,3 +96,77 @@ def drift_factor(drift, cycle_s, first, last):
     edges[-1] = max(edges[-1], last)
     overlap = np.clip(np.minimum(edges[1:], last) - np.maximum(edges[:-1], first), 0, None)
     return float(1 + (overlap * drift).sum() / (last - first))
+
+
+# PHASE COST OF A CODE CHANGE
+
+def _crossing(offset, period, curvature, time):
+    # edge index (from the reference edge) at which t = offset + period n + curvature n^2 reaches time
+    index = (time - offset) / period
+    for _ in range(20):
+        slope = period + 2 * curvature * index
+        if slope <= 0:
+            raise MeasureError("the fitted edge times do not rise through the change")
+        index -= (offset + period * index + curvature * index * index - time) / slope
+    return index, period + 2 * curvature * index
+
+
+def phase_cost(edges, change_time, low, high, settle, least=5, curvature=True, pattern=0):
+    """Phase that a code change gains over an instant step, in seconds at the DCO output.
+
+    The rising edges in [low, change_time) run at the old frequency, and those in
+    [change_time, high) after the first settle periods at the new one. A straight line
+    of edge time against edge number is fitted on each side, with one curvature shared
+    by both that takes up a slow drift of the DCO. An instant step would leave the two
+    lines at the same phase at the change, so the cost is the new line's lead there,
+    positive when the edges come early. With a pattern of P periods (a divider's load
+    that follows its count), both sides share an edge offset for each count modulo P,
+    counted from the first edge given."""
+    edges = _edges(edges)
+    if not low < change_time < high or settle < 0:
+        raise MeasureError(f"the windows {low:g} to {change_time:g} to {high:g} s are out of order")
+    index = np.arange(len(edges), dtype=float)
+    before = (edges >= low) & (edges < change_time)
+    after_all = np.flatnonzero((edges >= change_time) & (edges < high))
+    after = np.zeros(len(edges), dtype=bool)
+    after[after_all[settle:]] = True
+    if before.sum() < least or after.sum() < least:
+        raise MeasureError(f"{before.sum()} edges before and {after.sum()} after the settled periods of the code change "
+                           f"at {change_time:g} s, {least} are needed on each side")
+    if not after_all.size or edges[after_all[-1]] < high - 2 * (edges[after_all[-1]] - edges[after_all[-2]]):
+        raise MeasureError(f"the edges end before {high:g} s, inside the hold of the code change at {change_time:g} s")
+
+    # edge numbers from the first edge after the change, so that the fit is well conditioned
+    origin = float(after_all[0])
+    number = index - origin
+    used = before | after
+    columns = [before[used], after[used], (number * before)[used], (number * after)[used]]
+    if curvature:
+        columns.append(number[used] ** 2)
+    for state in range(1, pattern):
+        columns.append((index[used] % pattern == state).astype(float))
+    solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), edges[used], rcond=None)
+    if rank < len(columns):
+        raise MeasureError("the edges about the code change do not determine the fit")
+    bend = solution[4] if curvature else 0.0
+    old, _ = _crossing(solution[0], solution[2], bend, change_time)
+    new, period = _crossing(solution[1], solution[3], bend, change_time)
+    return float((new - old) * period)
+
+
+def linear_cost(response, hz_before, hz_after, partial):
+    """Phase cost, as phase_cost reads it, of a change that follows the linear response alone.
+
+    The period under way at the change ends at the old frequency, partial seconds after
+    it, and period k after it runs at hz_before + response[k] (hz_after - hz_before), as
+    the model runs it."""
+    response = np.asarray(response, dtype=float)
+    if not len(response) or not np.all(np.isfinite(response)):
+        raise MeasureError("no step response")
+    if hz_before <= 0 or hz_after <= 0 or partial < 0:
+        raise MeasureError("the frequencies must be positive and the partial period not negative")
+    change = hz_after - hz_before
+    hz = hz_after + (response - 1) * change
+    if np.any(hz <= 0):
+        raise MeasureError("the step response stops the DCO")
+    return float(np.sum(1 / hz_after - 1 / hz) - partial * change / hz_after)

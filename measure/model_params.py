@@ -8,6 +8,9 @@ BANDS = 16
 FINE_POINTS = (0, 256, 1024, 1792, 2047)
 FINE_MAX = 2047
 CARRY_SPACING = 8
+SEGMENT_WEIGHT = 64
+NOMINAL_ORDER = "segments_late"
+CHANGE_CLASSES = ("tracking", "acquisition", "carry")
 
 
 def _number(value, where, positive=False):
@@ -78,6 +81,39 @@ def dco_points(params):
     return sorted((band, code, hz) for (band, code), hz in points.items())
 
 
+def change_class(old, new):
+    """tracking when only fine[2:0] change, carry when the segment lines do, else acquisition"""
+    if old == new:
+        raise MeasureError(f"the code change {old} to {new} changes nothing")
+    if old // SEGMENT_WEIGHT != new // SEGMENT_WEIGHT:
+        return "carry"
+    return "tracking" if (old ^ new) < CARRY_SPACING else "acquisition"
+
+
+def _code_changes(transient):
+    # Every change the model uses needs a measured cost, in both directions
+    changes = _field(transient, "code_changes", "dco.transient")
+    if not isinstance(changes, list):
+        raise MeasureError("dco.transient.code_changes must be a list")
+    found = set()
+    for change in changes:
+        codes = _field(change, "codes", "dco.transient.code_changes")
+        if (not isinstance(codes, list) or len(codes) != 2 or
+                not all(isinstance(code, int) and not isinstance(code, bool) and 0 <= code <= FINE_MAX for code in codes)):
+            raise MeasureError(f"dco.transient.code_changes codes {codes!r} must be two fine codes")
+        if not isinstance(_field(change, "order", "dco.transient.code_changes"), str):
+            raise MeasureError("dco.transient.code_changes order must be a name")
+        for key in ("cost_s", "glitch_s"):
+            _number(_field(change, key, "dco.transient.code_changes"), f"dco.transient.code_changes.{key}")
+        if change["order"] == NOMINAL_ORDER:
+            found.add((change_class(*codes), codes[1] > codes[0]))
+    missing = [f"{kind} {'up' if up else 'down'}" for kind in CHANGE_CLASSES for up in (True, False)
+               if (kind, up) not in found]
+    if missing:
+        raise MeasureError(f"dco.transient.code_changes lacks a {', a '.join(missing)} change")
+    return [change for change in changes if change["order"] == NOMINAL_ORDER]
+
+
 def check(params):
     if not isinstance(params, dict):
         raise MeasureError("the parameters are not a JSON object")
@@ -105,6 +141,7 @@ def check(params):
             raise MeasureError(f"dco.transient.{key} must list at least one value")
         for value in values:
             _number(value, f"dco.transient.{key}")
+    _code_changes(transient)
     divider = _field(params, "divider", "")
     first = _field(divider, "first_edge", "divider")
     if not isinstance(first, dict) or set(first) != {"6", "10"}:
@@ -147,6 +184,8 @@ def flat_lines(params):
     lines.append(f"dco_drift_cycle_s {float(transient['cycle_s']):.6e}")
     lines += [f"dco_start_drift {float(value):.6e}" for value in transient["start_drift"]]
     lines += [f"dco_step_response {float(value):.6g}" for value in transient["step_response"]]
+    lines += [f"dco_change_glitch {change['codes'][0]} {change['codes'][1]} {float(change['glitch_s']):.6e}"
+              for change in _code_changes(transient)]
     lines += [f"div_first_edge {ratio} {divider['first_edge'][ratio]}" for ratio in ("6", "10")]
     lines.append(f"div_latency_s {float(divider['latency_s']):.6e}")
     lines.append(f"tdc_tau_s {float(tdc['tau_s']):.6e}")

@@ -15,6 +15,8 @@ module igla_dco_model (
     localparam int MAX_PERIODS = 32;
     localparam int MAX_DRIFT   = 64;
     localparam int MAX_CHANGES = 8;
+    localparam int MAX_GLITCHES = 32;
+    localparam int GLITCH_PERIODS = 4;  // periods that share a change's glitch
 
     // MEASURED TABLE
     int  points [BANDS];
@@ -41,6 +43,10 @@ module igla_dco_model (
     real start_drift [MAX_DRIFT];       // relative, one a reference cycle after the start
     int  response_count      = 0;
     real step_response [MAX_PERIODS];   // share of a code step reached, one a DCO period
+    int  glitch_count        = 0;
+    int  glitch_from [MAX_GLITCHES];
+    int  glitch_to [MAX_GLITCHES];
+    real glitch_s [MAX_GLITCHES];       // phase gained beyond the step response
 
     initial begin
         dco_clk = 1'b0;
@@ -86,6 +92,15 @@ module igla_dco_model (
         else $fatal(1, "dco model: more than %0d step response values", MAX_PERIODS);
         step_response[response_count] = value;
         response_count++;
+    endtask
+
+    task automatic add_change_glitch(input int from_code, input int to_code, input real value);
+        assert (glitch_count < MAX_GLITCHES && from_code != to_code)
+        else $fatal(1, "dco model: bad code change glitch %0d to %0d", from_code, to_code);
+        glitch_from[glitch_count] = from_code;
+        glitch_to[glitch_count]   = to_code;
+        glitch_s[glitch_count]    = value;
+        glitch_count++;
     endtask
 
     // CARRY ERRORS
@@ -138,6 +153,46 @@ module igla_dco_model (
     // at time t after the start.
     real change_hz [MAX_CHANGES];
     int  change_age [MAX_CHANGES];
+    real change_glitch_s [MAX_CHANGES];
+
+    // CODE CHANGE GLITCH
+    // A change takes the glitch measured for its kind and direction: tracking when only
+    // fine[2:0] move, a carry when the segment lines move, otherwise acquisition. Carries
+    // are interpolated in code between the measured ones and held beyond them.
+    function automatic int change_kind(input int from_code, input int to_code);
+        if (from_code / 64 != to_code / 64)
+            return 2;
+        return ((from_code ^ to_code) < 8) ? 0 : 1;
+    endfunction
+
+    function automatic real change_glitch(input int from_code, input int to_code);
+        int  kind, below, above;
+        real place, at, low_at, high_at;
+        kind  = change_kind(from_code, to_code);
+        place = (from_code > to_code) ? from_code : to_code;
+        below = -1;
+        above = -1;
+        for (int g = 0; g < glitch_count; g++)
+            if (change_kind(glitch_from[g], glitch_to[g]) == kind
+                && (glitch_to[g] > glitch_from[g]) == (to_code > from_code)) begin
+                at = (glitch_from[g] > glitch_to[g]) ? glitch_from[g] : glitch_to[g];
+                if (at <= place && (below < 0 || at > low_at)) begin
+                    below  = g;
+                    low_at = at;
+                end
+                if (at >= place && (above < 0 || at < high_at)) begin
+                    above   = g;
+                    high_at = at;
+                end
+            end
+        if (below < 0 && above < 0)
+            $fatal(1, "dco model: no glitch measured for a change like %0d to %0d", from_code, to_code);
+        if (below < 0)
+            return glitch_s[above];
+        if (above < 0 || high_at == low_at)
+            return glitch_s[below];
+        return glitch_s[below] + (glitch_s[above] - glitch_s[below]) * (place - low_at) / (high_at - low_at);
+    endfunction
 
     function automatic real drift_at(input real since_start_s);
         int index;
@@ -154,6 +209,15 @@ module igla_dco_model (
             if (change_age[j] < response_count)
                 lag = lag + (step_response[change_age[j]] - 1.0) * change_hz[j];
         return lag;
+    endfunction
+
+    function automatic real glitch_share_s();
+        real share;
+        share = 0.0;
+        for (int j = 0; j < MAX_CHANGES; j++)
+            if (change_age[j] >= 0 && change_age[j] < GLITCH_PERIODS)
+                share = share + change_glitch_s[j] / GLITCH_PERIODS;
+        return share;
     endfunction
 
     function automatic real period_at(input int count, input real since_start_s, input real lag_hz);
@@ -198,6 +262,8 @@ module igla_dco_model (
                     oldest = j;
             change_hz[oldest]  = frequency() - frequency_at(last_band, last_fine);
             change_age[oldest] = -1;
+            change_glitch_s[oldest] = (int'(band) == last_band && int'(fine) != last_fine)
+                                    ? change_glitch(last_fine, int'(fine)) : 0.0;
             last_band = int'(band);
             last_fine = int'(fine);
         end
@@ -225,7 +291,10 @@ module igla_dco_model (
             for (int j = 0; j < MAX_CHANGES; j++)
                 if (change_age[j] < MAX_PERIODS)
                     change_age[j]++;
-            period = period_at(cycle, ($realtime - start_time) * 1e-15, step_lag_hz());
+            // a glitch that gains phase shortens the periods that share it
+            period = period_at(cycle, ($realtime - start_time) * 1e-15, step_lag_hz()) - glitch_share_s();
+            assert (period > 0.0)
+            else $fatal(1, "dco model: a code change glitch leaves a period of %0g s", period);
             cycle++;
 
             next_edge = next_edge + 0.5 * period * 1e15;

@@ -87,6 +87,7 @@ module igla_model (
             "dco_drift_cycle_s":  return 21;
             "dco_start_drift":    return 22;
             "dco_step_response":  return 23;
+            "dco_change_glitch":  return 24;
             default:              return -1;
         endcase
     endfunction
@@ -97,7 +98,7 @@ module igla_model (
         logic [8*32-1:0] word;
         integer         file, got, want, band_index, code, index, lines;
         real            value, other;
-        bit [23:0]      seen;
+        bit [24:0]      seen;
         bit [7:0]       thresholds_seen;
 
         if (!$value$plusargs("params=%s", path))
@@ -138,6 +139,11 @@ module igla_model (
                     want = 1;
                     got  = $fscanf(file, " %f", value);
                     dco.add_step_response(value);
+                end
+                "dco_change_glitch": begin
+                    want = 3;
+                    got  = $fscanf(file, " %d %d %f", index, code, value);
+                    dco.add_change_glitch(index, code, value);
                 end
                 "dco_carry_tracking": begin
                     want = 2;
@@ -195,7 +201,7 @@ module igla_model (
         end
         $fclose(file);
 
-        for (int i = 0; i < 24; i++)
+        for (int i = 0; i < 25; i++)
             if (!seen[i])
                 $fatal(1, "igla_model: %s lacks parameter %0d of the flat format", path, i);
         if (thresholds_seen != '1)

@@ -236,3 +236,107 @@ def test_steady_scale_is_interpolated_in_frequency():
     assert blocks.steady(2.0e9, anchors, "ratio") == pytest.approx(2.0e9 * 0.99)
     assert blocks.steady(0.4e9, anchors, "ratio") == pytest.approx(0.4e9 * 0.97)
 
+
+
+# CODE CHANGES
+
+def test_held_code_sets_up_the_acquisition_and_tracking_steps():
+    for lock in (1096.9, 13.2, 2047.0, 640.0):
+        code = blocks.held_code(lock)
+        assert abs(code - round(lock)) < 16
+        assert code + blocks.STEP_LSB <= blocks.FINE_FULL
+        assert code ^ (code + blocks.STEP_LSB) == 8
+        assert (code ^ (code + 1)) == 7
+    assert blocks.held_code(1096.9) == 1091
+
+
+def test_carry_changes_run_each_carry_both_ways_in_both_orders():
+    changes, stop = blocks.carry_changes()
+    times = [change[0] for change in changes]
+    assert times == sorted(times) and stop > times[-1]
+    hold = blocks.CHANGE_HOLD_CYCLES / blocks.REF_HZ
+    assert np.diff(times[1:]) == pytest.approx(hold)
+    named = {change[2]: (changes[index - 1][1], change[1], change[3]) for index, change in enumerate(changes) if change[2]}
+    assert len(named) == 4 * len(blocks.CARRIES)
+    for carry in blocks.CARRIES:
+        assert named[f"carry{carry}_up"] == (carry - 1, carry, "segments_late")
+        assert named[f"carry{carry}_down"] == (carry, carry - 1, "segments_late")
+        assert named[f"carry{carry}_up_binary_late"] == (carry - 1, carry, "binary_late")
+        assert named[f"carry{carry}_down_binary_late"] == (carry, carry - 1, "binary_late")
+    # the first change follows the drift of the first cycles
+    assert times[1] > blocks.START_EDGE_AT + (blocks.DRIFT_FROM_CYCLE + blocks.CHANGE_HOLD_CYCLES) / blocks.REF_HZ
+
+
+def pwl_times(deck, pin):
+    line = next(line for line in deck.splitlines() if line.startswith(f"v_{pin} "))
+    values = [float(value) for value in re.search(r"pwl\(([^)]*)\)", line)[1].split()]
+    return values[2::4]
+
+
+@pytest.mark.parametrize("order, segment_delay", [("segments_late", 100e-12), ("binary_late", -100e-12)])
+def test_stepped_codes_skew_the_segment_lines(order, segment_delay):
+    deck = blocks.stepped_codes(3, 10, [(0.0, 1023), (50e-9, 1024, order)], 1.8)
+    binary, segment = pwl_times(deck, "fine0"), pwl_times(deck, "seg16")
+    assert segment[0] - binary[0] == pytest.approx(segment_delay)
+    assert pwl_times(deck, "fine0_b") == binary and pwl_times(deck, "seg16_b") == segment
+    assert "r_seg16 seg16_src seg16 2k" in deck
+    # a line that stays put has no edge
+    assert re.search(r"^v_seg17 seg17_src 0 0$", deck, re.M)
+
+
+def test_change_figures_take_the_worst_cost_in_either_order():
+    drift = [3e-3, -2e-3] + [5e-5] * 17 + [-8e-5]
+    changes = [{"name": "tracking_up", "cost_s": -1.5e-12, "glitch_s": 0.0, "hz": [1e9, 1e9]},
+               {"name": "carry1024_up", "cost_s": 2.5e-12, "glitch_s": 0.0, "hz": [1.001e9, 1e9]}]
+    for ordered in (changes, changes[::-1]):
+        figures = blocks.change_figures({"start_drift": drift, "code_changes": ordered})
+        assert figures["code_change_cost_ps"] == pytest.approx(2.5)
+        assert figures["start_drift_max_ppm"] == pytest.approx(80)
+        assert figures["start_drift_cycle0_ppm"] == pytest.approx(3000)
+        assert figures["code_change_carry1024_mhz"] == pytest.approx(1001)
+    changes[0]["cost_s"] = -3e-12
+    assert blocks.change_figures({"start_drift": drift, "code_changes": changes})["code_change_cost_ps"] == pytest.approx(3)
+
+
+def synthetic_edges(changes, hz, glitches, stop):
+    # edges of a DCO that steps at once to hz[code] at each change and jumps by the
+    # change's glitch (seconds of phase) three periods later
+    edges, time, phase, index = [], 0.0, 0.0, 0
+    step = 1e-12
+    current = hz[changes[0][1]]
+    pending = []
+    while time < stop:
+        if index + 1 < len(changes) and time >= changes[index + 1][0]:
+            index += 1
+            current = hz[changes[index][1]]
+            pending.append((time + 3e-9, glitches.get(changes[index][2], 0.0)))
+        for at, size in list(pending):
+            if time >= at:
+                phase += size * current
+                pending.remove((at, size))
+        before = phase
+        phase += current * step
+        time += step
+        if np.floor(phase) > np.floor(before):
+            edges.append(time - (phase - np.floor(phase)) / current)
+    return np.array(edges)
+
+
+def test_change_costs_read_a_known_glitch():
+    changes = [(0.0, 1023, None, "segments_late"), (30.5e-9, 1024, "carry1024_up", "segments_late"),
+               (60.5e-9, 1023, "carry1024_down", "segments_late")]
+    hz = {1023: 1.0e9, 1024: 1.0003e9}
+    edges = synthetic_edges(changes, hz, {"carry1024_down": -2e-12}, 91e-9)
+    costs = blocks.change_costs(edges, changes, 5e-9, 90.5e-9, [1.0])
+    assert [cost["name"] for cost in costs] == ["carry1024_up", "carry1024_down"]
+    assert costs[0]["cost_s"] == pytest.approx(0.0, abs=0.05e-12)
+    assert costs[1]["cost_s"] == pytest.approx(-2e-12, abs=0.05e-12)
+    assert costs[1]["codes"] == [1024, 1023] and costs[1]["hz"] == pytest.approx([1.0003e9, 1.0e9], rel=1e-6)
+    # the period under way and, with a response that waits a period, that period too
+    # run at the old frequency, so their phase is no glitch
+    partial = costs[1]["partial_s"]
+    assert 0 < partial < 1e-9
+    moved = partial * 0.3e6 / 1.0e9
+    assert costs[1]["glitch_s"] - costs[1]["cost_s"] == pytest.approx(-moved, rel=1e-3, abs=0)
+    waiting = blocks.change_costs(edges, changes, 5e-9, 90.5e-9, [0.0])
+    assert waiting[1]["glitch_s"] - waiting[1]["cost_s"] == pytest.approx(1 / 1.0003e9 - 1 / 1.0e9 - moved, rel=1e-3, abs=0)

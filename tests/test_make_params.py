@@ -60,7 +60,7 @@ def test_generate_rejects_another_corner_or_a_failed_run(project, monkeypatch):
         make_params.generate("tt")
 
 
-def loop_run(folder, corner="fast", band=8, code=1024):
+def loop_run(folder, corner="fast", band=8, code=1027):
     folder.mkdir(parents=True, exist_ok=True)
     transient = {"cycle_s": 1e-8, "start_drift": [1e-4], "step_codes": [code, code + 8], "step_response": [1.0]}
     (folder / "blocks.json").write_text(json.dumps({"corner": corner, "dco": {"local": [{"band": band}], "transient": transient}}))

@@ -7,6 +7,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 START = 1e-9
 CHANGE = 46e-9
+TRACKING_CHANGE = 66e-9
+# the carry 1000 to 1100 lies between the carries measured at 1024 and 1856
+CARRY_GLITCH = -4e-12 + 2e-12 * (1100 - 1024) / (1856 - 1024)
+TRACKING_GLITCH = 1e-12
 
 
 def hertz(code):
@@ -44,7 +48,20 @@ def test_code_step_follows_the_response(edges):
     periods = np.diff(edges)
     after = np.flatnonzero(edges[:-1] >= CHANGE)
     step = hertz(1100) - hertz(1000)
-    expected = [hertz(1000) + share * step for share in (0.25, 0.75, 1.0, 1.0)]
-    assert 1 / periods[after[:4]] == pytest.approx(np.array(expected) * 1.003, rel=3e-6)
+    expected = [hertz(1000) + share * step for share in (0.25, 0.75, 1.0, 1.0, 1.0)]
+    # the glitch is shared by the first four periods, and a glitch that loses phase lengthens them
+    glitch = np.array([CARRY_GLITCH / 4] * 4 + [0.0])
+    assert periods[after[:5]] == pytest.approx(1 / (np.array(expected) * 1.003) - glitch, rel=3e-6, abs=0)
     # the period under way at the change keeps the old code
     assert 1 / periods[after[0] - 1] == pytest.approx(hertz(1000) * 1.003, rel=3e-6)
+
+
+def test_a_tracking_step_takes_its_own_glitch(edges):
+    periods = np.diff(edges)
+    after = np.flatnonzero(edges[:-1] >= TRACKING_CHANGE)
+    step = hertz(1101) - hertz(1100)
+    expected = np.array([hertz(1100) + share * step for share in (0.25, 0.75, 1.0, 1.0, 1.0)]) * 1.003
+    glitch = np.array([TRACKING_GLITCH / 4] * 4 + [0.0])
+    assert periods[after[:5]] == pytest.approx(1 / expected - glitch, rel=3e-6, abs=0)
+    # the phase gained over the same edges without the glitch
+    assert np.sum(1 / expected[:4] - periods[after[:4]]) == pytest.approx(TRACKING_GLITCH, rel=1e-2, abs=0)

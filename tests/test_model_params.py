@@ -33,6 +33,7 @@ def test_flat_file_carries_every_value(params):
     assert table["dco_drift_cycle_s"] == [["1.000000e-08"]]
     assert len(table["dco_start_drift"]) == len(params["dco"]["transient"]["start_drift"])
     assert table["dco_step_response"] == [["1"]]
+    assert len(table["dco_change_glitch"]) == 6 and ["1023", "1024", "0.000000e+00"] in table["dco_change_glitch"]
 
 
 def test_points_keep_band_code_and_frequency(params):
@@ -74,6 +75,12 @@ def test_write_flat_round_trips_through_a_file(params, tmp_path):
     lambda p: p["dco"]["transient"].update(start_drift=[]),
     lambda p: p["dco"]["transient"].update(step_response=[1.0, "late"]),
     lambda p: p["dco"]["transient"].update(cycle_s=0.0),
+    lambda p: p["dco"]["transient"].pop("code_changes"),
+    lambda p: p["dco"]["transient"].update(code_changes=p["dco"]["transient"]["code_changes"][1:]),
+    lambda p: p["dco"]["transient"]["code_changes"][0].update(codes=[1027, 2048]),
+    lambda p: p["dco"]["transient"]["code_changes"][0].update(codes=[1027, 1027]),
+    lambda p: p["dco"]["transient"]["code_changes"][0].update(glitch_s="small"),
+    lambda p: p["dco"]["transient"]["code_changes"][0].update(order="binary_late"),
 
     lambda p: p["divider"].update(first_edge={"6": 6}),
     lambda p: p["ring"].update(hz=float("nan")),
@@ -94,3 +101,20 @@ def test_missing_or_garbled_file_fails(tmp_path):
     garbled.write_text(json.dumps({"corner": "tt"})[:-3])
     with pytest.raises(MeasureError):
         model_params.read(garbled)
+
+
+def test_change_classes():
+    assert model_params.change_class(1027, 1028) == "tracking"
+    assert model_params.change_class(1031, 1032) == "acquisition"
+    assert model_params.change_class(1027, 1035) == "acquisition"
+    assert model_params.change_class(1024, 1023) == "carry"
+    assert model_params.change_class(1100, 1000) == "carry"
+    with pytest.raises(MeasureError):
+        model_params.change_class(900, 900)
+
+
+def test_only_the_nominal_order_reaches_the_model(params):
+    changes = params["dco"]["transient"]["code_changes"]
+    changes.append(dict(changes[-1], order="binary_late", glitch_s=-9e-12))
+    lines = [line for line in model_params.flat_lines(params) if line.startswith("dco_change_glitch")]
+    assert len(lines) == 6 and not any("-9.0" in line for line in lines)

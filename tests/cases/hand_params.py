@@ -25,6 +25,16 @@ def band_hz(low_mhz, high_mhz, fine):
     return low_mhz * 1e6 * (1 + DAC_SPAN * fine / 2047) ** power
 
 
+def code_changes():
+    # a tracking step, an acquisition step and the mid-scale carry, each up and down, at no cost
+    changes = []
+    for name, low, high in (("tracking", 1027, 1028), ("acquisition", 1027, 1035), ("carry1024", 1023, 1024)):
+        for direction, codes in (("up", [low, high]), ("down", [high, low])):
+            changes.append({"name": f"{name}_{direction}", "codes": codes, "order": "segments_late",
+                            "hz": [1.0e9, 1.0e9], "partial_s": 0.0, "cost_s": 0.0, "glitch_s": 0.0})
+    return changes
+
+
 def parameters():
     return {
         "corner": "tt", "process": "tt", "vdd": 1.8, "vdda": 1.8, "temp": 27,
@@ -40,8 +50,8 @@ def parameters():
             "carry_other_lsb": [0.0, 2.0],
             "start_delay_s": 0.6e-9,
             "start_periods_s": [1.12e-9, 1.06e-9, 1.03e-9, 1.01e-9, 1.0e-9],
-            "transient": {"cycle_s": 10e-9, "start_drift": [0.0], "step_codes": [1024, 1032], "step_share": [0.0, 0.0],
-                          "step_response": [1.0], "step_glitch": [0.0]},
+            "transient": {"cycle_s": 10e-9, "start_drift": [0.0], "step_codes": [1027, 1035], "step_share": [0.0, 0.0],
+                          "step_response": [1.0], "step_glitch": [0.0], "code_changes": code_changes()},
         },
         "divider": {"first_edge": {"6": 6, "10": 10}, "latency_s": 0.75e-9},
         "tdc": {

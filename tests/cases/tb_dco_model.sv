@@ -1,4 +1,4 @@
-// DCO model alone: a start at a held code, then a fine step, with every rising edge printed.
+// DCO model alone: a start at a held code, then a carry and a tracking step, with every rising edge printed.
 `timescale 1fs/1fs
 
 module tb_dco_model;
@@ -23,9 +23,16 @@ module tb_dco_model;
         dco.add_start_drift(3e-3);
         dco.add_step_response(0.25);
         dco.add_step_response(0.75);
+        dco.add_change_glitch(1023, 1024, -4e-12);
+        dco.add_change_glitch(1024, 1023, -6e-12);
+        dco.add_change_glitch(1855, 1856, -2e-12);
+        dco.add_change_glitch(1027, 1028, 1e-12);
+        dco.add_change_glitch(1028, 1027, 0.5e-12);
+        dco.add_change_glitch(1027, 1035, -3e-12);
 
         #1e6 dco_start = 1'b1;
         #45e6 fine = 11'd1100;
+        #20e6 fine = 11'd1101;
         #20e6 $finish;
     end
 
