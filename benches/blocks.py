@@ -78,7 +78,8 @@ DRIFT_FROM_CYCLE = 2   # start_drift_max_ppm counts from the third cycle
 # and the edges after them give the new phase. The segment lines lag the binary lines
 # by SEGMENT_SKEW (the skew the layout keeps), and each carry is also run the other way
 # round. The carries are fixed codes, so they run in the lock band at whatever frequency
-# that band gives there.
+# that band gives there. The segment carry nearest the lock code is added, and it is the
+# only one that the lean form runs, in the nominal order, since the model needs no more.
 CHANGE_HOLD_CYCLES = 3
 SETTLE_PERIODS = 8
 SEGMENT_SKEW = 100e-12
@@ -629,17 +630,28 @@ def transient_changes(code):
             (track_up, code + 1, "tracking_up"), (track_down, code, "tracking_down")]
 
 
-def carry_changes():
+def lock_carry(lock_code):
+    segment = fine_lines.SEGMENT_WEIGHT
+    return min(max(segment * round(lock_code / segment), segment), fine_lines.SEGMENTS * segment)
+
+
+def carry_sites(lock_code, lean=False):
+    if lean:
+        return [lock_carry(lock_code)], (NOMINAL_ORDER,)
+    return sorted(set(CARRIES) | {lock_carry(lock_code)}), ORDERS
+
+
+def carry_changes(carries, orders):
     # Each carry from the code below it, up and down with the segment lines late, then
     # the same with the binary lines late. The jump to the next carry is not measured.
     hold = CHANGE_HOLD_CYCLES / REF_HZ
     time = START_EDGE_AT + CARRY_FIRST_CYCLE / REF_HZ + LOGIC_DELAY
-    changes = [(0.0, CARRIES[0] - 1, None, NOMINAL_ORDER)]
-    for index, carry in enumerate(CARRIES):
+    changes = [(0.0, carries[0] - 1, None, NOMINAL_ORDER)]
+    for index, carry in enumerate(carries):
         if index:
             changes.append((time, carry - 1, None, NOMINAL_ORDER))
             time += hold
-        for order in ORDERS:
+        for order in orders:
             suffix = "" if order == NOMINAL_ORDER else "_binary_late"
             changes.append((time, carry, f"carry{carry}_up{suffix}", order))
             changes.append((time + hold, carry - 1, f"carry{carry}_down{suffix}", order))
@@ -664,8 +676,8 @@ def transient_run(setup, name, band, lock_code):
     return code, dco_run(setup, name, band, transient_changes(code), step_times()[-1])
 
 
-def carry_run(setup, name, band):
-    changes, stop = carry_changes()
+def carry_run(setup, name, band, sites):
+    changes, stop = carry_changes(*sites)
     return dco_run(setup, name, band, changes, stop)
 
 
@@ -745,9 +757,9 @@ def transient_figures(setup, name, code):
     }
 
 
-def carry_figures(setup, name, response):
+def carry_figures(setup, name, response, sites):
     start, dco = run_edges(setup, name)
-    changes, stop = carry_changes()
+    changes, stop = carry_changes(*sites)
     first_low = start + DRIFT_FROM_CYCLE / REF_HZ
     return change_costs(dco, changes, first_low, stop, response)
 
@@ -969,7 +981,8 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
             locks[divide] = {"band": band, "code": code, "codes": codes, "carries": carries,
                              "held": round(code) if divide == main_divide else None}
         held = locks[main_divide]
-        carry_done = pool.submit(carry_run, setup, "carries", held["band"])
+        sites = carry_sites(held["code"], lean)
+        carry_done = pool.submit(carry_run, setup, "carries", held["band"], sites)
         transient_done = pool.submit(transient_run, setup, "transient", held["band"], held["code"])
 
         # A caller's run that needs the band table and the ring goes next, so that it
@@ -989,7 +1002,7 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
             early["result"] = early_done.result()
     tdc = tdc_figures(setup)
     transient = transient_figures(setup, "transient", transient_code)
-    transient["code_changes"] += carry_figures(setup, "carries", transient["step_response"])
+    transient["code_changes"] += carry_figures(setup, "carries", transient["step_response"], sites)
 
     # The start runs at the lock codes scale the band table again, which keeps it in
     # line with the points about the lock codes

@@ -250,8 +250,17 @@ def test_held_code_sets_up_the_acquisition_and_tracking_steps():
     assert blocks.held_code(1096.9) == 1091
 
 
+def test_carry_sites_add_the_carry_nearest_the_lock_code():
+    sites, orders = blocks.carry_sites(1096.9)
+    assert sites == sorted(set(blocks.CARRIES) | {1088}) and orders == blocks.ORDERS
+    assert blocks.carry_sites(1010.0) == (list(blocks.CARRIES), blocks.ORDERS)
+    assert blocks.carry_sites(1096.9, lean=True) == ([1088], ("segments_late",))
+    assert blocks.carry_sites(10, lean=True)[0] == [64]
+    assert blocks.carry_sites(2047, lean=True)[0] == [1984]
+
+
 def test_carry_changes_run_each_carry_both_ways_in_both_orders():
-    changes, stop = blocks.carry_changes()
+    changes, stop = blocks.carry_changes(blocks.CARRIES, blocks.ORDERS)
     times = [change[0] for change in changes]
     assert times == sorted(times) and stop > times[-1]
     hold = blocks.CHANGE_HOLD_CYCLES / blocks.REF_HZ
@@ -340,3 +349,9 @@ def test_change_costs_read_a_known_glitch():
     assert costs[1]["glitch_s"] - costs[1]["cost_s"] == pytest.approx(-moved, rel=1e-3, abs=0)
     waiting = blocks.change_costs(edges, changes, 5e-9, 90.5e-9, [0.0])
     assert waiting[1]["glitch_s"] - waiting[1]["cost_s"] == pytest.approx(1 / 1.0003e9 - 1 / 1.0e9 - moved, rel=1e-3, abs=0)
+
+
+def test_lean_carry_changes_keep_the_nominal_order():
+    changes, _ = blocks.carry_changes([1088], ("segments_late",))
+    assert [change[2] for change in changes] == [None, "carry1088_up", "carry1088_down"]
+    assert [change[1] for change in changes] == [1087, 1088, 1087]
