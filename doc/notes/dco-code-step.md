@@ -25,7 +25,7 @@ The linear part moves the wrong way for one period and settles within about four
 
 ## What changed
 
-- The model scales the frequency by the measured start drift and passes each code change through the linear response. It leaves the glitch out, since one measured step cannot give its dependence on the bits.
+- The model scales the frequency by the measured start drift and passes each code change through the linear response. It first left the glitch out, since one measured step could not give its dependence on the bits. It now adds the glitch measured for each kind of change (see the note on the start drift and code-change cost).
 - The slow response seen in the check at tt was mostly the start drift (about +350 ppm a cycle there), which had taken more than half of a 16-code correction by the fourth cycle, and not a slow DAC.
 
 The glitch and the drift belong to the DCO and its DAC. Both must be brought down in that block (the start drift to about 1e-4 of f and every code change, the major carry included, within a few DCO periods of its own step) before the model can do without them.
