@@ -63,12 +63,17 @@ def add_transient(corner, run):
         sys.exit(f"make_params: cannot take the transient of {source} into {target}: {error!r}")
     if measured.get("corner") != corner or params.get("corner") != corner:
         sys.exit(f"make_params: {source} and {target} are not both at {corner}")
-    centre = (min(point["fine"]) + max(point["fine"])) / 2
+    # the code whose points about it are exactly the set's
+    centres = [code for code in range(blocks.FINE_FULL + 1) if set(blocks.local_codes(code)[0]) == set(point["fine"])]
+    centre = centres[0] if len(centres) == 1 else (min(point["fine"]) + max(point["fine"])) / 2
     if blocks.held_code(centre) != code:
         sys.exit(f"make_params: the transient at fine {code} is not held next to fine {centre:g}, "
                  "the code that the set's points are centred on")
-    if measured["dco"]["local"][0]["band"] != point["band"]:
-        sys.exit(f"make_params: {source} locks in band {measured['dco']['local'][0]['band']}, the set in {point['band']}")
+    # a loop bench run holds the N = 10 point alone, a blocks run the N = 6 point too
+    bands = [entry["band"] for entry in measured["dco"]["local"]
+             if "hz" not in entry or abs(entry["hz"][0] / (10 * 100e6) - 1) < 0.2]
+    if bands != [point["band"]]:
+        sys.exit(f"make_params: {source} locks in band {bands}, the set in {point['band']}")
     params["dco"]["transient"] = transient
     params["generated"] += f"; dco.transient taken by benches/make_params.py --transient-from {run} on commit {commit()}"
     target.write_text(json.dumps(params, indent=1) + "\n")

@@ -70,7 +70,8 @@ def loop_run(folder, corner="fast", band=8, code=1027):
 def committed_set(project, corner="fast"):
     cases = project / "tests" / "cases"
     cases.mkdir(parents=True, exist_ok=True)
-    local = [{"band": 15, "fine": [377, 505], "hz": [5.9e8, 6.1e8]}, {"band": 8, "fine": [960, 1088], "hz": [9.85e8, 1.01e9]}]
+    local = [{"band": 15, "fine": [377, 505], "hz": [5.9e8, 6.1e8]},
+             {"band": 8, "fine": [960, 1015, 1023, 1024, 1031, 1032, 1088], "hz": [9.85e8] + [1e9] * 5 + [1.01e9]}]
     (cases / f"params_{corner}.json").write_text(json.dumps({"corner": corner, "dco": {"local": local}, "generated": "generated"}))
     return cases / f"params_{corner}.json"
 
@@ -92,6 +93,30 @@ def test_transient_from_another_point_or_corner_fails(project, run):
     committed_set(project)
     with pytest.raises(SystemExit):
         make_params.add_transient("fast", loop_run(project / "run", **run))
+
+
+def test_transient_from_a_blocks_run_takes_its_n10_point(project):
+    target = committed_set(project)
+    run = loop_run(project / "run")
+    measured = json.loads((run / "blocks.json").read_text())
+    measured["dco"]["local"] = [{"band": 15, "hz": [5.9e8]}, {"band": 8, "hz": [9.9e8]}]
+    (run / "blocks.json").write_text(json.dumps(measured))
+    make_params.add_transient("fast", run)
+    assert json.loads(target.read_text())["dco"]["transient"]["step_codes"] == [1027, 1035]
+    measured["dco"]["local"][1]["band"] = 7
+    (run / "blocks.json").write_text(json.dumps(measured))
+    with pytest.raises(SystemExit):
+        make_params.add_transient("fast", run)
+
+
+def test_transient_centre_leaves_out_the_mid_scale_carry(project):
+    target = committed_set(project)
+    params = json.loads(target.read_text())
+    params["dco"]["local"][1]["fine"] = [1015, 1023, 1024, 1262, 1311, 1319, 1320, 1327, 1328, 1390]
+    target.write_text(json.dumps(params))
+    make_params.add_transient("fast", loop_run(project / "run", code=1315))
+    with pytest.raises(SystemExit):
+        make_params.add_transient("fast", loop_run(project / "other", code=1187))
 
 
 def test_transient_from_a_missing_run_fails(project):
