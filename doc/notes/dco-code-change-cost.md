@@ -28,6 +28,8 @@ Schematic, `signoff sim signoff/igla.toml blocks --corner CORNER` on commit cfd7
 | frequency at carries 128, 1024 and 1856 (MHz) | 836, 987, 1088 | 857, 971, 1048 | 831, 1019, 1145 |
 | `code_change_cost_ps` | 23.84 | 20.39 | 26.20 |
 
+The committed parameter sets in `tests/cases` carry the DCO transient of these runs, taken in by `benches/make_params.py CORNER --transient-from RUN`, since the model's reader refuses a set without the code-change costs. The rest of each set is that of its own run, at the same lock band and held code.
+
 Every change loses phase except the acquisition step down, whose gain is the linear response's lag on a falling step. A carry down, which turns a segment off and six binary units on, costs more than the carry up, and more again when the binary lines switch first. The carries cost least near the top of the span, about half of what they cost near the bottom. Moving the first edge read after a change from 5 to 11 periods moved a cost by at most 0.9 ps at tt, 1.7 ps at slow and 0.6 ps at fast, the most for the first carry of the run, which follows the steepest part of the start drift.
 
 ## Cause
