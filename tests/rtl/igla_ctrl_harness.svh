@@ -15,6 +15,10 @@ logic [15:0] prdata;
 
 logic [3:0]  band;
 logic [10:0] fine;
+logic [5:0]  fine_line;
+logic [5:0]  fine_line_b;
+logic [31:1] seg;
+logic [31:1] seg_b;
 logic [3:0]  div_n;
 logic        div_rst;
 logic        dco_en;
@@ -33,3 +37,5 @@ igla_ctrl dut (.*);
 `include "igla_bus.svh"
 
 always #5 ref_clk = ~ref_clk;
+
+`include "igla_lines_check.svh"
