@@ -71,15 +71,18 @@ BASELINE_PERIODS = 20
 SETTLED_PERIODS = 10
 LOGIC_DELAY = 0.5e-9
 PIN_EDGE = 20e-12
+LINE_DELAY = 0.5e-9    # the lines after the div_clk edge that takes them
+FLOP_PATH = 32e-12     # input bridge, flop output and half the output edge
 DRIFT_FROM_CYCLE = 2   # start_drift_max_ppm counts from the third cycle
 
 # Code changes: the phase each costs beyond an instant step. Every change is held for
 # CHANGE_HOLD_CYCLES, its first SETTLE_PERIODS DCO periods are left to the response,
 # and the edges after them give the new phase. The segment lines lag the binary lines
-# by SEGMENT_SKEW (the skew the layout keeps), and each carry is also run the other way
-# round. The carries are fixed codes, so they run in the lock band at whatever frequency
-# that band gives there. The segment carry nearest the lock code is added, and it is the
-# only one that the lean form runs, in the nominal order, since the model needs no more.
+# by SEGMENT_SKEW (the skew the layout keeps), and a second carries run, beside the
+# first, has the binary lines late. The carries are fixed codes, so they run in the
+# lock band at whatever frequency that band gives there. The segment carry nearest the
+# lock code is added, and it is the only one that the lean form runs, in the nominal
+# order, since the model needs no more.
 CHANGE_HOLD_CYCLES = 3
 SETTLE_PERIODS = 8
 SEGMENT_SKEW = 100e-12
@@ -586,48 +589,89 @@ def start_figures(setup, name, divide):
 
 
 # DCO TRANSIENT
-# The fine bits come from the logic's pins through 2 kOhm, as in the loop, so the code
-# step carries the skew of the bits and the charge of the switches it turns.
+# The fine lines come from flops taken by div_clk, whose outputs change LINE_DELAY after
+# the feedback edge, where the logic's outputs change in lock, and reach the pins through
+# 2 kOhm. So a code change meets the DCO at the phase of its cycle that the loop gives.
+# Each change is set ahead of the edge that takes it, and a stamp flop on the same edge
+# marks the instant of every change.
 
-def stepped_codes(band, divide, changes, vdd):
-    # changes are (time, code) or (time, code, order); the lagging group of lines
-    # switches SEGMENT_SKEW after the change
+def set_wave(times, levels, vdd):
+    points = [f"0 {vdd * levels[0]:g}"]
+    for index in range(1, len(times)):
+        if levels[index] != levels[index - 1]:
+            time = times[index]
+            points += [f"{time:.6e} {vdd * levels[index - 1]:g}", f"{time + PIN_EDGE:.6e} {vdd * levels[index]:g}"]
+    return " ".join(points)
+
+
+def stepped_codes(band, divide, changes, vdd, late=None):
+    # changes are (time, code); late names the group of lines ("segments" or "binary")
+    # that switches SEGMENT_SKEW after the other
     fixed = code_bits(band, 0, divide)
     lines = [f"v_{pin} {pin} 0 {vdd if fixed[pin] else 0}" for pin in CODE_PINS if pin not in fine_lines.PINS]
-    segment_pins = {f"seg{index}" for index in range(1, fine_lines.SEGMENTS + 1)}
-    segment_pins |= {f"{pin}_b" for pin in segment_pins}
+    times = [change[0] for change in changes]
+    segment_pins = set(fine_lines.SEGMENT_LINES) | {f"{pin}_b" for pin in fine_lines.SEGMENT_LINES}
+    clocked = []
     for pin in fine_lines.PINS:
-        level = [vdd * fine_lines.levels(change[1])[pin] for change in changes]
-        points = [f"0 {level[0]:g}"]
-        for index in range(1, len(changes)):
-            if level[index] != level[index - 1]:
-                order = changes[index][2] if len(changes[index]) > 2 else NOMINAL_ORDER
-                late = (pin in segment_pins) == (order == "segments_late")
-                time = changes[index][0] + (SEGMENT_SKEW if late else 0.0)
-                points += [f"{time:.6e} {level[index - 1]:g}", f"{time + PIN_EDGE:.6e} {level[index]:g}"]
-        source = f"pwl({' '.join(points)})" if len(points) > 1 else f"{level[0]:g}"
-        lines += [f"v_{pin} {pin}_src 0 {source}", f"r_{pin} {pin}_src {pin} 2k"]
+        levels = [fine_lines.levels(change[1])[pin] for change in changes]
+        if len(set(levels)) == 1:
+            lines += [f"v_{pin} {pin}_src 0 {vdd * levels[0]:g}", f"r_{pin} {pin}_src {pin} 2k"]
+            continue
+        timing = "late" if late == ("segments" if pin in segment_pins else "binary") else "early"
+        lines += [
+            f"v_{pin} {pin}_set 0 pwl({set_wave(times, levels, vdd)})",
+            f"a_{pin} {pin}_d clock_d NULL NULL {pin}_q {pin}_qn line_{timing}{levels[0]}",
+            f"r_{pin} {pin}_src {pin} 2k",
+        ]
+        clocked.append(pin)
+
+    # STAMP
+    stamp = [index % 2 for index in range(len(changes))]
+    lines += [
+        f"v_stamp stamp_set 0 pwl({set_wave(times, stamp, vdd)})",
+        "a_stamp stamp_d clock_d NULL NULL stamp_q stamp_qn line_early0",
+        "r_stamp code_stamp 0 1meg",
+    ]
+
+    # BRIDGES
+    inputs = [f"{pin}_set" for pin in clocked] + ["stamp_set", "div_clk"]
+    outputs = [f"{pin}_d" for pin in clocked] + ["stamp_d", "clock_d"]
+    lines += [f"a_to_logic [{' '.join(inputs)}] [{' '.join(outputs)}] to_logic",
+              f"a_to_pins [{' '.join(f'{pin}_q' for pin in clocked)} stamp_q] "
+              f"[{' '.join(f'{pin}_src' for pin in clocked)} code_stamp] to_pins",
+              f".model to_logic adc_bridge in_low={0.5 * vdd:g} in_high={0.5 * vdd:g} rise_delay=10p fall_delay=10p",
+              f".model to_pins dac_bridge out_low=0 out_high={vdd:g} out_undef={0.5 * vdd:g} t_rise=20p t_fall=20p"]
+    for timing, delay in (("early", LINE_DELAY), ("late", LINE_DELAY + SEGMENT_SKEW)):
+        for level in (0, 1):
+            lines.append(f".model line_{timing}{level} d_dff clk_delay={delay - FLOP_PATH:.4e} set_delay=10p "
+                         f"reset_delay=10p rise_delay=10p fall_delay=10p ic={level}")
     return "\n".join(lines)
 
 
 def held_code(lock_code):
     # Next to the lock code, with fine[3:0] at 3: the acquisition step of 8 then turns
-    # fine3 on alone, and the tracking step turns fine2 on and fine1 and fine0 off
+    # fine3 on alone, and the tracking steps of 1 from it turn on fine2, fine1 or fine0,
+    # each with the lines below it off
     return min(16 * (round(lock_code) // 16) + 3, FINE_FULL - 12)
 
 
+TRACKING_STEPS = ((1, "tracking_fine2_up"), (0, "tracking_fine2_down"), (-1, "tracking_fine0_down"),
+                  (-2, "tracking_fine1_down"), (-1, "tracking_fine1_up"), (0, "tracking_fine0_up"))
+
+
 def step_times():
+    # the times at which the codes are set, each taken by the next div_clk edge: the
+    # acquisition step up and down, the tracking steps, and the end of the run
     up = START_EDGE_AT + DRIFT_CYCLES / REF_HZ + LOGIC_DELAY
     down = up + STEP_HOLD_CYCLES / REF_HZ
-    track_up = down + STEP_HOLD_CYCLES / REF_HZ
-    track_down = track_up + CHANGE_HOLD_CYCLES / REF_HZ
-    return up, down, track_up, track_down, track_down + CHANGE_HOLD_CYCLES / REF_HZ
+    tracking = [down + (STEP_HOLD_CYCLES + CHANGE_HOLD_CYCLES * index) / REF_HZ for index in range(len(TRACKING_STEPS))]
+    return [up, down] + tracking + [tracking[-1] + (CHANGE_HOLD_CYCLES + 1) / REF_HZ]
 
 
 def transient_changes(code):
-    up, down, track_up, track_down, _ = step_times()
-    return [(0.0, code, None), (up, code + STEP_LSB, "acquisition_up"), (down, code, "acquisition_down"),
-            (track_up, code + 1, "tracking_up"), (track_down, code, "tracking_down")]
+    times = step_times()
+    changes = [(0.0, code, None), (times[0], code + STEP_LSB, "acquisition_up"), (times[1], code, "acquisition_down")]
+    return changes + [(time, code + offset, name) for time, (offset, name) in zip(times[2:], TRACKING_STEPS)]
 
 
 def lock_carry(lock_code):
@@ -641,32 +685,35 @@ def carry_sites(lock_code, lean=False):
     return sorted(set(CARRIES) | {lock_carry(lock_code)}), ORDERS
 
 
-def carry_changes(carries, orders):
-    # Each carry from the code below it, up and down with the segment lines late, then
-    # the same with the binary lines late. The jump to the next carry is not measured.
-    hold = CHANGE_HOLD_CYCLES / REF_HZ
+def carry_changes(carries, order, row):
+    # Each carry from the code below it, up and back down. The jump to the next carry is
+    # not measured. A hold lasts CHANGE_HOLD_CYCLES divider cycles at the frequency that
+    # the band table gives the carry, so that the slower codes keep their periods.
+    late = "" if order == NOMINAL_ORDER else "_binary_late"
     time = START_EDGE_AT + CARRY_FIRST_CYCLE / REF_HZ + LOGIC_DELAY
-    changes = [(0.0, carries[0] - 1, None, NOMINAL_ORDER)]
+    changes = [(0.0, carries[0] - 1, None)]
     for index, carry in enumerate(carries):
+        hold = CHANGE_HOLD_CYCLES * DIVIDE / float(np.interp(carry, FINE_POINTS, row))
         if index:
-            changes.append((time, carry - 1, None, NOMINAL_ORDER))
+            changes.append((time, carry - 1, None))
             time += hold
-        for order in orders:
-            suffix = "" if order == NOMINAL_ORDER else "_binary_late"
-            changes.append((time, carry, f"carry{carry}_up{suffix}", order))
-            changes.append((time + hold, carry - 1, f"carry{carry}_down{suffix}", order))
-            time += 2 * hold
-    return changes, time
+        changes.append((time, carry, f"carry{carry}_up{late}"))
+        changes.append((time + hold, carry - 1, f"carry{carry}_down{late}"))
+        time += 2 * hold
+    return changes, time + 1 / REF_HZ
 
 
-def dco_run(setup, name, band, changes, stop):
+def carry_decks(orders):
+    return {("carries" if order == NOMINAL_ORDER else "carries_binary_late"): order for order in orders}
+
+
+def dco_run(setup, name, band, changes, stop, late=None):
     period = 1 / TARGET_HZ
     control = [
         f"tran {period / (STEPS_PER_DCO_CYCLE * LOCAL_STEP_MARGIN):.4e} {stop:.6e}",
-        f"wrdata {name}.txt v(dco_start) v(dco_clk)",
+        f"wrdata {name}.txt v(dco_start) v(dco_clk) v(code_stamp)",
     ]
-    timed = [(change[0], change[1]) + tuple(change[3:4]) for change in changes]
-    deck = oscillator_deck(setup, DIVIDE, control, stepped_codes(band, DIVIDE, timed, setup["vdd"]))
+    deck = oscillator_deck(setup, DIVIDE, control, stepped_codes(band, DIVIDE, changes, setup["vdd"], late))
     _, cpu = run_spice(setup, name, deck)
     return cpu
 
@@ -676,17 +723,25 @@ def transient_run(setup, name, band, lock_code):
     return code, dco_run(setup, name, band, transient_changes(code), step_times()[-1])
 
 
-def carry_run(setup, name, band, sites):
-    changes, stop = carry_changes(*sites)
-    return dco_run(setup, name, band, changes, stop)
+def carry_run(setup, name, band, carries, order, row):
+    changes, stop = carry_changes(carries, order, row)
+    return dco_run(setup, name, band, changes, stop, "segments" if order == NOMINAL_ORDER else "binary")
 
 
-def run_edges(setup, name):
+def run_edges(setup, name, changes):
+    # DCO edges after the start, and the instant at which each change reached the lines
     waves = waveform.read_wrdata(setup["folder"] / f"{name}.txt")
-    start = edges_of(waves, "v(dco_start)", setup["vdd"])
+    vdd = setup["vdd"]
+    start = edges_of(waves, "v(dco_start)", vdd)
     if not len(start):
         raise BenchError(f"{name}: dco_start never rose")
-    return start[0], block_measure.edges_after(start[0], edges_of(waves, "v(dco_clk)", setup["vdd"]))
+    stamp = waveform.column(waves, "v(code_stamp)")
+    instants = np.sort(np.concatenate([clock.rising_edges(waves["time"], stamp, 0.5 * vdd),
+                                       clock.rising_edges(waves["time"], vdd - stamp, 0.5 * vdd)]))
+    planned = np.array([change[0] for change in changes[1:]])
+    if len(instants) != len(planned) or np.any(instants < planned + LINE_DELAY):
+        raise BenchError(f"{name}: {len(instants)} code changes reached the lines, {len(planned)} were set")
+    return start[0], block_measure.edges_after(start[0], edges_of(waves, "v(dco_clk)", vdd)), list(instants)
 
 
 def window_hz(edges, low, high):
@@ -696,22 +751,22 @@ def window_hz(edges, low, high):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def change_costs(edges, changes, first_low, stop, response):
+def change_costs(edges, changes, instants, first_low, stop, order=NOMINAL_ORDER, response=(1.0,)):
     # Phase cost of each named change, and the part of it that the linear step
-    # response does not give (the glitch that the model adds)
+    # response does not give (the glitch that the model adds). Change k reached the
+    # lines at instants[k - 1].
     results = []
-    times = [change[0] for change in changes[1:]] + [stop]
-    for index, change in enumerate(changes):
-        time, code, name = change[:3]
+    ends = list(instants) + [stop]
+    for index in range(1, len(changes)):
+        name = changes[index][2]
         if name is None:
             continue
-        previous = changes[index - 1]
-        low = time - CHANGE_HOLD_CYCLES / REF_HZ
+        time, high = ends[index - 1], ends[index]
+        low = time - (high - time)
         if index > 1:
-            low = max(low, edges[edges >= previous[0]][SETTLE_PERIODS])
+            low = max(low, edges[edges >= ends[index - 2]][SETTLE_PERIODS])
         elif first_low is not None:
             low = max(low, first_low)
-        high = times[index]
         cost = dco_transient.phase_cost(edges, time, low, high, SETTLE_PERIODS, pattern=DIVIDE)
         following = edges[edges >= time]
         hz_before = window_hz(edges, low, time)
@@ -720,8 +775,8 @@ def change_costs(edges, changes, first_low, stop, response):
         linear = dco_transient.linear_cost(response, hz_before, hz_after, partial)
         results.append({
             "name": name,
-            "codes": [previous[1], code],
-            "order": change[3] if len(change) > 3 else NOMINAL_ORDER,
+            "codes": [changes[index - 1][1], changes[index][1]],
+            "order": order,
             "hz": [hz_before, hz_after],
             "partial_s": float(partial),
             "cost_s": cost,
@@ -731,7 +786,8 @@ def change_costs(edges, changes, first_low, stop, response):
 
 
 def transient_figures(setup, name, code):
-    start, dco = run_edges(setup, name)
+    changes = transient_changes(code)
+    start, dco, instants = run_edges(setup, name, changes)
 
     # Steady period as the band table takes it, from the first START_PERIODS periods
     slow, steady = block_measure.start_periods(start, dco[:START_PERIODS + 1], DIVIDE, STEADY_TOLERANCE)
@@ -739,13 +795,12 @@ def transient_figures(setup, name, code):
 
     # A code change slows the DCO for a few periods whichever way it goes, so the part
     # common to the steps up and down is split from the linear response
-    up, down, track_up, _, stop = step_times()
+    up, down, track_up = instants[:3]
     rising, share_up = dco_transient.step_response(dco[dco < down], up, RESPONSE_PERIODS, BASELINE_PERIODS,
                                                    SETTLED_PERIODS)
     falling, share_down = dco_transient.step_response(dco[(dco >= up) & (dco < track_up)], down, RESPONSE_PERIODS,
                                                       BASELINE_PERIODS, SETTLED_PERIODS)
     linear, glitch = dco_transient.split_steps((rising, share_up), (falling, share_down))
-    changes = change_costs(dco, transient_changes(code), None, stop, linear)
     return {
         "cycle_s": 1 / REF_HZ,
         "start_drift": drift,
@@ -753,15 +808,14 @@ def transient_figures(setup, name, code):
         "step_share": [share_up, share_down],
         "step_response": linear,
         "step_glitch": glitch,
-        "code_changes": changes,
+        "code_changes": change_costs(dco, changes, instants, None, step_times()[-1], response=linear),
     }
 
 
-def carry_figures(setup, name, response, sites):
-    start, dco = run_edges(setup, name)
-    changes, stop = carry_changes(*sites)
-    first_low = start + DRIFT_FROM_CYCLE / REF_HZ
-    return change_costs(dco, changes, first_low, stop, response)
+def carry_figures(setup, name, carries, order, row, response):
+    changes, stop = carry_changes(carries, order, row)
+    start, dco, instants = run_edges(setup, name, changes)
+    return change_costs(dco, changes, instants, start + DRIFT_FROM_CYCLE / REF_HZ, stop, order, response)
 
 
 def bias_start(setup):
@@ -981,8 +1035,10 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
             locks[divide] = {"band": band, "code": code, "codes": codes, "carries": carries,
                              "held": round(code) if divide == main_divide else None}
         held = locks[main_divide]
-        sites = carry_sites(held["code"], lean)
-        carry_done = pool.submit(carry_run, setup, "carries", held["band"], sites)
+        sites, orders = carry_sites(held["code"], lean)
+        row = rows[held["band"]]
+        carry_done = {name: pool.submit(carry_run, setup, name, held["band"], sites, order, row)
+                      for name, order in carry_decks(orders).items()}
         transient_done = pool.submit(transient_run, setup, "transient", held["band"], held["code"])
 
         # A caller's run that needs the band table and the ring goes next, so that it
@@ -995,14 +1051,16 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
                 for divide, lock in locks.items()}
         _, cpu["tdc"] = tdc_done.result()
         transient_code, cpu["transient"] = transient_done.result()
-        cpu["carries"] = carry_done.result()
+        for name, run in carry_done.items():
+            cpu[name] = run.result()
         for divide, run in runs.items():
             _, cpu[f"local_n{divide}"] = run.result()
         if early is not None:
             early["result"] = early_done.result()
     tdc = tdc_figures(setup)
     transient = transient_figures(setup, "transient", transient_code)
-    transient["code_changes"] += carry_figures(setup, "carries", transient["step_response"], sites)
+    for name, order in carry_decks(orders).items():
+        transient["code_changes"] += carry_figures(setup, name, sites, order, row, transient["step_response"])
 
     # The start runs at the lock codes scale the band table again, which keeps it in
     # line with the points about the lock codes

@@ -182,26 +182,45 @@ module igla_dco_model (
     real change_glitch_s [MAX_CHANGES];
 
     // CODE CHANGE GLITCH
-    // A change takes the glitch measured for its kind and direction: tracking when only
-    // fine[2:0] move, a carry when the segment lines move, otherwise acquisition. Carries
-    // are interpolated in code between the measured ones and held beyond them.
+    // A change takes the glitch measured for its kind and direction. A carry (the
+    // segment lines move) is interpolated in code between the measured carries and held
+    // beyond them. Any other change takes the measured change of its kind (tracking when
+    // only fine[2:0] move, acquisition otherwise) whose highest changed line is nearest.
+    function automatic int top_line(input int from_code, input int to_code);
+        int rest, line;
+        rest = from_code ^ to_code;
+        line = 0;
+        while (rest > 1) begin
+            rest = rest >> 1;
+            line++;
+        end
+        return line;
+    endfunction
+
     function automatic int change_kind(input int from_code, input int to_code);
         if (from_code / 64 != to_code / 64)
             return 2;
-        return ((from_code ^ to_code) < 8) ? 0 : 1;
+        return (top_line(from_code, to_code) < 3) ? 0 : 1;
     endfunction
 
     function automatic real change_glitch(input int from_code, input int to_code);
-        int  kind, below, above;
+        int  kind, below, above, nearest, gap, nearest_gap;
         real place, at, low_at, high_at;
-        kind  = change_kind(from_code, to_code);
-        place = (from_code > to_code) ? from_code : to_code;
-        below = -1;
-        above = -1;
+        kind    = change_kind(from_code, to_code);
+        place   = (from_code > to_code) ? from_code : to_code;
+        below   = -1;
+        above   = -1;
+        nearest = -1;
         for (int g = 0; g < glitch_count; g++)
             if (change_kind(glitch_from[g], glitch_to[g]) == kind
                 && (glitch_to[g] > glitch_from[g]) == (to_code > from_code)) begin
-                at = (glitch_from[g] > glitch_to[g]) ? glitch_from[g] : glitch_to[g];
+                at  = (glitch_from[g] > glitch_to[g]) ? glitch_from[g] : glitch_to[g];
+                gap = top_line(glitch_from[g], glitch_to[g]) - top_line(from_code, to_code);
+                gap = (gap < 0) ? -gap : gap;
+                if (nearest < 0 || gap < nearest_gap) begin
+                    nearest     = g;
+                    nearest_gap = gap;
+                end
                 if (at <= place && (below < 0 || at > low_at)) begin
                     below  = g;
                     low_at = at;
@@ -211,8 +230,10 @@ module igla_dco_model (
                     high_at = at;
                 end
             end
-        if (below < 0 && above < 0)
+        if (nearest < 0)
             $fatal(1, "dco model: no glitch measured for a change like %0d to %0d", from_code, to_code);
+        if (kind != 2)
+            return glitch_s[nearest];
         if (below < 0)
             return glitch_s[above];
         if (above < 0 || high_at == low_at)

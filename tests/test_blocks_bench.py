@@ -259,38 +259,82 @@ def test_carry_sites_add_the_carry_nearest_the_lock_code():
     assert blocks.carry_sites(2047, lean=True)[0] == [1984]
 
 
-def test_carry_changes_run_each_carry_both_ways_in_both_orders():
-    changes, stop = blocks.carry_changes(blocks.CARRIES, blocks.ORDERS)
+ROW_1GHZ = [1e9] * len(blocks.FINE_POINTS)
+
+
+@pytest.mark.parametrize("order, suffix", [("segments_late", ""), ("binary_late", "_binary_late")])
+def test_carry_changes_run_each_carry_up_and_down(order, suffix):
+    changes, stop = blocks.carry_changes(blocks.CARRIES, order, ROW_1GHZ)
     times = [change[0] for change in changes]
     assert times == sorted(times) and stop > times[-1]
-    hold = blocks.CHANGE_HOLD_CYCLES / blocks.REF_HZ
-    assert np.diff(times[1:]) == pytest.approx(hold)
-    named = {change[2]: (changes[index - 1][1], change[1], change[3]) for index, change in enumerate(changes) if change[2]}
-    assert len(named) == 4 * len(blocks.CARRIES)
+    assert np.diff(times[1:]) == pytest.approx(blocks.CHANGE_HOLD_CYCLES * blocks.DIVIDE / 1e9)
+    named = {change[2]: (changes[index - 1][1], change[1]) for index, change in enumerate(changes) if change[2]}
+    assert len(named) == 2 * len(blocks.CARRIES)
     for carry in blocks.CARRIES:
-        assert named[f"carry{carry}_up"] == (carry - 1, carry, "segments_late")
-        assert named[f"carry{carry}_down"] == (carry, carry - 1, "segments_late")
-        assert named[f"carry{carry}_up_binary_late"] == (carry - 1, carry, "binary_late")
-        assert named[f"carry{carry}_down_binary_late"] == (carry, carry - 1, "binary_late")
+        assert named[f"carry{carry}_up{suffix}"] == (carry - 1, carry)
+        assert named[f"carry{carry}_down{suffix}"] == (carry, carry - 1)
     # the first change follows the drift of the first cycles
     assert times[1] > blocks.START_EDGE_AT + (blocks.DRIFT_FROM_CYCLE + blocks.CHANGE_HOLD_CYCLES) / blocks.REF_HZ
 
 
-def pwl_times(deck, pin):
-    line = next(line for line in deck.splitlines() if line.startswith(f"v_{pin} "))
-    values = [float(value) for value in re.search(r"pwl\(([^)]*)\)", line)[1].split()]
-    return values[2::4]
+def test_carry_holds_follow_the_frequency_of_the_carry():
+    row = [0.5e9, 0.6e9, 1.0e9, 1.4e9, 1.5e9]
+    changes, _ = blocks.carry_changes([128, 1856], "segments_late", row)
+    times = [change[0] for change in changes]
+    slow = float(np.interp(128, blocks.FINE_POINTS, row))
+    fast = float(np.interp(1856, blocks.FINE_POINTS, row))
+    assert times[2] - times[1] == pytest.approx(30 / slow)
+    assert times[-1] - times[-2] == pytest.approx(30 / fast)
 
 
-@pytest.mark.parametrize("order, segment_delay", [("segments_late", 100e-12), ("binary_late", -100e-12)])
-def test_stepped_codes_skew_the_segment_lines(order, segment_delay):
-    deck = blocks.stepped_codes(3, 10, [(0.0, 1023), (50e-9, 1024, order)], 1.8)
-    binary, segment = pwl_times(deck, "fine0"), pwl_times(deck, "seg16")
-    assert segment[0] - binary[0] == pytest.approx(segment_delay)
-    assert pwl_times(deck, "fine0_b") == binary and pwl_times(deck, "seg16_b") == segment
-    assert "r_seg16 seg16_src seg16 2k" in deck
-    # a line that stays put has no edge
+def test_carry_decks_run_each_order_apart():
+    assert blocks.carry_decks(blocks.ORDERS) == {"carries": "segments_late", "carries_binary_late": "binary_late"}
+    assert blocks.carry_decks(("segments_late",)) == {"carries": "segments_late"}
+
+
+def flop_model(deck, pin):
+    return re.search(rf"^a_{pin} {pin}_d clock_d NULL NULL {pin}_q {pin}_qn (\S+)$", deck, re.M)[1]
+
+
+def clock_delay(deck, model):
+    return float(re.search(rf"^\.model {model} d_dff clk_delay=(\S+) ", deck, re.M)[1])
+
+
+@pytest.mark.parametrize("late, late_pin, early_pin", [("segments", "seg16", "fine0"), ("binary", "fine0_b", "seg16_b")])
+def test_stepped_codes_clock_the_lines_with_the_skew(late, late_pin, early_pin):
+    deck = blocks.stepped_codes(3, 10, [(0.0, 1023), (50e-9, 1024)], 1.8, late)
+    assert flop_model(deck, late_pin).startswith("line_late") and flop_model(deck, early_pin).startswith("line_early")
+    assert clock_delay(deck, "line_late0") - clock_delay(deck, "line_early0") == pytest.approx(blocks.SEGMENT_SKEW)
+    assert clock_delay(deck, "line_early0") + blocks.FLOP_PATH == pytest.approx(blocks.LINE_DELAY)
+    # each flop starts at its line's first level, and the set wave changes at the change
+    assert flop_model(deck, "fine0") == ("line_early1" if late == "segments" else "line_late1")
+    assert flop_model(deck, "seg16") in ("line_late0", "line_early0")
+    assert re.search(r"^v_fine0 fine0_set 0 pwl\(0 1.8 5.000000e-08 1.8 5.002000e-08 0\)$", deck, re.M)
+    assert "r_seg16 seg16_src seg16 2k" in deck and "r_fine0 fine0_src fine0 2k" in deck
+    # a line that stays put is a plain level, and the stamp and the clock go through the bridges
     assert re.search(r"^v_seg17 seg17_src 0 0$", deck, re.M)
+    assert re.search(r"^a_to_logic \[.*stamp_set div_clk\] \[.*stamp_d clock_d\] to_logic$", deck, re.M)
+    assert re.search(r"^a_stamp stamp_d clock_d NULL NULL stamp_q stamp_qn line_early0$", deck, re.M)
+    for model in ("to_logic", "to_pins"):
+        assert re.search(rf"^\.model {model} \w+_bridge .*(rise_delay=10p|t_rise=20p)", deck, re.M)
+
+
+def test_run_edges_take_the_instants_from_the_stamp(tmp_path):
+    time = np.linspace(0, 100e-9, 100001)
+    dco = 1.8 * (np.sin(2 * np.pi * 1e9 * time) > 0)
+    stamp = 1.8 * ((time > 40.5e-9) & (time < 70.7e-9))
+    start = 1.8 * (time > 1e-9)
+    rows = np.column_stack([time, start, dco, stamp])
+    path = tmp_path / "run.txt"
+    np.savetxt(path, rows, header="time v(dco_start) v(dco_clk) v(code_stamp)", comments="")
+    changes = [(0.0, 1023, None), (39.9e-9, 1024, "carry1024_up"), (69.9e-9, 1023, "carry1024_down")]
+    _, edges, instants = blocks.run_edges({"folder": tmp_path, "vdd": 1.8}, "run", changes)
+    assert instants == pytest.approx([40.5e-9, 70.7e-9], abs=2e-12)
+    assert len(edges) > 90
+    with pytest.raises(blocks.BenchError):
+        blocks.run_edges({"folder": tmp_path, "vdd": 1.8}, "run", changes[:2])
+    with pytest.raises(blocks.BenchError):
+        blocks.run_edges({"folder": tmp_path, "vdd": 1.8}, "run", [(0.0, 1023, None), (40.2e-9, 1024, "a"), (69.9e-9, 1023, "b")])
 
 
 def test_change_figures_take_the_worst_cost_in_either_order():
@@ -336,7 +380,8 @@ def test_change_costs_read_a_known_glitch():
                (60.5e-9, 1023, "carry1024_down", "segments_late")]
     hz = {1023: 1.0e9, 1024: 1.0003e9}
     edges = synthetic_edges(changes, hz, {"carry1024_down": -2e-12}, 91e-9)
-    costs = blocks.change_costs(edges, changes, 5e-9, 90.5e-9, [1.0])
+    instants = [change[0] for change in changes[1:]]
+    costs = blocks.change_costs(edges, changes, instants, 5e-9, 90.5e-9, response=[1.0])
     assert [cost["name"] for cost in costs] == ["carry1024_up", "carry1024_down"]
     assert costs[0]["cost_s"] == pytest.approx(0.0, abs=0.05e-12)
     assert costs[1]["cost_s"] == pytest.approx(-2e-12, abs=0.05e-12)
@@ -347,11 +392,24 @@ def test_change_costs_read_a_known_glitch():
     assert 0 < partial < 1e-9
     moved = partial * 0.3e6 / 1.0e9
     assert costs[1]["glitch_s"] - costs[1]["cost_s"] == pytest.approx(-moved, rel=1e-3, abs=0)
-    waiting = blocks.change_costs(edges, changes, 5e-9, 90.5e-9, [0.0])
+    waiting = blocks.change_costs(edges, changes, instants, 5e-9, 90.5e-9, response=[0.0])
     assert waiting[1]["glitch_s"] - waiting[1]["cost_s"] == pytest.approx(1 / 1.0003e9 - 1 / 1.0e9 - moved, rel=1e-3, abs=0)
 
 
 def test_lean_carry_changes_keep_the_nominal_order():
-    changes, _ = blocks.carry_changes([1088], ("segments_late",))
+    changes, _ = blocks.carry_changes([1088], "segments_late", ROW_1GHZ)
     assert [change[2] for change in changes] == [None, "carry1088_up", "carry1088_down"]
     assert [change[1] for change in changes] == [1087, 1088, 1087]
+
+
+def test_transient_changes_turn_each_tracking_line_both_ways():
+    changes = blocks.transient_changes(1091)
+    assert [change[1] for change in changes] == [1091, 1099, 1091, 1092, 1091, 1090, 1089, 1090, 1091]
+    times = [change[0] for change in changes[1:]]
+    assert times == sorted(times) and blocks.step_times()[-1] > times[-1] + blocks.CHANGE_HOLD_CYCLES / blocks.REF_HZ
+    for index in range(3, len(changes)):
+        old, new, name = changes[index - 1][1], changes[index][1], changes[index][2]
+        top = (old ^ new).bit_length() - 1
+        assert name == f"tracking_fine{top}_{'up' if new > old else 'down'}"
+        # the line named turns on going up and off going down
+        assert ((new >> top) & 1) == (new > old)

@@ -10,7 +10,8 @@ CHANGE = 46e-9
 TRACKING_CHANGE = 66e-9
 # the carry 1000 to 1100 lies between the carries measured at 1024 and 1856
 CARRY_GLITCH = -4e-12 + 2e-12 * (1100 - 1024) / (1856 - 1024)
-TRACKING_GLITCH = 1e-12
+# 1100 to 1101 turns fine0 on, as the measured 1026 to 1027 does, and not fine2 as 1027 to 1028
+TRACKING_GLITCH = 2e-12
 
 
 def hertz(code):

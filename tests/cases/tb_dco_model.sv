@@ -43,6 +43,7 @@ module tb_dco_model;
         dco.add_change_glitch(1024, 1023, -6e-12);
         dco.add_change_glitch(1855, 1856, -2e-12);
         dco.add_change_glitch(1027, 1028, 1e-12);
+        dco.add_change_glitch(1026, 1027, 2e-12);
         dco.add_change_glitch(1028, 1027, 0.5e-12);
         dco.add_change_glitch(1027, 1035, -3e-12);
 
