@@ -79,14 +79,15 @@ DRIFT_FROM_CYCLE = 2   # start_drift_max_ppm counts from the third cycle
 # CHANGE_HOLD_CYCLES, its first SETTLE_PERIODS DCO periods are left to the response,
 # and the edges after them give the new phase. The segment lines lag the binary lines
 # by SEGMENT_SKEW (the skew the layout keeps), and a second carries run, beside the
-# first, has the binary lines late. The carries are fixed codes, so they run in the
-# lock band at whatever frequency that band gives there. The segment carry nearest the
-# lock code is added, and it is the only one that the lean form runs, in the nominal
-# order, since the model needs no more.
+# first, has the binary lines late at the ends and the middle of the span. The carries
+# are fixed codes, so they run in the lock band at whatever frequency that band gives
+# there. The segment carry nearest the lock code is added, and it is the only one that
+# the lean form runs, in the nominal order, since the model needs no more.
 CHANGE_HOLD_CYCLES = 3
 SETTLE_PERIODS = 8
 SEGMENT_SKEW = 100e-12
 CARRIES = (128, 192, 1024, 1664, 1856)
+BINARY_LATE_CARRIES = (128, 1024, 1856)
 CARRY_FIRST_CYCLE = 5
 NOMINAL_ORDER = "segments_late"
 ORDERS = (NOMINAL_ORDER, "binary_late")
@@ -679,10 +680,12 @@ def lock_carry(lock_code):
     return min(max(segment * round(lock_code / segment), segment), fine_lines.SEGMENTS * segment)
 
 
-def carry_sites(lock_code, lean=False):
+def carry_decks(lock_code, lean=False):
+    # deck name: (order, carries)
     if lean:
-        return [lock_carry(lock_code)], (NOMINAL_ORDER,)
-    return sorted(set(CARRIES) | {lock_carry(lock_code)}), ORDERS
+        return {"carries": (NOMINAL_ORDER, [lock_carry(lock_code)])}
+    return {"carries": (NOMINAL_ORDER, sorted(set(CARRIES) | {lock_carry(lock_code)})),
+            "carries_binary_late": ("binary_late", list(BINARY_LATE_CARRIES))}
 
 
 def carry_changes(carries, order, row):
@@ -701,10 +704,6 @@ def carry_changes(carries, order, row):
         changes.append((time + hold, carry - 1, f"carry{carry}_down{late}"))
         time += 2 * hold
     return changes, time + 1 / REF_HZ
-
-
-def carry_decks(orders):
-    return {("carries" if order == NOMINAL_ORDER else "carries_binary_late"): order for order in orders}
 
 
 def dco_run(setup, name, band, changes, stop, late=None):
@@ -1035,10 +1034,10 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
             locks[divide] = {"band": band, "code": code, "codes": codes, "carries": carries,
                              "held": round(code) if divide == main_divide else None}
         held = locks[main_divide]
-        sites, orders = carry_sites(held["code"], lean)
+        decks = carry_decks(held["code"], lean)
         row = rows[held["band"]]
-        carry_done = {name: pool.submit(carry_run, setup, name, held["band"], sites, order, row)
-                      for name, order in carry_decks(orders).items()}
+        carry_done = {name: pool.submit(carry_run, setup, name, held["band"], carries, order, row)
+                      for name, (order, carries) in decks.items()}
         transient_done = pool.submit(transient_run, setup, "transient", held["band"], held["code"])
 
         # A caller's run that needs the band table and the ring goes next, so that it
@@ -1059,8 +1058,8 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
             early["result"] = early_done.result()
     tdc = tdc_figures(setup)
     transient = transient_figures(setup, "transient", transient_code)
-    for name, order in carry_decks(orders).items():
-        transient["code_changes"] += carry_figures(setup, name, sites, order, row, transient["step_response"])
+    for name, (order, carries) in decks.items():
+        transient["code_changes"] += carry_figures(setup, name, carries, order, row, transient["step_response"])
 
     # The start runs at the lock codes scale the band table again, which keeps it in
     # line with the points about the lock codes

@@ -250,13 +250,14 @@ def test_held_code_sets_up_the_acquisition_and_tracking_steps():
     assert blocks.held_code(1096.9) == 1091
 
 
-def test_carry_sites_add_the_carry_nearest_the_lock_code():
-    sites, orders = blocks.carry_sites(1096.9)
-    assert sites == sorted(set(blocks.CARRIES) | {1088}) and orders == blocks.ORDERS
-    assert blocks.carry_sites(1010.0) == (list(blocks.CARRIES), blocks.ORDERS)
-    assert blocks.carry_sites(1096.9, lean=True) == ([1088], ("segments_late",))
-    assert blocks.carry_sites(10, lean=True)[0] == [64]
-    assert blocks.carry_sites(2047, lean=True)[0] == [1984]
+def test_carry_decks_add_the_carry_nearest_the_lock_code():
+    decks = blocks.carry_decks(1096.9)
+    assert decks["carries"] == ("segments_late", sorted(set(blocks.CARRIES) | {1088}))
+    assert decks["carries_binary_late"] == ("binary_late", list(blocks.BINARY_LATE_CARRIES))
+    assert blocks.carry_decks(1010.0)["carries"] == ("segments_late", list(blocks.CARRIES))
+    assert blocks.carry_decks(1096.9, lean=True) == {"carries": ("segments_late", [1088])}
+    assert blocks.carry_decks(10, lean=True)["carries"][1] == [64]
+    assert blocks.carry_decks(2047, lean=True)["carries"][1] == [1984]
 
 
 ROW_1GHZ = [1e9] * len(blocks.FINE_POINTS)
@@ -285,11 +286,6 @@ def test_carry_holds_follow_the_frequency_of_the_carry():
     fast = float(np.interp(1856, blocks.FINE_POINTS, row))
     assert times[2] - times[1] == pytest.approx(30 / slow)
     assert times[-1] - times[-2] == pytest.approx(30 / fast)
-
-
-def test_carry_decks_run_each_order_apart():
-    assert blocks.carry_decks(blocks.ORDERS) == {"carries": "segments_late", "carries_binary_late": "binary_late"}
-    assert blocks.carry_decks(("segments_late",)) == {"carries": "segments_late"}
 
 
 def flop_model(deck, pin):
