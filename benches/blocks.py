@@ -738,8 +738,10 @@ def run_edges(setup, name, changes):
     instants = np.sort(np.concatenate([clock.rising_edges(waves["time"], stamp, 0.5 * vdd),
                                        clock.rising_edges(waves["time"], vdd - stamp, 0.5 * vdd)]))
     planned = np.array([change[0] for change in changes[1:]])
-    if len(instants) != len(planned) or np.any(instants < planned + LINE_DELAY):
+    if len(instants) != len(planned):
         raise BenchError(f"{name}: {len(instants)} code changes reached the lines, {len(planned)} were set")
+    if np.any(instants < planned + LINE_DELAY):
+        raise BenchError(f"{name}: a code change reached the lines before the div_clk edge that takes it")
     return start[0], block_measure.edges_after(start[0], edges_of(waves, "v(dco_clk)", vdd)), list(instants)
 
 

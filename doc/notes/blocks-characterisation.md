@@ -44,7 +44,7 @@ The bench took 15 to 21 minutes of CPU a corner in these runs. Its present cost 
 
 ## Runs
 
-Seven ngspice runs make up a corner, at most two at a time. Each DCO point is one transient from the operating point. Its step is set from the period of the point before it, at 50 steps a DCO cycle or more, and its length from the time of its last edge in the runs before it (see CPU time). The points of a band therefore run from fine 2047 down, and the first point of a band is sized from the first point of the band before.
+Eight ngspice runs make up a corner, at most two at a time. Each DCO point is one transient from the operating point. Its step is set from the period of the point before it, at 50 steps a DCO cycle or more, and its length from the time of its last edge in the runs before it (see CPU time). The points of a band therefore run from fine 2047 down, and the first point of a band is sized from the first point of the band before.
 
 | run | circuit | contents |
 |---|---|---|
@@ -52,10 +52,11 @@ Seven ngspice runs make up a corner, at most two at a time. Each DCO point is on
 | `tdc` | TDC deck | ring and source delays, then the phase sweep |
 | `local_n10` | DCO deck, N = 10 | bias start, start at the 1 GHz lock code, points about it, held code at three temperatures |
 | `local_n6` | DCO deck, N = 6 | start at the 600 MHz lock code, points about it |
-| `transient` | DCO deck, N = 10 | start next to the 1 GHz lock code held for 20 reference cycles, then an acquisition step of 8 codes up and back down, 5 reference cycles each, then a tracking step up and back down, 3 reference cycles each |
-| `carries` | DCO deck, N = 10 | in the lock band, each segment carry of `CARRIES` and the one nearest the lock code, up and down with the segment lines late and again with the binary lines late, 3 reference cycles each |
+| `transient` | DCO deck, N = 10 | start next to the 1 GHz lock code held for 20 reference cycles, then an acquisition step of 8 codes up and back down, 5 reference cycles each, then six tracking steps of 1 that turn each tracking line on and off, 3 reference cycles each |
+| `carries` | DCO deck, N = 10 | in the lock band, each segment carry of `CARRIES` and the one nearest the lock code, up and back down with the segment lines late, 3 divider cycles each |
+| `carries_binary_late` | DCO deck, N = 10 | the same carries with the binary lines late |
 
-The loop bench runs the same characterisation in a lean form: `local_n6` keeps only its start run (for the divider's first edge at N = 6), so the N = 6 lock point, its gain and its carries are left out of the loop bench's `blocks.json`. Its `carries` run holds only the carry nearest the lock code, with the segment lines late, which is all that the model takes.
+The loop bench runs the same characterisation in a lean form: `local_n6` keeps only its start run (for the divider's first edge at N = 6), so the N = 6 lock point, its gain and its carries are left out of the loop bench's `blocks.json`. Its `carries` run holds only the carry nearest the lock code, with the segment lines late, and `carries_binary_late` is left out.
 
 The DCO deck holds the `bias` cell, the `start_retimer` cell that raises `dco_start` on a reference edge, the DCO, the divider with a kit `inv_2` (the TDC mux input) and `inv_1` (the logic pin) on `div_clk`, and the output buffer into 200 fF. The wire estimates are those of the analog top level. `div_rst` falls before the start, as in the loop. The request and `div_rst` come through 2 kΩ, as from the logic, while the codes and enables, which stay still through a run, are plain levels.
 
@@ -75,9 +76,9 @@ After a start from a held ring the first period is long and the next few are sho
 
 ## DCO transient
 
-The `transient` and `carries` runs feed the fine lines from PWL sources through 2 kΩ with 20 ps edges, as the logic's flip-flops drive them in the loop, so a code change carries the charge of the switches it turns. The code changes 0.5 ns after a reference instant, as the logic's outputs do. Where a change moves both binary and segment lines, the segment lines and their complements switch 100 ps after the binary lines, the skew that the layout must keep, and each such change is run a second time with the binary lines 100 ps late.
+In the `transient` and carries runs the fine lines come from XSPICE flip-flops taken by `div_clk`, through bridges with 20 ps edges and then 2 kΩ, as the co-simulated logic drives them in the loop. Each line changes 0.5 ns after the `div_clk` edge that takes it, where the logic's outputs change in lock (0.5 ns after `ref_clk`, which leads the feedback edge by the reference buffer's 70 to 110 ps), so every change meets the DCO at the phase of its cycle that the loop gives it, about 0.6 ns before the next rising edge at 1 GHz. A code is set ahead of the edge that takes it, and a stamp flip-flop on the same edge toggles with every change, so its crossings give the instant of each change. Where a change moves both binary and segment lines, the segment lines and their complements switch 100 ps after the binary lines, the skew that the layout must keep, and the `carries_binary_late` run has the binary lines 100 ps late instead.
 
-The transient run holds the code next to the N = 10 lock code (`held_code`, the code within 16 below it whose fine[3:0] is 3), so the acquisition step of 8 turns `fine3` on alone and the tracking step of 1 turns `fine2` on and `fine1` and `fine0` off. The carries are fixed codes, so they run in the lock band at the frequency that band gives there, which the bench prints (`code_change_carryK_mhz`). The figures go under `dco.transient`:
+The transient run holds the code next to the N = 10 lock code (`held_code`, the code within 16 below it whose fine[3:0] is 3), so the acquisition step of 8 turns `fine3` on alone. The tracking steps then go from that code up by 1 and back, and down by 1, 2, 1 and 0, so that each tracking line is the highest line changed in one step up and one step down (`tracking_fineK_up`, `tracking_fineK_down`). The carries are fixed codes, so they run in the lock band at the frequency that band gives there, which the bench prints (`code_change_carryK_mhz`). Each carry is held for 3 divider cycles at the frequency that the band table gives it, so the slow codes keep as many periods as the fast ones. The figures go under `dco.transient`:
 
 | key | definition |
 |---|---|
@@ -90,7 +91,7 @@ The transient run holds the code next to the N = 10 lock code (`held_code`, the 
 
 Period 0 is the first whole period that begins after the change. The frequency before the acquisition step is the mean over the 20 periods ahead of it and the settled frequency the mean over the last 10 periods of the hold. Both steps slow the DCO for a few periods whichever way they go, so a plain mean of their shares reads that glitch as an overshoot. The linear response is therefore the part that changes sign with the step, and the glitch is what remains.
 
-The phase cost of a change (`cost_s`) is the phase that the DCO gains over an instant step from the old steady frequency to the new one, in seconds at the DCO output, positive when the edges come early. It is read by `dco_transient.phase_cost` from the rising edges on both sides of the change. The edges before it, after the first 8 periods of the change before, and the edges after its own first 8 periods each get a straight line of edge time against edge number. The two lines share a curvature, which takes up the start drift, and an offset for each count of the divider, whose load moves every tenth edge alike. The cost is the new line's lead over the old one at the instant of the change. Moving the first edge used from 5 to 14 periods after the change moved every cost at tt by 0.4 ps or less, except for the first change of the carries run, which follows the steepest part of the drift (1.4 ps).
+The phase cost of a change (`cost_s`) is the phase that the DCO gains over an instant step at the stamp's instant from the old steady frequency to the new one, in seconds at the DCO output, positive when the edges come early. It is read by `dco_transient.phase_cost` from the rising edges on both sides of the change. The edges before it, after the first 8 periods of the change before, and the edges after its own first 8 periods each get a straight line of edge time against edge number. The two lines share a curvature, which takes up the start drift, and an offset for each count of the divider, whose load moves every tenth edge alike. The cost is the new line's lead over the old one at the instant of the change. Moving the first edge used from 5 to 14 periods after the change moved every cost at tt by 0.4 ps or less, except for the first change of the carries run, which follows the steepest part of the drift (1.4 ps).
 
 `glitch_s` is the cost less what the linear response alone gives (`dco_transient.linear_cost`), taking the period under way at the change as ending at the old frequency, as the model runs it. The model adds it to every change of the same kind (see the note on the code-change cost). A parameter set without `dco.transient`, or whose `code_changes` lack a tracking step, an acquisition step or a carry in either direction in the nominal order, is refused by the model's reader.
 
