@@ -91,11 +91,11 @@ The transient run holds the code next to the N = 10 lock code (`held_code`, the 
 
 Period 0 is the first whole period that begins after the change. The frequency before the acquisition step is the mean over the 20 periods ahead of it and the settled frequency the mean over the last 10 periods of the hold. Both steps slow the DCO for a few periods whichever way they go, so a plain mean of their shares reads that glitch as an overshoot. The linear response is therefore the part that changes sign with the step, and the glitch is what remains.
 
-The phase cost of a change (`cost_s`) is the phase that the DCO gains over an instant step at the stamp's instant from the old steady frequency to the new one, in seconds at the DCO output, positive when the edges come early. It is read by `dco_transient.phase_cost` from the rising edges on both sides of the change. The edges before it, after the first 8 periods of the change before, and the edges after its own first 8 periods each get a straight line of edge time against edge number. The two lines share a curvature, which takes up the start drift, and an offset for each count of the divider, whose load moves every tenth edge alike. The cost is the new line's lead over the old one at the instant of the change. Moving the first edge used from 5 to 14 periods after the change moved every cost at tt by 0.4 ps or less, except for the first change of the carries run, which follows the steepest part of the drift (1.4 ps).
+The phase cost of a change (`cost_s`) is the phase that the DCO gains over an instant step at the stamp's instant from the old steady frequency to the new one, in seconds at the DCO output, positive when the edges come early. It is read by `dco_transient.phase_cost` from the rising edges on both sides of the change. The edges before it, after the first 8 periods of the change before, and the edges after its own first 8 periods each get a straight line of edge time against edge number. The two lines share a curvature, which takes up the start drift, and an offset for each count of the divider, whose load moves every tenth edge alike. The cost is the new line's lead over the old one at the instant of the change. Moving the first edge used from 5 to 11 periods after the change moved a cost by at most 0.73 ps at tt and 0.45 ps at fast, the most for the first carry of the run, which follows the steepest part of the start drift.
 
 `glitch_s` is the cost less what the linear response alone gives (`dco_transient.linear_cost`), taking the period under way at the change as ending at the old frequency, as the model runs it. The model adds it to every change of the same kind (see the note on the code-change cost). A parameter set without `dco.transient`, or whose `code_changes` lack a tracking step, an acquisition step or a carry in either direction in the nominal order, is refused by the model's reader.
 
-The bench prints the drift of each cycle (`start_drift_cycleK_ppm`), the largest from the third cycle on (`start_drift_max_ppm`), every cost and glitch by name (`code_change_cost_NAME_ps`, `code_change_glitch_NAME_ps`) and the largest cost in either sign (`code_change_cost_ps`). The figures are in the note on the code-change cost.
+The model takes the changes in the nominal order. The bench prints the drift of each cycle (`start_drift_cycleK_ppm`), the largest from the third cycle on (`start_drift_max_ppm`), every cost and glitch by name (`code_change_cost_NAME_ps`, `code_change_glitch_NAME_ps`) and the largest cost in either sign (`code_change_cost_ps`). The figures are in the note on the code-change cost.
 
 ## Divider figures
 

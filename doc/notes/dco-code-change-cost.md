@@ -1,51 +1,65 @@
 # Start drift and code-change cost of the DCO on the fine lines
 
-The block characterisation now measures the DCO's frequency over each of the 20 reference cycles after a start and the phase that each kind of code change costs beyond an instant step (see the note on the block characterisation for the runs and the method). With the fine lines of the six binary bits and 31 segments driving the present DAC and band bank, neither meets its target: the start drift from the third cycle on must stay within 100 ppm, and every code change must cost less than 2 ps.
+The block characterisation measures the DCO's frequency over each of the 20 reference cycles after a start and the phase that each kind of code change costs beyond an instant step (see the note on the block characterisation for the runs and the method). The start drift from the third cycle on must stay within 100 ppm, and every code change must cost less than 2 ps. With the fine lines of six binary bits and 31 segments driving the present DAC, neither is met.
 
 ## Results
 
-Schematic, `signoff sim signoff/igla.toml blocks --corner CORNER` on commit cfd7a5e (the DAC and band bank of the fine-line port change). A cost is the phase gained over an instant step, so a negative cost is phase lost. Carries are given up and down, with the segment lines 100 ps late and then with the binary lines 100 ps late, in the lock band.
+Schematic, `signoff sim signoff/igla.toml blocks --corner CORNER` on commit d642884 (the DAC and band bank of the fine-line port change). A cost is the phase gained over an instant step, so a negative cost is phase lost. Each pair is the change up and then back down. The carries run in the lock band, and each change meets the DCO at the phase of its cycle that the loop gives it.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | lock band, held code of the transient run | 3, 1091 | 0, 1315 | 8, 899 |
-| start drift in cycles 0, 1 and 2 (ppm) | -21, -126, +180 | +323, -289, +340 | +68, -56, +67 |
-| start drift in cycles 5 and 19 (ppm) | +848, +1959 | +1759, +4108 | +283, +619 |
-| `start_drift_max_ppm` | 1959 | 4108 | 619 |
-| tracking step, up and down (ps) | -1.18, -3.40 | -0.78, -2.78 | -1.20, -3.01 |
-| acquisition step (`fine3`), up and down (ps) | -3.62, +2.07 | -2.47, +1.63 | -3.34, +2.20 |
-| carry 127 to 128, segments late (ps) | -14.88, -20.40 | -8.19, -16.81 | -13.48, -22.15 |
-| carry 127 to 128, binary late (ps) | -13.58, -23.84 | -8.32, -20.39 | -11.97, -26.20 |
-| carry 191 to 192, segments late (ps) | -13.88, -19.25 | -10.51, -16.16 | -17.47, -19.38 |
-| carry 191 to 192, binary late (ps) | -13.36, -23.49 | -8.51, -20.23 | -13.43, -20.90 |
-| carry 1023 to 1024, segments late (ps) | -11.10, -14.68 | -8.80, -12.92 | -10.11, -11.60 |
-| carry 1023 to 1024, binary late (ps) | -9.73, -17.00 | -7.43, -14.91 | -8.08, -13.57 |
-| carry nearest the lock code, segments late (ps) | 1088: -9.84, -14.23 | 1344: -7.46, -10.92 | 896: -10.33, -12.22 |
-| carry 1663 to 1664, segments late (ps) | -7.95, -11.52 | -6.65, -10.51 | -8.80, -9.00 |
-| carry 1663 to 1664, binary late (ps) | -7.21, -12.44 | -6.26, -11.17 | -6.90, -10.64 |
-| carry 1855 to 1856, segments late (ps) | -7.38, -10.83 | -6.45, -9.47 | -7.83, -7.56 |
-| carry 1855 to 1856, binary late (ps) | -6.92, -11.30 | -5.27, -10.31 | -5.57, -10.71 |
-| frequency at carries 128, 1024 and 1856 (MHz) | 836, 987, 1088 | 857, 971, 1048 | 831, 1019, 1145 |
-| `code_change_cost_ps` | 23.84 | 20.39 | 26.20 |
+| start drift in cycles 0, 1 and 2 (ppm) | -52, -157, +189 | +451, -259, +362 | +29, -80, +42 |
+| start drift in cycles 5 and 19 (ppm) | +876, +1950 | +1769, +4112 | +264, +639 |
+| `start_drift_max_ppm` | 1950 | 4112 | 639 |
+| acquisition step (`fine3`) (ps) | -2.61, +1.93 | -2.00, +1.81 | -3.27, +2.11 |
+| tracking step, `fine2` the highest line (ps) | -1.21, -3.25 | -0.71, -2.92 | -1.44, -3.14 |
+| tracking step, `fine1` the highest line (ps) | -1.61, -1.40 | -1.27, -1.09 | -1.66, -1.40 |
+| tracking step, `fine0` (ps) | -2.33, +0.63 | -1.98, +0.78 | -2.37, +0.61 |
+| carry 127 to 128, segments late (ps) | -14.98, -20.88 | -9.43, -17.04 | -14.28, -18.05 |
+| carry 127 to 128, binary late (ps) | -10.91, -25.02 | -6.48, -19.91 | -12.00, -20.70 |
+| carry 191 to 192, segments late (ps) | -15.13, -21.60 | -11.76, -17.53 | -15.18, -18.09 |
+| carry 1023 to 1024, segments late (ps) | -11.26, -13.64 | -8.97, -12.27 | -10.12, -13.31 |
+| carry 1023 to 1024, binary late (ps) | -8.23, -16.71 | -7.00, -14.19 | -8.97, -14.22 |
+| carry nearest the lock code, segments late (ps) | 1088: -11.37, -13.50 | 1344: -8.17, -10.75 | 896: -10.79, -13.59 |
+| carry 1663 to 1664, segments late (ps) | -8.24, -11.44 | -7.28, -10.07 | -8.19, -8.94 |
+| carry 1855 to 1856, segments late (ps) | -7.49, -10.92 | -6.68, -9.63 | -7.77, -8.01 |
+| carry 1855 to 1856, binary late (ps) | -7.00, -11.50 | -5.47, -10.60 | -5.62, -10.09 |
+| frequency at carries 128, 1024 and 1856 (MHz) | 836, 987, 1088 | 857, 971, 1047 | 832, 1019, 1145 |
+| `code_change_cost_ps` | 25.02 | 19.91 | 20.70 |
+
+Nearly every change loses phase. The acquisition step down and the tracking step that turns `fine0` off gain a little, the first because the linear response lags a falling step. A change costs more when it turns lines on: the tracking step that turns `fine1` and `fine0` on (1092 to 1091 at tt) loses 3.25 ps, the one that turns `fine0` off gains 0.63 ps. A carry down, which turns a segment off and six binary lines on, costs more than the carry up, and more again when the binary lines switch first. The carries cost least near the top of the span, about half of what they cost near the bottom.
 
 The committed parameter sets in `tests/cases` carry the DCO transient of these runs, taken in by `benches/make_params.py CORNER --transient-from RUN`, since the model's reader refuses a set without the code-change costs. The rest of each set is that of its own run, at the same lock band and held code.
 
-Every change loses phase except the acquisition step down, whose gain is the linear response's lag on a falling step. A carry down, which turns a segment off and six binary units on, costs more than the carry up, and more again when the binary lines switch first. The carries cost least near the top of the span, about half of what they cost near the bottom. Moving the first edge read after a change from 5 to 11 periods moved a cost by at most 0.9 ps at tt, 1.7 ps at slow and 0.6 ps at fast, the most for the first carry of the run, which follows the steepest part of the start drift.
-
 ## Cause
 
-Both failures are those that the design review's fourth round traces in the DCO. The bottom plate of an off band capacitor has no DC path and creeps after the start, so the ring keeps speeding up over the 20 cycles, most at slow where band 0 leaves the most units off. Each unit that a change turns on dumps the charge of its dump node into the mirror gate, so every change loses phase, and the carries, which turn on a whole segment or six binary units, lose the most.
+Both failures are those that the design review's fourth round traces in the DCO. The bottom plate of an off band capacitor had no DC path and crept after the start, so the ring kept speeding up over the 20 cycles, most at slow where band 0 leaves the most units off. Each unit that a change turns on dumps the charge of its dump node into the mirror gate, so the changes that turn lines on lose phase, and the carries, which turn on a whole segment or six binary lines, lose the most.
 
 ## Fix
 
-The fix lies in the band bank (every off bottom plate held at a DC level) and in the DAC (each unit steered between the ring and a dump node held at the mirror gate, switch and dump driven as a complementary pair). The measurements need no change for those circuits, and the parameter sets must be made again from them.
+The fix lies in the band bank, whose off plates are now held while the ring is stopped (see the note on the off plates of the band bank), and in the DAC, whose units are to be steered between the ring and a dump node held at the mirror gate. The measurements need no change for either circuit, and the parameter sets must be made again from them.
 
 ## Model
 
-The model keeps the start drift of each cycle and the linear response of the acquisition step, and now adds each change's glitch, the measured cost less the part that the linear response already gives. A change counts as a carry when the segment lines move, as a tracking step when only fine[2:0] move, and as an acquisition step otherwise. It takes the glitch measured for its kind and direction in the nominal order (segments late), interpolated in code between the measured carries and held beyond them. The glitch is shared by the first four periods after the change. Both the drift and the glitches come from the measured values at every corner, so the model follows a quiet DCO with the small values that it shows, not with zero.
+The model keeps the start drift of each cycle and the linear response of the acquisition step, and adds each change's glitch, the measured cost less the part that the linear response already gives. A change counts as a carry when the segment lines move, as a tracking step when only fine[2:0] move, and as an acquisition step otherwise. A carry takes the glitch of the measured carries in its direction, interpolated in code and held beyond them. Any other change takes the glitch of the measured change of its kind and direction whose highest changed line is nearest its own. The glitch is shared by the first four periods after the change. Both the drift and the glitches are the measured values at every corner, so the model follows a quiet DCO with the small values that it shows.
 
 The carry nearest the lock code is measured so that the model holds the glitch where the loop works. The lean characterisation of the loop bench measures only that carry, in the nominal order.
 
+## Against the loop check
+
+The loop bench at tt (`signoff sim signoff/igla.toml loop --corner tt`, schematic, the same DAC and band bank) locked, and its check gave the same transistor response in each run, -54.0 ps on the 2 tau step, -67.8 ps at its peak and -27.1 ps at the end.
+
+| model of the code changes | `model_error_pct` |
+|---|---|
+| one glitch for each kind of change, lines from PWL sources (commit 3f167cd) | 37.2 |
+| tracking glitch by the highest line changed, lines from flops on `div_clk` (commit 0ce7459) | 25.7 |
+| no glitch (the comparison run of the model repeated on the check of commit 3f167cd) | 19.9 |
+
+The model's first form put the glitch of the change from 1092 to 1091 (fine1 and fine0 on) on every tracking step down, also on those that turn lines off only, and so lost phase that the check did not. The present form follows which line turns, and the check agrees with it in the signs. Against the frequency that the gain at the lock code (145 kHz per LSB) and the drift give, the check's DCO ran 265 ppm slow in the reference cycle after 1092 to 1091, and 389 and 501 ppm fast in the cycles after the two changes that turned `fine0` off.
+
+The start drift is carried. In the cycles at the held code before the step, the check's DCO rose by 307 and 517 ppm against cycle 2, and the characterisation's drift gives 299 and 519 ppm. After the step, however, the check's feedback intervals were 1.5 to 3.6 ps shorter than those of the present model in every cycle but the last, so at codes 1088 to 1094 the transistor DCO ran some 150 to 360 ppm faster than the model. A difference that stays through changes of both signs is most likely static, in the model's table between the points about the lock code, across the segment carry at 1088. The glitches, which slow the model as they slow the transistor DCO, make it stand out, so the table about the lock code, not the drift or the code-change cost, is where agreement is to be gained.
+
 ## Cost
 
-The `carries` run adds 103 to 134 CPU-seconds a corner and the tracking step about 7 s to the `transient` run. The whole bench took 302, 291 and 407 CPU-seconds at tt, slow and fast (2.6 minutes of wall time at tt with two runs at a time), against 179 s at tt before (same command on commit 35b5b61).
+The `carries` and `carries_binary_late` runs add 113 and 61 CPU-seconds at tt (90 and 45 at slow, 135 and 70 at fast), and the tracking steps about 48 s to the `transient` run at tt. The whole bench took 391, 329 and 540 CPU-seconds at tt, slow and fast (3.4, 2.8 and 4.6 minutes of wall time with two runs at a time), against 179 s at tt before (same command on commit 35b5b61). The loop bench's lean characterisation runs only the carry nearest the lock code (21 s at tt), and the loop bench took 370 CPU-seconds at tt.
