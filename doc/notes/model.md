@@ -18,7 +18,7 @@ The model closes the real control RTL (`igla_ctrl` and its submodules, unchanged
 
 The DCO runs while `bias_ok`, `dco_en` and `dco_start` are all high, and holds `dco_clk` low otherwise. Its first edge comes `start_delay_s` after `dco_start`. The first periods follow the measured slow start, scaled by the ratio of each listed period to the last one, so the slow start is applied at whatever code the DCO starts from. The frequency is scaled by `1 + temp_coeff * (T - T_corner)` and by `1 + drift`, where the temperature and the drift are variables that a case sets.
 
-Two measured transients act on top of the table. After each start the frequency is scaled by `1 + d(t)`, where `d` is the start drift of the reference cycle in which the period begins (held at its last value after the 20 measured cycles). A change of the band or fine code by `df` reaches the DCO through the linear step response `h`, so period `k` after the change runs at `f_code + (h[k] - 1) df`. Changes that overlap add, and the response of a change starts on the first rising edge after it. On top of that linear response, a change of the fine code alone shortens its first four periods by a quarter of its glitch each, the phase that the transistor DCO gains beyond the linear response (negative, so the periods lengthen, for every change measured so far). The glitch is taken from the measured code changes of its kind and direction: a carry when the segment lines move, interpolated in code between the measured carries, a tracking step when only fine[2:0] move, and an acquisition step otherwise (see the note on the start drift and code-change cost).
+Two measured transients act on top of the table. After each start the frequency is scaled by `1 + d(t)`, where `d` is the start drift of the reference cycle in which the period begins (held at its last value after the 20 measured cycles). A change of the band or fine code by `df` reaches the DCO through the linear step response `h`, so period `k` after the change runs at `f_code + (h[k] - 1) df`. Changes that overlap add, and the response of a change starts on the first rising edge after it. On top of that linear response, a change of the fine code alone shortens its first four periods by a quarter of its glitch each, the phase that the transistor DCO gains beyond the linear response (negative, so the periods lengthen, for every change measured so far). The glitch is taken from the measured code changes of its kind and direction: a carry when the segment lines move, interpolated in code between the measured carries, and otherwise the measured tracking step (only fine[2:0] move) or acquisition step whose highest changed line is nearest the change's own (see the note on the start drift and code-change cost).
 
 Each carry of the fine DAC is placed at its worst measured step. A tracking carry sits at every code 16k + 8 and any other carry at every code 16k, and the low and high worst values alternate from one carry to the next. The seven codes above a carry share the rest of the eight LSBs, so the mean gain stays that of the table and the integral nonlinearity stays within one step. A loop locked near any code therefore meets both worst values within 16 codes. Local table points that lie on a carry (multiples of 8) are left out of the table when the flat file is written, so the measured step there is not counted twice.
 
