@@ -32,6 +32,24 @@ Nearly every change loses phase. The acquisition step down and the tracking step
 
 The committed parameter sets in `tests/cases` carry the DCO transient of these runs, taken in by `benches/make_params.py CORNER --transient-from RUN`, since the model's reader refuses a set without the code-change costs. The rest of each set is that of its own run, at the same lock band and held code.
 
+## With the held off plates
+
+With the band bank that holds its off plates (merged as commit d980fd1), the same command gave a start drift within 100 ppm from the third cycle at every corner. The code-change costs stayed, since they come from the DAC.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock band, held code of the transient run | 3, 1059 | 0, 1283 | 8, 899 |
+| start drift in cycles 0, 1 and 2 (ppm) | +223, +0, -7 | +164, +1, +6 | +53, -32, -29 |
+| start drift in cycles 5 and 19 (ppm) | -2, -9 | +5, +1 | -26, -21 |
+| `start_drift_max_ppm` | 18 | 46 | 42 |
+| tracking step, `fine2` the highest line (ps) | -1.17, -3.27 | -0.74, -2.87 | -1.46, -3.11 |
+| carry 1023 to 1024, segments late (ps) | -11.34, -13.80 | -9.09, -12.41 | -9.70, -12.99 |
+| carry 127 to 128, binary late (ps) | -12.75, -25.10 | -9.74, -20.78 | -12.45, -20.88 |
+| `code_change_cost_ps` | 25.10 | 20.78 | 20.88 |
+| CPU time of the bench (s) | 430 | 341 | 574 |
+
+Every cost lies within 0.9 ps of the table above except the carry 127 to 128 up, the first change of both carries runs, which moved by up to 1.8 ps at tt and 3.3 ps at slow. That change followed the steepest part of the drift before, so its earlier figures carry part of the drift. With the drift gone, moving the first edge read from 5 to 11 periods moved a cost by at most 0.42 ps at any corner.
+
 ## Cause
 
 Both failures are those that the design review's fourth round traces in the DCO. The bottom plate of an off band capacitor had no DC path and crept after the start, so the ring kept speeding up over the 20 cycles, most at slow where band 0 leaves the most units off. Each unit that a change turns on dumps the charge of its dump node into the mirror gate, so the changes that turn lines on lose phase, and the carries, which turn on a whole segment or six binary lines, lose the most.
