@@ -78,6 +78,8 @@ The model's first form put the glitch of the change from 1092 to 1091 (fine1 and
 
 The start drift is carried. In the cycles at the held code before the step, the check's DCO rose by 307 and 517 ppm against cycle 2, and the characterisation's drift gives 299 and 519 ppm. After the step, however, the check's feedback intervals were 1.5 to 3.6 ps shorter than those of the present model in every cycle but the last, so at codes 1088 to 1094 the transistor DCO ran some 150 to 360 ppm faster than the model. A difference that stays through changes of both signs is most likely static, in the model's table between the points about the lock code, across the segment carry at 1088. The glitches, which slow the model as they slow the transistor DCO, make it stand out, so the table about the lock code, not the drift or the code-change cost, is where agreement is to be gained.
 
+With the held off plates (commit d980fd1, same command) the loop bench at tt locked again, and the check went from -52.3 ps on the step through zero to +46.3 ps at the end. The model followed it within 6.8 % of the peak (`model_error_pct`), and within 10.7 % with its glitches set to zero (the comparison run repeated on the same check), so with the drift gone the measured glitches bring the model closer to the transistors.
+
 ## Cost
 
 The `carries` and `carries_binary_late` runs add 113 and 61 CPU-seconds at tt (90 and 45 at slow, 135 and 70 at fast), and the tracking steps about 48 s to the `transient` run at tt. The whole bench took 391, 329 and 540 CPU-seconds at tt, slow and fast (3.4, 2.8 and 4.6 minutes of wall time with two runs at a time), against 179 s at tt before (same command on commit 35b5b61). The loop bench's lean characterisation runs only the carry nearest the lock code (21 s at tt), and the loop bench took 370 CPU-seconds at tt.
