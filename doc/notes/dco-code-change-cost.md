@@ -76,7 +76,7 @@ The loop bench at tt (`signoff sim signoff/igla.toml loop --corner tt`, schemati
 
 The model's first form put the glitch of the change from 1092 to 1091 (fine1 and fine0 on) on every tracking step down, also on those that turn lines off only, and so lost phase that the check did not. The present form follows which line turns, and the check agrees with it in the signs. Against the frequency that the gain at the lock code (145 kHz per LSB) and the drift give, the check's DCO ran 265 ppm slow in the reference cycle after 1092 to 1091, and 389 and 501 ppm fast in the cycles after the two changes that turned `fine0` off.
 
-The start drift is carried. In the cycles at the held code before the step, the check's DCO rose by 307 and 517 ppm against cycle 2, and the characterisation's drift gives 299 and 519 ppm. After the step, however, the check's feedback intervals were 1.5 to 3.6 ps shorter than those of the present model in every cycle but the last, so at codes 1088 to 1094 the transistor DCO ran some 150 to 360 ppm faster than the model. A difference that stays through changes of both signs is most likely static, in the model's table between the points about the lock code, across the segment carry at 1088. The glitches, which slow the model as they slow the transistor DCO, make it stand out, so the table about the lock code, not the drift or the code-change cost, is where agreement is to be gained.
+The start drift is carried. In the cycles at the held code before the step, the check's DCO rose by 307 and 517 ppm against cycle 2, and the characterisation's drift gives 299 and 519 ppm. After the step, however, the check's feedback intervals were 1.5 to 3.6 ps shorter than those of the present model in every cycle but the last, so at codes 1088 to 1094 the transistor DCO ran some 150 to 360 ppm faster than the model. The glitches, which slow the model as they slow the transistor DCO, made that difference stand out. It went away with the held off plates (below), so it came with the drift, whose course after the code has moved a held-code run cannot give.
 
 With the held off plates (commit d980fd1, same command) the loop bench at tt locked again, and the check went from -52.3 ps on the step through zero to +46.3 ps at the end. The model followed it within 6.8 % of the peak (`model_error_pct`), and within 10.7 % with its glitches set to zero (the comparison run repeated on the same check), so with the drift gone the measured glitches bring the model closer to the transistors.
 
