@@ -15,6 +15,7 @@ FOLLOWER_WIDTH = 8              # 10 um devices
 FOLLOWER_SINK = 8               # MD devices, so the follower carries 4 x ibias
 COMPENSATION = 2                # 10 x 10 um gates
 FAST_SWITCHES = 24              # MFAST devices, for about 100 Ohm against the finger gates
+FOOTER_WIDTH = 20               # MFOOT 10 um devices, a few Ohm under every nfet of the chain
 BLEED_FINGERS = 160             # keeps the dump supply fast when nearly every finger is on vp
 
 TRACKING = [("fine0", 1), ("fine1", 2), ("fine2", 4)]
@@ -105,7 +106,7 @@ def enables(sheet):
     sheet.mos(-1000, -1500, "MBOFF", "nfet_01v8", "vbias", "en_b", "VSS", "VSS", 0.42, 0.15,
               note="mirror gates off")
     sheet.mos(-700, -1500, "MUOFF", "nfet_01v8", "vb_diode", "en_b", "VSS", "VSS", 0.42, 0.15,
-              note="finger gates off")
+              note="finger diode off")
     sheet.mos(-400, -1500, "MPOFF", "pfet_01v8", "vp", "dco_en", "VDDA", "VDDA", 0.42, 0.15,
               note="PMOS tails off")
     sheet.mos(-100, -1500, "MNOFF", "nfet_01v8", "vn", "en_b", "VSS", "VSS", 0.42, 0.15,
@@ -113,15 +114,30 @@ def enables(sheet):
     sheet.mos(500, -1500, "MROFF", "pfet_01v8", "vr", "dco_en", "VDDA", "VDDA", 0.42, 0.15,
               note="copy off")
     sheet.mos(800, -1500, "MXOFF", "nfet_01v8", "ud", "en_b", "VSS", "VSS", 0.42, 0.15,
-              note="follower off")
+              note="follower gate low")
+    sheet.mos(-1300, -1800, "MSFON", "pfet_01v8", "sf_top", "en_b", "VDDA", "VDDA", 4, 0.15, 4,
+              note="follower supply: the native follower still conducts with its gate low, "
+                   "about 70 uA into MUOFF in standby without this switch")
+    sheet.cell(-1000, -1800, "inv_4", "x9", [(-40, 0, "en_b", 0), (40, 0, "en_on", 1)])
+    sheet.mos(-700, -1800, "MFOOT", "nfet_01v8", "vs", "en_on", "VSS", "VSS", 10, 0.15, FOOTER_WIDTH,
+              note="source switch of the whole nfet chain: opens in standby, so that the held gates draw no current. "
+                   "The chain's current is the same at every code, so its drop is a constant offset that every device shares")
     sheet.resistor(-1300, -1300, "RD", "dco_en", "en_rc", "VSS", 350,
                    note="res_xhigh_po, about 2 MOhm")
     sheet.mos(-1000, -1300, "MCD_EN", "nfet_01v8", "VSS", "en_rc", "VSS", "VSS", 10, 10, 1,
-              note="gate capacitor, about 0.85 pF: en_late rises about 0.8 us after dco_en, once ibias, the finger gates and the dump node have settled")
+              note="gate capacitor, about 0.85 pF: en_late rises about 0.8 us after dco_en, once ibias and the finger diode have settled")
     sheet.mos(-700, -1300, "MRST", "nfet_01v8", "en_rc", "en_b", "VSS", "VSS", 0.42, 0.15,
               note="resets the delay in standby")
     sheet.cell(-400, -1300, "inv_1", "x5", [(-40, 0, "en_rc", 0), (40, 0, "en_late_b", 1)])
     sheet.cell(-200, -1300, "inv_1", "x6", [(-40, 0, "en_late_b", 0), (40, 0, "en_late", 1)])
+    sheet.cell(100, -1300, "nor2_1", "x7", [(-60, -20, "en_b", 0), (-60, 20, "en_late_b", 0), (60, 0, "link", 1)],
+               "link = dco_en and en_late: the held gates reconnect once the diode has settled, "
+               "and let go at once when dco_en falls")
+    sheet.cell(400, -1300, "nor3_1", "x3", [(-60, -40, "en_b", 0), (-60, 0, "en_late_b", 0), (-60, 40, "dco_start", 0),
+                                             (60, 0, "fast", 1)],
+               "fast charge only while the DCO is stopped with the diode settled, never in standby")
+    sheet.cell(700, -1300, "inv_1", "x4", [(-40, 0, "fast", 0), (40, 0, "fast_b", 1)],
+               "fast_b lags fast by one gate")
     sheet.mos(200, -1500, "MSOFF", "pfet_01v8", "servo", "dco_en", "VDDA", "VDDA", 0.42, 0.15,
               note="dump supply off")
 
@@ -130,21 +146,21 @@ def reference(sheet):
     sheet.text(-1800, -1150, "FINGER REFERENCE", 0.4)
     sheet.text(-1800, -1100, "MUD is an active diode: the follower MSF drives the finger gates from MUD's drain, "
                "so that they charge in a few hundred ns. MUD alone would take microseconds.")
-    sheet.mos(-1300, -1000, "MD", "nfet_01v8_lvt", "vbias", "vbias", "VSS", "VSS", 3.65, 1, 2,
+    sheet.mos(-1300, -1000, "MD", "nfet_01v8_lvt", "vbias", "vbias", "vs", "VSS", 3.65, 1, 2,
               note="ibias diode, small so that the bias starts into a light load")
-    sheet.mos(-1000, -1000, "MREF", "nfet_01v8_lvt", "vr", "vbias", "VSS", "VSS", 0.42, 4.6, 78,
+    sheet.mos(-1000, -1000, "MREF", "nfet_01v8_lvt", "vr", "vbias", "vs", "VSS", 0.42, 4.6, 78,
               note="about 1 x ibias; long devices near weak inversion, whose share of ibias falls as the die heats, "
                    "as the bias's shaping expects")
     sheet.mos(-700, -1000, "MPR", "pfet_01v8", "vr", "vr", "VDDA", "VDDA", 4, 1, 4,
               note="PMOS diode of the copy, wide enough to leave MREF in saturation")
     sheet.mos(-400, -1000, "MPS", "pfet_01v8", "ud", "vr", "VDDA", "VDDA", 4, 1, 4,
               note="1:1 into the finger diode")
-    sheet.mos(-100, -1000, "MUD", "nfet_01v8", "ud", "vb_diode", "VSS", "VSS",
+    sheet.mos(-100, -1000, "MUD", "nfet_01v8", "ud", "vb_diode", "vs", "VSS",
               FINGER["W"], FINGER["L"], UNIT_DIODE_FINGERS,
               note=f"finger diode, {UNIT_DIODE_FINGERS} fingers, so that a finger carries about 180 nA")
-    sheet.mos(-1300, -700, "MSF", "nfet_03v3_nvt", "VDDA", "ud", "vb_diode", "VSS", 10, 0.5, FOLLOWER_WIDTH,
+    sheet.mos(-1300, -700, "MSF", "nfet_03v3_nvt", "sf_top", "ud", "vb_diode", "VSS", 10, 0.5, FOLLOWER_WIDTH,
               note="native follower: its gate sits near its source, so MUD's drain stays near the fingers' drains; wide for gm")
-    sheet.mos(-1000, -700, "MSINK", "nfet_01v8_lvt", "vb_diode", "vbias", "VSS", "VSS", 3.65, 1, FOLLOWER_SINK,
+    sheet.mos(-1000, -700, "MSINK", "nfet_01v8_lvt", "vb_diode", "vbias", "vs", "VSS", 3.65, 1, FOLLOWER_SINK,
               note="follower current")
     sheet.mos(-700, -700, "MCX", "nfet_01v8", "VSS", "ud", "VSS", "VSS", 10, 10, COMPENSATION,
               note="gate capacitor on ud, the dominant pole of the diode loop")
@@ -152,7 +168,7 @@ def reference(sheet):
 
 def mirror(sheet):
     sheet.text(200, -1150, "CONTROL DIODES", 0.4)
-    sheet.mos(300, -1000, "MBASE", "nfet_01v8_lvt", "vp", "vbase", "VSS", "VSS", 3.7, 1, 32,
+    sheet.mos(300, -1000, "MBASE", "nfet_01v8_lvt", "vp", "vbase", "vs", "VSS", 3.7, 1, 32,
               note="base current, 16 x ibias, sets fine code 0; matched to MD so that it keeps its ratio over temperature")
     sheet.mos(600, -1000, "MPD", "pfet_01v8", "vp", "vp", "VDDA", "VDDA", 4, 0.3, 16,
               note="PMOS control diode, stage tails are 13/16 of it: four times the former DAC current, so the fingers run near strong inversion")
@@ -167,25 +183,28 @@ def filter_(sheet):
     sheet.text(1600, -1650, "The finger gates are the capacitor of the first filter. The body of the resistor is tied to vb, "
                "so its own capacitance moves with vb and takes no charge from it. The base gate has its own filter.")
     sheet.text(1600, -1620, "There are no stacked devices, so nothing but gates hangs on vb.")
-    sheet.resistor(1700, -1500, "RF", "vb_diode", "vb", "vb", 32,
+    sheet.text(1600, -1590, "Both filters hold their gates through standby: MLINK, MLINKB and the fast-charge switches "
+               "are open while dco_en is low, and the footer MFOOT stops the fingers and MBASE.")
+    sheet.text(1600, -1560, "A wake therefore starts on the gates as they were, and the diode takes them back only "
+               "once it has settled again.")
+    sheet.mos(1400, -1500, "MLINK", "nfet_01v8", "vb_diode", "link", "vb_in", "VSS", 0.84, 0.15,
+              note="filter input switch, about 1 kOhm against RF; its junction is the one it adds to the held gates")
+    sheet.resistor(1700, -1500, "RF", "vb_in", "vb", "vb", 32,
                    note="res_xhigh_po, 32 um for about 190 kOhm: corner near 10 kHz with the finger gates")
-    sheet.mos(2100, -1500, "MFAST", "nfet_01v8", "vb_diode", "start_b", "vb", "VSS", 0.84, 0.15, FAST_SWITCHES,
-              note="fast charge, closed while the DCO is stopped; twice minimum width for a half-width dummy")
-    sheet.mos(2400, -1500, "MDUMMY", "nfet_01v8", "vb", "start_bb", "vb", "VSS", 0.42, 0.15, FAST_SWITCHES,
+    sheet.mos(2100, -1500, "MFAST", "nfet_01v8", "vb_diode", "fast", "vb", "VSS", 0.84, 0.15, FAST_SWITCHES,
+              note="fast charge, closed while the DCO is stopped with the diode settled; twice minimum width for a half-width dummy")
+    sheet.mos(2400, -1500, "MDUMMY", "nfet_01v8", "vb", "fast_b", "vb", "VSS", 0.42, 0.15, FAST_SWITCHES,
               note="turns on after MFAST is off and takes back its channel charge")
-    sheet.resistor(1700, -1300, "RB0", "vbias", "vbase_1", "vbase", 280,
+    sheet.mos(1400, -1300, "MLINKB", "nfet_01v8", "vbias", "link", "vbase_in", "VSS", 0.42, 0.15,
+              note="base filter input switch, small against 5 MOhm")
+    sheet.resistor(1700, -1300, "RB0", "vbase_in", "vbase_1", "vbase", 280,
                    note="res_xhigh_po, three 280 um segments for 5 MOhm: corner near 10 kHz with CB and MBASE")
     sheet.resistor(1850, -1300, "RB1", "vbase_1", "vbase_2", "vbase", 280)
     sheet.resistor(2000, -1300, "RB2", "vbase_2", "vbase", "vbase", 280)
     sheet.mim(2200, -1300, "CB", "vbase", "VSS", 30, note="MIM, 1.8 pF")
-    sheet.mos(2400, -1300, "MFASTB", "nfet_01v8", "vbias", "start_b", "vbase", "VSS", 0.84, 0.15,
+    sheet.mos(2400, -1300, "MFASTB", "nfet_01v8", "vbias", "fast", "vbase", "VSS", 0.84, 0.15,
               note="fast charge of the base gate")
-    sheet.mos(2700, -1300, "MDUMMYB", "nfet_01v8", "vbase", "start_bb", "vbase", "VSS", 0.42, 0.15)
-    sheet.cell(3100, -1500, "nand2_1", "x3", [(-60, -20, "dco_start", 0), (-60, 20, "en_late", 0),
-                                               (60, 0, "start_b", 1)],
-               "switch drive on VDDA: closed while the DCO is stopped and for the first 0.8 us after dco_en")
-    sheet.cell(3300, -1500, "inv_1", "x4", [(-40, 0, "start_b", 0), (40, 0, "start_bb", 1)],
-               "start_bb lags start_b by one gate")
+    sheet.mos(2700, -1300, "MDUMMYB", "nfet_01v8", "vbase", "fast_b", "vbase", "VSS", 0.42, 0.15)
 
 
 def servo(sheet):
@@ -202,7 +221,7 @@ def servo(sheet):
               note="servo tail, a copy of the ibias copy; slews the servo about 30 V/us into CC")
     sheet.mos(2300, -1000, "MPX", "pfet_01v8", "vd", "servo", "VDDA", "VDDA", 4, 0.5, 8,
               note="dump supply, carries every dumped finger and the bleed")
-    sheet.mos(2600, -1000, "MBLEED", "nfet_01v8", "vd", "vb_diode", "VSS", "VSS",
+    sheet.mos(2600, -1000, "MBLEED", "nfet_01v8", "vd", "vb_diode", "vs", "VSS",
               FINGER["W"], FINGER["L"], BLEED_FINGERS,
               note="bleed, keeps MPX fast when nearly every finger is on vp")
     sheet.mim(2300, -750, "CC", "servo", "vd", 22, note="Miller compensation, about 1 pF")
@@ -217,7 +236,7 @@ def element(sheet, x, line, fingers):
     sheet.mos(x, 350, f"MDM_{line}", "nfet_01v8", "vp", f"{line}_b", "vp", "VSS",
               DUMMY["W"], DUMMY["L"], switches)
     sheet.mos(x, 500, f"MDP_{line}", "nfet_01v8", "vd", f"{line}_b", node, "VSS", SWITCH["W"], SWITCH["L"], switches)
-    sheet.mos(x, 650, f"MF_{line}", "nfet_01v8", node, "vb", "VSS", "VSS", FINGER["W"], FINGER["L"], fingers)
+    sheet.mos(x, 650, f"MF_{line}", "nfet_01v8", node, "vb", "vs", "VSS", FINGER["W"], FINGER["L"], fingers)
 
 
 def array(sheet):
@@ -237,7 +256,7 @@ def array(sheet):
         x += 300
     node = "e_spare"
     sheet.mos(x, 500, "MDP_spare", "nfet_01v8", "vd", "VDDA", node, "VSS", SWITCH["W"], SWITCH["L"])
-    sheet.mos(x, 650, "MF_spare", "nfet_01v8", node, "vb", "VSS", "VSS", FINGER["W"], FINGER["L"])
+    sheet.mos(x, 650, "MF_spare", "nfet_01v8", node, "vb", "vs", "VSS", FINGER["W"], FINGER["L"])
     sheet.text(x - 40, 800, "eighth finger, always dumped")
     x += 300
     for line, fingers in ACQUISITION:
