@@ -195,6 +195,6 @@ echo "vb_settle_ppm = $&vb_error_ppm"
 echo "vb_1us_ppm = $&vb_later_ppm"
 echo "vbase_settle_ppm = $&vbase_error_ppm"
 echo "vbase_1us_ppm = $&vbase_later_ppm"
-wrdata dac_start_waves.txt v(dco_clk) v(dco_start) v(xdco.xdac.vb) v(xdco.vp) v(xdco.xdac.vb_diode) v(xdco.xdac.vbase) v(xdco.xdac.vd) v(xdco.xdac.start_b)
+wrdata dac_start_waves.txt v(dco_clk) v(dco_start) v(xdco.xdac.vb) v(xdco.vp) v(xdco.xdac.vb_diode) v(xdco.xdac.vbase) v(xdco.xdac.vd) v(xdco.xdac.fast) v(xdco.xdac.link)
 .endc
 .end

@@ -14,7 +14,8 @@ UNIT_DIODE_FINGERS = 156        # carries the MREF copy, so a finger carries abo
 FOLLOWER_WIDTH = 8              # 10 um devices
 FOLLOWER_SINK = 8               # MD devices, so the follower carries 4 x ibias
 COMPENSATION = 2                # 10 x 10 um gates
-FAST_SWITCHES = 24              # MFAST devices, for about 100 Ohm against the finger gates
+FAST_SWITCHES = 8               # MFAST devices, about 300 Ohm: the follower, not the switch, sets the charge time,
+                                # and each device adds junction leakage to the held gates
 FOOTER_WIDTH = 20               # MFOOT 10 um devices, a few Ohm under every nfet of the chain
 BLEED_FINGERS = 160             # keeps the dump supply fast when nearly every finger is on vp
 
@@ -197,11 +198,12 @@ def filter_(sheet):
               note="turns on after MFAST is off and takes back its channel charge")
     sheet.mos(1400, -1300, "MLINKB", "nfet_01v8", "vbias", "link", "vbase_in", "VSS", 0.42, 0.15,
               note="base filter input switch, small against 5 MOhm")
-    sheet.resistor(1700, -1300, "RB0", "vbase_in", "vbase_1", "vbase", 280,
-                   note="res_xhigh_po, three 280 um segments for 5 MOhm: corner near 10 kHz with CB and MBASE")
-    sheet.resistor(1850, -1300, "RB1", "vbase_1", "vbase_2", "vbase", 280)
-    sheet.resistor(2000, -1300, "RB2", "vbase_2", "vbase", "vbase", 280)
-    sheet.mim(2200, -1300, "CB", "vbase", "VSS", 30, note="MIM, 1.8 pF")
+    sheet.resistor(1700, -1300, "RB0", "vbase_in", "vbase_1", "vbase", 140,
+                   note="res_xhigh_po, three 140 um segments for 2.5 MOhm: corner near 10 kHz with CB and MBASE")
+    sheet.resistor(1850, -1300, "RB1", "vbase_1", "vbase_2", "vbase", 140)
+    sheet.resistor(2000, -1300, "RB2", "vbase_2", "vbase", "vbase", 140)
+    sheet.mim(2200, -1300, "CB", "vbase", "VSS", 50,
+              note="MIM, 5 pF: holds the base gate through standby against about 11 pA of junction leakage at slow")
     sheet.mos(2400, -1300, "MFASTB", "nfet_01v8", "vbias", "fast", "vbase", "VSS", 0.84, 0.15,
               note="fast charge of the base gate")
     sheet.mos(2700, -1300, "MDUMMYB", "nfet_01v8", "vbase", "fast_b", "vbase", "VSS", 0.42, 0.15)
