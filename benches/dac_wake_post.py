@@ -11,6 +11,7 @@ COLD_CYCLES = 49       # from the cold start at 1.502 us to the standby at 2 us
 BEFORE_CYCLES = 20
 WAKE_CYCLES = 85       # past en_late, where the held gates reconnect
 FIRST_HELD = 3
+VB_TOLERANCE = 50e-6   # about 70 ppm of f at the lock code
 
 
 def main():
@@ -23,9 +24,13 @@ def main():
         starts = clock.rising_edges(time, waveform.column(waves, "v(dco_start)"))
         if len(starts) != 2:
             raise MeasureError(f"dco_start rose {len(starts)} times, not twice")
-        sleeps = clock.falling_edges(time, waveform.column(waves, "v(dco_en)"))
+        enable = waveform.column(waves, "v(dco_en)")
+        sleeps = clock.falling_edges(time, enable)
         if len(sleeps) != 1:
             raise MeasureError(f"dco_en fell {len(sleeps)} times, not once")
+        rises = clock.rising_edges(time, enable)
+        if len(rises) != 2:
+            raise MeasureError(f"dco_en rose {len(rises)} times, not twice")
         edges = clock.rising_edges(time, waveform.column(waves, "v(dco_clk)"))
 
         cold = dco_start.window_frequencies(edges, starts[0], REFERENCE_PERIOD, COLD_CYCLES)
@@ -34,6 +39,9 @@ def main():
         settle = dco_start.settle_error_ppm(windows, FIRST_HELD)
         against_before = max(abs(windows[FIRST_HELD - 1:] / before - 1)) * 1e6
 
+        mirror = waveform.column(waves, "v(xdco.xdac.vb)")
+        awake = time < sleeps[0]
+        cold_settle = dac_wake.settle_time(time[awake], mirror[awake], mirror[awake][-1], VB_TOLERANCE, rises[0])
         held = {}
         for node in ("vb", "vbase"):
             values = waveform.column(waves, f"v(xdco.xdac.{node})")
@@ -42,6 +50,7 @@ def main():
     except MeasureError as error:
         sys.exit(f"dac_wake_post: {error}")
 
+    print(f"vb_cold_settle_ns = {cold_settle * 1e9:.1f}")
     print(f"cold_settle_ppm = {dco_start.settle_error_ppm(cold, FIRST_HELD):.1f}")
     print(f"f_before_mhz = {before / 1e6:.3f}")
     print(f"f_steady_mhz = {windows[-1] / 1e6:.3f}")

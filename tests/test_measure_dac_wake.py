@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.dac_wake import mean_before, value_before
+from measure.dac_wake import mean_before, settle_time, value_before
 
 
 # HELD VALUES
@@ -89,6 +89,7 @@ def test_post_of_a_steady_clock(tmp_path):
     assert result["settle_ppm"] < 20
     assert result["settle_before_ppm"] < 20
     assert abs(result["vb_held_uv"]) < 1
+    assert result["vb_cold_settle_ns"] == 0
 
 
 def test_post_of_a_wake_that_comes_back_fast_and_drooped(tmp_path):
@@ -120,3 +121,26 @@ def test_post_without_waves_fails(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "no such file" in done.stderr
+
+
+# SETTLING
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 10, 10001)
+    values = 1 - np.exp(-time)
+    assert settle_time(time, values, 1.0, 0.01, 0.0) == pytest.approx(np.log(100), abs=2e-3)
+    assert settle_time(time, values, 1.0, 0.01, 1.0) == pytest.approx(np.log(100) - 1, abs=2e-3)
+
+
+def test_settle_time_counts_a_late_excursion():
+    time = np.arange(0, 10.0, 0.5)
+    values = np.zeros_like(time)
+    values[6] = 1.0
+    assert settle_time(time, values, 0.0, 0.1, 0.0) == pytest.approx(3.5)
+    assert settle_time(time, values[::-1], 0.0, 0.1, 0.0) == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("values, tolerance", [([0.0, 0.0, 1.0], 0.1), ([0.0, 0.0, 0.0], 0.0)])
+def test_unsettled_or_garbled_settle_fails(values, tolerance):
+    with pytest.raises(MeasureError):
+        settle_time(np.arange(3.0), np.array(values), 0.0, tolerance, 0.0)
