@@ -13,10 +13,13 @@ DUMMY = dict(W=0.42, L=0.15)    # half a switch, both ends on vp
 UNIT_DIODE_FINGERS = 156        # carries the MREF copy, so a finger carries about 180 nA
 FOLLOWER_WIDTH = 8              # 10 um devices
 FOLLOWER_SINK = 8               # MD devices, so the follower carries 4 x ibias
-COMPENSATION = 2                # 10 x 10 um gates
+COMPENSATION = 8                # 10 x 10 um gates, about 7 pF: with 2 the diode loop rang at about 30 MHz and grew once the fast-charge switch opened
 FAST_SWITCHES = 8               # MFAST devices, about 300 Ohm: the follower, not the switch, sets the charge time,
                                 # and each device adds junction leakage to the held gates
-FOOTER_WIDTH = 20               # MFOOT 10 um devices, a few Ohm under every nfet of the chain
+FINGER_FOOTER = 26              # MFOOT 10 um devices, about 2 mV under the fingers
+DIODE_FOOTER = 2                # MFOOTD, the same drop under MUD (156 against 2048 fingers)
+BASE_FOOTER = 16                # MFOOTB, about 3 mV under MBASE
+BIAS_FOOTER = 2                 # MFOOTR, the same drop under MD and MREF (2 x ibias against 16)
 BLEED_FINGERS = 160             # keeps the dump supply fast when nearly every finger is on vp
 
 TRACKING = [("fine0", 1), ("fine1", 2), ("fine2", 4)]
@@ -120,9 +123,14 @@ def enables(sheet):
               note="follower supply: the native follower still conducts with its gate low, "
                    "about 70 uA into MUOFF in standby without this switch")
     sheet.cell(-1000, -1800, "inv_4", "x9", [(-40, 0, "en_b", 0), (40, 0, "en_on", 1)])
-    sheet.mos(-700, -1800, "MFOOT", "nfet_01v8", "vs", "en_on", "VSS", "VSS", 10, 0.15, FOOTER_WIDTH,
-              note="source switch of the whole nfet chain: opens in standby, so that the held gates draw no current. "
-                   "The chain's current is the same at every code, so its drop is a constant offset that every device shares")
+    sheet.text(-400, -1860, "Source switches open in standby, so that the held gates draw no current. Each pair is sized "
+               "to its currents for equal drops, and no settling current flows under the fingers or MBASE.")
+    sheet.mos(-400, -1800, "MFOOT", "nfet_01v8", "vs", "en_on", "VSS", "VSS", 10, 0.15, FINGER_FOOTER,
+              note="fingers, the same current at every code")
+    sheet.mos(-100, -1800, "MFOOTD", "nfet_01v8", "vs_diode", "en_on", "VSS", "VSS", 10, 0.15, DIODE_FOOTER)
+    sheet.mos(200, -1800, "MFOOTB", "nfet_01v8", "vs_base", "en_on", "VSS", "VSS", 10, 0.15, BASE_FOOTER,
+              note="MBASE")
+    sheet.mos(500, -1800, "MFOOTR", "nfet_01v8", "vs_bias", "en_on", "VSS", "VSS", 10, 0.15, BIAS_FOOTER)
     sheet.resistor(-1300, -1300, "RD", "dco_en", "en_rc", "VSS", 350,
                    note="res_xhigh_po, about 2 MOhm")
     sheet.mos(-1000, -1300, "MCD_EN", "nfet_01v8", "VSS", "en_rc", "VSS", "VSS", 10, 10, 1,
@@ -147,21 +155,21 @@ def reference(sheet):
     sheet.text(-1800, -1150, "FINGER REFERENCE", 0.4)
     sheet.text(-1800, -1100, "MUD is an active diode: the follower MSF drives the finger gates from MUD's drain, "
                "so that they charge in a few hundred ns. MUD alone would take microseconds.")
-    sheet.mos(-1300, -1000, "MD", "nfet_01v8_lvt", "vbias", "vbias", "vs", "VSS", 3.65, 1, 2,
+    sheet.mos(-1300, -1000, "MD", "nfet_01v8_lvt", "vbias", "vbias", "vs_bias", "VSS", 3.65, 1, 2,
               note="ibias diode, small so that the bias starts into a light load")
-    sheet.mos(-1000, -1000, "MREF", "nfet_01v8_lvt", "vr", "vbias", "vs", "VSS", 0.42, 4.6, 78,
+    sheet.mos(-1000, -1000, "MREF", "nfet_01v8_lvt", "vr", "vbias", "vs_bias", "VSS", 0.42, 4.6, 78,
               note="about 1 x ibias; long devices near weak inversion, whose share of ibias falls as the die heats, "
                    "as the bias's shaping expects")
     sheet.mos(-700, -1000, "MPR", "pfet_01v8", "vr", "vr", "VDDA", "VDDA", 4, 1, 4,
               note="PMOS diode of the copy, wide enough to leave MREF in saturation")
     sheet.mos(-400, -1000, "MPS", "pfet_01v8", "ud", "vr", "VDDA", "VDDA", 4, 1, 4,
               note="1:1 into the finger diode")
-    sheet.mos(-100, -1000, "MUD", "nfet_01v8", "ud", "vb_diode", "vs", "VSS",
+    sheet.mos(-100, -1000, "MUD", "nfet_01v8", "ud", "vb_diode", "vs_diode", "VSS",
               FINGER["W"], FINGER["L"], UNIT_DIODE_FINGERS,
               note=f"finger diode, {UNIT_DIODE_FINGERS} fingers, so that a finger carries about 180 nA")
     sheet.mos(-1300, -700, "MSF", "nfet_03v3_nvt", "sf_top", "ud", "vb_diode", "VSS", 10, 0.5, FOLLOWER_WIDTH,
               note="native follower: its gate sits near its source, so MUD's drain stays near the fingers' drains; wide for gm")
-    sheet.mos(-1000, -700, "MSINK", "nfet_01v8_lvt", "vb_diode", "vbias", "vs", "VSS", 3.65, 1, FOLLOWER_SINK,
+    sheet.mos(-1000, -700, "MSINK", "nfet_01v8_lvt", "vb_diode", "vbias", "VSS", "VSS", 3.65, 1, FOLLOWER_SINK,
               note="follower current")
     sheet.mos(-700, -700, "MCX", "nfet_01v8", "VSS", "ud", "VSS", "VSS", 10, 10, COMPENSATION,
               note="gate capacitor on ud, the dominant pole of the diode loop")
@@ -169,7 +177,7 @@ def reference(sheet):
 
 def mirror(sheet):
     sheet.text(200, -1150, "CONTROL DIODES", 0.4)
-    sheet.mos(300, -1000, "MBASE", "nfet_01v8_lvt", "vp", "vbase", "vs", "VSS", 3.7, 1, 32,
+    sheet.mos(300, -1000, "MBASE", "nfet_01v8_lvt", "vp", "vbase", "vs_base", "VSS", 3.7, 1, 32,
               note="base current, 16 x ibias, sets fine code 0; matched to MD so that it keeps its ratio over temperature")
     sheet.mos(600, -1000, "MPD", "pfet_01v8", "vp", "vp", "VDDA", "VDDA", 4, 0.3, 16,
               note="PMOS control diode, stage tails are 13/16 of it: four times the former DAC current, so the fingers run near strong inversion")
@@ -223,7 +231,7 @@ def servo(sheet):
               note="servo tail, a copy of the ibias copy; slews the servo about 30 V/us into CC")
     sheet.mos(2300, -1000, "MPX", "pfet_01v8", "vd", "servo", "VDDA", "VDDA", 4, 0.5, 8,
               note="dump supply, carries every dumped finger and the bleed")
-    sheet.mos(2600, -1000, "MBLEED", "nfet_01v8", "vd", "vb_diode", "vs", "VSS",
+    sheet.mos(2600, -1000, "MBLEED", "nfet_01v8", "vd", "vb_diode", "VSS", "VSS",
               FINGER["W"], FINGER["L"], BLEED_FINGERS,
               note="bleed, keeps MPX fast when nearly every finger is on vp")
     sheet.mim(2300, -750, "CC", "servo", "vd", 22, note="Miller compensation, about 1 pF")
