@@ -22,7 +22,8 @@ vvss VSS 0 0
 * inverters for real edges.
 .param standby=3u
 .param sleep=2u
-.param wake={sleep + standby}
+.param standby_time={standby}
+.param wake={sleep + standby_time}
 .csparam t_sleep={sleep}
 .csparam t_wake={wake}
 .csparam t_end={wake + 1.05u}

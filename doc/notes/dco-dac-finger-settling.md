@@ -15,3 +15,5 @@ The fingers run in strong inversion at 0.42/14 um, which their matching needs, s
 The follower is now a native device (see the note on the follower and the drift). The scratch run with the LVT follower found `vb` within 140 ppm of its final value 500 ns after `dco_en` and within 2 ppm at 900 ns, at tt, slow and fast.
 
 A longer `MREF` (0.42/12 um, 204 devices) was tried afterwards to steepen the full scale's temperature slope. It put about 8 pF on the gate of `MD` and held the bias back, so `vb` was still at 0.01 V when `dac_start` started the DCO (commit ea36262), and it was reverted.
+
+The gates are now held through standby, and the fast-charge switches close only while the DCO is stopped after `en_late` (see the note on the gates held through standby). The finger diode then settles with only its own gates on `vb_diode`, and its compensation on `ud` is four times larger (`MCX` 8 devices), since with 2 devices it rang at about 30 MHz once the fast-charge switch had opened.

@@ -20,15 +20,15 @@ An element has three devices besides its fingers: the switch `MSW` to `vp`, the 
 ## Control chain
 
 - `ibias` ends in the LVT diode `MD` (3.65/1 um, two devices), small so that the bias starts into a light load.
-- `MBASE` (LVT 3.7/1 um, 32 devices) gives the base current of fine code 0, 16 times `ibias`. It sits on `vbase`, filtered from `MD`'s gate by 5 MOhm of res_xhigh_po and a 1.8 pF MIM (corner 10.0 kHz). Being matched to `MD`, the base keeps its ratio to `ibias` over temperature.
+- `MBASE` (LVT 3.7/1 um, 32 devices) gives the base current of fine code 0, 16 times `ibias`. It sits on `vbase`, filtered from `MD`'s gate by 2.5 MOhm of res_xhigh_po and a 5 pF MIM (corner near 10 kHz). Being matched to `MD`, the base keeps its ratio to `ibias` over temperature.
 - `MREF` (LVT 0.42/4.6 um, 78 devices) copies about `ibias` through the PMOS mirror `MPR`/`MPS` into the finger diode `MUD` (156 fingers). Its long devices near weak inversion give the full scale the temperature slope that the old units had, which the bias's shaping was tuned to.
-- `MUD` is an active diode. The follower `MSF` (native nfet_03v3_nvt 10/0.5 um, 8 devices, 4 `ibias` from `MSINK`) drives the finger gates from `MUD`'s drain `ud`, which carries the loop's dominant pole (`MCX`, about 1.7 pF of gate). The finger gates `vb` take about 100 pF, and `MUD` alone would charge them with a time constant near 420 ns. The native device's gate sits a little below its source, so `ud` stays at 0.51 to 0.78 V from 105 to -40 C at tt, near the fingers' drains, and the full scale keeps the temperature slope of a plain diode.
+- `MUD` is an active diode. The follower `MSF` (native nfet_03v3_nvt 10/0.5 um, 8 devices, 4 `ibias` from `MSINK`) drives the finger gates from `MUD`'s drain `ud`, which carries the loop's dominant pole (`MCX`, about 7 pF of gate). The finger gates `vb` take about 100 pF, and `MUD` alone would charge them with a time constant near 420 ns. The native device's gate sits a little below its source, so `ud` stays at 0.51 to 0.78 V from 105 to -40 C at tt, near the fingers' drains, and the full scale keeps the temperature slope of a plain diode.
 - `vb` is filtered from `vb_diode` by 32 um of res_xhigh_po (about 190 kOhm) with the finger gates as capacitor, corner 9.8 kHz. The resistor's body is tied to `vb`, as in the note on the filter string. There are no stacked devices, so nothing but gates hangs on `vb`.
 - `MPD` (4/0.3 um, 16 devices) is four times the former control diode. The stage tails keep their 13 devices, so they copy 13/16 of the sum, and the ring's currents and frequencies stay where they were with four times the DAC current. `MPM` copies a quarter of the sum into the NMOS diode `MND` as before.
 
 ## Start
 
-`MFAST` (0.84/0.15 um, 24 devices, about 100 Ohm) shorts the `vb` filter, and `MFASTB` the `vbase` filter, while the DCO is stopped and for about 0.8 us after `dco_en` rises. The delay is a 2 MOhm res_xhigh_po into a 0.85 pF gate, reset in standby, and `start_b` is the NAND of `dco_start` and the delayed enable. A start within the bias wait of 17 reference cycles therefore runs the ring on the unfiltered gates until `ibias`, the finger gates and the dump node have settled, and the filters then open with nothing left to settle. Half-width dummies on `vb` and `vbase` take back the switches' channel charge.
+Both filters hold their gates through standby, behind the switches `MLINK` and `MLINKB`, and source switches stop the fingers and `MBASE` while `dco_en` is low. The filters join the diode again once the delayed enable `en_late` (a 2 MOhm res_xhigh_po into a 0.85 pF gate, about 0.8 us) has risen. `MFAST` (0.84/0.15 um, 8 devices) shorts the `vb` filter, and `MFASTB` the `vbase` filter, only while the DCO is stopped after that. Half-width dummies on `vb` and `vbase` take back the switches' channel charge. The hold, its leakage and the wake's figures are in the note on the gates held through standby.
 
 ## Dump node servo
 
@@ -128,7 +128,7 @@ With the LVT follower of commit 94c127c the same bench failed one check at tt (t
 
 ## Open points
 
-- A start 17 reference cycles after `dco_en` comes before `ibias` and the finger gates have settled, so its first reference cycles carry that settling (50,977 ppm of drift over cycles 1 to 19 in `dac_start`). The fingers' gate area (about 12,000 um2) is what their matching needs at 180 nA, and the follower settles it in about 0.5 us. A bias wait of about 80 cycles, or holding the gates through standby, would give a settled start.
+- A start 17 reference cycles after `dco_en` came before `ibias` and the finger gates had settled (50,977 ppm of drift over cycles 1 to 19 in `dac_start`). The gates are now held through standby, so a wake starts settled, while the cold start needs a longer first wait (see the note on the gates held through standby).
 - The block characterisation reads carries from short frequency windows. With the LVT follower it read the mid-scale carry at N = 6 (band 10) as -0.47 LSB from three frequency points, while a scratch transient of the DCO at tt (schematic, band 10, 240 periods after the 60th) read the same step as 1.01 LSB (588.366, 589.158 and 589.258 MHz at fine 1015, 1023 and 1024), so a model can carry a carry error that the window made.
 - The DCO takes 3.25 mW at 1.0 GHz at tt, above the plan's 3.0 mW. The follower, the servo and the bleed take about 170 uA of it.
 - The held-code drift is 4.23 % at slow (4.02 % with the old DAC) and 4.14 % at fast (4.47 %); the row was already unmet at both.
