@@ -40,8 +40,11 @@ def main():
         against_before = max(abs(windows[FIRST_HELD - 1:] / before - 1)) * 1e6
 
         mirror = waveform.column(waves, "v(xdco.xdac.vb)")
-        awake = time < sleeps[0]
-        cold_settle = dac_wake.settle_time(time[awake], mirror[awake], mirror[awake][-1], VB_TOLERANCE, rises[0])
+        # The fast-charge switch opens at the start with a step of its own, so the settling is
+        # read against the last value before it.
+        stopped = time < starts[0]
+        cold_settle = dac_wake.settle_time(time[stopped], mirror[stopped], mirror[stopped][-1], VB_TOLERANCE,
+                                           rises[0])
         held = {}
         for node in ("vb", "vbase"):
             values = waveform.column(waves, f"v(xdco.xdac.{node})")

@@ -51,13 +51,44 @@ Most of the leakage is the junctions of the switches on the held nodes. The gate
 
 ## Results
 
-RESULTS
+Bench `dac_wake` (schematic, commit 4f8d54d) starts the DCO 150 reference cycles after `dco_en`, runs it to 2 us, takes `dco_en`, `bias_en` and `dco_start` low together for a standby of 3 us, raises `dco_en` and `bias_en` again and starts the DCO 17 reference cycles later. It prints the frequency of each of the 85 reference cycles after that start against the last of them, and against the mean of the 20 cycles before the standby. Each run took about 8 minutes on one process.
+
+| figure | tt (band 3, fine 1262) | slow (band 0, fine 1438) |
+|---|---|---|
+| frequency before the standby (MHz) | 1027.943 | 1014.139 |
+| steady frequency after the wake (MHz) | 1027.840 | 1014.079 |
+| cycles 1, 2 and 3 after the wake's start (ppm) | -1296, -301, -254 | -1907, -637, -531 |
+| largest error from cycle 3 on (ppm) | 254 | 531 |
+| first cycle after which every cycle is within 1e-4 | 11 | 21 |
+| largest error from cycle 3 on, against the frequency before the standby (ppm) | 354 | 590 |
+| `vb` at the wake's start, against before the standby (uV) | -232 | -631 |
+| `vbase` at the wake's start, against before the standby (uV) | -41 | -41 |
+| VDDA current of the DCO and bias in standby (uA) | 1.45 | 1.63 |
+
+The target of 1e-4 from the third cycle is not met at 17 cycles. The remaining error is the return of the held `vb`, which follows the fingers' sources and drains back to their operating points over a few hundred ns: it is 31.6 mV low 50 ns after `dco_en`, 4.6 mV at 100 ns, 235 uV at the start (170 ns), 26 uV at 300 ns and 2 uV at 400 ns at tt, and 83 and 25 uV at 300 and 400 ns at slow. Before the hold the same start drifted 50,977 ppm over cycles 1 to 19. The cycles from `en_late` on (cycle 60 at tt) move by less than 20 ppm, so reconnecting the filters costs nothing visible. The standby current is an average over the last 1.8 us of the standby, while the fingers' sources still float up. The operating point in standby draws 8 nA at tt and 39 nA at slow.
+
+LONGER
+
+Other benches on the same netlist (schematic, one corner each, `signoff sim signoff/igla.toml BENCH --corner C`), against the steered DAC as merged (commit 0c7acc9):
+
+| figure | tt | slow | fast | before, tt / slow / fast |
+|---|---|---|---|---|
+| lowest frequency (MHz) | 360.8 | 246.4 | 546.7 | 360.9 / 247.0 / 545.3 |
+| highest frequency (MHz) | 1529.0 | 1067.9 | 2236.7 | 1524.6 / 1066.6 / 2230.2 |
+| smallest band overlap (%) | 58.9 | 48.3 | 65.5 | 57.3 / 45.8 / 64.1 |
+| smallest fine span (%) | 27.13 | 23.63 | 29.20 | 26.8 / 23.1 / 28.9 |
+| largest tracking LSB (ppm) | 179.8 | 156.3 | 201.6 | 180 / 156 / 202 |
+| held-code drift (%) | 1.12 | 4.07 | 4.22 | 1.45 / 4.23 / 4.14 |
+
+At tt, `bias_start` gives 127.5 ns (limit 300), `dac_current` gives filter corners of 9.69 kHz on `vb` and 8.92 kHz on `vbase` and tail copies of 368.6 and 664.4 uA at fine 0 and 2047, and `dac_carry` over 10 samples gives a worst tracking error of 0.062 LSB and other carries of 0.42 to 1.39 LSB. The `dco` runs took 1.2 to 1.8 minutes each, `bias_start` 49 s and `dac_carry` 38 s on five processes.
 
 ## Cold start
 
 At the first `dco_en` after reset the gates are at 0 V, and `link` and `fast` stay open until `en_late`. A DCO started before that has neither finger nor base current and does not oscillate: `dac_start` (start 17 cycles after `dco_en`, tt, schematic) found no DCO edge in 1.2 us, with `vb` at 2 mV at the start and 54 mV at its end, charging through `RF` alone. SEARCH's first windows would therefore count nothing, until a stop between windows after `en_late` lets `fast` charge the gates.
 
-COLD
+With a wait of 150 reference cycles (the cold start of `dac_wake`) the gates are settled at tt before the start: `vb` is within 50 uV of its final value 1.26 us after `dco_en`, and cycles 3 to 49 stay within 18 ppm of cycle 49. At slow `en_late` comes later, `vb` reaches 50 uV of its value before the start only 1.49 us after `dco_en`, just ahead of the start, and cycles 3 to 49 stay within 67 ppm.
+
+The cold start therefore needs a first wait of about 200 reference cycles (2 us) from `bias_en` at every corner, while a wake from held gates needs only the return of `vb`. From the figures above, a wake wait of about 40 cycles would put the third cycle about 0.43 us after `dco_en`, where `vb` is within about 25 uV (about 30 ppm at slow); this was estimated and not run. The BIAS and WAKE waits should therefore differ. BIAS_WAIT is one register for both today.
 
 ## Design failures met
 
