@@ -65,7 +65,7 @@ Bench `dac_wake` (schematic, commit 4f8d54d) starts the DCO 150 reference cycles
 | `vbase` at the wake's start, against before the standby (uV) | -41 | -41 |
 | VDDA current of the DCO and bias in standby (uA) | 1.45 | 1.63 |
 
-The target of 1e-4 from the third cycle is not met at 17 cycles. The remaining error is the return of the held `vb`, which follows the fingers' sources and drains back to their operating points over a few hundred ns. It is 31.6 mV low 50 ns after `dco_en`, 4.6 mV at 100 ns, 235 uV at the start (170 ns), 26 uV at 300 ns and 2 uV at 400 ns at tt, and 83 and 25 uV at 300 and 400 ns at slow. Before the hold the same start drifted 50,977 ppm over cycles 1 to 19. The slow node is the dump node `vd`. A scratch copy of the bench at tt with the DCO held stopped and a 1 us standby shows it falling from 0.77 V to 0.04 V within 50 ns of the wake, because the source switches let the dumped fingers and the bleed draw their current at once, while the servo's tail waits for `ibias` and `MPX` stays off for about 80 ns. The dumped fingers then sit in their linear region, their channel charge pulls the held `vb` down by up to 35 mV, and `vb` returns only as `vd` recovers (0.46 V at 150 ns, 0.56 V at 300 ns). A source for `vd` that is ready at the wake, or a later start, would remove this. The cycles from `en_late` on (cycle 60 at tt) move by less than 20 ppm, so reconnecting the filters costs nothing visible. The standby current is an average over the last 1.8 us of the standby, while the fingers' sources still float up. The operating point in standby draws 8 nA at tt and 39 nA at slow.
+The target of 1e-4 from the third cycle is not met at 17 cycles. The remaining error is the return of the held `vb`, which follows the fingers' sources and drains back to their operating points over a few hundred ns. It is 31.6 mV low 50 ns after `dco_en`, 4.6 mV at 100 ns, 235 uV at the start (170 ns), 26 uV at 300 ns and 2 uV at 400 ns at tt, and 83 and 25 uV at 300 and 400 ns at slow. Before the hold the same start drifted 50,977 ppm over cycles 1 to 19. The slow node is the dump node `vd`. A scratch copy of the bench at tt with the DCO held stopped and a 1 us standby shows it falling from 0.77 V to 0.04 V within 50 ns of the wake, because the source switches let the dumped fingers and the bleed draw their current at once, while the servo's tail waits for `ibias` and `MPX` stays off for about 80 ns. The dumped fingers then sit in their linear region, their channel charge pulls the held `vb` down by up to 35 mV, and `vb` returns only as `vd` recovers (0.46 V at 150 ns, 0.56 V at 300 ns). A source for `vd` that is ready at the wake, or a later start, would remove this. Turning `MPX` fully on in standby instead of off was tried in the same scratch deck: `vd` then rises to VDDA, above the servo pair's input range, and falls back at only about 1.3 V/us, so that change was not kept. The cycles from `en_late` on (cycle 60 at tt) move by less than 20 ppm, so reconnecting the filters costs nothing visible. The standby current is an average over the last 1.8 us of the standby, while the fingers' sources still float up. The operating point in standby draws 8 nA at tt and 39 nA at slow.
 
 LONGER
 
