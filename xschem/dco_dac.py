@@ -149,6 +149,14 @@ def enables(sheet):
                "fast_b lags fast by one gate")
     sheet.mos(200, -1500, "MSOFF", "pfet_01v8", "servo", "dco_en", "VDDA", "VDDA", 0.42, 0.15,
               note="dump supply off")
+    sheet.resistor(-1300, -2100, "RDE", "dco_en", "catch_rc", "VSS", 40,
+                   note="res_xhigh_po, about 230 kOhm: catch lasts about 90 ns, until ibias has started the servo")
+    sheet.mos(-1000, -2100, "MCE", "nfet_01v8", "VSS", "catch_rc", "VSS", "VSS", 10, 10, 1)
+    sheet.mos(-700, -2100, "MRSTE", "nfet_01v8", "catch_rc", "en_b", "VSS", "VSS", 0.42, 0.15)
+    sheet.cell(-400, -2100, "inv_1", "x10", [(-40, 0, "catch_rc", 0), (40, 0, "catch_end_b", 1)])
+    sheet.cell(-200, -2100, "inv_1", "x11", [(-40, 0, "catch_end_b", 0), (40, 0, "catch_end", 1)])
+    sheet.cell(100, -2100, "nor2_1", "x12", [(-60, -20, "en_b", 0), (-60, 20, "catch_end", 0), (60, 0, "catch", 1)],
+               "catch = dco_en for its first 90 ns")
 
 
 def reference(sheet):
@@ -237,6 +245,11 @@ def servo(sheet):
     sheet.mim(2300, -750, "CC", "servo", "vd", 22, note="Miller compensation, about 1 pF")
     sheet.mos(2600, -750, "MCD", "pfet_01v8", "VDDA", "vd", "VDDA", "VDDA", 10, 10, 3,
               note="PMOS gate capacitor, about 2.5 pF on vd")
+    sheet.mos(2900, -1000, "MCATCH", "nfet_01v8", "vd", "catch", "vp", "VSS", 0.84, 0.15, 4,
+              note="holds vd at vp for the first 90 ns after dco_en: the dumped fingers draw their current "
+                   "at once, while the servo waits for ibias, and vd would fall into their linear region")
+    sheet.mos(2900, -750, "MCATCHS", "nfet_01v8", "servo", "catch", "vp", "VSS", 0.84, 0.15,
+              note="starts the servo output at vp, near its operating point, so that it takes over without a step")
 
 
 def element(sheet, x, line, fingers):
