@@ -17,6 +17,8 @@ The finger gates `vb` (about 68 pF in operation) and the base gate `vbase` keep 
 | `MSFON` | pfet_01v8 4/0.15 um, 4 devices | supply switch of the native follower |
 | `CB` | MIM 50 x 50 um, 5 pF | base filter capacitor, with `RB` cut to 2.5 MOhm for the same 10 kHz corner |
 | `MCX` | 10/10 um, 8 devices | dominant pole of the finger diode loop |
+| `MCATCH` | nfet_01v8 0.84/0.15 um, 4 devices | holds the dump node `vd` at `vp` while `catch` is high |
+| `MCATCHS` | nfet_01v8 0.84/0.15 um | holds the servo output at `vp` while `catch` is high |
 
 The control signals are made on the cell from `dco_en`, `dco_start` and the delayed enable `en_late` (about 0.8 us after `dco_en`, reset at once when it falls):
 
@@ -25,8 +27,9 @@ The control signals are made on the cell from `dco_en`, `dco_start` and the dela
 | `link` | `dco_en` and `en_late` | nor2 of `en_b` and `en_late_b` |
 | `fast` | `dco_en` and `en_late` and not `dco_start` | nor3 |
 | `en_on` | `dco_en` | inv_4 |
+| `catch` | the first 90 ns of `dco_en` | nor2 of `en_b` and a second, 230 kOhm RC |
 
-In standby every switch to the held gates is open and the four source switches are off, so the fingers and `MBASE` draw nothing although their gates stay up. At a wake the source switches close with `dco_en`, and the DCO runs on the held gates from its first cycle. The diode loop settles on its own, with only `MUD`, the bleed and `MLINK` on `vb_diode`. Once `en_late` rises, `link` joins the filters to their sources again, and `fast` closes only while the DCO is stopped, never during the TRACK that a wake resumes.
+In standby every switch to the held gates is open and the four source switches are off, so the fingers and `MBASE` draw nothing although their gates stay up. At a wake the source switches close with `dco_en`, and the DCO runs on the held gates from its first cycle. For the first 90 ns `catch` ties the dump node and the servo output to `vp`, until `ibias` has started the servo, so that the dumped fingers stay in saturation and the servo starts near its operating point. The diode loop settles on its own, with only `MUD`, the bleed and `MLINK` on `vb_diode`. Once `en_late` rises, `link` joins the filters to their sources again, and `fast` closes only while the DCO is stopped, never during the TRACK that a wake resumes.
 
 `fast` is gated by `dco_en` as well as by `en_late`, because `dco_start` and `dco_en` fall on the same reference edge at standby entry, and `en_late` follows only after the reset of its RC. Without that term `MFAST` would close for several ns while `MUOFF` pulls `vb_diode` down.
 
