@@ -54,47 +54,45 @@ Most of the leakage is the junctions of the switches on the held nodes. The gate
 
 ## Results
 
-Bench `dac_wake` (schematic, commit 4f8d54d) starts the DCO 150 reference cycles after `dco_en`, runs it to 2 us, takes `dco_en`, `bias_en` and `dco_start` low together for a standby of 3 us, raises `dco_en` and `bias_en` again and starts the DCO 17 reference cycles later. It prints the frequency of each of the 85 reference cycles after that start against the last of them, and against the mean of the 20 cycles before the standby. Each run took about 8 minutes on one process.
+Bench `dac_wake` (schematic, commit 9c4b5ae) starts the DCO 150 reference cycles after `dco_en`, runs it to 2 us, takes `dco_en`, `bias_en` and `dco_start` low together for a standby of 3 us, raises `dco_en` and `bias_en` again and starts the DCO 17 reference cycles later. It prints the frequency of each of the 85 reference cycles after that start against the last of them, and against the mean of the 20 cycles before the standby. Each run took about 8 minutes on one process.
 
 | figure | tt (band 3, fine 1262) | slow (band 0, fine 1438) |
 |---|---|---|
-| frequency before the standby (MHz) | 1027.943 | 1014.139 |
-| steady frequency after the wake (MHz) | 1027.840 | 1014.079 |
-| cycles 1, 2 and 3 after the wake's start (ppm) | -1296, -301, -254 | -1907, -637, -531 |
-| largest error from cycle 3 on (ppm) | 254 | 531 |
-| first cycle after which every cycle is within 1e-4 | 11 | 21 |
-| largest error from cycle 3 on, against the frequency before the standby (ppm) | 354 | 590 |
-| `vb` at the wake's start, against before the standby (uV) | -232 | -631 |
-| `vbase` at the wake's start, against before the standby (uV) | -41 | -41 |
+| frequency before the standby (MHz) | 1027.943 | 1014.085 |
+| steady frequency after the wake (MHz) | 1027.830 | 1014.023 |
+| cycles 1, 2 and 3 after the wake's start (ppm) | -1010, -71, -67 | -1089, +4, -2 |
+| largest error from cycle 3 on (ppm) | 67 | 65 |
+| largest error from cycle 3 on, against the frequency before the standby (ppm) | 176 | 126 |
+| `vb` at the wake's start, against before the standby (uV) | -25 | +89 |
+| `vbase` at the wake's start, against before the standby (uV) | -42 | -42 |
 | VDDA current of the DCO and bias in standby (uA) | 1.45 | 1.63 |
 
-The target of 1e-4 from the third cycle is not met at 17 cycles. The remaining error is the return of the held `vb`, which follows the fingers' sources and drains back to their operating points over a few hundred ns. It is 31.6 mV low 50 ns after `dco_en`, 4.6 mV at 100 ns, 235 uV at the start (170 ns), 26 uV at 300 ns and 2 uV at 400 ns at tt, and 83 and 25 uV at 300 and 400 ns at slow. Before the hold the same start drifted 50,977 ppm over cycles 1 to 19. The slow node is the dump node `vd`. A scratch copy of the bench at tt with the DCO held stopped and a 1 us standby shows it falling from 0.77 V to 0.04 V within 50 ns of the wake, because the source switches let the dumped fingers and the bleed draw their current at once, while the servo's tail waits for `ibias` and `MPX` stays off for about 80 ns. The dumped fingers then sit in their linear region, their channel charge pulls the held `vb` down by up to 35 mV, and `vb` returns only as `vd` recovers (0.46 V at 150 ns, 0.56 V at 300 ns). A source for `vd` that is ready at the wake, or a later start, would remove this. Turning `MPX` fully on in standby instead of off was tried in the same scratch deck: `vd` then rises to VDDA, above the servo pair's input range, and falls back at only about 1.3 V/us, so that change was not kept. The cycles from `en_late` on (cycle 60 at tt) move by less than 20 ppm, so reconnecting the filters costs nothing visible. The standby current is an average over the last 1.8 us of the standby, while the fingers' sources still float up. The operating point in standby draws 8 nA at tt and 39 nA at slow.
+The wake is within 1e-4 of its steady frequency from the third cycle at both corners. The steady frequency after the wake lies 110 ppm (tt) and 61 ppm (slow) below the one before the standby, mostly from the 42 uV that `vbase` loses between standby entry and wake. This is a static offset of the kind the relock case covers with its 1 % drift, and once `link` closes the filter takes `vbase` back over tens of us. The first cycle is slow at every start, since the ring starts from rest within it. The standby current is an average over the last 1.8 us of the standby, while the fingers' sources still float up. The operating point in standby draws 8 nA at tt and 39 nA at slow. A longer standby was not simulated, and its droop is scaled from the leakage above.
 
-LONGER
-
-Other benches on the same netlist (schematic, one corner each, `signoff sim signoff/igla.toml BENCH --corner C`), against the steered DAC as merged (commit 0c7acc9):
+Other benches on the same netlist (schematic, commit 9c4b5ae, one corner each, `signoff sim signoff/igla.toml BENCH --corner C`), against the steered DAC as merged (commit 0c7acc9):
 
 | figure | tt | slow | fast | before, tt / slow / fast |
 |---|---|---|---|---|
-| lowest frequency (MHz) | 360.8 | 246.4 | 546.7 | 360.9 / 247.0 / 545.3 |
-| highest frequency (MHz) | 1529.0 | 1067.9 | 2236.7 | 1524.6 / 1066.6 / 2230.2 |
+| lowest frequency (MHz) | 360.9 | 246.3 | 546.6 | 360.9 / 247.0 / 545.3 |
+| highest frequency (MHz) | 1529.0 | 1067.9 | 2236.8 | 1524.6 / 1066.6 / 2230.2 |
 | smallest band overlap (%) | 58.9 | 48.3 | 65.5 | 57.3 / 45.8 / 64.1 |
 | smallest fine span (%) | 27.13 | 23.63 | 29.20 | 26.8 / 23.1 / 28.9 |
-| largest tracking LSB (ppm) | 179.8 | 156.3 | 201.6 | 180 / 156 / 202 |
-| held-code drift (%) | 1.12 | 4.07 | 4.22 | 1.45 / 4.23 / 4.14 |
+| largest tracking LSB (ppm) | 179.7 | 156.4 | 201.7 | 180 / 156 / 202 |
+| held-code drift (%) | 1.12 | 4.08 | 4.22 | 1.45 / 4.23 / 4.14 |
 
-At tt, `bias_start` gives 127.5 ns (limit 300), `dac_current` gives filter corners of 9.69 kHz on `vb` and 8.92 kHz on `vbase` and tail copies of 368.6 and 664.4 uA at fine 0 and 2047, and `dac_carry` over 10 samples gives a worst tracking error of 0.062 LSB and other carries of 0.42 to 1.39 LSB. The `dco` runs took 1.2 to 1.8 minutes each, `bias_start` 49 s and `dac_carry` 38 s on five processes.
+At tt, `bias_start` gives 127.5 ns (limit 300), `dac_current` gives filter corners of 9.69 kHz on `vb` and 8.92 kHz on `vbase` and tail copies of 368.6 and 664.4 uA at fine 0 and 2047, and `dac_carry` over 10 samples gives a worst tracking error of 0.117 LSB and other carries of 0.53 to 1.59 LSB. The `dco` runs took 1.2 to 1.6 minutes each and `bias_start` 49 s, each on one process, and `dac_carry` about 40 s on several.
 
 ## Cold start
 
-At the first `dco_en` after reset the gates are at 0 V, and `link` and `fast` stay open until `en_late`. A DCO started before that has neither finger nor base current and does not oscillate: `dac_start` (start 17 cycles after `dco_en`, tt, schematic) found no DCO edge in 1.2 us, with `vb` at 2 mV at the start and 54 mV at its end, charging through `RF` alone. SEARCH's first windows would therefore count nothing, until a stop between windows after `en_late` lets `fast` charge the gates.
+At the first `dco_en` after reset the gates are at 0 V, and `link` and `fast` stay open until `en_late`. A DCO started before that has neither finger nor base current and does not oscillate. Bench `dac_start` (start 17 cycles after `dco_en`, tt, schematic, commit 9c4b5ae) found no DCO edge in its 1.2 us, with `vb` at 0.6 mV at the start and 51 mV at 1.17 us, charging through `RF` alone, so its post stops at the first window. SEARCH's first windows would therefore count nothing, until a stop between windows after `en_late` lets `fast` charge the gates.
 
-With a wait of 150 reference cycles (the cold start of `dac_wake`) the gates are settled at tt before the start: `vb` is within 50 uV of its final value 1.26 us after `dco_en`, and cycles 3 to 49 stay within 18 ppm of cycle 49. At slow `en_late` comes later, `vb` reaches 50 uV of its value before the start only 1.49 us after `dco_en`, just ahead of the start, and cycles 3 to 49 stay within 67 ppm.
+With a wait of 150 reference cycles (the cold start of `dac_wake`) the gates are settled at tt before the start: `vb` is within 50 uV of its value at the start 1.26 us after `dco_en`, and cycles 3 to 49 stay within 18 ppm of cycle 49. At slow `en_late` comes later, `vb` gets there only 1.50 us after `dco_en`, at the start itself, and cycles 3 to 49 stay within 101 ppm.
 
-The cold start therefore needs a first wait of about 200 reference cycles (2 us) from `bias_en` at every corner, while a wake from held gates needs only the return of `vb`. From the figures above, a wake wait of about 40 cycles would put the third cycle about 0.43 us after `dco_en`, where `vb` is within about 25 uV (about 30 ppm at slow); this was estimated and not run. The BIAS and WAKE waits should therefore differ. BIAS_WAIT is one register for both today.
+The cold start therefore needs a first wait of about 200 reference cycles (2 us) from `bias_en` at every corner, while a wake from held gates is settled from the third cycle with the 17 cycles of the loop bench, and so also with the register's 32. The BIAS and WAKE waits should therefore differ, and BIAS_WAIT is one register for both today. Adding about 1.8 us to the cold start takes the model's cold start at fast (14.82 us) past its limit of 15 us, unless SEARCH and GAIN give the time back. A shorter `en_late` would shorten the cold wait, but it was not tried.
 
 ## Design failures met
 
 - The native follower conducts with its gate at 0 V. In standby `MUOFF` held `vb_diode` at 0.22 V against it, and the DCO and bias drew 71 uA from VDDA (operating point at tt, before this change). `MSFON` now cuts the follower's supply, and the same point draws 8 nA.
 - A single source switch under every nfet of the chain let the settling currents of the diode loop move the fingers' sources. After a 3 us standby the wake's frequency swung by up to 6,559 ppm with a period of seven reference cycles (bench `dac_wake`, tt, first version). The switches are now split as above.
 - The finger diode loop rang at about 30 MHz once the fast-charge switch opened and its load fell from about 100 pF to about 16 pF. In `dac_start` on the steered DAC as merged (tt, schematic) `vb_diode` swung 4.3 mV peak to peak from 0.8 to 0.9 us and 57.7 mV from 1.1 to 1.2 us, while the filtered `vb` moved 45 uV. Four times the compensation on `ud` (`MCX` 8 devices) removed it: a scratch run at tt gave 1 uV on `vb_diode` from 1.4 us on and every reference cycle within 1 ppm from the second, where 16 devices settled more slowly.
+- Without the catch switches the wake was not settled by the third cycle: cycle 3 lay 254 ppm (tt) and 531 ppm (slow) from the steady frequency, and every cycle stayed within 1e-4 only from cycle 11 (tt) and 21 (slow) (bench `dac_wake`, commit 4f8d54d). The dump node `vd` was the slow node. A scratch copy of the bench at tt with the DCO held stopped and a 1 us standby showed it falling from 0.77 V to 0.04 V within 50 ns of the wake, because the source switches let the dumped fingers and the bleed draw their current at once, while the servo's tail waited for `ibias` and `MPX` stayed off for about 80 ns. The dumped fingers then sat in their linear region, their channel charge pulled the held `vb` down by up to 35 mV, and `vb` returned only as `vd` recovered. With `MCATCH` and `MCATCHS` the same scratch deck kept `vb` within 75 uV of its value through the wake. Tying only `vd` to `vp` left the servo output high, and `vd` fell as soon as the switch opened. Turning `MPX` fully on in standby instead of off put `vd` at VDDA, above the servo pair's input range, from where it fell at only about 1.3 V/us.
