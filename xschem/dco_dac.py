@@ -215,7 +215,7 @@ def filter_(sheet):
     sheet.mos(1400, -1300, "MLINKB", "nfet_01v8", "vbias", "link", "vbase_in", "VSS", 0.42, 0.15,
               note="base filter input switch, small against 5 MOhm")
     sheet.resistor(1700, -1300, "RB0", "vbase_in", "vbase_1", "vbase", 140,
-                   note="res_xhigh_po, three 140 um segments for 2.5 MOhm: corner near 10 kHz with CB and MBASE")
+                   note="res_xhigh_po, three 140 um segments for 2.5 MOhm: corner near 9 kHz with CB and MBASE")
     sheet.resistor(1850, -1300, "RB1", "vbase_1", "vbase_2", "vbase", 140)
     sheet.resistor(2000, -1300, "RB2", "vbase_2", "vbase", "vbase", 140)
     sheet.mim(2200, -1300, "CB", "vbase", "VSS", 50,

@@ -15,7 +15,7 @@ The finger gates `vb` (about 68 pF in operation) and the base gate `vbase` keep 
 | `MFOOTB` | 10/0.15 um, 16 devices | source switch of `MBASE` |
 | `MFOOTR` | 10/0.15 um, 2 devices | source switch of `MD` and `MREF`, the same drop as `MFOOTB` |
 | `MSFON` | pfet_01v8 4/0.15 um, 4 devices | supply switch of the native follower |
-| `CB` | MIM 50 x 50 um, 5 pF | base filter capacitor, with `RB` cut to 2.5 MOhm for the same 10 kHz corner |
+| `CB` | MIM 50 x 50 um, 5 pF | base filter capacitor, with `RB` cut to 2.5 MOhm, for a corner of 8.9 kHz |
 | `MCX` | 10/10 um, 8 devices | dominant pole of the finger diode loop |
 | `MCATCH` | nfet_01v8 0.84/0.15 um, 4 devices | holds the dump node `vd` at `vp` while `catch` is high |
 | `MCATCHS` | nfet_01v8 0.84/0.15 um | holds the servo output at `vp` while `catch` is high |

@@ -20,7 +20,7 @@ An element has three devices besides its fingers: the switch `MSW` to `vp`, the 
 ## Control chain
 
 - `ibias` ends in the LVT diode `MD` (3.65/1 um, two devices), small so that the bias starts into a light load.
-- `MBASE` (LVT 3.7/1 um, 32 devices) gives the base current of fine code 0, 16 times `ibias`. It sits on `vbase`, filtered from `MD`'s gate by 2.5 MOhm of res_xhigh_po and a 5 pF MIM (corner near 10 kHz). Being matched to `MD`, the base keeps its ratio to `ibias` over temperature.
+- `MBASE` (LVT 3.7/1 um, 32 devices) gives the base current of fine code 0, 16 times `ibias`. It sits on `vbase`, filtered from `MD`'s gate by 2.5 MOhm of res_xhigh_po and a 5 pF MIM (corner 8.9 kHz). Being matched to `MD`, the base keeps its ratio to `ibias` over temperature.
 - `MREF` (LVT 0.42/4.6 um, 78 devices) copies about `ibias` through the PMOS mirror `MPR`/`MPS` into the finger diode `MUD` (156 fingers). Its long devices near weak inversion give the full scale the temperature slope that the old units had, which the bias's shaping was tuned to.
 - `MUD` is an active diode. The follower `MSF` (native nfet_03v3_nvt 10/0.5 um, 8 devices, 4 `ibias` from `MSINK`) drives the finger gates from `MUD`'s drain `ud`, which carries the loop's dominant pole (`MCX`, about 7 pF of gate). The finger gates `vb` take about 100 pF, and `MUD` alone would charge them with a time constant near 420 ns. The native device's gate sits a little below its source, so `ud` stays at 0.51 to 0.78 V from 105 to -40 C at tt, near the fingers' drains, and the full scale keeps the temperature slope of a plain diode.
 - `vb` is filtered from `vb_diode` by 32 um of res_xhigh_po (about 190 kOhm) with the finger gates as capacitor, corner 9.8 kHz. The resistor's body is tied to `vb`, as in the note on the filter string. There are no stacked devices, so nothing but gates hangs on `vb`.
