@@ -92,7 +92,7 @@ The cold start therefore needs a first wait of about 200 reference cycles (2 us)
 
 ## Design failures met
 
-- The native follower conducts with its gate at 0 V. In standby `MUOFF` held `vb_diode` at 0.22 V against it, and the DCO and bias drew 71 uA from VDDA (operating point at tt, before this change). `MSFON` now cuts the follower's supply, and the same point draws 8 nA.
+- The native follower conducts with its gate at 0 V. In standby `MUOFF` held `vb_diode` at 0.22 V against it, and the DCO and bias drew 71 uA from VDDA (operating point at tt, schematic, commit 0c3d955). `MSFON` now cuts the follower's supply, and the same point draws 8 nA.
 - A single source switch under every nfet of the chain let the settling currents of the diode loop move the fingers' sources. After a 3 us standby the wake's frequency swung by up to 6,559 ppm with a period of seven reference cycles (bench `dac_wake`, tt, commit af05817). The switches are now split as above.
-- The finger diode loop rang at about 30 MHz once the fast-charge switch opened and its load fell from about 100 pF to about 16 pF. In `dac_start` on the steered DAC as merged (tt, schematic) `vb_diode` swung 4.3 mV peak to peak from 0.8 to 0.9 us and 57.7 mV from 1.1 to 1.2 us, while the filtered `vb` moved 45 uV. Four times the compensation on `ud` (`MCX` 8 devices) removed it: a scratch run at tt gave 1 uV on `vb_diode` from 1.4 us on and every reference cycle within 1 ppm from the second, where 16 devices settled more slowly.
+- The finger diode loop rang at about 30 MHz once the fast-charge switch opened and its load fell from about 100 pF to about 16 pF. In `dac_start` on the steered DAC as merged (tt, schematic, commit 0c3d955) `vb_diode` swung 4.3 mV peak to peak from 0.8 to 0.9 us and 57.7 mV from 1.1 to 1.2 us, while the filtered `vb` moved 45 uV. Four times the compensation on `ud` (`MCX` 8 devices) removed it: a scratch run at tt gave 1 uV on `vb_diode` from 1.4 us on and every reference cycle within 1 ppm from the second, where 16 devices settled more slowly.
 - Without the catch switches the wake was not settled by the third cycle: cycle 3 lay 254 ppm (tt) and 531 ppm (slow) from the steady frequency, and every cycle stayed within 1e-4 only from cycle 11 (tt) and 21 (slow) (bench `dac_wake`, commit 4f8d54d). The dump node `vd` was the slow node. A scratch copy of the bench at tt with the DCO held stopped and a 1 us standby showed it falling from 0.77 V to 0.04 V within 50 ns of the wake, because the source switches let the dumped fingers and the bleed draw their current at once, while the servo's tail waited for `ibias` and `MPX` stayed off for about 80 ns. The dumped fingers then sat in their linear region, their channel charge pulled the held `vb` down by up to 35 mV, and `vb` returned only as `vd` recovered. With `MCATCH` and `MCATCHS` the same scratch deck kept `vb` within 75 uV of its value through the wake. Tying only `vd` to `vp` left the servo output high, and `vd` fell as soon as the switch opened. Turning `MPX` fully on in standby instead of off put `vd` at VDDA, above the servo pair's input range, from where it fell at only about 1.3 V/us.
