@@ -5,13 +5,11 @@
 The DCO is a ring of three current-starved inverter stages on VDDA. Each stage has a PMOS tail and an LVT NMOS tail, both at twice the minimum length, and the edge rate is set by the tail current charging the node capacitance. Frequency is set in two ways:
 
 - `band[3:0]` switches MIM capacitors onto every ring node (band 0 fastest);
-- `fine[10:0]` adds current from a binary DAC to a base current, and the sum sets every tail.
+- the fine code adds current from a steered DAC to a base current, and the sum sets every tail. The logic decodes `fine[10:0]` into six binary lines and 31 segment lines, each with its complement (the pin table of the fine lines is in the note on the DAC lines in the logic).
 
-The control chain starts at `ibias`, which is terminated in an LVT NMOS diode (two 3.65/1 um devices in parallel) behind an enable switch. That diode feeds a base mirror of four times `ibias` and the DAC units through an RC filter on their gates, described in the note on the DCO phase noise set by the bias mirror. Their sum flows through a PMOS control diode (`vp`), which is copied once into an NMOS control diode (`vn`). The stage tails are 3.25 times the control diodes on both sides. The bias delivers about 28.5 uA into `ibias` at tt, falling with temperature (see the note on the bias over temperature). With the constant-gm bias of the earlier tree (about 20 uA at tt), a copy of one tail at mid-supply carried 259 uA at fine 0 and 476 uA at fine 2047 (bench `dac_current`, tt, schematic), so the DAC full scale was about 67 uA and a tracking step about 33 nA in the diode; both scale with `ibias`.
+The control chain starts at `ibias`, which is terminated in an LVT NMOS diode behind an enable switch. That diode sets a base current of 16 times `ibias` on its own 10 kHz filter, and through a PMOS copy the finger diode of the DAC. The DAC is 2048 equal fingers of 0.42/14 um, each steered either into the PMOS control diode `vp` or into a dump node held at the voltage of `vp` by a servo, so a code change moves current between two nodes at the same voltage. The sum of base and DAC current flows through `vp`, which is copied once into an NMOS control diode (`vn`), and the stage tails copy 13/16 of the control diodes. The design, sizes and figures of the DAC are in the note on the steered DAC.
 
-The DAC is built from a single acquisition unit, an LVT NMOS of 0.42/4.6 um mirrored from the `ibias` diode, switched onto `vp` by an NMOS gated by the fine bit. The acquisition bits `fine[10:3]` use 128 down to 1 units in parallel, so their weights are set by unit counts. The tracking bits `fine[2:0]` use stacks of 2, 4 and 8 units in series for weights of 1/2, 1/4 and 1/8. A stack does not scale exactly as 1/N, so only the acquisition bits are binary by construction. The fine switches are driven at VDD level.
-
-Each ring node carries its own `dco_capbank`, which holds a fixed 3.5 x 3.5 um MIM capacitor (about 27 fF) and a binary bank of 1.9 x 1.9 um units (about 8.6 fF each), 1, 2, 4 and 8 units for `band0` to `band3`. Every unit has its own 0.84/0.15 um NMOS switch to VSS. An off unit leaves its bottom plate floating on the switch junction.
+Each ring node carries its own `dco_capbank`, which holds a fixed 3.5 x 3.5 um MIM capacitor (about 27 fF) and a binary bank of 1.9 x 1.9 um units (about 8.6 fF each), 1, 2, 4 and 8 units for `band0` to `band3`. Every unit has its own 0.84/0.15 um NMOS switch to VSS. While the DCO is stopped, the off plates are preset to the resting level of their node, so that they do not creep after a start (see the note on the off plates of the band bank).
 
 `dco_buf` senses the first ring node with a small inverter on VDDA and then drives `dco_clk` through two inverters on VDD. Since the buffer inverts, `dco_clk` is high while the first node is low.
 
@@ -30,8 +28,8 @@ Note that `run` is made on VDDA from VDD-level inputs. This is safe while the tw
 | leaf | ports, in netlist order |
 |---|---|
 | `dco_stage` | `in run out vp vn VDDA VSS` |
-| `dco_capbank` | `node band0 band1 band2 band3 VSS` |
-| `dco_dac` | `ibias dco_en dco_start fine0` ... `fine10 run vp vn VDDA VSS` |
+| `dco_capbank` | `node band0 band1 band2 band3 preset_high_b preset_low_b VDDA VSS` |
+| `dco_dac` | `ibias dco_en dco_start`, the 74 fine lines in the order of the pin table, `run vp vn VDDA VSS` |
 | `dco_buf` | `in out VDDA VDD VSS` |
 
 The `dco` level in SPICE keeps the port order of the interface table and adds 1 to 3 fF of wire estimate on each net between leaves.
