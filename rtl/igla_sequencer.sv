@@ -4,7 +4,8 @@ module igla_sequencer #(
     // The ring count is about 244 at a 15 ps step and 104 at 35 ps. The window reaches
     // 20 % past both ends, so every corner passes and a dead or misrouted ring does not.
     parameter int RING_COUNT_MIN = 87,
-    parameter int RING_COUNT_MAX = 293
+    parameter int RING_COUNT_MAX = 293,
+    parameter int COLD_EXTRA     = 96     // BIAS cycles beyond bias_wait for the DAC's gates to charge from zero
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -318,7 +319,7 @@ module igla_sequencer #(
                         go_idle();
                     end else if (standby) begin
                         go_standby();
-                    end else if (timer >= 9'(bias_wait)) begin
+                    end else if (timer >= 9'(bias_wait) + (state == BIAS ? 9'(COLD_EXTRA) : 9'd0)) begin
                         if (state == WAKE && resume)
                             go_start();
                         else

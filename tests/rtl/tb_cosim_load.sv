@@ -54,7 +54,7 @@ module tb_cosim_load;
         edge_count = 0;
         din[1] = 1'b1;
 
-        // The loads are in place before the sequencer leaves IDLE, and BIAS lasts one cycle.
+        // The loads are in place before the sequencer leaves IDLE.
         wait (bias_edge > 0);
         expect_value(cosim.dut.div_n_set, 9, "DIV_N loaded");
         expect_value(cosim.dut.regs.band_set, 7, "BAND_OVR loaded");
@@ -68,7 +68,8 @@ module tb_cosim_load;
         expect_value(bias_edge, 3, "edge of BIAS");
 
         wait (track_edge > 0);
-        expect_value(kp_edge, bias_edge + 1, "KP after one cycle of BIAS");
+        // The write of BIAS_WAIT = 5 below lands inside the cold settling, so BIAS ends on it.
+        expect_value(kp_edge, bias_edge + 5 + cosim.dut.sequencer.COLD_EXTRA, "KP after BIAS with the cold settling");
         expect_value(line_code(), 1300, "fine lines at the preset");
         expect_value(dout[0:3], 7, "band");
         expect_value(dout[4:7], 9, "div_n");

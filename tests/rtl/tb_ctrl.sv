@@ -14,8 +14,8 @@ module tb_ctrl;
     localparam int WAKE    = 8;
     localparam int HALT    = 9;
 
-    localparam int COLD_START_CYCLES = 1006;   // BIAS to START without a band move
-    localparam int BAND_MOVE_CYCLES  = 1178;
+    localparam int COLD_START_CYCLES = 1102;   // BIAS to START without a band move, cold settling included
+    localparam int BAND_MOVE_CYCLES  = 1274;
 
     localparam logic [7:0] CODE_ZERO = 8'b0000_1111;
     localparam logic [7:0] CODE_HIGH = 8'b1111_1111;
@@ -134,8 +134,8 @@ module tb_ctrl;
         expect_true(bias_en && dco_en && tdc_en && div_rst && !dco_start_req && !cal_en && !out_en,
                     "enables in BIAS");
 
-        wait_state(SEARCH, 100, "SEARCH after BIAS");
-        expect_value(state_entry[SEARCH] - state_entry[BIAS], 32, "BIAS length at BIAS_WAIT 32");
+        wait_state(SEARCH, 300, "SEARCH after BIAS");
+        expect_value(state_entry[SEARCH] - state_entry[BIAS], 32 + dut.sequencer.COLD_EXTRA, "BIAS length at BIAS_WAIT 32 after a cold enable");
         @(posedge ref_clk);
         #2;
         expect_true(cal_en, "ring on in SEARCH");
