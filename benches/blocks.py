@@ -39,9 +39,11 @@ RING_PERIOD_STEPS = 21.9
 
 # DCO edge windows, rising edges counted from 1 after dco_start. The band table uses
 # a short window and the points about the lock codes a longer one, and both are scaled
-# to the steady period by runs long enough to settle.
+# to the steady period by runs long enough to settle. The points about the lock codes
+# take a line through all 17 edges of their window: at the fixed step each edge carries
+# about 1 ps of timing error, and over 4 periods that read 1 tracking LSB at fast.
 SWEEP_WINDOW = (3, 5)
-LOCAL_WINDOW = (5, 9)
+LOCAL_WINDOW = (5, 21)
 START_PERIODS = 24
 STEADY_TOLERANCE = 1e-3
 LOCAL_SPAN = 64
@@ -495,13 +497,14 @@ def probe_period(vdd):
     return [f"tran {PROBE_STEP:g} {START_EDGE_AT + PROBE_LENGTH:g}"] + period_from(2, vdd, 0.9)
 
 
-def point_frequency(setup, name, window):
+def point_frequency(setup, name, window, fit=False):
     vdd = setup["vdd"]
     waves = waveform.read_wrdata(setup["folder"] / f"{name}.txt")
     start = edges_of(waves, "v(dco_start)", vdd)
     if not len(start):
         raise BenchError(f"{name}: dco_start never rose")
-    return block_measure.window_frequency(start[0], edges_of(waves, "v(dco_clk)", vdd), *window)
+    reading = block_measure.fitted_frequency if fit else block_measure.window_frequency
+    return reading(start[0], edges_of(waves, "v(dco_clk)", vdd), *window)
 
 
 def sweep_run(setup, name, bands):
@@ -585,7 +588,7 @@ def start_figures(setup, name, divide):
         "first_edge": first_edge,
         "latency": float(latency),
         "sweep_ratio": block_measure.window_ratio(start[0], dco, *SWEEP_WINDOW, divide),
-        "local_ratio": block_measure.window_ratio(start[0], dco, *LOCAL_WINDOW, divide),
+        "local_ratio": block_measure.window_ratio(start[0], dco, *LOCAL_WINDOW, divide, fit=True),
     }
 
 
@@ -1076,7 +1079,7 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
         if not lock["codes"]:
             continue
         run = f"local_n{divide}"
-        frequencies = {code: steady(point_frequency(setup, point_name(run, lock["band"], code), LOCAL_WINDOW),
+        frequencies = {code: steady(point_frequency(setup, point_name(run, lock["band"], code), LOCAL_WINDOW, fit=True),
                                     list(starts.values()), "local_ratio")
                        for code in lock["codes"]}
         local.append({"band": lock["band"], "fine": sorted(frequencies), "hz": [frequencies[code] for code in sorted(frequencies)]})
@@ -1086,7 +1089,7 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
 
     own_temperature = float(os.environ.get("SIGNOFF_TEMP", 27))
     temperature_hz = [point_frequency(setup, point_name(f"local_n{main_divide}", held["band"], held["held"], temperature),
-                                      LOCAL_WINDOW)
+                                      LOCAL_WINDOW, fit=True)
                       for temperature in TEMPERATURES]
     temp_coeff = block_measure.temp_coeff_ppm_per_c(TEMPERATURES, temperature_hz, own_temperature)
 

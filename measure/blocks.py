@@ -22,6 +22,21 @@ def window_frequency(start_time, edges, first, last):
     return (last - first) / (edges[last - 1] - edges[first - 1])
 
 
+def fitted_frequency(start_time, edges, first, last):
+    # Slope of a least-squares line through rising edges first to last (counted from 1
+    # after the start). The simulator's timing error differs from edge to edge, and a
+    # line through every edge of the window reads less of it than the two end edges.
+    if not 1 <= first < last - 1:
+        raise MeasureError(f"edge window {first} to {last} holds fewer than three edges")
+    edges = edges_after(start_time, edges)
+    if len(edges) < last:
+        raise MeasureError(f"{len(edges)} edges after the start, edge {last} is needed")
+    period = np.polyfit(np.arange(first, last + 1), edges[first - 1:last], 1)[0]
+    if period <= 0:
+        raise MeasureError(f"edges {first} to {last} do not follow one another")
+    return float(1 / period)
+
+
 def start_periods(start_time, edges, tail, tolerance):
     # The periods up to the last one outside the band about the steady period, then the
     # steady period (the mean of the last tail periods). A tail of one divider cycle
@@ -41,10 +56,11 @@ def start_periods(start_time, edges, tail, tolerance):
     return [float(period) for period in periods[:count]] + [steady], steady
 
 
-def window_ratio(start_time, edges, first, last, tail):
-    # steady frequency over the frequency seen in the window
+def window_ratio(start_time, edges, first, last, tail, fit=False):
+    # steady frequency over the frequency seen in the window, read as the points are
     steady = 1 / np.diff(edges_after(start_time, edges))[-tail:].mean()
-    return float(steady / window_frequency(start_time, edges, first, last))
+    reading = fitted_frequency if fit else window_frequency
+    return float(steady / reading(start_time, edges, first, last))
 
 
 def interpolated_code(codes, frequencies, target):

@@ -136,6 +136,14 @@ def test_local_points_end_later_only_for_a_slower_code():
     assert local_stops([(3, 1000, None)], 1100) == pytest.approx([1.03 * 1.04], rel=1e-5)
 
 
+
+def test_local_window_is_a_line_inside_the_start_run():
+    first, last = blocks.LOCAL_WINDOW
+    assert last - first >= 16
+    assert last <= blocks.START_PERIODS
+    assert first > blocks.SWEEP_WINDOW[0]
+
+
 # FIGURES
 
 def test_dac_carries_in_either_order():

@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.blocks import (carry_codes, carry_step, carry_steps, delays, interpolated_code, last_edge_before, latch_delay,
-                            lock_point, settle_time, start_periods, tdc_centre, temp_coeff_ppm_per_c,
-                            tracking_carries, window_frequency, window_ratio)
+from measure.blocks import (carry_codes, carry_step, carry_steps, delays, fitted_frequency, interpolated_code,
+                            last_edge_before, latch_delay, lock_point, settle_time, start_periods, tdc_centre,
+                            temp_coeff_ppm_per_c, tracking_carries, window_frequency, window_ratio)
 
 START = 1e-9
 
@@ -29,6 +29,36 @@ def test_window_frequency_needs_the_last_edge():
         window_frequency(START, START + 1e-9 * np.arange(1, 5), 2, 6)
     with pytest.raises(MeasureError):
         window_frequency(START, START + 1e-9 * np.arange(1, 9), 6, 6)
+
+
+def test_fitted_frequency_counts_edges_after_the_start():
+    edges = START + 1e-9 * np.arange(-2, 30)
+    assert fitted_frequency(START, edges, 5, 21) == pytest.approx(1e9)
+    assert fitted_frequency(START, START + 2e-9 * np.arange(1, 30), 5, 21) == pytest.approx(0.5e9)
+
+
+def test_fitted_frequency_reads_less_of_an_end_edge_error():
+    edges = START + 1e-9 * np.arange(1, 30)
+    edges[20] += 1e-12
+    fitted = fitted_frequency(START, edges, 5, 21)
+    assert window_frequency(START, edges, 5, 21) == pytest.approx(16 / 16.001e-9)
+    # the line's period grows by 1 ps times 8 / 408, the end edge's lever over the sum of squares
+    assert 1e9 / fitted - 1 == pytest.approx(1e-3 * 8 / 408, rel=1e-6)
+
+
+def test_fitted_frequency_ignores_an_error_on_the_centre_edge():
+    edges = START + 1e-9 * np.arange(1, 30)
+    edges[12] += 3e-12
+    assert fitted_frequency(START, edges, 5, 21) == pytest.approx(1e9, rel=1e-12)
+
+
+def test_fitted_frequency_needs_every_edge_of_the_window():
+    with pytest.raises(MeasureError):
+        fitted_frequency(START, START + 1e-9 * np.arange(1, 20), 5, 21)
+    with pytest.raises(MeasureError):
+        fitted_frequency(START, START + 1e-9 * np.arange(1, 30), 5, 6)
+    with pytest.raises(MeasureError):
+        fitted_frequency(START, START + 1e-9 * np.arange(1, 30)[::-1], 5, 21)
 
 
 def test_start_periods_end_with_the_steady_period():
@@ -66,6 +96,14 @@ def test_window_ratio_scales_to_the_steady_frequency():
     edges = slow_start_edges(1e-9, [1.1e-9, 1.1e-9, 1.1e-9, 1.05e-9], 20)
     # edges 4 to 6 span periods 4 and 5, 1.05 ns and 1.0 ns
     assert window_ratio(START, edges, 4, 6, 4) == pytest.approx(2.05 / 2)
+
+
+def test_window_ratio_fitted_scales_to_the_steady_frequency():
+    edges = slow_start_edges(1e-9, [1.1e-9, 1.1e-9, 1.1e-9, 1.05e-9], 20)
+    # edges 5 to 7 follow periods of 1.0 ns, so the line reads the steady frequency
+    assert window_ratio(START, edges, 5, 7, 4, fit=True) == pytest.approx(1.0)
+    # edges 4 to 6 span 1.05 and 1.0 ns, and the line's slope is their mean
+    assert window_ratio(START, edges, 4, 6, 4, fit=True) == pytest.approx(1.025)
 
 
 def test_interpolated_code_in_either_order():
