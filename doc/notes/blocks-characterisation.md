@@ -65,7 +65,7 @@ The TDC deck holds the reference buffer fed from `REF_IN` through 100 Ω with 20
 ## DCO figures
 
 - `hz` is the steady frequency of each band at fine codes 0, 256, 1024, 1792 and 2047. Each point is read over rising edges 3 to 5 of `dco_clk` after `dco_start`, and then scaled to the steady period (see below).
-- `local` holds, for N = 6 and N = 10, the lock band at codes 64 below and above the lock code, at the three codes of each tracking carry next to it, and at the three codes of the mid-scale carry. These points are read over edges 5 to 9 at one fixed step, a 57.5th of the target period, so that the numerical errors of neighbouring codes cancel in their difference.
+- `local` holds, for N = 6 and N = 10, the lock band at codes 64 below and above the lock code, at the three codes of each tracking carry next to it, and at the three codes of the mid-scale carry. These points run at one fixed step, a 57.5th of the target period, and each is read as the slope of a least-squares line through edges 5 to 21. Single edges at that step carry about 1 ps of timing error, which over four periods reads as much as a tracking LSB (see the note on the window of the points about the lock codes).
 - The lock band is the band whose interpolated code for N · 100 MHz lies nearest mid-scale, as the sequencer keeps it.
 - `start_periods_s` lists the periods after a start at the N = 10 lock code, followed by the steady period. The steady period is the mean over the last divider cycle of a 24-period run, and the list ends with the last period that lies outside the spread of that cycle widened by 0.1 %.
 - `start_delay_s` runs from `dco_start` to the first rising edge of `dco_clk`, both at half the supply.

@@ -129,7 +129,7 @@ With the LVT follower of commit 94c127c the same bench failed one check at tt (t
 ## Open points
 
 - A start 17 reference cycles after `dco_en` comes before `ibias` and the finger gates have settled, so its first reference cycles carry that settling (50,977 ppm of drift over cycles 1 to 19 in `dac_start`). The fingers' gate area (about 12,000 um2) is what their matching needs at 180 nA, and the follower settles it in about 0.5 us. A bias wait of about 80 cycles, or holding the gates through standby, would give a settled start.
-- The block characterisation reads carries from short frequency windows. With the LVT follower it read the mid-scale carry at N = 6 (band 10) as -0.47 LSB from three frequency points, while a scratch transient of the DCO at tt (schematic, band 10, 240 periods after the 60th) read the same step as 1.01 LSB (588.366, 589.158 and 589.258 MHz at fine 1015, 1023 and 1024), so a model can carry a carry error that the window made.
+- The block characterisation read carries from windows of four periods. With the LVT follower it read the mid-scale carry at N = 6 (band 10) as -0.47 LSB from three frequency points, while a scratch transient of the DCO at tt (schematic, band 10, 240 periods after the 60th) read the same step as 1.01 LSB (588.366, 589.158 and 589.258 MHz at fine 1015, 1023 and 1024). The points are now read by a line through 16 periods (see the note on the window of the points about the lock codes).
 - The DCO takes 3.25 mW at 1.0 GHz at tt, above the plan's 3.0 mW. The follower, the servo and the bleed take about 170 uA of it.
 - The held-code drift is 4.23 % at slow (4.02 % with the old DAC) and 4.14 % at fast (4.47 %); the row was already unmet at both.
 - The `vd` offset reaches 7.35 mV in one of the 10 samples, mostly the servo pair's mismatch.
