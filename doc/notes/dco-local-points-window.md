@@ -75,3 +75,32 @@ The case `warmup_hot_low` (N = 10, reference 86.15 MHz, 105 C to -40 C and back)
 With the measured file, the TDC saturated for three cycles in a row at each of those carries (fine 390, 358, 326, 294 and 262 on the way down, 297 and 361 on the way up). The glitches of 0.5 to 5 ps moved the extremes of the phase error by less than 0.5 ps, and one of those runs became four cycles long. The case `warmup_cold_low` with tracking carries of 1.0 and the glitches kept passed with -41.5 to +40.4 ps.
 
 The model applies the glitches as measured (sign, size, the four periods that share them, the interpolation between carries and the choice by highest line are covered by the tests of the DCO model), and no fault of its own was found. The loss of margin came from the false tracking carry, which the fix removes.
+
+## Model bench after the fix
+
+Schematic, `signoff sim signoff/igla.toml model --corner fast`, on commit 0c3d955 (before) and ac152b4 (after). The transient runs are the same in both, so the glitches are the same to the last digit.
+
+| figure | before | after |
+|---|---|---|
+| failed checks | 2 | 1 |
+| `warmup_hot_low`, phase error over the ramps (ps) | lock lost | -43.2 to +41.6, no saturated code |
+| `warmup_cold_low`, phase error over the ramps (ps) | lock lost | -41.8 to +40.6, no saturated code |
+| jitter estimate, N = 6 and N = 10 (ps) | 11.61, 8.97 | 9.72, 8.75 |
+| cold start (us) | 13.10 | 13.37 |
+| relock (us) | 2.97 | 2.95 |
+| bandwidth (MHz) | 2.68 | 2.68 |
+| 2 tau step against the sampled loop (%) | 9.1 | 27.3 |
+| CPU time, user and system (s) | 928 | 981 |
+| wall time, two processes (min) | 8.2 | 8.9 |
+
+The warm-up phase errors come from the probe runs of the cases on the bench's parameter file. The 2 tau step now fails its 25 % limit. After the step the model's lead falls as the sampled loop's does for 11 cycles and then stays between 0.53 and 0.65 TDC steps from cycle 11 to 16, where the sampled loop goes on to zero. The step case was run again on the parameter file of each run with the carries and glitches changed:
+
+| parameter file | tracking carries | other carries | glitches | 2 tau step (%) |
+|---|---|---|---|---|
+| after | 0.91, 1.03 | 0.99, 1.11 | measured | 27.3 |
+| after | 1.0, 1.0 | 1.0, 1.0 | measured | 27.5 |
+| after | 0.91, 1.03 | 0.99, 1.11 | 0 | 22.5 |
+| after | -0.94, 1.48 (the old false ones) | 0.97, 1.03 | measured | 4.4 |
+| before | 1.0, 1.0 | 1.0, 1.0 | measured | 19.2 |
+
+So the step case passed at fast only with the false carry at fine 904 next to the lock code (902). With true carries the model's step stalls just outside the TDC's dead zone, and the measured glitches add about 5 points. This is a miss of the model at fast, and its cause is not yet found.
