@@ -93,7 +93,7 @@ Schematic, `signoff sim signoff/igla.toml model --corner fast`, on commit 0c3d95
 | CPU time, user and system (s) | 928 | 981 |
 | wall time, two processes (min) | 8.2 | 8.9 |
 
-The warm-up phase errors come from the probe runs of the cases on the bench's parameter file. The 2 tau step now fails its 25 % limit. After the step the model's lead falls as the sampled loop's does for 11 cycles and then stays between 0.53 and 0.65 TDC steps from cycle 11 to 16, where the sampled loop goes on to zero. The step case was run again on the parameter file of each run with the carries and glitches changed:
+The warm-up phase errors come from the probe runs of the cases on the bench's parameter file. The 2 tau step now fails its 25 % limit. After the step the model's lead falls more slowly than the sampled loop's from cycle 6 on, and stays between 0.53 and 0.65 TDC steps from cycle 11 to 16, while the sampled loop reaches zero at cycle 15. The largest difference, 0.55 steps, is at cycle 14. The step case was run again on the parameter file of each run with the carries and glitches changed:
 
 | parameter file | tracking carries | other carries | glitches | 2 tau step (%) |
 |---|---|---|---|---|
