@@ -103,4 +103,4 @@ The warm-up phase errors come from the probe runs of the cases on the bench's pa
 | after | -0.94, 1.48 (the old false ones) | 0.97, 1.03 | measured | 4.4 |
 | before | 1.0, 1.0 | 1.0, 1.0 | measured | 19.2 |
 
-So the step case passed at fast only with the false carry at fine 904 next to the lock code (902). With true carries the model's step stalls just outside the TDC's dead zone, and the measured glitches add about 5 points. This is a miss of the model at fast, and its cause is not yet found.
+So the step case passed at fast only with the false carry at fine 904 next to the lock code (902). A probe of the phase error on every reference cycle shows why. With carries of 1.0 the loop idled at fine 901 inside the TDC's dead zone and met the step at +5.7 ps, drifting by about 0.6 ps a cycle. After the step it came back only to the other edge of the dead zone, at -5.3 to -7.2 ps, and stopped there, so the lead against the sample before the step stayed near 0.55 TDC steps (11 ps). With the old false carries the loop met the step at -6.1 ps and came back to the same edge, which left almost no lead. The figure therefore depends on where in the dead zone the loop idles at the instant of the step, and the measured glitches move that place by a few ps. This is a miss of the model bench at fast, which no change to the DCO's figures made here can remove.
