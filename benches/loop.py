@@ -30,8 +30,8 @@ STEPS_PER_DCO_CYCLE = 50
 # and the model runs write them over the bus.
 CTRL_OVERRIDES = 0x1D
 CTRL_INTERPOLATED = 0x15    # fine override off, so the RTL interpolates the preset
-# The DCO starts 91 reference cycles after bias_en rises, on reference edge 94 of the
-# deck (BIAS, then 72 cycles of KP). A shorter wait moves the DCO's start frequency by
+# The DCO starts 187 reference cycles after bias_en rises, on reference edge 190 of the
+# deck (BIAS with the cold settling of the DAC's gates, then 72 cycles of KP). A shorter wait moves the DCO's start frequency by
 # over 1 % (note on the bias wait of the loop bench), so BIAS is not cut to the single
 # cycle that the RTL allows.
 BIAS_WAIT = 17
@@ -47,15 +47,15 @@ SETTLE_STEP_CYCLE = 200
 SETTLE_STEPS = 1.0
 
 # TRANSISTOR CHECK
-# BIAS and KP put the DCO start on reference edge 94 of the deck
-FIRST_CYCLES = 97
+# BIAS and KP put the DCO start on reference edge 190 of the deck
+FIRST_CYCLES = 193
 CHECK_CYCLES = 10
 CHECK_STEP_CYCLE = 2
 FIRST_CODE_SPAN = 1
 # The check's time step is held to 50 a DCO cycle from the reference edge that starts
 # the DCO, and the first run's from FIRST_PACED on
 OFF_STEP = 0.5e-9
-FIRST_PACED = 93
+FIRST_PACED = 189
 
 # WHOLE TRANSISTOR LOOP
 FULL_CYCLES = 210
@@ -216,7 +216,7 @@ def transistor_deck(setup, band, fine, counts, cycles, shift, paced_from=None):
         f"+ / {vdd:g}",
         "",
         "* START",
-        "* bias_en rises in BIAS, 52 cycles ahead of the DCO start.",
+        "* bias_en rises in BIAS, 187 cycles ahead of the DCO start.",
         "* TIME STEP",
         *([] if paced_from is None else pace_source(step, paced_from, stop)),
         ".option method=trap",
