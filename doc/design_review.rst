@@ -219,7 +219,7 @@ The first closed loop was read against the plan (netlists, the loop bench and it
 Fifth and sixth readings: the calibrated loop and its logic
 -----------------------------------------------------------
 
-The calibrated loop was read against the plan (the DCO, DAC, band bank and bias netlists with a deck of their own, the TDC, divider and logic sources with a synthesis and a quick static timing estimate, and the model on cases that its bench did not hold), and the fixes were then worked through by one more reviewer. R38 to R44 are the findings on the logic, the model's cases and the CI time. The findings on the off band plates, the steered and segmented DAC, the mirror gate at the start, the drawn TDC loads and the flow timing come with the parts that carry them and are listed in ``signoff/pending`` until then.
+The calibrated loop was read against the plan (the DCO, DAC, band bank and bias netlists with a deck of their own, the TDC, divider and logic sources with a synthesis and a quick static timing estimate, and the model on cases that its bench did not hold), and the fixes were then worked through by one more reviewer. R38 to R44 are the findings on the logic, the model's cases and the CI time. The findings on the off band plates, the steered and segmented DAC and the mirror gate at the start are R45 to R50 below. The findings on the drawn TDC loads and the flow timing come with the parts that carry them and are listed in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -265,3 +265,49 @@ The calibrated loop was read against the plan (the DCO, DAC, band bank and bias 
      - serious
      - the write clears the resume state in every state; in STANDBY it waits for the wake, which runs WAKE and then SEARCH; under the calibration override it marks GAIN_LOW and GAIN_HIGH stale, raises ``err_cal`` and holds the sequencer in KP until both have been written again
      - ``tb_ratio``; logic bench ``ratio_write`` cases in STANDBY and under the override at every corner
+
+
+Seventh reading: the quiet DCO
+------------------------------
+
+R45 to R50 are the findings of the fourth and fifth rounds on the DCO, its DAC and the band bank, with the parts that carry them. Figures come from the schematic at the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R45
+     - Start drift: the bottom plate of an off band capacitor had no DC path but its off switch. Pumped below ground at the first swing and clamped by the junction, it crept up after every start, and the ring sped up by +1,951, +4,102 and +618 ppm over 20 reference cycles (tt, slow, fast), a ramp that kept the whole transistor loop from asserting lock.
+     - serious
+     - while the DCO is stopped, each bank presets its off plates to the resting level of its node: two minimum PMOS in series to VDDA for the nodes that rest high, the band switch held on for the node that rests low (note on the off plates of the band bank)
+     - block characterisation prints the drift of each of the 20 reference cycles after a start: ``start_drift_max_ppm`` 12, 40 and 36 from the third cycle (``blocks`` at tt, slow and fast on commit 0c3d955, target 100); ``dco`` range rows on the same netlist
+   * - R46
+     - The off-plate hold as a long poly resistor carries about 10 fF at each end and halves band 0's frequency at slow; a pull-up to a stiff node makes an off unit look on.
+     - serious
+     - the preset switches add 0.055, 0.061 and 0.050 fF a unit at tt, slow and fast, kit devices with their junctions, and draw at most 0.64 nA a bank
+     - ``dco`` bench: range, overlap and fine span at every corner on the same netlist as the drift (README, blocks)
+   * - R47
+     - DAC code change: an off unit's node sat at 0.55 to 1.08 V while ``vp`` was near 0.59 V, so every bit turned on dumped its charge into the mirror (9 to 53 ps in the loop check, about 460 ps at the mid-scale carry at fast before the filter), and the model left it out.
+     - serious
+     - every finger steered between ``vp`` and a dump node that a servo holds at ``vp`` (within 1.5 mV over the span nominally, 7.4 mV worst over 10 samples); switch and dump gated by a complementary pair straight from the logic's flip-flops, with half-width feedthrough dummies on ``vp``; the model carries each change's measured glitch
+     - block characterisation prints the phase cost of tracking, acquisition and carry changes both ways at every corner, with the segment lines 100 ps late and, at three carries, the binary lines late (``code_change_cost_ps``); the carries still cost 5 to 6.5 ps against the 2 ps target and stay open in ``signoff/pending`` (``dco_code_step``); ``model_agreement`` at every corner
+   * - R48
+     - DAC monotonicity: the binary mid-scale carry read -4.55 to +4.85 tracking LSB over six mismatch seeds with units of 0.42/4.6 um near weak inversion.
+     - serious
+     - 2048 equal fingers of 0.42/14 um at about 180 nA; ``fine[2:0]`` cut from one unit of eight fingers, ``fine[5:3]`` 1, 2 and 4 units, and 31 equal segments of 64 fingers on thermometer lines decoded in the RTL (no decoder on the cell)
+     - ``dac_carry`` rows over 10 mismatch samples at tt: every tracking step within 1 ± 0.25 LSB and every other carry between 0 and 2 LSB; ``tb_lines`` checks the lines of all 2048 codes and their complements
+   * - R49
+     - Mirror gate at the start: the tracking stacks' gates hung on the filtered side, ``ibias`` was still rising when the fast-charge switch opened, and the 120 µs filter held about 1,400 ppm of error that decayed over hundreds of µs. The steered DAC's fingers (about 68 pF of gate, needed for their matching) then took about 0.5 µs to settle, so a start 17 cycles after ``dco_en`` drifted 5 % (50,977 ppm over cycles 1 to 19), and its finger diode loop rang at about 30 MHz once the fast charge opened.
+     - moderate
+     - no stacks (fingers); filters near 10 kHz (9.7 and 8.9 kHz); finger and base gates held through standby behind link switches and source switches, the fast charge closed only while the DCO is stopped with the loop settled, the diode loop's compensation four times larger; the sequencer's BIAS after a cold enable waits 96 cycles more than WAKE for the gates to charge from zero
+     - ``dac_wake`` bench: a wake after 3 µs of standby is within 67 and 65 ppm of its steady frequency from the third cycle at tt and slow; ``dac_current`` filter corners; ``dac_noise`` (jitter of the DCO in the loop 5.71 ps against 7.52 ps before at N = 10, tt); ``tb_ctrl`` and ``tb_cosim_load`` for the cold wait
+   * - R50
+     - Steered DAC away from mid-scale: ``vp`` moves 70 to 140 mV over the span, so a dump node matched at mid-scale would be 22 to 43 mV off near the ends, and 100 ps of skew between lines adds about 2 ps at slow.
+     - serious
+     - the dump node follows ``vp`` through its servo at every code; the segment lines are checked 100 ps late and the binary lines late at the carries
+     - ``dac_start`` prints the dump node's difference from ``vp`` at fine 0, 256, 1024, 1792 and 2047; block characterisation carries near 6, 9, 81 and 91 % of the span; the period bench is not built yet
