@@ -16,10 +16,13 @@ FOLLOWER_SINK = 8               # MD devices, so the follower carries 4 x ibias
 COMPENSATION = 8                # 10 x 10 um gates, about 7 pF: with 2 the diode loop rang at about 30 MHz and grew once the fast-charge switch opened
 FAST_SWITCHES = 8               # MFAST devices, about 300 Ohm: the follower, not the switch, sets the charge time,
                                 # and each device adds junction leakage to the held gates
-FINGER_FOOTER = 26              # MFOOT 10 um devices, about 2 mV under the fingers
-DIODE_FOOTER = 2                # MFOOTD, the same drop under MUD (156 against 2048 fingers)
-BASE_FOOTER = 16                # MFOOTB, about 3 mV under MBASE
-BIAS_FOOTER = 2                 # MFOOTR, the same drop under MD and MREF (2 x ibias against 16)
+# The source switches are 5 um fingers: the 10 um bin of nfet_01v8 gives a NaN channel
+# noise in triode at ff and -40 C, which stops the noise budget.
+FOOTER_WIDTH = 5
+FINGER_FOOTER = 52              # MFOOT devices, about 2 mV under the fingers
+DIODE_FOOTER = 4                # MFOOTD, the same drop under MUD (156 against 2048 fingers)
+BASE_FOOTER = 32                # MFOOTB, about 3 mV under MBASE
+BIAS_FOOTER = 4                 # MFOOTR, the same drop under MD and MREF (2 x ibias against 16)
 BLEED_FINGERS = 160             # keeps the dump supply fast when nearly every finger is on vp
 
 TRACKING = [("fine0", 1), ("fine1", 2), ("fine2", 4)]
@@ -125,12 +128,12 @@ def enables(sheet):
     sheet.cell(-1000, -1800, "inv_4", "x9", [(-40, 0, "en_b", 0), (40, 0, "en_on", 1)])
     sheet.text(-400, -1860, "Source switches open in standby, so that the held gates draw no current. Each pair is sized "
                "to its currents for equal drops, and no settling current flows under the fingers or MBASE.")
-    sheet.mos(-400, -1800, "MFOOT", "nfet_01v8", "vs", "en_on", "VSS", "VSS", 10, 0.15, FINGER_FOOTER,
+    sheet.mos(-400, -1800, "MFOOT", "nfet_01v8", "vs", "en_on", "VSS", "VSS", FOOTER_WIDTH, 0.15, FINGER_FOOTER,
               note="fingers, the same current at every code")
-    sheet.mos(-100, -1800, "MFOOTD", "nfet_01v8", "vs_diode", "en_on", "VSS", "VSS", 10, 0.15, DIODE_FOOTER)
-    sheet.mos(200, -1800, "MFOOTB", "nfet_01v8", "vs_base", "en_on", "VSS", "VSS", 10, 0.15, BASE_FOOTER,
+    sheet.mos(-100, -1800, "MFOOTD", "nfet_01v8", "vs_diode", "en_on", "VSS", "VSS", FOOTER_WIDTH, 0.15, DIODE_FOOTER)
+    sheet.mos(200, -1800, "MFOOTB", "nfet_01v8", "vs_base", "en_on", "VSS", "VSS", FOOTER_WIDTH, 0.15, BASE_FOOTER,
               note="MBASE")
-    sheet.mos(500, -1800, "MFOOTR", "nfet_01v8", "vs_bias", "en_on", "VSS", "VSS", 10, 0.15, BIAS_FOOTER)
+    sheet.mos(500, -1800, "MFOOTR", "nfet_01v8", "vs_bias", "en_on", "VSS", "VSS", FOOTER_WIDTH, 0.15, BIAS_FOOTER)
     sheet.resistor(-1300, -1300, "RD", "dco_en", "en_rc", "VSS", 350,
                    note="res_xhigh_po, about 2 MOhm")
     sheet.mos(-1000, -1300, "MCD_EN", "nfet_01v8", "VSS", "en_rc", "VSS", "VSS", 10, 10, 1,
