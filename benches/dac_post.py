@@ -8,7 +8,7 @@ from measure import MeasureError, clock, dac, waveform
 
 REFERENCE_PERIOD = 10e-9
 DRIFT_CYCLES = 20
-STEPS = {"down": 560e-9, "up": 680e-9}
+STEPS = {"down": 1520e-9, "up": 1640e-9}
 
 
 def main():

@@ -11,14 +11,14 @@ vvdda VDDA 0 {vdda}
 vvss VSS 0 0
 
 * SEQUENCE
-* BIAS begins at 2 ns and the DCO starts 17 reference cycles later, the shortest bias wait
-* before a start. Each control goes through two kit inverters for real edges.
+* BIAS begins at 2 ns and the DCO starts 113 reference cycles later, the shortest wait after a
+* cold enable (BIAS_WAIT 17 and the 96 cycles of the cold settling). Each control goes through two kit inverters for real edges.
 ven_src en_src 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd})
 xen1 en_src VSS VSS VDD VDD en_mid sky130_fd_sc_hd__inv_1
 xen2 en_mid VSS VSS VDD VDD dco_en sky130_fd_sc_hd__inv_2
 xbias_en1 en_src VSS VSS VDD VDD bias_en_mid sky130_fd_sc_hd__inv_1
 xbias_en2 bias_en_mid VSS VSS VDD VDD bias_en sky130_fd_sc_hd__inv_2
-vstart_src start_src 0 dc 0 pwl(0 0 172n 0 172.1n {vdd})
+vstart_src start_src 0 dc 0 pwl(0 0 1132n 0 1132.1n {vdd})
 xstart1 start_src VSS VSS VDD VDD start_mid sky130_fd_sc_hd__inv_1
 xstart2 start_mid VSS VSS VDD VDD dco_start sky130_fd_sc_hd__inv_2
 cw_en dco_en VSS 5f  $ wire estimate
@@ -30,14 +30,14 @@ xbias bias_en ibias VDDA VSS bias
 cw_ibias ibias VSS 5f  $ wire estimate
 
 * CODES
-* Band 3, fine 924 from vcode, then fine4 steps the code to 908 at 560 ns and back at 680 ns.
+* Band 3, fine 924 from vcode, then fine4 steps the code to 908 at 1520 ns and back at 1640 ns.
 * fine4 and its complement pass through kit inverters for real edges.
 vband0 band0 0 {vdd}
 vband1 band1 0 {vdd}
 vband2 band2 0 0
 vband3 band3 0 0
 vcode code 0 924
-vstep step 0 dc 0 pwl(0 0 560n 0 560.1n 1 680n 1 680.1n 0)
+vstep step 0 dc 0 pwl(0 0 1520n 0 1520.1n 1 1640n 1 1640.1n 0)
 bfine0 fine0 0 v = {vdd} * (floor(v(code) / 1 + 0.5e-3) - 2 * floor(v(code) / 2 + 0.5e-3))
 bfine0_b fine0_b 0 v = {vdd} - v(fine0)
 bfine1 fine1 0 v = {vdd} * (floor(v(code) / 2 + 0.5e-3) - 2 * floor(v(code) / 4 + 0.5e-3))
@@ -181,11 +181,11 @@ destroy all
 
 * START
 * The gates' error at the start and 1 us after it, as a share of their settled values
-tran 20p 1.2u 0 20p
+tran 20p 2.2u 0 20p
 meas tran vb_start find v(xdco.xdac.vb) when v(dco_start)=0.9 rise=1
 meas tran vbase_start find v(xdco.xdac.vbase) when v(dco_start)=0.9 rise=1
-meas tran vb_later find v(xdco.xdac.vb) at=1.173u
-meas tran vbase_later find v(xdco.xdac.vbase) at=1.173u
+meas tran vb_later find v(xdco.xdac.vb) at=2.133u
+meas tran vbase_later find v(xdco.xdac.vbase) at=2.133u
 let vb_error_ppm = (vb_start / $vb_final_text - 1) * 1e6
 let vb_later_ppm = (vb_later / $vb_final_text - 1) * 1e6
 let vbase_error_ppm = (vbase_start / $vbase_final_text - 1) * 1e6
