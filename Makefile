@@ -49,7 +49,7 @@ loop: all
 	sed -n '/^Loop bench at /,$$p' $(LOOP_LOG) 2>/dev/null; \
 	exit $$status
 
-# The whole transistor loop, 150 reference cycles from the DCO start; about 1.5 CPU-hours a corner
+# The whole transistor loop, 160 reference cycles from the DCO start; about 20 CPU-minutes a corner
 loop-full: all
 	signoff sim signoff/igla.toml loop_full --corner $(CORNER)
 

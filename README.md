@@ -2,7 +2,7 @@
 
 IGLA is an integer-N all-digital PLL for the general clock of a SKY130 system on chip. It multiplies a 100 MHz reference by N = 6 to 10 and gives 600 MHz to 1.0 GHz from a three-stage current-starved ring DCO, at 1.8 V ± 5 % from -40 to 105 °C.
 
-The phase detector is a single-latch TDC: the divided clock runs down an inverter line of eight taps, and eight StrongARM flip-flops with NAND set-reset latches sample the taps on the reference edge. Closed through a multiplexer that adds one inversion, the same line becomes a ring whose period, divided by 32 in a TSPC prescaler, gives the TDC step in seconds. The logic (SystemVerilog on sky130_fd_sc_hd, clocked by the reference) searches the band of a 4-bit cap_mim_m3_1 bank, counts the ring and the DCO gain to compute its own loop gain, then decodes the TDC code and runs a proportional-integral filter on an 11-bit current DAC. A small register block gives the ratio, standby, overrides and status.
+The phase detector is a single-latch TDC: the divided clock runs down an inverter line of eight taps, and eight StrongARM flip-flops with NAND set-reset latches sample the taps on the reference edge. Closed through a multiplexer that adds one inversion, the same line becomes a ring whose period, divided by 32 in a TSPC prescaler, gives the TDC step in seconds. The logic (SystemVerilog on sky130_fd_sc_hd, clocked by the reference) searches the band of a 4-bit cap_mim_m3_1 bank, counts the ring and the DCO gain to compute its own loop gain, then decodes the TDC code and runs a proportional-integral filter on an 11-bit current DAC. The DAC is 2048 equal fingers, each steered between the ring's mirror and a dump node held at the mirror's voltage, and the logic drives it with six binary lines and 31 thermometer segments, each with its complement. A small register block gives the ratio, standby, overrides and status.
 
 ```
 REF_IN ─[refbuf]──┬──────────────── ref_clk (logic clock, always on) ──────┐
@@ -12,7 +12,7 @@ div_clk ─[ring mux]─[ inverter line, 8 taps ]─────────┘ 
    ▲        ▲ cal: mux feeds ~t8 back ─[prescaler /32]─ presc_clk ──┐     ▼
    │        │                                                       ▼  igla_ctrl (SystemVerilog)
    │     start retimer (ref_tdc) ◀─ dco_start_req ───────────────── decode, PI filter, lock
-   │        ▼                               band[3:0], fine[10:0]
+   │        ▼                      band[3:0], 37 fine lines and complements
 [divider 2/3 x3 + ext] ◀─ dco_clk ─[DCO 3-stage ring, VDDA]◀──────────┘   bias_en, tdc_en, cal_en
                               │                                [bias, res_high_po, VDDA] ─ ibias
                               └─[outbuf, glitch-free gate]── CLK_OUT (200 fF)
@@ -69,7 +69,7 @@ The jitter estimate comes from the ring's impulse sensitivity function (charge k
 
 The self-checking bench closes the RTL around the model with the committed parameter sets of all three corners (`tests/cases/params_*.json`, written by `benches/make_params.py` on commit b282f58, whose circuits are the present ones). Each corner runs 20 cases, among them a dead ring, both error references and eleven DIV_N writes (in TRACK, STANDBY, BIAS, WAKE, SEARCH, GAIN and KP, and under the calibration override), and a directed testbench feeds every one of the 256 patterns of `tdc_q`, and late bits, in both gears and checks that each gives one code and a fine code within one code's step of its neighbours. Of the 61 cases, `relock_warmed` fails at tt and fast (4 failed checks): lock is lost while the DCO drifts 3 % in 1000 reference cycles before the standby, a ramp that the tracking integral with two cycles of latency does not follow within the TDC's range, while the same case with 2 % passes. The row is listed in `signoff/pending`. The Icarus reset test found 0 unknown outputs. Yosys maps the logic onto sky130_fd_sc_hd in 4,243 cells with no latch (the synthesis test of pytest, typical Liberty, on this commit).
 
-The planted logic fault (standby reloads the filter from the calibration preset) cannot be judged while the logic bench fails without it, so it stands in `signoff/pending` too. A second planted fault draws the DAC's bit 7 with the weight of bit 6 (`tests/faults/dac_bit7_weight.patch`), and its [[fault]] entry is aimed at the model's failed-checks row (`model_checks`).
+The planted logic fault (standby reloads the filter from the calibration preset) cannot be judged while the logic bench fails without it, so it stands in `signoff/pending` too. A second planted fault draws the DAC's `fine5` element with the size of `fine4` (`tests/faults/dac_fine5_weight.patch`, 16 fingers instead of 32), and its [[fault]] entry is aimed at the model's failed-checks row (`model_checks`).
 
 ### Blocks
 
@@ -139,7 +139,7 @@ The register block sits on an APB-like bus clocked by the reference (`psel`, `pe
 | 0x8 | GAIN_LOW | rw | [11:0] `div_clk` edges in 256 reference cycles at fine 256 (the 64-cycle count of the band choice while GAIN makes it) | 0 |
 | 0x9 | GAIN_HIGH | rw | [11:0] the same at fine 1792 | 0 |
 | 0xA | KP | r | [9:0] Kp in tracking LSB a TDC step, six fractional bits, scaled to the DCO's local gain at the preset | 0 |
-| 0xB | BIAS_WAIT | rw | [5:0] reference cycles of BIAS and WAKE | 32 |
+| 0xB | BIAS_WAIT | rw | [5:0] reference cycles of WAKE, and of BIAS less the 96 cycles that BIAS adds after a cold enable for the DAC's gates to charge from zero | 32 |
 
 A valid DIV_N write while CTRL.enable is set takes effect on the next reference edge and clears the resume state in every state:
 
