@@ -98,7 +98,19 @@ The TDC benches search each threshold from its expected phase, a fraction of the
 
 The bias is shaped against the ring's temperature drift: its current falls from 31.3 to 27.0 µA from -40 to 105 °C at tt (bench `bias`, run once outside CI on commit e78cfab, schematic). Its start-up loop, which had a phase margin of -20° and oscillated at 59 MHz, is compensated by a resistor and two MIM capacitors (74 to 85° of margin in a loop-gain AC run of the bias alone at the three corners, outside CI, schematic), and the `bias_start` bench settles it with the DAC as its load, the DCO stopped, running and disabled. The drift is 1.29 % at tt but 4.02 % at slow and 4.47 % at fast, because the ring's own temperature rise changes with process and supply (notes on the bias under `doc/notes/`). At the passive crossings (`signoff sim` outside CI on commit e78cfab, schematic) the dco bench gave a drift of 1.60 % (slow, low R and C) and 4.19 % (fast, high R and C) and a fine span of 17.2 % at the first, and the bias bench and the divider at the top frequency held at every corner and crossing run. The other blocks' crossing benches were run on the first shaped bias, before its compensation.
 
-The DAC is still binary. Its carries in the block characterisation of the parameter sets are 1.15 to 2.45 tracking LSB at the tracking carries and 0.24 to 1.51 LSB at the other carries at tt, nominal (0.82 to 1.88 and 0.69 to 1.64 over slow and fast). A segmented DAC met every carry over 10 mismatch samples (tracking 0.91 to 1.09 LSB, other carries 0.29 to 1.75 LSB, its own `dac` bench) but its on-cell decoders made every DCO transient four times slower than CI allows, so it is kept out of the tree.
+The fine DAC is 2048 equal fingers of 0.42/14 um at about 180 nA, each steered either into the control diode `vp` or into a dump node that a servo holds at the voltage of `vp`, so a code change moves current between two nodes at the same voltage. The logic drives every element from a flip-flop as a complementary pair: `fine[2:0]` switch 1, 2 and 4 fingers of one unit of eight, `fine[5:3]` switch 1, 2 and 4 units, and 31 segments of 64 fingers follow thermometer lines decoded in the RTL. The finger and base gates are held through standby, so a wake starts on the gates it stopped on, and BIAS waits 96 reference cycles more after a cold enable, while the gates charge from zero (notes on the steered DAC and on the gates held through standby).
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| tracking steps, worst distance from 1 LSB, 10 mismatch samples | CARRY_TRACKING | | | `dac_carry`, the CI run (project row, at most 0.25) |
+| other carries, 10 mismatch samples (LSB) | CARRY_OTHER | | | same (project rows, 0 to 2) |
+| dump node against `vp` at fine 0, 256, 1024, 1792, 2047 (mV) | -1.53, -1.41, -0.98, -0.28, +0.17 | | | `dac_start` on commit 93e313c |
+| start drift from the third reference cycle (ppm, target 100) | 12 | 40 | 36 | `blocks` on commit 0c3d955 |
+| wake after 3 us of standby, worst from the third cycle (ppm) | 67 | 65 | | `dac_wake` on commit 9c4b5ae |
+| code-change cost, worst (ps, target 2) | 5.22 | 6.48 | 4.95 | `blocks` on commit 0c3d955 |
+| tracking and acquisition steps (ps) | within 0.8 | within 1.0 | -1.96 to +2.58 | same |
+
+Every carry still loses or gains 2.5 to 6.5 ps of phase (worst at and above mid-scale, and with the binary lines late), against the plan's 2 ps, so `dco_code_step` stays in `signoff/pending`. The model carries each kind of change's measured glitch, and with the quiet DCO it follows the transistor check within the agreement row at every corner. The DCO draws about 1.73 mA from VDDA near 1.0 GHz at tt (3.25 mW with its buffer, `dco` bench on commit 0c7acc9), against 0.87 mA with the binary DAC, for four times the DAC current, the follower and the servo, above the plan's 3.0 mW.
 
 ### CPU time of the benches in the CI run
 
