@@ -305,7 +305,7 @@ R45 to R50 are the findings of the fourth and fifth rounds on the DCO, its DAC a
      - Mirror gate at the start: the tracking stacks' gates hung on the filtered side, ``ibias`` was still rising when the fast-charge switch opened, and the 120 µs filter held about 1,400 ppm of error that decayed over hundreds of µs. The steered DAC's fingers (about 68 pF of gate, needed for their matching) then took about 0.5 µs to settle, so a start 17 cycles after ``dco_en`` drifted 5 % (50,977 ppm over cycles 1 to 19), and its finger diode loop rang at about 30 MHz once the fast charge opened.
      - moderate
      - no stacks (fingers); filters near 10 kHz (9.7 and 8.9 kHz); finger and base gates held through standby behind link switches and source switches, the fast charge closed only while the DCO is stopped with the loop settled, the diode loop's compensation four times larger; the sequencer's BIAS after a cold enable waits 96 cycles more than WAKE for the gates to charge from zero
-     - ``dac_wake`` bench: a wake after 3 µs of standby is within 67 and 65 ppm of its steady frequency from the third cycle at tt and slow; ``dac_current`` filter corners; ``dac_noise`` (jitter of the DCO in the loop 5.71 ps against 7.52 ps before at N = 10, tt); ``tb_ctrl`` and ``tb_cosim_load`` for the cold wait
+     - ``dac_wake`` bench: a wake after 3 µs of standby is within 67 and 65 ppm of its steady frequency from the third cycle at tt and slow; ``dac_current`` filter corners; ``dac_noise`` (jitter of the DCO in the loop 5.71 ps against 7.52 ps before at N = 10, tt); ``tb_ctrl`` and ``tb_cosim_load`` for the cold wait, which takes the model's cold start at N = 9 at slow to 15.14 µs (open in ``signoff/pending`` with the cold-enable input that would give the time back); ``make loop-full`` at tt locks and holds lock (commit b049797)
    * - R50
      - Steered DAC away from mid-scale: ``vp`` moves 70 to 140 mV over the span, so a dump node matched at mid-scale would be 22 to 43 mV off near the ends, and 100 ps of skew between lines adds about 2 ps at slow.
      - serious

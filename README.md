@@ -28,23 +28,23 @@ The settling run is the model (below) around the real RTL, with its DCO measured
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band and lock code (block characterisation) | 3, 1096.8 | 0, 1326.6 | 8, 886.5 |
-| ring count, gain counts, Kp code of the check | 140, 221/278, 121 | 108, 225/267, 229 | 184, 221/295, 66 |
-| TDC step (ps), local K_DCO (kHz per LSB) | 26.11, 144.9 | 33.79, 95.15 | 19.87, 196.1 |
-| settling run (model): lock after the start (cycles), 2 tau step settled (ns), mean error at the end (ps) | 85, 70, 5.36 | 95, 60, 7.26 | 67, 90, 10.34 |
-| first transistor run: error at the preset (ppm), lag of the first feedback edge (ps) | -718, 643.4 | -2262, 1167.5 | 2760, 284.9 |
-| check: start code, start error (ppm), start phase (ps) | 1107, 4, 0.8 | 1350, 64, 3.9 | 886, 3, -2.7 |
-| check: TDC codes, one a cycle | 4 4 6 6 6 6 6 6 5 5 | 4 4 6 6 7 7 7 6 6 5 | 4 4 6 6 6 6 5 5 4 4 |
-| check: error after the step and at the end (ps) | -54.3, -30.0 | -69.0, -47.8 | -44.1, 3.4 |
+| band and lock code (block characterisation) | 3, 1060.6 | 0, 1269.4 | 8, 897.3 |
+| ring count, gain counts, Kp code of the check | 140, 222/280, 121 | 108, 225/268, 224 | 184, 221/294, 69 |
+| TDC step (ps), local K_DCO (kHz per LSB) | 26.11, 146.8 | 33.79, 99.34 | 19.87, 194.8 |
+| settling run (model): lock after the start (cycles), 2 tau step settled (ns), mean error at the end (ps) | 70, 70, 9.46 | 80, 60, 9.76 | 57, 90, 9.74 |
+| first transistor run: error at the preset (ppm), lag of the first feedback edge (ps) | 2028, 643.2 | 3595, 1155.5 | 3597, 310.2 |
+| check: start code, start error (ppm), start phase (ps) | 1053, -34, -2.8 | 1258, 29, -5.6 | 892, 98, -3.0 |
+| check: TDC codes, one a cycle | 4 4 6 6 6 5 5 4 3 2 | 4 4 6 6 6 6 5 4 3 2 | 4 4 6 6 6 6 5 4 3 3 |
+| check: error after the step and at the end (ps) | -53.7, 40.7 | -74.0, 54.1 | -43.7, 24.2 |
 | check: DCO edges in every divider period | 10 | 10 | 10 |
-| check: fine code before and after the step's first update, at the end | 1107 to 1092, 1099.9 | 1350 to 1321, 1331.6 | 886 to 878, 884.2 |
-| `model_error_pct` (limit 20) | 24.0 | 4.7 | 12.2 |
+| check: fine code before and after the step's first update, at the end | 1053 to 1038, 1050.9 | 1258 to 1231, 1254.0 | 892 to 884, 891.0 |
+| `model_error_pct` (limit 20) | 13.2 | 14.2 | 8.7 |
 | `lock` | 1 | 1 | 1 |
-| analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 2.397 | 1.909 | 3.055 |
+| analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 3.943 | 3.007 | 5.252 |
 
-The TDC bits are captured raw on the falling edge and again on the next rising edge, and the count of ones is taken from the second stage, so any late or bubbled bit gives exactly one code. The code of reference edge k moves `fine` on edge k + 2, so the loop has two cycles of latency, and the loop gain alpha is 0.1025 instead of 0.125. The acquisition gear applies a proportional factor of 4 to in-range codes and 2 to saturated ones, since a saturated kick must not carry the phase across the TDC's range before the next sample acts, and an integral factor of 8. The check starts at a DCO start, after which the DCO speeds up by 1,951 ppm over 20 reference cycles at tt (block characterisation of the parameter sets in `tests/cases`), and its error after the step falls at every corner. The model follows the transistor check within 4.7 % at slow and 12.2 % at fast but 24.0 % at tt, where the model pulls the error in faster than the transistor loop after the step (to -12.6 ps at the end against -30.0 ps), so the agreement row is missed at tt (listed in `signoff/pending`). With a factor of 2 for every code the check's error grew after the step at tt and slow (note on the acquisition with two cycles of latency).
+The TDC bits are captured raw on the falling edge and again on the next rising edge, and the count of ones is taken from the second stage, so any late or bubbled bit gives exactly one code. The code of reference edge k moves the fine lines on edge k + 2, so the loop has two cycles of latency, and the loop gain alpha is 0.1025 instead of 0.125. The acquisition gear applies a proportional factor of 4 to in-range codes and 2 to saturated ones, since a saturated kick must not carry the phase across the TDC's range before the next sample acts, and an integral factor of 8. With the off band plates held and the DAC steered, the DCO stays within 12 ppm of its steady frequency from the third reference cycle after a start at tt (block characterisation), and the model follows the transistor check within 8.7 to 14.2 % at every corner, against 24.0 % at tt with the floating plates and the binary DAC. The DCO start lies 187 reference cycles after `bias_en`, behind the cold settling of the DAC's gates. The analog power grew with the DAC's current, follower and servo (3.94 mW at tt against 2.40).
 
-The whole transistor loop (`make loop-full`, 210 reference cycles at tt with every block as transistors and the RTL co-simulated, from the preset, schematic) was last run outside CI on commit 6aa8fd3, whose circuits are the present ones but whose logic had one cycle of latency and no curvature correction (8,498 CPU-seconds). It was not run on the present logic. It printed `lock = 0`, with the reason that the output stayed gated (154 divider edges and 1 output edge, since `out_en` waits for lock). Read from its waveforms (`loop_waves.txt`; the DCO start by a one-off count of DCO edges in 100 ns windows, the rest with `benches/plot_loop.py`): the DCO started near 500 ns and TRACK began at 565 ns, which left 154 feedback edges; the phase came from 651 ps into the TDC's range by cycle 16, undershot to -208 ps and then converged with no limit cycle, the fine code settling from 1,208 at its peak to 1,081 to 1,085. The error (less the TDC offset) lay within one TDC code of zero for the last 23 cycles, against the 32 that the lock detector needs, with a mean of -18.5 ps over the last 10; before that it sat at -35 to -100 ps for about 100 cycles. The plot is `doc/plots/lock_transient.png`, written by `benches/plot_loop.py` from that run's folder.
+The whole transistor loop (`make loop-full`, 350 reference cycles at tt with every block as transistors and the RTL co-simulated, from the preset, schematic) ran outside CI on commit b049797, whose circuits and logic are those of the CI run but for the width of the DAC's source-switch fingers (10 um then, 5 um now, the same total width). It printed `lock = 1`: lock rose at 2,635.7 ns, about 70 reference cycles after the DCO start, and held to the end of the run, with a mean error of 1.55 ps over the last cycles and `CLK_OUT` at 1000.0 MHz. The phase came in from about 650 ps, undershot to -280 ps and settled within one TDC code by about cycle 45 with no limit cycle, the fine code settling at 1,053 to 1,055 (1,148 CPU-seconds, 27 minutes of wall time beside the CI run). The same loop on commit 0c3d955, before the gates were held and the finger diode's loop compensated, locked at about 1.67 us and lost lock 0.3 us later, as the DCO slowed by about 2,200 ppm in 0.5 us after the fast-charge switch opened (the diode loop rang at about 30 MHz, note on the gates held through standby). The plot is `doc/plots/lock_transient.png`, written by `benches/plot_loop.py` from the run of commit b049797.
 
 ### Model (bench `model`)
 
@@ -52,22 +52,22 @@ The model is the real RTL around real-number SystemVerilog block models whose pa
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| cold start to lock, worst over every ratio (µs) | 14.11 (N = 6) | 14.05 (N = 9) | 13.42 (N = 6) | at most 15 |
-| cold start, worst at N = 6, 7, 8, 9, 10 (µs) | 14.11, 12.56, 12.30, 12.74, 12.37 | 12.22, 12.38, 12.17, 14.05, 12.21 | 13.42, 12.87, 13.12, 13.17, 13.02 | |
-| relock after 1 % drift, worst over every ratio (µs) | 2.14 | 1.92 | 2.89 | at most 3 (stretch 1.5) |
-| bandwidth at N = 6, 7, 8, 9, 10 (MHz) | 3.05, 3.42, 3.22, 3.58, 3.09 | 3.18, 2.73, 2.87, 2.96, 2.96 | 2.72, 3.39, 2.68, 3.47, 3.00 | 2.5 to 4.0 |
-| simulated 2 tau step against the sampled loop of two cycles of latency (%) | 14.0 | 21.0 | 12.6 | a check at 25 |
+| cold start to lock, worst over every ratio (µs) | 14.68 (N = 6) | 15.14 (N = 9) | 14.38 (N = 6) | at most 15 |
+| cold start, worst at N = 6, 7, 8, 9, 10 (µs) | 14.68, 13.38, 13.15, 13.53, 13.24 | 13.00, 13.17, 12.99, 15.14, 13.21 | 14.38, 13.96, 14.28, 13.87, 13.90 | |
+| relock after 1 % drift, worst over every ratio (µs) | 2.07 | 1.88 | 2.99 | at most 3 (stretch 1.5) |
+| bandwidth at N = 6, 7, 8, 9, 10 (MHz) | 3.08, 3.42, 3.23, 3.54, 3.05 | 3.10, 2.74, 2.89, 2.85, 2.94 | 2.80, 3.35, 2.67, 3.49, 3.02 | 2.5 to 4.0 |
+| simulated 2 tau step against the sampled loop of two cycles of latency (%) | 7.6 | 11.0 | 15.6 | a check at 25 |
 | search error with both error references | 1 | 1 | 1 | 1 |
-| cases, failed checks | 133, 0 | 133, 0 | 133, 0 | at least 6, 0 |
-| integrated jitter at N = 6 and N = 10, estimate (ps rms) | 10.55, 9.71 | 13.97, 9.92 | 12.03, 9.82 | at most 15 (stretch 12) |
+| cases, failed checks | 133, 0 | 133, 1 | 133, 0 | at least 6, 0 |
+| integrated jitter at N = 6 and N = 10, estimate (ps rms) | 8.43, 8.91 | 11.33, 9.29 | 10.90, 8.89 | at most 15 (stretch 12) |
 
-The DCO's frequency is a concave function of the fine code, so a straight line through the counts at fine 256 and 1792 put the preset up to about 100 codes above the lock code, and Kp from the average gain lay 0.88 to 1.16 times off the local gain away from mid-scale. The sequencer now lowers the interpolated place q by (q (1536 - q) 5) >> 15 and scales Kp by (12544 + 5 q) / 16384, which left the preset within about 30 codes and alpha within 0.096 to 0.110 at every ratio (model bench on the committed parameter sets, `--params`, outside CI on commit 97c6e8e). GAIN chooses the band on 64-cycle counts and makes the 256-cycle counts once on the band kept, so a band move costs 172 cycles instead of 557 (`tb_ctrl`), at the price of about 2 µs on every cold start. The worst cold starts are TRACK entries half a reference period late, a phase that the synchronous restart does not produce (the transistor runs land the first feedback edge 0.3 to 1.2 ns late). The 32-cycle bound on the acquisition gear is built but off, since with two cycles of latency every bound from 32 to 128 cycles cut short such late entries.
+The DCO's frequency is a concave function of the fine code, so a straight line through the counts at fine 256 and 1792 put the preset up to about 100 codes above the lock code, and Kp from the average gain lay 0.88 to 1.16 times off the local gain away from mid-scale. The sequencer now lowers the interpolated place q by (q (1536 - q) 5) >> 15 and scales Kp by (12544 + 5 q) / 16384, which left the preset within about 30 codes and alpha within 0.096 to 0.110 at every ratio (model bench on the committed parameter sets, `--params`, outside CI on commit 97c6e8e). GAIN chooses the band on 64-cycle counts and makes the 256-cycle counts once on the band kept, so a band move costs 172 cycles instead of 557 (`tb_ctrl`), at the price of about 2 µs on every cold start. A cold enable now waits 96 reference cycles more in BIAS, while the steered DAC's held gates charge from zero, and that 0.96 µs takes the cold start at N = 9 at slow (a band move, entry phase 3) to 15.14 µs, past its limit: the cold start row and the model's failed-checks row are missed at slow and stand in `signoff/pending`. A cold-enable input from the logic that joins the gate filters at once would let the gates charge in about 0.5 µs and give the time back. The worst cold starts are TRACK entries half a reference period late, a phase that the synchronous restart does not produce (the transistor runs land the first feedback edge 0.3 to 1.2 ns late). The 32-cycle bound on the acquisition gear is built but off, since with two cycles of latency every bound from 32 to 128 cycles cut short such late entries.
 
-The jitter estimate comes from the ring's impulse sensitivity function (charge kicks on the transistor DCO), device noise from `.noise` at twelve bias points of the cycle, the TDC limit cycle from the model's own locked series, a reference floor of -150 dBc/Hz assumed, and the loop's transfer with the calibrated gains and two cycles of latency. It rose by about 1 to 2 ps with the lower alpha and the extra cycle, and the stretch jitter of 12 ps is missed at slow and fast. A phase-noise plot by source from the `dac_noise` run at tt (outside CI, commit bdef08f) is in `doc/plots/phase_noise.png`, written by `benches/plot_noise.py`.
+The jitter estimate comes from the ring's impulse sensitivity function (charge kicks on the transistor DCO), device noise from `.noise` at twelve bias points of the cycle, the TDC limit cycle from the model's own locked series, a reference floor of -150 dBc/Hz assumed, and the loop's transfer with the calibrated gains and two cycles of latency. With the steered DAC the control diode is four times wider at the same current density, so a charge on `vp` moves the tails a quarter as much, and the stretch jitter of 12 ps is now met at every corner (it was missed at slow and fast with the binary DAC). A phase-noise plot by source from the `dac_noise` run at tt (outside CI, commit bdef08f) is in `doc/plots/phase_noise.png`, written by `benches/plot_noise.py`.
 
 ### Logic (bench `logic`)
 
-The self-checking bench closes the RTL around the model with the committed parameter sets of all three corners (`tests/cases/params_*.json`, written by `benches/make_params.py` on commit b282f58, whose circuits are the present ones). Each corner runs 20 cases, among them a dead ring, both error references and eleven DIV_N writes (in TRACK, STANDBY, BIAS, WAKE, SEARCH, GAIN and KP, and under the calibration override), and a directed testbench feeds every one of the 256 patterns of `tdc_q`, and late bits, in both gears and checks that each gives one code and a fine code within one code's step of its neighbours. Of the 61 cases, `relock_warmed` fails at tt and fast (4 failed checks): lock is lost while the DCO drifts 3 % in 1000 reference cycles before the standby, a ramp that the tracking integral with two cycles of latency does not follow within the TDC's range, while the same case with 2 % passes. The row is listed in `signoff/pending`. The Icarus reset test found 0 unknown outputs. Yosys maps the logic onto sky130_fd_sc_hd in 4,243 cells with no latch (the synthesis test of pytest, typical Liberty, on this commit).
+The self-checking bench closes the RTL around the model with the committed parameter sets of all three corners (`tests/cases/params_*.json`, written by `benches/make_params.py` on commits 93e313c and b049797, whose circuits are the present ones but for the width of the DAC's source-switch fingers, the same total width). Each corner runs 20 cases, among them a dead ring, both error references and eleven DIV_N writes (in TRACK, STANDBY, BIAS, WAKE, SEARCH, GAIN and KP, and under the calibration override), and a directed testbench feeds every one of the 256 patterns of `tdc_q`, and late bits, in both gears and checks that each gives one code and a fine code within one code's step of its neighbours. Of the 61 cases, `relock_warmed` fails at tt and fast (4 failed checks): lock is lost while the DCO drifts 3 % in 1000 reference cycles before the standby, a ramp that the tracking integral with two cycles of latency does not follow within the TDC's range, while the same case with 2 % passes. The row is listed in `signoff/pending`. The Icarus reset test found 0 unknown outputs. The DCO model forms the fine code from the 74 DAC lines and fails a case on a broken thermometer code or complement, and `tb_lines` checks the lines of every code against the fine register at every clock edge. Yosys maps the logic onto sky130_fd_sc_hd in 4,469 cells, 731 of them flip-flops, with no latch (the synthesis test of pytest, typical Liberty, on commit 9ced93c; 4,243 before the DAC lines).
 
 The planted logic fault (standby reloads the filter from the calibration preset) cannot be judged while the logic bench fails without it, so it stands in `signoff/pending` too. A second planted fault draws the DAC's `fine5` element with the size of `fine4` (`tests/faults/dac_fine5_weight.patch`, 16 fingers instead of 32), and its [[fault]] entry is aimed at the model's failed-checks row (`model_checks`).
 
@@ -77,13 +77,13 @@ DCO loaded by the divider at N = 10 and the output buffer into 200 fF, all 16 ba
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| lowest frequency, band 15 fine 0 (MHz) | 360.8 | 247.0 | 545.5 | at most 600 |
-| highest frequency, band 0 fine 2047 (MHz) | 1526.5 | 1067.0 | 2234.7 | at least 1000 |
-| smallest overlap of adjacent bands (%) | 57.1 | 45.5 | 64.0 | at least 10 |
-| smallest overlap of adjacent acquisition windows (%) | 26.7 | 7.2 | 38.8 | |
-| largest tracking LSB (ppm of f) | 180 | 155 | 203 | plan 150 |
-| smallest fine span (% of band centre) | 26.7 | 23.0 | 28.8 | plan 25 |
-| held-code drift from -40 to 105 °C, worst band (% of f) | 1.29 | 4.02 | 4.47 | project row, at most 4 |
+| lowest frequency, band 15 fine 0 (MHz) | 360.6 | 246.4 | 546.7 | at most 600 |
+| highest frequency, band 0 fine 2047 (MHz) | 1529.0 | 1067.9 | 2236.8 | at least 1000 |
+| smallest overlap of adjacent bands (%) | 58.9 | 48.3 | 65.5 | at least 10 |
+| smallest overlap of adjacent acquisition windows (%) | 29.6 | 11.7 | 41.2 | |
+| largest tracking LSB (ppm of f) | 180 | 156 | 202 | plan 150 |
+| smallest fine span (% of band centre) | 27.1 | 23.6 | 29.2 | plan 25 |
+| held-code drift from -40 to 105 °C, worst band (% of f) | 1.12 | 4.09 | 4.22 | project row, at most 4 |
 | bias start into the DAC, worst of three loads (ns) | 127.5 | 170.9 | 89.0 | project row `bias_start_dac`, at most 300 |
 
 | figure | tt | slow | fast | run |
@@ -96,14 +96,23 @@ DCO loaded by the divider at N = 10 and the output buffer into 200 fF, all 16 ba
 
 The TDC benches search each threshold from its expected phase, a fraction of the ring period taken from the nominal run at tt, in four rounds of nine cycles, and reopen the bracket when a threshold lies beyond a bound that no cycle has confirmed. Their figures moved by up to 0.04 LSB of DNL against the earlier, longer search, which is the resolution of either search (note on the TDC threshold search). The latest bit change is the last change of any bit after the reference edge over the search's cycles. It stays inside the half cycle that the logic's first capture stage leaves to resolve, and the stage that commits early comes with the drawn core.
 
-The bias is shaped against the ring's temperature drift: its current falls from 31.3 to 27.0 µA from -40 to 105 °C at tt (bench `bias`, run once outside CI on commit e78cfab, schematic). Its start-up loop, which had a phase margin of -20° and oscillated at 59 MHz, is compensated by a resistor and two MIM capacitors (74 to 85° of margin in a loop-gain AC run of the bias alone at the three corners, outside CI, schematic), and the `bias_start` bench settles it with the DAC as its load, the DCO stopped, running and disabled. The drift is 1.29 % at tt but 4.02 % at slow and 4.47 % at fast, because the ring's own temperature rise changes with process and supply (notes on the bias under `doc/notes/`). At the passive crossings (`signoff sim` outside CI on commit e78cfab, schematic) the dco bench gave a drift of 1.60 % (slow, low R and C) and 4.19 % (fast, high R and C) and a fine span of 17.2 % at the first, and the bias bench and the divider at the top frequency held at every corner and crossing run. The other blocks' crossing benches were run on the first shaped bias, before its compensation.
+The bias is shaped against the ring's temperature drift: its current falls from 31.3 to 27.0 µA from -40 to 105 °C at tt (bench `bias`, run once outside CI on commit e78cfab, schematic). Its start-up loop, which had a phase margin of -20° and oscillated at 59 MHz, is compensated by a resistor and two MIM capacitors (74 to 85° of margin in a loop-gain AC run of the bias alone at the three corners, outside CI, schematic), and the `bias_start` bench settles it with the DAC as its load, the DCO stopped, running and disabled. With the held off plates and the steered DAC the drift is 1.12 % at tt but 4.09 % at slow and 4.22 % at fast, because the ring's own temperature rise changes with process and supply (notes on the bias under `doc/notes/`, the third recorded attempt in the note on the drift). The `dco` bench at the four crossings (`make crossings`, outside CI on commit 75fd811, schematic) gave:
+
+| crossing | lowest, highest frequency (MHz) | band overlap, window overlap (%) | tracking LSB (ppm) | fine span (%) | drift (%) |
+|---|---|---|---|---|---|
+| slow, -40 °C | 231.9, 1055.6 | 60.0, 29.9 | 175 | 30.2 | 4.10 |
+| fast, 1.71 V, 105 °C | 473.2, 1825.8 | 55.5, 25.6 | 180 | 22.7 | 1.70 |
+| slow, low R and C | 399.2, 1313.0 | 49.0, 13.7 | 123 | 18.1 | 2.52 |
+| fast, high R and C | 328.8, 1784.6 | 62.8, 35.8 | 235 | 35.5 | 3.45 |
+
+The range rows hold at every crossing, and the drift misses 4 % at slow and -40 °C, as at the slow corner. On commit e78cfab the bias bench and the divider at the top frequency held at every corner and crossing run. The other blocks' crossing benches were run on the first shaped bias, before its compensation.
 
 The fine DAC is 2048 equal fingers of 0.42/14 um at about 180 nA, each steered either into the control diode `vp` or into a dump node that a servo holds at the voltage of `vp`, so a code change moves current between two nodes at the same voltage. The logic drives every element from a flip-flop as a complementary pair: `fine[2:0]` switch 1, 2 and 4 fingers of one unit of eight, `fine[5:3]` switch 1, 2 and 4 units, and 31 segments of 64 fingers follow thermometer lines decoded in the RTL. The finger and base gates are held through standby, so a wake starts on the gates it stopped on, and BIAS waits 96 reference cycles more after a cold enable, while the gates charge from zero (notes on the steered DAC and on the gates held through standby).
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| tracking steps, worst distance from 1 LSB, 10 mismatch samples | CARRY_TRACKING | | | `dac_carry`, the CI run (project row, at most 0.25) |
-| other carries, 10 mismatch samples (LSB) | CARRY_OTHER | | | same (project rows, 0 to 2) |
+| tracking steps, worst distance from 1 LSB, 10 mismatch samples | 0.117 | | | `dac_carry`, the CI run (project row, at most 0.25) |
+| other carries, 10 mismatch samples (LSB) | 0.53 to 1.59 | | | same (project rows, 0 to 2) |
 | dump node against `vp` at fine 0, 256, 1024, 1792, 2047 (mV) | -1.53, -1.41, -0.98, -0.28, +0.17 | | | `dac_start` on commit 93e313c |
 | start drift from the third reference cycle (ppm, target 100) | 12 | 40 | 36 | `blocks` on commit 0c3d955 |
 | wake after 3 us of standby, worst from the third cycle (ppm) | 67 | 65 | | `dac_wake` on commit 9c4b5ae |
@@ -114,19 +123,20 @@ Every carry still loses or gains 2.5 to 6.5 ps of phase (worst at and above mid-
 
 ### CPU time of the benches in the CI run
 
-The last whole CI run (`.ci/run` in a fresh clone of commit 0b3c8e0, empty HOME, nothing else running, 8 cores) took 18.3 minutes and 118 CPU-minutes in all: pytest 0.5 minutes, the spec check 12.4 minutes with the benches side by side, and the two planted faults 5.4 minutes after it. Wall times of each bench, from the first to the last file of its run folder (the loop bench's from its own timer), and each bench's time limit:
+The last whole CI run (`.ci/run` in a fresh clone of commit 83a9821, empty HOME, 8 cores, nothing else running) took 22.3 minutes and 140 CPU-minutes in all: pytest 0.6 minutes, the spec check 13.7 minutes with the benches side by side, and the two planted faults 7.9 minutes after it. It ended in SIGNOFF OPEN. Wall times of each bench, from the first to the last file of its run folder (the loop bench's from its own timer), and each bench's time limit:
 
 | bench | tt | slow | fast | limit (minutes) |
 |---|---|---|---|---|
-| `dco` (minutes) | 3.0 | 3.3 | 4.1 | 30 |
-| `tdc`, each of 10 mismatch samples at tt (minutes) | 0.7 to 1.0 | | | 10 |
-| `tdc_nominal` (minutes) | 0.8 | 0.7 | 0.8 | 10 |
-| `bias_start` (minutes) | 1.2 | 1.1 | 1.0 | 30 |
-| `model` (minutes; CPU seconds of its 133 cases) | 10.3; 261 | 10.1; 259 | 11.5; 279 | 60 |
-| `loop` (minutes; CPU seconds) | 9.9; 560 | 9.3; 535 | 9.3; 631 | 90 |
-| `logic` (minutes, all corners) | 1.3 | | | 10 |
+| `dco` (minutes) | 2.5 | 2.1 | 2.9 | 30 |
+| `tdc`, each of 10 mismatch samples at tt (minutes) | 0.5 to 0.7 | | | 10 |
+| `tdc_nominal` (minutes) | 0.7 | 0.6 | 0.5 | 10 |
+| `bias_start` (minutes) | 1.2 | 1.5 | 1.0 | 30 |
+| `dac_carry`, each of 10 mismatch samples at tt (minutes) | 0.3 to 0.7 | | | 30 |
+| `model` (minutes; CPU seconds of its 133 cases) | 11.9; 211 | 11.2; 212 | 13.7; 213 | 60 |
+| `loop` (minutes; CPU seconds) | 10.3; 584 | 9.6; 524 | 10.3; 694 | 90 |
+| `logic` (minutes, all corners) | 1.0 | | | 10 |
 
-The run before this one (commit fe48e6c) took about 77 minutes on the machine of that time. Most of the difference is the machine: on this one the benches of that commit already ran several times faster (the dco bench in 2.8 minutes and the loop bench in 4.7 minutes at tt, `signoff sim` outside CI). The benches' own changes add to it: the dco runs end just after the edge that they measure (about 46 % of the Newton iterations), the TDC threshold search starts from the expected thresholds (about 58 % of the CPU time a sample), the block characterisation's TDC sweep runs only the phases about each threshold and its DCO runs end at their last edge (about 13 % less), and the noise budget's kicks run side by side (1.5 minutes for the `dac_noise` bench against 4.1). The model bench's cases cost about 100 CPU-seconds more a corner with every ratio. Each bench's limit is at least twice its wall time in this run.
+Against the run before (commit 0b3c8e0, 18.3 minutes and 118 CPU-minutes), the `model` bench grew by 1.1 to 2.2 minutes a corner and the `loop` bench by up to 63 CPU-seconds, although the model's cases now take 50 to 70 CPU-seconds less. The growth is the block characterisation's code-change runs (the carries with the segment lines late and with the binary lines late, about 170 CPU-seconds at tt, of which the loop bench runs only the carry nearest the lock code) and its points about the lock codes read over 16 periods instead of 4. The run before that (commit fe48e6c) took about 77 minutes on the machine of that time. Each bench's limit is at least twice its wall time in this run.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and the design failures met on the way are in `doc/notes/`.
 
@@ -177,7 +187,7 @@ python3 -m pip install -r requirements.txt && make loop    # the typical-corner 
 python3 -m pip install -r requirements.txt && make test    # the tests: pytest, then signoff run on each configuration
 ```
 
-`make loop` runs the loop bench at tt under its own name (`loop_summary`), which no row judges, so a row that is not built yet cannot fail it. It prints a line as each stage starts (block characterisation, first transistor run, settling run, check, comparison) and ends with a table of lock, model agreement and analog power beside the specification's limits. It exits with an error only when a simulation fails, and it signs nothing off. `make loop` took 5.3 minutes and 452 CPU-seconds on 8 cores on commit 0b3c8e0. `make test` is what CI runs (`.ci/run`), and it took 18.3 minutes there. `make netlists` writes the leaf cells' SPICE from the schematics, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
+`make loop` runs the loop bench at tt under its own name (`loop_summary`), which no row judges, so a row that is not built yet cannot fail it. It prints a line as each stage starts (block characterisation, first transistor run, settling run, check, comparison) and ends with a table of lock, model agreement and analog power beside the specification's limits. It exits with an error only when a simulation fails, and it signs nothing off. `make loop` took 5.3 minutes and 452 CPU-seconds on 8 cores on commit 0b3c8e0. `make test` is what CI runs (`.ci/run`), and it took 22.3 minutes on commit 83a9821. `make netlists` writes the leaf cells' SPICE from the schematics, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
 
 ## Tree
 

@@ -57,3 +57,16 @@ The CPU time of `dco` was 8.8 minutes at `slow_low_rc` and 12.3 minutes at `fast
 - At `slow_low_rc` band 0's fine span is 17.2 %, the lowest seen, and its acquisition window overlaps band 1's by 7.7 %. The low capacitance corner makes band 0 run fastest, where the ring is most limited by its switches. The windows still overlap, so the search can reach every frequency.
 - The tracking LSB reaches 240 ppm of f at `fast_high_rc`, within the 2.5e-4 of f that the loop is designed for.
 - The centre of code 4 lies 22.5 ps (0.88 LSB) after zero phase at `fast_hot`, against 9.9 to 21.6 ps at the locked corners. This is a fixed phase offset in lock and not a failure of the TDC.
+
+## DCO with the held plates and the steered DAC
+
+`make crossings` ran the `dco` bench again at the four crossings on commit 75fd811 (schematic), after the band bank's off plates were held and the DAC was steered and segmented. The other blocks were not run again.
+
+| crossing | band 15 fine 0, band 0 fine 2047 (MHz) | band overlap, window overlap (%) | tracking LSB (ppm) | fine span (%) | drift (%) |
+|---|---|---|---|---|---|
+| `slow_cold` | 231.9, 1055.6 | 60.0, 29.9 | 175 | 30.2 | 4.10 |
+| `fast_hot` | 473.2, 1825.8 | 55.5, 25.6 | 180 | 22.7 | 1.70 |
+| `slow_low_rc` | 399.2, 1313.0 | 49.0, 13.7 | 123 | 18.1 | 2.52 |
+| `fast_high_rc` | 328.8, 1784.6 | 62.8, 35.8 | 235 | 35.5 | 3.45 |
+
+The range rows hold at every crossing. The drift misses 4 % at `slow_cold`, so `signoff sim` exits with an error there and make keeps its log as `build/crossings/dco-slow_cold.log.part`. The fine span at `slow_low_rc` is 18.1 % (17.2 % before), still the lowest seen.

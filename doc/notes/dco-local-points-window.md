@@ -93,7 +93,7 @@ Schematic, `signoff sim signoff/igla.toml model --corner fast`, on commit 0c3d95
 | CPU time, user and system (s) | 928 | 981 |
 | wall time, two processes (min) | 8.2 | 8.9 |
 
-The warm-up phase errors come from the probe runs of the cases on the bench's parameter file. The 2 tau step now fails its 25 % limit. After the step the model's lead falls more slowly than the sampled loop's from cycle 6 on, and stays between 0.53 and 0.65 TDC steps from cycle 11 to 16, while the sampled loop reaches zero at cycle 15. The largest difference, 0.55 steps, is at cycle 14. The step case was run again on the parameter file of each run with the carries and glitches changed:
+The warm-up phase errors come from the probe runs of the cases on the bench's parameter file. The 2 tau step now fails its 25 % limit. After the step the model's phase error falls more slowly than the sampled loop's from cycle 6 on, and stays between 0.53 and 0.65 TDC steps from cycle 11 to 16, while the sampled loop reaches zero at cycle 15. The largest difference, 0.55 steps, is at cycle 14. The step case was run again on the parameter file of each run with the carries and glitches changed:
 
 | parameter file | tracking carries | other carries | glitches | 2 tau step (%) |
 |---|---|---|---|---|
@@ -103,4 +103,4 @@ The warm-up phase errors come from the probe runs of the cases on the bench's pa
 | after | -0.94, 1.48 (the old false ones) | 0.97, 1.03 | measured | 4.4 |
 | before | 1.0, 1.0 | 1.0, 1.0 | measured | 19.2 |
 
-So the step case passed at fast only with the false carry at fine 904 next to the lock code (902). A probe of the phase error on every reference cycle shows why. With carries of 1.0 the loop idled at fine 901 inside the TDC's dead zone and met the step at +5.7 ps, drifting by about 0.6 ps a cycle. After the step it came back only to the other edge of the dead zone, at -5.3 to -7.2 ps, and stopped there, so the lead against the sample before the step stayed near 0.55 TDC steps (11 ps). With the old false carries the loop met the step at -6.1 ps and came back to the same edge, which left almost no lead. The figure therefore depends on where in the dead zone the loop idles at the instant of the step, and the measured glitches move that place by a few ps. This is a miss of the model bench at fast, which no change to the DCO's figures made here can remove.
+So the step case passed at fast only with the false carry at fine 904 next to the lock code (902). A probe of the phase error on every reference cycle shows why. With carries of 1.0 the loop idled at fine 901 inside the TDC's dead zone and met the step at +5.7 ps, drifting by about 0.6 ps a cycle. After the step it came back only to the other edge of the dead zone, at -5.3 to -7.2 ps, and stopped there, so the phase error against the sample before the step stayed near 0.55 TDC steps (11 ps). With the old false carries the loop met the step at -6.1 ps and came back to the same edge, which left almost no error against that sample. The figure therefore depends on where in the dead zone the loop idles at the instant of the step, and the measured glitches move that place by a few ps. This is a miss of the model bench at fast, which no change to the DCO's figures made here can remove.

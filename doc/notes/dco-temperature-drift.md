@@ -31,3 +31,15 @@ The 4 % row is met at tt and missed at slow and fast. A second attempt to narrow
 ## Crossings
 
 At the passives crossings (bench `dco`, schematic, runs `build/final/dco_slow_low_rc` and `dco_fast_high_rc` of the compensated bias) the worst drift was 1.60 % at ss, 1.71 V with low R and C, and 4.19 % at ff, 1.89 V with high R and C. The second misses the 4 % row in band 15 (449.8, 442.4 and 431.3 MHz at -40, 27 and 105 C), with the same sign and cause as the fast corner. The miss stays open until the bias slope or the band capacitance is changed.
+
+## Third attempt: the quiet DCO
+
+The held off plates and the steered DAC changed the ring's temperature behaviour as well. The DAC's base current now comes from an LVT device matched to the `ibias` diode, and the finger diode's drain is held near the fingers' drains by a native follower, so that the full scale keeps the slope that the bias shaping expects (notes on the steered DAC and on the follower drift). The `dco` bench in the CI run of commit 83a9821 (schematic) gives:
+
+| corner | worst drift (% of f) | before (shaped bias, binary DAC) |
+|---|---|---|
+| tt | 1.12 | 1.29 |
+| slow | 4.09 | 4.02 |
+| fast | 4.22 | 4.47 |
+
+At the crossings (`make crossings` on commit 75fd811) the drift is 4.10 % at slow and -40 C, 1.70 % at fast, 1.71 V and 105 C, 2.52 % at slow with low R and C and 3.45 % at fast with high R and C. The row is still missed at slow and fast after three recorded attempts, so it stays in `signoff/pending`. What is left is the ring's own temperature rise, whose slope changes sign between the slow and fast corners, so a bias slope that cancels it at one corner doubles it at the other. A band table re-measured at each temperature by a recalibration, or a fine span wide enough for the 4.2 % at the window's edge, would serve instead.
