@@ -1,6 +1,6 @@
 # Start drift and code-change cost of the DCO on the fine lines
 
-The block characterisation measures the DCO's frequency over each of the 20 reference cycles after a start and the phase that each kind of code change costs beyond an instant step (see the note on the block characterisation for the runs and the method). The start drift from the third cycle on must stay within 100 ppm, and every code change must cost less than 2 ps. With the fine lines of six binary bits and 31 segments driving the present DAC, neither is met.
+The block characterisation measures the DCO's frequency over each of the 20 reference cycles after a start and the phase that each kind of code change costs beyond an instant step (see the note on the block characterisation for the runs and the method). The start drift from the third cycle on must stay within 100 ppm, and every code change must cost less than 2 ps. With the fine lines of six binary bits and 31 segments driving the DAC and band bank of the port change, neither was met. The held off plates of the band bank meet the drift, and the steered DAC brings the tracking and acquisition steps within 1 ps at tt and slow, but the carries still cost up to 6.5 ps.
 
 ## Results
 
@@ -49,6 +49,35 @@ With the band bank that holds its off plates (merged as commit d980fd1), the sam
 | CPU time of the bench (s) | 430 | 341 | 574 |
 
 Every cost lies within 0.9 ps of the table above except the carry 127 to 128 up, the first change of both carries runs, which moved by up to 1.8 ps at tt and 3.3 ps at slow. That change followed the steepest part of the drift before, so its earlier figures carry part of the drift. With the drift gone, moving the first edge read from 5 to 11 periods moved a cost by at most 0.42 ps at any corner.
+
+## With the steered DAC
+
+With the steered and segmented DAC as well (main at commit 0c3d955), the tracking and acquisition steps are within 1 ps at tt and slow, and the drift stays within 40 ppm. The carries still cost up to 5 to 6.5 ps, most at the mid-scale carry and near the top of the span, where the dump node lies furthest from the mirror gate, and more with the binary lines late.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock band, held code of the transient run | 3, 1059 | 0, 1283 | 8, 915 |
+| start drift in cycles 0, 1 and 2 (ppm) | +109, -4, -5 | -2, +1, -6 | +15, -21, -16 |
+| `start_drift_max_ppm` | 12 | 40 | 36 |
+| acquisition step (`fine3`) (ps) | -0.49, +0.78 | -0.69, +0.99 | -0.80, +0.74 |
+| tracking step, `fine2` the highest line (ps) | -0.26, -0.49 | +0.20, +0.24 | +0.42, +0.74 |
+| tracking step, `fine1` the highest line (ps) | +0.05, -0.34 | -0.29, +0.23 | -1.34, -1.96 |
+| tracking step, `fine0` (ps) | +0.57, -0.44 | -0.15, +0.13 | +2.58, +0.96 |
+| carry 127 to 128, segments late (ps) | -1.79, +2.11 | -1.13, +1.33 | -1.61, +2.10 |
+| carry 127 to 128, binary late (ps) | +1.49, -1.37 | +0.98, -1.07 | +1.75, -1.28 |
+| carry 191 to 192, segments late (ps) | -2.32, +1.40 | -1.64, +0.83 | -1.88, +1.87 |
+| carry 1023 to 1024, segments late (ps) | -5.18, -2.68 | -5.31, -3.42 | -2.54, -0.56 |
+| carry 1023 to 1024, binary late (ps) | -3.23, -4.72 | -3.93, -5.15 | -2.86, -3.49 |
+| carry nearest the lock code, segments late (ps) | 1088: -3.00, -0.19 | 1280: -4.55, -2.87 | 896: -4.95, -0.93 |
+| carry 1663 to 1664, segments late (ps) | -4.15, -2.19 | -4.80, -3.23 | -3.08, -0.57 |
+| carry 1855 to 1856, segments late (ps) | -2.47, -2.17 | -4.43, -2.22 | -1.95, +0.70 |
+| carry 1855 to 1856, binary late (ps) | -4.58, -5.22 | -5.88, -6.48 | -2.47, -3.38 |
+| `code_change_cost_ps` | 5.22 | 6.48 | 4.95 |
+| CPU time of the bench (s) | 406 | 341 | 554 |
+
+At fast the bench itself fails: the points about the N = 6 lock code in band 15 fall from 600.564 MHz at fine 303 to 600.389 MHz at 304, so the DCO is not monotonic there (`carry_tracking_lsb` -0.94) and the lock figures cannot be read. The parameter set is written before that, and the figures above for fast come from it. The tracking steps at fast have not settled 8 periods after the change: moving the first edge read from 5 to 11 periods moved their costs by up to 2.9 ps (`fine0` up from +0.85 to +3.73 ps), where every other cost at every corner moved by at most 1.1 ps.
+
+The loop bench at tt on the same commit locked, with `model_error_pct` 12.9 (12.6 with the glitches set to zero in a repeat of the comparison run), since the glitches are now small.
 
 ## Cause
 
