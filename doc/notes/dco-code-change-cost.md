@@ -52,7 +52,7 @@ Every cost lies within 0.9 ps of the table above except the carry 127 to 128 up,
 
 ## With the steered DAC
 
-With the steered and segmented DAC as well (main at commit 0c3d955), the tracking and acquisition steps are within 1 ps at tt and slow, and the drift stays within 40 ppm. The carries still cost up to 5 to 6.5 ps, most at the mid-scale carry and above it, and the carries down cost more with the binary lines late.
+With the steered and segmented DAC as well (main at commit 0c3d955), the tracking and acquisition steps are within 1 ps at tt and slow, and the drift stays within 40 ppm. The carries still cost up to 5 to 6.5 ps, most at the mid-scale carry and above it, where the carries down cost more with the binary lines late.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
