@@ -42,7 +42,7 @@ The settling run is the model (below) around the real RTL, with its DCO measured
 | `lock` | 1 | 1 | 1 |
 | analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 3.943 | 3.007 | 5.252 |
 
-The TDC bits are captured raw on the falling edge and again on the next rising edge, and the count of ones is taken from the second stage, so any late or bubbled bit gives exactly one code. The code of reference edge k moves the fine lines on edge k + 2, so the loop has two cycles of latency, and the loop gain alpha is 0.1025 instead of 0.125. The acquisition gear applies a proportional factor of 4 to in-range codes and 2 to saturated ones, since a saturated kick must not carry the phase across the TDC's range before the next sample acts, and an integral factor of 8. With the off band plates held and the DAC steered, the DCO stays within 12 ppm of its steady frequency from the third reference cycle after a start at tt (block characterisation), and the model follows the transistor check within 8.7 to 14.2 % at every corner, against 24.0 % at tt with the floating plates and the binary DAC. The DCO start lies 187 reference cycles after `bias_en`, behind the cold settling of the DAC's gates. The analog power grew with the DAC's current, follower and servo (3.94 mW at tt against 2.40).
+The TDC bits are captured raw on the falling edge and again on the next rising edge, and the count of ones is taken from the second stage, so any late or bubbled bit gives exactly one code. The code of reference edge k moves the fine lines on edge k + 2, so the loop has two cycles of latency, and the loop gain alpha is 0.1025 instead of 0.125. The acquisition gear applies a proportional factor of 4 to in-range codes and 2 to saturated ones, since a saturated kick must not carry the phase across the TDC's range before the next sample acts, and an integral factor of 8. With the off band plates held and the DAC steered, the DCO stays within 12.5 ppm of its steady frequency from the third reference cycle after a start at tt (block characterisation, the CI run), and the model follows the transistor check within 8.7 to 14.2 % at every corner, against 24.0 % at tt with the floating plates and the binary DAC. The DCO start lies 187 reference cycles after `bias_en`, behind the cold settling of the DAC's gates. The analog power grew with the DAC's current, follower and servo (3.94 mW at tt against 2.40).
 
 The whole transistor loop (`make loop-full`, 350 reference cycles at tt with every block as transistors and the RTL co-simulated, from the preset, schematic) ran outside CI on commit b049797, whose circuits and logic are those of the CI run but for the width of the DAC's source-switch fingers (10 um then, 5 um now, the same total width). It printed `lock = 1`: lock rose at 2,635.7 ns, about 70 reference cycles after the DCO start, and held to the end of the run, with a mean error of 1.55 ps over the last cycles and `CLK_OUT` at 1000.0 MHz. The phase came in from about 650 ps, undershot to -280 ps and settled within one TDC code by about cycle 45 with no limit cycle, the fine code settling at 1,053 to 1,055 (1,148 CPU-seconds, 27 minutes of wall time beside the CI run). The same loop on commit 0c3d955, before the gates were held and the finger diode's loop compensated, locked at about 1.67 us and lost lock 0.3 us later, as the DCO slowed by about 2,200 ppm in 0.5 us after the fast-charge switch opened (the diode loop rang at about 30 MHz, note on the gates held through standby). The plot is `doc/plots/lock_transient.png`, written by `benches/plot_loop.py` from the run of commit b049797.
 
@@ -114,10 +114,10 @@ The fine DAC is 2048 equal fingers of 0.42/14 um at about 180 nA, each steered e
 | tracking steps, worst distance from 1 LSB, 10 mismatch samples | 0.117 | | | `dac_carry`, the CI run (project row, at most 0.25) |
 | other carries, 10 mismatch samples (LSB) | 0.53 to 1.59 | | | same (project rows, 0 to 2) |
 | dump node against `vp` at fine 0, 256, 1024, 1792, 2047 (mV) | -1.53, -1.41, -0.98, -0.28, +0.17 | | | `dac_start` on commit 93e313c |
-| start drift from the third reference cycle (ppm, target 100) | 12 | 40 | 36 | `blocks` on commit 0c3d955 |
+| start drift from the third reference cycle (ppm, target 100) | 12.5 | 17.8 | 46.6 | block characterisation of the `model` bench, the CI run |
 | wake after 3 us of standby, worst from the third cycle (ppm) | 67 | 65 | | `dac_wake` on commit 9c4b5ae |
-| code-change cost, worst (ps, target 2) | 5.22 | 6.48 | 4.95 | `blocks` on commit 0c3d955 |
-| tracking and acquisition steps (ps) | within 0.8 | within 1.0 | -1.96 to +2.58 | same |
+| code-change cost, worst (ps, target 2) | 5.25 | 6.51 | 4.54 | same |
+| tracking and acquisition steps (ps) | within 0.8 | within 1.0 | -1.96 to +2.58 | `blocks` on commit 0c3d955 |
 
 Every carry still loses or gains 2.5 to 6.5 ps of phase (worst at and above mid-scale, and with the binary lines late), against the plan's 2 ps, so `dco_code_step` stays in `signoff/pending`. The model carries each kind of change's measured glitch, and with the quiet DCO it follows the transistor check within the agreement row at every corner. The DCO draws about 1.73 mA from VDDA near 1.0 GHz at tt (3.25 mW with its buffer, `dco` bench on commit 0c7acc9), against 0.87 mA with the binary DAC, for four times the DAC current, the follower and the servo, above the plan's 3.0 mW.
 
