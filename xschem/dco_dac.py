@@ -130,10 +130,12 @@ def enables(sheet):
                "to its currents for equal drops, and no settling current flows under the fingers or MBASE.")
     sheet.mos(-400, -1800, "MFOOT", "nfet_01v8", "vs", "en_on", "VSS", "VSS", FOOTER_WIDTH, 0.15, FINGER_FOOTER,
               note="fingers, the same current at every code")
-    sheet.mos(-100, -1800, "MFOOTD", "nfet_01v8", "vs_diode", "en_on", "VSS", "VSS", FOOTER_WIDTH, 0.15, DIODE_FOOTER)
+    sheet.mos(-100, -1800, "MFOOTD", "nfet_01v8", "vs_diode", "en_on", "VSS", "VSS", FOOTER_WIDTH, 0.15, DIODE_FOOTER,
+              note="finger diode, the same drop as under the fingers")
     sheet.mos(200, -1800, "MFOOTB", "nfet_01v8", "vs_base", "en_on", "VSS", "VSS", FOOTER_WIDTH, 0.15, BASE_FOOTER,
               note="MBASE")
-    sheet.mos(500, -1800, "MFOOTR", "nfet_01v8", "vs_bias", "en_on", "VSS", "VSS", FOOTER_WIDTH, 0.15, BIAS_FOOTER)
+    sheet.mos(500, -1800, "MFOOTR", "nfet_01v8", "vs_bias", "en_on", "VSS", "VSS", FOOTER_WIDTH, 0.15, BIAS_FOOTER,
+              note="MD and MREF, the same drop as under MBASE")
     sheet.resistor(-1300, -1300, "RD", "dco_en", "en_rc", "VSS", 350,
                    note="res_xhigh_po, about 2 MOhm")
     sheet.mos(-1000, -1300, "MCD_EN", "nfet_01v8", "VSS", "en_rc", "VSS", "VSS", 10, 10, 1,
@@ -154,8 +156,10 @@ def enables(sheet):
               note="dump supply off")
     sheet.resistor(-1300, -2100, "RDE", "dco_en", "catch_rc", "VSS", 40,
                    note="res_xhigh_po, about 230 kOhm: catch lasts about 90 ns, until ibias has started the servo")
-    sheet.mos(-1000, -2100, "MCE", "nfet_01v8", "VSS", "catch_rc", "VSS", "VSS", 10, 10, 1)
-    sheet.mos(-700, -2100, "MRSTE", "nfet_01v8", "catch_rc", "en_b", "VSS", "VSS", 0.42, 0.15)
+    sheet.mos(-1000, -2100, "MCE", "nfet_01v8", "VSS", "catch_rc", "VSS", "VSS", 10, 10, 1,
+              note="gate capacitor, about 0.85 pF, the same as the enable delay's")
+    sheet.mos(-700, -2100, "MRSTE", "nfet_01v8", "catch_rc", "en_b", "VSS", "VSS", 0.42, 0.15,
+              note="resets the catch delay in standby")
     sheet.cell(-400, -2100, "inv_1", "x10", [(-40, 0, "catch_rc", 0), (40, 0, "catch_end_b", 1)])
     sheet.cell(-200, -2100, "inv_1", "x11", [(-40, 0, "catch_end_b", 0), (40, 0, "catch_end", 1)])
     sheet.cell(100, -2100, "nor2_1", "x12", [(-60, -20, "en_b", 0), (-60, 20, "catch_end", 0), (60, 0, "catch", 1)],
@@ -225,7 +229,8 @@ def filter_(sheet):
               note="MIM, 5 pF: holds the base gate through standby against about 11 pA of junction leakage at slow")
     sheet.mos(2400, -1300, "MFASTB", "nfet_01v8", "vbias", "fast", "vbase", "VSS", 0.84, 0.15,
               note="fast charge of the base gate")
-    sheet.mos(2700, -1300, "MDUMMYB", "nfet_01v8", "vbase", "fast_b", "vbase", "VSS", 0.42, 0.15)
+    sheet.mos(2700, -1300, "MDUMMYB", "nfet_01v8", "vbase", "fast_b", "vbase", "VSS", 0.42, 0.15,
+              note="half width, takes back the channel charge of MFASTB")
 
 
 def servo(sheet):
@@ -234,10 +239,12 @@ def servo(sheet):
                "over the whole fine span. MCD holds vd through a switching edge.")
     sheet.mos(1700, -1000, "MSA", "pfet_01v8", "sa", "vd", "tail", "VDDA", 4, 4,
               note="sense pair, PMOS for headroom above vp; 16 um2 each for a few mV of offset")
-    sheet.mos(2000, -1000, "MSB", "pfet_01v8", "servo", "vp", "tail", "VDDA", 4, 4)
+    sheet.mos(2000, -1000, "MSB", "pfet_01v8", "servo", "vp", "tail", "VDDA", 4, 4,
+              note="matched to MSA")
     sheet.mos(1700, -850, "MLA", "nfet_01v8", "sa", "sa", "VSS", "VSS", 2, 4,
               note="mirror load")
-    sheet.mos(2000, -850, "MLB", "nfet_01v8", "servo", "sa", "VSS", "VSS", 2, 4)
+    sheet.mos(2000, -850, "MLB", "nfet_01v8", "servo", "sa", "VSS", "VSS", 2, 4,
+              note="matched to MLA")
     sheet.mos(1850, -1150, "MTAIL", "pfet_01v8", "tail", "vr", "VDDA", "VDDA", 4, 1, 4,
               note="servo tail, a copy of the ibias copy; slews the servo about 30 V/us into CC")
     sheet.mos(2300, -1000, "MPX", "pfet_01v8", "vd", "servo", "VDDA", "VDDA", 4, 0.5, 8,
