@@ -16,6 +16,19 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+# SYMBOLS
+# A cell placed in another schematic gets a symbol drawn by xschem from its schematic,
+# pointing back at it.
+build/sym/%.sym: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/sym $(XSCHEM_HOME)/.xschem
+	cp $< build/sym/$*.sch
+	cd build/sym && HOME=$(XSCHEM_HOME) xschem -n -q -x --rcfile ../../xschem/xschemrc --command "xschem make_symbol; xschem exit" $$PWD/$*.sch
+	rm build/sym/$*.sch
+	sed -i '0,/^K {type=subcircuit/s//K {type=subcircuit\nschematic=$*.sch/' $@
+
+build/xschem/tdc_core.spice: build/sym/tdc_line.sym build/sym/tdc_mux.sym build/sym/saff.sym \
+	xschem/tdc_line.sch xschem/tdc_mux.sch xschem/saff.sch
+
 # TESTS
 test: pytest signoff
 

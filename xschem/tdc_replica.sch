@@ -7,10 +7,9 @@ E {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=ref_tdc}
 C {ipin.sym} -600 -360 0 0 {name=p2 lab=tdc_en}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=cal_en}
-C {opin.sym} -440 -280 0 0 {name=p4 lab=clk_even}
-C {opin.sym} -440 -240 0 0 {name=p5 lab=clk_odd}
-C {iopin.sym} -600 -200 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -600 -160 0 0 {name=p7 lab=VSS}
+C {opin.sym} -440 -280 0 0 {name=p4 lab=ck}
+C {iopin.sym} -600 -200 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -600 -160 0 0 {name=p6 lab=VSS}
 T {DECODE} -200 -560 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} -200 -300 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -240 -300 0 0 {name=l1 lab=tdc_en}
@@ -102,7 +101,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 -80 0 0 {name=MOP W=6 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -110 0 1 {name=l44 lab=r0}
+C {lab_pin.sym} 1220 -110 0 1 {name=l44 lab=ck}
 C {lab_pin.sym} 1180 -80 0 0 {name=l45 lab=mx}
 C {lab_pin.sym} 1220 -50 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 1220 -80 0 1 {name=l47 lab=VDD}
@@ -111,42 +110,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 80 0 0 {name=MON W=3 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 50 0 1 {name=l48 lab=r0}
+C {lab_pin.sym} 1220 50 0 1 {name=l48 lab=ck}
 C {lab_pin.sym} 1180 80 0 0 {name=l49 lab=mx}
 C {lab_pin.sym} 1220 110 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 1220 80 0 1 {name=l51 lab=VSS}
-T {CLOCK DRIVERS} 1600 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -80 0 0 {name=MEP W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1700 -110 0 1 {name=l52 lab=clk_even}
-C {lab_pin.sym} 1660 -80 0 0 {name=l53 lab=r0}
-C {lab_pin.sym} 1700 -50 0 1 {name=l54 lab=VDD}
-C {lab_pin.sym} 1700 -80 0 1 {name=l55 lab=VDD}
-T {even stages see the low crossing of their taps and are clocked earlier} 1740 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 80 0 0 {name=MEN W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1700 50 0 1 {name=l56 lab=clk_even}
-C {lab_pin.sym} 1660 80 0 0 {name=l57 lab=r0}
-C {lab_pin.sym} 1700 110 0 1 {name=l58 lab=VSS}
-C {lab_pin.sym} 1700 80 0 1 {name=l59 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 -80 0 0 {name=MDP W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1940 -110 0 1 {name=l60 lab=clk_odd}
-C {lab_pin.sym} 1900 -80 0 0 {name=l61 lab=r0}
-C {lab_pin.sym} 1940 -50 0 1 {name=l62 lab=VDD}
-C {lab_pin.sym} 1940 -80 0 1 {name=l63 lab=VDD}
-T {weaker driver, about 20 ps later at tt} 1980 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 80 0 0 {name=MDN W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1940 50 0 1 {name=l64 lab=clk_odd}
-C {lab_pin.sym} 1900 80 0 0 {name=l65 lab=r0}
-C {lab_pin.sym} 1940 110 0 1 {name=l66 lab=VSS}
-C {lab_pin.sym} 1940 80 0 1 {name=l67 lab=VSS}
