@@ -110,14 +110,14 @@ let half = ring_period/80
 let goal = ring_period/620
 let rounds_max = 10
 let expected = vector(8)*0
-let expected[0] = 0.18766
-let expected[1] = 0.13547
-let expected[2] = 0.09255
-let expected[3] = 0.04568
-let expected[4] = 0.00278
-let expected[5] = -0.04394
-let expected[6] = -0.08730
-let expected[7] = -0.13284
+let expected[0] = 0.22270
+let expected[1] = 0.17431
+let expected[2] = 0.12579
+let expected[3] = 0.08574
+let expected[4] = 0.03933
+let expected[5] = -0.00187
+let expected[6] = -0.04913
+let expected[7] = -0.08863
 let lower = ring_period*expected - half
 let upper = ring_period*expected + half
 let lower_seen = vector(8)*0
@@ -213,7 +213,8 @@ while round lt rounds_max
   end
 
   * DIVIDED CLOCK FOR THE ROUND
-  * div_clk falls with ref_tdc, so that the two falling edges share their time steps.
+  * div_clk stays high for 5.2 ns, the shortest high time of the divider between N = 6 and 10
+  * (52 % at N = 8), so its falling edge runs down the line just after the stages precharge.
   let wave = vector(8*count + 2)*0
   let cycle = 0
   while cycle lt count
@@ -221,9 +222,9 @@ while round lt rounds_max
     let wave[8*cycle + 2] = start
     let wave[8*cycle + 4] = start + 100p
     let wave[8*cycle + 5] = vsup
-    let wave[8*cycle + 6] = start + 5n
+    let wave[8*cycle + 6] = start + 5.2n
     let wave[8*cycle + 7] = vsup
-    let wave[8*cycle + 8] = start + 5.1n
+    let wave[8*cycle + 8] = start + 5.3n
     let cycle = cycle + 1
   end
   alter @vdiv[pwl] = wave
@@ -235,9 +236,9 @@ while round lt rounds_max
 
   * GAPS
   setplot $state_plot
-  * Bits are read 8.2 ns after the reference edge, once the stages are precharged again, because
-  * a stage close to balance can still turn over until the precharge. A test counts for a
-  * threshold only when the cycle before it left that bit at its leading value.
+  * Bits are read 8.2 ns after the reference edge, from the latches that hold them until the next
+  * edge. A test counts for a threshold only when the cycle before it left that bit at its
+  * leading value.
   let cycle = 0
   while cycle lt count
     let sample = mean({$round_plot}.time lt (9.5n + 10n*cycle))*length({$round_plot}.time)
