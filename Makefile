@@ -86,7 +86,7 @@ CROSS_RUNS := \
   $(ALL_CROSSINGS:%=outbuf-%) \
   $(ALL_CROSSINGS:%=div_top-%) \
   $(ALL_CROSSINGS:%=presc-%) \
-  $(TEMPERATURE_CROSSINGS:%=tdc_nominal-%) \
+  $(TEMPERATURE_CROSSINGS:%=tdc-%) \
   $(ALL_CROSSINGS:%=dco-%)
 
 crossings: $(CROSS_RUNS:%=build/crossings/%.log)

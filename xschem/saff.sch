@@ -132,7 +132,7 @@ C {lab_pin.sym} 1080 400 0 0 {name=l110 lab=late}
 C {lab_pin.sym} 1120 430 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1120 400 0 1 {name=l112 lab=VSS}
 T {WINDOW DELAY} 400 600 0 0 0.3 0.3 {}
-T {three minimum inverters, about 50 ps at tt, longer than the pair's integration} 400 630 0 0 0.2 0.2 {}
+T {three minimum inverters into the window switch, about 110 ps at tt, longer than the pair takes to set the latch} 400 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 750 0 0 {name=MI1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
