@@ -3,8 +3,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 CORNER ?= tt
 
-.PHONY: all netlists test pytest signoff benches loop loop-full crossings model-sweep clean
-all: netlists
+.PHONY: all netlists gds layout-plot test pytest signoff benches loop loop-full crossings model-sweep clean
+all: netlists gds
 
 -include rtl/build.mk
 
@@ -28,6 +28,22 @@ build/sym/%.sym: xschem/%.sch xschem/xschemrc
 
 build/xschem/tdc_core.spice: build/sym/tdc_line.sym build/sym/tdc_mux.sym build/sym/saff.sym \
 	xschem/tdc_line.sch xschem/tdc_mux.sch xschem/saff.sch
+
+# LAYOUT
+# The drawn TDC core, about 2 s of Magic. Magic goes on after a script error, so the GDS
+# is removed first and its absence fails the build.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+gds: build/gds/tdc_core.gds
+
+build/gds/tdc_core.gds: layout/tdc_core.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/tdc_core.log 2>&1
+	@test -s $@ || { tail -20 build/gds/tdc_core.log; exit 1; }
+
+layout-plot: build/gds/tdc_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # TESTS
 test: pytest signoff
