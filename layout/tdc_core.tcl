@@ -34,7 +34,7 @@ set COLUMN 1.04           ;# device column pitch
 set MARGIN 0.6            ;# slot edge to first column edge
 set TRACK 0.46            ;# second-metal track pitch
 set STRIP 0.22            ;# source and drain strip offset from the gate
-set SPINE_OFFSET 1.0      ;# clock spines above and below the clock track
+set SPINE_OFFSET 2.0      ;# clock spines above and below the clock track
 set CELL_DIR $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -129,10 +129,12 @@ proc stack {name ox oy w mx my geom devices tracks risers extras {ground_tap 1}}
   if {$ground_tap} {
     lrect psd 0 -0.205 $w 0.205
     lrect psc 0.2 -0.085 [expr {$w-0.2}] 0.085
+    lrect locali 0 -0.085 $w 0.085
     lrect mcon 0.2 -0.085 [expr {$w-0.2}] 0.085
   }
   lrect nsd 0 [expr {$h-0.205}] $w [expr {$h+0.205}]
   lrect nsc 0.2 [expr {$h-0.085}] [expr {$w-0.2}] [expr {$h+0.085}]
+  lrect locali 0 [expr {$h-0.085}] $w [expr {$h+0.085}]
   lrect mcon 0.2 [expr {$h-0.085}] [expr {$w-0.2}] [expr {$h+0.085}]
   lrect nwell -0.2 [expr {$pbot-0.6}] [expr {$w+0.2}] [expr {$h+0.45}]
 
@@ -243,7 +245,7 @@ set slice_devices [list \
 ]
 set slice_tracks [dict create \
   C1 {xp 0 s_b 0 d1 0 d2 0 win 0 late 0 r_b 0 xn 0} \
-  C2 {clk 0 r_b 1 s_b 2 inp 3 d2 3 inn 3 d1 4 win 4 late 5} \
+  C2 {clk 0 r_b 1 s_b 2 shield 3 inp 4 d2 4 inn 4 d1 5 win 5 late 6} \
   C3 {mid 0 tail 1 xp 2 d1 2 d2 2 win 2 late 2 xn 2 s_b 3 r_b 3} \
 ]
 set slice_risers [list \
@@ -252,8 +254,11 @@ set slice_risers [list \
   r_b [expr {[col 13]-$STRIP}] xn [expr {[col 15]-$STRIP}] \
 ]
 set SLICE_W [expr {2*$MARGIN + 16*$COLUMN}]
-set slice_extras [list [list C2 inp 0] [list C2 inn $SLICE_W]]
-set SLICE [geometry 1 6 4 [expr {max($ww, $wt, $W_INPUT, $W_LATE, $W_CROSS_N)}] $W_CROSS_P]
+# A second clock track above s_b gives s_b and r_b the same neighbours, so the clock edge
+# couples equally into both outputs.
+set slice_extras [list [list C2 inp 0] [list C2 inn $SLICE_W] \
+  [list C2 shield [col 0]] [list C2 shield [col 15]]]
+set SLICE [geometry 1 7 4 [expr {max($ww, $wt, $W_INPUT, $W_LATE, $W_CROSS_N)}] $W_CROSS_P]
 
 # LINE STAGE
 # Both line rows use one geometry, so every tap riser has the same length.
@@ -278,7 +283,7 @@ set yB 0.0
 set yLB $HS
 set yLA [expr {$HS + $HL}]
 set yA [expr {$HS + 2*$HL}]
-set DRIVER_W 12.0
+set DRIVER_W 12.6
 set CORE_W [expr {5*$SLICE_W + $DRIVER_W}]
 
 load tdc_core
@@ -446,7 +451,7 @@ set odd_devices [list \
 ]
 set CK_X 9.6
 set TRUNK_EVEN 10.4
-set TRUNK_ODD 11.2
+set TRUNK_ODD 11.6
 set driver_tracks [dict create C1 {out 0} C2 {ck_in 0} C3 {out 0}]
 set xd [expr {5*$SLICE_W}]
 stack LA5 $xd $yLA $DRIVER_W 0 1 $LINE $even_devices $driver_tracks {} \
@@ -477,8 +482,11 @@ foreach row {A B} {
     set net [expr {$stageOf($row$p) % 2 ? "clk_odd" : "clk_even"}]
     set x [expr {($p + 0.5)*$SLICE_W}]
     set y $trackY($row$p,C2,clk)
+    set y2 $trackY($row$p,C2,shield)
     via2 $x $y
-    vwire metal3 $x $y $spineY($row,$net)
+    via2 $x $y2
+    set ys [lsort -real [list $y $y2 $spineY($row,$net)]]
+    vwire metal3 $x [expr {[lindex $ys 0]-0.185}] [expr {[lindex $ys end]+0.185}]
     via3 $x $spineY($row,$net)
   }
 }
