@@ -25,9 +25,8 @@ set W_EVEN_N 8.0          ;# four fingers
 set W_ODD_P 6.0           ;# two fingers
 set W_ODD_N 3.0
 
-# The tail order follows the schematic: clk device next to the pair, window device to VSS.
+# Device of the series tail next to the input pair (clk or win), as in the schematic
 set TAIL_UPPER clk
-set TAIL_LOWER win
 
 # GRID (um)
 set COLUMN 1.04           ;# device column pitch
@@ -98,7 +97,6 @@ proc device {model w gate_up x yc} {
 # A stack is a slot of rows from the ground rail up: source/drain tracks (C3), NMOS row,
 # gate tracks (C2), PMOS row, source/drain tracks (C1), supply rail.
 proc geometry {n1 n2 n3 wn wp} {
-  set g [dict create]
   set y3 {}; for {set i 0} {$i < $n3} {incr i} { lappend y3 [expr {0.72 + $i*$::TRACK}] }
   set ntop [expr {[lindex $y3 end] + 0.48 + $wn}]
   set y2 {}; for {set i 0} {$i < $n2} {incr i} { lappend y2 [expr {$ntop + 0.59 + $i*$::TRACK}] }
@@ -245,7 +243,7 @@ set slice_devices [list \
 ]
 set slice_tracks [dict create \
   C1 {xp 0 s_b 0 d1 0 d2 0 win 0 late 0 r_b 0 xn 0} \
-  C2 {clk 0 r_b 1 s_b 2 shield 3 inp 4 d2 4 inn 4 d1 5 win 5 late 6} \
+  C2 {clk 0 r_b 1 s_b 2 clk_upper 3 inp 4 d2 4 inn 4 d1 5 win 5 late 6} \
   C3 {mid 0 tail 1 xp 2 d1 2 d2 2 win 2 late 2 xn 2 s_b 3 r_b 3} \
 ]
 set slice_risers [list \
@@ -257,7 +255,7 @@ set SLICE_W [expr {2*$MARGIN + 16*$COLUMN}]
 # A second clock track above s_b gives s_b and r_b the same neighbours, so the clock edge
 # couples equally into both outputs.
 set slice_extras [list [list C2 inp 0] [list C2 inn $SLICE_W] \
-  [list C2 shield [col 0]] [list C2 shield [col 15]]]
+  [list C2 clk_upper [col 0]] [list C2 clk_upper [col 15]]]
 set SLICE [geometry 1 7 4 [expr {max($ww, $wt, $W_INPUT, $W_LATE, $W_CROSS_N)}] $W_CROSS_P]
 
 # LINE STAGE
@@ -291,6 +289,8 @@ addpath $CELL_DIR
 
 # SAMPLING ROWS
 # Row A holds dum0 and stages 0 to 3, row B holds stages 4 to 7 and dum8, t4 at the far end.
+# dum8 draws no tap on its ground rail, because the kit cells of the mux stand on that rail
+# and their tap cells serve it.
 for {set p 0} {$p < 5} {incr p} {
   set stage [expr {$p - 1}]
   stack A$p [expr {$p*$SLICE_W}] $yA $SLICE_W [expr {($stage % 2) == 0}] 0 $SLICE \
@@ -338,7 +338,7 @@ foreach {type inst} $row_cells {
 set cells_end $x
 set pin_y [expr {$yLB + 1.19}]
 
-# std cell supply: the ground rail is line row B's, the supply rail goes up to the centre
+# cell supply: the ground rail is line row B's, the supply rail is strapped to the centre rail
 set vpwr [expr {$yLB + 2.72}]
 hwire metal1 $vpwr 0.15 $cells_end 0.24
 rect metal1 0.15 $vpwr 0.45 [expr {$yLB + $HL}]
@@ -482,7 +482,7 @@ foreach row {A B} {
     set net [expr {$stageOf($row$p) % 2 ? "clk_odd" : "clk_even"}]
     set x [expr {($p + 0.5)*$SLICE_W}]
     set y $trackY($row$p,C2,clk)
-    set y2 $trackY($row$p,C2,shield)
+    set y2 $trackY($row$p,C2,clk_upper)
     via2 $x $y
     via2 $x $y2
     set ys [lsort -real [list $y $y2 $spineY($row,$net)]]
@@ -501,25 +501,25 @@ foreach net {clk_even clk_odd} row {LA5 LB5} {
 # TAPS
 # Tap K sits on a slot boundary: its riser joins the stage output tracks, the next stage's
 # gate track and the sampling inputs of the row beside the line.
-proc tap {name x from to points} {
-  set ys [lsort -real [concat $from $to $points]]
+proc tap {name x points} {
+  set ys [lsort -real $points]
   vwire metal3 $x [expr {[lindex $ys 0] - 0.185}] [expr {[lindex $ys end] + 0.185}]
   foreach y $points { via2 $x $y }
   tag $name metal3 $x [lindex $points 0] 0
 }
 for {set k 0} {$k < 4} {incr k} {
   set x [expr {($k+1)*$SLICE_W}]
-  tap t$k $x {} {} [list $trackY(LA$k,C1,out) $trackY(LA$k,C3,out) \
+  tap t$k $x [list $trackY(LA$k,C1,out) $trackY(LA$k,C3,out) \
     $trackY(LA[expr {$k+1}],C2,in) $trackY(A[expr {$k+1}],C2,inp)]
 }
-tap t4 [expr {5*$SLICE_W}] {} {} [list $trackY(LA4,C1,out) $trackY(LA4,C3,out) \
+tap t4 [expr {5*$SLICE_W}] [list $trackY(LA4,C1,out) $trackY(LA4,C3,out) \
   $trackY(LB4,C2,in) $trackY(A4,C2,inp) $trackY(B4,C2,inp)]
 for {set k 5} {$k < 9} {incr k} {
   set slot [expr {9 - $k}]
   set x [expr {$slot*$SLICE_W}]
   set points [list $trackY(LB$slot,C1,out) $trackY(LB$slot,C3,out) $trackY(B$slot,C2,inp)]
   if {$k < 8} { lappend points $trackY(LB[expr {$slot-1}],C2,in) }
-  tap t$k $x {} {} $points
+  tap t$k $x $points
 }
 
 # DUMMY INPUTS
@@ -568,7 +568,7 @@ foreach name $order {
 }
 
 select top cell
-puts "tdc_core: [box width] x [box height] internal units"
+puts [format "tdc_core: %.2f x %.2f um" [expr {[box width] / 200.0}] [expr {[box height] / 200.0}]]
 file mkdir build/gds
 gds write build/gds/tdc_core.gds
 quit -noprompt
