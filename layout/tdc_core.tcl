@@ -243,7 +243,7 @@ set slice_devices [list \
 ]
 set slice_tracks [dict create \
   C1 {xp 0 s_b 0 d1 0 d2 0 win 0 late 0 r_b 0 xn 0} \
-  C2 {clk 0 r_b 1 s_b 2 clk_upper 3 inp 4 d2 4 inn 4 d1 5 win 5 late 6} \
+  C2 {r_b 0 clk 1 s_b 2 inp 4 d2 4 inn 4 d1 5 win 5 late 6} \
   C3 {mid 0 tail 1 xp 2 d1 2 d2 2 win 2 late 2 xn 2 s_b 3 r_b 3} \
 ]
 set slice_risers [list \
@@ -252,10 +252,9 @@ set slice_risers [list \
   r_b [expr {[col 13]-$STRIP}] xn [expr {[col 15]-$STRIP}] \
 ]
 set SLICE_W [expr {2*$MARGIN + 16*$COLUMN}]
-# A second clock track above s_b gives s_b and r_b the same neighbours, so the clock edge
-# couples equally into both outputs.
-set slice_extras [list [list C2 inp 0] [list C2 inn $SLICE_W] \
-  [list C2 clk_upper [col 0]] [list C2 clk_upper [col 15]]]
+# The clock track runs between s_b and r_b and the track beyond s_b stays empty, so the
+# clock edge and the delay chain couple alike into both outputs.
+set slice_extras [list [list C2 inp 0] [list C2 inn $SLICE_W]]
 set SLICE [geometry 1 7 4 [expr {max($ww, $wt, $W_INPUT, $W_LATE, $W_CROSS_N)}] $W_CROSS_P]
 
 # LINE STAGE
@@ -482,11 +481,8 @@ foreach row {A B} {
     set net [expr {$stageOf($row$p) % 2 ? "clk_odd" : "clk_even"}]
     set x [expr {($p + 0.5)*$SLICE_W}]
     set y $trackY($row$p,C2,clk)
-    set y2 $trackY($row$p,C2,clk_upper)
     via2 $x $y
-    via2 $x $y2
-    set ys [lsort -real [list $y $y2 $spineY($row,$net)]]
-    vwire metal3 $x [expr {[lindex $ys 0]-0.185}] [expr {[lindex $ys end]+0.185}]
+    vwire metal3 $x $y $spineY($row,$net)
     via3 $x $spineY($row,$net)
   }
 }
