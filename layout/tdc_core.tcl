@@ -255,7 +255,8 @@ set SLICE_W [expr {2*$MARGIN + 16*$COLUMN}]
 # The clock track runs between s_b and r_b and the track beyond s_b stays empty, so the
 # clock edge and the delay chain couple alike into both outputs.
 set slice_extras [list [list C2 inp 0] [list C2 inn $SLICE_W]]
-set SLICE [geometry 1 7 4 [expr {max($ww, $wt, $W_INPUT, $W_LATE, $W_CROSS_N)}] $W_CROSS_P]
+set SLICE [geometry 1 7 4 [expr {max($ww, $wt, $W_INPUT, $W_LATE, $W_CROSS_N, $W_DELAY_N)}] \
+  [expr {max($W_CROSS_P, $W_PRECHARGE, $W_DELAY_P)}]]
 
 # LINE STAGE
 # Both line rows use one geometry, so every tap riser has the same length.
