@@ -8,7 +8,7 @@ set W_CROSS_P 1.0
 set W_PRECHARGE 0.42
 set W_LATE 1.0            ;# latch tails that end the window
 set W_DELAY_N 0.42        ;# window delay chain
-set W_DELAY_P 0.42
+set W_DELAY_P 0.84
 set W_LINE_P 5.0          ;# two fingers
 set W_LINE_N 2.5
 set W_MB1_P 2.0
@@ -22,11 +22,11 @@ set W_OUT_P 6.0           ;# two fingers
 set W_OUT_N 3.0
 set W_EVEN_P 16.0         ;# eight fingers
 set W_EVEN_N 8.0          ;# four fingers
-set W_ODD_P 6.0           ;# two fingers
-set W_ODD_N 3.0
+set W_ODD_P 8.0           ;# four fingers
+set W_ODD_N 4.0           ;# two fingers
 
 # Device of the series tail next to the input pair (clk or win), as in the schematic
-set TAIL_UPPER clk
+set TAIL_UPPER win
 
 # GRID (um)
 set COLUMN 1.04           ;# device column pitch
@@ -435,20 +435,22 @@ hwire metal2 $t8_track [expr {$riseX(t8) - 0.2}] $SLICE_W
 
 # CLOCK DRIVERS
 # Even driver in line row A, odd driver in line row B, outputs on third-metal trunks.
-set ep [expr {$W_EVEN_P / 8.0}]
-set en [expr {$W_EVEN_N / 4.0}]
-set xo [expr {$W_ODD_P / 2.0}]
-set even_devices {}
-for {set i 0} {$i < 8} {incr i} {
-  if {$i % 2} { set pair {out VDD} } else { set pair {VDD out} }
-  lappend even_devices [concat [list [col $i] P pfet_01v8 $ep ck_in] $pair]
-  if {$i < 4} { lappend even_devices [concat [list [col $i] N nfet_01v8 $en ck_in] [string map {VDD VSS} $pair]] }
+# fingers of 2 um, pull-ups in every column and pull-downs in the first half
+proc driver {wp wn} {
+  set np [expr {int(round($wp / 2.0))}]
+  set nn [expr {int(round($wn / 2.0))}]
+  set devices {}
+  for {set i 0} {$i < $np} {incr i} {
+    if {$i % 2} { set pair {out VDD} } else { set pair {VDD out} }
+    lappend devices [concat [list [col $i] P pfet_01v8 [expr {$wp / $np}] ck_in] $pair]
+    if {$i < $nn} {
+      lappend devices [concat [list [col $i] N nfet_01v8 [expr {$wn / $nn}] ck_in] [string map {VDD VSS} $pair]]
+    }
+  }
+  return $devices
 }
-set odd_devices [list \
-  [list [col 0] P pfet_01v8 $xo ck_in VDD out] \
-  [list [col 0] N nfet_01v8 $W_ODD_N ck_in VSS out] \
-  [list [col 1] P pfet_01v8 $xo ck_in out VDD] \
-]
+set even_devices [driver $W_EVEN_P $W_EVEN_N]
+set odd_devices [driver $W_ODD_P $W_ODD_N]
 set CK_X 9.6
 set TRUNK_EVEN 10.4
 set TRUNK_ODD 11.6

@@ -1,0 +1,47 @@
+# TDC core layout
+
+The TDC core (`tdc_core`) is drawn in Magic by `layout/tdc_core.tcl`, which places the kit's device generators and `sky130_fd_sc_hd` cells and draws every wire itself. `make gds` writes `build/gds/tdc_core.gds` in about 2 s, and `signoff run signoff/tdc.toml --only drc,lvs,pex` checks and extracts it (capacitance only).
+
+## Floorplan
+
+The core is four rows high. From the top they are sampling row A, line row A, line row B and sampling row B, and a column of clock drivers closes the line rows on the right.
+
+- Sampling row A holds dum0 and stages 0 to 3, row B holds stages 4 to 7 and dum8. Every stage is the same slice, and stages of one parity are drawn mirrored, so each tap meets the same input of two neighbouring slices at their common edge.
+- Line row A runs from the mux in the first slot out to t4 at the far end. Line row B comes back from t4 to t8, which ends beside the mux. Each line stage sits in its own slot of one slice width, so every tap has the same output track, gate track and riser.
+- The mux devices fill the first slot of line row A, and its output stage sits where every line stage sits. The kit cells of the mux stand on the ground rail of line row B's first slot.
+- The even clock driver is in line row A and the odd one in line row B, each feeding a third-metal trunk. Each sampling row carries both clocks on fourth-metal spines, one above and one below the clock track of the slices, so both clocks see the same wire and five stages.
+
+## Slice
+
+A slice is one row of 16 device columns (1.04 um pitch) between a PMOS row and an NMOS row, 17.84 um wide. The left half holds `inp`, `xp` and `s_b`, the right half mirrors it, and the delay chain of the commit window and the window tail sit in the middle. Source and drain connections drop on first metal to second-metal tracks above and below the device rows, gates go to tracks between the rows, and third-metal risers join a net's tracks. The clock tail and window tail are drawn as fingers (four of 1 um, two of 2 um), which LVS merges.
+
+The clock track runs between the tracks of `s_b` and `r_b`, and the track beyond `s_b` stays empty, so both outputs have the same neighbours (see "TDC layout: clock coupled into one output").
+
+## Results
+
+Figures from `signoff run signoff/tdc.toml --only drc,lvs,pex` on this tree, extracted layout, wiring capacitance only.
+
+| figure | value |
+|---|---|
+| size (um) | 104.10 x 49.04 |
+| area, `tdc_core.area_um2` (um2) | 5105 |
+| wiring, `tdc_core.wiring_fF` (fF) | 842 |
+| DRC, KLayout deck and Magic full rules | clean |
+| LVS | 279 devices and 23 ports match |
+
+| net | wiring (fF) |
+|---|---|
+| t1, t2, t3, t5, t6, t7 | 10.11 to 10.13 |
+| t0 | 10.23 |
+| t4 | 12.50 |
+| t8 | 15.35 |
+| `clk_even` | 78.7 |
+| `clk_odd` | 73.9 |
+
+The taps inside the line agree within 0.2 %. t0 is 1 % above them. t4 carries 2.4 fF more, because its riser crosses both line rows to reach stage 4 in row B. t8 carries 5.2 fF more from the return wire to the transmission gate and the NAND, 2.9 fF of it coupling to the mux node `mx`. The two clocks differ by 4.8 fF, all of it in the driver fingers and trunks, since the spines and stage loads are the same. 8.5 fF of each clock's wire is coupling to the other clock.
+
+## Open points
+
+- Each tap carries about 10 fF of wire where the schematic deck assumes 1 fF, mostly the slot-wide gate track between taps, so the extracted line will be slower than the schematic.
+- Each clock carries about 75 fF of wire where the deck assumes 3 fF, which slows both clock edges and changes the skew that the driver ratio sets.
+- t4 stays the one long tap. Running every tap riser across both line rows would match it, but a trial on this tree put two risers side by side at each slot boundary and coupled them by 4.5 fF, raising the other taps to 15.0 to 15.7 fF.
