@@ -202,8 +202,9 @@ proc stack {name ox oy w mx my geom devices tracks risers extras {ground_tap 1}}
 }
 
 # STRONGARM SLICE
-# Left half carries inp, xp and s_b, the right half mirrors it; the window delay chain and
-# the window tail sit in the middle.
+# The input devices sit at the slice edges, next to the taps. Inward from them the left
+# half carries xp and s_b and the right half mirrors it; the window delay chain and the
+# window tail sit in the middle.
 set wt [expr {$W_TAIL / 4.0}]
 set ww [expr {$W_WIN / 2.0}]
 if {$TAIL_UPPER eq "clk"} {
@@ -214,13 +215,13 @@ if {$TAIL_UPPER eq "clk"} {
 lassign $t_hi tg ta tb
 lassign $w_lo wg wa wb
 set slice_devices [list \
-  [list [col 0] P pfet_01v8 $W_PRECHARGE clk VDD xp] \
-  [list [col 0] N nfet_01v8 $wt $tg $tb $ta] \
-  [list [col 1] P pfet_01v8 $W_PRECHARGE clk VDD s_b] \
+  [list [col 0] N nfet_01v8_lvt $W_INPUT inp tail xp] \
+  [list [col 1] P pfet_01v8 $W_PRECHARGE clk VDD xp] \
   [list [col 1] N nfet_01v8 $wt $tg $ta $tb] \
-  [list [col 2] P pfet_01v8 $W_CROSS_P r_b VDD s_b] \
-  [list [col 2] N nfet_01v8 $W_CROSS_N r_b xp s_b] \
-  [list [col 3] N nfet_01v8_lvt $W_INPUT inp xp tail] \
+  [list [col 2] P pfet_01v8 $W_PRECHARGE clk VDD s_b] \
+  [list [col 2] N nfet_01v8 $wt $tg $tb $ta] \
+  [list [col 3] P pfet_01v8 $W_CROSS_P r_b VDD s_b] \
+  [list [col 3] N nfet_01v8 $W_CROSS_N r_b xp s_b] \
   [list [col 4] N nfet_01v8 $W_LATE late xp VSS] \
   [list [col 5] P pfet_01v8 $W_DELAY_P clk VDD d1] \
   [list [col 5] N nfet_01v8 $W_DELAY_N clk VSS d1] \
@@ -228,34 +229,34 @@ set slice_devices [list \
   [list [col 6] N nfet_01v8 $W_DELAY_N d1 VSS d2] \
   [list [col 7] N nfet_01v8 $ww $wg $wb $wa] \
   [list [col 8] N nfet_01v8 $ww $wg $wa $wb] \
-  [list [col 9] P pfet_01v8 $W_DELAY_P d2 VDD win] \
-  [list [col 9] N nfet_01v8 $W_DELAY_N d2 VSS win] \
-  [list [col 10] P pfet_01v8 $W_DELAY_P win VDD late] \
-  [list [col 10] N nfet_01v8 $W_DELAY_N win VSS late] \
+  [list [col 9] P pfet_01v8 $W_DELAY_P d2 win VDD] \
+  [list [col 9] N nfet_01v8 $W_DELAY_N d2 win VSS] \
+  [list [col 10] P pfet_01v8 $W_DELAY_P win late VDD] \
+  [list [col 10] N nfet_01v8 $W_DELAY_N win late VSS] \
   [list [col 11] N nfet_01v8 $W_LATE late VSS xn] \
-  [list [col 12] N nfet_01v8_lvt $W_INPUT inn tail xn] \
-  [list [col 13] P pfet_01v8 $W_CROSS_P s_b r_b VDD] \
-  [list [col 13] N nfet_01v8 $W_CROSS_N s_b r_b xn] \
-  [list [col 14] P pfet_01v8 $W_PRECHARGE clk r_b VDD] \
+  [list [col 12] P pfet_01v8 $W_CROSS_P s_b r_b VDD] \
+  [list [col 12] N nfet_01v8 $W_CROSS_N s_b r_b xn] \
+  [list [col 13] P pfet_01v8 $W_PRECHARGE clk r_b VDD] \
+  [list [col 13] N nfet_01v8 $wt $tg $ta $tb] \
+  [list [col 14] P pfet_01v8 $W_PRECHARGE clk xn VDD] \
   [list [col 14] N nfet_01v8 $wt $tg $tb $ta] \
-  [list [col 15] P pfet_01v8 $W_PRECHARGE clk xn VDD] \
-  [list [col 15] N nfet_01v8 $wt $tg $ta $tb] \
+  [list [col 15] N nfet_01v8_lvt $W_INPUT inn xn tail] \
 ]
+# The clock track runs between r_b and s_b and the track beyond s_b stays empty, and the
+# risers are placed mirror-wise about the centre, so s_b and r_b see the same neighbours.
 set slice_tracks [dict create \
   C1 {xp 0 s_b 0 d1 0 d2 0 win 0 late 0 r_b 0 xn 0} \
-  C2 {r_b 0 clk 1 s_b 2 inp 4 d2 4 inn 4 d1 5 win 5 late 6} \
+  C2 {inp 0 inn 0 r_b 1 clk 2 s_b 3 d2 5 d1 6 win 6 late 7} \
   C3 {mid 0 tail 1 xp 2 d1 2 d2 2 win 2 late 2 xn 2 s_b 3 r_b 3} \
 ]
 set slice_risers [list \
-  xp [expr {[col 0]+$STRIP}] s_b [expr {[col 2]+$STRIP}] d1 [expr {[col 5]+$STRIP}] \
-  d2 [expr {[col 6]+$STRIP}] win [expr {[col 9]+$STRIP}] late [expr {[col 10]+$STRIP}] \
-  r_b [expr {[col 13]-$STRIP}] xn [expr {[col 15]-$STRIP}] \
+  xp [expr {[col 1]+$STRIP}] s_b [expr {[col 3]+$STRIP}] d1 [expr {[col 5]+$STRIP}] \
+  d2 [expr {[col 6]+$STRIP}] win [expr {[col 9]-$STRIP}] late [expr {[col 10]-$STRIP}] \
+  r_b [expr {[col 12]-$STRIP}] xn [expr {[col 14]-$STRIP}] \
 ]
 set SLICE_W [expr {2*$MARGIN + 16*$COLUMN}]
-# The clock track runs between s_b and r_b and the track beyond s_b stays empty, so the
-# clock edge and the delay chain couple alike into both outputs.
 set slice_extras [list [list C2 inp 0] [list C2 inn $SLICE_W]]
-set SLICE [geometry 1 7 4 [expr {max($ww, $wt, $W_INPUT, $W_LATE, $W_CROSS_N, $W_DELAY_N)}] \
+set SLICE [geometry 1 8 4 [expr {max($ww, $wt, $W_INPUT, $W_LATE, $W_CROSS_N, $W_DELAY_N)}] \
   [expr {max($W_CROSS_P, $W_PRECHARGE, $W_DELAY_P)}]]
 
 # LINE STAGE
