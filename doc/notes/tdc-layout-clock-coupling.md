@@ -10,4 +10,4 @@ The gate tracks of a slice had the clock track first and `r_b` next to it, with 
 
 ## Fix
 
-The clock track now runs between `r_b` and `s_b`, and the track beyond `s_b` stays empty, so both outputs have the same neighbours. Each output now sees the same clock coupling. About 0.2 fF of difference remains to the nodes of the window delay chain, which sits off the slice's centre.
+The clock track now runs between `r_b` and `s_b`, and the track beyond `s_b` stays empty, so both outputs have the same neighbours, and each sees the same clock coupling. The window delay chain still couples unevenly, by up to 0.35 fF to one of its nodes, because the chain runs one way across the slice. The difference is the same in every stage, so it moves the TDC's centre rather than its linearity.
