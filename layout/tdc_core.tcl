@@ -339,7 +339,7 @@ foreach {type inst} $row_cells {
 set cells_end $x
 set pin_y [expr {$yLB + 1.19}]
 
-# cell supply: the ground rail is line row B's, the supply rail is strapped to the centre rail
+# the cells' ground rail is line row B's, and their supply rail is strapped to the centre rail
 set vpwr [expr {$yLB + 2.72}]
 hwire metal1 $vpwr 0.15 $cells_end 0.24
 rect metal1 0.15 $vpwr 0.45 [expr {$yLB + $HL}]
@@ -499,8 +499,8 @@ foreach net {clk_even clk_odd} row {LA5 LB5} {
 }
 
 # TAPS
-# Tap K sits on a slot boundary: its riser joins the stage output tracks, the next stage's
-# gate track and the sampling inputs of the row beside the line.
+# Tap K sits on a slot boundary, and its riser joins the stage output tracks, the next
+# stage's gate track and the sampling inputs of the row beside the line.
 proc tap {name x points} {
   set ys [lsort -real $points]
   vwire metal3 $x [expr {[lindex $ys 0] - 0.185}] [expr {[lindex $ys end] + 0.185}]
