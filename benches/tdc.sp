@@ -106,6 +106,7 @@ let skew = ref_edge - div_edge
 * round's waveforms are read through the name of their own plot.
 set state_plot = $curplot
 let lead = 4.5*ring_period/18
+let lag = 8*ring_period/18
 let half = ring_period/80
 let goal = ring_period/620
 let rounds_max = 10
@@ -125,6 +126,7 @@ let upper_seen = vector(8)*0
 let lower_tried = vector(8)*0
 let upper_tried = vector(8)*0
 let lower_bit = vector(8)*0
+let first_bit = vector(8)*0
 let previous = vector(8)*0
 let code = vector(8)*0
 let phases = vector(64)*0
@@ -136,146 +138,190 @@ save ref_tdc div_clk tdc_q0 tdc_q1 tdc_q2 tdc_q3 tdc_q4 tdc_q5 tdc_q6 tdc_q7 i(v
 set wr_singlescale
 set wr_vecnames
 
-let round = 0
-let search_cycles = 0
-while round lt rounds_max
+* SIDES
+* The leading side runs always. With tdc_lagging set, the search runs again from the lagging
+* side, for the second value of every threshold (see "TDC: thresholds that depend on the
+* previous code").
+let sides = 1
+if $?tdc_lagging
+  let sides = 2
+end
+let direction = 1
+let first_phase = -lead
 
-  * TEST PHASES
-  * Every round starts far ahead of the thresholds, which also settles the sampling path and
-  * gives the leading value of each bit. Thresholds that share a gap get evenly spaced points in it.
-  let phases[0] = -lead
-  let count = 1
-  let k = 0
-  while k lt 8
-    let shared = 1
-    while k + shared lt 8
-      if lower[k + shared] ne lower[k] or upper[k + shared] ne upper[k]
-        break
-      end
-      let shared = shared + 1
-    end
-    if upper[k] - lower[k] le goal
-      let j = k
-      while j lt k + shared
-        if upper_seen[j] eq 0
-          if upper_tried[j] eq 0
-            let phases[count] = upper[j]
-            let count = count + 1
-            let upper_tried[j] = 1
-          else
-            let upper[j] = lower[j] + 2*half
-            let upper_tried[j] = 0
-          end
-        else
-          if lower_seen[j] eq 0
-            if lower_tried[j] eq 0
-              let phases[count] = lower[j]
-              let count = count + 1
-              let lower_tried[j] = 1
-            else
-              let lower[j] = upper[j] - 2*half
-              let lower_tried[j] = 0
-            end
-          end
-        end
-        let j = j + 1
-      end
-    end
-    if upper[k] - lower[k] gt goal
-      let point = 1
-      while point le shared
-        let phases[count] = lower[k] + (upper[k] - lower[k])*point/(shared + 1)
-        let count = count + 1
-        let point = point + 1
-      end
-    end
-    let k = k + shared
-  end
-  if count lt 2
-    break
-  end
+let side = 0
+while side lt sides
+  let round = 0
+  let search_cycles = 0
+  while round lt rounds_max
 
-  * The code depends on the decision of the cycle before, so the tests run from leading to
-  * lagging, and a threshold is always approached with its own bit still set by a leading cycle.
-  let i = 2
-  while i lt count
-    let value = phases[i]
-    let j = i - 1
-    while j ge 1
-      if phases[j] le value
-        break
-      end
-      let phases[j + 1] = phases[j]
-      let j = j - 1
-    end
-    let phases[j + 1] = value
-    let i = i + 1
-  end
-
-  * DIVIDED CLOCK FOR THE ROUND
-  * div_clk stays high for 5.2 ns, the shortest high time of the divider between N = 6 and 10
-  * (52 % at N = 8), so its falling edge runs down the line just after the stages precharge.
-  let wave = vector(8*count + 2)*0
-  let cycle = 0
-  while cycle lt count
-    let start = 1n + 10n*cycle + skew + phases[cycle]
-    let wave[8*cycle + 2] = start
-    let wave[8*cycle + 4] = start + 100p
-    let wave[8*cycle + 5] = vsup
-    let wave[8*cycle + 6] = start + 5.2n
-    let wave[8*cycle + 7] = vsup
-    let wave[8*cycle + 8] = start + 5.3n
-    let cycle = cycle + 1
-  end
-  alter @vdiv[pwl] = wave
-  let stop = 10n*count - 0.2n
-  set round_file = tdc_round_{$&round}.txt
-  tran 200p $&stop 0 1n
-  set round_plot = $curplot
-  wrdata $round_file v(ref_tdc) v(div_clk) v(tdc_q0) v(tdc_q1) v(tdc_q2) v(tdc_q3) v(tdc_q4) v(tdc_q5) v(tdc_q6) v(tdc_q7)
-
-  * GAPS
-  setplot $state_plot
-  * Bits are read 8.2 ns after the reference edge, from the latches that hold them until the next
-  * edge. A test counts for a threshold only when the cycle before it left that bit at its
-  * leading value.
-  let cycle = 0
-  while cycle lt count
-    let sample = mean({$round_plot}.time lt (9.5n + 10n*cycle))*length({$round_plot}.time)
+    * TEST PHASES
+    * Every round starts far from the thresholds on its own side, which also settles the
+    * sampling path and gives the value of each bit on that side. Thresholds that share a gap
+    * get evenly spaced points in it.
+    let phases[0] = first_phase
+    let count = 1
     let k = 0
     while k lt 8
-      set bit_vector = {$round_plot}.tdc_q{$&k}
-      let bit = {$bit_vector}[sample] gt mid
-      if cycle eq 0 and round eq 0
-        let lower_bit[k] = bit
+      let shared = 1
+      while k + shared lt 8
+        if lower[k + shared] ne lower[k] or upper[k + shared] ne upper[k]
+          break
+        end
+        let shared = shared + 1
       end
-      if cycle gt 0 and previous[k] eq lower_bit[k] and phases[cycle] ge lower[k] and phases[cycle] le upper[k]
-        if bit eq lower_bit[k]
-          let lower[k] = phases[cycle]
-          let lower_seen[k] = 1
-        else
-          let upper[k] = phases[cycle]
-          let upper_seen[k] = 1
+      if upper[k] - lower[k] le goal
+        let j = k
+        while j lt k + shared
+          if upper_seen[j] eq 0
+            if upper_tried[j] eq 0
+              let phases[count] = upper[j]
+              let count = count + 1
+              let upper_tried[j] = 1
+            else
+              let upper[j] = lower[j] + 2*half
+              let upper_tried[j] = 0
+            end
+          else
+            if lower_seen[j] eq 0
+              if lower_tried[j] eq 0
+                let phases[count] = lower[j]
+                let count = count + 1
+                let lower_tried[j] = 1
+              else
+                let lower[j] = upper[j] - 2*half
+                let lower_tried[j] = 0
+              end
+            end
+          end
+          let j = j + 1
         end
       end
-      let code[k] = bit
-      let k = k + 1
+      if upper[k] - lower[k] gt goal
+        let point = 1
+        while point le shared
+          let phases[count] = lower[k] + (upper[k] - lower[k])*point/(shared + 1)
+          let count = count + 1
+          let point = point + 1
+        end
+      end
+      let k = k + shared
     end
-    let previous = code
-    let cycle = cycle + 1
+    if count lt 2
+      break
+    end
+
+    * The code depends on the decision of the cycle before, so the tests run away from the first
+    * cycle, and a threshold is always approached with its own bit still at the value of that side.
+    let i = 2
+    while i lt count
+      let value = phases[i]
+      let j = i - 1
+      while j ge 1
+        if direction*phases[j] le direction*value
+          break
+        end
+        let phases[j + 1] = phases[j]
+        let j = j - 1
+      end
+      let phases[j + 1] = value
+      let i = i + 1
+    end
+
+    * DIVIDED CLOCK FOR THE ROUND
+    * div_clk stays high for 5.2 ns, the shortest high time of the divider between N = 6 and 10
+    * (52 % at N = 8), so its falling edge runs down the line just after the stages precharge.
+    let wave = vector(8*count + 2)*0
+    let cycle = 0
+    while cycle lt count
+      let start = 1n + 10n*cycle + skew + phases[cycle]
+      let wave[8*cycle + 2] = start
+      let wave[8*cycle + 4] = start + 100p
+      let wave[8*cycle + 5] = vsup
+      let wave[8*cycle + 6] = start + 5.2n
+      let wave[8*cycle + 7] = vsup
+      let wave[8*cycle + 8] = start + 5.3n
+      let cycle = cycle + 1
+    end
+    alter @vdiv[pwl] = wave
+    let stop = 10n*count - 0.2n
+    if direction gt 0
+      set round_file = tdc_round_{$&round}.txt
+    else
+      set round_file = tdc_lag_round_{$&round}.txt
+    end
+    tran 200p $&stop 0 1n
+    set round_plot = $curplot
+    wrdata $round_file v(ref_tdc) v(div_clk) v(tdc_q0) v(tdc_q1) v(tdc_q2) v(tdc_q3) v(tdc_q4) v(tdc_q5) v(tdc_q6) v(tdc_q7)
+
+    * GAPS
+    setplot $state_plot
+    * Bits are read 8.2 ns after the reference edge, from the latches that hold them until the next
+    * edge. A test counts for a threshold only when the cycle before it left that bit at the
+    * value of the round's first cycle.
+    let cycle = 0
+    while cycle lt count
+      let sample = mean({$round_plot}.time lt (9.5n + 10n*cycle))*length({$round_plot}.time)
+      let k = 0
+      while k lt 8
+        set bit_vector = {$round_plot}.tdc_q{$&k}
+        let bit = {$bit_vector}[sample] gt mid
+        if cycle eq 0 and round eq 0
+          let first_bit[k] = bit
+          if direction gt 0
+            let lower_bit[k] = bit
+          end
+        end
+        if cycle gt 0 and previous[k] eq first_bit[k] and phases[cycle] ge lower[k] and phases[cycle] le upper[k]
+          if bit eq lower_bit[k]
+            let lower[k] = phases[cycle]
+            let lower_seen[k] = 1
+          else
+            let upper[k] = phases[cycle]
+            let upper_seen[k] = 1
+          end
+        end
+        let code[k] = bit
+        let k = k + 1
+      end
+      let previous = code
+      let cycle = cycle + 1
+    end
+
+    let search_cycles = search_cycles + count
+    let round = round + 1
   end
 
-  let search_cycles = search_cycles + count
-  let round = round + 1
-end
+  * SEARCH FIGURES
+  if direction gt 0
+    let search_rounds = round
+    print search_rounds search_cycles
+    set stop_time = $&stop
+    setplot $round_plot
+    meas tran search_current avg i(vtdc) from=0 to=$stop_time
+    let tdc_current_ua = -1e6*search_current
+    print tdc_current_ua
+  else
+    let lag_rounds = round
+    let lag_cycles = search_cycles
+    print lag_rounds lag_cycles
+  end
 
-* SEARCH FIGURES
-let search_rounds = round
-print search_rounds search_cycles
-set stop_time = $&stop
-setplot $round_plot
-meas tran search_current avg i(vtdc) from=0 to=$stop_time
-let tdc_current_ua = -1e6*search_current
-print tdc_current_ua
+  * LAGGING SIDE
+  * Each lagging threshold starts in a bracket of the same width, centred on the leading
+  * threshold just found, since it differs from that by the hysteresis alone. The first cycle
+  * lies about 4 ring stages behind threshold 0, where the leading one lies 3 ahead of threshold 7.
+  setplot $state_plot
+  let centre = (lower + upper)/2
+  let lower = centre - half
+  let upper = centre + half
+  let lower_seen = vector(8)*0
+  let upper_seen = vector(8)*0
+  let lower_tried = vector(8)*0
+  let upper_tried = vector(8)*0
+  let direction = -1
+  let first_phase = lag
+  let side = side + 1
+end
 .endc
 .end

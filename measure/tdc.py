@@ -30,7 +30,7 @@ def sample_codes(waves, vdd=None, delay=None):
     return phases, codes
 
 
-def pooled_codes(rounds, vdd=None, delay=None):
+def pooled_codes(rounds, vdd=None, delay=None, lagging=False):
     if not rounds:
         raise MeasureError("no rounds of the threshold search")
     phases, codes, previous, every_phase, every_code = [], [], [], [], []
@@ -46,10 +46,11 @@ def pooled_codes(rounds, vdd=None, delay=None):
         raise MeasureError("the rounds of the threshold search hold no cycle after their first")
 
     # A stage decides with some memory of its last decision, so a sample counts only when
-    # the cycle before it left the bit at the value it takes with div_clk leading.
+    # the cycle before it left the bit at the value it takes with div_clk leading (or lagging,
+    # for the search from that side).
     every_phase, every_code = np.concatenate(every_phase), np.concatenate(every_code, axis=1)
-    leading = every_code[:, [np.argmin(every_phase)]]
-    return phases, codes, previous == leading
+    far = np.argmax(every_phase) if lagging else np.argmin(every_phase)
+    return phases, codes, previous == every_code[:, [far]]
 
 
 def latest_change(rounds, vdd=None):
@@ -98,23 +99,32 @@ def thresholds(phases, codes, valid=None):
     return np.array(crossings), polarities[0], np.array(gaps)
 
 
-def figures(phases, codes, valid=None, gap_limit_lsb=None):
+def spacing(crossings, gaps, origin, direction, gap_limit_lsb=None, name="threshold"):
+    relative = direction * (origin - crossings)
+    steps = np.diff(relative)
+    if np.any(steps <= 0):
+        listing = ", ".join(f"{1e12 * value:.1f}" for value in relative)
+        raise MeasureError(f"{name}s not monotonic in K: {listing} ps")
+
+    mean = steps.mean()
+    widest = int(np.argmax(gaps))
+    if gap_limit_lsb is not None and gaps[widest] > gap_limit_lsb * mean:
+        raise MeasureError(f"{name} {widest} lies in a gap of {1e12 * gaps[widest]:.2f} ps, "
+                           f"wider than {gap_limit_lsb} of the {1e12 * mean:.2f} ps step")
+    return relative, steps, mean, widest
+
+
+def figures(phases, codes, valid=None, gap_limit_lsb=None, lagging=None):
+    """Thresholds, step and DNL, and with lagging, the same search's second values.
+
+    lagging holds the phases, codes and valid samples of the search from the lagging side.
+    """
     crossings, polarity, gaps = thresholds(phases, codes, valid)
 
     # A leading div_clk (negative phase) should set more flops, so threshold K
     # lies at decreasing phase. Follow the data and only require one direction.
     direction = 1 if crossings[0] > crossings[-1] else -1
-    relative = direction * (crossings[0] - crossings)
-    steps = np.diff(relative)
-    if np.any(steps <= 0):
-        listing = ", ".join(f"{1e12 * value:.1f}" for value in relative)
-        raise MeasureError(f"thresholds not monotonic in K: {listing} ps")
-
-    mean = steps.mean()
-    widest = int(np.argmax(gaps))
-    if gap_limit_lsb is not None and gaps[widest] > gap_limit_lsb * mean:
-        raise MeasureError(f"threshold {widest} lies in a gap of {1e12 * gaps[widest]:.2f} ps, "
-                           f"wider than {gap_limit_lsb} of the {1e12 * mean:.2f} ps step")
+    relative, steps, mean, widest = spacing(crossings, gaps, crossings[0], direction, gap_limit_lsb)
 
     result = {f"threshold_{k}_ps": 1e12 * value for k, value in enumerate(relative)}
     result["tdc_step_ps"] = 1e12 * mean
@@ -124,4 +134,23 @@ def figures(phases, codes, valid=None, gap_limit_lsb=None):
     result["threshold_gap_lsb"] = float(gaps[widest] / mean)
     result["tdc_order"] = direction
     result["tdc_polarity"] = polarity
+    if lagging is None:
+        return result
+
+    try:
+        lag_crossings, lag_polarity, lag_gaps = thresholds(*lagging)
+    except MeasureError as error:
+        raise MeasureError(f"lagging search: {error}") from None
+    if lag_polarity != polarity:
+        raise MeasureError(f"lagging search: tdc_q bits have polarity {lag_polarity}, "
+                           f"against {polarity} in the leading search")
+    lag_relative, lag_steps, lag_mean, _ = spacing(lag_crossings, lag_gaps, crossings[0], direction,
+                                                   gap_limit_lsb, "lagging threshold")
+
+    # positive when the threshold approached after a lagging cycle lies at the earlier phase
+    hysteresis = (crossings - lag_crossings) / mean
+    result.update({f"threshold_lag_{k}_ps": 1e12 * value for k, value in enumerate(lag_relative)})
+    result["hysteresis_max_lsb"] = float(hysteresis.max())
+    result["hysteresis_min_lsb"] = float(hysteresis.min())
+    result["dnl_lag_max_lsb"] = float(np.max(np.abs(lag_steps / lag_mean - 1)))
     return result

@@ -86,8 +86,11 @@ def search(thresholds, rounds, hysteresis=0.0, late=None):
     return waves
 
 
-def bisection(thresholds, expected=None, half=8e-12, goal=0.6e-12, lead=150e-12, hysteresis=0.0):
-    """The rounds that the deck's search runs against these thresholds, in the same order."""
+def bisection(thresholds, expected=None, half=8e-12, goal=0.6e-12, lead=150e-12, hysteresis=0.0, lagging=False):
+    """The rounds that the deck's search runs against these thresholds, in the same order.
+
+    With lagging, the rounds start lead behind the thresholds and test from lagging to leading phase.
+    """
     expected = thresholds + 3e-12 if expected is None else np.asarray(expected)
     lower, upper = expected - half, expected + half
     lower_seen, upper_seen = np.zeros(8, dtype=bool), np.zeros(8, dtype=bool)
@@ -101,14 +104,15 @@ def bisection(thresholds, expected=None, half=8e-12, goal=0.6e-12, lead=150e-12,
         lower = np.where(lower_open & lower_tried, upper - 2 * half, lower)
         upper_tried ^= upper_open
         lower_tried ^= lower_open
-        tests = sorted({(low + high) / 2 for low, high in zip(lower, upper) if high - low > goal} | set(bounds))
+        tests = sorted({(low + high) / 2 for low, high in zip(lower, upper) if high - low > goal} | set(bounds),
+                       reverse=lagging)
         if not tests:
             return rounds
-        rounds.append(np.concatenate(([-lead], tests)))
-        previous = np.ones(8, dtype=bool)
+        rounds.append(np.concatenate(([lead if lagging else -lead], tests)))
+        previous = np.full(8, not lagging)
         for phase in rounds[-1][1:]:
             bits = phase < np.where(previous, thresholds, thresholds - hysteresis)
-            inside = previous & (phase >= lower) & (phase <= upper)
+            inside = (previous != lagging) & (phase >= lower) & (phase <= upper)
             lower_seen |= inside & bits
             upper_seen |= inside & ~bits
             lower = np.where(inside & bits, phase, lower)
@@ -327,6 +331,114 @@ def test_no_rounds_fails():
         pooled_codes([], VDD, READ)
 
 
+# LAGGING SEARCH
+
+def lag_searched(thresholds, hysteresis, expected=None, **options):
+    lead_rounds = bisection(thresholds, hysteresis=hysteresis)
+    expected = thresholds - 3e-12 if expected is None else expected
+    lag_rounds = bisection(thresholds, expected, hysteresis=hysteresis, lagging=True)
+    leading = pooled_codes(search(thresholds, lead_rounds, hysteresis), VDD, READ)
+    lagging = pooled_codes(search(thresholds, lag_rounds, hysteresis), VDD, READ, lagging=True)
+    return figures(*leading, lagging=lagging, **options)
+
+
+def test_lagging_search_finds_the_second_thresholds():
+    thresholds = thresholds_from(STEPS)
+    result = lag_searched(thresholds, 6e-12, gap_limit_lsb=0.05)
+    expected = np.concatenate(([0.0], np.cumsum(STEPS)))
+    for k in range(8):
+        assert result[f"threshold_{k}_ps"] == pytest.approx(expected[k], abs=0.4)
+        assert result[f"threshold_lag_{k}_ps"] == pytest.approx(expected[k] + 6, abs=0.7)
+    assert result["hysteresis_max_lsb"] == pytest.approx(0.3, abs=0.03)
+    assert result["hysteresis_min_lsb"] == pytest.approx(0.3, abs=0.03)
+    assert result["dnl_lag_max_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert result["tdc_step_ps"] == pytest.approx(20, abs=0.1)
+
+
+@pytest.mark.parametrize("hysteresis, dnl", [
+    ([8, 6, 6, 6, 6, 6, 6, 2], 0.358),
+    ([2, 6, 6, 6, 6, 6, 6, 8], 0.247),
+])
+def test_hysteresis_extremes_in_either_position(hysteresis, dnl):
+    thresholds = thresholds_from(STEPS)
+    result = lag_searched(thresholds, np.array(hysteresis) * 1e-12, gap_limit_lsb=0.05)
+    assert result["hysteresis_max_lsb"] == pytest.approx(0.4, abs=0.03)
+    assert result["hysteresis_min_lsb"] == pytest.approx(0.1, abs=0.03)
+    assert result["dnl_lag_max_lsb"] == pytest.approx(dnl, abs=0.02)
+    assert result["threshold_lag_7_ps"] == pytest.approx(140 + hysteresis[7], abs=0.7)
+
+
+def test_lagging_value_that_lies_later_gives_negative_hysteresis():
+    thresholds = thresholds_from(STEPS)
+    result = lag_searched(thresholds, -5e-12, expected=thresholds + 3e-12)
+    assert result["hysteresis_max_lsb"] == pytest.approx(-0.25, abs=0.03)
+    assert result["threshold_lag_3_ps"] == pytest.approx(55, abs=0.7)
+
+
+def test_lagging_search_on_reversed_taps():
+    thresholds = thresholds_from(STEPS)[::-1]
+    result = lag_searched(thresholds, 6e-12)
+    assert result["tdc_order"] == -1
+    assert result["hysteresis_min_lsb"] == pytest.approx(0.3, abs=0.03)
+    assert result["threshold_lag_7_ps"] == pytest.approx(134, abs=0.7)
+
+
+def test_lagging_rounds_in_either_order():
+    thresholds = thresholds_from(STEPS)
+    waves = search(thresholds, bisection(thresholds, thresholds - 3e-12, hysteresis=6e-12, lagging=True), 6e-12)
+    leading = pooled_codes(search(thresholds, bisection(thresholds, hysteresis=6e-12), 6e-12), VDD, READ)
+    forward = figures(*leading, lagging=pooled_codes(waves, VDD, READ, lagging=True))
+    backward = figures(*leading, lagging=pooled_codes(waves[::-1], VDD, READ, lagging=True))
+    assert forward == backward
+
+
+def test_sample_after_a_leading_cycle_is_left_out_of_the_lagging_search():
+    thresholds = thresholds_from(STEPS)
+    rounds = bisection(thresholds, thresholds - 3e-12, hysteresis=6e-12, lagging=True)
+    rounds.append([150e-12, -150e-12, thresholds[5] - 3e-12])
+    waves = search(thresholds, rounds, hysteresis=6e-12)
+    leading = pooled_codes(search(thresholds, bisection(thresholds, hysteresis=6e-12), 6e-12), VDD, READ)
+    result = figures(*leading, lagging=pooled_codes(waves, VDD, READ, lagging=True))
+    assert result["threshold_lag_5_ps"] == pytest.approx(112, abs=0.7)
+    phases, codes, _ = pooled_codes(waves, VDD, READ, lagging=True)
+    with pytest.raises(MeasureError, match="lagging search: tdc_q5 changes 3 times"):
+        figures(*leading, lagging=(phases, codes, None))
+
+
+def test_lagging_search_that_did_not_close_fails():
+    thresholds = thresholds_from(STEPS)
+    leading = pooled_codes(search(thresholds, bisection(thresholds)), VDD, READ)
+    waves = search(thresholds, bisection(thresholds, thresholds - 3e-12, goal=5e-12, lagging=True))
+    with pytest.raises(MeasureError, match="lagging threshold .* lies in a gap"):
+        figures(*leading, gap_limit_lsb=0.05, lagging=pooled_codes(waves, VDD, READ, lagging=True))
+
+
+def test_lagging_thresholds_out_of_order_fail():
+    thresholds = thresholds_from(STEPS)
+    hysteresis = np.array([0, 0, 0, 0, 25, 0, 0, 0]) * 1e-12
+    leading = pooled_codes(search(thresholds, bisection(thresholds, hysteresis=hysteresis), hysteresis), VDD, READ)
+    sweep_down = [np.concatenate(([150e-12], np.linspace(150e-12, -150e-12, 601)))]
+    lagging = pooled_codes(search(thresholds, sweep_down, hysteresis), VDD, READ, lagging=True)
+    with pytest.raises(MeasureError, match="lagging thresholds not monotonic"):
+        figures(*leading, lagging=lagging)
+
+
+def test_lagging_search_with_other_polarity_fails():
+    thresholds = thresholds_from(STEPS)
+    leading = pooled_codes(search(thresholds, bisection(thresholds)), VDD, READ)
+    waves = search(thresholds, bisection(thresholds, thresholds - 3e-12, lagging=True))
+    for columns in waves:
+        for k in range(8):
+            columns[f"v(tdc_q{k})"] = VDD - columns[f"v(tdc_q{k})"]
+    with pytest.raises(MeasureError, match="lagging search: tdc_q bits have polarity -1"):
+        figures(*leading, lagging=pooled_codes(waves, VDD, READ, lagging=True))
+
+
+def test_no_lagging_rounds_fails():
+    with pytest.raises(MeasureError, match="no rounds"):
+        pooled_codes([], VDD, READ, lagging=True)
+
+
 # LATEST BIT CHANGE
 
 def test_latest_change_is_the_settling_delay():
@@ -368,14 +480,27 @@ def test_latest_change_without_changes_or_columns_fails():
 
 # POST SCRIPT
 
-def write_rounds(folder, thresholds, rounds):
-    for number, columns in enumerate(search(thresholds, rounds)):
-        write_sweep(folder / f"tdc_round_{number}.txt", columns)
+def write_rounds(folder, thresholds, rounds, stem="tdc_round", hysteresis=0.0, late=None):
+    for number, columns in enumerate(search(thresholds, rounds, hysteresis, late)):
+        write_sweep(folder / f"{stem}_{number}.txt", columns)
+
+
+def write_log(folder, line="ring_mhz = 2.2893772894e+03"):
+    (folder / "run.log").write_text(f"Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+                                    f"presc_a             =  2.123208e-08\n{line}\npresc_mhz = 7.15e+01\n")
+
+
+def write_both_searches(folder, thresholds, hysteresis=6e-12, late=None):
+    write_rounds(folder, thresholds, bisection(thresholds, hysteresis=hysteresis), hysteresis=hysteresis)
+    lag_rounds = bisection(thresholds, thresholds - 3e-12, hysteresis=hysteresis, lagging=True)
+    write_rounds(folder, thresholds, lag_rounds, "tdc_lag_round", hysteresis, late)
+    write_log(folder)
 
 
 def test_post_prints_figures(tmp_path):
     thresholds = thresholds_from(STEPS)
     write_rounds(tmp_path, thresholds, bisection(thresholds))
+    write_log(tmp_path)
     assert read_wrdata(tmp_path / "tdc_round_0.txt")["v(tdc_q3)"].max() == pytest.approx(VDD)
     result = run_post(tmp_path, SIGNOFF_VDD="1.8")
     assert result.returncode == 0, result.stderr
@@ -385,6 +510,8 @@ def test_post_prints_figures(tmp_path):
     assert values["tdc_step_ps"] == pytest.approx(20, abs=0.1)
     assert values["threshold_gap_lsb"] <= 0.03
     assert values["late_change_ns"] == pytest.approx(0.7, abs=0.002)
+    assert values["ring_steps"] == pytest.approx(21.84, abs=0.05)
+    assert not any("lag" in name or "hysteresis" in name for name in values)
 
 
 def test_post_fails_on_non_monotonic_thresholds(tmp_path):
@@ -429,3 +556,72 @@ def test_post_fails_on_garbled_file(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "is not a number" in result.stderr
+
+
+def test_post_prints_lagging_figures(tmp_path):
+    thresholds = thresholds_from(STEPS)
+    write_both_searches(tmp_path, thresholds)
+    result = run_post(tmp_path, SIGNOFF_VDD="1.8")
+    assert result.returncode == 0, result.stderr
+    values = printed(result.stdout)
+    assert values["threshold_3_ps"] == pytest.approx(60, abs=0.4)
+    assert values["threshold_lag_3_ps"] == pytest.approx(66, abs=0.7)
+    assert values["hysteresis_max_lsb"] == pytest.approx(0.3, abs=0.03)
+    assert values["hysteresis_min_lsb"] == pytest.approx(0.3, abs=0.03)
+    assert values["dnl_lag_max_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert values["ring_steps"] == pytest.approx(21.84, abs=0.05)
+
+
+def test_post_takes_the_latest_change_of_the_lagging_search(tmp_path):
+    thresholds = thresholds_from(STEPS)
+    write_both_searches(tmp_path, thresholds, late={1: (3, 4.4e-9)})
+    result = run_post(tmp_path, SIGNOFF_VDD="1.8")
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["late_change_ns"] == pytest.approx(4.4, abs=0.002)
+
+
+def test_post_fails_on_a_missing_lagging_round(tmp_path):
+    write_both_searches(tmp_path, thresholds_from(STEPS))
+    (tmp_path / "tdc_lag_round_0.txt").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "tdc_lag_round files [1, 2, 3" in result.stderr
+
+
+def test_post_fails_on_a_garbled_lagging_round(tmp_path):
+    write_both_searches(tmp_path, thresholds_from(STEPS))
+    path = tmp_path / "tdc_lag_round_2.txt"
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "is not a number" in result.stderr
+
+
+def test_post_fails_on_an_open_lagging_search(tmp_path):
+    thresholds = thresholds_from(STEPS)
+    write_rounds(tmp_path, thresholds, bisection(thresholds))
+    write_rounds(tmp_path, thresholds, bisection(thresholds, thresholds - 3e-12, goal=5e-12, lagging=True),
+                 "tdc_lag_round")
+    write_log(tmp_path)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "lagging threshold" in result.stderr and "lies in a gap" in result.stderr
+
+
+@pytest.mark.parametrize("line, message", [
+    (None, "no such file"),
+    ("presc_ratio = 3.2e+01", "0 lines of ring_mhz"),
+    ("ring_mhz = 2.28x3772894e+03", "is not a number"),
+    ("ring_mhz = ", "is not a number"),
+    ("ring_mhz = -2.2893772894e+03", "is not a frequency"),
+])
+def test_post_fails_without_the_ring_frequency(tmp_path, line, message):
+    thresholds = thresholds_from(STEPS)
+    write_rounds(tmp_path, thresholds, bisection(thresholds))
+    if line is not None:
+        write_log(tmp_path, line)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
