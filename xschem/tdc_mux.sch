@@ -109,7 +109,7 @@ C {lab_pin.sym} 940 80 0 0 {name=l48 lab=en_b}
 C {lab_pin.sym} 980 110 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 980 80 0 1 {name=l50 lab=VSS}
 T {holds mx low in standby, so the node never floats} 1020 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -80 0 0 {name=MOP W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -80 0 0 {name=MOP W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -117,8 +117,8 @@ C {lab_pin.sym} 1220 -110 0 1 {name=l51 lab=t0}
 C {lab_pin.sym} 1180 -80 0 0 {name=l52 lab=mx}
 C {lab_pin.sym} 1220 -50 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 1220 -80 0 1 {name=l54 lab=VDD}
-T {same edge rate as a line stage} 1260 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 80 0 0 {name=MON W=3 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {same size and edge rate as a line stage} 1260 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 80 0 0 {name=MON W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
