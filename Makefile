@@ -52,9 +52,16 @@ pytest: all
 	python3 -m pytest -q tests
 
 # The pending list comes first, so that signoff's verdict is the last line.
+# The drawn TDC core's run goes beside the main one and its log is shown first, so that
+# the main verdict is the last line. Either run failing fails the target.
 signoff: all
 	@echo "signoff/pending:"; cat signoff/pending
-	signoff run signoff/igla.toml
+	@mkdir -p build
+	@signoff run signoff/tdc.toml > build/signoff_tdc.log 2>&1 & tdc=$$!; \
+	signoff run signoff/igla.toml > build/signoff_igla.log 2>&1; igla=$$?; \
+	wait $$tdc; tdc=$$?; \
+	cat build/signoff_tdc.log; echo; cat build/signoff_igla.log; \
+	test $$tdc -eq 0 -a $$igla -eq 0
 
 # BLOCK BENCHES
 # Each block's own bench at one corner, outside the rows
