@@ -9,8 +9,8 @@ set W_PRECHARGE 0.42
 set W_LATE 1.0            ;# latch tails that end the window
 set W_DELAY_N 0.42        ;# window delay chain
 set W_DELAY_P 0.84
-set W_LINE_P 5.0          ;# two fingers
-set W_LINE_N 2.5
+set W_LINE_P 10.0         ;# four fingers
+set W_LINE_N 5.0          ;# two fingers
 set W_MB1_P 2.0
 set W_MB1_N 1.0
 set W_MB2_P 10.0          ;# four fingers
@@ -18,12 +18,12 @@ set W_MB2_N 5.0           ;# two fingers
 set W_GATE_P 6.0          ;# transmission gates, two fingers
 set W_GATE_N 3.0
 set W_HOLD 0.42
-set W_OUT_P 6.0           ;# two fingers
-set W_OUT_N 3.0
-set W_EVEN_P 16.0         ;# eight fingers
-set W_EVEN_N 8.0          ;# four fingers
-set W_ODD_P 8.0           ;# four fingers
-set W_ODD_N 4.0           ;# two fingers
+set W_OUT_P 12.0          ;# four fingers
+set W_OUT_N 6.0           ;# two fingers
+set W_EVEN_P 16.0         ;# clock drivers, even numbers from 8 to 24
+set W_EVEN_N 8.0
+set W_ODD_P 8.0
+set W_ODD_N 4.0
 
 # Device of the series tail next to the input pair (clk or win), as in the schematic
 set TAIL_UPPER win
@@ -260,16 +260,38 @@ set SLICE [geometry 1 8 4 [expr {max($ww, $wt, $W_INPUT, $W_LATE, $W_CROSS_N, $W
   [expr {max($W_CROSS_P, $W_PRECHARGE, $W_DELAY_P)}]]
 
 # LINE STAGE
+# Fingers no wider than a device row, on the 5 nm grid, so LVS merges them to the exact width.
+proc fingers {w wmax} {
+  for {set n [expr {int(ceil($w / $wmax - 1e-9))}]} {$n < 64} {incr n} {
+    set f [expr {$w / $n * 200.0}]
+    if {abs($f - round($f)) < 1e-6} { return $n }
+  }
+  error "no finger count for $w um"
+}
+
+# An inverter in columns first onwards: pull-ups in every column, pull-downs under the last
+# ones, outputs on alternate strips.
+proc inverter {in out wp wn first wmax} {
+  set np [fingers $wp $wmax]
+  set nn [fingers $wn $wmax]
+  set devices {}
+  for {set i 0} {$i < $np} {incr i} {
+    set pair [expr {$i % 2 ? [list $out VDD] : [list VDD $out]}]
+    lappend devices [concat [list [col [expr {$first + $i}]] P pfet_01v8 [expr {$wp / $np}] $in] $pair]
+  }
+  for {set i 0} {$i < $nn} {incr i} {
+    set c [expr {$first + $np - $nn + $i}]
+    set pair [expr {($np - $nn + $i) % 2 ? [list $out VSS] : [list VSS $out]}]
+    lappend devices [concat [list [col $c] N nfet_01v8_lvt [expr {$wn / $nn}] $in] $pair]
+  }
+  return $devices
+}
+
 # Both line rows use one geometry, so every tap riser has the same length.
-set lp [expr {$W_LINE_P / 2.0}]
-set LINE [geometry 2 7 2 3.0 3.0]
-set STAGE_A [expr {$SLICE_W - $MARGIN - 2.5*$COLUMN}]
-set STAGE_B [expr {$STAGE_A + $COLUMN}]
-set line_devices [list \
-  [list $STAGE_A P pfet_01v8 $lp in VDD out] \
-  [list $STAGE_A N nfet_01v8_lvt $W_LINE_N in VSS out] \
-  [list $STAGE_B P pfet_01v8 $lp in out VDD] \
-]
+set ROW_DEVICE 3.0
+set LINE [geometry 2 7 2 $ROW_DEVICE $ROW_DEVICE]
+set STAGE_FIRST 12
+set line_devices [inverter in out $W_LINE_P $W_LINE_N $STAGE_FIRST $ROW_DEVICE]
 set line_tracks [dict create C1 {out 0} C2 {in 0} C3 {out 0}]
 set line_extras [list [list C1 out $SLICE_W] [list C3 out $SLICE_W] [list C2 in 0]]
 
@@ -387,7 +409,6 @@ tag ring_clk metal2 [lindex $pinsOf(ring_clk) 0] [expr {$pin_y + 0.4}]
 set gp [expr {$W_GATE_P / 2.0}]
 set bp [expr {$W_MB2_P / 4.0}]
 set bn [expr {$W_MB2_N / 2.0}]
-set op [expr {$W_OUT_P / 2.0}]
 set mux_devices [list \
   [list [col 0] P pfet_01v8 $W_MB1_P div_clk VDD in_b] \
   [list [col 0] N nfet_01v8 $W_MB1_N div_clk VSS in_b] \
@@ -404,10 +425,8 @@ set mux_devices [list \
   [list [col 9] P pfet_01v8 $gp sel_ring_b mx t8] \
   [list [col 10] N nfet_01v8 $W_GATE_N sel_ring t8 mx] \
   [list [col 11] N nfet_01v8 $W_HOLD en_b mx VSS] \
-  [list $STAGE_A P pfet_01v8 $op mx VDD out] \
-  [list $STAGE_A N nfet_01v8_lvt $W_OUT_N mx VSS out] \
-  [list $STAGE_B P pfet_01v8 $op mx out VDD] \
 ]
+set mux_devices [concat $mux_devices [inverter mx out $W_OUT_P $W_OUT_N $STAGE_FIRST $ROW_DEVICE]]
 set mux_tracks [dict create \
   C1 {in_buf 0 t8 0 out 0 in_b 1 mx 1} \
   C2 {div_clk 0 mx 0 in_b 1 sel_div_b 2 sel_div 3 sel_ring_b 4 sel_ring 5 en_b 6} \
@@ -436,13 +455,15 @@ hwire metal2 $t8_track [expr {$riseX(t8) - 0.2}] $SLICE_W
 
 # CLOCK DRIVERS
 # Even driver in line row A, odd driver in line row B, outputs on third-metal trunks.
-# fingers of 2 um, pull-ups in every column and pull-downs in the first half
+# Pull-ups in every column and pull-downs in the first ones. From 8 to 24 um the pull-up
+# takes at most eight columns, which the driver slot holds.
 proc driver {wp wn} {
-  set np [expr {int(round($wp / 2.0))}]
-  set nn [expr {int(round($wn / 2.0))}]
+  set np [fingers $wp $::ROW_DEVICE]
+  set nn [fingers $wn $::ROW_DEVICE]
+  if {$np > 8 || $nn > $np} { error "driver $wp/$wn um does not fit its slot" }
   set devices {}
   for {set i 0} {$i < $np} {incr i} {
-    if {$i % 2} { set pair {out VDD} } else { set pair {VDD out} }
+    set pair [expr {$i % 2 ? {out VDD} : {VDD out}}]
     lappend devices [concat [list [col $i] P pfet_01v8 [expr {$wp / $np}] ck_in] $pair]
     if {$i < $nn} {
       lappend devices [concat [list [col $i] N nfet_01v8 [expr {$wn / $nn}] ck_in] [string map {VDD VSS} $pair]]
