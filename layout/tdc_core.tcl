@@ -74,10 +74,15 @@ proc tag {name layer x y {port 1}} {
 }
 
 # DEVICES
-# One generated cell per model, width and gate side; instances are placed by their
-# origin, which the generator puts 0.155 um (nfet) or 0.18 um (pfet) off the diffusion centre.
-proc device {model w gate_up x yc} {
-  set key $model/$w/$gate_up
+# One generated cell per model, width, gate side and strip metal; instances are placed by
+# their origin, which the generator puts 0.155 um (nfet) or 0.18 um (pfet) off the diffusion
+# centre. A thin device keeps local interconnect on its source and drain strips and first
+# metal only over the contact at the far end, because full-length first-metal strips beside
+# the rail strips made up much of the tap capacitance.
+proc device {model w gate_up x yc {thin 0}} {
+  set key $model/$w/$gate_up/$thin
+  set shift [expr {[string match pfet* $model] ? 0.18 : 0.155}]
+  if {$gate_up} { set shift [expr {-$shift}] }
   if {![info exists ::generated($key)]} {
     box 0 0 0 0
     set name scratch[incr ::scratch]
@@ -87,9 +92,20 @@ proc device {model w gate_up x yc} {
     select cell $name
     delete
     select clear
+    if {$thin} {
+      load $::generated($key)
+      set lo [expr {$shift - $w / 2.0}]
+      set hi [expr {$shift + $w / 2.0}]
+      if {$gate_up} { set lo [expr {$lo + 0.39}] } else { set hi [expr {$hi - 0.39}] }
+      box values -1um [grid $lo]um 1um [grid $hi]um
+      erase metal1
+      erase mcon
+      load tdc_core
+      # the generator reuses and redraws a cell of the same parameters, so the thin one is renamed
+      cellname rename $::generated($key) $::generated($key)_thin
+      set ::generated($key) $::generated($key)_thin
+    }
   }
-  set shift [expr {[string match pfet* $model] ? 0.18 : 0.155}]
-  if {$gate_up} { set shift [expr {-$shift}] }
   getcell $::generated($key) child 0 0 parent [grid $x]um [grid [expr {$yc - $shift}]]um
 }
 
@@ -138,7 +154,8 @@ proc stack {name ox oy w mx my geom devices tracks risers extras {ground_tap 1}}
 
   # devices and their stubs
   foreach d $devices {
-    lassign $d x row model dw gate left right
+    lassign $d x row model dw gate left right thin
+    if {$thin eq ""} { set thin 0 }
     if {$row eq "N"} {
       set dlo [expr {$ntop - $dw}]; set dhi $ntop
       set pad [expr {$ntop + 0.275}]; set ch C3; set rail VSS; set railY 0; set far $dlo
@@ -147,7 +164,7 @@ proc stack {name ox oy w mx my geom devices tracks risers extras {ground_tap 1}}
       set pad [expr {$pbot - 0.32}]; set ch C1; set rail VDD; set railY $h; set far $dhi
     }
     set up [expr {($row eq "N") != $my}]
-    device $model $dw $up [gx $x] [gy [expr {($dlo + $dhi) / 2.0}]]
+    device $model $dw $up [gx $x] [gy [expr {($dlo + $dhi) / 2.0}]] $thin
     foreach sx [list [expr {$x - $::STRIP}] [expr {$x + $::STRIP}]] net [list $left $right] {
       if {$net eq $rail} {
         lrect metal1 [expr {$sx-0.115}] $far [expr {$sx+0.115}] $railY
@@ -277,12 +294,12 @@ proc inverter {in out wp wn first wmax} {
   set devices {}
   for {set i 0} {$i < $np} {incr i} {
     set pair [expr {$i % 2 ? [list $out VDD] : [list VDD $out]}]
-    lappend devices [concat [list [col [expr {$first + $i}]] P pfet_01v8 [expr {$wp / $np}] $in] $pair]
+    lappend devices [concat [list [col [expr {$first + $i}]] P pfet_01v8 [expr {$wp / $np}] $in] $pair 1]
   }
   for {set i 0} {$i < $nn} {incr i} {
     set c [expr {$first + $np - $nn + $i}]
     set pair [expr {($np - $nn + $i) % 2 ? [list $out VSS] : [list VSS $out]}]
-    lappend devices [concat [list [col $c] N nfet_01v8_lvt [expr {$wn / $nn}] $in] $pair]
+    lappend devices [concat [list [col $c] N nfet_01v8_lvt [expr {$wn / $nn}] $in] $pair 1]
   }
   return $devices
 }
