@@ -481,9 +481,9 @@ proc driver {wp wn} {
   set devices {}
   for {set i 0} {$i < $np} {incr i} {
     set pair [expr {$i % 2 ? {out VDD} : {VDD out}}]
-    lappend devices [concat [list [col $i] P pfet_01v8 [expr {$wp / $np}] ck_in] $pair]
+    lappend devices [concat [list [col $i] P pfet_01v8 [expr {$wp / $np}] ck_in] $pair 1]
     if {$i < $nn} {
-      lappend devices [concat [list [col $i] N nfet_01v8 [expr {$wn / $nn}] ck_in] [string map {VDD VSS} $pair]]
+      lappend devices [concat [list [col $i] N nfet_01v8 [expr {$wn / $nn}] ck_in] [string map {VDD VSS} $pair] 1]
     }
   }
   return $devices
@@ -491,8 +491,8 @@ proc driver {wp wn} {
 set even_devices [driver $W_EVEN_P $W_EVEN_N]
 set odd_devices [driver $W_ODD_P $W_ODD_N]
 set CK_X 9.6
-set TRUNK_EVEN 10.4
-set TRUNK_ODD 11.6
+set TRUNK_EVEN 10.6
+set TRUNK_ODD 12.2
 set driver_tracks [dict create C1 {out 0} C2 {ck_in 0} C3 {out 0}]
 set xd [expr {5*$SLICE_W}]
 stack LA5 $xd $yLA $DRIVER_W 0 1 $LINE $even_devices $driver_tracks {} \
@@ -510,13 +510,15 @@ tag ck_in metal3 $ck [expr {$yLB + $HL}]
 # the two clocks see the same wire and five stages each.
 set trunkX(clk_even) [expr {$xd + $TRUNK_EVEN}]
 set trunkX(clk_odd) [expr {$xd + $TRUNK_ODD}]
+set spine_start [expr {0.5*$SLICE_W - 0.2}]
+set spine_end [expr {max($trunkX(clk_even), $trunkX(clk_odd)) + 0.2}]
 foreach row {A B} {
   set yclk $trackY(${row}0,C2,clk)
   set sign [expr {$row eq "A" ? 1 : -1}]
   set spineY($row,clk_even) [expr {$yclk + $sign*$SPINE_OFFSET}]
   set spineY($row,clk_odd) [expr {$yclk - $sign*$SPINE_OFFSET}]
   foreach net {clk_even clk_odd} {
-    hwire metal4 $spineY($row,$net) 0 $CORE_W 0.2
+    hwire metal4 $spineY($row,$net) $spine_start $spine_end 0.2
     via3 $trunkX($net) $spineY($row,$net)
   }
   for {set p 0} {$p < 5} {incr p} {
