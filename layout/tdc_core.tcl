@@ -307,6 +307,7 @@ proc inverter {in out wp wn first wmax} {
 # Both line rows use one geometry, so every tap riser has the same length.
 set ROW_DEVICE 3.0
 set LINE [geometry 2 7 2 $ROW_DEVICE $ROW_DEVICE]
+set LINE_STAGE [geometry 8 1 2 $ROW_DEVICE $ROW_DEVICE]
 set STAGE_FIRST 12
 set line_devices [inverter in out $W_LINE_P $W_LINE_N $STAGE_FIRST $ROW_DEVICE]
 set line_tracks [dict create C1 {out 0} C2 {in 0} C3 {out 0}]
@@ -344,8 +345,8 @@ for {set p 0} {$p < 5} {incr p} {
 
 # LINE ROWS
 for {set k 1} {$k < 5} {incr k} {
-  stack LA$k [expr {$k*$SLICE_W}] $yLA $SLICE_W 0 1 $LINE $line_devices $line_tracks {} $line_extras
-  stack LB$k [expr {$k*$SLICE_W}] $yLB $SLICE_W 1 0 $LINE $line_devices $line_tracks {} $line_extras
+  stack LA$k [expr {$k*$SLICE_W}] $yLA $SLICE_W 0 1 $LINE_STAGE $line_devices $line_tracks {} $line_extras
+  stack LB$k [expr {$k*$SLICE_W}] $yLB $SLICE_W 1 0 $LINE_STAGE $line_devices $line_tracks {} $line_extras
 }
 
 # MUX GATES
