@@ -307,7 +307,7 @@ proc inverter {in out wp wn first wmax} {
 # Both line rows use one geometry, so every tap riser has the same length.
 set ROW_DEVICE 3.0
 set LINE [geometry 2 7 2 $ROW_DEVICE $ROW_DEVICE]
-set LINE_STAGE [geometry 8 1 2 $ROW_DEVICE $ROW_DEVICE]
+set LINE_STAGE [geometry 9 1 1 $ROW_DEVICE $ROW_DEVICE]
 set STAGE_FIRST 12
 set line_devices [inverter in out $W_LINE_P $W_LINE_N $STAGE_FIRST $ROW_DEVICE]
 set line_tracks [dict create C1 {out 0} C2 {in 0} C3 {out 0}]
