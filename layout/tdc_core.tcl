@@ -182,6 +182,20 @@ proc stack {name ox oy w mx my geom devices tracks risers extras {ground_tap 1}}
     lvia1 $x $ty
     lappend points(C2,$gate) $x
   }
+  # gate contacts of abutted fingers joined into one bar
+  foreach d $devices {
+    lassign $d x row model dw gate
+    lappend fingerX($row,$gate) $x
+  }
+  foreach key [array names fingerX] {
+    set yc [expr {[string index $key 0] eq "N" ? $ntop + 0.275 : $pbot - 0.32}]
+    set xs [lsort -real $fingerX($key)]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+      if {$b - $a > 0.5} continue
+      lrect poly $a [expr {$yc - 0.165}] $b [expr {$yc + 0.165}]
+      lrect locali $a [expr {$yc - 0.085}] $b [expr {$yc + 0.085}]
+    }
+  }
   foreach e $extras {
     lassign $e ch net x
     lappend points($ch,$net) $x
@@ -286,20 +300,22 @@ proc fingers {w wmax} {
   error "no finger count for $w um"
 }
 
-# An inverter in columns first onwards: pull-ups in every column, pull-downs under the last
-# ones, outputs on alternate strips.
-proc inverter {in out wp wn first wmax} {
+# An inverter whose fingers abut at the strip pitch, so neighbouring fingers share a source
+# or drain strip and their gate contacts are joined into one bar. The pull-downs sit under
+# the last pull-ups, and the last finger is in column last.
+set PITCH 0.44
+proc inverter {in out wp wn last wmax} {
   set np [fingers $wp $wmax]
   set nn [fingers $wn $wmax]
+  set x0 [expr {[col $last] - ($np - 1) * $::PITCH}]
   set devices {}
   for {set i 0} {$i < $np} {incr i} {
     set pair [expr {$i % 2 ? [list $out VDD] : [list VDD $out]}]
-    lappend devices [concat [list [col [expr {$first + $i}]] P pfet_01v8 [expr {$wp / $np}] $in] $pair 1]
+    lappend devices [concat [list [expr {$x0 + $i * $::PITCH}] P pfet_01v8 [expr {$wp / $np}] $in] $pair 1]
   }
-  for {set i 0} {$i < $nn} {incr i} {
-    set c [expr {$first + $np - $nn + $i}]
-    set pair [expr {($np - $nn + $i) % 2 ? [list $out VSS] : [list VSS $out]}]
-    lappend devices [concat [list [col $c] N nfet_01v8_lvt [expr {$wn / $nn}] $in] $pair 1]
+  for {set i [expr {$np - $nn}]} {$i < $np} {incr i} {
+    set pair [expr {$i % 2 ? [list $out VSS] : [list VSS $out]}]
+    lappend devices [concat [list [expr {$x0 + $i * $::PITCH}] N nfet_01v8_lvt [expr {$wn / $nn}] $in] $pair 1]
   }
   return $devices
 }
@@ -308,8 +324,8 @@ proc inverter {in out wp wn first wmax} {
 set ROW_DEVICE 3.0
 set LINE [geometry 2 7 2 $ROW_DEVICE $ROW_DEVICE]
 set LINE_STAGE [geometry 9 1 1 $ROW_DEVICE $ROW_DEVICE]
-set STAGE_FIRST 12
-set line_devices [inverter in out $W_LINE_P $W_LINE_N $STAGE_FIRST $ROW_DEVICE]
+set STAGE_LAST 15
+set line_devices [inverter in out $W_LINE_P $W_LINE_N $STAGE_LAST $ROW_DEVICE]
 set line_tracks [dict create C1 {out 0} C2 {in 0} C3 {out 0}]
 set line_extras [list [list C1 out $SLICE_W] [list C3 out $SLICE_W] [list C2 in 0]]
 
@@ -444,7 +460,7 @@ set mux_devices [list \
   [list [col 10] N nfet_01v8 $W_GATE_N sel_ring t8 mx] \
   [list [col 11] N nfet_01v8 $W_HOLD en_b mx VSS] \
 ]
-set mux_devices [concat $mux_devices [inverter mx out $W_OUT_P $W_OUT_N $STAGE_FIRST $ROW_DEVICE]]
+set mux_devices [concat $mux_devices [inverter mx out $W_OUT_P $W_OUT_N $STAGE_LAST $ROW_DEVICE]]
 set mux_tracks [dict create \
   C1 {in_buf 0 t8 0 out 0 in_b 1 mx 1} \
   C2 {div_clk 0 mx 0 in_b 1 sel_div_b 2 sel_div 3 sel_ring_b 4 sel_ring 5 en_b 6} \
