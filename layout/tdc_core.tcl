@@ -303,7 +303,7 @@ proc fingers {w wmax} {
 # An inverter whose fingers abut at the strip pitch, so neighbouring fingers share a source
 # or drain strip and their gate contacts are joined into one bar. The pull-downs sit under
 # the last pull-ups, and the last finger is in column last.
-set PITCH 0.44
+set PITCH [expr {2*$STRIP}]
 proc inverter {in out wp wn last wmax} {
   set np [fingers $wp $wmax]
   set nn [fingers $wn $wmax]
@@ -320,7 +320,9 @@ proc inverter {in out wp wn last wmax} {
   return $devices
 }
 
-# Both line rows use one geometry, so every tap riser has the same length.
+# The mux and driver slots need seven gate tracks and the line slots one. The line slots put
+# their spare tracks next to the supply rail, which brings their device rows 3.2 um closer to
+# the sampling rows and shortens every tap riser; both plans have the same height.
 set ROW_DEVICE 3.0
 set LINE [geometry 2 7 2 $ROW_DEVICE $ROW_DEVICE]
 set LINE_STAGE [geometry 9 1 1 $ROW_DEVICE $ROW_DEVICE]
@@ -339,7 +341,6 @@ set yLB $HS
 set yLA [expr {$HS + $HL}]
 set yA [expr {$HS + 2*$HL}]
 set DRIVER_W 12.6
-set CORE_W [expr {5*$SLICE_W + $DRIVER_W}]
 
 load tdc_core
 addpath $CELL_DIR

@@ -27,7 +27,7 @@ The clock track runs between the tracks of `r_b` and `s_b`, the track beyond `s_
 
 ## Results
 
-Figures from `signoff run signoff/tdc.toml --only drc,lvs,pex` on the tree of the commit that abuts the line stage fingers, extracted layout, wiring capacitance only. The odd clock driver was also drawn and checked at 8, 10, 12, 14, 16, 18, 20, 22 and 24 um (DRC and LVS clean each time, with the schematic set to the same width for the check and then restored).
+Figures from `signoff run signoff/tdc.toml --only drc,lvs,pex` on this tree, extracted layout, wiring capacitance only. The odd clock driver was also drawn and checked at 8, 10, 12, 14, 16, 18, 20, 22 and 24 um (DRC and LVS clean each time, with the schematic set to the same width for the check and then restored).
 
 | figure | value |
 |---|---|
