@@ -9,8 +9,8 @@ set W_PRECHARGE 0.42
 set W_LATE 1.0            ;# latch tails that end the window
 set W_DELAY_N 0.42        ;# window delay chain
 set W_DELAY_P 0.84
-set W_LINE_P 5.0          ;# two fingers
-set W_LINE_N 2.5
+set W_LINE_P 10.0         ;# four fingers
+set W_LINE_N 5.0          ;# two fingers
 set W_MB1_P 2.0
 set W_MB1_N 1.0
 set W_MB2_P 10.0          ;# four fingers
@@ -18,12 +18,12 @@ set W_MB2_N 5.0           ;# two fingers
 set W_GATE_P 6.0          ;# transmission gates, two fingers
 set W_GATE_N 3.0
 set W_HOLD 0.42
-set W_OUT_P 6.0           ;# two fingers
-set W_OUT_N 3.0
-set W_EVEN_P 16.0         ;# eight fingers
-set W_EVEN_N 8.0          ;# four fingers
-set W_ODD_P 8.0           ;# four fingers
-set W_ODD_N 4.0           ;# two fingers
+set W_OUT_P 12.0          ;# four fingers
+set W_OUT_N 6.0           ;# two fingers
+set W_EVEN_P 16.0         ;# clock drivers, even numbers from 8 to 24
+set W_EVEN_N 8.0
+set W_ODD_P 8.0
+set W_ODD_N 4.0
 
 # Device of the series tail next to the input pair (clk or win), as in the schematic
 set TAIL_UPPER win
@@ -74,10 +74,15 @@ proc tag {name layer x y {port 1}} {
 }
 
 # DEVICES
-# One generated cell per model, width and gate side; instances are placed by their
-# origin, which the generator puts 0.155 um (nfet) or 0.18 um (pfet) off the diffusion centre.
-proc device {model w gate_up x yc} {
-  set key $model/$w/$gate_up
+# One generated cell per model, width, gate side and strip metal; instances are placed by
+# their origin, which the generator puts 0.155 um (nfet) or 0.18 um (pfet) off the diffusion
+# centre. A thin device keeps local interconnect on its source and drain strips and first
+# metal only over the contact at the far end, because full-length first-metal strips beside
+# the rail strips made up much of the tap capacitance.
+proc device {model w gate_up x yc {thin 0}} {
+  set key $model/$w/$gate_up/$thin
+  set shift [expr {[string match pfet* $model] ? 0.18 : 0.155}]
+  if {$gate_up} { set shift [expr {-$shift}] }
   if {![info exists ::generated($key)]} {
     box 0 0 0 0
     set name scratch[incr ::scratch]
@@ -87,9 +92,20 @@ proc device {model w gate_up x yc} {
     select cell $name
     delete
     select clear
+    if {$thin} {
+      load $::generated($key)
+      set lo [expr {$shift - $w / 2.0}]
+      set hi [expr {$shift + $w / 2.0}]
+      if {$gate_up} { set lo [expr {$lo + 0.39}] } else { set hi [expr {$hi - 0.39}] }
+      box values -1um [grid $lo]um 1um [grid $hi]um
+      erase metal1
+      erase mcon
+      load tdc_core
+      # the generator reuses and redraws a cell of the same parameters, so the thin one is renamed
+      cellname rename $::generated($key) $::generated($key)_thin
+      set ::generated($key) $::generated($key)_thin
+    }
   }
-  set shift [expr {[string match pfet* $model] ? 0.18 : 0.155}]
-  if {$gate_up} { set shift [expr {-$shift}] }
   getcell $::generated($key) child 0 0 parent [grid $x]um [grid [expr {$yc - $shift}]]um
 }
 
@@ -138,7 +154,8 @@ proc stack {name ox oy w mx my geom devices tracks risers extras {ground_tap 1}}
 
   # devices and their stubs
   foreach d $devices {
-    lassign $d x row model dw gate left right
+    lassign $d x row model dw gate left right thin
+    if {$thin eq ""} { set thin 0 }
     if {$row eq "N"} {
       set dlo [expr {$ntop - $dw}]; set dhi $ntop
       set pad [expr {$ntop + 0.275}]; set ch C3; set rail VSS; set railY 0; set far $dlo
@@ -147,7 +164,7 @@ proc stack {name ox oy w mx my geom devices tracks risers extras {ground_tap 1}}
       set pad [expr {$pbot - 0.32}]; set ch C1; set rail VDD; set railY $h; set far $dhi
     }
     set up [expr {($row eq "N") != $my}]
-    device $model $dw $up [gx $x] [gy [expr {($dlo + $dhi) / 2.0}]]
+    device $model $dw $up [gx $x] [gy [expr {($dlo + $dhi) / 2.0}]] $thin
     foreach sx [list [expr {$x - $::STRIP}] [expr {$x + $::STRIP}]] net [list $left $right] {
       if {$net eq $rail} {
         lrect metal1 [expr {$sx-0.115}] $far [expr {$sx+0.115}] $railY
@@ -164,6 +181,20 @@ proc stack {name ox oy w mx my geom devices tracks risers extras {ground_tap 1}}
     lrect metal1 [expr {$x-0.13}] $pad [expr {$x+0.13}] $end
     lvia1 $x $ty
     lappend points(C2,$gate) $x
+  }
+  # gate contacts of abutted fingers joined into one bar
+  foreach d $devices {
+    lassign $d x row model dw gate
+    lappend fingerX($row,$gate) $x
+  }
+  foreach key [array names fingerX] {
+    set yc [expr {[string index $key 0] eq "N" ? $ntop + 0.275 : $pbot - 0.32}]
+    set xs [lsort -real $fingerX($key)]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+      if {$b - $a > 0.5} continue
+      lrect poly $a [expr {$yc - 0.165}] $b [expr {$yc + 0.165}]
+      lrect locali $a [expr {$yc - 0.085}] $b [expr {$yc + 0.085}]
+    }
   }
   foreach e $extras {
     lassign $e ch net x
@@ -260,16 +291,43 @@ set SLICE [geometry 1 8 4 [expr {max($ww, $wt, $W_INPUT, $W_LATE, $W_CROSS_N, $W
   [expr {max($W_CROSS_P, $W_PRECHARGE, $W_DELAY_P)}]]
 
 # LINE STAGE
-# Both line rows use one geometry, so every tap riser has the same length.
-set lp [expr {$W_LINE_P / 2.0}]
-set LINE [geometry 2 7 2 3.0 3.0]
-set STAGE_A [expr {$SLICE_W - $MARGIN - 2.5*$COLUMN}]
-set STAGE_B [expr {$STAGE_A + $COLUMN}]
-set line_devices [list \
-  [list $STAGE_A P pfet_01v8 $lp in VDD out] \
-  [list $STAGE_A N nfet_01v8_lvt $W_LINE_N in VSS out] \
-  [list $STAGE_B P pfet_01v8 $lp in out VDD] \
-]
+# Fingers no wider than a device row, on the 5 nm grid, so LVS merges them to the exact width.
+proc fingers {w wmax} {
+  for {set n [expr {int(ceil($w / $wmax - 1e-9))}]} {$n < 64} {incr n} {
+    set f [expr {$w / $n * 200.0}]
+    if {abs($f - round($f)) < 1e-6} { return $n }
+  }
+  error "no finger count for $w um"
+}
+
+# An inverter whose fingers abut at the strip pitch, so neighbouring fingers share a source
+# or drain strip and their gate contacts are joined into one bar. The pull-downs sit under
+# the last pull-ups, and the last finger is in column last.
+set PITCH [expr {2*$STRIP}]
+proc inverter {in out wp wn last wmax} {
+  set np [fingers $wp $wmax]
+  set nn [fingers $wn $wmax]
+  set x0 [expr {[col $last] - ($np - 1) * $::PITCH}]
+  set devices {}
+  for {set i 0} {$i < $np} {incr i} {
+    set pair [expr {$i % 2 ? [list $out VDD] : [list VDD $out]}]
+    lappend devices [concat [list [expr {$x0 + $i * $::PITCH}] P pfet_01v8 [expr {$wp / $np}] $in] $pair 1]
+  }
+  for {set i [expr {$np - $nn}]} {$i < $np} {incr i} {
+    set pair [expr {$i % 2 ? [list $out VSS] : [list VSS $out]}]
+    lappend devices [concat [list [expr {$x0 + $i * $::PITCH}] N nfet_01v8_lvt [expr {$wn / $nn}] $in] $pair 1]
+  }
+  return $devices
+}
+
+# The mux and driver slots need seven gate tracks and the line slots one. The line slots put
+# their spare tracks next to the supply rail, which brings their device rows 3.2 um closer to
+# the sampling rows and shortens every tap riser; both plans have the same height.
+set ROW_DEVICE 3.0
+set LINE [geometry 2 7 2 $ROW_DEVICE $ROW_DEVICE]
+set LINE_STAGE [geometry 9 1 1 $ROW_DEVICE $ROW_DEVICE]
+set STAGE_LAST 15
+set line_devices [inverter in out $W_LINE_P $W_LINE_N $STAGE_LAST $ROW_DEVICE]
 set line_tracks [dict create C1 {out 0} C2 {in 0} C3 {out 0}]
 set line_extras [list [list C1 out $SLICE_W] [list C3 out $SLICE_W] [list C2 in 0]]
 
@@ -283,7 +341,6 @@ set yLB $HS
 set yLA [expr {$HS + $HL}]
 set yA [expr {$HS + 2*$HL}]
 set DRIVER_W 12.6
-set CORE_W [expr {5*$SLICE_W + $DRIVER_W}]
 
 load tdc_core
 addpath $CELL_DIR
@@ -305,8 +362,8 @@ for {set p 0} {$p < 5} {incr p} {
 
 # LINE ROWS
 for {set k 1} {$k < 5} {incr k} {
-  stack LA$k [expr {$k*$SLICE_W}] $yLA $SLICE_W 0 1 $LINE $line_devices $line_tracks {} $line_extras
-  stack LB$k [expr {$k*$SLICE_W}] $yLB $SLICE_W 1 0 $LINE $line_devices $line_tracks {} $line_extras
+  stack LA$k [expr {$k*$SLICE_W}] $yLA $SLICE_W 0 1 $LINE_STAGE $line_devices $line_tracks {} $line_extras
+  stack LB$k [expr {$k*$SLICE_W}] $yLB $SLICE_W 1 0 $LINE_STAGE $line_devices $line_tracks {} $line_extras
 }
 
 # MUX GATES
@@ -387,7 +444,6 @@ tag ring_clk metal2 [lindex $pinsOf(ring_clk) 0] [expr {$pin_y + 0.4}]
 set gp [expr {$W_GATE_P / 2.0}]
 set bp [expr {$W_MB2_P / 4.0}]
 set bn [expr {$W_MB2_N / 2.0}]
-set op [expr {$W_OUT_P / 2.0}]
 set mux_devices [list \
   [list [col 0] P pfet_01v8 $W_MB1_P div_clk VDD in_b] \
   [list [col 0] N nfet_01v8 $W_MB1_N div_clk VSS in_b] \
@@ -404,10 +460,8 @@ set mux_devices [list \
   [list [col 9] P pfet_01v8 $gp sel_ring_b mx t8] \
   [list [col 10] N nfet_01v8 $W_GATE_N sel_ring t8 mx] \
   [list [col 11] N nfet_01v8 $W_HOLD en_b mx VSS] \
-  [list $STAGE_A P pfet_01v8 $op mx VDD out] \
-  [list $STAGE_A N nfet_01v8_lvt $W_OUT_N mx VSS out] \
-  [list $STAGE_B P pfet_01v8 $op mx out VDD] \
 ]
+set mux_devices [concat $mux_devices [inverter mx out $W_OUT_P $W_OUT_N $STAGE_LAST $ROW_DEVICE]]
 set mux_tracks [dict create \
   C1 {in_buf 0 t8 0 out 0 in_b 1 mx 1} \
   C2 {div_clk 0 mx 0 in_b 1 sel_div_b 2 sel_div 3 sel_ring_b 4 sel_ring 5 en_b 6} \
@@ -436,16 +490,18 @@ hwire metal2 $t8_track [expr {$riseX(t8) - 0.2}] $SLICE_W
 
 # CLOCK DRIVERS
 # Even driver in line row A, odd driver in line row B, outputs on third-metal trunks.
-# fingers of 2 um, pull-ups in every column and pull-downs in the first half
+# Pull-ups in every column and pull-downs in the first ones. From 8 to 24 um the pull-up
+# takes at most eight columns, which the driver slot holds.
 proc driver {wp wn} {
-  set np [expr {int(round($wp / 2.0))}]
-  set nn [expr {int(round($wn / 2.0))}]
+  set np [fingers $wp $::ROW_DEVICE]
+  set nn [fingers $wn $::ROW_DEVICE]
+  if {$np > 8 || $nn > $np} { error "driver $wp/$wn um does not fit its slot" }
   set devices {}
   for {set i 0} {$i < $np} {incr i} {
-    if {$i % 2} { set pair {out VDD} } else { set pair {VDD out} }
-    lappend devices [concat [list [col $i] P pfet_01v8 [expr {$wp / $np}] ck_in] $pair]
+    set pair [expr {$i % 2 ? {out VDD} : {VDD out}}]
+    lappend devices [concat [list [col $i] P pfet_01v8 [expr {$wp / $np}] ck_in] $pair 1]
     if {$i < $nn} {
-      lappend devices [concat [list [col $i] N nfet_01v8 [expr {$wn / $nn}] ck_in] [string map {VDD VSS} $pair]]
+      lappend devices [concat [list [col $i] N nfet_01v8 [expr {$wn / $nn}] ck_in] [string map {VDD VSS} $pair] 1]
     }
   }
   return $devices
@@ -453,8 +509,8 @@ proc driver {wp wn} {
 set even_devices [driver $W_EVEN_P $W_EVEN_N]
 set odd_devices [driver $W_ODD_P $W_ODD_N]
 set CK_X 9.6
-set TRUNK_EVEN 10.4
-set TRUNK_ODD 11.6
+set TRUNK_EVEN 10.6
+set TRUNK_ODD 12.2
 set driver_tracks [dict create C1 {out 0} C2 {ck_in 0} C3 {out 0}]
 set xd [expr {5*$SLICE_W}]
 stack LA5 $xd $yLA $DRIVER_W 0 1 $LINE $even_devices $driver_tracks {} \
@@ -472,13 +528,15 @@ tag ck_in metal3 $ck [expr {$yLB + $HL}]
 # the two clocks see the same wire and five stages each.
 set trunkX(clk_even) [expr {$xd + $TRUNK_EVEN}]
 set trunkX(clk_odd) [expr {$xd + $TRUNK_ODD}]
+set spine_start [expr {0.5*$SLICE_W - 0.2}]
+set spine_end [expr {max($trunkX(clk_even), $trunkX(clk_odd)) + 0.2}]
 foreach row {A B} {
   set yclk $trackY(${row}0,C2,clk)
   set sign [expr {$row eq "A" ? 1 : -1}]
   set spineY($row,clk_even) [expr {$yclk + $sign*$SPINE_OFFSET}]
   set spineY($row,clk_odd) [expr {$yclk - $sign*$SPINE_OFFSET}]
   foreach net {clk_even clk_odd} {
-    hwire metal4 $spineY($row,$net) 0 $CORE_W 0.2
+    hwire metal4 $spineY($row,$net) $spine_start $spine_end 0.2
     via3 $trunkX($net) $spineY($row,$net)
   }
   for {set p 0} {$p < 5} {incr p} {
