@@ -111,14 +111,14 @@ let half = ring_period/80
 let goal = ring_period/620
 let rounds_max = 10
 let expected = vector(8)*0
-let expected[0] = 0.22270
-let expected[1] = 0.17431
-let expected[2] = 0.12579
-let expected[3] = 0.08574
-let expected[4] = 0.03933
-let expected[5] = -0.00187
-let expected[6] = -0.04913
-let expected[7] = -0.08863
+let expected[0] = 0.25580
+let expected[1] = 0.20277
+let expected[2] = 0.15111
+let expected[3] = 0.11267
+let expected[4] = 0.05866
+let expected[5] = 0.02044
+let expected[6] = -0.03136
+let expected[7] = -0.06787
 let lower = ring_period*expected - half
 let upper = ring_period*expected + half
 let lower_seen = vector(8)*0

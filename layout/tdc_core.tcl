@@ -22,8 +22,8 @@ set W_OUT_P 12.0          ;# four fingers
 set W_OUT_N 6.0           ;# two fingers
 set W_EVEN_P 16.0         ;# clock drivers, even numbers from 8 to 24
 set W_EVEN_N 8.0
-set W_ODD_P 8.0
-set W_ODD_N 4.0
+set W_ODD_P 10.0
+set W_ODD_N 5.0
 
 # Device of the series tail next to the input pair (clk or win), as in the schematic
 set TAIL_UPPER win

@@ -68,7 +68,7 @@ C {lab_pin.sym} 620 -1130 0 1 {name=l24 lab=clk_even}
 C {lab_pin.sym} 580 -1100 0 0 {name=l25 lab=ck_in}
 C {lab_pin.sym} 620 -1070 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 620 -1100 0 1 {name=l27 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -950 0 0 {name=MDP W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -950 0 0 {name=MDP W=10 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 580 -950 0 0 {name=l29 lab=ck_in}
 C {lab_pin.sym} 620 -920 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 620 -950 0 1 {name=l31 lab=VDD}
 T {weaker driver, odd clock later} 660 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -850 0 0 {name=MDN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 -850 0 0 {name=MDN W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
