@@ -33,9 +33,10 @@ TEMPERATURES = (-40, 27, 105)
 PRESCALE = 32
 PARALLEL_RUNS = int(os.environ.get("IGLA_PARALLEL_RUNS", 2))   # ngspice processes at once
 
-# The ring period is 21.9 TDC steps at every corner (tdc bench), not 18, because
-# the mux and the sampling stages do not load the line alike.
-RING_PERIOD_STEPS = 21.9
+# The ring period is 21.3 to 21.8 TDC steps over the corners (tdc bench, extracted core),
+# not 18, because the mux path is slower than a line stage. The logic's RING_STEPS holds
+# the same mean.
+RING_PERIOD_STEPS = 1379 / 64
 
 # DCO edge windows, rising edges counted from 1 after dco_start. The band table uses
 # a short window and the points about the lock codes a longer one, and both are scaled

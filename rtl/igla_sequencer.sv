@@ -1,6 +1,6 @@
 // Start-up, band search, calibration, standby and relock sequence.
 module igla_sequencer #(
-    parameter int RING_STEPS     = 1402,  // ring period in TDC steps, 6 fractional bits (21.9)
+    parameter int RING_STEPS     = 1379,  // ring period in TDC steps, 6 fractional bits (21.55)
     // The ring count is about 244 at a 15 ps step and 104 at 35 ps. The window reaches
     // 20 % past both ends, so every corner passes and a dead or misrouted ring does not.
     parameter int RING_COUNT_MIN = 87,

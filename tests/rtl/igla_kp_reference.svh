@@ -1,8 +1,8 @@
 // Kp and preset references shared by the igla_ctrl testbenches.
 
 // Integer references follow the rounding of the RTL, and the real ones the formulas
-// with R = 1402 / 64 = 21.906 TDC steps and C = 360.
-localparam longint KP_NUMERATOR = 942013;
+// with R = 1379 / 64 = 21.547 TDC steps and C = 360.
+localparam longint KP_NUMERATOR = 957725;
 
 function automatic longint divide_rounded(input longint numerator, input longint denominator);
     return (2 * numerator / denominator + 1) / 2;
@@ -43,7 +43,7 @@ function automatic int kp_of(input int ring, input int low, input int high);
 endfunction
 
 function automatic real kp_exact(input int ring, input int low, input int high, input real position);
-    return 20635976.0 / (1402.0 / 64.0 * ring * (high - low))
+    return 20635976.0 / (1379.0 / 64.0 * ring * (high - low))
          * (1.0 - 360.0 / 1536.0 * (1.0 - 2.0 * position / 1536.0));
 endfunction
 

@@ -132,7 +132,7 @@ module tb_kp;
 
         // At mid-scale the slope is exactly 1 and the bend 90 codes
         run_counts(135, 224, 288, 16'h0011, 0);
-        expect_value(dut.kp, 109, "typical counts give kp 109");
+        expect_value(dut.kp, 111, "typical counts give kp 111");
         expect_value(fine, 934, "typical counts give fine 1024 - 90");
         expect_value(cycles_in_kp, 92, "cycles in KP at typical counts");
         $display("tb_kp: %0d cycles in KP at typical counts", cycles_in_kp);
@@ -140,10 +140,10 @@ module tb_kp;
         // Near u = 0.2 (q 307) and 0.8 (q 1229), the bend is 57 both ways
         run_counts(135, 240, 320, 16'h0011, 0);
         expect_value(fine, 563 - 57, "q 307: preset");
-        expect_value(dut.kp, 75, "q 307: kp 87 scaled by 0.859");
+        expect_value(dut.kp, 76, "q 307: kp 89 scaled by 0.859");
         run_counts(135, 192, 272, 16'h0011, 0);
         expect_value(fine, 1485 - 57, "q 1229: preset");
-        expect_value(dut.kp, 99, "q 1229: kp 87 scaled by 1.141");
+        expect_value(dut.kp, 102, "q 1229: kp 89 scaled by 1.141");
 
         check_kp(135, 224, 288, "typical");
         check_kp(135, 240, 320, "u near 0.2");
@@ -163,13 +163,13 @@ module tb_kp;
         run_counts(160, 200, 256, 16'h0011, 0);
         expect_value(fine, 1792, "target on the high count: preset 1792");
 
-        // Kp limits: 1608 at q 768, 1072 scaled to 821 at q 0, and a saturated
+        // Kp limits: 1634 at q 768, 1090 scaled to 835 at q 0, and a saturated
         // quotient of 4095 at q 1536
         run_counts(293, 255, 257, 16'h0011, 0);
         expect_value(dut.kp, 1023, "kp saturates at 1023");
         expect_value(fine, 934, "preset with a span of 2");
         run_counts(293, 256, 259, 16'h0011, 0);
-        expect_value(dut.kp, 821, "kp above 1023 before the slope");
+        expect_value(dut.kp, 835, "kp above 1023 before the slope");
         expect_value(fine, 256, "preset with the target on the low count of a span of 3");
         run_counts(87, 255, 256, 16'h0011, 0);
         expect_value(result_state, TRACK, "span of 1: TRACK");
@@ -178,15 +178,15 @@ module tb_kp;
 
         // FINE OVERRIDE
 
-        // Kp 109 at q 0, 521 and 1536 is 83.45, 100.78 and 134.55, so both roundings
+        // Kp 111 at q 0, 521 and 1536 is 84.98, 102.63 and 137.02, so both roundings
         // show, and the codes below 256 and above 1792 clamp.
-        check_fine(135, 224, 288, 777, 101, "fine_override 777");
-        check_fine(135, 224, 288, 100, 83, "fine_override 100");
-        check_fine(135, 224, 288, 256, 83, "fine_override 256");
-        check_fine(135, 224, 288, 1024, 109, "fine_override 1024");
-        check_fine(135, 224, 288, 1792, 135, "fine_override 1792");
-        check_fine(135, 224, 288, 2000, 135, "fine_override 2000");
-        check_fine(135, 240, 320, 1024, 87, "fine_override at the counts of q 307");
+        check_fine(135, 224, 288, 777, 103, "fine_override 777");
+        check_fine(135, 224, 288, 100, 85, "fine_override 100");
+        check_fine(135, 224, 288, 256, 85, "fine_override 256");
+        check_fine(135, 224, 288, 1024, 111, "fine_override 1024");
+        check_fine(135, 224, 288, 1792, 137, "fine_override 1792");
+        check_fine(135, 224, 288, 2000, 137, "fine_override 2000");
+        check_fine(135, 240, 320, 1024, 89, "fine_override at the counts of q 307");
         run_counts(135, 224, 288, 16'h0019, 777);
         expect_value(cycles_in_kp, 72, "cycles in KP under fine_override");
         $display("tb_kp: %0d cycles in KP with fine_override at typical counts", cycles_in_kp);
