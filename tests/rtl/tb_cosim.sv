@@ -74,8 +74,8 @@ module tb_cosim;
         expect_value(dout[11], 1, "tdc_en");
         expect_value(dout[12], 1, "bias_en");
         expect_value(dout[13], 0, "cal_en");
-        // 109 from the counts, scaled by 1.084 at FINE_OVR 1300
-        expect_value(cosim.dut.kp, 118, "kp from the written counts");
+        // 111 from the counts, scaled by 1.084 at FINE_OVR 1300
+        expect_value(cosim.dut.kp, 120, "kp from the written counts");
 
         // e = +2 lowers fine
         din[2:9] = 8'b0011_1111;

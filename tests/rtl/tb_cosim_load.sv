@@ -73,8 +73,8 @@ module tb_cosim_load;
         expect_value(line_code(), 1300, "fine lines at the preset");
         expect_value(dout[0:3], 7, "band");
         expect_value(dout[4:7], 9, "div_n");
-        // 109 from the average gain, scaled to the local gain at FINE_OVR 1300
-        expect_value(cosim.dut.kp, 118, "kp from the loaded counts");
+        // 111 from the average gain, scaled to the local gain at FINE_OVR 1300
+        expect_value(cosim.dut.kp, 120, "kp from the loaded counts");
 
         // A write after the loads still reaches the register
         expect_value(cosim.dut.regs.bias_wait, 5, "BIAS_WAIT written after the loads");

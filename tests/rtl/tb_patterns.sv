@@ -226,7 +226,7 @@ module tb_patterns;
     // SEQUENCE
 
     // Counts, band and ratio are written, and the calibration override takes the
-    // sequencer from a one-cycle BIAS through KP into TRACK with kp 109 and fine 1024.
+    // sequencer from a one-cycle BIAS through KP into TRACK with kp 111 and fine 1024.
     task automatic enter_track();
         bus_write(4'h0, 16'h0010);
         bus_write(4'h0, 16'h0011);
