@@ -33,10 +33,11 @@ TEMPERATURES = (-40, 27, 105)
 PRESCALE = 32
 PARALLEL_RUNS = int(os.environ.get("IGLA_PARALLEL_RUNS", 2))   # ngspice processes at once
 
-# The ring period is 21.3 to 21.8 TDC steps over the corners (tdc bench, extracted core),
-# not 18, because the mux path is slower than a line stage. The logic's RING_STEPS holds
-# the same mean.
-RING_PERIOD_STEPS = 1379 / 64
+# Ring period in TDC steps, not 18, because the mux path is slower than a line stage.
+# The committed parameter sets were made with 21.9, the schematic core's ratio, so the
+# characterisation keeps it until they are made again; the drawn core gives 21.30 to
+# 21.83 over the corners (tdc bench, extracted), and the logic's RING_STEPS holds 21.55.
+RING_PERIOD_STEPS = 21.9
 
 # DCO edge windows, rising edges counted from 1 after dco_start. The band table uses
 # a short window and the points about the lock codes a longer one, and both are scaled
@@ -102,15 +103,16 @@ BIAS_RUN = 1e-6
 BIAS_STEP = 1e-9
 BIAS_SHARE = 0.02
 
-# TDC sweep, in TDC steps of phase (t_div - t_ref). The walk is a grid of 48 phases
-# from -5 to +5 steps, of which only those within reach of a threshold are run. The
-# expected thresholds hold the offset, and cover tt, slow and fast to within a grid step.
+# TDC sweep, in TDC steps of phase (t_div - t_ref). The walk is a grid of 62 phases
+# from -6.5 to +6.5 steps, of which only those within reach of a threshold are run. The
+# expected thresholds hold the offset of the drawn core (about two steps behind zero
+# phase), and cover tt, slow and fast to within a grid step.
 TDC_REF_START = 2e-9
-TDC_SATURATED = 6.0
-TDC_SPAN = 5.0
-TDC_SWEEP_CYCLES = 48
-TDC_EXPECTED = (4.05, 2.78, 1.71, 0.65, -0.3, -1.38, -2.25, -3.4)
-TDC_REACH = 0.45
+TDC_SATURATED = 7.5
+TDC_SPAN = 6.5
+TDC_SWEEP_CYCLES = 62
+TDC_EXPECTED = (5.36, 4.17, 2.97, 2.13, 0.96, 0.12, -1.01, -1.83)
+TDC_REACH = 0.6
 TDC_RING_EDGES = (5, 15)
 TDC_STEP = 500e-12
 

@@ -33,7 +33,7 @@ def test_tdc_phases_start_saturated_and_walk_the_grid_about_each_threshold():
     walk = np.array(phases[3:])
     step = blocks.tdc_grid_step()
     grid = -blocks.TDC_SPAN + step * np.arange(blocks.TDC_SWEEP_CYCLES)
-    assert step == pytest.approx(10 / 47)
+    assert step == pytest.approx(13 / 61)
     assert np.all(np.diff(walk) > 0)
     assert all(np.min(np.abs(grid - phase)) < 1e-12 for phase in walk)
     assert len(walk) < blocks.TDC_SWEEP_CYCLES
