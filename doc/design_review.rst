@@ -219,7 +219,7 @@ The first closed loop was read against the plan (netlists, the loop bench and it
 Fifth and sixth readings: the calibrated loop and its logic
 -----------------------------------------------------------
 
-The calibrated loop was read against the plan (the DCO, DAC, band bank and bias netlists with a deck of their own, the TDC, divider and logic sources with a synthesis and a quick static timing estimate, and the model on cases that its bench did not hold), and the fixes were then worked through by one more reviewer. R38 to R44 are the findings on the logic, the model's cases and the CI time. The findings on the off band plates, the steered and segmented DAC and the mirror gate at the start are R45 to R50 below. The findings on the drawn TDC loads and the flow timing come with the parts that carry them and are listed in ``signoff/pending`` until then.
+The calibrated loop was read against the plan (the DCO, DAC, band bank and bias netlists with a deck of their own, the TDC, divider and logic sources with a synthesis and a quick static timing estimate, and the model on cases that its bench did not hold), and the fixes were then worked through by one more reviewer. R38 to R44 are the findings on the logic, the model's cases and the CI time. The findings on the off band plates, the steered and segmented DAC and the mirror gate at the start are R45 to R50 below. The finding on the drawn TDC loads is R51 below, and the findings on the flow timing come with the flow and are listed in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +258,8 @@ The calibrated loop was read against the plan (the DCO, DAC, band bank and bias 
    * - R43
      - The late change at 5.2 ns falls inside the falling-edge capture window, so a capture flop could still be unresolved at the decode, and an input delay of 0.7 to 1.0 ns in the constraints would show 4 ns of slack on data that moves at 5.2 ns.
      - serious
-     - the second capture stage leaves the first the half cycle less setup (about 5 ns) to resolve; the constraints' input delay is the measured latest change; the stage that commits early comes with the drawn core
-     - ``tdc`` and ``tdc_nominal`` benches print ``late_change_ns`` (3.76 to 5.20 ns over 10 samples at tt, 4.96, 5.16 and 4.47 ns nominal at tt, slow and fast); flow rows not covered yet
+     - the second capture stage leaves the first the half cycle less setup (about 5 ns) to resolve; the stage commits early, its input pair cut off about 110 ps after its clock and latch tails finishing the decision (note on code bits that settled late); the constraints' input delay is the measured latest change
+     - ``tdc`` bench of the drawn core, extracted, with the divider's falling edge 5.2 ns after its rise: ``late_change_ns`` 1.08, 1.42 and 0.83 ns at tt, slow and fast over both searches (``signoff run signoff/tdc.toml`` on commit 6d57e14), against 4.96, 5.16 and 4.47 ns before; flow rows not covered yet
    * - R44
      - DIV_N written in standby: the wake resumed from the held codes and locked at the old ratio with DIV_N reading the new one. Under the calibration override the search jumped to KP with the counts and band of the old ratio, and at N = 6 the loop timed out every 500 cycles forever with no error bit.
      - serious
@@ -311,3 +311,24 @@ R45 to R50 are the findings of the fourth and fifth rounds on the DCO, its DAC a
      - serious
      - the dump node follows ``vp`` through its servo at every code; the segment lines are checked 100 ps late and the binary lines late at the carries
      - ``dac_start`` prints the dump node's difference from ``vp`` at fine 0, 256, 1024, 1792 and 2047; block characterisation carries near 6, 9, 81 and 91 % of the span; the period bench is not built yet
+
+
+Eighth reading: the drawn TDC core
+----------------------------------
+
+R51 is the finding of the fifth round on the loads of the drawn TDC, with the drawn core that carries it. Figures come from the extracted layout (capacitance only) at the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R51
+     - Drawn TDC loads: t0 drove one sampling input while t1 to t7 drove two, t8 drove the ring gate, a NAND and in layout the return wire, the even and odd clocks crossed the whole row outside the core with a skew set by driver ratio, and the ring-to-step ratio of 21.9 in the logic came from the schematic.
+     - moderate
+     - ``tdc_core`` holds the line, the mux, the eight stages, dummy stages on t0 and t8 and the last clock drivers on matched spines of five stages each; the line is folded so that t8 ends beside the mux; the inner taps carry 7.55 to 7.57 fF of wire, t0 7.88, t4 10.07 and t8 11.84 fF, so the line stages were made twice as wide; the odd driver was set on the extracted spines and the logic's ratio to 1379/64 = 21.55, the mean of the extracted 21.52, 21.83 and 21.30
+     - ``tdc_dnl_drawn`` at every corner: 0.206, 0.200 and 0.249 LSB with steps of 28.0, 35.5 and 22.3 ps and ``ring_steps`` printed by the extracted bench (``signoff run signoff/tdc.toml`` on commit 6d57e14); ``tdc_dnl`` over 10 mismatch samples and the ``model`` and ``loop`` benches on the extracted core in CI

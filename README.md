@@ -20,7 +20,7 @@ div_clk ─[ring mux]─[ inverter line, 8 taps ]─────────┘ 
 
 ## Results
 
-Every figure below comes from the schematic or from the model fitted to it (nothing is drawn yet), at the corners of the specification: tt (1.80 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). Unless a table says otherwise, its run is the last whole `signoff run signoff/igla.toml` of this tree, made by `.ci/run` in a fresh clone (called "the CI run" below). Random jitter and phase noise are estimates.
+Every figure below comes from the schematic, from the extracted layout of the drawn TDC core (the one drawn cell, simulated extracted in every bench), or from the model fitted to them, at the corners of the specification: tt (1.80 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). Unless a table says otherwise, its run is the last whole `signoff run signoff/igla.toml` of this tree, made by `.ci/run` in a fresh clone (called "the CI run" below). Random jitter and phase noise are estimates.
 
 ### Loop at N = 10 (bench `loop`, two-run form)
 
@@ -142,7 +142,7 @@ Rows that are not met or not built yet stand in `signoff/pending` with their rea
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a command that comes with the design machine (`signoff help`). The project needs it, and no registry serves it. It runs every bench of `signoff/igla.toml` at the locked corners and holds each figure to the specification's limits in `signoff/igla.limits.toml`, a locked copy that is never edited here. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows and parts not met or not built yet, which CI prints.
+The project's sign-off is `signoff`, a command that comes with the design machine (`signoff help`). The project needs it, and no registry serves it. It runs every bench of `signoff/igla.toml` at the locked corners and holds each figure to the specification's limits in `signoff/igla.limits.toml`, a locked copy that is never edited here. The drawn TDC core has a configuration of its own, `signoff/tdc.toml` (kind analog, limits in the locked `signoff/tdc.limits.toml`), which runs DRC with the kit's KLayout deck and Magic's full rules, LVS, the capacitance extraction and the core's own TDC bench at every corner; `signoff/igla.toml` simulates the same extracted core in every bench. `make test` runs both, shows the TDC core's report first, and fails if either fails. The last line of each report is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows and parts not met or not built yet, which CI prints.
 
 ## Registers
 
@@ -180,14 +180,14 @@ The sequence, its cycle counts and the error bits are described in the sequencer
 
 ## Set-up and use
 
-The machine needs the tools of a SKY130 analog flow on PATH (xschem, ngspice 45 with XSPICE and `ivlng`, Icarus Verilog, Yosys with `read_slang`, `signoff`), the kit in `$PDK_ROOT/sky130A`, GNU make and Python 3 with the packages of `requirements.txt`.
+The machine needs the tools of a SKY130 analog flow on PATH (xschem, ngspice 45 with XSPICE and `ivlng`, Icarus Verilog, Yosys with `read_slang`, Magic, `signoff`), the kit in `$PDK_ROOT/sky130A`, GNU make and Python 3 with the packages of `requirements.txt`.
 
 ```
 python3 -m pip install -r requirements.txt && make loop    # the typical-corner loop bench and its figures, about 5 minutes
 python3 -m pip install -r requirements.txt && make test    # the tests: pytest, then signoff run on each configuration
 ```
 
-`make loop` runs the loop bench at tt under its own name (`loop_summary`), which no row judges, so a row that is not built yet cannot fail it. It prints a line as each stage starts (block characterisation, first transistor run, settling run, check, comparison) and ends with a table of lock, model agreement and analog power beside the specification's limits. It exits with an error only when a simulation fails, and it signs nothing off. `make loop` took 5.3 minutes and 452 CPU-seconds on 8 cores on commit 0b3c8e0. `make test` is what CI runs (`.ci/run`), and it took 22.3 minutes on commit 83a9821. `make netlists` writes the leaf cells' SPICE from the schematics, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
+`make loop` runs the loop bench at tt under its own name (`loop_summary`), which no row judges, so a row that is not built yet cannot fail it. It prints a line as each stage starts (block characterisation, first transistor run, settling run, check, comparison) and ends with a table of lock, model agreement and analog power beside the specification's limits. It exits with an error only when a simulation fails, and it signs nothing off. `make loop` took 5.3 minutes and 452 CPU-seconds on 8 cores on commit 0b3c8e0. `make test` is what CI runs (`.ci/run`), and it took 22.3 minutes on commit 83a9821. `make netlists` writes the leaf cells' SPICE from the schematics, `make gds` draws the TDC core (`build/gds/tdc_core.gds`, about 2 s of Magic; `make` does both), `make layout-plot` redraws its picture, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
 
 ## Tree
 
@@ -195,10 +195,11 @@ python3 -m pip install -r requirements.txt && make test    # the tests: pytest, 
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
 | `spice/` | the levels above the leaf cells (`dco`, `div`, `tdc`, `presc`, `igla_analog`) |
+| `layout/` | the Magic script that draws the TDC core, and the script of its picture |
 | `rtl/` | the control logic, and the wrapper that co-simulates it in ngspice |
 | `model/` | real-number SystemVerilog block models, the top that joins them to the RTL, and the self-checking cases |
 | `benches/` | ngspice decks, the command benches (blocks, model, loop, logic, noise) and the post scripts |
 | `measure/` | the measurement code that turns waveforms, logs and tables into figures |
 | `tests/` | pytest tests, directed tests of the logic (`tests/rtl`), planted faults (`tests/faults`) and test inputs (`tests/cases`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`igla`, and `tdc` for the drawn core), the locked limits and the pending list |
 | `doc/` | design review, block notes and design failures (`doc/notes/`), plots (`doc/plots/`) |

@@ -33,7 +33,7 @@ The stage itself is unchanged. In lock the code dithers between neighbouring cod
 
 ## Stage that commits early
 
-The StrongARM stage now cuts off its input pair about 50 ps after the clock, and its hysteresis is smaller. With the ngspice variable `tdc_lagging` set, the `tdc` deck runs its search a second time from the lagging side. Each round then starts 8 ring stages behind zero phase, tests from lagging to leading phase, and counts a cycle only after a lagging one, and the post script prints both values of every threshold. The figures below come from `signoff sim` of `tdc_nominal` at tt with `set tdc_lagging` among the `[spice]` init lines (schematic, nominal devices, circuits of commit 917c3c9). Both searches closed in four rounds of nine cycles, and no gap was wider than 1.0 ps.
+The StrongARM stage now cuts off its input pair about 110 ps after the clock, and its hysteresis is smaller. With the ngspice variable `tdc_lagging` set, the `tdc` deck runs its search a second time from the lagging side. Each round then starts 8 ring stages behind zero phase, tests from lagging to leading phase, and counts a cycle only after a lagging one, and the post script prints both values of every threshold. The figures below come from `signoff sim` of `tdc_nominal` at tt with `set tdc_lagging` among the `[spice]` init lines (schematic, nominal devices, circuits of commit 917c3c9). Both searches closed in four rounds of nine cycles, and no gap was wider than 1.0 ps.
 
 | threshold | after a leading cycle (ps) | after a lagging cycle (ps) | difference (ps) | difference (LSB) |
 |---|---|---|---|---|
@@ -46,4 +46,6 @@ The StrongARM stage now cuts off its input pair about 50 ps after the clock, and
 | 6 | 156.03 | 159.21 | 3.18 | 0.124 |
 | 7 | 178.98 | 183.10 | 4.12 | 0.161 |
 
-Both columns are the post script's `threshold_K_ps` and `threshold_lag_K_ps`, which count from the leading value of threshold 0 (a phase of 127.9 ps) towards earlier phase, so a positive difference means that the lagging value lies earlier. The step is 25.57 ps and the ring period 22.59 steps. The hysteresis is now 0.09 to 0.20 LSB (2.3 to 5.0 ps), against about 0.23 LSB on the old stage. The even thresholds show 2.3 to 3.2 ps and the odd ones 4.1 to 5.0 ps. Each difference is known to within about 1 ps, so this run suggests a split between even and odd stages but does not prove it. The dead band in the loop model shrinks to match. The DNL is 0.106 LSB after a leading cycle and 0.150 LSB after a lagging one. The latest bit change was 0.615 ns after the edge, in the leading search. The run took 330 s of CPU time, against 190 and 208 s for two runs of the same deck without `tdc_lagging`, at a load average of about 3.5, so the second search costs about as much as the first.
+Both columns are the post script's `threshold_K_ps` and `threshold_lag_K_ps`, which count from the leading value of threshold 0 (a phase of 127.9 ps) towards earlier phase, so a positive difference means that the lagging value lies earlier. The step is 25.57 ps and the ring period 22.59 steps. The hysteresis is now 0.09 to 0.20 LSB (2.3 to 5.0 ps), against about 0.23 LSB on the old stage. The even thresholds show 2.3 to 3.2 ps and the odd ones 4.1 to 5.0 ps. Each difference is known to within about 1 ps, so this run suggests a split between even and odd stages but does not prove it. The DNL is 0.106 LSB after a leading cycle and 0.150 LSB after a lagging one. The latest bit change was 0.615 ns after the edge, in the leading search. The run took 330 s of CPU time, against 190 and 208 s for two runs of the same deck without `tdc_lagging`, at a load average of about 3.5, so the second search costs about as much as the first.
+
+On the drawn core (extracted, `signoff run signoff/tdc.toml` on commit 6d57e14) the hysteresis is 0.08 to 0.12 LSB at tt, slow and fast, and the DNL after a lagging cycle 0.21, 0.20 and 0.22 LSB. The loop model does not carry this dead band yet (listed in `signoff/pending`).

@@ -4,34 +4,41 @@ The TDC measures the phase of `div_clk` against `ref_tdc` with one inverter line
 
 ## Structure
 
-`tdc_mux` buffers `div_clk` and passes it, or t8 in calibration, through a transmission gate into one inverter that drives t0. The path has one inversion, so the ring (mux and eight stages) has nine. `tdc_line` holds the eight stages from t0 to t8. Each tap drives the next stage and two sampling stages, and t8 drives one sampling stage, the ring gate and a `nand2_2` that makes `ring_clk` while `cal_en` is high.
+`tdc_core` holds the line, the ring mux, the eight sampling stages, two dummy stages and the last drivers of the two sampling clocks. It is the cell that is drawn (see "TDC core layout"). `tdc_mux` buffers `div_clk` and passes it, or t8 in calibration, through a transmission gate into one inverter that drives t0. The path has one inversion, so the ring (mux and eight stages) has nine. `tdc_line` holds the eight stages from t0 to t8. t8 also drives the ring gate and a `nand2_2` that makes `ring_clk` while `cal_en` is high.
 
-Stage K (`saff`) compares tap K with tap K+1. For a rising edge of `div_clk` the odd taps go high, so the odd tap of each pair drives `inp`. Its outputs (`s_b`, `r_b`) are precharged high and one falls when the stage decides. A NAND latch (`srlatch`) holds the decision until the next sample, and its `q` is `tdc_qK`. A bit is 1 once the rising edge of `div_clk` has passed the midpoint of its two taps, so the code counts up when `div_clk` leads.
+Stage K (`saff`) compares tap K with tap K+1. For a rising edge of `div_clk` the odd taps go high, so the odd tap of each pair drives `inp`. Its outputs (`s_b`, `r_b`) are precharged high and one falls when the stage decides. The stage commits early: about 110 ps after its clock a second tail device cuts the input pair off and two latch tails let the cross-coupled pair finish alone, so later tap edges cannot undo a weak decision (see "TDC: code bits that settled late"). A NAND latch (`srlatch`) outside the core holds the decision until the next sample, and its `q` is `tdc_qK`. A bit is 1 once the rising edge of `div_clk` has passed the midpoint of its two taps, so the code counts up when `div_clk` leads.
 
-`tdc_replica` copies the mux path for `ref_tdc` (buffer, transmission gate, inverter) and drives two sampling clocks. It holds both clocks low when `cal_en` is high or `tdc_en` is low, which leaves every stage precharged and every latch holding. `tdc_en` low also forces t0 high, so the line is quiet in standby. `start_retimer` is one `dfrtp_2` whose D and reset are both `dco_start_req`, clocked by `ref_tdc`.
+Every tap drives one input of an even-clocked stage and one of an odd-clocked stage. t0 and t8 get theirs from the dummy stages `xdum0` (odd clock) and `xdum8` (even clock), whose other input is tied to VSS and whose outputs are left open, so each clock also drives five stages.
+
+`tdc_replica` copies the mux path for `ref_tdc` (buffer, transmission gate, inverter) and its output `ck` feeds both clock drivers in the core. It holds `ck` low when `cal_en` is high or `tdc_en` is low, which leaves every stage precharged and every latch holding. `tdc_en` low also forces t0 high, so the line is quiet in standby. `start_retimer` is one `dfrtp_2` whose D and reset are both `dco_start_req`, clocked by `ref_tdc`.
 
 | cell | ports |
 |---|---|
+| `tdc_core` | `div_clk cal_en tdc_en ck_in ring_clk s_b0 r_b0` to `s_b7 r_b7` `VDD VSS` |
 | `tdc_mux` | `div_clk t8 cal_en tdc_en t0 ring_clk VDD VSS` |
 | `tdc_line` | `t0 t1 t2 t3 t4 t5 t6 t7 t8 VDD VSS` |
 | `saff` | `clk inp inn s_b r_b VDD VSS` |
 | `srlatch` | `s_b r_b q q_b VDD VSS` |
-| `tdc_replica` | `ref_tdc tdc_en cal_en clk_even clk_odd VDD VSS` |
+| `tdc_replica` | `ref_tdc tdc_en cal_en ck VDD VSS` |
 | `start_retimer` | `ref_tdc dco_start_req dco_start VDD VSS` |
 
 ## Sizing
 
 | device | size (um) | reason |
 |---|---|---|
-| line stage | NMOS LVT 2.5, PMOS 5 | step near 25 ps at tt with two stage inputs on every tap |
+| line stage | NMOS LVT 5, PMOS 10 | step near 28 ps at tt with the drawn tap wire of about 7.6 fF |
 | mux input buffer | 1/2 then 5/10 | t0 gets the edge of a line tap whatever drives `div_clk` |
-| transmission gates | NMOS 3, PMOS 6 | fast enough for t0, light on t8 |
-| mux output | NMOS LVT 3, PMOS 6 | same edge rate as a line stage |
-| StrongARM tail | 4 | short decision window |
+| transmission gates | NMOS 3, PMOS 6 | light on t8 |
+| mux output | NMOS LVT 6, PMOS 12 | same edge rate as a line stage |
+| StrongARM tail | 4, with a window switch of 4 in series | short decision window |
 | StrongARM input pair | LVT 1 | still conducts when both taps are low |
-| clock drivers | even 8/16, odd 3/6 | the odd clock is 20 ps later |
+| window delay | three minimum inverters, then one for `late` | input pair off about 110 ps after the clock at tt |
+| latch tails | 1 | as wide as the latch pair |
+| clock drivers | even 8/16, odd 5/10 | the odd clock later, set on the extracted spines (about 70 fF each) |
 
-Two choices are less obvious. The replica holds no line stages, because the clock driver and the decision time of the StrongARM already add the delay of about four stages (see "TDC: code 4 was not centred on zero phase"). The even stages (0, 2, 4, 6) run on an earlier clock than the odd ones, because their taps cross near ground where the NMOS input pair is slow (see "TDC: sampling stages that decided in pairs").
+The line stages were twice as narrow on the schematic. The drawn taps carry about 7.6 fF of wire each, and with the first sizes the extracted ring ran at 1258 MHz against 1731 MHz and the step grew from 25.6 to 35.2 ps at tt. Twice the width brought the extracted step back to 28.0 ps.
+
+The replica holds no line stages, because the clock drivers and the decision time of the StrongARM already add the delay of several stages (see "TDC: code 4 was not centred on zero phase"). The even stages (0, 2, 4, 6) run on an earlier clock than the odd ones, because their taps cross near ground where the NMOS input pair is slow (see "TDC: sampling stages that decided in pairs"). The odd driver was tried at 8, 10 and 12 um on the extracted core at tt. At 10 um the DNL was 0.21 LSB, while at 8 and 12 um the odd thresholds moved out of the search's brackets and the search did not close. A schematic trial with the clock wire as lumped 75 fF had put the balance near 10 um too (odd thresholds 9 ps late at 12 um and 26 ps late at 16 um).
 
 ## Results
 

@@ -25,3 +25,5 @@ The late change came from the input pair, which stayed on for the whole evaluati
 At tt the window closes 108 ps after the even clock and 118 ps after the odd one, and `late` rises 155 ps after the clock (scratch transient of the `tdc` deck, schematic, commit 917c3c9). A tail of 8 um in place of 4 um and a window of twice the inverter length were also tried. The wider tail moved the odd thresholds 13 ps early, and the longer window left threshold 1 outside the search's reach, so both were dropped.
 
 The window changes the decision time of the even and odd stages by different amounts, so the odd clock driver was resized from 6/3 um to 8/4 um to keep the alternation of the steps small. The latest bit change over the search fell from 4.96, 5.16 and 4.47 ns to 0.62, 0.87 and 0.46 ns at tt, slow and fast, and the DNL was 0.106, 0.121 and 0.137 LSB (`tdc_nominal`, schematic, nominal devices, commit 917c3c9 at tt with the falling edge of `div_clk` 5.2 ns after its rise, and the same circuit at slow and fast with it 5.0 ns after). The logic captures the code on the falling edge of `ref_clk`, about 5 ns after the edge, so a captured bit settled more than 4 ns earlier and the second capture stage keeps its full half cycle for resolution.
+
+On the drawn core, with the line twice as wide and the odd driver set to 10/5 um for the drawn clock spines (see "TDC design"), the latest change over both searches is 1.08, 1.42 and 0.83 ns at tt, slow and fast (extracted, `signoff run signoff/tdc.toml` on commit 6d57e14).

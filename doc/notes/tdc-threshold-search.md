@@ -28,6 +28,8 @@ A search takes four rounds of nine cycles when no threshold lies in the outer si
 
 The stages remember their last decision (see "TDC: thresholds that depend on the previous code"). The tests of a round therefore run from leading to lagging phase, and a cycle counts for bit K only when the cycle before it left bit K at its leading value. The deck follows this rule to place the next tests, and the post script follows it again on the waveforms. This is the threshold that the sweep measured, approached with the bit still set.
 
+In the drawn core's own configuration (`signoff/tdc.toml`, which sets the ngspice variable `tdc_lagging`) the deck then runs the search a second time from the lagging side. Each of its rounds starts far behind every threshold, its tests run from lagging to leading phase, a cycle counts for bit K only when the cycle before it left bit K at its lagging value, and its brackets are centred on the leading thresholds just found. The post script prints the lagging thresholds and the hysteresis between the two sides. The benches of `signoff/igla.toml` run the leading search alone.
+
 The post script takes the phase of every cycle from the waveforms, not from the source, and pools the rounds. The gap of a threshold is the distance between the two pooled samples around its change, and the threshold lies in its middle.
 
 The calibration and the rounds save only the nodes that they read. With every node saved, each vector look-up of the search went through about 1,500 vectors, and the control loops between the rounds took about 1 s a round.
