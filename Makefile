@@ -54,11 +54,17 @@ pytest: all
 # The pending list comes first, so that signoff's verdict is the last line.
 # The drawn TDC core's run goes beside the main one and its log is shown first, so that
 # the main verdict is the last line. Either run failing fails the target.
+# The TDC core's run takes one core, so that its layout checks and its three bench runs
+# go one after another beside the main run. The main run takes every core, since its
+# loop benches make the longest chain, and its model and loop benches each run two
+# ngspice processes on the one core that signoff gives a command.
+TDC_CORES := 1
+IGLA_CORES := $(shell nproc)
 signoff: all
 	@echo "signoff/pending:"; cat signoff/pending
 	@mkdir -p build
-	@signoff run signoff/tdc.toml > build/signoff_tdc.log 2>&1 & tdc=$$!; \
-	signoff run signoff/igla.toml > build/signoff_igla.log 2>&1; igla=$$?; \
+	@signoff run signoff/tdc.toml -j $(TDC_CORES) > build/signoff_tdc.log 2>&1 & tdc=$$!; \
+	signoff run signoff/igla.toml -j $(IGLA_CORES) > build/signoff_igla.log 2>&1; igla=$$?; \
 	wait $$tdc; tdc=$$?; \
 	cat build/signoff_tdc.log; echo; cat build/signoff_igla.log; \
 	test $$tdc -eq 0 -a $$igla -eq 0

@@ -85,8 +85,10 @@ DRIFT_FROM_CYCLE = 2   # start_drift_max_ppm counts from the third cycle
 # by SEGMENT_SKEW (the skew the layout keeps), and a second carries run, beside the
 # first, has the binary lines late at the ends and the middle of the span. The carries
 # are fixed codes, so they run in the lock band at whatever frequency that band gives
-# there. The segment carry nearest the lock code is added, and it is the only one that
-# the lean form runs, in the nominal order, since the model needs no more.
+# there. The segment carry nearest the lock code is added. The model takes the nominal
+# order alone, so the model bench leaves the binary-late run out, and the lean form runs
+# the carry nearest the lock code alone, in the nominal order, since the loop bench needs
+# no more.
 CHANGE_HOLD_CYCLES = 3
 SETTLE_PERIODS = 8
 SEGMENT_SKEW = 100e-12
@@ -686,12 +688,14 @@ def lock_carry(lock_code):
     return min(max(segment * round(lock_code / segment), segment), fine_lines.SEGMENTS * segment)
 
 
-def carry_decks(lock_code, lean=False):
+def carry_decks(lock_code, every_carry=True, binary_late=True):
     # deck name: (order, carries)
-    if lean:
+    if not every_carry:
         return {"carries": (NOMINAL_ORDER, [lock_carry(lock_code)])}
-    return {"carries": (NOMINAL_ORDER, sorted(set(CARRIES) | {lock_carry(lock_code)})),
-            "carries_binary_late": ("binary_late", list(BINARY_LATE_CARRIES))}
+    decks = {"carries": (NOMINAL_ORDER, sorted(set(CARRIES) | {lock_carry(lock_code)}))}
+    if binary_late:
+        decks["carries_binary_late"] = ("binary_late", list(BINARY_LATE_CARRIES))
+    return decks
 
 
 def carry_changes(carries, order, row):
@@ -1006,12 +1010,18 @@ def check_brackets(gaps, tau):
 
 # CHARACTERISATION
 
+def netlist_kind(netlist):
+    # signoff heads each extracted cell of the netlist with "* NAME, extracted by TOOL"
+    extracted = re.findall(r"^\* (\S+), extracted by ", Path(netlist).read_text(), re.MULTILINE)
+    return f"schematic, {' and '.join(extracted)} extracted" if extracted else "schematic"
+
+
 def steady(hertz, anchors, key):
     anchors = sorted(anchors, key=lambda anchor: anchor["steady_hz"])
     return hertz * float(np.interp(hertz, [anchor["steady_hz"] for anchor in anchors], [anchor[key] for anchor in anchors]))
 
 
-def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, early=None):
+def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, early=None, binary_late=True):
     cpu = {} if cpu is None else cpu
     main_divide = max(divides)
     half = BANDS // 2
@@ -1042,7 +1052,7 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
             locks[divide] = {"band": band, "code": code, "codes": codes, "carries": carries,
                              "held": round(code) if divide == main_divide else None}
         held = locks[main_divide]
-        decks = carry_decks(held["code"], lean)
+        decks = carry_decks(held["code"], not lean, binary_late)
         row = rows[held["band"]]
         carry_done = {name: pool.submit(carry_run, setup, name, held["band"], carries, order, row)
                       for name, (order, carries) in decks.items()}
@@ -1103,7 +1113,7 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
         "vdd": setup["vdd"],
         "vdda": setup["vdda"],
         "temp": own_temperature,
-        "source": f"schematic, run {setup['folder'].parent.name}/{setup['folder'].name}",
+        "source": f"{netlist_kind(setup['netlist'])}, run {setup['folder'].parent.name}/{setup['folder'].name}",
         "dco": {
             "fine_points": list(FINE_POINTS),
             "hz": hz,

@@ -171,7 +171,9 @@ def characterise(setup):
     blocks = load_bench_module("blocks")
     if blocks is None or not hasattr(blocks, "characterise"):
         raise BenchError("benches/blocks.py with characterise() is missing, so the blocks cannot be measured")
-    params = blocks.characterise(setup)
+    # The model takes the carries in the nominal order alone (measure/model_params.py),
+    # so the run with the binary lines late, a figure of the blocks bench, is left out
+    params = blocks.characterise(setup, binary_late=False)
     model_params.check(params)
     return params
 

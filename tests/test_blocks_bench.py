@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import blocks
+from measure import model_params
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -263,9 +264,10 @@ def test_carry_decks_add_the_carry_nearest_the_lock_code():
     assert decks["carries"] == ("segments_late", sorted(set(blocks.CARRIES) | {1088}))
     assert decks["carries_binary_late"] == ("binary_late", list(blocks.BINARY_LATE_CARRIES))
     assert blocks.carry_decks(1010.0)["carries"] == ("segments_late", list(blocks.CARRIES))
-    assert blocks.carry_decks(1096.9, lean=True) == {"carries": ("segments_late", [1088])}
-    assert blocks.carry_decks(10, lean=True)["carries"][1] == [64]
-    assert blocks.carry_decks(2047, lean=True)["carries"][1] == [1984]
+    assert blocks.carry_decks(1096.9, binary_late=False) == {"carries": decks["carries"]}
+    assert blocks.carry_decks(1096.9, every_carry=False) == {"carries": ("segments_late", [1088])}
+    assert blocks.carry_decks(10, every_carry=False)["carries"][1] == [64]
+    assert blocks.carry_decks(2047, every_carry=False)["carries"][1] == [1984]
 
 
 ROW_1GHZ = [1e9] * len(blocks.FINE_POINTS)
@@ -417,3 +419,29 @@ def test_transient_changes_turn_each_tracking_line_both_ways():
         assert name == f"tracking_fine{top}_{'up' if new > old else 'down'}"
         # the line named turns on going up and off going down
         assert ((new >> top) & 1) == (new > old)
+
+
+# SOURCE OF THE PARAMETERS
+
+def test_binary_late_carries_do_not_reach_the_model():
+    # the model bench leaves the binary-late run out, so the model must not read it
+    params = json.loads((CASES / "params_tt.json").read_text())
+    nominal = json.loads(json.dumps(params))
+    changes = nominal["dco"]["transient"]["code_changes"]
+    nominal["dco"]["transient"]["code_changes"] = [change for change in changes if change["order"] == blocks.NOMINAL_ORDER]
+    assert len(nominal["dco"]["transient"]["code_changes"]) < len(changes)
+    assert model_params.flat_lines(nominal) == model_params.flat_lines(params)
+
+
+def test_netlist_kind_names_the_extracted_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench blocks\n* tdc_core, extracted by Magic\n.subckt tdc_core a b\n.ends\n"
+                       "* refbuf\n.subckt refbuf a b\n.ends\n")
+    assert blocks.netlist_kind(netlist) == "schematic, tdc_core extracted"
+    netlist.write_text("* The cells of bench blocks\n* refbuf\n.subckt refbuf a b\n.ends\n")
+    assert blocks.netlist_kind(netlist) == "schematic"
+
+
+def test_netlist_kind_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(OSError):
+        blocks.netlist_kind(tmp_path / "missing.spice")
