@@ -55,11 +55,12 @@ pytest: all
 # The drawn TDC core's run goes beside the main one and its log is shown first, so that
 # the main verdict is the last line. Either run failing fails the target.
 # The TDC core's run takes one core, so that its layout checks and its three bench runs
-# go one after another beside the main run. The main run takes every core, since its
-# loop benches make the longest chain, and its model and loop benches each run two
-# ngspice processes on the one core that signoff gives a command.
+# go one after another beside the main run. signoff starts the main run's benches in the
+# order of its rows, dco, model and then loop at each corner, and the loop benches make
+# the longest chain, so the main run takes at least nine runs at once, to start all
+# nine together.
 TDC_CORES := 1
-IGLA_CORES := $(shell nproc)
+IGLA_CORES := $(shell n=$$(nproc); [ $$n -gt 9 ] && echo $$n || echo 9)
 signoff: all
 	@echo "signoff/pending:"; cat signoff/pending
 	@mkdir -p build
