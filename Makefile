@@ -55,12 +55,12 @@ pytest: all
 # The drawn TDC core's run goes beside the main one and its log is shown first, so that
 # the main verdict is the last line. Either run failing fails the target.
 # The TDC core's run takes one core, so that its layout checks and its three bench runs
-# go one after another beside the main run. signoff starts the main run's benches in the
-# order of its rows, dco, model and then loop at each corner, and the loop benches make
-# the longest chain, so the main run takes at least nine runs at once, to start all
-# nine together.
+# go one after another beside the main run. The main run takes six runs at once: its
+# model and loop benches run two ngspice processes each on the one core that signoff
+# gives a command, and with every bench started together the load stood at 16 on 8
+# cores and each run took over twice its CPU time alone.
 TDC_CORES := 1
-IGLA_CORES := $(shell n=$$(nproc); [ $$n -gt 9 ] && echo $$n || echo 9)
+IGLA_CORES := 6
 signoff: all
 	@echo "signoff/pending:"; cat signoff/pending
 	@mkdir -p build
