@@ -153,7 +153,7 @@ The first closed loop was read against the plan (netlists, the loop bench and it
      - The TDC's nonlinearity was measured only at typical, where mismatch samples run.
      - moderate
      - nominal nonlinearity at every corner
-     - ``tdc_nominal`` bench and the project's row ``tdc_dnl_nominal`` at tt, slow and fast (0.140, 0.166 and 0.137 LSB)
+     - ``tdc_dnl_drawn`` of ``signoff/tdc.toml`` at tt, slow and fast, on the drawn core, extracted: 0.241, 0.207 and 0.247 LSB (the CI run of commit 67ec4f3); on the schematic, the ``tdc_nominal`` bench and its row ``tdc_dnl_nominal`` gave 0.140, 0.166 and 0.137 LSB before the core was drawn
    * - R26
      - CI took about 40 minutes and 238 CPU-minutes with the DCO bench at 20 to 35 minutes a corner.
      - moderate
@@ -259,7 +259,7 @@ The calibrated loop was read against the plan (the DCO, DAC, band bank and bias 
      - The late change at 5.2 ns falls inside the falling-edge capture window, so a capture flop could still be unresolved at the decode, and an input delay of 0.7 to 1.0 ns in the constraints would show 4 ns of slack on data that moves at 5.2 ns.
      - serious
      - the second capture stage leaves the first the half cycle less setup (about 5 ns) to resolve; the stage commits early, its input pair cut off about 110 ps after its clock and latch tails finishing the decision (note on code bits that settled late); the constraints' input delay is the measured latest change
-     - ``tdc`` bench of the drawn core, extracted, with the divider's falling edge 5.2 ns after its rise: ``late_change_ns`` 1.08, 1.42 and 0.83 ns at tt, slow and fast over both searches (``signoff run signoff/tdc.toml`` on commit 6d57e14), against 4.96, 5.16 and 4.47 ns before; flow rows not covered yet
+     - ``tdc`` bench of the drawn core, extracted, with the divider's falling edge 5.2 ns after its rise: ``late_change_ns`` 0.97, 1.39 and 0.75 ns at tt, slow and fast over both searches (``signoff run signoff/tdc.toml`` in the CI run of commit 67ec4f3), against 4.96, 5.16 and 4.47 ns before; flow rows not covered yet
    * - R44
      - DIV_N written in standby: the wake resumed from the held codes and locked at the old ratio with DIV_N reading the new one. Under the calibration override the search jumped to KP with the counts and band of the old ratio, and at N = 6 the loop timed out every 500 cycles forever with no error bit.
      - serious
@@ -330,5 +330,5 @@ R51 is the finding of the fifth round on the loads of the drawn TDC, with the dr
    * - R51
      - Drawn TDC loads: t0 drove one sampling input while t1 to t7 drove two, t8 drove the ring gate, a NAND and in layout the return wire, the even and odd clocks crossed the whole row outside the core with a skew set by driver ratio, and the ring-to-step ratio of 21.9 in the logic came from the schematic.
      - moderate
-     - ``tdc_core`` holds the line, the mux, the eight stages, dummy stages on t0 and t8 and the last clock drivers on matched spines of five stages each; the line is folded so that t8 ends beside the mux; the inner taps carry 7.55 to 7.57 fF of wire, t0 7.88, t4 10.07 and t8 11.84 fF, so the line stages were made twice as wide; the odd driver was set on the extracted spines and the logic's ratio to 1379/64 = 21.55, the mean of the extracted 21.52, 21.83 and 21.30
-     - ``tdc_dnl_drawn`` at every corner: 0.206, 0.200 and 0.249 LSB with steps of 28.0, 35.5 and 22.3 ps and ``ring_steps`` printed by the extracted bench (``signoff run signoff/tdc.toml`` on commit 6d57e14); ``tdc_dnl`` over 10 mismatch samples and the ``model`` and ``loop`` benches on the extracted core in CI
+     - ``tdc_core`` holds the line, the mux, the eight stages, dummy stages on t0 and t8 and the last clock drivers on matched spines of five stages each; the line is folded so that t8 ends beside the mux; the inner taps carry 7.55 to 7.57 fF of wire, t0 7.88, t4 10.07 and t8 11.84 fF, so the line stages were made twice as wide; the odd driver was set on the extracted spines and the logic's ratio to 1379/64 = 21.55, the mean of the extracted 21.52, 21.83 and 21.30 before the stage committed early, within 0.9 % of the ratios of the present core
+     - ``tdc_dnl_drawn`` at every corner: 0.241, 0.207 and 0.247 LSB with steps of 27.86, 35.62 and 22.16 ps and ``ring_steps`` of 21.63, 21.74 and 21.41 printed by the extracted bench (``signoff run signoff/tdc.toml`` in the CI run of commit 67ec4f3); ``tdc_dnl`` over 10 mismatch samples and the ``model`` and ``loop`` benches on the extracted core in the same run

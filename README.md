@@ -29,22 +29,21 @@ The settling run is the model (below) around the real RTL, with its DCO measured
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band and lock code (block characterisation) | 3, 1060.6 | 0, 1269.4 | 8, 897.3 |
-| ring count, gain counts, Kp code of the check | 140, 222/280, 121 | 108, 225/268, 224 | 184, 221/294, 69 |
-| TDC step (ps), local K_DCO (kHz per LSB) | 26.11, 146.8 | 33.79, 99.34 | 19.87, 194.8 |
-| settling run (model): lock after the start (cycles), 2 tau step settled (ns), mean error at the end (ps) | 70, 70, 9.46 | 80, 60, 9.76 | 57, 90, 9.74 |
-| first transistor run: error at the preset (ppm), lag of the first feedback edge (ps) | 2028, 643.2 | 3595, 1155.5 | 3597, 310.2 |
-| check: start code, start error (ppm), start phase (ps) | 1053, -34, -2.8 | 1258, 29, -5.6 | 892, 98, -3.0 |
-| check: TDC codes, one a cycle | 4 4 6 6 6 5 5 4 3 2 | 4 4 6 6 6 6 5 4 3 2 | 4 4 6 6 6 6 5 4 3 3 |
-| check: error after the step and at the end (ps) | -53.7, 40.7 | -74.0, 54.1 | -43.7, 24.2 |
+| ring count, gain counts, Kp code of the check | 136, 222/280, 122 | 106, 225/268, 225 | 173, 221/294, 73 |
+| TDC step (ps), local K_DCO (kHz per LSB) | 26.85, 146.8 | 34.59, 99.34 | 21.06, 194.8 |
+| settling run (model): lock after the start (cycles), 2 tau step settled (ns), mean error at the end (ps) | 74, 90, 11.55 | 97, 50, 18.20 | 75, 100, 12.35 |
+| first transistor run: error at the preset (ppm), lag of the first feedback edge (ps) | 2024, 645.7 | 3596, 1158.7 | 3605, 312.0 |
+| check: start code, start error (ppm), start phase (ps) | 1053, -30, -2.8 | 1258, 31, -6.5 | 891, -91, -2.9 |
+| check: TDC codes, one a cycle | 4 4 6 6 6 5 4 4 3 3 | 4 4 6 6 6 6 5 4 3 2 | 4 4 6 6 6 5 4 3 3 2 |
+| check: error after the step and at the end (ps) | -56.0, 32.1 | -75.6, 56.3 | -43.4, 33.3 |
+| model: error after the step and at the end (ps) | -54.2, 39.8 | -74.8, 35.2 | -42.4, 37.6 |
 | check: DCO edges in every divider period | 10 | 10 | 10 |
-| check: fine code before and after the step's first update, at the end | 1053 to 1038, 1050.9 | 1258 to 1231, 1254.0 | 892 to 884, 891.0 |
-| `model_error_pct` (limit 20) | 13.2 | 14.2 | 8.7 |
+| check: fine code before and after the step's first update, at the end | 1053 to 1038, 1051.9 | 1258 to 1230, 1253.9 | 891 to 882, 890.0 |
+| `model_error_pct` (limit 20) | 14.1 | 31.5 | 10.7 |
 | `lock` | 1 | 1 | 1 |
-| analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 3.943 | 3.007 | 5.252 |
+| analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 4.430 | 3.467 | 5.787 |
 
-The TDC bits are captured raw on the falling edge and again on the next rising edge, and the count of ones is taken from the second stage, so any late or bubbled bit gives exactly one code. The code of reference edge k moves the fine lines on edge k + 2, so the loop has two cycles of latency, and the loop gain alpha is 0.1025 instead of 0.125. The acquisition gear applies a proportional factor of 4 to in-range codes and 2 to saturated ones, since a saturated kick must not carry the phase across the TDC's range before the next sample acts, and an integral factor of 8. With the off band plates held and the DAC steered, the DCO stays within 12.5 ppm of its steady frequency from the third reference cycle after a start at tt (block characterisation, the CI run), and the model follows the transistor check within 8.7 to 14.2 % at every corner, against 24.0 % at tt with the floating plates and the binary DAC. The DCO start lies 187 reference cycles after `bias_en`, behind the cold settling of the DAC's gates. The analog power grew with the DAC's current, follower and servo (3.94 mW at tt against 2.40).
-
-The whole transistor loop (`make loop-full`, 350 reference cycles at tt with every block as transistors and the RTL co-simulated, from the preset, schematic) ran outside CI on commit b049797, whose circuits and logic are those of the CI run but for the width of the DAC's source-switch fingers (10 um then, 5 um now, the same total width). It printed `lock = 1`: lock rose at 2,635.7 ns, about 70 reference cycles after the DCO start, and held to the end of the run, with a mean error of 1.55 ps over the last cycles and `CLK_OUT` at 1000.0 MHz. The phase came in from about 650 ps, undershot to -280 ps and settled within one TDC code by about cycle 45 with no limit cycle, the fine code settling at 1,053 to 1,055 (1,148 CPU-seconds, 27 minutes of wall time beside the CI run). The same loop on commit 0c3d955, before the gates were held and the finger diode's loop compensated, locked at about 1.67 us and lost lock 0.3 us later, as the DCO slowed by about 2,200 ppm in 0.5 us after the fast-charge switch opened (the diode loop rang at about 30 MHz, note on the gates held through standby). The plot is `doc/plots/lock_transient.png`, written by `benches/plot_loop.py` from the run of commit b049797.
+The transistor loop locks at every corner on the extracted TDC core. At slow the model no longer follows the check within the agreement row: both fall by about 75 ps on the step, but the transistor loop then overshoots to 56.3 ps at the end of the check while the model reaches 35.2 ps (31.5 % of the response's peak against the 20 % limit; it was 14.2 % on the schematic core). The drawn core's hysteresis and its ring-to-step ratio, which the model does not carry yet, are the first suspects, and the row stands in `signoff/pending`.
 
 ### Model (bench `model`)
 
@@ -52,18 +51,20 @@ The model is the real RTL around real-number SystemVerilog block models whose pa
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| cold start to lock, worst over every ratio (µs) | 14.68 (N = 6) | 15.14 (N = 9) | 14.38 (N = 6) | at most 15 |
-| cold start, worst at N = 6, 7, 8, 9, 10 (µs) | 14.68, 13.38, 13.15, 13.53, 13.24 | 13.00, 13.17, 12.99, 15.14, 13.21 | 14.38, 13.96, 14.28, 13.87, 13.90 | |
-| relock after 1 % drift, worst over every ratio (µs) | 2.07 | 1.88 | 2.99 | at most 3 (stretch 1.5) |
-| bandwidth at N = 6, 7, 8, 9, 10 (MHz) | 3.08, 3.42, 3.23, 3.54, 3.05 | 3.10, 2.74, 2.89, 2.85, 2.94 | 2.80, 3.35, 2.67, 3.49, 3.02 | 2.5 to 4.0 |
-| simulated 2 tau step against the sampled loop of two cycles of latency (%) | 7.6 | 11.0 | 15.6 | a check at 25 |
+| cold start to lock, worst over every ratio (µs) | 14.43 (N = 6) | 14.81 (N = 9) | 14.16 (N = 8) | at most 15 |
+| cold start, worst at N = 6, 7, 8, 9, 10 (µs) | 14.43, 13.47, 13.17, 13.49, 13.07 | 12.72, 13.15, 13.19, 14.81, 13.58 | 14.12, 13.86, 14.16, 13.69, 13.80 | |
+| relock after 1 % drift, worst over every ratio (µs) | 1.97 | 1.77 | 2.77 | at most 3 (stretch 1.5) |
+| bandwidth at N = 6, 7, 8, 9, 10 (MHz) | 3.15, 3.47, 3.32, 3.62, 3.10 | 3.13, 2.78, 2.95, 2.88, 2.98 | 2.82, 3.42, 2.69, 3.54, 3.07 | 2.5 to 4.0 |
+| simulated 2 tau step against the sampled loop of two cycles of latency (%) | 13.0 | 12.2 | 9.9 | a check at 25 |
 | search error with both error references | 1 | 1 | 1 | 1 |
-| cases, failed checks | 133, 0 | 133, 1 | 133, 0 | at least 6, 0 |
-| integrated jitter at N = 6 and N = 10, estimate (ps rms) | 8.43, 8.91 | 11.33, 9.29 | 10.90, 8.89 | at most 15 (stretch 12) |
+| cases, failed checks | 133, 0 | 133, 0 | 133, 0 | at least 6, 0 |
+| integrated jitter at N = 6 and N = 10, estimate (ps rms) | 9.85, 10.38 | 14.53, 12.89 | 12.45, 10.06 | at most 15 (stretch 12) |
 
-The DCO's frequency is a concave function of the fine code, so a straight line through the counts at fine 256 and 1792 put the preset up to about 100 codes above the lock code, and Kp from the average gain lay 0.88 to 1.16 times off the local gain away from mid-scale. The sequencer now lowers the interpolated place q by (q (1536 - q) 5) >> 15 and scales Kp by (12544 + 5 q) / 16384, which left the preset within about 30 codes and alpha within 0.096 to 0.110 at every ratio (model bench on the committed parameter sets, `--params`, outside CI on commit 97c6e8e). GAIN chooses the band on 64-cycle counts and makes the 256-cycle counts once on the band kept, so a band move costs 172 cycles instead of 557 (`tb_ctrl`), at the price of about 2 µs on every cold start. A cold enable now waits 96 reference cycles more in BIAS, while the steered DAC's held gates charge from zero, and that 0.96 µs takes the cold start at N = 9 at slow (a band move, entry phase 3) to 15.14 µs, past its limit: the cold start row and the model's failed-checks row are missed at slow and stand in `signoff/pending`. A cold-enable input from the logic that joins the gate filters at once would let the gates charge in about 0.5 µs and give the time back. The worst cold starts are TRACK entries half a reference period late, a phase that the synchronous restart does not produce (the transistor runs land the first feedback edge 0.3 to 1.2 ns late). The 32-cycle bound on the acquisition gear is built but off, since with two cycles of latency every bound from 32 to 128 cycles cut short such late entries.
+The fast column comes from `signoff sim signoff/igla.toml model --corner fast` on commit 67ec4f3, outside CI (34.6 minutes alone), since the bench passed its 60-minute limit in the CI run; tt and slow are from the CI run. On the extracted TDC core the TDC step is 7 to 13 % longer than on the first schematic, so the loop gain and the TDC's quantisation noise moved: the jitter estimate rose by 1.4 to 3.6 ps (the stretch limit of 12 ps is now missed at slow and fast), and the cold starts came in by up to 0.3 µs, which brings the N = 9 start at slow back under 15 µs.
 
-The jitter estimate comes from the ring's impulse sensitivity function (charge kicks on the transistor DCO), device noise from `.noise` at twelve bias points of the cycle, the TDC limit cycle from the model's own locked series, a reference floor of -150 dBc/Hz assumed, and the loop's transfer with the calibrated gains and two cycles of latency. With the steered DAC the control diode is four times wider at the same current density, so a charge on `vp` moves the tails a quarter as much, and the stretch jitter of 12 ps is now met at every corner (it was missed at slow and fast with the binary DAC). A phase-noise plot by source from the `dac_noise` run at tt (outside CI, commit bdef08f) is in `doc/plots/phase_noise.png`, written by `benches/plot_noise.py`.
+The DCO's frequency is a concave function of the fine code, so a straight line through the counts at fine 256 and 1792 put the preset up to about 100 codes above the lock code, and Kp from the average gain lay 0.88 to 1.16 times off the local gain away from mid-scale. The sequencer now lowers the interpolated place q by (q (1536 - q) 5) >> 15 and scales Kp by (12544 + 5 q) / 16384, which left the preset within about 30 codes and alpha within 0.096 to 0.110 at every ratio (model bench on the committed parameter sets, `--params`, outside CI on commit 97c6e8e). GAIN chooses the band on 64-cycle counts and makes the 256-cycle counts once on the band kept, so a band move costs 172 cycles instead of 557 (`tb_ctrl`), at the price of about 2 µs on every cold start. A cold enable now waits 96 reference cycles more in BIAS, while the steered DAC's held gates charge from zero, and that 0.96 µs leaves the cold start at N = 9 at slow (a band move) at 14.81 µs, 0.19 µs inside its limit (it was 15.14 µs on the schematic TDC core). A cold-enable input from the logic that joins the gate filters at once would let the gates charge in about 0.5 µs and give the time back. The worst cold starts are TRACK entries half a reference period late, a phase that the synchronous restart does not produce (the transistor runs land the first feedback edge 0.3 to 1.2 ns late). The 32-cycle bound on the acquisition gear is built but off, since with two cycles of latency every bound from 32 to 128 cycles cut short such late entries.
+
+The jitter estimate comes from the ring's impulse sensitivity function (charge kicks on the transistor DCO), device noise from `.noise` at twelve bias points of the cycle, the TDC limit cycle from the model's own locked series, a reference floor of -150 dBc/Hz assumed, and the loop's transfer with the calibrated gains and two cycles of latency. With the steered DAC the control diode is four times wider at the same current density, so a charge on `vp` moves the tails a quarter as much, and the stretch jitter of 12 ps was met at every corner on the schematic TDC core (it was missed at slow and fast with the binary DAC). A phase-noise plot by source from the `dac_noise` run at tt (outside CI, commit bdef08f) is in `doc/plots/phase_noise.png`, written by `benches/plot_noise.py`.
 
 ### Logic (bench `logic`)
 
@@ -86,16 +87,6 @@ DCO loaded by the divider at N = 10 and the output buffer into 200 fF, all 16 ba
 | held-code drift from -40 to 105 °C, worst band (% of f) | 1.12 | 4.09 | 4.22 | project row, at most 4 |
 | bias start into the DAC, worst of three loads (ns) | 127.5 | 170.9 | 89.0 | project row `bias_start_dac`, at most 300 |
 
-| figure | tt | slow | fast | run |
-|---|---|---|---|---|
-| TDC step (ps) | 27.35 | 35.12 | 21.01 | `tdc_nominal`, the CI run |
-| TDC differential nonlinearity, nominal (LSB) | 0.139 | 0.178 | 0.168 | same, project row `tdc_dnl_nominal` (at most 0.5) |
-| latest bit change after the reference edge, nominal (ns) | 4.96 | 5.16 | 4.47 | same, printed only |
-| TDC differential nonlinearity, worst of 10 mismatch samples (LSB) | 0.206 | | | `tdc`, the CI run (step 26.92 to 27.54 ps, latest bit change 3.76 to 5.20 ns) |
-| calibration ring (MHz), prescaler ratio | 1674.6, 32 | 1298.6, 32 | 2190.2, 32 | `tdc_nominal`, the CI run |
-
-The TDC benches search each threshold from its expected phase, a fraction of the ring period taken from the nominal run at tt, in four rounds of nine cycles, and reopen the bracket when a threshold lies beyond a bound that no cycle has confirmed. Their figures moved by up to 0.04 LSB of DNL against the earlier, longer search, which is the resolution of either search (note on the TDC threshold search). The latest bit change is the last change of any bit after the reference edge over the search's cycles. It stays inside the half cycle that the logic's first capture stage leaves to resolve, and the stage that commits early comes with the drawn core.
-
 The bias is shaped against the ring's temperature drift: its current falls from 31.3 to 27.0 µA from -40 to 105 °C at tt (bench `bias`, run once outside CI on commit e78cfab, schematic). Its start-up loop, which had a phase margin of -20° and oscillated at 59 MHz, is compensated by a resistor and two MIM capacitors (74 to 85° of margin in a loop-gain AC run of the bias alone at the three corners, outside CI, schematic), and the `bias_start` bench settles it with the DAC as its load, the DCO stopped, running and disabled. With the held off plates and the steered DAC the drift is 1.12 % at tt but 4.09 % at slow and 4.22 % at fast, because the ring's own temperature rise changes with process and supply (notes on the bias under `doc/notes/`, the third recorded attempt in the note on the drift). The `dco` bench at the four crossings (`make crossings`, outside CI on commit 75fd811, schematic) gave:
 
 | crossing | lowest, highest frequency (MHz) | band overlap, window overlap (%) | tracking LSB (ppm) | fine span (%) | drift (%) |
@@ -116,27 +107,48 @@ The fine DAC is 2048 equal fingers of 0.42/14 um at about 180 nA, each steered e
 | dump node against `vp` at fine 0, 256, 1024, 1792, 2047 (mV) | -1.53, -1.41, -0.98, -0.28, +0.17 | | | `dac_start` on commit 93e313c |
 | start drift from the third reference cycle (ppm, target 100) | 12.5 | 17.8 | 46.6 | block characterisation of the `model` bench, the CI run |
 | wake after 3 us of standby, worst from the third cycle (ppm) | 67 | 65 | | `dac_wake` on commit 9c4b5ae |
-| code-change cost, worst (ps, target 2) | 5.25 | 6.51 | 4.54 | same |
+| code-change cost, worst (ps, target 2) | 5.25 | 6.51 | 4.54 | `blocks` at tt on commit d921c8a; slow and fast from the model bench of the CI run of commit 83a9821 (the model bench no longer runs the carries with the binary lines late) |
 | tracking and acquisition steps (ps) | within 0.8 | within 1.0 | -1.96 to +2.58 | `blocks` on commit 0c3d955 |
 
 Every carry still loses or gains 2.5 to 6.5 ps of phase (worst at and above mid-scale, and with the binary lines late), against the plan's 2 ps, so `dco_code_step` stays in `signoff/pending`. The model carries each kind of change's measured glitch, and with the quiet DCO it follows the transistor check within the agreement row at every corner. The DCO draws about 1.73 mA from VDDA near 1.0 GHz at tt (3.25 mW with its buffer, `dco` bench on commit 0c7acc9), against 0.87 mA with the binary DAC, for four times the DAC current, the follower and the servo, above the plan's 3.0 mW.
 
+### TDC core, drawn
+
+The TDC core (`tdc_core`: the inverter line, the ring mux, the eight StrongARM stages with a dummy stage on t0 and t8, and the last drivers of the even and odd clocks on matched spines) is drawn by one Magic script, `layout/tdc_core.tcl` (`make gds`), and signed off by `signoff/tdc.toml`: 104.10 x 49.96 um, 5,201 um2 (`tdc_core.area_um2`), DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched (279 devices, 23 ports), and the capacitance extraction simulated in every bench of both configurations. The inner taps carry 7.55 to 7.57 fF of wire, t0 7.88 fF, t4 10.07 fF and t8 11.84 fF. The planted layout fault (stage 3 drawn with its inputs crossed, `tests/faults/strongarm_crossed.patch`) fails LVS. The picture is `doc/plots/tdc_core_layout.png`, drawn from the built GDS by `layout/plot_layout.py` (`make layout-plot`).
+
+![TDC core layout](doc/plots/tdc_core_layout.png)
+
+TDC bench (`benches/tdc.sp`, nominal devices, each threshold searched from both sides) on three netlists: the schematic of the first sizes (line 2.5/5 um, no wire, bench `tdc_nominal` on commit 917c3c9), the schematic of the present sizes with no wire (`signoff sim signoff/tdc.toml tdc --schematic`, outside CI on commit 67ec4f3), and the drawn core, extracted (`tdc` of `signoff/tdc.toml`, the CI run). The search starts from brackets about the drawn core's thresholds; on the present schematic, which has no wire and is faster, it lost thresholds 3 at tt and 7 at fast outside its brackets, so those two runs gave no figures.
+
+| figure | first schematic tt, slow, fast | present schematic tt, slow, fast | extracted tt, slow, fast |
+|---|---|---|---|
+| TDC step (ps) | 25.57, 33.12, 19.63 | -, 32.03, - | 27.86, 35.62, 22.16 |
+| ring frequency (MHz) | 1731.4 at tt | 1901.4, 1490.7, 2432.1 | 1659.4, 1291.0, 2108.2 |
+| ring period over TDC step | 22.59 at tt | -, 20.95, - | 21.63, 21.74, 21.41 |
+| largest DNL, leading side (LSB) | 0.106, 0.121, 0.137 | -, 0.401, - | 0.241, 0.207, 0.247 (row `tdc_dnl_drawn`, at most 0.5) |
+| largest DNL, lagging side (LSB) | | -, 0.461, - | 0.210, 0.188, 0.213 |
+| latest bit change after the reference edge (ns) | 0.62, 0.87, 0.46 | -, 0.94, - | 0.97, 1.39, 0.75 |
+
+On the extracted core the lagging thresholds lie 0.08 to 0.12 LSB earlier than the leading ones, the centre of code 4 lies 51.9, 70.7 and 39.4 ps behind zero phase, the search draws 371, 363 and 386 uA and the calibration ring 1283, 969 and 1684 uA, and the prescaler gives 51.85, 40.35 and 65.88 MHz (ratio 32). The odd clock's driver was sized on the extracted spines, which is why the present schematic, with no wire on them, is less linear than the drawn core. The logic converts the ring count to TDC steps with 1379/64 = 21.55, within 0.9 % of the extracted ratios; the block characterisation and the committed parameter sets still use 21.9, the schematic's (`model_ring_steps` in `signoff/pending`). Over 10 mismatch samples at tt on the extracted core (`tdc`, the CI run) the largest DNL is 0.336 LSB against the row's 0.5.
+
+The TDC benches search each threshold from its expected phase, a fraction of the ring period, in four rounds of nine cycles, and reopen the bracket when a threshold lies beyond a bound that no cycle has confirmed (note on the TDC threshold search). The latest bit change is the last change of any bit after the reference edge over the search's cycles, with the divider's falling edge 5.2 ns after its rise; each stage commits early, so it lies within 1.4 ns at every corner and leaves the logic's first capture stage more than 3 ns to resolve (note on code bits that settled late).
+
 ### CPU time of the benches in the CI run
 
-The last whole CI run (`.ci/run` in a fresh clone of commit 83a9821, empty HOME, 8 cores, nothing else running) took 22.3 minutes and 140 CPU-minutes in all: pytest 0.6 minutes, the spec check 13.7 minutes with the benches side by side, and the two planted faults 7.9 minutes after it. It ended in SIGNOFF OPEN. Wall times of each bench, from the first to the last file of its run folder (the loop bench's from its own timer), and each bench's time limit:
+The last whole CI run (`.ci/run` in a fresh clone of commit 67ec4f3, empty HOME, 8 cores) took 93.0 minutes: the main sign-off run with six runs at once beside the TDC core's run on one core, then the planted faults (3.8 minutes). The TDC core's run ended in SIGNOFF PASS. The main run ended in SIGNOFF FAIL: the `model` bench at fast passed its 60-minute limit in its noise runs (the tt and slow corners took 58.3 and 52.2 minutes), and `model_agreement` missed at slow (above). The model bench's limit is now 90 minutes, as the loop bench's. This machine is about five times slower than the one of the 22-minute run on commit 83a9821, and the extracted TDC core costs two to three times the schematic's in every run that holds it (note on the CI time with the drawn TDC core), so the run is far past the 60 minutes that CI aims at. Wall times of each bench, from its first to its last file, and each bench's limit:
 
 | bench | tt | slow | fast | limit (minutes) |
 |---|---|---|---|---|
-| `dco` (minutes) | 2.5 | 2.1 | 2.9 | 30 |
-| `tdc`, each of 10 mismatch samples at tt (minutes) | 0.5 to 0.7 | | | 10 |
-| `tdc_nominal` (minutes) | 0.7 | 0.6 | 0.5 | 10 |
-| `bias_start` (minutes) | 1.2 | 1.5 | 1.0 | 30 |
-| `dac_carry`, each of 10 mismatch samples at tt (minutes) | 0.3 to 0.7 | | | 30 |
-| `model` (minutes; CPU seconds of its 133 cases) | 11.9; 211 | 11.2; 212 | 13.7; 213 | 60 |
-| `loop` (minutes; CPU seconds) | 10.3; 584 | 9.6; 524 | 10.3; 694 | 90 |
-| `logic` (minutes, all corners) | 1.0 | | | 10 |
+| `dco` (minutes) | 9.6 | 8.4 | 15.8 | 30 |
+| `tdc`, each of 10 mismatch samples at tt (minutes) | 1.1 to 5.0 | | | 20 |
+| `tdc` of `signoff/tdc.toml`, one at a time (minutes) | 20.3 | 20.3 | 16.0 | 30 |
+| `bias_start` (minutes) | 5.0 | 5.9 | 5.4 | 30 |
+| `dac_carry`, each of 10 mismatch samples at tt (minutes) | 0.7 to 1.0 | | | 30 |
+| `model` (minutes) | 58.3 | 52.2 | over 60 | 60, now 90 |
+| `loop` (minutes; CPU seconds) | 72.9; 5,231 | 70.8; 4,847 | 72.7; 5,641 | 90 |
+| `logic` (minutes, all corners) | 0.7 | | | 10 |
 
-Against the run before (commit 0b3c8e0, 18.3 minutes and 118 CPU-minutes), the `model` bench grew by 1.1 to 2.2 minutes a corner and the `loop` bench by up to 63 CPU-seconds, although the model's cases now take 50 to 70 CPU-seconds less. The growth is the block characterisation's code-change runs (the carries with the segment lines late and with the binary lines late, about 170 CPU-seconds at tt, of which the loop bench runs only the carry nearest the lock code) and its points about the lock codes read over 16 periods instead of 4. The run before that (commit fe48e6c) took about 77 minutes on the machine of that time. Each bench's limit is at least twice its wall time in this run.
+Of the loop bench's CPU time at tt, the first transistor run took 1,432 s and the check 1,403 s, each 193 and 201 reference cycles from the bias enable with the DCO started on cycle 189, the DCO transient 898 s, the band table 700 s and the TDC sweep 213 s.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and the design failures met on the way are in `doc/notes/`.
 
@@ -187,7 +199,7 @@ python3 -m pip install -r requirements.txt && make loop    # the typical-corner 
 python3 -m pip install -r requirements.txt && make test    # the tests: pytest, then signoff run on each configuration
 ```
 
-`make loop` runs the loop bench at tt under its own name (`loop_summary`), which no row judges, so a row that is not built yet cannot fail it. It prints a line as each stage starts (block characterisation, first transistor run, settling run, check, comparison) and ends with a table of lock, model agreement and analog power beside the specification's limits. It exits with an error only when a simulation fails, and it signs nothing off. `make loop` took 5.3 minutes and 452 CPU-seconds on 8 cores on commit 0b3c8e0. `make test` is what CI runs (`.ci/run`), and it took 22.3 minutes on commit 83a9821. `make netlists` writes the leaf cells' SPICE from the schematics, `make gds` draws the TDC core (`build/gds/tdc_core.gds`, about 2 s of Magic; `make` does both), `make layout-plot` redraws its picture, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
+`make loop` runs the loop bench at tt under its own name (`loop_summary`), which no row judges, so a row that is not built yet cannot fail it. It prints a line as each stage starts (block characterisation, first transistor run, settling run, check, comparison) and ends with a table of lock, model agreement and analog power beside the specification's limits. It exits with an error only when a simulation fails, and it signs nothing off. `make loop` took 5.3 minutes and 452 CPU-seconds on 8 cores on commit 0b3c8e0. `make test` is what CI runs (`.ci/run`); on this machine it takes well over an hour (see the CPU times above). `make netlists` writes the leaf cells' SPICE from the schematics, `make gds` draws the TDC core (`build/gds/tdc_core.gds`, about 2 s of Magic; `make` does both), `make layout-plot` redraws its picture, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
 
 ## Tree
 

@@ -42,38 +42,39 @@ The replica holds no line stages, because the clock drivers and the decision tim
 
 ## Results
 
-All figures come from the schematic, in the `tdc_nominal` bench (the `tdc` deck with nominal devices), from `signoff sim signoff/igla.toml tdc_nominal --corner tt,slow,fast` on this tree. Over 10 mismatch samples at tt (`signoff sim signoff/igla.toml tdc --corner tt --samples 10`) the largest DNL was 0.206 LSB, and the step ran from 26.92 to 27.54 ps. The thresholds come from the threshold search, whose gaps are at most 0.044 LSB, so a DNL is known to within about 0.04 LSB and the ratio of ring period to step to within about 0.5 % (see "TDC threshold search").
+The extracted figures come from the drawn core (capacitance only) in the `tdc` bench of `signoff/tdc.toml`, nominal devices, in the CI runs of commits d921c8a and 67ec4f3, which gave the same figures. The schematic figures are those of the first sizes (line 2.5/5 um, odd driver 8/4 um, no tap wire), from `signoff sim signoff/igla.toml tdc_nominal` on commit 917c3c9, with the falling edge of `div_clk` 5.2 ns after its rise at tt and 5.0 ns at slow and fast. The thresholds come from the threshold search, whose gaps are at most 0.05 LSB, so a DNL is known to within about 0.04 LSB (see "TDC threshold search").
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| ring frequency, `ring_mhz` (MHz) | 1674.6 | 1298.6 | 2190.2 |
-| prescaler output, `presc_mhz` (MHz) | 52.33 | 40.58 | 68.44 |
-| ring over prescaler, `presc_ratio` | 32.00 | 32.00 | 32.00 |
-| ring period over 18, `tau_ps` (ps) | 33.2 | 42.8 | 25.4 |
-| TDC step, `tdc_step_ps` (ps) | 27.35 | 35.12 | 21.01 |
-| ring period over TDC step | 21.83 | 21.93 | 21.73 |
-| largest DNL, `dnl_max_lsb` (LSB) | 0.139 | 0.178 | 0.168 |
-| threshold 1 from threshold 0, `threshold_1_ps` (ps) | 31.17 | 41.36 | 24.55 |
-| threshold 2 (ps) | 57.69 | 73.30 | 44.13 |
-| threshold 3 (ps) | 85.65 | 109.28 | 65.50 |
-| threshold 4 (ps) | 111.16 | 141.11 | 85.10 |
-| threshold 5 (ps) | 139.18 | 178.23 | 107.01 |
-| threshold 6 (ps) | 164.28 | 210.51 | 126.32 |
-| threshold 7 (ps) | 191.46 | 245.81 | 147.10 |
-| centre of code 4, `code4_centre_ps` (ps) | 13.8 | 21.8 | 9.8 |
-| TDC current in the last search round, `tdc_current_ua` (uA) | 107.0 | 105.5 | 116.6 |
-| TDC current in calibration, `cal_current_ua` (uA) | 670 | 509 | 894 |
+| TDC step, `tdc_step_ps` (ps), schematic / extracted | 25.57 / 27.86 | 33.12 / 35.62 | 19.63 / 22.16 |
+| ring frequency, `ring_mhz` (MHz), schematic / extracted | 1731.4 / 1659.4 | / 1291.0 | / 2108.2 |
+| ring period over TDC step, `ring_steps`, schematic / extracted | 22.59 / 21.63 | / 21.74 | / 21.41 |
+| largest DNL, `dnl_max_lsb` (LSB), schematic / extracted | 0.106 / 0.241 | 0.121 / 0.207 | 0.137 / 0.247 |
+| largest DNL after a lagging cycle, `dnl_lag_max_lsb` (LSB), extracted | 0.210 | 0.188 | 0.213 |
+| hysteresis, lagging against leading (LSB), extracted | 0.084 to 0.121 | 0.080 to 0.121 | 0.082 to 0.120 |
+| centre of code 4, `code4_centre_ps` (ps), extracted | 51.9 | 70.7 | 39.4 |
+| latest code bit change after the reference edge, `late_change_ns` (ns), extracted | 0.97 | 1.39 | 0.75 |
+| prescaler output, `presc_mhz` (MHz), ratio 32, extracted | 51.85 | 40.35 | 65.88 |
+| TDC current in the last search round, `tdc_current_ua` (uA), extracted | 371 | 363 | 386 |
+| TDC current in calibration, `cal_current_ua` (uA), extracted | 1283 | 969 | 1684 |
 | `ref_tdc` edge to `dco_start` rising (ns) | 0.21 | 0.31 | 0.15 |
 | `dco_start_req` falling to `dco_start` falling (ns) | 0.15 | 0.22 | 0.11 |
-| latest code bit change after the reference edge, `late_change_ns` (ns) | 4.96 | 5.16 | 4.47 |
 
-`tau_ps` is the ring period over 18, as if the mux path were one stage. The mux path is slower, so the TDC step is the threshold spacing from the search. The logic should convert the ring count to a step with the ratio of ring period to TDC step in the table, not with 18.
+| threshold | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| from threshold 0 at tt, extracted (ps) | 31.97 | 64.00 | 86.28 | 118.71 | 141.78 | 173.87 | 195.01 |
+| from threshold 0 at slow, extracted (ps) | 41.13 | 81.10 | 110.9 | 151.5 | 181.0 | 221.1 | 249.3 |
+| from threshold 0 at fast, extracted (ps) | 25.23 | 50.46 | 68.66 | 94.29 | 113.2 | 138.4 | 155.1 |
 
-The phase of the centre of code 4 is `t(div_clk) - t(ref_tdc)`, positive when `div_clk` lags, and it is a static phase offset of the loop. Every threshold is the one reached with its bit still set by a leading cycle. After a lagging cycle each threshold lies about 6 ps earlier at tt (see "TDC: thresholds that depend on the previous code"), and within about 1 ps of a threshold a bit can still change until the stages are precharged (see "TDC: code bits that settled late").
+The logic converts the ring count to TDC steps with 1379/64 = 21.55, the mean of the extracted ratios before the stage committed early (21.52, 21.83 and 21.30 on commit 6d57e14), within 0.9 % of every corner above.
+
+The present sizes on the schematic, with no wire (`signoff sim signoff/tdc.toml tdc --schematic`, outside CI on commit 67ec4f3), ring at 1901.4, 1490.7 and 2432.1 MHz. At slow the step is 32.03 ps, the ratio 20.95 and the largest DNL 0.401 LSB (0.461 after a lagging cycle), since the odd clock's driver was sized on the extracted spines. At tt and fast the search, whose brackets follow the drawn core, lost threshold 3 and threshold 7 outside them, so those runs gave no figures. The odd thresholds still sit a few picoseconds early or late against the even ones, which sets most of the DNL.
+
+The phase of the centre of code 4 is `t(div_clk) - t(ref_tdc)`, positive when `div_clk` lags, and it is a static phase offset of the loop. It grew from 13.8 ps on the first schematic to about two steps, because the stage now decides on the window's end rather than over the whole evaluation. Each threshold above is the one reached with its bit still set by a leading cycle, and the lagging values lie 0.08 to 0.12 LSB earlier (see "TDC: thresholds that depend on the previous code"). The search current is three to four times what it was (107 uA at tt), from the wider line, the window delay of every stage and about 70 fF of wire on each clock.
 
 ## Open points
 
-- The TDC step is 35.12 ps at slow, just above the 35 ps that the jitter budget allows, and 27.35 ps at tt against the 25 ps aimed for. Part of the excess at slow is the even and odd alternation, which stretches the span of the end thresholds.
-- The ring runs at 1.67 GHz at tt instead of about 2.1 GHz. The slower ring leaves more margin in the prescaler.
+- The TDC step is 35.62 ps at slow, just above the 35 ps that the jitter budget allows.
+- Code 4 lies about two steps behind zero phase instead of at zero.
 - The even and odd clocks make the DNL depend on how well the clock skew tracks the decision delay across corners. A StrongARM that works at both input levels would remove the skew.
-- A stage that commits to its first decision would remove both the 0.2 LSB of hysteresis and the late changes of the code near a threshold.
+- The hysteresis of about 0.1 LSB is not carried in the loop model.

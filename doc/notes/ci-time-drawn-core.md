@@ -1,0 +1,35 @@
+# CI time with the drawn TDC core
+
+In the CI run of commit d921c8a, the first with the extracted TDC core in every bench, the `model` bench timed out at 60 minutes at every corner and the whole run took 108 minutes. A clean clone on the next machine took 176 minutes. The model bench was still in its block characterisation: its carry run alone took 35 minutes of wall time at tt.
+
+## Cause
+
+The extracted core has 1,070 coupling capacitors, and every run that holds the TDC costs two to three times its schematic time. The machines of these runs were also about five times slower than the one of the 22-minute run on commit 83a9821 (the `bias_start` bench, whose circuits did not change, took 7.7 CPU-minutes at tt against about 1.2 minutes of wall time there). Beside that, signoff gives each command one core, while the model and loop benches run two ngspice processes each, and the TDC core's own run took eight more, so the load stood at about 16 on 8 cores.
+
+CPU time of each run of the block characterisation at tt (`signoff sim signoff/igla.toml blocks --corner tt` on commit d921c8a, beside other runs at a load of 2 to 12):
+
+| run | CPU (s) |
+|---|---|
+| band table, bands 0 to 7 and 8 to 15 | 284, 306 |
+| TDC sweep | 228 |
+| DCO transient (start drift and steps) | 668 |
+| carries, segment lines late | 940 |
+| carries, binary lines late | 509 |
+| points about the N = 6 and N = 10 lock codes | 260, 300 |
+| total | 3,495 |
+
+Other benches at tt on the same tree, run alone or two to four at a time: `dco` 9.8 CPU-minutes, `bias_start` 7.7, the TDC core's `tdc` bench 8.7, the model's 133 cases 4.1, `dac_carry` 11.6 for 10 samples and `tdc` 60.6 for 10 samples run together. The loop bench's first transistor run took 22 minutes of wall time, 189 of its 193 reference cycles before the DCO starts.
+
+## Attempts
+
+- The model bench with the carry nearest the lock code alone, as the loop bench runs it. The model's 2 tau step then differed from the sampled loop by 32.4 % against its 25 % check at tt, while the same cases on the parameters with every carry gave 13.0 % (`benches/model.py --params` on the `blocks` run above). Every carry's glitch reaches the model, so this was dropped.
+- The model bench without the carries with the binary lines late. The model reads the nominal order alone, and its parameter file came out the same to the byte without them. Kept: it saves about 8.5 CPU-minutes a corner.
+- The TDC core's run on one core beside the main run, instead of eight of its own. Its three bench runs then go one after another, 26 and 21 minutes at tt and slow under full load.
+- The main run with nine runs at once, so that the loop bench at fast would not wait 27 minutes for a `dco` run to end (with eight, signoff starts the benches in the order of the rows). The load stood at 16 to 18, the band table of the model bench took 16 to 27 minutes against 5 alone, and at 53 minutes the model bench at tt was still in its characterisation, short of its 60-minute limit by far less than it had left. That run was stopped.
+- The main run with six runs at once: the three `dco` and three `model` runs first (nine processes), then the loop benches.
+
+## Results
+
+The CI run of commit 67ec4f3 (six runs at once, the TDC core's run on one core) took 93.0 minutes on 8 cores. The load stayed at 10 to 13. The `dco` benches took 8.4 to 15.8 minutes, the `model` benches 58.3 and 52.2 minutes at tt and slow, and the one at fast passed its 60-minute limit in its noise runs, so its rows gave no value. The loop benches took 70.8 to 72.9 minutes, about 1,400 CPU-seconds each in the first run and in the check. The TDC core's run passed, with its bench runs at 16 to 20 minutes. The model bench's limit is now 90 minutes, as the loop bench's; the model bench at fast alone on the same tree took 34.6 minutes.
+
+The whole run stays far above the 60 minutes that CI aims at on machines of this speed. The loop bench's two transistor runs, 189 reference cycles each before the DCO starts, and the model bench's characterisation are what is left to cut.
