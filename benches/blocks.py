@@ -35,8 +35,8 @@ PARALLEL_RUNS = int(os.environ.get("IGLA_PARALLEL_RUNS", 2))   # ngspice process
 
 # Ring period in TDC steps, not 18, because the mux path is slower than a line stage.
 # The committed parameter sets were made with 21.9, the schematic core's ratio, so the
-# characterisation keeps it until they are made again; the drawn core gives 21.30 to
-# 21.83 over the corners (tdc bench, extracted), and the logic's RING_STEPS holds 21.55.
+# characterisation keeps it until they are made again; the drawn core gives 21.41 to
+# 21.74 over the corners (tdc bench, extracted), and the logic's RING_STEPS holds 21.55.
 RING_PERIOD_STEPS = 21.9
 
 # DCO edge windows, rising edges counted from 1 after dco_start. The band table uses
