@@ -838,6 +838,135 @@ def bias_start(setup):
     return block_measure.settle_time(waves["time"], current, enable[0], BIAS_SHARE)
 
 
+# WAKE FROM HELD GATES
+# The DCO runs at the loop's held code from the DC operating point, then goes into a long
+# standby as the sequencer takes it there (bias_en, dco_en and the start request low on one
+# edge, the divider in reset) and wakes as WAKE and START restart it: bias_en and dco_en
+# high, the divider released WAKE_RELEASE_CYCLES and the request raised a cycle later, and
+# dco_start retimed on the next reference edge. The standby is long enough for the held
+# gates to reach their worst at 105 C. Each reference cycle after the wake's start is read
+# against the steady period before the standby.
+WAKE_BEFORE_CYCLES = 12
+WAKE_STEADY_FROM = 4       # the cycles before the standby that give the steady period
+WAKE_STANDBY = 3.93e-3
+WAKE_RELEASE_CYCLES = 33
+WAKE_CYCLES = 16
+WAKE_STANDBY_STEP = 5e-6    # largest step while the DCO is stopped
+WAKE_SLOW_SHARE = 0.015
+
+
+def wake_times():
+    standby = START_EDGE_AT + WAKE_BEFORE_CYCLES / REF_HZ + LOGIC_DELAY
+    wake = standby + WAKE_STANDBY
+    release = wake + WAKE_RELEASE_CYCLES / REF_HZ
+    start_edge = release + 2 / REF_HZ - LOGIC_DELAY
+    return {"standby": standby, "wake": wake, "release": release, "request": release + 1 / REF_HZ,
+            "start_edge": start_edge, "stop": start_edge + (WAKE_CYCLES + 1) / REF_HZ}
+
+
+def level_wave(changes, vdd):
+    # a PWL through (time, level) changes with PIN_EDGE edges, from the first level at 0
+    points = [f"0 {vdd * changes[0][1]:g}"]
+    for (time, level), (_, before) in zip(changes[1:], changes[:-1]):
+        points += [f"{time:.9e} {vdd * before:g}", f"{time + PIN_EDGE:.9e} {vdd * level:g}"]
+    return " ".join(points)
+
+
+def wake_deck(setup, band, code):
+    vdd = setup["vdd"]
+    times = wake_times()
+    enable = [(0.0, 1), (times["standby"], 0), (times["wake"], 1)]
+    request = [(0.0, 0), (REQUEST_AT, 1), (times["standby"], 0), (times["request"], 1)]
+    reset = [(0.0, 1), (REQUEST_AT, 0), (times["standby"], 1), (times["release"], 0)]
+    reference = [(0.0, 0), (START_EDGE_AT, 1), (START_EDGE_AT + 0.5 / REF_HZ, 0), (times["start_edge"], 1)]
+    period = 1 / TARGET_HZ
+    lines = [
+        "* SUPPLIES",
+        "vdd VDD 0 {vdd}",
+        "vdda VDDA 0 {vdda}",
+        "",
+        "* SEQUENCE",
+        f"ven_src en_src 0 pwl({level_wave(enable, vdd)})",
+        "rbias_en en_src bias_en 2k",
+        "rdco_en en_src dco_en 2k",
+        "cw_bias_en bias_en 0 5f",
+        "cw_dco_en dco_en 0 5f",
+        f"vreq req_src 0 pwl({level_wave(request, vdd)})",
+        "rreq req_src dco_start_req 2k",
+        f"vref ref_src 0 pwl({level_wave(reference, vdd)})",
+        "rref ref_src ref_tdc 1k",
+        f"vdiv_rst rst_src 0 pwl({level_wave(reset, vdd)})",
+        "rdiv_rst rst_src div_rst 2k",
+        "",
+        "* BLOCKS",
+        "xbias bias_en ibias VDDA 0 bias",
+        "cw_ibias ibias 0 5f",
+        "xstart ref_tdc dco_start_req dco_start VDD 0 start_retimer",
+        "cw_dco_start dco_start 0 5f",
+        f"xdco ibias dco_en dco_start {DCO_PINS}",
+        "+ dco_clk VDDA VDD 0 dco",
+        "cw_dco_clk dco_clk 0 10f",
+        "xdiv dco_clk div_n0 div_n1 div_n2 div_n3 div_rst div_clk VDD 0 div",
+        "xmux_in div_clk 0 0 VDD VDD mux_load sky130_fd_sc_hd__inv_2",
+        "xdiv_pin div_clk 0 0 VDD VDD div_load sky130_fd_sc_hd__inv_1",
+        "cw_div_clk div_clk 0 8f",
+        "* CLK_OUT stays gated until lock, as in a relock",
+        "vout_en out_en 0 0",
+        "xoutbuf dco_clk out_en CLK_OUT VDD 0 outbuf",
+        "cout CLK_OUT 0 200f",
+        "",
+        "* CODES",
+        code_sources(code_bits(band, code, DIVIDE), vdd),
+        "",
+        # The standby is millions of DCO periods, so the step is not held to a fraction of a
+        # period throughout; trtol=1 holds the running DCO to about 80 steps a period instead.
+        # The default gmin of 1 pS across every junction leaks as much from the held gates as
+        # the junctions themselves do at 105 C, and far more at 27 and -40 C, so it is cut.
+        ".option method=trap trtol=1 gmin=1e-15",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {period / STEPS_PER_DCO_CYCLE:.4e} {times['stop']:.9e} 0 {WAKE_STANDBY_STEP:g}",
+        "wrdata wake.txt v(dco_start) v(dco_clk) v(xdco.xdac.vb) v(xdco.xdac.vbase)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def wake_run(setup, band, code):
+    return run_spice(setup, "wake", wake_deck(setup, band, code))
+
+
+def wake_figures(setup):
+    waves = waveform.read_wrdata(setup["folder"] / "wake.txt")
+    vdd = setup["vdd"]
+    starts = edges_of(waves, "v(dco_start)", vdd)
+    if len(starts) != 2:
+        raise BenchError(f"wake: dco_start rose {len(starts)} times, not twice")
+    dco = edges_of(waves, "v(dco_clk)", vdd)
+    times = wake_times()
+    before = dco[(dco > starts[0] + (WAKE_STEADY_FROM - 1) / REF_HZ) & (dco < times["standby"])]
+    if len(before) < 3:
+        raise BenchError(f"wake: {len(before)} DCO edges before the standby")
+    steady = float(np.polyfit(np.arange(len(before)), before, 1)[0])
+    # The ring's slow first periods are listed apart in the model, so they are left out of
+    # the first cycle. The divider's load pattern moves single periods by about 1 %.
+    after = block_measure.edges_after(starts[1], dco)
+    periods = np.diff(after[after < starts[1] + 1 / REF_HZ])
+    if len(periods) < 4:
+        raise BenchError(f"wake: {len(periods) + 1} DCO edges in the first cycle after the wake's start")
+    slow = np.flatnonzero(periods > np.median(periods[len(periods) // 2:]) * (1 + WAKE_SLOW_SHARE))
+    skip = int(slow[-1]) + 1 if len(slow) else 0
+    drift = dco_transient.start_drift(starts[1], after, 1 / REF_HZ, WAKE_CYCLES, steady, skip)
+    held = {}
+    for node in ("vb", "vbase"):
+        values = waveform.column(waves, f"v(xdco.xdac.{node})")
+        held[node] = (float(np.interp(starts[1], waves["time"], values))
+                      - float(np.interp(times["standby"], waves["time"], values)))
+    return {"standby_s": WAKE_STANDBY, "drift": drift, "vb_held_v": held["vb"], "vbase_held_v": held["vbase"]}
+
+
 # DAC CARRIES
 # Nominal steps at the carries that matter, from DCO frequencies. The DAC bench's
 # worst steps over mismatch take their place here once that bench exists.
@@ -1057,6 +1186,8 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
         carry_done = {name: pool.submit(carry_run, setup, name, held["band"], carries, order, row)
                       for name, (order, carries) in decks.items()}
         transient_done = pool.submit(transient_run, setup, "transient", held["band"], held["code"])
+        # The loop bench runs no wake, so its lean form leaves the long standby out
+        wake_done = None if lean else pool.submit(wake_run, setup, held["band"], held["held"])
 
         # A caller's run that needs the band table and the ring goes next, so that it
         # follows the TDC run on the same worker
@@ -1070,6 +1201,8 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
         transient_code, cpu["transient"] = transient_done.result()
         for name, run in carry_done.items():
             cpu[name] = run.result()
+        if wake_done is not None:
+            _, cpu["wake"] = wake_done.result()
         for divide, run in runs.items():
             _, cpu[f"local_n{divide}"] = run.result()
         if early is not None:
@@ -1107,7 +1240,7 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
     temp_coeff = block_measure.temp_coeff_ppm_per_c(TEMPERATURES, temperature_hz, own_temperature)
 
     main_start = starts[main_divide]
-    return {
+    params = {
         "corner": setup["corner"],
         "process": os.environ.get("SIGNOFF_PROCESS", setup["corner"]),
         "vdd": setup["vdd"],
@@ -1140,6 +1273,9 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
         "refbuf": {"ref_clk_delay_s": tdc["ref_clk_delay"], "ref_tdc_delay_s": tdc["ref_tdc_delay"]},
         "retimer": {"delay_s": tdc["retime"]},
     }
+    if wake_done is not None:
+        params["dco"]["wake"] = wake_figures(setup)
+    return params
 
 
 # FIGURES
@@ -1213,6 +1349,10 @@ def main():
     for step, value in enumerate(params["tdc"]["thresholds_steps"]):
         figures[f"tdc_threshold{step}_steps"] = value
     figures |= change_figures(params["dco"]["transient"])
+    wake = params["dco"]["wake"]
+    figures |= {f"wake_cycle{cycle}_ppm": value * 1e6 for cycle, value in enumerate(wake["drift"], start=1)}
+    figures["wake_vb_held_uv"] = wake["vb_held_v"] * 1e6
+    figures["wake_vbase_held_uv"] = wake["vbase_held_v"] * 1e6
     figures |= scales
     figures |= {f"cpu_{name}_s": value for name, value in cpu.items()}
     figures["cpu_s"] = sum(cpu.values())

@@ -175,6 +175,8 @@ def characterise(setup):
     # so the run with the binary lines late, a figure of the blocks bench, is left out
     params = blocks.characterise(setup, binary_late=False)
     model_params.check(params)
+    if model_params.wake(params) is None:
+        raise BenchError("the block characterisation gave no wake from held gates")
     return params
 
 
@@ -190,6 +192,25 @@ def environment():
         }
     except KeyError as missing:
         raise BenchError(f"signoff did not set {missing}") from None
+
+
+# WAKE FROM HELD GATES
+# Cycles counted from 1 after the wake's start, the first two left to the ring's own start
+WAKE_FROM_CYCLE = 3
+
+
+def wake_figures(params):
+    held = model_params.wake(params)
+    if held is None:
+        return {}
+    standby, drift = held
+    if len(drift) < WAKE_FROM_CYCLE:
+        raise BenchError(f"the wake holds {len(drift)} cycles, {WAKE_FROM_CYCLE} are needed")
+    return {
+        "wake_standby_ms": standby * 1e3,
+        "wake_cycle3_ppm": drift[WAKE_FROM_CYCLE - 1] * 1e6,
+        "wake_loss_ppm": max(abs(value) for value in drift[WAKE_FROM_CYCLE - 1:]) * 1e6,
+    }
 
 
 # NOISE
@@ -255,6 +276,7 @@ def figures_and_parameters(setup, params=None):
         params = characterise(setup)
     figures, problems, results = model_run(setup["folder"], params)
     print_failed_checks(results)
+    figures.update(wake_figures(params))
     figures.update(jitter_figures(params, results, setup["folder"]))
     return figures, problems, params
 

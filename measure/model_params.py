@@ -114,6 +114,18 @@ def _code_changes(transient):
     return [change for change in changes if change["order"] == NOMINAL_ORDER]
 
 
+def wake(params):
+    """The wake from held gates, or None for a set made before it was measured."""
+    block = params["dco"].get("wake")
+    if block is None:
+        return None
+    standby = _number(_field(block, "standby_s", "dco.wake"), "dco.wake.standby_s", positive=True)
+    drift = _field(block, "drift", "dco.wake")
+    if not isinstance(drift, list) or not drift:
+        raise MeasureError("dco.wake.drift must list at least one value")
+    return standby, [_number(value, "dco.wake.drift") for value in drift]
+
+
 def check(params):
     if not isinstance(params, dict):
         raise MeasureError("the parameters are not a JSON object")
@@ -142,6 +154,7 @@ def check(params):
         for value in values:
             _number(value, f"dco.transient.{key}")
     _code_changes(transient)
+    wake(params)
     divider = _field(params, "divider", "")
     first = _field(divider, "first_edge", "divider")
     if not isinstance(first, dict) or set(first) != {"6", "10"}:
@@ -184,6 +197,9 @@ def flat_lines(params):
     lines.append(f"dco_drift_cycle_s {float(transient['cycle_s']):.6e}")
     lines += [f"dco_start_drift {float(value):.6e}" for value in transient["start_drift"]]
     lines += [f"dco_step_response {float(value):.6g}" for value in transient["step_response"]]
+    held = wake(params)
+    lines.append(f"dco_wake_standby_s {held[0] if held else 0.0:.6e}")
+    lines += [f"dco_wake_drift {value:.6e}" for value in (held[1] if held else [])]
     lines += [f"dco_change_glitch {change['codes'][0]} {change['codes'][1]} {float(change['glitch_s']):.6e}"
               for change in _code_changes(transient)]
     lines += [f"div_first_edge {ratio} {divider['first_edge'][ratio]}" for ratio in ("6", "10")]

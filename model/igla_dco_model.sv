@@ -19,6 +19,7 @@ module igla_dco_model (
     localparam int MAX_DRIFT   = 64;
     localparam int MAX_CHANGES = 8;
     localparam int MAX_GLITCHES = 32;
+    localparam int MAX_WAKE    = 64;
     localparam int GLITCH_PERIODS = 4;  // periods that share a change's glitch
 
     // MEASURED TABLE
@@ -50,6 +51,8 @@ module igla_dco_model (
     int  glitch_from [MAX_GLITCHES];
     int  glitch_to [MAX_GLITCHES];
     real glitch_s [MAX_GLITCHES];       // phase gained beyond the step response
+    int  wake_count          = 0;
+    real wake_drift [MAX_WAKE];         // relative, one a reference cycle after a wake's start
 
     initial begin
         dco_clk = 1'b0;
@@ -88,6 +91,13 @@ module igla_dco_model (
         else $fatal(1, "dco model: more than %0d start drift values", MAX_DRIFT);
         start_drift[drift_count] = value;
         drift_count++;
+    endtask
+
+    task automatic add_wake_drift(input real value);
+        assert (wake_count < MAX_WAKE)
+        else $fatal(1, "dco model: more than %0d wake drift values", MAX_WAKE);
+        wake_drift[wake_count] = value;
+        wake_count++;
     endtask
 
     task automatic add_step_response(input real value);
@@ -241,11 +251,27 @@ module igla_dco_model (
         return glitch_s[below] + (glitch_s[above] - glitch_s[below]) * (place - low_at) / (high_at - low_at);
     endfunction
 
+    // WAKE FROM HELD GATES
+    // The DAC's gates keep their charge while dco_en is low, so the first start after a
+    // standby that followed a run takes the measured wake error in place of the start
+    // drift. The wake was measured after the longest standby, and its last value is held
+    // beyond the measured cycles.
+    bit ran    = 1'b0;      // the ring ran since dco_en last rose
+    bit held   = 1'b0;      // the gates were left charged by a run
+    bit waking = 1'b0;      // the ring runs on held gates
+
+    always @(negedge dco_en) begin
+        held = held || ran;
+        ran  = 1'b0;
+    end
+
     function automatic real drift_at(input real since_start_s);
         int index;
+        index = $rtoi(since_start_s / drift_cycle_s);
+        if (waking)
+            return wake_drift[index < wake_count ? index : wake_count - 1];
         if (drift_count == 0)
             return 0.0;
-        index = $rtoi(since_start_s / drift_cycle_s);
         return start_drift[index < drift_count ? index : drift_count - 1];
     endfunction
 
@@ -337,6 +363,9 @@ module igla_dco_model (
         else $display("FAIL dco: negative start delay %0g s", start_delay_s + extra_start_delay_s);
         for (int j = 0; j < MAX_CHANGES; j++)
             change_age[j] = MAX_PERIODS;
+        waking = held && wake_count > 0;
+        held   = 1'b0;
+        ran    = 1'b1;
         last_band = int'(band);
         last_fine = int'(fine);
         start_time = $realtime;

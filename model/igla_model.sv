@@ -90,6 +90,8 @@ module igla_model (
             "dco_start_drift":    return 22;
             "dco_step_response":  return 23;
             "dco_change_glitch":  return 24;
+            "dco_wake_standby_s": return 25;
+            "dco_wake_drift":     return 26;
             default:              return -1;
         endcase
     endfunction
@@ -100,7 +102,8 @@ module igla_model (
         logic [8*32-1:0] word;
         integer         file, got, want, band_index, code, index, lines;
         real            value, other;
-        bit [24:0]      seen;
+        bit [26:0]      seen;
+        real            wake_standby_s;
         bit [7:0]       thresholds_seen;
 
         if (!$value$plusargs("params=%s", path))
@@ -136,6 +139,11 @@ module igla_model (
                     want = 1;
                     got  = $fscanf(file, " %f", value);
                     dco.add_start_drift(value);
+                end
+                "dco_wake_drift": begin
+                    want = 1;
+                    got  = $fscanf(file, " %f", value);
+                    dco.add_wake_drift(value);
                 end
                 "dco_step_response": begin
                     want = 1;
@@ -182,6 +190,7 @@ module igla_model (
                         "dco_temp_coeff_ppm": dco.temp_coeff_ppm = value;
                         "dco_start_delay_s":  dco.start_delay_s = value;
                         "dco_drift_cycle_s":  dco.drift_cycle_s = value;
+                        "dco_wake_standby_s": wake_standby_s = value;
                         "div_latency_s":      divider.latency_s = value;
                         "tdc_tau_s":          tdc.tau_s = value;
                         "tdc_offset_s":       tdc.offset_s = value;
@@ -203,9 +212,14 @@ module igla_model (
         end
         $fclose(file);
 
-        for (int i = 0; i < 25; i++)
+        for (int i = 0; i < 26; i++)
             if (!seen[i])
                 $fatal(1, "igla_model: %s lacks parameter %0d of the flat format", path, i);
+        // A parameter set made before the wake was measured gives a standby of 0 and no
+        // wake lines, and its wakes take the start drift
+        if ((wake_standby_s > 0.0) != (dco.wake_count > 0))
+            $fatal(1, "igla_model: %s gives a wake standby of %0g s with %0d wake drift values",
+                   path, wake_standby_s, dco.wake_count);
         if (thresholds_seen != '1)
             $fatal(1, "igla_model: %s lacks a TDC threshold", path);
         for (int b = 0; b < 16; b++)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches import blocks
-from measure import model_params
+from measure import MeasureError, model_params
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -445,3 +445,61 @@ def test_netlist_kind_names_the_extracted_cells(tmp_path):
 def test_netlist_kind_fails_on_a_missing_netlist(tmp_path):
     with pytest.raises(OSError):
         blocks.netlist_kind(tmp_path / "missing.spice")
+
+
+# WAKE FROM HELD GATES
+
+def wake_waves(path, before_hz, after_hz, starts=2):
+    times = blocks.wake_times()
+    time = np.arange(0, times["stop"] + 1e-9, 10e-12)
+    start = (time > blocks.START_EDGE_AT) & (time < times["standby"])
+    if starts == 2:
+        start |= time > times["start_edge"]
+    # the first rising edge comes 0.3 ns after each start
+    phase = np.where(time < times["standby"], before_hz * (time - blocks.START_EDGE_AT - 0.3e-9),
+                     after_hz * (time - times["start_edge"] - 0.3e-9))
+    running = start & (phase > 0.5)
+    # a sine reads its crossings to well under the sample step
+    dco = np.where(running, 0.9 + 0.9 * np.sin(2 * np.pi * phase), 0.0)
+    held = np.where(time < times["wake"], 0.75, 0.7493)
+    rows = np.column_stack([time, 1.8 * start, dco, held, held - 0.1])
+    np.savetxt(path / "wake.txt", rows, header="time v(dco_start) v(dco_clk) v(xdco.xdac.vb) v(xdco.xdac.vbase)",
+               comments="")
+
+
+@pytest.fixture
+def short_standby(monkeypatch):
+    monkeypatch.setattr(blocks, "WAKE_STANDBY", 1e-6)
+
+
+def test_wake_figures_read_a_known_loss(tmp_path, short_standby):
+    wake_waves(tmp_path, 1.0e9, 0.998e9)
+    wake = blocks.wake_figures({"folder": tmp_path, "vdd": 1.8})
+    assert len(wake["drift"]) == blocks.WAKE_CYCLES
+    assert wake["drift"] == pytest.approx([-2e-3] * blocks.WAKE_CYCLES, abs=2e-5)
+    assert wake["vb_held_v"] == pytest.approx(-0.7e-3, abs=1e-9)
+    # a faster wake reads with the other sign
+    wake_waves(tmp_path, 0.998e9, 1.0e9)
+    assert blocks.wake_figures({"folder": tmp_path, "vdd": 1.8})["drift"][5] == pytest.approx(2.004e-3, abs=2e-5)
+
+
+def test_wake_figures_without_the_wake_start_fail(tmp_path, short_standby):
+    wake_waves(tmp_path, 1.0e9, 0.998e9, starts=1)
+    with pytest.raises(blocks.BenchError, match="rose 1 times"):
+        blocks.wake_figures({"folder": tmp_path, "vdd": 1.8})
+
+
+def test_wake_figures_without_a_file_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        blocks.wake_figures({"folder": tmp_path, "vdd": 1.8})
+
+
+def test_wake_deck_follows_the_sequencer():
+    times = blocks.wake_times()
+    assert times["wake"] - times["standby"] == pytest.approx(blocks.WAKE_STANDBY)
+    # WAKE lasts BIAS_WAIT at reset, START releases the divider and raises the request a
+    # cycle later, and the retimer starts the DCO on the next reference edge
+    assert (times["start_edge"] - times["wake"]) * blocks.REF_HZ == pytest.approx(35, abs=0.1)
+    assert times["request"] < times["start_edge"] < times["stop"]
+    deck = blocks.wake_deck({"vdd": 1.8}, 3, 1060)
+    assert "gmin=1e-15" in deck and "wrdata wake.txt" in deck

@@ -85,3 +85,19 @@ def test_broken_lines_fail(image, fault):
     log = run_model(image, f"+fault={fault}")
     fails = [line for line in log.splitlines() if line.startswith("FAIL dco: DAC lines")]
     assert len(fails) == 1, log
+
+
+# A start after a standby that followed a run takes the wake's values, the last one held,
+# and a later start with dco_en held high takes the start drift again
+def test_wake_runs_on_held_gates(image):
+    log = run_model(image, "+wake")
+    assert "FAIL" not in log, log
+    edges = np.array([float(line.split()[1]) * 1e-15 for line in log.splitlines() if line.startswith("edge ")])
+    periods = np.diff(edges)
+    begins = edges[:-1]
+    for start, drifts in ((61e-9, (-2e-3, -1e-3, -1e-3, -1e-3)), (111e-9, (0.0, 1e-3, 3e-3, 3e-3))):
+        for cycle, drift in enumerate(drifts):
+            # the last period before a stop runs on to the next start and is left out
+            inside = (begins >= start + 0.5e-9 + cycle * 10e-9) & (begins < start + (cycle + 1) * 10e-9) & (periods < 2e-9)
+            assert inside.any()
+            assert 1 / periods[inside] == pytest.approx(hertz(1000) * (1 + drift), rel=3e-6)

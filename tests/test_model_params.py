@@ -57,6 +57,15 @@ def test_local_points_merge_into_their_band(params):
     assert not any(band == 2 and code == 950 for band, code, _ in points)
 
 
+def test_wake_reaches_the_flat_file(params):
+    table = flat_dict(model_params.flat_lines(params))
+    assert table["dco_wake_standby_s"] == [["0.000000e+00"]] and "dco_wake_drift" not in table
+    params["dco"]["wake"] = {"standby_s": 3.93e-3, "drift": [-2e-3, 5e-4]}
+    table = flat_dict(model_params.flat_lines(params))
+    assert float(table["dco_wake_standby_s"][0][0]) == pytest.approx(3.93e-3)
+    assert [float(value[0]) for value in table["dco_wake_drift"]] == pytest.approx([-2e-3, 5e-4])
+
+
 def test_write_flat_round_trips_through_a_file(params, tmp_path):
     path = model_params.write_flat(params, tmp_path / "flat.txt")
     assert path.read_text().splitlines() == model_params.flat_lines(params)
@@ -82,6 +91,10 @@ def test_write_flat_round_trips_through_a_file(params, tmp_path):
     lambda p: p["dco"]["transient"]["code_changes"][0].update(glitch_s="small"),
     lambda p: p["dco"]["transient"]["code_changes"][0].update(order="binary_late"),
 
+    lambda p: p["dco"].update(wake={"standby_s": 3e-3, "drift": []}),
+    lambda p: p["dco"].update(wake={"standby_s": 0.0, "drift": [-1e-3]}),
+    lambda p: p["dco"].update(wake={"drift": [-1e-3]}),
+    lambda p: p["dco"].update(wake={"standby_s": 3e-3, "drift": [-1e-3, "slow"]}),
     lambda p: p["divider"].update(first_edge={"6": 6}),
     lambda p: p["ring"].update(hz=float("nan")),
     lambda p: p["dco"].update(local=[{"band": 16, "fine": [1], "hz": [1e9]}]),

@@ -54,8 +54,29 @@ def test_dead_ring_raises_the_calibration_error(image, tmp_path):
     lambda lines: [line for line in lines if not line.startswith("dco_hz 7 ")],
     lambda lines: lines + ["tdc_gain 3"],
     lambda lines: [line.replace("ring_hz 1", "ring_hz fast") for line in lines],
+    lambda lines: [line for line in lines if not line.startswith("dco_wake_standby_s")],
+    lambda lines: [line.replace("dco_wake_standby_s 0.0", "dco_wake_standby_s 3.9") for line in lines],
 ])
 def test_bad_parameter_file_stops_the_run(image, tmp_path, edit):
     model = bench()
     with pytest.raises(model.BenchError):
         model.run_case(image, flat_file(tmp_path, edit), model.Case("coldstart", "coldstart"), tmp_path)
+
+
+# The wake's measured loss slows the relock that follows a standby
+def test_relock_carries_the_wake_loss(image, tmp_path):
+    model = bench()
+    case = model.Case("relock", "relock", ["+div_n=10", "+drift=-0.01", "+offset_ns=0.5"])
+    times = {}
+    for loss in (0.0, -0.015):
+        def edit(lines, loss=loss):
+            if not loss:
+                return lines
+            lines = [line.replace("dco_wake_standby_s 0.0", "dco_wake_standby_s 3.9") for line in lines]
+            return lines + [f"dco_wake_drift {loss}"] * 4
+        folder = tmp_path / f"loss{-loss}"
+        folder.mkdir()
+        result = model.run_case(image, flat_file(folder, edit), case, folder)
+        times[loss] = model_cases.last(result, "relock_us") if "relock_us" in result["figures"] else float("inf")
+    assert times[0.0] < 3
+    assert times[-0.015] > times[0.0] + 0.3

@@ -1,4 +1,4 @@
-// DCO model alone: a start at a held code, then a carry and a tracking step, with every rising edge printed.
+// DCO model alone: a start at a held code, then a carry and a tracking step, or with +wake a standby and two restarts, with every rising edge printed.
 `timescale 1fs/1fs
 
 module tb_dco_model;
@@ -47,6 +47,20 @@ module tb_dco_model;
         dco.add_change_glitch(1028, 1027, 0.5e-12);
         dco.add_change_glitch(1027, 1035, -3e-12);
 
+        if ($test$plusargs("wake")) begin
+            dco.add_wake_drift(-2e-3);
+            dco.add_wake_drift(-1e-3);
+            #1e6 dco_start = 1'b1;
+            // standby, then a wake that runs on the held gates
+            #30e6 dco_start = 1'b0;
+            dco_en = 1'b0;
+            #20e6 dco_en = 1'b1;
+            #10e6 dco_start = 1'b1;
+            // a stop and start with dco_en held high, as between counting windows
+            #40e6 dco_start = 1'b0;
+            #10e6 dco_start = 1'b1;
+            #40e6 $finish;
+        end
         #1e6 dco_start = 1'b1;
         #45e6 set_code(1100);
         if ($value$plusargs("fault=%s", fault)) begin
