@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, clock, waveform  # noqa: E402
 from measure import blocks as block_measure  # noqa: E402
-from measure import dco_transient  # noqa: E402
+from measure import dco_start, dco_transient  # noqa: E402
 from measure import loop as loop_measure  # noqa: E402
 from measure import tdc as tdc_measure  # noqa: E402
 
@@ -843,14 +843,18 @@ def bias_start(setup):
 # standby as the sequencer takes it there (bias_en, dco_en and the start request low on one
 # edge, the divider in reset) and wakes as WAKE and START restart it: bias_en and dco_en
 # high, the divider released WAKE_RELEASE_CYCLES and the request raised a cycle later, and
-# dco_start retimed on the next reference edge. The standby is long enough for the held
-# gates to reach their worst at 105 C. Each reference cycle after the wake's start is read
-# against the steady period before the standby.
-WAKE_BEFORE_CYCLES = 12
-WAKE_STEADY_FROM = 4       # the cycles before the standby that give the steady period
-WAKE_STANDBY = 3.93e-3
+# dco_start retimed on the next reference edge. In the standby the sequencer turns the bias
+# and the DAC on for the last REFRESH_CYCLES of every REFRESH_PERIOD (igla_sequencer), and
+# the wake comes just before the sixth refresh, so the held gates have drooped for a whole
+# period, their worst. Each reference cycle after the wake's start is read against the
+# steady period before the standby.
+REFRESH_PERIOD = 65536
+REFRESH_CYCLES = 160
+WAKE_BEFORE_CYCLES = 8
+WAKE_STEADY_FROM = 3       # the cycles before the standby that give the steady period
+WAKE_STANDBY = 6 * REFRESH_PERIOD / REF_HZ - 2e-6
 WAKE_RELEASE_CYCLES = 33
-WAKE_CYCLES = 16
+WAKE_CYCLES = 10
 WAKE_STANDBY_STEP = 5e-6    # largest step while the DCO is stopped
 WAKE_SLOW_SHARE = 0.015
 
@@ -864,6 +868,18 @@ def wake_times():
             "start_edge": start_edge, "stop": start_edge + (WAKE_CYCLES + 1) / REF_HZ}
 
 
+def refresh_times():
+    # (on, off) of each refresh before the wake: on with the counter's next value at
+    # REFRESH_PERIOD - REFRESH_CYCLES, off at its wrap
+    times = wake_times()
+    pulses, count = [], 1
+    while times["standby"] + count * REFRESH_PERIOD / REF_HZ < times["wake"]:
+        end = times["standby"] + count * REFRESH_PERIOD / REF_HZ
+        pulses.append((end - REFRESH_CYCLES / REF_HZ, end))
+        count += 1
+    return pulses
+
+
 def level_wave(changes, vdd):
     # a PWL through (time, level) changes with PIN_EDGE edges, from the first level at 0
     points = [f"0 {vdd * changes[0][1]:g}"]
@@ -875,7 +891,10 @@ def level_wave(changes, vdd):
 def wake_deck(setup, band, code):
     vdd = setup["vdd"]
     times = wake_times()
-    enable = [(0.0, 1), (times["standby"], 0), (times["wake"], 1)]
+    enable = [(0.0, 1), (times["standby"], 0)]
+    for refresh in refresh_times():
+        enable += [(refresh[0], 1), (refresh[1], 0)]
+    enable.append((times["wake"], 1))
     request = [(0.0, 0), (REQUEST_AT, 1), (times["standby"], 0), (times["request"], 1)]
     reset = [(0.0, 1), (REQUEST_AT, 0), (times["standby"], 1), (times["release"], 0)]
     reference = [(0.0, 0), (START_EDGE_AT, 1), (START_EDGE_AT + 0.5 / REF_HZ, 0), (times["start_edge"], 1)]
@@ -958,7 +977,9 @@ def wake_figures(setup):
         raise BenchError(f"wake: {len(periods) + 1} DCO edges in the first cycle after the wake's start")
     slow = np.flatnonzero(periods > np.median(periods[len(periods) // 2:]) * (1 + WAKE_SLOW_SHARE))
     skip = int(slow[-1]) + 1 if len(slow) else 0
-    drift = dco_transient.start_drift(starts[1], after, 1 / REF_HZ, WAKE_CYCLES, steady, skip)
+    # A line through every edge of a cycle reads it to a fraction of the time step
+    drift = [float(hertz * steady - 1)
+             for hertz in dco_start.window_frequencies(after[skip:], starts[1], 1 / REF_HZ, WAKE_CYCLES)]
     held = {}
     for node in ("vb", "vbase"):
         values = waveform.column(waves, f"v(xdco.xdac.{node})")

@@ -24,6 +24,7 @@ SERIES_DIVIDES = (6, 10)
 ENTRY_PHASES = 8
 OFFSETS_NS = (0.1, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.4)
 DRIFTS = (0.01, -0.01)
+LONG_STANDBY_CYCLES = 2 * 65536 + 100
 LOW_REF_MHZ = 40.0
 # The high error reference lies 10 % above the corner's fastest measured DCO, at N = 10
 HIGH_REF_MARGIN = 1.1
@@ -75,6 +76,12 @@ def relock_cases(offsets=OFFSETS_NS, divides=DIVIDES):
             for divide in divides for drift in DRIFTS for offset in offsets]
 
 
+# One standby long enough for two refreshes of the held gates
+def refreshed_relock_case():
+    return Case("relock_refreshed_n10_down_0.9ns", "relock",
+                ["+div_n=10", "+drift=-0.01", "+offset_ns=0.9", f"+standby_cycles={LONG_STANDBY_CYCLES}"])
+
+
 def error_cases(params):
     high_mhz = HIGH_REF_MARGIN * model_params.top_hz(params) / 10 / 1e6
     return [
@@ -88,6 +95,7 @@ def all_cases(params):
     cases = cold_start_cases()
     cases.append(Case("entry_off", "entry_off"))
     cases += relock_cases()
+    cases.append(refreshed_relock_case())
     cases.append(Case("step", "step", [], "step_response.txt"))
     cases += error_cases(params)
     cases += [Case(f"warmup_{'cold' if temp < 0 else 'hot'}_{edge}", "warmup",

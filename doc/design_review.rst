@@ -332,3 +332,22 @@ R51 is the finding of the fifth round on the loads of the drawn TDC, with the dr
      - moderate
      - ``tdc_core`` holds the line, the mux, the eight stages, dummy stages on t0 and t8 and the last clock drivers on matched spines of five stages each; the line is folded so that t8 ends beside the mux; the inner taps carry 7.55 to 7.57 fF of wire, t0 7.88, t4 10.07 and t8 11.84 fF, so the line stages were made twice as wide; the odd driver was set on the extracted spines and the logic's ratio to 1379/64 = 21.55, the mean of the extracted 21.52, 21.83 and 21.30 before the stage committed early, within 0.9 % of the ratios of the present core
      - ``tdc_dnl_drawn`` at every corner: 0.241, 0.207 and 0.247 LSB with steps of 27.86, 35.62 and 22.16 ps and ``ring_steps`` of 21.63, 21.74 and 21.41 printed by the extracted bench (``signoff run signoff/tdc.toml`` in the CI run of commit 67ec4f3); ``tdc_dnl`` over 10 mismatch samples and the ``model`` and ``loop`` benches on the extracted core in the same run
+
+
+Ninth reading: held gates in a long standby
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R52
+     - Held DAC gates droop at 105 °C; after 3.93 ms of standby the wake lay 1.92 % low and relocks after -1 % drift missed 3 µs at slow.
+     - serious
+     - gates refreshed every 655 µs in STANDBY
+     - ``wake_loss``, ``relock``, ``tb_ctrl``

@@ -483,7 +483,7 @@ module tb_igla_model;
     // Relock after standby, the DCO drifted during standby
     task automatic case_relock();
         real drift, drift_before, offset_ns, wake_time;
-        int  fine_before;
+        int  fine_before, standby_cycles, refreshes;
         bit  locked;
         if (!$value$plusargs("drift=%f", drift))
             drift = 0.01;
@@ -491,6 +491,8 @@ module tb_igla_model;
             drift_before = 0.0;
         if (!$value$plusargs("offset_ns=%f", offset_ns))
             offset_ns = 0.65;
+        if (!$value$plusargs("standby_cycles=%d", standby_cycles))
+            standby_cycles = 80;
         figure("drift_pct", drift * 100.0);
         figure("offset_target_ns", offset_ns);
         reset_release();
@@ -523,7 +525,16 @@ module tb_igla_model;
         check(model.fine >= fine_before - 8 && model.fine <= fine_before + 8,
               $sformatf("standby moved the fine code from %0d to %0d", fine_before, model.fine));
         model.dco.drift = drift_before + drift;
-        repeat (80) @(posedge model.ref_clk);
+        // a long standby refreshes the DAC's held gates with the DCO stopped
+        refreshes = 0;
+        fork
+            repeat (standby_cycles) @(posedge model.ref_clk);
+            forever @(posedge model.dco_en) refreshes++;
+        join_any
+        disable fork;
+        figure("standby_refreshes", refreshes);
+        check(refreshes == standby_cycles / 65536, $sformatf("%0d refreshes in %0d cycles of standby", refreshes, standby_cycles));
+        check(model.dco_start === 1'b0, "DCO started in standby");
 
         offset_target = offset_ns * 1e-9;
         lock_seen = 1'b0;

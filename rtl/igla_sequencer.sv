@@ -5,7 +5,12 @@ module igla_sequencer #(
     // 20 % past both ends, so every corner passes and a dead or misrouted ring does not.
     parameter int RING_COUNT_MIN = 87,
     parameter int RING_COUNT_MAX = 293,
-    parameter int COLD_EXTRA     = 96     // BIAS cycles beyond bias_wait for the DAC's gates to charge from zero
+    parameter int COLD_EXTRA     = 96,    // BIAS cycles beyond bias_wait for the DAC's gates to charge from zero
+    // The DAC's held gates leak away in a long standby, so STANDBY with codes kept turns the
+    // bias and the DAC on, the DCO stopped, for the last REFRESH_CYCLES of every REFRESH_PERIOD,
+    // and the gates are recharged from their diodes. The period is the counter's wrap.
+    parameter int REFRESH_PERIOD = 65536,
+    parameter int REFRESH_CYCLES = 160
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -136,6 +141,8 @@ module igla_sequencer #(
     logic        resume;            // STANDBY left the codes of a running loop
     logic        renew;             // a DIV_N write waits for out_en to fall
     logic        override_q;        // cal_override one cycle earlier
+    logic [15:0] hold_timer;        // cycles of STANDBY, wrapping at REFRESH_PERIOD
+    logic [15:0] hold_next;
 
     logic [11:0] low_measured;
     logic [11:0] high_measured;
@@ -245,6 +252,8 @@ module igla_sequencer #(
     assign timeout = state == TRACK && timer == 9'(TRACK_TIMEOUT);
     assign leave   = !enable || standby || timeout || ratio_write || renew;
 
+    assign hold_next = hold_timer + 16'd1;
+
     // SEQUENCE
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -259,6 +268,7 @@ module igla_sequencer #(
             resume        <= 1'b0;
             renew         <= 1'b0;
             override_q    <= 1'b0;
+            hold_timer    <= '0;
             band          <= '0;
             div_n         <= 4'd10;
             div_rst       <= 1'b1;
@@ -399,6 +409,10 @@ module igla_sequencer #(
                         bias_en <= 1'b1;
                         dco_en  <= 1'b1;
                         tdc_en  <= 1'b1;
+                    end else begin
+                        hold_timer <= hold_next;
+                        bias_en    <= resume && hold_next >= 16'(REFRESH_PERIOD - REFRESH_CYCLES);
+                        dco_en     <= resume && hold_next >= 16'(REFRESH_PERIOD - REFRESH_CYCLES);
                     end
                 end
 
@@ -451,6 +465,7 @@ module igla_sequencer #(
 
     task automatic go_standby();
         state         <= STANDBY;
+        hold_timer    <= '0;
         renew         <= 1'b0;
         resume        <= state == TRACK || ((state == WAKE || state == START) && resume);
         timer         <= '0;

@@ -503,3 +503,18 @@ def test_wake_deck_follows_the_sequencer():
     assert times["request"] < times["start_edge"] < times["stop"]
     deck = blocks.wake_deck({"vdd": 1.8}, 3, 1060)
     assert "gmin=1e-15" in deck and "wrdata wake.txt" in deck
+
+
+def test_refreshes_follow_the_sequencer():
+    source = (Path(__file__).resolve().parents[1] / "rtl" / "igla_sequencer.sv").read_text()
+    period = int(re.search(r"parameter int REFRESH_PERIOD\s*=\s*(\d+)", source).group(1))
+    cycles = int(re.search(r"parameter int REFRESH_CYCLES\s*=\s*(\d+)", source).group(1))
+    assert (blocks.REFRESH_PERIOD, blocks.REFRESH_CYCLES) == (period, cycles)
+    times = blocks.wake_times()
+    pulses = blocks.refresh_times()
+    assert len(pulses) == 5
+    for count, (on, off) in enumerate(pulses, start=1):
+        assert off - times["standby"] == pytest.approx(count * period / blocks.REF_HZ)
+        assert off - on == pytest.approx(cycles / blocks.REF_HZ)
+    # the wake comes before the next refresh, a whole period after the last
+    assert times["wake"] - pulses[-1][1] == pytest.approx(period / blocks.REF_HZ - 2e-6)

@@ -21,11 +21,14 @@ def test_model_cases_cover_the_plan():
     model = load("model")
     cases = model.all_cases(model_params.read(HAND))
     kinds = [case.kind for case in cases]
-    assert kinds.count("coldstart") == 40 and kinds.count("relock") == 80
+    assert kinds.count("coldstart") == 40 and kinds.count("relock") == 81
     assert {"entry_off", "step", "dead_ring", "warmup", "carry"} <= set(kinds)
     assert len({case.name for case in cases}) == len(cases)
+    refreshed = [case for case in cases if any(arg.startswith("+standby_cycles=") for arg in case.plusargs)]
+    assert [case.name for case in refreshed] == ["relock_refreshed_n10_down_0.9ns"]
+    assert "+standby_cycles=131172" in refreshed[0].plusargs
     for kind in ("coldstart", "relock"):
-        ratios = [case.divide for case in cases if case.kind == kind]
+        ratios = [case.divide for case in cases if case.kind == kind and case not in refreshed]
         assert sorted(set(ratios)) == [6, 7, 8, 9, 10]
         assert all(ratios.count(divide) == len(ratios) // 5 for divide in ratios)
     recorded = {case.name: case.output for case in cases if case.kind == "coldstart" and case.output}

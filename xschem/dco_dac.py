@@ -108,21 +108,21 @@ def enables(sheet):
     sheet.cell(-1700, -1500, "inv_1", "x1", [(-40, 0, "dco_en", 0), (40, 0, "en_b", 1)])
     sheet.cell(-1700, -1300, "and2_2", "x2", [(-60, -20, "dco_en", 0), (-60, 20, "dco_start", 0),
                                                (60, 0, "run", 1)], "run = dco_en and dco_start")
-    sheet.mos(-1300, -1500, "MEN", "nfet_01v8", "ibias", "dco_en", "vbias", "VSS", 2, 0.15,
+    sheet.mos(-1300, -1500, "MEN", "nfet_01v8", "ibias", "keep", "vbias", "VSS", 2, 0.15,
               note="opens the bias path in standby")
-    sheet.mos(-1000, -1500, "MBOFF", "nfet_01v8", "vbias", "en_b", "VSS", "VSS", 0.42, 0.15,
+    sheet.mos(-1000, -1500, "MBOFF", "nfet_01v8", "vbias", "drop", "VSS", "VSS", 0.42, 0.15,
               note="mirror gates off")
-    sheet.mos(-700, -1500, "MUOFF", "nfet_01v8", "vb_diode", "en_b", "VSS", "VSS", 0.42, 0.15,
+    sheet.mos(-700, -1500, "MUOFF", "nfet_01v8", "vb_diode", "drop", "VSS", "VSS", 0.42, 0.15,
               note="finger diode off")
     sheet.mos(-400, -1500, "MPOFF", "pfet_01v8", "vp", "dco_en", "VDDA", "VDDA", 0.42, 0.15,
               note="PMOS tails off")
     sheet.mos(-100, -1500, "MNOFF", "nfet_01v8", "vn", "en_b", "VSS", "VSS", 0.42, 0.15,
               note="NMOS tails off")
-    sheet.mos(500, -1500, "MROFF", "pfet_01v8", "vr", "dco_en", "VDDA", "VDDA", 0.42, 0.15,
+    sheet.mos(500, -1500, "MROFF", "pfet_01v8", "vr", "keep", "VDDA", "VDDA", 0.42, 0.15,
               note="copy off")
-    sheet.mos(800, -1500, "MXOFF", "nfet_01v8", "ud", "en_b", "VSS", "VSS", 0.42, 0.15,
+    sheet.mos(800, -1500, "MXOFF", "nfet_01v8", "ud", "drop", "VSS", "VSS", 0.42, 0.15,
               note="follower gate low")
-    sheet.mos(-1300, -1800, "MSFON", "pfet_01v8", "sf_top", "en_b", "VDDA", "VDDA", 4, 0.15, 4,
+    sheet.mos(-1300, -1800, "MSFON", "pfet_01v8", "sf_top", "drop", "VDDA", "VDDA", 4, 0.15, 4,
               note="follower supply: the native follower still conducts with its gate low, "
                    "about 70 uA into MUOFF in standby without this switch")
     sheet.cell(-1000, -1800, "inv_4", "x9", [(-40, 0, "en_b", 0), (40, 0, "en_on", 1)])
@@ -152,6 +152,11 @@ def enables(sheet):
                "fast charge only while the DCO is stopped with the diode settled, never in standby")
     sheet.cell(700, -1300, "inv_1", "x4", [(-40, 0, "fast", 0), (40, 0, "fast_b", 1)],
                "fast_b lags fast by one gate")
+    sheet.cell(1000, -1300, "or2_1", "x13", [(-60, -20, "dco_en", 0), (-60, 20, "fast", 0), (60, 0, "keep", 1)],
+               "keep = dco_en or fast: a refresh in standby ends with the fast-charge switches closed, "
+               "so the diodes and the bias path let go only once they are open")
+    sheet.cell(1300, -1300, "nor2_1", "x14", [(-60, -20, "dco_en", 0), (-60, 20, "fast", 0), (60, 0, "drop", 1)],
+               "drop = not keep")
     sheet.mos(200, -1500, "MSOFF", "pfet_01v8", "servo", "dco_en", "VDDA", "VDDA", 0.42, 0.15,
               note="dump supply off")
     sheet.resistor(-1300, -2100, "RDE", "dco_en", "catch_rc", "VSS", 40,

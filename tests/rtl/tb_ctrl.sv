@@ -118,6 +118,7 @@ module tb_ctrl;
     int   release_edge;
     int   run_edge;
     int   out_fall;
+    int   refresh_rise, refresh_cycles, refresh_wrong;
     int   stop_edge;
 
     initial begin
@@ -261,6 +262,29 @@ module tb_ctrl;
         expect_value(dut.kp, kp_held, "kp held in STANDBY");
         expect_value(dut.filter.integrator, integrator_held, "integrator held in STANDBY");
         expect_true(!out_en && !lock, "no output in STANDBY");
+
+        // REFRESH OF THE HELD GATES
+        // One refresh of 160 cycles at the end of each period of 65536, the DCO stopped
+        refresh_rise = -1;
+        refresh_cycles = 0;
+        refresh_wrong = 0;
+        for (int cycle = 0; cycle < 65536; cycle++) begin
+            @(posedge ref_clk);
+            #2;
+            if (dco_en || bias_en) begin
+                if (refresh_rise < 0)
+                    refresh_rise = cycle;
+                refresh_cycles++;
+                if (!(dco_en && bias_en) || tdc_en || cal_en || !div_rst || dco_start_req || out_en)
+                    refresh_wrong++;
+            end
+        end
+        expect_value(refresh_cycles, 160, "refresh length");
+        // the loop starts 55 cycles into STANDBY
+        expect_value(refresh_rise, 65536 - 160 - 55, "refresh at the end of the period");
+        expect_value(refresh_wrong, 0, "only the bias and the DAC on in a refresh");
+        expect_value(fine, fine_held, "fine held through a refresh");
+        expect_value(dut.filter.integrator, integrator_held, "integrator held through a refresh");
 
         // WAKE
 

@@ -47,7 +47,7 @@ The transistor loop locks at every corner on the extracted TDC core. At slow the
 
 ### Model (bench `model`)
 
-The model is the real RTL around real-number SystemVerilog block models whose parameters the bench measures on the transistor blocks at the corner in the same run. Its 133 cases a corner are cold starts at every ratio from 6 to 10 with the TRACK entry phase swept over a reference period in eighths, TRACK entered 0.5 % off, relocks at every ratio after ±1 % drift over start offsets of 0.1 to 1.4 ns, the 2 tau step, both error references, a dead ring, warm-ups from -40 to 105 °C and back, and the worst carries crossed in lock. Every cold start is held to 15 µs and every relock to 3 µs as a check of its own.
+The model is the real RTL around real-number SystemVerilog block models whose parameters the bench measures on the transistor blocks at the corner in the same run. Its 134 cases a corner are cold starts at every ratio from 6 to 10 with the TRACK entry phase swept over a reference period in eighths, TRACK entered 0.5 % off, relocks at every ratio after ±1 % drift over start offsets of 0.1 to 1.4 ns, a relock after a standby of two refresh periods, the 2 tau step, both error references, a dead ring, warm-ups from -40 to 105 °C and back, and the worst carries crossed in lock. Every cold start is held to 15 µs and every relock to 3 µs as a check of its own. Every relock wakes on the DAC's gates as the transistor DCO finds them after the longest standby (below), so a standby of any length is covered.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -98,7 +98,7 @@ The bias is shaped against the ring's temperature drift: its current falls from 
 
 The range rows hold at every crossing, and the drift misses 4 % at slow and -40 °C, as at the slow corner. On commit e78cfab the bias bench and the divider at the top frequency held at every corner and crossing run. The other blocks' crossing benches were run on the first shaped bias, before its compensation.
 
-The fine DAC is 2048 equal fingers of 0.42/14 um at about 180 nA, each steered either into the control diode `vp` or into a dump node that a servo holds at the voltage of `vp`, so a code change moves current between two nodes at the same voltage. The logic drives every element from a flip-flop as a complementary pair: `fine[2:0]` switch 1, 2 and 4 fingers of one unit of eight, `fine[5:3]` switch 1, 2 and 4 units, and 31 segments of 64 fingers follow thermometer lines decoded in the RTL. The finger and base gates are held through standby, so a wake starts on the gates it stopped on, and BIAS waits 96 reference cycles more after a cold enable, while the gates charge from zero (notes on the steered DAC and on the gates held through standby).
+The fine DAC is 2048 equal fingers of 0.42/14 um at about 180 nA, each steered either into the control diode `vp` or into a dump node that a servo holds at the voltage of `vp`, so a code change moves current between two nodes at the same voltage. The logic drives every element from a flip-flop as a complementary pair: `fine[2:0]` switch 1, 2 and 4 fingers of one unit of eight, `fine[5:3]` switch 1, 2 and 4 units, and 31 segments of 64 fingers follow thermometer lines decoded in the RTL. The finger and base gates are held through standby, so a wake starts on the gates it stopped on, and BIAS waits 96 reference cycles more after a cold enable, while the gates charge from zero. At 105 °C the held gates droop by junction leakage, so while codes are kept STANDBY turns the bias and the DAC on, with the DCO stopped, for 160 of every 65536 reference cycles, and the diodes take the gates back. A wake then never runs on gates that drooped for more than 655 µs, whatever the length of the standby. The refresh adds about 3.3 µA to the standby current at tt, an estimate from the operating point with the DCO stopped (1.35 mA for 1.6 µs), beside 4.64 µA of the reference buffer with `tdc_en` low (`refbuf` at tt, outside CI, commit 53c8d91) (notes on the steered DAC and on the gates held through standby).
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|

@@ -28,6 +28,8 @@ The control signals are made on the cell from `dco_en`, `dco_start` and the dela
 | `fast` | `dco_en` and `en_late` and not `dco_start` | nor3 |
 | `en_on` | `dco_en` | inv_4 |
 | `catch` | the first 90 ns of `dco_en` | nor2 of `en_b` and a second, 230 kOhm RC |
+| `keep` | `dco_en` or `fast` | or2, drives `MEN` and `MROFF` |
+| `drop` | not `keep` | nor2, drives `MBOFF`, `MUOFF`, `MXOFF` and `MSFON` |
 
 In standby every switch to the held gates is open and the four source switches are off, so the fingers and `MBASE` draw nothing although their gates stay up. At a wake the source switches close with `dco_en`, and the DCO runs on the held gates from its first cycle. For the first 90 ns `catch` ties the dump node and the servo output to `vp`, until `ibias` has started the servo, so that the dumped fingers stay in saturation and the servo starts near its operating point. The diode loop settles on its own, with only `MUD`, the bleed and `MLINK` on `vb_diode`. Once `en_late` rises, `link` joins the filters to their sources again, and `fast` closes only while the DCO is stopped, never during the TRACK that a wake resumes.
 
@@ -37,20 +39,11 @@ The source switches come in pairs sized to their currents, so that each diode se
 
 In standby the fingers' sources float up to about 0.49 V, and the held `vb` rises with them to about 1.6 V through the gate capacitance. The charge on `vb` is kept, so it returns to its value when the sources are pulled down again at the wake.
 
-## Leakage and hold time
+## Leakage and refresh
 
-Leakage was read from operating points with `dco_en` low and the held nodes forced, and the frequency sensitivity from operating points with `dco_en` high (scratch decks on the schematic of commit 4f8d54d, whose held nodes the later catch switches do not touch). The capacitances are from a 10 nA step into each gate at tt.
+At 105 °C the junctions of the switches on the held nodes leak, and the gates droop. Operating points at slow with the gates forced (schematic of commit d9acd67, gmin 1e-15) gave 60 pA out of `vb` and 8.4 pA out of `vbase`, which with 68 and about 6 pF lower the wake's frequency by about 6 ppm for every microsecond of standby. At 27 and -40 °C the junctions leak almost nothing. A held gate still has no bound on its droop, so while codes are kept the sequencer refreshes the gates: for the last 160 of every 65536 reference cycles of STANDBY it raises `bias_en` and `dco_en` with the DCO stopped, the divider in reset and the TDC off. `fast` closes 0.6 to 1.1 µs into the refresh, once `en_late` has risen, and the diodes take the gates back to their running values. When `dco_en` falls at the end, `keep` holds the bias path and the copy until `fast` has opened, so the refresh ends on the diodes' values. A wake therefore finds gates that have drooped for one period of 655 µs at most, whatever the length of the standby. Each refresh draws about 1.35 mA from VDDA for 1.6 µs at tt (operating point with the DCO stopped), 3.3 µA on average over the period.
 
-| figure | tt | slow |
-|---|---|---|
-| `vb` leakage at its running value (pA) | 20 | 79 |
-| `vb` leakage at its standby value of 1.7 V (pA) | | 121 |
-| `vbase` leakage (pA) | 2.7 | 10.9 to 11.7 |
-| capacitance of `vb` and `vbase` in operation (pF) | 68.3, 5.75 | |
-| finger current per mV of `vb` (%) | 0.74 | 0.75 |
-| base current per mV of `vbase` (fingers) | 24.4 | 26.7 |
-
-Most of the leakage is the junctions of the switches on the held nodes. The gate models carry no tunnelling current. At slow, `vb` loses about 1.8 uV and `vbase` about 2.0 uV each microsecond of standby. At the lock code (1438 at slow), 1 mV of `vb` moves about 10.8 fingers and 1 mV of `vbase` about 26.7, and a finger is about 120 ppm of f there, so the wake's frequency falls about 9 ppm for every microsecond of standby at slow (about 2 ppm/us at tt). This is a static offset of the wake's start frequency, not a settling. It adds to the fixed loss of `vbase` at standby entry and wake (see the results), which already puts the wake 110 ppm (tt) and 61 ppm (slow) below the frequency before a 3 us standby, and it reaches 1e-4 of f after about 11 us at slow and 50 us at tt, and the 1 % drift of the relock case after about 1.1 ms at slow. When `link` closes, a droop of 1 mV on `vb` returns through the 10 kHz filter at about 70 ppm/us at first, well within what the integrator follows.
+The model bench's characterisation measures the wake just before the sixth refresh of a standby of 3.93 ms, so a whole period after the last refresh, and the model's relocks take its error in each reference cycle after the start (holding the last beyond the measured cycles, while the filters take it back over about 17 µs). The wake deck sets gmin to 1e-15 S, because the simulator's 1 pS across every junction would drain the held gates at 27 and -40 °C, where the junctions do not.
 
 ## Results
 
@@ -67,7 +60,7 @@ Bench `dac_wake` (schematic, commit 9c4b5ae) starts the DCO 150 reference cycles
 | `vbase` at the wake's start, against before the standby (uV) | -42 | -42 |
 | VDDA current of the DCO and bias in standby (uA) | 1.45 | 1.63 |
 
-The wake is within 1e-4 of its steady frequency from the third cycle at both corners. The steady frequency after the wake lies 110 ppm (tt) and 61 ppm (slow) below the one before the standby, mostly from the 42 uV that `vbase` loses between standby entry and wake. This is a static offset of the kind the relock case covers with its 1 % drift, and once `link` closes the filter takes `vbase` back over tens of us. The first cycle is slow at every start, since the ring starts from rest within it. The standby current is an average over the last 1.8 us of the standby, while the fingers' sources still float up. The operating point in standby draws 8 nA at tt and 39 nA at slow. A longer standby was not simulated, and its droop is scaled from the leakage above.
+The wake is within 1e-4 of its steady frequency from the third cycle at both corners. The steady frequency after the wake lies 110 ppm (tt) and 61 ppm (slow) below the one before the standby, mostly from the 42 uV that `vbase` loses between standby entry and wake. This is a static offset of the kind the relock case covers with its 1 % drift, and once `link` closes the filter takes `vbase` back over tens of us. The first cycle is slow at every start, since the ring starts from rest within it. The standby current is an average over the last 1.8 us of the standby, while the fingers' sources still float up. The operating point in standby draws 8 nA at tt and 39 nA at slow. The wake after a long standby is read in the model bench, as above.
 
 Other benches on the same netlist (schematic, commit 9c4b5ae, one corner each, `signoff sim signoff/igla.toml BENCH --corner C`), against the steered DAC as merged (commit 0c7acc9):
 

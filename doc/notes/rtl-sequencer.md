@@ -23,7 +23,7 @@ The cycle counts below are as built, from `tb_ctrl` with its behavioural DCO at 
 | KP | 4 | checks, Kp and preset, DCO still running | 72, or 92 when KP interpolates the written counts |
 | START | 5 | synchronous restart, filter loads the preset | 4 |
 | TRACK | 6 | filter and lock detector run, `out_en` after `lock` | until the time-out |
-| STANDBY | 7 | everything off, codes and integrator held | until `standby` clears |
+| STANDBY | 7 | everything off, codes and integrator held; with codes kept, `bias_en` and `dco_en` for the last 160 of every 65536 cycles | until `standby` clears |
 | WAKE | 8 | as BIAS, codes held | BIAS_WAIT |
 | HALT | 9 | everything off, error bit set | until `enable` clears |
 
@@ -103,7 +103,9 @@ Under `cal_override` the written counts belong to the ratio they were measured a
 
 In TRACK a timer counts cycles without `lock` and is cleared by `lock`. At 500 the sequencer returns to SEARCH (to KP under `cal_override`). This covers both a TRACK entry that never locks and a loss of lock that does not recover. `out_en` rises on the cycle after `lock` and stays high through a loss of lock until TRACK is left.
 
-Leaving TRACK for any reason (standby, time-out, `enable` cleared) first drops `out_en` and holds everything else for one cycle. On the next edge the DCO stops, the divider goes into reset and, for STANDBY, bias, DCO and TDC are switched off. In STANDBY and WAKE the filter neither loads nor runs, so the fine code and integrator are held, as are `band` and Kp. WAKE waits BIAS_WAIT cycles and then restarts into TRACK from the held codes. Standby requested before TRACK was reached leaves no codes to resume, so WAKE then runs the whole sequence from SEARCH.
+Leaving TRACK for any reason (standby, time-out, `enable` cleared) first drops `out_en` and holds everything else for one cycle. On the next edge the DCO stops, the divider goes into reset and, for STANDBY, bias, DCO and TDC are switched off. In STANDBY and WAKE the filter neither loads nor runs, so the fine code and integrator are held, as are `band` and Kp. WAKE waits BIAS_WAIT cycles and then restarts into TRACK from the held codes.
+
+The DAC holds its mirror gates on capacitors through standby, and at 105 °C their junction leakage lowers the DCO's frequency by about 7 ppm a microsecond. While codes are kept, STANDBY therefore turns the bias and the DAC on, with the DCO stopped, the divider in reset and the TDC off, for the last 160 cycles of every 65536 (655 µs). The DAC's own delay closes its fast-charge switches 0.6 to 1.1 µs into each refresh, and the diodes take the gates back to their running values, so a wake never starts on gates that drooped for more than one period, whatever the length of the standby. A wake during a refresh goes on into WAKE as usual. The period and length are `REFRESH_PERIOD` and `REFRESH_CYCLES` of `igla_sequencer`. Standby requested before TRACK was reached leaves no codes to resume, so WAKE then runs the whole sequence from SEARCH.
 
 `lock_lost` in STATUS is set when `lock` falls while the filter runs and is cleared by writing 1. Leaving TRACK also clears `lock`, two cycles after `run`, and does not count as a loss, nor does the drop on a DIV_N write. `err_search` and `err_cal` stay set in HALT and are cleared when `enable` is cleared, except the `err_cal` of stale counts under `cal_override`, which clears only when both counts have been written.
 
@@ -114,6 +116,6 @@ Leaving TRACK for any reason (standby, time-out, `enable` cleared) first drops `
 | `tb_regs` | reset values, widths, read-only registers, every DIV_N value from 0 to 15 with err_ratio and its clear, bus timing |
 | `tb_arith` | divider rounding, saturation and zero denominator, 300 random divisions, multiplier in both operand orders at 12 by 12 and 12 by 15 bits with 100 random products each, operands changed after the start, cycle count |
 | `tb_kp` | Kp and preset on written counts against exact integer and real references at q near 0.2, 0.5 and 0.8 of the span and at both ends, ring and span swapped, a Kp above 1023 scaled under it, a saturated quotient, FINE_OVR inside and outside 256 to 1792 with both roundings of Kp, the window edges, every error |
-| `tb_ctrl` | cold start order and cycle counts, search trials, window lengths and bands of the short and long gain counts, restart order, lock and `out_en`, loss and recovery, STANDBY and WAKE holding the codes, time-out to SEARCH, band moves kept and undone with their cycle counts, band override with long counts only, a window cut short, dead and fast rings, references above and below the DCO range |
+| `tb_ctrl` | cold start order and cycle counts, search trials, window lengths and bands of the short and long gain counts, restart order, lock and `out_en`, loss and recovery, STANDBY and WAKE holding the codes, one refresh of 160 cycles in a period of STANDBY with only the bias and the DAC on, time-out to SEARCH, band moves kept and undone with their cycle counts, band override with long counts only, a window cut short, dead and fast rings, references above and below the DCO range |
 | `tb_ratio` | a DIV_N write in IDLE, BIAS, SEARCH, GAIN, KP, START, TRACK before and in lock, STANDBY, WAKE and HALT, each followed by a relock at the new ratio; a refused value in lock; under `cal_override` the wait in KP with `err_cal`, one count written, a disable in between, both orders of the counts, and the override cleared and set again |
 | `tb_reset` | no unknown output (`prdata` included) four cycles after reset, with the bus idle and its address and data undriven |
