@@ -845,14 +845,15 @@ def bias_start(setup):
 # high, the divider released WAKE_RELEASE_CYCLES and the request raised a cycle later, and
 # dco_start retimed on the next reference edge. In the standby the sequencer turns the bias
 # and the DAC on for the last REFRESH_CYCLES of every REFRESH_PERIOD (igla_sequencer), and
-# the wake comes just before the sixth refresh, so the held gates have drooped for a whole
-# period, their worst. Each reference cycle after the wake's start is read against the
-# steady period before the standby.
+# the wake comes just before the second refresh, so the held gates have drooped for a whole
+# period after a refresh, their worst: every refresh ends on the same values, and at slow
+# a wake before the sixth refresh read the same within 50 ppm in each cycle. Each reference cycle after
+# the wake's start is read against the steady period before the standby.
 REFRESH_PERIOD = 65536
 REFRESH_CYCLES = 160
-WAKE_BEFORE_CYCLES = 8
+WAKE_BEFORE_CYCLES = 5
 WAKE_STEADY_FROM = 3       # the cycles before the standby that give the steady period
-WAKE_STANDBY = 6 * REFRESH_PERIOD / REF_HZ - 2e-6
+WAKE_STANDBY = 2 * REFRESH_PERIOD / REF_HZ - 2e-6
 WAKE_RELEASE_CYCLES = 33
 WAKE_CYCLES = 10
 WAKE_STANDBY_STEP = 5e-6    # largest step while the DCO is stopped

@@ -512,7 +512,7 @@ def test_refreshes_follow_the_sequencer():
     assert (blocks.REFRESH_PERIOD, blocks.REFRESH_CYCLES) == (period, cycles)
     times = blocks.wake_times()
     pulses = blocks.refresh_times()
-    assert len(pulses) == 5
+    assert len(pulses) == 1
     for count, (on, off) in enumerate(pulses, start=1):
         assert off - times["standby"] == pytest.approx(count * period / blocks.REF_HZ)
         assert off - on == pytest.approx(cycles / blocks.REF_HZ)

@@ -21,4 +21,6 @@ The block characterisation of the model bench now runs the DCO at the loop's loc
 - In the DAC, `keep = dco_en or fast` holds `MEN` and the copy `MROFF`, and `drop = not keep` drives `MBOFF`, `MUOFF`, `MXOFF` and `MSFON`, so the diodes and the bias path let go only once the fast-charge switches are open.
 - The wake deck sets gmin to 1e-15 S, since the simulator's conductance would otherwise drain the held gates at 27 and -40 C, where the junctions do not.
 
-With both, the deck of the characterisation at the lock codes of the first report (band 3 fine 1060, band 0 fine 1258, band 8 fine 897), run alone at each corner on the schematic of the working tree after commit 53c8d91, found `vb` and `vbase` at the wake's start 105 and -46 uV from their values before the standby at tt, -758 and -909 uV at slow and +40 and -36 uV at fast. The slow corner's wake lay 0.27 to 0.34 % below the frequency before the standby, a period's droop. After a standby of 20 us or less the wake's cycles lie within about 100 ppm of one another, but after the long standby they scatter by 300 to 800 ppm from cycle to cycle at tt and fast, with single DCO periods 5 to 8 ps off (with and without the refresh, and with gear integration too), which the model takes as measured. Model relocks with those cycles and the committed fast and slow parameter sets took at most 2.91 and 2.01 us.
+With both, the deck of the characterisation at the lock codes of the first report (band 3 fine 1060, band 0 fine 1258, band 8 fine 897), run alone at each corner on the schematic of the working tree after commit 53c8d91, found `vb` and `vbase` at the wake's start 105 and -46 uV from their values before the standby at tt, -758 and -909 uV at slow and +40 and -36 uV at fast. The slow corner's wake lay 0.27 to 0.34 % below the frequency before the standby, a period's droop. After a standby of 20 us or less the wake's cycles lie within about 100 ppm of one another, but after the long standby they scatter by 300 to 800 ppm from cycle to cycle at tt and fast, with single DCO periods 5 to 8 ps off (with and without the refresh, and with gear integration too). In the fast corner's run `vp`, `vn`, the dump node, the finger sources and both gates lay within 0.1 mV of their values before the standby, with the same ripple, and the divider counted ten, so the scatter is read as the simulator's step control rather than the ring's, and the model takes the cycles as measured. Model relocks with those cycles and the committed fast and slow parameter sets took at most 2.91 and 2.01 us.
+
+The characterisation's wake comes just before the second refresh (a standby of 1.31 ms) with five reference cycles before the standby. At slow, with the lock code of the first report, the same deck just before the sixth refresh (3.93 ms) and just before the second gave the same cycles within 50 ppm, and the loss of cycles 3 to 10 was 3,278 and 3,299 ppm; the shorter standby and the three fewer cycles before it cut the run from 442 to 346 CPU-seconds at slow, with a loss of 3,243 ppm (scratch runs of the deck alone, schematic, working tree after commit 79f5cff). The CI run of commit 79f5cff, with the longer standby, did not end within CI's 120 minutes.

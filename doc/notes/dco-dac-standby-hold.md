@@ -43,7 +43,7 @@ In standby the fingers' sources float up to about 0.49 V, and the held `vb` rise
 
 At 105 °C the junctions of the switches on the held nodes leak, and the gates droop. Operating points at slow with the gates forced (schematic of commit d9acd67, gmin 1e-15) gave 60 pA out of `vb` and 8.4 pA out of `vbase`, which with 68 and about 6 pF lower the wake's frequency by about 6 ppm for every microsecond of standby. At 27 and -40 °C the junctions leak almost nothing. A held gate still has no bound on its droop, so while codes are kept the sequencer refreshes the gates: for the last 160 of every 65536 reference cycles of STANDBY it raises `bias_en` and `dco_en` with the DCO stopped, the divider in reset and the TDC off. `fast` closes 0.6 to 1.1 µs into the refresh, once `en_late` has risen, and the diodes take the gates back to their running values. When `dco_en` falls at the end, `keep` holds the bias path and the copy until `fast` has opened, so the refresh ends on the diodes' values. A wake therefore finds gates that have drooped for one period of 655 µs at most, whatever the length of the standby. Each refresh draws about 1.35 mA from VDDA for 1.6 µs at tt (operating point with the DCO stopped), 3.3 µA on average over the period.
 
-The model bench's characterisation measures the wake just before the sixth refresh of a standby of 3.93 ms, so a whole period after the last refresh, and the model's relocks take its error in each reference cycle after the start (holding the last beyond the measured cycles, while the filters take it back over about 17 µs). The wake deck sets gmin to 1e-15 S, because the simulator's 1 pS across every junction would drain the held gates at 27 and -40 °C, where the junctions do not.
+The model bench's characterisation measures the wake just before the second refresh of a standby of 1.31 ms, so a whole period after the last refresh, which is the longest that the gates droop in a standby of any length, and the model's relocks take its error in each reference cycle after the start (holding the last beyond the measured cycles, while the filters take it back over about 17 µs). The wake deck sets gmin to 1e-15 S, because the simulator's 1 pS across every junction would drain the held gates at 27 and -40 °C, where the junctions do not.
 
 ## Results
 
