@@ -274,6 +274,7 @@ module igla_ctrl (
         .track     (update),
         .clear     (ratio_write),
         .near_zero (near_zero),
+        .acquire   (acquire),
         .saturated (saturated),
         .lock      (lock),
         .lock_lost (lock_dropped)

@@ -5,6 +5,7 @@ module igla_lock_detect (
     input  logic track,
     input  logic clear,         // drops lock and restarts the count, no loss recorded
     input  logic near_zero,
+    input  logic acquire,       // the acquisition gear runs, so no code counts towards lock
     input  logic saturated,
     output logic lock,
     output logic lock_lost      // sticky until reset
@@ -28,12 +29,12 @@ module igla_lock_detect (
             lock            <= 1'b0;
         end else begin
             // assert lock
-            if (!near_zero)
+            if (!near_zero || acquire)
                 good_count <= '0;
             else if (good_count != 6'(LOCK_COUNT))
                 good_count <= good_count + 6'd1;
 
-            if (near_zero && good_count == 6'(LOCK_COUNT - 1))
+            if (near_zero && !acquire && good_count == 6'(LOCK_COUNT - 1))
                 lock <= 1'b1;
 
             // loss of lock

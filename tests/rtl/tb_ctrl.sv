@@ -299,7 +299,8 @@ module tb_ctrl;
         expect_value(fine, fine_held, "TRACK resumes from the held fine code");
         expect_true(dut.acquire, "acquisition gear after WAKE");
         expect_value(visits[SEARCH] + visits[GAIN] + visits[KP], 0, "no search on WAKE");
-        repeat (40) @(posedge ref_clk);
+        // eight in-range codes end the acquisition gear, and 32 near zero after it give lock
+        repeat (48) @(posedge ref_clk);
         #2;
         expect_true(lock && out_en, "lock and out_en after WAKE");
 

@@ -8,6 +8,7 @@ module tb_lock;
     logic track = 1'b0;
     logic clear = 1'b0;
     logic near_zero = 1'b0;
+    logic acquire = 1'b1;
     logic saturated = 1'b0;
     logic lock;
     logic lock_lost;
@@ -43,6 +44,11 @@ module tb_lock;
         #1;
         rst_n = 1'b1;
         track = 1'b1;
+
+        // codes near zero in the acquisition gear do not count
+        cycles(40, 1'b1, 1'b0);
+        expect_state(1'b0, 1'b0, "40 good cycles in the acquisition gear");
+        acquire = 1'b0;
 
         // 32 consecutive good cycles
         cycles(31, 1'b1, 1'b0);
