@@ -33,6 +33,10 @@ WARMUP_RAMP_US = 50
 CARRIES = ("tracking_low", "tracking_high", "other_low", "other_high")
 # Locked error series for the noise budget: 200 us resolves its 10 kHz band edge twice over
 SERIES_CYCLES = 20000
+# The 2 tau step is taken at eight instants after lock, 13 reference cycles apart, and
+# the mean response is held against the sampled loop: one step's response moves by tens
+# of percent with the TDC's quantisation and the loop's limit cycle at the instant.
+STEP_SETTLES = tuple(200 + 13 * index for index in range(8))
 
 
 class BenchError(RuntimeError):
@@ -96,7 +100,8 @@ def all_cases(params):
     cases.append(Case("entry_off", "entry_off"))
     cases += relock_cases()
     cases.append(refreshed_relock_case())
-    cases.append(Case("step", "step", [], "step_response.txt"))
+    cases += [Case(f"step_{settle}", "step", [f"+settle={settle}"], f"step_response_{settle}.txt")
+              for settle in STEP_SETTLES]
     cases += error_cases(params)
     cases += [Case(f"warmup_{'cold' if temp < 0 else 'hot'}_{edge}", "warmup",
                    [f"+start_temp={temp}", f"+edge={edge}", f"+ramp_us={WARMUP_RAMP_US}"])
@@ -223,13 +228,19 @@ def wake_figures(params):
 
 # NOISE
 
+def noise_setup(setup, divide):
+    folder = Path(setup["folder"]) / f"noise_n{divide}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return setup | {"folder": folder}
+
+
 def jitter_figures(params, results, folder):
     noise = load_bench_module("noise")
     if noise is None or not hasattr(noise, "noise_budget"):
         print("model bench: benches/noise.py is not on this branch, so no jitter figure is printed", file=sys.stderr)
         return {}
     series_names = {f"coldstart_n{divide}_p0" for divide in SERIES_DIVIDES}
-    budgets = {}
+    runs = {}
     for result in results:
         if result["kind"] == "coldstart" and result["name"] in series_names:
             if "coldstart_us" not in result["figures"]:
@@ -240,9 +251,14 @@ def jitter_figures(params, results, folder):
                 continue
             divide = int(model_cases.last(result, "div_n"))
             _, series = model_cases.read_series(Path(folder) / result["output"])
-            budgets[divide] = noise.noise_budget(
-                noise.environment(), int(model_cases.last(result, "band")), int(model_cases.last(result, "fine")),
-                divide, params, series, kp=model_cases.last(result, "kp_code") / 64)
+            runs[divide] = (noise_setup(noise.environment(), divide), int(model_cases.last(result, "band")),
+                            int(model_cases.last(result, "fine")), divide, params, series,
+                            model_cases.last(result, "kp_code") / 64)
+    # Both ratios run at once, each in a folder of its own
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(runs))) as pool:
+        done = {divide: pool.submit(lambda run: noise.noise_budget(*run[:6], kp=run[6]), run)
+                for divide, run in runs.items()}
+        budgets = {divide: future.result() for divide, future in done.items()}
     if set(budgets) != set(SERIES_DIVIDES):
         unlocked = [result["name"] for result in results
                     if result["kind"] == "coldstart" and result["name"] in series_names

@@ -556,13 +556,16 @@ module tb_igla_model;
     // A reference phase step of 2 tau in lock
     task automatic case_step();
         bit locked;
+        int settle;
+        if (!$value$plusargs("settle=%d", settle))
+            settle = 200;
         reset_release();
         set_divider(div_n_case);
         wait_lock(3000, locked);
         check(locked, "no lock before the step");
         if (!locked)
             return;
-        repeat (200) @(posedge model.ref_clk);
+        repeat (settle) @(posedge model.ref_clk);
         report_loop();
         fork
             record(output_path, 100, $sformatf("phase error a reference cycle (s), 2 tau reference step tau_s=%.6e",

@@ -105,6 +105,7 @@ def test_jitter_is_the_worst_of_both_ratios(tmp_path, monkeypatch, jitter):
         @staticmethod
         def noise_budget(setup, band, fine, divide, params, series, kp=None):
             calls.append((band, fine, divide, len(series), kp))
+            assert setup["folder"] == tmp_path / f"noise_n{divide}" and setup["folder"].is_dir()
             return {"jitter_rms_ps": jitter[divide]}
 
     monkeypatch.setattr(model, "load_bench_module", lambda name: Noise)
@@ -123,7 +124,7 @@ def test_jitter_needs_both_ratios(tmp_path, monkeypatch):
     model = load("model")
 
     class Noise:
-        environment = staticmethod(lambda: {})
+        environment = staticmethod(lambda: {"folder": tmp_path})
         noise_budget = staticmethod(lambda *args, **kwargs: {"jitter_rms_ps": 1.0})
 
     monkeypatch.setattr(model, "load_bench_module", lambda name: Noise)
@@ -134,9 +135,9 @@ def test_jitter_needs_both_ratios(tmp_path, monkeypatch):
         model.jitter_figures({}, results, tmp_path)
 
 
-def locked_noise(monkeypatch, model):
+def locked_noise(monkeypatch, model, folder):
     class Noise:
-        environment = staticmethod(lambda: {})
+        environment = staticmethod(lambda: {"folder": folder})
         noise_budget = staticmethod(lambda *args, **kwargs: {"jitter_rms_ps": 1.0})
 
     monkeypatch.setattr(model, "load_bench_module", lambda name: Noise)
@@ -144,7 +145,7 @@ def locked_noise(monkeypatch, model):
 
 def test_unlocked_cold_start_gives_no_jitter_and_no_crash(tmp_path, monkeypatch, capsys):
     model = load("model")
-    locked_noise(monkeypatch, model)
+    locked_noise(monkeypatch, model, tmp_path)
     (tmp_path / "e10.txt").write_text("# locked\n1e-12\n")
     results = [
         {"name": "coldstart_n6_p0", "kind": "coldstart", "output": "e6.txt", "figures": {"entry_phase": [0]}},
@@ -158,7 +159,7 @@ def test_unlocked_cold_start_gives_no_jitter_and_no_crash(tmp_path, monkeypatch,
 
 def test_locked_cold_start_without_its_divide_fails(tmp_path, monkeypatch):
     model = load("model")
-    locked_noise(monkeypatch, model)
+    locked_noise(monkeypatch, model, tmp_path)
     (tmp_path / "e6.txt").write_text("# locked\n1e-12\n")
     results = [{"name": "coldstart_n6_p0", "kind": "coldstart", "output": "e6.txt",
                 "figures": {"coldstart_us": [9.0], "band": [3], "fine": [950], "kp_code": [128]}}]

@@ -90,9 +90,9 @@ def test_worst_of_nothing_fails():
         model_cases.worst_bandwidth([])
 
 
-def write_step(path, alpha, tau, step_sample=21, samples=100, lag=-5e-12):
+def write_step(path, alpha, tau, step_sample=21, samples=100, lag=-5e-12, offset_steps=0.0):
     ideal = sampled_loop.step_response(alpha, alpha / 32, 2.0, samples - step_sample, model_cases.LOOP_LATENCY)
-    errors = [lag] * step_sample + list(lag - ideal * tau)
+    errors = [lag] * step_sample + list(lag - (ideal + offset_steps) * tau)
     path.write_text(f"# step tau_s={tau:.6e} step_sample={step_sample}\n" + "".join(f"{value:.6e}\n" for value in errors))
 
 
@@ -261,3 +261,58 @@ def test_step_judged_at_another_latency_disagrees(tmp_path, made, judged):
     ideal = sampled_loop.step_response(alpha, alpha / 32, 2.0, 80, made)
     assert model_cases.step_error_pct(ideal, alpha, latency_cycles=made) < 1e-9
     assert model_cases.step_error_pct(ideal, alpha, latency_cycles=judged) > 10
+
+
+# The step figure is the mean of every step case's response
+def step_results(tmp_path, offsets, kp=None):
+    alpha = model_cases.loop_alpha(model_cases.parse_log(log(LOOP)))
+    results = []
+    for index, offset in enumerate(offsets):
+        write_step(tmp_path / f"step_{index}.txt", alpha, 27.26e-12, offset_steps=offset)
+        loop = dict(LOOP) if kp is None else dict(LOOP, kp_code=[kp[index]])
+        results.append(result(f"step_{index}", "step", loop, output=f"step_{index}.txt"))
+    return results
+
+
+@pytest.mark.parametrize("offsets", [(0.6, -0.6), (-0.6, 0.6)])
+def test_mean_step_cancels_opposite_errors(tmp_path, offsets):
+    # each case alone lies 0.6 of a step (30 % of the 2 step response) off the sampled loop
+    figures, problems = model_cases.case_figures(step_results(tmp_path, offsets), tmp_path)
+    assert figures["step_error_pct"] < 0.1 and figures["failures"] == 0
+    assert figures["step_error_single_max_pct"] == pytest.approx(30.0, abs=0.2)
+    assert not [problem for problem in problems if "step" in problem]
+
+
+def test_mean_step_keeps_a_common_error(tmp_path):
+    figures, problems = model_cases.case_figures(step_results(tmp_path, (0.6, 0.6)), tmp_path)
+    assert figures["step_error_pct"] == pytest.approx(30.0, abs=0.2)
+    assert figures["failures"] == 1 and [problem for problem in problems if "step" in problem]
+
+
+def test_a_missing_step_case_leaves_no_step_figure(tmp_path):
+    results = step_results(tmp_path, (0.0, 0.0))
+    (tmp_path / "step_1.txt").unlink()
+    figures, problems = model_cases.case_figures(results, tmp_path)
+    assert "step_error_pct" not in figures and figures["failures"] == 1
+    assert [problem for problem in problems if "step_1" in problem]
+
+
+def test_step_cases_at_different_gains_each_meet_their_own_loop(tmp_path):
+    alphas = []
+    for index, kp in enumerate((134, 110)):
+        loop = dict(LOOP, kp_code=[kp])
+        alphas.append(model_cases.loop_alpha(model_cases.parse_log(log(loop))))
+        write_step(tmp_path / f"step_{index}.txt", alphas[-1], 27.26e-12)
+    results = [result(f"step_{index}", "step", dict(LOOP, kp_code=[kp]), output=f"step_{index}.txt")
+               for index, kp in enumerate((134, 110))]
+    figures, _ = model_cases.case_figures(results, tmp_path)
+    assert figures["step_error_pct"] < 0.1
+    # held against one gain alone, the other step would not agree
+    _, errors = model_cases.read_series(tmp_path / "step_1.txt")
+    lead = model_cases.step_lead_steps(errors, 21, 27.26e-12)
+    assert model_cases.step_error_pct(lead, alphas[0]) > 1
+
+
+def test_mean_step_needs_a_gain_for_each_step():
+    with pytest.raises(MeasureError):
+        model_cases.mean_step_error_pct([np.ones(20)], [0.1, 0.1])
