@@ -33,3 +33,5 @@ Other benches at tt on the same tree, run alone or two to four at a time: `dco` 
 The CI run of commit 67ec4f3 (six runs at once, the TDC core's run on one core) took 93.0 minutes on 8 cores. The load stayed at 10 to 13. The `dco` benches took 8.4 to 15.8 minutes, the `model` benches 58.3 and 52.2 minutes at tt and slow, and the one at fast passed its 60-minute limit in its noise runs, so its rows gave no value. The loop benches took 70.8 to 72.9 minutes, about 1,400 CPU-seconds each in the first run and in the check. The TDC core's run passed, with its bench runs at 16 to 20 minutes. The model bench's limit is now 90 minutes, as the loop bench's; the model bench at fast alone on the same tree took 34.6 minutes.
 
 The whole run stays far above the 60 minutes that CI aims at on machines of this speed. The loop bench's two transistor runs, 189 reference cycles each before the DCO starts, and the model bench's characterisation are what is left to cut.
+
+With the wake from held gates in the model bench's characterisation, the CI run of commit 79f5cff did not end within CI's 120 minutes. The wake then came just before the second refresh instead of the sixth and with five cycles before the standby (346 against 442 CPU-seconds at slow), and the model bench runs both ratios' noise budgets at once. The CI run of commit 75842bd took 113.0 minutes (the loop benches ended 92 to 108 minutes in, the one at fast after 88 minutes; scratch runs shared the machine for its last 25 minutes), and that of commit 4897ab1 112.1 minutes and 723 CPU-minutes, with the loop bench at fast stopped at its 90-minute limit in the transistor check. The loop benches start only when a `dco` run ends (10 to 17 minutes in) and are the longest path; their first transistor run and check took 1,499 to 1,956 CPU-seconds each at tt and slow, against about 1,400 in the run of commit 67ec4f3, beside model benches that now run 141 cases and two noise budgets at once.

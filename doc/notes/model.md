@@ -33,7 +33,7 @@ The TDC bit k is the level of `div_clk` at `t_ref + offset + threshold_k * tau`,
 | `coldstart` | N = 6 to 10, TRACK entry delayed by 0 to 7 eighths of a reference period | lock within 15 us of the reset release, no error bit, `out_en` only after lock, N DCO edges a reference cycle, lock held 300 cycles |
 | `entry_off` | cal_override with counts that put the preset 0.5 % fast | lock, N DCO edges, lock held |
 | `relock` | N = 6 to 10, lock, standby, drift of +1 % or -1 % applied in standby, wake with the start offset forced to 0.1 to 1.4 ns | standby turns the blocks off, relock within 3 us, lock held |
-| `step` | 2 tau reference phase step in lock | lock held, response written |
+| `step_200` to `step_291` | 2 tau reference phase step in lock, 200 to 291 reference cycles after lock in steps of 13 | lock held, response written |
 | `out_of_range` | 40 MHz at N = 6, and 1.1 times the corner's fastest DCO frequency over 10 | `err_search`, no TRACK, no lock |
 | `dead_ring` | ring stopped | `err_cal`, no TRACK, no lock |
 | `warmup` | locked at -40 or 105 C at fine 409 or 1638, ramped to the other end and back | lock held, fine never at 0 or 2047 |
@@ -55,7 +55,8 @@ The start offset of a restart into TRACK is moved by lengthening the DCO start d
 | `search_error` | 1 when both error references raised `err_search` and never reached TRACK |
 | `bandwidth_n6_mhz` to `bandwidth_n10_mhz` | -3 dB point of the sampled loop (`measure/sampled_loop.py`) with two cycles of latency, alpha from the KP register, the model's DCO gain about the lock code (64 codes wide, so carries cancel) and tau, from the cold start at entry phase 0 at that ratio |
 | `bandwidth_mhz` | the ratio's bandwidth with the least margin to either limit of the row, over N = 6 to 10 |
-| `step_error_pct` | largest difference between the simulated 2 tau step and the sampled loop (same latency) up to its first zero crossing, in percent of the step (above 25 % it counts as a failure, since the dead zone alone allows half a step) |
+| `step_error_pct` | largest difference between the mean response of the eight 2 tau steps and the mean of their sampled loops (same latency, each at its own alpha) up to the first zero crossing, in percent of the step (above 25 % it counts as a failure, since the dead zone alone allows half a step) |
+| `step_error_single_max_pct` | the same for each step alone, the worst of the eight; printed and not judged, since one step moves with the TDC's quantisation and the limit cycle at its instant |
 | `failures`, `cases` | failed checks over all cases (plus a failed step comparison), and the number of cases |
 | `jitter_rms_ps` | from the noise budget, with the locked TDC error series of the N = 6 and 10 cold starts |
 

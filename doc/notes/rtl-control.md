@@ -80,7 +80,7 @@ The integrator register holds I plus half a fine LSB, so that the rounding needs
 
 | condition | action |
 |---|---|
-| 32 consecutive samples with code 3, 4 or 5 | `lock` asserted on the update of the 32nd |
+| 32 consecutive samples with code 3, 4 or 5 after the acquisition gear has ended | `lock` asserted on the update of the 32nd; a sample in the gear restarts the count |
 | 4 consecutive samples with code 0 or 8 while locked | `lock` cleared, `lock_lost` set |
 | leaving TRACK | `lock` cleared and the counts restart |
 | DIV_N written while enabled | `lock` cleared one cycle after the write, with no loss recorded |

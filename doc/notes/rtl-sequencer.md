@@ -27,7 +27,7 @@ The cycle counts below are as built, from `tb_ctrl` with its behavioural DCO at 
 | WAKE | 8 | as BIAS, codes held | BIAS_WAIT |
 | HALT | 9 | everything off, error bit set | until `enable` clears |
 
-With the reset value of BIAS_WAIT, a cold start reaches START 1006 cycles (10.06 us) after BIAS begins, or 1178 cycles (11.78 us) when GAIN moves the band, and TRACK 4 cycles later. The curvature corrections below added 39 cycles to KP. Before the short counts, the figures were 798 and 1355 cycles, and the band move took a cold start at N = 9 at slow to 14.48 to 15.20 us with acquisition and lock. BIAS begins on the third rising edge after the reset release. Acquisition and the 32 cycles of the lock detector come on top.
+With the reset value of BIAS_WAIT, a cold start reaches START 1006 cycles (10.06 us) after BIAS begins, or 1178 cycles (11.78 us) when GAIN moves the band, and TRACK 4 cycles later. The curvature corrections below added 39 cycles to KP. Before the short counts, the figures were 798 and 1355 cycles, and the band move took a cold start at N = 9 at slow to 14.48 to 15.20 us with acquisition and lock. BIAS begins on the third rising edge after the reset release. Acquisition and the lock detector's 32 cycles after it come on top.
 
 Every count window starts with the same restart as START: the DCO is stopped (`dco_start_req` low) with the divider in reset, `div_rst` falls on the next edge, `dco_start_req` rises one edge later, and the window opens on the edge after that. In START the filter runs (`run` high) from the second edge after the request, which is when the first feedback edge has reached the TDC. `gear_start` is held through START, so TRACK always begins in the acquisition gear.
 
