@@ -254,7 +254,8 @@ def jitter_figures(params, results, folder):
             runs[divide] = (noise_setup(noise.environment(), divide), int(model_cases.last(result, "band")),
                             int(model_cases.last(result, "fine")), divide, params, series,
                             model_cases.last(result, "kp_code") / 64)
-    # Both ratios run at once, each in a folder of its own
+    # Both ratios run at once, each in a folder of its own. Each budget's cpu_s then counts
+    # the other's ngspice runs too (children's CPU of the whole process); the bench prints none.
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(runs))) as pool:
         done = {divide: pool.submit(lambda run: noise.noise_budget(*run[:6], kp=run[6]), run)
                 for divide, run in runs.items()}
