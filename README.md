@@ -43,7 +43,7 @@ The settling run is the model (below) around the real RTL, with its DCO measured
 | `lock` | 1 | 1 | 1 |
 | analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 4.430 | 3.467 | 5.787 |
 
-The transistor loop locks at every corner on the extracted TDC core. At slow the model no longer follows the check within the agreement row: both fall by about 75 ps on the step, but the transistor loop then overshoots to 56.3 ps at the end of the check while the model reaches 35.2 ps (31.5 % of the response's peak against the 20 % limit; it was 14.2 % on the schematic core). The drawn core's hysteresis and its ring-to-step ratio, which the model does not carry yet, are the first suspects, and the row stands in `signoff/pending`.
+The table comes from the CI run of commit 67ec4f3. In the CI run of commit 4897ab1 the loop locked at tt and slow with the same analog power, model agreement was 19.9 % at tt and 29.8 % at slow, and the bench at fast passed its 90-minute limit in the transistor check, so that run gave no figure at fast. The transistor loop locks at every corner on the extracted TDC core. At slow the model no longer follows the check within the agreement row: both fall by about 75 ps on the step, but the transistor loop then overshoots to 56.3 ps at the end of the check while the model reaches 35.2 ps (31.5 % of the response's peak against the 20 % limit; it was 14.2 % on the schematic core). The drawn core's hysteresis and its ring-to-step ratio, which the model does not carry yet, are the first suspects, and the row stands in `signoff/pending`.
 
 ### Model (bench `model`)
 
