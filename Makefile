@@ -56,9 +56,10 @@ pytest: all
 # the main verdict is the last line. Either run failing fails the target.
 # The TDC core's run takes one core, so that its layout checks and its three bench runs
 # go one after another beside the main run. The main run takes six runs at once: its
-# model and loop benches run two ngspice processes each on the one core that signoff
-# gives a command, and with every bench started together the load stood at 16 on 8
-# cores and each run took over twice its CPU time alone.
+# model and loop benches run up to three ngspice processes each on the one core that
+# signoff gives a command (the loop bench waits on the runs that the model bench shares
+# with it), and with every bench started together the load stood at 16 on 8 cores and
+# each run took over twice its CPU time alone.
 TDC_CORES := 1
 IGLA_CORES := 6
 signoff: all

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
+import fcntl
+import hashlib
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -31,7 +34,8 @@ FINE_POINTS = (0, 256, 1024, 1792, 2047)
 STEPS_PER_DCO_CYCLE = 50
 TEMPERATURES = (-40, 27, 105)
 PRESCALE = 32
-PARALLEL_RUNS = int(os.environ.get("IGLA_PARALLEL_RUNS", 2))   # ngspice processes at once
+# ngspice processes at once: the two halves of the band table and the TDC run go together
+PARALLEL_RUNS = int(os.environ.get("IGLA_PARALLEL_RUNS", 3))
 
 # Ring period in TDC steps, not 18, because the mux path is slower than a line stage.
 # The committed parameter sets were made with 21.9, the schematic core's ratio, so the
@@ -141,15 +145,69 @@ def environment():
         raise BenchError(f"signoff did not set {missing}") from None
 
 
-def run_spice(setup, name, body):
+# SHARED RUNS
+# The model and loop benches characterise the blocks at the same corner with many of the
+# same decks. A deck marked shared runs once in a folder beside the benches' folders of
+# one signoff run, keyed by its name, its body and the contents of the header, the cells
+# and the block sources that it includes; a bench that asks for it while another runs it
+# waits, and then copies its output files. A folder outside a signoff run's layout
+# (OUT/spec/BENCH/CORNER) shares nothing.
+SHARED_FOLDER = "shared_runs"
+
+
+def shared_root(setup):
+    folder = setup["folder"].resolve()
+    if len(folder.parents) < 3 or folder.parent.parent.name != "spec":
+        return None
+    return folder.parents[2] / SHARED_FOLDER
+
+
+def deck_key(setup, name, body):
+    digest = hashlib.sha256()
+    digest.update(f"{name}\n{body}\n".encode())
+    for path in [setup["header"], setup["netlist"]] + [ROOT / "spice" / source for source in SOURCES]:
+        # Comment lines name the bench that wrote the file
+        lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("*")]
+        digest.update("\n".join(lines).encode())
+    return digest.hexdigest()[:24]
+
+
+def run_spice(setup, name, body, shared=False):
+    root = shared_root(setup) if shared else None
+    if root is None:
+        return run_spice_in(setup, setup["folder"], name, body)
+    root.mkdir(exist_ok=True)
+    key = deck_key(setup, name, body)
+    place = root / key
+    with open(root / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = place / "done.json"
+        if done.is_file():
+            # The CPU time is counted by the bench that ran it
+            record = json.loads(done.read_text())
+            cpu = 0.0
+            setup.setdefault("shared", []).append(f"{name} ({record['bench']}, {record['cpu_s']:.0f} CPU-s)")
+        else:
+            # A folder without its record is what a run that failed or was stopped left
+            shutil.rmtree(place, ignore_errors=True)
+            place.mkdir()
+            _, cpu = run_spice_in(setup, place, name, body)
+            done.write_text(json.dumps({"bench": setup["folder"].parent.name, "cpu_s": cpu}) + "\n")
+        for path in place.iterdir():
+            if path != done:
+                shutil.copy2(path, setup["folder"] / path.name)
+    return (setup["folder"] / f"{name}.log").read_text(), cpu
+
+
+def run_spice_in(setup, folder, name, body):
     includes = "\n".join(f".include {ROOT / 'spice' / source}" for source in SOURCES)
-    deck = setup["folder"] / f"{name}.sp"
+    deck = folder / f"{name}.sp"
     deck.write_text(f"* IGLA {name}\n.include {setup['header']}\n.include {setup['netlist']}\n{includes}\n{body}\n.end\n")
-    log_path = setup["folder"] / f"{name}.log"
+    log_path = folder / f"{name}.log"
 
     # The run is reaped here so that its own CPU time is known when runs overlap
     with open(log_path, "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=setup["folder"], stdout=log_file,
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -517,7 +575,7 @@ def sweep_run(setup, name, bands):
     points = [(band, fine, None) for band in bands for fine in sorted(FINE_POINTS, reverse=True)]
     control = code_alters(*points[0][:2], setup["vdd"]) + probe_period(setup["vdd"])
     control += tracked_points(name, points, setup["vdd"], SWEEP_WINDOW[1], first_edge=START_PERIODS)
-    _, cpu = run_spice(setup, name, oscillator_deck(setup, DIVIDE, control))
+    _, cpu = run_spice(setup, name, oscillator_deck(setup, DIVIDE, control), shared=True)
     frequencies = {(band, fine): point_frequency(setup, point_name(name, band, fine), SWEEP_WINDOW) for band, fine, _ in points}
 
     first = waveform.read_wrdata(setup["folder"] / f"{point_name(name, *points[0][:2])}.txt")
@@ -572,7 +630,7 @@ def local_run(setup, name, divide, band, lock_code, codes, held_code=None):
         points += [(band, held_code, temperature) for temperature in TEMPERATURES]
     step = period / (STEPS_PER_DCO_CYCLE * LOCAL_STEP_MARGIN)
     control += tracked_points(name, points, vdd, LOCAL_WINDOW[1], step=step, start_code=round(lock_code))
-    return run_spice(setup, name, oscillator_deck(setup, divide, control))
+    return run_spice(setup, name, oscillator_deck(setup, divide, control), shared=True)
 
 
 def start_figures(setup, name, divide):
@@ -723,7 +781,7 @@ def dco_run(setup, name, band, changes, stop, late=None):
         f"wrdata {name}.txt v(dco_start) v(dco_clk) v(code_stamp)",
     ]
     deck = oscillator_deck(setup, DIVIDE, control, stepped_codes(band, DIVIDE, changes, setup["vdd"], late))
-    _, cpu = run_spice(setup, name, deck)
+    _, cpu = run_spice(setup, name, deck, shared=True)
     return cpu
 
 
@@ -955,7 +1013,7 @@ def wake_deck(setup, band, code):
 
 
 def wake_run(setup, band, code):
-    return run_spice(setup, "wake", wake_deck(setup, band, code))
+    return run_spice(setup, "wake", wake_deck(setup, band, code), shared=True)
 
 
 def wake_figures(setup):
@@ -1102,7 +1160,7 @@ def tdc_deck(setup, phases):
 
 
 def tdc_run(setup):
-    return run_spice(setup, "tdc", tdc_deck(setup, tdc_phases()))
+    return run_spice(setup, "tdc", tdc_deck(setup, tdc_phases()), shared=True)
 
 
 def tdc_figures(setup):
@@ -1203,6 +1261,11 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
             locks[divide] = {"band": band, "code": code, "codes": codes, "carries": carries,
                              "held": round(code) if divide == main_divide else None}
         held = locks[main_divide]
+        # A caller's run that needs the band table and the ring goes first, since the
+        # caller's next steps wait for it
+        if early is not None:
+            job = early["run"]
+            early_done = pool.submit(lambda: job(held["band"], held["code"], rows[held["band"]], tdc_done.result()))
         decks = carry_decks(held["code"], not lean, binary_late)
         row = rows[held["band"]]
         carry_done = {name: pool.submit(carry_run, setup, name, held["band"], carries, order, row)
@@ -1210,12 +1273,6 @@ def characterise(setup, divides=(6, 10), cpu=None, scales=None, lean=False, earl
         transient_done = pool.submit(transient_run, setup, "transient", held["band"], held["code"])
         # The loop bench runs no wake, so its lean form leaves the long standby out
         wake_done = None if lean else pool.submit(wake_run, setup, held["band"], held["held"])
-
-        # A caller's run that needs the band table and the ring goes next, so that it
-        # follows the TDC run on the same worker
-        if early is not None:
-            job = early["run"]
-            early_done = pool.submit(lambda: job(held["band"], held["code"], rows[held["band"]], tdc_done.result()))
         runs = {divide: pool.submit(local_run, setup, f"local_n{divide}", divide, lock["band"], lock["code"],
                                     lock["codes"], lock["held"])
                 for divide, lock in locks.items()}

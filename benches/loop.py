@@ -527,6 +527,8 @@ def main():
     counts = block_counts(params, band)
     tau = params["tdc"]["tau_s"]
     print(f"params_source: {params['source']}")
+    for run in setup.get("shared", []):
+        print(f"shared_run: {run}")
     print(f"preset_band = {band}")
     print(f"lock_code = {lock_code:.2f}")
     print(f"kdco_khz_per_lsb = {kdco / 1e3:.4g}")

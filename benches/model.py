@@ -320,6 +320,8 @@ def main():
         figures, problems, params = figures_and_parameters(setup)
 
     print(f"params_source: {params['source']}")
+    for run in setup.get("shared", []):
+        print(f"shared_run: {run}")
     for problem in problems:
         print(f"model bench: {problem}", file=sys.stderr)
     for name, value in figures.items():

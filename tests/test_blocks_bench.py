@@ -1,5 +1,6 @@
 import json
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -205,6 +206,86 @@ def test_run_spice_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(OSError):
         blocks.run_spice(setup_in(tmp_path), "probe", "* empty")
+
+
+# SHARED RUNS
+
+def counting_ngspice(folder, monkeypatch, code=0, pause=0.0):
+    # Writes an output file in its working folder and counts its runs
+    tool = folder / "bin"
+    tool.mkdir()
+    count = folder / "runs.txt"
+    (tool / "ngspice").write_text(f"#!/bin/sh\necho run >> {count}\nsleep {pause}\necho \"$2\" > probe_out.txt\n"
+                                  f"echo done\nexit {code}\n")
+    (tool / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}:/usr/bin:/bin")
+    return count
+
+
+def bench_setup(root, bench, header="* tt\n.temp 27\n", cells="* The cells of bench BENCH\n.subckt a\n.ends\n"):
+    folder = root / "out" / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(cells.replace("BENCH", bench))
+    return {"folder": folder, "header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice"),
+            "vdd": 1.8, "vdda": 1.8, "corner": "tt"}
+
+
+def runs(count):
+    return len(count.read_text().splitlines()) if count.is_file() else 0
+
+
+def test_shared_run_goes_once_for_two_benches(tmp_path, monkeypatch):
+    count = counting_ngspice(tmp_path, monkeypatch)
+    model, loop = bench_setup(tmp_path, "model"), bench_setup(tmp_path, "loop")
+    _, first_cpu = blocks.run_spice(model, "probe", "* deck", shared=True)
+    log, cpu = blocks.run_spice(loop, "probe", "* deck", shared=True)
+    assert runs(count) == 1
+    assert "done" in log and cpu == 0.0 and first_cpu >= 0
+    assert (loop["folder"] / "probe_out.txt").read_text() == "probe.sp\n"
+    assert loop["shared"][0].startswith("probe (model, ")
+    assert "shared" not in model
+
+
+def test_shared_runs_differ_by_body_name_and_header(tmp_path, monkeypatch):
+    count = counting_ngspice(tmp_path, monkeypatch)
+    model = bench_setup(tmp_path, "model")
+    loop = bench_setup(tmp_path, "loop", header="* slow\n.temp 105\n")
+    blocks.run_spice(model, "probe", "* deck", shared=True)
+    blocks.run_spice(model, "probe", "* other deck", shared=True)
+    blocks.run_spice(model, "other", "* deck", shared=True)
+    blocks.run_spice(loop, "probe", "* deck", shared=True)
+    assert runs(count) == 4
+
+
+def test_shared_run_waits_for_the_bench_running_it(tmp_path, monkeypatch):
+    count = counting_ngspice(tmp_path, monkeypatch, pause=1.0)
+    model, loop = bench_setup(tmp_path, "model"), bench_setup(tmp_path, "loop")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = [pool.submit(blocks.run_spice, setup, "probe", "* deck", True) for setup in (model, loop)]
+        cpus = sorted(run.result()[1] for run in done)
+    assert runs(count) == 1 and cpus[0] == 0.0
+    assert (model["folder"] / "probe_out.txt").is_file() and (loop["folder"] / "probe_out.txt").is_file()
+
+
+def test_failed_shared_run_fails_and_runs_again_for_the_next_bench(tmp_path, monkeypatch):
+    count = counting_ngspice(tmp_path, monkeypatch, code=1)
+    model, loop = bench_setup(tmp_path, "model"), bench_setup(tmp_path, "loop")
+    for setup in (model, loop):
+        with pytest.raises(blocks.BenchError):
+            blocks.run_spice(setup, "probe", "* deck", shared=True)
+    assert runs(count) == 2
+
+
+def test_folder_outside_a_signoff_run_shares_nothing(tmp_path, monkeypatch):
+    count = counting_ngspice(tmp_path, monkeypatch)
+    setup = bench_setup(tmp_path, "model")
+    setup["folder"] = tmp_path / "alone"
+    setup["folder"].mkdir()
+    blocks.run_spice(setup, "probe", "* deck", shared=True)
+    blocks.run_spice(setup, "probe", "* deck", shared=True)
+    assert runs(count) == 2
+    assert not list(tmp_path.rglob(blocks.SHARED_FOLDER))
 
 
 def test_environment_without_signoff_fails(monkeypatch):
