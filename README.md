@@ -28,22 +28,22 @@ The settling run is the model (below) around the real RTL, with its DCO measured
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band and lock code (block characterisation) | 3, 1060.6 | 0, 1269.4 | 8, 897.3 |
+| band and lock code (block characterisation) | 3, 1060.9 | 0, 1269.3 | 8, 897.3 |
 | ring count, gain counts, Kp code of the check | 136, 222/280, 122 | 106, 225/268, 225 | 173, 221/294, 73 |
-| TDC step (ps), local K_DCO (kHz per LSB) | 26.85, 146.8 | 34.59, 99.34 | 21.06, 194.8 |
-| settling run (model): lock after the start (cycles), 2 tau step settled (ns), mean error at the end (ps) | 74, 90, 11.55 | 97, 50, 18.20 | 75, 100, 12.35 |
-| first transistor run: error at the preset (ppm), lag of the first feedback edge (ps) | 2024, 645.7 | 3596, 1158.7 | 3605, 312.0 |
-| check: start code, start error (ppm), start phase (ps) | 1053, -30, -2.8 | 1258, 31, -6.5 | 891, -91, -2.9 |
+| TDC step (ps), local K_DCO (kHz per LSB) | 26.85, 146.7 | 34.59, 99.35 | 21.06, 194.7 |
+| settling run (model): lock after the start (cycles), 2 tau step settled (ns), mean error at the end (ps) | 68, 90, 14.55 | 108, 90, 17.40 | 61, 90, 13.25 |
+| first transistor run: error at the preset (ppm), lag of the first feedback edge (ps) | 2022, 645.7 | 3597, 1158.7 | 3603, 311.9 |
+| check: start code, start error (ppm), start phase (ps) | 1053, -32, -2.8 | 1258, 28, -6.5 | 891, -94, -3.0 |
 | check: TDC codes, one a cycle | 4 4 6 6 6 5 4 4 3 3 | 4 4 6 6 6 6 5 4 3 2 | 4 4 6 6 6 5 4 3 3 2 |
-| check: error after the step and at the end (ps) | -56.0, 32.1 | -75.6, 56.3 | -43.4, 33.3 |
-| model: error after the step and at the end (ps) | -54.2, 39.8 | -74.8, 35.2 | -42.4, 37.6 |
+| check: error after the step and at the end (ps) | -56.1, 31.9 | -75.6, 56.1 | -43.2, 33.4 |
+| model: error after the step and at the end (ps) | -55.2, 42.8 | -74.8, 36.2 | -43.4, 34.6 |
 | check: DCO edges in every divider period | 10 | 10 | 10 |
 | check: fine code before and after the step's first update, at the end | 1053 to 1038, 1051.9 | 1258 to 1230, 1253.9 | 891 to 882, 890.0 |
-| `model_error_pct` (limit 20) | 14.1 | 31.5 | 10.7 |
+| `model_error_pct` (limit 20) | 19.9 | 29.8 | 5.2 |
 | `lock` | 1 | 1 | 1 |
 | analog power over the check's last 3 cycles, `CLK_OUT` still gated (mW) | 4.430 | 3.467 | 5.787 |
 
-The table comes from the CI run of commit 67ec4f3. In the CI run of commit 4897ab1 the loop locked at tt and slow with the same analog power, model agreement was 19.9 % at tt and 29.8 % at slow, and the bench at fast passed its 90-minute limit in the transistor check, so that run gave no figure at fast. The transistor loop locks at every corner on the extracted TDC core. At slow the model no longer follows the check within the agreement row: both fall by about 75 ps on the step, but the transistor loop then overshoots to 56.3 ps at the end of the check while the model reaches 35.2 ps (31.5 % of the response's peak against the 20 % limit; it was 14.2 % on the schematic core). The drawn core's hysteresis and its ring-to-step ratio, which the model does not carry yet, are the first suspects, and the row stands in `signoff/pending`.
+The table comes from the CI run of commit 093e0c8 (schematic blocks with the extracted TDC core; the settling and comparison runs are the model). The transistor loop locks at every corner. At slow the model does not follow the check within the agreement row: both fall by about 75 ps on the step, but the transistor loop then overshoots to 56.1 ps at the end of the check while the model reaches 36.2 ps (29.8 % of the response's peak against the 20 % limit). At tt the model ends 10.9 ps above the check, 19.9 % against the same limit, so a small change of either loop can move it across. The drawn core's hysteresis and its ring-to-step ratio, which the model does not carry yet, are the first suspects, and the row stands in `signoff/pending`.
 
 ### Model (bench `model`)
 
@@ -60,7 +60,7 @@ The model is the real RTL around real-number SystemVerilog block models whose pa
 | cases, failed checks | 141, 0 | 141, 0 | 141, 0 | at least 6, 0 |
 | integrated jitter at N = 6 and N = 10, estimate (ps rms) | 10.63, 9.72 | 14.07, 13.17 | 12.06, 10.08 | at most 15 (stretch 12) |
 
-Every column comes from the CI run of commit 4897ab1 (schematic blocks with the extracted TDC core, model). Each relock wakes on the error measured on transistors after a standby of 1.31 ms with the refresh, 187, 3264 and 213 ppm at its worst at tt, slow and fast (the DAC table below), and the relock after two refresh periods is among the cases. Lock counts only codes near zero after the acquisition gear, so a cold start at N = 6 entered half a period late at tt no longer declares lock in the gear's last swing, and the 2 tau step is judged on the mean of eight steps, since one step moves by tens of percent with the instant (note on a lock declared in the acquisition gear). On the extracted TDC core the jitter estimate misses the stretch limit of 12 ps at slow and fast.
+Every column comes from the CI run of commit 093e0c8 (schematic blocks with the extracted TDC core, model), which gave every figure of the CI run of commit 4897ab1 again. Each relock wakes on the error measured on transistors after a standby of 1.31 ms with the refresh, 187, 3264 and 213 ppm at its worst at tt, slow and fast (the DAC table below), and the relock after two refresh periods is among the cases. Lock counts only codes near zero after the acquisition gear, so a cold start at N = 6 entered half a period late at tt no longer declares lock in the gear's last swing, and the 2 tau step is judged on the mean of eight steps, since one step moves by tens of percent with the instant (note on a lock declared in the acquisition gear). On the extracted TDC core the jitter estimate misses the stretch limit of 12 ps at slow and fast.
 
 The DCO's frequency is a concave function of the fine code, so a straight line through the counts at fine 256 and 1792 put the preset up to about 100 codes above the lock code, and Kp from the average gain lay 0.88 to 1.16 times off the local gain away from mid-scale. The sequencer now lowers the interpolated place q by (q (1536 - q) 5) >> 15 and scales Kp by (12544 + 5 q) / 16384, which left the preset within about 30 codes and alpha within 0.096 to 0.110 at every ratio (model bench on the committed parameter sets, `--params`, outside CI on commit 97c6e8e). GAIN chooses the band on 64-cycle counts and makes the 256-cycle counts once on the band kept, so a band move costs 172 cycles instead of 557 (`tb_ctrl`), at the price of about 2 µs on every cold start. A cold enable now waits 96 reference cycles more in BIAS, while the steered DAC's held gates charge from zero, and that 0.96 µs leaves the cold start at N = 9 at slow (a band move) at 14.87 µs, 0.13 µs inside its limit (it was 15.14 µs on the schematic TDC core). A cold-enable input from the logic that joins the gate filters at once would let the gates charge in about 0.5 µs and give the time back. The worst cold starts are TRACK entries half a reference period late, a phase that the synchronous restart does not produce (the transistor runs land the first feedback edge 0.3 to 1.2 ns late). The 32-cycle bound on the acquisition gear is built but off, since with two cycles of latency every bound from 32 to 128 cycles cut short such late entries.
 
@@ -107,7 +107,7 @@ The fine DAC is 2048 equal fingers of 0.42/14 um at about 180 nA, each steered e
 | dump node against `vp` at fine 0, 256, 1024, 1792, 2047 (mV) | -1.53, -1.41, -0.98, -0.28, +0.17 | | | `dac_start` on commit 93e313c |
 | start drift from the third reference cycle (ppm, target 100) | 12.5 | 17.8 | 46.6 | block characterisation of the `model` bench, the CI run |
 | wake after 3 us of standby, worst from the third cycle (ppm) | 67 | 65 | | `dac_wake` on commit 9c4b5ae |
-| wake after 1.31 ms of standby (a whole refresh period), largest error of cycles 3 to 10 (ppm, project row `wake_loss`, at most 5000) | 187 | 3264 | 213 | block characterisation of the `model` bench, the CI run of commit 4897ab1 |
+| wake after 1.31 ms of standby (a whole refresh period), largest error of cycles 3 to 10 (ppm, project row `wake_loss`, at most 5000) | 187 | 3264 | 213 | block characterisation of the `model` bench, the CI runs of commits 4897ab1 and 093e0c8 |
 | code-change cost, worst (ps, target 2) | 5.25 | 6.51 | 4.54 | `blocks` at tt on commit d921c8a; slow and fast from the model bench of the CI run of commit 83a9821 (the model bench no longer runs the carries with the binary lines late) |
 | tracking and acquisition steps (ps) | within 0.8 | within 1.0 | -1.96 to +2.58 | `blocks` on commit 0c3d955 |
 
@@ -136,20 +136,20 @@ The TDC benches search each threshold from its expected phase, a fraction of the
 
 ### CPU time of the benches in the CI run
 
-The last whole CI run (`.ci/run` in a fresh clone of commit 4897ab1, empty HOME, 8 cores) took 112.1 minutes and 723 CPU-minutes and ended in SIGNOFF FAIL: the `loop` bench at fast passed its 90-minute limit in its transistor check, so `lock_corners` and `model_agreement` gave no value at fast. It started 17 minutes in, when a `dco` run ended, and the loop benches' two transistor runs took 1,499 to 1,956 CPU-seconds each. The model benches took 65, 57 and 76 minutes at tt, slow and fast and met every check. The TDC core's run ended in SIGNOFF PASS. The CI run of commit 75842bd took 113.0 minutes, with its loop bench at fast at 88 minutes. The run is far past the 60 minutes that CI aims at and close to CI's 120, and the loop bench's transistor runs and the block characterisation that the model and loop benches each make are what is left to cut (note on the CI time with the drawn TDC core). Wall times of each bench, from its first to its last file, and each bench's limit:
+The last whole CI run (`.ci/run` in a fresh clone of commit 093e0c8, empty HOME, 8 cores) took 90.1 minutes and 593 CPU-minutes and ended in SIGNOFF OPEN, every failed row being in `signoff/pending`; the TDC core's run ended in SIGNOFF PASS. The model and loop benches of a corner share the block runs that both make (the two halves of the band table, the TDC sweep, the DCO transient and the points about the N = 10 lock code): whichever bench asks first runs the deck, the other waits and copies its output, and the figures came out the same as in the CI run of commit 4897ab1, which made every run twice and took 112.1 minutes and 723 CPU-minutes. The loop benches start when a `dco` run ends, 10 to 16 minutes in, and are the longest path: their first transistor run (1,366 to 1,431 CPU-seconds, 37 minutes of wall time at tt beside the model benches) and then their check (1,874 to 1,951 CPU-seconds, 33 minutes). The run stays far past the 40 minutes and 200 CPU-minutes that CI aims at (note on the CI time with the drawn TDC core). Wall times of each bench, from its first to its last file, and each bench's limit:
 
 | bench | tt | slow | fast | limit (minutes) |
 |---|---|---|---|---|
-| `dco` (minutes) | 9.6 | 8.4 | 15.8 | 30 |
-| `tdc`, each of 10 mismatch samples at tt (minutes) | 1.1 to 5.0 | | | 20 |
-| `tdc` of `signoff/tdc.toml`, one at a time (minutes) | 20.3 | 20.3 | 16.0 | 30 |
-| `bias_start` (minutes) | 5.0 | 5.9 | 5.4 | 30 |
-| `dac_carry`, each of 10 mismatch samples at tt (minutes) | 0.7 to 1.0 | | | 30 |
-| `model` (minutes) | 65 | 57 | 76 | 90 |
-| `loop` (minutes; CPU seconds) | 89; 6,172 | 85; 5,661 | over 90 | 90 |
+| `dco` (minutes) | 12.4 | 9.8 | 16.5 | 30 |
+| `tdc`, each of 10 mismatch samples at tt (minutes) | 4.0 to 6.4 | | | 20 |
+| `tdc` of `signoff/tdc.toml` (minutes) | 27.3 | 9.2 | 14.6 | 45 |
+| `bias_start` (minutes) | 7.5 | 7.4 | 7.9 | 30 |
+| `dac_carry`, each of 10 mismatch samples at tt (minutes) | 1.0 to 1.5 | | | 30 |
+| `model` (minutes) | 47.0 | 43.8 | 54.0 | 90 |
+| `loop` (minutes; CPU seconds of its own runs) | 70.1; 4,054 | 67.5; 3,863 | 68.3; 4,235 | 90 |
 | `logic` (minutes, all corners) | 0.7 | | | 10 |
 
-Of the loop bench's CPU time at tt, the first transistor run took 1,432 s and the check 1,403 s, each 193 and 201 reference cycles from the bias enable with the DCO started on cycle 189, the DCO transient 898 s, the band table 700 s and the TDC sweep 213 s.
+Of the loop bench's CPU time at tt, the first transistor run took 1,393 s and the check 1,950 s, each 193 and 202 reference cycles from the bias enable with the DCO started on cycle 190, the points about the N = 10 lock code 471 s (the model bench waited on this run and copied it) and the carries 199 s; the band table (553 s), the TDC sweep (167 s) and the DCO transient (851 s) were the model bench's runs.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and the design failures met on the way are in `doc/notes/`.
 
@@ -196,11 +196,11 @@ The sequence, its cycle counts and the error bits are described in the sequencer
 The machine needs the tools of a SKY130 analog flow on PATH (xschem, ngspice 45 with XSPICE and `ivlng`, Icarus Verilog, Yosys with `read_slang`, Magic, `signoff`), the kit in `$PDK_ROOT/sky130A`, GNU make and Python 3 with the packages of `requirements.txt`.
 
 ```
-python3 -m pip install -r requirements.txt && make loop    # the typical-corner loop bench and its figures, about 5 minutes
+python3 -m pip install -r requirements.txt && make loop    # the typical-corner loop bench and its figures, over an hour
 python3 -m pip install -r requirements.txt && make test    # the tests: pytest, then signoff run on each configuration
 ```
 
-`make loop` runs the loop bench at tt under its own name (`loop_summary`), which no row judges, so a row that is not built yet cannot fail it. It prints a line as each stage starts (block characterisation, first transistor run, settling run, check, comparison) and ends with a table of lock, model agreement and analog power beside the specification's limits. It exits with an error only when a simulation fails, and it signs nothing off. `make loop` took 5.3 minutes and 452 CPU-seconds on 8 cores on commit 0b3c8e0. `make test` is what CI runs (`.ci/run`); on this machine it takes well over an hour (see the CPU times above). `make netlists` writes the leaf cells' SPICE from the schematics, `make gds` draws the TDC core (`build/gds/tdc_core.gds`, about 2 s of Magic; `make` does both), `make layout-plot` redraws its picture, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
+`make loop` runs the loop bench at tt under its own name (`loop_summary`), which no row judges, so a row that is not built yet cannot fail it. It prints a line as each stage starts (block characterisation, first transistor run, settling run, check, comparison) and ends with a table of lock, model agreement and analog power beside the specification's limits. It exits with an error only when a simulation fails, and it signs nothing off. `make loop` makes every block run itself, with no model bench beside it to share them: in the CI run of commit 4897ab1, where the loop bench did the same, it took 89 minutes and 6,172 CPU-seconds at tt. `make test` is what CI runs (`.ci/run`); on this machine it takes about an hour and a half (see the CPU times above). `make netlists` writes the leaf cells' SPICE from the schematics, `make gds` draws the TDC core (`build/gds/tdc_core.gds`, about 2 s of Magic; `make` does both), `make layout-plot` redraws its picture, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
 
 ## Tree
 

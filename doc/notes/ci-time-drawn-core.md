@@ -35,3 +35,12 @@ The CI run of commit 67ec4f3 (six runs at once, the TDC core's run on one core) 
 The whole run stays far above the 60 minutes that CI aims at on machines of this speed. The loop bench's two transistor runs, 189 reference cycles each before the DCO starts, and the model bench's characterisation are what is left to cut.
 
 With the wake from held gates in the model bench's characterisation, the CI run of commit 79f5cff did not end within CI's 120 minutes. The wake then came just before the second refresh instead of the sixth and with five cycles before the standby (346 against 442 CPU-seconds at slow), and the model bench runs both ratios' noise budgets at once. The CI run of commit 75842bd took 113.0 minutes (the loop benches ended 92 to 108 minutes in, the one at fast after 88 minutes; scratch runs shared the machine for its last 25 minutes), and that of commit 4897ab1 112.1 minutes and 723 CPU-minutes, with the loop bench at fast stopped at its 90-minute limit in the transistor check. The loop benches start only when a `dco` run ends (10 to 17 minutes in) and are the longest path; their first transistor run and check took 1,499 to 1,956 CPU-seconds each at tt and slow, against about 1,400 in the run of commit 67ec4f3, beside model benches that now run 141 cases and two noise budgets at once.
+
+## Shared block runs
+
+The model and loop benches of a corner made the same block runs twice: both halves of the band table, the TDC sweep, the DCO transient and the points about the N = 10 lock code gave byte-equal decks and outputs in the CI run of commit 4897ab1, about 2,400 CPU-seconds a corner. A block run is now keyed by its name, its deck and the contents of the header, the cells and the block sources that it includes, and runs once in a folder beside the benches' folders of the signoff run (`shared_runs`). A bench that asks for a run that the other has started waits on a file lock and then copies its output files; a run that failed or was stopped is run again by the next bench that asks. A folder outside a signoff run shares nothing, so `signoff sim` of one bench and `make loop` still make every run themselves. The TDC sweep now goes beside both halves of the band table, and the loop bench's first transistor run is queued ahead of the carries, so that it starts as soon as the table and the ring are known.
+
+The CI run of commit 093e0c8 took 90.1 minutes and 593 CPU-minutes (112.1 and 723 before) and ended in SIGNOFF OPEN, with every model and loop figure the same as in the run of commit 4897ab1 and the loop bench at fast locked (model agreement 5.2 %). The model benches took 44 to 54 minutes and the loop benches 68 to 70; each loop bench took the band table, the TDC sweep and the DCO transient from the model bench, and the model bench took the points about the N = 10 lock code from the loop bench. The loop benches' first transistor run started 10 to 17 minutes in, at once, and took 37 minutes of wall time at tt for 1,393 CPU-seconds beside the model benches (load 13 to 16), and the check 33 minutes for 1,950 CPU-seconds (load 6 to 10). The TDC core's bench at tt, on one core beside, took 27.3 minutes in that first half hour, so its time-out is now 45 minutes instead of 30.
+
+A lower priority for the model bench (`nice`) would give the loop bench's first run its whole core, but the model bench also runs the DCO transient that the loop bench's check waits for, which would then end after the first run; it was not tried. The two transistor runs, 190 reference cycles each before the DCO starts, remain the longest path.
+
