@@ -351,3 +351,22 @@ Ninth reading: held gates in a long standby
      - serious
      - gates refreshed every 655 µs in STANDBY
      - ``wake_loss``, ``relock``, ``tb_ctrl``
+
+
+Tenth reading: documents
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R53
+     - README gave bandwidths at N = 7 to 9 from table chords, and omitted the fine override's narrow pull-in and floating supply nodes named after parameters.
+     - minor
+     - figures withdrawn, both stated
+     - none; documents

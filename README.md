@@ -54,13 +54,13 @@ The model is the real RTL around real-number SystemVerilog block models whose pa
 | cold start to lock, worst over every ratio (µs) | 14.69 (N = 6) | 14.87 (N = 9) | 14.17 (N = 8) | at most 15 |
 | cold start, worst at N = 6, 7, 8, 9, 10 (µs) | 14.69, 13.40, 13.08, 13.56, 13.15 | 12.96, 13.19, 13.02, 14.87, 13.80 | 14.09, 13.77, 14.17, 13.69, 13.55 | |
 | relock after 1 % drift, on the wake from held gates, worst over every ratio (µs) | 2.06 | 1.98 | 2.68 | at most 3 (stretch 1.5) |
-| bandwidth at N = 6, 7, 8, 9, 10 (MHz) | 3.15, 3.46, 3.32, 3.63, 3.19 | 3.14, 2.78, 2.95, 2.88, 2.98 | 2.85, 3.41, 2.69, 3.54, 3.06 | 2.5 to 4.0 |
+| bandwidth at N = 6 and 10 (MHz); the figures at N = 7 to 9 are withdrawn (below) | 3.15, 3.19 | 3.14, 2.98 | 2.85, 3.06 | 2.5 to 4.0 |
 | simulated 2 tau step against the sampled loop of two cycles of latency, mean of eight steps; worst single step, not judged (%) | 10.5; 24.4 | 11.2; 41.5 | 8.9; 25.6 | a check at 25 on the mean |
 | search error with both error references | 1 | 1 | 1 | 1 |
 | cases, failed checks | 141, 0 | 141, 0 | 141, 0 | at least 6, 0 |
 | integrated jitter at N = 6 and N = 10, estimate (ps rms) | 10.63, 9.72 | 14.07, 13.17 | 12.06, 10.08 | at most 15 (stretch 12) |
 
-Every column comes from the CI run of commit 093e0c8 (schematic blocks with the extracted TDC core, model), which gave every figure of the CI run of commit 4897ab1 again. Each relock wakes on the error measured on transistors after a standby of 1.31 ms with the refresh, 187, 3264 and 213 ppm at its worst at tt, slow and fast (the DAC table below), and the relock after two refresh periods is among the cases. Lock counts only codes near zero after the acquisition gear, so a cold start at N = 6 entered half a period late at tt no longer declares lock in the gear's last swing, and the 2 tau step is judged on the mean of eight steps, since one step moves by tens of percent with the instant (note on a lock declared in the acquisition gear). On the extracted TDC core the jitter estimate misses the stretch limit of 12 ps at slow and fast.
+Every column comes from the CI run of commit 093e0c8 (schematic blocks with the extracted TDC core, model), which gave every figure of the CI run of commit 4897ab1 again. At N = 7 to 9 the model bench takes the DCO's local gain from its table, which holds fine 0, 256, 1024, 1792 and 2047 and points about the N = 6 and N = 10 lock codes only, so the gain there is the slope of a chord and not the local gain about that ratio's lock code, and the bandwidths at those ratios are not given. The bandwidth row's judged figure is the worst over every ratio, and at each corner it falls at one of N = 7 to 9 (3.63, 2.78 and 2.69 MHz at tt, slow and fast), so it rests on the same chords. Each relock wakes on the error measured on transistors after a standby of 1.31 ms with the refresh, 187, 3264 and 213 ppm at its worst at tt, slow and fast (the DAC table below), and the relock after two refresh periods is among the cases. Lock counts only codes near zero after the acquisition gear, so a cold start at N = 6 entered half a period late at tt no longer declares lock in the gear's last swing, and the 2 tau step is judged on the mean of eight steps, since one step moves by tens of percent with the instant (note on a lock declared in the acquisition gear). On the extracted TDC core the jitter estimate misses the stretch limit of 12 ps at slow and fast.
 
 The DCO's frequency is a concave function of the fine code, so a straight line through the counts at fine 256 and 1792 put the preset up to about 100 codes above the lock code, and Kp from the average gain lay 0.88 to 1.16 times off the local gain away from mid-scale. The sequencer now lowers the interpolated place q by (q (1536 - q) 5) >> 15 and scales Kp by (12544 + 5 q) / 16384, which left the preset within about 30 codes and alpha within 0.096 to 0.110 at every ratio (model bench on the committed parameter sets, `--params`, outside CI on commit 97c6e8e). GAIN chooses the band on 64-cycle counts and makes the 256-cycle counts once on the band kept, so a band move costs 172 cycles instead of 557 (`tb_ctrl`), at the price of about 2 µs on every cold start. A cold enable now waits 96 reference cycles more in BIAS, while the steered DAC's held gates charge from zero, and that 0.96 µs leaves the cold start at N = 9 at slow (a band move) at 14.87 µs, 0.13 µs inside its limit (it was 15.14 µs on the schematic TDC core). A cold-enable input from the logic that joins the gate filters at once would let the gates charge in about 0.5 µs and give the time back. The worst cold starts are TRACK entries half a reference period late, a phase that the synchronous restart does not produce (the transistor runs land the first feedback edge 0.3 to 1.2 ns late). The 32-cycle bound on the acquisition gear is built but off, since with two cycles of latency every bound from 32 to 128 cycles cut short such late entries.
 
@@ -187,6 +187,8 @@ A valid DIV_N write while CTRL.enable is set takes effect on the next reference 
 | STANDBY | stays in STANDBY; the wake runs WAKE and then SEARCH instead of resuming |
 | HALT | stays in HALT until `enable` is cleared |
 
+Under the fine override (CTRL bit 3) the preset is FINE_OVR. TRACK acquires only from a FINE_OVR near the lock code; from one far off, every TRACK entry times out and restarts from the same preset, and no error bit is set.
+
 Under the calibration override (CTRL bit 4) the written counts belong to the old ratio. The write marks GAIN_LOW and GAIN_HIGH stale, STATUS.err_cal reads 1 until both have been written again (in either order), and the sequencer waits in KP with the DCO at BAND_OVR and never enters TRACK meanwhile. When the second count arrives it goes on into START and TRACK by itself.
 
 The sequence, its cycle counts and the error bits are described in the sequencer's note under `doc/notes/`.
@@ -199,6 +201,8 @@ The machine needs the tools of a SKY130 analog flow on PATH (xschem, ngspice 45 
 python3 -m pip install -r requirements.txt && make loop    # the typical-corner loop bench and its figures, over an hour
 python3 -m pip install -r requirements.txt && make test    # the tests: pytest, then signoff run on each configuration
 ```
+
+A deck that calls `igla_analog` must not name its nodes after a parameter (such as `vdd`), since ngspice 45 then leaves those ports floating (note on supply nodes past the hundredth token of a call).
 
 `make loop` runs the loop bench at tt under its own name (`loop_summary`), which no row judges, so a row that is not built yet cannot fail it. It prints a line as each stage starts (block characterisation, first transistor run, settling run, check, comparison) and ends with a table of lock, model agreement and analog power beside the specification's limits. It exits with an error only when a simulation fails, and it signs nothing off. `make loop` makes every block run itself, with no model bench beside it to share them: in the CI run of commit 4897ab1, where the loop bench did the same, it took 89 minutes and 6,172 CPU-seconds at tt. `make test` is what CI runs (`.ci/run`); on this machine it takes about an hour and a half (see the CPU times above). `make netlists` writes the leaf cells' SPICE from the schematics, `make gds` draws the TDC core (`build/gds/tdc_core.gds`, about 2 s of Magic; `make` does both), `make layout-plot` redraws its picture, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
 

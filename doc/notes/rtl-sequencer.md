@@ -77,7 +77,7 @@ Every step that acts before TRACK is one operation a cycle, because these paths 
 | bit | effect |
 |---|---|
 | `band_override` | SEARCH is skipped, GAIN runs once at BAND_OVR |
-| `fine_override` | the preset is FINE_OVR |
+| `fine_override` | the preset is FINE_OVR; TRACK acquires only from a FINE_OVR near the lock code, and from one far off every TRACK entry times out and restarts from the same preset, with no error bit set |
 | `cal_override` | SEARCH, CAL and GAIN are skipped, KP uses CAL_COUNT, GAIN_LOW and GAIN_HIGH, and the band is BAND_OVR |
 
 DIV_N is taken into `div_n` on entry to SEARCH, or in START under `cal_override`. A change of `cal_override` between SEARCH and START restarts the search, because the counts in use change with it.
