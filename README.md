@@ -136,20 +136,21 @@ The TDC benches search each threshold from its expected phase, a fraction of the
 
 ### CPU time of the benches in the CI run
 
-The last whole CI run (`.ci/run` in a fresh clone of commit 093e0c8, empty HOME, 8 cores) took 90.1 minutes and 593 CPU-minutes and ended in SIGNOFF OPEN, every failed row being in `signoff/pending`; the TDC core's run ended in SIGNOFF PASS. The model and loop benches of a corner share the block runs that both make (the two halves of the band table, the TDC sweep, the DCO transient and the points about the N = 10 lock code): whichever bench asks first runs the deck, the other waits and copies its output, and the figures came out the same as in the CI run of commit 4897ab1, which made every run twice and took 112.1 minutes and 723 CPU-minutes. The loop benches start when a `dco` run ends, 10 to 16 minutes in, and are the longest path: their first transistor run (1,366 to 1,431 CPU-seconds, 37 minutes of wall time at tt beside the model benches) and then their check (1,874 to 1,951 CPU-seconds, 33 minutes). The run stays far past the 40 minutes and 200 CPU-minutes that CI aims at (note on the CI time with the drawn TDC core). Wall times of each bench, from its first to its last file, and each bench's limit:
+The last whole CI run (`.ci/run` in a fresh clone of commit 6394a20, empty HOME, 8 cores) took 111.6 minutes and 741 CPU-minutes and ended in SIGNOFF OPEN, every failed row being in `signoff/pending`; the TDC core's run ended in SIGNOFF PASS. It gave every figure of the CI run of commit 093e0c8, the same decks, which took 90.1 minutes and 593 CPU-minutes on the same machine earlier: each run took 15 to 25 % more CPU time the second time. The model and loop benches of a corner share the block runs that both make (the two halves of the band table, the TDC sweep, the DCO transient and the points about the N = 10 lock code): whichever bench asks first runs the deck, and the other waits and copies its output. The CI run of commit 4897ab1, which made every such run twice, took 112.1 minutes and 723 CPU-minutes. The loop benches start when a `dco` run ends, 10 to 26 minutes in, and are the longest path: their first transistor run (1,366 to 1,698 CPU-seconds over both runs, 37 to 45 minutes of wall time beside the model benches) and then their check (1,874 to 2,288 CPU-seconds, 33 to 39 minutes). The run lies within 10 minutes of CI's 120-minute limit on the slower of the two, far past the 40 minutes and 200 CPU-minutes that CI aims at (note on the CI time with the drawn TDC core). Wall times of each bench in the two runs (093e0c8; 6394a20), from its first to its last file, and each bench's time-out as it is now:
 
-| bench | tt | slow | fast | limit (minutes) |
+| bench | tt | slow | fast | time-out (minutes) |
 |---|---|---|---|---|
-| `dco` (minutes) | 12.4 | 9.8 | 16.5 | 30 |
-| `tdc`, each of 10 mismatch samples at tt (minutes) | 4.0 to 6.4 | | | 20 |
-| `tdc` of `signoff/tdc.toml` (minutes) | 27.3 | 9.2 | 14.6 | 45 |
-| `bias_start` (minutes) | 7.5 | 7.4 | 7.9 | 30 |
-| `dac_carry`, each of 10 mismatch samples at tt (minutes) | 1.0 to 1.5 | | | 30 |
-| `model` (minutes) | 47.0 | 43.8 | 54.0 | 90 |
-| `loop` (minutes; CPU seconds of its own runs) | 70.1; 4,054 | 67.5; 3,863 | 68.3; 4,235 | 90 |
-| `logic` (minutes, all corners) | 0.7 | | | 10 |
+| `dco` (minutes) | 12.4; 20.2 | 9.8; 15.1 | 16.5; 25.9 | 45 |
+| `tdc`, each of 10 mismatch samples at tt (minutes) | 4.0 to 6.4; 5.0 to 7.4 | | | 20 |
+| `tdc` of `signoff/tdc.toml` (minutes) | 27.3; 34.5 | 9.2; 34.4 | 14.6; 19.7 | 45 |
+| `bias_start` (minutes) | 7.5; 9.8 | 7.4; 10.2 | 7.9; 9.3 | 30 |
+| `dac_carry`, each of 10 mismatch samples at tt (minutes) | 1.0 to 1.5; 1.1 to 1.5 | | | 30 |
+| `model` (minutes) | 47.0; 60.9 | 43.8; 57.2 | 54.0; 69.7 | 90 |
+| `loop` (minutes) | 70.1; 82.6 | 67.5; 79.0 | 68.3; 79.5 | 105 |
+| `loop`, CPU seconds of its own runs | 4,054; 4,731 | 3,863; 4,470 | 4,235; 4,994 | |
+| `logic` (minutes, all corners) | 0.7; 0.9 | | | 10 |
 
-Of the loop bench's CPU time at tt, the first transistor run took 1,393 s and the check 1,950 s, each 193 and 202 reference cycles from the bias enable with the DCO started on cycle 190, the points about the N = 10 lock code 471 s (the model bench waited on this run and copied it) and the carries 199 s; the band table (553 s), the TDC sweep (167 s) and the DCO transient (851 s) were the model bench's runs.
+The time-outs of the `dco` bench, the loop bench and the TDC core's bench were 30, 90 and 30 minutes in both runs. Of the loop bench's CPU time at tt in the run of commit 093e0c8, the first transistor run took 1,393 s and the check 1,950 s, each 193 and 202 reference cycles from the bias enable with the DCO started on cycle 190, the points about the N = 10 lock code 471 s (the model bench waited on this run and copied it) and the carries 199 s; the band table (553 s), the TDC sweep (167 s) and the DCO transient (851 s) were the model bench's runs.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and the design failures met on the way are in `doc/notes/`.
 
@@ -204,7 +205,7 @@ python3 -m pip install -r requirements.txt && make test    # the tests: pytest, 
 
 A deck that calls `igla_analog` must not name its nodes after a parameter (such as `vdd`), since ngspice 45 then leaves those ports floating (note on supply nodes past the hundredth token of a call).
 
-`make loop` runs the loop bench at tt under its own name (`loop_summary`), which no row judges, so a row that is not built yet cannot fail it. It prints a line as each stage starts (block characterisation, first transistor run, settling run, check, comparison) and ends with a table of lock, model agreement and analog power beside the specification's limits. It exits with an error only when a simulation fails, and it signs nothing off. `make loop` makes every block run itself, with no model bench beside it to share them: in the CI run of commit 4897ab1, where the loop bench did the same, it took 89 minutes and 6,172 CPU-seconds at tt. `make test` is what CI runs (`.ci/run`); on this machine it takes about an hour and a half (see the CPU times above). `make netlists` writes the leaf cells' SPICE from the schematics, `make gds` draws the TDC core (`build/gds/tdc_core.gds`, about 2 s of Magic; `make` does both), `make layout-plot` redraws its picture, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
+`make loop` runs the loop bench at tt under its own name (`loop_summary`), which no row judges, so a row that is not built yet cannot fail it. It prints a line as each stage starts (block characterisation, first transistor run, settling run, check, comparison) and ends with a table of lock, model agreement and analog power beside the specification's limits. It exits with an error only when a simulation fails, and it signs nothing off. `make loop` makes every block run itself, with no model bench beside it to share them: in the CI run of commit 4897ab1, where the loop bench did the same, it took 89 minutes and 6,172 CPU-seconds at tt. `make test` is what CI runs (`.ci/run`); on this machine it takes an hour and a half to two hours (see the CPU times above). `make netlists` writes the leaf cells' SPICE from the schematics, `make gds` draws the TDC core (`build/gds/tdc_core.gds`, about 2 s of Magic; `make` does both), `make layout-plot` redraws its picture, and `signoff sim signoff/igla.toml BENCH --corner tt` runs one bench at one corner. Runs outside CI are make targets: `make loop-full` (the whole transistor loop), `make crossings` (the block benches at the crossings of process, supply, temperature and passives), `make model-sweep` (the saturated integral weight over the relock cases) and `python3 benches/make_params.py` (the corners' parameter sets of the logic bench).
 
 ## Tree
 
