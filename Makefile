@@ -54,8 +54,9 @@ pytest: all
 # The pending list comes first, so that signoff's verdict is the last line.
 # The drawn TDC core's run goes beside the main one and its log is shown first, so that
 # the main verdict is the last line. Either run failing fails the target.
-# The TDC core's run takes one core, so that its layout checks and its three bench runs
-# go one after another beside the main run. The main run takes six runs at once: its
+# The TDC core's run takes one core, so that its layout checks and bench runs go beside
+# the main run (signoff -j 1 was seen to start its runs at tt and slow together, and the
+# one at fast after them). The main run takes six runs at once: its
 # model and loop benches run up to three ngspice processes each on the one core that
 # signoff gives a command (the loop bench waits on the runs that the model bench shares
 # with it), and with every bench started together the load stood at 16 on 8 cores and

@@ -20,7 +20,7 @@ div_clk ─[ring mux]─[ inverter line, 8 taps ]─────────┘ 
 
 ## Results
 
-Every figure below comes from the schematic, from the extracted layout of the drawn TDC core (the one drawn cell, simulated extracted in every bench), or from the model fitted to them, at the corners of the specification: tt (1.80 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). Unless a table says otherwise, its run is the last whole `signoff run signoff/igla.toml` of this tree, made by `.ci/run` in a fresh clone (called "the CI run" below). Random jitter and phase noise are estimates.
+Every figure below comes from the schematic, from the extracted layout of the drawn TDC core (the one drawn cell, simulated extracted in every bench), or from the model fitted to them, at the corners of the specification: tt (1.80 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C). Unless a table says otherwise, its run is the last whole `signoff run signoff/igla.toml`, made by `.ci/run` in a fresh clone of commit 6394a20 (called "the CI run" below; the commit after it changes time-outs and documents only). Random jitter and phase noise are estimates.
 
 ### Loop at N = 10 (bench `loop`, two-run form)
 
@@ -78,13 +78,13 @@ DCO loaded by the divider at N = 10 and the output buffer into 200 fF, all 16 ba
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| lowest frequency, band 15 fine 0 (MHz) | 360.6 | 246.4 | 546.7 | at most 600 |
+| lowest frequency, band 15 fine 0 (MHz) | 360.8 | 246.4 | 546.6 | at most 600 |
 | highest frequency, band 0 fine 2047 (MHz) | 1529.0 | 1067.9 | 2236.8 | at least 1000 |
 | smallest overlap of adjacent bands (%) | 58.9 | 48.3 | 65.5 | at least 10 |
 | smallest overlap of adjacent acquisition windows (%) | 29.6 | 11.7 | 41.2 | |
 | largest tracking LSB (ppm of f) | 180 | 156 | 202 | plan 150 |
 | smallest fine span (% of band centre) | 27.1 | 23.6 | 29.2 | plan 25 |
-| held-code drift from -40 to 105 °C, worst band (% of f) | 1.12 | 4.09 | 4.22 | project row, at most 4 |
+| held-code drift from -40 to 105 °C, worst band (% of f) | 1.12 | 4.08 | 4.21 | project row, at most 4 |
 | bias start into the DAC, worst of three loads (ns) | 127.5 | 170.9 | 89.0 | project row `bias_start_dac`, at most 300 |
 
 The bias is shaped against the ring's temperature drift: its current falls from 31.3 to 27.0 µA from -40 to 105 °C at tt (bench `bias`, run once outside CI on commit e78cfab, schematic). Its start-up loop, which had a phase margin of -20° and oscillated at 59 MHz, is compensated by a resistor and two MIM capacitors (74 to 85° of margin in a loop-gain AC run of the bias alone at the three corners, outside CI, schematic), and the `bias_start` bench settles it with the DAC as its load, the DCO stopped, running and disabled. With the held off plates and the steered DAC the drift is 1.12 % at tt but 4.09 % at slow and 4.22 % at fast, because the ring's own temperature rise changes with process and supply (notes on the bias under `doc/notes/`, the third recorded attempt in the note on the drift). The `dco` bench at the four crossings (`make crossings`, outside CI on commit 75fd811, schematic) gave:
@@ -102,8 +102,8 @@ The fine DAC is 2048 equal fingers of 0.42/14 um at about 180 nA, each steered e
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| tracking steps, worst distance from 1 LSB, 10 mismatch samples | 0.117 | | | `dac_carry`, the CI run (project row, at most 0.25) |
-| other carries, 10 mismatch samples (LSB) | 0.53 to 1.59 | | | same (project rows, 0 to 2) |
+| tracking steps, worst distance from 1 LSB, 10 mismatch samples | 0.077 | | | `dac_carry`, the CI run (project row, at most 0.25) |
+| other carries, 10 mismatch samples (LSB) | 0.61 to 1.51 | | | same (project rows, 0 to 2) |
 | dump node against `vp` at fine 0, 256, 1024, 1792, 2047 (mV) | -1.53, -1.41, -0.98, -0.28, +0.17 | | | `dac_start` on commit 93e313c |
 | start drift from the third reference cycle (ppm, target 100) | 12.5 | 17.8 | 46.6 | block characterisation of the `model` bench, the CI run |
 | wake after 3 us of standby, worst from the third cycle (ppm) | 67 | 65 | | `dac_wake` on commit 9c4b5ae |
@@ -136,21 +136,22 @@ The TDC benches search each threshold from its expected phase, a fraction of the
 
 ### CPU time of the benches in the CI run
 
-The last whole CI run (`.ci/run` in a fresh clone of commit 6394a20, empty HOME, 8 cores) took 111.6 minutes and 741 CPU-minutes and ended in SIGNOFF OPEN, every failed row being in `signoff/pending`; the TDC core's run ended in SIGNOFF PASS. It gave every figure of the CI run of commit 093e0c8, the same decks, which took 90.1 minutes and 593 CPU-minutes on the same machine earlier: each run took 15 to 25 % more CPU time the second time. The model and loop benches of a corner share the block runs that both make (the two halves of the band table, the TDC sweep, the DCO transient and the points about the N = 10 lock code): whichever bench asks first runs the deck, and the other waits and copies its output. The CI run of commit 4897ab1, which made every such run twice, took 112.1 minutes and 723 CPU-minutes. The loop benches start when a `dco` run ends, 10 to 26 minutes in, and are the longest path: their first transistor run (1,366 to 1,698 CPU-seconds over both runs, 37 to 45 minutes of wall time beside the model benches) and then their check (1,874 to 2,288 CPU-seconds, 33 to 39 minutes). The run lies within 10 minutes of CI's 120-minute limit on the slower of the two, far past the 40 minutes and 200 CPU-minutes that CI aims at (note on the CI time with the drawn TDC core). Wall times of each bench in the two runs (093e0c8; 6394a20), from its first to its last file, and each bench's time-out as it is now:
+The last whole CI run (`.ci/run` in a fresh clone of commit 6394a20, empty HOME, 8 cores) took 111.6 minutes and 744 CPU-minutes and ended in SIGNOFF OPEN, every failed row being in `signoff/pending`; the TDC core's run ended in SIGNOFF PASS. It gave every figure of the CI run of commit 093e0c8, the same decks, which took 90.1 minutes and 593 CPU-minutes on the same machine earlier: the loop benches' transistor runs took 11 to 23 % more CPU time the second time, and the whole run 25 % more. The model and loop benches of a corner share the block runs that both make (the two halves of the band table, the TDC sweep, the DCO transient and the points about the N = 10 lock code): whichever bench asks first runs the deck, and the other waits and copies its output. The CI run of commit 4897ab1, which made every such run twice, took 112.1 minutes and 723 CPU-minutes. The loop benches start when a `dco` run ends, 10 to 26 minutes in, and are the longest path: their first transistor run (1,366 to 1,698 CPU-seconds over both runs, 37 to 45 minutes of wall time beside the model benches) and then their check (1,874 to 2,288 CPU-seconds, 33 to 39 minutes). The run lies within 10 minutes of CI's 120-minute limit on the slower of the two, far past the 40 minutes and 200 CPU-minutes that CI aims at (note on the CI time with the drawn TDC core). Wall times of each bench in the two runs (093e0c8; 6394a20), from its first to its last file, and each bench's time-out as it is now:
 
 | bench | tt | slow | fast | time-out (minutes) |
 |---|---|---|---|---|
 | `dco` (minutes) | 12.4; 20.2 | 9.8; 15.1 | 16.5; 25.9 | 45 |
 | `tdc`, each of 10 mismatch samples at tt (minutes) | 4.0 to 6.4; 5.0 to 7.4 | | | 20 |
-| `tdc` of `signoff/tdc.toml` (minutes) | 27.3; 34.5 | 9.2; 34.4 | 14.6; 19.7 | 45 |
+| `tdc` of `signoff/tdc.toml`, its ngspice run (minutes) | 27.3; 34.4 | 9.2; 13.9 | 14.6; 19.7 | 45 |
 | `bias_start` (minutes) | 7.5; 9.8 | 7.4; 10.2 | 7.9; 9.3 | 30 |
 | `dac_carry`, each of 10 mismatch samples at tt (minutes) | 1.0 to 1.5; 1.1 to 1.5 | | | 30 |
 | `model` (minutes) | 47.0; 60.9 | 43.8; 57.2 | 54.0; 69.7 | 90 |
 | `loop` (minutes) | 70.1; 82.6 | 67.5; 79.0 | 68.3; 79.5 | 105 |
 | `loop`, CPU seconds of its own runs | 4,054; 4,731 | 3,863; 4,470 | 4,235; 4,994 | |
+| `model`, CPU seconds of its ngspice block runs and its cases, 6394a20 only | 4,546 | 3,769 | 5,873 | |
 | `logic` (minutes, all corners) | 0.7; 0.9 | | | 10 |
 
-The time-outs of the `dco` bench, the loop bench and the TDC core's bench were 30, 90 and 30 minutes in both runs. Of the loop bench's CPU time at tt in the run of commit 093e0c8, the first transistor run took 1,393 s and the check 1,950 s, each 193 and 202 reference cycles from the bias enable with the DCO started on cycle 190, the points about the N = 10 lock code 471 s (the model bench waited on this run and copied it) and the carries 199 s; the band table (553 s), the TDC sweep (167 s) and the DCO transient (851 s) were the model bench's runs.
+The time-outs of the `dco` bench, the loop bench and the TDC core's bench were 30, 90 and 30 minutes in both runs. The model bench's CPU time is the sum of the CPU times that its block runs recorded (`shared_runs/*/done.json`) and its cases' `cpu_s`; its two noise budgets and the `dco`, `tdc`, `bias_start`, `dac_carry` and `logic` benches and the TDC core's run report no CPU time, and with pytest and the builds they make up the remaining 16,252 CPU-seconds of the run's 44,635 (user and system time from `/usr/bin/time` around `.ci/run`). Of the loop bench's CPU time at tt in the run of commit 093e0c8, the first transistor run took 1,393 s and the check 1,950 s, each 193 and 202 reference cycles from the bias enable with the DCO started on cycle 190, the points about the N = 10 lock code 471 s (the model bench waited on this run and copied it) and the carries 199 s; the band table (553 s), the TDC sweep (167 s) and the DCO transient (851 s) were the model bench's runs.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and the design failures met on the way are in `doc/notes/`.
 

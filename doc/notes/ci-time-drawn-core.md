@@ -44,5 +44,5 @@ The CI run of commit 093e0c8 took 90.1 minutes and 593 CPU-minutes (112.1 and 72
 
 A lower priority for the model bench (`nice`) would give the loop bench's first run its whole core, but the model bench also runs the DCO transient that the loop bench's check waits for, which would then end after the first run; it was not tried. The two transistor runs, 190 reference cycles each before the DCO starts, remain the longest path.
 
-The CI run of commit 6394a20, which ran the same decks and gave the same figures, took 111.6 minutes and 741 CPU-minutes on the same machine a few hours later: every run took 15 to 25 % more CPU time (the loop bench's first run 1,668 to 1,698 CPU-seconds against 1,366 to 1,431, its check 2,083 to 2,288 against 1,874 to 1,951). The `dco` run at fast then took 25.9 minutes of its 30, the loop bench at tt 82.6 of its 90 and the TDC core's bench at tt 34.5 minutes (under the new 45), so the time-outs of the `dco` and loop benches are now 45 and 105 minutes; with the loop benches starting up to 26 minutes in, CI's own 120 minutes is the limit that binds. The run's length lies within about 10 minutes of that limit on such a machine, and the loop bench's transistor runs remain what is left to cut.
+The CI run of commit 6394a20, which ran the same decks and gave the same figures, took 111.6 minutes and 744 CPU-minutes on the same machine a few hours later: the loop benches' transistor runs took 11 to 23 % more CPU time and the whole run 25 % more (the loop bench's first run 1,668 to 1,698 CPU-seconds against 1,366 to 1,431, its check 2,083 to 2,288 against 1,874 to 1,951). The `dco` run at fast then took 25.9 minutes of its 30, the loop bench at tt 82.6 of its 90 and the TDC core's bench at tt 34.4 minutes (its runs at tt and slow started together, under `-j 1`) (under the new 45), so the time-outs of the `dco` and loop benches are now 45 and 105 minutes; with the loop benches starting up to 26 minutes in, CI's own 120 minutes is the limit that binds. The run's length lies within about 10 minutes of that limit on such a machine, and the loop bench's transistor runs remain what is left to cut.
 
